@@ -1,0 +1,28 @@
+* Bench transmitter and clock sources
+
+* TRANSMITTER
+* ngspice 45 has no PWL file= form, so the pattern is a SPICE line: the bench
+* script writes bench_tx.pwl into the run folder with write_prbs7_pwl (a single
+* "Vpattern pattern_p pattern_n pwl(...)" line) and ngspice runs there. This
+* relative .include looks in the working folder first and then beside this file,
+* where an idle bench_tx.pwl keeps clock-only decks from failing. The source
+* floats, so its common mode is the receiver's centre tap through the channel,
+* and it reads zero until its first edge so that the operating point carries no
+* differential charge.
+.subckt bench_tx out_p out_n params: rsource=50 cpad=200f
+.include bench_tx.pwl
+Rsource_p pattern_p out_p {rsource}
+Rsource_n pattern_n out_n {rsource}
+Cpad_p out_p 0 {cpad}  $ pad and ESD
+Cpad_n out_n 0 {cpad}
+.ends bench_tx
+
+* CLOCK
+* edge is the whole linear ramp (36 ps from 20 % to 80 %). The rising
+* differential edge starts at delay and crosses zero half an edge later. The
+* source floats, so the receiving termination sets its common mode.
+.subckt bench_clock out_p out_n params: freq=800e6 delay=0 vppd=0.8 edge=60p rsource=50
+Vclock clock_p clock_n pulse({-vppd/2} {vppd/2} {delay} {edge} {edge} {0.5/freq-edge} {1/freq})
+Rsource_p clock_p out_p {rsource}
+Rsource_n clock_n out_n {rsource}
+.ends bench_clock

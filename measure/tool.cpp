@@ -1,0 +1,209 @@
+#include "tool.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <utility>
+
+#include "measurements.hpp"
+#include "options.hpp"
+
+namespace measure {
+
+namespace {
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+struct Command {
+    std::set<std::string> options;
+    std::function<Figures(const Options&)> measure;
+    const char* usage;
+};
+
+constexpr double pico = 1e12;
+constexpr double milli = 1e3;
+
+Edge parse_edge(const std::string& text) {
+    if (text == "rise") return Edge::rise;
+    if (text == "fall") return Edge::fall;
+    throw Failure("--edge must be rise or fall, got " + text);
+}
+
+Trace signal_of(const Waveform& wave, const Options& options) {
+    return time_trace(wave, options.text("pos"), options.text_or("neg", ""));
+}
+
+EyeWindow eye_window(const Options& options) {
+    return {options.number("ui"), options.number("instant"), options.number("start"), options.number("stop")};
+}
+
+Figures prbs(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    SamplingClock sampling;
+    sampling.edge = parse_edge(options.text("edge"));
+    sampling.threshold = options.number("threshold");
+    sampling.delay = options.number("delay");
+    sampling.start = options.number("start");
+    sampling.skip_words = options.count_or("skip-words", 0);
+    const size_t minimum_bits = options.count_or("min-bits", prbs7_length);
+
+    const auto clock = time_trace(wave, options.text("clock"));
+    auto sample = [&](const std::string& name) {
+        std::vector<Trace> columns;
+        for (const auto& column : options.list(name)) columns.push_back(time_trace(wave, column));
+        return sample_words(clock, columns, sampling);
+    };
+    const Bits data = sample("data");
+    const Bits edges = options.has("edges") ? sample("edges") : Bits{};
+    if (data.size() < minimum_bits || data.empty())
+        throw Failure(std::to_string(data.size()) + " bits sampled, fewer than " + std::to_string(minimum_bits));
+
+    const auto result = check_prbs7(data, edges);
+    Figures figures{{"bit_errors", double(result.alignment.errors)},
+                    {"bits_compared", double(result.bits_compared)},
+                    {"prbs_phase", double(result.alignment.phase)}};
+    if (options.has("edges")) {
+        figures.push_back({"edge_errors", double(result.edge_errors)});
+        figures.push_back({"edges_compared", double(result.edges_compared)});
+    }
+    return figures;
+}
+
+Figures eye(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    const auto offsets = options.has("offsets") ? options.numbers("offsets") : std::vector<double>{};
+    const auto result = measure_eye(signal_of(wave, options), eye_window(options), offsets);
+    Figures figures{{"eye_height_mv", result.height * milli},
+                    {"eye_amplitude_mv", result.amplitude * milli},
+                    {"eye_centre_ps", result.centre_offset * pico},
+                    {"samples", double(result.samples)}};
+    for (size_t i = 0; i < result.heights_at_offsets.size(); ++i)
+        figures.push_back({"eye_height_mv_at_" + std::to_string(i), result.heights_at_offsets[i] * milli});
+    return figures;
+}
+
+Figures margin(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    const auto result = measure_margin(signal_of(wave, options), eye_window(options), options.number_or("threshold", 0));
+    return {{"sampling_margin_ps", result.sampling() * pico},
+            {"margin_left_ps", result.left * pico},
+            {"margin_right_ps", result.right * pico}};
+}
+
+Figures energy(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    const auto result = measure_energy(sum_trace(wave, options.list("current")), options.number("vdd"),
+                                       options.number("start"), options.number("stop"), options.number("ui"));
+    return {{"energy_pj_per_bit", result.energy_per_bit * pico}, {"supply_current_ma", result.supply_current * milli}};
+}
+
+Figures return_loss(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    if (wave.scale_name() != "frequency") throw Failure("scale is " + wave.scale_name() + ", expected frequency");
+    const auto result = measure_return_loss(wave.scale(), wave.complex(options.text("impedance")),
+                                            options.number("z0"), options.number("fmax"));
+    return {{"return_loss_db", result.loss_db}, {"return_loss_freq_hz", result.frequency}};
+}
+
+Figures crossover(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    if (wave.scale_name() != "frequency") throw Failure("scale is " + wave.scale_name() + ", expected frequency");
+    return {{"crossover_hz",
+             measure_crossover(wave.scale(), wave.magnitude(options.text("signal")), options.number("level"))}};
+}
+
+Figures pulse(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    const auto result = measure_pulse(signal_of(wave, options), options.number("start"), options.number("stop"));
+    return {{"peak_time_ps", result.peak_time * pico}, {"peak_mv", result.peak * milli}};
+}
+
+Figures phase(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    PhaseSettings settings;
+    settings.threshold = options.number("threshold");
+    settings.edge = parse_edge(options.text("edge"));
+    settings.period = options.number("period");
+    settings.start = options.number("start");
+    settings.stop = options.number("stop");
+    const auto signal = time_trace(wave, options.text("signal"));
+    const Trace reference = options.has("reference") ? time_trace(wave, options.text("reference")) : Trace{};
+    const auto result = measure_phase(signal, options.has("reference") ? &reference : nullptr, settings);
+    return {{"phase_ps", result.phase * pico},
+            {"crossings", double(result.crossings)},
+            {"phase_spread_ps", result.spread * pico}};
+}
+
+Figures mean(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    const auto result = measure_mean(signal_of(wave, options), options.number("start"), options.number("stop"));
+    return {{"mean_mv", result.mean * milli}, {"min_mv", result.min * milli}, {"max_mv", result.max * milli}};
+}
+
+const std::map<std::string, Command>& commands() {
+    static const std::map<std::string, Command> table{
+        {"prbs",
+         {{"wave", "clock", "edge", "threshold", "delay", "start", "data", "edges", "skip-words", "min-bits"}, prbs,
+          "--wave F --clock COL --edge rise|fall --threshold V --delay S --start T --data C1,C2,... "
+          "[--edges E1,E2,...] [--skip-words N] [--min-bits N]"}},
+        {"eye",
+         {{"wave", "pos", "neg", "ui", "instant", "start", "stop", "offsets"}, eye,
+          "--wave F --pos COL [--neg COL] --ui S --instant T0 --start T1 --stop T2 [--offsets U1,U2,...]"}},
+        {"margin",
+         {{"wave", "pos", "neg", "ui", "instant", "start", "stop", "threshold"}, margin,
+          "--wave F --pos COL [--neg COL] --ui S --instant T0 --start T1 --stop T2 [--threshold V]"}},
+        {"energy",
+         {{"wave", "current", "vdd", "start", "stop", "ui"}, energy,
+          "--wave F --current C1[,C2,...] --vdd V --start T1 --stop T2 --ui S"}},
+        {"return-loss",
+         {{"wave", "impedance", "z0", "fmax"}, return_loss, "--wave F --impedance COL --z0 OHM --fmax HZ"}},
+        {"crossover", {{"wave", "signal", "level"}, crossover, "--wave F --signal COL --level L"}},
+        {"pulse", {{"wave", "pos", "neg", "start", "stop"}, pulse, "--wave F --pos COL [--neg COL] --start T1 --stop T2"}},
+        {"phase",
+         {{"wave", "signal", "threshold", "edge", "period", "start", "stop", "reference"}, phase,
+          "--wave F --signal COL --threshold V --edge rise|fall --period S --start T1 --stop T2 [--reference COL]"}},
+        {"mean", {{"wave", "pos", "neg", "start", "stop"}, mean, "--wave F --pos COL [--neg COL] --start T1 --stop T2"}},
+    };
+    return table;
+}
+
+void print_usage(std::ostream& err) {
+    err << "usage: hibex-measure COMMAND OPTIONS\n";
+    for (const auto& [name, command] : commands()) err << "  " << name << " " << command.usage << "\n";
+}
+
+std::string format(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value == 0 ? 0.0 : value);
+    return text;
+}
+
+}  // namespace
+
+int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    if (args.empty()) {
+        print_usage(err);
+        return 2;
+    }
+    const auto found = commands().find(args.front());
+    if (found == commands().end()) {
+        err << "hibex-measure: unknown command " << args.front() << "\n";
+        print_usage(err);
+        return 2;
+    }
+    try {
+        const Options options({args.begin() + 1, args.end()}, found->second.options);
+        const Figures figures = found->second.measure(options);
+        for (const auto& [name, value] : figures) {
+            if (!std::isfinite(value)) throw Failure(name + " is not finite");
+        }
+        for (const auto& [name, value] : figures) out << name << " = " << format(value) << "\n";
+        return 0;
+    } catch (const std::exception& failure) {
+        err << "hibex-measure " << args.front() << ": " << failure.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace measure

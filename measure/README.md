@@ -1,0 +1,48 @@
+# Measurements
+
+`hibex-measure` turns the waveforms that the benches write into the figures that the limits judge. It is built to `build/bin/hibex-measure` by `make -C measure`, and `make -C measure test` builds and runs its tests. The library (`wave`, `trace`, `prbs`, `measurements`, `options`, `tool`) holds everything but `main`, so the tests call the same code as the command line.
+
+Every command prints `name = number` lines on stdout and exits 0. A missing file, an unknown or repeated option, a missing column, a cell that is not a finite number, a row of the wrong length, a time scale that runs backwards, fewer than two rows, or a window outside the waveform prints one message on stderr and exits non-zero, with nothing on stdout.
+
+## Input
+
+The input is a file written by ngspice 45's `wrdata` after `set wr_singlescale` and `set wr_vecnames`. We checked the layout on ngspice 45 itself:
+
+- The first line holds the names separated by blanks, the scale first (`time` for a transient, `frequency` for an AC run). Names are written in full, however long, as in `v(xlane.xslicer0.q)`, `i(vdd)` or a `let` name.
+- Every row holds one number a column in `%e` form, with a trailing blank.
+- In an AC run a complex vector takes two adjacent columns under the same name, real part first and imaginary part second. The scale is written once, as its real part.
+
+A column is named on the command line exactly as in the header. A name that appears twice is read as complex, and only `return-loss` and `crossover` accept it. Time commands refuse a file whose scale is not `time`, and `return-loss` and `crossover` one whose scale is not `frequency`. Values between rows are linearly interpolated.
+
+## Commands
+
+| Command | Figures |
+|---|---|
+| `prbs --wave F --clock COL --edge rise\|fall --threshold V --delay S --start T --data C1,... [--edges E1,...] [--skip-words N] [--min-bits N]` | `bit_errors`, `bits_compared`, `prbs_phase`, and with `--edges` also `edge_errors`, `edges_compared` |
+| `eye --wave F --pos COL [--neg COL] --ui S --instant T0 --start T1 --stop T2 [--offsets U1,...]` | `eye_height_mv`, `eye_amplitude_mv`, `eye_centre_ps`, `samples`, `eye_height_mv_at_<i>` |
+| `margin --wave F --pos COL [--neg COL] --ui S --instant T0 --start T1 --stop T2 [--threshold V]` | `sampling_margin_ps`, `margin_left_ps`, `margin_right_ps` |
+| `energy --wave F --current C1,... --vdd V --start T1 --stop T2 --ui S` | `energy_pj_per_bit`, `supply_current_ma` |
+| `return-loss --wave F --impedance COL --z0 OHM --fmax HZ` | `return_loss_db`, `return_loss_freq_hz` |
+| `crossover --wave F --signal COL --level L` | `crossover_hz` |
+| `pulse --wave F --pos COL [--neg COL] --start T1 --stop T2` | `peak_time_ps`, `peak_mv` |
+| `phase --wave F --signal COL --threshold V --edge rise\|fall --period S --start T1 --stop T2 [--reference COL]` | `phase_ps`, `crossings`, `phase_spread_ps` |
+| `mean --wave F --pos COL [--neg COL] --start T1 --stop T2` | `mean_mv`, `min_mv`, `max_mv` |
+
+Times and voltages are given in seconds and volts. Figures carry their unit in their name.
+
+## Definitions
+
+PRBS7 is the Fibonacci register of x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-7]. Phase 0 is the first bit shifted in after the register starts from all ones, so the sequence begins 0 0 0 0 0 0 1 0 0 0 0 0 1 1. Every phase is tried and the one with the fewest errors is kept, the lowest phase on a tie. An inverted stream is never accepted as a match, so it counts 63 errors in every 127 bits.
+
+- `prbs` takes every clock crossing at or after `--start`, drops the first `--skip-words`, and reads every data column `--delay` after the crossing against `--threshold`. The columns of one crossing form one word, earliest bit first. A crossing whose read time falls outside the waveform is dropped. Edge bit k sits between data bits k and k+1 and is compared with the received data bit k wherever data bits k and k+1 are equal.
+- `eye` uses every bit at T0 + k UI whose whole unit interval lies in [T1, T2], and needs at least 16 of them. The reference bits come from aligning the signs of the differential samples with PRBS7, so a swapped pair closes the eye instead of being corrected. The eye centre is the offset with the largest height on a grid of 1/64 UI from -1/2 to +31/64 UI around T0 (a tie keeps the offset nearest T0). `eye_centre_ps` is T0 minus the centre, so a late instant reads positive. The amplitude is read at the centre, and `eye_height_mv_at_<i>` at T0 plus offset i, in UI.
+- `margin` looks for threshold crossings in either direction within one UI either side of every T0 + k UI in [T1, T2]. A side without a crossing (a run of equal bits) is left out for that bit. It fails when no bit has a crossing on one of its sides.
+- `energy` integrates the summed supply currents by the trapezoid rule and takes ngspice's sign, so a supply that delivers power gives a positive energy.
+- `return-loss` takes the smallest of -20 log10 |(Z - Z0)/(Z + Z0)| at the frequencies up to fmax. A point matched exactly never sets the worst.
+- `crossover` gives the first frequency where the magnitude of a real or complex column falls through the level, interpolated on log axes. A loop gain crosses a level of 1 at its unity-gain frequency.
+- `pulse` fits a parabola through the largest sample in the window and its two neighbours, with uneven time steps.
+- `phase` takes the circular mean of the crossing times modulo the period. With a reference, each crossing is taken from the latest reference crossing at or before it, with the same threshold and edge. `phase_spread_ps` is the largest deviation from the mean, wrapped into half a period either side.
+
+## Tests
+
+The tests build their own waveforms in the layout above, with known answers: PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, and a set of missing and garbled inputs. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
