@@ -1,0 +1,23 @@
+.subckt loop_amp rect ref vctrl hold nbias vdd vss
+
+* BIAS
+xn_bias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA leg
+xn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, sets the transconductance
+
+* TRANSCONDUCTOR
+* rect drives the output side, so the output current falls when rect > ref.
+xn_reference mirror ref tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, for offset and output resistance
+xn_rectified output rect tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_mirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, low gm keeps its mismatch small at the input
+xp_output output mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* HOLD SWITCH
+xn_hold_inverter hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xp_hold_inverter hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_switch output hold_b vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, for little charge injection
+xp_switch output hold vctrl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* INTEGRATOR
+* vctrl runs about 50 um to the VGA.
+xc_integrator vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; 1.15 pF, puts the loop crossover near 1.3 MHz at tt
+.ends loop_amp
