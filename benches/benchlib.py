@@ -1,0 +1,276 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MEASURE_TOOL = ROOT / "build" / "bin" / "hibex-measure"
+
+UI = 625e-12
+PRBS7_BITS = 127
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfaINFA]+)\s*$")
+
+# ngspice prints these for failures that still leave an exit code of zero
+NGSPICE_FAILURES = (
+    re.compile(r"^\s*Error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"no convergence", re.IGNORECASE),
+    re.compile(r"^\s*\w+\s+failed\s*$"),
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Environment:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    temp: float
+    process: str
+    res: str
+    cap: str
+
+    def is_typical_reference(self):
+        typical = ("", "typ", "nom", "typical")
+        return (self.process in ("tt", "") and self.res in typical and self.cap in typical
+                and abs(self.temp - 27.0) < 1e-9 and abs(self.vdd - 1.8) < 1e-9
+                and typical_header(self.header_text()) == self.header_text())
+
+    def header_text(self):
+        return self.header.read_text()
+
+
+def _required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def environment():
+    header = Path(_required("SIGNOFF_HEADER")).resolve()
+    netlist = Path(_required("SIGNOFF_NETLIST")).resolve()
+    folder = Path(_required("SIGNOFF_DIR")).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    text = header.read_text()
+    vdd = os.environ.get("SIGNOFF_VDD") or _header_value(text, r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)")
+    temp = os.environ.get("SIGNOFF_TEMP") or _header_value(text, r"^\s*\.temp\s+([-+0-9.eE]+)")
+    if vdd is None or temp is None:
+        raise BenchError("neither the environment nor the header gives vdd and temp")
+    return Environment(
+        header=header,
+        netlist=netlist,
+        folder=folder,
+        corner=os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        vdd=float(vdd),
+        temp=float(temp),
+        process=os.environ.get("SIGNOFF_PROCESS", "").lower(),
+        res=os.environ.get("SIGNOFF_RES", "").lower(),
+        cap=os.environ.get("SIGNOFF_CAP", "").lower(),
+    )
+
+
+def _header_value(text, pattern):
+    match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+    return match.group(1) if match else None
+
+
+def header_vdd(env):
+    """The supply that the environment's header itself sets."""
+    value = _header_value(env.header_text(), r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)")
+    if value is None:
+        raise BenchError(f"{env.header} sets no vdd parameter")
+    return float(value)
+
+
+# TYPICAL REFERENCE HEADER
+
+_TYPICAL_SUBSTITUTIONS = (
+    (r"parameters_fet_\w+\.spice", "parameters_fet_tt.spice"),
+    (r"parameters_res_\w+\.spice", "parameters_res_nom.spice"),
+    (r"parameters_cap_\w+\.spice", "parameters_cap_nom.spice"),
+    (r"corners/(tt|ss|ff|sf|fs)\.spice", "corners/tt.spice"),
+    (r"corners/(tt|ss|ff|sf|fs)/", "corners/tt/"),
+    (r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
+     lambda match: "rescap/res_typical__cap_typical" + (match.group(1) or "") + ".spice"),
+    (r"^(\s*\.lib\s+\S+\s+)(tt|ss|ff|sf|fs)(_mm)?\s*$", lambda match: match.group(1) + "tt" + (match.group(3) or "")),
+    (r"^(\s*\.temp\s+).*$", r"\g<1>27"),
+    (r"^(\s*\.param\s+vdd\s*=\s*)\S+", r"\g<1>1.8"),
+)
+
+
+def typical_header(text):
+    """The corner's header with typical sections, 27 C and vdd = 1.8 V."""
+    for pattern, replacement in _TYPICAL_SUBSTITUTIONS:
+        text = re.sub(pattern, replacement, text, flags=re.MULTILINE)
+    if not re.search(r"^\s*\.temp\s", text, re.MULTILINE):
+        text += "\n.temp 27\n"
+    if not re.search(r"^\s*\.param\s+vdd\s*=", text, re.MULTILINE):
+        text += "\n.param vdd=1.8\n"
+    return text
+
+
+def reference_environment(env):
+    """The typical reference in its own subfolder, with its own header."""
+    folder = env.folder / "reference"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    header = folder / "typical_header.spice"
+    header.write_text(typical_header(env.header_text()))
+    return Environment(header=header, netlist=env.netlist, folder=folder, corner="tt_reference",
+                       vdd=1.8, temp=27.0, process="tt", res="nom", cap="nom")
+
+
+# DECKS
+
+def control_block(lines):
+    body = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    body += list(lines)
+    return ".control\n" + "\n".join(body) + "\nquit\n.endc\n"
+
+
+def write_deck(env, name, body, header=None, includes=()):
+    header_path = Path(header) if header else env.header
+    lines = [f"* hibex {name} {env.corner}", f".include {header_path}", f".include {env.netlist}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    deck = env.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n\n" + body.rstrip() + "\n.end\n")
+    return deck
+
+
+# NGSPICE
+
+_cpu_total = 0.0
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(deck, outputs=()):
+    global _cpu_total
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    for output in outputs:
+        Path(output).unlink(missing_ok=True)
+    start_cpu = cpu_seconds()
+    start_wall = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), deck.name], cwd=deck.parent,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    spent = cpu_seconds() - start_cpu
+    _cpu_total += spent
+    inform(f"{deck.name}: {spent:.1f} s CPU, {time.monotonic() - start_wall:.1f} s wall")
+
+    text = (log.read_text(errors="replace") if log.exists() else "") + result.stdout
+    failures = [line.strip() for line in text.splitlines()
+                if any(pattern.search(line) for pattern in NGSPICE_FAILURES)]
+    if result.returncode != 0 or failures:
+        detail = "; ".join(failures[:5]) or f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed on {deck.name} ({detail}), see {log}")
+    for output in outputs:
+        if not Path(output).is_file() or Path(output).stat().st_size == 0:
+            raise BenchError(f"ngspice wrote no {Path(output).name} from {deck.name}, see {log}")
+    return log
+
+
+def total_cpu_seconds():
+    return _cpu_total
+
+
+# MEASUREMENTS
+
+def _option_value(value):
+    if isinstance(value, (list, tuple)):
+        return ",".join(_option_value(item) for item in value)
+    if isinstance(value, float):
+        return repr(value)
+    return str(value)
+
+
+def measure(command, **options):
+    if not MEASURE_TOOL.is_file():
+        raise BenchError(f"{MEASURE_TOOL} is missing (make -C measure)")
+    argv = [str(MEASURE_TOOL), command]
+    for key, value in options.items():
+        if value is None:
+            continue
+        argv += ["--" + key.replace("_", "-"), _option_value(value)]
+    result = subprocess.run(argv, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"hibex-measure {command} failed: {result.stderr.strip()}")
+    figures = parse_figures(result.stdout)
+    if not figures:
+        raise BenchError(f"hibex-measure {command} printed no figures")
+    return figures
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_wave(path):
+    import numpy
+
+    path = Path(path)
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] != len(names):
+        raise BenchError(f"{path.name}: {data.shape[1]} columns against {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# OUTPUT
+
+def print_figure(name, value):
+    if value is None or value != value:
+        raise BenchError(f"{name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def inform(text):
+    """Progress and notes go to stderr, so that stdout holds figures only."""
+    print(text, file=sys.stderr, flush=True)
+
+
+def main(modes):
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        inform(f"usage: {sys.argv[0]} {'|'.join(sorted(modes))}")
+        return 2
+    try:
+        env = environment()
+        inform(f"{sys.argv[1]} at {env.corner}: vdd {env.vdd} V, {env.temp} C")
+        modes[sys.argv[1]](env)
+    except BenchError as error:
+        inform(f"error: {error}")
+        return 1
+    finally:
+        inform(f"ngspice CPU time {total_cpu_seconds():.1f} s")
+    return 0

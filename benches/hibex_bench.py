@@ -1,0 +1,21 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import benchlib
+
+
+def run_agc(env):
+    import agc
+    agc.run(env)
+
+
+def run_lane(env):
+    import lane
+    lane.run(env)
+
+
+if __name__ == "__main__":
+    sys.exit(benchlib.main({"agc": run_agc, "lane": run_lane}))
