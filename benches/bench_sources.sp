@@ -20,8 +20,9 @@ Cpad_n out_n 0 {cpad}
 * CLOCK
 * edge is the whole linear ramp (36 ps from 20 % to 80 %). The rising
 * differential edge starts at delay and crosses zero half an edge later. The
-* source floats, so the receiving termination sets its common mode.
-.subckt bench_clock out_p out_n params: freq=800e6 delay=0 vppd=0.8 edge=60p rsource=50
+* source floats, so the receiving termination sets its common mode. The
+* 1.28 V open-circuit swing launches 640 mVppd into clock_rx's 100 ohm.
+.subckt bench_clock out_p out_n params: freq=800e6 delay=0 vppd=1.28 edge=60p rsource=50
 Vclock clock_p clock_n pulse({-vppd/2} {vppd/2} {delay} {edge} {edge} {0.5/freq-edge} {1/freq})
 Rsource_p clock_p out_p {rsource}
 Rsource_n clock_n out_n {rsource}
