@@ -3,12 +3,19 @@ PYTHON  ?= python3
 CONFIG  := signoff/hibex.toml
 MEASURE := build/bin/hibex-measure
 
-.PHONY: all measure lane agc test check plots clean
+.PHONY: all measure generated lane agc test check plots clean
 
-all: measure
+all: measure generated
 
 measure:
 	$(MAKE) -C measure
+
+# GENERATED CELLS
+generated: build/generated/phase_interp.sp
+
+build/generated/phase_interp.sp: analog/generators/phase_interp.py
+	mkdir -p $(@D)
+	$(PYTHON) $< $@
 
 # SINGLE BENCHES AT TT
 lane: measure
@@ -23,7 +30,7 @@ test: measure
 	$(PYTHON) -m pytest -q tests
 
 # FULL SIGN-OFF
-check: test
+check: test generated
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG) -j $(JOBS)
