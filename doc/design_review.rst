@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan followed. Each
 finding below keeps its ID. "In place" means the test or run exists and runs
-in CI; "to come" means the part that carries it is not built yet and the item
-stands in ``signoff/pending``.
+in CI; "block deck" means a plain ngspice deck in ``benches/`` that was run
+while designing but is not a sign-off bench; "to come" means the part that
+carries it is not built yet and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -25,7 +26,8 @@ First review
      - blocks swing_hold
      - The rectifier's replica takes a res_high_po ratio of vdd, so only the
        supply moves the target (+-0.45 dB).
-     - agc bench, all nine points, prints ``replica_input_mv`` (in place)
+     - agc bench, all nine points, prints ``replica_input_mv``; ``swing_hold``
+       (in place)
    * - DR-2
      - Coupling capacitors keep the operating point's charge, so the pad sits
        half a swing off for the whole lane.
@@ -33,7 +35,7 @@ First review
      - Floating differential transmitter at zero differential through the
        operating point, DC-coupled to the centre tap.
      - lane prints ``pad_mean_mv``, judged by the own row ``pad_balance``
-       (at most 2 mV) (in place)
+       (within +-2 mV) (in place)
    * - DR-3
      - Phase against code taken at the interpolator leaves out about 0.3 to
        0.7 UI of clock-path delay, so the lane samples outside the eye.
@@ -72,8 +74,8 @@ First review
      - margin
      - AGC, hold, then CAL with the CTLE's first-stage gates isolated from
        the pads and tied to vcm; the trim spans +-60 mV.
-     - ``cal_en`` isolation in the CTLE cell (in place); the recorded
-       pad-to-slicer offset run with 12 seeds (to come)
+     - ``cal_isolation_db`` of ``benches/ctle_ac.sp`` (block deck); the
+       recorded pad-to-slicer offset run with 12 seeds (to come)
    * - DR-8
      - Interpolator linearity rested on an edge rate nobody set; the mean-step
        row could not fail.
@@ -87,8 +89,8 @@ First review
      - margin
      - Gray code, one unit cell switched a step, a sign changing only at zero
        weight.
-     - Gray decoder in the interpolator cell (in place); pi bench with the
-       largest-step and lost-cycle rows (to come)
+     - ``benches/pi_sweep.sp`` steps every boundary and the wrap (block
+       deck); pi bench with the largest-step and lost-cycle rows (to come)
    * - DR-10
      - A margin scan with the whole CDR frozen drifts one code every 104 bits
        at 300 ppm.
@@ -121,14 +123,16 @@ First review
      - div_rst from power-on reset, released first; the logic's reset is
        released on word_clk after the clock starts.
      - divider and deserialisers reset from div_rst in the lane (in place);
-       Icarus reset test and logic-bench case (to come)
+       Icarus reset test and logic-bench case (to come). The deserialisers
+       start in phase order only when div_rst falls in a window of ck0, so a
+       synchronised release is still to come (pending ``deser-reset-window``)
    * - DR-15
      - Long runs reach the first CTLE stage at about +-193 mV and compress by
        24 %.
      - model agreement
      - The first stage stays within 1 dB of linear to 400 mVppd.
-     - CTLE block deck (in place); blocks bench print of the 1 dB point at
-       every corner (to come)
+     - ``stage1_p1db_dc_mvppd`` of ``benches/ctle_ac.sp`` (block deck);
+       blocks bench print of the 1 dB point at every corner (to come)
 
 Second review
 -------------
