@@ -15,7 +15,20 @@ Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run of `make check` (32 minutes on 8 cores; one lane run at tt takes 28 CPU minutes, one agc run at tt 6.5) on the schematic netlists of the leaf cells (no layout is extracted yet). The lane compares bits after the gain loop is freed; a short run proves no low error rate, and ngspice's devices are silent in transient.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (168) | 0 (168) | 0 (168) | lane, schematic |
+| edge bits against the data | 0 | 0 | 0 | 0 | lane, schematic |
+| eye height at the slicer input, code and one step either side (mV) | at least 80 at ss_hot | 393, 399, 403 | 337, 347, 352 | 428, 429, 431 | lane, schematic |
+| energy per bit (pJ) | at most 35 at tt | 20.1 | 16.9 | 23.7 | lane, schematic |
+| mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, schematic |
+| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.43 / 0 / -0.27 | +0.36 / -0.42 / -0.52 | +0.99 / +0.35 / -1.11 | agc, schematic |
+| loop amplifier's current toward the settled vctrl, worst of four points (nA) | at least 1 | 72 / 25 / 3.8 | 312 / 196 / 107 | 77 / 48 / **-5.0** | agc, schematic |
+| loop bandwidth at -40 / 27 / 150 °C (MHz) | printed | 2.2 / 1.6 / 0.68 | 3.1 / 2.3 / 1.2 | 1.2 / 0.79 / 0.31 | agc, schematic |
+
+The restoring-current row fails at ff and 150 °C: the loop settles at vctrl = 1.275 V, 25 mV under the top of the VGA's range, and with vctrl forced to 1.3 V the loop amplifier pulls it further up. It stays on the pending list. The link model, the logic, the slicer mismatch, pad and interpolator benches and the CTLE layout are not built yet, so their rows are open too (`signoff/pending`).
 
 ## Use
 
