@@ -163,8 +163,7 @@ for j in range(16):
     if j == 0:
         continue
     if j == 8:
-        lines.append(mos(uid('n'), 'to_q8', 'below8', 'vss', 'vss', N, 0.42, 0.15))
-        lines.append(mos(uid('p'), 'to_q8', 'below8', 'vdd', 'vdd', P, 0.84, 0.15))
+        inv('to_q8', 'below8')
         inv('to_i8', 'to_q8')
         continue
     if j < 8:
