@@ -53,10 +53,9 @@ class Settled:
 # HELD RUN DECK
 
 def _bias_lines():
-    return """
+    return f"""
 * BIAS
-Iref vdd iref 50u
-Rref vdd iref 1meg
+{benchlib.bias_source_lines()}
 xbias iref nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bias
 Cw_iref iref vss 10f
 Cw_nb_clkrx nb_clkrx vss 20f

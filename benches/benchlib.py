@@ -143,6 +143,11 @@ def reference_environment(env):
 
 # DECKS
 
+def bias_source_lines():
+    """The bench's reference current, 50 uA behind 1 Mohm to ground, in every bench."""
+    return "Iref 0 iref 50u\nRref iref 0 1meg"
+
+
 def control_block(lines):
     body = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     body += list(lines)

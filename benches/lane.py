@@ -51,11 +51,10 @@ def sign_magnitude_bits(code):
 # DECK PIECES
 
 def supply_lines():
-    return """
-Vdd vdd 0 {vdd}
+    return f"""
+Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Iref 0 iref 50u
-Rref iref 0 1meg
+{benchlib.bias_source_lines()}
 """
 
 
