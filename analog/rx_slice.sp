@@ -2,10 +2,12 @@
 * Wire loads follow 1 fF per 10 um of estimated route with a 2 fF floor. The
 * slicer-input nets (slc_p, slc_n) carry their whole route to the four slicers
 * here, so a bench that hangs slicers on rx_front adds no further load.
-.subckt rx_front pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en vctrl slc_p slc_n vdd vss
+.subckt rx_front pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en
++ dac5 dac4 dac3 dac2 dac1 dac0 vctrl slc_p slc_n vdd vss
 xpad pad_p pad_n vdd vss rx_pad
 xterm pad_p pad_n vcm vdd vss termination
 xctle pad_p pad_n vcm cal_en ctle_p ctle_n nb_ctle vdd vss ctle
+xdac ctle_p ctle_n dac5 dac4 dac3 dac2 dac1 dac0 nb_ctle vdd vss offset_dac
 xvga ctle_p ctle_n slc_p slc_n vctrl nb_vga vdd vss vga
 xrect slc_p slc_n rect ref nb_rect vdd vss rectifier
 xloop rect ref vctrl hold nb_loop vdd vss loop_amp
@@ -35,6 +37,12 @@ Cw_nb_rect nb_rect vss 20f  $ 200 um
 Cw_nb_loop nb_loop vss 20f  $ 200 um
 Cw_hold hold vss 10f        $ 100 um
 Cw_cal_en cal_en vss 10f    $ 100 um
+Cw_dac5 dac5 vss 10f        $ 100 um
+Cw_dac4 dac4 vss 10f        $ 100 um
+Cw_dac3 dac3 vss 10f        $ 100 um
+Cw_dac2 dac2 vss 10f        $ 100 um
+Cw_dac1 dac1 vss 10f        $ 100 um
+Cw_dac0 dac0 vss 10f        $ 100 um
 .ends rx_front
 
 * RX CLOCK AND SAMPLERS
@@ -146,6 +154,7 @@ Cw_eword0 eword0 vss 20f      $ 200 um
 
 * RX SLICE
 .subckt rx_slice pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref div_rst hold cal_en
++ dac5 dac4 dac3 dac2 dac1 dac0
 + gray5 gray4 gray3 gray2 gray1 gray0
 + d0trim4 d0trim3 d0trim2 d0trim1 d0trim0
 + d1trim4 d1trim3 d1trim2 d1trim1 d1trim0
@@ -162,7 +171,8 @@ Cw_nb_clkrx nb_clkrx vss 20f  $ 200 um
 Cw_nb_pi nb_pi vss 20f      $ 200 um
 
 * DATA PATH
-xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en vctrl slc_p slc_n vdd vss rx_front
+xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en
++ dac5 dac4 dac3 dac2 dac1 dac0 vctrl slc_p slc_n vdd vss rx_front
 
 * CLOCK PATH AND SAMPLERS
 xclock ck_i_p ck_i_n ck_q_p ck_q_n nb_clkrx nb_pi slc_p slc_n div_rst

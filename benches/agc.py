@@ -108,8 +108,10 @@ Vhold hold_source 0 0
 Rhold hold_source hold 1k
 Vcal cal_source 0 0
 Rcal cal_source cal_en 1k
+Vdac dac_source 0 0
+Rdac dac_source dac 1k
 Vforce vctrl 0 {vctrl:.6f}
-xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en vctrl slc_p slc_n vdd vss rx_front
+xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en dac dac dac dac dac dac vctrl slc_p slc_n vdd vss rx_front
 
 {_slicer_lines()}
 .save v(slc_p) v(slc_n) i(vforce) v(xfront.rect) v(xfront.ref) v(xfront.ctle_p) v(xfront.ctle_n)

@@ -32,6 +32,7 @@ STEP_LIMIT = 20e-12
 
 # The nominal slicer has no mismatch, so every slicer runs at trim code 0 here.
 TRIM_CODES = {"d0": 0, "d1": 0, "e0": 0, "e1": 0}
+DAC_CODE = 0
 
 # Time order of the deserialiser outputs on the slice's ports, earliest bit first.
 DATA_COLUMNS = [f"v(dword{index})" for index in range(8)]
@@ -94,6 +95,12 @@ def gray_step_lines(codes, start, dwell):
     return "\n".join(lines)
 
 
+def dac_lines():
+    magnitude = min(abs(DAC_CODE), 31)
+    bits = [1 if DAC_CODE < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    return "\n".join(control_source(f"dac{bit}", level) for bit, level in zip((5, 4, 3, 2, 1, 0), bits))
+
+
 def trim_lines():
     lines = []
     for slicer, code in TRIM_CODES.items():
@@ -115,6 +122,7 @@ def slice_instance():
     dwords = " ".join(f"dword{index}" for index in range(7, -1, -1))
     ewords = " ".join(f"eword{index}" for index in range(7, -1, -1))
     return (f"xslice pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref div_rst hold cal_en\n"
+            f"+ dac5 dac4 dac3 dac2 dac1 dac0\n"
             f"+ gray5 gray4 gray3 gray2 gray1 gray0\n+ {trims}\n+ {dwords}\n+ {ewords}\n"
             f"+ clk_div4 vdd vss rx_slice")
 
@@ -172,7 +180,9 @@ Xload_pi nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 {transmitter_lines(SHORT_FLIGHT)}
 {control_source("hold", 1)}
 {control_source("cal_en", 0)}
-xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en vctrl slc_p slc_n vdd vss rx_front
+{dac_lines()}
+xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en
++ dac5 dac4 dac3 dac2 dac1 dac0 vctrl slc_p slc_n vdd vss rx_front
 {trim_lines()}
 {pulse_slicer_lines()}
 .ic v(vctrl)={vctrl:.6f}
@@ -294,6 +304,7 @@ def lane_deck(env, vctrl, code, timing):
 {control_pwl("hold", [(0.0, 1), (timing["hold_release"], 0)])}
 {control_source("cal_en", 0)}
 {gray_lines(code)}
+{dac_lines()}
 {trim_lines()}
 {slice_instance()}
 {logic_load_lines()}
