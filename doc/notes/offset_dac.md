@@ -1,0 +1,82 @@
+# Offset DAC notes
+
+## Design
+
+The offset DAC sits on the CTLE's second-stage outputs (ctle_p, ctle_n), ahead of the VGA, so the chain's offset is cancelled before the variable gain and the slicer trims take only their own slicers' offsets. It is a sign-magnitude current DAC of five binary-weighted NMOS sinks. Each bit's current is steered to ctle_n (dac5 = 0), to ctle_p (dac5 = 1) or, with the bit off, to vdd, so the sinks never stop and a code change does not disturb the mirror. A current drawn from ctle_n lowers that side, so dac5 = 0 adds the magnitude to v(ctle_p) - v(ctle_n). Signed codes run from -31 to +31, and the calibration searches them with cal_en set.
+
+| Port | Direction | Function |
+|---|---|---|
+| ctle_p, ctle_n | inout | CTLE second-stage outputs, about 20 um away |
+| dac5 | input | sign, 1 subtracts the magnitude from v(ctle_p) - v(ctle_n) |
+| dac4..dac0 | input | magnitude, binary weighted |
+| nbias | input | the CTLE's own bias node (nb_ctle in rx_front) |
+| vdd, vss | supply | |
+
+The sinks mirror the CTLE's bias diode, whose current is the 20 uA leg plus about 37 uA that follows 1/R of the poly. The step is that current into the CTLE's poly loads, so it moves less with the resistor corner than a fixed current would. The remaining spread comes from process and supply (a step of 1.28 mV at ff, 1.71 V and 150 C against 1.78 mV at ss, 1.71 V and -40 C).
+
+| Device | Size | Reason |
+|---|---|---|
+| unit sink, bit k | nfet_01v8 3.8/6, m = mult = 2^k | 1.57 mV a step at tt, long for matching and for a step that falls slightly with temperature |
+| steering and dump switches | nfet_01v8 0.42/0.15 (bits 0 to 2), 0.84 (bit 3), 1.68 (bit 4) | carry the bit current with little drop |
+| decode | two NOR gates and an inverter a bit, one sign inverter, minimum size | static |
+
+The unit length sets how the step moves with temperature at a fixed code. From -40 to 150 C (ff, 1.89 V, nominal devices) the step rises by 14 % with 1.35/1.5 units, by 2 % at l = 3 um, and falls by 5 % at l = 6 um and by 8 % at l = 10 um (scratch runs of the same chain at code +31, nominal devices, with the unit's length and width changed together). Over the same move the chain's own offset falls, by a least-squares factor of 0.83 over the 12 seeds, so a falling step keeps a code found cold closer to the hot offset. We took l = 6 um, which leaves the largest step under 2 mV at ss and -40 C. Longer units gain little more and widen the spread between corners.
+
+The kit scales a FET's mismatch by its `mult` parameter and never sees the instance multiplier `m`. Each bit therefore carries its unit count twice, as m and as mult, so that bit 4 gets the spread of sixteen units and not of one.
+
+The unit gates add about 4 pF to nb_ctle (31 units of 23 um2), next to about 1.7 pF of CTLE tail gates, which only slows the bias node.
+
+## Figures
+
+All figures are schematic. The decks use the bias cell with 50 uA behind 1 Mohm at iref, the pads, the termination, the CTLE with cal_en high, the DAC and the VGA as the CTLE's load (vctrl at 0.9 V), with the wire loads of rx_front. The fourth column is ff at 1.71 V and 150 C, with the ff corner's low resistors and capacitors.
+
+| Figure | tt | ss_hot | ff_cold | ff, 1.71 V, 150 C |
+|---|---|---|---|---|
+| mean step (mV) | 1.570 | 1.679 | 1.457 | 1.280 |
+| smallest / largest step (mV) | 1.556 / 1.577 | 1.657 / 1.700 | 1.446 / 1.462 | 1.265 / 1.285 |
+| largest DNL (LSB) | 0.008 | 0.013 | 0.008 | 0.011 |
+| range (mV) | +-48.7 | +-52.0 | +-45.2 | +-39.7 |
+| CTLE output common mode, code 0 / +-31 (V) | 1.313 / 1.284 | 1.208 / 1.178 | 1.412 / 1.382 | 1.269 / 1.244 |
+| gain at 800 MHz, pads to CTLE output, code 0 / +31 / no DAC (dB) | 9.035 / 9.023 / 9.043 | 8.888 / 8.861 / 8.901 | 7.249 / 7.238 / 7.253 | 4.334 / 4.304 / 4.339 |
+| -3 dB bandwidth above the peak, code 0 / no DAC (GHz) | 3.00 / 3.01 | 2.36 / 2.37 | 4.08 / 4.11 | 3.59 / 3.61 |
+
+The step, DNL, range and common mode come from `benches/offset_dac_dc.sp`, which takes an operating point at each of the 63 codes. Every code is monotonic at every corner. The common mode falls by at most 30 mV at full scale, because the bit currents leave one load and return to vdd, and its lowest value (1.178 V at ss_hot) stays inside the VGA's 1.1 to 1.45 V. The gains come from `benches/chain_offset.sp` with seed 0, which drives the pads from a floating 100 ohm source as the CTLE block bench does and compares the chain with a copy that has no DAC. At code 0 the DAC costs at most 0.013 dB at 800 MHz and 0.02 GHz of bandwidth. At full scale the steered units' sink nodes hang behind the switches, and the cost grows to at most 0.04 dB (ss_hot).
+
+## Offset with mismatch
+
+The kit draws mismatch when its combined library is read with MC_MM_SWITCH=1, and ngspice seeds the draw from `.option seed`. That is the header that signoff writes for each sample of a row with `samples`. We ran `benches/chain_offset.sp` with seeds 1 to 12 at each point below. The chain's offset is v(ctle_p) - v(ctle_n) with cal_en set and the DAC at code 0, so it includes the DAC's own devices, and the same seeds draw the same devices at every corner. The DAC figures are the added differential at codes -31, -16, -15, -8, -7, -1, 1, 7, 8, 15, 16 and 31 of each seed.
+
+| Figure, 12 seeds | tt | ss_hot | ff_cold | ff, 1.71 V, 150 C | ss, 1.71 V, -40 C | ff, 1.89 V, 150 C |
+|---|---|---|---|---|---|---|
+| chain offset, rms / mean (mV) | 8.44 / 2.89 | 7.94 / 2.60 | 7.97 / 2.75 | 6.29 / 1.92 | 9.84 / 3.56 | 6.65 / 2.04 |
+| chain offset, worst seed (mV) | 18.3 | 17.4 | 17.4 | 14.3 | 20.6 | 15.0 |
+| 4 sigma, from the rms (mV) | 33.8 | 31.8 | 31.9 | 25.2 | 39.4 | 26.6 |
+| smallest range of the 12 seeds (mV) | 47.7 | 51.1 | 44.3 | 38.9 | 54.0 | 42.0 |
+| largest step of the 12 seeds (mV) | 1.67 | 1.78 | 1.55 | 1.34 | 1.93 | 1.44 |
+| largest DNL at the measured carries (LSB) | 0.08 | 0.07 | 0.10 | 0.08 | 0.09 | 0.07 |
+
+The smallest range of the 12 seeds holds 4 sigma of the chain's offset at every point, with at least 12 mV to spare. It also holds 4 x 10.2 mV, the CTLE's rms offset in the CTLE notes, everywhere except at ff, 1.71 V and 150 C (38.9 mV), where the chain's offset is smallest. Every step measured at the carries is positive for every seed at every point, and half the largest step is at most 0.97 mV at the CTLE output, or 3.9 mV behind the VGA at +12 dB. The rms over 12 seeds is itself uncertain by about 20 %.
+
+A code set at one temperature and kept at the other leaves the residual below (seeds 1 to 12, the code taken as the one nearest to cancelling the offset, with the DAC interpolated between the measured codes):
+
+| Move at a fixed code | residual at calibration, rms (mV) | residual after the move, rms / worst (mV) | chain offset change alone, rms (mV) |
+|---|---|---|---|
+| ff, 1.89 V, -40 to 150 C | 0.42 | 1.28 / 2.07 | 1.72 |
+| ff, 1.89 V, 150 to -40 C | 0.38 | 1.53 / 3.23 | 1.72 |
+| ss, 1.71 V, -40 to 150 C | 0.41 | 2.06 / 3.91 | 2.36 |
+| ss, 1.71 V, 150 to -40 C | 0.47 | 2.17 / 3.69 | 2.36 |
+
+The chain's offset moves by itself over temperature, so no fixed code cancels it at both ends.
+
+## Decks
+
+Both decks are plain block decks: the caller supplies the models, the corner's temperature and `vdd`, and the cells, as for the other block decks. `benches/offset_dac_dc.sp` prints `chain_offset` in volts (code 0, nominal devices unless the header draws mismatch), one line `dac_offset` with 63 values in volts for signed codes -31 to +31 (the added v(ctle_p) - v(ctle_n) against code 0), and a summary of step, DNL, range and common mode. These are the model's `chain_offset` and `dac_offset` entries. It takes 18 s of CPU at tt, of which about 13 s are the 64 operating points. Every operating point of this chain ends in dynamic gmin stepping under the start-up file's `ngbehavior=hsa`, even a step of 1 mV away from a solved point (a sweep of the CTLE alone needs it at 21 of 21 points under hs and at 1 of 21 under a), so each costs about 280 iterations. The deck sets `noopiter` to skip the Newton start that always fails, which saves about a quarter.
+
+`benches/chain_offset.sp` takes 9 s of CPU a sample and prints the chain's offset, the added differential and common mode at the twelve codes, and the gains with and without the DAC.
+
+## Design failures
+
+- **The first cut fell short on the real CTLE.** With 0.5/0.5 units the step was 1.17 mV and the range +-35.8 mV at tt, under 4 x 10.2 mV. The CTLE's output looks like about 285 ohm and not its 345 ohm load, because of the output pairs' drain conductance. The narrow unit's current also rose steeply with temperature (about 2.2 mV a step at ff, 1.71 V and 150 C over 12 seeds).
+- **m alone gave the big bits a single unit's mismatch.** The kit divides a FET's mismatch by the square root of `mult`, which defaults to 1, and m does not reach it. With 0.5/0.5 units (about 13 mV of threshold spread from the kit's size factors) bit 4 drew the spread of one unit, and 9 of 12 seeds at tt went non-monotonic, with DNL up to 4.8 LSB. Each bit now sets mult to its unit count, and with the units grown to 3.8/6 the largest DNL at the carries is under 0.1 LSB.
+- **A short unit's step rose with temperature.** At 1.35/1.5 the step rose 14 % from -40 to 150 C while the chain's offset fell, so a code set cold left 2.8 mV rms hot at ff and 4.0 mV rms at ss. The 6 um units turn the step's change into a fall of about 5 %.
+- **The deck's sign bit never set.** `$code < 0` in the control block is read as a redirection, so every code came out positive; the deck uses `lt`. The `compose ... values` form also read a list of negative numbers as a subtraction, so the deck fills its vectors element by element.
