@@ -40,7 +40,7 @@ All figures are schematic. The decks use the bias cell with 50 uA behind 1 Mohm 
 | gain at 800 MHz, pads to CTLE output, code 0 / +31 / no DAC (dB) | 9.035 / 9.023 / 9.043 | 8.888 / 8.861 / 8.901 | 7.249 / 7.238 / 7.253 | 4.334 / 4.304 / 4.339 |
 | -3 dB bandwidth above the peak, code 0 / no DAC (GHz) | 3.00 / 3.01 | 2.36 / 2.37 | 4.08 / 4.11 | 3.59 / 3.61 |
 
-The step, DNL, range and common mode come from `benches/offset_dac_dc.sp`, which takes an operating point at each of the 63 codes. Every code is monotonic at every corner. The common mode falls by at most 30 mV at full scale, because the bit currents leave one load and return to vdd, and its lowest value (1.178 V at ss_hot) stays inside the VGA's 1.1 to 1.45 V. The gains come from `benches/chain_offset.sp` with seed 0, which drives the pads from a floating 100 ohm source as the CTLE block bench does and compares the chain with a copy that has no DAC. At code 0 the DAC costs at most 0.013 dB at 800 MHz and 0.02 GHz of bandwidth. At full scale the steered units' sink nodes hang behind the switches, and the cost grows to at most 0.04 dB (ss_hot).
+The step, DNL, range and common mode come from `benches/offset_dac_dc.sp`, which takes an operating point at each of the 63 codes. Every code is monotonic at every corner. The common mode falls by at most 30 mV at full scale, because the bit currents leave one load and return to vdd, and its lowest value (1.178 V at ss_hot, 1.166 V over the 12 seeds below) stays inside the VGA's 1.1 to 1.45 V. The gains come from `benches/chain_offset.sp` with seed 0, which drives the pads from a floating 100 ohm source as the CTLE block bench does and compares the chain with a copy that has no DAC. At code 0 the DAC costs at most 0.013 dB at 800 MHz and 0.02 GHz of bandwidth. At full scale the steered units' sink nodes hang behind the switches, and the cost grows to at most 0.04 dB (ss_hot).
 
 ## Offset with mismatch
 
@@ -66,7 +66,7 @@ A code set at one temperature and kept at the other leaves the residual below (s
 | ss, 1.71 V, -40 to 150 C | 0.41 | 2.06 / 3.91 | 2.36 |
 | ss, 1.71 V, 150 to -40 C | 0.47 | 2.17 / 3.69 | 2.36 |
 
-The chain's offset moves by itself over temperature, so no fixed code cancels it at both ends.
+The chain's offset moves by itself over temperature, so no fixed code cancels it at both ends. Behind the VGA at about +10 dB (ff and 150 C) the 1.28 mV rms left after the move from -40 C is about 4 mV rms at the slicers.
 
 ## Decks
 
@@ -79,4 +79,4 @@ Both decks are plain block decks: the caller supplies the models, the corner's t
 - **The first cut fell short on the real CTLE.** With 0.5/0.5 units the step was 1.17 mV and the range +-35.8 mV at tt, under 4 x 10.2 mV. The CTLE's output looks like about 285 ohm and not its 345 ohm load, because of the output pairs' drain conductance. The narrow unit's current also rose steeply with temperature (about 2.2 mV a step at ff, 1.71 V and 150 C over 12 seeds).
 - **m alone gave the big bits a single unit's mismatch.** The kit divides a FET's mismatch by the square root of `mult`, which defaults to 1, and m does not reach it. With 0.5/0.5 units (about 13 mV of threshold spread from the kit's size factors) bit 4 drew the spread of one unit, and 9 of 12 seeds at tt went non-monotonic, with DNL up to 4.8 LSB. Each bit now sets mult to its unit count, and with the units grown to 3.8/6 the largest DNL at the carries is under 0.1 LSB.
 - **A short unit's step rose with temperature.** At 1.35/1.5 the step rose 14 % from -40 to 150 C while the chain's offset fell, so a code set cold left 2.8 mV rms hot at ff and 4.0 mV rms at ss. The 6 um units turn the step's change into a fall of about 5 %.
-- **The deck's sign bit never set.** `$code < 0` in the control block is read as a redirection, so every code came out positive; the deck uses `lt`. The `compose ... values` form also read a list of negative numbers as a subtraction, so the deck fills its vectors element by element.
+- **The deck's sign bit never set.** `$code < 0` in the control block is read as a redirection, so every code came out positive. The deck uses `lt`. The `compose ... values` form also read a list of negative numbers as a subtraction, so the deck fills its vectors element by element.
