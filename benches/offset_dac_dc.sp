@@ -58,8 +58,7 @@ set table = ( )
 set common = ( )
 
 * SIGNED CODES -31 TO +31
-* Each code is a fresh operating point from the previous one, so the table
-* takes about a second. Values are added to v(ctle_p) - v(ctle_n) at code 0.
+* Each value is the change of v(ctle_p) - v(ctle_n) from code 0.
 foreach code -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let magnitude = abs($code)
   let level5 = $high * ($code lt 0)
