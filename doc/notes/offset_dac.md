@@ -57,7 +57,7 @@ The kit draws mismatch when its combined library is read with MC_MM_SWITCH=1, an
 | largest step of the 12 seeds (mV) | 1.67 | 1.78 | 1.55 | 1.34 | 1.93 | 1.44 |
 | largest DNL at the measured carries (LSB) | 0.08 | 0.07 | 0.10 | 0.08 | 0.09 | 0.07 |
 
-The smallest range of the 12 seeds holds 4 sigma of the chain's offset at every point, with at least 12 mV to spare. It also holds 4 x 10.2 mV, the CTLE's rms offset in the CTLE notes, everywhere except at ff, 1.71 V and 150 C (38.9 mV), where the chain's offset is smallest. Every step measured at the carries is positive for every seed at every point, and half the largest step is at most 0.97 mV at the CTLE output, or 3.9 mV behind the VGA at +12 dB. The rms over 12 seeds is itself uncertain by about 20 %.
+The smallest range of the 12 seeds holds 4 sigma of the chain's offset at every point, with at least 12 mV to spare. It also holds 4 x 10.2 mV, the CTLE's rms offset in the CTLE notes, everywhere except at ff, 1.71 V and 150 C (38.9 mV), where the chain's offset is smallest. Every step measured at the carries is positive for every seed at every point, and half the largest step is at most 0.97 mV at the CTLE output, or 3.9 mV behind the VGA at +12 dB. The rms over 12 seeds is itself uncertain by about 20 %. The deck's copy without the DAC draws another CTLE in each seed (`reference_offset_mv`), and over all 24 chains the rms is 8.87 mV at tt, 8.37 at ss_hot, 8.26 at ff_cold, 6.37 at ff, 1.71 V and 150 C, 10.35 at ss and -40 C and 6.85 at ff, 1.89 V and 150 C. Against 4 times these the smallest ranges keep at least 11 mV to spare.
 
 A code set at one temperature and kept at the other leaves the residual below (seeds 1 to 12, the code taken as the one nearest to cancelling the offset, with the DAC interpolated between the measured codes):
 
