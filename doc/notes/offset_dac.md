@@ -40,9 +40,9 @@ All figures are schematic. The decks use the bias cell with 50 uA behind 1 Mohm 
 | gain at 800 MHz, pads to CTLE output, code 0 / +31 / no DAC (dB) | 9.035 / 9.023 / 9.043 | 8.888 / 8.861 / 8.901 | 7.249 / 7.238 / 7.253 | 4.334 / 4.304 / 4.339 |
 | -3 dB bandwidth above the peak, code 0 / no DAC (GHz) | 3.00 / 3.01 | 2.36 / 2.37 | 4.08 / 4.11 | 3.59 / 3.61 |
 
-The step, DNL, range and common mode come from `benches/offset_dac_dc.sp`, which takes an operating point at each of the 63 codes. Every code is monotonic at every corner. The common mode falls by at most 30 mV at full scale, because the bit currents leave one load and return to vdd, and its lowest value (1.178 V at ss_hot, 1.166 V over the 12 seeds below) stays inside the VGA's 1.1 to 1.45 V. The gains come from `benches/chain_offset.sp` with seed 0, which drives the pads from a floating 100 ohm source as the CTLE block bench does and compares the chain with a copy that has no DAC. At code 0 the DAC costs at most 0.013 dB at 800 MHz and 0.02 GHz of bandwidth. At full scale the steered units' sink nodes hang behind the switches, and the cost grows to at most 0.04 dB (ss_hot).
+The step, DNL, range and common mode come from `benches/offset_dac_dc.sp`, which takes an operating point at each of the 63 codes. The transfer is monotonic at every corner. The common mode falls by at most 30 mV at full scale, because the bit currents leave one load and return to vdd, and its lowest value (1.178 V at ss_hot, 1.166 V over the 12 seeds below) stays inside the VGA's 1.1 to 1.45 V. The gains come from `benches/chain_offset.sp` with nominal devices, which drives the pads from a floating 100 ohm source as the CTLE block bench does and compares the chain with a copy that has no DAC. At code 0 the DAC costs at most 0.013 dB at 800 MHz and 0.02 GHz of bandwidth. At full scale the steered units' sink nodes hang behind the switches, and the cost grows to at most 0.04 dB (ss_hot).
 
-A code change settles within half a step in 0.87 ns and within a tenth of a step in 1.6 ns at ss_hot (0.69 and 1.3 ns at tt), from a scratch transient of the same chain with each bit driven through 1 kohm with 50 ps edges, over the changes 0 to +31, +31 to -31, -31 to +15, +15 to +16 and +16 to 0. Every change overshoots for a few hundred picoseconds, because the dump switch opens before the steering switch closes and the sink nodes fall meanwhile. The carry from +15 to +16 swings by about 20 mV at ss_hot before it settles. One period of the 100 MHz word clock is far longer.
+A code change settles within half a step in 0.87 ns and within a tenth of a step in 1.6 ns at ss_hot (0.69 and 1.3 ns at tt), from a scratch transient of the same chain with each bit driven through 1 kohm with 50 ps edges, over the changes 0 to +31, +31 to -31, -31 to +15, +15 to +16 and +16 to 0. Every change overshoots for a few hundred picoseconds first. The carry from +15 to +16 swings by about 20 mV at ss_hot before it settles. One period of the 100 MHz word clock is far longer.
 
 ## Offset with mismatch
 
