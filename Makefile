@@ -40,3 +40,22 @@ plots:
 
 clean:
 	rm -rf build
+
+# LOGIC
+LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
+
+.PHONY: logic-reset logic-synth logic-lint
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_test.vvp tests/logic/reset_test.sv $(LOGIC_RTL)
+	vvp -n build/logic/reset_test.vvp | tee build/logic/reset_test.log
+	grep -q '^unknown_outputs = ' build/logic/reset_test.log
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log tests/logic/synth.ys
+	grep -m1 -E '^ +[0-9]+ cells' build/logic/synth.log
+
+logic-lint:
+	verilator --lint-only -Wall --top-module hibex_logic $(LOGIC_RTL)
