@@ -12,6 +12,7 @@ module cdr (
     input  logic [7:0]         ki,             // 2^-12 code an update
     input  logic [15:0]        lock_window,    // words
     input  logic               lock_clear,
+    input  logic               word_clean,     // no PRBS7 flag in this word
     output logic [5:0]         pi_gray,
     output logic [5:0]         code,
     output logic signed [15:0] frequency,
@@ -213,7 +214,10 @@ module cdr (
     assign at_target = code == phase[FRACTION +: 6] + scan_offset;
 
     // LOCK DETECTOR
-    // Lock when each direction took at least a quarter of the window's updates.
+    // Lock when each direction took at least a quarter of the updates of a window
+    // of clean PRBS7 words. The votes alone balance on noise as well as at the
+    // lock point, so they cannot tell that data is present. A flagged word drops
+    // lock and starts a new window.
     logic [15:0] window_words, updates, ups, downs;
     logic [15:0] updates_next, ups_next, downs_next;
     logic        window_end;
@@ -230,7 +234,7 @@ module cdr (
             ups          <= '0;
             downs        <= '0;
             lock         <= 1'b0;
-        end else if (clear || lock_clear) begin
+        end else if (clear || lock_clear || (votes_taken && !word_clean)) begin
             window_words <= '0;
             updates      <= '0;
             ups          <= '0;
@@ -242,7 +246,7 @@ module cdr (
                 updates      <= '0;
                 ups          <= '0;
                 downs        <= '0;
-                lock         <= updates_next != 0
+                    lock         <= updates_next != 0
                                 && {ups_next, 2'b00} >= 18'(updates_next)
                                 && {downs_next, 2'b00} >= 18'(updates_next);
             end else begin

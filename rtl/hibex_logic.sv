@@ -152,7 +152,7 @@ module hibex_logic (
     );
 
     // CLOCK RECOVERY
-    logic       scan_hold, at_target;
+    logic       scan_hold, at_target, word_clean;
     logic [5:0] scan_offset;
 
     cdr cdr (
@@ -168,6 +168,7 @@ module hibex_logic (
         .ki          (cdr_ki),
         .lock_window (lock_window),
         .lock_clear  (lock_clear),
+        .word_clean  (word_clean),
         .pi_gray     (pi_gray),
         .code        (pi_code),
         .frequency   (cdr_frequency),
@@ -187,6 +188,7 @@ module hibex_logic (
         .scan_relock         (scan_relock),
         .scan_dwell          (scan_dwell),
         .at_target           (at_target),
+        .word_clean          (word_clean),
         .sync                (prbs_sync),
         .errors              (prbs_errors),
         .words               (prbs_words),

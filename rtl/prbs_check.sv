@@ -10,6 +10,7 @@ module prbs_check (
     input  logic [15:0] scan_relock,      // words
     input  logic [15:0] scan_dwell,       // words
     input  logic        at_target,        // CDR code equals phase plus scan offset
+    output logic        word_clean,
     output logic        sync,
     output logic [15:0] errors,
     output logic [15:0] words,
@@ -36,6 +37,8 @@ module prbs_check (
             flags       = flags + 5'(mismatch[k]);
         end
     end
+
+    assign word_clean = flags == 0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) history <= '0;
