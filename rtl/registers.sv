@@ -81,8 +81,8 @@ module registers (
             cdr_timeout <= 16'd4000;
             lock_window <= 16'd256;
             scan_offset <= '0;
-            scan_relock <= 16'd256;
-            scan_dwell  <= 16'd1024;
+            scan_relock <= 16'd1024;
+            scan_dwell  <= 16'd256;
             cdr_kp      <= 9'd64;
             cdr_ki      <= 8'd16;
         end else begin
