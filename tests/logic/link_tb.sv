@@ -14,6 +14,7 @@ module link_tb;
     real   run_us        = 60.0;
     int    scan_points   = 0;
     int    seed          = 1;
+    real   offset_d1;
     real   slicer_offset [4] = '{0.012, -0.020, 0.006, -0.009};   // d0 d1 e0 e1
 
     localparam real UI = 625.0;
@@ -172,6 +173,7 @@ module link_tb;
         void'($value$plusargs("run_us=%f", run_us));
         void'($value$plusargs("scan=%d", scan_points));
         void'($value$plusargs("seed=%d", seed));
+        if ($value$plusargs("offset_d1=%f", offset_d1)) slicer_offset[1] = offset_d1;
         noise_seed  = seed;
         jitter_seed = seed + 1000;
 
