@@ -2,17 +2,17 @@
 module cdr (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic [15:0]        data,
-    input  logic [15:0]        edges,
+    input  logic [15:0]        next_data,      // clk_div4 domain, stable half a word before word_clk rises
+    input  logic [15:0]        next_edges,
     input  logic               clear,          // code and frequency to 0
     input  logic               track,          // 0 coasts on the stored frequency
     input  logic               scan_hold,      // proportional path and frequency update stopped
     input  logic signed [5:0]  scan_offset,
-    input  logic [8:0]         kp,             // 1/256 code
+    input  logic [6:0]         kp,             // 1/256 code, at most 64
     input  logic [7:0]         ki,             // 2^-12 code an update
     input  logic [15:0]        lock_window,    // words
     input  logic               lock_clear,
-    input  logic               word_clean,     // no PRBS7 flag in this word
+    input  logic               word_clean,     // no PRBS7 flag in the last word
     output logic [5:0]         pi_gray,
     output logic [5:0]         code,
     output logic signed [15:0] frequency,
@@ -21,26 +21,45 @@ module cdr (
 );
 
     localparam int FRACTION = 12;
-    localparam logic signed [13:0] ONE_CODE = 14'sd4096;
     localparam logic signed [13:0] FREQUENCY_LIMIT = 14'sd3072;
 
     // PHASE DETECTOR
+    // The votes are counted from the next word in the half word_clk period before
+    // it reaches the word register, in groups of four pairs, so the loop keeps its
+    // four-word latency and the decision at the update is a short add and compare.
+    function automatic logic [2:0] votes(input logic [15:0] data, input logic [15:0] edges,
+                                         input int first, input logic late);
+        logic [2:0] total;
+        total = '0;
+        for (int k = first; k < first + 4 && k < 15; k++)
+            if (data[k] != data[k + 1] && (edges[k] == data[k + 1]) == late)
+                total = total + 3'd1;
+        return total;
+    endfunction
+
+    logic [2:0] early_group [4];
+    logic [2:0] late_group [4];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            for (int g = 0; g < 4; g++) begin
+                early_group[g] <= '0;
+                late_group[g]  <= '0;
+            end
+        end else begin
+            for (int g = 0; g < 4; g++) begin
+                early_group[g] <= votes(next_data, next_edges, 4 * g, 1'b0);
+                late_group[g]  <= votes(next_data, next_edges, 4 * g, 1'b1);
+            end
+        end
+
     logic [4:0] early_votes, late_votes;
     logic       vote_up, vote_down;
 
-    always_comb begin
-        early_votes = '0;
-        late_votes  = '0;
-        for (int k = 0; k < 15; k++) begin
-            if (data[k] != data[k + 1]) begin
-                if (edges[k] == data[k]) early_votes = early_votes + 5'd1;
-                else                     late_votes  = late_votes + 5'd1;
-            end
-        end
-    end
-
-    assign vote_up   = early_votes > late_votes;
-    assign vote_down = late_votes > early_votes;
+    assign early_votes = (5'(early_group[0]) + 5'(early_group[1])) + (5'(early_group[2]) + 5'(early_group[3]));
+    assign late_votes  = (5'(late_group[0]) + 5'(late_group[1])) + (5'(late_group[2]) + 5'(late_group[3]));
+    assign vote_up     = early_votes > late_votes;
+    assign vote_down   = late_votes > early_votes;
 
     // UPDATE PHASE
     // The filter updates every fourth word, on the first word whose samples were
@@ -72,81 +91,71 @@ module cdr (
         else                decision = 2'sd0;
     end
 
-    // STAGE 1: PHASE STEPS AND FREQUENCIES
-    logic signed [13:0] step_up, step_down, step_zero;
-    logic signed [13:0] integral_up, integral_down;
-    logic signed [14:0] kp_scaled, ki_wide, sum_up, sum_down, freq_up, freq_down;
+    // STAGE 1: PHASE STEPS AND RAW FREQUENCIES
+    // kp is at most 64 (1/4 code) and the frequency at most 3/4 code an update,
+    // so a phase step never exceeds one code and needs no limit of its own.
+    logic signed [14:0] kp_scaled, ki_wide;
+    logic signed [14:0] step_up, step_down, step_zero;
+    logic signed [14:0] raw_up, raw_down;
 
-    assign kp_scaled = 15'(signed'({2'b00, kp, 4'b0000}));
+    assign kp_scaled = 15'(signed'({4'b0000, kp, 4'b0000}));
     assign ki_wide   = 15'(signed'({7'b0000000, ki}));
-    assign sum_up    = 15'(integral) + kp_scaled;
-    assign sum_down  = 15'(integral) - kp_scaled;
-    assign freq_up   = 15'(integral) + ki_wide;
-    assign freq_down = 15'(integral) - ki_wide;
-
-    function automatic logic signed [13:0] limit(input logic signed [14:0] value,
-                                                 input logic signed [13:0] bound);
-        if (value > 15'(bound))       return bound;
-        else if (value < -15'(bound)) return -bound;
-        else                          return value[13:0];
-    endfunction
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            step_up       <= '0;
-            step_down     <= '0;
-            step_zero     <= '0;
-            integral_up   <= '0;
-            integral_down <= '0;
+            step_up   <= '0;
+            step_down <= '0;
+            step_zero <= '0;
+            raw_up    <= '0;
+            raw_down  <= '0;
         end else if (clear) begin
-            step_up       <= '0;
-            step_down     <= '0;
-            step_zero     <= '0;
-            integral_up   <= '0;
-            integral_down <= '0;
+            step_up   <= '0;
+            step_down <= '0;
+            step_zero <= '0;
+            raw_up    <= '0;
+            raw_down  <= '0;
         end else if (step == 2'd0) begin
-            step_up       <= limit(sum_up, ONE_CODE);
-            step_down     <= limit(sum_down, ONE_CODE);
-            step_zero     <= integral;
-            integral_up   <= limit(freq_up, FREQUENCY_LIMIT);
-            integral_down <= limit(freq_down, FREQUENCY_LIMIT);
+            step_up   <= 15'(integral) + kp_scaled;
+            step_down <= 15'(integral) - kp_scaled;
+            step_zero <= 15'(integral);
+            raw_up    <= 15'(integral) + ki_wide;
+            raw_down  <= 15'(integral) - ki_wide;
         end
 
-    // STAGE 2: PHASES AND TARGET CODES
-    logic [FRACTION + 5:0] phase_up, phase_down, phase_zero;
-    logic [5:0]            target_up, target_down, target_zero;
-    logic [FRACTION + 5:0] next_up, next_down, next_zero;
+    // STAGE 2: PHASES AND LIMITED FREQUENCIES
+    function automatic logic signed [13:0] limit(input logic signed [14:0] value);
+        if (value > 15'(FREQUENCY_LIMIT))       return FREQUENCY_LIMIT;
+        else if (value < -15'(FREQUENCY_LIMIT)) return -FREQUENCY_LIMIT;
+        else                                    return value[13:0];
+    endfunction
 
-    assign next_up   = phase + (FRACTION + 6)'(step_up);
-    assign next_down = phase + (FRACTION + 6)'(step_down);
-    assign next_zero = phase + (FRACTION + 6)'(step_zero);
+    logic [FRACTION + 5:0] phase_up, phase_down, phase_zero;
+    logic signed [13:0]    integral_up, integral_down;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            phase_up    <= '0;
-            phase_down  <= '0;
-            phase_zero  <= '0;
-            target_up   <= '0;
-            target_down <= '0;
-            target_zero <= '0;
+            phase_up      <= '0;
+            phase_down    <= '0;
+            phase_zero    <= '0;
+            integral_up   <= '0;
+            integral_down <= '0;
         end else if (clear) begin
-            phase_up    <= '0;
-            phase_down  <= '0;
-            phase_zero  <= '0;
-            target_up   <= '0;
-            target_down <= '0;
-            target_zero <= '0;
+            phase_up      <= '0;
+            phase_down    <= '0;
+            phase_zero    <= '0;
+            integral_up   <= '0;
+            integral_down <= '0;
         end else if (step == 2'd1) begin
-            phase_up    <= next_up;
-            phase_down  <= next_down;
-            phase_zero  <= next_zero;
-            target_up   <= next_up[FRACTION +: 6] + scan_offset;
-            target_down <= next_down[FRACTION +: 6] + scan_offset;
-            target_zero <= next_zero[FRACTION +: 6] + scan_offset;
+            phase_up      <= phase + (FRACTION + 6)'(step_up);
+            phase_down    <= phase + (FRACTION + 6)'(step_down);
+            phase_zero    <= phase + (FRACTION + 6)'(step_zero);
+            integral_up   <= limit(raw_up);
+            integral_down <= limit(raw_down);
         end
 
     // STAGE 3: APPLIED CODES
-    // The applied code moves one step toward its target, the short way round.
+    // The applied code moves one step toward the phase's code plus the scan
+    // offset, the short way round.
     function automatic logic [5:0] toward(input logic [5:0] from, input logic [5:0] target);
         logic [5:0] distance;
         distance = target - from;
@@ -167,9 +176,9 @@ module cdr (
             code_down <= '0;
             code_zero <= '0;
         end else if (step == 2'd2) begin
-            code_up   <= toward(code, target_up);
-            code_down <= toward(code, target_down);
-            code_zero <= toward(code, target_zero);
+            code_up   <= toward(code, phase_up[FRACTION +: 6] + scan_offset);
+            code_down <= toward(code, phase_down[FRACTION +: 6] + scan_offset);
+            code_zero <= toward(code, phase_zero[FRACTION +: 6] + scan_offset);
         end
 
     // UPDATE
@@ -217,15 +226,24 @@ module cdr (
     // Lock when each direction took at least a quarter of the updates of a window
     // of clean PRBS7 words. The votes alone balance on noise as well as at the
     // lock point, so they cannot tell that data is present. A flagged word drops
-    // lock and starts a new window.
+    // lock and starts a new window. The counts follow the update by one word.
     logic [15:0] window_words, updates, ups, downs;
-    logic [15:0] updates_next, ups_next, downs_next;
-    logic        window_end;
+    logic        counted, counted_up, counted_down;
+    logic        window_end, balanced;
 
-    assign updates_next = updates + 16'(update);
-    assign ups_next     = ups + 16'(update && decision == 2'sd1);
-    assign downs_next   = downs + 16'(update && decision == -2'sd1);
-    assign window_end   = window_words + 16'd1 >= lock_window;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            counted      <= 1'b0;
+            counted_up   <= 1'b0;
+            counted_down <= 1'b0;
+        end else begin
+            counted      <= update && votes_taken;
+            counted_up   <= update && decision == 2'sd1;
+            counted_down <= update && decision == -2'sd1;
+        end
+
+    assign window_end = window_words >= lock_window - 16'd1 || lock_window == 16'd0;
+    assign balanced   = updates != 0 && {ups, 2'b00} >= 18'(updates) && {downs, 2'b00} >= 18'(updates);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -246,14 +264,12 @@ module cdr (
                 updates      <= '0;
                 ups          <= '0;
                 downs        <= '0;
-                    lock         <= updates_next != 0
-                                && {ups_next, 2'b00} >= 18'(updates_next)
-                                && {downs_next, 2'b00} >= 18'(updates_next);
+                lock         <= balanced;
             end else begin
                 window_words <= window_words + 16'd1;
-                updates      <= updates_next;
-                ups          <= ups_next;
-                downs        <= downs_next;
+                updates      <= updates + 16'(counted);
+                ups          <= ups + 16'(counted_up);
+                downs        <= downs + 16'(counted_down);
             end
         end
 

@@ -7,7 +7,9 @@ module deser_8to16 (
     input  logic [7:0]  eword,
     output logic        word_clk,
     output logic [15:0] data,
-    output logic [15:0] edges
+    output logic [15:0] edges,
+    output logic [15:0] next_data,      // the next word, for the half period before word_clk rises
+    output logic [15:0] next_edges
 );
 
     // CLK_DIV4 RESET SYNCHRONISER
@@ -45,6 +47,9 @@ module deser_8to16 (
             held_data   <= {dword, first_data};
             held_edges  <= {eword, first_edges};
         end
+
+    assign next_data  = held_data;
+    assign next_edges = held_edges;
 
     // WORD REGISTER
     always_ff @(posedge word_clk or negedge word_rst_n)

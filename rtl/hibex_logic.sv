@@ -35,7 +35,7 @@ module hibex_logic (
     assign word_rst_n = word_rst_sync[1];
 
     // WORDS
-    logic [15:0] data, edges;
+    logic [15:0] data, edges, next_data, next_edges;
 
     deser_8to16 deser (
         .clk_div4   (clk_div4),
@@ -45,7 +45,9 @@ module hibex_logic (
         .eword      (eword),
         .word_clk   (word_clk),
         .data       (data),
-        .edges      (edges)
+        .edges      (edges),
+        .next_data  (next_data),
+        .next_edges (next_edges)
     );
 
     // REGISTERS
@@ -53,7 +55,7 @@ module hibex_logic (
     logic [15:0] agc_wait, cal_settle, cal_timeout, cdr_timeout, lock_window;
     logic [15:0] scan_relock, scan_dwell;
     logic [5:0]  scan_offset_setting;
-    logic [8:0]  cdr_kp;
+    logic [6:0]  cdr_kp;
     logic [7:0]  cdr_ki;
 
     logic        lock, pass, prbs_sync, scan_busy, scan_done;
@@ -158,8 +160,8 @@ module hibex_logic (
     cdr cdr (
         .clk         (word_clk),
         .rst_n       (word_rst_n),
-        .data        (data),
-        .edges       (edges),
+        .next_data   (next_data),
+        .next_edges  (next_edges),
         .clear       (cdr_clear),
         .track       (cdr_track),
         .scan_hold   (scan_hold),

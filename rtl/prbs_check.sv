@@ -26,23 +26,29 @@ module prbs_check (
     logic [6:0]  history;
     logic [22:0] stream;
     logic [15:0] mismatch;
-    logic [4:0]  flags;
+    logic [4:0]  word_flags, flags;
 
     assign stream = {data, history};
 
     always_comb begin
-        flags = '0;
+        word_flags = '0;
         for (int k = 0; k < 16; k++) begin
             mismatch[k] = data[k] ^ stream[k] ^ stream[k + 1];
-            flags       = flags + 5'(mismatch[k]);
+            word_flags  = word_flags + 5'(mismatch[k]);
         end
     end
 
-    assign word_clean = flags == 0;
-
+    // The flags are held for a word, so the counters add a registered value.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) history <= '0;
-        else        history <= data[15:9];
+        if (!rst_n) begin
+            history <= '0;
+            flags   <= '0;
+        end else begin
+            history <= data[15:9];
+            flags   <= word_flags;
+        end
+
+    assign word_clean = flags == 0;
 
     // SYNC
     logic [1:0] clean_words, flagged_words;
@@ -84,8 +90,8 @@ module prbs_check (
     // MARGIN SCAN
     // The code moves to the offset and back one step an update, with the CDR's
     // proportional path and frequency update stopped and its stored frequency
-    // still applied. Counting starts four words after the code arrives, once the
-    // words sampled at the new code reach the checker.
+    // still applied. Counting starts five words after the code arrives, once the
+    // words sampled at the new code reach the held flags.
     typedef enum logic [2:0] {IDLE, RELOCK, OUTWARD, GUARD, DWELL, BACK} scan_t;
 
     scan_t       scan;
@@ -130,7 +136,7 @@ module prbs_check (
 
                 GUARD: begin
                     scan_words <= scan_words_next;
-                    if (scan_words_next == 16'd4) begin
+                    if (scan_words_next == 16'd5) begin
                         scan       <= DWELL;
                         scan_words <= '0;
                     end

@@ -42,7 +42,7 @@ module registers (
     output logic [5:0]  scan_offset,
     output logic [15:0] scan_relock,
     output logic [15:0] scan_dwell,
-    output logic [8:0]  cdr_kp,
+    output logic [6:0]  cdr_kp,
     output logic [7:0]  cdr_ki
 );
 
@@ -83,7 +83,7 @@ module registers (
             scan_offset <= '0;
             scan_relock <= 16'd1024;
             scan_dwell  <= 16'd256;
-            cdr_kp      <= 9'd64;
+            cdr_kp      <= 7'd64;
             cdr_ki      <= 8'd16;
         end else begin
             restart    <= write && address == CONTROL && write_data[1];
@@ -100,7 +100,7 @@ module registers (
                     SCAN_OFFSET: scan_offset <= write_data[5:0];
                     SCAN_RELOCK: scan_relock <= write_data;
                     SCAN_DWELL:  scan_dwell  <= write_data;
-                    CDR_KP:      cdr_kp      <= write_data[8:0];
+                    CDR_KP:      cdr_kp      <= write_data > 16'd64 ? 7'd64 : write_data[6:0];
                     CDR_KI:      cdr_ki      <= write_data[7:0];
                     default: ;
                 endcase
@@ -130,7 +130,7 @@ module registers (
             SCAN_OFFSET:   selected = {10'd0, scan_offset};
             SCAN_RELOCK:   selected = scan_relock;
             SCAN_DWELL:    selected = scan_dwell;
-            CDR_KP:        selected = {7'd0, cdr_kp};
+            CDR_KP:        selected = {9'd0, cdr_kp};
             CDR_KI:        selected = {8'd0, cdr_ki};
             default:       selected = '0;
         endcase
