@@ -44,7 +44,7 @@ clean:
 # LOGIC
 LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
 
-.PHONY: logic-reset logic-synth logic-lint
+.PHONY: logic-reset logic-synth logic-lint logic-timing
 
 logic-reset:
 	mkdir -p build/logic
@@ -59,3 +59,13 @@ logic-synth:
 
 logic-lint:
 	verilator --lint-only -Wall --top-module hibex_logic $(LOGIC_RTL)
+
+# Pre-placement estimate at the slow corner; the stock flow does the real timing.
+SS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+logic-timing:
+	mkdir -p build/logic
+	cp $(SS_LIB) build/logic/ss.lib
+	yosys -q -l build/logic/map_ss.log tests/logic/map_ss.ys
+	openroad -no_splash -exit tests/logic/timing_estimate.tcl | tee build/logic/timing_estimate.log
+	grep -q '^worst slack max' build/logic/timing_estimate.log

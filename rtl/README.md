@@ -23,7 +23,7 @@ The logic turns the 8 data and 8 edge bits that the slice delivers at 200 MHz in
 | reg_write | in | 1 | register write strobe, sampled on word_clk |
 | reg_address | in | 5 | register address, sampled on word_clk |
 | reg_write_data | in | 16 | register write data |
-| reg_read_data | out | 16 | the register addressed at the previous word_clk rising edge |
+| reg_read_data | out | 16 | the register addressed at the last word_clk rising edge |
 | word_clk | out | 1 | clk_div4 / 2, 100 MHz |
 | pi_gray | out | 6 | interpolator code, Gray |
 | offset_dac | out | 6 | offset DAC code, sign-magnitude |
@@ -66,9 +66,9 @@ rst_n clears every flop asynchronously, so the outputs are defined from the mome
 
 ## Words
 
-dword and eword are captured on every rising edge of clk_div4. The capture on the edge where word_clk rises is the earlier half of a word (bits 7..0) and the next capture is the later half (bits 15..8). The pair is moved into a holding register on the clk_div4 edge where word_clk falls, and read into the word register on the next word_clk rising edge, half a word_clk period later, so that transfer has 5 ns of setup and hold. In the word, data[0] is the earliest bit, data[2k] comes from slicer d0 and data[2k+1] from d1, edge[2k] from e0 and edge[2k+1] from e1, and edge bit k lies between data bits k and k+1.
+dword and eword are captured on every rising edge of clk_div4. The capture on the edge where word_clk rises is the earlier half of a word (bits 7..0) and the next capture is the later half (bits 15..8). The pair is moved into a holding register on the clk_div4 edge where word_clk falls, and read into the word register on the next word_clk rising edge, half a word_clk period later. The CDR counts its votes from the holding register in that half period (a 5 ns path from clk_div4 to word_clk), so they are registered together with the word. In the word, data[0] is the earliest bit, data[2k] comes from slicer d0 and data[2k+1] from d1, edge[2k] from e0 and edge[2k+1] from e1, and edge bit k lies between data bits k and k+1.
 
-A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches the word register completely at edge n+3: the captures at clk_div4 edges n+2 and n+2.5 hold samples taken 9.7 to 18.5 ns after the change (the deserialiser presents a sample 6.5 to 10.3 ns after it is taken), and the interpolator settles within two clock periods (2.5 ns).
+A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches the word register completely at edge n+3. That word holds the captures at clk_div4 edges n+2 and n+2.5, whose samples were taken 9.7 to 18.5 ns after the change, because the deserialiser presents a sample 6.5 to 10.3 ns after it is taken. The interpolator settles within two clock periods (2.5 ns). The word before it (edges n+1 and n+1.5) holds samples taken from 0.3 ns before the change, so it is never used to judge the new code.
 
 ## Sequencer
 
@@ -101,32 +101,34 @@ cal_fail = 1 with error codes 2 to 6. An error holds the sequencer in FAIL until
 
 Calibration runs in CAL with the CTLE input isolated, first for the offset DAC, then for the trims of d0, d1, e0 and e1 in that order. All trims are 0 during the DAC search, and the DAC keeps its result during the trim searches. Each search works on the signed value (DAC -31..+31, trim -15..+15) and converts it to sign-magnitude at the output (bit 5 or bit 4 set for a negative value).
 
-A measurement waits CAL_SETTLE words after the code is written and then counts the ones among 64 decisions: every bit of two words for the DAC (the four slicers together), the 8 bits of the slicer being trimmed in each of eight words for a trim. More than 32 ones means the input plus the code is positive. Each search measures the most negative code (which must read positive in at most 32 decisions) and the most positive (which must read more than 32), and fails with that target's error code otherwise. It then halves the interval between the last code that read negative and the last that read positive until they are adjacent, and keeps whichever of the two has its count of ones nearer 32 (the negative one on a tie). A DAC search takes 8 measurements and a trim search 7.
+A measurement waits CAL_SETTLE words plus one after the code is written and then counts the ones among 64 decisions: every bit of two words for the DAC (the four slicers together), the 8 bits of the slicer being trimmed in each of eight words for a trim. More than 32 ones means the input plus the code is positive. Each search measures the most negative code (which must read positive in at most 32 decisions) and the most positive (which must read more than 32), and fails with that target's error code otherwise. It then halves the interval between the last code that read negative and the last that read positive until they are adjacent, and keeps whichever of the two has its count of ones nearer 32 (the negative one on a tie). A DAC search takes 8 measurements and a trim search 7, and a measurement takes CAL_SETTLE plus 6 words for the DAC and plus 12 for a trim, so a calibration takes about 670 words at the reset values.
 
 ## CDR
 
-The phase detector takes the 15 edge bits of the newest word that lie between two data bits of that word. Where the two data bits differ, an edge bit equal to the earlier data bit is an early vote and one equal to the later data bit a late vote. The decision is +1 when early votes outnumber late votes, -1 when late votes outnumber early votes, and 0 otherwise. A higher binary code samples later, so +1 moves the code up.
+The phase detector takes the 15 edge bits of a word that lie between two data bits of the same word. Where the two data bits differ, an edge bit equal to the earlier data bit is an early vote and one equal to the later data bit a late vote. The decision is +1 when early votes outnumber late votes, -1 when late votes outnumber early votes, and 0 otherwise. A higher binary code samples later, so +1 moves the code up.
 
-The filter updates once every four words, on the word in which the newest code has reached the word register (see Words). Its phase register holds 6 integer bits (the code) and 12 fractional bits, and its frequency register holds a signed value in 2^-12 code a update. An update adds KP times the decision plus the frequency to the phase, limited to one code either way, and adds KI times the decision to the frequency, limited to +-3072 (0.75 code an update). So the code moves at most one step every four words, which is 1/32 UI in 40 ns or 7.8e5 UI/s, and the frequency register reaches 5.9e5 UI/s (0.75 code an update), above the 4.8e5 UI/s (0.61 code an update) of 300 ppm. The code wraps from 63 to 0. The applied code moves one step an update toward the phase's code plus the scan offset, so a scan offset is reached one step at a time. pi_gray is the Gray code of the applied code.
+The filter updates once every four words, on the first word whose samples were all taken at the last code (edge n+4 for a code written at edge n, see Words). Its phase register holds 6 integer bits (the code) and 12 fractional bits, and its frequency register a signed value in units of 2^-12 code an update. An update adds KP times the decision plus the frequency to the phase and KI times the decision to the frequency. The frequency is limited to +-3072 (0.75 code an update) and KP to 64 (1/4 code), so a phase step never exceeds one code. The code therefore moves at most one step every four words, which is 1/32 UI in 40 ns or 7.8e5 UI/s, and the frequency register reaches 5.9e5 UI/s, above the 4.8e5 UI/s (0.61 code an update) of 300 ppm. The code wraps from 63 to 0. The three words between updates compute the results for the three possible decisions, so the update itself is a selection.
 
-Lock is judged over LOCK_WINDOW words of tracking. The window counts the updates, those with decision +1 and those with decision -1, and reports lock at its end when each direction took at least a quarter of the updates. Tracking at the lock point, the decisions alternate, while during acquisition, or with a frequency the integral has not yet taken up, they fall mostly on one side, and with no data there are no decisions at all. STATUS.lock holds the result of the last whole window and is cleared whenever the sequencer enters CDR.
+The applied code (pi_gray is its Gray code) moves one step an update toward the phase's code plus the scan offset, the short way round. Outside a scan it equals the phase's code.
+
+Lock is judged over LOCK_WINDOW words of tracking. The window counts the updates and those with decision +1 and -1, and at its end reports lock when each direction took at least a quarter of the updates. Every word of the window must also be clean PRBS7 (no checker flag), and a flagged word clears lock and starts a new window. The balance shows that the loop has settled and that the frequency register has taken up any offset, while the clean words show that data is present. On noise alone the votes balance as well, so the checker is what rejects a link without data. STATUS.lock holds the result of the last whole window and is cleared whenever the sequencer changes state. The lock detector needs PRBS7 on the link during training.
 
 ## PRBS checker and margin scan
 
-The checker predicts every bit of the word from the received bits 6 and 7 places earlier (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) and flags each bit that differs, so one wrong bit is flagged up to three times and an inverted stream is flagged at every bit. It is in sync (STATUS.prbs_sync) after four consecutive words with no flag and out of sync after four consecutive words with one. In READY, outside a scan, PRBS_ERRORS adds the flags of every word and PRBS_WORDS counts the words. Both saturate at 65535, and a write to PRBS_ERRORS clears both.
+The checker predicts every bit of the word from the received bits 6 and 7 places earlier (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) and flags each bit that differs, so one wrong bit is flagged up to three times and an inverted stream is flagged at every bit. The flags of a word are held for one word before anything uses them. The checker is in sync (STATUS.prbs_sync) after four consecutive words with no flag and out of sync after four consecutive words with one. In READY, outside a scan, PRBS_ERRORS adds the flags of every word and PRBS_WORDS counts the words. Both saturate at 65535, and a write to PRBS_ERRORS clears both.
 
 A scan point is started in READY by writing CONTROL.scan_start with the offset in SCAN_OFFSET (signed, -32..+31 codes, 1/32 UI a code). It clears SCAN_ERRORS and runs:
 
 1. The CDR tracks for SCAN_RELOCK words.
 2. The CDR's proportional path and frequency update stop, while its stored frequency is still added to the phase, and the applied code moves to the phase's code plus the offset, one step an update.
-3. After four more words, SCAN_ERRORS adds the flags of SCAN_DWELL words.
+3. After five more words, SCAN_ERRORS adds the flags of SCAN_DWELL words.
 4. The applied code moves back to the phase's code one step an update, the CDR tracks again, and STATUS.scan_done is set.
 
-STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits.
+STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 fractional units. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return; SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
 
 ## Registers
 
-Writes take effect on the word_clk rising edge where reg_write is 1. reg_read_data shows the register addressed at the previous rising edge. Unlisted addresses read 0 and ignore writes. Times are in words, and a time of 0 acts as 1.
+Writes take effect on the word_clk rising edge where reg_write is 1. At every word_clk rising edge reg_read_data takes the value that the register selected by reg_address held before that edge. Unlisted addresses read 0 and ignore writes. Times are in words, and a time of 0 acts as 1 except where noted.
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -144,11 +146,11 @@ Writes take effect on the word_clk rising edge where reg_write is 1. reg_read_da
 | 0x0B | CAL_SETTLE | [15:0] words between a calibration code and its count | 8 | rw |
 | 0x0C | CAL_TIMEOUT | [15:0] words allowed in CAL | 2000 | rw |
 | 0x0D | CDR_TIMEOUT | [15:0] words allowed in CDR | 4000 | rw |
-| 0x0E | LOCK_WINDOW | [15:0] words in a lock window | 256 | rw |
+| 0x0E | LOCK_WINDOW | [15:0] words in a lock window, at least 8 for a lock | 256 | rw |
 | 0x0F | SCAN_OFFSET | [5:0] signed code offset of a scan point | 0x0000 | rw |
-| 0x10 | SCAN_RELOCK | [15:0] words of tracking before a scan point | 256 | rw |
-| 0x11 | SCAN_DWELL | [15:0] words counted at a scan point | 1024 | rw |
-| 0x12 | CDR_KP | [8:0] proportional step, 1/256 code | 64 | rw |
+| 0x10 | SCAN_RELOCK | [15:0] words of tracking before a scan point | 1024 | rw |
+| 0x11 | SCAN_DWELL | [15:0] words counted at a scan point | 256 | rw |
+| 0x12 | CDR_KP | [6:0] proportional step, 1/256 code; a write above 64 stores 64 | 64 | rw |
 | 0x13 | CDR_KI | [7:0] frequency step, 2^-12 code an update | 16 | rw |
 
-The reset times suit 1.6 Gb/s. AGC_WAIT is 4 us against the gain loop's 2 us settling. A calibration takes about 500 words at CAL_SETTLE = 8. Acquisition from the farthest code takes about 130 updates, and at 300 ppm the frequency register needs about 160 updates to take up the offset, both well inside CDR_TIMEOUT (40 us). KP = 64 (1/4 code) leaves room within the one-code limit for the 0.61 code an update that 300 ppm needs.
+The reset times suit 1.6 Gb/s. AGC_WAIT is 4 us against the gain loop's 2 us settling. A calibration takes about 670 words against CAL_TIMEOUT = 2000. The farthest lock point is 16 codes away (lock points repeat every 32 codes, one UI), which the proportional path alone covers in 64 updates, and at 300 ppm the frequency register needs about 160 updates to take up the offset. Both are well inside CDR_TIMEOUT (40 us) with a 256-word lock window. KP = 64 (1/4 code) leaves room within the one-code limit for the 0.61 code an update that 300 ppm needs.
