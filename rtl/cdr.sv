@@ -66,15 +66,15 @@ module cdr (
     // all taken at the last code. The three words in between compute the
     // candidate results for the three decisions, one stage a word, to keep every
     // path short.
-    logic [1:0] step;
+    logic [1:0] stage;
     logic       update;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)     step <= '0;
-        else if (clear) step <= '0;
-        else            step <= step + 2'd1;
+        if (!rst_n)     stage <= '0;
+        else if (clear) stage <= '0;
+        else            stage <= stage + 2'd1;
 
-    assign update = step == 2'd3;
+    assign update = stage == 2'd3;
 
     // LOOP STATE
     logic        [FRACTION + 5:0] phase;
@@ -114,7 +114,7 @@ module cdr (
             step_zero <= '0;
             raw_up    <= '0;
             raw_down  <= '0;
-        end else if (step == 2'd0) begin
+        end else if (stage == 2'd0) begin
             step_up   <= 15'(integral) + kp_scaled;
             step_down <= 15'(integral) - kp_scaled;
             step_zero <= 15'(integral);
@@ -145,7 +145,7 @@ module cdr (
             phase_zero    <= '0;
             integral_up   <= '0;
             integral_down <= '0;
-        end else if (step == 2'd1) begin
+        end else if (stage == 2'd1) begin
             phase_up      <= phase + (FRACTION + 6)'(step_up);
             phase_down    <= phase + (FRACTION + 6)'(step_down);
             phase_zero    <= phase + (FRACTION + 6)'(step_zero);
@@ -175,7 +175,7 @@ module cdr (
             code_up   <= '0;
             code_down <= '0;
             code_zero <= '0;
-        end else if (step == 2'd2) begin
+        end else if (stage == 2'd2) begin
             code_up   <= toward(code, phase_up[FRACTION +: 6] + scan_offset);
             code_down <= toward(code, phase_down[FRACTION +: 6] + scan_offset);
             code_zero <= toward(code, phase_zero[FRACTION +: 6] + scan_offset);

@@ -64,6 +64,8 @@ Every output comes straight from a flop (reg_read_data too), so none of them gli
 
 rst_n clears every flop asynchronously, so the outputs are defined from the moment it is asserted, with or without a clock. Its release is synchronised twice: by two flops on clk_div4, which then let word_clk start toggling, and by two flops on word_clk, which release the rest of the logic. The first word_clk rising edge comes on the third clk_div4 rising edge after rst_n is released, and the third word_clk rising edge (the seventh clk_div4 rising edge) is the first that the rest of the logic acts on. word_clk is low while rst_n is low. div_rst is not the logic's: it comes from power-on reset and must be released before rst_n.
 
+In simulation the clears act on the falling edge of rst_n, so a testbench must drive rst_n high and then low rather than start it low.
+
 ## Words
 
 dword and eword are captured on every rising edge of clk_div4. The capture on the edge where word_clk rises is the earlier half of a word (bits 7..0) and the next capture is the later half (bits 15..8). The pair is moved into a holding register on the clk_div4 edge where word_clk falls, and read into the word register on the next word_clk rising edge, half a word_clk period later. The CDR counts its votes from the holding register in that half period (a 5 ns path from clk_div4 to word_clk), so they are registered together with the word. In the word, data[0] is the earliest bit, data[2k] comes from slicer d0 and data[2k+1] from d1, edge[2k] from e0 and edge[2k+1] from e1, and edge bit k lies between data bits k and k+1.
