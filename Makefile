@@ -44,13 +44,19 @@ clean:
 # LOGIC
 LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
 
-.PHONY: logic-reset logic-synth logic-lint logic-timing
+.PHONY: logic-reset logic-prbs logic-synth logic-lint logic-timing
 
 logic-reset:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/reset_test.vvp tests/logic/reset_test.sv $(LOGIC_RTL)
 	vvp -n build/logic/reset_test.vvp | tee build/logic/reset_test.log
 	grep -q '^unknown_outputs = ' build/logic/reset_test.log
+
+logic-prbs:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/prbs_check_test.vvp tests/logic/prbs_check_test.sv rtl/prbs_check.sv
+	vvp -n build/logic/prbs_check_test.vvp | tee build/logic/prbs_check_test.log
+	grep -q '^failures = 0$$' build/logic/prbs_check_test.log
 
 logic-synth:
 	mkdir -p build/logic

@@ -23,6 +23,8 @@ module prbs_check (
 
     // CHECKER
     // b[n] = b[n-6] xor b[n-7], predicted from the received bits, earliest bit in data[0].
+    // The prediction is met by a stream stuck at zero, so a bit that ends a run of
+    // seven zeros, which PRBS7 never holds, is flagged as well.
     logic [6:0]  history;
     logic [22:0] stream;
     logic [15:0] mismatch;
@@ -33,7 +35,7 @@ module prbs_check (
     always_comb begin
         word_flags = '0;
         for (int k = 0; k < 16; k++) begin
-            mismatch[k] = data[k] ^ stream[k] ^ stream[k + 1];
+            mismatch[k] = (data[k] ^ stream[k] ^ stream[k + 1]) || stream[k + 7 -: 7] == 7'd0;
             word_flags  = word_flags + 5'(mismatch[k]);
         end
     end
