@@ -117,7 +117,7 @@ Lock is judged over LOCK_WINDOW words of tracking. The window counts the updates
 
 ## PRBS checker and margin scan
 
-The checker predicts every bit of the word from the received bits 6 and 7 places earlier (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) and flags each bit that differs, so one wrong bit is flagged up to three times and an inverted stream is flagged at every bit. The flags of a word are held for one word before anything uses them. The checker is in sync (STATUS.prbs_sync) after four consecutive words with no flag and out of sync after four consecutive words with one. In READY, outside a scan, PRBS_ERRORS adds the flags of every word and PRBS_WORDS counts the words. Both saturate at 65535, and a write to PRBS_ERRORS clears both.
+The checker predicts every bit of the word from the received bits 6 and 7 places earlier (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) and flags each bit that differs, so one wrong bit is flagged up to three times and an inverted stream is flagged at every bit. A stream stuck at zero meets that prediction, so a bit that ends a run of seven zeros, which PRBS7 never holds, is flagged as well. The flags of a word are held for one word before anything uses them. The checker is in sync (STATUS.prbs_sync) after four consecutive words with no flag and out of sync after four consecutive words with one. In READY, outside a scan, PRBS_ERRORS adds the flags of every word and PRBS_WORDS counts the words. Both saturate at 65535, and a write to PRBS_ERRORS clears both.
 
 A scan point is started in READY by writing CONTROL.scan_start with the offset in SCAN_OFFSET (signed, -32..+31 codes, 1/32 UI a code). It clears SCAN_ERRORS and runs:
 

@@ -20,6 +20,7 @@ We judge lock from two facts over a window of words: the decisions went both way
 |---|---|---|
 | Lint | `make logic-lint` (verilator 5.046 `--lint-only -Wall`) | no warnings, no waivers |
 | Reset test | `make logic-reset` (Icarus 13.0, `-g2012`) | `unknown_outputs = 0` over 36 checks, `word_clk_edges_in_reset = 0` |
+| PRBS7 checker | `make logic-prbs` (Icarus) | `failures = 0`, `cases = 5` (PRBS7 twice, inverted, stuck at zero, stuck at one) |
 | Generic synthesis | `make logic-synth` (Yosys 0.69, read_slang) | 4703 cells, no latches, no conflicting drivers |
 | Timing estimate | `make logic-timing` | see below |
 
@@ -47,6 +48,7 @@ The timing estimate (`make logic-timing`) maps the logic onto sky130_fd_sc_hd at
 
 ## Design failures
 
+- **A stream stuck at zero read as clean PRBS7.** The self-synchronising prediction b[n] = b[n-6] xor b[n-7] holds for all zeros, so a dead link would have counted no errors. The checker now also flags a bit that ends a run of seven zeros. `make logic-prbs` fails its zeros case against the earlier checker and passes now.
 - **False lock without data.** The first lock detector looked only at the balance of the decisions. With the input at rest the slicers decide on noise, the votes balance, and a late-data run locked at 11.9 us with data due at 12 us. Lock now also needs a window of words without a PRBS7 flag, and a flagged word restarts the window.
 - **Calibration passed through in the second pass.** offset_cal still showed the first pass's result in the first word of the second CAL, while it was taking cal_start, so the sequencer would have gone straight to CDR. The sequencer ignores done and fail in the first word of CAL. This was found by reading the code before any run.
 - **Search arithmetic too deep.** Counting the ones, choosing the next interval and converting to sign-magnitude in one word took 20 ns at ss in the first timing estimate. The search now takes one step of arithmetic a word (APPLY, SETTLE, COUNT, DECIDE, NEXT).
