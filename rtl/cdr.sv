@@ -129,6 +129,20 @@ module cdr (
         else                                    return value[13:0];
     endfunction
 
+    // The code bits are added both ways and chosen by the fraction's carry, which
+    // keeps this stage to a 12-bit add.
+    function automatic logic [FRACTION + 5:0] advance(input logic [FRACTION + 5:0] from,
+                                                      input logic signed [14:0] amount);
+        logic [FRACTION + 5:0] extended;
+        logic [FRACTION:0]     fraction;
+        logic [5:0]            whole, whole_carried;
+        extended      = (FRACTION + 6)'(amount);
+        fraction      = {1'b0, from[FRACTION - 1:0]} + {1'b0, extended[FRACTION - 1:0]};
+        whole         = from[FRACTION +: 6] + extended[FRACTION +: 6];
+        whole_carried = from[FRACTION +: 6] + extended[FRACTION +: 6] + 6'd1;
+        return {fraction[FRACTION] ? whole_carried : whole, fraction[FRACTION - 1:0]};
+    endfunction
+
     logic [FRACTION + 5:0] phase_up, phase_down, phase_zero;
     logic signed [13:0]    integral_up, integral_down;
 
@@ -146,9 +160,9 @@ module cdr (
             integral_up   <= '0;
             integral_down <= '0;
         end else if (stage == 2'd1) begin
-            phase_up      <= phase + (FRACTION + 6)'(step_up);
-            phase_down    <= phase + (FRACTION + 6)'(step_down);
-            phase_zero    <= phase + (FRACTION + 6)'(step_zero);
+            phase_up      <= advance(phase, step_up);
+            phase_down    <= advance(phase, step_down);
+            phase_zero    <= advance(phase, step_zero);
             integral_up   <= limit(raw_up);
             integral_down <= limit(raw_down);
         end

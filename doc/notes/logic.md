@@ -21,7 +21,7 @@ We judge lock from two facts over a window of words: the decisions went both way
 | Lint | `make logic-lint` (verilator 5.046 `--lint-only -Wall`) | no warnings, no waivers |
 | Reset test | `make logic-reset` (Icarus 13.0, `-g2012`) | `unknown_outputs = 0` over 36 checks, `word_clk_edges_in_reset = 0` |
 | PRBS7 checker | `make logic-prbs` (Icarus) | `failures = 0`, `cases = 5` (PRBS7 twice, inverted, stuck at zero, stuck at one) |
-| Generic synthesis | `make logic-synth` (Yosys 0.69, read_slang) | 4703 cells, no latches, no conflicting drivers |
+| Generic synthesis | `make logic-synth` (Yosys 0.69, read_slang) | 4791 generic cells, no latches, no conflicting drivers |
 | Timing estimate | `make logic-timing` | see below |
 
 The reset test asserts rst_n with no clock, checks every output, starts clk_div4 with rst_n still low, checks again, releases rst_n between clock edges and runs about 620 words, reading all 32 register addresses on the way.
@@ -44,7 +44,7 @@ A scan of 40 points from -20 to +19 codes (`+scan=40 +run_us=35`, reset SCAN_REL
 
 With `tests/faults/cdr_votes.patch` applied to a copy, the same testbench never locks and ends in FAIL with error 7 (NO_DATA) after CDR_TIMEOUT.
 
-The timing estimate (`make logic-timing`) maps the logic onto sky130_fd_sc_hd at ss, 100 °C and 1.60 V with Yosys and abc, then buffers and sizes it in OpenROAD without placement, with ideal clocks and met2 wire estimates. With clk_div4 at 5 ns the worst setup slack was 0.44 ns, on the CDR decision into the applied code, and the worst hold slack 0.51 ns. With `CLK_DIV4_PERIOD=4.25` (an 8.5 ns word_clk) sizing still closed every path, worst setup slack 0.14 ns, which leaves about 15% for wires, clock tree and the 5% derate. The mapped netlist has about 4000 cells and 40000 um2 of cell area. The stock flow is the real check and has not been run.
+The timing estimate (`make logic-timing`) maps the logic onto sky130_fd_sc_hd at ss, 100 °C and 1.60 V with Yosys and abc, then buffers and sizes it in OpenROAD without placement, with ideal clocks and met2 wire estimates. With clk_div4 at 5 ns the worst setup slack was 0.75 ns, on the CDR's phase candidates, and the worst hold slack 0.51 ns. With `CLK_DIV4_PERIOD=4.25` (an 8.5 ns word_clk) sizing still closed every path, worst setup slack 0.04 ns, which leaves about 15% for wires, clock tree and the 5% derate. The mapped netlist has about 4070 cells and 39900 um2 of cell area. The stock flow is the real check and has not been run.
 
 ## Design failures
 
@@ -53,6 +53,7 @@ The timing estimate (`make logic-timing`) maps the logic onto sky130_fd_sc_hd at
 - **Calibration passed through in the second pass.** offset_cal still showed the first pass's result in the first word of the second CAL, while it was taking cal_start, so the sequencer would have gone straight to CDR. The sequencer ignores done and fail in the first word of CAL. This was found by reading the code before any run.
 - **Search arithmetic too deep.** Counting the ones, choosing the next interval and converting to sign-magnitude in one word took 20 ns at ss in the first timing estimate. The search now takes one step of arithmetic a word (APPLY, SETTLE, COUNT, DECIDE, NEXT).
 - **Decision path too deep.** Vote counting, the decision, the lock detector's counts and its compare ran in one word, 17.7 ns at ss. The votes are now counted in groups of four pairs from the holding register in the half period before the word register loads, the lock detector counts the decisions one word later, and the frequency limits moved off the phase path.
+- **Phase adder too slow.** After the checker change the estimate moved the worst path to the 18-bit phase add in the CDR's second stage (0.05 ns of slack at 5 ns, -0.46 ns at 4.25 ns). The code bits are now added both ways and chosen by the fraction's carry.
 - **Scan points drifted.** With a 256-word relock and a 1024-word dwell, a scan point started with the frequency register still wound up from the previous point's return (240, 0.06 code an update, at 0 ppm), so the phase drifted 15 codes during the dwell and points near the centre counted errors. The reset values are now a 1024-word relock and a 256-word dwell.
 - **Flops never reset in the development testbench.** rst_n started low from its declaration, so Icarus saw no negative edge and every flop stayed unknown. The testbench now drives rst_n high, then low, then high. The reset test starts the same way.
 - **Repeated bits at the code wrap in the development testbench.** The behavioural slice kept its word timing on a fixed clock, so a wrap from 63 to 0 moved the samples back by two UI and repeated two bits at +-300 ppm. The real divider runs on the interpolated clock, so the testbench now unwraps the phase.
