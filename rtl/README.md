@@ -62,7 +62,7 @@ Every output comes straight from a flop (reg_read_data too), so none of them gli
 
 ## Reset and clocks
 
-rst_n clears every flop asynchronously, so the outputs are defined from the moment it is asserted, with or without a clock. Its release is synchronised twice: by two flops on clk_div4, which then let word_clk start toggling, and by two flops on word_clk, which release the rest of the logic. The first word_clk rising edge comes on the third clk_div4 rising edge after rst_n is released, and the third word_clk rising edge (the seventh clk_div4 rising edge) is the first that the rest of the logic acts on. word_clk is low while rst_n is low. div_rst is not the logic's: it comes from power-on reset and must be released before rst_n.
+rst_n clears every flop asynchronously, so the outputs are defined from the moment it is asserted, with or without a clock. Its release is synchronised by two flops on clk_div4, which then let word_clk start toggling, and by two flops on word_clk, which release the rest of the logic. The first word_clk rising edge comes on the third clk_div4 rising edge after rst_n is released, and the third word_clk rising edge (the seventh clk_div4 rising edge) is the first that the rest of the logic acts on. word_clk is low while rst_n is low. div_rst belongs to the divider. It comes from power-on reset and must be released before rst_n.
 
 In simulation the clears act on the falling edge of rst_n, so a testbench must drive rst_n high and then low rather than start it low.
 
@@ -79,7 +79,7 @@ A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches 
 | 0 | RESET | 0 | 0 | cleared (code 0, frequency 0) | to AGC on the next word while CONTROL.enable = 1 |
 | 1 | AGC | 0 | 0 | coasts | to CAL after AGC_WAIT words |
 | 2 | CAL | 1 | 1 | coasts | to CDR when offset_cal is done, FAIL when it fails or after CAL_TIMEOUT words |
-| 3 | CDR | 0 | 0 | tracks | on lock: to AGC for the second pass, or to READY after it; FAIL after CDR_TIMEOUT words without lock |
+| 3 | CDR | 0 | 0 | tracks | to AGC on the first lock and to READY on the second, to FAIL after CDR_TIMEOUT words without lock |
 | 4 | READY | 0 | 0 | tracks | only on restart |
 | 5 | FAIL | 0 | 0 | coasts | only on restart |
 
@@ -126,7 +126,7 @@ A scan point is started in READY by writing CONTROL.scan_start with the offset i
 3. After five more words, SCAN_ERRORS adds the flags of SCAN_DWELL words.
 4. The applied code moves back to the phase's code one step an update, the CDR tracks again, and STATUS.scan_done is set.
 
-STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 fractional units. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return; SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
+STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 fractional units. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return. SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
 
 ## Registers
 
@@ -134,14 +134,14 @@ Writes take effect on the word_clk rising edge where reg_write is 1. At every wo
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
-| 0x00 | CONTROL | [0] enable, [1] restart, [2] scan_start | 0x0001 | rw; restart and scan_start act on a write of 1 and read 0 |
+| 0x00 | CONTROL | [0] enable, [1] restart, [2] scan_start | 0x0001 | rw, restart and scan_start act on a write of 1 and read 0 |
 | 0x01 | STATUS | [2:0] state, [3] ready, [4] cal_fail, [5] lock, [6] prbs_sync, [7] scan_busy, [8] scan_done, [9] pass, [15:12] error_code | 0x0000 | ro |
 | 0x02 | PI_CODE | [5:0] applied binary code, [13:8] pi_gray | 0x0000 | ro |
 | 0x03 | DAC_CODE | [5:0] offset_dac | 0x0000 | ro |
 | 0x04 | TRIM_D | [4:0] trim_d0, [12:8] trim_d1 | 0x0000 | ro |
 | 0x05 | TRIM_E | [4:0] trim_e0, [12:8] trim_e1 | 0x0000 | ro |
 | 0x06 | CDR_FREQUENCY | [15:0] frequency register, signed, 2^-12 code an update | 0x0000 | ro |
-| 0x07 | PRBS_ERRORS | [15:0] flags counted in READY | 0x0000 | ro; a write clears it and PRBS_WORDS |
+| 0x07 | PRBS_ERRORS | [15:0] flags counted in READY | 0x0000 | ro, a write clears it and PRBS_WORDS |
 | 0x08 | PRBS_WORDS | [15:0] words counted in READY | 0x0000 | ro |
 | 0x09 | SCAN_ERRORS | [15:0] flags of the last scan point | 0x0000 | ro |
 | 0x0A | AGC_WAIT | [15:0] words in AGC | 400 | rw |
@@ -152,7 +152,7 @@ Writes take effect on the word_clk rising edge where reg_write is 1. At every wo
 | 0x0F | SCAN_OFFSET | [5:0] signed code offset of a scan point | 0x0000 | rw |
 | 0x10 | SCAN_RELOCK | [15:0] words of tracking before a scan point | 1024 | rw |
 | 0x11 | SCAN_DWELL | [15:0] words counted at a scan point | 256 | rw |
-| 0x12 | CDR_KP | [6:0] proportional step, 1/256 code; a write above 64 stores 64 | 64 | rw |
+| 0x12 | CDR_KP | [6:0] proportional step in 1/256 code, a write above 64 stores 64 | 64 | rw |
 | 0x13 | CDR_KI | [7:0] frequency step, 2^-12 code an update | 16 | rw |
 
 The reset times suit 1.6 Gb/s. AGC_WAIT is 4 us against the gain loop's 2 us settling. A calibration takes about 670 words against CAL_TIMEOUT = 2000. The farthest lock point is 16 codes away (lock points repeat every 32 codes, one UI), which the proportional path alone covers in 64 updates, and at 300 ppm the frequency register needs about 160 updates to take up the offset. Both are well inside CDR_TIMEOUT (40 us) with a 256-word lock window. KP = 64 (1/4 code) leaves room within the one-code limit for the 0.61 code an update that 300 ppm needs.

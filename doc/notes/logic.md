@@ -26,17 +26,17 @@ We judge lock from two facts over a window of words: the decisions went both way
 
 The reset test asserts rst_n with no clock, checks every output, starts clk_div4 with rst_n still low, checks again, releases rst_n between clock edges and runs about 620 words, reading all 32 register addresses on the way.
 
-`tests/logic/link_tb.sv` is a development testbench that runs hibex_logic around a behavioural slice in Icarus: PRBS7 at 1.6 Gb/s with 100 ps edges and 200 mV levels, 8 ps rms jitter, 2 mV rms noise, a 30 mV chain offset, slicer offsets of +12, -20, +6 and -9 mV, 4 mV DAC and trim steps, and the deserialiser's presentation delay. It is not the logic bench, which closes the loops around the link model. The runs below used its defaults (seed 1) with the arguments shown.
+`tests/logic/link_tb.sv` is a development testbench that runs hibex_logic around a behavioural slice in Icarus: PRBS7 at 1.6 Gb/s with 100 ps edges and 200 mV levels, 8 ps rms jitter, 2 mV rms noise, a 30 mV chain offset, slicer offsets of +12, -20, +6 and -9 mV, 4 mV DAC and trim steps, and the deserialiser's presentation delay. It is not the logic bench, which closes the loops around the link model. The runs below used its defaults (seed 1) and `+run_us=40` with the arguments shown.
 
-| Arguments | State | READY (us) | DAC, trims | Frequency | Code range in READY | PRBS flags |
-|---|---|---|---|---|---|---|
-| none | READY | 26.8 | -7; -3 4 -2 2 | 32 | 46..48 | 0 in 1329 words |
-| `+jitter=0` | READY | 29.0 | -6; -5 3 -3 1 | 0 | 14..15 | 0 in 1108 words |
-| `+ppm=300` | READY | 29.2 | -7; -4 4 -2 2 | 2512 | wraps | 0 in 1093 words |
-| `+ppm=-300` | READY | 29.6 | -7; -4 4 -2 2 | -2496 | wraps | 0 in 1049 words |
-| `+data_start_us=15 +run_us=50` | READY | 33.3 | -6; -5 4 -3 1 | 16 | 14..16 | 0 in 681 words |
-| `+chain_offset=0.3` | FAIL, error 2 | | -31 | | | |
-| `+offset_d1=0.1` | FAIL, error 4 | | -10; -1 -15 0 0 | | | |
+| Arguments | State | READY (us) | DAC | Trims d0 d1 e0 e1 | Frequency | Code range in READY | PRBS flags |
+|---|---|---|---|---|---|---|---|
+| none | READY | 26.8 | -7 | -3 4 -2 2 | 32 | 46..48 | 0 in 1329 words |
+| `+jitter=0` | READY | 29.0 | -6 | -5 3 -3 1 | 0 | 14..15 | 0 in 1108 words |
+| `+ppm=300` | READY | 29.2 | -7 | -4 4 -2 2 | 2512 | wraps | 0 in 1093 words |
+| `+ppm=-300` | READY | 29.6 | -7 | -4 4 -2 2 | -2496 | wraps | 0 in 1049 words |
+| `+data_start_us=15` | READY | 33.3 | -6 | -5 4 -3 1 | 16 | 14..16 | 0 in 681 words |
+| `+chain_offset=0.3` | FAIL, error 2 | | -31 | 0 0 0 0 | | | |
+| `+offset_d1=0.1` | FAIL, error 4 | | -10 | -1 -15 0 0 | | | |
 
 The residual offsets after calibration were within 2 mV on every slicer, half a 4 mV step. At +-300 ppm the frequency register settled at 0.61 code an update, the value that 300 ppm needs. Without jitter the code stayed on two codes.
 
