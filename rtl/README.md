@@ -119,14 +119,14 @@ Lock is judged over LOCK_WINDOW words of tracking. The window counts the updates
 
 The checker predicts every bit of the word from the received bits 6 and 7 places earlier (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) and flags each bit that differs, so one wrong bit is flagged up to three times and an inverted stream is flagged at every bit. A stream stuck at zero meets that prediction, so a bit that ends a run of seven zeros, which PRBS7 never holds, is flagged as well. The flags of a word are held for one word before anything uses them. The checker is in sync (STATUS.prbs_sync) after four consecutive words with no flag and out of sync after four consecutive words with one. In READY, outside a scan, PRBS_ERRORS adds the flags of every word and PRBS_WORDS counts the words. Both saturate at 65535, and a write to PRBS_ERRORS clears both.
 
-A scan point is started in READY by writing CONTROL.scan_start with the offset in SCAN_OFFSET (signed, -32..+31 codes, 1/32 UI a code). It clears SCAN_ERRORS and runs:
+A scan point is started in READY by writing CONTROL.scan_start (with enable, 0x0005) with the offset in SCAN_OFFSET (signed, -32..+31 codes, 1/32 UI a code). It clears SCAN_ERRORS and runs:
 
 1. The CDR tracks for SCAN_RELOCK words.
 2. The CDR's proportional path and frequency update stop, while its stored frequency is still added to the phase, and the applied code moves to the phase's code plus the offset, one step an update.
-3. After five more words, SCAN_ERRORS adds the flags of SCAN_DWELL words.
+3. Five words after the applied code arrives, SCAN_ERRORS adds the flags of SCAN_DWELL words.
 4. The applied code moves back to the phase's code one step an update, the CDR tracks again, and STATUS.scan_done is set.
 
-STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 fractional units. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return. SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
+STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 in units of 2^-12 code. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return. SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
 
 ## Registers
 
