@@ -44,7 +44,7 @@ clean:
 # LOGIC
 LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
 
-.PHONY: logic-reset logic-prbs logic-synth logic-lint logic-timing
+.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing
 
 logic-reset:
 	mkdir -p build/logic
@@ -58,6 +58,15 @@ logic-prbs:
 	vvp -n build/logic/prbs_check_test.vvp | tee build/logic/prbs_check_test.log
 	grep -q '^failures = 0$$' build/logic/prbs_check_test.log
 
+# Development testbench, for example LINK_ARGS="+run_us=40 +ppm=300"
+LINK_ARGS ?= +run_us=40
+
+logic-link:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/link_tb.vvp tests/logic/link_tb.sv $(LOGIC_RTL)
+	vvp -n build/logic/link_tb.vvp $(LINK_ARGS) | tee build/logic/link_tb.log
+	grep -q '^state = ' build/logic/link_tb.log
+
 logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log tests/logic/synth.ys
@@ -66,7 +75,7 @@ logic-synth:
 logic-lint:
 	verilator --lint-only -Wall --top-module hibex_logic $(LOGIC_RTL)
 
-# Pre-placement estimate at the slow corner; the stock flow does the real timing.
+# Pre-placement estimate at the slow corner, ahead of the stock flow
 SS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 
 logic-timing:
