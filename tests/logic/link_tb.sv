@@ -122,7 +122,7 @@ module link_tb;
     endfunction
 
     // DESERIALISER
-    // The word presented at a clk_div4 rising edge holds the samples taken 10.28 ns to 6.5 ns before it.
+    // The word presented at a clk_div4 rising edge holds the samples taken 10.28 ns to 5.6 ns before it.
     always @(negedge clk_div4) begin
         real base, t;
         base = $realtime + PERIOD / 2 - 10280.0;

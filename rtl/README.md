@@ -70,7 +70,7 @@ In simulation the clears act on the falling edge of rst_n, so a testbench must d
 
 dword and eword are captured on every rising edge of clk_div4. The capture on the edge where word_clk rises is the earlier half of a word (bits 7..0) and the next capture is the later half (bits 15..8). The pair is moved into a holding register on the clk_div4 edge where word_clk falls, and read into the word register on the next word_clk rising edge, half a word_clk period later. The CDR counts its votes from the holding register in that half period (a 5 ns path from clk_div4 to word_clk), so they are registered together with the word. In the word, data[0] is the earliest bit, data[2k] comes from slicer d0 and data[2k+1] from d1, edge[2k] from e0 and edge[2k+1] from e1, and edge bit k lies between data bits k and k+1.
 
-A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches the word register completely at edge n+3. That word holds the captures at clk_div4 edges n+2 and n+2.5, whose samples were taken 9.7 to 18.5 ns after the change, because the deserialiser presents a sample 6.5 to 10.3 ns after it is taken. The interpolator settles within two clock periods (2.5 ns). The word before it (edges n+1 and n+1.5) holds samples taken from 0.3 ns before the change, so it is never used to judge the new code.
+A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches the word register completely at edge n+3. That word holds the captures at clk_div4 edges n+2 and n+2.5, whose samples were taken 9.7 to 19.4 ns after the change, because the deserialiser presents a sample 5.6 to 10.3 ns after it is taken. The interpolator settles within two clock periods (2.5 ns). The word before it (edges n+1 and n+1.5) holds samples taken from 0.3 ns before the change, so it is never used to judge the new code.
 
 ## Sequencer
 
