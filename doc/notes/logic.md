@@ -40,7 +40,7 @@ The reset test asserts rst_n with no clock, checks every output, starts clk_div4
 
 The residual offsets after calibration were within 2 mV on every slicer, half a 4 mV step. At +-300 ppm the frequency register settled at 0.61 code an update, the value that 300 ppm needs. Without jitter the code stayed on two codes.
 
-A scan of 40 points from -20 to +19 codes (`+scan=40 +run_us=35`, reset SCAN_RELOCK and SCAN_DWELL) found the error-free range from -15 to +14 codes at 0 ppm, from -14 to +13 at +300 ppm and from -14 to +14 at -300 ppm. The centres lie within half a code of each other and the widths within two codes. Beyond +-17 codes the checker reads the neighbouring bit and counts nothing.
+A scan of 40 points from -20 to +19 codes (`+scan=40 +run_us=35`, reset SCAN_RELOCK and SCAN_DWELL) found the error-free range from -15 to +14 codes at 0 ppm, from -14 to +13 at +300 ppm and from -14 to +14 at -300 ppm. The centres lie within half a code of each other and the widths within two codes. Past the walls (from -18 and +19 codes out) the checker reads the neighbouring bit and counts nothing.
 
 With `tests/faults/cdr_votes.patch` applied to a copy, the same testbench never locks and ends in FAIL with error 7 (NO_DATA) after CDR_TIMEOUT.
 
