@@ -26,7 +26,7 @@ We judge lock from two facts over a window of words: the decisions went both way
 
 The reset test asserts rst_n with no clock, checks every output, starts clk_div4 with rst_n still low, checks again, releases rst_n between clock edges and runs about 620 words, reading all 32 register addresses on the way.
 
-`tests/logic/link_tb.sv` is a development testbench that runs hibex_logic around a behavioural slice in Icarus: PRBS7 at 1.6 Gb/s with 100 ps edges and 200 mV levels, 8 ps rms jitter, 2 mV rms noise, a 30 mV chain offset, slicer offsets of +12, -20, +6 and -9 mV, 4 mV DAC and trim steps, and the deserialiser's presentation delay. It is not the logic bench, which closes the loops around the link model. `make logic-link LINK_ARGS="+run_us=40 ..."` runs it, and the runs below used its defaults (seed 1) and `+run_us=40` with the arguments shown.
+`tests/logic/link_tb.sv` is a development testbench that runs hibex_logic around a behavioural slice in Icarus: PRBS7 at 1.6 Gb/s with 200 mV levels and a 100 ps ramp into each transition, 8 ps rms jitter, 2 mV rms noise, a 30 mV chain offset, slicer offsets of +12, -20, +6 and -9 mV, 4 mV DAC and trim steps, and the deserialiser's presentation delay. It is not the logic bench, which closes the loops around the link model. `make logic-link LINK_ARGS="+run_us=40 ..."` runs it, and the runs below used its defaults (seed 1) and `+run_us=40` with the arguments shown.
 
 | Arguments | State | READY (us) | DAC | Trims d0 d1 e0 e1 | Frequency | Code range in READY | PRBS flags |
 |---|---|---|---|---|---|---|---|
