@@ -40,3 +40,47 @@ plots:
 
 clean:
 	rm -rf build
+
+# LOGIC
+LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
+
+.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_test.vvp tests/logic/reset_test.sv $(LOGIC_RTL)
+	vvp -n build/logic/reset_test.vvp | tee build/logic/reset_test.log
+	grep -q '^unknown_outputs = ' build/logic/reset_test.log
+
+logic-prbs:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/prbs_check_test.vvp tests/logic/prbs_check_test.sv rtl/prbs_check.sv
+	vvp -n build/logic/prbs_check_test.vvp | tee build/logic/prbs_check_test.log
+	grep -q '^failures = 0$$' build/logic/prbs_check_test.log
+
+# Development testbench, for example LINK_ARGS="+run_us=40 +ppm=300"
+LINK_ARGS ?= +run_us=40
+
+logic-link:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/link_tb.vvp tests/logic/link_tb.sv $(LOGIC_RTL)
+	vvp -n build/logic/link_tb.vvp $(LINK_ARGS) | tee build/logic/link_tb.log
+	grep -q '^state = ' build/logic/link_tb.log
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log tests/logic/synth.ys
+	grep -m1 -E '^ +[0-9]+ cells' build/logic/synth.log
+
+logic-lint:
+	verilator --lint-only -Wall --top-module hibex_logic $(LOGIC_RTL)
+
+# Pre-placement estimate at the slow corner, ahead of the stock flow
+SS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+logic-timing:
+	mkdir -p build/logic
+	cp $(SS_LIB) build/logic/ss.lib
+	yosys -q -l build/logic/map_ss.log tests/logic/map_ss.ys
+	openroad -no_splash -exit tests/logic/timing_estimate.tcl | tee build/logic/timing_estimate.log
+	grep -q '^worst slack max' build/logic/timing_estimate.log
