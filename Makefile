@@ -59,3 +59,12 @@ logic-synth:
 
 logic-lint:
 	verilator --lint-only -Wall --top-module hibex_logic $(LOGIC_RTL)
+
+# MODEL
+.PHONY: model model-test
+
+model:
+	$(MAKE) -C model
+
+model-test:
+	$(MAKE) -C model test
