@@ -39,28 +39,16 @@ double Curve::root() const {
 
 // FRONT END
 
-FrontEnd::FrontEnd(const Parameters& p) : p_(p), vga_(p.vga_vctrl, p.vga_gain_db, false) {
+FrontEnd::FrontEnd(const Parameters& p) : p_(p), vga_(p.vga_vctrl, p.vga_gain_db, false), samples_(p.pulse) {
     first_ = p.pulse_start;
     last_ = p.pulse_start + (p.pulse.size() - 1) * p.pulse_step;
+    inverse_step_ = 1 / p.pulse_step;
 }
 
 double FrontEnd::gain(double vctrl) const { return std::pow(10.0, vga_(vctrl) / 20); }
 
 double FrontEnd::pulse_scale(double vctrl) const {
     return std::pow(10.0, (vga_(vctrl) - vga_(p_.pulse_vctrl)) / 20);
-}
-
-double FrontEnd::pulse(double after) const {
-    if (after <= first_ || after >= last_) return 0;
-    double position = (after - first_) / p_.pulse_step;
-    size_t i = static_cast<size_t>(position);
-    double fraction = position - i;
-    return p_.pulse[i] + fraction * (p_.pulse[i + 1] - p_.pulse[i]);
-}
-
-double FrontEnd::pulse_slope(double after) const {
-    double h = p_.pulse_step;
-    return (pulse(after + h) - pulse(after - h)) / (2 * h);
 }
 
 double FrontEnd::chain_offset(int dac_code, double vctrl) const {

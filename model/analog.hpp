@@ -28,8 +28,18 @@ public:
     double gain_db(double vctrl) const { return vga_(vctrl); }
     double gain(double vctrl) const;        // linear VGA gain
     double pulse_scale(double vctrl) const; // against the gain at pulse_vctrl
-    double pulse(double after_bit_start) const;
-    double pulse_slope(double after_bit_start) const;
+    // linear between samples; the slope is that of the segment
+    double pulse(double after_bit_start, double* slope = nullptr) const {
+        if (after_bit_start <= first_ || after_bit_start >= last_) {
+            if (slope) *slope = 0;
+            return 0;
+        }
+        double position = (after_bit_start - first_) * inverse_step_;
+        size_t i = static_cast<size_t>(position);
+        double rise = samples_[i + 1] - samples_[i];
+        if (slope) *slope = rise * inverse_step_;
+        return samples_[i] + (position - i) * rise;
+    }
     double pulse_first() const { return first_; }
     double pulse_last() const { return last_; }
 
@@ -39,7 +49,8 @@ public:
 private:
     const Parameters& p_;
     Curve vga_;
-    double first_, last_;
+    const std::vector<double>& samples_;
+    double first_, last_, inverse_step_;
 };
 
 // Rectifier, loop amplifier and loop capacitor

@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <limits>
 
 #include "options.hpp"
 #include "training.hpp"
@@ -16,6 +17,7 @@ constexpr double RANDOM_JITTER = 1.5e-12;
 constexpr long JTOL_BITS = 1L << 20;
 constexpr long CHECKED_BITS = 1L << 14;
 constexpr double BATHTUB_STEP_UI = 1.0 / 32;
+constexpr long SINUSOID_SETTLE_CYCLES = 2000;  // 10 us, several CDR time constants
 
 std::ofstream open_output(const std::string& path) {
     std::ofstream out(path);
@@ -119,11 +121,12 @@ int command_eye(const Arguments& words) {
 // JITTER TOLERANCE
 
 int command_jtol(const Arguments& words) {
-    Options options(words, {"parameters", "sj-uipp", "sj-hz", "ppm", "rj", "bits", "seed"});
+    Options options(words, {"parameters", "sj-uipp", "sj-hz", "ppm", "rj", "bits", "seed", "trace"});
     Parameters p = read_parameters(options.text("parameters"));
     LinkOptions link;
     link.jitter.sj_uipp = options.number_or("sj-uipp", 0.25);
     link.jitter.sj_hz = options.number_or("sj-hz", 20e6);
+    link.jitter.sj_from = std::numeric_limits<double>::infinity();
     link.jitter.ppm = options.number_or("ppm", 300);
     link.jitter.rj = options.number_or("rj", RANDOM_JITTER);
     link.seed = options.integer_or("seed", 1);
@@ -131,12 +134,20 @@ int command_jtol(const Arguments& words) {
     if (bits < JTOL_BITS) throw ModelError("an estimate needs at least 2^20 bits");
 
     Session session(p, link, make_verilated_logic());
+    std::ofstream trace;
+    if (options.has("trace")) {
+        trace = open_output(options.text("trace"));
+        session.trace_to(&trace);
+    }
     Training t = train(session);
     if (!t.ready) {
         inform("jtol: no READY (state " + std::to_string(t.status.state) + ", error code " +
                std::to_string(t.status.error_code) + ")");
         return 1;
     }
+    // the sinusoid starts once the link is trained, as on a jitter-tolerance bench
+    session.link().start_sinusoidal_jitter(session.time());
+    session.cycles(SINUSOID_SETTLE_CYCLES);
     session.link().start_estimate();
     while (static_cast<long>(session.link().estimate().count()) < bits) session.cycle();
 

@@ -49,8 +49,9 @@ void Link::extend(long last_bit) {
     const double omega = 2 * PI * options_.jitter.sj_hz;
     while (static_cast<long>(bits_.size()) <= last_bit) {
         long n = bits_.size();
-        double nominal = n * ui_tx_;
-        double start = first_bit_ + nominal + amplitude * std::sin(omega * nominal);
+        double nominal = first_bit_ + n * ui_tx_;
+        double since = nominal - options_.jitter.sj_from;
+        double start = nominal + (since >= 0 ? amplitude * std::sin(omega * since) : 0.0);
         int bit = prbs_.next() ? 1 : -1;
         bits_.push_back(start < options_.data_stop ? bit : 0);
         starts_.push_back(start);
@@ -62,21 +63,30 @@ double Link::bit_start(long n) {
     return starts_[n];
 }
 
-double Link::signal(double t, double vctrl) {
-    double reach = options_.jitter.sj_uipp * p_.ui + 2 * p_.ui;
+double Link::sum(double t, double* slope) {
+    double reach = options_.jitter.sj_uipp * p_.ui + p_.ui;
     long low = static_cast<long>(std::floor((t - first_bit_ - front_.pulse_last() - reach) / ui_tx_));
     long high = static_cast<long>(std::ceil((t - first_bit_ - front_.pulse_first() + reach) / ui_tx_));
+    if (slope) *slope = 0;
     if (high < 0) return 0;
     low = std::max(low, 0L);
     extend(high);
-    double sum = 0;
-    for (long n = low; n <= high; ++n) sum += bits_[n] * front_.pulse(t - starts_[n]);
-    return sum * front_.pulse_scale(vctrl);
+    double total = 0, rise = 0, segment = 0;
+    for (long n = low; n <= high; ++n) {
+        if (!bits_[n]) continue;
+        total += bits_[n] * front_.pulse(t - starts_[n], &segment);
+        rise += bits_[n] * segment;
+    }
+    if (slope) *slope = rise;
+    return total;
 }
 
+double Link::signal(double t, double vctrl) { return sum(t) * front_.pulse_scale(vctrl); }
+
 double Link::signal_slope(double t, double vctrl) {
-    double h = p_.pulse_step;
-    return (signal(t + h, vctrl) - signal(t - h, vctrl)) / (2 * h);
+    double slope = 0;
+    sum(t, &slope);
+    return slope * front_.pulse_scale(vctrl);
 }
 
 int Link::bit_at(double instant, long* index) {
@@ -90,12 +100,13 @@ int Link::bit_at(double instant, long* index) {
 
 double Link::swing(double vctrl, bool cal_en, int dac, double from, double to) {
     double offset = front_.chain_offset(dac, vctrl);
+    double scale = front_.pulse_scale(vctrl);
     double step = p_.ui / SWING_POINTS;
     long count = std::lround((to - from) / step);
     if (count <= 0) return 0;
-    double sum = 0;
-    for (long i = 0; i < count; ++i) sum += std::fabs((cal_en ? 0 : signal(from + i * step, vctrl)) + offset);
-    return sum / count * reference_.amplitude / reference_.mean_abs;
+    double total = 0;
+    for (long i = 0; i < count; ++i) total += std::fabs((cal_en ? 0 : sum(from + i * step) * scale) + offset);
+    return total / count * reference_.amplitude / reference_.mean_abs;
 }
 
 EyeReference Link::find_reference() {
@@ -152,6 +163,11 @@ EyeReference Link::find_reference() {
     return best;
 }
 
+void Link::start_sinusoidal_jitter(double from) {
+    if (!starts_.empty()) from = std::max(from, starts_.back() + p_.ui);
+    options_.jitter.sj_from = from;
+}
+
 void Link::start_estimate() {
     estimating_ = true;
     estimate_ = LogMean();
@@ -168,6 +184,7 @@ Word Link::cycle(const Controls& controls) {
     }
 
     const double vctrl = loop_.vctrl();
+    const double scale = front_.pulse_scale(vctrl);
     const double chain = front_.chain_offset(controls.dac, vctrl);
     double offsets[4];
     for (int s = 0; s < 4; ++s) offsets[s] = front_.slicer_offset(s, controls.trim[s]) + chain;
@@ -187,7 +204,7 @@ Word Link::cycle(const Controls& controls) {
             int q = 0;
             if (!options_.estimate_only) {
                 double instant = nominal + (rj > 0 ? rj * normal_(random_) : 0);
-                double input = controls.cal_en ? 0 : signal(instant, vctrl);
+                double input = controls.cal_en ? 0 : sum(instant) * scale;
                 double v = input + offsets[slicer] + (noise > 0 ? noise * normal_(random_) : 0);
                 q = v > 0;
                 int bit = (slicer == D0 || slicer == E0) ? 2 * k : 2 * k + 1;
@@ -200,8 +217,9 @@ Word Link::cycle(const Controls& controls) {
             if (!estimating_ || controls.cal_en || !(slicer == D0 || slicer == D1)) continue;
             int sent = bit_at(nominal, nullptr);
             if (sent == 0) continue;
-            double level = signal(nominal, vctrl) + offsets[slicer];
-            double slope = signal_slope(nominal, vctrl);
+            double slope = 0;
+            double level = sum(nominal, &slope) * scale + offsets[slicer];
+            slope *= scale;
             double sigma = std::sqrt(p_.noise_rms * p_.noise_rms + slope * slope * sigma_time * sigma_time);
             double margin = sent * level - p_.sensitivity;
             estimate_.add(sigma > 0 ? log_q(margin / sigma) : (margin > 0 ? -INFINITY : 0.0));

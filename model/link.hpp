@@ -17,6 +17,7 @@ constexpr int WORD_BITS = 8;
 struct Jitter {
     double sj_uipp = 0;
     double sj_hz = 0;
+    double sj_from = 0;   // transmitter time (s) where the sinusoid starts, from zero phase
     double ppm = 0;   // transmitter faster for a positive offset
     double rj = 0;    // rms, s
 };
@@ -84,6 +85,7 @@ public:
     double swing(double vctrl, bool cal_en, int dac, double from, double to);  // rectifier's eye amplitude
     int bit_at(double instant, long* index);       // transmitted bit (+1, -1) sampled at instant, 0 before data
 
+    void start_sinusoidal_jitter(double from);  // for bits not yet sent
     void start_estimate();
     void stop_estimate() { estimating_ = false; }
     const LogMean& estimate() const { return estimate_; }
@@ -92,6 +94,7 @@ public:
 
 private:
     void extend(long last_bit);
+    double sum(double t, double* slope = nullptr);  // unscaled superposition of the sent bits
     double bit_start(long n);
     EyeReference find_reference();
 
