@@ -52,6 +52,8 @@ struct Watch {
     void attach(Session& session) {
         session.on_word = [this, &session] {
             Status s = session.status();
+            // the RESET state before the first wait is left out
+            if (states.empty() && s.state == RESET) return;
             if (states.empty() || states.back() != s.state) states.push_back(s.state);
             ready_seen = ready_seen || s.ready;
         };
@@ -283,8 +285,8 @@ std::vector<std::string> run_case(const Case& c) {
         session.stop_clock(false);
         session.cycles(static_cast<long>(c.number_or("reset_running_cycles", 20)));
         at_reset("with the clock running");
-        session.logic().reset(false);
         watch.states.clear();
+        session.logic().reset(false);
         settle(session, limit);
     }
 

@@ -98,6 +98,12 @@ int Link::bit_at(double instant, long* index) {
     return bits_[n];
 }
 
+double Link::eye_offset(double instant) {
+    long n = std::max(0L, std::lround((instant - first_bit_ - reference_.centre) / ui_tx_));
+    n = std::max(0L, n + std::lround((instant - reference_.centre - bit_start(n)) / ui_tx_));
+    return (instant - reference_.centre - bit_start(n)) / p_.ui;
+}
+
 double Link::swing(double vctrl, bool cal_en, int dac, double from, double to) {
     double offset = front_.chain_offset(dac, vctrl);
     double scale = front_.pulse_scale(vctrl);
@@ -128,8 +134,8 @@ EyeReference Link::find_reference() {
     size_t peak = std::max_element(p_.pulse.begin(), p_.pulse.end()) - p_.pulse.begin();
     double peak_time = p_.pulse_start + peak * p_.pulse_step;
 
-    EyeReference best;
-    best.height = -1e300;
+    // the centre is the middle of the offsets that share the largest height
+    std::vector<double> heights, amplitudes;
     for (int j = -32; j < 32; ++j) {
         double offset = peak_time + j * p_.ui / 64;
         double low_one = 1e300, high_zero = -1e300, ones = 0, zeros = 0;
@@ -145,14 +151,20 @@ EyeReference Link::find_reference() {
                 zeros += v;
             }
         }
-        double height = low_one - high_zero;
-        // nearest the pulse peak on a tie
-        if (height > best.height + 1e-12) {
-            best.height = height;
-            best.centre = offset;
-            best.amplitude = ones / count_ones - zeros / (period - count_ones);
-        }
+        heights.push_back(low_one - high_zero);
+        amplitudes.push_back(ones / count_ones - zeros / (period - count_ones));
     }
+    size_t top = std::max_element(heights.begin(), heights.end()) - heights.begin();
+    size_t first = top, last = top;
+    const double tie = 1e-9;
+    while (first > 0 && heights[first - 1] >= heights[top] - tie) --first;
+    while (last + 1 < heights.size() && heights[last + 1] >= heights[top] - tie) ++last;
+    size_t middle = (first + last + 1) / 2;
+
+    EyeReference best;
+    best.height = heights[middle];
+    best.amplitude = amplitudes[middle];
+    best.centre = peak_time + (static_cast<int>(middle) - 32) * p_.ui / 64;
     if (best.amplitude <= 0) throw ModelError("the fitted pulse gives no open eye");
 
     double sum = 0;

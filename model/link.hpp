@@ -84,6 +84,7 @@ public:
     double signal_slope(double t, double vctrl);
     double swing(double vctrl, bool cal_en, int dac, double from, double to);  // rectifier's eye amplitude
     int bit_at(double instant, long* index);       // transmitted bit (+1, -1) sampled at instant, 0 before data
+    double eye_offset(double instant);             // from the nearest eye centre, in UI
 
     void start_sinusoidal_jitter(double from);  // for bits not yet sent
     void start_estimate();
