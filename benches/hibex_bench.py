@@ -17,5 +17,10 @@ def run_lane(env):
     lane.run(env)
 
 
+def run_logic(env):
+    import logic
+    logic.run(env)
+
+
 if __name__ == "__main__":
-    sys.exit(benchlib.main({"agc": run_agc, "lane": run_lane}))
+    sys.exit(benchlib.main({"agc": run_agc, "lane": run_lane, "logic": run_logic}))
