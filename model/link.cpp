@@ -226,9 +226,11 @@ Word Link::cycle(const Controls& controls) {
                     word.edge |= q << bit;
             }
 
-            if (!estimating_ || controls.cal_en || !(slicer == D0 || slicer == D1)) continue;
+            if (controls.cal_en || !(slicer == D0 || slicer == D1)) continue;
             int sent = bit_at(nominal, nullptr);
             if (sent == 0) continue;
+            if (!options_.estimate_only && (q ? 1 : -1) != sent) ++total_errors_;
+            if (!estimating_) continue;
             double slope = 0;
             double level = sum(nominal, &slope) * scale + offsets[slicer];
             slope *= scale;

@@ -92,6 +92,7 @@ public:
     const LogMean& estimate() const { return estimate_; }
     uint64_t decision_errors() const { return decision_errors_; }
     uint64_t decisions() const { return decisions_; }
+    uint64_t total_errors() const { return total_errors_; }  // every data decision against the sent bit
 
 private:
     void extend(long last_bit);
@@ -119,7 +120,7 @@ private:
 
     bool estimating_ = false;
     LogMean estimate_;
-    uint64_t decision_errors_ = 0, decisions_ = 0;
+    uint64_t decision_errors_ = 0, decisions_ = 0, total_errors_ = 0;
 };
 
 }  // namespace model

@@ -21,7 +21,7 @@ Session::Session(const Parameters& p, const LinkOptions& options, std::unique_pt
 void Session::trace_to(std::ostream* out) {
     trace_ = out;
     if (trace_) *trace_ << "time_s,state,pi_code,vctrl_v,dac_code,trim_d0,trim_d1,trim_e0,trim_e1,hold,cal_en,"
-                           "ready,cal_fail,error_code\n";
+                           "ready,cal_fail,error_code,bit_errors\n";
 }
 
 void Session::cycle() {
@@ -31,7 +31,8 @@ void Session::cycle() {
         *trace_ << link_.time() << ',' << s.state << ',' << controls.code << ',' << link_.loop().vctrl() << ','
                 << controls.dac << ',' << controls.trim[D0] << ',' << controls.trim[D1] << ','
                 << controls.trim[E0] << ',' << controls.trim[E1] << ',' << controls.hold << ','
-                << controls.cal_en << ',' << s.ready << ',' << s.cal_fail << ',' << s.error_code << '\n';
+                << controls.cal_en << ',' << s.ready << ',' << s.cal_fail << ',' << s.error_code << ','
+                << link_.total_errors() << '\n';
     }
     ++count_;
 

@@ -1,0 +1,108 @@
+# Link model
+
+`hibex-model` is a bit-by-bit simulator of the receiver slice built around the Verilated logic (`rtl/`). The analog side is taken from block measurements at one corner, so the model runs the logic's whole bring-up, its clock recovery and long jitter runs in seconds. `make model` (or `make -C model`) builds it to `build/bin/hibex-model` with Verilator and g++ at -O2, and `make -C model test` builds and runs its tests.
+
+## Signal path
+
+Time zero is the lane deck's: the bench clock I source starts at 0 and the transmitter's first bit starts at `tx_start`. The channel in the model carries the lane's 71 ns of flight, so its data arrive 71 ns - `bench_flight` later than in the block decks. With a 1 ns bench flight that is exactly 56 clock periods, so interpolator codes are the same in the model, the block decks and the lane.
+
+The slicer input is the superposition of the sent bits on the fitted pulse,
+
+    v(t) = G(vctrl) / G(pulse_vctrl) * sum_n a_n * pulse(t - t_n)
+
+with a_n = +1 for a one and -1 for a zero, and t_n the start of bit n, flight included. Bits before the first are zero, as in the bench's transmitter. A frequency offset stretches the bit period to ui / (1 + ppm * 1e-6), and sinusoidal jitter adds (UIpp / 2) * ui * sin(2 pi f (t - t_start)) to each t_n. G is the VGA's linear gain, interpolated in dB against vctrl and held at the end values outside the measured points.
+
+Each slicer decides
+
+    q = v(t_s) + (chain_offset + dac_offset[dac]) * G(vctrl) + slicer_offset[s] + trim_offset[trim_s] + noise > 0
+
+at t_s, its clock pin's rising crossing plus `aperture`. With cal_en set, v(t) is left out, so the slicers see the offsets alone. The noise is Gaussian with `noise_rms`, and the sampling instant carries 1.5 ps rms of random jitter (both from a seeded generator, `--seed`, 1 by default).
+
+## Clocks and words
+
+The clock pins of d0, e0, d1 and e1 cross mid-rail `phase_*[code]` after the bench clock I's rising zero crossing (30 ps, half of the source's 60 ps edge). A code change moves ck0 by the phase difference wrapped into half a period, so code 63 to 0 is one step later, and it moves the divider's edges with it: clk_div4 comes from the interpolated clock, so a turning code takes up a frequency offset without dropping or repeating bits.
+
+Each clk_div4 cycle covers four ck0 periods. Data bit 2k comes from d0 and 2k+1 from d1, edge bit 2k from e0 and 2k+1 from e1, bit 0 earliest, so edge bit k lies between data bits k and k+1. A word reaches dword and eword one clk_div4 cycle after its last sample (the deserialiser's 6.5 to 10.3 ns), and the logic's outputs after a rising edge of clk_div4 act on the next cycle's samples.
+
+## Gain loop
+
+The rectifier sees the eye amplitude, estimated each clock period from the mean of |v| over four points a unit interval and scaled by the ratio of eye amplitude to mean |v| of PRBS7 through the pulse. rect - ref follows `rect_error` at that amplitude (extrapolated linearly beyond the table) through a first-order filter of `rect_tau`. The loop amplifier's current, `ota_current` at rect - ref (held at its end values), charges `loop_cap`, and vctrl stays within `vctrl_range`. hold freezes vctrl but not the rectifier. At power-up vctrl starts at the bottom of its range.
+
+`agc_settling_us` comes from a run of the loop alone, loop free and every code at zero, with data from `tx_start`: the last instant at which the VGA's gain lies more than 0.1 dB from its value after 20 us.
+
+## Error-rate estimate
+
+Every error rate that the model prints is an estimate. For each data decision the margin is
+
+    m = a_n * (v(t_s) + offsets) - sensitivity
+
+at the sampling instant without random noise and jitter, and the decision's error probability is Q(m / sigma), with sigma^2 = noise_rms^2 + (dv/dt * 1.5 ps)^2. The estimate is the mean over every decision, at least 2^20 bits. It is kept as a logarithm, so rates far below 1e-300 stay finite.
+
+## Commands
+
+Figures go to stdout as `name = number` lines, messages to stderr. A missing or garbled file or option, or a run that does not reach READY, exits non-zero.
+
+| Command | Figures |
+|---|---|
+| `train --parameters F [--trace F.csv] [--bits N] [--seed S]` | `ready`, `cal_fail`, `error_code`, `state`, `pi_code`, `dac_code`, `trim_d0`, `trim_d1`, `trim_e0`, `trim_e1`, `vctrl_v`, `agc_settling_us`, `training_us`, `bit_errors`, `bits_checked` |
+| `eye --parameters F --pi-code C --dac D --trims d0,d1,e0,e1 --vctrl V --start T1 --stop T2 --wave OUT [--step S]` | `sampling_instant_s`, `aperture_s` |
+| `jtol --parameters F [--sj-uipp 0.25] [--sj-hz 20e6] [--ppm 300] [--rj 1.5e-12] [--bits 1048576] [--seed S] [--trace F.csv]` | `jtol_log10_ber`, `bits`, `bit_errors`, `training_us` |
+| `bathtub --parameters F --out F.csv [--bits N] [--seed S]` | `pi_code`, `log10_ber_at_code`, `eye_width_ui_at_1e12`, `bits` |
+| `logic CASE...` | `failures`, `cases` |
+
+- `train` runs from power-on reset to READY (at most 400 us), then checks `--bits` more data decisions (16384 by default) against the sent bits. `pi_code` is the rounded circular mean of the binary code at the last 16 word_clk edges. The trace has one row every four clk_div4 cycles: time, state, code, vctrl, DAC code, trims, hold, cal_en, ready, cal_fail, error code and the count of data decisions that disagreed with the sent bit so far.
+- `eye` writes, with noise and jitter off and vctrl held, the slicer-input differential voltage `v(slc)` with the chain and DAC offsets, and the d0 slicer's clock `v(ck0)` as a 0 to vdd waveform with 40 ps linear edges that crosses vdd/2 at the clock pin's instant (the sampling instant minus `aperture`). The file is in ngspice's wrdata layout (a header of names with `time` first, `%e` columns), with a step of UI/64 unless `--step` is finer. The trims act inside the slicers and do not change v(slc).
+- `jtol` trains with the frequency offset and random jitter on, starts the sinusoid once READY is reached, lets the CDR run for 10 us, and then estimates the error rate over `--bits` data decisions with the CDR running.
+- `bathtub` trains, then holds the trained codes and vctrl and moves every data sampling instant from -0.5 to +0.5 UI in steps of 1/32 UI (one code), with no frequency offset or sinusoid. Each row of the CSV (`offset_ui,log10_ber_estimate,bits`) is an estimate over `--bits` decisions.
+
+## Parameter file
+
+One entry a line, `name value ...`, with `#` starting a comment and SI units. Every entry is required, and a missing, repeated, unknown, non-finite or wrong-length entry fails the read, as does a vctrl, swing or OTA axis that does not rise, or a clock period that is not two unit intervals.
+
+| Name | Values | Meaning |
+|---|---|---|
+| corner | 1 word | corner name |
+| vdd, temp | 1 each | supply (V), temperature (C) |
+| ui, clock_period | 1 each | unit interval and clock period (s) |
+| tx_start | 1 | start of the first transmitter bit in the lane deck (s) |
+| tx_vppd | 1 | transmitter open-circuit swing (V) |
+| bench_flight | 1 | flight time of the block decks (s) |
+| pulse_vctrl, pulse_step, pulse_start | 1 each | vctrl of the pulse run; sample spacing; time of the first sample after the bit's start, bench flight included |
+| pulse | at least 2 | slicer-input response to one bit of +tx_vppd/2 from zero (V) |
+| vga_vctrl, vga_gain_db | M each | VGA gain (dB) against vctrl |
+| rect_swing, rect_error | K each | mean rect - ref (V) against slicer-input eye amplitude (Vppd) |
+| rect_tau | 1 | rectifier filter time constant (s) |
+| ota_input, ota_current | J each | loop amplifier current (A, positive raises vctrl) against rect - ref (V) |
+| loop_cap | 1 | capacitance at vctrl (F) |
+| vctrl_range | 2 | lowest and highest vctrl (V) |
+| chain_offset | 1 | CTLE output offset with cal_en set (V) |
+| dac_offset | 63 | added CTLE output differential for DAC codes -31..+31 (V) |
+| slicer_offset | 4 | d0, d1, e0, e1 (V) |
+| trim_offset | 31 | added slicer input for trim codes -15..+15 (V) |
+| aperture | 1 | clock pin crossing to effective sampling instant (s) |
+| sensitivity | 1 | smallest input resolved in time (V) |
+| noise_rms | 1 | input-referred noise at the slicer input (V rms) |
+| phase_d0, phase_e0, phase_d1, phase_e1 | 64 each | clock pin crossing after the bench clock I crossing, codes 0..63, modulo a period (s) |
+
+## Logic bench cases
+
+`logic` runs case files, one a case, and counts a case as failed when any of its checks misses, when its file is garbled or when its run throws. Each miss is printed on stderr with the case's name. A case names its parameter file (relative to the case) and may replace entries of it with `set NAME values`. The cases in `tests/cases/logic/` use `analog.txt`, made-up round numbers from `tests/cases/model/make_parameters.py` chosen so that the answers can be worked by hand, and the bench `benches/logic.py` runs all of them with the Icarus reset test (`make logic-reset`).
+
+| Key | Meaning |
+|---|---|
+| `parameters`, `set` | parameter file and replaced entries |
+| `kind` | `train` (the default), `scan` or `reset` |
+| `ppm`, `sj_uipp`, `sj_hz`, `rj`, `seed` | transmitter frequency offset and sinusoid, random jitter (1.5 ps by default), seed |
+| `data_delay_us`, `data_stop_us` | data from tx_start plus this delay, and none after this time |
+| `register NAME VALUE` | timing registers written through a restart with enable low before the run |
+| `limit_us` | time allowed to reach READY or FAIL |
+| `expect_ready`, `expect_error_code`, `expect_cal_fail`, `ready_never` | final status, and READY never seen |
+| `expect_states` | sequencer states in order after RESET |
+| `expect_dac V TOL`, `expect_trims D0 D1 E0 E1 TOL`, `max_residual_mv` | calibration codes and the offset left at each slicer |
+| `check_words N` and `max_code_spread`, `max_bit_errors`, `max_prbs_errors`, `expect_code_mod32 C TOL` | tracking after READY: code peak to peak, data decisions against the sent bits, the logic's PRBS_ERRORS, lock code |
+| `scan_ppm`, `scan_range`, `expect_scan_width`, `expect_scan_centre`, `scan_centre_tolerance`, `scan_width_tolerance` | margin scans at each offset, the first against the known eye, the rest against the first |
+| `reset_stopped_cycles`, `reset_running_cycles` | rst_n asserted in READY with the clock stopped, then the clock restarted under reset |
+
+## Tests
+
+The tests (`model/tests`) use the made-up parameter file `tests/cases/model/parameters.txt`: a 0.2 V pulse with 0.5 UI linear edges, which makes PRBS7 into NRZ at +-0.2 V that crosses zero 0.5 UI either side of the eye centre. They check the parameter reader against missing, repeated, non-finite, wrong-length and unknown entries, the control words, the pulse and gain with their scale, the offsets with their signs and slicer order, the clock steps across the wrap, the gain loop's current and limits, the PRBS7 against the bench's, the signal at known instants with frequency offset and sinusoid, the time order of data and edge bits on both sides of the crossing, the estimate against worked Gaussian tails from noise and from jitter on both sides of the eye, the eye file's clock crossing, training to the known eye, the command line's failures and the counting of case misses. The last line reads `model: N passed, M failed`.
