@@ -1,0 +1,23 @@
+# Link model notes
+
+The model superposes the sent bits on the fitted pulse at the slicer input, closes its own gain loop from the block curves, and clocks the Verilated logic once a clk_div4 cycle. The cases below are the ones where the model or its runs did not work at first. Every figure here comes from the model on the made-up parameter file `tests/cases/model/parameters.txt` (or its copy `tests/cases/logic/analog.txt`), not from a corner's block measurements.
+
+## Gain loop wandered by 0.3 dB
+
+The first power-up runs wandered by about 0.3 dB for 15 us before settling (`agc_settling_us` = 15.5). The rectifier's amplitude was taken each clock period from points at a quarter UI, stepped by adding the step to a time, so rounding gave eight points in some periods and nine in others, and the extra point biased the amplitude by the pattern under it. We count the points as integers now. The same run settles within 0.1 dB in 0.29 us, and the settled vctrl (0.896 V) is where `rect_error` and the loop amplifier's current cross zero (0.9 V), less the 14 mV of uncancelled chain offset that the rectifier sees.
+
+## Eye centre on a flat top
+
+The model keeps the eye centre of the pulse to tell which sent bit a sampling instant belongs to. It first took the offset of largest eye height, keeping the earliest on a tie, and the made-up pulse has a flat top 0.5 UI wide, so the centre landed 0.25 UI early and the phase printouts of the CDR read 0.25 UI off at lock. The centre is now the middle of the offsets that share the largest height. Error counts were right before and after, since any instant inside the eye maps to the same bit.
+
+## Bathtub cost
+
+A bathtub of 33 points at 2^20 bits each took 28 s of CPU. Each evaluation of the slicer input recomputed the VGA's gain ratio with a power function, and the slope for the jitter term took two more superpositions. The gain ratio is now taken once a clk_div4 cycle and the slope comes from the pulse segments in the same pass, which brings the run to 12 s.
+
+## Sinusoidal jitter from power-up
+
+With the 0.25 UIpp sinusoid at 20 MHz and 300 ppm applied from power-up, `jtol` estimated 10^-2.6 and counted 2632 decision errors in 2^20 bits. The CDR reached READY, but its code turned at about a twentieth of the 15 codes a microsecond that 300 ppm needs, so the sampling phase slipped through the eye. The sinusoid moves the phase by 0.125 UI either way, far faster than the CDR can follow, and its early and late votes balance whatever the frequency register holds, so the integral path does not take up the offset and the lock detector still sees balanced votes. Either alone (the sinusoid at 0 ppm, or 300 ppm without it) gives no errors. A jitter-tolerance bench applies the sinusoid to a trained link, so `jtol` now starts it once READY is reached and waits 10 us before it counts. The same run then gives no decision errors and an estimate far below 1e-12. The logic bench keeps its own case with the sinusoid from power-up at 0 ppm, which passes.
+
+## Margin scan at 300 ppm
+
+The margin-scan case of the logic bench fails at +-300 ppm, and stays in as a listed miss. At 0 ppm the scan finds 31 error-free codes centred on the lock point, the known eye of the made-up pulse. At +300 ppm every point from offset -4 to +16 counts 9 to 39 flags, and at -300 ppm every point from -13 to +6, so no error-free run contains offset 0. The scan starts as soon as READY is seen. In these runs READY came while the CDR's frequency register still read about -1400 of the -2512 that 300 ppm needs (0.34 against 0.61 code an update), since votes balance while the phase still slips. A scan point stops the frequency update, so the register keeps that value and the phase slips through every point. Started 10 us after READY, when the register has reached about -2512, the same scans find 29 error-free codes centred on 0 at +300 ppm and 30 centred on -0.5 at -300 ppm, within one code and two codes of the 0 ppm scan. The fix belongs to the logic's lock detection (lock only once the frequency register has settled), not to the bench.
