@@ -32,7 +32,7 @@ $(LOGIC_LIBRARY): $(RTL_SOURCES)
 	@test -n "$(RTL_SOURCES)" || { echo "no logic sources in $(RTL)" >&2; exit 1; }
 	rm -rf $(VERILATED) && mkdir -p $(VERILATED)
 	$(VERILATOR) --cc --build -j $(VERILATOR_JOBS) -O3 -Wno-fatal --top-module hibex_logic \
-	    -CFLAGS -O2 -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" --Mdir $(VERILATED) $(RTL_SOURCES) >/dev/null
+	    -CFLAGS -O2 -MAKEFLAGS OPT_FAST=-O2 -MAKEFLAGS OPT_SLOW=-O2 -MAKEFLAGS OPT_GLOBAL=-O2 --Mdir $(VERILATED) $(RTL_SOURCES) >$(BUILD)/verilator.log
 
 $(TOOL): $(LIBRARY_OBJECTS) $(BUILD)/main.o $(LOGIC_LIBRARY)
 	@mkdir -p $(dir $@)
