@@ -20,4 +20,4 @@ With the 0.25 UIpp sinusoid at 20 MHz and 300 ppm applied from power-up, `jtol` 
 
 ## Margin scan at 300 ppm
 
-The margin-scan case of the logic bench first failed at +-300 ppm. At 0 ppm the scan finds 31 error-free codes centred on the lock point, the known eye of the made-up pulse. At +300 ppm every point from offset -4 to +16 counts 9 to 39 flags, and at -300 ppm every point from -13 to +6, so no error-free run contains offset 0. The scan starts as soon as READY is seen. In these runs READY came while the CDR's frequency register still read about -1400 of the -2512 that 300 ppm needs (0.34 against 0.61 code an update), since votes balance while the phase still slips. A scan point stops the frequency update, so the register keeps that value and the phase slips through every point. Started 10 us after READY, when the register has reached about -2512, the same scans find 29 error-free codes centred on 0 at +300 ppm and 30 centred on -0.5 at -300 ppm, within one code and two codes of the 0 ppm scan. The fix belonged to the logic, not to the bench: lock now also needs a window of clean PRBS7 words, and each scan point first tracks for 1024 words. With that logic the case passes, with 31 error-free codes centred on -1 at 0 ppm, 30 centred on -0.5 at +300 ppm and 29 centred on 0 at -300 ppm (logic bench, made-up parameters).
+The margin-scan case of the logic bench first failed at +-300 ppm, with 128 words of relock and 256 of dwell a point. At 0 ppm the scan finds 31 error-free codes centred on the lock point, the known eye of the made-up pulse. At +300 ppm every point from offset -4 to +16 counts 9 to 39 flags, and at -300 ppm every point from -13 to +6, so no error-free run contains offset 0. The scan starts as soon as READY is seen. In these runs READY came while the CDR's frequency register still read about -1400 of the -2512 that 300 ppm needs (0.34 against 0.61 code an update), since votes balance while the phase still slips. A scan point stops the frequency update, so the register keeps that value and the phase slips through every point. Started 10 us after READY, when the register has reached about -2512, the same scans find 29 error-free codes centred on 0 at +300 ppm and 30 centred on -0.5 at -300 ppm, within one code and two codes of the 0 ppm scan. The fix belonged to the logic, not to the bench: lock now also needs a window of clean PRBS7 words, and each scan point first tracks for 1024 words. With that logic the case passes, with 31 error-free codes centred on -1 at 0 ppm, 30 centred on -0.5 at +300 ppm and 29 centred on 0 at -300 ppm (logic bench, made-up parameters).
