@@ -28,15 +28,6 @@ double Curve::operator()(double x) const {
     return y_[i - 1] + fraction * (y_[i] - y_[i - 1]);
 }
 
-double Curve::root() const {
-    for (size_t i = 1; i < x_.size(); ++i) {
-        if (y_[i - 1] == 0) return x_[i - 1];
-        if ((y_[i - 1] < 0) != (y_[i] < 0) || y_[i] == 0)
-            return x_[i - 1] + (x_[i] - x_[i - 1]) * y_[i - 1] / (y_[i - 1] - y_[i]);
-    }
-    throw ModelError("curve has no sign change");
-}
-
 // FRONT END
 
 FrontEnd::FrontEnd(const Parameters& p) : p_(p), vga_(p.vga_vctrl, p.vga_gain_db, false), samples_(p.pulse) {

@@ -13,7 +13,6 @@ public:
     Curve() = default;
     Curve(std::vector<double> x, std::vector<double> y, bool extrapolate);
     double operator()(double x) const;
-    double root() const;  // first x where y changes sign, linear within the segment
 
 private:
     std::vector<double> x_, y_;

@@ -49,10 +49,6 @@ MODEL_TEST(curve_interpolates_and_clamps) {
     Curve extended({0, 1, 2}, {0, 10, 30}, true);
     check.near(extended(3), 50, 1e-12, "extrapolated high");
     check.near(extended(-1), -10, 1e-12, "extrapolated low");
-    Curve falling({0, 1, 2}, {4, 1, -2}, false);
-    check.near(falling.root(), 4.0 / 3, 1e-12, "root of a falling curve");
-    Curve rising({0, 1, 2}, {-2, 1, 4}, false);
-    check.near(rising.root(), 2.0 / 3, 1e-12, "root of a rising curve");
 }
 
 MODEL_TEST(front_end_pulse_and_gain) {
