@@ -32,7 +32,6 @@ public:
     virtual Status status() const = 0;
     virtual void bus(bool write, int address, int data) = 0;
     virtual int read_data() const = 0;
-    virtual bool outputs_known() const { return true; }
 };
 
 std::unique_ptr<Logic> make_verilated_logic();
