@@ -1,4 +1,5 @@
 #include <cmath>
+#include <fstream>
 
 #include "cases.hpp"
 #include "check.hpp"
@@ -61,7 +62,8 @@ MODEL_TEST(command_line_failures) {
 }
 
 MODEL_TEST(train_prints_its_figures) {
-    Outcome run = run_tool({"train", "--parameters", parameter_file()});
+    std::string trace = write_scratch("trace.csv", "");
+    Outcome run = run_tool({"train", "--parameters", parameter_file(), "--trace", trace});
     check.expect(run.status == 0, "train exits 0");
     for (const char* name : {"ready", "cal_fail", "error_code", "pi_code", "dac_code", "trim_d0", "trim_d1", "trim_e0",
                              "trim_e1", "vctrl_v", "agc_settling_us", "training_us"})
@@ -69,6 +71,18 @@ MODEL_TEST(train_prints_its_figures) {
     check.near(run.figure("ready"), 1, 0, "ready");
     check.near(run.figure("trim_d0"), -1, 1, "d0 trim against +3 mV");
     check.near(run.figure("trim_d1"), 1, 1, "d1 trim against -3 mV");
+
+    std::ifstream rows(trace);
+    std::string header, line, last;
+    std::getline(rows, header);
+    check.expect(header == "time_s,state,pi_code,vctrl_v,dac_code,trim_d0,trim_d1,trim_e0,trim_e1,hold,cal_en,ready,"
+                           "cal_fail,error_code,bit_errors",
+                 "trace header '" + header + "'");
+    int count = 0;
+    while (std::getline(rows, line)) last = line, ++count;
+    check.expect(count > 1000, "trace rows");
+    std::string state = last.substr(last.find(',') + 1);
+    check.expect(state.substr(0, state.find(',')) == "4", "trace ends in READY");
 }
 
 MODEL_TEST(logic_cases_count_their_misses) {
