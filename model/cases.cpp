@@ -21,7 +21,7 @@ const std::set<std::string> KEYS = {
     "expect_states", "ready_never", "max_code_spread", "max_bit_errors", "max_prbs_errors", "expect_dac",
     "expect_trims", "max_residual_mv", "expect_code_mod32", "scan_ppm", "scan_range", "expect_scan_width",
     "expect_scan_centre", "scan_centre_tolerance", "scan_width_tolerance", "reset_stopped_cycles",
-    "reset_running_cycles",
+    "reset_running_cycles", "stop_data_on_second_pass",
 };
 
 const std::map<std::string, int> REGISTERS = {
@@ -48,13 +48,18 @@ int circular(int difference, int period) { return ((difference % period) + perio
 struct Watch {
     std::vector<int> states;
     bool ready_seen = false;
+    bool stop_data_on_second_pass = false;
 
     void attach(Session& session) {
         session.on_word = [this, &session] {
             Status s = session.status();
             // the RESET state before the first wait is left out
             if (states.empty() && s.state == RESET) return;
-            if (states.empty() || states.back() != s.state) states.push_back(s.state);
+            if (states.empty() || states.back() != s.state) {
+                states.push_back(s.state);
+                if (stop_data_on_second_pass && states == std::vector<int>{AGC, CAL, CDR, AGC})
+                    session.link().stop_data(session.time());
+            }
             ready_seen = ready_seen || s.ready;
         };
     }
@@ -262,6 +267,7 @@ std::vector<std::string> run_case(const Case& c) {
 
     Session session(p, link_options(c, c.number_or("ppm", 0)), make_verilated_logic());
     Watch watch;
+    watch.stop_data_on_second_pass = c.number_or("stop_data_on_second_pass", 0) != 0;
     start(session, c);
     watch.attach(session);
     settle(session, limit);

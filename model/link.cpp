@@ -180,6 +180,11 @@ void Link::start_sinusoidal_jitter(double from) {
     options_.jitter.sj_from = from;
 }
 
+void Link::stop_data(double from) {
+    if (!starts_.empty()) from = std::max(from, starts_.back() + p_.ui);
+    options_.data_stop = std::min(options_.data_stop, from);
+}
+
 void Link::start_estimate() {
     estimating_ = true;
     estimate_ = LogMean();

@@ -87,6 +87,7 @@ public:
     double eye_offset(double instant);             // from the nearest eye centre, in UI
 
     void start_sinusoidal_jitter(double from);  // for bits not yet sent
+    void stop_data(double from);                // likewise
     void start_estimate();
     void stop_estimate() { estimating_ = false; }
     const LogMean& estimate() const { return estimate_; }
