@@ -93,7 +93,7 @@ One entry a line, `name value ...`, with `#` starting a comment and SI units. Ev
 | `parameters`, `set` | parameter file and replaced entries |
 | `kind` | `train` (the default), `scan` or `reset` |
 | `ppm`, `sj_uipp`, `sj_hz`, `rj`, `seed` | transmitter frequency offset and sinusoid, random jitter (1.5 ps by default), seed |
-| `data_delay_us`, `data_stop_us` | data from tx_start plus this delay, and none after this time |
+| `data_delay_us`, `data_stop_us`, `stop_data_on_second_pass` | data from tx_start plus this delay, and none after this time or once the sequencer enters AGC a second time |
 | `register NAME VALUE` | timing registers written through a restart with enable low before the run |
 | `limit_us` | time allowed to reach READY or FAIL |
 | `expect_ready`, `expect_error_code`, `expect_cal_fail`, `ready_never` | final status, and READY never seen |

@@ -21,3 +21,7 @@ With the 0.25 UIpp sinusoid at 20 MHz and 300 ppm applied from power-up, `jtol` 
 ## Margin scan at 300 ppm
 
 The margin-scan case of the logic bench first failed at +-300 ppm, with 128 words of relock and 256 of dwell a point. At 0 ppm the scan finds 31 error-free codes centred on the lock point, the known eye of the made-up pulse. At +300 ppm every point from offset -4 to +16 counts 9 to 39 flags, and at -300 ppm every point from -13 to +6, so no error-free run contains offset 0. The scan starts as soon as READY is seen. In these runs READY came while the CDR's frequency register still read about -1400 of the -2512 that 300 ppm needs (0.34 against 0.61 code an update), since votes balance while the phase still slips. A scan point stops the frequency update, so the register keeps that value and the phase slips through every point. Started 10 us after READY, when the register has reached about -2512, the same scans find 29 error-free codes centred on 0 at +300 ppm and 30 centred on -0.5 at -300 ppm, within one code and two codes of the 0 ppm scan. The fix belonged to the logic, not to the bench: lock now also needs a window of clean PRBS7 words, and each scan point first tracks for 1024 words. With that logic the case passes, with 31 error-free codes centred on -1 at 0 ppm, 30 centred on -0.5 at +300 ppm and 29 centred on 0 at -300 ppm (logic bench, made-up parameters).
+
+## Margin scan walls
+
+With the first made-up parameters (1 mV of noise, crossings 1.28 V/ns steep) a scan point within a code of a crossing already counted no errors, so the 0 ppm scan read 36 error-free codes with its centre at 2.5 once the logic began to lock on clean PRBS7. The checker is self-synchronising, so a point beyond 16 codes samples the neighbouring bit and reads as clean PRBS7, and only points near a crossing can count errors. The case now scans within +-16 codes and sets 10 mV of noise, which makes errors within about 1.6 codes of each crossing, and expects 29 codes. It finds 29 codes centred on -1 at 0 ppm, 28 centred on +0.5 at +300 ppm and 29 centred on 0 at -300 ppm (seed 1), so the +300 ppm centre lies 1.5 codes from the 0 ppm one against the one code allowed. Over seeds 1 to 5 the 0 ppm centre lies between -1 and 0 and the +300 ppm centre between 0 and +0.5. The case stays in as a listed miss.
