@@ -62,7 +62,7 @@ Every output comes straight from a flop (reg_read_data too), so none of them gli
 
 ## Reset and clocks
 
-rst_n clears every flop asynchronously, so the outputs are defined from the moment it is asserted, with or without a clock. Its release is synchronised twice: by two flops on clk_div4, which then let word_clk start toggling, and by two flops on word_clk, which release the rest of the logic. The first word_clk rising edge comes on the third clk_div4 rising edge after rst_n is released, and the third word_clk rising edge (the seventh clk_div4 rising edge) is the first that the rest of the logic acts on. word_clk is low while rst_n is low. div_rst is not the logic's: it comes from power-on reset and must be released before rst_n.
+rst_n clears every flop asynchronously, so the outputs are defined from the moment it is asserted, with or without a clock. Its release is synchronised by two flops on clk_div4, which then let word_clk start toggling, and by two flops on word_clk, which release the rest of the logic. The first word_clk rising edge comes on the third clk_div4 rising edge after rst_n is released, and the third word_clk rising edge (the seventh clk_div4 rising edge) is the first that the rest of the logic acts on. word_clk is low while rst_n is low. div_rst belongs to the divider. It comes from power-on reset and must be released before rst_n.
 
 In simulation the clears act on the falling edge of rst_n, so a testbench must drive rst_n high and then low rather than start it low.
 
@@ -70,7 +70,7 @@ In simulation the clears act on the falling edge of rst_n, so a testbench must d
 
 dword and eword are captured on every rising edge of clk_div4. The capture on the edge where word_clk rises is the earlier half of a word (bits 7..0) and the next capture is the later half (bits 15..8). The pair is moved into a holding register on the clk_div4 edge where word_clk falls, and read into the word register on the next word_clk rising edge, half a word_clk period later. The CDR counts its votes from the holding register in that half period (a 5 ns path from clk_div4 to word_clk), so they are registered together with the word. In the word, data[0] is the earliest bit, data[2k] comes from slicer d0 and data[2k+1] from d1, edge[2k] from e0 and edge[2k+1] from e1, and edge bit k lies between data bits k and k+1.
 
-A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches the word register completely at edge n+3. That word holds the captures at clk_div4 edges n+2 and n+2.5, whose samples were taken 9.7 to 18.5 ns after the change, because the deserialiser presents a sample 6.5 to 10.3 ns after it is taken. The interpolator settles within two clock periods (2.5 ns). The word before it (edges n+1 and n+1.5) holds samples taken from 0.3 ns before the change, so it is never used to judge the new code.
+A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches the word register completely at edge n+3. That word holds the captures at clk_div4 edges n+2 and n+2.5, whose samples were taken 9.7 to 19.4 ns after the change, because the deserialiser presents a sample 5.6 to 10.3 ns after it is taken. The interpolator settles within two clock periods (2.5 ns). The word before it (edges n+1 and n+1.5) holds samples taken from 0.3 ns before the change, so it is never used to judge the new code.
 
 ## Sequencer
 
@@ -79,11 +79,11 @@ A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches 
 | 0 | RESET | 0 | 0 | cleared (code 0, frequency 0) | to AGC on the next word while CONTROL.enable = 1 |
 | 1 | AGC | 0 | 0 | coasts | to CAL after AGC_WAIT words |
 | 2 | CAL | 1 | 1 | coasts | to CDR when offset_cal is done, FAIL when it fails or after CAL_TIMEOUT words |
-| 3 | CDR | 0 | 0 | tracks | on lock: to AGC for the second pass, or to READY after it; FAIL after CDR_TIMEOUT words without lock |
+| 3 | CDR | 0 | 0 | tracks | to AGC on the first lock and to READY on the second, to FAIL after CDR_TIMEOUT words without lock |
 | 4 | READY | 0 | 0 | tracks | only on restart |
 | 5 | FAIL | 0 | 0 | coasts | only on restart |
 
-The first pass runs AGC, CAL and CDR. The first lock proves that data is present, so the sequencer then runs AGC, CAL and CDR once more (STATUS.pass = 1), with the gain loop settled on data, and only the second lock gives READY. ready = 1 exactly in state READY. A write of CONTROL.restart, from any state, clears the error and the CDR and returns to RESET. Coasting, the CDR neither takes votes nor updates its frequency, but keeps adding its stored frequency to the phase, so after the first pass the code still follows the data through the second AGC and CAL.
+The first pass runs AGC, CAL and CDR. The first lock proves that data is present, so the sequencer then runs AGC, CAL and CDR once more (STATUS.pass = 1), with the gain loop settled on data, and only the second lock gives READY. ready = 1 exactly in state READY. A write of CONTROL.restart, from any state, clears the error and the CDR and returns to RESET. Every write to CONTROL also sets enable from bit 0, so a restart that should run straight on writes 0x0003, and one that should wait while registers are changed writes 0x0002 and later 0x0001. Coasting, the CDR neither takes votes nor updates its frequency, but keeps adding its stored frequency to the phase, so after the first pass the code still follows the data through the second AGC and CAL.
 
 | error_code | Name | Set when |
 |---|---|---|
@@ -119,14 +119,14 @@ Lock is judged over LOCK_WINDOW words of tracking. The window counts the updates
 
 The checker predicts every bit of the word from the received bits 6 and 7 places earlier (x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7]) and flags each bit that differs, so one wrong bit is flagged up to three times and an inverted stream is flagged at every bit. A stream stuck at zero meets that prediction, so a bit that ends a run of seven zeros, which PRBS7 never holds, is flagged as well. The flags of a word are held for one word before anything uses them. The checker is in sync (STATUS.prbs_sync) after four consecutive words with no flag and out of sync after four consecutive words with one. In READY, outside a scan, PRBS_ERRORS adds the flags of every word and PRBS_WORDS counts the words. Both saturate at 65535, and a write to PRBS_ERRORS clears both.
 
-A scan point is started in READY by writing CONTROL.scan_start with the offset in SCAN_OFFSET (signed, -32..+31 codes, 1/32 UI a code). It clears SCAN_ERRORS and runs:
+A scan point is started in READY by writing CONTROL.scan_start (with enable, 0x0005) with the offset in SCAN_OFFSET (signed, -32..+31 codes, 1/32 UI a code). It clears SCAN_ERRORS and runs:
 
 1. The CDR tracks for SCAN_RELOCK words.
 2. The CDR's proportional path and frequency update stop, while its stored frequency is still added to the phase, and the applied code moves to the phase's code plus the offset, one step an update.
-3. After five more words, SCAN_ERRORS adds the flags of SCAN_DWELL words.
+3. Five words after the applied code arrives, SCAN_ERRORS adds the flags of SCAN_DWELL words.
 4. The applied code moves back to the phase's code one step an update, the CDR tracks again, and STATUS.scan_done is set.
 
-STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 fractional units. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return; SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
+STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 in units of 2^-12 code. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return. SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
 
 ## Registers
 
@@ -134,14 +134,14 @@ Writes take effect on the word_clk rising edge where reg_write is 1. At every wo
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
-| 0x00 | CONTROL | [0] enable, [1] restart, [2] scan_start | 0x0001 | rw; restart and scan_start act on a write of 1 and read 0 |
+| 0x00 | CONTROL | [0] enable, [1] restart, [2] scan_start | 0x0001 | rw, restart and scan_start act on a write of 1 and read 0 |
 | 0x01 | STATUS | [2:0] state, [3] ready, [4] cal_fail, [5] lock, [6] prbs_sync, [7] scan_busy, [8] scan_done, [9] pass, [15:12] error_code | 0x0000 | ro |
 | 0x02 | PI_CODE | [5:0] applied binary code, [13:8] pi_gray | 0x0000 | ro |
 | 0x03 | DAC_CODE | [5:0] offset_dac | 0x0000 | ro |
 | 0x04 | TRIM_D | [4:0] trim_d0, [12:8] trim_d1 | 0x0000 | ro |
 | 0x05 | TRIM_E | [4:0] trim_e0, [12:8] trim_e1 | 0x0000 | ro |
 | 0x06 | CDR_FREQUENCY | [15:0] frequency register, signed, 2^-12 code an update | 0x0000 | ro |
-| 0x07 | PRBS_ERRORS | [15:0] flags counted in READY | 0x0000 | ro; a write clears it and PRBS_WORDS |
+| 0x07 | PRBS_ERRORS | [15:0] flags counted in READY | 0x0000 | ro, a write clears it and PRBS_WORDS |
 | 0x08 | PRBS_WORDS | [15:0] words counted in READY | 0x0000 | ro |
 | 0x09 | SCAN_ERRORS | [15:0] flags of the last scan point | 0x0000 | ro |
 | 0x0A | AGC_WAIT | [15:0] words in AGC | 400 | rw |
@@ -152,7 +152,7 @@ Writes take effect on the word_clk rising edge where reg_write is 1. At every wo
 | 0x0F | SCAN_OFFSET | [5:0] signed code offset of a scan point | 0x0000 | rw |
 | 0x10 | SCAN_RELOCK | [15:0] words of tracking before a scan point | 1024 | rw |
 | 0x11 | SCAN_DWELL | [15:0] words counted at a scan point | 256 | rw |
-| 0x12 | CDR_KP | [6:0] proportional step, 1/256 code; a write above 64 stores 64 | 64 | rw |
+| 0x12 | CDR_KP | [6:0] proportional step in 1/256 code, a write above 64 stores 64 | 64 | rw |
 | 0x13 | CDR_KI | [7:0] frequency step, 2^-12 code an update | 16 | rw |
 
 The reset times suit 1.6 Gb/s. AGC_WAIT is 4 us against the gain loop's 2 us settling. A calibration takes about 670 words against CAL_TIMEOUT = 2000. The farthest lock point is 16 codes away (lock points repeat every 32 codes, one UI), which the proportional path alone covers in 64 updates, and at 300 ppm the frequency register needs about 160 updates to take up the offset. Both are well inside CDR_TIMEOUT (40 us) with a 256-word lock window. KP = 64 (1/4 code) leaves room within the one-code limit for the 0.61 code an update that 300 ppm needs.
