@@ -16,7 +16,7 @@ A bathtub of 33 points at 2^20 bits each took 28 s of CPU. Each evaluation of th
 
 ## Sinusoidal jitter from power-up
 
-With the 0.25 UIpp sinusoid at 20 MHz and 300 ppm applied from power-up, `jtol` estimated 10^-2.6 and counted 2632 decision errors in 2^20 bits. The CDR reached READY, but its code turned at about a twentieth of the 15 codes a microsecond that 300 ppm needs, so the sampling phase slipped through the eye. The sinusoid moves the phase by 0.125 UI either way, far faster than the CDR can follow, and its early and late votes balance whatever the frequency register holds, so the integral path does not take up the offset and the lock detector still sees balanced votes. Either alone (the sinusoid at 0 ppm, or 300 ppm without it) gives no errors. A jitter-tolerance bench applies the sinusoid to a trained link, so `jtol` now starts it once READY is reached and waits 10 us before it counts. The same run then gives no decision errors and an estimate far below 1e-12. The logic bench keeps its own case with the sinusoid from power-up at 0 ppm, which passes.
+With the 0.25 UIpp sinusoid at 20 MHz and 300 ppm applied from power-up, `jtol` estimated 10^-2.6 and counted 2632 decision errors in 2^20 bits. The CDR reached READY, but its code turned at about a twentieth of the 15 codes a microsecond that 300 ppm needs, so the sampling phase slipped through the eye. The sinusoid moves the phase by 0.125 UI either way, far faster than the CDR can follow, and its early and late votes balance whatever the frequency register holds, so the integral path does not take up the offset and the lock detector still sees balanced votes. Either alone (the sinusoid at 0 ppm, or 300 ppm without it) gives no errors. A jitter-tolerance bench applies the sinusoid to a trained link, so `jtol` now starts it once READY is reached and waits 10 us before it counts. The same run then gives no decision errors and an estimate far below 1e-12. The logic bench keeps two cases with the sinusoid from power-up, at 0 ppm and at +300 ppm. With the later logic, whose lock also needs clean PRBS7 words, both train and then track 4000 words with no errors.
 
 ## Margin scan at 300 ppm
 
