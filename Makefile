@@ -84,3 +84,12 @@ logic-timing:
 	yosys -q -l build/logic/map_ss.log tests/logic/map_ss.ys
 	openroad -no_splash -exit tests/logic/timing_estimate.tcl | tee build/logic/timing_estimate.log
 	grep -q '^worst slack max' build/logic/timing_estimate.log
+
+# MODEL
+.PHONY: model model-test
+
+model:
+	$(MAKE) -C model
+
+model-test:
+	$(MAKE) -C model test
