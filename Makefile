@@ -3,9 +3,23 @@ PYTHON  ?= python3
 CONFIG  := signoff/hibex.toml
 MEASURE := build/bin/hibex-measure
 
-.PHONY: all measure generated lane agc test check plots clean
+.PHONY: all setup measure generated lane agc blocks logic test check plots clean
 
-all: measure generated
+all: setup measure generated model
+
+# SET-UP
+# Installs what the benches and tests use where the machine lacks it.
+APT_TOOLS := g++:g++ verilator:verilator iverilog:iverilog yosys:yosys
+
+setup:
+	@for pair in $(APT_TOOLS); do \
+	    command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
+	fi
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 measure:
 	$(MAKE) -C measure
@@ -18,15 +32,23 @@ build/generated/phase_interp.sp: analog/generators/phase_interp.py
 	$(PYTHON) $< $@
 
 # SINGLE BENCHES AT TT
-lane: measure
+lane: setup measure model
 	signoff sim $(CONFIG) lane --corner tt
 
-agc: measure
+agc: setup measure
 	signoff sim $(CONFIG) agc --corner tt
 
+blocks: setup measure model
+	signoff sim $(CONFIG) blocks --corner tt
+
+logic: setup model
+	signoff sim $(CONFIG) logic
+
 # UNIT TESTS
-test: measure
+test: setup measure model
 	$(MAKE) -C measure test
+	$(MAKE) -C model test
+	$(MAKE) logic-prbs
 	$(PYTHON) -m pytest -q tests
 
 # FULL SIGN-OFF
