@@ -22,6 +22,7 @@ module cdr (
 
     localparam int FRACTION = 12;
     localparam logic signed [13:0] FREQUENCY_LIMIT = 14'sd3072;
+    localparam int SMOOTHING = 5;                  // average over 2^5 updates
 
     // PHASE DETECTOR
     // The votes are counted from the next word in the half word_clk period before
@@ -79,8 +80,10 @@ module cdr (
     // LOOP STATE
     logic        [FRACTION + 5:0] phase;
     logic signed [13:0]           integral;
+    logic signed [FRACTION + 4:0] to_average;     // average phase less phase
     logic                         votes_taken;
     logic signed [1:0]            decision;
+    logic                         counted, counted_up, counted_down;
 
     assign votes_taken = track && !scan_hold;
 
@@ -91,15 +94,48 @@ module cdr (
         else                decision = 2'sd0;
     end
 
-    // STAGE 1: PHASE STEPS AND RAW FREQUENCIES
-    // kp is at most 64 (1/4 code) and the frequency at most 3/4 code an update,
-    // so a phase step never exceeds one code and needs no limit of its own.
-    logic signed [14:0] kp_scaled, ki_wide;
-    logic signed [14:0] step_up, step_down, step_zero;
-    logic signed [14:0] raw_up, raw_down;
+    // AVERAGE PHASE
+    // The phase dithers by about a code while tracking, so a scan point starts
+    // from its average over the last 2^SMOOTHING updates. The average is kept as
+    // its distance from the phase, which only the proportional steps move, since
+    // both advance by the stored frequency. The distance follows the update by
+    // two words, on the registered decision, to keep the decision's fanout short.
+    // While a scan point holds, it is added once to the zero decision's phase and
+    // then stays 0. The applied code follows one update later.
+    logic signed [14:0]           kp_scaled, ki_wide;
+    logic signed [FRACTION + 4:0] kp_step, stepped;
+    logic                         rebase;
 
     assign kp_scaled = 15'(signed'({4'b0000, kp, 4'b0000}));
     assign ki_wide   = 15'(signed'({7'b0000000, ki}));
+
+    always_comb begin
+        if (counted_up)        kp_step = (FRACTION + 5)'(kp_scaled);
+        else if (counted_down) kp_step = -(FRACTION + 5)'(kp_scaled);
+        else                   kp_step = '0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            stepped    <= '0;
+            to_average <= '0;
+            rebase     <= 1'b0;
+        end else if (clear) begin
+            stepped    <= '0;
+            to_average <= '0;
+            rebase     <= 1'b0;
+        end else if (stage == 2'd0) begin
+            stepped <= rebase && !counted_up && !counted_down ? '0 : to_average - kp_step;
+            rebase  <= scan_hold;
+        end else if (stage == 2'd1) begin
+            to_average <= stepped - (stepped >>> SMOOTHING);
+        end
+
+    // STAGE 1: PHASE STEPS AND RAW FREQUENCIES
+    // kp is at most 64 (1/4 code) and the frequency at most 3/4 code an update,
+    // so a phase step never exceeds one code and needs no limit of its own.
+    logic signed [14:0] step_up, step_down, step_zero;
+    logic signed [14:0] raw_up, raw_down;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -132,14 +168,12 @@ module cdr (
     // The code bits are added both ways and chosen by the fraction's carry, which
     // keeps this stage to a 12-bit add.
     function automatic logic [FRACTION + 5:0] advance(input logic [FRACTION + 5:0] from,
-                                                      input logic signed [14:0] amount);
-        logic [FRACTION + 5:0] extended;
-        logic [FRACTION:0]     fraction;
-        logic [5:0]            whole, whole_carried;
-        extended      = (FRACTION + 6)'(amount);
-        fraction      = {1'b0, from[FRACTION - 1:0]} + {1'b0, extended[FRACTION - 1:0]};
-        whole         = from[FRACTION +: 6] + extended[FRACTION +: 6];
-        whole_carried = from[FRACTION +: 6] + extended[FRACTION +: 6] + 6'd1;
+                                                      input logic [FRACTION + 5:0] amount);
+        logic [FRACTION:0] fraction;
+        logic [5:0]        whole, whole_carried;
+        fraction      = {1'b0, from[FRACTION - 1:0]} + {1'b0, amount[FRACTION - 1:0]};
+        whole         = from[FRACTION +: 6] + amount[FRACTION +: 6];
+        whole_carried = from[FRACTION +: 6] + amount[FRACTION +: 6] + 6'd1;
         return {fraction[FRACTION] ? whole_carried : whole, fraction[FRACTION - 1:0]};
     endfunction
 
@@ -160,11 +194,13 @@ module cdr (
             integral_up   <= '0;
             integral_down <= '0;
         end else if (stage == 2'd1) begin
-            phase_up      <= advance(phase, step_up);
-            phase_down    <= advance(phase, step_down);
-            phase_zero    <= advance(phase, step_zero);
+            phase_up      <= advance(phase, (FRACTION + 6)'(step_up));
+            phase_down    <= advance(phase, (FRACTION + 6)'(step_down));
+            phase_zero    <= advance(phase, (FRACTION + 6)'(step_zero));
             integral_up   <= limit(raw_up);
             integral_down <= limit(raw_down);
+        end else if (stage == 2'd2 && rebase) begin
+            phase_zero    <= advance(phase_zero, (FRACTION + 6)'(to_average));
         end
 
     // STAGE 3: APPLIED CODES
@@ -236,15 +272,7 @@ module cdr (
     assign frequency = 16'(integral);
     assign at_target = code == phase[FRACTION +: 6] + scan_offset;
 
-    // LOCK DETECTOR
-    // Lock when each direction took at least a quarter of the updates of a window
-    // of clean PRBS7 words. The votes alone balance on noise as well as at the
-    // lock point, so they cannot tell that data is present. A flagged word drops
-    // lock and starts a new window. The counts follow the update by one word.
-    logic [15:0] window_words, updates, ups, downs;
-    logic        counted, counted_up, counted_down;
-    logic        window_end, balanced;
-
+    // REGISTERED DECISION
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             counted      <= 1'b0;
@@ -255,6 +283,14 @@ module cdr (
             counted_up   <= update && decision == 2'sd1;
             counted_down <= update && decision == -2'sd1;
         end
+
+    // LOCK DETECTOR
+    // Lock when each direction took at least a quarter of the updates of a window
+    // of clean PRBS7 words. The votes alone balance on noise as well as at the
+    // lock point, so they cannot tell that data is present. A flagged word drops
+    // lock and starts a new window. The counts follow the update by one word.
+    logic [15:0] window_words, updates, ups, downs;
+    logic        window_end, balanced;
 
     assign window_end = window_words >= lock_window - 16'd1 || lock_window == 16'd0;
     assign balanced   = updates != 0 && {ups, 2'b00} >= 18'(updates) && {downs, 2'b00} >= 18'(updates);

@@ -113,6 +113,8 @@ The filter updates once every four words, on the first word whose samples were a
 
 The applied code (pi_gray is its Gray code) moves one step an update toward the phase's code plus the scan offset, the short way round. Outside a scan it equals the phase's code.
 
+The filter also keeps an average of the phase for the margin scan, an exponential average with a weight of 1/32 an update (a time constant of 32 updates, 128 words). It is held as its distance from the phase. The phase and its average both advance by the frequency, so only the proportional steps move the distance, which is updated two words after each update from the registered decision.
+
 Lock is judged over LOCK_WINDOW words of tracking. The window counts the updates and those with decision +1 and -1, and at its end reports lock when each direction took at least a quarter of the updates. Every word of the window must also be clean PRBS7 (no checker flag), and a flagged word clears lock and starts a new window. The balance shows that the loop has settled and that the frequency register has taken up any offset, while the clean words show that data is present. On noise alone the votes balance as well, so the checker is what rejects a link without data. STATUS.lock holds the result of the last whole window and is cleared whenever the sequencer changes state. The lock detector needs PRBS7 on the link during training.
 
 ## PRBS checker and margin scan
@@ -122,11 +124,13 @@ The checker predicts every bit of the word from the received bits 6 and 7 places
 A scan point is started in READY by writing CONTROL.scan_start (with enable, 0x0005) with the offset in SCAN_OFFSET (signed, -32..+31 codes, 1/32 UI a code). It clears SCAN_ERRORS and runs:
 
 1. The CDR tracks for SCAN_RELOCK words.
-2. The CDR's proportional path and frequency update stop, while its stored frequency is still added to the phase, and the applied code moves to the phase's code plus the offset, one step an update.
+2. The CDR's proportional path and frequency update stop, while its stored frequency is still added to the phase. The first update of the hold moves the phase to its average, and the applied code moves to the phase's code plus the offset, one step an update.
 3. Five words after the applied code arrives, SCAN_ERRORS adds the flags of SCAN_DWELL words.
 4. The applied code moves back to the phase's code one step an update, the CDR tracks again, and STATUS.scan_done is set.
 
 STATUS.scan_busy is 1 from the start to scan_done. SCAN_ERRORS saturates at 65535 and covers SCAN_DWELL x 16 bits. During the dwell the phase moves only by the stored frequency, so an error of e in the frequency register shifts the point by e x SCAN_DWELL / 4 in units of 2^-12 code. The frequency register dithers by a few KI steps once locked, so the relock time must let it settle after the previous point's return. SCAN_RELOCK = 1024 and SCAN_DWELL = 256 keep the shift within half a code. An offset beyond +-16 codes samples the neighbouring bit, which the self-synchronising checker accepts as PRBS7, so the bathtub's walls lie within +-16.
+
+A point starts from the average phase because the phase itself dithers by about a code either way while tracking. With the phase of one instant as the base, each wall of the bathtub moved by up to a code from point to point, and the logic bench's margin scan (seed 1) found the +300 ppm centre 1.5 codes from the 0 ppm centre against the one code allowed. The average's time constant is 128 words, so SCAN_RELOCK must be at least 512 words for it to forget the previous point's return.
 
 ## Registers
 

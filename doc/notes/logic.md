@@ -14,6 +14,8 @@ The CDR is a bang-bang loop with a proportional path and a frequency register. W
 
 We judge lock from two facts over a window of words: the decisions went both ways, each in at least a quarter of the updates, and the PRBS7 checker flagged nothing. The first shows that the loop has settled with its frequency taken up, the second that data is there. The PRBS7 checker is self-synchronising, predicting every bit from the received bits 6 and 7 places earlier. The margin scan moves the applied code to an offset one step an update, with the proportional path and the frequency update stopped while the stored frequency is still added to the phase, and relocks before every point.
 
+A scan point takes its base from the phase averaged over the last 32 updates of the relock, not from the phase at the instant the point starts. The bang-bang phase dithers by about a code either way while tracking, and a base taken at one instant carries that dither into both walls of the bathtub. The CDR keeps the average as its distance from the phase, an exponential average with a weight of 1/32 an update. Only the proportional steps move that distance, because the phase and its average both advance by the stored frequency, so the average needs no prediction of the frequency and no lag correction. The first update of a scan point adds the distance to the phase, and from then on the phase advances by the stored frequency alone. The frequency register is left as it stands at the start of the point, since the scan stops the frequency update. Its dither moved the sampling point by 0.16 codes rms over the last 170 words of a dwell at +-300 ppm, well below the phase's own dither (see Checks).
+
 ## Checks
 
 | Run | Command | Result |
@@ -21,10 +23,38 @@ We judge lock from two facts over a window of words: the decisions went both way
 | Lint | `make logic-lint` (verilator 5.046 `--lint-only -Wall`) | no warnings, no waivers |
 | Reset test | `make logic-reset` (Icarus 13.0, `-g2012`) | `unknown_outputs = 0` over 36 checks, `word_clk_edges_in_reset = 0` |
 | PRBS7 checker | `make logic-prbs` (Icarus) | `failures = 0`, `cases = 5` (PRBS7 twice, inverted, stuck at zero, stuck at one) |
-| Generic synthesis | `make logic-synth` (Yosys 0.69, read_slang) | 4791 generic cells, no latches, no conflicting drivers |
+| Generic synthesis | `make logic-synth` (Yosys 0.69, read_slang) | 5196 generic cells, no latches, no conflicting drivers |
 | Timing estimate | `make logic-timing` | see below |
+| Logic bench | `signoff sim signoff/hibex.toml logic --out build/sim/logic` | `failures = 0`, `cases = 15`, `unknown_outputs = 0` |
+| Planted fault | `tests/faults/cdr_votes.patch` on a copy, model rebuilt, same bench | `failures = 11`, `cases = 15`, bench fails |
 
 The reset test asserts rst_n with no clock, checks every output, starts clk_div4 with rst_n still low, checks again, releases rst_n between clock edges and runs about 620 words, reading all 32 register addresses on the way.
+
+The logic bench's margin_scan case scans offsets -16 to +16 at 0, +300 and -300 ppm and needs 29 +- 2 error-free codes centred within a code of 0 at 0 ppm, and the +-300 ppm scans within one code of the 0 ppm centre and two codes of its width. The case takes its seed as a key, so we ran copies of it with seeds 1 to 8 under `build/`, with the model built from the logic before and after the average phase. Each entry is the error-free width and its centre, in codes.
+
+| Seed | Before, 0 ppm | Before, +300 | Before, -300 | Before | After, 0 ppm | After, +300 | After, -300 | After |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 29, -1 | 28, +0.5 | 29, 0 | fails | 29, 0 | 28, +0.5 | 29, 0 | passes |
+| 2 | 28, -0.5 | 29, 0 | 28, +0.5 | passes | 28, -0.5 | 29, 0 | 28, +0.5 | passes |
+| 3 | 29, -1 | 29, 0 | 29, 0 | passes | 28, -0.5 | 29, 0 | 29, 0 | passes |
+| 4 | 28, -0.5 | 28, +0.5 | 29, 0 | passes | 28, -0.5 | 29, 0 | 29, 0 | passes |
+| 5 | 27, 0 | 27, 0 | 29, 0 | passes | 29, 0 | 29, 0 | 29, 0 | passes |
+| 6 | 28, -0.5 | 28, -0.5 | 28, -0.5 | passes | 29, 0 | 28, -0.5 | 28, -0.5 | passes |
+| 7 | 29, -1 | 29, 0 | 28, -0.5 | passes | 29, 0 | 29, 0 | 29, 0 | passes |
+| 8 | 30, -0.5 | 28, +0.5 | 28, -0.5 | passes | 29, 0 | 28, +0.5 | 28, -0.5 | passes |
+
+After the change every centre lies within half a code of 0 and every width is 28 or 29 codes. Two pairs still differ by a whole code from each other (seed 2 between 0 and -300 ppm, seed 8 between +300 and -300 ppm), which is the quantisation of a centre to half a code rather than the dither. The other 14 cases give the same figures as before, since the average acts only while a scan point holds.
+
+To see the base itself, a scratch program around the model's session (not kept) ran the same scans with seeds 1 to 6 and took the model's eye offset of the d0 sampling instant at every word. The spread of each point's base (the mean sampling position over its dwell, less the offset) over the 198 points at each frequency was:
+
+| | 0 ppm | +300 ppm | -300 ppm |
+|---|---|---|---|
+| Base spread before, rms codes | 0.61 | 0.39 | 0.38 |
+| Base spread after, rms codes | 0.27 | 0.18 | 0.18 |
+| Largest base shift from the tracking mean before, codes | 1.16 | 1.24 | 1.02 |
+| Largest base shift from the tracking mean after, codes | 0.84 | 0.62 | 0.48 |
+
+At 0 ppm the applied code stays on one code through most of a dwell, so the base is rounded to a whole code, and that rounding alone gives a spread of up to 0.29 codes. We also tried averages over 16 and 64 updates. At 16 updates the 0 ppm spread was 0.36 codes, and at 64 updates 0.22 codes, with the +-300 ppm spreads unchanged at about 0.2. We kept 32 updates (128 words), an eighth of the reset SCAN_RELOCK.
 
 `tests/logic/link_tb.sv` is a development testbench that runs hibex_logic around a behavioural slice in Icarus: PRBS7 at 1.6 Gb/s with 200 mV levels and a 100 ps ramp into each transition, 8 ps rms jitter, 2 mV rms noise, a 30 mV chain offset, slicer offsets of +12, -20, +6 and -9 mV, 4 mV DAC and trim steps, and the deserialiser's presentation delay. It is not the logic bench, which closes the loops around the link model. `make logic-link LINK_ARGS="+run_us=40 ..."` runs it, and the runs below used its defaults (seed 1) and `+run_us=40` with the arguments shown.
 
@@ -40,11 +70,11 @@ The reset test asserts rst_n with no clock, checks every output, starts clk_div4
 
 The residual offsets after calibration were within 2 mV on every slicer, half a 4 mV step. At +-300 ppm the frequency register settled at 0.61 code an update, the value that 300 ppm needs. Without jitter the code stayed on two codes.
 
-A scan of 40 points from -20 to +19 codes (`+scan=40 +run_us=35`, reset SCAN_RELOCK and SCAN_DWELL) found the error-free range from -15 to +14 codes at 0 ppm, from -14 to +13 at +300 ppm and from -14 to +14 at -300 ppm. The centres lie within half a code of each other and the widths within two codes. Past the walls (from -18 and +19 codes out) the checker reads the neighbouring bit and counts nothing.
+A scan of 40 points from -20 to +19 codes (`+scan=40 +run_us=35`, reset SCAN_RELOCK and SCAN_DWELL) found the error-free range from -14 to +14 codes at 0 ppm, from -14 to +13 at +300 ppm and from -14 to +14 at -300 ppm, with the average phase as each point's base. With the earlier base it found -15 to +14 at 0 ppm and the same ranges at +-300 ppm. The centres lie within half a code of each other and the widths within one code. Past the walls (from -18 and +18 codes out) the checker reads the neighbouring bit and counts nothing.
 
-With `tests/faults/cdr_votes.patch` applied to a copy, the same testbench never locks and ends in FAIL with error 7 (NO_DATA) after CDR_TIMEOUT.
+With `tests/faults/cdr_votes.patch` applied to a copy, the same testbench (`+run_us=60`) never locks and ends in FAIL with error 7 (NO_DATA) at 50.7 us, after CDR_TIMEOUT.
 
-The timing estimate (`make logic-timing`) maps the logic onto sky130_fd_sc_hd at ss, 100 °C and 1.60 V with Yosys and abc, then buffers and sizes it in OpenROAD without placement, with ideal clocks and met2 wire estimates. With clk_div4 at 5 ns the worst setup slack was 0.75 ns, on the CDR's phase candidates, and the worst hold slack 0.51 ns. With `CLK_DIV4_PERIOD=4.25` (an 8.5 ns word_clk) sizing still closed every path, worst setup slack 0.04 ns, which leaves about 15% for wires, clock tree and the 5% derate. The mapped netlist has about 4070 cells and 39900 um2 of cell area. The stock flow is the real check and has not been run.
+The timing estimate (`make logic-timing`) maps the logic onto sky130_fd_sc_hd at ss, 100 °C and 1.60 V with Yosys and abc, then buffers and sizes it in OpenROAD without placement, with ideal clocks and met2 wire estimates. With clk_div4 at 5 ns the worst setup slack was 0.86 ns, on the vote count from the holding register (the half-period path), and the worst hold slack 0.51 ns. With `CLK_DIV4_PERIOD=4.25` (an 8.5 ns word_clk) sizing still closed every path, worst setup slack 0.11 ns, which leaves about 15% for wires, clock tree and the 5% derate. The mapped netlist has about 4460 cells and 43200 um2 of cell area. Before the scan's average phase it had about 4070 cells and 39900 um2, with 0.75 ns of setup slack at 5 ns on the CDR's phase candidates. The stock flow is the real check and has not been run.
 
 ## Design failures
 
@@ -55,5 +85,6 @@ The timing estimate (`make logic-timing`) maps the logic onto sky130_fd_sc_hd at
 - **Decision path too deep.** Vote counting, the decision, the lock detector's counts and its compare ran in one word, 17.7 ns at ss. The votes are now counted in groups of four pairs from the holding register in the half period before the word register loads, the lock detector counts the decisions one word later, and the frequency limits moved off the phase path.
 - **Phase adder too slow.** After the checker change the estimate moved the worst path to the 18-bit phase add in the CDR's second stage (0.05 ns of slack at 5 ns, -0.46 ns at 4.25 ns). The code bits are now added both ways and chosen by the fraction's carry.
 - **Scan points drifted.** With a 256-word relock and a 1024-word dwell, a scan point started with the frequency register still wound up from the previous point's return (240, 0.06 code an update, at 0 ppm), so the phase drifted 15 codes during the dwell and points near the centre counted errors. The reset values are now a 1024-word relock and a 256-word dwell.
+- **Scan walls moved with the phase dither.** In the logic bench's margin scan (10 mV of noise, seed 1) the +300 ppm bathtub's centre lay 1.5 codes from the 0 ppm centre (28 codes centred on +0.5 against 29 centred on -1), against the one code allowed. The CDR itself was centred, but each point added its offset to the phase as it stood when the point began, and the bang-bang phase dithers by about a code either way, so each wall moved by up to a code from point to point. Each point now starts from the average phase. The first versions of the average followed the update's own decision and were added into the zero decision's phase step, which cut the setup slack at 5 ns to about 0.01 ns. The average now follows the registered decision and is added to the zero decision's phase candidate one stage later, from registers alone.
 - **Flops never reset in the development testbench.** rst_n started low from its declaration, so Icarus saw no negative edge and every flop stayed unknown. The testbench now drives rst_n high, then low, then high. The reset test starts the same way.
 - **Repeated bits at the code wrap in the development testbench.** The behavioural slice kept its word timing on a fixed clock, so a wrap from 63 to 0 moved the samples back by two UI and repeated two bits at +-300 ppm. The real divider runs on the interpolated clock, so the testbench now unwraps the phase.
