@@ -24,4 +24,4 @@ The margin-scan case of the logic bench first failed at +-300 ppm, with 128 word
 
 ## Margin scan walls
 
-With the first made-up parameters (1 mV of noise, crossings 1.28 V/ns steep) a scan point within a code of a crossing already counted no errors, so the 0 ppm scan read 36 error-free codes with its centre at 2.5 once the logic began to lock on clean PRBS7. The checker is self-synchronising, so a point beyond 16 codes samples the neighbouring bit and reads as clean PRBS7, and only points near a crossing can count errors. The case now scans within +-16 codes and sets 10 mV of noise, which makes errors within about 1.6 codes of each crossing, and expects 29 codes. It finds 29 codes centred on -1 at 0 ppm, 28 centred on +0.5 at +300 ppm and 29 centred on 0 at -300 ppm (seed 1), so the +300 ppm centre lies 1.5 codes from the 0 ppm one against the one code allowed. Over seeds 1 to 5 the 0 ppm centre lies between -1 and 0 and the +300 ppm centre between 0 and +0.5. The CDR itself is centred: over 20000 clk_div4 cycles in READY the applied code lies 0.09 codes (0 ppm), 0.12 (+300 ppm) and -0.12 (-300 ppm) from the eye centre on average, within about +-1.1 codes at most (10 mV of noise, seed 1). A scan point, though, adds its offset to the phase register as it stands when the point freezes the proportional path, and the applied code that follows that register moves over about a code either way while tracking, so each wall can move by up to a code from point to point. The case stays in as a listed miss.
+With the first made-up parameters (1 mV of noise, crossings 1.28 V/ns steep) a scan point within a code of a crossing already counted no errors, so the 0 ppm scan read 36 error-free codes with its centre at 2.5 once the logic began to lock on clean PRBS7. The checker is self-synchronising, so a point beyond 16 codes samples the neighbouring bit and reads as clean PRBS7, and only points near a crossing can count errors. The case now scans within +-16 codes and sets 10 mV of noise, which makes errors within about 1.6 codes of each crossing, and expects 29 codes. It finds 29 codes centred on -1 at 0 ppm, 28 centred on +0.5 at +300 ppm and 29 centred on 0 at -300 ppm (seed 1), so the +300 ppm centre lies 1.5 codes from the 0 ppm one against the one code allowed. Over seeds 1 to 5 the 0 ppm centre lies between -1 and 0 and the +300 ppm centre between 0 and +0.5. The CDR itself is centred: over 20000 clk_div4 cycles in READY the applied code lies 0.09 codes (0 ppm), 0.12 (+300 ppm) and -0.12 (-300 ppm) from the eye centre on average, within about +-1.1 codes at most (10 mV of noise, seed 1). A scan point, though, added its offset to the phase register as it stood when the point froze the proportional path, and the applied code that follows that register moves over about a code either way while tracking, so each wall could move by up to a code from point to point. The CDR now starts each scan point from its phase averaged over about 128 words (rtl/README.md), and the case passes: every centre lies within half a code of 0 and every width is 28 or 29 codes over seeds 1 to 8 (model logic cases, seed set by a copy of the case file).
