@@ -17,6 +17,19 @@ xp_hold_inverter hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xn_switch output hold_b vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, for little charge injection
 xp_switch output hold vctrl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* HOLD FOLLOWER
+* While held, the output node is driven from a unity-gain copy of vctrl, so that
+* both sides of the hold switch sit at vctrl and release dumps no charge. It runs
+* all the time, so it has settled whenever hold is asserted, and it takes the
+* transconductor's full current (5 uA) within about 25 mV.
+xn_follower_tail follower_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
+xn_follower_plus follower_mirror vctrl follower_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, follows vctrl down to about 0.55 V
+xn_follower_minus follower follower follower_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp_follower_mirror follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_follower_output follower follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_follower_switch output hold follower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on while held
+xp_follower_switch output hold_b follower vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * INTEGRATOR
 * vctrl runs about 50 um to the VGA.
 xc_integrator vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; 1.15 pF, puts the loop crossover near 1.3 MHz at tt
