@@ -40,3 +40,38 @@ plots:
 
 clean:
 	rm -rf build
+
+# CROSSED CORNERS
+# The agc bench at six crossings outside the locked corners, recorded with the
+# command that made each run. ff at 1.71 V and 150 C comes from the sign-off
+# command, and its header and netlist serve the other five, rewritten by
+# benches/agc.py. Run with -j3 at most.
+CROSSED_BUILD  := build/crossed_agc
+CROSSED_RUNS   := runs/crossed_agc
+CROSSED_SOURCE := $(CROSSED_BUILD)/ff_1v71_150/spec/agc/ff_cold_temp_150.0_vdd_1.71
+CROSSINGS      := ss_1v71_m40 ss_rc_low_m40 ss_rc_low_150 ff_rc_high_m40 ff_rc_high_150
+
+crossing_ss_1v71_m40    := ss nom nom 1.71 -40
+crossing_ss_rc_low_m40  := ss low low 1.71 -40
+crossing_ss_rc_low_150  := ss low low 1.71 150
+crossing_ff_rc_high_m40 := ff high high 1.89 -40
+crossing_ff_rc_high_150 := ff high high 1.89 150
+
+.PHONY: crossed-agc
+crossed-agc: $(CROSSED_RUNS)/ff_1v71_150.txt $(CROSSINGS:%=$(CROSSED_RUNS)/%.txt)
+	@grep -H '^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(CROSSED_RUNS)/ff_1v71_150.txt: measure
+	mkdir -p $(@D)
+	command='signoff sim $(CONFIG) agc --corner ff_cold --at temp=150 --at vdd=1.71 --out $(CROSSED_BUILD)/ff_1v71_150'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@
+
+$(CROSSED_RUNS)/%.txt: $(CROSSED_RUNS)/ff_1v71_150.txt
+	mkdir -p $(CROSSED_BUILD)/$*
+	set -- $(crossing_$*); \
+	$(PYTHON) benches/agc.py header $(CROSSED_SOURCE)/header.spice $(CROSSED_BUILD)/$*/header.spice $$1 $$2 $$3 $$4 $$5; \
+	command="SIGNOFF_HEADER=$(CROSSED_BUILD)/$*/header.spice SIGNOFF_NETLIST=$(CROSSED_SOURCE)/cells.spice SIGNOFF_DIR=$(CROSSED_BUILD)/$* SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$1 SIGNOFF_RES=$$2 SIGNOFF_CAP=$$3 SIGNOFF_VDD=$$4 SIGNOFF_TEMP=$$5 $(PYTHON) benches/hibex_bench.py agc"; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@

@@ -30,6 +30,32 @@ xp_follower_output follower follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt 
 xn_follower_switch output hold follower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on while held
 xp_follower_switch output hold_b follower vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* OUTPUT LIMITS
+* Replica-biased clamps keep the output node between about 1/4 and 11/12 of vdd,
+* inside the VGA's monotonic control range. They sit ahead of the hold switch, so a
+* held vctrl never sees their leakage. Each clamp carries its replica's 0.06 uA at
+* its tap, and a few nanoamperes 0.2 V inside it at 150 C.
+xr_limit1 limit1 vss vss sky130_fd_pr__res_high_po_0p35 l=8 ; 18 uA string
+xr_limit2 limit2 limit1 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit3 limit_low limit2 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit4 limit4 limit_low vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit5 limit5 limit4 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit6 limit6 limit5 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit7 limit7 limit6 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit8 limit8 limit7 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit9 limit9 limit8 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit10 limit10 limit9 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit11 limit_high limit10 vss sky130_fd_pr__res_high_po_0p35 l=8
+xr_limit12 vdd limit_high vss sky130_fd_pr__res_high_po_0p35 l=8
+xn_limit_sink limit_high_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.06 uA
+xp_limit_high_replica limit_high_gate limit_high_gate limit_high vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_limit_high output limit_high_gate vss vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_limit_mirror limit_mirror nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.06 uA
+xp_limit_mirror limit_mirror limit_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_limit_source limit_low_gate limit_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_limit_low_replica limit_low_gate limit_low_gate limit_low vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_limit_low output limit_low_gate vdd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * INTEGRATOR
 * vctrl runs about 50 um to the VGA.
 xc_integrator vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; 1.15 pF, puts the loop crossover near 1.3 MHz at tt

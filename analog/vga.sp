@@ -7,7 +7,7 @@ xn_control_tail_n control_source_n nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1
 xn_cm_tail cm_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
 
 * REFERENCE TAPS
-* Twelve equal units, so every tap is a ratio of vdd: tap7 at 7/12, cm_reference at 8/12, cascode at 9/12
+* Twelve equal units, so every tap is a ratio of vdd: tap6 at 6/12, cm_reference at 8/12, cascode at 9/12
 xr_tap1 tap1 vss vss sky130_fd_pr__res_high_po_0p35 l=4 ; 30 uA string
 xr_tap2 tap2 tap1 vss sky130_fd_pr__res_high_po_0p35 l=4
 xr_tap3 tap3 tap2 vss sky130_fd_pr__res_high_po_0p35 l=4
@@ -22,12 +22,12 @@ xr_tap11 tap11 tap10 vss sky130_fd_pr__res_high_po_0p35 l=4
 xr_tap12 vdd tap11 vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * CONTROL
-* A degenerated pair turns vctrl - tap7 into a current difference, and two equal
+* A degenerated pair turns vctrl - tap6 into a current difference, and two equal
 * resistors turn that into the steering pair's gate difference, so resistor
 * ratios set the gain slope. The common part of the two currents lands on the
 * tail's headroom only.
 xn_control_p control_drain_p vctrl control_source_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, for vctrl down to 0.6 V
-xn_control_n control_drain_n tap7 control_source_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_control_n control_drain_n tap6 control_source_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr_degeneration control_source_p control_source_n vss sky130_fd_pr__res_high_po_0p35 l=35.2 ; 36 kohm, linear over +-0.45 V
 xp_control_p control_drain_p control_drain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp_control_n control_drain_n control_drain_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -46,8 +46,9 @@ xr_load_n1 vdd out_n vss sky130_fd_pr__res_high_po_1p41 l=4
 xr_load_n2 vdd out_n vss sky130_fd_pr__res_high_po_1p41 l=4
 
 * GAIN PAIR
-xn_gain_p out_n in_p source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 60 um, +12 dB at a 600 ohm load
-xn_gain_n out_p in_n source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Fingers share their drains in pairs, which halves the drain junction on the outputs.
+xn_gain_p out_n in_p source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58 ; 100 um, +13 dB at 150 C and ff
+xn_gain_n out_p in_n source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58
 
 * STEERING
 * The dumped current returns through both loads, so the load current and the

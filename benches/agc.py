@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from dataclasses import dataclass, field
 
@@ -12,10 +13,9 @@ STOP = PREROLL + PERIOD
 STEP_LIMIT = 40e-12
 
 TARGET_SWING_MVPPD = 400.0
-VCTRL_LOW = 0.5
-VCTRL_HIGH = 1.3
 VCTRL_START = 0.9
-VCTRL_SEARCH_LIMITS = (0.3, 1.5)
+RESTORING_OFFSET = 0.02
+REACH_DRIVE = 0.1  # rect - ref that drives loop_amp to either end
 GAIN_SLOPE_DB_PER_V = 22.5  # the VGA's law, -6 to +12 dB over 0.5 to 1.3 V
 BRACKET_STEP = 0.05
 
@@ -28,6 +28,12 @@ CLOCK_EDGE = 60e-12
 REPLICA_NODES = ("xfront.xrect.rep_p", "xfront.xrect.rep_n")
 
 
+# The slicers are only a load on the VGA here. Held clocks cost 3 CPU seconds a
+# held run against about 90 with the clocks running, and move no figure by a tenth
+# of its margin (comparison in the gain loop notes).
+CLOCKED_SLICERS = os.environ.get("HIBEX_AGC_CLOCKED_SLICERS", "") == "1"
+
+
 @dataclass
 class HeldRun:
     vctrl: float
@@ -37,6 +43,8 @@ class HeldRun:
     vga_input_mvppd: float
     vga_input_common_mode: float
     replica_input_mv: float
+    rect: float  # V, mean
+    ref: float  # V, mean
 
 
 @dataclass
@@ -45,6 +53,8 @@ class Settled:
     swing_mvppd: float
     rect_start: float
     runs: list = field(default_factory=list)
+    ref_start: float = None  # V, ref at the settled vctrl
+    rect_settled: float = None  # V, mean rect at the settled vctrl
 
     def nearest_run(self):
         return min(self.runs, key=lambda run: abs(run.vctrl - self.vctrl))
@@ -69,6 +79,8 @@ Xload_pi nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 
 
 def _slicer_lines():
+    if not CLOCKED_SLICERS:
+        return _static_slicer_lines()
     lines = ["* SLICERS", "Vtrim trim_source 0 0", "Rtrim trim_source trim 1k", "Cw_trim trim vss 20f"]
     # ck0 also runs to the divider in the lane
     phases = (("d0", "ck0", 0.0, 30), ("e0", "ck90", 0.25, 25), ("d1", "ck180", 0.5, 25), ("e1", "ck270", 0.75, 25))
@@ -128,7 +140,9 @@ xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en dac dac dac dac da
         "let vga_input_cm = (v(xfront.ctle_p) + v(xfront.ctle_n)) / 2",
         "let rectifier_error = v(xfront.rect) - v(xfront.ref)",
         f"let replica_input = v({REPLICA_NODES[0]}) - v({REPLICA_NODES[1]})",
-        f"wrdata {wave.name} v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input",
+        f"wrdata {wave.name} v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input"
+        " v(xfront.rect) v(xfront.ref)",
+        "rusage all",
     ])
     includes = [benchlib.ROOT / "analog" / "rx_slice.sp",
                 benchlib.BENCHES / "channel.sp", benchlib.BENCHES / "bench_sources.sp"]
@@ -181,6 +195,8 @@ def held_run(env, vctrl, name, rect_start):
         vga_input_mvppd=eye_amplitude_mv(wave, "vga_input"),
         vga_input_common_mode=window_mean(wave, "vga_input_cm"),
         replica_input_mv=window_mean(wave, "replica_input") * 1000.0,
+        rect=window_mean(wave, "v(xfront.rect)"),
+        ref=window_mean(wave, "v(xfront.ref)"),
     )
     inform(f"{env.corner} {name}: vctrl {vctrl * 1000:.1f} mV, loop current {run.loop_current * 1e9:.2f} nA, "
            f"rect - ref {run.rectifier_error * 1000:.2f} mV, swing {run.swing_mvppd:.1f} mVppd, "
@@ -188,10 +204,57 @@ def held_run(env, vctrl, name, rect_start):
     return run
 
 
+# REACH
+
+_reach = {}
+
+
+def vctrl_range(env, ref):
+    """The lowest and highest vctrl that loop_amp drives on its own, with rect held
+    REACH_DRIVE above and below ref, from two operating points of the cell alone."""
+    key = (env.folder, round(ref, 4))
+    if key in _reach:
+        return _reach[key]
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{_bias_lines()}
+Vref ref_source 0 {ref:.6f}
+Rref_source ref_source ref 1k
+Vrect rect_source 0 {ref + REACH_DRIVE:.6f}
+Rrect_source rect_source rect 1k
+Vhold hold_source 0 0
+Rhold hold_source hold 1k
+xloop rect ref vctrl hold nb_loop vdd vss loop_amp
+Cw_vctrl vctrl vss 5f
+Cw_nb_ctle nb_ctle vss 20f
+Cw_nb_vga nb_vga vss 20f
+Cw_nb_rect nb_rect vss 20f
+Xload_ctle nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xload_vga nb_vga nb_vga vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xload_rect nb_rect nb_rect vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+""" + benchlib.control_block([
+        "op",
+        "print v(vctrl)",
+        f"alter vrect dc = {ref - REACH_DRIVE:.6f}",
+        "op",
+        "print v(vctrl)",
+    ])
+    deck = benchlib.write_deck(env, "agc_reach", body)
+    log = benchlib.run_ngspice(deck)
+    values = [float(value) for value in re.findall(r"^v\(vctrl\)\s*=\s*(\S+)", log.read_text(), re.MULTILINE)]
+    if len(values) != 2:
+        raise BenchError(f"{deck.name} printed {len(values)} values of vctrl, not 2")
+    low, high = sorted(values)
+    inform(f"{env.corner}: loop_amp reaches {low * 1000:.1f} to {high * 1000:.1f} mV")
+    _reach[key] = (low, high)
+    return low, high
+
+
 # SEARCH
 
-def _clamp(vctrl):
-    return min(max(vctrl, VCTRL_SEARCH_LIMITS[0]), VCTRL_SEARCH_LIMITS[1])
+def _clamp(vctrl, limits):
+    return min(max(vctrl, limits[0]), limits[1])
 
 
 def _secant(first, second, quantity="loop_current"):
@@ -219,6 +282,12 @@ def _interpolated_swing(first, second, vctrl):
     return 10 ** ((low_db + fraction * (high_db - low_db)) / 20)
 
 
+def _interpolated(first, second, vctrl, quantity):
+    fraction = (vctrl - first.vctrl) / (second.vctrl - first.vctrl)
+    low, high = getattr(first, quantity), getattr(second, quantity)
+    return low + fraction * (high - low)
+
+
 def settle_vctrl(env, prefix="agc_held", bracket=False):
     """vctrl where the loop amplifier's mean current over one PRBS7 period is zero.
 
@@ -227,36 +296,39 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     # The rectifier's output filter is far slower than the pre-roll, so every held
     # run starts rect at balance, where it ends near the settled vctrl anyway.
     rect_start = rectifier_balance(env, f"{prefix}_balance")
+    limits = vctrl_range(env, rect_start)
     runs = [held_run(env, VCTRL_START, f"{prefix}_1", rect_start)]
 
     seed = VCTRL_START + 20 * math.log10(TARGET_SWING_MVPPD / runs[0].swing_mvppd) / GAIN_SLOPE_DB_PER_V
     if abs(seed - VCTRL_START) < BRACKET_STEP / 2:
         seed = VCTRL_START + math.copysign(BRACKET_STEP, runs[0].loop_current)
-    runs.append(held_run(env, _clamp(seed), f"{prefix}_2", rect_start))
+    runs.append(held_run(env, _clamp(seed, limits), f"{prefix}_2", rect_start))
 
     # The OTA's current saturates a few millivolts away from balance, while rect - ref
     # stays smooth, so the third point comes from the rectifier error's secant.
-    runs.append(held_run(env, _clamp(_secant(runs[0], runs[1], "rectifier_error")), f"{prefix}_3", rect_start))
+    runs.append(held_run(env, _clamp(_secant(runs[0], runs[1], "rectifier_error"), limits), f"{prefix}_3",
+                         rect_start))
 
-    settled = _settled_from(runs, rect_start)
+    settled = _settled_from(runs, rect_start, limits)
     for extra in range(2 if bracket else 0):
         below = [run for run in runs if run.vctrl < settled.vctrl]
         above = [run for run in runs if run.vctrl > settled.vctrl]
         if below and above:
             break
         step = BRACKET_STEP if not above else -BRACKET_STEP
-        runs.append(held_run(env, _clamp(settled.vctrl + step), f"{prefix}_{len(runs) + 1}", rect_start))
-        settled = _settled_from(runs, rect_start)
+        runs.append(held_run(env, _clamp(settled.vctrl + step, limits), f"{prefix}_{len(runs) + 1}", rect_start))
+        settled = _settled_from(runs, rect_start, limits)
     return settled
 
 
-def _settled_from(runs, rect_start):
+def _settled_from(runs, rect_start, limits):
     first, second = _root_pair(runs)
     vctrl = _secant(first, second)
-    if not VCTRL_SEARCH_LIMITS[0] <= vctrl <= VCTRL_SEARCH_LIMITS[1]:
-        raise BenchError(f"the loop current has no zero near the VGA's range (secant at {vctrl:.3f} V)")
+    if not limits[0] <= vctrl <= limits[1]:
+        raise BenchError(f"the loop current has no zero inside loop_amp's range (secant at {vctrl:.3f} V)")
     return Settled(vctrl=vctrl, swing_mvppd=_interpolated_swing(first, second, vctrl), rect_start=rect_start,
-                   runs=list(runs))
+                   runs=list(runs), ref_start=_interpolated(first, second, vctrl, "ref"),
+                   rect_settled=_interpolated(first, second, vctrl, "rect"))
 
 
 # LOOP BANDWIDTH
@@ -292,7 +364,7 @@ Cw_rect rect vss 5f
 Cw_ref ref vss 5f
 Cw_vctrl_loop vctrl_loop vss 5f
 Cw_nb_ctle nb_ctle vss 20f
-Xload_ctle nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_ctle nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * The loop closes through the inductor at DC, so it finds its own operating
 * point, and opens above a few hundred hertz, where the capacitor injects.
@@ -326,22 +398,17 @@ def loop_bandwidth_hz(env, settled):
 
 # RESTORING CHECK
 
-def restoring_currents(env, settled):
-    """Mean loop currents at the range ends and either side of the settled vctrl, signed toward it."""
-    below = max((run for run in settled.runs if run.vctrl < settled.vctrl), key=lambda run: run.vctrl,
-                default=None)
-    above = min((run for run in settled.runs if run.vctrl > settled.vctrl), key=lambda run: run.vctrl,
-                default=None)
-    if below is None or above is None:
-        raise BenchError("the held runs do not lie on both sides of the settled vctrl")
-    low_end = held_run(env, VCTRL_LOW, "agc_low_end", settled.rect_start)
-    high_end = held_run(env, VCTRL_HIGH, "agc_high_end", settled.rect_start)
+def restoring_runs(env, settled):
+    """Held runs at the ends of loop_amp's range and 20 mV either side of the settled vctrl."""
+    low, high = vctrl_range(env, settled.rect_start)
+    points = (("agc_low_end", low), ("agc_below", settled.vctrl - RESTORING_OFFSET),
+              ("agc_above", settled.vctrl + RESTORING_OFFSET), ("agc_high_end", high))
+    return [held_run(env, vctrl, name, settled.rect_start) for name, vctrl in points]
 
-    currents = []
-    for run in (low_end, below, above, high_end):
-        toward_settled = 1.0 if settled.vctrl > run.vctrl else -1.0
-        currents.append(toward_settled * run.loop_current)
-    return currents
+
+def restoring_current(settled, run):
+    """The run's mean loop current, signed toward the settled vctrl."""
+    return (1.0 if settled.vctrl > run.vctrl else -1.0) * run.loop_current
 
 
 # MODE
@@ -349,7 +416,7 @@ def restoring_currents(env, settled):
 def run(env):
     settled = settle_vctrl(env, bracket=True)
     bandwidth = loop_bandwidth_hz(env, settled)
-    restoring = restoring_currents(env, settled)
+    restoring = restoring_runs(env, settled)
 
     if env.is_typical_reference():
         reference = settled
@@ -367,5 +434,48 @@ def run(env):
     print_figure("loop_bandwidth_mhz", bandwidth / 1e6)
     print_figure("swing_deviation_db", 20 * math.log10(settled.swing_mvppd / reference.swing_mvppd))
     print_figure("reference_vdd_v", reference_vdd)
-    for current in restoring:
-        print_figure("restoring_current_na", current * 1e9)
+    for run in restoring:
+        print_figure("restoring_current_na", restoring_current(settled, run) * 1e9)
+
+    # Swing at the ends of loop_amp's range against the settled swing, with data
+    low_end, high_end = restoring[0], restoring[-1]
+    print_figure("range_low_vctrl_mv", low_end.vctrl * 1000)
+    print_figure("range_high_vctrl_mv", high_end.vctrl * 1000)
+    print_figure("gain_margin_low_db", 20 * math.log10(settled.swing_mvppd / low_end.swing_mvppd))
+    print_figure("gain_margin_high_db", 20 * math.log10(high_end.swing_mvppd / settled.swing_mvppd))
+
+
+# CROSSED CORNERS
+
+def crossed_header(text, process, res, cap, vdd, temp):
+    """A header that signoff wrote, moved to other process, resistor and capacitor
+    sections, supply and temperature, the way benchlib.typical_header moves it to tt."""
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    substitutions = (
+        (r"parameters_fet_\w+\.spice", f"parameters_fet_{process}.spice"),
+        (r"parameters_res_\w+\.spice", f"parameters_res_{res}.spice"),
+        (r"parameters_cap_\w+\.spice", f"parameters_cap_{cap}.spice"),
+        (r"corners/(tt|ss|ff|sf|fs)\.spice", f"corners/{process}.spice"),
+        (r"corners/(tt|ss|ff|sf|fs)/", f"corners/{process}/"),
+        (r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice", lambda match: f"rescap/{rescap}{match.group(1) or ''}.spice"),
+        (r"^(\s*\.lib\s+\S+\s+)(tt|ss|ff|sf|fs)(_mm)?\s*$", lambda match: match.group(1) + process + (match.group(3) or "")),
+        (r"^(\s*\.temp\s+).*$", rf"\g<1>{temp}"),
+        (r"^(\s*\.param\s+vdd\s*=\s*)\S+", rf"\g<1>{vdd}"),
+        (r"^\*.*temp=.*$", f"* {process} res={res} cap={cap} temp={temp} vdd={vdd}"),
+    )
+    for pattern, replacement in substitutions:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count == 0 and not pattern.startswith(r"^(\s*\.lib"):
+            raise BenchError(f"the source header has no line for {pattern}")
+    return text
+
+
+if __name__ == "__main__":
+    import sys
+    from pathlib import Path
+
+    if len(sys.argv) != 9 or sys.argv[1] != "header":
+        print(f"usage: {sys.argv[0]} header SOURCE OUT PROCESS RES CAP VDD TEMP", file=sys.stderr)
+        sys.exit(2)
+    source, out, process, res, cap, vdd, temp = sys.argv[2:]
+    Path(out).write_text(crossed_header(Path(source).read_text(), process, res, cap, float(vdd), float(temp)))

@@ -22,10 +22,11 @@ Cw_in_n in_n vss 5f
 
 .control
 set num_threads=1
-let vctrl_points = vector(9) * 0.1 + 0.5
-let gain_points = vector(9)
+* The loop amplifier reaches about 0.5 to 1.6 V.
+let vctrl_points = vector(12) * 0.1 + 0.5
+let gain_points = vector(12)
 let index = 0
-while index < 9
+while index < 12
   alter vctrl dc = vctrl_points[index]
   ac lin 1 1e6 1e6
   let gain_points[index] = db(v(out_p) - v(out_n))
@@ -34,12 +35,13 @@ end
 let gain_at_0v5_db = gain_points[0]
 let gain_at_0v9_db = gain_points[4]
 let gain_at_1v3_db = gain_points[8]
+let gain_at_1v6_db = gain_points[11]
 let mean_vctrl = mean(vctrl_points)
 let mean_gain = mean(gain_points)
 let sum_xy = 0
 let sum_xx = 0
 let index = 0
-while index < 9
+while index < 12
   let dx = vctrl_points[index] - mean_vctrl
   let sum_xy = sum_xy + dx * (gain_points[index] - mean_gain)
   let sum_xx = sum_xx + dx * dx
@@ -48,7 +50,7 @@ end
 let fit_slope_db_per_v = sum_xy / sum_xx
 let fit_error_db = 0
 let index = 0
-while index < 9
+while index < 12
   let residual = abs(gain_points[index] - mean_gain - fit_slope_db_per_v * (vctrl_points[index] - mean_vctrl))
   if residual > fit_error_db
     let fit_error_db = residual
@@ -61,11 +63,12 @@ let slope_ratio_mid = step_low / step_high
 echo "gain_at_0v5_db = $&gain_at_0v5_db"
 echo "gain_at_0v9_db = $&gain_at_0v9_db"
 echo "gain_at_1v3_db = $&gain_at_1v3_db"
+echo "gain_at_1v6_db = $&gain_at_1v6_db"
 echo "fit_slope_db_per_v = $&fit_slope_db_per_v"
 echo "fit_error_db = $&fit_error_db"
 echo "slope_ratio_mid = $&slope_ratio_mid"
 
-alter vctrl dc = 1.3
+alter vctrl dc = 1.6
 op
 let output_cm_v = (v(out_p) + v(out_n)) / 2
 let supply_ma = i(vsupply_vga) * 1000
