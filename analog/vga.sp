@@ -33,10 +33,10 @@ xp_control_p control_drain_p control_drain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt
 xp_control_n control_drain_n control_drain_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp_steer_gain steer_gain control_drain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 copy
 xp_steer_dump steer_dump control_drain_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 copy
-xr_steer_gain steer_gain steer_base vss sky130_fd_pr__res_high_po_0p35 l=5.57 ; 6.5 kohm, sets the gain slope
-xr_steer_dump steer_dump steer_base vss sky130_fd_pr__res_high_po_0p35 l=5.57
+xr_steer_gain steer_gain steer_base vss sky130_fd_pr__res_high_po_0p35 l=7.5 ; 8.4 kohm, sets the gain slope and steers the whole tail by the top of the range
+xr_steer_dump steer_dump steer_base vss sky130_fd_pr__res_high_po_0p35 l=7.5
 xr_base_top vdd steer_base vss sky130_fd_pr__res_high_po_0p35 l=10 ; holds the tail near 0.3 V
-xr_base_bottom steer_base vss vss sky130_fd_pr__res_high_po_0p35 l=7
+xr_base_bottom steer_base vss vss sky130_fd_pr__res_high_po_0p35 l=6
 
 * LOADS
 * out_p and out_n each run about 200 um to the four slicers and the rectifier.
@@ -47,8 +47,8 @@ xr_load_n2 vdd out_n vss sky130_fd_pr__res_high_po_1p41 l=4
 
 * GAIN PAIR
 * Fingers share their drains in pairs, which halves the drain junction on the outputs.
-xn_gain_p out_n in_p source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58 ; 100 um, +13 dB at 150 C and ff
-xn_gain_n out_p in_n source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xn_gain_p out_n in_p source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58 ; 100 um, 0.18 um for output resistance
+xn_gain_n out_p in_n source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58
 
 * STEERING
 * The dumped current returns through both loads, so the load current and the
