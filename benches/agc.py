@@ -18,6 +18,8 @@ RESTORING_OFFSET = 0.02
 REACH_DRIVE = 0.1  # rect - ref that drives loop_amp to either end
 GAIN_SLOPE_DB_PER_V = 22.5  # the VGA's law, -6 to +12 dB over 0.5 to 1.3 V
 BRACKET_STEP = 0.05
+ROOT_WIDTH = 0.04  # widest pair of runs either side of the root that the search accepts
+REFINE_LIMIT = 3
 
 TX_VPPD = 0.8
 TX_RISE = 80e-12
@@ -265,13 +267,15 @@ def _secant(first, second, quantity="loop_current"):
     return second.vctrl - high / slope
 
 
-def _root_pair(runs):
+def _sign_change_pair(runs):
     ordered = sorted(runs, key=lambda run: run.vctrl)
     pairs = [(a, b) for a, b in zip(ordered, ordered[1:])
              if (a.loop_current > 0) != (b.loop_current > 0)]
-    if pairs:
-        return min(pairs, key=lambda pair: pair[1].vctrl - pair[0].vctrl)
-    return runs[-2], runs[-1]
+    return min(pairs, key=lambda pair: pair[1].vctrl - pair[0].vctrl) if pairs else None
+
+
+def _root_pair(runs):
+    return _sign_change_pair(runs) or (runs[-2], runs[-1])
 
 
 def _interpolated_swing(first, second, vctrl):
@@ -308,6 +312,16 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     # stays smooth, so the third point comes from the rectifier error's secant.
     runs.append(held_run(env, _clamp(_secant(runs[0], runs[1], "rectifier_error"), limits), f"{prefix}_3",
                          rect_start))
+
+    # The gain law is steep at low gain and flat at high gain, so a secant across a
+    # wide pair misses the root by up to 25 mV. Runs between the secant and the
+    # pair's middle narrow the pair first.
+    for extra in range(REFINE_LIMIT):
+        pair = _sign_change_pair(runs)
+        if pair is None or pair[1].vctrl - pair[0].vctrl <= ROOT_WIDTH:
+            break
+        middle = (pair[0].vctrl + pair[1].vctrl) / 2
+        runs.append(held_run(env, (_secant(*pair) + middle) / 2, f"{prefix}_{len(runs) + 1}", rect_start))
 
     settled = _settled_from(runs, rect_start, limits)
     for extra in range(2 if bracket else 0):
