@@ -313,6 +313,16 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     runs.append(held_run(env, _clamp(_secant(runs[0], runs[1], "rectifier_error"), limits), f"{prefix}_3",
                          rect_start))
 
+    settled = _settled_from(runs, rect_start, limits)
+    for extra in range(2 if bracket else 0):
+        below = [run for run in runs if run.vctrl < settled.vctrl]
+        above = [run for run in runs if run.vctrl > settled.vctrl]
+        if below and above:
+            break
+        step = BRACKET_STEP if not above else -BRACKET_STEP
+        runs.append(held_run(env, _clamp(settled.vctrl + step, limits), f"{prefix}_{len(runs) + 1}", rect_start))
+        settled = _settled_from(runs, rect_start, limits)
+
     # The gain law is steep at low gain and flat at high gain, so a secant across a
     # wide pair misses the root by up to 25 mV. Runs between the secant and the
     # pair's middle narrow the pair first.
@@ -323,16 +333,7 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
         middle = (pair[0].vctrl + pair[1].vctrl) / 2
         runs.append(held_run(env, (_secant(*pair) + middle) / 2, f"{prefix}_{len(runs) + 1}", rect_start))
 
-    settled = _settled_from(runs, rect_start, limits)
-    for extra in range(2 if bracket else 0):
-        below = [run for run in runs if run.vctrl < settled.vctrl]
-        above = [run for run in runs if run.vctrl > settled.vctrl]
-        if below and above:
-            break
-        step = BRACKET_STEP if not above else -BRACKET_STEP
-        runs.append(held_run(env, _clamp(settled.vctrl + step, limits), f"{prefix}_{len(runs) + 1}", rect_start))
-        settled = _settled_from(runs, rect_start, limits)
-    return settled
+    return _settled_from(runs, rect_start, limits)
 
 
 def _settled_from(runs, rect_start, limits):
