@@ -16,7 +16,7 @@ TARGET_SWING_MVPPD = 400.0
 VCTRL_START = 0.9
 RESTORING_OFFSET = 0.02
 REACH_DRIVE = 0.1  # rect - ref that drives loop_amp to either end
-GAIN_SLOPE_DB_PER_V = 22.5  # the VGA's law, -6 to +12 dB over 0.5 to 1.3 V
+GAIN_SLOPE_DB_PER_V = 22.5  # places the second run; the law is steeper near the settled points
 BRACKET_STEP = 0.05
 ROOT_WIDTH = 0.04  # widest pair of runs either side of the root that the search accepts
 REFINE_LIMIT = 3
@@ -30,9 +30,9 @@ CLOCK_EDGE = 60e-12
 REPLICA_NODES = ("xfront.xrect.rep_p", "xfront.xrect.rep_n")
 
 
-# The slicers are only a load on the VGA here. Held clocks cost 3 CPU seconds a
-# held run against about 90 with the clocks running, and move no figure by a tenth
-# of its margin (comparison in the gain loop notes).
+# The slicers are only a load on the VGA here. With their clocks held a held run
+# takes about 65 CPU seconds against 90 to 130 with the clocks running, and no
+# figure moves by a tenth of its margin (comparison in the gain loop notes).
 CLOCKED_SLICERS = os.environ.get("HIBEX_AGC_CLOCKED_SLICERS", "") == "1"
 
 
