@@ -62,10 +62,11 @@ crossed-agc: $(CROSSED_RUNS)/ff_1v71_150.txt $(CROSSINGS:%=$(CROSSED_RUNS)/%.txt
 	@grep -H '^exit status' $^
 	@! grep -L '^exit status 0$$' $^ | grep .
 
-$(CROSSED_RUNS)/ff_1v71_150.txt: measure
+$(CROSSED_RUNS)/ff_1v71_150.txt: | measure
 	mkdir -p $(@D)
 	command='signoff sim $(CONFIG) agc --corner ff_cold --at temp=150 --at vdd=1.71 --out $(CROSSED_BUILD)/ff_1v71_150'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; \
+	  grep -h 'CPU time' $(CROSSED_SOURCE)/command.log; } > $@.part; \
 	mv $@.part $@
 
 $(CROSSED_RUNS)/%.txt: $(CROSSED_RUNS)/ff_1v71_150.txt

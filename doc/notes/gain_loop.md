@@ -1,39 +1,97 @@
 # Gain loop design notes
 
-The gain loop holds the slicer-input swing with three cells. The vga cell steers a fixed tail between a gain pair and a dump path, so the load current and the output common mode stay put while the gain moves. The rectifier cell sums the wide sides of two crossed 1:4 pairs and compares the result with an identical replica fed from a resistor ratio of vdd. The loop_amp cell integrates rect - ref on a MIM capacitor at vctrl and opens its output through a transmission gate when hold is asserted.
+The gain loop holds the slicer-input swing with three cells. The vga cell steers a fixed tail between a gain pair and a dump path, so the load current and the output common mode stay put while the gain moves. The rectifier cell sums the wide sides of two crossed 1:4 pairs and compares the result with an identical replica fed from a resistor ratio of vdd. The loop_amp cell integrates rect - ref on a MIM capacitor at vctrl and opens its output through a transmission gate when hold is asserted. While hold is asserted, a follower copies vctrl onto the amplifier's output node through a second gate. Two replica-biased clamps keep that node between about 1/4 and 11/12 of vdd, where the VGA's gain rises with vctrl.
 
 ## Settled loop
 
-The figures come from schematic runs of vga, rectifier and loop_amp with the bias cell, a 32 fF stand-in for the four slicer inputs and 20 fF of wire on each VGA output. The closed-loop bench drives the VGA with a PRBS7 source of 200 mVppd at 1.6 Gb/s (100 ps edges, 60 ps from 20 to 80 %) through 2 x 100 ohm at a common mode of 1.25 V, and takes the eye amplitude over the last PRBS7 period of 1 us. The crossover comes from an AC run with the loop broken at vctrl and a DC input of 100 mV.
+The figures come from `signoff sim signoff/hibex.toml agc --corner CORNER --at temp=T` (schematic, commit 442c101). The bench drives the front end from a PRBS7 source of 800 mVppd open-circuit behind 2 x 50 ohm with 80 ps edges, through the 16 dB channel, with the four slicers on the VGA output and their clocks held. A held run forces vctrl, starts rect at its balance value and takes the loop amplifier's mean current and the eye amplitude at the slicer input over one PRBS7 period after a 10 ns pre-roll. The crossover comes from an AC run with the loop broken at vctrl. Restoring currents are signed toward the settled vctrl, and the margins compare the eye amplitude at each end of the loop amplifier's range with the settled one.
 
-| Corner | Settled vctrl (V) | Eye amplitude (mVppd) | Against tt (dB) | Crossover (MHz) | Phase margin (deg) |
-|---|---|---|---|---|---|
-| tt, 27 C | 0.852 | 402.1 | 0 | 1.28 | 73 |
-| tt, -40 C | 0.866 | 407.9 | +0.13 | 1.79 | 67 |
-| tt, 150 C | 0.860 | 401.7 | -0.01 | 0.63 | 83 |
-| ss_hot | 0.771 | 399.8 | -0.05 | 0.93 | 74 |
-| ff_cold | 0.941 | 420.1 | +0.38 | 1.43 | 75 |
-| ff, 1.89 V, 150 C | 0.969 | 406.7 | +0.10 | 0.48 | 87 |
-| ss, 1.71 V, -40 C | 0.806 | 397.9 | -0.09 | 2.40 | 53 |
+| Point | Settled vctrl (mV) | Swing (mVppd) | Against tt (dB) | Loop crossover (MHz) | Restoring: low end / -20 mV / +20 mV / high end (nA) | loop_amp range (mV) | Margin below / above (dB) | ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 753.1 | 467.9 | +0.38 | 3.56 | 2273 / 192 / 134 / 1511 | 503 to 1666 | 22.5 / 10.5 | 1002.8 |
+| tt, 27 C | 744.2 | 448.1 | +0.00 | 2.53 | 1740 / 146 / 124 / 1479 | 500 to 1624 | 17.4 / 9.4 | 839.0 |
+| tt, 150 C | 773.4 | 437.5 | -0.21 | 1.16 | 1159 / 63 / 59 / 1318 | 496 to 1548 | 11.9 / 6.7 | 823.9 |
+| ss_hot, -40 C | 728.0 | 445.2 | -0.06 | 4.27 | 2235 / 302 / 239 / 1469 | 382 to 1588 | 24.4 / 12.5 | 831.4 |
+| ss_hot, 27 C | 706.2 | 423.3 | -0.49 | 3.12 | 1741 / 247 / 195 / 1460 | 378 to 1550 | 19.9 / 11.6 | 802.6 |
+| ss_hot, 150 C | 689.2 | 418.3 | -0.60 | 1.58 | 1159 / 108 / 99 / 1359 | 370 to 1496 | 14.7 / 9.0 | 798.2 |
+| ff_cold, -40 C | 873.8 | 514.9 | +1.21 | 1.66 | 1968 / 67 / 60 / 1481 | 649 to 1743 | 9.9 / 6.2 | 742.3 |
+| ff_cold, 27 C | 896.5 | 474.3 | +0.49 | 1.11 | 1478 / 63 / 56 / 1400 | 652 to 1698 | 7.6 / 5.4 | 641.0 |
+| ff_cold, 150 C | 1049.9 | 445.3 | -0.05 | 0.52 | 1088 / 31 / 30 / 1142 | 655 to 1616 | 6.8 / 3.1 | 950.5 |
 
-At tt the loop also settles from vctrl = 0.5 V and from 1.3 V, keeps vctrl within 0.1 mV over 0.5 us with hold asserted (after a 10 mV step at start-up), and gives 399.2 and 403.5 mVppd with the input common mode at 1.1 and 1.45 V.
+Every point meets swing_hold and agc_restoring. The smallest restoring current is 30 nA, 20 mV above the settled vctrl at ff_cold and 150 C, and the smallest gain margin is 3.1 dB, at the top of the range at the same point. The crossover spans 0.52 to 4.27 MHz and lies above 2 MHz at four points. The CPU column is the bench's own ngspice total, 7432 s for the nine points, and includes the typical reference search at every point. At tt and 27 C it runs too, because `--at temp=27` writes `.temp 27.0` into the header, which the bench does not recognise as the typical header.
 
 ## Block figures
 
-The VGA figures come from the vga_ac testbench (input common mode 1.25 V, real rectifier load) and the rectifier figures from the rectifier_dc testbench, both on the schematic.
+The VGA figures come from the vga_ac testbench (input common mode 1.25 V, real rectifier load, ss_hot at 150 C and ff_cold at -40 C) and the rectifier figures from the rectifier_dc testbench, both on the schematic. The rectifier has not changed since its figures were taken.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VGA gain at vctrl 0.5 / 0.9 / 1.3 V (dB) | -6.1 / 8.1 / 12.3 | -1.6 / 8.4 / 11.3 | -7.9 / 7.0 / 12.1 |
-| VGA fitted slope (dB/V), largest departure (dB) | 21.8, 3.4 | 14.9, 2.7 | 24.6, 2.9 |
-| VGA bandwidth at vctrl 1.3 V (GHz) | 3.37 | 2.41 | 4.54 |
-| VGA output common mode (V) | 1.195 | 1.132 | 1.256 |
-| VGA supply (mA) | 2.35 | 1.89 | 2.90 |
+| VGA gain at vctrl 0.5 / 0.9 / 1.3 / 1.6 V (dB) | -9.2 / 11.5 / 15.6 / 16.5 | -3.9 / 10.9 / 14.1 / 14.9 | -11.5 / 10.9 / 15.8 / 16.8 |
+| VGA fitted slope over 0.5 to 1.6 V (dB/V), largest departure (dB) | 19.5, 8.7 | 14.3, 6.3 | 22.0, 9.0 |
+| VGA bandwidth at vctrl 1.6 V (GHz) | 2.82 | 2.08 | 3.74 |
+| VGA output common mode (V) | 1.171 | 1.112 | 1.234 |
+| VGA supply (mA) | 2.44 | 1.95 | 3.00 |
 | Replica input (mV) | 167.8 | 159.0 | 176.5 |
 | Rectifier slope at 200 mV (V/V) | 1.02 | 1.21 | 0.69 |
 | Rectifier supply with its bias leg (uA) | 110 | 108 | 112 |
 
-The loop amplifier draws 5 uA besides its 20 uA bias leg. In a rectifier-only run at tt, a 400 mVppd PRBS7 with 60 ps edges (20 to 80 %) balances rect against ref within 0.1 mV, and 120 ps edges lower rect by 4.2 mV, which the loop turns into 0.18 dB more swing.
+The loop amplifier draws 5 uA in its transconductor, 20 uA in the hold follower and about 18 uA in its limit string and clamps, besides its 20 uA bias leg. In a rectifier-only run at tt, a 400 mVppd PRBS7 with 60 ps edges (20 to 80 %) balances rect against ref within 0.1 mV, and 120 ps edges lower rect by 4.2 mV, which the loop turns into 0.18 dB more swing.
+
+## Gain range at ff and 150 C
+
+At ff_cold and 150 C the loop settled at vctrl 1.275 V, 25 mV under the old top of the range (1.3 V), and the loop amplifier could drive vctrl past it. The CTLE gives the VGA 131 mVppd there against 223 mVppd at tt (held runs, schematic), so the VGA must give about 4.6 dB more gain than at tt. A DC sweep of the old VGA with 100 mV at its input rose monotonically to vctrl = 1.8 V at all nine points, but at ff_cold and 150 C by only 2.2 dB from 1.3 to 1.8 V, so the loop had run out of gain rather than passed a fold. Three things held the top of the law down:
+- The steering pair never took the whole tail. At vctrl 1.6 V, 11 % of the tail still went to the dump path, because 40 uA through 6.5 kohm gave a gate difference of only 164 mV with the tail node near 0.45 V.
+- The gain pair's output resistance. An operating point at ff_cold, 150 C and 1.6 V gave 13.4 mS and 1.15 mS of gm and gds for 100 um at 0.15 um, which takes about a third off the 540 ohm load.
+- The control law centred on 7/12 of vdd left the upper part of the range unused below 1.3 V.
+
+We moved the law down by vdd/12 (the control pair now compares vctrl with tap6), widened the gain pair to 20 fingers of 5/0.18 with drains shared in pairs (the drain junction on each output is 83 % of the old one), and raised the steering resistors to 8.4 kohm with a lower steering base. The loop amplifier's output is clamped between about 1/4 and 11/12 of vdd, and the agc bench finds that range at each point from two operating points of the loop amplifier alone. At ff_cold and 150 C the loop now settles at about 1.05 V, with 3.1 dB of swing to the top of the range and 6.8 dB to the bottom (held runs with data). The price is the law, which is now S-shaped: over 0.5 to 1.6 V its straight-line fit departs by up to 8.7 dB at tt, and the loop crossover follows the local slope (see the table above).
+
+Other steps that were tried, in DC sweeps at ss_hot and ff_cold at 150 C:
+- 30 or 40 uA control tails, for a wider steering range: the steering gates rose with the common current, the steering pair went into triode and the top gain fell by 1 to 2.5 dB.
+- A lower steering base alone: the tail device left its range and the output common mode fell by up to 260 mV at the top of the range.
+- The gain pair's body tied to its source (an isolated p-well): 0.2 dB.
+
+## Held output node at release
+
+The held loop amplifier kept only its own output node, about 8 fF, so it integrated the rectifier error onto it and ran to a rail within tens of nanoseconds. In the loop_hold deck (release after 110 ns held, schematic, tt, 27 C) the old cell stepped vctrl by 8.8 mV at zero swing and 2.2 mV with data at release, with the output node 0.8 V and 0.6 V away from vctrl. The output node is now driven from a follower of vctrl while hold is asserted (an lvt five-transistor amplifier of 20 uA with unity feedback, switched in by a second transmission gate). The follower carries the transconductor's current, so the node sits 12 to 76 mV from vctrl, but the node is small and the step falls to 0.1 mV.
+
+| loop_hold deck, schematic | tt, 27 C | ss_hot, 150 C | ff_cold, -40 C |
+|---|---|---|---|
+| Release step, zero swing (mV) | -0.08 | -0.09 | 0.07 |
+| Release step, 400 mVppd 1010 pattern (mV) | 0.03 | -0.03 | 0.11 |
+| Held output node from vctrl, zero swing (mV) | 75.9 | 39.3 | 57.3 |
+| Held output node from vctrl, with data (mV) | 18.2 | 12.0 | 13.2 |
+| vctrl slope after release, zero swing (mV/ns) | 1.94 | 1.01 | 2.78 |
+| ngspice analysis time (s) | 15.5 | 16.5 | 13.4 |
+
+The step is taken from vctrl 0.2 ns before the hold edge to a straight line fitted over 0.5 to 2.5 ns after it and carried back to the edge, so the integration after release is not counted. The follower's input pair stops following below vctrl of about 0.55 V, so a release held near the bottom of the range still dumps some charge.
+
+## Restoring current from fixed points
+
+The bench took its restoring currents near the settled point from whichever held runs the search had left on each side, which could lie a fraction of a millivolt from the root. It now forces vctrl 20 mV either side of the settled value and at both ends of the loop amplifier's range, in new held runs.
+
+## Secant across a steep gain law
+
+With the new law the first three held runs at tt (0.669, 0.805 and 0.9 V) bracketed the root, but the secant across the pair put it at 0.766 V, where the root lay near 0.744 V, and the run 20 mV under it came out at -14 nA, pushing away from the settled value. The loop current is nearly linear in rect - ref, but rect - ref is far from linear in vctrl, because the gain rises at 54 dB/V below the root and 33 dB/V above it. The search now narrows the pair of runs around the root to 40 mV, each new run halfway between the secant and the middle of the pair, before it takes the secant. This adds one or two held runs to a search.
+
+## Bench CPU time
+
+We measured where a held run's time goes with `rusage all` (agc bench, tt, 27 C, schematic, slicer clocks held). Of 68 s, the netlist's subcircuit and parameter expansion took 8 to 12 s and the transient 50 to 60 s, for 4590 time points and 12705 iterations over the 89 ns. In a 30 ns excerpt used only for profiling, taking the four slicers out cut the expansion from 12.3 to 2.0 s and the transient from 16.7 to 8.6 s, while replacing the channel by two resistors changed nothing. Most of the remaining time is the front end and the slicers' devices, which stay in the circuit as the VGA's load. A 80 ps step limit took 22 % off the time points, but we kept 40 ps.
+
+The slicers now run with their clocks held low, as in the lane's pulse run, since they are only a load on the VGA here. The comparison below was made with the VGA of commit 954d8da (before the 0.18 um gain pair) and the search without the root narrowing, on the schematic, each pair from the same headers and netlist. The steering and gain-pair change after it does not touch the slicers' load.
+
+| Figure | tt 27 C, clocked | tt 27 C, held clocks | ss_hot 150 C, clocked | ss_hot 150 C, held clocks | Tenth of the margin |
+|---|---|---|---|---|---|
+| swing_deviation_db | 0 | 0 | -0.627 | -0.685 | 0.08 (ss_hot) |
+| vctrl_settled_mv | 714.6 | 715.3 | 652.3 | 651.6 | 21 (tt, to the range end) |
+| swing_mvppd | 451.3 | 454.1 | 419.9 | 419.6 | |
+| loop_bandwidth_mhz | 2.112 | 2.111 | 1.2303 | 1.2301 | 0.07 (ss_hot, to 2 MHz) |
+| restoring_current_na | 1575 / 103.6 / 118.1 / 1456 | 1576 / 96.6 / 123.2 / 1456 | 1071 / 82.4 / 87.4 / 1331 | 1071 / 82.9 / 87.5 / 1332 | 9.6 (tt, -20 mV) |
+| ngspice CPU (s) | 864 | 495 | 1182 | 682 | |
+
+Every figure moves by less than a tenth of its margin. The margin of restoring_current_na is its distance from 1 nA, that of swing_deviation_db its distance from the nearer of +-1.5 dB, and that of vctrl_settled_mv its distance from the nearer end of the loop amplifier's range. The loop crossover is taken from an AC deck whose slicers are unclocked either way, so it moves only with the settled point. At tt it lies outside 0.5 to 2 MHz in both runs.
+
+With the search's root narrowing added after this comparison, a whole agc run costs 641 to 1003 CPU seconds (11 to 17 minutes, the table under Settled loop), against 4 minutes aimed at. A run makes 12 to 15 held runs of 55 to 75 s each, about half of them in the typical reference search that every point repeats. The next steps would be to run the four restoring points in one ngspice session (about 10 s of expansion saved on each) and to share one reference search between the points of a CI run.
 
 ## Kit multiplier ignored
 
@@ -57,7 +115,7 @@ We kept the linear control, in which two equal resistors turn the control pair's
 
 ## Loop bandwidth over temperature
 
-With a five-transistor amplifier of 10 uA the loop crossed over at 0.39 MHz at 150 C and 1.26 MHz at -40 C (tt, AC run with the loop broken at vctrl). The VGA's slope in dB per volt at the settled gain halves from -40 to 150 C, because the steering pair's gate-difference scale follows kT/q. The amplifier's transconductance follows the mobility (a ratio of 1.4) and the rectifier added 1.17. A pfet_01v8_lvt triode resistor in series with the steering resistors did not help, because its threshold falls at 150 C as fast as its mobility does. The fix that held is centring. The crossover still moves by a factor of 2.8 from -40 to 150 C, and the integrating capacitor puts it between 0.63 and 1.79 MHz at tt, with 0.93 MHz at ss_hot and 1.43 MHz at ff_cold.
+With a five-transistor amplifier of 10 uA the loop crossed over at 0.39 MHz at 150 C and 1.26 MHz at -40 C (tt, AC run with the loop broken at vctrl). The VGA's slope in dB per volt at the settled gain halves from -40 to 150 C, because the steering pair's gate-difference scale follows kT/q. The amplifier's transconductance follows the mobility (a ratio of 1.4) and the rectifier added 1.17. A pfet_01v8_lvt triode resistor in series with the steering resistors did not help, because its threshold falls at 150 C as fast as its mobility does. The fix that held is centring. The crossover still moves by a factor of 2.8 from -40 to 150 C, and the integrating capacitor puts it between 0.63 and 1.79 MHz at tt, with 0.93 MHz at ss_hot and 1.43 MHz at ff_cold. These figures belong to the VGA before its law was moved for gain range (see Gain range at ff and 150 C), and the table above gives the present ones.
 
 ## Degenerated amplifier offset
 
@@ -77,6 +135,9 @@ With 16/8 tails (W/L of 2) the closed loop settled 0.6 dB above its tt swing at 
 
 ## Open items
 
-- Loop bandwidth at the cross corners. An AC run with the loop broken at vctrl gives 0.48 MHz at ff, 1.89 V, 150 C and 2.4 MHz at ss, 1.71 V, -40 C, just outside 0.5 to 2 MHz. The VGA's slope at the settled gain moves by a factor of 3.4 between them. A steering law whose gate-difference scale tracks kT/q would remove most of it.
-- Gain law. Over 0.5 to 1.3 V the gain departs from its straight-line fit (21.8 dB/V at tt) by up to 3.4 dB, because the gain flattens below 0.6 V, where the control pair starves, and compresses above 1.0 V.
-- Mismatch. Over 12 seeds at tt the rectifier's balance point moves by 8.2 mV sigma (0.41 dB) and the amplifier's offset by 1.5 mV sigma, against 0.2 dB in the swing budget.
+- Loop bandwidth. The S-shaped law puts the crossover between 0.52 MHz (ff_cold, 150 C) and 4.27 MHz (ss_hot, -40 C). The four points above 2 MHz are tt and ss_hot at -40 and 27 C, which settle on the steep lower part of the law. A law whose gate-difference scale tracks kT/q and stays exponential up to the top of the range would take most of the spread out. A larger integrating capacitor alone would move ff_cold at 150 C below 0.5 MHz.
+- Gain law. Over the loop amplifier's range the gain departs from its straight-line fit by up to 9 dB (vga_ac, ff_cold), and it is close to dB-linear only between about 0.6 and 1.0 V.
+- Gain range. The smallest margin among the nine points is 3.1 dB, at the top of the range at ff_cold and 150 C, and the crossing of ff with 1.71 V at 150 C has 2.9 dB (see the crossed-corner notes). More would take a wider gain pair, which loads the CTLE and costs VGA bandwidth at ss_hot (2.08 GHz at 1.6 V now), or a loop amplifier that reaches higher at 1.71 V and 150 C (1.45 V now).
+- Swing spread. ff_cold at -40 C holds the swing 1.21 dB above tt at 27 C, 0.29 dB inside swing_hold.
+- Mismatch. Over 12 seeds at tt the rectifier's balance point moved by 8.2 mV sigma (0.41 dB) and the amplifier's offset by 1.5 mV sigma, against 0.2 dB in the swing budget (runs on the earlier VGA).
+- Bench CPU time. A whole agc run costs 11 to 17 CPU minutes with its reference search, against the 4 aimed at.
