@@ -19,11 +19,12 @@ xp_switch output hold vctrl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 
 * HOLD FOLLOWER
 * While held, the output node is driven from a unity-gain copy of vctrl, so that
-* both sides of the hold switch sit at vctrl and release dumps no charge. It runs
-* all the time, so it has settled whenever hold is asserted, and it takes the
-* transconductor's full current (5 uA) within about 25 mV.
+* both sides of the hold switch sit at vctrl and release dumps almost no charge. It
+* runs all the time, so it has settled whenever hold is asserted. It sits up to
+* 80 mV from vctrl while it takes the transconductor's current, which the small
+* node turns into a release step near 0.1 mV.
 xn_follower_tail follower_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
-xn_follower_plus follower_mirror vctrl follower_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, follows vctrl down to about 0.55 V
+xn_follower_plus follower_mirror vctrl follower_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, for headroom at low vctrl
 xn_follower_minus follower follower follower_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp_follower_mirror follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_follower_output follower follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,8 +34,8 @@ xp_follower_switch output hold_b follower vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0
 * OUTPUT LIMITS
 * Replica-biased clamps keep the output node between about 1/4 and 11/12 of vdd,
 * inside the VGA's monotonic control range. They sit ahead of the hold switch, so a
-* held vctrl never sees their leakage. Each clamp carries its replica's 0.06 uA at
-* its tap, and a few nanoamperes 0.2 V inside it at 150 C.
+* held vctrl never sees their leakage. Each clamp carries its replica's 0.06 uA near
+* its tap and a few nanoamperes 0.1 V inside it at 150 C.
 xr_limit1 limit1 vss vss sky130_fd_pr__res_high_po_0p35 l=8 ; 18 uA string
 xr_limit2 limit2 limit1 vss sky130_fd_pr__res_high_po_0p35 l=8
 xr_limit3 limit_low limit2 vss sky130_fd_pr__res_high_po_0p35 l=8
@@ -58,5 +59,5 @@ xn_limit_low output limit_low_gate vdd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.
 
 * INTEGRATOR
 * vctrl runs about 50 um to the VGA.
-xc_integrator vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; 1.15 pF, puts the loop crossover near 1.3 MHz at tt
+xc_integrator vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; 1.15 pF, sets the loop crossover (2.5 MHz at tt)
 .ends loop_amp

@@ -40,15 +40,17 @@ The loop amplifier draws 5 uA in its transconductor, 20 uA in the hold follower 
 ## Gain range at ff and 150 C
 
 At ff_cold and 150 C the loop settled at vctrl 1.275 V, 25 mV under the old top of the range (1.3 V), and the loop amplifier could drive vctrl past it. The CTLE gives the VGA 131 mVppd there against 223 mVppd at tt (held runs, schematic), so the VGA must give about 4.6 dB more gain than at tt. A DC sweep of the old VGA with 100 mV at its input rose monotonically to vctrl = 1.8 V at all nine points, but at ff_cold and 150 C by only 2.2 dB from 1.3 to 1.8 V, so the loop had run out of gain rather than passed a fold. Three things held the top of the law down:
-- The steering pair never took the whole tail. At vctrl 1.6 V, 11 % of the tail still went to the dump path, because 40 uA through 6.5 kohm gave a gate difference of only 164 mV with the tail node near 0.45 V.
-- The gain pair's output resistance. An operating point at ff_cold, 150 C and 1.6 V gave 13.4 mS and 1.15 mS of gm and gds for 100 um at 0.15 um, which takes about a third off the 540 ohm load.
-- The control law centred on 7/12 of vdd left the upper part of the range unused below 1.3 V.
+- The law was centred on 7/12 of vdd, so 1.3 V reached only the middle of the steering range.
+- The steering pair never took the whole tail. At vctrl 1.6 V, 11 % of the tail still went to the dump path, because the control currents through 6.5 kohm gave a gate difference of only 164 mV, with the tail node at 0.48 V.
+- The gain pair's output resistance. At 1.6 V the gain pair gave 13.4 mS of gm and 1.15 mS of gds, which takes about a third off the 540 ohm load.
+
+The last two figures come from an operating point at ff_cold and 150 C of an intermediate version, with the law already moved and 20 fingers of 5/0.15.
 
 We moved the law down by vdd/12 (the control pair now compares vctrl with tap6), widened the gain pair to 20 fingers of 5/0.18 with drains shared in pairs (the drain junction on each output is 83 % of the old one), and raised the steering resistors to 8.4 kohm with a lower steering base. The loop amplifier's output is clamped between about 1/4 and 11/12 of vdd, and the agc bench finds that range at each point from two operating points of the loop amplifier alone. At ff_cold and 150 C the loop now settles at about 1.05 V, with 3.1 dB of swing to the top of the range and 6.8 dB to the bottom (held runs with data). The price is the law, which is now S-shaped: over 0.5 to 1.6 V its straight-line fit departs by up to 8.7 dB at tt, and the loop crossover follows the local slope (see the table above).
 
 Other steps that were tried, in DC sweeps at ss_hot and ff_cold at 150 C:
-- 30 or 40 uA control tails, for a wider steering range: the steering gates rose with the common current, the steering pair went into triode and the top gain fell by 1 to 2.5 dB.
-- A lower steering base alone: the tail device left its range and the output common mode fell by up to 260 mV at the top of the range.
+- 30 or 40 uA control tails, for a wider steering range: the steering gates rose with the common current, the steering pair went into triode and the top gain fell by 0.8 to 2.5 dB.
+- A lower steering base with the same tail device: the tail device left its range, and at tt the output common mode fell by 250 mV at the top of the range.
 - The gain pair's body tied to its source (an isolated p-well): 0.2 dB.
 
 ## Held output node at release
@@ -64,7 +66,7 @@ The held loop amplifier kept only its own output node, about 8 fF, so it integra
 | vctrl slope after release, zero swing (mV/ns) | 1.94 | 1.01 | 2.78 |
 | ngspice analysis time (s) | 15.5 | 16.5 | 13.4 |
 
-The step is taken from vctrl 0.2 ns before the hold edge to a straight line fitted over 0.5 to 2.5 ns after it and carried back to the edge, so the integration after release is not counted. The follower's input pair stops following below vctrl of about 0.55 V, so a release held near the bottom of the range still dumps some charge.
+The step is taken from vctrl 0.2 ns before the hold edge to a straight line fitted over 0.5 to 2.5 ns after it and carried back to the edge, so the integration after release is not counted. We have not run the deck near the bottom of the range, where the follower's lvt input pair runs out of headroom (estimated at about 0.55 V at vctrl).
 
 ## Restoring current from fixed points
 
@@ -76,7 +78,7 @@ With the new law the first three held runs at tt (0.669, 0.805 and 0.9 V) bracke
 
 ## Bench CPU time
 
-We measured where a held run's time goes with `rusage all` (agc bench, tt, 27 C, schematic, slicer clocks held). Of 68 s, the netlist's subcircuit and parameter expansion took 8 to 12 s and the transient 50 to 60 s, for 4590 time points and 12705 iterations over the 89 ns. In a 30 ns excerpt used only for profiling, taking the four slicers out cut the expansion from 12.3 to 2.0 s and the transient from 16.7 to 8.6 s, while replacing the channel by two resistors changed nothing. Most of the remaining time is the front end and the slicers' devices, which stay in the circuit as the VGA's load. A 80 ps step limit took 22 % off the time points, but we kept 40 ps.
+We measured where a held run's time goes with `rusage all` (agc bench, tt, 27 C, schematic, slicer clocks held). Of 68 s, the netlist's subcircuit and parameter expansion took 8 to 12 s and the transient 50 to 60 s, for 4590 time points and 12705 iterations over the 89 ns. In a 30 ns excerpt used only for profiling, taking the four slicers out cut the expansion from 12.3 to 2.0 s and the transient from 16.7 to 8.6 s, while replacing the channel by two resistors changed nothing. Most of the remaining time is the front end and the slicers' devices, which stay in the circuit as the VGA's load. An 80 ps step limit took 22 % off the time points, but we kept 40 ps.
 
 The slicers now run with their clocks held low, as in the lane's pulse run, since they are only a load on the VGA here. The comparison below was made with the VGA of commit 954d8da (before the 0.18 um gain pair) and the search without the root narrowing, on the schematic, each pair from the same headers and netlist. The steering and gain-pair change after it does not touch the slicers' load.
 
