@@ -4,7 +4,7 @@ The gain loop holds the slicer-input swing with three cells. The vga cell steers
 
 ## Settled loop
 
-The figures come from `signoff sim signoff/hibex.toml agc --corner CORNER --at temp=T` (schematic, commit 442c101). The bench drives the front end from a PRBS7 source of 800 mVppd open-circuit behind 2 x 50 ohm with 80 ps edges, through the 16 dB channel, with the four slicers on the VGA output and their clocks held. A held run forces vctrl, starts rect at its balance value and takes the loop amplifier's mean current and the eye amplitude at the slicer input over one PRBS7 period after a 10 ns pre-roll. The crossover comes from an AC run with the loop broken at vctrl. Restoring currents are signed toward the settled vctrl, and the margins compare the eye amplitude at each end of the loop amplifier's range with the settled one.
+The figures come from `signoff sim signoff/hibex.toml agc --corner CORNER --at temp=T` (schematic, cells of commit db3e1ca, bench of commit 2c6891a or 442c101, which differ in comments only; tt at 27 C and ss_hot at 150 C ran on 018422b, whose search makes the same held runs there). The bench drives the front end from a PRBS7 source of 800 mVppd open-circuit behind 2 x 50 ohm with 80 ps edges, through the 16 dB channel, with the four slicers on the VGA output and their clocks held. A held run forces vctrl, starts rect at its balance value and takes the loop amplifier's mean current and the eye amplitude at the slicer input over one PRBS7 period after a 10 ns pre-roll. The crossover comes from an AC run with the loop broken at vctrl. Restoring currents are signed toward the settled vctrl, and the margins compare the eye amplitude at each end of the loop amplifier's range with the settled one.
 
 | Point | Settled vctrl (mV) | Swing (mVppd) | Against tt (dB) | Loop crossover (MHz) | Restoring: low end / -20 mV / +20 mV / high end (nA) | loop_amp range (mV) | Margin below / above (dB) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|
