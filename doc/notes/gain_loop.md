@@ -66,7 +66,7 @@ The held loop amplifier kept only its own output node, about 8 fF, so it integra
 | vctrl slope after release, zero swing (mV/ns) | 1.94 | 1.01 | 2.78 |
 | ngspice analysis time (s) | 15.5 | 16.5 | 13.4 |
 
-The step is taken from vctrl 0.2 ns before the hold edge to a straight line fitted over 0.5 to 2.5 ns after it and carried back to the edge, so the integration after release is not counted. We have not run the deck near the bottom of the range, where the follower's lvt input pair runs out of headroom (estimated at about 0.55 V at vctrl).
+The deck (`benches/loop_hold.sp`) was run in ngspice with each corner's model header and the vga, rectifier and loop_amp cells included ahead of it. The step is taken from vctrl 0.2 ns before the hold edge to a straight line fitted over 0.5 to 2.5 ns after it and carried back to the edge, so the integration after release is not counted. We have not run the deck near the bottom of the range, where the follower's lvt input pair runs out of headroom (estimated at about 0.55 V at vctrl).
 
 ## Restoring current from fixed points
 
