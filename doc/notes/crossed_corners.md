@@ -24,9 +24,11 @@ The figures below come from those records (schematic, commit 442c101, whose cell
 | ss_rc_low_m40 | 732.5 | 411.1 | -0.75 | 3.19 | 1613 / 188 / 143 / 1224 | 466 to 1569 | 16.5 / 9.2 | 841.5 |
 | ss_rc_low_150 | 816.5 | 400.1 | -0.98 | 0.77 | 951 / 37 / 36 / 1096 | 476 to 1461 | 10.6 / 4.9 | 956.9 |
 | ff_rc_high_m40 | 811.5 | 506.5 | +1.06 | 2.81 | 2687 / 137 / 103 / 1582 | 539 to 1747 | 27.6 / 10.5 | 896.9 |
+| ff_rc_high_150 | 806.2 | 459.7 | +0.22 | 1.18 | 1340 / 65 / 62 / 1400 | 519 to 1626 | 13.6 / 7.4 | 764.8 |
 
 
 Every crossing meets swing_hold and agc_restoring, and the loop amplifier's range holds more than 3 dB of gain beyond the settled point at both ends, with one exception. At ff with 1.71 V and 150 C the top of the range gives 2.9 dB. The loop settles at 0.96 V there, and the loop amplifier reaches only 1.45 V, since at 1.71 V and 150 C it stops 0.12 V under its 11/12 tap. The same crossing puts the crossover at 0.49 MHz, just under the planned 0.5 MHz, and holds the swing 1.13 dB under tt, of which 0.45 dB is the replica's ratio of the lower supply. The three cold crossings cross over between 2.8 and 4.0 MHz, like tt and ss_hot at -40 C.
+ The six runs took 5121 s of ngspice CPU. The record of ff with 1.71 V and 150 C is from a second, identical run, since a concurrent make of the same target overwrote the first.
 
 What still fails:
 - ff, 1.71 V, 150 C: 2.9 dB of gain range above the settled point, against 3 dB. A higher clamp tap or an output stage that reaches closer to vdd at 1.71 V would let the loop amplifier use more of the VGA's range. We have not run it.
