@@ -49,10 +49,16 @@ class Environment:
         typical = ("", "typ", "nom", "typical")
         return (self.process in ("tt", "") and self.res in typical and self.cap in typical
                 and abs(self.temp - 27.0) < 1e-9 and abs(self.vdd - 1.8) < 1e-9
-                and typical_header(self.header_text()) == self.header_text())
+                and _model_lines(typical_header(self.header_text())) == _model_lines(self.header_text()))
 
     def header_text(self):
         return self.header.read_text()
+
+
+def _model_lines(text):
+    """The header without its temperature and supply lines, which are compared as numbers."""
+    return [line for line in text.splitlines()
+            if not re.match(r"\s*\.(temp\s|param\s+vdd\s*=)", line, re.IGNORECASE)]
 
 
 def _required(name):
