@@ -70,10 +70,11 @@ int command_train(const Arguments& words) {
     Training t = train(session);
     double settling = agc_settling_time(p);
     if (!t.ready) {
+        // a link that does not train is a result, so its status is printed and judged by the caller
         print_training(t, settling);
         inform("train: no READY (state " + std::to_string(t.status.state) + ", error code " +
                std::to_string(t.status.error_code) + ")");
-        return 1;
+        return 0;
     }
 
     session.link().start_estimate();
@@ -140,11 +141,13 @@ int command_jtol(const Arguments& words) {
         session.trace_to(&trace);
     }
     Training t = train(session);
-    if (!t.ready) {
+
+    // A link that never reaches READY is stressed and counted all the same, with
+    // whatever codes the logic left, so its error rate is what fails the row.
+    if (!t.ready)
         inform("jtol: no READY (state " + std::to_string(t.status.state) + ", error code " +
-               std::to_string(t.status.error_code) + ")");
-        return 1;
-    }
+               std::to_string(t.status.error_code) + "), error rate taken at the codes the logic left");
+
     // the sinusoid starts once the link is trained, as on a jitter-tolerance bench
     session.link().start_sinusoidal_jitter(session.time());
     session.cycles(SINUSOID_SETTLE_CYCLES);
@@ -157,7 +160,8 @@ int command_jtol(const Arguments& words) {
     print_figure("jtol_log10_ber", session.link().estimate().log10_mean());
     print_figure("bits", session.link().estimate().count());
     print_figure("bit_errors", session.link().decision_errors());
-    print_figure("training_us", t.time * 1e6);
+    print_figure("ready", t.ready);
+    if (t.ready) print_figure("training_us", t.time * 1e6);
     return 0;
 }
 

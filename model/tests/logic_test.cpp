@@ -102,3 +102,21 @@ MODEL_TEST(logic_cases_count_their_misses) {
     Case c = Case::read(wrong);
     check.expect(run_case(c).size() == 1, "one miss for the wrong error code");
 }
+
+MODEL_TEST(untrained_link_is_a_result) {
+    // an offset far beyond the DAC's range, so calibration must fail
+    std::ifstream source(parameter_file());
+    std::string text, line;
+    while (std::getline(source, line)) text += (line.rfind("chain_offset", 0) == 0 ? "chain_offset 0.5" : line) + "\n";
+    std::string parameters = write_scratch("untrainable.txt", text);
+
+    Outcome trained = run_tool({"train", "--parameters", parameters});
+    check.expect(trained.status == 0, "train exits 0 without READY");
+    check.near(trained.figure("ready"), 0, 0, "ready");
+    check.near(trained.figure("cal_fail"), 1, 0, "cal_fail");
+
+    Outcome stressed = run_tool({"jtol", "--parameters", parameters});
+    check.expect(stressed.status == 0, "jtol exits 0 without READY");
+    check.near(stressed.figure("ready"), 0, 0, "jtol ready");
+    check.expect(stressed.figure("jtol_log10_ber") > -3, "an untrained link's estimate lies far above 1e-12");
+}

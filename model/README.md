@@ -40,13 +40,13 @@ at the sampling instant without random noise and jitter, and the decision's erro
 
 ## Commands
 
-Figures go to stdout as `name = number` lines, messages to stderr. A missing or garbled file or option, or a run that does not reach READY, exits non-zero.
+Figures go to stdout as `name = number` lines, messages to stderr. A missing or garbled file or option exits non-zero. A link that does not reach READY is a result, not a failure of the tool: `train` prints `ready = 0` with the state and error code the logic reached (the lane refuses such codes), and `jtol` stresses and counts the link at the codes the logic left, so its estimate fails the row.
 
 | Command | Figures |
 |---|---|
 | `train --parameters F [--trace F.csv] [--bits N] [--seed S]` | `ready`, `cal_fail`, `error_code`, `state`, `pi_code`, `dac_code`, `trim_d0`, `trim_d1`, `trim_e0`, `trim_e1`, `vctrl_v`, `agc_settling_us`, `training_us`, `bit_errors`, `bits_checked` |
 | `eye --parameters F --pi-code C --dac D --trims d0,d1,e0,e1 --vctrl V --start T1 --stop T2 --wave OUT [--step S]` | `sampling_instant_s`, `aperture_s` |
-| `jtol --parameters F [--sj-uipp 0.25] [--sj-hz 20e6] [--ppm 300] [--rj 1.5e-12] [--bits 1048576] [--seed S] [--trace F.csv]` | `jtol_log10_ber`, `bits`, `bit_errors`, `training_us` |
+| `jtol --parameters F [--sj-uipp 0.25] [--sj-hz 20e6] [--ppm 300] [--rj 1.5e-12] [--bits 1048576] [--seed S] [--trace F.csv]` | `jtol_log10_ber`, `bits`, `bit_errors`, `ready`, `training_us` (when READY) |
 | `bathtub --parameters F --out F.csv [--bits N] [--seed S]` | `pi_code`, `log10_ber_at_code`, `eye_width_ui_at_1e12`, `bits` |
 | `logic CASE...` | `failures`, `cases` |
 
