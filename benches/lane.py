@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import benchlib
 from benchlib import PRBS7_BITS, UI, inform, measure, print_figure
@@ -12,13 +13,16 @@ TX_VPPD = 0.8
 TX_RISE = 80e-12
 TX_START = 2e-9
 
-LANE_FLIGHT = 71e-9
-SHORT_FLIGHT = 1e-9
+# 70 ns of the cable's 71 ns flight is exactly 56 clock periods, so a 1 ns flight
+# keeps the codes of the whole cable, and the model carries the rest as latency.
+FLIGHT = 1e-9
 
-HOLD_AFTER_ARRIVAL = 20e-9
+RECT_TAU = 8e-9
+HOLD_AFTER_ARRIVAL = 3 * RECT_TAU
 WORD_LATENCY = 8e-9
-COMPARED_WORDS = 20
+COMPARED_WORDS = 16
 WORD_PERIOD = 8 * UI
+RELEASE_WINDOW = 4 * UI
 
 PULSE_PRBS_START = 8e-9
 PULSE_PRBS_BITS = PRBS7_BITS + 8
@@ -177,7 +181,7 @@ def front_end_timing(env, vctrl):
 xbias iref nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bias
 Xload_clkrx nb_clkrx nb_clkrx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload_pi nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-{transmitter_lines(SHORT_FLIGHT)}
+{transmitter_lines(FLIGHT)}
 {control_source("hold", 1)}
 {control_source("cal_en", 0)}
 {dac_lines()}
@@ -190,6 +194,7 @@ xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en
 """ + benchlib.control_block([
         transient(stop),
         f"wrdata {wave.name} v(pad_p) v(pad_n) v(slc_p) v(slc_n)",
+        "rusage all",
     ])
     deck = benchlib.write_deck(env, "lane_pulse", body, includes=includes())
     benchlib.run_ngspice(deck, outputs=[wave])
@@ -263,6 +268,7 @@ def clock_phases(env):
         transient(stop),
         "let clock_i = v(ck_i_p) - v(ck_i_n)",
         f"wrdata {wave.name} clock_i v(xclock.ck0)",
+        "rusage all",
     ])
     deck = benchlib.write_deck(env, "lane_clock", body, includes=includes())
     benchlib.run_ngspice(deck, outputs=[wave])
@@ -292,13 +298,13 @@ def choose_code(phases, reference, eye_centre):
 
 # LANE RUN
 
-def lane_deck(env, vctrl, code, timing):
-    tx_bits = int((timing["stop"] - TX_START - LANE_FLIGHT) / UI) + 16
+def lane_deck(env, start, code, timing):
+    tx_bits = int((timing["stop"] - TX_START - FLIGHT) / UI) + 16
     write_prbs7_pwl(str(env.folder / "bench_tx.pwl"), UI, TX_START, tx_bits, TX_VPPD, TX_RISE)
     wave = env.folder / "lane.dat"
     body = f"""
 {supply_lines()}
-{transmitter_lines(LANE_FLIGHT)}
+{transmitter_lines(FLIGHT)}
 {clock_lines()}
 {control_pwl("div_rst", [(0.0, 1), (timing["reset_release"], 0)])}
 {control_pwl("hold", [(0.0, 1), (timing["hold_release"], 0)])}
@@ -308,21 +314,22 @@ def lane_deck(env, vctrl, code, timing):
 {trim_lines()}
 {slice_instance()}
 {logic_load_lines()}
-.ic v(xslice.vctrl)={vctrl:.6f}
+.ic v(xslice.vctrl)={start.vctrl:.6f} v(xslice.xfront.rect)={start.rect:.6f} v(xslice.xfront.ref)={start.ref:.6f}
 .options method=gear klu
 """ + benchlib.control_block([
         transient(timing["stop"]),
         "let supply = i(vdd)",
         f"wrdata {wave.name} v(clk_div4) " + " ".join(DATA_COLUMNS + EDGE_COLUMNS)
-        + " v(pad_p) v(pad_n) v(xslice.slc_p) v(xslice.slc_n) v(xslice.vctrl) v(xslice.xclock.ck0) supply",
+        + " v(pad_p) v(pad_n) v(xslice.slc_p) v(xslice.slc_n) v(xslice.vctrl)"
+        + " v(xslice.xfront.rect) v(xslice.xfront.ref) v(xslice.xclock.ck0) supply",
+        "rusage all",
     ])
     return benchlib.write_deck(env, "lane", body, includes=includes()), wave
 
 
 def lane_timing(pad_delay, slicer_delay, reference, phase):
-    extra_flight = LANE_FLIGHT - SHORT_FLIGHT
-    pad_arrival = TX_START + pad_delay + extra_flight - UI / 2
-    slicer_arrival = TX_START + slicer_delay + extra_flight - UI / 2
+    pad_arrival = TX_START + pad_delay - UI / 2
+    slicer_arrival = TX_START + slicer_delay - UI / 2
     hold_release = slicer_arrival + HOLD_AFTER_ARRIVAL
     compare_start = hold_release + WORD_LATENCY
     stop = compare_start + (COMPARED_WORDS + 0.5) * WORD_PERIOD
@@ -337,31 +344,54 @@ def lane_timing(pad_delay, slicer_delay, reference, phase):
                 compare_start=compare_start, stop=stop, reset_release=reset_release)
 
 
-def vctrl_start(env):
+@dataclass
+class LoopStart:
+    vctrl: float
+    rect: float
+    ref: float
+
+
+def loop_start(env):
+    """The gain loop's settled point from the held-run search at this corner."""
     from agc import settle_vctrl
 
     settled = settle_vctrl(env, prefix="lane_agc_held")
-    inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV")
-    return settled.vctrl
+    start = LoopStart(vctrl=settled.vctrl, rect=settled.rect_start, ref=settled.rect_start)
+    inform(f"loop start: vctrl {start.vctrl * 1000:.1f} mV, rect {start.rect * 1000:.1f} mV, "
+           f"ref {start.ref * 1000:.1f} mV")
+    return start
+
+
+def part_cpu(name, since):
+    spent = benchlib.total_cpu_seconds() - since
+    inform(f"CPU {name}: {spent:.1f} s")
+    return benchlib.total_cpu_seconds()
 
 
 def run(env):
-    vctrl = vctrl_start(env)
-    pad_delay, slicer_delay, centre_delay = front_end_timing(env, vctrl)
+    mark = benchlib.total_cpu_seconds()
+    start = loop_start(env)
+    mark = part_cpu("gain-loop search", mark)
+    pad_delay, slicer_delay, centre_delay = front_end_timing(env, start.vctrl)
+    mark = part_cpu("pulse run", mark)
     reference, phases = clock_phases(env)
+    mark = part_cpu("clock sweep", mark)
 
-    eye_centre = TX_START + centre_delay + LANE_FLIGHT - SHORT_FLIGHT
+    eye_centre = TX_START + centre_delay
     code = choose_code(phases, reference, eye_centre)
     offset = wrapped(reference + phases[code] - eye_centre, UI)
     inform(f"PI code {code}: ck0 {phases[code] * 1e12:.1f} ps after clock I, "
            f"{offset * 1e12:.1f} ps from the predicted eye centre")
 
     timing = lane_timing(pad_delay, slicer_delay, reference, phases[code])
-    deck, wave = lane_deck(env, vctrl, code, timing)
+    inform("lane timing (ns): " + ", ".join(f"{key} {value * 1e9:.2f}" for key, value in timing.items()))
+    deck, wave = lane_deck(env, start, code, timing)
     benchlib.run_ngspice(deck, outputs=[wave])
+    mark = part_cpu("lane run", mark)
 
     stop = timing["stop"]
-    compared = dict(start=timing["hold_release"], stop=stop - UI)
+    release = timing["hold_release"]
+    compared = dict(start=release, stop=stop - UI)
     bits = measure("prbs", wave=wave, clock="v(clk_div4)", edge="rise", threshold=env.vdd / 2, delay=0.0,
                    start=timing["compare_start"], data=DATA_COLUMNS, edges=EDGE_COLUMNS, min_bits=PRBS7_BITS)
 
@@ -379,15 +409,25 @@ def run(env):
     energy = measure("energy", wave=wave, current="supply", vdd=env.vdd, ui=UI, **compared)
     pad = measure("mean", wave=wave, pos="v(pad_p)", neg="v(pad_n)", start=timing["pad_arrival"],
                   stop=timing["pad_arrival"] + PRBS7_BITS * UI)
+
+    # The hold switch's 100 ps edge lies inside the first UI after release.
+    def vctrl_mean(first, last):
+        return measure("mean", wave=wave, pos="v(xslice.vctrl)", start=first, stop=last)["mean_mv"]
+
+    before_release = vctrl_mean(release - RELEASE_WINDOW, release)
+    after_release = vctrl_mean(release + UI, release + UI + RELEASE_WINDOW)
     settle_window = 8 * UI
-    vctrl_first = measure("mean", wave=wave, pos="v(xslice.vctrl)", start=compared["start"],
-                          stop=compared["start"] + settle_window)
-    vctrl_last = measure("mean", wave=wave, pos="v(xslice.vctrl)", start=compared["stop"] - settle_window,
-                         stop=compared["stop"])
+    vctrl_first = vctrl_mean(compared["start"], compared["start"] + settle_window)
+    vctrl_last = vctrl_mean(compared["stop"] - settle_window, compared["stop"])
+    rect_error = measure("mean", wave=wave, pos="v(xslice.xfront.rect)", neg="v(xslice.xfront.ref)",
+                         start=release - RELEASE_WINDOW, stop=release)["mean_mv"]
     inform(f"eye amplitude {eye['eye_amplitude_mv']:.1f} mV, {int(eye['samples'])} samples, "
-           f"prbs phase {int(bits['prbs_phase'])}, {int(bits['edges_compared'])} edges compared")
+           f"prbs phase {int(bits['prbs_phase'])}, {int(bits['edges_compared'])} edges compared, "
+           f"rect - ref {rect_error:.2f} mV before release, vctrl {start.vctrl * 1000:.1f} mV at start, "
+           f"{before_release:.1f} mV before release")
 
     print_figure("pi_code", code)
+    print_figure("dac_code", DAC_CODE)
     for slicer, trim in TRIM_CODES.items():
         print_figure(f"{slicer}_trim_code", trim)
     print_figure("bit_errors", bits["bit_errors"])
@@ -398,6 +438,8 @@ def run(env):
     print_figure("eye_height_mv", eye["eye_height_mv_at_1"])
     print_figure("energy_pj_per_bit", energy["energy_pj_per_bit"])
     print_figure("pad_mean_mv", pad["mean_mv"])
-    print_figure("vctrl_drift_mv", vctrl_last["mean_mv"] - vctrl_first["mean_mv"])
+    print_figure("vctrl_release_step_mv", after_release - before_release)
+    print_figure("vctrl_drift_mv", vctrl_last - vctrl_first)
     print_figure("sampling_offset_ps", eye["eye_centre_ps"])
     print_figure("sampling_margin_ps", margin["sampling_margin_ps"])
+    part_cpu("whole lane", 0.0)
