@@ -12,10 +12,15 @@ def run_agc(env):
     agc.run(env)
 
 
+def run_blocks(env):
+    import blocks
+    blocks.run(env)
+
+
 def run_lane(env):
     import lane
     lane.run(env)
 
 
 if __name__ == "__main__":
-    sys.exit(benchlib.main({"agc": run_agc, "lane": run_lane}))
+    sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane}))

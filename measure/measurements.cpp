@@ -280,4 +280,154 @@ MeanResult measure_mean(const Trace& signal, double start, double stop) {
     return result;
 }
 
+// PULSE FIT
+
+namespace {
+
+int symbol_value(char symbol) {
+    if (symbol == '1') return 1;
+    if (symbol == '0') return -1;
+    if (symbol == '.') return 0;
+    throw Failure(std::string("symbol '") + symbol + "' is not 1, 0 or .");
+}
+
+// Solves the symmetric positive definite system in place by Cholesky; false when it is singular
+bool solve_normal(std::vector<double>& matrix, std::vector<double>& vector, size_t n) {
+    double largest = 0;
+    for (size_t i = 0; i < n; ++i) largest = std::max(largest, matrix[i * n + i]);
+    for (size_t j = 0; j < n; ++j) {
+        double diagonal = matrix[j * n + j];
+        for (size_t k = 0; k < j; ++k) diagonal -= matrix[j * n + k] * matrix[j * n + k];
+        if (!(diagonal > 1e-9 * largest)) return false;
+        matrix[j * n + j] = std::sqrt(diagonal);
+        for (size_t i = j + 1; i < n; ++i) {
+            double sum = matrix[i * n + j];
+            for (size_t k = 0; k < j; ++k) sum -= matrix[i * n + k] * matrix[j * n + k];
+            matrix[i * n + j] = sum / matrix[j * n + j];
+        }
+    }
+    for (size_t i = 0; i < n; ++i) {
+        double sum = vector[i];
+        for (size_t k = 0; k < i; ++k) sum -= matrix[i * n + k] * vector[k];
+        vector[i] = sum / matrix[i * n + i];
+    }
+    for (size_t i = n; i-- > 0;) {
+        double sum = vector[i];
+        for (size_t k = i + 1; k < n; ++k) sum -= matrix[k * n + i] * vector[k];
+        vector[i] = sum / matrix[i * n + i];
+    }
+    return true;
+}
+
+}  // namespace
+
+PulseFitResult fit_pulse(const Trace& signal, const PulseFitSettings& settings) {
+    require_positive(settings.ui, "ui");
+    require_positive(settings.step, "step");
+    if (settings.span == 0) throw Failure("span must be positive");
+    if (settings.symbols.empty()) throw Failure("no symbols");
+    const double ratio = settings.ui / settings.step;
+    const long per_ui = std::lround(ratio);
+    if (per_ui < 1 || std::abs(ratio - per_ui) > 1e-6 * ratio) throw Failure("step does not divide ui");
+    require_window(signal, settings.start, settings.stop);
+
+    std::vector<int> symbols;
+    for (char symbol : settings.symbols) symbols.push_back(symbol_value(symbol));
+
+    const long first_index = std::lround(std::ceil((settings.start - settings.first) / settings.step - 1e-9));
+    const long last_index = std::lround(std::floor((settings.stop - settings.first) / settings.step + 1e-9));
+    if (first_index < 0) throw Failure("fit window starts before the first symbol");
+    if (last_index / per_ui >= long(symbols.size())) throw Failure("fit window runs past the last symbol");
+
+    const size_t span = settings.span;
+    const size_t unknowns = span + 1;  // pulse samples of one phase, then its offset
+    PulseFitResult result;
+    result.pulse.assign(span * per_ui, 0.0);
+    double squares = 0, offsets = 0;
+
+    for (long phase = 0; phase < per_ui; ++phase) {
+        std::vector<double> matrix(unknowns * unknowns, 0.0), vector(unknowns, 0.0), row(unknowns);
+        std::vector<std::pair<std::vector<double>, double>> equations;
+        for (long index = first_index; index <= last_index; ++index) {
+            if (index % per_ui != phase) continue;
+            const long bit = index / per_ui;
+            for (size_t m = 0; m < span; ++m) {
+                const long k = bit - long(m);
+                row[m] = k < 0 ? 0.0 : symbols[k];
+            }
+            row[span] = 1.0;
+            const double value = value_at(signal, settings.first + index * settings.step);
+            for (size_t i = 0; i < unknowns; ++i) {
+                vector[i] += row[i] * value;
+                for (size_t j = 0; j < unknowns; ++j) matrix[i * unknowns + j] += row[i] * row[j];
+            }
+            equations.push_back({row, value});
+        }
+        if (equations.size() < unknowns * 2) throw Failure("too few samples in the fit window for the span");
+        if (!solve_normal(matrix, vector, unknowns))
+            throw Failure("the symbols in the fit window do not determine the pulse");
+        for (size_t m = 0; m < span; ++m) result.pulse[m * per_ui + phase] = vector[m];
+        offsets += vector[span];
+        for (const auto& [coefficients, value] : equations) {
+            double fitted = 0;
+            for (size_t i = 0; i < unknowns; ++i) fitted += coefficients[i] * vector[i];
+            squares += (fitted - value) * (fitted - value);
+        }
+        result.equations += equations.size();
+    }
+
+    const size_t peak = std::max_element(result.pulse.begin(), result.pulse.end()) - result.pulse.begin();
+    result.peak = result.pulse[peak];
+    result.peak_time = peak * settings.step;
+    result.offset = offsets / per_ui;
+    result.residual = std::sqrt(squares / result.equations);
+    return result;
+}
+
+// COMPRESSION
+
+CompressionResult measure_compression(const std::vector<double>& input, const std::vector<double>& output, double db) {
+    require_positive(db, "db");
+    if (input.size() != output.size() || input.size() < 5) throw Failure("too few points in the transfer");
+    std::vector<std::pair<double, double>> points;
+    for (size_t i = 0; i < input.size(); ++i) points.push_back({input[i], output[i]});
+    std::sort(points.begin(), points.end());
+    for (size_t i = 0; i + 1 < points.size(); ++i)
+        if (!(points[i + 1].first > points[i].first)) throw Failure("input repeats a value");
+    if (!(points.front().first < 0 && points.back().first > 0)) throw Failure("input does not span zero");
+
+    Trace transfer;
+    for (const auto& [x, y] : points) {
+        transfer.time.push_back(x);
+        transfer.value.push_back(y);
+    }
+    const double reach = std::min(-points.front().first, points.back().first);
+    auto gain = [&](double amplitude) {
+        return (value_at(transfer, amplitude) - value_at(transfer, -amplitude)) / (2 * amplitude);
+    };
+
+    // The small-signal gain is taken over the two points nearest zero on each side.
+    double nearest = reach;
+    for (const auto& point : points)
+        if (point.first != 0) nearest = std::min(nearest, std::abs(point.first));
+    const double small = gain(nearest);
+    if (small == 0) throw Failure("the transfer has no gain at zero");
+    const double target = std::abs(small) * std::pow(10.0, -db / 20);
+
+    std::vector<double> amplitudes;
+    for (const auto& point : points)
+        if (point.first > nearest && point.first <= reach) amplitudes.push_back(point.first);
+    double previous_amplitude = nearest, previous_gain = std::abs(small);
+    for (double amplitude : amplitudes) {
+        const double here = std::abs(gain(amplitude));
+        if (here <= target) {
+            const double fraction = (previous_gain - target) / (previous_gain - here);
+            return {previous_amplitude + fraction * (amplitude - previous_amplitude), small};
+        }
+        previous_amplitude = amplitude;
+        previous_gain = here;
+    }
+    throw Failure("the gain does not fall by " + std::to_string(db) + " dB within the sweep");
+}
+
 }  // namespace measure

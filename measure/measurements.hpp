@@ -114,4 +114,34 @@ struct MeanResult {
 
 MeanResult measure_mean(const Trace& signal, double start, double stop);
 
+// PULSE FIT
+struct PulseFitSettings {
+    std::string symbols;  // one a bit from first: '1' is +1, '0' is -1, '.' is idle at zero
+    double ui = 0;
+    double first = 0;  // start of symbol 0
+    double step = 0;   // pulse sample spacing, ui divided by a whole number
+    size_t span = 0;   // pulse length in ui
+    double start = 0;  // fit window
+    double stop = 0;
+};
+
+struct PulseFitResult {
+    std::vector<double> pulse;  // response to one '1' from zero, at k * step after its start
+    double peak = 0;
+    double peak_time = 0;
+    double offset = 0;
+    double residual = 0;  // rms
+    size_t equations = 0;
+};
+
+PulseFitResult fit_pulse(const Trace& signal, const PulseFitSettings& settings);
+
+// COMPRESSION
+struct CompressionResult {
+    double input_amplitude = 0;  // peak input, either sign, where the gain has fallen by the given dB
+    double small_signal_gain = 0;
+};
+
+CompressionResult measure_compression(const std::vector<double>& input, const std::vector<double>& output, double db);
+
 }  // namespace measure

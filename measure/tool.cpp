@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <utility>
@@ -141,6 +142,45 @@ Figures mean(const Options& options) {
     return {{"mean_mv", result.mean * milli}, {"min_mv", result.min * milli}, {"max_mv", result.max * milli}};
 }
 
+std::string format(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value == 0 ? 0.0 : value);
+    return text;
+}
+
+Figures pulse_fit(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    PulseFitSettings settings;
+    settings.symbols = options.text("bits");
+    settings.ui = options.number("ui");
+    settings.first = options.number("first");
+    settings.step = options.number("step");
+    settings.span = options.count_or("span", 0);
+    settings.start = options.number("start");
+    settings.stop = options.number("stop");
+    const auto result = fit_pulse(signal_of(wave, options), settings);
+
+    const std::string path = options.text("out");
+    std::ofstream out(path);
+    for (double value : result.pulse) out << format(value) << "\n";
+    out.close();
+    if (!out) throw Failure("cannot write " + path);
+    return {{"peak_mv", result.peak * milli},
+            {"peak_time_ps", result.peak_time * pico},
+            {"offset_mv", result.offset * milli},
+            {"residual_mv", result.residual * milli},
+            {"samples", double(result.pulse.size())},
+            {"equations", double(result.equations)}};
+}
+
+Figures compression(const Options& options) {
+    const auto wave = Waveform::load(options.text("wave"));
+    const auto result = measure_compression(wave.real(options.text("input")), wave.real(options.text("output")),
+                                            options.number_or("db", 1.0));
+    return {{"compression_input_mvppd", 2 * result.input_amplitude * milli},
+            {"small_signal_gain", result.small_signal_gain}};
+}
+
 const std::map<std::string, Command>& commands() {
     static const std::map<std::string, Command> table{
         {"prbs",
@@ -164,6 +204,12 @@ const std::map<std::string, Command>& commands() {
          {{"wave", "signal", "threshold", "edge", "period", "start", "stop", "reference"}, phase,
           "--wave F --signal COL --threshold V --edge rise|fall --period S --start T1 --stop T2 [--reference COL]"}},
         {"mean", {{"wave", "pos", "neg", "start", "stop"}, mean, "--wave F --pos COL [--neg COL] --start T1 --stop T2"}},
+        {"pulse-fit",
+         {{"wave", "pos", "neg", "bits", "ui", "first", "step", "span", "start", "stop", "out"}, pulse_fit,
+          "--wave F --pos COL [--neg COL] --bits 1.0... --ui S --first T0 --step S --span N --start T1 --stop T2 "
+          "--out FILE"}},
+        {"compression",
+         {{"wave", "input", "output", "db"}, compression, "--wave F --input COL --output COL [--db D]"}},
     };
     return table;
 }
@@ -171,12 +217,6 @@ const std::map<std::string, Command>& commands() {
 void print_usage(std::ostream& err) {
     err << "usage: hibex-measure COMMAND OPTIONS\n";
     for (const auto& [name, command] : commands()) err << "  " << name << " " << command.usage << "\n";
-}
-
-std::string format(double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value == 0 ? 0.0 : value);
-    return text;
 }
 
 }  // namespace
