@@ -18,16 +18,16 @@ STEP_LIMIT = 20e-12
 
 # PULSE AND PRBS7 RUN
 PULSE_STEP = UI / 64
-PULSE_SPAN_UI = 24
+PULSE_SPAN_UI = 32
 PULSE_GAP_UI = 16
 PRBS_START = TX_START + PULSE_GAP_UI * UI
-PRBS_RUN_BITS = PRBS7_BITS + PULSE_SPAN_UI
+PRBS_RUN_BITS = PRBS7_BITS + 24
 
 # GAIN LOOP
 VGA_FREQUENCY = 400e6
 VGA_POINTS = [round(0.30 + 0.1 * index, 2) for index in range(13)]
 RECT_SETTLE = 2e-9
-RECT_POINTS = (0.5, -0.1, 0.1, 1.3)  # absolute ends, relative steps from the pulse vctrl
+RECT_POINTS = (-0.1, 0.1)  # from the pulse vctrl
 OTA_SPAN = 0.3
 OTA_STEP = 0.005
 RANGE_DRIVE = 0.2
@@ -46,7 +46,9 @@ SENSITIVITY_LEVELS = (1e-6, 100e-6, 1e-3, 10e-3)
 SENSITIVITY_DEADLINE = CLOCK_PERIOD / 2
 
 # CLOCK PATH
-CLOCK_START = 12e-9
+# The clock driver leaves its operating point slowly (first edge near 8 ns at ss_hot), and
+# its coupled bias still moves ck0 by several ps a period at 12 ns, so the sweep waits.
+CLOCK_START = 18e-9
 CODE_DWELL = 2 * CLOCK_PERIOD
 CLOCK_NAMES = {"d0": "ck0", "e0": "ck90", "d1": "ck180", "e1": "ck270"}
 
@@ -219,7 +221,7 @@ Vforce vctrl 0 {vctrl:.6f}
     pulse_file = env.folder / "blocks_pulse.txt"
     fit = measure("pulse-fit", wave=wave, pos="v(slc_p)", neg="v(slc_n)", bits=front_symbols(), ui=UI,
                   first=TX_START, step=PULSE_STEP, span=PULSE_SPAN_UI, start=PRBS_START,
-                  stop=PRBS_START + PRBS_RUN_BITS * UI, out=pulse_file)
+                  stop=PRBS_START + (PRBS_RUN_BITS - 1) * UI, out=pulse_file)
     pulse = [float(line) for line in pulse_file.read_text().split()]
     inform(f"pulse: pad peak {pad['peak_mv']:.1f} mV at {pad_delay * 1e12:.1f} ps, slicer input peak "
            f"{slicer['peak_mv']:.1f} mV at {slicer_delay * 1e12:.1f} ps, eye centre at {centre_delay * 1e12:.1f} ps, "
@@ -267,9 +269,7 @@ def rectifier_sweep(env, vctrl, rect_tau):
     """PRBS7 at vctrl steps with hold set, each step one PRBS7 period after a short settle."""
     levels = []
     for point in RECT_POINTS:
-        level = vctrl + point if abs(point) < 0.3 else point
-        if all(abs(level - other) > 0.04 for other in levels + [vctrl]):
-            levels.append(level)
+        levels.append(vctrl + point)
     segment = RECT_SETTLE + PRBS7_BITS * UI
     begin = TX_START + 4e-9
     stop = begin + len(levels) * segment
@@ -805,12 +805,12 @@ xclock ck_i_p ck_i_n ck_q_p ck_q_n nb_clkrx nb_pi slc_p slc_n div_rst
 """
 
 
-def clock_phases_all(env, codes=None):
+def clock_sweep(env, codes):
     """Rising mid-rail crossings of ck0, ck90, ck180 and ck270 at their slicer pins after the
     bench clock I's rising zero crossing, modulo the clock period, for each code.
 
-    Each code is held CODE_DWELL and its phase is read from the last period of the dwell."""
-    codes = list(range(PI_CODES)) if codes is None else list(codes)
+    Each code is held CODE_DWELL, and its phase is read from the last period of the
+    dwell. The phase from the first period is also returned, to show the settling."""
     stop = CLOCK_START + len(codes) * CODE_DWELL
     wave = env.folder / "blocks_clock.dat"
     pins = " ".join(f"v(xclock.{clock})" for clock in CLOCK_NAMES.values())
@@ -833,25 +833,58 @@ def clock_phases_all(env, codes=None):
 
     reference = measure("phase", wave=wave, signal="clock_i", threshold=0.0, edge="rise", period=CLOCK_PERIOD,
                         start=CLOCK_START / 2, stop=stop)["phase_ps"] * 1e-12
-    phases = {slicer: [] for slicer in CLOCK_NAMES}
+    settled = {slicer: [] for slicer in CLOCK_NAMES}
+    early = {slicer: [] for slicer in CLOCK_NAMES}
     for index in range(len(codes)):
-        # The window is a little over one period long, so it always holds one or two edges.
+        # Each window is a little over one period long, so it always holds one or two edges.
         change = CLOCK_START + index * CODE_DWELL
-        window = dict(start=change + CODE_DWELL - 1.05 * CLOCK_PERIOD, stop=change + CODE_DWELL)
+        windows = ((settled, change + CODE_DWELL - 1.05 * CLOCK_PERIOD, change + CODE_DWELL),
+                   (early, change, change + 1.05 * CLOCK_PERIOD))
         for slicer, clock in CLOCK_NAMES.items():
-            figures = measure("phase", wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2, edge="rise",
-                              period=CLOCK_PERIOD, **window)
-            phases[slicer].append((figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD)
-    for slicer in CLOCK_NAMES:
+            for table, start, end in windows:
+                figures = measure("phase", wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2,
+                                  edge="rise", period=CLOCK_PERIOD, start=start, stop=end)
+                table[slicer].append((figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD)
+    return reference, settled, early
+
+
+def wrapped(time, period):
+    return (time + period / 2) % period - period / 2
+
+
+QUARTER_ORDER = ("d0", "e0", "d1", "e1")
+QUARTER_CODES = PI_CODES // 4
+SYMMETRY_CODES = 2
+
+
+def clock_phases_all(env):
+    """Phases of the four slicer clocks for codes 0 to 63.
+
+    Codes 0 to 15 plus two are swept. Sixteen codes move every output by a quarter
+    period, so ck90 at code c stands for ck0 at code c + 16 and so on round the four
+    clocks. The two extra codes check that map against the swept ones."""
+    codes = list(range(QUARTER_CODES + SYMMETRY_CODES))
+    reference, settled, early = clock_sweep(env, codes)
+
+    symmetry = 0.0
+    for position, slicer in enumerate(QUARTER_ORDER):
+        following = QUARTER_ORDER[(position + 1) % 4]
+        for code in range(SYMMETRY_CODES):
+            difference = wrapped(settled[slicer][QUARTER_CODES + code] - settled[following][code], CLOCK_PERIOD)
+            symmetry = max(symmetry, abs(difference))
+    settling = max(abs(wrapped(settled[slicer][index] - early[slicer][index], CLOCK_PERIOD))
+                   for slicer in CLOCK_NAMES for index in range(len(codes)))
+
+    phases = {}
+    for position, slicer in enumerate(QUARTER_ORDER):
+        phases[slicer] = [settled[QUARTER_ORDER[(position + code // QUARTER_CODES) % 4]][code % QUARTER_CODES]
+                          for code in range(PI_CODES)]
+    for slicer in QUARTER_ORDER:
         inform(f"{CLOCK_NAMES[slicer]} phase after clock I (ps): "
                + " ".join(f"{phase * 1e12:.0f}" for phase in phases[slicer]))
-    return reference, phases
-
-
-def clock_phases(env):
-    """ck0's phase at its slicer pin for codes 0 to 63, as (bench clock I phase, phases)."""
-    reference, phases = clock_phases_all(env)
-    return reference, phases["d0"]
+    inform(f"quarter-turn symmetry within {symmetry * 1e12:.1f} ps over {SYMMETRY_CODES} codes a clock; "
+           f"first against second period after a code change within {settling * 1e12:.1f} ps")
+    return reference, phases, symmetry, settling
 
 
 # PARAMETER FILE
@@ -885,8 +918,27 @@ def write_parameters(env, entries):
     return path
 
 
-def measure_all(env, vctrl):
-    """Every block figure that the link model takes, at vctrl, written to model_parameters.txt."""
+def held_rect_points(env, settled, prefix, rect_tau):
+    """(swing, rect - ref) of the gain-loop search's held runs, from their own waveforms."""
+    import agc
+
+    points = []
+    for index, run in enumerate(settled.runs, start=1):
+        wave = env.folder / f"{prefix}_{index}.dat"
+        if not wave.is_file():
+            raise BenchError(f"{wave.name} of the gain-loop search is missing")
+        error = rectifier_target(wave, (agc.PREROLL, agc.STOP), rect_tau)
+        points.append((run.swing_mvppd / 1000, error))
+        inform(f"held run at vctrl {run.vctrl * 1000:.1f} mV: swing {run.swing_mvppd:.1f} mVppd, "
+               f"rect - ref {error * 1000:.2f} mV")
+    return points
+
+
+def measure_all(env, vctrl, settled=None, prefix=None):
+    """Every block figure that the link model takes, at vctrl, written to model_parameters.txt.
+
+    With the gain-loop search's result and the prefix of its runs, the rectifier's
+    curve is taken from those held runs; otherwise a held sweep of its own gives it."""
     start_cpu = benchlib.total_cpu_seconds()
     costs = {}
 
@@ -898,12 +950,15 @@ def measure_all(env, vctrl):
 
     loop = timed("loop", loop_measurements, env, vctrl)
     front = timed("front", front_end, env, vctrl, loop.rect_tau)
-    rect_points = front.rect_points + timed("rect", rectifier_sweep, env, vctrl, loop.rect_tau)
+    if settled is not None:
+        rect_points = front.rect_points + held_rect_points(env, settled, prefix, loop.rect_tau)
+    else:
+        rect_points = front.rect_points + timed("rect", rectifier_sweep, env, vctrl, loop.rect_tau)
     rect_points.sort()
     vga_vctrl, vga_gain, noise = timed("small", small_signal, env, vctrl)
     chain_offset, dac_offset, compression = timed("dc", offsets_and_compression, env, vctrl)
     slicer = timed("slicer", slicer_measurements, env, front.common_mode)
-    reference, phases = timed("clock", clock_phases_all, env)
+    reference, phases, symmetry, settling = timed("clock", clock_phases_all, env)
 
     entries = [
         ("corner", env.corner),
@@ -932,14 +987,15 @@ def measure_all(env, vctrl):
     figures = dict(noise_rms_mv=noise * 1000, slicer_sensitivity_mv=slicer.sensitivity * 1000,
                    slicer_aperture_ps=slicer.aperture * 1e12, trim_step_mv=slicer.trim_offset[16] * 1000,
                    loop_cap_pf=loop.loop_cap * 1e12, rect_tau_ns=loop.rect_tau * 1e9,
-                   front_eye_height_mv=front.eye_height * 1000, front_eye_amplitude_mv=front.eye_amplitude * 1000)
+                   front_eye_height_mv=front.eye_height * 1000, front_eye_amplitude_mv=front.eye_amplitude * 1000,
+                   pi_symmetry_ps=symmetry * 1e12, pi_settling_ps=settling * 1e12)
     return Blocks(parameters=path, front=front, reference=reference, phases=phases,
                   compression_mvppd=compression, figures=figures)
 
 
-def measure_blocks(env, vctrl):
+def measure_blocks(env, vctrl, settled=None, prefix=None):
     """Writes model_parameters.txt for the corner of env at vctrl and returns its path."""
-    return measure_all(env, vctrl).parameters
+    return measure_all(env, vctrl, settled, prefix).parameters
 
 
 # LINK MODEL
@@ -971,9 +1027,10 @@ def required(figures, name, command):
 def run(env):
     from agc import settle_vctrl
 
-    settled = settle_vctrl(env, prefix="blocks_agc_held")
+    prefix = "blocks_agc_held"
+    settled = settle_vctrl(env, prefix=prefix)
     inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
-    blocks = measure_all(env, settled.vctrl)
+    blocks = measure_all(env, settled.vctrl, settled, prefix)
 
     train = run_model(env, "train", blocks.parameters)
     if required(train, "ready", "train") != 1:
@@ -991,3 +1048,9 @@ def run(env):
             print_figure(f"model_{name}", train[name])
     for name, value in blocks.figures.items():
         print_figure(name, value)
+
+
+def clock_phases(env):
+    """ck0's phase at its slicer pin for codes 0 to 63, as (bench clock I phase, phases)."""
+    reference, phases, _, _ = clock_phases_all(env)
+    return reference, phases["d0"]

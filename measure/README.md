@@ -27,6 +27,8 @@ A column is named on the command line exactly as in the header. A name that appe
 | `pulse --wave F --pos COL [--neg COL] --start T1 --stop T2` | `peak_time_ps`, `peak_mv` |
 | `phase --wave F --signal COL --threshold V --edge rise\|fall --period S --start T1 --stop T2 [--reference COL]` | `phase_ps`, `crossings`, `phase_spread_ps` |
 | `mean --wave F --pos COL [--neg COL] --start T1 --stop T2` | `mean_mv`, `min_mv`, `max_mv` |
+| `pulse-fit --wave F --pos COL [--neg COL] --bits S --ui S --first T0 --step S --span N --start T1 --stop T2 --out FILE` | `peak_mv`, `peak_time_ps`, `offset_mv`, `residual_mv`, `samples`, `equations` |
+| `compression --wave F --input COL --output COL [--db D]` | `compression_input_mvppd`, `small_signal_gain` |
 
 Times and voltages are given in seconds and volts. Figures carry their unit in their name.
 
@@ -41,8 +43,10 @@ PRBS7 is the Fibonacci register of x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-7]. P
 - `return-loss` takes the smallest of -20 log10 |(Z - Z0)/(Z + Z0)| at the frequencies up to fmax. A point matched exactly never sets the worst.
 - `crossover` gives the first frequency where the magnitude of a real or complex column falls through the level, interpolated on log axes. A loop gain crosses a level of 1 at its unity-gain frequency.
 - `pulse` fits a parabola through the largest sample in the window and its two neighbours, with uneven time steps.
+- `pulse-fit` finds the response p to one bit of +1 from zero whose superposition best fits the waveform in [T1, T2] by least squares. Bit k of `--bits` starts at T0 + k UI and is `1` (+1), `0` (-1) or `.` (zero, an idle transmitter), and bits before the first are zero. p is sampled every `--step`, which must divide the UI, for `--span` UI from the start of its bit, and each of the UI / step sample phases is fitted on its own with its own constant offset. The fit reads the waveform at T0 + i step only, so the window must not need a bit past the last one, and every phase needs at least twice as many samples as unknowns. `--out` gets the samples of p, one a line. `peak_mv` and `peak_time_ps` are the largest sample and its time after the bit's start, `offset_mv` the mean of the phase offsets and `residual_mv` the rms misfit.
+- `compression` reads a DC transfer from two columns of any scale, sorted by the input. The small-signal gain is the slope across the two points nearest zero, and the large-signal gain at amplitude A is (y(A) - y(-A)) / 2A. `compression_input_mvppd` is 2A at the first amplitude where the magnitude of the large-signal gain has fallen `--db` (1 by default) below the small-signal gain, interpolated between sweep points. The input must span zero, and a gain that never falls that far fails.
 - `phase` takes the circular mean of the crossing times modulo the period. With a reference, each crossing is taken from the latest reference crossing at or before it, with the same threshold and edge. `phase_spread_ps` is the largest deviation from the mean, wrapped into half a period either side.
 
 ## Tests
 
-The tests build their own waveforms in the layout above, with known answers: PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, and a set of missing and garbled inputs. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
+The tests build their own waveforms in the layout above, with known answers: a skewed pulse under PRBS7 on an uneven time grid, at full and half scale and with the pair swapped, and tanh stages that invert or not, PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, and a set of missing and garbled inputs. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
