@@ -21,7 +21,8 @@ PULSE_STEP = UI / 64
 PULSE_SPAN_UI = 32
 PULSE_GAP_UI = 16
 PRBS_START = TX_START + PULSE_GAP_UI * UI
-PRBS_RUN_BITS = PRBS7_BITS + 24
+PRBS_SETTLE_UI = 24
+PRBS_RUN_BITS = PRBS7_BITS + PRBS_SETTLE_UI
 
 # GAIN LOOP
 VGA_FREQUENCY = 400e6
@@ -237,8 +238,8 @@ Vforce vctrl 0 {vctrl:.6f}
     # No signal reaches the rectifier before the first bit, so that stretch gives its zero-swing error.
     quiet = measure("mean", wave=wave, pos="rect_error", start=0.2e-9, stop=TX_START)["mean_mv"] / 1000
     result.rect_points.append((0.0, quiet))
-    prbs_window = (PRBS_START + slicer_delay + PULSE_SPAN_UI * UI,
-                   PRBS_START + slicer_delay + (PULSE_SPAN_UI + PRBS7_BITS) * UI)
+    prbs_window = (PRBS_START + slicer_delay + PRBS_SETTLE_UI * UI,
+                   PRBS_START + slicer_delay + PRBS_RUN_BITS * UI)
     result.rect_points.append((result.eye_amplitude, rectifier_target(wave, prbs_window, rect_tau)))
     return result
 
