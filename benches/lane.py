@@ -2,41 +2,45 @@ import math
 from dataclasses import dataclass
 
 import benchlib
-from benchlib import PRBS7_BITS, UI, inform, measure, print_figure
-from prbs7_pwl import bits_pwl_points, prbs7, pulse_pwl_points, write_prbs7_pwl, write_pwl
+import blocks
+from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
+from prbs7_pwl import write_prbs7_pwl
 
 CLOCK_PERIOD = 2 * UI
 PI_STEP = UI / 32
 PI_CODES = 64
 
-TX_VPPD = 0.8
-TX_RISE = 80e-12
-TX_START = 2e-9
+# The transmitter and the 1 ns flight are those of the block decks, so the pulse,
+# the delays and the clock phases that the blocks bench measures hold here.
+TX_VPPD = blocks.TX_VPPD
+TX_RISE = blocks.TX_RISE
+TX_START = blocks.TX_START
+FLIGHT = blocks.FLIGHT
 
-# 70 ns of the cable's 71 ns flight is exactly 56 clock periods, so a 1 ns flight
-# keeps the codes of the whole cable, and the model carries the rest as latency.
-FLIGHT = 1e-9
+# The model's channel carries the cable's whole 71 ns. The 70 ns beyond the
+# bench's flight are exactly 56 clock periods, so the model's waveform is the
+# lane's shifted by that much.
+MODEL_FLIGHT = 71e-9
+MODEL_SHIFT = MODEL_FLIGHT - FLIGHT
 
-RECT_TAU = 8e-9
-HOLD_AFTER_ARRIVAL = 3 * RECT_TAU
+# The rectifier settles on data with a time constant of about 8 ns at tt and 11 ns
+# at ss_hot, well under its small-signal RC (rect_tau), because the wide pair
+# loads rect while the data swing it. The loop is released three of those after
+# the data reach the slicer input, at the slow corner's length everywhere.
+HOLD_AFTER_ARRIVAL = 32e-9
 WORD_LATENCY = 8e-9
 COMPARED_WORDS = 16
 WORD_PERIOD = 8 * UI
 RELEASE_WINDOW = 4 * UI
 
-PULSE_PRBS_START = 8e-9
-PULSE_PRBS_BITS = PRBS7_BITS + 8
-CODE_DWELL = 1.5 * CLOCK_PERIOD
 # The clock driver takes about 8 ns from the operating point to its first edge at
-# ss_hot, so the code sweep and the div_rst release wait for the clocks.
+# ss_hot, so the div_rst release waits for the clocks.
 CLOCK_START = 12e-9
-CODE_START = CLOCK_START
 
 STEP_LIMIT = 20e-12
 
-# The nominal slicer has no mismatch, so every slicer runs at trim code 0 here.
-TRIM_CODES = {"d0": 0, "d1": 0, "e0": 0, "e1": 0}
-DAC_CODE = 0
+SLICERS = ("d0", "d1", "e0", "e1")
+AGC_PREFIX = "lane_agc_held"
 
 # Time order of the deserialiser outputs on the slice's ports, earliest bit first.
 DATA_COLUMNS = [f"v(dword{index})" for index in range(8)]
@@ -86,28 +90,15 @@ def gray_lines(code):
     return "\n".join(control_source(f"gray{bit}", (bits >> bit) & 1) for bit in range(5, -1, -1))
 
 
-def gray_step_lines(codes, start, dwell):
-    """Gray-code sources that step through codes, one every dwell from start."""
-    lines = []
-    for bit in range(5, -1, -1):
-        points = [(0.0, (gray(codes[0]) >> bit) & 1)]
-        for index, code in enumerate(codes[1:], start=1):
-            level = (gray(code) >> bit) & 1
-            if level != points[-1][1]:
-                points.append((start + index * dwell, level))
-        lines.append(control_pwl(f"gray{bit}", points))
-    return "\n".join(lines)
-
-
-def dac_lines():
-    magnitude = min(abs(DAC_CODE), 31)
-    bits = [1 if DAC_CODE < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+def dac_lines(code):
+    magnitude = min(abs(code), 31)
+    bits = [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     return "\n".join(control_source(f"dac{bit}", level) for bit, level in zip((5, 4, 3, 2, 1, 0), bits))
 
 
-def trim_lines():
+def trim_lines(trims):
     lines = []
-    for slicer, code in TRIM_CODES.items():
+    for slicer, code in trims.items():
         for bit, level in zip((4, 3, 2, 1, 0), sign_magnitude_bits(code)):
             lines.append(control_source(f"{slicer}trim{bit}", level))
     return "\n".join(lines)
@@ -122,7 +113,7 @@ xsource_q ck_q_p ck_q_n bench_clock freq={1 / CLOCK_PERIOD:.6e} delay={CLOCK_PER
 
 
 def slice_instance():
-    trims = " ".join(f"{slicer}trim{bit}" for slicer in TRIM_CODES for bit in (4, 3, 2, 1, 0))
+    trims = " ".join(f"{slicer}trim{bit}" for slicer in SLICERS for bit in (4, 3, 2, 1, 0))
     dwords = " ".join(f"dword{index}" for index in range(7, -1, -1))
     ewords = " ".join(f"eword{index}" for index in range(7, -1, -1))
     return (f"xslice pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref div_rst hold cal_en\n"
@@ -153,152 +144,25 @@ def transient(stop):
     return f"tran {STEP_LIMIT:.1e} {stop:.6e} 0 {STEP_LIMIT:.1e}"
 
 
-# PULSE RUN
-
-def pulse_slicer_lines():
-    """The four slicers load the VGA with their clocks held, so no kickback reaches the pulse."""
-    lines = [control_source("clock_hold", 0)]
-    for slicer in TRIM_CODES:
-        trims = " ".join(f"{slicer}trim{bit}" for bit in (4, 3, 2, 1, 0))
-        lines.append(f"x{slicer} slc_p slc_n clock_hold {trims} {slicer} vdd vss slicer")
-        lines.append(f"Cw_{slicer} {slicer} vss 3f")
-    return "\n".join(lines)
-
-
-def front_end_timing(env, vctrl):
-    """Delays from the transmitter to the pad and to the slicer input, with a 1 ns flight.
-
-    A single bit gives the peak times at the pad and at the slicer input. One PRBS7
-    period follows, whose eye at the slicer input gives the eye centre, since the
-    pulse peak of the equalised response need not lie at the centre of the eye."""
-    points = pulse_pwl_points(UI, TX_START, TX_VPPD / 2, TX_RISE)
-    points += bits_pwl_points(prbs7(PULSE_PRBS_BITS), UI, PULSE_PRBS_START, TX_VPPD, TX_RISE)[1:]
-    write_pwl(str(env.folder / "bench_tx.pwl"), points)
-    stop = PULSE_PRBS_START + (PULSE_PRBS_BITS + 4) * UI
-    wave = env.folder / "lane_pulse.dat"
-    body = f"""
-{supply_lines()}
-xbias iref nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bias
-Xload_clkrx nb_clkrx nb_clkrx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_pi nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-{transmitter_lines(FLIGHT)}
-{control_source("hold", 1)}
-{control_source("cal_en", 0)}
-{dac_lines()}
-xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en
-+ dac5 dac4 dac3 dac2 dac1 dac0 vctrl slc_p slc_n vdd vss rx_front
-{trim_lines()}
-{pulse_slicer_lines()}
-.ic v(vctrl)={vctrl:.6f}
-.options method=gear klu
-""" + benchlib.control_block([
-        transient(stop),
-        f"wrdata {wave.name} v(pad_p) v(pad_n) v(slc_p) v(slc_n)",
-        "rusage all",
-    ])
-    deck = benchlib.write_deck(env, "lane_pulse", body, includes=includes())
-    benchlib.run_ngspice(deck, outputs=[wave])
-
-    window = dict(wave=wave, start=TX_START, stop=PULSE_PRBS_START - UI)
-    pad = measure("pulse", pos="v(pad_p)", neg="v(pad_n)", **window)
-    slicer = measure("pulse", pos="v(slc_p)", neg="v(slc_n)", **window)
-    pad_delay = pad["peak_time_ps"] * 1e-12 - TX_START
-    slicer_delay = slicer["peak_time_ps"] * 1e-12 - TX_START
-
-    instant = PULSE_PRBS_START + slicer_delay
-    eye = measure("eye", wave=wave, pos="v(slc_p)", neg="v(slc_n)", ui=UI, instant=instant,
-                  start=instant + 8 * UI, stop=instant + PULSE_PRBS_BITS * UI)
-    centre_delay = slicer_delay - eye["eye_centre_ps"] * 1e-12
-    inform(f"pulse: pad peak {pad['peak_mv']:.1f} mV at {pad_delay * 1e12:.1f} ps, "
-           f"slicer input peak {slicer['peak_mv']:.1f} mV at {slicer_delay * 1e12:.1f} ps, "
-           f"eye centre at {centre_delay * 1e12:.1f} ps, eye height {eye['eye_height_mv']:.1f} mV")
-    return pad_delay, slicer_delay, centre_delay
-
-
-# CLOCK PHASE RUN
-
-def clock_path_lines():
-    """Bias and rx_clock alone, with the slicer inputs held at a small DC differential."""
-    trims = " ".join(f"{slicer}trim{bit}" for slicer in TRIM_CODES for bit in (4, 3, 2, 1, 0))
-    dwords = " ".join(f"dword{index}" for index in range(7, -1, -1))
-    ewords = " ".join(f"eword{index}" for index in range(7, -1, -1))
-    loads = "\n".join(f"Xload_{leg} {leg} {leg} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-                      for leg in ("nb_ctle", "nb_vga", "nb_rect", "nb_loop"))
-    return f"""
-xbias iref nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bias
-{loads}
-Cw_iref iref vss 10f
-Cw_nb_clkrx nb_clkrx vss 20f
-Cw_nb_pi nb_pi vss 20f
-
-Vslc_p slc_p_source 0 {{2*vdd/3 + 0.025}}
-Vslc_n slc_n_source 0 {{2*vdd/3 - 0.025}}
-Rslc_p slc_p_source slc_p 200
-Rslc_n slc_n_source slc_n 200
-Cw_slc_p slc_p vss 20f
-Cw_slc_n slc_n vss 20f
-
-xclock ck_i_p ck_i_n ck_q_p ck_q_n nb_clkrx nb_pi slc_p slc_n div_rst
-+ gray5 gray4 gray3 gray2 gray1 gray0
-+ {trims}
-+ {dwords}
-+ {ewords}
-+ clk_div4 vdd vss rx_clock
-"""
-
-
-def clock_phases(env):
-    """Rising-edge phase of ck0 at the slicer clock pin for codes 0 to 31, relative to the bench I clock.
-
-    Codes 32 to 63 move ck0 onto the ck180 instants of codes 0 to 31, so the first
-    half of the range already holds every data sampling instant modulo one UI."""
-    codes = list(range(PI_CODES // 2))
-    stop = CODE_START + len(codes) * CODE_DWELL + CLOCK_PERIOD / 4
-    wave = env.folder / "lane_clock.dat"
-    body = f"""
-{supply_lines()}
-{clock_lines()}
-{control_pwl("div_rst", [(0.0, 1), (1e-9, 0)])}
-{gray_step_lines(codes, CODE_START, CODE_DWELL)}
-{trim_lines()}
-{clock_path_lines()}
-{logic_load_lines()}
-.options method=gear klu
-""" + benchlib.control_block([
-        transient(stop),
-        "let clock_i = v(ck_i_p) - v(ck_i_n)",
-        f"wrdata {wave.name} clock_i v(xclock.ck0)",
-        "rusage all",
-    ])
-    deck = benchlib.write_deck(env, "lane_clock", body, includes=includes())
-    benchlib.run_ngspice(deck, outputs=[wave])
-
-    reference = measure("phase", wave=wave, signal="clock_i", threshold=0.0, edge="rise",
-                        period=CLOCK_PERIOD, start=CODE_START / 2, stop=stop)["phase_ps"] * 1e-12
-    phases = []
-    for index in range(len(codes)):
-        # Each window opens 0.45 period after its code change and ends at the next,
-        # so it holds one or two crossings of the settled code.
-        change = CODE_START + index * CODE_DWELL
-        figures = measure("phase", wave=wave, signal="v(xclock.ck0)", threshold=env.vdd / 2, edge="rise",
-                          period=CLOCK_PERIOD, start=change + 0.45 * CLOCK_PERIOD, stop=change + CODE_DWELL)
-        phases.append((figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD)
-    inform("ck0 phase after clock I (ps): " + " ".join(f"{phase * 1e12:.0f}" for phase in phases))
-    return reference, phases
-
-
-def wrapped(time, period):
-    return (time + period / 2) % period - period / 2
-
-
-def choose_code(phases, reference, eye_centre):
-    """The code whose ck0 and ck180 rising edges lie nearest the eye centre, modulo one UI."""
-    return min(range(len(phases)), key=lambda code: abs(wrapped(reference + phases[code] - eye_centre, UI)))
-
 
 # LANE RUN
 
-def lane_deck(env, start, code, timing):
+@dataclass
+class LoopStart:
+    vctrl: float
+    rect: float
+    ref: float
+
+
+@dataclass
+class Codes:
+    pi: int
+    dac: int
+    trims: dict
+    vctrl: float  # the model's settled vctrl
+
+
+def lane_deck(env, start, codes, timing):
     tx_bits = int((timing["stop"] - TX_START - FLIGHT) / UI) + 16
     write_prbs7_pwl(str(env.folder / "bench_tx.pwl"), UI, TX_START, tx_bits, TX_VPPD, TX_RISE)
     wave = env.folder / "lane.dat"
@@ -309,13 +173,16 @@ def lane_deck(env, start, code, timing):
 {control_pwl("div_rst", [(0.0, 1), (timing["reset_release"], 0)])}
 {control_pwl("hold", [(0.0, 1), (timing["hold_release"], 0)])}
 {control_source("cal_en", 0)}
-{gray_lines(code)}
-{dac_lines()}
-{trim_lines()}
+{gray_lines(codes.pi)}
+{dac_lines(codes.dac)}
+{trim_lines(codes.trims)}
 {slice_instance()}
 {logic_load_lines()}
 .ic v(xslice.vctrl)={start.vctrl:.6f} v(xslice.xfront.rect)={start.rect:.6f} v(xslice.xfront.ref)={start.ref:.6f}
-.options method=gear klu
+
+* A looser truncation tolerance takes a quarter off the run and moved the slicer
+* input by under 1 mV and ck0's edges by under 2 ps over 40 ns at tt.
+.options method=gear klu trtol=20
 """ + benchlib.control_block([
         transient(timing["stop"]),
         "let supply = i(vdd)",
@@ -327,9 +194,9 @@ def lane_deck(env, start, code, timing):
     return benchlib.write_deck(env, "lane", body, includes=includes()), wave
 
 
-def lane_timing(pad_delay, slicer_delay, reference, phase):
-    pad_arrival = TX_START + pad_delay - UI / 2
-    slicer_arrival = TX_START + slicer_delay - UI / 2
+def lane_timing(front, reference, phase):
+    pad_arrival = TX_START + front.pad_delay - UI / 2
+    slicer_arrival = TX_START + front.slicer_delay - UI / 2
     hold_release = slicer_arrival + HOLD_AFTER_ARRIVAL
     compare_start = hold_release + WORD_LATENCY
     stop = compare_start + (COMPARED_WORDS + 0.5) * WORD_PERIOD
@@ -344,69 +211,176 @@ def lane_timing(pad_delay, slicer_delay, reference, phase):
                 compare_start=compare_start, stop=stop, reset_release=reset_release)
 
 
-@dataclass
-class LoopStart:
-    vctrl: float
-    rect: float
-    ref: float
-
-
 def loop_start(env):
     """The gain loop's settled point from the held-run search at this corner."""
     from agc import settle_vctrl
 
-    settled = settle_vctrl(env, prefix="lane_agc_held")
-    start = LoopStart(vctrl=settled.vctrl, rect=settled.rect_start, ref=settled.rect_start)
+    settled = settle_vctrl(env, prefix=AGC_PREFIX)
+    start = LoopStart(vctrl=settled.vctrl, rect=settled.rect_settled, ref=settled.ref_start)
     inform(f"loop start: vctrl {start.vctrl * 1000:.1f} mV, rect {start.rect * 1000:.1f} mV, "
            f"ref {start.ref * 1000:.1f} mV")
-    return start
+    return settled, start
 
 
-def part_cpu(name, since):
-    spent = benchlib.total_cpu_seconds() - since
-    inform(f"CPU {name}: {spent:.1f} s")
-    return benchlib.total_cpu_seconds()
+# MODEL
+
+def read_parameters(path):
+    entries = {}
+    for line in path.read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if words:
+            entries[words[0]] = words[1:]
+    return entries
+
+
+def scalar(entries, name):
+    if name not in entries or len(entries[name]) != 1:
+        raise BenchError(f"the model parameters hold no single {name}")
+    return float(entries[name][0])
+
+
+def values(entries, name):
+    if name not in entries or not entries[name]:
+        raise BenchError(f"the model parameters hold no {name}")
+    return [float(value) for value in entries[name]]
+
+
+def train(env, parameters):
+    figures = blocks.run_model(env, "train", parameters)
+    if blocks.required(figures, "ready", "train") != 1 or blocks.required(figures, "cal_fail", "train") != 0:
+        raise BenchError(f"the model did not train: ready {figures.get('ready')}, cal_fail {figures.get('cal_fail')}, "
+                         f"error code {figures.get('error_code')}")
+    integers = {}
+    for name in ("pi_code", "dac_code") + tuple(f"trim_{slicer}" for slicer in SLICERS):
+        value = blocks.required(figures, name, "train")
+        if value != round(value):
+            raise BenchError(f"hibex-model train printed {name} = {value}, not a whole code")
+        integers[name] = int(round(value))
+    if not 0 <= integers["pi_code"] < PI_CODES or abs(integers["dac_code"]) > 31 \
+            or any(abs(integers[f"trim_{slicer}"]) > 15 for slicer in SLICERS):
+        raise BenchError(f"hibex-model train gave codes out of range: {integers}")
+    codes = Codes(pi=integers["pi_code"], dac=integers["dac_code"],
+                  trims={slicer: integers[f"trim_{slicer}"] for slicer in SLICERS},
+                  vctrl=blocks.required(figures, "vctrl_v", "train"))
+    inform(f"trained: PI code {codes.pi}, DAC {codes.dac}, trims "
+           + " ".join(f"{slicer} {trim}" for slicer, trim in codes.trims.items())
+           + f", vctrl {codes.vctrl * 1000:.1f} mV, training {figures.get('training_us', float('nan')):.1f} us")
+    return codes
+
+
+def model_eye(env, parameters, codes, start, stop):
+    """The model's slicer input and ck0 over the lane's window, in the lane's time."""
+    wave = env.folder / "model_eye.dat"
+    trims = ",".join(str(codes.trims[slicer]) for slicer in SLICERS)
+    blocks.run_model(env, "eye", parameters, "--pi-code", codes.pi, "--dac", codes.dac, "--trims", trims,
+                     "--vctrl", f"{codes.vctrl:.6f}", "--start", f"{start + MODEL_SHIFT:.6e}",
+                     "--stop", f"{stop + UI + MODEL_SHIFT:.6e}", "--wave", wave.name)
+    if not wave.is_file():
+        raise BenchError("hibex-model eye wrote no waveform")
+    return wave
+
+
+def gain_db(entries, vctrl):
+    points = values(entries, "vga_vctrl")
+    gains = values(entries, "vga_gain_db")
+    if vctrl <= points[0]:
+        return gains[0]
+    for index in range(1, len(points)):
+        if vctrl <= points[index]:
+            fraction = (vctrl - points[index - 1]) / (points[index] - points[index - 1])
+            return gains[index - 1] + fraction * (gains[index] - gains[index - 1])
+    return gains[-1]
+
+
+def pulse_eye(entries, instant, vctrl):
+    """Worst-case eye height from the model's pulse at instant (lane time) and vctrl.
+
+    Every cursor but the largest is taken at its worst sign (peak distortion)."""
+    pulse = values(entries, "pulse")
+    step = scalar(entries, "pulse_step")
+    first = scalar(entries, "pulse_start")
+    phase = (instant - TX_START - first) % UI
+    cursors = []
+    time = phase
+    while time <= (len(pulse) - 1) * step:
+        position = time / step
+        index = min(int(position), len(pulse) - 2)
+        fraction = position - index
+        cursors.append(pulse[index] + fraction * (pulse[index + 1] - pulse[index]))
+        time += UI
+    main = max(cursors)
+    scale = 10 ** ((gain_db(entries, vctrl) - gain_db(entries, scalar(entries, "pulse_vctrl"))) / 20)
+    return 2 * scale * (main - (sum(abs(cursor) for cursor in cursors) - main))
+
+
+def error_pct(model, lane):
+    if lane <= 0:
+        raise BenchError(f"the lane's figure {lane} leaves no relative error")
+    return abs(model - lane) / lane * 100
+
+
+# EYE AND MARGIN
+
+def eye_and_margin(wave, pos, neg, clock, threshold, aperture, window):
+    """Eye at the sampling instant and one PI step either side, and the sampling margin.
+
+    The sampling instant is ck0's mean rising crossing over the window plus the
+    slicer's aperture, read the same way in the lane's and the model's waveforms."""
+    phase = measure("phase", wave=wave, signal=clock, threshold=threshold, edge="rise", period=CLOCK_PERIOD,
+                    **window)["phase_ps"] * 1e-12 + aperture
+    instant = phase + math.ceil((window["start"] - phase) / CLOCK_PERIOD) * CLOCK_PERIOD
+    slicer_input = dict(wave=wave, pos=pos, neg=neg, ui=UI, instant=instant, **window)
+    eye = measure("eye", offsets=[-PI_STEP / UI, PI_STEP / UI], **slicer_input)
+    margin = measure("margin", **slicer_input)
+    heights = [eye["eye_height_mv"], eye["eye_height_mv_at_0"], eye["eye_height_mv_at_1"]]
+    return instant, eye, heights, margin["sampling_margin_ps"]
+
+
+# MODE
+
+def part_cpu(costs, name, since):
+    now = benchlib.cpu_seconds()
+    costs[name] = now - since
+    inform(f"CPU {name}: {now - since:.1f} s")
+    return now
 
 
 def run(env):
-    mark = benchlib.total_cpu_seconds()
-    start = loop_start(env)
-    mark = part_cpu("gain-loop search", mark)
-    pad_delay, slicer_delay, centre_delay = front_end_timing(env, start.vctrl)
-    mark = part_cpu("pulse run", mark)
-    reference, phases = clock_phases(env)
-    mark = part_cpu("clock sweep", mark)
+    costs = {}
+    mark = benchlib.cpu_seconds()
+    settled, start = loop_start(env)
+    mark = part_cpu(costs, "gain-loop search", mark)
 
-    eye_centre = TX_START + centre_delay
-    code = choose_code(phases, reference, eye_centre)
-    offset = wrapped(reference + phases[code] - eye_centre, UI)
-    inform(f"PI code {code}: ck0 {phases[code] * 1e12:.1f} ps after clock I, "
-           f"{offset * 1e12:.1f} ps from the predicted eye centre")
+    found = blocks.measure_all(env, start.vctrl, settled, AGC_PREFIX)
+    entries = read_parameters(found.parameters)
+    aperture = scalar(entries, "aperture")
+    mark = part_cpu(costs, "block measurements", mark)
 
-    timing = lane_timing(pad_delay, slicer_delay, reference, phases[code])
+    codes = train(env, found.parameters)
+    mark = part_cpu(costs, "training", mark)
+
+    phase = found.phases["d0"][codes.pi]
+    timing = lane_timing(found.front, found.reference, phase)
     inform("lane timing (ns): " + ", ".join(f"{key} {value * 1e9:.2f}" for key, value in timing.items()))
-    deck, wave = lane_deck(env, start, code, timing)
+    deck, wave = lane_deck(env, start, codes, timing)
     benchlib.run_ngspice(deck, outputs=[wave])
-    mark = part_cpu("lane run", mark)
+    mark = part_cpu(costs, "lane run", mark)
 
-    stop = timing["stop"]
     release = timing["hold_release"]
-    compared = dict(start=release, stop=stop - UI)
+    window = dict(start=release, stop=timing["stop"] - UI)
     bits = measure("prbs", wave=wave, clock="v(clk_div4)", edge="rise", threshold=env.vdd / 2, delay=0.0,
                    start=timing["compare_start"], data=DATA_COLUMNS, edges=EDGE_COLUMNS, min_bits=PRBS7_BITS)
+    instant, eye, heights, margin = eye_and_margin(wave, "v(xslice.slc_p)", "v(xslice.slc_n)",
+                                                   "v(xslice.xclock.ck0)", env.vdd / 2, aperture, window)
 
-    clock = measure("phase", wave=wave, signal="v(xslice.xclock.ck0)", threshold=env.vdd / 2, edge="rise",
-                    period=CLOCK_PERIOD, **compared)
-    # The sampling instant is the ck0 crossing at the slicer pin; the slicer's
-    # aperture delay is not added.
-    clock_phase = clock["phase_ps"] * 1e-12
-    instant = clock_phase + math.ceil((compared["start"] - clock_phase) / CLOCK_PERIOD) * CLOCK_PERIOD
-    slicer_input = dict(wave=wave, pos="v(xslice.slc_p)", neg="v(xslice.slc_n)", ui=UI, instant=instant,
-                        **compared)
-    eye = measure("eye", offsets=[-PI_STEP / UI, PI_STEP / UI], **slicer_input)
-    margin = measure("margin", **slicer_input)
+    model_wave = model_eye(env, found.parameters, codes, window["start"], window["stop"])
+    model_window = dict(start=window["start"] + MODEL_SHIFT, stop=window["stop"] + MODEL_SHIFT)
+    model_instant, model, model_heights, model_margin = eye_and_margin(model_wave, "v(slc)", None, "v(ck0)",
+                                                                       env.vdd / 2, aperture, model_window)
+    worst_case = pulse_eye(entries, model_instant - MODEL_SHIFT, codes.vctrl) * 1000
+    mark = part_cpu(costs, "model eye", mark)
 
-    energy = measure("energy", wave=wave, current="supply", vdd=env.vdd, ui=UI, **compared)
+    energy = measure("energy", wave=wave, current="supply", vdd=env.vdd, ui=UI, **window)
     pad = measure("mean", wave=wave, pos="v(pad_p)", neg="v(pad_n)", start=timing["pad_arrival"],
                   stop=timing["pad_arrival"] + PRBS7_BITS * UI)
 
@@ -417,29 +391,40 @@ def run(env):
     before_release = vctrl_mean(release - RELEASE_WINDOW, release)
     after_release = vctrl_mean(release + UI, release + UI + RELEASE_WINDOW)
     settle_window = 8 * UI
-    vctrl_first = vctrl_mean(compared["start"], compared["start"] + settle_window)
-    vctrl_last = vctrl_mean(compared["stop"] - settle_window, compared["stop"])
+    vctrl_first = vctrl_mean(window["start"], window["start"] + settle_window)
+    vctrl_last = vctrl_mean(window["stop"] - settle_window, window["stop"])
     rect_error = measure("mean", wave=wave, pos="v(xslice.xfront.rect)", neg="v(xslice.xfront.ref)",
                          start=release - RELEASE_WINDOW, stop=release)["mean_mv"]
-    inform(f"eye amplitude {eye['eye_amplitude_mv']:.1f} mV, {int(eye['samples'])} samples, "
+    inform(f"lane: eye amplitude {eye['eye_amplitude_mv']:.1f} mV, {int(eye['samples'])} samples, "
            f"prbs phase {int(bits['prbs_phase'])}, {int(bits['edges_compared'])} edges compared, "
-           f"rect - ref {rect_error:.2f} mV before release, vctrl {start.vctrl * 1000:.1f} mV at start, "
-           f"{before_release:.1f} mV before release")
+           f"rect - ref {rect_error:.2f} mV before release, vctrl {start.vctrl * 1000:.1f} mV at start")
+    inform(f"model: eye heights {' '.join(f'{height:.1f}' for height in model_heights)} mV, "
+           f"amplitude {model['eye_amplitude_mv']:.1f} mV, margin {model_margin:.1f} ps, "
+           f"eye centre {model['eye_centre_ps']:.1f} ps, sampling instant "
+           f"{(model_instant - MODEL_SHIFT - instant) * 1e12:+.1f} ps from the lane's, vctrl {codes.vctrl * 1000:.1f} mV")
+    inform("CPU by part (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in costs.items()))
 
-    print_figure("pi_code", code)
-    print_figure("dac_code", DAC_CODE)
-    for slicer, trim in TRIM_CODES.items():
+    print_figure("pi_code", codes.pi)
+    print_figure("dac_code", codes.dac)
+    for slicer, trim in codes.trims.items():
         print_figure(f"{slicer}_trim_code", trim)
     print_figure("bit_errors", bits["bit_errors"])
     print_figure("bits_compared", bits["bits_compared"])
     print_figure("edge_errors", bits["edge_errors"])
-    print_figure("eye_height_mv", eye["eye_height_mv"])
-    print_figure("eye_height_mv", eye["eye_height_mv_at_0"])
-    print_figure("eye_height_mv", eye["eye_height_mv_at_1"])
+    for height in heights:
+        print_figure("eye_height_mv", height)
     print_figure("energy_pj_per_bit", energy["energy_pj_per_bit"])
     print_figure("pad_mean_mv", pad["mean_mv"])
     print_figure("vctrl_release_step_mv", after_release - before_release)
     print_figure("vctrl_drift_mv", vctrl_last - vctrl_first)
     print_figure("sampling_offset_ps", eye["eye_centre_ps"])
-    print_figure("sampling_margin_ps", margin["sampling_margin_ps"])
-    part_cpu("whole lane", 0.0)
+    print_figure("sampling_margin_ps", margin)
+    print_figure("model_sampling_offset_ps", model["eye_centre_ps"])
+    print_figure("model_sampling_margin_ps", model_margin)
+    for height in model_heights:
+        print_figure("model_eye_height_mv", height)
+    print_figure("model_pulse_eye_mv", worst_case)
+    print_figure("eye_height_error_pct", max(error_pct(model_height, height)
+                                             for model_height, height in zip(model_heights, heights)))
+    print_figure("sampling_margin_error_pct", error_pct(model_margin, margin))
+    inform(f"CPU whole lane: {benchlib.cpu_seconds():.0f} s")
