@@ -244,17 +244,17 @@ Vforce vctrl 0 {vctrl:.6f}
     return result
 
 
-def rectifier_target(wave, window, tau):
+def rectifier_target(wave, window, tau, column="rect_error"):
     """Mean rect - ref that the rectifier settles to over one PRBS7 period.
 
     rect is a first-order RC node, so the value it heads for is rect + tau d(rect)/dt,
     whose mean over the window is the mean of rect plus tau times its net change
     over the window length. ref sees only a DC input and stays put."""
     start, stop = window
-    average = measure("mean", wave=wave, pos="rect_error", start=start, stop=stop)["mean_mv"] / 1000
+    average = measure("mean", wave=wave, pos=column, start=start, stop=stop)["mean_mv"] / 1000
     edge = 2 * UI
-    first = measure("mean", wave=wave, pos="rect_error", start=start, stop=start + edge)["mean_mv"] / 1000
-    last = measure("mean", wave=wave, pos="rect_error", start=stop - edge, stop=stop)["mean_mv"] / 1000
+    first = measure("mean", wave=wave, pos=column, start=start, stop=start + edge)["mean_mv"] / 1000
+    last = measure("mean", wave=wave, pos=column, start=stop - edge, stop=stop)["mean_mv"] / 1000
     return average + tau * (last - first) / (stop - start - edge)
 
 
@@ -928,7 +928,7 @@ def held_rect_points(env, settled, prefix, rect_tau):
         wave = env.folder / f"{prefix}_{index}.dat"
         if not wave.is_file():
             raise BenchError(f"{wave.name} of the gain-loop search is missing")
-        error = rectifier_target(wave, (agc.PREROLL, agc.STOP), rect_tau)
+        error = rectifier_target(wave, (agc.PREROLL, agc.STOP), rect_tau, "rectifier_error")
         points.append((run.swing_mvppd / 1000, error))
         inform(f"held run at vctrl {run.vctrl * 1000:.1f} mV: swing {run.swing_mvppd:.1f} mVppd, "
                f"rect - ref {error * 1000:.2f} mV")
