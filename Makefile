@@ -41,6 +41,34 @@ plots:
 clean:
 	rm -rf build
 
+# LOGIC
+LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
+
+.PHONY: logic-reset logic-synth logic-lint
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_test.vvp tests/logic/reset_test.sv $(LOGIC_RTL)
+	vvp -n build/logic/reset_test.vvp | tee build/logic/reset_test.log
+	grep -q '^unknown_outputs = ' build/logic/reset_test.log
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log tests/logic/synth.ys
+	grep -m1 -E '^ +[0-9]+ cells' build/logic/synth.log
+
+logic-lint:
+	verilator --lint-only -Wall --top-module hibex_logic $(LOGIC_RTL)
+
+# MODEL
+.PHONY: model model-test
+
+model:
+	$(MAKE) -C model
+
+model-test:
+	$(MAKE) -C model test
+
 # CROSSED CORNERS
 # The agc bench at six crossings outside the locked corners, recorded with the
 # command that made each run. ff at 1.71 V and 150 C comes from the sign-off
@@ -75,31 +103,3 @@ $(CROSSED_RUNS)/%.txt: $(CROSSED_RUNS)/ff_1v71_150.txt
 	command="SIGNOFF_HEADER=$(CROSSED_BUILD)/$*/header.spice SIGNOFF_NETLIST=$(CROSSED_SOURCE)/cells.spice SIGNOFF_DIR=$(CROSSED_BUILD)/$* SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$1 SIGNOFF_RES=$$2 SIGNOFF_CAP=$$3 SIGNOFF_VDD=$$4 SIGNOFF_TEMP=$$5 $(PYTHON) benches/hibex_bench.py agc"; \
 	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
-
-# LOGIC
-LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
-
-.PHONY: logic-reset logic-synth logic-lint
-
-logic-reset:
-	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/reset_test.vvp tests/logic/reset_test.sv $(LOGIC_RTL)
-	vvp -n build/logic/reset_test.vvp | tee build/logic/reset_test.log
-	grep -q '^unknown_outputs = ' build/logic/reset_test.log
-
-logic-synth:
-	mkdir -p build/logic
-	yosys -q -l build/logic/synth.log tests/logic/synth.ys
-	grep -m1 -E '^ +[0-9]+ cells' build/logic/synth.log
-
-logic-lint:
-	verilator --lint-only -Wall --top-module hibex_logic $(LOGIC_RTL)
-
-# MODEL
-.PHONY: model model-test
-
-model:
-	$(MAKE) -C model
-
-model-test:
-	$(MAKE) -C model test
