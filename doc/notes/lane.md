@@ -1,31 +1,38 @@
 # Lane bench notes
 
-The lane bench picks the interpolator code from two short runs at the corner and then runs the whole slice behind the 71 ns channel. The cases below are the ones that did not work at first.
+The lane runs the whole slice on transistors behind the channel at the codes that the logic finds on the link model. At its corner it first runs the gain-loop search of the agc bench, then the blocks bench's measurements at the settled vctrl, which write the model's parameter file. `hibex-model train` takes the logic from reset to READY and gives the PI code (the rounded mean of the last 16 words), the signed DAC code and the four signed trims. The transistor deck then runs at those codes, set by control sources, and `hibex-model eye` writes the model's slicer input over the same bits and window with noise and jitter off. The eye and the sampling margin of both waveforms are read by the same hibex-measure commands, at the mean rising crossing of ck0 at the d0 slicer pin plus the slicer's aperture.
+
+| Instant | Time |
+|---|---|
+| transmitter's first bit | 2 ns |
+| data at the slicer input | pulse peak less half a UI, about 3.9 ns at tt |
+| div_rst falls | 3/8 of a clock period after the first ck0 rising edge after 12 ns |
+| hold released | 32 ns after the data reach the slicer input |
+| bits compared from | release plus 8 ns of word latency |
+| end | 16.5 words later, so at least 128 bits are compared |
+
+The channel carries a 1 ns flight. The other 70 ns of the cable are exactly 56 clock periods, so the codes are those of the whole cable, and the model, which carries all 71 ns, is read 70 ns later than the lane.
+
+## Loop released out of equilibrium
+
+The first lane started vctrl alone from the search and let the rectifier start at its no-signal balance with hold released 20 ns after the data arrived. At tt vctrl stepped from 838 to 845 mV at release and then drifted by 27 to 43 mV over the compared bits, about 0.9 dB of gain. The deck now sets the initial conditions of vctrl, rect and ref to the search's settled values, and the loop amplifier's follower keeps its held output at vctrl. The data reach the slicer input while the loop is held. With the 1 ns flight the rectifier sees only about 4 ns of silence before the first bit, so rect dips by about 20 mV and recovers with a time constant of about 8 ns on data at tt, far shorter than its small-signal RC (`rect_tau`, 22.6 ns in the blocks bench), because the wide devices load rect while the data swing them. At tt, before the follower was merged, release stepped vctrl by +1.2 mV and it drifted by -1.1 mV over 128 bits (lane run at PI code 20 on the schematic, loop held 24 ns after arrival). The hold now lasts 32 ns at every corner, three of those time constants at ss_hot.
 
 ## Pulse peak is not the eye centre
 
-We first placed the sampling instant at the peak of the single-bit response at the slicer input, as the plan suggests. On the stand-in front end the lane then sampled 88 ps after the centre of the PRBS7 eye, and on the transistor CTLE and VGA (tt, 1 ns flight) the peak lies 39 ps after the eye centre. Residual post-cursor ISI moves the widest opening ahead of the peak. The pulse run now carries one PRBS7 period after the single bit, and the code is chosen against the eye centre that hibex-measure finds in that period. The pulse still gives the absolute delay, which sets when hold is released and where the pad window lies.
-
-## Interpolator code sweep too slow
-
-We first swept all 64 codes in one transient through the whole slice, two clock periods a code. The transistor clock path costs several CPU seconds per simulated nanosecond, so that sweep alone would have taken over ten CPU minutes. Codes 32 to 63 put ck0 where ck180 sits for codes 0 to 31, so the first half of the range already holds every data sampling instant modulo one UI. The sweep now steps codes 0 to 31 for 1.5 clock periods each, through rx_clock alone (bias, clock path, slicers, divider and deserialisers with their wire loads), with the slicer inputs held at a 50 mV DC differential. The front end does not move the clock phase and was about half the cost of the sweep.
-
-## Phase window one period long
-
-With a window of exactly one clock period starting half a period after each code change, code 10 at tt had its ck0 edge on the window boundary and the phase measurement found no crossing. The window now opens 0.45 period after the change and closes at the next change, so it always holds one or two edges of the settled code.
+On the transistor CTLE and VGA (tt, 1 ns flight) the single-bit peak at the slicer input lies 39 ps after the centre of the PRBS7 eye, because residual post-cursor ISI moves the widest opening ahead of the peak. The timing of the lane (arrival, hold release, pad window) still comes from the pulse peak, while the sampling instant is the model's and the logic's to choose.
 
 ## Clocks late at ss_hot
 
-At ss_hot the code sweep failed because ck0 had no edge for codes 0 and 1. With the code held at 0, ck0 stays at vdd from the operating point until 7.9 ns, although d_p and d_n already swing about 195 mV from the start, so the clock driver is slow to leave its operating point. The sweep and the div_rst release now wait until 12 ns. The release has to wait as well, because the deserialisers take their word order from the first clock edges after it.
-
-## Pulse run through the whole slice
-
-The pulse run first used the whole slice with the bench clocks held at DC, so that slicer kickback stayed off the pulse. It still took minutes for 7 ns, because every clock-path transistor is evaluated at the fine steps of the pulse edges. The pulse deck now holds only the bias cell, rx_front and the four slicers with their clocks held low, which load the VGA as in the lane.
+At ss_hot ck0 stays at vdd from the operating point until 7.9 ns, although the interpolator's outputs swing from the start, because the clock driver is slow to leave its operating point. div_rst is released after 12 ns, since the deserialisers take their word order from the first clock edges after it.
 
 ## Deserialiser word order
 
-We first released div_rst an eighth of a period before a ck0 rising edge, from the stand-in deserialisers. The transistor deserialisers count on the falling edge of their own clock, and they start in phase order only when div_rst falls while ck0 is high and ck270 is low. The bench now releases it 3/8 of a period after a ck0 rising edge at the slicer pin, at the chosen code.
+The transistor deserialisers count on the falling edge of their own clock, and they start in phase order only when div_rst falls while ck0 is high and ck270 is low. The bench releases it 3/8 of a period after a ck0 rising edge at the slicer pin, at the trained code, from the blocks bench's phase of ck0 at that code.
+
+## Cost
+
+The lane at tt with the sweep of its own (before training) took 1814 CPU seconds: 372 in the gain-loop search, 83 in a pulse run, 488 in a 32-code clock sweep and 871 in the 118 ns transistor run. `rusage all` in the transistor run gave 121 s of subcircuit and parameter expansion and 39 s of parsing before the first time point, since every kit FET instance carries its own binned models, then 837 s of analysis, 609 s of it in matrix load, over 12911 time points at 4.3 Newton iterations each. Loosening the truncation tolerance (trtol 20 against 7) on a 40 ns copy of the deck cut the analysis from 335 to 257 s and the time points from 4648 to 3755, and moved the slicer input by at most 1.0 mV (0.26 mV rms) and the ck0 edges by at most 1.6 ps. A 40 ps step limit on top of it gave 281 s, no better, so the 20 ps limit stays.
 
 ## Time step
 
-With a 5 ps step limit the transistor slice took about 9 CPU seconds per simulated nanosecond. The rx_clock level alone has about 8900 circuit equations, and most steps were held at the limit between clock edges. We use a 20 ps limit with gear integration and the KLU solver. Against 5 ps at tt, the eye height of the PRBS7 period at the slicer input moved by 2.5 mV, the eye centre by 1 ps and the ck0 phase by at most 3 ps over four codes. The 20 ps limit made the pulse run 2.8 times and the code sweep 1.4 times shorter. The whole lane at tt still takes about 33 CPU minutes, 21 of them in the 190 ns main run, against the 15 minutes planned for the main run, because the slice holds about 1900 transistors (589 in the interpolator and 616 in the four deserialisers).
+With a 5 ps step limit the transistor slice took about 9 CPU seconds per simulated nanosecond. We use a 20 ps limit with gear integration and the KLU solver. Against 5 ps at tt, the eye height of the PRBS7 period at the slicer input moved by 2.5 mV, the eye centre by 1 ps and the ck0 phase by at most 3 ps over four codes.
