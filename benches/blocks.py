@@ -425,8 +425,8 @@ def loop_measurements(env, vctrl):
     loop_cap = echoed(log, "loop_cap")[0][0]
     corner = measure("crossover", wave=filter_wave, signal="filter", level=1 / math.sqrt(2))["crossover_hz"]
     rect_tau = 1 / (2 * math.pi * corner)
-    low = drive_limit(benchlib.read_wave(downward), -1)
-    high = drive_limit(benchlib.read_wave(upward), +1)
+    low = drive_limit(benchlib.read_wave(downward), -1, vctrl)
+    high = drive_limit(benchlib.read_wave(upward), +1, vctrl)
     inform(f"loop: capacitance at vctrl {loop_cap * 1e12:.3f} pF, rectifier filter {rect_tau * 1e9:.1f} ns, "
            f"vctrl range {low * 1000:.0f} to {high * 1000:.0f} mV, "
            f"OTA current {min(ota_current) * 1e6:.2f} to {max(ota_current) * 1e6:.2f} uA")
@@ -434,17 +434,19 @@ def loop_measurements(env, vctrl):
                 rect_tau=rect_tau)
 
 
-def drive_limit(sweep, direction):
-    """Farthest vctrl in the drive direction where the amplifier still gives a tenth of its largest current."""
+def drive_limit(sweep, direction, vctrl):
+    """Farthest vctrl in the drive direction where the amplifier still gives a tenth of its current at vctrl.
+
+    Past the ends of its range the output clamp drives back hard, so the largest
+    current of the sweep is no reference."""
     levels = [float(value) for value in sweep["v-sweep"]]
     currents = [direction * float(value) for value in sweep["ota_current"]]
-    largest = max(currents)
-    if largest <= 0:
+    start = min(range(len(levels)), key=lambda index: abs(levels[index] - vctrl))
+    threshold = RANGE_FRACTION * currents[start]
+    if threshold <= 0:
         raise BenchError("the loop amplifier does not drive vctrl in the expected direction")
-    threshold = RANGE_FRACTION * largest
-    peak = currents.index(largest)
-    order = range(peak, len(levels)) if direction > 0 else range(peak, -1, -1)
-    limit = peak
+    order = range(start, len(levels)) if direction > 0 else range(start, -1, -1)
+    limit = start
     for index in order:
         if currents[index] < threshold:
             break
