@@ -814,7 +814,7 @@ def clock_sweep(env, codes):
 
     Each code is held CODE_DWELL, and its phase is read from the last period of the
     dwell. The phase from the first period is also returned, to show the settling."""
-    stop = CLOCK_START + len(codes) * CODE_DWELL
+    stop = CLOCK_START + len(codes) * CODE_DWELL + 50e-12
     wave = env.folder / "blocks_clock.dat"
     pins = " ".join(f"v(xclock.{clock})" for clock in CLOCK_NAMES.values())
     body = f"""
