@@ -35,7 +35,7 @@ module hibex_logic (
     assign word_rst_n = word_rst_sync[1];
 
     // WORDS
-    logic [15:0] data, edges;
+    logic [15:0] data, edges, next_data, next_edges;
 
     deser_8to16 deser (
         .clk_div4   (clk_div4),
@@ -45,7 +45,9 @@ module hibex_logic (
         .eword      (eword),
         .word_clk   (word_clk),
         .data       (data),
-        .edges      (edges)
+        .edges      (edges),
+        .next_data  (next_data),
+        .next_edges (next_edges)
     );
 
     // REGISTERS
@@ -53,7 +55,7 @@ module hibex_logic (
     logic [15:0] agc_wait, cal_settle, cal_timeout, cdr_timeout, lock_window;
     logic [15:0] scan_relock, scan_dwell;
     logic [5:0]  scan_offset_setting;
-    logic [8:0]  cdr_kp;
+    logic [6:0]  cdr_kp;
     logic [7:0]  cdr_ki;
 
     logic        lock, pass, prbs_sync, scan_busy, scan_done;
@@ -152,14 +154,14 @@ module hibex_logic (
     );
 
     // CLOCK RECOVERY
-    logic       scan_hold, at_target;
+    logic       scan_hold, at_target, word_clean;
     logic [5:0] scan_offset;
 
     cdr cdr (
         .clk         (word_clk),
         .rst_n       (word_rst_n),
-        .data        (data),
-        .edges       (edges),
+        .next_data   (next_data),
+        .next_edges  (next_edges),
         .clear       (cdr_clear),
         .track       (cdr_track),
         .scan_hold   (scan_hold),
@@ -168,6 +170,7 @@ module hibex_logic (
         .ki          (cdr_ki),
         .lock_window (lock_window),
         .lock_clear  (lock_clear),
+        .word_clean  (word_clean),
         .pi_gray     (pi_gray),
         .code        (pi_code),
         .frequency   (cdr_frequency),
@@ -187,6 +190,7 @@ module hibex_logic (
         .scan_relock         (scan_relock),
         .scan_dwell          (scan_dwell),
         .at_target           (at_target),
+        .word_clean          (word_clean),
         .sync                (prbs_sync),
         .errors              (prbs_errors),
         .words               (prbs_words),
