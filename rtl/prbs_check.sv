@@ -10,6 +10,7 @@ module prbs_check (
     input  logic [15:0] scan_relock,      // words
     input  logic [15:0] scan_dwell,       // words
     input  logic        at_target,        // CDR code equals phase plus scan offset
+    output logic        word_clean,
     output logic        sync,
     output logic [15:0] errors,
     output logic [15:0] words,
@@ -22,24 +23,34 @@ module prbs_check (
 
     // CHECKER
     // b[n] = b[n-6] xor b[n-7], predicted from the received bits, earliest bit in data[0].
+    // The prediction is met by a stream stuck at zero, so a bit that ends a run of
+    // seven zeros, which PRBS7 never holds, is flagged as well.
     logic [6:0]  history;
     logic [22:0] stream;
     logic [15:0] mismatch;
-    logic [4:0]  flags;
+    logic [4:0]  word_flags, flags;
 
     assign stream = {data, history};
 
     always_comb begin
-        flags = '0;
+        word_flags = '0;
         for (int k = 0; k < 16; k++) begin
-            mismatch[k] = data[k] ^ stream[k] ^ stream[k + 1];
-            flags       = flags + 5'(mismatch[k]);
+            mismatch[k] = (data[k] ^ stream[k] ^ stream[k + 1]) || stream[k + 7 -: 7] == 7'd0;
+            word_flags  = word_flags + 5'(mismatch[k]);
         end
     end
 
+    // The flags are held for a word, so the counters add a registered value.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) history <= '0;
-        else        history <= data[15:9];
+        if (!rst_n) begin
+            history <= '0;
+            flags   <= '0;
+        end else begin
+            history <= data[15:9];
+            flags   <= word_flags;
+        end
+
+    assign word_clean = flags == 0;
 
     // SYNC
     logic [1:0] clean_words, flagged_words;
@@ -81,8 +92,8 @@ module prbs_check (
     // MARGIN SCAN
     // The code moves to the offset and back one step an update, with the CDR's
     // proportional path and frequency update stopped and its stored frequency
-    // still applied. Counting starts four words after the code arrives, once the
-    // words sampled at the new code reach the checker.
+    // still applied. Counting starts five words after the code arrives, once the
+    // words sampled at the new code reach the held flags.
     typedef enum logic [2:0] {IDLE, RELOCK, OUTWARD, GUARD, DWELL, BACK} scan_t;
 
     scan_t       scan;
@@ -127,7 +138,7 @@ module prbs_check (
 
                 GUARD: begin
                     scan_words <= scan_words_next;
-                    if (scan_words_next == 16'd4) begin
+                    if (scan_words_next == 16'd5) begin
                         scan       <= DWELL;
                         scan_words <= '0;
                     end
