@@ -23,10 +23,10 @@ FLIGHT = blocks.FLIGHT
 MODEL_FLIGHT = 71e-9
 MODEL_SHIFT = MODEL_FLIGHT - FLIGHT
 
-# The rectifier settles on data with a time constant of about 8 ns at tt and 11 ns
-# at ss_hot, well under its small-signal RC (rect_tau), because the wide pair
-# loads rect while the data swing it. The loop is released three of those after
-# the data reach the slicer input, at the slow corner's length everywhere.
+# rect starts at its settled value, dips while the slicer input is still silent and
+# is back within 2 mV of balance about 12 ns after the data arrive, at tt and at
+# ss_hot, far sooner than the small-signal RC that the blocks bench measures
+# (rect_tau, 22.6 ns at tt). Hold is released 32 ns after arrival at every corner.
 HOLD_AFTER_ARRIVAL = 32e-9
 WORD_LATENCY = 8e-9
 COMPARED_WORDS = 16

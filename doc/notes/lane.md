@@ -1,6 +1,6 @@
 # Lane bench notes
 
-The lane runs the whole slice on transistors behind the channel at the codes that the logic finds on the link model. At its corner it first runs the gain-loop search of the agc bench, then the blocks bench's measurements at the settled vctrl, which write the model's parameter file. `hibex-model train` takes the logic from reset to READY and gives the PI code (the rounded mean of the last 16 words), the signed DAC code and the four signed trims. The transistor deck then runs at those codes, set by control sources, and `hibex-model eye` writes the model's slicer input over the same bits and window with noise and jitter off. The eye and the sampling margin of both waveforms are read by the same hibex-measure commands, at the mean rising crossing of ck0 at the d0 slicer pin plus the slicer's aperture.
+The lane runs the whole slice on transistors behind the channel at the codes that the logic finds on the link model. At its corner it first runs the gain-loop search of the agc bench, then the blocks bench's measurements at the settled vctrl, which write the model's parameter file. `hibex-model train` takes the logic from reset to READY and gives the PI code (the rounded mean of the last 16 words), the signed DAC code and the four signed trims. The transistor deck then runs at those codes, set by control sources, and `hibex-model eye` writes the model's slicer input over the same bits and window with noise and jitter off. The eye and the sampling margin of both waveforms are read by the same hibex-measure commands, at the mean rising crossing of ck0 at the d0 slicer pin plus the slicer's aperture (55 ps at tt, 97 ps at ss_hot, from the blocks bench).
 
 | Instant | Time |
 |---|---|
@@ -13,9 +13,39 @@ The lane runs the whole slice on transistors behind the channel at the codes tha
 
 The channel carries a 1 ns flight. The other 70 ns of the cable are exactly 56 clock periods, so the codes are those of the whole cable, and the model, which carries all 71 ns, is read 70 ns later than the lane.
 
+## Results
+
+Lane runs on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner CORNER`), trained codes. The model's figures come from `hibex-model eye` on the parameter file that the same run measured, with noise and jitter off.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| PI code, DAC code, trims | 19, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | FF_CODES |
+| bit errors (bits compared), edge errors | 0 (128), 0 | 0 (136), 0 | FF_BITS |
+| eye height at the code and one step either side (mV) | 390.6, 385.9, 388.8 | 326.4, 336.0, 313.5 | FF_EYE |
+| model eye height, same instants (mV) | 389.3, 387.9, 384.6 | 326.9, 336.1, 315.4 | FF_MODEL_EYE |
+| eye height error, worst of three (%) | 1.1 | 0.6 | FF_EYE_ERROR |
+| sampling margin, lane and model (ps) | 262.2, 266.9 | 227.7, 234.4 | FF_MARGIN |
+| sampling margin error (%) | 1.8 | 2.9 | FF_MARGIN_ERROR |
+| model's worst-case eye from its pulse (mV) | 349.1 | 297.2 | FF_PULSE_EYE |
+| vctrl release step, drift over the compared bits (mV) | +0.11, -1.74 | +0.06, -0.20 | FF_VCTRL |
+| energy (pJ/bit) | 20.3 | 17.1 | FF_ENERGY |
+| mean pad voltage, first PRBS7 period (mV) | 1.29 | 1.41 | FF_PAD |
+
+The CPU of each part of the same runs, in seconds:
+
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gain-loop search (agc bench's held runs) | 324 | 263 | FF_CPU_AGC |
+| block measurements for the model | 701 | 621 | FF_CPU_BLOCKS |
+| training and the model's eye | 1 | 1 | FF_CPU_MODEL |
+| transistor run (126 ns) | 788 | 737 | FF_CPU_LANE |
+| whole lane | 1815 | 1623 | FF_CPU_ALL |
+
+The lane is over its budget of 22 CPU minutes at tt and ss_hot, and over the 25-minute limit at tt. The transistor run is already as short as the hold, the word latency and 128 compared bits allow, so the rest has to come from the block measurements (the clock sweep alone is 389 s at tt) and the gain-loop search.
+
 ## Loop released out of equilibrium
 
-The first lane started vctrl alone from the search and let the rectifier start at its no-signal balance with hold released 20 ns after the data arrived. At tt vctrl stepped from 838 to 845 mV at release and then drifted by 27 to 43 mV over the compared bits, about 0.9 dB of gain. The deck now sets the initial conditions of vctrl, rect and ref to the search's settled values, and the loop amplifier's follower keeps its held output at vctrl. The data reach the slicer input while the loop is held. With the 1 ns flight the rectifier sees only about 4 ns of silence before the first bit, so rect dips by about 20 mV and recovers with a time constant of about 8 ns on data at tt, far shorter than its small-signal RC (`rect_tau`, 22.6 ns in the blocks bench), because the wide devices load rect while the data swing them. At tt, before the follower was merged, release stepped vctrl by +1.2 mV and it drifted by -1.1 mV over 128 bits (lane run at PI code 20 on the schematic, loop held 24 ns after arrival). The hold now lasts 32 ns at every corner, three of those time constants at ss_hot.
+The first lane started vctrl alone from the search and let the rectifier start at its no-signal balance with hold released 20 ns after the data arrived. At tt vctrl stepped from 838 to 845 mV at release and then drifted by 27 to 43 mV over the compared bits, about 0.9 dB of gain. The deck now sets the initial conditions of vctrl, rect and ref to the search's settled values, and the loop amplifier's follower keeps its held output at vctrl. The data reach the slicer input while the loop is held. With the 1 ns flight the rectifier sees only about 4 ns of silence before the first bit, so rect dips by about 20 mV and is back within 2 mV of balance about 12 ns after the data arrive, at tt and at ss_hot. That is far sooner than the small-signal RC that the blocks bench measures (`rect_tau`, 22.6 ns at tt). Before the follower was merged, release stepped vctrl by +1.2 mV at tt (lane run at PI code 20, hold 24 ns after arrival). With the follower and a hold of 32 ns the step is +0.11 mV at tt and +0.06 mV at ss_hot.
 
 ## Pulse peak is not the eye centre
 
@@ -29,9 +59,9 @@ At ss_hot ck0 stays at vdd from the operating point until 7.9 ns, although the i
 
 The transistor deserialisers count on the falling edge of their own clock, and they start in phase order only when div_rst falls while ck0 is high and ck270 is low. The bench releases it 3/8 of a period after a ck0 rising edge at the slicer pin, at the trained code, from the blocks bench's phase of ck0 at that code.
 
-## Cost
+## Cost of the transistor run
 
-The lane at tt with the sweep of its own (before training) took 1814 CPU seconds: 372 in the gain-loop search, 83 in a pulse run, 488 in a 32-code clock sweep and 871 in the 118 ns transistor run. `rusage all` in the transistor run gave 121 s of subcircuit and parameter expansion and 39 s of parsing before the first time point, since every kit FET instance carries its own binned models, then 837 s of analysis, 609 s of it in matrix load, over 12911 time points at 4.3 Newton iterations each. Loosening the truncation tolerance (trtol 20 against 7) on a 40 ns copy of the deck cut the analysis from 335 to 257 s and the time points from 4648 to 3755, and moved the slicer input by at most 1.0 mV (0.26 mV rms) and the ck0 edges by at most 1.6 ps. A 40 ps step limit on top of it gave 281 s, no better, so the 20 ps limit stays.
+The lane at tt with a code sweep of its own (before training) took 1814 CPU seconds: 372 in the gain-loop search, 83 in a pulse run, 488 in a 32-code clock sweep and 871 in the 118 ns transistor run. `rusage all` in the transistor run gave 121 s of subcircuit and parameter expansion and 39 s of parsing before the first time point, since every kit FET instance carries its own binned models, then 837 s of analysis, 609 s of it in matrix load, over 12911 time points at 4.3 Newton iterations each. Loosening the truncation tolerance (trtol 20 against 7) on a 40 ns copy of the deck cut the analysis from 335 to 257 s and the time points from 4648 to 3755, and moved the slicer input by at most 1.0 mV (0.26 mV rms) and the ck0 edges by at most 1.6 ps. A 40 ps step limit on top of it gave 281 s, no better, so the 20 ps limit stays. The 126 ns run at tt now takes 109 s of expansion, 41 s of parsing and 695 s of analysis.
 
 ## Time step
 
