@@ -12,14 +12,15 @@ PERIOD = PRBS7_BITS * UI
 STOP = PREROLL + PERIOD
 STEP_LIMIT = 40e-12
 
-TARGET_SWING_MVPPD = 400.0
 VCTRL_START = 0.9
 RESTORING_OFFSET = 0.02
 REACH_DRIVE = 0.1  # rect - ref that drives loop_amp to either end
-GAIN_SLOPE_DB_PER_V = 22.5  # places the second run; the law is steeper near the settled points
-BRACKET_STEP = 0.05
+SURVEY_LOW = 0.3
+SURVEY_STEP = 0.02
+SEED_OFFSET_DB = 3.5  # gain from the DC root to the held-data root, at tt
 ROOT_WIDTH = 0.04  # widest pair of runs either side of the root that the search accepts
-REFINE_LIMIT = 3
+CENTRE_TOLERANCE = 0.001  # widest miss of a fixed restoring point that a search run may take
+PAIR_LIMIT = 3
 
 TX_VPPD = 0.8
 TX_RISE = 80e-12
@@ -57,6 +58,7 @@ class Settled:
     runs: list = field(default_factory=list)
     ref_start: float = None  # V, ref at the settled vctrl
     rect_settled: float = None  # V, mean rect at the settled vctrl
+    ends: list = field(default_factory=list)  # held runs at the ends of loop_amp's range
 
     def nearest_run(self):
         return min(self.runs, key=lambda run: abs(run.vctrl - self.vctrl))
@@ -99,9 +101,13 @@ def _slicer_lines():
     return "\n".join(lines) + "\n"
 
 
-def _transmitter_lines(folder):
+def _write_pattern(folder):
     bits = math.ceil((STOP - TX_START) / UI) + 8
     write_prbs7_pwl(str(folder / "bench_tx.pwl"), UI, TX_START, bits, TX_VPPD, TX_RISE)
+
+
+def _transmitter_lines(folder):
+    _write_pattern(folder)
     return """
 * TRANSMITTER AND CHANNEL
 xtx tx_p tx_n bench_tx
@@ -109,14 +115,8 @@ xchannel tx_p tx_n pad_p pad_n vss channel flight=1n
 """
 
 
-def held_deck(env, name, vctrl, rect_start=None, analysis=None):
-    wave = env.folder / f"{name}.dat"
-    initial = "" if rect_start is None else f".ic v(xfront.rect)={rect_start:.6f}"
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{_bias_lines()}
-{_transmitter_lines(env.folder)}
+def _front_end_lines(vctrl):
+    return f"""
 * FRONT END
 Vhold hold_source 0 0
 Rhold hold_source hold 1k
@@ -126,29 +126,79 @@ Vdac dac_source 0 0
 Rdac dac_source dac 1k
 Vforce vctrl 0 {vctrl:.6f}
 xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en dac dac dac dac dac dac vctrl slc_p slc_n vdd vss rx_front
+"""
 
+
+def _includes():
+    return [benchlib.ROOT / "analog" / "rx_slice.sp",
+            benchlib.BENCHES / "channel.sp", benchlib.BENCHES / "bench_sources.sp"]
+
+
+def held_deck(env, name, levels, rect_start, waves):
+    """One held run for each vctrl in levels, in one ngspice session, each written to its own wave."""
+    analysis = []
+    for index, (vctrl, wave) in enumerate(zip(levels, waves)):
+        if index:
+            analysis += ["destroy all", f"alter vforce dc = {vctrl:.6f}"]
+        analysis += [
+            f"tran 10p {STOP:.6e} 0 {STEP_LIMIT:.1e}",
+            "let loop_current = i(vforce)",
+            "let vga_input = v(xfront.ctle_p) - v(xfront.ctle_n)",
+            "let vga_input_cm = (v(xfront.ctle_p) + v(xfront.ctle_n)) / 2",
+            "let rectifier_error = v(xfront.rect) - v(xfront.ref)",
+            f"let replica_input = v({REPLICA_NODES[0]}) - v({REPLICA_NODES[1]})",
+            f"wrdata {wave.name} v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input"
+            " v(xfront.rect) v(xfront.ref)",
+            "rusage all",
+        ]
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{_bias_lines()}
+{_transmitter_lines(env.folder)}
+{_front_end_lines(levels[0])}
 {_slicer_lines()}
 .save v(slc_p) v(slc_n) i(vforce) v(xfront.rect) v(xfront.ref) v(xfront.ctle_p) v(xfront.ctle_n)
 .save v({REPLICA_NODES[0]}) v({REPLICA_NODES[1]})
-{initial}
+.ic v(xfront.rect)={rect_start:.6f}
 
 * The slicers' regeneration sets the time step. A looser truncation tolerance halves
 * the CPU time and moves the mean loop current by about 1 % and the swing by 0.04 dB.
 .options trtol=20
-""" + benchlib.control_block(analysis or [
-        f"tran 10p {STOP:.6e} 0 {STEP_LIMIT:.1e}",
-        "let loop_current = i(vforce)",
-        "let vga_input = v(xfront.ctle_p) - v(xfront.ctle_n)",
-        "let vga_input_cm = (v(xfront.ctle_p) + v(xfront.ctle_n)) / 2",
-        "let rectifier_error = v(xfront.rect) - v(xfront.ref)",
-        f"let replica_input = v({REPLICA_NODES[0]}) - v({REPLICA_NODES[1]})",
-        f"wrdata {wave.name} v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input"
-        " v(xfront.rect) v(xfront.ref)",
-        "rusage all",
-    ])
-    includes = [benchlib.ROOT / "analog" / "rx_slice.sp",
-                benchlib.BENCHES / "channel.sp", benchlib.BENCHES / "bench_sources.sp"]
-    return benchlib.write_deck(env, name, body, includes=includes), wave
+""" + benchlib.control_block(analysis)
+    return benchlib.write_deck(env, name, body, includes=_includes())
+
+
+def survey_deck(env, name, levels):
+    """Operating point with the pattern at rest, then vctrl swept over levels with the
+    pattern held at its high and at its low level."""
+    _write_pattern(env.folder)  # bench_sources.sp reads it
+    waves = [env.folder / f"{name}_{side}.dat" for side in ("high", "low")]
+    analysis = ["op", "print v(xfront.ref)"]
+    for sign, wave in zip((1, -1), waves):
+        analysis += [
+            f"alter vpattern dc = {sign * TX_VPPD / 2:.6f}",
+            f"dc vforce {levels[0]:.6f} {levels[1]:.6f} {levels[2]:.6f}",
+            "let level = v(slc_p) - v(slc_n)",
+            "let loop_current = i(vforce)",
+            f"wrdata {wave.name} level loop_current",
+            "destroy all",
+        ]
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{_bias_lines()}
+* TRANSMITTER AND CHANNEL
+Vpattern pattern_p pattern_n dc 0
+Rsource_p pattern_p tx_p 50
+Rsource_n pattern_n tx_n 50
+Cpad_p tx_p 0 200f
+Cpad_n tx_n 0 200f
+xchannel tx_p tx_n pad_p pad_n vss channel flight=1n
+{_front_end_lines(VCTRL_START)}
+{_static_slicer_lines()}
+""" + benchlib.control_block(analysis)
+    return benchlib.write_deck(env, name, body, includes=_includes()), waves
 
 
 # MEASUREMENTS
@@ -176,19 +226,80 @@ def window_mean(wave, column):
     return measure("mean", wave=wave, pos=column, start=PREROLL, stop=STOP)["mean_mv"] / 1000.0
 
 
-def rectifier_balance(env, name):
-    """rect at balance, which is ref at the operating point, since ref sees only a DC input."""
-    deck, _ = held_deck(env, name, VCTRL_START, analysis=["op", "print v(xfront.ref)"])
-    log = benchlib.run_ngspice(deck)
-    match = re.search(r"^v\(xfront\.ref\)\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
-    if not match:
+@dataclass
+class Survey:
+    ref: float  # V, at the operating point
+    levels: list  # vctrl, V
+    gains_db: list  # slicer input over pattern source, at the pattern's DC levels
+    currents: list  # A, loop current with the pattern at a DC level
+
+    def gain_db(self, vctrl):
+        return _piecewise(self.levels, self.gains_db, vctrl)
+
+    def vctrl_at(self, gain_db, span):
+        """The lowest vctrl inside span where the gain crosses gain_db, or the end of
+        span nearer in gain."""
+        levels = [span[0]] + [level for level in self.levels if span[0] < level < span[1]] + [span[1]]
+        gains = [self.gain_db(level) for level in levels]
+        for index in range(1, len(levels)):
+            low, high = gains[index - 1], gains[index]
+            if (low - gain_db) * (high - gain_db) <= 0 and low != high:
+                return _piecewise([low, high], levels[index - 1:index + 1], gain_db)
+        return span[0] if abs(gains[0] - gain_db) < abs(gains[-1] - gain_db) else span[1]
+
+    def seed(self, span):
+        """The held-data root, placed SEED_OFFSET_DB of gain above the vctrl where the
+        loop current crosses zero with the pattern held at a DC level."""
+        for index in range(1, len(self.levels)):
+            low, high = self.currents[index - 1], self.currents[index]
+            if low > 0 >= high:
+                root = _piecewise([low, high], self.levels[index - 1:index + 1], 0.0) if low != high else self.levels[index]
+                return self.vctrl_at(self.gain_db(root) + SEED_OFFSET_DB, span)
+        raise BenchError("the loop current with the pattern at a DC level has no zero")
+
+
+def _piecewise(xs, ys, x):
+    if xs[0] > xs[-1]:
+        xs, ys = xs[::-1], ys[::-1]
+    if x <= xs[0]:
+        index = 1
+    elif x >= xs[-1]:
+        index = len(xs) - 1
+    else:
+        index = next(index for index in range(1, len(xs)) if xs[index] >= x)
+    fraction = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+    return ys[index - 1] + fraction * (ys[index] - ys[index - 1])
+
+
+def survey(env, name):
+    """rect at balance, which is ref at the operating point, since ref sees only a DC
+    input, and the front end's gain and loop current from SURVEY_LOW to vdd."""
+    import numpy
+
+    count = math.ceil((env.vdd - SURVEY_LOW) / SURVEY_STEP)
+    step = (env.vdd - SURVEY_LOW) / count
+    deck, waves = survey_deck(env, name, (SURVEY_LOW, env.vdd + step / 2, step))
+    log = benchlib.run_ngspice(deck, outputs=waves).read_text()
+    ref = re.search(r"^v\(xfront\.ref\)\s*=\s*(\S+)", log, re.MULTILINE)
+    if not ref:
         raise BenchError(f"{deck.name} printed no operating point for ref")
-    return float(match.group(1))
+    high, low = (numpy.loadtxt(wave, skiprows=1, ndmin=2) for wave in waves)
+    if high.shape != low.shape or high.shape[0] < 2 or high.shape[1] != 3:
+        raise BenchError(f"{deck.name} wrote sweeps of {high.shape} and {low.shape}")
+    gains = 20 * numpy.log10(numpy.abs(high[:, 1] - low[:, 1]) / TX_VPPD)
+    return Survey(ref=float(ref.group(1)), levels=list(high[:, 0]), gains_db=list(gains),
+                  currents=list((high[:, 2] + low[:, 2]) / 2))
 
 
-def held_run(env, vctrl, name, rect_start):
-    deck, wave = held_deck(env, name, vctrl, rect_start)
-    benchlib.run_ngspice(deck, outputs=[wave])
+def held_runs(env, levels, names, rect_start):
+    """Held runs at each vctrl in levels, in one ngspice session named after the first."""
+    waves = [env.folder / f"{name}.dat" for name in names]
+    deck = held_deck(env, names[0], levels, rect_start, waves)
+    benchlib.run_ngspice(deck, outputs=waves)
+    return [_held_result(env, vctrl, name, wave) for vctrl, name, wave in zip(levels, names, waves)]
+
+
+def _held_result(env, vctrl, name, wave):
     run = HeldRun(
         vctrl=vctrl,
         loop_current=window_mean(wave, "loop_current"),
@@ -295,45 +406,78 @@ def _interpolated(first, second, vctrl, quantity):
 def settle_vctrl(env, prefix="agc_held", bracket=False):
     """vctrl where the loop amplifier's mean current over one PRBS7 period is zero.
 
-    With bracket set, held runs are added until runs lie on both sides of it.
+    Held runs go in pairs, RESTORING_OFFSET either side of a centre. With bracket set,
+    the first pair also runs both ends of loop_amp's range, and a pair whose centre
+    misses the root is run once more around it, so that it can serve as the restoring
+    points.
     """
+    found = survey(env, f"{prefix}_survey")
+
     # The rectifier's output filter is far slower than the pre-roll, so every held
     # run starts rect at balance, where it ends near the settled vctrl anyway.
-    rect_start = rectifier_balance(env, f"{prefix}_balance")
+    rect_start = found.ref
     limits = vctrl_range(env, rect_start)
-    runs = [held_run(env, VCTRL_START, f"{prefix}_1", rect_start)]
+    inner = (limits[0] + RESTORING_OFFSET, limits[1] - RESTORING_OFFSET)
+    centre = found.seed(inner)
+    inform(f"{env.corner}: seed {centre * 1000:.1f} mV from the survey")
 
-    seed = VCTRL_START + 20 * math.log10(TARGET_SWING_MVPPD / runs[0].swing_mvppd) / GAIN_SLOPE_DB_PER_V
-    if abs(seed - VCTRL_START) < BRACKET_STEP / 2:
-        seed = VCTRL_START + math.copysign(BRACKET_STEP, runs[0].loop_current)
-    runs.append(held_run(env, _clamp(seed, limits), f"{prefix}_2", rect_start))
+    runs, ends, recentred = [], [], False
+    for attempt in range(PAIR_LIMIT):
+        levels = [centre - RESTORING_OFFSET, centre + RESTORING_OFFSET]
+        names = [f"{prefix}_{len(runs) + 1}", f"{prefix}_{len(runs) + 2}"]
+        if bracket and not ends:
+            levels += list(limits)
+            names += ["agc_low_end", "agc_high_end"]
+        results = held_runs(env, levels, names, rect_start)
+        runs += results[:2]
+        ends = ends or results[2:]
 
-    # The OTA's current saturates a few millivolts away from balance, while rect - ref
-    # stays smooth, so the third point comes from the rectifier error's secant.
-    runs.append(held_run(env, _clamp(_secant(runs[0], runs[1], "rectifier_error"), limits), f"{prefix}_3",
-                         rect_start))
-
-    settled = _settled_from(runs, rect_start, limits)
-    for extra in range(2 if bracket else 0):
-        below = [run for run in runs if run.vctrl < settled.vctrl]
-        above = [run for run in runs if run.vctrl > settled.vctrl]
-        if below and above:
-            break
-        step = BRACKET_STEP if not above else -BRACKET_STEP
-        runs.append(held_run(env, _clamp(settled.vctrl + step, limits), f"{prefix}_{len(runs) + 1}", rect_start))
-        settled = _settled_from(runs, rect_start, limits)
-
-    # The gain law is steep at low gain and flat at high gain, so a secant across a
-    # wide pair misses the root by up to 25 mV. Runs between the secant and the
-    # pair's middle narrow the pair first.
-    for extra in range(REFINE_LIMIT):
         pair = _sign_change_pair(runs)
-        if pair is None or pair[1].vctrl - pair[0].vctrl <= ROOT_WIDTH:
+        if pair is None:
+            centre = _gain_secant(found, *results[:2], inner)
+            continue
+        vctrl = _secant(*pair)
+        if not _narrow(pair):
+            centre = _clamp(vctrl, inner)
+            continue
+        if not bracket or recentred or _restoring_pair(vctrl, runs):
             break
-        middle = (pair[0].vctrl + pair[1].vctrl) / 2
-        runs.append(held_run(env, (_secant(*pair) + middle) / 2, f"{prefix}_{len(runs) + 1}", rect_start))
+        centre, recentred = _clamp(vctrl, inner), True
 
-    return _settled_from(runs, rect_start, limits)
+    pair = _sign_change_pair(runs)
+    if pair is None or not _narrow(pair):
+        raise BenchError(f"{len(runs) // 2} pairs of held runs left the root without a pair "
+                         f"of runs within {ROOT_WIDTH * 1000:.0f} mV around it")
+    settled = _settled_from(runs, rect_start, limits)
+    settled.ends = ends
+    return settled
+
+
+def _narrow(pair):
+    return pair[1].vctrl - pair[0].vctrl <= ROOT_WIDTH + 1e-6
+
+
+def _gain_secant(found, first, second, span):
+    """Next centre from two runs on one side of the root. The secant of rect - ref
+    is taken against the surveyed gain in dB, which is far closer to linear than vctrl,
+    and rect - ref stays smooth where the loop amplifier's current saturates."""
+    first_db, second_db = found.gain_db(first.vctrl), found.gain_db(second.vctrl)
+    change = second.rectifier_error - first.rectifier_error
+    if change == 0 or first_db == second_db:
+        raise BenchError("rect - ref does not change between the held runs")
+    target_db = second_db - second.rectifier_error * (second_db - first_db) / change
+    return found.vctrl_at(target_db, span)
+
+
+def _restoring_pair(vctrl, runs):
+    """Runs at vctrl -+ RESTORING_OFFSET, within CENTRE_TOLERANCE, or None."""
+    pair = []
+    for offset in (-RESTORING_OFFSET, RESTORING_OFFSET):
+        near = [run for run in runs if abs(run.vctrl - (vctrl + offset)) <= CENTRE_TOLERANCE]
+        if not near:
+            return None
+        pair.append(min(near, key=lambda run: abs(run.vctrl - (vctrl + offset))))
+    return pair
 
 
 def _settled_from(runs, rect_start, limits):
@@ -414,11 +558,32 @@ def loop_bandwidth_hz(env, settled):
 # RESTORING CHECK
 
 def restoring_runs(env, settled):
-    """Held runs at the ends of loop_amp's range and 20 mV either side of the settled vctrl."""
+    """Held runs at the ends of loop_amp's range and 20 mV either side of the settled
+    vctrl, taken from the search where it has run them."""
     low, high = vctrl_range(env, settled.rect_start)
+    found = dict(zip(("agc_low_end", "agc_high_end"), settled.ends))
+    pair = _restoring_pair(settled.vctrl, settled.runs)
+    if pair:
+        found.update(agc_below=pair[0], agc_above=pair[1])
+        inform(f"restoring points from the search at {pair[0].vctrl * 1000:.1f} and {pair[1].vctrl * 1000:.1f} mV")
     points = (("agc_low_end", low), ("agc_below", settled.vctrl - RESTORING_OFFSET),
               ("agc_above", settled.vctrl + RESTORING_OFFSET), ("agc_high_end", high))
-    return [held_run(env, vctrl, name, settled.rect_start) for name, vctrl in points]
+    missing = [(name, vctrl) for name, vctrl in points if name not in found]
+    if missing:
+        names, levels = zip(*missing)
+        found.update(zip(names, held_runs(env, list(levels), list(names), settled.rect_start)))
+    return [found[name] for name, vctrl in points]
+
+
+def _typical_header(env):
+    """True where the header already is the typical one but for how it writes its
+    numbers, as with `--at temp=27`, which writes `.temp 27.0`."""
+    def numbers(text):
+        return re.sub(r"(?<![\w.])[-+]?\d+(\.\d*)?([eE][-+]?\d+)?(?![\w.])", lambda match: repr(float(match.group(0))), text)
+
+    text = env.header_text()
+    return (abs(env.temp - 27.0) < 1e-9 and abs(env.vdd - 1.8) < 1e-9
+            and numbers(benchlib.typical_header(text)) == numbers(text))
 
 
 def restoring_current(settled, run):
@@ -433,7 +598,7 @@ def run(env):
     bandwidth = loop_bandwidth_hz(env, settled)
     restoring = restoring_runs(env, settled)
 
-    if env.is_typical_reference():
+    if env.is_typical_reference() or _typical_header(env):
         reference = settled
         reference_vdd = benchlib.header_vdd(env)
         inform("the corner is the typical reference, so its own search is reused")
