@@ -370,14 +370,6 @@ def _clamp(vctrl, limits):
     return min(max(vctrl, limits[0]), limits[1])
 
 
-def _secant(first, second, quantity="loop_current"):
-    low, high = getattr(first, quantity), getattr(second, quantity)
-    slope = (high - low) / (second.vctrl - first.vctrl)
-    if slope == 0:
-        raise BenchError(f"{quantity} does not change with vctrl")
-    return second.vctrl - high / slope
-
-
 def _sign_change_pair(runs):
     ordered = sorted(runs, key=lambda run: run.vctrl)
     pairs = [(a, b) for a, b in zip(ordered, ordered[1:])
@@ -385,20 +377,33 @@ def _sign_change_pair(runs):
     return min(pairs, key=lambda pair: pair[1].vctrl - pair[0].vctrl) if pairs else None
 
 
-def _root_pair(runs):
-    return _sign_change_pair(runs) or (runs[-2], runs[-1])
+def _root(found, first, second):
+    """vctrl where the loop current crosses zero between two held runs, and the
+    fraction of the way from the first. The current is interpolated against the
+    surveyed gain in dB, since over 40 mV the gain law bends enough to move a
+    straight secant in vctrl by 1.5 mV at tt."""
+    if first.loop_current == second.loop_current:
+        raise BenchError("the loop current does not change with vctrl")
+    fraction = first.loop_current / (first.loop_current - second.loop_current)
+    low_db, high_db = found.gain_db(first.vctrl), found.gain_db(second.vctrl)
+    if low_db == high_db:
+        return first.vctrl + fraction * (second.vctrl - first.vctrl), fraction
+    gain_db = low_db + fraction * (high_db - low_db)
+    span = sorted((first.vctrl, second.vctrl))
+    if not 0 <= fraction <= 1:
+        span = [min(span[0], found.levels[0]), max(span[1], found.levels[-1])]
+    vctrl = found.vctrl_at(gain_db, span)
+    return vctrl, fraction
 
 
-def _interpolated_swing(first, second, vctrl):
-    """Gain in dB is linear in vctrl, so the swing is interpolated in dB."""
-    fraction = (vctrl - first.vctrl) / (second.vctrl - first.vctrl)
+def _interpolated_swing(first, second, fraction):
+    """The eye amplitude in dB follows the surveyed gain, so it is interpolated in dB."""
     low_db = 20 * math.log10(first.swing_mvppd)
     high_db = 20 * math.log10(second.swing_mvppd)
     return 10 ** ((low_db + fraction * (high_db - low_db)) / 20)
 
 
-def _interpolated(first, second, vctrl, quantity):
-    fraction = (vctrl - first.vctrl) / (second.vctrl - first.vctrl)
+def _interpolated(first, second, fraction, quantity):
     low, high = getattr(first, quantity), getattr(second, quantity)
     return low + fraction * (high - low)
 
@@ -436,7 +441,7 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
         if pair is None:
             centre = _gain_secant(found, *results[:2], inner)
             continue
-        vctrl = _secant(*pair)
+        vctrl, fraction = _root(found, *pair)
         if not _narrow(pair):
             centre = _clamp(vctrl, inner)
             continue
@@ -448,7 +453,8 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     if pair is None or not _narrow(pair):
         raise BenchError(f"{len(runs) // 2} pairs of held runs left the root without a pair "
                          f"of runs within {ROOT_WIDTH * 1000:.0f} mV around it")
-    settled = _settled_from(runs, rect_start, limits)
+    settled = _settled_from(found, pair, rect_start, limits)
+    settled.runs = list(runs)
     settled.ends = ends
     return settled
 
@@ -480,14 +486,14 @@ def _restoring_pair(vctrl, runs):
     return pair
 
 
-def _settled_from(runs, rect_start, limits):
-    first, second = _root_pair(runs)
-    vctrl = _secant(first, second)
+def _settled_from(found, pair, rect_start, limits):
+    first, second = pair
+    vctrl, fraction = _root(found, first, second)
     if not limits[0] <= vctrl <= limits[1]:
-        raise BenchError(f"the loop current has no zero inside loop_amp's range (secant at {vctrl:.3f} V)")
-    return Settled(vctrl=vctrl, swing_mvppd=_interpolated_swing(first, second, vctrl), rect_start=rect_start,
-                   runs=list(runs), ref_start=_interpolated(first, second, vctrl, "ref"),
-                   rect_settled=_interpolated(first, second, vctrl, "rect"))
+        raise BenchError(f"the loop current has no zero inside loop_amp's range (root at {vctrl:.3f} V)")
+    return Settled(vctrl=vctrl, swing_mvppd=_interpolated_swing(first, second, fraction), rect_start=rect_start,
+                   ref_start=_interpolated(first, second, fraction, "ref"),
+                   rect_settled=_interpolated(first, second, fraction, "rect"))
 
 
 # LOOP BANDWIDTH
