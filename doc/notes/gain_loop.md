@@ -4,21 +4,21 @@ The gain loop holds the slicer-input swing with three cells. The vga cell steers
 
 ## Settled loop
 
-The figures come from `signoff sim signoff/hibex.toml agc --corner CORNER --at temp=T` (schematic, commit 442c101). The bench drives the front end from a PRBS7 source of 800 mVppd open-circuit behind 2 x 50 ohm with 80 ps edges, through the 16 dB channel, with the four slicers on the VGA output and their clocks held. A held run forces vctrl, starts rect at its balance value and takes the loop amplifier's mean current and the eye amplitude at the slicer input over one PRBS7 period after a 10 ns pre-roll. The crossover comes from an AC run with the loop broken at vctrl. Restoring currents are signed toward the settled vctrl, and the margins compare the eye amplitude at each end of the loop amplifier's range with the settled one.
+The figures come from `signoff sim signoff/hibex.toml agc --corner CORNER --at temp=T` (schematic). The rows for tt at 27 C and for ss_hot and ff_cold at 150 C were run with the search of commit c9f9c81 (see Bench CPU time), and the others with that of commit 442c101. The bench drives the front end from a PRBS7 source of 800 mVppd open-circuit behind 2 x 50 ohm with 80 ps edges, through the 16 dB channel, with the four slicers on the VGA output and their clocks held. A held run forces vctrl, starts rect at its balance value and takes the loop amplifier's mean current and the eye amplitude at the slicer input over one PRBS7 period after a 10 ns pre-roll. The crossover comes from an AC run with the loop broken at vctrl. Restoring currents are signed toward the settled vctrl, and the margins compare the eye amplitude at each end of the loop amplifier's range with the settled one.
 
 | Point | Settled vctrl (mV) | Swing (mVppd) | Against tt (dB) | Loop crossover (MHz) | Restoring: low end / -20 mV / +20 mV / high end (nA) | loop_amp range (mV) | Margin below / above (dB) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | tt, -40 C | 753.1 | 467.9 | +0.38 | 3.56 | 2273 / 192 / 134 / 1511 | 503 to 1666 | 22.5 / 10.5 | 1002.8 |
-| tt, 27 C | 744.2 | 448.1 | +0.00 | 2.53 | 1740 / 146 / 124 / 1479 | 500 to 1624 | 17.4 / 9.4 | 839.0 |
+| tt, 27 C | 744.4 | 449.4 | +0.00 | 2.54 | 1740 / 141 / 127 / 1479 | 500 to 1624 | 17.5 / 9.4 | 219.1 |
 | tt, 150 C | 773.4 | 437.5 | -0.21 | 1.16 | 1159 / 63 / 59 / 1318 | 496 to 1548 | 11.9 / 6.7 | 823.9 |
 | ss_hot, -40 C | 728.0 | 445.2 | -0.06 | 4.27 | 2235 / 302 / 239 / 1469 | 382 to 1588 | 24.4 / 12.5 | 831.4 |
 | ss_hot, 27 C | 706.2 | 423.3 | -0.49 | 3.12 | 1741 / 247 / 195 / 1460 | 378 to 1550 | 19.9 / 11.6 | 802.6 |
-| ss_hot, 150 C | 689.2 | 418.3 | -0.60 | 1.58 | 1159 / 108 / 99 / 1359 | 370 to 1496 | 14.7 / 9.0 | 798.2 |
+| ss_hot, 150 C | 689.1 | 418.2 | -0.62 | 1.58 | 1159 / 108 / 99 / 1359 | 370 to 1496 | 14.7 / 9.0 | 486.8 |
 | ff_cold, -40 C | 873.8 | 514.9 | +1.21 | 1.66 | 1968 / 67 / 60 / 1481 | 649 to 1743 | 9.9 / 6.2 | 742.3 |
 | ff_cold, 27 C | 896.5 | 474.3 | +0.49 | 1.11 | 1478 / 63 / 56 / 1400 | 652 to 1698 | 7.6 / 5.4 | 641.0 |
-| ff_cold, 150 C | 1049.9 | 445.3 | -0.05 | 0.52 | 1088 / 31 / 30 / 1142 | 655 to 1616 | 6.8 / 3.1 | 950.5 |
+| ff_cold, 150 C | 1049.8 | 445.3 | -0.08 | 0.52 | 1088 / 31 / 30 / 1142 | 655 to 1616 | 6.8 / 3.1 | 581.4 |
 
-Every point meets swing_hold and agc_restoring. The smallest restoring current is 30 nA, 20 mV above the settled vctrl at ff_cold and 150 C, and the smallest gain margin is 3.1 dB, at the top of the range at the same point. The crossover spans 0.52 to 4.27 MHz and lies above 2 MHz at four points. The CPU column is the bench's own ngspice total, 7432 s for the nine points, and includes the typical reference search at every point. At tt and 27 C it runs too, because `--at temp=27` writes `.temp 27.0` into the header, which the bench does not recognise as the typical header.
+Every point meets swing_hold and agc_restoring. The smallest restoring current is 30 nA, 20 mV above the settled vctrl at ff_cold and 150 C, and the smallest gain margin is 3.1 dB, at the top of the range at the same point. The crossover spans 0.52 to 4.27 MHz and lies above 2 MHz at four points. The CPU column is the bench's own ngspice total. With the search of commit 442c101 it includes the typical reference search at every point, tt at 27 C too, where the bench did not recognise a header with `.temp 27.0` as the typical one. The present bench reuses its own search there.
 
 ## Block figures
 
@@ -93,7 +93,32 @@ The slicers now run with their clocks held low, as in the lane's pulse run, sinc
 
 Every figure moves by less than a tenth of its margin. The margin of restoring_current_na is its distance from 1 nA, that of swing_deviation_db its distance from the nearer of +-1.5 dB, and that of vctrl_settled_mv its distance from the nearer end of the loop amplifier's range. The loop crossover is taken from an AC deck whose slicers are unclocked either way, so it moves only with the settled point. At tt it lies outside 0.5 to 2 MHz in both runs.
 
-With the search's root narrowing added after this comparison, a whole agc run costs 641 to 1003 CPU seconds (11 to 17 minutes, the table under Settled loop), against 4 minutes aimed at. A run makes 12 to 15 held runs of 55 to 75 s each, about half of them in the typical reference search that every point repeats. The next steps would be to run the four restoring points in one ngspice session (about 10 s of expansion saved on each) and to share one reference search between the points of a CI run.
+With the search's root narrowing added after this comparison, a whole agc run cost 641 to 1003 CPU seconds (commit 442c101). A run made 12 to 15 held runs of 55 to 75 s each, one ngspice session each, and about half of them went to the typical reference search that every point repeated, tt at 27 C included.
+
+### Search from a survey
+
+The search now starts from a survey of the front end, one ngspice session of about 15 CPU seconds. An operating point with the pattern source at rest gives ref, as before. Two DC sweeps of the forced vctrl from 0.3 V to vdd, with the pattern source held at its high and at its low level (+-0.4 V behind 2 x 50 ohm, through the channel), give the large-signal gain from the pattern source to the slicer input and the loop amplifier's current with a DC input. The current crosses zero at a lower vctrl with a DC input than with data (680 against 744 mV at tt, 27 C), and the first pair of held runs is centred 3.5 dB of surveyed gain above that crossing, an offset taken at tt, 27 C. Over 230 mV around the root at tt the held runs' eye amplitude follows the surveyed gain within 0.55 dB.
+
+Held runs then go in pairs, 20 mV either side of a centre, and each pair runs in one ngspice session (a control-block loop with `alter` and one `wrdata` file a run). In the agc run's own search the first session also runs both ends of the loop amplifier's range, which are known from its two operating points beforehand. The zero of the loop current between the two runs of a bracketing pair is interpolated against the surveyed gain in dB, and the swing, rect and ref at the root with the same fraction. A straight secant in vctrl across the 40 mV pair put the root at 745.7 mV at tt, where the old search's narrow pair gave 744.2 mV. When the root lies within 1 mV of the pair's centre, the pair serves as the restoring points of agc_restoring, and otherwise one more pair is run around the root. A pair on one side of the root places the next one from the secant of rect - ref against the surveyed gain, since the loop current saturates away from the root. Without a pair of runs at most 40 mV apart around the root after three pairs, the bench fails. The typical reference search and the lane's and blocks bench's calls run pairs only until one brackets the root. At tt and 27 C the agc run takes its own search as the reference, because its header differs from the typical one only in how it writes its numbers (`.temp 27.0`).
+
+The table compares the search of commit 442c101 (before) with this one (after), each a `signoff sim` run of the agc bench from this branch's netlist. The ff_cold before column is the table row of commit 442c101, which was not run again on this branch. Its netlist differs only in the offset DAC's unit devices, which are off at code 0, and at tt and ss_hot the before runs repeat that table's figures.
+
+| Figure | tt 27 C, before | tt 27 C, after | ss_hot 150 C, before | ss_hot 150 C, after | ff_cold 150 C, before | ff_cold 150 C, after | Tenth of the margin |
+|---|---|---|---|---|---|---|---|
+| vctrl_settled_mv | 744.15 | 744.37 | 689.18 | 689.15 | 1049.9 | 1049.78 | 24 (tt, to the range end) |
+| swing_mvppd | 448.06 | 449.36 | 418.33 | 418.17 | 445.3 | 445.33 | |
+| swing_deviation_db | 0 | 0 | -0.5963 | -0.6247 | -0.05 | -0.0782 | 0.09 (ss_hot) |
+| loop_bandwidth_mhz | 2.5348 | 2.5382 | 1.5815 | 1.5820 | 0.52 | 0.5196 | 0.002 (ff_cold, to 0.5 MHz) |
+| restoring_current_na | 1740 / 146.2 / 123.6 / 1479 | 1740 / 140.6 / 127.1 / 1479 | 1159 / 108.0 / 98.8 / 1359 | 1159 / 108.0 / 98.8 / 1359 | 1088 / 31 / 30 / 1142 | 1088 / 31.4 / 30.2 / 1142 | 12.3 (tt), 9.8 (ss_hot), 2.9 (ff_cold) |
+| gain_margin_low_db / high_db | 17.44 / 9.41 | 17.47 / 9.38 | 14.69 / 8.99 | 14.69 / 9.00 | 6.8 / 3.1 | 6.77 / 3.11 | |
+| Held runs (ngspice sessions) | 14 (14) | 4 (1) | 13 (13) | 8 (3) | | 8 (4) | |
+| ngspice CPU (s) | 906.8 | 219.1 | 850.1 | 486.8 | 950.5 | 581.4 | |
+
+Every figure moves by less than a tenth of its margin. The largest move against its margin is the restoring current 20 mV below the root at tt (-5.6 nA against 14.5), because the pair's runs sit 19.6 and 20.4 mV from the root there. The reference swing rises by 0.025 dB with the interpolation over 40 mV, and it enters swing_deviation_db at every point but tt at 27 C. At ff_cold the before figures are known only to the table's rounding, which leaves the loop crossover (0.52 against 0.5196 MHz) undecided within 0.002 MHz. The settled vctrl there moves by 0.1 mV. Replica input, range ends and the range-end restoring currents do not change.
+
+The CPU seconds depend on the machine's load, which other runs shared. The same sessions at ss_hot and 150 C took 388 s in an earlier run of this search (a straight secant, otherwise the same held runs): survey 14.8 s, the four-run session 148.6 s, the re-centred pair 92.8 s, the loop AC run 5.6 s, the reference survey 15.7 s and the reference pair 109.0 s. In the run of the table the four-run session took 221.3 s and the pair 116.1 s. A lane-style call of settle_vctrl at tt, 27 C (the lane's prefix, no range ends) took 109.3 CPU seconds: a survey, the loop amplifier's two operating points and one pair.
+
+The seed's offset is not the same at every corner. At ss_hot and 150 C the first pair was centred 12 mV above the root, and at ff_cold and 150 C 55 mV below it (the surveyed offset there is 4.1 dB against 3.0 dB at ss_hot), so those points run one or two more pairs than tt. A seed that follows the CTLE's high-frequency gain as well would take most of that out.
 
 ## Kit multiplier ignored
 
@@ -142,4 +167,4 @@ With 16/8 tails (W/L of 2) the closed loop settled 0.6 dB above its tt swing at 
 - Gain range. The smallest margin among the nine points is 3.1 dB, at the top of the range at ff_cold and 150 C, and the crossing of ff with 1.71 V at 150 C has 2.9 dB (see the crossed-corner notes). More would take a wider gain pair, which loads the CTLE and costs VGA bandwidth at ss_hot (2.08 GHz at 1.6 V now), or a loop amplifier that reaches higher at 1.71 V and 150 C (1.45 V now).
 - Swing spread. ff_cold at -40 C holds the swing 1.21 dB above tt at 27 C, 0.29 dB inside swing_hold.
 - Mismatch. Over 12 seeds at tt the rectifier's balance point moved by 8.2 mV sigma (0.41 dB) and the amplifier's offset by 1.5 mV sigma, against 0.2 dB in the swing budget (runs on the earlier VGA).
-- Bench CPU time. A whole agc run costs 11 to 17 CPU minutes with its reference search, against the 4 aimed at.
+- Bench CPU time. A whole agc run takes 219 CPU seconds at tt, 27 C, and 487 and 581 s at ss_hot and ff_cold at 150 C, against 6 minutes at most and 4 aimed at. The corners spend most of the excess on pairs that re-centre a seed placed from tt (see Bench CPU time).
