@@ -74,7 +74,7 @@ The bench took its restoring currents near the settled point from whichever held
 
 ## Secant across a steep gain law
 
-With the new law the first three held runs at tt (0.669, 0.805 and 0.9 V) bracketed the root, but the secant across the pair put it at 0.766 V, where the root lay near 0.744 V, and the run 20 mV under it came out at -14 nA, pushing away from the settled value. The loop current is nearly linear in rect - ref, but rect - ref is far from linear in vctrl, because the gain rises at 54 dB/V below the root and 33 dB/V above it. The search now narrows the pair of runs around the root to 40 mV, each new run halfway between the secant and the middle of the pair, before it takes the secant. This adds one or two held runs to a search.
+With the new law the first three held runs at tt (0.669, 0.805 and 0.9 V) bracketed the root, but the secant across the pair put it at 0.766 V, where the root lay near 0.744 V, and the run 20 mV under it came out at -14 nA, pushing away from the settled value. The loop current is nearly linear in rect - ref, but rect - ref is far from linear in vctrl, because the gain rises at 54 dB/V below the root and 33 dB/V above it. The search then narrowed the pair of runs around the root to 40 mV before it took the secant, which added one or two held runs. It now runs pairs 20 mV either side of a centre and interpolates the root against the surveyed gain instead of vctrl (Bench CPU time).
 
 ## Bench CPU time
 
