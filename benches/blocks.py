@@ -48,8 +48,8 @@ SENSITIVITY_DEADLINE = CLOCK_PERIOD / 2
 
 # CLOCK PATH
 # The clock driver leaves its operating point slowly (first edge near 8 ns at ss_hot), and
-# its coupled bias still moves ck0 by several ps a period at 12 ns, so the sweep waits.
-CLOCK_START = 18e-9
+# its coupled bias still moves ck0 by several ps a period at 18 ns, so the sweep waits.
+CLOCK_START = 24e-9
 CODE_DWELL = 2 * CLOCK_PERIOD
 CLOCK_NAMES = {"d0": "ck0", "e0": "ck90", "d1": "ck180", "e1": "ck270"}
 
@@ -812,9 +812,11 @@ def clock_sweep(env, codes):
     """Rising mid-rail crossings of ck0, ck90, ck180 and ck270 at their slicer pins after the
     bench clock I's rising zero crossing, modulo the clock period, for each code.
 
-    Each code is held CODE_DWELL, and its phase is read from the last period of the
-    dwell. The phase from the first period is also returned, to show the settling."""
-    stop = CLOCK_START + len(codes) * CODE_DWELL + 50e-12
+    Each code is held CODE_DWELL. Its phase is the edge in one period from 1.1 periods
+    after the change: the edges in the first period after a change can still be those
+    of the last code on their way through the clock driver, and 0.1 period into the
+    next code is too early for that code to arrive."""
+    stop = CLOCK_START + len(codes) * CODE_DWELL + 0.2 * CLOCK_PERIOD
     wave = env.folder / "blocks_clock.dat"
     pins = " ".join(f"v(xclock.{clock})" for clock in CLOCK_NAMES.values())
     body = f"""
@@ -836,19 +838,14 @@ def clock_sweep(env, codes):
 
     reference = measure("phase", wave=wave, signal="clock_i", threshold=0.0, edge="rise", period=CLOCK_PERIOD,
                         start=CLOCK_START / 2, stop=stop)["phase_ps"] * 1e-12
-    settled = {slicer: [] for slicer in CLOCK_NAMES}
-    early = {slicer: [] for slicer in CLOCK_NAMES}
+    phases = {slicer: [] for slicer in CLOCK_NAMES}
     for index in range(len(codes)):
-        # Each window is a little over one period long, so it always holds one or two edges.
-        change = CLOCK_START + index * CODE_DWELL
-        windows = ((settled, change + CODE_DWELL - 1.05 * CLOCK_PERIOD, change + CODE_DWELL),
-                   (early, change, change + 1.05 * CLOCK_PERIOD))
+        start = CLOCK_START + index * CODE_DWELL + 1.1 * CLOCK_PERIOD
         for slicer, clock in CLOCK_NAMES.items():
-            for table, start, end in windows:
-                figures = measure("phase", wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2,
-                                  edge="rise", period=CLOCK_PERIOD, start=start, stop=end)
-                table[slicer].append((figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD)
-    return reference, settled, early
+            figures = measure("phase", wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2,
+                              edge="rise", period=CLOCK_PERIOD, start=start, stop=start + CLOCK_PERIOD)
+            phases[slicer].append((figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD)
+    return reference, phases
 
 
 def wrapped(time, period):
@@ -863,11 +860,15 @@ SYMMETRY_CODES = 2
 def clock_phases_all(env):
     """Phases of the four slicer clocks for codes 0 to 63.
 
-    Codes 0 to 15 plus two are swept. Sixteen codes move every output by a quarter
-    period, so ck90 at code c stands for ck0 at code c + 16 and so on round the four
-    clocks. The two extra codes check that map against the swept ones."""
-    codes = list(range(QUARTER_CODES + SYMMETRY_CODES))
-    reference, settled, early = clock_sweep(env, codes)
+    Codes 0 to 17 are swept, then codes 0 and 1 again, which replace their first
+    reading since the clock driver's bias is still settling from start-up then.
+    Sixteen codes move every output by a quarter period, so ck90 at code c stands for
+    ck0 at code c + 16 and so on round the four clocks. Codes 16 and 17 check that map."""
+    repeated = list(range(SYMMETRY_CODES))
+    codes = list(range(QUARTER_CODES + SYMMETRY_CODES)) + repeated
+    reference, swept = clock_sweep(env, codes)
+    settled = {slicer: swept[slicer][len(codes) - len(repeated):] + swept[slicer][len(repeated):QUARTER_CODES + SYMMETRY_CODES]
+               for slicer in CLOCK_NAMES}
 
     symmetry = 0.0
     for position, slicer in enumerate(QUARTER_ORDER):
@@ -875,8 +876,8 @@ def clock_phases_all(env):
         for code in range(SYMMETRY_CODES):
             difference = wrapped(settled[slicer][QUARTER_CODES + code] - settled[following][code], CLOCK_PERIOD)
             symmetry = max(symmetry, abs(difference))
-    settling = max(abs(wrapped(settled[slicer][index] - early[slicer][index], CLOCK_PERIOD))
-                   for slicer in CLOCK_NAMES for index in range(len(codes)))
+    drift = max(abs(wrapped(swept[slicer][code] - swept[slicer][len(codes) - len(repeated) + code], CLOCK_PERIOD))
+                for slicer in CLOCK_NAMES for code in repeated)
 
     phases = {}
     for position, slicer in enumerate(QUARTER_ORDER):
@@ -886,8 +887,8 @@ def clock_phases_all(env):
         inform(f"{CLOCK_NAMES[slicer]} phase after clock I (ps): "
                + " ".join(f"{phase * 1e12:.0f}" for phase in phases[slicer]))
     inform(f"quarter-turn symmetry within {symmetry * 1e12:.1f} ps over {SYMMETRY_CODES} codes a clock; "
-           f"first against second period after a code change within {settling * 1e12:.1f} ps")
-    return reference, phases, symmetry, settling
+           f"codes 0 and 1 moved {drift * 1e12:.1f} ps between their first and second reading")
+    return reference, phases, symmetry, drift
 
 
 # PARAMETER FILE
@@ -961,7 +962,7 @@ def measure_all(env, vctrl, settled=None, prefix=None):
     vga_vctrl, vga_gain, noise = timed("small", small_signal, env, vctrl)
     chain_offset, dac_offset, compression = timed("dc", offsets_and_compression, env, vctrl)
     slicer = timed("slicer", slicer_measurements, env, front.common_mode)
-    reference, phases, symmetry, settling = timed("clock", clock_phases_all, env)
+    reference, phases, symmetry, drift = timed("clock", clock_phases_all, env)
 
     entries = [
         ("corner", env.corner),
@@ -991,7 +992,7 @@ def measure_all(env, vctrl, settled=None, prefix=None):
                    slicer_aperture_ps=slicer.aperture * 1e12, trim_step_mv=slicer.trim_offset[16] * 1000,
                    loop_cap_pf=loop.loop_cap * 1e12, rect_tau_ns=loop.rect_tau * 1e9,
                    front_eye_height_mv=front.eye_height * 1000, front_eye_amplitude_mv=front.eye_amplitude * 1000,
-                   pi_symmetry_ps=symmetry * 1e12, pi_settling_ps=settling * 1e12)
+                   pi_symmetry_ps=symmetry * 1e12, pi_start_drift_ps=drift * 1e12)
     return Blocks(parameters=path, front=front, reference=reference, phases=phases,
                   compression_mvppd=compression, figures=figures)
 
