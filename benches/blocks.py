@@ -511,7 +511,7 @@ def offsets_and_compression(env, vctrl):
     transfer = env.folder / "blocks_transfer.dat"
     lines += [f"alter v{name} dc = 0" for name in names]
     lines += ["alter vcal_en dc = 0",
-              "dc vinput -0.6 0.6 0.01",
+              "dc vinput -1.6 1.6 0.02",
               "let pad = v(pad_p) - v(pad_n)",
               "let stage1 = v(xfront.xctle.mid_p) - v(xfront.xctle.mid_n)",
               f"wrdata {transfer.name} pad stage1",
