@@ -633,10 +633,10 @@ def bisection_lines(names, brackets, steps, stop):
 
 
 def trim_bracket(trim):
-    """Threshold bracket (V) for a trim value, wide enough for a step of 3 to 7 mV."""
+    """Threshold bracket (V) for a trim value, wide enough for a step of 3 to 9 mV."""
     if trim == 0:
         return (-0.01, 0.01)
-    near, far = -(0.003 * abs(trim) - 0.008), -(0.007 * abs(trim) + 0.008)
+    near, far = -(0.003 * abs(trim) - 0.008), -(0.009 * abs(trim) + 0.01)
     low, high = sorted((near, far))
     return (low, high) if trim > 0 else (-high, -low)
 
