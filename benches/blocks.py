@@ -808,7 +808,7 @@ xclock ck_i_p ck_i_n ck_q_p ck_q_n nb_clkrx nb_pi slc_p slc_n div_rst
 """
 
 
-def clock_sweep(env, codes):
+def clock_sweep(env, codes, skipped=()):
     """Rising mid-rail crossings of ck0, ck90, ck180 and ck270 at their slicer pins after the
     bench clock I's rising zero crossing, modulo the clock period, for each code.
 
@@ -840,6 +840,8 @@ def clock_sweep(env, codes):
                         start=CLOCK_START / 2, stop=stop)["phase_ps"] * 1e-12
     phases = {slicer: [] for slicer in CLOCK_NAMES}
     for index in range(len(codes)):
+        if index in skipped:
+            continue
         start = CLOCK_START + index * CODE_DWELL + 1.1 * CLOCK_PERIOD
         for slicer, clock in CLOCK_NAMES.items():
             figures = measure("phase", wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2,
@@ -861,13 +863,15 @@ def clock_phases_all(env):
     """Phases of the four slicer clocks for codes 0 to 63.
 
     Codes 0 to 17 are swept, then codes 0 and 1 again, which replace their first
-    reading since the clock driver's bias is still settling from start-up then.
+    reading, since the clock driver's bias is still settling from start-up then.
     Sixteen codes move every output by a quarter period, so ck90 at code c stands for
     ck0 at code c + 16 and so on round the four clocks. Codes 16 and 17 check that map."""
     repeated = list(range(SYMMETRY_CODES))
-    codes = list(range(QUARTER_CODES + SYMMETRY_CODES)) + repeated
-    reference, swept = clock_sweep(env, codes)
-    settled = {slicer: swept[slicer][len(codes) - len(repeated):] + swept[slicer][len(repeated):QUARTER_CODES + SYMMETRY_CODES]
+    # The jump back to code 0 can delay the next edge by most of a period, so code 0
+    # is held twice as long there and read only in its second dwell.
+    codes = list(range(QUARTER_CODES + SYMMETRY_CODES)) + [0] + repeated
+    reference, swept = clock_sweep(env, codes, skipped={QUARTER_CODES + SYMMETRY_CODES})
+    settled = {slicer: swept[slicer][-len(repeated):] + swept[slicer][len(repeated):QUARTER_CODES + SYMMETRY_CODES]
                for slicer in CLOCK_NAMES}
 
     symmetry = 0.0
@@ -876,7 +880,7 @@ def clock_phases_all(env):
         for code in range(SYMMETRY_CODES):
             difference = wrapped(settled[slicer][QUARTER_CODES + code] - settled[following][code], CLOCK_PERIOD)
             symmetry = max(symmetry, abs(difference))
-    drift = max(abs(wrapped(swept[slicer][code] - swept[slicer][len(codes) - len(repeated) + code], CLOCK_PERIOD))
+    drift = max(abs(wrapped(swept[slicer][code] - swept[slicer][code - len(repeated)], CLOCK_PERIOD))
                 for slicer in CLOCK_NAMES for code in repeated)
 
     phases = {}
