@@ -1,0 +1,132 @@
+# Blocks bench notes
+
+The blocks bench measures, at one corner, every block figure that the link model takes, writes them to `model_parameters.txt` in its run folder and runs the model on them (`hibex-model train` and `jtol`). Every measurement runs on the schematic netlists of the leaf cells with their estimated wire loads, behind the 1 ns channel where the input matters. The bench first finds the settled vctrl with the gain-loop bench's held-run search (`agc.settle_vctrl`, four or five held runs) and takes the front end's pulse at that vctrl. `measure_blocks(env, vctrl)` in `benches/blocks.py` does the measuring alone, so the lane can use it too (`measure_all` also returns the front end's delays and the clock phases). `front_end_timing` and `clock_phases` return what the lane's own runs gave before (pad and slicer-input delays and eye centre, ck0's phase against code).
+
+## Measurements
+
+| Entries | Deck | How |
+|---|---|---|
+| `pulse`, `pulse_vctrl` | `blocks_front` | One transmitter bit of +400 mV from zero at 2 ns, then 151 bits of PRBS7 from 16 UI later, pad to slicer input with hold set and vctrl forced. The four slicers load the VGA with their clocks held low. `hibex-measure pulse-fit` fits a 32 UI pulse at UI/64 by least squares to the PRBS7 part, so the front end's compression at the PRBS7 swing is in it |
+| pad delay, slicer-input delay, eye centre | `blocks_front` | pulse peaks of the single bit at the pad and the slicer input, and the eye centre of the PRBS7 part, as the lane took them before |
+| `vga_vctrl`, `vga_gain_db` | `blocks_small` | AC gain from the CTLE output to the slicer input at 400 MHz, 13 vctrl points from 0.3 to 1.5 V, whole front end behind the channel |
+| `noise_rms` | `blocks_small` | `.noise` of the whole front end behind the channel and the transmitter's 2 x 50 ohm, integrated from 100 kHz to 20 GHz at the slicer input, default solver |
+| `rect_swing`, `rect_error` | `blocks_front`, the search's held runs | mean rect - ref against the PRBS7 eye amplitude: no signal (before the first bit), the front run at the settled vctrl and the held runs of the search. rect is an RC node, so the value it heads for is rect + tau d(rect)/dt, and its mean over the window is the window mean plus tau times the net change over the window length |
+| `rect_tau` | `blocks_loop` | 3 dB corner of the rect node's impedance (AC current probe), tau = 1 / (2 pi f) |
+| `ota_input`, `ota_current` | `blocks_loop` | DC sweep of the loop amplifier's rect input from ref - 0.3 V to ref + 0.3 V in 5 mV steps, its ref from the rectifier, vctrl forced at the settled value, the VGA's control input as its load |
+| `vctrl_range` | `blocks_loop` | DC sweeps of vctrl with rect 0.2 V either side of ref: the farthest vctrl at which the amplifier still gives a tenth of its largest current in each direction |
+| `loop_cap` | `blocks_loop` | imaginary part of the vctrl node's admittance at 1 MHz, hold low |
+| `chain_offset`, `dac_offset` | `blocks_dc` | CTLE output differential with cal_en set, one operating point for each DAC code from -31 to +31 (alter) |
+| first-stage compression | `blocks_dc` | DC sweep of a floating source behind 2 x 50 ohm at the pads, `hibex-measure compression` of the first stage's output against the pad differential, 1 dB |
+| `slicer_offset`, `trim_offset` | `blocks_slicer_N` | bisection of each trim value's threshold, one slicer a value, inside one ngspice run per group of four slicers (below) |
+| `aperture` | `blocks_slicer_7` | the same bisection on a slicer whose input ramps through zero at 0.25 mV/ps near the clock edge, so the threshold reads the effective sampling instant off the ramp |
+| `sensitivity` | `blocks_sensitivity_N` | clock to q for 1 uV, 100 uV, 1 mV and 10 mV either side of the threshold, q set the other way in the cycle before; the smallest input that reaches q within half a clock period |
+| `phase_d0`, `phase_e0`, `phase_d1`, `phase_e1` | `blocks_clock` | rising mid-rail crossing of ck0, ck90, ck180 and ck270 at their slicer pins after the bench clock I's rising zero crossing, through rx_clock with every load (slicers, divider, deserialisers, logic inputs), codes 0 to 17 and then 0 and 1 again, two clock periods each from 24 ns |
+
+The slicer decks drive each slicer through 300 ohm and 5 fF a side from the slicer-input common mode of the front run, and clock it through 50 ohm and 15 fF with 60 ps edges. The nominal slicers are one cell with equal loads, so the four entries of `slicer_offset` are one figure.
+
+Sixteen codes move every interpolator output by a quarter period, so ck90 at code c stands for ck0 at code c + 16, ck180 for ck0 at code c + 32, and so on round the four clocks. The sweep therefore holds codes 0 to 15 and two more, and the bench prints how far ck0 at codes 16 and 17 lies from ck90 at codes 0 and 1 (and likewise for the other clocks) as `pi_symmetry_ps`. Each code's phase is the edge in the period that starts 1.1 periods after the change, since the edges of the first period can still carry the last code through the clock driver. Codes 0 and 1 are read again at the end of the sweep, because the clock driver's bias is still settling at the start, and the bench prints how far they moved as `pi_start_drift_ps`. The sweep does not show whether a code has settled within two periods (DR-20), which is the pi bench's to judge.
+
+## Figures
+
+The figures below come from one run of the blocks bench at each corner (`signoff sim signoff/hibex.toml blocks --corner C`, schematic netlists): tt at commit 14500b9 and ff_cold at f94ceb7, which differ only in the slicer's trim brackets. The ss_hot column is the earlier complete run at commit 82e00f4, whose clock sweep started at 18 ns and read the last 1.05 periods of each dwell (so it has no start-drift figure and its quarter-turn error is the old sweep's), and whose first-stage transfer swept the pads to +-0.3 V. The ss_hot run at f94ceb7 stopped in the clock sweep with no edge in one window, after code 17 jumped back to code 0, which commit 0c95925 fixes. The error rate and the settling time come from the model on these figures; every other figure comes from the schematic. The error rate is an estimate from Gaussian tails over 2^20 bits, with the 1.5 ps rms random jitter and the measured `noise_rms`, and 0.25 UIpp of sinusoidal jitter at 20 MHz with a 300 ppm offset.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settled vctrl, search / model (mV) | 744.2 / 741.5 | 689.2 / 689.5 | 873.8 / 875.0 |
+| jtol_log10_ber, estimate (model) | -875 | -523 | -825 |
+| agc_settling_us (model) | 0.46 | 0.82 | 0.40 |
+| model's PI code after training | 20 | 44 | 56 |
+| first-stage 1 dB compression at the pads (mVppd) | 599 | 627 | 609 |
+| PRBS7 eye height / amplitude at the slicer input, front run (mV) | 388 / 449 | 334 / 418 | 444 / 516 |
+| single-bit peak / fitted pulse peak (mV) | 232.0 / 225.6 | 217.5 / 209.7 | 261.7 / 258.3 |
+| fitted peak after the bit start (ps) | 2207.0 | 2275.4 | 2158.2 |
+| pulse fit residual (mV rms) | 4.42 | 5.38 | 3.17 |
+| pad / slicer-input delay / eye centre (ps) | 2188.0 / 2198.2 / 2178.7 | 2189.3 / 2264.6 / 2254.9 | 2186.7 / 2157.9 / 2157.9 |
+| VGA gain at 0.3 / 1.5 V, 400 MHz (dB) | -11.54 / 16.27 | -8.96 / 14.55 | -11.24 / 16.57 |
+| noise at the slicer input (mV rms) | 2.18 | 2.09 | 2.42 |
+| rectifier filter (ns) | 22.6 | 30.7 | 16.7 |
+| capacitance at vctrl (pF) | 1.205 | 1.354 | 1.066 |
+| vctrl range (mV) | 485 to 1679 | 352 to 1572 | 638 to 1782 |
+| loop amplifier current over rect - ref of +-0.3 V (uA) | -3.36 to 3.64 | -2.91 to 2.58 | -3.85 to 4.14 |
+| chain offset, cal_en set (mV) | 0.000 | -0.000 | 0.000 |
+| DAC at -31 / +31 (mV) | -48.65 / 48.65 | -52.32 / 52.32 | -45.04 / 45.04 |
+| slicer offset (mV) | -0.06 | -0.02 | -0.10 |
+| trim at +1 / -15 / +15 (mV) | 8.16 / -93.1 / 93.2 | 6.80 / -78.3 / 78.4 | 9.84 / -110.2 / 110.4 |
+| aperture (ps) | 55.3 | 96.6 | 33.6 |
+| clock to q at 1 uV / 10 mV (ps) | 393 / 335 | 553 / 506 | 320 / 240 |
+| sensitivity (mV) | 0.001 | 0.001 | 0.001 |
+| ck0 phase at code 0 after clock I (ps) | 589 | 744 | 451 |
+| quarter-turn map error / start drift (ps) | 12.4 / 11.7 | 35.7 / nan | 13.2 / 13.3 |
+
+The slicer figures are those of the nominal cell. The four offsets are one figure, and the aperture and trim come from a 300 ohm source with the front run's common mode.
+
+## CPU
+
+Seconds of ngspice CPU for each part of the same runs (one thread each). The model's training and jitter run take under 5 s together.
+
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gain-loop search (held runs) | 216 | 296 | 252 |
+| loop amplifier, filter and capacitance | 20 | 18 | 18 |
+| pulse and PRBS7 run | 82 | 99 | 90 |
+| VGA gain and noise | 26 | 27 | 29 |
+| DAC codes and first-stage transfer | 118 | 75 | 95 |
+| slicer searches and sensitivity | 96 | 95 | 103 |
+| clock sweep | 477 | 313 | 549 |
+| whole bench | 1035 (17.3 min) | 923 (15.4 min) | 1136 (18.9 min) |
+
+The bench aims at 12 CPU minutes a run, and it takes 17.3 minutes at tt, 15.4 minutes at ss_hot, 18.9 minutes at ff_cold. The clock sweep is the largest part: 74 simulated ns of rx_clock with every load at about 5 s a ns, plus about 116 s of netlist parsing and subcircuit expansion before the analysis starts. The gain-loop search is the next, at five held runs of about 65 s each at tt.
+
+## Planted fault
+
+`tests/faults/ctle_hp_cap.patch` enters the CTLE's high-pass capacitors, in both stages, as 0.2 x 0.2 um (about 0.2 fF in place of 200 fF). We applied it to a copy of the project taken from commit 82e00f4 of this branch (under `build/fault/ctle_hp_cap`) and ran the blocks bench there at tt with `signoff sim` (schematic):
+
+- the gain-loop search settled at vctrl 985 mV, against 744 mV without the fault, for a 395 mVppd swing;
+- the PRBS7 eye at the slicer input at that vctrl closed to -102 mV (408.9 mVppd amplitude), against +388 mV without the fault;
+- the model's training ended in FAIL with error code 7 (no data) after calibration, so `hibex-model train` exits non-zero, the bench exits non-zero and the jitter-tolerance row (like the settling row) has no value, which fails it.
+
+Without the fault the same row reads -875 at tt. The fault is therefore caught, but through a bench that cannot finish rather than through an estimated error rate above 1e-12.
+
+## Failures met
+
+The cases below are the ones where a measurement did not work at first. Figures are from scratch runs at tt on the schematic (build/dev), unless a run is named.
+
+### Subcircuit expansion grows faster than the deck
+
+The first slicer search put all 32 slicers (one for each trim value, one for the aperture) into one deck and ran one deck for each bisection step. One such run spent 145 s in ngspice's subcircuit and parameter expansion and 16 s in the analysis (`rusage all`). The expansion time grows faster than the number of kit devices: 3.9 s for four slicers, 11 s for eight. The search now runs its nine bisection steps inside one ngspice run (alter, then a fresh transient from the operating point) for groups of four slicers, about 12 s a group. The same expansion costs the clock sweep 85 s of expansion and 31 s of parsing before its 340 s of analysis, and it will weigh on any deck that holds the whole slice.
+
+### A measure on a node pair
+
+`meas tran ... find v(a, b) at=...` stops with "bad syntax of WHEN" in ngspice 45. The decision is now a `let` vector, v(latch_n) - v(latch_p), that the measure reads.
+
+### Regeneration never limits the slicer
+
+We first timed the slicer's internal set and clear nodes, from the operating point. Even 50 uV set the SR latch 277 ps after the clock at tt, so a deadline of half a clock period gave no figure. The bench now times q itself, in the second clock cycle after a first cycle that sets q the other way. At tt, 1 uV beyond the threshold still reaches q 394 ps after the clock, against 625 ps. The slicer therefore resolves every level that the bench tries, and `sensitivity` is the smallest level tried (1 uV). Noise and offset, not regeneration, set the model's margin at this corner.
+
+### The clocks still drift after start-up
+
+With the code sweep starting at 12 ns (as in the lane's own sweep), ck90 at codes 0 to 3 lay 22, 16, 11 and 8 ps before ck0 at codes 16 to 19, although sixteen codes are exactly a quarter turn in the interpolator. ck0 was still moving by several ps a period at 12 ns (its edges before 12 ns read 473, 500, 521, 535, 546, 556, 564 and 570 ps after clock I), as the clock driver's coupled bias settled. Starting at 18 ns left 9.0 ps at tt but 35.7 ps at ss_hot, where ck0 still moved 5 to 7 ps a period at 18 ns and ck180 moved the other way (first complete blocks runs at tt and ss_hot, schematic). The sweep now starts at 24 ns and reads codes 0 and 1 again at its end.
+
+### The first edge after a code change
+
+The first sweeps read each code from the last 1.05 periods of its dwell. The first rising edge after a change can still belong to the last code, on its way through the clock driver: at ss_hot ck0 read 747 then 774 ps at code 1, and 772 then 797 ps at code 2, the first of each pair being the last code's phase. A window that opened just before the end of the first period could hold both edges and average them. The bench now reads the one edge between 1.1 and 2.1 periods after the change.
+
+### A held sweep of the rectifier was too dear
+
+A held run of the front end with vctrl stepped through 0.5, 0.76, 0.96 and 1.3 V, one PRBS7 period each, cost 206 CPU seconds at tt (it gave rect - ref of -154, -29, 38 and 66 mV at 88, 348, 566 and 868 mVppd). The bench now takes the rectifier's curve from the gain-loop search's own held runs, the front run and the quiet stretch before the first bit, and runs its own two-point sweep only when it is called without a search.
+
+### Pulse span
+
+With a 24 UI span the fitted pulse still carried 1 to 2 mV at its end, the channel's slow tail, so the span is 32 UI. The fit has about 150 equations for each of its 33 unknowns a phase.
+
+### The fault in one stage
+
+A first version of the CTLE fault shrank only the first stage's high-pass capacitors. At tt and vctrl 0.86 V the PRBS7 eye at the slicer input still opened 152 mV (against 393 mV without the fault), which would not fail the jitter-tolerance row. With the capacitors of both stages shrunk the eye closes (-42 mV at the same vctrl), and that is the planted fault.
+
+### The first stage's transfer ended too soon
+
+The first-stage transfer first swept the pads to +-0.3 V (600 mVppd). At tt the stage compressed by 1 dB at 598 mVppd, just inside, and at ff_cold not at all, so the measurement failed there. The sweep now reaches +-0.8 V at the pads.
+
+### The loop amplifier's clamp
+
+Once the loop amplifier's output clamp was in (it drives back past 1/4 and 11/12 of vdd), the largest current of the range sweep was the clamp's, up to 28 uA at 0 V, and a tenth of it cut the range at 0.47 V. The range ends are now where the current falls to a tenth of its value at the settled vctrl.
