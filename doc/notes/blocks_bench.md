@@ -13,7 +13,7 @@ The blocks bench measures, at one corner, every block figure that the link model
 | `rect_swing`, `rect_error` | `blocks_front`, the search's held runs | mean rect - ref against the PRBS7 eye amplitude: no signal (before the first bit), the front run at the settled vctrl and the held runs of the search. rect is an RC node, so the value it heads for is rect + tau d(rect)/dt, and its mean over the window is the window mean plus tau times the net change over the window length |
 | `rect_tau` | `blocks_loop` | 3 dB corner of the rect node's impedance (AC current probe), tau = 1 / (2 pi f) |
 | `ota_input`, `ota_current` | `blocks_loop` | DC sweep of the loop amplifier's rect input from ref - 0.3 V to ref + 0.3 V in 5 mV steps, its ref from the rectifier, vctrl forced at the settled value, the VGA's control input as its load |
-| `vctrl_range` | `blocks_loop` | DC sweeps of vctrl with rect 0.2 V either side of ref: the farthest vctrl at which the amplifier still gives a tenth of its largest current in each direction |
+| `vctrl_range` | `blocks_loop` | DC sweeps of vctrl with rect 0.2 V either side of ref: the farthest vctrl in each direction at which the amplifier still gives a tenth of its current at the settled vctrl |
 | `loop_cap` | `blocks_loop` | imaginary part of the vctrl node's admittance at 1 MHz, hold low |
 | `chain_offset`, `dac_offset` | `blocks_dc` | CTLE output differential with cal_en set, one operating point for each DAC code from -31 to +31 (alter) |
 | first-stage compression | `blocks_dc` | DC sweep of a floating source behind 2 x 50 ohm at the pads, `hibex-measure compression` of the first stage's output against the pad differential, 1 dB |
@@ -58,7 +58,7 @@ The figures below come from one run of the blocks bench at each corner (`signoff
 | ck0 phase at code 0 after clock I (ps) | 589 | 744 | 451 |
 | quarter-turn map error / start drift (ps) | 12.4 / 11.7 | 35.7 / nan | 13.2 / 13.3 |
 
-The slicer figures are those of the nominal cell. The four offsets are one figure, and the aperture and trim come from a 300 ohm source with the front run's common mode.
+The quarter-turn map puts the phases of codes 16 to 63 up to about 12 ps (0.02 UI) away from where a direct reading would put them at tt and ff_cold. The rectifier's curve ends at the largest swing of the search's held runs, and the model extrapolates it beyond. The slicer figures are those of the nominal cell. The four offsets are one figure, and the aperture and trim come from a 300 ohm source with the front run's common mode.
 
 ## CPU
 
