@@ -837,7 +837,7 @@ def clock_sweep(env, codes, skipped=()):
     benchlib.run_ngspice(deck, outputs=[wave])
 
     reference = measure("phase", wave=wave, signal="clock_i", threshold=0.0, edge="rise", period=CLOCK_PERIOD,
-                        start=CLOCK_START / 2, stop=stop)["phase_ps"] * 1e-12
+                        start=CLOCK_START / 2, stop=stop - CLOCK_PERIOD / 2)["phase_ps"] * 1e-12
     phases = {slicer: [] for slicer in CLOCK_NAMES}
     for index in range(len(codes)):
         if index in skipped:
