@@ -28,7 +28,7 @@ Sixteen codes move every interpolator output by a quarter period, so ck90 at cod
 
 ## Figures
 
-The figures below come from one run of the blocks bench at each corner (`signoff sim signoff/hibex.toml blocks --corner C`, schematic netlists): tt at commit 14500b9 and ff_cold at f94ceb7, which differ only in the slicer's trim brackets. The ss_hot column is the earlier complete run at commit 82e00f4, whose clock sweep started at 18 ns and read the last 1.05 periods of each dwell (so it has no start-drift figure and its quarter-turn error is the old sweep's), and whose first-stage transfer swept the pads to +-0.3 V. The ss_hot run at f94ceb7 stopped in the clock sweep with no edge in one window, after code 17 jumped back to code 0, which commit 0c95925 fixes. The ss_hot run at 0c95925 then stopped at the bench clock's reference window, whose end lay a rounding step past the waveform's end; the next commit ends that window half a period earlier, and no ss_hot run has been made since. The error rate and the settling time come from the model on these figures; every other figure comes from the schematic. The error rate is an estimate from Gaussian tails over 2^20 bits, with the 1.5 ps rms random jitter and the measured `noise_rms`, and 0.25 UIpp of sinusoidal jitter at 20 MHz with a 300 ppm offset.
+The figures below come from one run of the blocks bench at each corner (`signoff sim signoff/hibex.toml blocks --corner C`, schematic netlists): tt at commit 14500b9 and ff_cold at f94ceb7, which differ only in the slicer's trim brackets. The ss_hot column is the earlier complete run at commit 82e00f4, whose clock sweep started at 18 ns and read the last 1.05 periods of each dwell (so it has no start-drift figure and its quarter-turn error is the old sweep's), and whose first-stage transfer swept the pads to +-0.3 V. The ss_hot run at f94ceb7 stopped in the clock sweep with no edge in one window, after code 17 jumped back to code 0, which commit 0c95925 fixes. The ss_hot run at 0c95925 then stopped at the bench clock's reference window, whose end lay a rounding step past the waveform's end; the next commit ends that window half a period earlier. Read again with that fix, the same ss_hot waveform still has no ck180 edge in the window of code 9 (1.1 to 2.1 periods after its change): at ss_hot a one-code step can carry the edge across the window's end. The one-period window therefore still fails at ss_hot and needs a window that tolerates an edge on its boundary; no ss_hot run of the present code exists. The error rate and the settling time come from the model on these figures; every other figure comes from the schematic. The error rate is an estimate from Gaussian tails over 2^20 bits, with the 1.5 ps rms random jitter and the measured `noise_rms`, and 0.25 UIpp of sinusoidal jitter at 20 MHz with a 300 ppm offset.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
