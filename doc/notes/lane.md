@@ -15,19 +15,19 @@ The channel carries a 1 ns flight. The other 70 ns of the cable are exactly 56 c
 
 ## Results
 
-Lane runs on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner CORNER`), trained codes. The model's figures come from `hibex-model eye` on the parameter file that the same run measured, with noise and jitter off.
+Lane runs on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner CORNER`), at the trained codes. The model's figures come from `hibex-model eye` on the parameter file that the same run measured, with noise and jitter off. The ss_hot run used the blocks bench as it was before its clock phases were read later after each code change and before its compression sweep was widened. A first ff_cold run stopped in that compression sweep, and the lane failed with it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| PI code, DAC code, trims | 19, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | FF_CODES |
+| PI code, DAC code, trims | 20, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | FF_CODES |
 | bit errors (bits compared), edge errors | 0 (128), 0 | 0 (136), 0 | FF_BITS |
-| eye height at the code and one step either side (mV) | 390.6, 385.9, 388.8 | 326.4, 336.0, 313.5 | FF_EYE |
-| model eye height, same instants (mV) | 389.3, 387.9, 384.6 | 326.9, 336.1, 315.4 | FF_MODEL_EYE |
-| eye height error, worst of three (%) | 1.1 | 0.6 | FF_EYE_ERROR |
-| sampling margin, lane and model (ps) | 262.2, 266.9 | 227.7, 234.4 | FF_MARGIN |
-| sampling margin error (%) | 1.8 | 2.9 | FF_MARGIN_ERROR |
-| model's worst-case eye from its pulse (mV) | 349.1 | 297.2 | FF_PULSE_EYE |
-| vctrl release step, drift over the compared bits (mV) | +0.11, -1.74 | +0.06, -0.20 | FF_VCTRL |
+| eye height at the code and one step either side (mV) | 384.6, 389.9, 376.9 | 326.4, 336.0, 313.5 | FF_EYE |
+| model eye height, same instants (mV) | 383.0, 388.7, 375.4 | 326.9, 336.1, 315.4 | FF_MODEL_EYE |
+| eye height error, worst of three (%) | 0.4 | 0.6 | FF_EYE_ERROR |
+| sampling margin, lane and model (ps) | 257.9, 269.1 | 227.7, 234.4 | FF_MARGIN |
+| sampling margin error (%) | 4.4 | 2.9 | FF_MARGIN_ERROR |
+| model's worst-case eye from its pulse (mV) | 342.7 | 297.2 | FF_PULSE_EYE |
+| vctrl release step, drift over the compared bits (mV) | +0.11, -1.75 | +0.06, -0.20 | FF_VCTRL |
 | energy (pJ/bit) | 20.3 | 17.1 | FF_ENERGY |
 | mean pad voltage, first PRBS7 period (mV) | 1.29 | 1.41 | FF_PAD |
 
@@ -35,13 +35,13 @@ The CPU of each part of the same runs, in seconds:
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gain-loop search (agc bench's held runs) | 324 | 263 | FF_CPU_AGC |
-| block measurements for the model | 701 | 621 | FF_CPU_BLOCKS |
+| gain-loop search (agc bench's held runs) | 303 | 263 | FF_CPU_AGC |
+| block measurements for the model | 827 | 621 | FF_CPU_BLOCKS |
 | training and the model's eye | 1 | 1 | FF_CPU_MODEL |
-| transistor run (126 ns) | 788 | 737 | FF_CPU_LANE |
-| whole lane | 1815 | 1623 | FF_CPU_ALL |
+| transistor run (126 ns) | 808 | 737 | FF_CPU_LANE |
+| whole lane | 1940 | 1623 | FF_CPU_ALL |
 
-The lane is over its budget of 22 CPU minutes at tt and ss_hot, and over the 25-minute limit at tt. The transistor run is already as short as the hold, the word latency and 128 compared bits allow, so the rest has to come from the block measurements (the clock sweep alone is 389 s at tt) and the gain-loop search.
+The lane is over its budget of 22 CPU minutes at tt and ss_hot, and over the 25-minute limit at tt. The transistor run is already as short as the hold, the word latency and 128 compared bits allow, so the rest has to come from the block measurements (the clock sweep alone was 389 s at tt before its sweep was lengthened) and the gain-loop search.
 
 ## Loop released out of equilibrium
 
