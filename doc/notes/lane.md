@@ -19,29 +19,29 @@ Lane runs on the schematic netlists (`signoff sim signoff/hibex.toml lane --corn
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| PI code, DAC code, trims | 20, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | FF_CODES |
-| bit errors (bits compared), edge errors | 0 (128), 0 | 0 (136), 0 | FF_BITS |
-| eye height at the code and one step either side (mV) | 384.6, 389.9, 376.9 | 326.4, 336.0, 313.5 | FF_EYE |
-| model eye height, same instants (mV) | 383.0, 388.7, 375.4 | 326.9, 336.1, 315.4 | FF_MODEL_EYE |
-| eye height error, worst of three (%) | 0.4 | 0.6 | FF_EYE_ERROR |
-| sampling margin, lane and model (ps) | 257.9, 269.1 | 227.7, 234.4 | FF_MARGIN |
-| sampling margin error (%) | 4.4 | 2.9 | FF_MARGIN_ERROR |
-| model's worst-case eye from its pulse (mV) | 342.7 | 297.2 | FF_PULSE_EYE |
-| vctrl release step, drift over the compared bits (mV) | +0.11, -1.75 | +0.06, -0.20 | FF_VCTRL |
-| energy (pJ/bit) | 20.3 | 17.1 | FF_ENERGY |
-| mean pad voltage, first PRBS7 period (mV) | 1.29 | 1.41 | FF_PAD |
+| PI code, DAC code, trims | 20, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | 56, 0, 0 0 0 0 |
+| bit errors (bits compared), edge errors | 0 (128), 0 | 0 (136), 0 | 0 (136), 0 |
+| eye height at the code and one step either side (mV) | 384.6, 389.9, 376.9 | 326.4, 336.0, 313.5 | 436.4, 430.1, 438.4 |
+| model eye height, same instants (mV) | 383.0, 388.7, 375.4 | 326.9, 336.1, 315.4 | 447.9, 442.1, 441.4 |
+| eye height error, worst of three (%) | 0.4 | 0.6 | 2.8 |
+| sampling margin, lane and model (ps) | 257.9, 269.1 | 227.7, 234.4 | 259.3, 262.4 |
+| sampling margin error (%) | 4.4 | 2.9 | 1.2 |
+| model's worst-case eye from its pulse (mV) | 342.7 | 297.2 | 373.4 |
+| vctrl release step, drift over the compared bits (mV) | +0.11, -1.75 | +0.06, -0.20 | +0.14, -3.55 |
+| energy (pJ/bit) | 20.3 | 17.1 | 23.9 |
+| mean pad voltage, first PRBS7 period (mV) | 1.29 | 1.41 | 1.18 |
 
 The CPU of each part of the same runs, in seconds:
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gain-loop search (agc bench's held runs) | 303 | 263 | FF_CPU_AGC |
-| block measurements for the model | 827 | 621 | FF_CPU_BLOCKS |
-| training and the model's eye | 1 | 1 | FF_CPU_MODEL |
-| transistor run (126 ns) | 808 | 737 | FF_CPU_LANE |
-| whole lane | 1940 | 1623 | FF_CPU_ALL |
+| gain-loop search (agc bench's held runs) | 303 | 263 | 252 |
+| block measurements for the model | 827 | 621 | 900 |
+| training and the model's eye | 1 | 1 | 1 |
+| transistor run (126 ns) | 808 | 737 | 1018 |
+| whole lane | 1940 | 1623 | 2172 |
 
-The lane is over its budget of 22 CPU minutes at tt and ss_hot, and over the 25-minute limit at tt. The transistor run is already as short as the hold, the word latency and 128 compared bits allow, so the rest has to come from the block measurements (the clock sweep alone was 389 s at tt before its sweep was lengthened) and the gain-loop search.
+The lane is over its budget of 22 CPU minutes at every corner, and over the 25-minute limit at tt (32 minutes) and ff_cold (36 minutes). The transistor run is already as short as the hold, the word latency and 128 compared bits allow, so the rest has to come from the block measurements (the clock sweep alone was 389 s at tt before its sweep was lengthened) and the gain-loop search.
 
 ## Loop released out of equilibrium
 
