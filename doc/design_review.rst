@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second review of the plan followed. Each
+specification and the plan, and a second review of the plan followed. The
+first transistor lane was then reviewed from its netlists, waveforms, pending
+list and bench costs, and the revised plan once more by a reviewer with the
+specification, the plan and the first lane's notes. Each
 finding below keeps its ID. "In place" means the test or run exists and runs
 in CI; "block deck" means a plain ngspice deck in ``benches/`` that was run
 while designing but is not a sign-off bench; "to come" means the part that
@@ -43,8 +46,8 @@ First review
      - Phase is measured from the bench clock source to the slicer clock pins
        with real loads; the data delay runs from the transmitter to the
        slicer input, flight time included.
-     - lane prints ``sampling_offset_ps`` (in place); model_sampling_margin
-       (to come, with the model)
+     - lane prints ``sampling_offset_ps`` and the model's
+       ``model_sampling_offset_ps``; ``model_sampling_margin`` (in place)
    * - DR-4
      - Settled-vctrl searches carrying the 71 ns flight cost 16 to 21 CPU
        hours a CI run.
@@ -58,7 +61,9 @@ First review
      - blocks jitter_tolerance
      - A mask at ss_hot: 0.47 UI wide at +-22 mV and 120 mV high at the
        centre.
-     - model eye width at the mask level and jtol at ss_hot (to come)
+     - blocks bench prints ``jtol_log10_ber`` at every corner, judged by
+       ``jitter_tolerance`` (in place); the eye width at the mask level with
+       the worst trim residual (to come with the datasheet's link budget)
    * - DR-6
      - CDR latency makes a bang-bang loop hunt 0.16 to 0.22 UIpp; a snapshot
        code can sit 2.5 codes off lock.
@@ -66,8 +71,9 @@ First review
      - One code step every four words at most, fractional integral path, the
        lane takes the rounded mean code of the last 16 words, eye height at
        the code and one step either side.
-     - lane prints ``eye_height_mv`` at three instants, each judged (in
-       place); logic-bench lock case (to come)
+     - lane prints ``eye_height_mv`` at three instants, each judged, at the
+       rounded mean code of the last 16 words (in place); logic-bench case
+       ``hunting``, locked without jitter within two codes (in place)
    * - DR-7
      - Calibration with the VGA outputs shorted leaves 10 to 14 mV sigma of
        front-end offset untrimmed.
@@ -75,7 +81,8 @@ First review
      - AGC, hold, then CAL with the CTLE's first-stage gates isolated from
        the pads and tied to vcm; the trim spans +-60 mV.
      - ``cal_isolation_db`` of ``benches/ctle_ac.sp`` (block deck); the
-       recorded pad-to-slicer offset run with 12 seeds (to come)
+       logic-bench calibration cases (in place); the recorded pad-to-slicer
+       offset run with 12 seeds (to come, pending ``offset-run``)
    * - DR-8
      - Interpolator linearity rested on an edge rate nobody set; the mean-step
        row could not fail.
@@ -96,7 +103,7 @@ First review
        at 300 ppm.
      - schedule
      - Only the proportional path is frozen during a scan.
-     - logic-bench case at +-300 ppm (to come; see the second review, case 3)
+     - logic-bench case ``margin_scan`` at 0 and +-300 ppm (in place)
    * - DR-11
      - A tanh-law steering pair spreads the loop bandwidth fivefold.
      - settling, pattern rejection
@@ -123,16 +130,18 @@ First review
      - div_rst from power-on reset, released first; the logic's reset is
        released on word_clk after the clock starts.
      - divider and deserialisers reset from div_rst in the lane (in place);
-       Icarus reset test and logic-bench case (to come). The deserialisers
-       start in phase order only when div_rst falls in a window of ck0, so a
-       synchronised release is still to come (pending ``deser-reset-window``)
+       Icarus reset test ``logic_reset`` and logic-bench case
+       ``reset_in_operation`` (in place). The deserialisers start in phase
+       order only when div_rst falls in a window of ck0, so a synchronised
+       release is still to come (pending ``deser-reset-window``)
    * - DR-15
      - Long runs reach the first CTLE stage at about +-193 mV and compress by
        24 %.
      - model agreement
      - The first stage stays within 1 dB of linear to 400 mVppd.
      - ``stage1_p1db_dc_mvppd`` of ``benches/ctle_ac.sp`` (block deck);
-       blocks bench print of the 1 dB point at every corner (to come)
+       the blocks bench prints the first stage's 1 dB point at every corner
+       (in place)
 
 Second review
 -------------
@@ -162,7 +171,7 @@ Second review
      - residual offset
      - After the first CDR lock the sequencer repeats the AGC wait and CAL
        once and reacquires before READY; a late-data case in the logic bench.
-     - to come with the logic (pending ``logic-late-data``)
+     - logic-bench case ``late_data`` (in place)
    * - 3
      - During a margin scan the live integral path treats the offset edge
        votes as frequency and walks the code back, so the scan reports the
@@ -171,7 +180,7 @@ Second review
      - The integral register stops updating during each scan point while its
        stored frequency still drives the code; relock between points; a
        logic-bench scan against a known eye.
-     - to come with the logic (pending ``logic-scan-integral-freeze``)
+     - logic-bench case ``margin_scan`` (in place)
    * - 4
      - A reference search at the corner's own supply cancels the supply's
        -0.45 dB, so a loop with -1.75 dB of true error reports -1.3 dB.
@@ -180,3 +189,106 @@ Second review
        and capacitor sections.
      - agc bench prints ``reference_vdd_v``, judged by the own row
        ``agc_reference_supply`` (in place)
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - At ff, 1.89 V, 150 C the loop settles 25 mV under the top of the VGA's
+       range, and past the top the gain folds, so a loop started there
+       latches at the rail.
+     - swing_hold, start-up
+     - The VGA's control law moves down by vdd/12 with a wider gain pair, so
+       at least 3.1 dB of gain remains beyond the settled point at both ends
+       at every locked point; loop_amp's output is clamped to 1/4 to 11/12
+       of vdd, inside the VGA's monotonic range.
+     - own row ``agc_restoring`` at all nine points; crossed-corner agc runs
+       (``make crossed-agc``, recorded in ``runs/crossed_agc/``)
+   * - DR-17
+     - The lane releases its loop out of equilibrium: vctrl steps 6 to 7 mV
+       at release and drifts 27 to 43 mV over the compared bits.
+     - model agreement
+     - vctrl, rect and ref start at the search's values; hold is released
+       after three rectifier time constants of data.
+     - own rows ``lane_release_step`` (within +-1 mV) and
+       ``lane_vctrl_drift`` (within +-10 mV)
+   * - DR-18
+     - The deserialisers' word order depends on when the bench releases
+       div_rst.
+     - bring-up
+     - The release is retimed into the ck0 domain inside the divider.
+     - to come with the divider's retimed release (pending
+       ``deser-reset-window``)
+   * - DR-19
+     - The first lane's agc and lane benches alone took 253 CPU minutes.
+     - CI time
+     - A 1 ns flight in every bench, slicers held in the agc bench once a
+       recorded run showed the figures move by under a tenth of their
+       margins, and a CPU target a bench.
+     - wall and CPU time printed by ``.ci/run``
+   * - DR-20
+     - The interpolator's steps alternate (9 and 57 ps at ss_hot) in a
+       1.5-period sweep.
+     - interpolator_max_step
+     - The phase must settle within two clock periods; the pi bench reads the
+       settled phase and the first edge after each change.
+     - to come with the pi bench (pending ``bench-pi``)
+   * - DR-21
+     - The chain's offset exceeds the trim at 4 sigma.
+     - yield
+     - Offset DAC ahead of the VGA (DR-26).
+     - mismatch runs of ``benches/chain_offset.sp`` (block deck, 12 seeds at
+       six points); the logic-bench calibration cases (in place); the
+       recorded offset run through calibration (to come, pending
+       ``offset-run``)
+   * - DR-22
+     - The agc and lane benches returned the iref source resistance to
+       different rails.
+     - lane start, model agreement
+     - One bias fixture for every bench (``benchlib.bias_source_lines``).
+     - every bench's deck (in place)
+   * - DR-23
+     - The revised CPU targets summed to more than CI can give.
+     - CI time
+     - CI's wall time on 8 cores is the budget, no bench run over 25 CPU
+       minutes.
+     - wall and CPU time printed by ``.ci/run``
+   * - DR-24
+     - A release of div_rst retimed on ck0's rising edge alone misses the
+       deserialisers' window.
+     - bring-up
+     - Release synchronised on ck0 and handed on through ck90, ck180 and
+       ck270.
+     - to come (pending ``deser-reset-window``)
+   * - DR-25
+     - The held loop amplifier's output, about 8 fF, rails during a hold and
+       dumps 3 to 7 mV onto vctrl at release.
+     - model agreement
+     - While held, a unity-gain copy of vctrl drives the amplifier's output
+       node through a second switch.
+     - ``benches/loop_hold.sp`` (block deck); own row ``lane_release_step``
+   * - DR-26
+     - The offset trim sits behind the variable gain, so it covers 1.9 sigma
+       at ff and 150 C and is wrong once the gain moves.
+     - yield, timing mask
+     - A sign-magnitude offset DAC at the CTLE's outputs, searched first on
+       the four slicers together; the trims then take their own slicers.
+     - mismatch runs of ``benches/chain_offset.sp`` (block deck, 12 seeds at
+       six points); the logic-bench calibration cases (in place); the
+       recorded offset run through calibration (to come, pending
+       ``offset-run``)
+   * - DR-27
+     - The restoring current was judged at whichever points the search left.
+     - agc_restoring
+     - Fixed points 20 mV either side of the settled vctrl and both ends of
+       the range.
+     - own row ``agc_restoring`` at all nine points (in place)
