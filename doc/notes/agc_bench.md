@@ -13,3 +13,7 @@ The first held runs with the transistor CTLE, VGA, rectifier and loop amplifier 
 ## CPU time of a held run
 
 With the four transistor slicers on the VGA output, a held run took about 150 s of CPU (agc bench, tt, 27 C, schematic) (ngspice's default truncation tolerance, 10 ps step limit), and a whole agc run at tt took 757 s. The slicers set the time step, and their devices dominate the matrix load, so neither KLU nor smooth clock sources without breakpoints helped. A truncation tolerance of 20 with a 40 ps step limit brings a held run to about 83 s. At the settled vctrl it moved the mean loop current from -25.8 to -25.5 nA and the eye amplitude from 449.6 to 447.6 mVppd (0.04 dB), which we accept because the reference runs with the same settings.
+
+## Held clocks and a surveyed search
+
+The notes above describe the first lane's bench, whose slicers were clocked by the bench and whose search was a secant of three held runs. The slicers now load the VGA with their clocks held, after a recorded comparison showed every figure moving by less than a tenth of its margin, and the search starts from a DC survey of the front end and runs held runs in pairs 20 mV either side of a centre. Both changes, their figures and their cost are in the gain-loop notes (sections "Bench CPU time" and "Search from a survey").
