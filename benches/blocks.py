@@ -51,6 +51,7 @@ SENSITIVITY_DEADLINE = CLOCK_PERIOD / 2
 # its coupled bias still moves ck0 by several ps a period at 18 ns, so the sweep waits.
 CLOCK_START = 24e-9
 CODE_DWELL = 2 * CLOCK_PERIOD
+CLOCK_TRTOL = 20
 CLOCK_NAMES = {"d0": "ck0", "e0": "ck90", "d1": "ck180", "e1": "ck270"}
 
 MODEL_TOOL = benchlib.ROOT / "build" / "bin" / "hibex-model"
@@ -497,8 +498,9 @@ Vforce vctrl 0 {vctrl:.6f}
 
 # OFFSETS AND COMPRESSION
 
-def offsets_and_compression(env, vctrl):
-    """CTLE output offset for every DAC code with cal_en set, then the first stage's DC transfer.
+def offsets_and_compression(env, vctrl, compression=True):
+    """CTLE output offset for every DAC code with cal_en set, then the first stage's DC transfer
+    unless compression is false.
 
     A floating DC source behind the transmitter's 2 x 50 ohm drives the pads. The
     channel's DC resistance is left out, since the transfer is read from the pad."""
@@ -509,13 +511,14 @@ def offsets_and_compression(env, vctrl):
             lines.append(f"alter v{name} dc = {env.vdd * level:.4f}")
         lines += ["op", "let offset = v(xfront.ctle_p) - v(xfront.ctle_n)", f'echo "dac_point {code} $&offset"']
     transfer = env.folder / "blocks_transfer.dat"
-    lines += [f"alter v{name} dc = 0" for name in names]
-    lines += ["alter vcal_en dc = 0",
-              "dc vinput -1.6 1.6 0.02",
-              "let pad = v(pad_p) - v(pad_n)",
-              "let stage1 = v(xfront.xctle.mid_p) - v(xfront.xctle.mid_n)",
-              f"wrdata {transfer.name} pad stage1",
-              "rusage all"]
+    if compression:
+        lines += [f"alter v{name} dc = 0" for name in names]
+        lines += ["alter vcal_en dc = 0",
+                  "dc vinput -1.6 1.6 0.02",
+                  "let pad = v(pad_p) - v(pad_n)",
+                  "let stage1 = v(xfront.xctle.mid_p) - v(xfront.xctle.mid_n)",
+                  f"wrdata {transfer.name} pad stage1"]
+    lines.append("rusage all")
     dac_sources = "\n".join(control_source(name, 0) for name in names)
     body = f"""
 {supply_lines()}
@@ -532,18 +535,20 @@ Vforce vctrl 0 {vctrl:.6f}
 {held_slicer_lines()}
 """ + benchlib.control_block(lines)
     deck = benchlib.write_deck(env, "blocks_dc", body, includes=front_includes())
-    log = benchlib.run_ngspice(deck, outputs=[transfer])
+    log = benchlib.run_ngspice(deck, outputs=[transfer] if compression else [])
 
     points = echoed(log, "dac_point")
     if [int(point[0]) for point in points] != list(range(-31, 32)):
         raise BenchError(f"{deck.name} did not give every DAC code")
     chain_offset = points[31][1]
     dac_offset = [point[1] - chain_offset for point in points]
-    compression = measure("compression", wave=transfer, input="pad", output="stage1", db=1.0)
     inform(f"chain offset {chain_offset * 1000:.3f} mV, DAC {dac_offset[0] * 1000:.2f} to "
-           f"{dac_offset[-1] * 1000:.2f} mV, first stage 1 dB compression at "
-           f"{compression['compression_input_mvppd']:.0f} mVppd")
-    return chain_offset, dac_offset, compression["compression_input_mvppd"]
+           f"{dac_offset[-1] * 1000:.2f} mV")
+    if not compression:
+        return chain_offset, dac_offset, None
+    transfer_figures = measure("compression", wave=transfer, input="pad", output="stage1", db=1.0)
+    inform(f"first stage 1 dB compression at {transfer_figures['compression_input_mvppd']:.0f} mVppd")
+    return chain_offset, dac_offset, transfer_figures["compression_input_mvppd"]
 
 
 # SLICER MEASUREMENTS
@@ -812,10 +817,10 @@ def clock_sweep(env, codes, skipped=()):
     """Rising mid-rail crossings of ck0, ck90, ck180 and ck270 at their slicer pins after the
     bench clock I's rising zero crossing, modulo the clock period, for each code.
 
-    Each code is held CODE_DWELL. Its phase is the edge in one period from 1.1 periods
-    after the change: the edges in the first period after a change can still be those
-    of the last code on their way through the clock driver, and 0.1 period into the
-    next code is too early for that code to arrive."""
+    Each code is held CODE_DWELL, and its edge is the one expected between 1.1 and
+    2.1 periods after the change. The edges in the first period can still be those of
+    the last code on their way through the clock driver, and 0.1 period into the next
+    code is too early for that code to arrive."""
     stop = CLOCK_START + len(codes) * CODE_DWELL + 0.2 * CLOCK_PERIOD
     wave = env.folder / "blocks_clock.dat"
     pins = " ".join(f"v(xclock.{clock})" for clock in CLOCK_NAMES.values())
@@ -825,7 +830,9 @@ def clock_sweep(env, codes, skipped=()):
 {control_pwl("div_rst", [(0.0, 1), (1e-9, 0)])}
 {gray_step_lines(codes, CLOCK_START, CODE_DWELL)}
 {clock_path_lines()}
-.options method=gear klu
+
+* The looser truncation tolerance of the lane's transistor run.
+.options method=gear klu trtol={CLOCK_TRTOL}
 """ + benchlib.control_block([
         transient(stop),
         "let clock_i = v(ck_i_p) - v(ck_i_n)",
@@ -835,18 +842,38 @@ def clock_sweep(env, codes, skipped=()):
     deck = benchlib.write_deck(env, "blocks_clock", body,
                                includes=[benchlib.ROOT / "analog" / "rx_slice.sp", benchlib.BENCHES / "bench_sources.sp"])
     benchlib.run_ngspice(deck, outputs=[wave])
+    return read_clock_sweep(env, wave, codes, skipped, stop)
 
+
+def read_clock_sweep(env, wave, codes, skipped, stop):
     reference = measure("phase", wave=wave, signal="clock_i", threshold=0.0, edge="rise", period=CLOCK_PERIOD,
                         start=CLOCK_START / 2, stop=stop - CLOCK_PERIOD / 2)["phase_ps"] * 1e-12
     phases = {slicer: [] for slicer in CLOCK_NAMES}
-    for index in range(len(codes)):
+    readings = {slicer: {} for slicer in CLOCK_NAMES}
+    for index, code in enumerate(codes):
         if index in skipped:
             continue
-        start = CLOCK_START + index * CODE_DWELL + 1.1 * CLOCK_PERIOD
+        change = CLOCK_START + index * CODE_DWELL
         for slicer, clock in CLOCK_NAMES.items():
+            # A one-code step moves an edge by a few tens of ps, enough to carry it across a
+            # fixed window's end at ss_hot. The window is therefore one period centred on the
+            # edge that the nearest code read so far predicts, so the edge sits half a period
+            # from either end, and the edges of the codes before and after stay outside it.
+            known = readings[slicer]
+            if known:
+                nearest = min(known, key=lambda other: (abs(other - code), -other))
+                expected = known[nearest] + (code - nearest) * CLOCK_PERIOD / PI_CODES
+                edge = reference + expected
+                edge += math.ceil((change + 1.1 * CLOCK_PERIOD - edge) / CLOCK_PERIOD) * CLOCK_PERIOD
+                start = edge - CLOCK_PERIOD / 2
+            else:
+                start = change + 1.1 * CLOCK_PERIOD
             figures = measure("phase", wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2,
-                              edge="rise", period=CLOCK_PERIOD, start=start, stop=start + CLOCK_PERIOD)
-            phases[slicer].append((figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD)
+                              edge="rise", period=CLOCK_PERIOD, start=start,
+                              stop=min(start + CLOCK_PERIOD, stop - 1e-12))
+            phase = (figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD
+            known[code] = phase
+            phases[slicer].append(phase)
     return reference, phases
 
 
@@ -859,27 +886,31 @@ QUARTER_CODES = PI_CODES // 4
 SYMMETRY_CODES = 2
 
 
-def clock_phases_all(env):
+def clock_phases_all(env, symmetry_codes=SYMMETRY_CODES):
     """Phases of the four slicer clocks for codes 0 to 63.
 
-    Codes 0 to 17 are swept, then codes 0 and 1 again, which replace their first
-    reading, since the clock driver's bias is still settling from start-up then.
-    Sixteen codes move every output by a quarter period, so ck90 at code c stands for
-    ck0 at code c + 16 and so on round the four clocks. Codes 16 and 17 check that map."""
-    repeated = list(range(SYMMETRY_CODES))
+    Codes 0 to 15 are swept with symmetry_codes more, then codes 0 and 1 again, which
+    replace their first reading, since the clock driver's bias is still settling from
+    start-up then. Sixteen codes move every output by a quarter period, so ck90 at code c
+    stands for ck0 at code c + 16 and so on round the four clocks. Codes 16 and 17 check
+    that map, and only the printed symmetry uses them."""
+    repeated = list(range(2))
+    swept_codes = QUARTER_CODES + symmetry_codes
     # The jump back to code 0 can delay the next edge by most of a period, so code 0
     # is held twice as long there and read only in its second dwell.
-    codes = list(range(QUARTER_CODES + SYMMETRY_CODES)) + [0] + repeated
-    reference, swept = clock_sweep(env, codes, skipped={QUARTER_CODES + SYMMETRY_CODES})
-    settled = {slicer: swept[slicer][-len(repeated):] + swept[slicer][len(repeated):QUARTER_CODES + SYMMETRY_CODES]
+    codes = list(range(swept_codes)) + [0] + repeated
+    reference, swept = clock_sweep(env, codes, skipped={swept_codes})
+    settled = {slicer: swept[slicer][-len(repeated):] + swept[slicer][len(repeated):swept_codes]
                for slicer in CLOCK_NAMES}
 
-    symmetry = 0.0
-    for position, slicer in enumerate(QUARTER_ORDER):
-        following = QUARTER_ORDER[(position + 1) % 4]
-        for code in range(SYMMETRY_CODES):
-            difference = wrapped(settled[slicer][QUARTER_CODES + code] - settled[following][code], CLOCK_PERIOD)
-            symmetry = max(symmetry, abs(difference))
+    symmetry = math.nan
+    if symmetry_codes:
+        symmetry = 0.0
+        for position, slicer in enumerate(QUARTER_ORDER):
+            following = QUARTER_ORDER[(position + 1) % 4]
+            for code in range(symmetry_codes):
+                difference = wrapped(settled[slicer][QUARTER_CODES + code] - settled[following][code], CLOCK_PERIOD)
+                symmetry = max(symmetry, abs(difference))
     drift = max(abs(wrapped(swept[slicer][code] - swept[slicer][code - len(repeated)], CLOCK_PERIOD))
                 for slicer in CLOCK_NAMES for code in repeated)
 
@@ -890,8 +921,9 @@ def clock_phases_all(env):
     for slicer in QUARTER_ORDER:
         inform(f"{CLOCK_NAMES[slicer]} phase after clock I (ps): "
                + " ".join(f"{phase * 1e12:.0f}" for phase in phases[slicer]))
-    inform(f"quarter-turn symmetry within {symmetry * 1e12:.1f} ps over {SYMMETRY_CODES} codes a clock; "
-           f"codes 0 and 1 moved {drift * 1e12:.1f} ps between their first and second reading")
+    if symmetry_codes:
+        inform(f"quarter-turn symmetry within {symmetry * 1e12:.1f} ps over {symmetry_codes} codes a clock")
+    inform(f"codes 0 and 1 moved {drift * 1e12:.1f} ps between their first and second reading")
     return reference, phases, symmetry, drift
 
 
@@ -942,11 +974,13 @@ def held_rect_points(env, settled, prefix, rect_tau):
     return points
 
 
-def measure_all(env, vctrl, settled=None, prefix=None):
+def measure_all(env, vctrl, settled=None, prefix=None, informative=True):
     """Every block figure that the link model takes, at vctrl, written to model_parameters.txt.
 
     With the gain-loop search's result and the prefix of its runs, the rectifier's
-    curve is taken from those held runs; otherwise a held sweep of its own gives it."""
+    curve is taken from those held runs; otherwise a held sweep of its own gives it.
+    Without informative, the parts that feed only the blocks bench's prints (the first
+    stage's transfer and the quarter-turn check of the clock sweep) are left out."""
     start_cpu = benchlib.total_cpu_seconds()
     costs = {}
 
@@ -964,9 +998,10 @@ def measure_all(env, vctrl, settled=None, prefix=None):
         rect_points = front.rect_points + timed("rect", rectifier_sweep, env, vctrl, loop.rect_tau)
     rect_points.sort()
     vga_vctrl, vga_gain, noise = timed("small", small_signal, env, vctrl)
-    chain_offset, dac_offset, compression = timed("dc", offsets_and_compression, env, vctrl)
+    chain_offset, dac_offset, compression = timed("dc", offsets_and_compression, env, vctrl, informative)
     slicer = timed("slicer", slicer_measurements, env, front.common_mode)
-    reference, phases, symmetry, drift = timed("clock", clock_phases_all, env)
+    reference, phases, symmetry, drift = timed("clock", clock_phases_all, env,
+                                                  SYMMETRY_CODES if informative else 0)
 
     entries = [
         ("corner", env.corner),
@@ -996,7 +1031,9 @@ def measure_all(env, vctrl, settled=None, prefix=None):
                    slicer_aperture_ps=slicer.aperture * 1e12, trim_step_mv=slicer.trim_offset[16] * 1000,
                    loop_cap_pf=loop.loop_cap * 1e12, rect_tau_ns=loop.rect_tau * 1e9,
                    front_eye_height_mv=front.eye_height * 1000, front_eye_amplitude_mv=front.eye_amplitude * 1000,
-                   pi_symmetry_ps=symmetry * 1e12, pi_start_drift_ps=drift * 1e12)
+                   pi_start_drift_ps=drift * 1e12)
+    if informative:
+        figures["pi_symmetry_ps"] = symmetry * 1e12
     return Blocks(parameters=path, front=front, reference=reference, phases=phases,
                   compression_mvppd=compression, figures=figures)
 
@@ -1040,14 +1077,19 @@ def run(env):
     inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
     blocks = measure_all(env, settled.vctrl, settled, prefix)
 
+    # A logic that never reaches READY is a result, not a crash: jtol then stresses the
+    # link at the codes that the logic left, and the jitter row judges the estimate.
     train = run_model(env, "train", blocks.parameters)
-    if required(train, "ready", "train") != 1:
-        raise BenchError("the model did not reach READY in training")
+    ready = required(train, "ready", "train")
+    if ready != 1:
+        inform(f"the model did not reach READY in training: cal_fail {train.get('cal_fail')}, "
+               f"error code {train.get('error_code')}, state {train.get('state')}")
     jtol = run_model(env, "jtol", blocks.parameters)
 
     print_figure("jtol_log10_ber", required(jtol, "jtol_log10_ber", "jtol"))
     print_figure("jtol_bits", required(jtol, "bits", "jtol"))
     print_figure("agc_settling_us", required(train, "agc_settling_us", "train"))
+    print_figure("model_ready", ready)
     print_figure("ctle1_compression_mvppd", blocks.compression_mvppd)
     print_figure("vctrl_settled_mv", settled.vctrl * 1000)
     print_figure("model_vctrl_mv", required(train, "vctrl_v", "train") * 1000)

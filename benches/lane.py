@@ -26,8 +26,9 @@ MODEL_SHIFT = MODEL_FLIGHT - FLIGHT
 # rect starts at its settled value, dips while the slicer input is still silent and
 # is back within 2 mV of balance about 12 ns after the data arrive, at tt and at
 # ss_hot, far sooner than the small-signal RC that the blocks bench measures
-# (rect_tau, 22.6 ns at tt). Hold is released 32 ns after arrival at every corner.
-HOLD_AFTER_ARRIVAL = 32e-9
+# (rect_tau, 22.6 ns at tt). Hold is released 24 ns after arrival at every corner,
+# twice that recovery.
+HOLD_AFTER_ARRIVAL = 24e-9
 WORD_LATENCY = 8e-9
 COMPARED_WORDS = 16
 WORD_PERIOD = 8 * UI
@@ -351,7 +352,7 @@ def run(env):
     settled, start = loop_start(env)
     mark = part_cpu(costs, "gain-loop search", mark)
 
-    found = blocks.measure_all(env, start.vctrl, settled, AGC_PREFIX)
+    found = blocks.measure_all(env, start.vctrl, settled, AGC_PREFIX, informative=False)
     entries = read_parameters(found.parameters)
     aperture = scalar(entries, "aperture")
     mark = part_cpu(costs, "block measurements", mark)
