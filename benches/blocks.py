@@ -817,10 +817,10 @@ def clock_sweep(env, codes, skipped=()):
     """Rising mid-rail crossings of ck0, ck90, ck180 and ck270 at their slicer pins after the
     bench clock I's rising zero crossing, modulo the clock period, for each code.
 
-    Each code is held CODE_DWELL, and its edge is the one expected between 1.1 and
-    2.1 periods after the change. The edges in the first period can still be those of
-    the last code on their way through the clock driver, and 0.1 period into the next
-    code is too early for that code to arrive."""
+    Each code is held CODE_DWELL, and its edge is the one expected between 1.1 and 2.1
+    periods after the change. Edges in the first period can still carry the last code
+    through the clock driver (up to 0.95 period after the change at ss_hot), while the
+    next code reaches no pin within 0.2 period of its own change at any corner."""
     stop = CLOCK_START + len(codes) * CODE_DWELL + 0.2 * CLOCK_PERIOD
     wave = env.folder / "blocks_clock.dat"
     pins = " ".join(f"v(xclock.{clock})" for clock in CLOCK_NAMES.values())
@@ -855,23 +855,29 @@ def read_clock_sweep(env, wave, codes, skipped, stop):
             continue
         change = CLOCK_START + index * CODE_DWELL
         for slicer, clock in CLOCK_NAMES.items():
-            # A one-code step moves an edge by a few tens of ps, enough to carry it across a
-            # fixed window's end at ss_hot. The window is therefore one period centred on the
-            # edge that the nearest code read so far predicts, so the edge sits half a period
-            # from either end, and the edges of the codes before and after stay outside it.
+            signal = dict(wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2, edge="rise",
+                          period=CLOCK_PERIOD)
             known = readings[slicer]
             if known:
                 nearest = min(known, key=lambda other: (abs(other - code), -other))
                 expected = known[nearest] + (code - nearest) * CLOCK_PERIOD / PI_CODES
-                edge = reference + expected
-                edge += math.ceil((change + 1.1 * CLOCK_PERIOD - edge) / CLOCK_PERIOD) * CLOCK_PERIOD
-                start = edge - CLOCK_PERIOD / 2
             else:
-                start = change + 1.1 * CLOCK_PERIOD
-            figures = measure("phase", wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2,
-                              edge="rise", period=CLOCK_PERIOD, start=start,
-                              stop=min(start + CLOCK_PERIOD, stop - 1e-12))
+                # The first code has been set since the start, so both edges of its dwell are its own.
+                expected = measure("phase", start=change, stop=change + CODE_DWELL,
+                                   **signal)["phase_ps"] * 1e-12 - reference
+
+            # A one-code step moves an edge by 10 to 30 ps, which at ss_hot carried an edge across
+            # the end of a fixed window. The window is therefore one period centred on the edge
+            # that the nearest code read so far predicts, so the edge lies half a period from
+            # either end, and the codes before and after keep their edges outside it.
+            edge = reference + expected
+            edge += math.ceil((change + 1.1 * CLOCK_PERIOD - edge) / CLOCK_PERIOD) * CLOCK_PERIOD
+            start = edge - CLOCK_PERIOD / 2
+            figures = measure("phase", start=start, stop=min(start + CLOCK_PERIOD, stop - 1e-12), **signal)
             phase = (figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD
+            if abs(wrapped(phase - expected, CLOCK_PERIOD)) > CLOCK_PERIOD / 4:
+                raise BenchError(f"{clock} at code {code} lies {(phase - expected) * 1e12:.0f} ps from its "
+                                 f"expected phase")
             known[code] = phase
             phases[slicer].append(phase)
     return reference, phases
