@@ -67,12 +67,6 @@ def trim_bits(value):
     return [1 if value < 0 else 0] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def dac_bits(value):
-    """Sign-magnitude bits dac5..dac0 for a signed value -31..+31."""
-    magnitude = min(abs(value), 31)
-    return [1 if value < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-
-
 # DECK PIECES
 
 def supply_lines():
@@ -498,6 +492,21 @@ Vforce vctrl 0 {vctrl:.6f}
 
 # OFFSETS AND COMPRESSION
 
+def dac_bit_lines(names):
+    """Sign-magnitude DAC controls from the code on node dac_code, each through 1 kohm.
+
+    Every operating point from scratch needed gmin stepping (63 of them took 76 s at
+    ff_cold), so the codes are one DC sweep of dac_code, each point starting from the last."""
+    magnitude = "(abs(v(dac_code)) + 0.5)"
+    lines = ["Vcode dac_code 0 dc 0",
+             f"B{names[0]} {names[0]}_source 0 v = {{vdd}} * u(-0.5 - v(dac_code))"]
+    for name, bit in zip(names[1:], (4, 3, 2, 1, 0)):
+        lines.append(f"B{name} {name}_source 0 v = {{vdd}} * (floor({magnitude} / {2 ** bit}) "
+                     f"- 2 * floor({magnitude} / {2 ** (bit + 1)}))")
+    lines += [f"R{name} {name}_source {name} 1k" for name in names]
+    return "\n".join(lines)
+
+
 def offsets_and_compression(env, vctrl, compression=True):
     """CTLE output offset for every DAC code with cal_en set, then the first stage's DC transfer
     unless compression is false.
@@ -505,21 +514,20 @@ def offsets_and_compression(env, vctrl, compression=True):
     A floating DC source behind the transmitter's 2 x 50 ohm drives the pads. The
     channel's DC resistance is left out, since the transfer is read from the pad."""
     names = ("dac5", "dac4", "dac3", "dac2", "dac1", "dac0")
-    lines = [f"alter vcal_en dc = {env.vdd:.4f}"]
-    for code in range(-31, 32):
-        for name, level in zip(names, dac_bits(code)):
-            lines.append(f"alter v{name} dc = {env.vdd * level:.4f}")
-        lines += ["op", "let offset = v(xfront.ctle_p) - v(xfront.ctle_n)", f'echo "dac_point {code} $&offset"']
+    codes = env.folder / "blocks_dac.dat"
     transfer = env.folder / "blocks_transfer.dat"
+    lines = [f"alter vcal_en dc = {env.vdd:.4f}",
+             "dc vcode -31 31 1",
+             "let offset = v(xfront.ctle_p) - v(xfront.ctle_n)",
+             f"wrdata {codes.name} offset"]
     if compression:
-        lines += [f"alter v{name} dc = 0" for name in names]
-        lines += ["alter vcal_en dc = 0",
+        lines += ["alter vcode dc = 0",
+                  "alter vcal_en dc = 0",
                   "dc vinput -1.6 1.6 0.02",
                   "let pad = v(pad_p) - v(pad_n)",
                   "let stage1 = v(xfront.xctle.mid_p) - v(xfront.xctle.mid_n)",
                   f"wrdata {transfer.name} pad stage1"]
     lines.append("rusage all")
-    dac_sources = "\n".join(control_source(name, 0) for name in names)
     body = f"""
 {supply_lines()}
 {bias_lines()}
@@ -528,20 +536,21 @@ Rinput_p input_p pad_p 50
 Rinput_n input_n pad_n 50
 {control_source("hold", 1)}
 {control_source("cal_en", 0)}
-{dac_sources}
+{dac_bit_lines(names)}
 xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en
 + dac5 dac4 dac3 dac2 dac1 dac0 vctrl slc_p slc_n vdd vss rx_front
 Vforce vctrl 0 {vctrl:.6f}
 {held_slicer_lines()}
 """ + benchlib.control_block(lines)
     deck = benchlib.write_deck(env, "blocks_dc", body, includes=front_includes())
-    log = benchlib.run_ngspice(deck, outputs=[transfer] if compression else [])
+    benchlib.run_ngspice(deck, outputs=[codes, transfer] if compression else [codes])
 
-    points = echoed(log, "dac_point")
-    if [int(point[0]) for point in points] != list(range(-31, 32)):
+    sweep = benchlib.read_wave(codes)
+    if [round(float(code)) for code in sweep["v-sweep"]] != list(range(-31, 32)):
         raise BenchError(f"{deck.name} did not give every DAC code")
-    chain_offset = points[31][1]
-    dac_offset = [point[1] - chain_offset for point in points]
+    points = [float(value) for value in sweep["offset"]]
+    chain_offset = points[31]
+    dac_offset = [point - chain_offset for point in points]
     inform(f"chain offset {chain_offset * 1000:.3f} mV, DAC {dac_offset[0] * 1000:.2f} to "
            f"{dac_offset[-1] * 1000:.2f} mV")
     if not compression:
