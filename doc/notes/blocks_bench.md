@@ -1,6 +1,6 @@
 # Blocks bench notes
 
-The blocks bench measures, at one corner, every block figure that the link model takes, writes them to `model_parameters.txt` in its run folder and runs the model on them (`hibex-model train` and `jtol`). Every measurement runs on the schematic netlists of the leaf cells with their estimated wire loads, behind the 1 ns channel where the input matters. The bench first finds the settled vctrl with the gain-loop bench's held-run search (`agc.settle_vctrl`, four or five held runs) and takes the front end's pulse at that vctrl. `measure_blocks(env, vctrl)` in `benches/blocks.py` does the measuring alone, so the lane can use it too (`measure_all` also returns the front end's delays and the clock phases). `front_end_timing` and `clock_phases` return what the lane's own runs gave before (pad and slicer-input delays and eye centre, ck0's phase against code).
+The blocks bench measures, at one corner, every block figure that the link model takes, writes them to `model_parameters.txt` in its run folder and runs the model on them (`hibex-model train` and `jtol`). Every measurement runs on the schematic netlists of the leaf cells with their estimated wire loads, behind the 1 ns channel where the input matters. The bench first finds the settled vctrl with the gain-loop bench's held-run search (`agc.settle_vctrl`, four or five held runs) and takes the front end's pulse at that vctrl. `measure_blocks(env, vctrl)` in `benches/blocks.py` does the measuring alone, so the lane can use it too (`measure_all` also returns the front end's delays and the clock phases). `front_end_timing` and `clock_phases` return what the lane's own runs gave before (pad and slicer-input delays and eye centre, ck0's phase against code). The lane calls `measure_all` with `informative=False`, which leaves out the two parts that feed only this bench's prints and not the parameter file: the first stage's transfer (`ctle1_compression_mvppd`, DR-15) and codes 16 and 17 of the clock sweep (`pi_symmetry_ps`).
 
 ## Measurements
 
@@ -15,28 +15,28 @@ The blocks bench measures, at one corner, every block figure that the link model
 | `ota_input`, `ota_current` | `blocks_loop` | DC sweep of the loop amplifier's rect input from ref - 0.3 V to ref + 0.3 V in 5 mV steps, its ref from the rectifier, vctrl forced at the settled value, the VGA's control input as its load |
 | `vctrl_range` | `blocks_loop` | DC sweeps of vctrl with rect 0.2 V either side of ref: the farthest vctrl in each direction at which the amplifier still gives a tenth of its current at the settled vctrl |
 | `loop_cap` | `blocks_loop` | imaginary part of the vctrl node's admittance at 1 MHz, hold low |
-| `chain_offset`, `dac_offset` | `blocks_dc` | CTLE output differential with cal_en set, one operating point for each DAC code from -31 to +31 (alter) |
+| `chain_offset`, `dac_offset` | `blocks_dc` | CTLE output differential with cal_en set, one DC sweep of a code source from -31 to +31 whose behavioural sources set the DAC's sign-magnitude controls through 1 kohm |
 | first-stage compression | `blocks_dc` | DC sweep of a floating source behind 2 x 50 ohm at the pads, `hibex-measure compression` of the first stage's output against the pad differential, 1 dB |
 | `slicer_offset`, `trim_offset` | `blocks_slicer_N` | bisection of each trim value's threshold, one slicer a value, inside one ngspice run per group of four slicers (below) |
 | `aperture` | `blocks_slicer_7` | the same bisection on a slicer whose input ramps through zero at 0.25 mV/ps near the clock edge, so the threshold reads the effective sampling instant off the ramp |
 | `sensitivity` | `blocks_sensitivity_N` | clock to q for 1 uV, 100 uV, 1 mV and 10 mV either side of the threshold, q set the other way in the cycle before; the smallest input that reaches q within half a clock period |
-| `phase_d0`, `phase_e0`, `phase_d1`, `phase_e1` | `blocks_clock` | rising mid-rail crossing of ck0, ck90, ck180 and ck270 at their slicer pins after the bench clock I's rising zero crossing, through rx_clock with every load (slicers, divider, deserialisers, logic inputs), codes 0 to 17 and then 0 and 1 again, two clock periods each from 24 ns |
+| `phase_d0`, `phase_e0`, `phase_d1`, `phase_e1` | `blocks_clock` | rising mid-rail crossing of ck0, ck90, ck180 and ck270 at their slicer pins after the bench clock I's rising zero crossing, through rx_clock with every load (slicers, divider, deserialisers, logic inputs), codes 0 to 17 and then 0 and 1 again, two clock periods each from 24 ns, trtol 20 |
 
 The slicer decks drive each slicer through 300 ohm and 5 fF a side from the slicer-input common mode of the front run, and clock it through 50 ohm and 15 fF with 60 ps edges. The nominal slicers are one cell with equal loads, so the four entries of `slicer_offset` are one figure.
 
-Sixteen codes move every interpolator output by a quarter period, so ck90 at code c stands for ck0 at code c + 16, ck180 for ck0 at code c + 32, and so on round the four clocks. The sweep therefore holds codes 0 to 15 and two more, and the bench prints how far ck0 at codes 16 and 17 lies from ck90 at codes 0 and 1 (and likewise for the other clocks) as `pi_symmetry_ps`. Each code's phase is the edge in the period that starts 1.1 periods after the change, since the edges of the first period can still carry the last code through the clock driver. Codes 0 and 1 are read again at the end of the sweep, because the clock driver's bias is still settling at the start, and the bench prints how far they moved as `pi_start_drift_ps`. The sweep does not show whether a code has settled within two periods (DR-20), which is the pi bench's to judge.
+Sixteen codes move every interpolator output by a quarter period, so ck90 at code c stands for ck0 at code c + 16, ck180 for ck0 at code c + 32, and so on round the four clocks. The sweep therefore holds codes 0 to 15 and two more, and the bench prints how far ck0 at codes 16 and 17 lies from ck90 at codes 0 and 1 (and likewise for the other clocks) as `pi_symmetry_ps`. Each code's phase is one edge expected between 1.1 and 2.1 periods after the change, since the edges of the first period can still carry the last code through the clock driver. The window that reads it is one period long and centred on the edge that the nearest code read so far predicts (its phase plus 1/64 of a period a code), so the edge lies about half a period from either end and the edges of the codes before and after stay outside. A fixed window from 1.1 to 2.1 periods failed at ss_hot, where a one-code step carried an edge across its boundary (below). The first code, set since the start, is predicted from both edges of its dwell. A reading more than a quarter period from its prediction stops the bench. Codes 0 and 1 are read again at the end of the sweep, because the clock driver's bias is still settling at the start, and the bench prints how far they moved as `pi_start_drift_ps`. The sweep does not show whether a code has settled within two periods (DR-20), which is the pi bench's to judge.
 
 ## Figures
 
-The figures below come from one run of the blocks bench at each corner (`signoff sim signoff/hibex.toml blocks --corner C`, schematic netlists): tt at commit 14500b9 and ff_cold at f94ceb7, which differ only in the slicer's trim brackets. The ss_hot column is the earlier complete run at commit 82e00f4, whose clock sweep started at 18 ns and read the last 1.05 periods of each dwell (so it has no start-drift figure and its quarter-turn error is the old sweep's), and whose first-stage transfer swept the pads to +-0.3 V. The ss_hot run at f94ceb7 stopped in the clock sweep with no edge in one window, after code 17 jumped back to code 0, which commit 0c95925 fixes. The ss_hot run at 0c95925 then stopped at the bench clock's reference window, whose end lay a rounding step past the waveform's end; the next commit ends that window half a period earlier. Read again with that fix, the same ss_hot waveform still has no ck180 edge in the window of code 9 (1.1 to 2.1 periods after its change): at ss_hot a one-code step can carry the edge across the window's end. The one-period window therefore still fails at ss_hot and needs a window that tolerates an edge on its boundary; no ss_hot run of the present code exists. The error rate and the settling time come from the model on these figures; every other figure comes from the schematic. The error rate is an estimate from Gaussian tails over 2^20 bits, with the 1.5 ps rms random jitter and the measured `noise_rms`, and 0.25 UIpp of sinusoidal jitter at 20 MHz with a 300 ppm offset.
+The figures below come from one run of the blocks bench at each corner (`signoff sim signoff/hibex.toml blocks --corner C`, schematic netlists): tt at commit 14500b9, ff_cold at f94ceb7 and ss_hot at 04183e1. The tt and ff_cold runs differ only in the slicer's trim brackets. The ss_hot run is the first complete one with the present clock sweep (centred windows, trtol 20) and still took the DAC codes as 63 operating points. The tt and ff_cold runs read the phases with the fixed window and the default truncation tolerance. The error rate and the settling time come from the model on these figures; every other figure comes from the schematic. The error rate is an estimate from Gaussian tails over 2^20 bits, with the 1.5 ps rms random jitter and the measured `noise_rms`, and 0.25 UIpp of sinusoidal jitter at 20 MHz with a 300 ppm offset.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| settled vctrl, search / model (mV) | 744.2 / 741.5 | 689.2 / 689.5 | 873.8 / 875.0 |
-| jtol_log10_ber, estimate (model) | -875 | -523 | -825 |
+| settled vctrl, search / model (mV) | 744.2 / 741.5 | 689.2 / 686.8 | 873.8 / 875.0 |
+| jtol_log10_ber, estimate (model) | -875 | -554 | -825 |
 | agc_settling_us (model) | 0.46 | 0.82 | 0.40 |
 | model's PI code after training | 20 | 44 | 56 |
-| first-stage 1 dB compression at the pads (mVppd) | 599 | 627 | 609 |
+| first-stage 1 dB compression at the pads (mVppd) | 599 | 630 | 609 |
 | PRBS7 eye height / amplitude at the slicer input, front run (mV) | 388 / 449 | 334 / 418 | 444 / 516 |
 | single-bit peak / fitted pulse peak (mV) | 232.0 / 225.6 | 217.5 / 209.7 | 261.7 / 258.3 |
 | fitted peak after the bit start (ps) | 2207.0 | 2275.4 | 2158.2 |
@@ -51,41 +51,47 @@ The figures below come from one run of the blocks bench at each corner (`signoff
 | chain offset, cal_en set (mV) | 0.000 | -0.000 | 0.000 |
 | DAC at -31 / +31 (mV) | -48.65 / 48.65 | -52.32 / 52.32 | -45.04 / 45.04 |
 | slicer offset (mV) | -0.06 | -0.02 | -0.10 |
-| trim at +1 / -15 / +15 (mV) | 8.16 / -93.1 / 93.2 | 6.80 / -78.3 / 78.4 | 9.84 / -110.2 / 110.4 |
+| trim at +1 / -15 / +15 (mV) | 8.16 / -93.1 / 93.2 | 6.81 / -78.4 / 78.5 | 9.84 / -110.2 / 110.4 |
 | aperture (ps) | 55.3 | 96.6 | 33.6 |
 | clock to q at 1 uV / 10 mV (ps) | 393 / 335 | 553 / 506 | 320 / 240 |
 | sensitivity (mV) | 0.001 | 0.001 | 0.001 |
-| ck0 phase at code 0 after clock I (ps) | 589 | 744 | 451 |
-| quarter-turn map error / start drift (ps) | 12.4 / 11.7 | 35.7 / nan | 13.2 / 13.3 |
+| ck0 phase at code 0 after clock I (ps) | 589 | 763 | 451 |
+| quarter-turn map error / start drift (ps) | 12.4 / 11.7 | 15.7 / 3.4 | 13.2 / 13.3 |
 
-The quarter-turn map puts the phases of codes 16 to 63 up to about 12 ps (0.02 UI) away from where a direct reading would put them at tt and ff_cold. The rectifier's curve ends at the largest swing of the search's held runs, and the model extrapolates it beyond. The slicer figures are those of the nominal cell. The four offsets are one figure, and the aperture and trim come from a 300 ohm source with the front run's common mode.
+The quarter-turn map puts the phases of codes 16 to 63 up to about 12 ps (0.02 UI) away from where a direct reading would put them at tt and ff_cold, and up to 16 ps at ss_hot. The rectifier's curve ends at the largest swing of the search's held runs, and the model extrapolates it beyond. The slicer figures are those of the nominal cell. The four offsets are one figure, and the aperture and trim come from a 300 ohm source with the front run's common mode.
 
 ## CPU
 
-Seconds of ngspice CPU for each part of the same runs (one thread each). The model's training and jitter run take under 5 s together.
+Seconds of ngspice CPU for each part of the same runs (one thread each). The model's training and jitter run take under 5 s together. The ss_hot run came after the gain-loop search was cut to two held runs.
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gain-loop search (held runs) | 216 | 296 | 252 |
-| loop amplifier, filter and capacitance | 20 | 18 | 18 |
-| pulse and PRBS7 run | 82 | 99 | 90 |
+| gain-loop search (held runs) | 216 | 144 | 252 |
+| loop amplifier, filter and capacitance | 20 | 20 | 18 |
+| pulse and PRBS7 run | 82 | 98 | 90 |
 | VGA gain and noise | 26 | 27 | 29 |
-| DAC codes and first-stage transfer | 118 | 75 | 95 |
-| slicer searches and sensitivity | 96 | 95 | 103 |
-| clock sweep | 477 | 313 | 549 |
-| whole bench | 1035 (17.3 min) | 923 (15.4 min) | 1136 (18.9 min) |
+| DAC codes and first-stage transfer | 118 | 80 | 95 |
+| slicer searches and sensitivity | 96 | 99 | 103 |
+| clock sweep | 477 | 395 | 549 |
+| whole bench | 1035 (17.3 min) | 862 (14.4 min) | 1136 (18.9 min) |
 
-The bench aims at 12 CPU minutes a run, and it takes 17.3 minutes at tt, 15.4 minutes at ss_hot, 18.9 minutes at ff_cold. The clock sweep is the largest part: 74 simulated ns of rx_clock with every load at about 5 s a ns, plus about 116 s of netlist parsing and subcircuit expansion before the analysis starts. The gain-loop search is the next, at five held runs of about 65 s each at tt.
+The bench aims at 12 CPU minutes a run, and it takes 17.3 minutes at tt, 14.4 minutes at ss_hot, 18.9 minutes at ff_cold. The clock sweep is the largest part: 77 simulated ns of rx_clock with every load at about 5 s a ns, plus about 110 s of netlist parsing and subcircuit expansion before the analysis starts. The cuts below were made without changing any load, corner or figure.
+
+- The DAC codes were 63 operating points, and every one of them fell back to dynamic gmin stepping (22626 Newton iterations, 76 s of analysis at ff_cold). One DC sweep of a code source, each point starting from the last, needs gmin stepping once. On the ss_hot run's own deck and vctrl it took 13.5 s in place of 80.5 s with the first-stage transfer left out (16.6 s with it), and the 63 offsets agreed with the operating points to 0.05 uV. The transfer's waveform is the same except for rounding at the zero point, which moved the 1 dB point that `hibex-measure compression` reads from 630.2 to 629.7 mVppd.
+- The clock sweep now runs with trtol 20, as the lane's transistor run does. On the same ss_hot deck it took 5517 accepted time points and 22439 Newton iterations against 5775 (and 600 rejected) and 25275 with the default, so the 20 ps step limit rather than the truncation error sets most of the steps. The analysis took 319 s against 302 s, on a machine that was loaded more heavily during the new run (10.5 ms against 8.8 ms of matrix load an iteration), so the saving does not show in CPU seconds there. The 80 phase readings moved by at most 1.2 ps (0.5 ps typical).
+
+The clock sweep's 24 ns wait for the clock driver's bias and its 20 ps step limit are where most of the remaining time goes, and neither has been changed.
 
 ## Planted fault
 
-`tests/faults/ctle_hp_cap.patch` enters the CTLE's high-pass capacitors, in both stages, as 0.2 x 0.2 um (about 0.2 fF in place of 200 fF). We applied it to a copy of the project taken from commit 82e00f4 of this branch (under `build/fault/ctle_hp_cap`) and ran the blocks bench there at tt with `signoff sim` (schematic):
+`tests/faults/ctle_hp_cap.patch` enters the CTLE's high-pass capacitors, in both stages, as 0.2 x 0.2 um (about 0.2 fF in place of 200 fF). We applied it to a copy of the project taken from commit 3ccd71c of this branch (under `build/fault/ctle_hp_cap`) and ran the blocks bench there at tt with `signoff sim` (schematic):
 
 - the gain-loop search settled at vctrl 985 mV, against 744 mV without the fault, for a 395 mVppd swing;
-- the PRBS7 eye at the slicer input at that vctrl closed to -102 mV (408.9 mVppd amplitude), against +388 mV without the fault;
-- the model's training ended in FAIL with error code 7 (no data) after calibration, so `hibex-model train` exits non-zero, the bench exits non-zero and the jitter-tolerance row (like the settling row) has no value, which fails it.
+- the PRBS7 eye at the slicer input at that vctrl closed to -102 mV (409 mVppd amplitude), against +388 mV without the fault;
+- the model's training ended without READY (error code 7, no data, with cal_fail clear), with the model's vctrl at 1679 mV, the end of the loop's range;
+- `jtol` then ran at the codes that the logic left (PI code 61) and gave jtol_log10_ber = -0.90, so the jitter-tolerance row failed on its figure, while agc_settling_us (0.67) met its row.
 
-Without the fault the same row reads -875 at tt. The fault is therefore caught, but through a bench that cannot finish rather than through an estimated error rate above 1e-12.
+Without the fault the same row reads -875 at tt. `hibex-model train` exits 0 when the logic does not reach READY, so the bench prints both model rows in that case as well, together with `model_ready` (0 here, 1 in the runs above). The lane, which needs trained codes, still stops there.
 
 ## Failures met
 
@@ -109,7 +115,15 @@ With the code sweep starting at 12 ns (as in the lane's own sweep), ck90 at code
 
 ### The first edge after a code change
 
-The first sweeps read each code from the last 1.05 periods of its dwell. The first rising edge after a change can still belong to the last code, on its way through the clock driver: at ss_hot ck0 read 747 then 774 ps at code 1, and 772 then 797 ps at code 2, the first of each pair being the last code's phase. A window that opened just before the end of the first period could hold both edges and average them. The bench now reads the one edge between 1.1 and 2.1 periods after the change.
+The first sweeps read each code from the last 1.05 periods of its dwell. The first rising edge after a change can still belong to the last code, on its way through the clock driver: at ss_hot ck0 read 747 then 774 ps at code 1, and 772 then 797 ps at code 2, the first of each pair being the last code's phase. A window that opened just before the end of the first period could hold both edges and average them. The bench then read the one edge between 1.1 and 2.1 periods after the change.
+
+That fixed window failed in turn at ss_hot. In the clock waveform of the ss_hot run at commit 0c95925 (schematic), ck180's edges at code 9 lay 1.098 and 2.101 periods after the change, so the window held none. The edges of that waveform and of the tt and ff_cold runs at f94ceb7 show how far a change reaches:
+
+- a new code reaches the pins part way 0.8 period after its change at ss_hot and wholly by 0.95 period, and at ff_cold it is part way there from about 0.45 period, so an edge in the first period can carry the last code;
+- no pin shows the next code within 0.2 period of its change at any of the three corners (the edges there lie within 4 ps of the edge a period before);
+- a one-code step moves an edge by 10 to 30 ps, and at ss_hot ck180's edges drift from 0.95 to 1.2 periods after the change over codes 0 to 17.
+
+The window is now centred on the predicted edge. Re-read that way, the same waveform gives ck180 345 ps at code 9 (the edge 2.101 periods after the change), and every other reading is the one that the fixed window gave.
 
 ### A held sweep of the rectifier was too dear
 
