@@ -28,20 +28,20 @@ Sixteen codes move every interpolator output by a quarter period, so ck90 at cod
 
 ## Figures
 
-The figures below come from one run of the blocks bench at each corner (`signoff sim signoff/hibex.toml blocks --corner C`, schematic netlists): tt at commit 14500b9, ff_cold at f94ceb7 and ss_hot at 04183e1. The tt and ff_cold runs differ only in the slicer's trim brackets. The ss_hot run is the first complete one with the present clock sweep (centred windows, trtol 20) and still took the DAC codes as 63 operating points. The tt and ff_cold runs read the phases with the fixed window and the default truncation tolerance. The error rate and the settling time come from the model on these figures; every other figure comes from the schematic. The error rate is an estimate from Gaussian tails over 2^20 bits, with the 1.5 ps rms random jitter and the measured `noise_rms`, and 0.25 UIpp of sinusoidal jitter at 20 MHz with a 300 ppm offset.
+The figures below come from one run of the blocks bench at each corner (`signoff sim signoff/hibex.toml blocks --corner C`, schematic netlists): tt and ss_hot at commit 6ae5a42, ff_cold at f94ceb7. The ff_cold run read the phases with a fixed window and the default truncation tolerance, and took the DAC codes as 63 operating points. A run at ss_hot at 04183e1, which still took those operating points, gave the same figures except the first-stage compression in parentheses (below). The error rate and the settling time come from the model on these figures; every other figure comes from the schematic. The error rate is an estimate from Gaussian tails over 2^20 bits, with the 1.5 ps rms random jitter and the measured `noise_rms`, and 0.25 UIpp of sinusoidal jitter at 20 MHz with a 300 ppm offset.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| settled vctrl, search / model (mV) | 744.2 / 741.5 | 689.2 / 686.8 | 873.8 / 875.0 |
-| jtol_log10_ber, estimate (model) | -875 | -554 | -825 |
-| agc_settling_us (model) | 0.46 | 0.82 | 0.40 |
+| settled vctrl, search / model (mV) | 744.4 / 738.1 | 689.2 / 686.8 | 873.8 / 875.0 |
+| jtol_log10_ber, estimate (model) | -843 | -554 | -825 |
+| agc_settling_us (model) | 0.44 | 0.82 | 0.40 |
 | model's PI code after training | 20 | 44 | 56 |
-| first-stage 1 dB compression at the pads (mVppd) | 599 | 630 | 609 |
-| PRBS7 eye height / amplitude at the slicer input, front run (mV) | 388 / 449 | 334 / 418 | 444 / 516 |
-| single-bit peak / fitted pulse peak (mV) | 232.0 / 225.6 | 217.5 / 209.7 | 261.7 / 258.3 |
+| first-stage 1 dB compression at the pads (mVppd) | 599 | 630 (629.7) | 609 |
+| PRBS7 eye height / amplitude at the slicer input, front run (mV) | 389 / 449 | 334 / 418 | 444 / 516 |
+| single-bit peak / fitted pulse peak (mV) | 232.3 / 225.8 | 217.5 / 209.7 | 261.7 / 258.3 |
 | fitted peak after the bit start (ps) | 2207.0 | 2275.4 | 2158.2 |
-| pulse fit residual (mV rms) | 4.42 | 5.38 | 3.17 |
-| pad / slicer-input delay / eye centre (ps) | 2188.0 / 2198.2 / 2178.7 | 2189.3 / 2264.6 / 2254.9 | 2186.7 / 2157.9 / 2157.9 |
+| pulse fit residual (mV rms) | 4.43 | 5.38 | 3.17 |
+| pad / slicer-input delay / eye centre (ps) | 2188.0 / 2198.3 / 2178.7 | 2189.3 / 2264.6 / 2254.9 | 2186.7 / 2157.9 / 2157.9 |
 | VGA gain at 0.3 / 1.5 V, 400 MHz (dB) | -11.54 / 16.27 | -8.96 / 14.55 | -11.24 / 16.57 |
 | noise at the slicer input (mV rms) | 2.18 | 2.09 | 2.42 |
 | rectifier filter (ns) | 22.6 | 30.7 | 16.7 |
@@ -51,12 +51,12 @@ The figures below come from one run of the blocks bench at each corner (`signoff
 | chain offset, cal_en set (mV) | 0.000 | -0.000 | 0.000 |
 | DAC at -31 / +31 (mV) | -48.65 / 48.65 | -52.32 / 52.32 | -45.04 / 45.04 |
 | slicer offset (mV) | -0.06 | -0.02 | -0.10 |
-| trim at +1 / -15 / +15 (mV) | 8.16 / -93.1 / 93.2 | 6.81 / -78.4 / 78.5 | 9.84 / -110.2 / 110.4 |
+| trim at +1 / -15 / +15 (mV) | 8.16 / -93.2 / 93.3 | 6.81 / -78.4 / 78.5 | 9.84 / -110.2 / 110.4 |
 | aperture (ps) | 55.3 | 96.6 | 33.6 |
-| clock to q at 1 uV / 10 mV (ps) | 393 / 335 | 553 / 506 | 320 / 240 |
+| clock to q at 1 uV / 10 mV (ps) | 394 / 335 | 553 / 506 | 320 / 240 |
 | sensitivity (mV) | 0.001 | 0.001 | 0.001 |
-| ck0 phase at code 0 after clock I (ps) | 589 | 763 | 451 |
-| quarter-turn map error / start drift (ps) | 12.4 / 11.7 | 15.7 / 3.4 | 13.2 / 13.3 |
+| ck0 phase at code 0 after clock I (ps) | 587 | 763 | 451 |
+| quarter-turn map error / start drift (ps) | 7.4 / 6.9 | 15.7 / 3.4 | 13.2 / 13.3 |
 
 The quarter-turn map puts the phases of codes 16 to 63 up to about 12 ps (0.02 UI) away from where a direct reading would put them at tt and ff_cold, and up to 16 ps at ss_hot. The rectifier's curve ends at the largest swing of the search's held runs, and the model extrapolates it beyond. The slicer figures are those of the nominal cell. The four offsets are one figure, and the aperture and trim come from a 300 ohm source with the front run's common mode.
 
@@ -64,21 +64,21 @@ The quarter-turn map puts the phases of codes 16 to 63 up to about 12 ps (0.02 U
 
 Seconds of ngspice CPU for each part of the same runs (one thread each). The model's training and jitter run take under 5 s together. The ss_hot run came after the gain-loop search was cut to two held runs.
 
-| Part | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| gain-loop search (held runs) | 216 | 144 | 252 |
-| loop amplifier, filter and capacitance | 20 | 20 | 18 |
-| pulse and PRBS7 run | 82 | 98 | 90 |
-| VGA gain and noise | 26 | 27 | 29 |
-| DAC codes and first-stage transfer | 118 | 80 | 95 |
-| slicer searches and sensitivity | 96 | 99 | 103 |
-| clock sweep | 477 | 395 | 549 |
-| whole bench | 1035 (17.3 min) | 862 (14.4 min) | 1136 (18.9 min) |
+| Part | tt, 14500b9 | tt, 6ae5a42 | ss_hot, 04183e1 | ss_hot, 6ae5a42 | ff_cold, f94ceb7 |
+|---|---|---|---|---|---|
+| gain-loop search (held runs) | 216 | 141 | 144 | 149 | 252 |
+| loop amplifier, filter and capacitance | 20 | 24 | 20 | 21 | 18 |
+| pulse and PRBS7 run | 82 | 110 | 98 | 106 | 90 |
+| VGA gain and noise | 26 | 40 | 27 | 31 | 29 |
+| DAC codes and first-stage transfer | 118 | 27 | 80 | 18 | 95 |
+| slicer searches and sensitivity | 96 | 107 | 99 | 114 | 103 |
+| clock sweep | 477 | 428 | 395 | 378 | 549 |
+| whole bench | 1035 (17.3 min) | 876 (14.6 min) | 862 (14.4 min) | 818 (13.6 min) | 1136 (18.9 min) |
 
-The bench aims at 12 CPU minutes a run, and it takes 17.3 minutes at tt, 14.4 minutes at ss_hot, 18.9 minutes at ff_cold. The clock sweep is the largest part: 77 simulated ns of rx_clock with every load at about 5 s a ns, plus about 110 s of netlist parsing and subcircuit expansion before the analysis starts. The cuts below were made without changing any load, corner or figure.
+The runs at 6ae5a42 shared the machine with other simulations, and the parts that did not change (pulse run, VGA and noise, slicers) cost 5 to 50 % more CPU there than before. The bench aims at 12 CPU minutes a run and still takes 14.6 minutes at tt and 13.6 minutes at ss_hot. The clock sweep is the largest part: 77 simulated ns of rx_clock with every load at about 5 s a ns, plus about 110 s of netlist parsing and subcircuit expansion before the analysis starts. The cuts below were made without changing any load, corner or figure.
 
 - The DAC codes were 63 operating points, and every one of them fell back to dynamic gmin stepping (22626 Newton iterations, 76 s of analysis at ff_cold). One DC sweep of a code source, each point starting from the last, needs gmin stepping once. On the ss_hot run's own deck and vctrl it took 13.5 s in place of 80.5 s with the first-stage transfer left out (16.6 s with it), and the 63 offsets agreed with the operating points to 0.05 uV. The transfer's waveform is the same except for rounding at the zero point, which moved the 1 dB point that `hibex-measure compression` reads from 630.2 to 629.7 mVppd.
-- The clock sweep now runs with trtol 20, as the lane's transistor run does. On the same ss_hot deck it took 5517 accepted time points and 22439 Newton iterations against 5775 (and 600 rejected) and 25275 with the default, so the 20 ps step limit rather than the truncation error sets most of the steps. The analysis took 319 s against 302 s, on a machine that was loaded more heavily during the new run (10.5 ms against 8.8 ms of matrix load an iteration), so the saving does not show in CPU seconds there. The 80 phase readings moved by at most 1.2 ps (0.5 ps typical).
+- The clock sweep now runs with trtol 20, as the lane's transistor run does. On the same ss_hot deck it took 5517 accepted time points and 22439 Newton iterations against 5775 (and 600 rejected) and 25275 with the default, so the 20 ps step limit rather than the truncation error sets most of the steps. The analysis took 319 s and, in a second run, 305 s against 302 s, on a machine that was loaded more heavily during the new runs (10.5 ms against 8.8 ms of matrix load an iteration), so the saving does not show in CPU seconds there. At ff_cold, where the default tolerance rejected 1334 steps, the lane's sweep of 19 dwells took 28186 iterations and 378 s of analysis against 36878 and 490 s for 20 dwells before, and at tt the 21 dwells took 26461 iterations and 363 s against 30304 and 423 s for 20 dwells at 14500b9. The 80 phase readings moved by at most 1.2 ps (0.5 ps typical).
 
 The clock sweep's 24 ns wait for the clock driver's bias and its 20 ps step limit are where most of the remaining time goes, and neither has been changed.
 
