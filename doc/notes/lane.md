@@ -7,7 +7,7 @@ The lane runs the whole slice on transistors behind the channel at the codes tha
 | transmitter's first bit | 2 ns |
 | data at the slicer input | pulse peak less half a UI, about 3.9 ns at tt |
 | div_rst falls | 3/8 of a clock period after the first ck0 rising edge after 12 ns |
-| hold released | 32 ns after the data reach the slicer input |
+| hold released | 24 ns after the data reach the slicer input |
 | bits compared from | release plus 8 ns of word latency |
 | end | 16.5 words later, so at least 128 bits are compared |
 
@@ -15,19 +15,19 @@ The channel carries a 1 ns flight. The other 70 ns of the cable are exactly 56 c
 
 ## Results
 
-Lane runs on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner CORNER`), at the trained codes. The model's figures come from `hibex-model eye` on the parameter file that the same run measured, with noise and jitter off. The ss_hot run used the blocks bench as it was before its clock phases were read later after each code change and before its compression sweep was widened. A first ff_cold run stopped in that compression sweep, and the lane failed with it.
+Lane runs on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner CORNER`), at the trained codes. The model's figures come from `hibex-model eye` on the parameter file that the same run measured, with noise and jitter off. The ss_hot run used the blocks bench as it was before its clock phases were read later after each code change and before its compression sweep was widened. A first ff_cold run stopped in that compression sweep, and the lane failed with it. The ff_cold column is the run at commit 04183e1, with the hold of 24 ns, the centred phase windows and trtol 20 in the clock sweep, and the block measurements without their informative parts (below). It still took the DAC codes as 63 operating points. The tt and ss_hot runs held 32 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | PI code, DAC code, trims | 20, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | 56, 0, 0 0 0 0 |
-| bit errors (bits compared), edge errors | 0 (128), 0 | 0 (136), 0 | 0 (136), 0 |
-| eye height at the code and one step either side (mV) | 384.6, 389.9, 376.9 | 326.4, 336.0, 313.5 | 436.4, 430.1, 438.4 |
-| model eye height, same instants (mV) | 383.0, 388.7, 375.4 | 326.9, 336.1, 315.4 | 447.9, 442.1, 441.4 |
-| eye height error, worst of three (%) | 0.4 | 0.6 | 2.8 |
-| sampling margin, lane and model (ps) | 257.9, 269.1 | 227.7, 234.4 | 259.3, 262.4 |
-| sampling margin error (%) | 4.4 | 2.9 | 1.2 |
-| model's worst-case eye from its pulse (mV) | 342.7 | 297.2 | 373.4 |
-| vctrl release step, drift over the compared bits (mV) | +0.11, -1.75 | +0.06, -0.20 | +0.14, -3.55 |
+| bit errors (bits compared), edge errors | 0 (128), 0 | 0 (136), 0 | 0 (128), 0 |
+| eye height at the code and one step either side (mV) | 384.6, 389.9, 376.9 | 326.4, 336.0, 313.5 | 436.8, 430.5, 438.8 |
+| model eye height, same instants (mV) | 383.0, 388.7, 375.4 | 326.9, 336.1, 315.4 | 435.2, 429.7, 428.8 |
+| eye height error, worst of three (%) | 0.4 | 0.6 | 2.3 |
+| sampling margin, lane and model (ps) | 257.9, 269.1 | 227.7, 234.4 | 259.4, 262.2 |
+| sampling margin error (%) | 4.4 | 2.9 | 1.1 |
+| model's worst-case eye from its pulse (mV) | 342.7 | 297.2 | 362.8 |
+| vctrl release step, drift over the compared bits (mV) | +0.11, -1.75 | +0.06, -0.20 | +0.24, -2.75 |
 | energy (pJ/bit) | 20.3 | 17.1 | 23.9 |
 | mean pad voltage, first PRBS7 period (mV) | 1.29 | 1.41 | 1.18 |
 
@@ -35,17 +35,19 @@ The CPU of each part of the same runs, in seconds:
 
 | Part | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gain-loop search (agc bench's held runs) | 303 | 263 | 252 |
-| block measurements for the model | 827 | 621 | 900 |
+| gain-loop search (agc bench's held runs) | 303 | 263 | 271 |
+| block measurements for the model | 827 | 621 | 805 |
 | training and the model's eye | 1 | 1 | 1 |
-| transistor run (126 ns) | 808 | 737 | 1018 |
-| whole lane | 1940 | 1623 | 2172 |
+| transistor run (126 ns at tt and ss_hot) | 808 | 737 | 1033 (118 ns) |
+| whole lane | 1940 | 1623 | 2112 |
 
-The lane is over its budget of 22 CPU minutes at every corner, and over the 25-minute limit at tt (32 minutes) and ff_cold (36 minutes). The transistor run is already as short as the hold, the word latency and 128 compared bits allow, so the rest has to come from the block measurements (the clock sweep alone was 389 s at tt before its sweep was lengthened) and the gain-loop search.
+The lane is over its budget of 22 CPU minutes and its limit of 25 minutes at every corner (35 minutes at ff_cold). The ff_cold run shared the machine with other simulations, and its transistor run cost 1033 s for 118 ns (956 s of analysis, 118 s of expansion, 41 s of parsing) against 1018 s for 126 ns before, so the 8 ns that the shorter hold removes do not show in its CPU.
+
+The lane calls the block measurements with `informative=False`, which leaves out the first stage's transfer and codes 16 and 17 of the clock sweep, since they feed only the blocks bench's prints. At ff_cold the clock sweep came down from 560 to 451 s with that and trtol 20, while the transfer was only about 6 s of the 86 s that the DAC codes cost as operating points. The DC sweep of the DAC codes that followed (blocks bench notes) takes that part to 13 to 27 s, so the block measurements should come to about 730 s at ff_cold. The rest lies in the transistor run, which is as short as the hold, the word latency and 128 compared bits allow, and in the clock sweep.
 
 ## Loop released out of equilibrium
 
-The first lane started vctrl alone from the search and let the rectifier start at its no-signal balance with hold released 20 ns after the data arrived. At tt vctrl stepped from 838 to 845 mV at release and then drifted by 27 to 43 mV over the compared bits, about 0.9 dB of gain. The deck now sets the initial conditions of vctrl, rect and ref to the search's settled values, and the loop amplifier's follower keeps its held output at vctrl. The data reach the slicer input while the loop is held. With the 1 ns flight the rectifier sees only about 4 ns of silence before the first bit, so rect dips by about 20 mV and is back within 2 mV of balance about 12 ns after the data arrive, at tt and at ss_hot. That is far sooner than the small-signal RC that the blocks bench measures (`rect_tau`, 22.6 ns at tt). Before the follower was merged, release stepped vctrl by +1.2 mV at tt (lane run at PI code 20, hold 24 ns after arrival). With the follower and a hold of 32 ns the step is +0.11 mV at tt and +0.06 mV at ss_hot.
+The first lane started vctrl alone from the search and let the rectifier start at its no-signal balance with hold released 20 ns after the data arrived. At tt vctrl stepped from 838 to 845 mV at release and then drifted by 27 to 43 mV over the compared bits, about 0.9 dB of gain. The deck now sets the initial conditions of vctrl, rect and ref to the search's settled values, and the loop amplifier's follower keeps its held output at vctrl. The data reach the slicer input while the loop is held. With the 1 ns flight the rectifier sees only about 4 ns of silence before the first bit, so rect dips by about 20 mV and is back within 2 mV of balance about 12 ns after the data arrive, at tt and at ss_hot. That is far sooner than the small-signal RC that the blocks bench measures (`rect_tau`, 22.6 ns at tt). Before the follower was merged, release stepped vctrl by +1.2 mV at tt (lane run at PI code 20, hold 24 ns after arrival). With the follower and a hold of 32 ns the step was +0.11 mV at tt and +0.06 mV at ss_hot. The hold is now 24 ns, twice the rectifier's recovery, which takes 8 ns off the transistor run. With it the ff_cold run gives a release step of +0.24 mV and a drift of -2.75 mV over the compared bits (rect - ref 1.17 mV just before release), within the rows' 1 mV and 10 mV. The 24 ns hold has not been run at tt or ss_hot.
 
 ## Pulse peak is not the eye centre
 
