@@ -27,8 +27,7 @@ The figures below come from those records (schematic, commit 442c101, whose cell
 | ff_rc_high_150 | 806.2 | 459.7 | +0.22 | 1.18 | 1340 / 65 / 62 / 1400 | 519 to 1626 | 13.6 / 7.4 | 764.8 |
 
 
-Every crossing meets swing_hold and agc_restoring, and the loop amplifier's range holds more than 3 dB of gain beyond the settled point at both ends, with one exception. At ff with 1.71 V and 150 C the top of the range gives 2.9 dB. The loop settles at 0.96 V there, and the loop amplifier reaches only 1.45 V, since at 1.71 V and 150 C it stops 0.12 V under its 11/12 tap. The same crossing puts the crossover at 0.49 MHz, just under the planned 0.5 MHz, and holds the swing 1.13 dB under tt, of which 0.45 dB is the replica's ratio of the lower supply. The three cold crossings cross over between 2.8 and 4.0 MHz, like tt and ss_hot at -40 C.
- The six runs took 5121 s of ngspice CPU. The record of ff with 1.71 V and 150 C is from its second run, which gave the same figures as the first. The target was remade because its measure prerequisite was phony, and it is now order-only.
+Every crossing meets swing_hold and agc_restoring, and the loop amplifier's range holds more than 3 dB of gain beyond the settled point at both ends, with one exception. At ff with 1.71 V and 150 C the top of the range gives 2.9 dB. The loop settles at 0.96 V there, and the loop amplifier reaches only 1.45 V, since at 1.71 V and 150 C it stops 0.12 V under its 11/12 tap. The same crossing puts the crossover at 0.49 MHz, just under the planned 0.5 MHz, and holds the swing 1.13 dB under tt, of which 0.45 dB is the replica's ratio of the lower supply. The three cold crossings cross over between 2.8 and 4.0 MHz, like tt and ss_hot at -40 C. The six runs took 5121 s of ngspice CPU. The record of ff with 1.71 V and 150 C is from its second run, which gave the same figures as the first. The target was remade because its measure prerequisite was phony, and it is now order-only.
 
 What still fails:
 - ff, 1.71 V, 150 C: 2.9 dB of gain range above the settled point, against 3 dB. A higher clamp tap or an output stage that reaches closer to vdd at 1.71 V would let the loop amplifier use more of the VGA's range. We have not run it.
