@@ -270,11 +270,14 @@ def train(env, parameters):
 
 
 def model_eye(env, parameters, codes, start, stop):
-    """The model's slicer input and ck0 over the lane's window, in the lane's time."""
+    """The model's slicer input and ck0 over the lane's window, in the lane's time.
+
+    The waveform starts a UI early, since a window that opens on its first sample
+    can fall outside it by the rounding of the printed times."""
     wave = env.folder / "model_eye.dat"
     trims = ",".join(str(codes.trims[slicer]) for slicer in SLICERS)
     blocks.run_model(env, "eye", parameters, "--pi-code", codes.pi, "--dac", codes.dac, "--trims", trims,
-                     "--vctrl", f"{codes.vctrl:.6f}", "--start", f"{start + MODEL_SHIFT:.6e}",
+                     "--vctrl", f"{codes.vctrl:.6f}", "--start", f"{start - UI + MODEL_SHIFT:.6e}",
                      "--stop", f"{stop + UI + MODEL_SHIFT:.6e}", "--wave", wave.name)
     if not wave.is_file():
         raise BenchError("hibex-model eye wrote no waveform")
