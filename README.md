@@ -1,38 +1,48 @@
 # Hibex
 
-Hibex is a 1.6 Gb/s NRZ receiver slice on SKY130 for a vehicle camera or sensor hub that takes data over an in-vehicle harness. It runs from 1.71 to 1.89 V over -40 to 150 °C junction and turns the signal at its pads into 8 data and 8 edge bits at 200 MHz. Its point is the gain loop: the slicer-input swing is held by an analog loop whatever the temperature, so the slicers see the same eye from a cold start to a hot engine bay.
+Hibex is a 1.6 Gb/s NRZ receiver slice on SKY130 for a vehicle camera or sensor hub that takes data over an in-vehicle harness. It runs from 1.71 to 1.89 V over -40 to 150 °C junction and turns the signal at its pads into 16-bit data and edge words on a 100 MHz word clock. Its point is the gain loop: the slicer-input swing is held by an analog loop whatever the temperature, so the slicers see the same eye from a cold start to a hot engine bay.
 
 ## Block diagram
 
 ```
-pad_p/n -> rx_pad -> termination -> ctle (2 stages, cal_en isolates) -> vga -------------> 4 x slicer -> 4 x deser -> dword[7:0], eword[7:0], clk_div4
-                                                                         \-> rectifier -> loop_amp -> vctrl -> vga
+pad_p/n -> rx_pad -> termination -> ctle (2 stages, cal_en isolates) -> + offset_dac -> vga ---> 4 x slicer -> 4 x deser -> dword[7:0], eword[7:0], clk_div4 -> logic
+                                                                                         \-> rectifier -> loop_amp -> vctrl -> vga
 clk_i/q -> clock_rx -> phase_interp (6-bit Gray) -> clock_driver -> ck0/90/180/270 -> slicers, deser, divider
 iref    -> bias -> every analog block
+logic (rtl/): deser_8to16, sequencer, offset_cal, cdr, prbs_check, registers -> pi_gray, offset_dac, trims, hold, cal_en
 ```
 
-Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason for each size beside its device. `analog/rx_slice.sp` holds the two levels above them (`rx_front`, pad to slicer inputs, and `rx_slice`, the whole slice) with the estimated wire load of every net between cells.
+Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason for each size beside its device. `analog/rx_slice.sp` holds the two levels above them (`rx_front`, pad to slicer inputs, and `rx_slice`, the whole slice) with the estimated wire load of every net between cells. The logic is synthesisable SystemVerilog in `rtl/` (ports, registers, states and error codes in `rtl/README.md`). The link model in `model/` is a bit-by-bit C++ simulator built around the Verilated logic; it takes every analog figure from block measurements at its corner.
 
 ## Results
 
-Every figure below comes from one sign-off run of `make check` (32 minutes on 8 cores; one lane run at tt takes 28 CPU minutes, one agc run at tt 6.5) on the schematic netlists of the leaf cells (no layout is extracted yet). The lane compares bits after the gain loop is freed; a short run proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from the sign-off run of `make check` on a clean clone (`.ci/run`, 8 cores) named beside it, on the schematic netlists of the leaf cells (no layout is extracted yet). The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (168) | 0 (168) | 0 (168) | lane, schematic |
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | lane, schematic |
 | edge bits against the data | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input, code and one step either side (mV) | at least 80 at ss_hot | 393, 399, 403 | 337, 347, 352 | 428, 429, 431 | lane, schematic |
-| energy per bit (pJ) | at most 35 at tt | 20.1 | 16.9 | 23.7 | lane, schematic |
+| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 385, 390, 377 | 326, 336, 313 | 437, 431, 439 | lane, schematic |
+| trained PI code, DAC code, trims | | 20, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | 56, 0, 0 0 0 0 | lane, model |
+| model eye height against the lane, worst of three (%) | at most 20 | 1.9 | 0.6 | 2.3 | lane, model and schematic |
+| model sampling margin against the lane (%) | at most 20 | 4.1 | 6.3 | 1.1 | lane, model and schematic |
+| sampling margin, lane and model (ps) | | 258, 269 | 227, 241 | 259, 262 | lane |
+| vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.39 | +0.09, -0.04 | +0.24, -2.75 | lane, schematic |
+| energy per bit (pJ) | at most 35 at tt | 20.3 | 17.2 | 23.9 | lane, schematic |
 | mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, schematic |
-| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.43 / 0 / -0.27 | +0.36 / -0.42 / -0.52 | +0.99 / +0.35 / -1.11 | agc, schematic |
-| loop amplifier's current toward the settled vctrl, worst of four points (nA) | at least 1 | 72 / 25 / 3.8 | 312 / 196 / 107 | 77 / 48 / **-5.0** | agc, schematic |
-| loop bandwidth at -40 / 27 / 150 °C (MHz) | printed | 2.2 / 1.6 / 0.68 | 3.1 / 2.3 / 1.2 | 1.2 / 0.79 / 0.31 | agc, schematic |
+| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -843 | -554 | -825 | blocks, model |
+| gain-loop settling from power-up (us, stretch) | at most 2 | 0.44 | 0.82 | 0.40 | blocks, model |
+| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.46 / 0 / -0.23 | -0.03 / -0.47 / -0.62 | +1.19 / +0.48 / -0.08 | agc, schematic |
+| loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 139 / 127 / 58 | 241 / 204 / 99 | 60 / 57 / 30 | agc, schematic |
+| VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.9 / 6.7 | 14.7 / 9.0 | 6.8 / 3.1 | agc, schematic |
+| loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.58 | 1.66 / 1.11 / 0.52 | agc, schematic |
+| logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
 
-The restoring-current row fails at ff and 150 °C: the loop settles at vctrl = 1.275 V, 25 mV under the top of the VGA's range, and with vctrl forced to 1.3 V the loop amplifier pulls it further up. It stays on the pending list. The link model, the logic, the slicer mismatch, pad and interpolator benches and the CTLE layout are not built yet, so their rows are open too (`signoff/pending`).
+Runs: tt and ss_hot of the lane, blocks and logic come from `.ci/run` on commit 76ddde7; the agc figures from `.ci/run` on commit 14908c8, whose agc bench and cells are the same. The ff_cold lane (commit 04183e1) and the ff_cold blocks figures (commit f94ceb7) come from `signoff sim` runs of the same benches, because that CI run was still in its ff_cold runs and faults when these figures were written. The lane runs each cost 26 to 35 CPU minutes, over the 25-minute limit of a bench run, and the blocks and agc runs are over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The slicer mismatch, pad and interpolator benches, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
 
 ## Use
 
-Set-up and the main job, the lane at the typical corner on transistors:
+Set-up and the main job, the lane at the typical corner on transistors, trained by the logic on the link model:
 
     make lane
 
@@ -40,33 +50,38 @@ Tests, the whole sign-off and the pending list:
 
     make check
 
-`make check` builds the C++ measurements from source, runs their unit tests and the channel test, prints `signoff/pending` and runs `signoff run signoff/hibex.toml` whole.
+Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest). `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, prints `signoff/pending` and runs `signoff run signoff/hibex.toml` whole. `.ci/run` calls it and prints its wall and CPU time last.
+
+Outside CI, `make crossed-agc` runs the gain-loop bench at six crossings of process, supply, temperature and passives and records them in `runs/crossed_agc/`; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of `signoff/hibex.toml` at the corners of `signoff/hibex.limits.toml` (tt; ss at 1.71 V and 150 °C; ff at 1.89 V and -40 °C, with the gain loop also at -40, 27 and 150 °C) and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row is on `signoff/pending`, which lists each unmet row with its reason and every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of `signoff/hibex.toml` at the corners of `signoff/hibex.limits.toml` (tt; ss at 1.71 V and 150 °C; ff at 1.89 V and -40 °C, with the gain loop also at -40, 27 and 150 °C) and judges each figure against the specification's limits, and it plants each `[[fault]]` in a copy of the project and checks that a row then fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row is on `signoff/pending`, which lists each unmet row with its reason and every part of the specification that is not built yet. `signoff/ctle.limits.toml` is the locked row of the drawn CTLE, for the configuration that comes with its layout.
 
 ## Benches
 
-One script, `benches/hibex_bench.py`, runs every bench as a command bench of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+One script, `benches/hibex_bench.py`, runs every bench as a command bench of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are exactly 56 clock periods, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `agc` | pad to slicer inputs on PRBS7 (channel with a 1 ns flight), slicers clocked by the bench; a secant search of held runs with vctrl forced, for the point where the loop amplifier's mean current is zero; the same search at tt, 27 °C and 1.8 V with typical sections as the reference | `vctrl_settled_mv`, `swing_mvppd`, `replica_input_mv`, `loop_bandwidth_mhz`, `swing_deviation_db`, `reference_vdd_v`, `restoring_current_na` (four points) |
-| `lane` | the whole slice behind the 15 m channel with its 71 ns flight, PRBS7 at 1.6 Gb/s, vctrl started from the agc search at the same corner, the loop held until 20 ns after the data reaches the slicer input | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (at the code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_drift_mv`, `sampling_offset_ps`, `sampling_margin_ps` |
+| `agc` | pad to slicer inputs on PRBS7, slicers on the VGA with their clocks held; a DC survey of the front end seeds held runs in pairs 20 mV either side of a centre, with vctrl forced, for the point where the loop amplifier's mean current is zero; held runs at both ends of the loop amplifier's reach and 20 mV either side of the settled point; an AC run with the loop broken; the same search at tt, 27 °C and 1.8 V with typical sections as the reference | `vctrl_settled_mv`, `swing_mvppd`, `swing_deviation_db`, `loop_bandwidth_mhz`, `restoring_current_na` (four points), `gain_margin_low_db`, `gain_margin_high_db`, `reference_vdd_v` |
+| `blocks` | the gain-loop search, then every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
+| `lane` | the gain-loop search and the block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
+| `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 
-Until the logic and the link model exist, the lane does not train. It takes its interpolator code from block measurements at its corner: the eye centre at the slicer input from a short pulse-and-PRBS7 run of the front end, against the phase of ck0 at the slicer clock pin for codes 0 to 31 from a transient of the clock path with its real loads. It runs every slicer at trim code 0, the code of the nominal slicer, since these runs carry no mismatch. The lane also times the release of div_rst from the bench, 3/8 of a clock period after a ck0 edge, because the deserialisers start in phase order only within that window.
-
-Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`, `pad_rl.sp`) are plain ngspice decks used while designing; they are not sign-off benches yet.
+The lane still times the release of div_rst from the bench, 3/8 of a clock period after a ck0 edge, because the deserialisers start in phase order only within that window. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`, `pad_rl.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| analog/ | leaf cells, one a file, and `rx_slice.sp` |
+| analog/ | leaf cells, one a file, `rx_slice.sp`, and the interpolator's netlist generator |
 | benches/ | channel, bench sources, the bench script and block decks |
+| rtl/ | the logic, one module a file |
+| model/ | the link model and its tests |
 | measure/ | C++ measurements and their tests |
-| tests/ | channel test; own inputs in `cases/`, outside files in `fixtures/`, planted faults in `faults/` |
+| tests/ | channel test, logic tests, own inputs in `cases/`, outside files in `fixtures/`, planted faults in `faults/` |
+| runs/ | recorded runs outside CI, each with the command that made it |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review, design notes and plots |
-| rtl/, model/, layout/, flow/ | logic, link model, CTLE layout and the logic's flow, not built yet |
+| layout/, flow/ | CTLE layout and the logic's flow, not built yet |
