@@ -30,7 +30,7 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.39 | +0.09, -0.04 | +0.24, -2.75 | lane, schematic |
 | energy per bit (pJ) | at most 35 at tt | 20.3 | 17.2 | 23.9 | lane, schematic |
 | mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, schematic |
-| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -843 | -554 | -825 | blocks, model |
+| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -843 | -554 | -799 | blocks, model |
 | gain-loop settling from power-up (us, stretch) | at most 2 | 0.44 | 0.82 | 0.40 | blocks, model |
 | slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.46 / 0 / -0.23 | -0.03 / -0.47 / -0.62 | +1.19 / +0.48 / -0.08 | agc, schematic |
 | loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 139 / 127 / 58 | 241 / 204 / 99 | 60 / 57 / 30 | agc, schematic |
@@ -38,7 +38,7 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.58 | 1.66 / 1.11 / 0.52 | agc, schematic |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
 
-Runs: tt and ss_hot of the lane, blocks and logic come from `.ci/run` on commit 76ddde7; the agc figures from `.ci/run` on commit 14908c8, whose agc bench and cells are the same. The ff_cold lane (commit 04183e1) and the ff_cold blocks figures (commit f94ceb7) come from `signoff sim` runs of the same benches, because that CI run was still in its ff_cold runs and faults when these figures were written. The lane runs each cost 26 to 35 CPU minutes, over the 25-minute limit of a bench run, and the blocks and agc runs are over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The slicer mismatch, pad and interpolator benches, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
+Runs: the lane, blocks and logic figures come from `.ci/run` on commit 76ddde7 (its spec check ended OPEN, 18 of 32 items met and every miss on `signoff/pending`); the agc figures from `.ci/run` on commit 14908c8, whose agc bench and cells are the same. The lane runs cost 1663, 1549 and 1989 CPU s (tt, ss_hot, ff_cold), over the 25-minute limit of a bench run, and the blocks and agc runs are over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The slicer mismatch, pad and interpolator benches, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
 
 ## Use
 
