@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import benchlib
 import blocks
 from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
+from blocks import clock_lines, control_source, gray
 from prbs7_pwl import write_prbs7_pwl
 
 CLOCK_PERIOD = 2 * UI
@@ -48,10 +49,6 @@ DATA_COLUMNS = [f"v(dword{index})" for index in range(8)]
 EDGE_COLUMNS = [f"v(eword{index})" for index in range(8)]
 
 
-def gray(code):
-    return code ^ (code >> 1)
-
-
 def sign_magnitude_bits(code):
     magnitude = min(abs(code), 15)
     sign = 1 if code < 0 else 0
@@ -66,12 +63,6 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {benchlib.bias_source_lines()}
 """
-
-
-def control_source(node, level):
-    """A static CMOS control from its own source through 1 kohm."""
-    value = "{vdd}" if level else "0"
-    return f"V{node} {node}_source 0 {value}\nR{node} {node}_source {node} 1k"
 
 
 def control_pwl(node, points):
@@ -103,14 +94,6 @@ def trim_lines(trims):
         for bit, level in zip((4, 3, 2, 1, 0), sign_magnitude_bits(code)):
             lines.append(control_source(f"{slicer}trim{bit}", level))
     return "\n".join(lines)
-
-
-def clock_lines():
-    """I and Q from the bench clock source, Q a quarter period after I."""
-    return f"""
-xsource_i ck_i_p ck_i_n bench_clock freq={1 / CLOCK_PERIOD:.6e} delay=0
-xsource_q ck_q_p ck_q_n bench_clock freq={1 / CLOCK_PERIOD:.6e} delay={CLOCK_PERIOD / 4:.6e}
-"""
 
 
 def slice_instance():
