@@ -22,7 +22,7 @@ setup:
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 measure:
-	$(MAKE) -C measure
+	$(MAKE) -C measure -j $(JOBS)
 
 # GENERATED CELLS
 generated: build/generated/phase_interp.sp
@@ -46,8 +46,8 @@ logic: setup model
 
 # UNIT TESTS
 test: setup measure model
-	$(MAKE) -C measure test
-	$(MAKE) -C model test
+	$(MAKE) -C measure -j $(JOBS) test
+	$(MAKE) -C model -j $(JOBS) test
 	$(MAKE) logic-prbs
 	$(PYTHON) -m pytest -q tests
 
@@ -111,10 +111,10 @@ logic-timing:
 .PHONY: model model-test
 
 model:
-	$(MAKE) -C model
+	$(MAKE) -C model -j $(JOBS) VERILATOR_JOBS=$(JOBS)
 
 model-test:
-	$(MAKE) -C model test
+	$(MAKE) -C model -j $(JOBS) test
 
 # CROSSED CORNERS
 # The agc bench at six crossings outside the locked corners, recorded with the

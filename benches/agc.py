@@ -20,7 +20,7 @@ SURVEY_STEP = 0.02
 SEED_OFFSET_DB = 3.5  # gain from the DC root to the held-data root, at tt
 ROOT_WIDTH = 0.04  # widest pair of runs either side of the root that the search accepts
 CENTRE_TOLERANCE = 0.001  # widest miss of a fixed restoring point that a search run may take
-PAIR_LIMIT = 3
+PAIR_LIMIT = 5
 
 TX_VPPD = 0.8
 TX_RISE = 80e-12
@@ -48,6 +48,7 @@ class HeldRun:
     replica_input_mv: float
     rect: float  # V, mean
     ref: float  # V, mean
+    slicer_common_mode: float = None  # V, mean of the slicer inputs' common mode
 
 
 @dataclass
@@ -59,6 +60,7 @@ class Settled:
     ref_start: float = None  # V, ref at the settled vctrl
     rect_settled: float = None  # V, mean rect at the settled vctrl
     ends: list = field(default_factory=list)  # held runs at the ends of loop_amp's range
+    slicer_common_mode: float = None  # V, slicer inputs' common mode at the settled vctrl
 
     def nearest_run(self):
         return min(self.runs, key=lambda run: abs(run.vctrl - self.vctrl))
@@ -292,10 +294,14 @@ def survey(env, name):
 
 
 def held_runs(env, levels, names, rect_start):
-    """Held runs at each vctrl in levels, in one ngspice session named after the first."""
+    """Held runs at each vctrl in levels, one ngspice run each, two side by side.
+
+    Each run parses the deck again (about 11 s), against one session for all, but a pair
+    of runs then takes the wall time of one, and the search's pairs lie on the path that
+    every gain-loop, blocks and lane run waits on."""
     waves = [env.folder / f"{name}.dat" for name in names]
-    deck = held_deck(env, names[0], levels, rect_start, waves)
-    benchlib.run_ngspice(deck, outputs=waves)
+    decks = [held_deck(env, name, [vctrl], rect_start, [wave]) for vctrl, name, wave in zip(levels, names, waves)]
+    benchlib.run_ngspice_all([(deck, [wave]) for deck, wave in zip(decks, waves)], side_by_side=2)
     return [_held_result(env, vctrl, name, wave) for vctrl, name, wave in zip(levels, names, waves)]
 
 
@@ -310,6 +316,7 @@ def _held_result(env, vctrl, name, wave):
         replica_input_mv=window_mean(wave, "replica_input") * 1000.0,
         rect=window_mean(wave, "v(xfront.rect)"),
         ref=window_mean(wave, "v(xfront.ref)"),
+        slicer_common_mode=(window_mean(wave, "v(slc_p)") + window_mean(wave, "v(slc_n)")) / 2,
     )
     inform(f"{env.corner} {name}: vctrl {vctrl * 1000:.1f} mV, loop current {run.loop_current * 1e9:.2f} nA, "
            f"rect - ref {run.rectifier_error * 1000:.2f} mV, swing {run.swing_mvppd:.1f} mVppd, "
@@ -443,7 +450,8 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
             continue
         vctrl, fraction = _root(found, *pair)
         if not _narrow(pair):
-            centre = _clamp(vctrl, inner)
+            secant = _side_secant(runs, pair)
+            centre = _clamp(vctrl if secant is None else secant, inner)
             continue
         if not bracket or recentred or _restoring_pair(vctrl, runs):
             break
@@ -457,6 +465,29 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     settled.runs = list(runs)
     settled.ends = ends
     return settled
+
+
+def _side_secant(runs, pair):
+    """Zero of the loop current on the line through the two runs nearest a wide bracket's
+    root on one side: the side whose nearest run carries the smaller current, which is
+    further from the loop amplifier's saturation. A straight line across the whole bracket
+    lands near its unsaturated end, and the runs then creep towards the root a pair at a
+    time (the CTLE fault at ff_cold). None where that side has one run or the line leaves
+    the bracket."""
+    low, high = pair
+    ordered = sorted(runs, key=lambda run: run.vctrl)
+    position = {id(run): index for index, run in enumerate(ordered)}
+    if abs(low.loop_current) <= abs(high.loop_current):
+        near, index = low, position[id(low)] - 1
+    else:
+        near, index = high, position[id(high)] + 1
+    if not 0 <= index < len(ordered):
+        return None
+    other = ordered[index]
+    if other.loop_current == near.loop_current or other.vctrl == near.vctrl:
+        return None
+    zero = near.vctrl - near.loop_current * (other.vctrl - near.vctrl) / (other.loop_current - near.loop_current)
+    return zero if low.vctrl < zero < high.vctrl else None
 
 
 def _narrow(pair):
@@ -493,7 +524,8 @@ def _settled_from(found, pair, rect_start, limits):
         raise BenchError(f"the loop current has no zero inside loop_amp's range (root at {vctrl:.3f} V)")
     return Settled(vctrl=vctrl, swing_mvppd=_interpolated_swing(first, second, fraction), rect_start=rect_start,
                    ref_start=_interpolated(first, second, fraction, "ref"),
-                   rect_settled=_interpolated(first, second, fraction, "rect"))
+                   rect_settled=_interpolated(first, second, fraction, "rect"),
+                   slicer_common_mode=_interpolated(first, second, fraction, "slicer_common_mode"))
 
 
 # LOOP BANDWIDTH

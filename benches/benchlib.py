@@ -3,6 +3,8 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -172,6 +174,8 @@ def write_deck(env, name, body, header=None, includes=()):
 # NGSPICE
 
 _cpu_total = 0.0
+_cpu_lock = threading.Lock()
+_thread = threading.local()
 
 
 def cpu_seconds():
@@ -179,26 +183,63 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_ngspice(deck, outputs=()):
+def run_process(argv, cwd=None):
+    """(exit code, stdout, stderr, CPU seconds) of one child process.
+
+    The CPU is read from that child's own usage, so that simulations running side
+    by side in other threads (the clock sweep beside the gain-loop search) are not
+    counted in it."""
     global _cpu_total
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(argv, cwd=cwd, stdin=subprocess.DEVNULL, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    spent = usage.ru_utime + usage.ru_stime
+    with _cpu_lock:
+        _cpu_total += spent
+    _thread.cpu = thread_cpu_seconds() + spent
+    return process.returncode, stdout, stderr, spent
+
+
+def thread_cpu_seconds():
+    """CPU of the child processes that the calling thread has run."""
+    return getattr(_thread, "cpu", 0.0)
+
+
+def run_ngspice_all(runs, side_by_side=2):
+    """run_ngspice for each (deck, outputs), side_by_side at a time, in the order given.
+    The calling thread's CPU counts every run."""
+    def one(run):
+        deck, outputs = run
+        before = thread_cpu_seconds()
+        log = run_ngspice(deck, outputs)
+        return log, thread_cpu_seconds() - before
+
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=side_by_side) as pool:
+        results = list(pool.map(one, runs))
+    _thread.cpu = thread_cpu_seconds() + sum(spent for _, spent in results)
+    return [log for log, _ in results]
+
+
+def run_ngspice(deck, outputs=()):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     for output in outputs:
         Path(output).unlink(missing_ok=True)
-    start_cpu = cpu_seconds()
     start_wall = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), deck.name], cwd=deck.parent,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
-    spent = cpu_seconds() - start_cpu
-    _cpu_total += spent
+    returncode, stdout, stderr, spent = run_process(["ngspice", "-b", "-o", str(log), deck.name], cwd=deck.parent)
     inform(f"{deck.name}: {spent:.1f} s CPU, {time.monotonic() - start_wall:.1f} s wall")
 
-    text = (log.read_text(errors="replace") if log.exists() else "") + result.stdout
+    text = (log.read_text(errors="replace") if log.exists() else "") + stdout + stderr
     failures = [line.strip() for line in text.splitlines()
                 if any(pattern.search(line) for pattern in NGSPICE_FAILURES)]
-    if result.returncode != 0 or failures:
-        detail = "; ".join(failures[:5]) or f"exit code {result.returncode}"
+    if returncode != 0 or failures:
+        detail = "; ".join(failures[:5]) or f"exit code {returncode}"
         raise BenchError(f"ngspice failed on {deck.name} ({detail}), see {log}")
     for output in outputs:
         if not Path(output).is_file() or Path(output).stat().st_size == 0:
@@ -283,5 +324,5 @@ def main(modes):
         inform(f"error: {error}")
         return 1
     finally:
-        inform(f"ngspice CPU time {total_cpu_seconds():.1f} s")
+        inform(f"CPU of the ngspice and model runs {total_cpu_seconds():.1f} s")
     return 0

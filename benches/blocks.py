@@ -1,6 +1,6 @@
 import math
 import re
-import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import benchlib
@@ -47,9 +47,10 @@ SENSITIVITY_LEVELS = (1e-6, 100e-6, 1e-3, 10e-3)
 SENSITIVITY_DEADLINE = CLOCK_PERIOD / 2
 
 # CLOCK PATH
-# The clock driver leaves its operating point slowly (first edge near 8 ns at ss_hot), and
-# its coupled bias still moves ck0 by several ps a period at 18 ns, so the sweep waits.
-CLOCK_START = 24e-9
+# The bench clock starts at its mean (bench_clock), so the clock driver's coupled inputs
+# start near their running bias: ck0 then moves 11 ps in all and under 2 ps after 12 ns at
+# tt (doc/notes/blocks_bench.md), and codes 0 and 1 are read again at the end anyway.
+CLOCK_START = 12e-9
 CODE_DWELL = 2 * CLOCK_PERIOD
 CLOCK_TRTOL = 20
 CLOCK_NAMES = {"d0": "ck0", "e0": "ck90", "d1": "ck180", "e1": "ck270"}
@@ -952,6 +953,7 @@ class Blocks:
     phases: dict  # slicer name -> 64 phases (s) after the bench clock I crossing
     compression_mvppd: float
     figures: dict = field(default_factory=dict)
+    costs: dict = field(default_factory=dict)  # CPU s by part
 
 
 def format_values(values):
@@ -989,21 +991,60 @@ def held_rect_points(env, settled, prefix, rect_tau):
     return points
 
 
-def measure_all(env, vctrl, settled=None, prefix=None, informative=True):
+def start_clock_phases(env, informative=True):
+    """The clock sweep, which needs no other measurement, started in a thread of its own.
+
+    It is the longest block measurement, so it runs beside the gain-loop search and the
+    front-end runs; each ngspice run still has one thread. Returns the future of
+    clock_phases_all and the CPU of its run."""
+    def sweep():
+        result = clock_phases_all(env, SYMMETRY_CODES if informative else 0)
+        return result, benchlib.thread_cpu_seconds()
+
+    pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="clock")
+    future = pool.submit(sweep)
+    pool.shutdown(wait=False)
+    return future
+
+
+def measure_all(env, vctrl, settled=None, prefix=None, informative=True, clock=None):
     """Every block figure that the link model takes, at vctrl, written to model_parameters.txt.
 
     With the gain-loop search's result and the prefix of its runs, the rectifier's
     curve is taken from those held runs; otherwise a held sweep of its own gives it.
     Without informative, the parts that feed only the blocks bench's prints (the first
-    stage's transfer and the quarter-turn check of the clock sweep) are left out."""
-    start_cpu = benchlib.total_cpu_seconds()
+    stage's transfer and the quarter-turn check of the clock sweep) are left out.
+    clock is the clock sweep already started by start_clock_phases; without it the
+    sweep starts here, beside the other measurements."""
+    if clock is None:
+        clock = start_clock_phases(env, informative)
     costs = {}
 
     def timed(name, function, *args):
-        before = benchlib.total_cpu_seconds()
+        before = benchlib.thread_cpu_seconds()
         result = function(*args)
-        costs[name] = benchlib.total_cpu_seconds() - before
+        costs[name] = benchlib.thread_cpu_seconds() - before
         return result
+
+    # The small-signal and DC runs need vctrl alone, so they run beside the chain of
+    # loop, front end and slicers, whose runs each take a figure of the one before.
+    def small_and_dc():
+        small = timed("small", small_signal, env, vctrl)
+        dc = timed("dc", offsets_and_compression, env, vctrl, informative)
+        return small, dc
+
+    pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="small_dc")
+    side = pool.submit(small_and_dc)
+    pool.shutdown(wait=False)
+
+    # The slicers need only the common mode of their inputs, which the search's held
+    # runs give at the settled vctrl (within 0.1 mV of the front run's at ff_cold), so
+    # with a search they run beside the front end too.
+    slicers = None
+    if settled is not None and settled.slicer_common_mode is not None:
+        pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="slicer")
+        slicers = pool.submit(timed, "slicer", slicer_measurements, env, settled.slicer_common_mode)
+        pool.shutdown(wait=False)
 
     loop = timed("loop", loop_measurements, env, vctrl)
     front = timed("front", front_end, env, vctrl, loop.rect_tau)
@@ -1012,11 +1053,14 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True):
     else:
         rect_points = front.rect_points + timed("rect", rectifier_sweep, env, vctrl, loop.rect_tau)
     rect_points.sort()
-    vga_vctrl, vga_gain, noise = timed("small", small_signal, env, vctrl)
-    chain_offset, dac_offset, compression = timed("dc", offsets_and_compression, env, vctrl, informative)
-    slicer = timed("slicer", slicer_measurements, env, front.common_mode)
-    reference, phases, symmetry, drift = timed("clock", clock_phases_all, env,
-                                                  SYMMETRY_CODES if informative else 0)
+    if slicers is None:
+        slicer = timed("slicer", slicer_measurements, env, front.common_mode)
+    else:
+        slicer = slicers.result()
+        inform(f"slicer input common mode {settled.slicer_common_mode * 1000:.2f} mV from the search's held runs, "
+               f"{front.common_mode * 1000:.2f} mV in the front run")
+    (vga_vctrl, vga_gain, noise), (chain_offset, dac_offset, compression) = side.result()
+    (reference, phases, symmetry, drift), costs["clock"] = clock.result()
 
     entries = [
         ("corner", env.corner),
@@ -1040,7 +1084,7 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True):
     ]
     entries += [(f"phase_{name}", phases[name]) for name in ("d0", "e0", "d1", "e1")]
     path = write_parameters(env, entries)
-    costs["all"] = benchlib.total_cpu_seconds() - start_cpu
+    costs["all"] = sum(costs.values())
     inform("block measurement CPU (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in costs.items()))
     figures = dict(noise_rms_mv=noise * 1000, slicer_sensitivity_mv=slicer.sensitivity * 1000,
                    slicer_aperture_ps=slicer.aperture * 1e12, trim_step_mv=slicer.trim_offset[16] * 1000,
@@ -1050,7 +1094,7 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True):
     if informative:
         figures["pi_symmetry_ps"] = symmetry * 1e12
     return Blocks(parameters=path, front=front, reference=reference, phases=phases,
-                  compression_mvppd=compression, figures=figures)
+                  compression_mvppd=compression, figures=figures, costs=costs)
 
 
 def measure_blocks(env, vctrl, settled=None, prefix=None):
@@ -1064,13 +1108,12 @@ def run_model(env, command, parameters, *options):
     if not MODEL_TOOL.is_file():
         raise BenchError(f"{MODEL_TOOL} is missing (make model)")
     argv = [str(MODEL_TOOL), command, "--parameters", str(parameters), *[str(option) for option in options]]
-    before = benchlib.cpu_seconds()
-    result = subprocess.run(argv, cwd=env.folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    inform(f"hibex-model {command}: {benchlib.cpu_seconds() - before:.1f} s CPU")
-    (env.folder / f"model_{command}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"hibex-model {command} failed: {result.stderr.strip()[-400:]}")
-    figures = benchlib.parse_figures(result.stdout)
+    returncode, stdout, stderr, spent = benchlib.run_process(argv, cwd=env.folder)
+    inform(f"hibex-model {command}: {spent:.1f} s CPU")
+    (env.folder / f"model_{command}.log").write_text(stdout + stderr)
+    if returncode != 0:
+        raise BenchError(f"hibex-model {command} failed: {stderr.strip()[-400:]}")
+    figures = benchlib.parse_figures(stdout)
     if not figures:
         raise BenchError(f"hibex-model {command} printed no figures")
     return figures
@@ -1088,9 +1131,10 @@ def run(env):
     from agc import settle_vctrl
 
     prefix = "blocks_agc_held"
+    clock = start_clock_phases(env)
     settled = settle_vctrl(env, prefix=prefix)
     inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
-    blocks = measure_all(env, settled.vctrl, settled, prefix)
+    blocks = measure_all(env, settled.vctrl, settled, prefix, clock=clock)
 
     # A logic that never reaches READY is a result, not a crash: jtol then stresses the
     # link at the codes that the logic left, and the jitter row judges the estimate.

@@ -35,8 +35,9 @@ COMPARED_WORDS = 16
 WORD_PERIOD = 8 * UI
 RELEASE_WINDOW = 4 * UI
 
-# The clock driver takes about 8 ns from the operating point to its first edge at
-# ss_hot, so the div_rst release waits for the clocks.
+# div_rst is released at the first suitable ck0 edge after 12 ns. Since the bench clock
+# starts at its mean, ck0's first edges come within about 2 ns, so the wait is longer
+# than it need be; it costs nothing, since the hold sets when the compared bits start.
 CLOCK_START = 12e-9
 
 STEP_LIMIT = 20e-12
@@ -326,7 +327,9 @@ def eye_and_margin(wave, pos, neg, clock, threshold, aperture, window):
 # MODE
 
 def part_cpu(costs, name, since):
-    now = benchlib.cpu_seconds()
+    """CPU of the runs that this thread made since the last mark; the clock sweep's
+    thread is counted apart."""
+    now = benchlib.thread_cpu_seconds()
     costs[name] = now - since
     inform(f"CPU {name}: {now - since:.1f} s")
     return now
@@ -334,14 +337,19 @@ def part_cpu(costs, name, since):
 
 def run(env):
     costs = {}
-    mark = benchlib.cpu_seconds()
+    clock = blocks.start_clock_phases(env, informative=False)
+    mark = benchlib.thread_cpu_seconds()
     settled, start = loop_start(env)
     mark = part_cpu(costs, "gain-loop search", mark)
 
-    found = blocks.measure_all(env, start.vctrl, settled, AGC_PREFIX, informative=False)
+    found = blocks.measure_all(env, start.vctrl, settled, AGC_PREFIX, informative=False, clock=clock)
     entries = read_parameters(found.parameters)
     aperture = scalar(entries, "aperture")
-    mark = part_cpu(costs, "block measurements", mark)
+    # The clock sweep, the small-signal and DC runs and the slicers ran in threads of
+    # their own, so the block measurements' CPU is the sum of their parts.
+    mark = benchlib.thread_cpu_seconds()
+    costs["block measurements"] = found.costs["all"]
+    inform(f"CPU block measurements: {found.costs['all']:.1f} s")
 
     codes = train(env, found.parameters)
     mark = part_cpu(costs, "training", mark)

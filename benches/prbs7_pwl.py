@@ -1,4 +1,5 @@
 import math
+import os
 
 PRBS7_PERIOD = 127
 EDGE_POINTS = 8
@@ -79,8 +80,12 @@ def write_pwl(path, points, plus="pattern_p", minus="pattern_n", ac=None):
     lines = [f"Vpattern {plus} {minus}{small_signal} pwl("]
     lines += [f"+ {time:.7e} {value:.6f}" for time, value in points]
     lines.append("+ )")
-    with open(path, "w") as handle:
+    # Written aside and renamed, so that a deck that another thread's ngspice is reading
+    # at the time sees either the old file or the new one, never a part.
+    partial = f"{path}.partial"
+    with open(partial, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    os.replace(partial, path)
 
 
 def write_bits_pwl(path, bits, ui, start, vppd, rise_20_80):

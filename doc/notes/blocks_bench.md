@@ -4,6 +4,8 @@ The blocks bench measures, at one corner, every block figure that the link model
 
 ## Measurements
 
+The runs go on three paths side by side, each ngspice run with one thread: the clock sweep, which needs nothing else, starts before the gain-loop search; once the search has settled vctrl, the small-signal and DC runs go on one path, the slicers on another and the loop and front-end runs on the main one. The CPU of each part is read from its own runs (`benchlib.run_process`), so the parts that the bench prints do not mix the paths.
+
 | Entries | Deck | How |
 |---|---|---|
 | `pulse`, `pulse_vctrl` | `blocks_front` | One transmitter bit of +400 mV from zero at 2 ns, then 151 bits of PRBS7 from 16 UI later, pad to slicer input with hold set and vctrl forced. The four slicers load the VGA with their clocks held low. `hibex-measure pulse-fit` fits a 32 UI pulse at UI/64 by least squares to the PRBS7 part, so the front end's compression at the PRBS7 swing is in it |
@@ -20,9 +22,9 @@ The blocks bench measures, at one corner, every block figure that the link model
 | `slicer_offset`, `trim_offset` | `blocks_slicer_N` | bisection of each trim value's threshold, one slicer a value, inside one ngspice run per group of four slicers (below) |
 | `aperture` | `blocks_slicer_7` | the same bisection on a slicer whose input ramps through zero at 0.25 mV/ps near the clock edge, so the threshold reads the effective sampling instant off the ramp |
 | `sensitivity` | `blocks_sensitivity_N` | clock to q for 1 uV, 100 uV, 1 mV and 10 mV either side of the threshold, q set the other way in the cycle before; the smallest input that reaches q within half a clock period |
-| `phase_d0`, `phase_e0`, `phase_d1`, `phase_e1` | `blocks_clock` | rising mid-rail crossing of ck0, ck90, ck180 and ck270 at their slicer pins after the bench clock I's rising zero crossing, through rx_clock with every load (slicers, divider, deserialisers, logic inputs), codes 0 to 17 and then 0 and 1 again, two clock periods each from 24 ns, trtol 20 |
+| `phase_d0`, `phase_e0`, `phase_d1`, `phase_e1` | `blocks_clock` | rising mid-rail crossing of ck0, ck90, ck180 and ck270 at their slicer pins after the bench clock I's rising zero crossing, through rx_clock with every load (slicers, divider, deserialisers, logic inputs), codes 0 to 17 and then 0 and 1 again, two clock periods each from 12 ns, trtol 20, in a thread of its own beside the other measurements |
 
-The slicer decks drive each slicer through 300 ohm and 5 fF a side from the slicer-input common mode of the front run, and clock it through 50 ohm and 15 fF with 60 ps edges. The nominal slicers are one cell with equal loads, so the four entries of `slicer_offset` are one figure.
+The slicer decks drive each slicer through 300 ohm and 5 fF a side from the slicer-input common mode at the settled vctrl, interpolated between the search's two held runs around the root (without a search, the front run's; at ff_cold the two lay 0.1 mV apart), and clock it through 50 ohm and 15 fF with 60 ps edges. The nominal slicers are one cell with equal loads, so the four entries of `slicer_offset` are one figure.
 
 Sixteen codes move every interpolator output by a quarter period, so ck90 at code c stands for ck0 at code c + 16, ck180 for ck0 at code c + 32, and so on round the four clocks. The sweep therefore holds codes 0 to 15 and two more, and the bench prints how far ck0 at codes 16 and 17 lies from ck90 at codes 0 and 1 (and likewise for the other clocks) as `pi_symmetry_ps`. Each code's phase is one edge expected between 1.1 and 2.1 periods after the change, since the edges of the first period can still carry the last code through the clock driver. The window that reads it is one period long and centred on the edge that the nearest code read so far predicts (its phase plus 1/64 of a period a code), so the edge lies about half a period from either end and the edges of the codes before and after stay outside. A fixed window from 1.1 to 2.1 periods failed at ss_hot, where a one-code step carried an edge across its boundary (below). The first code, set since the start, is predicted from both edges of its dwell. A reading more than a quarter period from its prediction stops the bench. Codes 0 and 1 are read again at the end of the sweep, because the clock driver's bias is still settling at the start, and the bench prints how far they moved as `pi_start_drift_ps`. The sweep does not show whether a code has settled within two periods (DR-20), which is the pi bench's to judge.
 
@@ -80,7 +82,7 @@ The runs at 6ae5a42 shared the machine with other simulations, and the parts tha
 - The DAC codes were 63 operating points, and every one of them fell back to dynamic gmin stepping (22626 Newton iterations, 76 s of analysis at ff_cold). One DC sweep of a code source, each point starting from the last, needs gmin stepping once. On the ss_hot run's own deck and vctrl it took 13.5 s in place of 80.5 s with the first-stage transfer left out (16.6 s with it), and the 63 offsets agreed with the operating points to 0.05 uV. The transfer's waveform is the same except for rounding at the zero point, which moved the 1 dB point that `hibex-measure compression` reads from 630.2 to 629.7 mVppd.
 - The clock sweep now runs with trtol 20, as the lane's transistor run does. On the same ss_hot deck it took 5517 accepted time points and 22439 Newton iterations against 5775 (and 600 rejected) and 25275 with the default, so the 20 ps step limit rather than the truncation error sets most of the steps. The analysis took 319 s and, in a second run, 305 s against 302 s, on a machine that was loaded more heavily during the new runs (10.5 ms against 8.8 ms of matrix load an iteration), so the saving does not show in CPU seconds there. At ff_cold, where the default tolerance rejected 1334 steps, the lane's sweep of 19 dwells took 28186 iterations and 378 s of analysis against 36878 and 490 s for 20 dwells before, and at tt the 21 dwells took 26461 iterations and 363 s against 30304 and 423 s for 20 dwells at 14500b9. The 80 phase readings moved by at most 1.2 ps (0.5 ps typical).
 
-The clock sweep's 24 ns wait for the clock driver's bias and its 20 ps step limit are where most of the remaining time goes, and neither has been changed.
+The clock sweep's wait for the clock driver's bias is now 12 ns (the clock's start, below), and the sweep runs beside the gain-loop search and the front-end runs. Its 20 ps step limit stays: 40 ps moved the clock edges by up to 7.9 ps (doc/notes/simulator.md).
 
 ## Planted fault
 
@@ -112,6 +114,8 @@ We first timed the slicer's internal set and clear nodes, from the operating poi
 ### The clocks still drift after start-up
 
 With the code sweep starting at 12 ns (as in the lane's own sweep), ck90 at codes 0 to 3 lay 22, 16, 11 and 8 ps before ck0 at codes 16 to 19, although sixteen codes are exactly a quarter turn in the interpolator. ck0 was still moving by several ps a period at 12 ns (its edges before 12 ns read 473, 500, 521, 535, 546, 556, 564 and 570 ps after clock I), as the clock driver's coupled bias settled. Starting at 18 ns left 9.0 ps at tt but 35.7 ps at ss_hot, where ck0 still moved 5 to 7 ps a period at 18 ns and ck180 moved the other way (first complete blocks runs at tt and ss_hot, schematic). The sweep now starts at 24 ns and reads codes 0 and 1 again at its end.
+
+The cause was the bench clock, not the clock path. `bench_clock` held its differential at the full low level until its first edge, so the operating point found the interpolator's outputs and the clock driver's preamps switched to one side, and once the clocks ran, the preamps' mean outputs stepped by about 0.18 V into the coupled inverter inputs, which then settled through their 24 kohm and 200 fF (in the clock sweep cut to 30 ns at tt: in0 averaged 0.985 V and in180 0.638 V over the first period against the trip point's 0.809 V, and came within 5 mV of it after about 20 ns). In a receiver the clock runs long before data, so this start-up belongs to no figure. `bench_clock` now holds the differential at zero until its first edge crosses zero. From that start ck0 read 607, 605, 604, 602 ps over its first periods and stayed within 1 ps of 596 ps from 13 ns on, against 474 ps rising to 594 ps before, and the phases it settled to lay within 3 ps of the old ones at 25 ns (same deck, tt, schematic). The sweep now starts at 12 ns and still reads codes 0 and 1 again at its end.
 
 ### The first edge after a code change
 

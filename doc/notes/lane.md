@@ -65,6 +65,16 @@ The transistor deserialisers count on the falling edge of their own clock, and t
 
 The lane at tt with a code sweep of its own (before training) took 1814 CPU seconds: 372 in the gain-loop search, 83 in a pulse run, 488 in a 32-code clock sweep and 871 in the 118 ns transistor run. `rusage all` in the transistor run gave 121 s of subcircuit and parameter expansion and 39 s of parsing before the first time point, since every kit FET instance carries its own binned models, then 837 s of analysis, 609 s of it in matrix load, over 12911 time points at 4.3 Newton iterations each. Loosening the truncation tolerance (trtol 20 against 7) on a 40 ns copy of the deck cut the analysis from 335 to 257 s and the time points from 4648 to 3755, and moved the slicer input by at most 1.0 mV (0.26 mV rms) and the ck0 edges by at most 1.6 ps. A 40 ps step limit on top of it gave 281 s, no better, so the 20 ps limit stays. The 126 ns run at tt now takes 109 s of expansion, 41 s of parsing and 695 s of analysis.
 
+## CPU limit of a lane run
+
+No bench run may take more than 25 CPU minutes (1500 s), and the lane is over it at every corner. Three attempts are recorded:
+
+1. Up to commit 76ddde7: trtol 20 in the transistor run and the clock sweep, the hold cut from 32 to 24 ns, the blocks bench's informative parts left out of the lane, the DAC codes as one DC sweep. The lane went from 1940, 1623 and 2112 CPU s (tt, ss_hot, ff_cold; the Results table) to 1663, 1549 and 1989 s (.ci/run on 76ddde7).
+2. Simulator settings (doc/notes/simulator.md): the kit's start-up settings, bypass, trapezoidal integration and a 40 ps step limit. None was taken: the first made every operating point of the search fall back to gmin stepping and evaluated devices more slowly, the others moved the gain loop's figures or the clock edges.
+3. The bench clock now starts at its mean, so the clock sweep starts at 12 ns in place of 24 ns, and the clock sweep, the small-signal and DC runs and the slicers run beside the search and the front-end runs, with the search's two held runs side by side (blocks bench notes). With `signoff sim` at ff_cold on the schematic, with four other benches sharing the machine: 1914 CPU s (search 299, block measurements 728, transistor run 881) and 1333 s of wall time, against 2051 CPU s and 1732 s of wall time before the side paths. At tt, before the slicers and the held runs ran side by side: 1731 CPU s (search 145, block measurements 651, transistor run 930) and 1475 s of wall time. The figures are those of the runs before, but for the trained PI code at tt (19 against 20, since the clock phases moved by a few ps): 0 errors in 128 bits at both corners, eye heights 391, 386 and 389 mV at tt and 437, 430 and 439 mV at ff_cold.
+
+The third attempt shortens the wall time, which the CI's 45 minutes need, but barely the CPU. What is left is the lane as the plan defines it: its own gain-loop search (145 to 300 s), every block measurement that the model takes (650 to 730 s) and a transistor run of 118 ns (880 to 1050 s), of which 36 ns are the clock's start, the hold of twice the rectifier's recovery and the word latency, and 82 ns the 128 compared bits. On this machine that comes to 1700 to 2000 CPU s. Coming under 1500 s would take the lane training on the blocks bench's parameter file in place of its own measurements, a change to the plan that needs its review, or a transistor run shorter than its hold and compared bits. The row stays on `signoff/pending` (`cpu-lane`) with these figures.
+
 ## Time step
 
 With a 5 ps step limit the transistor slice took about 9 CPU seconds per simulated nanosecond. We use a 20 ps limit with gear integration and the KLU solver. Against 5 ps at tt, the eye height of the PRBS7 period at the slicer input moved by 2.5 mV, the eye centre by 1 ps and the ck0 phase by at most 3 ps over four codes.
