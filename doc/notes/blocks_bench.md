@@ -66,16 +66,19 @@ The quarter-turn map puts the phases of codes 16 to 63 up to about 12 ps (0.02 U
 
 Seconds of ngspice CPU for each part of the same runs (one thread each). The model's training and jitter run take under 5 s together. The ss_hot run came after the gain-loop search was cut to two held runs.
 
-| Part | tt, 14500b9 | tt, 6ae5a42 | ss_hot, 04183e1 | ss_hot, 6ae5a42 | ff_cold, f94ceb7 |
-|---|---|---|---|---|---|
-| gain-loop search (held runs) | 216 | 141 | 144 | 149 | 252 |
-| loop amplifier, filter and capacitance | 20 | 24 | 20 | 21 | 18 |
-| pulse and PRBS7 run | 82 | 110 | 98 | 106 | 90 |
-| VGA gain and noise | 26 | 40 | 27 | 31 | 29 |
-| DAC codes and first-stage transfer | 118 | 27 | 80 | 18 | 95 |
-| slicer searches and sensitivity | 96 | 107 | 99 | 114 | 103 |
-| clock sweep | 477 | 428 | 395 | 378 | 549 |
-| whole bench | 1035 (17.3 min) | 876 (14.6 min) | 862 (14.4 min) | 818 (13.6 min) | 1136 (18.9 min) |
+| Part | tt, 14500b9 | tt, 6ae5a42 | ss_hot, 04183e1 | ss_hot, 6ae5a42 | ff_cold, f94ceb7 | tt, e4d34ca (b) | ss_hot, e4d34ca | ff_cold, e4d34ca (a) |
+|---|---|---|---|---|---|---|---|---|
+| gain-loop search (held runs) | 216 | 141 | 144 | 149 | 252 | 153 | 151 | 274 |
+| loop amplifier, filter and capacitance | 20 | 24 | 20 | 21 | 18 | 26 | 23 | 22 |
+| pulse and PRBS7 run | 82 | 110 | 98 | 106 | 90 | 115 | 102 | 109 |
+| VGA gain and noise | 26 | 40 | 27 | 31 | 29 | 38 | 31 | 32 |
+| DAC codes and first-stage transfer | 118 | 27 | 80 | 18 | 95 | 30 | 18 | 63 |
+| slicer searches and sensitivity | 96 | 107 | 99 | 114 | 103 | 124 | 118 | 115 |
+| clock sweep | 477 | 428 | 395 | 378 | 549 | 415 | 348 | 425 |
+| whole bench | 1035 (17.3 min) | 876 (14.6 min) | 862 (14.4 min) | 818 (13.6 min) | 1136 (18.9 min) | 905 (15.1 min) | 796 (13.3 min) | 1044 (17.4 min) |
+| wall time of the bench (s) | | | | | | 464 | 394 | 653 |
+
+The three runs marked e4d34ca ran on that commit's benches (`signoff sim`, schematic), (a) and (b) on earlier states of them as noted. They shared the machine with three to five other benches, each of which ran up to four ngspice runs at a time, so their CPU seconds are inflated against the runs before; (a) ran before the slicers had a path of their own and before the held runs went side by side, (b) before the held runs went side by side.
 
 The runs at 6ae5a42 shared the machine with other simulations, and the parts that did not change (pulse run, VGA and noise, slicers) cost 5 to 50 % more CPU there than before. The bench aims at 12 CPU minutes a run and still takes 14.6 minutes at tt and 13.6 minutes at ss_hot. The clock sweep is the largest part: 77 simulated ns of rx_clock with every load at about 5 s a ns, plus about 110 s of netlist parsing and subcircuit expansion before the analysis starts. The cuts below were made without changing any load, corner or figure.
 
