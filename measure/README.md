@@ -49,4 +49,4 @@ PRBS7 is the Fibonacci register of x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-7]. P
 
 ## Tests
 
-The tests build their own waveforms in the layout above, with known answers: a skewed pulse under PRBS7 on an uneven time grid, at full and half scale and with the pair swapped, and tanh stages that invert or not, PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, and a set of missing and garbled inputs. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
+The tests build their own waveforms in the layout above, with known answers: a skewed pulse under PRBS7 on an uneven time grid, at full and half scale and with the pair swapped, and tanh stages that invert or not, PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, a load within 0.01 ohm of 100 ohm, plain resistors against 100 and 50 ohm, 100 ohm with 1 pF across it read up to two band edges, and a set of missing and garbled inputs. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
