@@ -151,3 +151,47 @@ $(CROSSED_RUNS)/%.txt: $(CROSSED_RUNS)/ff_1v71_150.txt
 	command="SIGNOFF_HEADER=$(CROSSED_BUILD)/$*/header.spice SIGNOFF_NETLIST=$(CROSSED_SOURCE)/cells.spice SIGNOFF_DIR=$(CROSSED_BUILD)/$* SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$1 SIGNOFF_RES=$$2 SIGNOFF_CAP=$$3 SIGNOFF_VDD=$$4 SIGNOFF_TEMP=$$5 $(PYTHON) benches/hibex_bench.py agc"; \
 	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
+
+# CROSSED CORNERS OF THE PAD BENCH
+# The pad bench at the same six crossings. The supply and temperature crossings
+# come from the sign-off command; the passives crossings rewrite the deck that it
+# wrote at the locked corner of the same process (ss_hot: res and cap high,
+# ff_cold: low) and run it with signoff's own start-up file.
+CROSSED_PAD      := build/crossed_pad
+CROSSED_PAD_RUNS := runs/crossed_pad
+PAD_SIM_POINTS   := ss_1v71_m40 ff_1v71_150 ss_locked ff_locked
+PAD_RC_POINTS    := ss_rc_low_m40 ss_rc_low_150 ff_rc_high_m40 ff_rc_high_150
+PAD_CROSSINGS    := ss_1v71_m40 ff_1v71_150 $(PAD_RC_POINTS)
+
+pad_sim_ss_1v71_m40 := --corner ss_hot --at temp=-40
+pad_sim_ff_1v71_150 := --corner ff_cold --at temp=150 --at vdd=1.71
+pad_sim_ss_locked   := --corner ss_hot
+pad_sim_ff_locked   := --corner ff_cold
+
+pad_rc_ss_rc_low_m40  := ss ss_hot high low -40
+pad_rc_ss_rc_low_150  := ss ss_hot high low 150
+pad_rc_ff_rc_high_m40 := ff ff_cold low high -40
+pad_rc_ff_rc_high_150 := ff ff_cold low high 150
+
+.PHONY: crossed-pad
+crossed-pad: $(PAD_CROSSINGS:%=$(CROSSED_PAD_RUNS)/%.txt)
+	@grep -H '^return_loss_db\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(PAD_SIM_POINTS:%=$(CROSSED_PAD_RUNS)/%.txt): $(CROSSED_PAD_RUNS)/%.txt: | measure
+	mkdir -p $(@D)
+	command='signoff sim $(CONFIG) pad $(pad_sim_$*) --out $(CROSSED_PAD)/$*'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@
+
+$(PAD_RC_POINTS:%=$(CROSSED_PAD_RUNS)/%.txt): $(CROSSED_PAD_RUNS)/%.txt: $(CROSSED_PAD_RUNS)/ss_locked.txt $(CROSSED_PAD_RUNS)/ff_locked.txt
+	set -- $(pad_rc_$*); \
+	source=$(CROSSED_PAD)/$${1}_locked; point=$$source/spec/pad/$$2; folder=$(CROSSED_PAD)/$*; \
+	mkdir -p $$folder; cp $$source/spice/.spiceinit $$point/cells.spice $$folder/; \
+	sed -e "s/res_$$3/res_$$4/g; s/cap_$$3/cap_$$4/g; s/^\.temp .*/.temp $$5/; s/^\* run at .*/* pad at $*/" \
+	    $$point/run.sp > $$folder/run.sp; \
+	{ echo "\$$ ngspice -b run.sp in $$folder, from $$point/run.sp with res and cap $$4 and .temp $$5"; \
+	  git log -1 --format='at commit %H'; \
+	  (cd $$folder && ngspice -b run.sp > run.log 2>&1) && grep -h 'Total analysis time' $$folder/run.log && \
+	  $(MEASURE) return-loss --wave $$folder/pad.dat --impedance zdiff --z0 100 --fmax 800e6 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -27,5 +28,11 @@ def run_logic(env):
     logic.run(env)
 
 
+# The lane's runs are the longest of a sign-off run and set its wall time, so on a
+# shared machine the other benches' simulations leave the processor to them first.
+YIELDING = {"agc", "blocks", "logic"}
+
 if __name__ == "__main__":
+    if sys.argv[1:] and sys.argv[1] in YIELDING:
+        os.nice(10)
     sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane, "logic": run_logic}))

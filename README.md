@@ -22,23 +22,24 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | lane, schematic |
 | edge bits against the data | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 385, 390, 377 | 326, 336, 313 | 437, 431, 439 | lane, schematic |
-| trained PI code, DAC code, trims | | 20, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | 56, 0, 0 0 0 0 | lane, model |
-| model eye height against the lane, worst of three (%) | at most 20 | 1.9 | 0.6 | 2.3 | lane, model and schematic |
-| model sampling margin against the lane (%) | at most 20 | 4.1 | 6.3 | 1.1 | lane, model and schematic |
-| sampling margin, lane and model (ps) | | 258, 269 | 227, 241 | 259, 262 | lane |
+| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 391, 386, 389 | 327, 336, 314 | 437, 430, 439 | lane, schematic |
+| trained PI code, DAC code, trims | | 19, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | 56, 0, 0 0 0 0 | lane, model |
+| model eye height against the lane, worst of three (%) | at most 20 | 2.7 | 1.5 | 2.4 | lane, model and schematic |
+| model sampling margin against the lane (%) | at most 20 | 2.8 | 2.7 | 0.8 | lane, model and schematic |
+| sampling margin, lane and model (ps) | | 262, 270 | 228, 234 | 259, 261 | lane |
 | vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.39 | +0.09, -0.04 | +0.24, -2.75 | lane, schematic |
 | energy per bit (pJ) | at most 35 at tt | 20.3 | 17.2 | 23.9 | lane, schematic |
 | mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, schematic |
-| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -843 | -554 | -799 | blocks, model |
-| gain-loop settling from power-up (us, stretch) | at most 2 | 0.44 | 0.82 | 0.40 | blocks, model |
+| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -854 | -578 | -795 | blocks, model |
+| gain-loop settling from power-up (us, stretch) | at most 2 | 0.43 | 0.82 | 0.34 | blocks, model |
 | slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.46 / 0 / -0.23 | -0.03 / -0.47 / -0.62 | +1.19 / +0.48 / -0.08 | agc, schematic |
 | loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 139 / 127 / 58 | 241 / 204 / 99 | 60 / 57 / 30 | agc, schematic |
 | VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.9 / 6.7 | 14.7 / 9.0 | 6.8 / 3.1 | agc, schematic |
 | loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.58 | 1.66 / 1.11 / 0.52 | agc, schematic |
+| differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 23.7 | 19.8 | 19.1 | pad, schematic |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
 
-Runs: the lane, blocks and logic figures come from `.ci/run` on commit 76ddde7 (its spec check ended OPEN, 18 of 32 items met and every miss on `signoff/pending`); the agc figures from `.ci/run` on commit 14908c8, whose agc bench and cells are the same. The lane runs cost 1663, 1549 and 1989 CPU s (tt, ss_hot, ff_cold), over the 25-minute limit of a bench run, and the blocks and agc runs are over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The slicer mismatch, pad and interpolator benches, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
+Runs: the lane, blocks, agc and logic figures come from `.ci/run` on commit e4d34ca (its spec check ended OPEN, 18 of 32 items met and every miss on `signoff/pending`; both planted faults caught; wall 2565 s, CPU 14064 s on 8 cores). The return loss comes from `signoff sim` runs of the pad bench at commit 2e2afe8. A lane run cost 1461, 1360 and 1711 CPU s there (tt, ss_hot, ff_cold), so ff_cold is over the 25-minute limit of a bench run, a blocks run 701, 697 and 877 s and an agc run 264 to 632 s, over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The slicer mismatch and interpolator benches, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
 
 ## Use
 
@@ -52,7 +53,7 @@ Tests, the whole sign-off and the pending list:
 
 Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest). `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, prints `signoff/pending` and runs `signoff run signoff/hibex.toml` whole. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc` runs the gain-loop bench at six crossings of process, supply, temperature and passives and records them in `runs/crossed_agc/`; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
+Outside CI, `make crossed-agc` and `make crossed-pad` run the gain-loop and pad benches at six crossings of process, supply, temperature and passives and record them in `runs/crossed_agc/` and `runs/crossed_pad/`; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
 
 ## Sign-off
 
@@ -60,7 +61,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## Benches
 
-One script, `benches/hibex_bench.py`, runs every bench as a command bench of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are exactly 56 clock periods, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+One script, `benches/hibex_bench.py`, runs the agc, blocks, lane and logic benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are exactly 56 clock periods, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -68,8 +69,9 @@ One script, `benches/hibex_bench.py`, runs every bench as a command bench of the
 | `blocks` | the gain-loop search, then every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
 | `lane` | the gain-loop search and the block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
 | `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
+| `pad` | a plain deck (`benches/pad.sp`): AC from a 100 ohm differential port at the pads into rx_pad, the termination and the whole front end with cal_en low, the slicers as the VGA's load; `hibex-measure return-loss` reads the impedance | `return_loss_db`, the worst up to 800 MHz |
 
-The lane still times the release of div_rst from the bench, 3/8 of a clock period after a ck0 edge, because the deserialisers start in phase order only within that window. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`, `pad_rl.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
+The lane still times the release of div_rst from the bench, 3/8 of a clock period after a ck0 edge, because the deserialisers start in phase order only within that window. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
 
 ## Repository
 

@@ -32,3 +32,18 @@ Every crossing meets swing_hold and agc_restoring, and the loop amplifier's rang
 What still fails:
 - ff, 1.71 V, 150 C: 2.9 dB of gain range above the settled point, against 3 dB. A higher clamp tap or an output stage that reaches closer to vdd at 1.71 V would let the loop amplifier use more of the VGA's range. We have not run it.
 - The loop bandwidth (an open budget item, not a row) leaves 0.5 to 2 MHz at ff with 1.71 V and 150 C (0.49 MHz) and at the three cold crossings (4.02, 3.19 and 2.81 MHz), as it does at four of the nine locked points.
+
+## Pad bench
+
+`make crossed-pad` runs the pad bench at the same six crossings and keeps each run's record in `runs/crossed_pad/`. The two supply and temperature crossings come from `signoff sim` with `--at`. The passives crossings take the deck that `signoff sim` wrote at the locked corner of the same process (ss_hot, where res and cap are high, and ff_cold, where they are low), swap the res and cap sections and the temperature, and run it under signoff's own start-up file; `hibex-measure return-loss` then reads the impedance as in the bench. The runs are on the schematic at commit e0512d4 and took about 6 CPU seconds each.
+
+| Crossing | Return loss, worst up to 800 MHz (dB) |
+|---|---|
+| ss_1v71_m40 | 22.4 |
+| ff_1v71_150 | 21.5 |
+| ss_rc_low_m40 | 18.8 |
+| ss_rc_low_150 | 21.1 |
+| ff_rc_high_m40 | 22.3 |
+| ff_rc_high_150 | 19.7 |
+
+Every crossing meets the 12 dB of the return-loss row, with the worst at 800 MHz in each case, as at the locked corners (23.7, 19.8 and 19.1 dB at tt, ss_hot and ff_cold).
