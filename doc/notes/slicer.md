@@ -34,3 +34,39 @@ The cell holds 69 transistors and two MIM capacitors. The 34 transistors of the 
 - **Switched loads.** PMOS switches act from the start of evaluation, since a PMOS conducts well near vdd, and with the fixed MIM load the trim became monotonic.
 - **Trim range short at ss_hot.** With the 0.42 um unit and 13.5 fF of MIM the range was +66 / -66.5 mV at tt and +81 / -82 mV at ff_cold but at most +46 / -49 mV at ss_hot, where the PMOS switches are weakest and the MIM is at its high corner. We widened the unit to 0.52 um and cut the MIM to 12 fF, which gives +55 / -59.5 mV at ss_hot.
 - **Incomplete reset.** With 0.5 and 0.6 um reset PMOS the drain nodes reached only 1.77 V by the next rising edge (tt), and the side that had won recovered faster through its latch device. All four reset devices are now 1 um wide.
+
+## Mismatch bench
+
+`benches/slicer.sp` is the `slicer` bench of `signoff/hibex.toml`. One ngspice run holds one mismatch sample, so the trim search and the residual see the same devices. The slicer is driven through 300 ohm and 5 fF a side, as from the VGA, about a common mode of 2/3 of vdd (1.20, 1.14 and 1.26 V at tt, ss_hot and ff_cold, the slicer-input common mode of the blocks bench's held runs at ss_hot and ff_cold). The clock runs at 800 MHz through 50 ohm and 15 fF with 60 ps edges, and each trim bit comes from its own source through 1 kohm and 5 fF. Every step of a search is a fresh transient from the operating point with the input held, and the decision is read at the latch nodes 500 ps after a rising clock. The deck runs these searches, each with a fixed number of steps:
+
+| Search | Steps | Bracket |
+|---|---|---|
+| threshold at code 0 | 11 | +-150 mV |
+| trim code, from the decision at zero input over signed codes -15 to +15 | 5 | -16 to +16 |
+| thresholds at the two codes either side of the cancelling point | 11 each | 40 mV on the expected side, 2 mV on the other; +-200 mV at an end code |
+| thresholds at codes +15 and -15 | 11 each | 20 to 200 mV from the threshold at code 0 |
+| threshold at the chosen code, third decision | 11 | +-10 mV about the second decision's |
+
+A threshold within a thousandth of the span from either end of its bracket is reported as an error, and the run then prints no figure. The chosen code is the one of the two whose threshold lies nearer zero. `residual_offset_mv` is the larger magnitude of that code's threshold at the second and at the third decision. The trim ranges are the threshold at code 0 less those at +15 and -15, and `trim_step_mv` is their difference over 30 codes.
+
+The first decision after reset shows much more trim than the later ones, and the later ones alternate between two thresholds from one clock to the next. In sample 1 at tt (second / third / first decision) the range at code +15 is 78.2 / 81.6 / 93.2 mV and the residual 0.98 / 1.68 / 2.07 mV. The fourth and fifth decisions repeat the second and third. The searches therefore read the second decision, and the residual is read at the third as well. With the deserialiser on q the thresholds of that sample agreed with the wire-only load to six digits, but the run cost over twenty times as much, so the bench loads q with its 4 fF of wire alone.
+
+The figures below come from `signoff sim signoff/hibex.toml slicer --corner C --samples 12 -j 2` (schematic, seeds 1 to 12, runs in `build/sim/slicer_C`). Every sample meets the 12 mV row.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| residual after trim, worst (mV) | 3.53 | 5.71 | 3.83 |
+| residual, second decision alone, worst (mV) | 3.40 | 2.34 | 3.83 |
+| offset at code 0, lowest to highest (mV) | -12.8 to +13.5 | -10.9 to +12.7 | -13.3 to +13.5 |
+| offset at code 0, standard deviation over the samples (mV) | 8.9 | 8.2 | 9.1 |
+| chosen trim codes | -2 to +2 | -3 to +3 | -2 to +1 |
+| trim range at +15 (mV) | +75.6 to +78.4 | +47.9 to +52.1 | +100.8 to +103.0 |
+| trim range at -15 (mV) | -75.9 to -78.6 | -46.5 to -52.6 | -101.1 to -102.8 |
+| mean step (mV) | 5.07 to 5.23 | 3.20 to 3.41 | 6.73 to 6.85 |
+| CPU a run, ngspice analysis (s) | 22 to 35 | 20 to 37 | 19 to 27 |
+
+The CPU figures were taken with two runs at once on a machine shared with other simulations. At tt one run alone took 26 s.
+
+### Trim short of the plan at a running clock
+
+At ss_hot the trim covers only +-46.5 to +-52.6 mV once the clock runs, against the planned +-60 mV. Sample 1 at ss_hot gives +79.3 / -79.5 mV at the first decision after reset and +49.7 / -49.5 mV at the second. The blocks bench reads the first decision after reset (78.5 mV at +15 at ss_hot, nominal devices), so the model's `trim_offset` overstates the trim in operation. The ramp figures above come from a running clock and agree with this bench within the difference in common mode. The offsets of these samples stay within 13.6 mV, under a third of the range, so the residual is still met. At ss_hot the second and third decisions also differ by up to 3.4 mV at the chosen code (samples 1 and 4), against at most 0.7 mV at tt and 0.07 mV at ff_cold, which suggests that the reset does not settle within a clock period there. Neither effect was traced further, and the cell is unchanged.
