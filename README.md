@@ -37,9 +37,10 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.9 / 6.7 | 14.7 / 9.0 | 6.8 / 3.1 | agc, schematic |
 | loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.58 | 1.66 / 1.11 / 0.52 | agc, schematic |
 | differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 23.7 | 19.8 | 19.1 | pad, schematic |
+| slicer offset after trim, worst of 12 mismatch samples (mV) | at most 12 | 3.5 | 5.7 | 3.8 | slicer, schematic |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
 
-Runs: the lane, blocks, agc and logic figures come from `.ci/run` on commit e4d34ca (its spec check ended OPEN, 18 of 32 items met and every miss on `signoff/pending`; both planted faults caught; wall 2565 s, CPU 14064 s on 8 cores). The return loss comes from `signoff sim` runs of the pad bench at commit 2e2afe8. A lane run cost 1461, 1360 and 1711 CPU s there (tt, ss_hot, ff_cold), so ff_cold is over the 25-minute limit of a bench run, a blocks run 701, 697 and 877 s and an agc run 264 to 632 s, over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The slicer mismatch and interpolator benches, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
+Runs: the lane, blocks, agc and logic figures come from `.ci/run` on commit e4d34ca (its spec check ended OPEN, 18 of 32 items met and every miss on `signoff/pending`; both planted faults caught; wall 2565 s, CPU 14064 s on 8 cores). The return loss comes from `signoff sim` runs of the pad bench at commit 2e2afe8, and the slicer's residual from `signoff sim` runs of the slicer bench (12 seeds a corner) at commit 33e6ea8. A lane run cost 1461, 1360 and 1711 CPU s there (tt, ss_hot, ff_cold), so ff_cold is over the 25-minute limit of a bench run, a blocks run 701, 697 and 877 s and an agc run 264 to 632 s, over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The interpolator bench, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
 
 ## Use
 
@@ -69,6 +70,7 @@ One script, `benches/hibex_bench.py`, runs the agc, blocks, lane and logic bench
 | `blocks` | the gain-loop search, then every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
 | `lane` | the gain-loop search and the block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
 | `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
+| `slicer` | a plain deck (`benches/slicer.sp`), one mismatch sample a run, 12 a corner: one slicer from 300 ohm a side at 2/3 of vdd, clocked at 800 MHz through 50 ohm with 60 ps edges; bisections of the threshold at code 0, of the trim code and of the thresholds at the chosen code and at +-15, all in one ngspice run | `residual_offset_mv`, the trim range each sign, the mean step |
 | `pad` | a plain deck (`benches/pad.sp`): AC from a 100 ohm differential port at the pads into rx_pad, the termination and the whole front end with cal_en low, the slicers as the VGA's load; `hibex-measure return-loss` reads the impedance | `return_loss_db`, the worst up to 800 MHz |
 
 The lane still times the release of div_rst from the bench, 3/8 of a clock period after a ck0 edge, because the deserialisers start in phase order only within that window. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
