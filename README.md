@@ -40,7 +40,7 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | slicer offset after trim, worst of 12 mismatch samples (mV) | at most 12 | 3.5 | 5.7 | 3.8 | slicer, schematic |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
 
-Runs: the lane, blocks, agc and logic figures come from `.ci/run` on commit e4d34ca (its spec check ended OPEN, 18 of 32 items met and every miss on `signoff/pending`; both planted faults caught; wall 2565 s, CPU 14064 s on 8 cores). The return loss comes from `signoff sim` runs of the pad bench at commit 2e2afe8, and the slicer's residual from `signoff sim` runs of the slicer bench (12 seeds a corner) at commit 33e6ea8. A lane run cost 1461, 1360 and 1711 CPU s there (tt, ss_hot, ff_cold), so ff_cold is over the 25-minute limit of a bench run, a blocks run 701, 697 and 877 s and an agc run 264 to 632 s, over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows). At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The interpolator bench, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
+Runs: every figure comes from `.ci/run` on commit 1a65f48 (its spec check ended OPEN, 20 of 32 items met and every miss on `signoff/pending`; both planted faults caught; wall 2192 s, CPU 15680 s on 8 cores). A lane run cost 1491, 1299 and 1721 CPU s there (tt, ss_hot, ff_cold), so ff_cold is over the 25-minute limit of a bench run, a blocks run 735, 659 and 891 s and an agc run 253 to 626 s, over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows); a slicer run took 21 to 35 s and a pad run about 6 s. At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The interpolator bench, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
 
 ## Use
 
