@@ -195,3 +195,42 @@ $(PAD_RC_POINTS:%=$(CROSSED_PAD_RUNS)/%.txt): $(CROSSED_PAD_RUNS)/%.txt: $(CROSS
 	  (cd $$folder && ngspice -b run.sp > run.log 2>&1) && grep -h 'Total analysis time' $$folder/run.log && \
 	  $(MEASURE) return-loss --wave $$folder/pad.dat --impedance zdiff --z0 100 --fmax 800e6 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
+
+# CROSSED CORNERS OF THE SLICER BENCH
+# The slicer bench, 12 samples, at the same six crossings, built as the pad
+# bench's: the passives crossings rewrite each sample's deck from the locked
+# corner of the same process.
+CROSSED_SLICER      := build/crossed_slicer
+CROSSED_SLICER_RUNS := runs/crossed_slicer
+SLICER_SIM_POINTS   := ss_1v71_m40 ff_1v71_150 ss_locked ff_locked
+SLICER_CROSSINGS    := ss_1v71_m40 ff_1v71_150 $(PAD_RC_POINTS)
+
+.PHONY: crossed-slicer
+crossed-slicer: $(SLICER_CROSSINGS:%=$(CROSSED_SLICER_RUNS)/%.txt)
+	@grep -H '^worst residual_offset_mv\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(SLICER_SIM_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt:
+	mkdir -p $(@D)
+	command='signoff sim $(CONFIG) slicer $(pad_sim_$*) --samples 12 -j $(JOBS) --out $(CROSSED_SLICER)/$*'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	  cat $(CROSSED_SLICER)/$*/spec/slicer/*/run.log | awk '/^residual_offset_mv/ { if ($$3 > worst) worst = $$3 } END { print "worst residual_offset_mv = " worst }'; \
+	  echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
+
+$(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $(CROSSED_SLICER_RUNS)/ss_locked.txt $(CROSSED_SLICER_RUNS)/ff_locked.txt
+	set -- $(pad_rc_$*); \
+	source=$(CROSSED_SLICER)/$${1}_locked; folder=$(CROSSED_SLICER)/$*; status=0; \
+	{ echo "\$$ ngspice -b run.sp for each sample in $$folder, from $$source/spec/slicer/$${2}_sample_N/run.sp with res and cap $$4 and .temp $$5"; \
+	  git log -1 --format='at commit %H'; } > $@.part; \
+	for point in $$source/spec/slicer/$${2}_sample_*; do \
+	  sample=$$folder/$$(basename $$point); mkdir -p $$sample; cp $$source/spice/.spiceinit $$point/cells.spice $$sample/; \
+	  sed -e "s/res_$$3/res_$$4/g; s/cap_$$3/cap_$$4/g; s/^\.temp .*/.temp $$5/; s/^\* run at .*/* slicer at $*/" $$point/run.sp > $$sample/run.sp; \
+	done; \
+	ls -d $$folder/$${2}_sample_* | xargs -P $(JOBS) -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' || status=$$?; \
+	for sample in $$folder/$${2}_sample_*; do \
+	  grep -H '^residual_offset_mv\|^trim_step_mv' $$sample/run.log || status=1; \
+	done >> $@.part; \
+	cat $$folder/*/run.log | awk '/^residual_offset_mv/ { if ($$3 > worst) worst = $$3 } END { print "worst residual_offset_mv = " worst }' >> $@.part; \
+	echo "exit status $$status" >> $@.part; \
+	mv $@.part $@

@@ -54,7 +54,7 @@ Tests, the whole sign-off and the pending list:
 
 Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest). `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, prints `signoff/pending` and runs `signoff run signoff/hibex.toml` whole. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc` and `make crossed-pad` run the gain-loop and pad benches at six crossings of process, supply, temperature and passives and record them in `runs/crossed_agc/` and `runs/crossed_pad/`; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
+Outside CI, `make crossed-agc`, `make crossed-pad` and `make crossed-slicer` run the gain-loop, pad and slicer benches at six crossings of process, supply, temperature and passives and record them in `runs/crossed_agc/`, `runs/crossed_pad/` and `runs/crossed_slicer/`; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
 
 ## Sign-off
 

@@ -47,3 +47,21 @@ What still fails:
 | ff_rc_high_150 | 19.7 |
 
 Every crossing meets the 12 dB of the return-loss row, with the worst at 800 MHz in each case, as at the locked corners (23.7, 19.8 and 19.1 dB at tt, ss_hot and ff_cold).
+
+## Slicer bench
+
+`make crossed-slicer` runs the slicer bench with its 12 mismatch samples at the same six crossings, built as the pad bench's (the passives crossings rewrite each sample's deck from the locked corner of the same process), and keeps the records in `runs/crossed_slicer/`. The runs are on the schematic at commit ac1fd7a, 23 to 36 s of ngspice time a sample.
+
+| Crossing | Worst residual after trim (mV) | Offset at code 0, lowest to highest (mV) | Offset standard deviation (mV) | Smallest trim range at +15 / -15 (mV) | Mean step (mV) |
+|---|---|---|---|---|---|
+| ss_1v71_m40 | 7.53 | -13.4 to +14.6 | 8.4 | +21.5 / -22.4 | 1.80 |
+| ff_1v71_150 | 3.92 | -12.7 to +13.1 | 8.3 | +97.0 / -96.7 | 6.54 |
+| ss_rc_low_m40 | 3.74 | -12.2 to +12.1 | 8.2 | +44.1 / -43.8 | 3.07 |
+| ss_rc_low_150 | 3.64 | -12.5 to +12.7 | 8.4 | +69.4 / -70.1 | 4.75 |
+| ff_rc_high_m40 | 3.65 | -12.8 to +13.4 | 8.6 | +81.0 / -80.7 | 5.47 |
+| ff_rc_high_150 | 4.32 | -12.5 to +13.4 | 8.4 | +97.3 / -96.4 | 6.54 |
+
+Every crossing meets the 12 mV residual row with these samples. Two things fail the plan's budgets, and both stand on `signoff/pending`:
+
+- At ss with 1.71 V and -40 C the trim reaches only +-21.5 mV, with a step of 1.8 mV a code, against the planned +-60 mV. Four sigma of the slicer's own offset there is 34 mV, so some slicers would be left outside the trim. The cause has not been traced, and the cell is unchanged.
+- At the same crossing the residual read at the second decision after reset is at most 1.25 mV, and at the third 7.53 mV, so the slicer's threshold moves by about 6 mV from one decision to the next there (slicer notes, decision memory).
