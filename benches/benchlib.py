@@ -6,6 +6,7 @@ import sys
 import tempfile
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -209,6 +210,15 @@ def thread_cpu_seconds():
     return getattr(_thread, "cpu", 0.0)
 
 
+def in_thread(name, function, *args):
+    """function(*args) started in a thread of its own; returns its future. Each ngspice
+    run that it makes still has one thread."""
+    pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix=name)
+    future = pool.submit(function, *args)
+    pool.shutdown(wait=False)
+    return future
+
+
 def run_ngspice_all(runs, side_by_side=2):
     """run_ngspice for each (deck, outputs), side_by_side at a time, in the order given.
     The calling thread's CPU counts every run."""
@@ -217,8 +227,6 @@ def run_ngspice_all(runs, side_by_side=2):
         before = thread_cpu_seconds()
         log = run_ngspice(deck, outputs)
         return log, thread_cpu_seconds() - before
-
-    from concurrent.futures import ThreadPoolExecutor
 
     with ThreadPoolExecutor(max_workers=side_by_side) as pool:
         results = list(pool.map(one, runs))

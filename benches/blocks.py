@@ -1,6 +1,5 @@
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import benchlib
@@ -1001,10 +1000,7 @@ def start_clock_phases(env, informative=True):
         result = clock_phases_all(env, SYMMETRY_CODES if informative else 0)
         return result, benchlib.thread_cpu_seconds()
 
-    pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="clock")
-    future = pool.submit(sweep)
-    pool.shutdown(wait=False)
-    return future
+    return benchlib.in_thread("clock", sweep)
 
 
 def measure_all(env, vctrl, settled=None, prefix=None, informative=True, clock=None):
@@ -1033,18 +1029,14 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True, clock=N
         dc = timed("dc", offsets_and_compression, env, vctrl, informative)
         return small, dc
 
-    pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="small_dc")
-    side = pool.submit(small_and_dc)
-    pool.shutdown(wait=False)
+    side = benchlib.in_thread("small_dc", small_and_dc)
 
     # The slicers need only the common mode of their inputs, which the search's held
     # runs give at the settled vctrl (within 0.1 mV of the front run's at ff_cold), so
     # with a search they run beside the front end too.
     slicers = None
     if settled is not None and settled.slicer_common_mode is not None:
-        pool = ThreadPoolExecutor(max_workers=1, thread_name_prefix="slicer")
-        slicers = pool.submit(timed, "slicer", slicer_measurements, env, settled.slicer_common_mode)
-        pool.shutdown(wait=False)
+        slicers = benchlib.in_thread("slicer", timed, "slicer", slicer_measurements, env, settled.slicer_common_mode)
 
     loop = timed("loop", loop_measurements, env, vctrl)
     front = timed("front", front_end, env, vctrl, loop.rect_tau)
