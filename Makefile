@@ -173,6 +173,10 @@ pad_rc_ss_rc_low_150  := ss ss_hot high low 150
 pad_rc_ff_rc_high_m40 := ff ff_cold low high -40
 pad_rc_ff_rc_high_150 := ff ff_cold low high 150
 
+# A deck that signoff wrote at a locked corner, rewritten for a passives crossing:
+# $(call crossed_deck,BENCH,FROM,TO,TEMP) with res and cap FROM and TO.
+crossed_deck = sed -e "s/res_$(2)/res_$(3)/g; s/cap_$(2)/cap_$(3)/g; s/^\.temp .*/.temp $(4)/; s/^\* run at .*/* $(1) at $*/"
+
 .PHONY: crossed-pad
 crossed-pad: $(PAD_CROSSINGS:%=$(CROSSED_PAD_RUNS)/%.txt)
 	@grep -H '^return_loss_db\|^exit status' $^
@@ -188,8 +192,7 @@ $(PAD_RC_POINTS:%=$(CROSSED_PAD_RUNS)/%.txt): $(CROSSED_PAD_RUNS)/%.txt: $(CROSS
 	set -- $(pad_rc_$*); \
 	source=$(CROSSED_PAD)/$${1}_locked; point=$$source/spec/pad/$$2; folder=$(CROSSED_PAD)/$*; \
 	mkdir -p $$folder; cp $$source/spice/.spiceinit $$point/cells.spice $$folder/; \
-	sed -e "s/res_$$3/res_$$4/g; s/cap_$$3/cap_$$4/g; s/^\.temp .*/.temp $$5/; s/^\* run at .*/* pad at $*/" \
-	    $$point/run.sp > $$folder/run.sp; \
+	$(call crossed_deck,pad,$$3,$$4,$$5) $$point/run.sp > $$folder/run.sp; \
 	{ echo "\$$ ngspice -b run.sp in $$folder, from $$point/run.sp with res and cap $$4 and .temp $$5"; \
 	  git log -1 --format='at commit %H'; \
 	  (cd $$folder && ngspice -b run.sp > run.log 2>&1) && grep -h 'Total analysis time' $$folder/run.log && \
@@ -205,6 +208,8 @@ CROSSED_SLICER_RUNS := runs/crossed_slicer
 SLICER_SIM_POINTS   := ss_1v71_m40 ff_1v71_150 ss_locked ff_locked
 SLICER_CROSSINGS    := ss_1v71_m40 ff_1v71_150 $(PAD_RC_POINTS)
 
+WORST_RESIDUAL = awk '/^residual_offset_mv/ { if ($$3 > worst) worst = $$3 } END { print "worst residual_offset_mv = " worst }'
+
 .PHONY: crossed-slicer
 crossed-slicer: $(SLICER_CROSSINGS:%=$(CROSSED_SLICER_RUNS)/%.txt)
 	@grep -H '^worst residual_offset_mv\|^exit status' $^
@@ -214,7 +219,7 @@ $(SLICER_SIM_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.tx
 	mkdir -p $(@D)
 	command='signoff sim $(CONFIG) slicer $(pad_sim_$*) --samples 12 -j $(JOBS) --out $(CROSSED_SLICER)/$*'; \
 	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
-	  cat $(CROSSED_SLICER)/$*/spec/slicer/*/run.log | awk '/^residual_offset_mv/ { if ($$3 > worst) worst = $$3 } END { print "worst residual_offset_mv = " worst }'; \
+	  cat $(CROSSED_SLICER)/$*/spec/slicer/*/run.log | $(WORST_RESIDUAL); \
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 
@@ -225,12 +230,12 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 	  git log -1 --format='at commit %H'; } > $@.part; \
 	for point in $$source/spec/slicer/$${2}_sample_*; do \
 	  sample=$$folder/$$(basename $$point); mkdir -p $$sample; cp $$source/spice/.spiceinit $$point/cells.spice $$sample/; \
-	  sed -e "s/res_$$3/res_$$4/g; s/cap_$$3/cap_$$4/g; s/^\.temp .*/.temp $$5/; s/^\* run at .*/* slicer at $*/" $$point/run.sp > $$sample/run.sp; \
+	  $(call crossed_deck,slicer,$$3,$$4,$$5) $$point/run.sp > $$sample/run.sp; \
 	done; \
 	ls -d $$folder/$${2}_sample_* | xargs -P $(JOBS) -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1' || status=$$?; \
 	for sample in $$folder/$${2}_sample_*; do \
 	  grep -H '^residual_offset_mv\|^trim_step_mv' $$sample/run.log || status=1; \
 	done >> $@.part; \
-	cat $$folder/*/run.log | awk '/^residual_offset_mv/ { if ($$3 > worst) worst = $$3 } END { print "worst residual_offset_mv = " worst }' >> $@.part; \
+	cat $$folder/*/run.log | $(WORST_RESIDUAL) >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
 	mv $@.part $@
