@@ -1,7 +1,8 @@
 import math
 import os
 import re
-from dataclasses import dataclass, field
+import shutil
+from dataclasses import asdict, dataclass, field
 
 import benchlib
 from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
@@ -467,6 +468,31 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     return settled
 
 
+def corner_search(env, prefix):
+    """settle_vctrl at the run's own corner, made once for the lane and blocks runs that
+    share a header and netlist. The held runs' waveforms, which the blocks measurements
+    read, are copied into the caller's folder under its own prefix."""
+    header = [line for line in env.header_text().splitlines() if not line.lstrip().startswith("*")]
+    key = "\n".join(header) + "\n" + env.netlist.read_text() + f"\nclocked slicers {CLOCKED_SLICERS}\n"
+
+    def search(files):
+        settled = settle_vctrl(env, prefix=prefix)
+        for index in range(1, len(settled.runs) + 1):
+            shutil.copyfile(env.folder / f"{prefix}_{index}.dat", files / f"held_{index}.dat")
+        return asdict(settled)
+
+    value, files, made_elsewhere = benchlib.shared_result("agc_search", key, search)
+    runs = [HeldRun(**run) for run in value.pop("runs")]
+    ends = [HeldRun(**run) for run in value.pop("ends")]
+    settled = Settled(**value, runs=runs, ends=ends)
+    if made_elsewhere:
+        for index in range(1, len(runs) + 1):
+            shutil.copyfile(files / f"held_{index}.dat", env.folder / f"{prefix}_{index}.dat")
+        inform(f"{env.corner}: gain-loop search taken from another bench run at this corner, "
+               f"vctrl {settled.vctrl * 1000:.1f} mV")
+    return settled
+
+
 def _side_secant(runs, pair):
     """Zero of the loop current on the line through the two runs nearest a wide bracket's
     root on one side: the side whose nearest run carries the smaller current, which is
@@ -624,6 +650,21 @@ def _typical_header(env):
             and numbers(benchlib.typical_header(text)) == numbers(text))
 
 
+def typical_reference(env):
+    """The typical 27 C search that every point is compared with. Eight of the nine
+    points ask for the same search, so it is made once and shared between them."""
+    reference_env = benchlib.reference_environment(env)
+    header = [line for line in reference_env.header_text().splitlines() if not line.lstrip().startswith("*")]
+    key = "\n".join(header) + "\n" + env.netlist.read_text() + f"\nclocked slicers {CLOCKED_SLICERS}\n"
+
+    def search(files):
+        reference = settle_vctrl(reference_env, prefix="reference_held")
+        return dict(vctrl=reference.vctrl, swing_mvppd=reference.swing_mvppd, vdd=benchlib.header_vdd(reference_env))
+
+    reference, _, made_elsewhere = benchlib.shared_result("agc_reference", key, search)
+    return reference, made_elsewhere
+
+
 def restoring_current(settled, run):
     """The run's mean loop current, signed toward the settled vctrl."""
     return (1.0 if settled.vctrl > run.vctrl else -1.0) * run.loop_current
@@ -641,10 +682,11 @@ def run(env):
         reference_vdd = benchlib.header_vdd(env)
         inform("the corner is the typical reference, so its own search is reused")
     else:
-        reference_env = benchlib.reference_environment(env)
-        reference = settle_vctrl(reference_env, prefix="reference_held")
-        reference_vdd = benchlib.header_vdd(reference_env)
-        inform(f"reference: vctrl {reference.vctrl * 1000:.1f} mV, swing {reference.swing_mvppd:.1f} mVppd")
+        reference, made_elsewhere = typical_reference(env)
+        reference_vdd = reference["vdd"]
+        inform(f"reference: vctrl {reference['vctrl'] * 1000:.1f} mV, swing {reference['swing_mvppd']:.1f} mVppd"
+               + (", from another point's search" if made_elsewhere else ""))
+        reference = Settled(vctrl=reference["vctrl"], swing_mvppd=reference["swing_mvppd"], rect_start=None)
 
     print_figure("vctrl_settled_mv", settled.vctrl * 1000)
     print_figure("swing_mvppd", settled.swing_mvppd)

@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import json
 import os
 import re
 import resource
@@ -13,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MEASURE_TOOL = ROOT / "build" / "bin" / "hibex-measure"
+SHARED = ROOT / "build" / "shared"
 
 UI = 625e-12
 PRBS7_BITS = 127
@@ -148,6 +152,47 @@ def reference_environment(env):
     header.write_text(typical_header(env.header_text()))
     return Environment(header=header, netlist=env.netlist, folder=folder, corner="tt_reference",
                        vdd=1.8, temp=27.0, process="tt", res="nom", cap="nom")
+
+
+# SHARED RESULTS
+
+def source_digest():
+    """Digest of the bench sources and the measurement tool, so that a shared result
+    never outlives a change to the code that made it."""
+    digest = hashlib.sha256()
+    paths = sorted(path for path in BENCHES.iterdir() if path.is_file() and path.suffix in (".py", ".sp", ".pwl"))
+    for path in paths + [MEASURE_TOOL]:
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes() if path.is_file() else b"missing")
+    version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    digest.update(version.stdout.encode())
+    return digest.hexdigest()
+
+
+def shared_result(kind, key_text, compute):
+    """compute(files)'s result (a dict of numbers), made once for every bench run that
+    asks for the same kind and key on this machine; files is a folder that keeps the
+    waveforms that go with it.
+
+    The key must hold every input of the computation: header, netlist and sources. A
+    run that finds another computing the same key waits on its lock and then reads its
+    result, so it repeats no simulation. If the other run fails, the next one computes
+    it itself. Returns (result, files, True when another run made it)."""
+    digest = hashlib.sha256((key_text + source_digest()).encode()).hexdigest()[:32]
+    folder = SHARED / kind
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / f"{digest}.json"
+    files = folder / digest
+    with open(folder / f"{digest}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            return json.loads(result.read_text()), files, True
+        files.mkdir(exist_ok=True)
+        value = compute(files)
+        partial = folder / f"{digest}.json.{os.getpid()}"
+        partial.write_text(json.dumps(value, indent=1) + "\n")
+        partial.replace(result)
+        return value, files, False
 
 
 # DECKS

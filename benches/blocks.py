@@ -1120,11 +1120,11 @@ def required(figures, name, command):
 # MODE
 
 def run(env):
-    from agc import settle_vctrl
+    from agc import corner_search
 
     prefix = "blocks_agc_held"
     clock = start_clock_phases(env)
-    settled = settle_vctrl(env, prefix=prefix)
+    settled = corner_search(env, prefix)
     inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
     blocks = measure_all(env, settled.vctrl, settled, prefix, clock=clock)
 

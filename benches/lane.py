@@ -198,9 +198,9 @@ def lane_timing(front, reference, phase):
 
 def loop_start(env):
     """The gain loop's settled point from the held-run search at this corner."""
-    from agc import settle_vctrl
+    from agc import corner_search
 
-    settled = settle_vctrl(env, prefix=AGC_PREFIX)
+    settled = corner_search(env, AGC_PREFIX)
     start = LoopStart(vctrl=settled.vctrl, rect=settled.rect_settled, ref=settled.ref_start)
     inform(f"loop start: vctrl {start.vctrl * 1000:.1f} mV, rect {start.rect * 1000:.1f} mV, "
            f"ref {start.ref * 1000:.1f} mV")

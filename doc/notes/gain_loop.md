@@ -120,6 +120,10 @@ The CPU seconds depend on the machine's load, which other runs shared. The same 
 
 The seed's offset is not the same at every corner. At ss_hot and 150 C the first pair was centred 12 mV above the root, and at ff_cold and 150 C 55 mV below it (the surveyed offset there is 4.1 dB against 3.0 dB at ss_hot), so those points run one or two more pairs than tt. A seed that follows the CTLE's high-frequency gain as well would take most of that out.
 
+### Shared searches
+
+Eight of the nine agc points ran the same typical reference search, and the lane and blocks runs of one corner ran the same gain-loop search on the same header and netlist. Each such search is now made once and kept under build/shared, keyed by a digest of the header (comment lines left out), the netlist, every file in benches/, the measurement tool and the ngspice version, so any change to what made it starts it afresh. A run that needs a search that another run is making waits on that search's lock and then reads its result, and if the other run fails, the next one makes it itself. The lane and blocks runs also need the held runs' waveforms, which are kept beside the result and copied into the reader's own folder. A result read back is the one written, number for number: a call of the corner search at tt, 27 C in a second folder returned the same settled point (744.37 mV) and byte-identical held-run waveforms as the call that made it (scratch script on the header and netlist of a blocks run at tt, schematic). The agc run at tt and 150 C read its reference from an earlier run's search, and its figures are those of the CI run on commit 1a65f48 (restoring current 57.8 nA, reference 744.4 mV and 449.4 mVppd). In that CI run the reference search took about 137 CPU seconds a point (survey 12.7 s, the pair 61.1 and 62.6 s, at tt and 150 C), and a blocks run's search about 130 to 240 s.
+
 ## Kit multiplier ignored
 
 The first steering sweep drew 8 uA where 2.5 mA was expected. The kit's FET subcircuits take a `mult` parameter that never reaches the device, so `mult=64` built a single device. We use the instance multiplier `m=` on the X line, which ngspice applies to the devices inside. The same check on `sky130_fd_pr__res_high_po_1p41` showed that `m=2` does not put two resistors in parallel, so the VGA loads and the common-mode replica are drawn as separate unit instances.
