@@ -239,3 +239,50 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 	cat $$folder/*/run.log | $(WORST_RESIDUAL) >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
 	mv $@.part $@
+
+# CROSSED CORNERS OF THE BLOCK DECKS
+# The VGA, rectifier, offset DAC and hold decks at the six crossings. Each deck
+# runs behind a header that benches/agc.py rewrites from the one that the sign-off
+# command writes for the pad bench at tt, with that run's cells and start-up file.
+CROSSED_BLOCKS      := build/crossed_blocks
+CROSSED_BLOCKS_RUNS := runs/crossed_blocks
+BLOCK_DECKS         := vga_ac rectifier_dc offset_dac_dc loop_hold
+BLOCK_CROSSINGS     := ss_1v71_m40 ff_1v71_150 ss_rc_low_m40 ss_rc_low_150 ff_rc_high_m40 ff_rc_high_150
+BLOCKS_BASE         := $(CROSSED_BLOCKS)/base/spec/pad/tt
+
+block_crossing_ss_1v71_m40    := ss high high 1.71 -40
+block_crossing_ff_1v71_150    := ff low low 1.71 150
+block_crossing_ss_rc_low_m40  := ss low low 1.71 -40
+block_crossing_ss_rc_low_150  := ss low low 1.71 150
+block_crossing_ff_rc_high_m40 := ff high high 1.89 -40
+block_crossing_ff_rc_high_150 := ff high high 1.89 150
+
+.PHONY: crossed-blocks
+crossed-blocks: $(BLOCK_CROSSINGS:%=$(CROSSED_BLOCKS_RUNS)/%.txt)
+	@grep -H '^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(BLOCKS_BASE)/header.spice: | measure
+	mkdir -p $(CROSSED_BLOCKS)
+	signoff sim $(CONFIG) pad --corner tt --out $(CROSSED_BLOCKS)/base > $(CROSSED_BLOCKS)/base.log 2>&1
+	{ echo '* pad bench header at tt temp=27 vdd=1.8'; \
+	  sed -n '2,/^\.include cells\.spice/p' $(BLOCKS_BASE)/run.sp | grep -v '^\.include cells\.spice'; } > $@
+
+$(CROSSED_BLOCKS_RUNS)/%.txt: $(BLOCKS_BASE)/header.spice
+	mkdir -p $(@D) $(CROSSED_BLOCKS)/$*
+	set -- $(block_crossing_$*); \
+	$(PYTHON) benches/agc.py header $< $(CROSSED_BLOCKS)/$*/header.spice $$1 $$2 $$3 $$4 $$5; \
+	{ echo "\$$ ngspice -b run.sp for each of $(BLOCK_DECKS) in $(CROSSED_BLOCKS)/$*, behind the tt pad header moved to $$1, res $$2, cap $$3, $$4 V, $$5 C"; \
+	  git log -1 --format='at commit %H'; } > $@.part; \
+	status=0; \
+	for deck in $(BLOCK_DECKS); do \
+	  folder=$(CROSSED_BLOCKS)/$*/$$deck; mkdir -p $$folder; \
+	  cp $(CROSSED_BLOCKS)/base/spice/.spiceinit $(BLOCKS_BASE)/cells.spice $$folder/; \
+	  { head -1 benches/$$deck.sp; cat $(CROSSED_BLOCKS)/$*/header.spice; echo '.include cells.spice'; tail -n +2 benches/$$deck.sp; } > $$folder/run.sp; \
+	  (cd $$folder && ngspice -b run.sp > run.log 2>&1) || status=$$?; \
+	  grep -q -i '^error\|aborted\|singular matrix' $$folder/run.log && status=1; \
+	  echo "== $$deck"; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+|^dac_offset' $$folder/run.log | grep -v '^Stack' | cut -c1-200; \
+	done >> $@.part; \
+	echo "exit status $$status" >> $@.part; \
+	mv $@.part $@

@@ -65,3 +65,21 @@ Every crossing meets the 12 mV residual row with these samples. Two things fail 
 
 - At ss with 1.71 V and -40 C the trim reaches only +-21.5 mV, with a step of 1.8 mV a code, against the planned +-60 mV. Four sigma of the slicer's own offset there is 34 mV, so some slicers would be left outside the trim. The cause has not been traced, and the cell is unchanged.
 - At the same crossing the residual read at the second decision after reset is at most 1.25 mV, and at the third 7.53 mV, so the slicer's threshold moves by about 6 mV from one decision to the next there (slicer notes, decision memory).
+
+## Block decks
+
+`make crossed-blocks` runs the VGA, rectifier, offset DAC and hold decks (`benches/vga_ac.sp`, `rectifier_dc.sp`, `offset_dac_dc.sp`, `loop_hold.sp`) at the six crossings and keeps what they print in `runs/crossed_blocks/`. Each deck runs behind the header that the sign-off command writes for the pad bench at tt, moved to the crossing by `benches/agc.py header`, with that run's cells and start-up file. Here the slow cold crossing keeps res and cap high, as in the pad and slicer runs. The runs are on the schematic at commit c535ec1 and took about 40 s a crossing for all four decks.
+
+| Crossing | VGA gain at vctrl 0.5 / 0.9 / 1.3 / 1.6 V (dB) | VGA departure from its line (dB) | VGA bandwidth at 1.6 V (GHz) | VGA output common mode (V) | Rectifier slope at 200 mV | DAC step (mV), range (mV) | Release step, zero swing / data (mV) | Held output node from vctrl, zero swing (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v71_m40 | -15.1 / 13.9 / 17.5 / 17.9 | 12.1 | 2.42 | 1.102 | 1.00 | 1.78, +-55.1 | -0.25 / -0.04 | 225 |
+| ff_1v71_150 | -0.7 / 9.8 / 12.9 / 13.8 | 4.1 | 3.12 | 1.107 | 0.90 | 1.28, +-39.7 | -0.09 / -0.03 | 26 |
+| ss_rc_low_m40 | -6.8 / 13.3 / 17.0 / 17.7 | 7.7 | 3.22 | 0.921 | 0.76 | 1.54, +-47.6 | -0.21 / -0.02 | 201 |
+| ss_rc_low_150 | -0.4 / 10.5 / 13.6 / 14.5 | 4.0 | 2.75 | 1.051 | 0.91 | 1.45, +-44.8 | -0.09 / -0.04 | 31 |
+| ff_rc_high_m40 | -23.9 / 10.7 / 16.2 / 17.1 | 15.1 | 3.04 | 1.240 | 0.93 | 1.66, +-51.5 | +0.04 / +0.08 | 75 |
+| ff_rc_high_150 | -7.6 / 8.4 / 12.5 / 14.0 | 6.6 | 2.52 | 1.237 | 1.20 | 1.58, +-49.0 | -0.04 / +0.02 | 33 |
+
+No deck failed to run, and nothing here misses a row. The hold's release step stays within 0.25 mV, inside the 1 mV of lane_release_step, although at the two cold slow crossings the held output node sits 201 to 225 mV from vctrl (39 to 76 mV at the locked corners), because the follower's lvt pair has little headroom at 0.9 V there. The DAC's smallest range, +-39.7 mV at ff, 1.71 V and 150 C, matches the offset notes. Two figures lie outside what the locked corners showed:
+
+- The VGA's gain law departs from a straight line by up to 15.1 dB (ff, res and cap high, -40 C) against 9.0 dB at the locked corners, nearly all of it below 0.9 V, where the gain falls steeply. It is part of the open budget item on the loop bandwidth.
+- The VGA's output common mode falls to 0.92 V at ss with res and cap low and -40 C, where the VGA draws 3.55 mA against 2.1 to 2.8 mA elsewhere. The deck feeds the VGA a fixed 20 uA of bias, while in the slice its bias follows 1/R of the poly, so the deck overstates the move. The agc run at the same crossing, with the slice's bias and slicers, settles normally (table above), but no clocked run of the slicers at that common mode has been made.
