@@ -1,8 +1,7 @@
 import math
 import os
 import re
-import shutil
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 
 import benchlib
 from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
@@ -468,29 +467,12 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     return settled
 
 
-def corner_search(env, prefix):
-    """settle_vctrl at the run's own corner, made once for the lane and blocks runs that
-    share a header and netlist. The held runs' waveforms, which the blocks measurements
-    read, are copied into the caller's folder under its own prefix."""
-    header = [line for line in env.header_text().splitlines() if not line.lstrip().startswith("*")]
-    key = "\n".join(header) + "\n" + env.netlist.read_text() + f"\nclocked slicers {CLOCKED_SLICERS}\n"
-
-    def search(files):
-        settled = settle_vctrl(env, prefix=prefix)
-        for index in range(1, len(settled.runs) + 1):
-            shutil.copyfile(env.folder / f"{prefix}_{index}.dat", files / f"held_{index}.dat")
-        return asdict(settled)
-
-    value, files, made_elsewhere = benchlib.shared_result("agc_search", key, search)
+def settled_from_dict(value):
+    """A Settled from its asdict() form, as benchlib.shared_result keeps it."""
+    value = dict(value)
     runs = [HeldRun(**run) for run in value.pop("runs")]
     ends = [HeldRun(**run) for run in value.pop("ends")]
-    settled = Settled(**value, runs=runs, ends=ends)
-    if made_elsewhere:
-        for index in range(1, len(runs) + 1):
-            shutil.copyfile(files / f"held_{index}.dat", env.folder / f"{prefix}_{index}.dat")
-        inform(f"{env.corner}: gain-loop search taken from another bench run at this corner, "
-               f"vctrl {settled.vctrl * 1000:.1f} mV")
-    return settled
+    return Settled(**value, runs=runs, ends=ends)
 
 
 def _side_secant(runs, pair):
@@ -654,8 +636,7 @@ def typical_reference(env):
     """The typical 27 C search that every point is compared with. Eight of the nine
     points ask for the same search, so it is made once and shared between them."""
     reference_env = benchlib.reference_environment(env)
-    header = [line for line in reference_env.header_text().splitlines() if not line.lstrip().startswith("*")]
-    key = "\n".join(header) + "\n" + env.netlist.read_text() + f"\nclocked slicers {CLOCKED_SLICERS}\n"
+    key = benchlib.corner_key(reference_env) + f"clocked slicers {CLOCKED_SLICERS}\n"
 
     def search(files):
         reference = settle_vctrl(reference_env, prefix="reference_held")

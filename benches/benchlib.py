@@ -169,6 +169,14 @@ def source_digest():
     return digest.hexdigest()
 
 
+def corner_key(env):
+    """Header and netlist of a run without their comment lines, which name the bench."""
+    def code(text):
+        return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+    return code(env.header_text()) + "\n" + code(env.netlist.read_text()) + "\n"
+
+
 def shared_result(kind, key_text, compute):
     """compute(files)'s result (a dict of numbers), made once for every bench run that
     asks for the same kind and key on this machine; files is a folder that keeps the

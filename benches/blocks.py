@@ -1,6 +1,7 @@
 import math
 import re
-from dataclasses import dataclass, field
+import shutil
+from dataclasses import asdict, dataclass, field
 
 import benchlib
 from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
@@ -1089,6 +1090,37 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True, clock=N
                   compression_mvppd=compression, figures=figures, costs=costs)
 
 
+def corner_measurements(env, prefix):
+    """The gain-loop search and every block measurement at the run's own corner, as
+    (settled, Blocks, True when read from another run).
+
+    The lane and blocks runs of a corner take the same ones from the same header and
+    netlist, so whichever run asks first makes them and the other reads them, with the
+    model parameter file, through benchlib.shared_result."""
+    import agc
+
+    def make(files):
+        clock = start_clock_phases(env)
+        settled = agc.settle_vctrl(env, prefix=prefix)
+        inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
+        found = measure_all(env, settled.vctrl, settled, prefix, clock=clock)
+        shutil.copyfile(found.parameters, files / found.parameters.name)
+        return dict(settled=asdict(settled), front=asdict(found.front), reference=found.reference,
+                    phases=found.phases, compression_mvppd=found.compression_mvppd,
+                    figures=found.figures, costs=found.costs)
+
+    value, files, read = benchlib.shared_result("corner_measurements", benchlib.corner_key(env), make)
+    parameters = env.folder / "model_parameters.txt"
+    if read:
+        shutil.copyfile(files / parameters.name, parameters)
+        inform(f"{env.corner}: gain-loop search and block measurements read from another bench run "
+               f"(settled vctrl {value['settled']['vctrl'] * 1000:.1f} mV, {value['costs']['all']:.0f} CPU s there)")
+    found = Blocks(parameters=parameters, front=FrontEnd(**value["front"]), reference=value["reference"],
+                   phases=value["phases"], compression_mvppd=value["compression_mvppd"],
+                   figures=value["figures"], costs=value["costs"])
+    return agc.settled_from_dict(value["settled"]), found, read
+
+
 def measure_blocks(env, vctrl, settled=None, prefix=None):
     """Writes model_parameters.txt for the corner of env at vctrl and returns its path."""
     return measure_all(env, vctrl, settled, prefix).parameters
@@ -1120,13 +1152,7 @@ def required(figures, name, command):
 # MODE
 
 def run(env):
-    from agc import corner_search
-
-    prefix = "blocks_agc_held"
-    clock = start_clock_phases(env)
-    settled = corner_search(env, prefix)
-    inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
-    blocks = measure_all(env, settled.vctrl, settled, prefix, clock=clock)
+    settled, blocks, _ = corner_measurements(env, "blocks_agc_held")
 
     # A logic that never reaches READY is a result, not a crash: jtol then stresses the
     # link at the codes that the logic left, and the jitter row judges the estimate.

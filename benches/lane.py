@@ -196,15 +196,12 @@ def lane_timing(front, reference, phase):
                 compare_start=compare_start, stop=stop, reset_release=reset_release)
 
 
-def loop_start(env):
+def loop_start(settled):
     """The gain loop's settled point from the held-run search at this corner."""
-    from agc import corner_search
-
-    settled = corner_search(env, AGC_PREFIX)
     start = LoopStart(vctrl=settled.vctrl, rect=settled.rect_settled, ref=settled.ref_start)
     inform(f"loop start: vctrl {start.vctrl * 1000:.1f} mV, rect {start.rect * 1000:.1f} mV, "
            f"ref {start.ref * 1000:.1f} mV")
-    return settled, start
+    return start
 
 
 # MODEL
@@ -337,19 +334,17 @@ def part_cpu(costs, name, since):
 
 def run(env):
     costs = {}
-    clock = blocks.start_clock_phases(env, informative=False)
-    mark = benchlib.thread_cpu_seconds()
-    settled, start = loop_start(env)
-    mark = part_cpu(costs, "gain-loop search", mark)
-
-    found = blocks.measure_all(env, start.vctrl, settled, AGC_PREFIX, informative=False, clock=clock)
+    before = benchlib.total_cpu_seconds()
+    settled, found, read = blocks.corner_measurements(env, AGC_PREFIX)
+    start = loop_start(settled)
     entries = read_parameters(found.parameters)
     aperture = scalar(entries, "aperture")
     # The clock sweep, the small-signal and DC runs and the slicers ran in threads of
-    # their own, so the block measurements' CPU is the sum of their parts.
+    # their own, so this part's CPU is the sum over every thread.
     mark = benchlib.thread_cpu_seconds()
-    costs["block measurements"] = found.costs["all"]
-    inform(f"CPU block measurements: {found.costs['all']:.1f} s")
+    costs["search and block measurements"] = benchlib.total_cpu_seconds() - before
+    inform(f"CPU search and block measurements: {costs['search and block measurements']:.1f} s"
+           + (" (read from another bench run)" if read else ""))
 
     codes = train(env, found.parameters)
     mark = part_cpu(costs, "training", mark)

@@ -87,6 +87,8 @@ The runs at 6ae5a42 shared the machine with other simulations, and the parts tha
 
 The clock sweep's wait for the clock driver's bias is now 12 ns (the clock's start, below), and the sweep runs beside the gain-loop search and the front-end runs. Its 20 ps step limit stays: 40 ps moved the clock edges by up to 7.9 ps (doc/notes/simulator.md).
 
+The lane and blocks runs of one corner measured the same blocks from the same header and netlist, the lane leaving out only the quarter-turn check and the first stage's transfer. Both now take the gain-loop search and every block measurement from `blocks.corner_measurements`, which makes them once, with those two parts included, and keeps them under build/shared with the model parameter file (`benchlib.shared_result`, keyed by the header and netlist without comment lines, the bench sources, the measurement tool and the ngspice version). Whichever run asks first makes them, and the other waits on their lock and then reads them into its own folder. In the sign-off run the lanes start first, so the blocks runs read. A blocks run at tt made them (`signoff sim` on the benches of this change, schematic, 885 CPU s) and printed the same figures as the CI run on commit 1a65f48 (jtol_log10_ber -853.912, agc_settling_us 0.4256). The lane run at tt after it read them, spent 754 CPU s in its transistor run and nothing in the measurements, and printed the same figures as that CI run (PI code 19, eye heights 391, 386 and 389 mV, model errors 2.70 and 2.80 %, release step +0.17 mV, drift -1.39 mV), so the two added parts do not move the lane.
+
 ## Planted fault
 
 `tests/faults/ctle_hp_cap.patch` enters the CTLE's high-pass capacitors, in both stages, as 0.2 x 0.2 um (about 0.2 fF in place of 200 fF). We applied it to a copy of the project taken from commit 3ccd71c of this branch (under `build/fault/ctle_hp_cap`) and ran the blocks bench there at tt with `signoff sim` (schematic):
