@@ -82,9 +82,9 @@ meas ac gain_cal_dc find feedthrough at=1e6
 let gain_dc_db = gain_dc
 let gain_800mhz_db = gain_nyquist
 let gain_peak_db = gain_peak
-let peaking_db = gain_nyquist - gain_dc
+let boost_db = gain_nyquist - gain_dc
 let stage1_peaking_db = stage1_nyquist - stage1_dc
-let stage2_peaking_db = peaking_db - stage1_peaking_db
+let stage2_peaking_db = boost_db - stage1_peaking_db
 let bandwidth_3db_ghz = f_3db/1e9
 let pass_gate_pole_ghz = f_pass/1e9
 let cal_isolation_db = gain_peak - feedthrough_max
@@ -93,7 +93,7 @@ meas ac zout_low find zout at=1e6
 let zout_3db = zout_low - 3
 meas ac f_zout when zout=zout_3db
 let output_pole_ghz = f_zout/1e9
-print gain_dc_db gain_800mhz_db gain_peak_db peaking_db stage1_peaking_db stage2_peaking_db bandwidth_3db_ghz output_pole_ghz pass_gate_pole_ghz cal_isolation_db
+print gain_dc_db gain_800mhz_db gain_peak_db boost_db stage1_peaking_db stage2_peaking_db bandwidth_3db_ghz output_pole_ghz pass_gate_pole_ghz cal_isolation_db
 
 * STAGE 1 COMPRESSION AT DC
 * The source sweeps to 2.4 V differential, so the pads reach 1.2 V, well past the 1 dB point.
@@ -129,5 +129,6 @@ meas tran cal_min min cal_transient
 let cal_output_swing_mvpp = (cal_max-cal_min)*1e3
 print cal_output_swing_mvpp
 
+rusage all
 .endc
 .end
