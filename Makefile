@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/hibex.toml
 MEASURE := build/bin/hibex-measure
 
-.PHONY: all setup measure generated lane agc blocks logic test check plots clean
+.PHONY: all setup measure generated layout lane agc blocks logic test check plots clean
 
 all: setup measure generated model
 
@@ -31,6 +31,16 @@ build/generated/phase_interp.sp: analog/generators/phase_interp.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
 
+# LAYOUT
+# klayout.db comes with the EDA Python, which $PYTHON_EXE names.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/ctle.gds
+
+build/gds/ctle.gds: layout/ctle.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) $< $@
+
 # SINGLE BENCHES AT TT
 lane: setup measure model
 	signoff sim $(CONFIG) lane --corner tt
@@ -52,13 +62,15 @@ test: setup measure model
 	$(PYTHON) -m pytest -q tests
 
 # FULL SIGN-OFF
-check: test generated
+check: test generated layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/ctle.toml -j $(JOBS)
 
-plots:
+plots: layout
 	$(PYTHON) doc/plots/channel_loss.py
+	$(KLAYOUT_PYTHON) doc/plots/ctle_layout.py
 
 clean:
 	rm -rf build
