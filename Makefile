@@ -251,3 +251,33 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 	cat $$folder/*/run.log | $(WORST_RESIDUAL) >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
 	mv $@.part $@
+
+# CROSSED CORNERS OF THE CTLE
+# The CTLE's block deck on its extracted layout at the same six crossings, built
+# as the pad bench's from the ctle configuration.
+CROSSED_CTLE      := build/crossed_ctle
+CROSSED_CTLE_RUNS := runs/crossed_ctle
+CTLE_FIGURES      := ^boost_db\|^gain_dc_db\|^gain_800mhz_db\|^stage[12]_peaking_db\|^output_pole_ghz\|^output_cm_v\|^supply_current_ma\|^Total elapsed time
+
+.PHONY: crossed-ctle
+crossed-ctle: $(PAD_CROSSINGS:%=$(CROSSED_CTLE_RUNS)/%.txt)
+	@grep -H '^boost_db\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(PAD_SIM_POINTS:%=$(CROSSED_CTLE_RUNS)/%.txt): $(CROSSED_CTLE_RUNS)/%.txt: | layout
+	mkdir -p $(@D)
+	command='signoff sim signoff/ctle.toml ctle_ac $(pad_sim_$*) --out $(CROSSED_CTLE)/$*'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	  grep -h '$(CTLE_FIGURES)' $(CROSSED_CTLE)/$*/spec/ctle_ac/*/run.log; echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
+
+$(PAD_RC_POINTS:%=$(CROSSED_CTLE_RUNS)/%.txt): $(CROSSED_CTLE_RUNS)/%.txt: $(CROSSED_CTLE_RUNS)/ss_locked.txt $(CROSSED_CTLE_RUNS)/ff_locked.txt
+	set -- $(pad_rc_$*); \
+	source=$(CROSSED_CTLE)/$${1}_locked; point=$$source/spec/ctle_ac/$$2; folder=$(CROSSED_CTLE)/$*; \
+	mkdir -p $$folder; cp $$source/spice/.spiceinit $$point/cells.spice $$folder/; \
+	$(call crossed_deck,ctle_ac,$$3,$$4,$$5) $$point/run.sp > $$folder/run.sp; \
+	{ echo "\$$ ngspice -b run.sp in $$folder, from $$point/run.sp with res and cap $$4 and .temp $$5"; \
+	  git log -1 --format='at commit %H'; \
+	  (cd $$folder && ngspice -b run.sp > run.log 2>&1); status=$$?; \
+	  grep -h '$(CTLE_FIGURES)' $$folder/run.log; echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
