@@ -458,5 +458,7 @@ top.shapes(index["boundary"]).insert(extent)
 if __name__ == "__main__":
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(output), options)
     print(f"{output}: {extent.width() / 1000:.2f} x {extent.height() / 1000:.2f} um")
