@@ -32,11 +32,11 @@ def box(layer, x0, y0, x1, y1):
     target.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
 
 
-def cuts(layer, x0, y0, x1, y1, size, space, margin=0.0):
+def cuts(layer, x0, y0, x1, y1, size, space):
     """Fills a rectangle with square cuts, centred, as many as fit."""
     pitch = size + space
-    across = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    up = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
+    across = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    up = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
     left = grid((x0 + x1 - (across - 1) * pitch - size) / 2) / 1000
     bottom = grid((y0 + y1 - (up - 1) * pitch - size) / 2) / 1000
     for i in range(across):
@@ -94,7 +94,7 @@ def mosfet(x, band, fingers, width, length, nets, gate_side):
 
 
 def resistor(x, y, width, length, turned=False):
-    """Draws a res_high_po unit centred at (x, y); returns its two head pads as absolute boxes."""
+    """Draws a res_high_po unit centred at (x, y), upright or turned; returns the y spans of its head pads."""
     def local(name, a, b, c, d):
         if turned:
             box(name, x - d, y + a, x - b, y + c)
@@ -131,7 +131,7 @@ def resistor(x, y, width, length, turned=False):
 
 
 def mim(x, y, side):
-    """Draws a 10 x 10 um cap_mim_m3_1 with its lower left corner at (x, y)."""
+    """Draws a square cap_mim_m3_1 with its lower left corner at (x, y)."""
     box("capm", x, y, x + side, y + side)
     box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
     box("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
