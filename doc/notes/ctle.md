@@ -41,13 +41,97 @@ We also ran benches/ctle_ac.sp at each corner's process and supply with the temp
 
 The single-bit pulse through the same channel and a 2 x 50 ohm stand-in has its 1 UI post-cursor at -7.9 % of the main cursor at tt, -6.7 % at ss_hot and -4.4 % at ff_cold (pads at 47 %).
 
-A run of benches/ctle_ac.sp takes about 7 s of CPU, and a PRBS7 eye run (254 bits, 165 ns) 80 to 100 s.
+A run of benches/ctle_ac.sp takes 13 to 21 s of ngspice time on the schematic (`rusage all`, the three corners on commit 26553d1), and a PRBS7 eye run (254 bits, 165 ns) 80 to 100 s of CPU.
 
 ## Offset
 
 With the kit's mismatch switched on (tt, 12 seeds, cal_en high, schematic), the differential output offset is 10.2 mV rms and 16.5 mV at worst, or about 13 mV rms referred to the pads. Scaling one device group at a time shows that the two boost pairs give about 8 mV rms of it, the direct pairs about 4 mV and the loads and tails the rest. Behind a VGA at +5 dB this is about 18 mV rms at the slicer, so the CTLE alone takes most of the trim range of +-60 mV at 4 sigma. The offset calibration trims it together with the slicers, but the margin is small.
 
 The high-pass capacitor sets the peaking: with it a thousand times smaller (0.3 x 0.3 um), the peaking at 800 MHz over DC falls from 11.6 dB to -0.8 dB at tt.
+
+## Layout
+
+`layout/ctle.py` draws the CTLE with klayout.db into `build/gds/ctle.gds` (`make layout`, which `make check` runs first). The devices are drawn from the kit's rules in the script, with no generator, and the block is a stack of rows with one routing scheme. Inside a row every source and drain stripe and every gate bar is on met1 and drops a via onto a horizontal met2 track of its net. The tracks run to the right into a channel of vertical met3 spines, one a net, and the rows are pushed against the channel so that the tracks of the short rows stay short. The MIM top plates are taken up on met4. `doc/ctle_layout.png` shows the result (`make plots`).
+
+| Row, bottom to top | Devices and placement |
+|---|---|
+| isolation PMOS | in its own nwell with an ntap ring: tie, pass P, pass N, pass N, pass P, tie, cal_en inverter (each pass device two units of 2 x 12.5 um) |
+| isolation NMOS | tie, pass P, pass N, tie, inverter |
+| coupling 1 | return resistor, MIM (gate_p), MIM (gate_n), return resistor |
+| tails 1 | boost P, boost N, direct P, direct N, boost N, boost P, bias diode, then the same mirrored (units of 2 x 12.5 um) |
+| pairs 1 | boost P, direct P, direct N, boost N, then the same mirrored (direct 2 x 7.5 um, boost 2 x 10 um a unit) |
+| coupling 2 | return resistor, MIM (mid_p), MIM (mid_n), return resistor |
+| pairs 2 | as pairs 1 |
+| resistors | boost degeneration 1, load 1 P, load 2 P, degeneration 1, degeneration 2, load 2 N, load 1 N, boost degeneration 2 |
+| tails 2 | as tails 1 without the diode |
+| bias resistor | res_high_po_0p35, 26 um, laid along the row |
+
+The pairs, the tails and the pass PMOS are split into units that are mirrored about the centre of their row, so the two devices of each pair share a centroid. The loads and degenerations are single units placed symmetrically about the same centre. Each row of transistors or resistors has its own tap ring tied to vss (vdd for the PMOS row). The two nets of the stage outputs, the first-stage gates and the inputs never run side by side on a track or spine, and quiet nets (vss, nbias, vcm, cal_off) separate the pairs' nets in the channel. Only the boost sources, whose coupling lies across their degeneration resistor, and the boost gates below the coupling capacitors lie next to each other. Tracks are 0.8 um apart and spines 1.2 um.
+
+The layout passes the kit's KLayout deck and Magic's full rules, and lvs matches its 53 devices and 26 nets with the schematic. lvs gives 19,529 um2 (`ctle.area_um2`, 105.3 x 185.4 um), of which the spine channel takes about half of the width. pex finds 751 fF of wiring in 212 capacitors (`ctle.wiring_fF`), most of it on vss, vdd and nbias. The extracted netlist has 116 transistors and resistors, since each finger is its own device.
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| mid_p, mid_n | 54.1, 51.5 |
+| out_p, out_n | 31.5, 30.1 |
+| gate_p, gate_n | 44.8, 45.7 |
+| boost1_p, boost1_n, boost2_p, boost2_n | 26.6, 25.9, 25.9, 24.2 |
+| between the two nets of a pair (mid, out, gate, boost1) | 1.9, 0.3, 1.4, 1.4 |
+| gate_p to in_p, gate_n to in_n | 10.0, 10.3 |
+
+Part of it lies across the coupling capacitors (9.2 fF from boost1_p to gate_p and from boost2_p to mid_p, mostly the top plate's lead over its bottom plate) and adds to them.
+
+The boost row (`ctle_boost`, at least 10 dB) passes at every corner on the extraction. The figures come from `signoff run signoff/ctle.toml` on commit 8ba7983 (extracted), against `signoff sim signoff/ctle.toml ctle_ac --schematic` at each corner on commit 26553d1.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| boost_db, gain at 800 MHz over DC, extracted (dB) | 11.23 | 11.68 | 10.41 |
+| the same, schematic (dB) | 11.56 | 12.23 | 10.55 |
+| peaking stage 1 / stage 2, extracted (dB) | 5.1 / 6.1 | 5.0 / 6.7 | 4.9 / 5.5 |
+| gain at DC / at 800 MHz, extracted (dB) | -2.26 / 8.97 | -2.97 / 8.71 | -3.12 / 7.29 |
+| output pole, extracted (GHz) | 4.24 | 3.34 | 5.58 |
+| pass-gate pole, extracted (GHz) | 4.25 | 2.91 | 6.32 |
+| stage 1 at 400 mVppd, DC / 100 MHz, extracted (dB) | -0.37 / -0.27 | -0.36 / -0.23 | -0.33 / -0.27 |
+| isolation with cal_en high, extracted (dB below the peak gain) | 25.2 | 25.3 | 25.0 |
+| output with cal_en high at 400 mVppd and 100 MHz, extracted (mVpp) | 4.0 | 5.3 | 2.5 |
+| ngspice run time of the deck, extracted (s) | 130 | 101 | 180 |
+
+The wiring takes 0.14 to 0.55 dB of boost, and 0.41 dB of margin is left at ff_cold. The isolation with cal_en high falls from about 62 dB to 25 dB, because the pass devices' own interleaved source and drain stripes put about 10 fF between in_p and gate_p, against the kilohms of the small tie switches. No row holds the isolation, but a transmitter that keeps sending during calibration would leave a few mV of data at the CTLE output (table), which the VGA then raises by up to 10 dB. The deck takes 44 to 180 s of ngspice time on the extraction (the runs here and in `runs/crossed_ctle/`, on a shared machine) against 13 to 21 s on the schematic, since it runs three copies of the CTLE with 116 devices each through an AC sweep, a DC sweep and a 40 ns transient at a 5 ps step.
+
+With the layout key in `signoff/hibex.toml`, every bench of the slice simulates this extraction and the schematics of the other cells. The runs below are `signoff sim signoff/hibex.toml blocks --corner ss_hot` and `... lane --corner ss_hot` at commit e2f106f, whose layout is that of 8ba7983, on a machine shared with four other workers. The schematic column is the sign-off run on commit 1a65f48 (README), and its CPU in parentheses is the `signoff sim` run at ss_hot on e4d34ca, which shared the machine in the same way (blocks bench and lane notes).
+
+| Figure at ss_hot | Extracted CTLE | Schematic CTLE |
+|---|---|---|
+| PRBS7 errors (bits compared), edge errors | 0 (128), 0 | 0 (128), 0 |
+| eye height at the slicer input, trained code and one step either side (mV) | 313.7, 306.8, 317.9 | 327, 336, 314 |
+| trained PI code, DAC code, trims | 45, 0, 0 0 0 0 | 44, 0, 0 0 0 0 |
+| model eye height and sampling margin against the lane (%) | 4.9, 2.1 | 1.5, 2.7 |
+| vctrl step at release, drift (mV) | +0.09, +0.09 | +0.09, -0.04 |
+| energy per bit (pJ), mean pad voltage (mV) | 17.08, 1.41 | 17.2, 1.41 |
+| estimated log10 error rate, jitter case (blocks) | -562 | -578 |
+| gain-loop settling (us, blocks) | 0.80 | 0.82 |
+| first-stage 1 dB compression (mVppd, blocks) | 625 | 630 |
+| blocks bench CPU (s) | 871 | 659 (796) |
+| lane CPU: search, block measurements, transistor run, whole (s) | 188, 632, 738, 1562 | 1299 (150, 521, 685, 1360) |
+
+Every row that the two runs hold is met. The eye at the slicer input is 10 to 20 mV lower, since the wiring takes some of the CTLE's boost and the gain loop holds the same swing. The runs that hold the front end cost 8 to 25 % more CPU with the extraction (gain-loop search 188 against 150 s, with 84 s against about 65 s a held run; transistor run 738 against 685 s), and the clock sweep, which holds no CTLE, cost about the same in both (356 against 348 s). The ss_hot lane then takes 1562 CPU s, over the 1500 s that a bench run may take.
+
+The planted fault of the high-pass capacitor (`tests/faults/ctle_hp_cap.patch`) patches the schematic only. With the layout key the benches simulate the drawn 10 x 10 um capacitors. A `signoff sim` of the blocks bench on a patched copy extracted them unchanged, although `signoff extract` of the ctle configuration refuses the patched schematic. The fault therefore no longer reaches the jitter-tolerance row through the simulation, and its patch would have to shrink the drawn capacitors too, with `make layout` as its build.
+
+## Crossings
+
+`make -j2 crossed-ctle` runs the deck on the extraction at the six crossings of the pad and slicer benches and records each run in `runs/crossed_ctle/` with its command, commit and exit status. The supply and temperature crossings come from `signoff sim` with `--at`. The passives crossings rewrite the deck that `signoff sim` wrote at the locked corner of the same process and run it under signoff's start-up file. The runs are on commit 26553d1, whose layout is that of 8ba7983. The schematic column comes from the same rewrite of the `--schematic` deck at ss_hot, for the two crossings that miss.
+
+| Crossing | Process, res and cap, vdd, temp | boost_db, extracted (dB) | Stage 1 / stage 2 (dB) | Output pole (GHz) | Output common mode (V) | boost_db, schematic (dB) |
+|---|---|---|---|---|---|---|
+| ss_1v71_m40 | ss, high, 1.71 V, -40 C | 11.57 | 5.08 / 6.49 | 3.58 | 1.238 | |
+| ff_1v71_150 | ff, low, 1.71 V, 150 C | 10.57 | 4.82 / 5.75 | 5.24 | 1.271 | |
+| ss_rc_low_m40 | ss, low, 1.71 V, -40 C | 9.61 | 4.25 / 5.36 | 4.86 | 1.289 | 9.77 |
+| ss_rc_low_150 | ss, low, 1.71 V, 150 C | 9.88 | 4.28 / 5.60 | 4.55 | 1.270 | 10.17 |
+| ff_rc_high_m40 | ff, high, 1.89 V, -40 C | 12.45 | 5.86 / 6.59 | 4.13 | 1.361 | |
+| ff_rc_high_150 | ff, high, 1.89 V, 150 C | 12.51 | 5.74 / 6.78 | 3.86 | 1.337 | |
+
+The two crossings of slow transistors with low resistance and capacitance fall under the 10 dB of the boost row, by 0.39 and 0.12 dB. The high-pass corner is the return resistor against the coupling capacitor, so low poly and MIM both move it up while the slow pairs give the least gain at 800 MHz. The schematic misses at -40 C too (9.77 dB), and the wiring takes another 0.16 to 0.29 dB. Fast transistors with high passives boost most. Every run ended with exit status 0, and each took 48 to 81 s of ngspice time.
 
 ## Design failures
 
@@ -57,3 +141,9 @@ The high-pass capacitor sets the peaking: with it a thousand times smaller (0.3 
 - **The pulse criterion tuned the boost corner too high.** Tuning the single-bit pulse for a flat tail after 1 UI put the boost corner near 0.8 GHz. The PRBS7 eye then opened only 58 % of its amplitude at ff_cold, because the peaking fell from 9.8 dB at ss_hot to 7.6 dB at ff_cold as the RC corner moved with the poly and MIM corners. Lowering the corner to about 0.5 GHz (return resistor from 0.81 to 1.28 kohm) brought the eyes to 78 to 84 % of their amplitude at every corner, although the pulse then shows a small undershoot at 1 and 2 UI.
 - **A source capacitor removed the boost offset but spread the equaliser.** Driving the boost pairs directly and replacing their degeneration with a series R and MIM capacitor between the sources cut the offset referred to the pads from about 13 to 7 mV rms. Its corner then follows the boost pair's gm, and the eye at the CTLE output opened 82 % of its amplitude at ff_cold but only 69 % at ss_hot. A blocking capacitor of 2.7 pF in series with the gate-driven boost degeneration removed the mid-band boost below about 200 MHz and closed the ff_cold eye to 15 mV. Wider boost pairs (60/0.2) gained only 12 % of offset and dropped the ss_hot bandwidth to 2.1 GHz. We kept the gate-driven boost pairs.
 - **Transient runs stopped at PWL corners.** A PRBS7 run with a 2 ps step stopped with "timestep too small" at a pattern corner (19.5 ns, then 20.75 ns and 27 ns as the options changed). Every corner of the pattern lay on the 2 ps grid. A step of 1.7 ps, off that grid, ran every corner through.
+- **Ring corners gave odd contacts.** The first tap rings filled each of their four sides with licons and mcons, so the arrays overlapped at the corners into shapes that were not squares (KLayout licon.1 and ct.1, Magic licon.1 and mcon.1), and the cuts at a side's ends lacked the tap's 0.12 um in one direction (licon.7). The sides now carry cuts only away from the corners and 0.12 um in from their ends.
+- **Centred cut arrays fell off the grid.** A cut array centred on its stripe could start on a half grid step, and the rounding to 5 nm drew 0.165 um licons (licon.3). The first cut of an array is now snapped to the grid and the others follow at their pitch.
+- **Implants of neighbouring rows and units too close.** psdm of two rows' tap rings lay 0.35 um apart against 0.38 um (psdm.1). The rows are now 1.0 um apart, and each row has one nsdm (or psdm) and one lvtn over all its units.
+- **Vias at the ends of tracks and spines.** The wide spines ended level with their outer via2 (m3.4), and the via1s of the first and last track sat 0.075 um from the ends of the source and drain stripes against 0.085 um (via.5a). The spines now run 0.6 um past their last track and the tracks start 0.1 um inside the stripes.
+- **The first extraction lost 2.1 dB of boost.** The first layout ran every track along its whole row and across the channel, 0.2 um from its neighbour, with the two nets of each pair side by side. pex gave 35 fF from mid_p to mid_n and 24 fF from gate_p to in_p, and the deck read 9.53 dB of boost at tt (11.6 dB on the schematic) and 21.7 dB of isolation with cal_en high. We pushed the rows against the channel, spaced the tracks 0.8 um and the spines 1.2 um apart, put quiet nets between the nets of a pair, drew fewer and wider fingers, cut each stripe's met1 to what its via needs, and put each coupling capacitor beside its return resistor. The boost at tt came back to 11.23 dB.
+- **The extraction was slow to simulate.** The first layouts had 2.5 um lvt fingers and 6.25 um tail fingers, 200 devices in the extraction against 53 in the schematic. The deck took 312 CPU s at tt (`time` of `signoff sim`) and, on the second layout, 253 s, 129 s of it in the transient and 89 s of that in matrix load (`rusage all`). Fingers of 7.5 to 12.5 um bring it to 116 devices and 44 to 180 s.
