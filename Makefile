@@ -69,8 +69,8 @@ check: test generated layout
 	signoff run signoff/ctle.toml -j $(JOBS)
 
 plots: layout
-	$(PYTHON) doc/plots/channel_loss.py
 	$(KLAYOUT_PYTHON) doc/plots/ctle_layout.py
+	$(PYTHON) doc/plots/channel_loss.py
 
 clean:
 	rm -rf build
