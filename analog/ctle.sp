@@ -3,11 +3,12 @@
 
 * INPUT ISOLATION
 * Each pass PMOS is drawn as two units of 2 x 12.5 um, interleaved with the other
-* side's, and the pass NMOS as 2 x 2.5 um.
+* side's so that both share a centroid, and each pass NMOS as 2 x 2.5 um.
 xcal_inv_p cal_off cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives four small gates
 xcal_inv_n cal_off cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The lvt PMOS carries the signal, since at vcm the lvt NMOS has under 0.2 V of
-* overdrive. At 50 um it stays near 150 ohm, so its pole with the gate load stays above 4 GHz.
+* overdrive. At 50 um it stays near 150 ohm, so its pole with the gate load stays above
+* 4 GHz here and above 2.9 GHz with the drawn wiring.
 xpass_pmos_p in_p cal_en gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xpass_nmos_p in_p cal_off gate_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; small, since it is nearly off at vcm
 xpass_pmos_n in_n cal_en gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -25,10 +26,10 @@ xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=
 xref vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=26
 
 * STAGE 1
-* The layout draws each pair device in two units mirrored about the row's centre
-* (direct 2 x 7.5 um a unit, boost 2 x 10 um) and each tail in units of 2 x 12.5 um
-* (two for a direct tail, four for a boost tail), mirrored about the bias diode.
-* Stage 2 is drawn the same way.
+* The layout draws each pair device as two units mirrored about the row's centre,
+* so that both sides of a pair share a centroid (direct 2 x 7.5 um a unit, boost
+* 2 x 10 um), and each tail in units of 2 x 12.5 um (two for a direct tail, four for
+* a boost tail) mirrored about the bias diode. Stage 2 is drawn the same way.
 xload1_p vdd mid_p vss sky130_fd_pr__res_high_po_5p73 l=4.8 ; 345 ohm, 0.49 V drop at 1.4 mA
 xload1_n vdd mid_n vss sky130_fd_pr__res_high_po_5p73 l=4.8
 
