@@ -68,7 +68,7 @@ The high-pass capacitor sets the peaking: with it a thousand times smaller (0.3 
 
 The pairs, the tails and the pass PMOS are split into units that are mirrored about the centre of their row, so the two devices of each pair share a centroid. The loads and degenerations are single units placed symmetrically about the same centre. Each row of transistors or resistors has its own tap ring tied to vss (vdd for the PMOS row). The two nets of the stage outputs, the first-stage gates and the inputs never run side by side on a track or spine, and quiet nets (vss, nbias, vcm, cal_off) separate the pairs' nets in the channel. Only the boost sources, whose coupling lies across their degeneration resistor, and the boost gates below the coupling capacitors lie next to each other. Tracks are 0.8 um apart and spines 1.2 um.
 
-The layout passes the kit's KLayout deck and Magic's full rules, and lvs matches its 53 devices and 26 nets with the schematic. lvs gives 19,529 um2 (`ctle.area_um2`, 105.3 x 185.4 um), of which the spine channel takes about half of the width. pex finds 751 fF of wiring in 212 capacitors (`ctle.wiring_fF`), most of it on vss, vdd and nbias. The extracted netlist has 116 transistors and resistors, since each finger is its own device.
+The layout passes the kit's KLayout deck and Magic's full rules, and lvs matches its 53 devices and 26 nets with the schematic. lvs gives 19,529 um2 (`ctle.area_um2`, 105.3 x 185.4 um), of which the spine channel takes about half of the width. pex finds 751 fF of wiring in 212 capacitors (`ctle.wiring_fF`), 419 fF of it to vss. The table gives each net's share, every capacitor that touches it. The extracted netlist has 116 transistors and resistors, since each finger is its own device.
 
 | Net | Wiring capacitance (fF) |
 |---|---|
