@@ -114,7 +114,7 @@ With the layout key in `signoff/hibex.toml`, every bench of the slice simulates 
 | blocks bench CPU (s) | 871 | 659 (796) |
 | lane CPU: search, block measurements, transistor run, whole (s) | 188, 632, 738, 1562 | 1299 (150, 521, 685, 1360) |
 
-Every row that the two runs hold is met. The eye at the slicer input is 10 to 20 mV lower, since the wiring takes some of the CTLE's boost and the gain loop holds the same swing. The runs that hold the front end cost 8 to 25 % more CPU with the extraction (gain-loop search 188 against 150 s, with 84 s against about 65 s a held run; transistor run 738 against 685 s), and the clock sweep, which holds no CTLE, cost about the same in both (356 against 348 s). The ss_hot lane then takes 1562 CPU s, over the 1500 s that a bench run may take.
+Every row that the two runs hold is met. The trained code moved from 44 to 45, and the smallest of the three eye heights is 306.8 mV against 314 mV on the schematic. The runs that hold the front end cost 8 to 25 % more CPU with the extraction (gain-loop search 188 against 150 s, with 84 s against about 65 s a held run; transistor run 738 against 685 s), and the clock sweep, which holds no CTLE, cost about the same in both (356 against 348 s). The ss_hot lane then takes 1562 CPU s, over the 1500 s that a bench run may take.
 
 The planted fault of the high-pass capacitor (`tests/faults/ctle_hp_cap.patch`) patches the schematic only. With the layout key the benches simulate the drawn 10 x 10 um capacitors. A `signoff sim` of the blocks bench on a patched copy extracted them unchanged, although `signoff extract` of the ctle configuration refuses the patched schematic. The fault therefore no longer reaches the jitter-tolerance row through the simulation, and its patch would have to shrink the drawn capacitors too, with `make layout` as its build.
 
