@@ -3,7 +3,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/hibex.toml
 MEASURE := build/bin/hibex-measure
 
-.PHONY: all setup measure generated lane agc blocks logic test check plots clean
+.PHONY: all setup measure generated layout lane agc blocks logic test check plots clean
 
 all: setup measure generated model
 
@@ -31,6 +31,16 @@ build/generated/phase_interp.sp: analog/generators/phase_interp.py
 	mkdir -p $(@D)
 	$(PYTHON) $< $@
 
+# LAYOUT
+# klayout.db comes with the EDA Python, which $PYTHON_EXE names.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/ctle.gds
+
+build/gds/ctle.gds: layout/ctle.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) $< $@
+
 # SINGLE BENCHES AT TT
 lane: setup measure model
 	signoff sim $(CONFIG) lane --corner tt
@@ -52,12 +62,14 @@ test: setup measure model
 	$(PYTHON) -m pytest -q tests
 
 # FULL SIGN-OFF
-check: test generated
+check: test generated layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/ctle.toml -j $(JOBS)
 
-plots:
+plots: layout
+	$(KLAYOUT_PYTHON) doc/plots/ctle_layout.py
 	$(PYTHON) doc/plots/channel_loss.py
 
 clean:
@@ -239,6 +251,35 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 	cat $$folder/*/run.log | $(WORST_RESIDUAL) >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
 	mv $@.part $@
+
+# CROSSED CORNERS OF THE CTLE
+# The CTLE's block deck on its extracted layout at the same six crossings, built
+# as the pad bench's from the ctle configuration.
+CROSSED_CTLE      := build/crossed_ctle
+CROSSED_CTLE_RUNS := runs/crossed_ctle
+CTLE_FIGURES      := ^boost_db\|^gain_dc_db\|^gain_800mhz_db\|^stage[12]_peaking_db\|^output_pole_ghz\|^output_cm_v\|^supply_current_ma\|^Total elapsed time
+
+.PHONY: crossed-ctle
+crossed-ctle: $(PAD_CROSSINGS:%=$(CROSSED_CTLE_RUNS)/%.txt)
+	@grep -H '^boost_db\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(PAD_SIM_POINTS:%=$(CROSSED_CTLE_RUNS)/%.txt): $(CROSSED_CTLE_RUNS)/%.txt: | layout
+	mkdir -p $(@D)
+	command='signoff sim signoff/ctle.toml ctle_ac $(pad_sim_$*) --out $(CROSSED_CTLE)/$*'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	  grep -h '$(CTLE_FIGURES)' $(CROSSED_CTLE)/$*/spec/ctle_ac/*/run.log; echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
+
+$(PAD_RC_POINTS:%=$(CROSSED_CTLE_RUNS)/%.txt): $(CROSSED_CTLE_RUNS)/%.txt: $(CROSSED_CTLE_RUNS)/ss_locked.txt $(CROSSED_CTLE_RUNS)/ff_locked.txt
+	set -- $(pad_rc_$*); \
+	source=$(CROSSED_CTLE)/$${1}_locked; point=$$source/spec/ctle_ac/$$2; folder=$(CROSSED_CTLE)/$*; \
+	mkdir -p $$folder; cp $$source/spice/.spiceinit $$point/cells.spice $$folder/; \
+	$(call crossed_deck,ctle_ac,$$3,$$4,$$5) $$point/run.sp > $$folder/run.sp; \
+	{ echo "\$$ ngspice -b run.sp in $$folder, from $$point/run.sp with res and cap $$4 and .temp $$5"; \
+	  git log -1 --format='at commit %H'; \
+	  (cd $$folder && ngspice -b run.sp > run.log 2>&1); status=$$?; \
+	  grep -h '$(CTLE_FIGURES)' $$folder/run.log; echo "exit status $$status"; } > $@.part; \
 
 # CROSSED CORNERS OF THE BLOCK DECKS
 # The VGA, rectifier, offset DAC and hold decks at the six crossings. Each deck
