@@ -239,3 +239,32 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 	cat $$folder/*/run.log | $(WORST_RESIDUAL) >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
 	mv $@.part $@
+
+# DESERIALISER START-UP
+# The divider and the four deserialisers on bench clocks, with div_rst released
+# at eight instants over one clock period (benches/div_rst.sp), recorded with the
+# command that made each run. A run costs about 8 CPU minutes, too long for a
+# sign-off row, so its configuration is written under build/ and not in signoff/.
+DIV_RST_BUILD   := build/div_rst
+DIV_RST_RUNS    := runs/div_rst
+DIV_RST_CORNERS := tt ss_hot ff_cold
+
+.PHONY: div-rst-run
+div-rst-run: $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt)
+	@grep -H '^words_out_of_order\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(DIV_RST_BUILD)/div_rst.toml:
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' 'cells = ["divider", "deser"]' \
+	    'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "div_rst"' 'deck = "benches/div_rst.sp"' \
+	    'minutes = 30' > $@
+
+$(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt): $(DIV_RST_RUNS)/%.txt: $(DIV_RST_BUILD)/div_rst.toml
+	mkdir -p $(@D)
+	command='signoff sim $(DIV_RST_BUILD)/div_rst.toml div_rst --corner $* --out $(DIV_RST_BUILD)/$*'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
+	      $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log; \
+	  echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@

@@ -50,8 +50,8 @@ xn_shift4_5 shift4_stack3 shift4_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=
 
 * LOAD COUNTER
 * Johnson counter on the falling edge of clk, so the parallel load lands half a
-* clk period away from the shift edge. Reset release must fall while ck0 is high
-* and ck270 is low, so that the four counters start in phase order.
+* clk period away from the shift edge. The divider releases div_rst while clk is
+* high, so the counter starts on the next falling edge.
 xp_count1_1 count1_stack1 count2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum TSPC
 xp_count1_2 count1_stack4 clk_b count1_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_count1_r1 count1_x div_rst count1_stack4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -50,9 +50,10 @@ Cw_dac0 dac0 vss 10f        $ 100 um
 *   dword0 d0.q0, dword1 d1.q0, dword2 d0.q1, dword3 d1.q1, ... dword7 d1.q3
 *   eword0 e0.q0, eword1 e1.q0, eword2 e0.q1, eword3 e1.q1, ... eword7 e1.q3
 * Slicer d0 samples on ck0 and d1 on ck180. Edge slicer e0 (ck90) samples
-* half a UI after d0, so edge bit k lies between data bits k and k+1. The order
-* holds when div_rst falls while ck0 is high and ck270 is low, so that the
-* deserialisers start counting on ck0, ck90, ck180 and ck270 in turn.
+* half a UI after d0, so edge bit k lies between data bits k and k+1. The
+* divider hands the release of div_rst to each deserialiser on its own phase,
+* so they start counting on ck0, ck90, ck180 and ck270 in turn whenever
+* div_rst falls.
 .subckt rx_clock ck_i_p ck_i_n ck_q_p ck_q_n nb_clkrx nb_pi slc_p slc_n div_rst
 + gray5 gray4 gray3 gray2 gray1 gray0
 + d0trim4 d0trim3 d0trim2 d0trim1 d0trim0
@@ -87,7 +88,7 @@ Cw_d_n d_n vss 5f           $ 50 um
 Cw_e_p e_p vss 5f           $ 50 um
 Cw_e_n e_n vss 5f           $ 50 um
 
-* slicer and deserialiser clocks, ck0 also to the divider
+* slicer, deserialiser and divider clocks
 Cw_ck0 ck0 vss 15f          $ 150 um
 Cw_ck90 ck90 vss 15f        $ 150 um
 Cw_ck180 ck180 vss 15f      $ 150 um
@@ -125,15 +126,19 @@ Cw_e1trim1 e1trim1 vss 5f   $ 50 um
 Cw_e1trim0 e1trim0 vss 5f   $ 50 um
 
 * DIVIDER AND DESERIALISERS
-xdiv ck0 div_rst clk_div2 clk_div4 vdd vss divider
-xdesd0 d0 ck0 clk_div4 div_rst dword6 dword4 dword2 dword0 vdd vss deser
-xdesd1 d1 ck180 clk_div4 div_rst dword7 dword5 dword3 dword1 vdd vss deser
-xdese0 e0 ck90 clk_div4 div_rst eword6 eword4 eword2 eword0 vdd vss deser
-xdese1 e1 ck270 clk_div4 div_rst eword7 eword5 eword3 eword1 vdd vss deser
+xdiv ck0 ck90 ck180 ck270 div_rst clk_div2 clk_div4 rst0 rst90 rst180 rst270 vdd vss divider
+xdesd0 d0 ck0 clk_div4 rst0 dword6 dword4 dword2 dword0 vdd vss deser
+xdesd1 d1 ck180 clk_div4 rst180 dword7 dword5 dword3 dword1 vdd vss deser
+xdese0 e0 ck90 clk_div4 rst90 eword6 eword4 eword2 eword0 vdd vss deser
+xdese1 e1 ck270 clk_div4 rst270 eword7 eword5 eword3 eword1 vdd vss deser
 
 Cw_clk_div2 clk_div2 vss 5f   $ 50 um
 Cw_clk_div4 clk_div4 vss 30f  $ 300 um
 Cw_div_rst div_rst vss 20f    $ 200 um
+Cw_rst0 rst0 vss 15f          $ 150 um
+Cw_rst90 rst90 vss 15f        $ 150 um
+Cw_rst180 rst180 vss 15f      $ 150 um
+Cw_rst270 rst270 vss 15f      $ 150 um
 Cw_dword7 dword7 vss 20f      $ 200 um
 Cw_dword6 dword6 vss 20f      $ 200 um
 Cw_dword5 dword5 vss 20f      $ 200 um

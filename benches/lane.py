@@ -35,10 +35,10 @@ COMPARED_WORDS = 16
 WORD_PERIOD = 8 * UI
 RELEASE_WINDOW = 4 * UI
 
-# div_rst is released at the first suitable ck0 edge after 12 ns. Since the bench clock
-# starts at its mean, ck0's first edges come within about 2 ns, so the wait is longer
-# than it need be; it costs nothing, since the hold sets when the compared bits start.
-CLOCK_START = 12e-9
+# div_rst falls at a fixed time, as a power-on reset would, whatever phase the trained
+# code gives ck0; the divider synchronises it. By 12 ns ck0 has run for about 10 ns,
+# and the words are in order about 10 ns later, well before the compared bits start.
+RESET_RELEASE = 12e-9
 
 STEP_LIMIT = 20e-12
 
@@ -186,14 +186,10 @@ def lane_timing(front, reference, phase):
     compare_start = hold_release + WORD_LATENCY
     stop = compare_start + (COMPARED_WORDS + 0.5) * WORD_PERIOD
 
-    # div_rst falls 3/8 of a period after a ck0 rising edge, while ck0 is high and
-    # ck270 low, so that the deserialisers count from ck0, ck90, ck180 and ck270 in
-    # that order and dword0 is the d0 slicer's bit.
-    first_edge = reference + phase
-    cycles = math.ceil((CLOCK_START - first_edge) / CLOCK_PERIOD)
-    reset_release = first_edge + cycles * CLOCK_PERIOD + 3 * CLOCK_PERIOD / 8
+    reset_phase = (RESET_RELEASE - reference - phase) % CLOCK_PERIOD
+    inform(f"div_rst falls {reset_phase * 1e12:.0f} ps after a ck0 rising edge")
     return dict(pad_arrival=pad_arrival, slicer_arrival=slicer_arrival, hold_release=hold_release,
-                compare_start=compare_start, stop=stop, reset_release=reset_release)
+                compare_start=compare_start, stop=stop, reset_release=RESET_RELEASE)
 
 
 def loop_start(env):
