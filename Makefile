@@ -243,7 +243,7 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 # DESERIALISER START-UP
 # The divider and the four deserialisers on bench clocks, with div_rst released
 # at eight instants over one clock period (benches/div_rst.sp), recorded with the
-# command that made each run. A run costs about 8 CPU minutes, too long for a
+# command that made each run. A run costs 6 to 8 CPU minutes, too long for a
 # sign-off row, so its configuration is written under build/ and not in signoff/.
 DIV_RST_BUILD   := build/div_rst
 DIV_RST_RUNS    := runs/div_rst

@@ -36,8 +36,9 @@ WORD_PERIOD = 8 * UI
 RELEASE_WINDOW = 4 * UI
 
 # div_rst falls at a fixed time, as a power-on reset would, whatever phase the trained
-# code gives ck0; the divider synchronises it. By 12 ns ck0 has run for about 10 ns,
-# and the words are in order about 10 ns later, well before the compared bits start.
+# code gives ck0, and the divider synchronises it. ck0 runs by then at every corner (at
+# ss_hot it leaves its operating point near 8 ns), and the words are in order about
+# 10 ns after the fall, well before the compared bits start.
 RESET_RELEASE = 12e-9
 
 STEP_LIMIT = 20e-12

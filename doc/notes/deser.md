@@ -4,16 +4,60 @@
 
 Every flop is a true single-phase clock (TSPC) flop with nfet_01v8_lvt and pfet_01v8. Each stage inverts, which the output drivers undo. A flop with reset clears both of its dynamic nodes, so a release while its clock is high is not taken as an edge, and its output rises on the first clock edge after release.
 
-The divider toggles one flop on ck0 (clk_div2) and a second on clk_div2 (clk_div4). Both are held low by div_rst, and clk_div4 rises 220 to 365 ps after a ck0 edge.
+The divider toggles one flop on ck0 (clk_div2) and a second on clk_div2 (clk_div4). clk_div4 rises 220 to 365 ps after a ck0 edge.
 
-Each deserialiser shifts its slicer's q through four flops on its own clk. A Johnson counter on the falling edge of clk, reset by div_rst, loads the four bits into a parallel register once every four clocks, half a clock period away from the shift edge. A second register retimes the word onto the falling edge of clk_div4, so q3..q0 change half a clk_div4 period away from its rising edge, where the logic captures. q0 is the earliest bit and q3 the latest.
+Each deserialiser shifts its slicer's q through four flops on its own clk. A Johnson counter on the falling edge of clk loads the four bits into a parallel register once every four clocks, half a clock period away from the shift edge. A second register retimes the word onto the falling edge of clk_div4, so q3..q0 change half a clk_div4 period away from its rising edge, where the logic captures. q0 is the earliest bit and q3 the latest.
 
-div_rst must be released while ck0 is high and ck270 is low (a 312 ps window in every ck0 period). The four counters then start in the order ck0, ck90, ck180, ck270, and the four words that the logic captures on one clk_div4 edge come from one run of 16 consecutive samples. A release outside the window rotates the grouping by one clock for one or more phases.
+The four counters must start in the order ck0, ck90, ck180, ck270, within one clock period. The four words that the logic captures on one clk_div4 edge then come from one run of 16 consecutive samples. A counter that starts a period early or late rotates its own slicer's bits by one sample against the others.
+
+## Reset release
+
+div_rst comes from power-on reset and can fall at any instant. The divider synchronises it and releases each deserialiser on its own phase:
+
+- Two flops on ck0 are cleared by div_rst and pass a one through on the ck0 edges after it falls. The second drives run0. A release close to a ck0 edge therefore has a whole period to settle in the first flop.
+- run0 releases the divide flops and, through a two-inverter driver, rst0 to the ck0 deserialiser.
+- A flop on ck90 takes run0 a quarter period later and drives rst90, a flop on ck180 takes that and drives rst180, and a flop on ck270 drives rst270. Each hand-off is taken ahead of its route driver, to keep the route off the quarter-period path.
+
+Every release therefore falls a fixed delay after its own clock's rising edge, while that clock is high, and its counter starts on the falling edge half a period later. The divide flops are released at the same ck0 edge as rst0, so clk_div4 keeps one relation to the four counters whatever instant div_rst falls. Every flop of the chain is cleared by div_rst itself, and assertion does not wait for a clock.
+
+A single release shared by the four deserialisers would have to fall while ck0 is high and ck270 is low, 312 to 625 ps after a ck0 rising edge. rst0 falls about 230 ps after ck0 at tt. Shared by all four, that release would start the ck270 counter first, which is why each counter has its own.
+
+| Port | Direction | Function |
+|---|---|---|
+| ck0, ck90, ck180, ck270 | in | the four slicer clocks |
+| div_rst | in | power-on reset, asynchronous, high clears |
+| clk_div2, clk_div4 | out | ck0 / 2 and / 4 |
+| rst0, rst90, rst180, rst270 | out | reset of the deserialiser on that phase, high clears |
 
 | Cell | Transistors |
 |---|---|
 | deser | 154 |
-| divider | 36 |
+| divider | 127 |
+
+## Word-order run
+
+`benches/div_rst.sp` runs the divider and the four deserialisers on four bench clocks (800 MHz, 60 ps edges, through 50 ohm, with 15 fF of route and 8 fF for the slicer's clock pin on each phase). Each deserialiser's input is a bench source behind 200 ohm, for the slicer's latch, that changes 307 ps after its own clock edge. The deck carries the routes of rx_clock and 2 fF for each logic input.
+
+Each phase repeats the pattern 0 0 0 1 1 1 0 1, one bit a period, whose eight 4-bit windows all differ. ck90, ck180 and ck270 carry it 2, 4 and 6 periods ahead of ck0. In a word in time order, the window of each slicer's four bits is then the d0 window advanced by 2, 4 and 6. div_rst falls at eight instants, 31 to 1125 ps after a ck0 rising edge in steps of 156 ps, with 15 ns between a release and the next assertion. The words at the second and third clk_div4 rising edges after each release are read at vdd/2. A word counts as out of order if a bit lies between 20 and 80% of vdd, if a slicer's window is not one of the eight, if the windows are not advanced by 2, 4 and 6, or if the second word does not follow the first by four periods. The first edge is not read, because it can still present a word from before the release.
+
+At 6 to 8 CPU minutes a corner the run is a make target (`make div-rst-run`), not a sign-off row. Its records, with the command and commit of each, are in `runs/div_rst/`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| words out of order (words read) | 0 (16) | 0 (16) | 0 (16) |
+| latest release after its own clock's rising edge (ps) | 234 | 327 | 180 |
+| least time from a hand-off to the next phase's edge (ps) | 185 | 130 | 215 |
+| ngspice analysis time (CPU s) | 371 | 496 | 345 |
+
+These come from `make div-rst-run` on the schematic netlists (records in `runs/div_rst/`, ss_hot at commit 8a0a520, tt and ff_cold at 59c2f8b, which differ only in comments of the divider). The latest release leaves at least 298 ps before its counter's falling edge, and every hand-off at least 130 ps of its quarter period. At the first instant, 31 ps after a ck0 edge, the first synchroniser flop took that same edge at tt and the next one at ss_hot and ff_cold, and the words were in order either way.
+
+## Lane release
+
+The lane now releases div_rst at 12 ns, a fixed time whatever phase the trained code gives ck0, as a power-on reset would. We ran it once at ss_hot on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner ss_hot`, commit 8a0a520). At the trained PI code 44, div_rst fell 307 ps after a ck0 rising edge at the d0 slicer pin, just before the 312 ps at which the window of a shared release would open. The lane compared 128 bits with 0 bit errors and 0 edge errors, and the eye height was 324.8 mV at the code and 335.3 and 311.7 mV one step either side. The whole lane took 1317 CPU s, 642 s of it in the transistor run.
+
+## Scratch figures before the synchroniser
+
+The figures below come from a scratch deck with four deserialisers on ck0, ck90, ck180 and ck270 (ideal sources, 50 ps edges, 20 ohm), the divider on ck0, and each d a random pattern of 64 bits that changes 300 ps after its clock edge, behind 200 ohm (schematic). div_rst was released 450 ps after a ck0 rising edge. Every q carried 20 fF, clk_div4 30 fF. They predate the synchroniser and the hand-off chain and were not run again. The supply current leaves out the clock pins, which the sources drive.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -22,10 +66,11 @@ div_rst must be released while ck0 is high and ck270 is low (a 312 ps window in 
 | q0 sample at ck0 to the clk_div4 rising edge that presents it (ns) | 10.28 | 10.37 | 10.22 |
 | supply current, four deserialisers and divider (uA) | 326 | 329 | 332 |
 
-These come from a scratch deck with four deserialisers on ck0, ck90, ck180 and ck270 (ideal sources, 50 ps edges, 20 ohm), the divider on ck0, and each d a random pattern of 64 bits that changes 300 ps after its clock edge, behind 200 ohm (schematic). div_rst is released 450 ps after a ck0 rising edge. Every q carries 20 fF, clk_div4 30 fF. All four deserialisers give 12 of 12 words that match their input bits, with the four q0 samples 312 ps apart in phase order ck0, ck90, ck180, ck270 at every corner. The supply current leaves out the clock pins, which the sources drive.
-
 ## Design failures
 
 - **clk_div4 stuck low.** The first generated divider named an internal node of its /4 flop quarter_b, the same name as the clk_div4 buffer's input, so the flop's pull-down stack shorted into the buffer and clk_div4 never toggled. Flop internal nodes now carry their own names (x, y, stack1..stack4).
 - **Slow edge on the /2 output.** With minimum devices the /2 flop's output, which also clocks the /4 flop, took about 500 ps to rise, because its stage-two pull-down was a stack of three 0.42 um devices. Both divider flops are now twice as wide.
 - **Reset release taken as a clock edge.** The first reset forced only the precharged node y high and cut its pull-down. Released while the flop's clock was high, the pull-down came back with x already high, y fell, and the output rose at the release. In the four-phase run this started the ck180 and ck270 counters one clock early, and the words grouped as ck180, ck270, ck0, ck90 (tt). Reset now also pulls x low through a series PMOS cut, so the flop waits for the next rising edge. The same run then gave the words in phase order at every corner.
+- **Word order set by the bench.** With one div_rst for the divider and all four deserialisers, the order held only for a release 312 to 625 ps after a ck0 rising edge, so the lane timed it from the trained code's ck0 phase. A power-on reset has no such relation to the clock. The divider now synchronises the release on ck0 and hands it through ck90, ck180 and ck270 (above).
+- **Word-order deck too dear for a sign-off row.** The first deck ran 240 ns with a 20 ps step limit and cost 895 CPU s at tt, 527 s of it in device evaluation and 204 s in factoring. With KLU, no step limit and 16.4 ns a release, the deck runs 132.5 ns, factors in about 40 s and costs 345 to 496 s over the three corners, most of it still in device evaluation of the 743 transistors. That is too long for a sign-off row, so the run is a make target.
+- **Comparison read as a redirection.** In the deck's control block, `let code = 2 * code + (level > half)` failed with "RHS invalid" for every bit, because ngspice reads `>` in a `let` as output redirection. The comparisons use `gt` and `lt`.
