@@ -51,6 +51,8 @@ At 6 to 8 CPU minutes a corner the run is a make target (`make div-rst-run`), no
 
 These come from `make div-rst-run` on the schematic netlists (records in `runs/div_rst/`, ss_hot at commit 8a0a520, tt and ff_cold at 59c2f8b, which differ only in comments of the divider). The latest release leaves at least 298 ps before its counter's falling edge, and every hand-off at least 130 ps of its quarter period. At the first instant, 31 ps after a ck0 edge, the first synchroniser flop took that same edge at tt and the next one at ss_hot and ff_cold, and the words were in order either way.
 
+To see that the check catches the fault, we ran a scratch copy of the deck (not committed) on the previous divider, with div_rst driving the divider and all four deserialisers directly, at tt. It gave 12 of 16 words out of order. Only the releases 511 and 667 ps after a ck0 edge gave words in order, and at the other six one or two slicers' windows were a period off.
+
 ## Lane release
 
 The lane now releases div_rst at 12 ns, a fixed time whatever phase the trained code gives ck0, as a power-on reset would. We ran it once at ss_hot on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner ss_hot`, commit 8a0a520). At the trained PI code 44, div_rst fell 307 ps after a ck0 rising edge at the d0 slicer pin, just before the 312 ps at which the window of a shared release would open. The lane compared 128 bits with 0 bit errors and 0 edge errors, and the eye height was 324.8 mV at the code and 335.3 and 311.7 mV one step either side. The whole lane took 1317 CPU s, 642 s of it in the transistor run.
