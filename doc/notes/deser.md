@@ -4,7 +4,7 @@
 
 Every flop is a true single-phase clock (TSPC) flop with nfet_01v8_lvt and pfet_01v8. Each stage inverts, which the output drivers undo. A flop with reset clears both of its dynamic nodes, so a release while its clock is high is not taken as an edge, and its output rises on the first clock edge after release.
 
-The divider toggles one flop on ck0 (clk_div2) and a second on clk_div2 (clk_div4). clk_div4 rises 220 to 365 ps after a ck0 edge.
+The divider toggles one flop on ck0 (clk_div2) and a second on clk_div2 (clk_div4).
 
 Each deserialiser shifts its slicer's q through four flops on its own clk. A Johnson counter on the falling edge of clk loads the four bits into a parallel register once every four clocks, half a clock period away from the shift edge. A second register retimes the word onto the falling edge of clk_div4, so q3..q0 change half a clk_div4 period away from its rising edge, where the logic captures. q0 is the earliest bit and q3 the latest.
 
