@@ -88,7 +88,7 @@ def _slicer_lines():
     if not CLOCKED_SLICERS:
         return _static_slicer_lines()
     lines = ["* SLICERS", "Vtrim trim_source 0 0", "Rtrim trim_source trim 1k", "Cw_trim trim vss 20f"]
-    # ck0 also runs to the divider in the lane
+    # every phase also runs to the divider in the lane
     phases = (("d0", "ck0", 0.0, 30), ("e0", "ck90", 0.25, 25), ("d1", "ck180", 0.5, 25), ("e1", "ck270", 0.75, 25))
     for name, clock, fraction, wire_ff in phases:
         delay = PREROLL / 2 + fraction * CLOCK_PERIOD

@@ -6,7 +6,7 @@ The lane runs the whole slice on transistors behind the channel at the codes tha
 |---|---|
 | transmitter's first bit | 2 ns |
 | data at the slicer input | pulse peak less half a UI, about 3.9 ns at tt |
-| div_rst falls | 3/8 of a clock period after the first ck0 rising edge after 12 ns |
+| div_rst falls | at 12 ns, whatever phase the trained code gives ck0; the divider synchronises it |
 | hold released | 24 ns after the data reach the slicer input |
 | bits compared from | release plus 8 ns of word latency |
 | end | 16.5 words later, so at least 128 bits are compared |
@@ -55,11 +55,11 @@ On the transistor CTLE and VGA (tt, 1 ns flight) the single-bit peak at the slic
 
 ## Clocks late at ss_hot
 
-At ss_hot ck0 stays at vdd from the operating point until 7.9 ns, although the interpolator's outputs swing from the start, because the clock driver is slow to leave its operating point. div_rst is released after 12 ns, since the deserialisers take their word order from the first clock edges after it.
+At ss_hot ck0 stays at vdd from the operating point until 7.9 ns, although the interpolator's outputs swing from the start, because the clock driver is slow to leave its operating point. div_rst is released at 12 ns, once ck0 runs at every corner.
 
 ## Deserialiser word order
 
-The transistor deserialisers count on the falling edge of their own clock, and they start in phase order only when div_rst falls while ck0 is high and ck270 is low. The bench releases it 3/8 of a period after a ck0 rising edge at the slicer pin, at the trained code, from the blocks bench's phase of ck0 at that code.
+The transistor deserialisers count on the falling edge of their own clock. The lane once released div_rst 3/8 of a period after a ck0 rising edge, because they started in phase order only when it fell while ck0 was high and ck270 low. The divider now synchronises the release on ck0 and hands it through ck90, ck180 and ck270 (deserialiser notes), and the lane releases it at a fixed 12 ns. At ss_hot and PI code 44 that fell 307 ps after a ck0 edge, outside the old window, and the lane gave 0 bit errors and 0 edge errors (`signoff sim`, schematic).
 
 ## Cost of the transistor run
 
