@@ -226,8 +226,9 @@ Review of the first lane
        div_rst.
      - bring-up
      - The release is retimed into the ck0 domain inside the divider.
-     - to come with the divider's retimed release (pending
-       ``deser-reset-window``)
+     - ``make div-rst-run`` (``benches/div_rst.sp``, eight release instants
+       over one clock period, records in ``runs/div_rst/``, outside CI);
+       the lane releases div_rst at a fixed 12 ns (in place)
    * - DR-19
      - The first lane's agc and lane benches alone took 253 CPU minutes.
      - CI time
@@ -268,7 +269,8 @@ Review of the first lane
      - bring-up
      - Release synchronised on ck0 and handed on through ck90, ck180 and
        ck270.
-     - to come (pending ``deser-reset-window``)
+     - ``make div-rst-run`` at tt, ss_hot and ff_cold, 0 of 16 words out of
+       order at each release instant (outside CI); every lane (in place)
    * - DR-25
      - The held loop amplifier's output, about 8 fF, rails during a hold and
        dumps 3 to 7 mV onto vctrl at release.
