@@ -239,3 +239,37 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 	cat $$folder/*/run.log | $(WORST_RESIDUAL) >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
 	mv $@.part $@
+
+# CROSSED CORNERS OF THE PI BENCH
+# The pi bench at the same six crossings, built as the agc bench's: the supply and
+# temperature crossings come from the sign-off command, and each passives crossing
+# rewrites the header of the supply crossing of its process. Every run puts three
+# ngspice runs on the machine, so run this target without -j.
+CROSSED_PI      := build/crossed_pi
+CROSSED_PI_RUNS := runs/crossed_pi
+PI_SIM_POINTS   := ss_1v71_m40 ff_1v71_150
+
+pi_rc_ss_rc_low_m40  := ss_1v71_m40 ss low low 1.71 -40
+pi_rc_ss_rc_low_150  := ss_1v71_m40 ss low low 1.71 150
+pi_rc_ff_rc_high_m40 := ff_1v71_150 ff high high 1.89 -40
+pi_rc_ff_rc_high_150 := ff_1v71_150 ff high high 1.89 150
+
+.PHONY: crossed-pi
+crossed-pi: $(PAD_CROSSINGS:%=$(CROSSED_PI_RUNS)/%.txt)
+	@grep -H '^inl_ui\|^step_ui\|^max_step_ui\|^lost_divider_cycles\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(PI_SIM_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: | measure
+	mkdir -p $(@D)
+	command='signoff sim $(CONFIG) pi $(pad_sim_$*) --out $(CROSSED_PI)/$*'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	  cat $(CROSSED_PI)/$*/spec/pi/*/command.log; echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
+
+$(PAD_RC_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: $(PI_SIM_POINTS:%=$(CROSSED_PI_RUNS)/%.txt)
+	set -- $(pi_rc_$*); \
+	source=$$(echo $(CROSSED_PI)/$$1/spec/pi/*); folder=$(CROSSED_PI)/$*; mkdir -p $$folder; \
+	$(PYTHON) benches/agc.py header $$source/header.spice $$folder/header.spice $$2 $$3 $$4 $$5 $$6; \
+	command="SIGNOFF_HEADER=$$folder/header.spice SIGNOFF_NETLIST=$$source/cells.spice SIGNOFF_DIR=$$folder SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$2 SIGNOFF_RES=$$3 SIGNOFF_CAP=$$4 SIGNOFF_VDD=$$5 SIGNOFF_TEMP=$$6 $(PYTHON) benches/hibex_bench.py pi"; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@

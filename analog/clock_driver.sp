@@ -10,12 +10,12 @@ xn_reference reference reference vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 a
 * PREAMPS
 * A linear gain stage ahead of the inverters keeps their delay from following
 * the interpolator's code-dependent amplitude and slope.
-xtail_d source_d reference vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; 0.8 mA
+xtail_d source_d reference vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; 0.8 mA
 xpair_d_p amp_d_n d_p source_d vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpair_d_n amp_d_p d_n source_d vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_d_p vdd amp_d_p vss sky130_fd_pr__res_high_po_2p85 l=6.83 ; 900 ohm
 xload_d_n vdd amp_d_n vss sky130_fd_pr__res_high_po_2p85 l=6.83
-xtail_e source_e reference vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xtail_e source_e reference vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xpair_e_p amp_e_n e_p source_e vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpair_e_n amp_e_p e_n source_e vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_e_p vdd amp_e_p vss sky130_fd_pr__res_high_po_2p85 l=6.83

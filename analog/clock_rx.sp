@@ -18,7 +18,7 @@ xbottom_i tap_i vss vss sky130_fd_pr__res_high_po_0p35 l=20.7
 xbypass_i tap_i vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * I RECEIVER
-xtail_i source_i nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 m=10 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 0.9 mA
+xtail_i source_i nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 0.9 mA
 xpair_i_p i_n ck_i_p source_i vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; switches fully at 0.2 V
 xpair_i_n i_p ck_i_n source_i vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload_i_p vdd i_p vss sky130_fd_pr__res_high_po_2p85 l=2.45 ; 400 ohm
@@ -40,7 +40,7 @@ xbottom_q tap_q vss vss sky130_fd_pr__res_high_po_0p35 l=20.7
 xbypass_q tap_q vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Q RECEIVER
-xtail_q source_q nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 m=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xtail_q source_q nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xpair_q_p q_n ck_q_p source_q vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpair_q_n q_p ck_q_n source_q vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload_q_p vdd q_p vss sky130_fd_pr__res_high_po_2p85 l=2.45

@@ -23,6 +23,11 @@ def run_lane(env):
     lane.run(env)
 
 
+def run_pi(env):
+    import pi
+    pi.run(env)
+
+
 def run_logic(env):
     import logic
     logic.run(env)
@@ -30,9 +35,10 @@ def run_logic(env):
 
 # The lane's runs are the longest of a sign-off run and set its wall time, so on a
 # shared machine the other benches' simulations leave the processor to them first.
-YIELDING = {"agc", "blocks", "logic"}
+YIELDING = {"agc", "blocks", "logic", "pi"}
 
 if __name__ == "__main__":
     if sys.argv[1:] and sys.argv[1] in YIELDING:
         os.nice(10)
-    sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane, "logic": run_logic}))
+    sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane, "logic": run_logic,
+                              "pi": run_pi}))

@@ -7,7 +7,7 @@ CXX := g++
 CXXFLAGS := -O2 -std=c++17 -Wall -Wextra
 DEPFLAGS = -MMD -MP
 
-LIBRARY := wave.cpp trace.cpp prbs.cpp measurements.cpp options.cpp tool.cpp
+LIBRARY := wave.cpp trace.cpp prbs.cpp measurements.cpp interpolator.cpp options.cpp tool.cpp
 LIBRARY_OBJECTS := $(LIBRARY:%.cpp=$(BUILD)/%.o)
 TEST_SOURCES := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(BUILD)/tests/%.o)

@@ -7,6 +7,7 @@
 #include <map>
 #include <utility>
 
+#include "interpolator.hpp"
 #include "measurements.hpp"
 #include "options.hpp"
 
@@ -181,6 +182,74 @@ Figures compression(const Options& options) {
             {"small_signal_gain", result.small_signal_gain}};
 }
 
+Figures interpolator(const Options& options) {
+    const auto waves = options.list("wave");
+    const auto schedules = options.list("schedule");
+    if (waves.size() != schedules.size()) throw Failure("one --schedule a --wave is needed");
+    InterpolatorSettings settings;
+    settings.threshold = options.number("threshold");
+    settings.reference_threshold = options.number_or("reference-threshold", 0);
+    settings.period = options.number("period");
+    settings.ui = options.number("ui");
+    settings.codes = int(options.count_or("codes", 0));
+    settings.latency = options.number_or("latency", 0);
+    const auto dividers = options.has("dividers") ? options.list("dividers") : std::vector<std::string>{};
+    for (double ratio : options.has("ratios") ? options.numbers("ratios") : std::vector<double>{}) {
+        if (ratio != std::floor(ratio) || ratio < 1) throw Failure("--ratios must be whole numbers");
+        settings.ratios.push_back(int(ratio));
+    }
+    if (dividers.size() != settings.ratios.size()) throw Failure("one --ratios entry a divider is needed");
+    if (!dividers.empty() && !options.has("counted")) throw Failure("--dividers needs --counted");
+
+    std::vector<InterpolatorRun> runs;
+    for (size_t i = 0; i < waves.size(); ++i) {
+        const auto wave = Waveform::load(waves[i]);
+        InterpolatorRun run;
+        run.reference = time_trace(wave, options.text("reference"));
+        for (const auto& pin : options.list("pins")) run.pins.push_back(time_trace(wave, pin));
+        run.windows = read_schedule(schedules[i]);
+        if (!dividers.empty()) {
+            run.counted = time_trace(wave, options.text("counted"));
+            for (const auto& divider : dividers) run.dividers.push_back(time_trace(wave, divider));
+        }
+        runs.push_back(std::move(run));
+    }
+    const auto result = measure_interpolator(runs, settings);
+
+    if (options.has("out")) {
+        const std::string path = options.text("out");
+        std::ofstream out(path);
+        out << "code";
+        for (const auto& pin : options.list("pins")) out << " " << pin << "_settled_ps " << pin << "_first_ps";
+        out << "\n";
+        for (int code = 0; code < settings.codes; ++code) {
+            out << code;
+            for (const auto& phases : result.pins)
+                out << " " << format(phases.settled[code] * pico) << " " << format(phases.first[code] * pico);
+            out << "\n";
+        }
+        out.close();
+        if (!out) throw Failure("cannot write " + path);
+    }
+
+    Figures figures{{"inl_ui", result.inl},
+                    {"step_ui", result.step},
+                    {"max_step_ui", result.max_step},
+                    {"max_settled_step_ui", result.max_settled_step},
+                    {"max_first_step_ui", result.max_first_step},
+                    {"repeat_spread_ui", result.repeat_spread},
+                    {"early_move_ui", result.early_move}};
+    for (size_t pin = 0; pin < result.pins.size(); ++pin) {
+        figures.push_back({"inl_ui_" + std::to_string(pin), result.pins[pin].inl / settings.ui});
+        figures.push_back({"step_ui_" + std::to_string(pin), result.pins[pin].slope / settings.ui});
+    }
+    if (!dividers.empty()) {
+        figures.push_back({"lost_divider_cycles", double(result.lost_cycles)});
+        figures.push_back({"counted_cycles", double(result.counted_cycles)});
+    }
+    return figures;
+}
+
 const std::map<std::string, Command>& commands() {
     static const std::map<std::string, Command> table{
         {"prbs",
@@ -210,6 +279,13 @@ const std::map<std::string, Command>& commands() {
           "--out FILE"}},
         {"compression",
          {{"wave", "input", "output", "db"}, compression, "--wave F --input COL --output COL [--db D]"}},
+        {"interpolator",
+         {{"wave", "schedule", "reference", "reference-threshold", "pins", "threshold", "period", "ui", "codes",
+           "latency", "counted", "dividers", "ratios", "out"},
+          interpolator,
+          "--wave F1,F2,... --schedule S1,S2,... --reference COL [--reference-threshold V] --pins C1,C2,... "
+          "--threshold V --period S --ui S --codes N [--latency S] [--counted COL --dividers D1,... --ratios R1,...] "
+          "[--out FILE]"}},
     };
     return table;
 }

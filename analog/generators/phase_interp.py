@@ -45,7 +45,7 @@ def mos(name, d, g, s, b, model, w, l, m=1, note=''):
     p = 2 * (w + 0.29)
     line = f'x{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}'
     if m > 1:
-        line += f' m={m}'
+        line += f' m={m} mult={m}'
     if note:
         line += f' ; {note}'
     return line

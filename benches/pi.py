@@ -1,0 +1,88 @@
+import benchlib
+import blocks
+from benchlib import BenchError, UI, inform, measure, print_figure
+from blocks import CLOCK_PERIOD, PI_CODES
+
+# CODE SWEEP
+# Every segment starts mid-quadrant, so each quadrant boundary and the wrap from 63 to 0
+# is stepped inside a segment, never at a join. Together the segments make every one of
+# the 64 changes once.
+SEGMENT_STARTS = (8, 30, 51)
+SETTLE = 12e-9
+DWELL = 2 * CLOCK_PERIOD
+LATENCY = 0.2 * CLOCK_PERIOD  # a code change reaches no clock pin sooner at any corner
+PINS = ("ck0", "ck90", "ck180", "ck270")
+DIVIDERS = (("clk_div2", 2), ("clk_div4", 4))
+
+
+def segment_codes(index):
+    first = SEGMENT_STARTS[index]
+    last = SEGMENT_STARTS[(index + 1) % len(SEGMENT_STARTS)]
+    changes = (last - first) % PI_CODES
+    return [(first + step) % PI_CODES for step in range(changes + 1)]
+
+
+def windows(codes):
+    """(start, stop, code) of each code's read window. The first code is held from the
+    start, so its window is the last dwell before the first change."""
+    result = [(SETTLE - DWELL, SETTLE, codes[0])]
+    for index, code in enumerate(codes[1:]):
+        start = SETTLE + index * DWELL
+        result.append((start, start + DWELL, code))
+    return result
+
+
+def segment_deck(env, index):
+    codes = segment_codes(index)
+    name = f"pi_segment{index}"
+    stop = SETTLE + (len(codes) - 1) * DWELL + LATENCY + 0.05 * CLOCK_PERIOD
+    wave = env.folder / f"{name}.dat"
+    schedule = env.folder / f"{name}_windows.txt"
+    schedule.write_text("".join(f"{start:.6e} {end:.6e} {code}\n" for start, end, code in windows(codes)))
+
+    pins = " ".join(f"v(xclock.{pin})" for pin in PINS)
+    body = f"""
+{blocks.supply_lines()}
+{blocks.clock_lines()}
+{blocks.control_pwl("div_rst", [(0.0, 1), (1e-9, 0)])}
+{blocks.gray_step_lines(codes, SETTLE - DWELL, DWELL)}
+{blocks.clock_path_lines()}
+
+* The looser truncation tolerance of the lane's transistor run.
+.options method=gear klu trtol={blocks.CLOCK_TRTOL}
+""" + benchlib.control_block([
+        blocks.transient(stop),
+        "let clock_i = v(ck_i_p) - v(ck_i_n)",
+        f"wrdata {wave.name} clock_i {pins} v(xclock.clk_div2) v(clk_div4)",
+        "rusage all",
+    ])
+    deck = benchlib.write_deck(env, name, body,
+                               includes=[benchlib.ROOT / "analog" / "rx_slice.sp",
+                                         benchlib.BENCHES / "bench_sources.sp"])
+    return deck, wave, schedule
+
+
+def run(env):
+    segments = [segment_deck(env, index) for index in range(len(SEGMENT_STARTS))]
+    benchlib.run_ngspice_all([(deck, [wave]) for deck, wave, _ in segments], side_by_side=len(segments))
+
+    table = env.folder / "pi_phases.txt"
+    figures = measure("interpolator",
+                      wave=[str(wave) for _, wave, _ in segments],
+                      schedule=[str(schedule) for _, _, schedule in segments],
+                      reference="clock_i", pins=[f"v(xclock.{pin})" for pin in PINS],
+                      threshold=env.vdd / 2, period=CLOCK_PERIOD, ui=UI, codes=PI_CODES, latency=LATENCY,
+                      counted="v(xclock.ck0)", dividers=["v(xclock.clk_div2)", "v(clk_div4)"],
+                      ratios=[ratio for _, ratio in DIVIDERS], out=table)
+    for index, pin in enumerate(PINS):
+        inform(f"{pin}: INL {figures[f'inl_ui_{index}']:.4f} UI, slope {figures[f'step_ui_{index}']:.5f} UI a code")
+    inform(f"largest step settled to settled {figures['max_settled_step_ui']:.4f} UI, settled to first edge "
+           f"{figures['max_first_step_ui']:.4f} UI; codes read in two segments agree within "
+           f"{figures['repeat_spread_ui']:.4f} UI; edges within {LATENCY * 1e12:.0f} ps of a change moved "
+           f"{figures['early_move_ui']:.4f} UI at most; {figures['counted_cycles']:.0f} ck0 cycles counted; "
+           f"phases in {table.name}")
+    if figures["counted_cycles"] < PI_CODES * DWELL / CLOCK_PERIOD / 2:
+        raise BenchError(f"only {figures['counted_cycles']:.0f} ck0 cycles were counted")
+
+    for name in ("inl_ui", "step_ui", "max_step_ui", "lost_divider_cycles"):
+        print_figure(name, figures[name])
