@@ -29,6 +29,7 @@ A column is named on the command line exactly as in the header. A name that appe
 | `mean --wave F --pos COL [--neg COL] --start T1 --stop T2` | `mean_mv`, `min_mv`, `max_mv` |
 | `pulse-fit --wave F --pos COL [--neg COL] --bits S --ui S --first T0 --step S --span N --start T1 --stop T2 --out FILE` | `peak_mv`, `peak_time_ps`, `offset_mv`, `residual_mv`, `samples`, `equations` |
 | `compression --wave F --input COL --output COL [--db D]` | `compression_input_mvppd`, `small_signal_gain` |
+| `interpolator --wave F1,... --schedule S1,... --reference COL [--reference-threshold V] --pins C1,... --threshold V --period S --ui S --codes N [--latency S] [--counted COL --dividers D1,... --ratios R1,...] [--out FILE]` | `inl_ui`, `step_ui`, `max_step_ui`, `max_settled_step_ui`, `max_first_step_ui`, `repeat_spread_ui`, `early_move_ui`, `inl_ui_<pin>`, `step_ui_<pin>`, and with `--dividers` also `lost_divider_cycles`, `counted_cycles` |
 
 Times and voltages are given in seconds and volts. Figures carry their unit in their name.
 
@@ -45,8 +46,9 @@ PRBS7 is the Fibonacci register of x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-7]. P
 - `pulse` fits a parabola through the largest sample in the window and its two neighbours, with uneven time steps.
 - `pulse-fit` finds the response p to one bit of +1 from zero whose superposition best fits the waveform in [T1, T2] by least squares. Bit k of `--bits` starts at T0 + k UI and is `1` (+1), `0` (-1) or `.` (zero, an idle transmitter), and bits before the first are zero. p is sampled every `--step`, which must divide the UI, for `--span` UI from the start of its bit, and each of the UI / step sample phases is fitted on its own with its own constant offset. The fit reads the waveform at T0 + i step only, so the window must not need a bit past the last one, and every phase needs at least twice as many samples as unknowns. `--out` gets the samples of p, one a line. `peak_mv` and `peak_time_ps` are the largest sample and its time after the bit's start, `offset_mv` the mean of the phase offsets and `residual_mv` the rms misfit.
 - `compression` reads a DC transfer from two columns of any scale, sorted by the input. The small-signal gain is the slope across the two points nearest zero, and the large-signal gain at amplitude A is (y(A) - y(-A)) / 2A. `compression_input_mvppd` is 2A at the first amplitude where the magnitude of the large-signal gain has fallen `--db` (1 by default) below the small-signal gain, interpolated between sweep points. The input must span zero, and a gain that never falls that far fails.
+- `interpolator` reads one waveform a schedule. A schedule has one line a code, `start stop code`, in time order: the code is held over [start, stop), and the first line of each file is read before any change. Phases are rising crossings of a pin after the reference's rising crossing at `--reference-threshold` (0 by default), whose phase is its circular mean over the file, modulo the period. In each window the first edge is the first crossing at or after its start, and the settled edge the last crossing before its stop plus `--latency`, the shortest time in which a change reaches a pin. Each code's settled phase is taken from the last window that follows a change to it, or else from its last window, unwrapped in code order, and fitted with a straight line over codes 0 to N-1. `inl_ui` is the largest distance from the line, worst pin, and `step_ui` the slope of the pin furthest from one period over N codes. `max_step_ui` is the largest of the steps from each settled phase to the next window's settled phase and first edge, and of every interval between consecutive crossings of a pin less one period, all within one file. `repeat_spread_ui` is the largest difference between two readings of one code, and `early_move_ui` the largest step to a first edge that comes within the latency of its change. With `--dividers`, the rising crossings of the `--counted` clock between the first and last rising crossings of the divider with the largest ratio, from the second window on, are compared with each divider's crossings times its ratio, and `lost_divider_cycles` sums the largest difference of each file. Every code must be held at least once, every window must hold a crossing of every pin, and the waveform must reach the last stop plus the latency.
 - `phase` takes the circular mean of the crossing times modulo the period. With a reference, each crossing is taken from the latest reference crossing at or before it, with the same threshold and edge. `phase_spread_ps` is the largest deviation from the mean, wrapped into half a period either side.
 
 ## Tests
 
-The tests build their own waveforms in the layout above, with known answers: a skewed pulse under PRBS7 on an uneven time grid, at full and half scale and with the pair swapped, and tanh stages that invert or not, PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, a load within 0.01 ohm of 100 ohm, plain resistors against 100 and 50 ohm, 100 ohm with 1 pF across it read up to two band edges, and a set of missing and garbled inputs. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
+The tests build their own waveforms in the layout above, with known answers: a skewed pulse under PRBS7 on an uneven time grid, at full and half scale and with the pair swapped, and tanh stages that invert or not, PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, a load within 0.01 ohm of 100 ohm, plain resistors against 100 and 50 ohm, 100 ohm with 1 pF across it read up to two band edges, and a set of missing and garbled inputs. The interpolator's tests build clocks whose phase follows a code schedule with a set latency: a linear sweep with the wrap, the same sweep in two files, one code bowed by 30 ps, a phase that falls with the code, a runt pulse on ck0 that the dividers do not follow, late edges read with the latency, and gaps and bad schedules that must fail. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.

@@ -34,7 +34,7 @@ With the preamp in place ck0 was high for 49.0 to 50.4 % of the period over the 
 
 ## Phase window straddling the next code
 
-The first sweeps took the last rising edge of each two-period dwell. For codes whose edge fell late in the period, the interpolator's own crossing came after the next code change, so the code read late and the step into it read large and the step out small (0.030 then 0.011 UI around code 31 at tt). We now take the edge in a one-period window that starts 0.9 period plus the driver delay after the code change, which removed the pair of odd steps at tt. At ss_hot two periods a code leave no clean window, so a few steps still read 0.01 UI off. The block deck therefore holds each code for three periods and takes the edge from 1.4 periods after the change.
+The first sweeps took the last rising edge of each two-period dwell. For codes whose edge fell late in the period, the interpolator's own crossing came after the next code change, so the code read late and the step into it read large and the step out small (0.030 then 0.011 UI around code 31 at tt). We now take the edge in a one-period window that starts 0.9 period plus the driver delay after the code change, which removed the pair of odd steps at tt. At ss_hot two periods a code leave no clean window, so a few steps still read 0.01 UI off. The block deck therefore holds each code for three periods and takes the edge from 1.4 periods after the change. The pi bench now reads the first and the settled edge of every one-code change, and the interpolator bench notes give how far after a change the phase is complete at each corner.
 
 ## Clock termination four times too high
 
