@@ -12,7 +12,7 @@ SETTLE = 12e-9
 DWELL = 2 * CLOCK_PERIOD
 LATENCY = 0.2 * CLOCK_PERIOD  # a code change reaches no clock pin sooner at any corner
 PINS = ("ck0", "ck90", "ck180", "ck270")
-DIVIDERS = (("clk_div2", 2), ("clk_div4", 4))
+DIVIDERS = (("v(xclock.clk_div2)", 2), ("v(clk_div4)", 4))
 
 
 def segment_codes(index):
@@ -53,7 +53,7 @@ def segment_deck(env, index):
 """ + benchlib.control_block([
         blocks.transient(stop),
         "let clock_i = v(ck_i_p) - v(ck_i_n)",
-        f"wrdata {wave.name} clock_i {pins} v(xclock.clk_div2) v(clk_div4)",
+        f"wrdata {wave.name} clock_i {pins} " + " ".join(divider for divider, _ in DIVIDERS),
         "rusage all",
     ])
     deck = benchlib.write_deck(env, name, body,
@@ -72,7 +72,7 @@ def run(env):
                       schedule=[str(schedule) for _, _, schedule in segments],
                       reference="clock_i", pins=[f"v(xclock.{pin})" for pin in PINS],
                       threshold=env.vdd / 2, period=CLOCK_PERIOD, ui=UI, codes=PI_CODES, latency=LATENCY,
-                      counted="v(xclock.ck0)", dividers=["v(xclock.clk_div2)", "v(clk_div4)"],
+                      counted="v(xclock.ck0)", dividers=[divider for divider, _ in DIVIDERS],
                       ratios=[ratio for _, ratio in DIVIDERS], out=table)
     for index, pin in enumerate(PINS):
         inform(f"{pin}: INL {figures[f'inl_ui_{index}']:.4f} UI, slope {figures[f'step_ui_{index}']:.5f} UI a code")
