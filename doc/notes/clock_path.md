@@ -6,7 +6,7 @@ The failures we met on the way are below, in the order we met them.
 
 ## Device multiplier ignored
 
-The kit's transistor and resistor subcircuits take a `mult` parameter, but it only scales the mismatch term. ngspice multiplies an instance by `m` alone. A test deck showed a device with `mult=10` carrying the current of one. We use `m=` for every multiplied device, and give the same count as `mult=` too, so that a mismatch run draws the device as N units and not as one: the clock_rx tails (10), the clock_driver preamp tails (8) and the interpolator's unit current sources (8, through the generator). `mult` is used by the kit's mismatch term alone, so the nominal corners are unchanged.
+The kit's transistor and resistor subcircuits take a `mult` parameter, but it only scales the mismatch term. ngspice multiplies an instance by `m` alone. A test deck showed a device with `mult=10` carrying the current of one. We use `m=` for every multiplied device, and give the same count as `mult=` too, so that a mismatch run draws the device as N units and not as one: the clock_rx tails (10), the clock_driver preamp tails (8) and the interpolator's unit current sources (8, through the generator). A clock sweep at tt gave the same edges with and without it (interpolator bench notes).
 
 ## Decode logic too slow to simulate
 
