@@ -47,6 +47,10 @@ So the phase settles within two periods of a change at every corner we ran, and 
 
 Settled steps are not uniform. The largest we saw came at codes 8 and 56, where a unit group changes the sign of one input with all its units idle. With six periods a code at ss_hot every pin stepped 28 to 30 ps from code 7 to 8, and ck0 33 ps from 55 to 56, against 18 to 25 ps elsewhere in the middle of a quadrant and 9 to 13 ps next to a quadrant boundary.
 
+## Settled edge read too early
+
+The first version of the bench took each code's settled edge as the last one inside its own two periods. For a pin whose edges fall just after the change times that edge comes only 1.0 to 1.2 periods after the change, and at ss_hot it read codes before their step was complete. ck0 read code 8 16 ps short at the end of one segment, 23 ps from its reading at the start of the next, and ck180 stepped 0.5 ps and then 35 ps over codes 32 and 33, so `max_step_ui` read 0.0563. The settled edge is now the last one before the next change can reach the pin, 0.2 period after that change, which moves it to 2.0 to 2.2 periods after its own change for such pins. With the same circuit, `max_step_ui` at ss_hot fell to 0.0512 and the two readings of a segment's first code came within 0.022 UI.
+
 ## Start of a segment
 
 A segment starts with the clock at its mean, but the first half-period of a clock switched on from there carries a net charge through the clock driver's coupling capacitors. The coupled inputs then settle with the 8 ns time constant, so each segment's first few codes are read while their phase still drifts by up to about a picosecond a period. The two readings of a segment's first code, one 12 ns after the start and one after a change in the segment before, show the size of it (`repeat_spread_ui` in the log). A longer settle would cost about 5 CPU s a simulated ns in each of the three segments.
