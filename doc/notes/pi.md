@@ -75,6 +75,21 @@ The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out 
 
 Every row is met at every corner, the largest step with 0.011 UI to spare. The largest settled steps (28 to 32 ps) lie in the middle of a quadrant, most of them next to the sign changes at codes 8, 20, 36 and 56, and the smallest at the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 (7 to 12 ps), so the INL is mostly this bow within each quadrant. No edge within 0.2 period of a change moved at any corner, which bears out the latency that the settled reading rests on. CPU time rose with the machine's load: the faulted run below, the same deck but for two gate inputs, took 828 CPU s at ss_hot on a quieter machine. At ss_hot the two readings of a segment's first code differ by up to 14 ps, from the start-up drift and from readings taken before a step was complete (above).
 
+## Crossed corners
+
+`make crossed-pi` runs the bench at the six crossings outside CI and records each run in `runs/crossed_pi/` with the command that made it: ss at 1.71 V and -40 °C and ff at 1.71 V and 150 °C through `signoff sim`, and ss with the resistors and capacitors low, ff with them high, at the locked corners' supplies and at -40 and 150 °C, through the bench script with the header rewritten. The runs below were made on commits b939902 and 3e33060, which differ in notes only.
+
+| Crossing | inl_ui | step_ui | max_step_ui | lost_divider_cycles | first-code readings (UI) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 °C | 0.0358 | 0.03148 | 0.0470 | 0 | 0.0173 | 879 |
+| ff, 1.71 V, 150 °C | 0.0357 | 0.03145 | 0.0488 | 0 | 0.0079 | 841 |
+| ss, res and cap low, 1.71 V, -40 °C | 0.0439 | 0.03152 | 0.0480 | 0 | 0.0099 | 868 |
+| ss, res and cap low, 1.71 V, 150 °C | 0.0380 | 0.03151 | 0.0450 | 0 | 0.0090 | 946 |
+| ff, res and cap high, 1.89 V, -40 °C | 0.0229 | 0.03141 | 0.0439 | 0 | 0.0082 | 1061 |
+| ff, res and cap high, 1.89 V, 150 °C | 0.0230 | 0.03146 | 0.0435 | 0 | 0.0160 | 868 |
+
+Every crossing meets all four rows, and no edge within 0.2 period of a change moved in any of them. The highest INL, 0.0439 UI at ss with low passives and -40 °C, still leaves half the limit.
+
 ## Cost
 
 In the runs above a segment's ngspice run took 400 to 415 CPU s at tt, 351 to 365 s at ss_hot and 434 to 452 s at ff_cold, for 65 to 67 ns simulated. By ngspice's own timers (`rusage all`, elapsed on a busy machine) a third of the run went into subcircuit and parameter expansion and parsing (the deck has about 1590 kit transistors, the interpolator 589 of them) and the rest into the transient, three quarters of that into device evaluation and matrix load. We tried the kit's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) on one segment at ss_hot, against a run of the same deck without them: expansion and parsing fell from 146 to 10 s, but the transient took 40 % longer, and the run's CPU was the same (344 s against 347 s). The bench keeps ngspice's default behaviour.
