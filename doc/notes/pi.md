@@ -4,7 +4,7 @@
 
 The pi bench steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. It runs the bias cell and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The deck is the blocks bench's clock sweep (`blocks.clock_path_lines`), so both benches load the clock path alike. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, starting at their mean. Each Gray bit comes from its own source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns.
 
-Every code is held for two clock periods, as the CDR holds it for sixteen. The sweep runs in three segments, each its own ngspice run with one thread, side by side:
+Every code is held for two clock periods. The CDR moves the code at most every sixteen periods, and the phase must have settled within two. The sweep runs in three segments, each its own ngspice run with one thread, side by side:
 
 | Segment | Codes | Boundaries stepped |
 |---|---|---|
@@ -57,7 +57,7 @@ A segment starts with the clock at its mean, but the first half-period of a cloc
 
 ## Results
 
-The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out build/sim/pi_C` on commit eaf8c23, on the schematic netlists of the leaf cells, with other simulations sharing the machine. CPU is that of the three ngspice runs and wall that of the whole command. The INL and step rows are judged at ss_hot only, the other two at every corner.
+The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out build/sim/pi_C` on commit eaf8c23, on the schematic netlists of the leaf cells, with other simulations sharing the machine. CPU is that of the three ngspice runs and wall that of the whole command. A second run of each corner on commit d1f9d8b (the same bench), while the machine was quieter, gave the same figures to the last digit, so only its CPU and wall time are listed. The INL and step rows are judged at ss_hot only, the other two at every corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -70,10 +70,12 @@ The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out 
 | two readings of a segment's first code (UI) | | 0.0091 | 0.0219 | 0.0062 |
 | move of an edge within 0.2 period of a change (UI) | | 0 | 0 | 0 |
 | ck0 cycles counted | | 112 | 116 | 116 |
-| CPU (s) | | 1215 | 1077 | 1323 |
-| wall (s) | | 531 | 528 | 564 |
+| CPU, first runs (s) | | 1215 | 1077 | 1323 |
+| wall, first runs (s) | | 531 | 528 | 564 |
+| CPU, second runs (s) | | 971 | 849 | 1040 |
+| wall, second runs (s) | | 349 | 300 | 358 |
 
-Every row is met at every corner, the largest step with 0.011 UI to spare. The largest settled steps (28 to 32 ps) lie in the middle of a quadrant, most of them next to the sign changes at codes 8, 20, 36 and 56, and the smallest at the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 (7 to 12 ps), so the INL is mostly this bow within each quadrant. No edge within 0.2 period of a change moved at any corner, which bears out the latency that the settled reading rests on. CPU time rose with the machine's load: the faulted run below, the same deck but for two gate inputs, took 828 CPU s at ss_hot on a quieter machine. At ss_hot the two readings of a segment's first code differ by up to 14 ps, from the start-up drift and from readings taken before a step was complete (above).
+Every row is met at every corner, the largest step with 0.011 UI to spare. The largest settled steps (28 to 32 ps) lie in the middle of a quadrant, most of them next to the sign changes at codes 8, 20, 36 and 56, and the smallest at the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 (7 to 12 ps), so the INL is mostly this bow within each quadrant. No edge within 0.2 period of a change moved at any corner, which bears out the latency that the settled reading rests on. CPU time rose with the machine's load by up to a quarter. At ss_hot the two readings of a segment's first code differ by up to 14 ps, from the start-up drift and from readings taken before a step was complete (above).
 
 ## Crossed corners
 
