@@ -94,7 +94,7 @@ Every crossing meets all four rows, and no edge within 0.2 period of a change mo
 
 ## Cost
 
-In the runs above a segment's ngspice run took 400 to 415 CPU s at tt, 351 to 365 s at ss_hot and 434 to 452 s at ff_cold, for 65 to 67 ns simulated. By ngspice's own timers (`rusage all`, elapsed on a busy machine) a third of the run went into subcircuit and parameter expansion and parsing (the deck has about 1590 kit transistors, the interpolator 589 of them) and the rest into the transient, three quarters of that into device evaluation and matrix load. We tried the kit's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) on one segment at ss_hot, against a run of the same deck without them: expansion and parsing fell from 146 to 10 s, but the transient took 40 % longer, and the run's CPU was the same (344 s against 347 s). The bench keeps ngspice's default behaviour.
+In the first runs above a segment's ngspice run took 400 to 415 CPU s at tt, 351 to 365 s at ss_hot and 434 to 452 s at ff_cold, for 65 to 67 ns simulated. By ngspice's own timers (`rusage all`, elapsed on a busy machine) about a quarter of the run went into subcircuit and parameter expansion and parsing (the deck has about 1590 kit transistors, the interpolator 589 of them) and the rest into the transient, three quarters of that into device evaluation and matrix load. We tried the kit's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) on one segment at ss_hot, against a run of the same deck without them: expansion and parsing fell from 146 to 10 s, but the transient took 40 % longer, and the run's CPU was the same (344 s against 347 s). The bench keeps ngspice's default behaviour.
 
 Fewer segments would save the expansion and the 12 ns settle of each one dropped (about 200 CPU s a segment) and lengthen the wall time; four would do the opposite.
 
