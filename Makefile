@@ -42,13 +42,13 @@ build/gds/ctle.gds: layout/ctle.py
 	$(KLAYOUT_PYTHON) $< $@
 
 # SINGLE BENCHES AT TT
-lane: setup measure model
+lane: setup measure model layout
 	signoff sim $(CONFIG) lane --corner tt
 
-agc: setup measure
+agc: setup measure layout
 	signoff sim $(CONFIG) agc --corner tt
 
-blocks: setup measure model
+blocks: setup measure model layout
 	signoff sim $(CONFIG) blocks --corner tt
 
 logic: setup model

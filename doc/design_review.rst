@@ -89,15 +89,19 @@ First review
      - blocks interpolator rows
      - clock_rx holds edges near 200 ps; the step row is the fitted slope;
        a locked row bounds the largest single step.
-     - pi bench at every corner (to come)
+     - ``interpolator_inl``, ``interpolator_step`` and
+       ``interpolator_max_step`` from the pi bench at every corner (in
+       place); the planted weight-bit fault fails ``interpolator_inl`` (in
+       place)
    * - DR-9
      - A binary code glitches at 15-16 and 63-0 and can send a runt pulse
        into the divider.
      - margin
      - Gray code, one unit cell switched a step, a sign changing only at zero
        weight.
-     - ``benches/pi_sweep.sp`` steps every boundary and the wrap (block
-       deck); pi bench with the largest-step and lost-cycle rows (to come)
+     - the pi bench steps every boundary and the wrap with the divider,
+       slicers and deserialisers as loads, with ``interpolator_max_step``
+       and ``interpolator_divider`` at every corner (in place)
    * - DR-10
      - A margin scan with the whole CDR frozen drifts one code every 104 bits
        at 300 ppm.
@@ -242,7 +246,10 @@ Review of the first lane
      - interpolator_max_step
      - The phase must settle within two clock periods; the pi bench reads the
        settled phase and the first edge after each change.
-     - to come with the pi bench (pending ``bench-pi``)
+     - pi bench at every corner (in place); the alternation came from the
+       1.5-period sweep reading edges before the step, and the circuit
+       settles within 0.6 ps two periods after a change (interpolator bench
+       notes)
    * - DR-21
      - The chain's offset exceeds the trim at 4 sigma.
      - yield

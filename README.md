@@ -52,17 +52,17 @@ Tests, the whole sign-off and the pending list:
 
     make check
 
-Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest). `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, prints `signoff/pending` and runs `signoff run signoff/hibex.toml` whole. `.ci/run` calls it and prints its wall and CPU time last.
+Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest). `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, draws the CTLE (`make layout`, `layout/ctle.py` in klayout.db, into `build/gds/`), prints `signoff/pending` and runs `signoff run` whole on `signoff/hibex.toml` and then on `signoff/ctle.toml`. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc`, `make crossed-pad` and `make crossed-slicer` run the gain-loop, pad and slicer benches at six crossings of process, supply, temperature and passives and record them in `runs/crossed_agc/`, `runs/crossed_pad/` and `runs/crossed_slicer/`; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
+Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad, slicer and pi benches, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of `signoff/hibex.toml` at the corners of `signoff/hibex.limits.toml` (tt; ss at 1.71 V and 150 °C; ff at 1.89 V and -40 °C, with the gain loop also at -40, 27 and 150 °C) and judges each figure against the specification's limits, and it plants each `[[fault]]` in a copy of the project and checks that a row then fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row is on `signoff/pending`, which lists each unmet row with its reason and every part of the specification that is not built yet. `signoff/ctle.limits.toml` is the locked row of the drawn CTLE, for the configuration that comes with its layout.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench of `signoff/hibex.toml` at the corners of `signoff/hibex.limits.toml` (tt; ss at 1.71 V and 150 °C; ff at 1.89 V and -40 °C, with the gain loop also at -40, 27 and 150 °C) and judges each figure against the specification's limits, and it plants each `[[fault]]` in a copy of the project and checks that a row then fails. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row is on `signoff/pending`, which lists each unmet row with its reason and every part of the specification that is not built yet. `signoff/ctle.toml` holds the drawn CTLE alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and the locked row of `signoff/ctle.limits.toml` on the extracted netlist, with the dropped-contact fault. `signoff/hibex.toml` gives the CTLE the same layout, so every bench of the slice simulates its extraction.
 
 ## Benches
 
-One script, `benches/hibex_bench.py`, runs the agc, blocks, lane and logic benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are exactly 56 clock periods, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, pi and logic benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are exactly 56 clock periods, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -71,9 +71,10 @@ One script, `benches/hibex_bench.py`, runs the agc, blocks, lane and logic bench
 | `lane` | the gain-loop search and the block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
 | `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 | `slicer` | a plain deck (`benches/slicer.sp`), one mismatch sample a run, 12 a corner: one slicer from 300 ohm a side at 2/3 of vdd, clocked at 800 MHz through 50 ohm with 60 ps edges; bisections of the threshold at code 0, of the trim code and of the thresholds at the chosen code and at +-15, all in one ngspice run | `residual_offset_mv`, the trim range each sign, the mean step |
+| `pi` | bias and the clock path with every load (clock_rx, phase_interp, clock_driver, the four slicers, the divider and the deserialisers), the Gray code stepped through all 64 codes, every quadrant boundary and the wrap, two clock periods a code, in three segments side by side; `hibex-measure interpolator` reads the settled phase and the first edge after each change at the four slicer clock pins and counts the divider's cycles | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` |
 | `pad` | a plain deck (`benches/pad.sp`): AC from a 100 ohm differential port at the pads into rx_pad, the termination and the whole front end with cal_en low, the slicers as the VGA's load; `hibex-measure return-loss` reads the impedance | `return_loss_db`, the worst up to 800 MHz |
 
-The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
+The lane and blocks runs of a corner share one gain-loop search and one set of block measurements, and the agc points one typical reference search: whichever run asks first makes them and the others read them (`benchlib.shared_result`, under `build/shared/`, keyed by header, netlist and sources). The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
 
 ## Repository
 
@@ -88,4 +89,5 @@ The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on c
 | runs/ | recorded runs outside CI, each with the command that made it |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review, design notes and plots |
-| layout/, flow/ | CTLE layout and the logic's flow, not built yet |
+| layout/ | the CTLE's layout script (klayout.db) |
+| flow/ | the logic's flow, not built yet |
