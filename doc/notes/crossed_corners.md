@@ -83,3 +83,30 @@ No deck failed to run, and nothing here misses a row. The hold's release step st
 
 - The VGA's gain law departs from a straight line by up to 15.1 dB (ff, res and cap high, -40 C) against 9.0 dB at the locked corners, nearly all of it below 0.9 V, where the gain falls steeply. It is part of the open budget item on the loop bandwidth.
 - The VGA's output common mode falls to 0.92 V at ss with res and cap low and -40 C, where the VGA draws 3.55 mA against 2.1 to 2.8 mA elsewhere. The deck feeds the VGA a fixed 20 uA of bias, while in the slice its bias follows 1/R of the poly, so the deck overstates the move. The agc run at the same crossing, with the slice's bias and slicers, settles normally (table above), but no clocked run of the slicers at that common mode has been made.
+
+## Interpolator bench
+
+`make crossed-pi` runs the pi bench at the six crossings, the supply and temperature crossings through `signoff sim` and the passives crossings from the locked corner's decks, as for the pad bench, with records in `runs/crossed_pi/`. The runs are on the schematic at commit d1f9d8b, before the divider's synchronised release was merged.
+
+| Crossing | inl_ui | step_ui | max_step_ui | lost_divider_cycles |
+|---|---|---|---|---|
+| ss_1v71_m40 | 0.0358 | 0.03148 | 0.0470 | 0 |
+| ff_1v71_150 | 0.0357 | 0.03145 | 0.0488 | 0 |
+| ss_rc_low_m40 | 0.0439 | 0.03152 | 0.0480 | 0 |
+| ss_rc_low_150 | 0.0380 | 0.03151 | 0.0450 | 0 |
+| ff_rc_high_m40 | 0.0229 | 0.03141 | 0.0439 | 0 |
+| ff_rc_high_150 | 0.0230 | 0.03146 | 0.0435 | 0 |
+
+Every crossing meets the four interpolator rows, the largest step with at least 0.0137 UI to spare. After the merge, the pi bench at ss_hot with the new divider gave the same figures within 0.0001 UI and no lost cycle (`signoff sim`, schematic, 988 CPU s).
+
+## CTLE deck on its extraction
+
+`make crossed-ctle` runs `benches/ctle_ac.sp` on the drawn CTLE's extraction at the six crossings (`runs/crossed_ctle/`, CTLE notes). Four crossings give 10.57 to 12.51 dB of boost. At ss with res and cap low the CTLE boosts 9.61 dB at -40 C and 9.88 dB at 150 C against the 10 dB of ctle_boost. The schematic itself gives 9.77 and 10.17 dB there, so the circuit already misses at -40 C and the wiring takes 0.16 to 0.29 dB more. The CTLE has not been changed for it, and the case stands on `signoff/pending` (crossed-ctle-boost).
+
+## Divider and deserialisers
+
+The word-order deck (`make div-rst-run`) was run at the locked corners only, where no release instant gave a word out of order. It has not been run at the crossings.
+
+## What failed
+
+Across the crossings one row is missed: the drawn CTLE's boost at ss with low passives (9.61 and 9.88 dB against 10). Three planning budgets are missed as well: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3), the slicer's trim range at ss, 1.71 V and -40 C (+-21.5 mV against the 34 mV of 4 sigma of its own offset), and the loop crossover outside 0.5 to 2 MHz. All of them stand on `signoff/pending`.
