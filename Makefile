@@ -280,6 +280,7 @@ $(PAD_RC_POINTS:%=$(CROSSED_CTLE_RUNS)/%.txt): $(CROSSED_CTLE_RUNS)/%.txt: $(CRO
 	  git log -1 --format='at commit %H'; \
 	  (cd $$folder && ngspice -b run.sp > run.log 2>&1); status=$$?; \
 	  grep -h '$(CTLE_FIGURES)' $$folder/run.log; echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
 
 # CROSSED CORNERS OF THE BLOCK DECKS
 # The VGA, rectifier, offset DAC and hold decks at the six crossings. Each deck
@@ -326,6 +327,7 @@ $(CROSSED_BLOCKS_RUNS)/%.txt: $(BLOCKS_BASE)/header.spice
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+|^dac_offset' $$folder/run.log | grep -v '^Stack' | cut -c1-200; \
 	done >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
+	mv $@.part $@
 
 # DESERIALISER START-UP
 # The divider and the four deserialisers on bench clocks, with div_rst released
@@ -354,6 +356,7 @@ $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt): $(DIV_RST_RUNS)/%.txt: $(DIV_RST_BUI
 	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
 	      $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log; \
 	  echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
 
 # CROSSED CORNERS OF THE PI BENCH
 # The pi bench at the same six crossings, built as the agc bench's: the supply and
@@ -387,4 +390,27 @@ $(PAD_RC_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: $(PI_SIM_
 	$(PYTHON) benches/agc.py header $$source/header.spice $$folder/header.spice $$2 $$3 $$4 $$5 $$6; \
 	command="SIGNOFF_HEADER=$$folder/header.spice SIGNOFF_NETLIST=$$source/cells.spice SIGNOFF_DIR=$$folder SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$2 SIGNOFF_RES=$$3 SIGNOFF_CAP=$$4 SIGNOFF_VDD=$$5 SIGNOFF_TEMP=$$6 $(PYTHON) benches/hibex_bench.py pi"; \
 	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@
+
+# CROSSED CORNERS OF THE WORD-ORDER DECK
+# The divider and deserialisers hold no resistor or capacitor of the kit, so the
+# passives crossings reduce to the supply and temperature of each process.
+DIV_RST_CROSSINGS := ss_1v71_m40 ff_1v71_150 ff_1v89_150
+
+div_rst_ss_1v71_m40 := --corner ss_hot --at temp=-40
+div_rst_ff_1v71_150 := --corner ff_cold --at temp=150 --at vdd=1.71
+div_rst_ff_1v89_150 := --corner ff_cold --at temp=150
+
+.PHONY: crossed-div-rst
+crossed-div-rst: $(DIV_RST_CROSSINGS:%=$(DIV_RST_RUNS)/crossed_%.txt)
+	@grep -H '^words_out_of_order\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(DIV_RST_CROSSINGS:%=$(DIV_RST_RUNS)/crossed_%.txt): $(DIV_RST_RUNS)/crossed_%.txt: $(DIV_RST_BUILD)/div_rst.toml
+	mkdir -p $(@D)
+	command='signoff sim $(DIV_RST_BUILD)/div_rst.toml div_rst $(div_rst_$*) --out $(DIV_RST_BUILD)/crossed_$*'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
+	      $(DIV_RST_BUILD)/crossed_$*/spec/div_rst/*/run.log; \
+	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
