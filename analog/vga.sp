@@ -46,18 +46,20 @@ xr_load_n1 vdd out_n vss sky130_fd_pr__res_high_po_1p41 l=4
 xr_load_n2 vdd out_n vss sky130_fd_pr__res_high_po_1p41 l=4
 
 * GAIN PAIR
+* Every multiplied device repeats its count as mult, because the kit scales
+* mismatch by mult and never sees m.
 * Fingers share their drains in pairs, which halves the drain junction on the outputs.
-xn_gain_p out_n in_p source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58 ; 100 um, 0.18 um for output resistance
-xn_gain_n out_p in_n source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=20 ad=0.725 as=1.45 pd=5.29 ps=10.58
+xn_gain_p out_n in_p source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=20 mult=20 ad=0.725 as=1.45 pd=5.29 ps=10.58 ; 100 um, 0.18 um for output resistance
+xn_gain_n out_p in_n source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 m=20 mult=20 ad=0.725 as=1.45 pd=5.29 ps=10.58
 
 * STEERING
 * The dumped current returns through both loads, so the load current and the
 * output common mode stay fixed while the gain moves.
-xn_steer_gain source steer_gain tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 120 um, low Vgs for input headroom
-xn_steer_dump dump steer_dump tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_dump_p out_p cascode dump vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; small, little load on the outputs
-xn_dump_n out_n cascode dump vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 mA at 0.3 V
+xn_steer_gain source steer_gain tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 120 um, low Vgs for input headroom
+xn_steer_dump dump steer_dump tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn_dump_p out_p cascode dump vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; small, little load on the outputs
+xn_dump_n out_n cascode dump vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn_tail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 mA at 0.3 V
 
 * COMMON-MODE REPLICA
 * One sixteenth of the tail through eight load units in series, so the replica
@@ -66,8 +68,8 @@ xr_replica1 vdd replica1 vss sky130_fd_pr__res_high_po_1p41 l=4
 xr_replica2 replica1 replica2 vss sky130_fd_pr__res_high_po_1p41 l=4
 xr_replica3 replica2 replica3 vss sky130_fd_pr__res_high_po_1p41 l=4
 xr_replica4 replica3 replica vss sky130_fd_pr__res_high_po_1p41 l=4
-xn_replica_steer replica steer_dump replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copies the tail's drain voltage
-xn_replica_tail replica_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/16 of the tail
+xn_replica_steer replica steer_dump replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copies the tail's drain voltage
+xn_replica_tail replica_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/16 of the tail
 
 * COMMON-MODE AMPLIFIER
 xn_cm_sense cm_mirror replica cm_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular vt, keeps the output above its source
