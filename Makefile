@@ -239,3 +239,36 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 	cat $$folder/*/run.log | $(WORST_RESIDUAL) >> $@.part; \
 	echo "exit status $$status" >> $@.part; \
 	mv $@.part $@
+
+# OFFSET RUN
+# Pads to slicers with 12 mismatch samples: the chain's and each slicer's offsets on
+# transistors, the logic's calibration on the model, then the calibrated codes held
+# while the temperature moves to the other end (benches/offset_run.py). The chain's
+# offset alone runs first at four points, with vctrl near each one's settled value.
+# Every ngspice run has one thread and the records run one after another.
+OFFSET_BUILD   := build/offset_run
+OFFSET_RUNS    := runs/offset_run
+OFFSET_SEEDS   ?= 12
+OFFSET_CHAIN   := tt ss_hot ff_cold ff_1v71_150
+OFFSET_CORNERS := ss_hot ff_cold ff_1v71_150
+
+offset_vctrl_tt          := 0.7444
+offset_vctrl_ss_hot      := 0.6891
+offset_vctrl_ff_cold     := 0.8738
+offset_vctrl_ff_1v71_150 := 0.9617
+
+.PHONY: offset-run
+offset-run: $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt) $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt)
+	@grep -H '^input_referred_4sigma_mv\|^smallest_range_mv\|^residual_worst\|^failed_samples\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt): $(OFFSET_RUNS)/chain_%.txt:
+	mkdir -p $(@D)
+	command='$(PYTHON) benches/offset_run.py chain --corner $* --seeds $(OFFSET_SEEDS) --vctrl $(offset_vctrl_$*) --out $(OFFSET_BUILD)'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@
+
+$(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: $(OFFSET_RUNS)/chain_%.txt | measure model
+	command='$(PYTHON) benches/offset_run.py run --corner $* --seeds $(OFFSET_SEEDS) --out $(OFFSET_BUILD)'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@

@@ -15,7 +15,7 @@ vdac3 dac3 0 0
 vdac2 dac2 0 0
 vdac1 dac1 0 0
 vdac0 dac0 0 0
-* vctrl is held mid-range; the VGA is only the CTLE's load here.
+* vctrl is held mid-range unless the caller sets it near the corner's settled value.
 vvctrl vctrl 0 0.9
 
 * SOURCE
@@ -88,10 +88,14 @@ let offset = v(ctle_p) - v(ctle_n)
 let chain_offset_mv = offset*1e3
 let reference_offset_mv = (v(ctler_p) - v(ctler_n))*1e3
 let ctle_cm_v = (v(ctle_p) + v(ctle_n))/2
-print chain_offset_mv reference_offset_mv ctle_cm_v
+let slicer_input_offset_mv = (v(slc_p) - v(slc_n))*1e3
+let slicer_input_cm_v = (v(slc_p) + v(slc_n))/2
+print chain_offset_mv reference_offset_mv ctle_cm_v slicer_input_offset_mv slicer_input_cm_v
 let high = v(vdd)
 set high = "$&high"
 set zero = "$&offset"
+let slicer_zero = v(slc_p) - v(slc_n)
+set slicer_zero = "$&slicer_zero"
 
 * CODES AROUND THE CARRIES AND AT FULL SCALE
 * Each is printed against code 0 of the same sample.
@@ -112,7 +116,8 @@ foreach code -31 -16 -15 -8 -7 -1 1 7 8 15 16 31
   op
   let added_mv = (v(ctle_p) - v(ctle_n) - $zero)*1e3
   let cm_v = (v(ctle_p) + v(ctle_n))/2
-  echo "code $code added_mv $&added_mv cm_v $&cm_v"
+  let slicer_added_mv = (v(slc_p) - v(slc_n) - $slicer_zero)*1e3
+  echo "code $code added_mv $&added_mv cm_v $&cm_v slicer_added_mv $&slicer_added_mv"
 end
 
 * GAIN FROM THE PADS, DAC AT CODE +31 AND AT CODE 0
