@@ -716,10 +716,11 @@ def chain_mode(args):
 def run_mode(args):
     corner = args.corner
     settings = CORNERS[corner]
-    folder = Path(args.out) / corner
+    folder = (Path(args.out) / corner).resolve()
     seeds = list(range(1, args.seeds + 1))
     headers = sample_headers(corner, folder / "headers", args.seeds)
-    base = Path(args.parameters).resolve() if args.parameters else base_parameters(corner, folder / "blocks")
+    base = Path(args.parameters) if args.parameters else base_parameters(corner, folder / "blocks")
+    base = base.resolve()
     entries = read_parameters(base)
     nominal = train(folder, base, "train_nominal")
     vctrl = nominal["vctrl_v"]
