@@ -261,7 +261,7 @@ offset_vctrl_ff_1v71_150 := 0.9617
 
 .PHONY: offset-run
 offset-run: $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt) $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt)
-	@grep -H '^input_referred_4sigma_mv\|^smallest_range_mv\|^residual_worst\|^failed_samples\|^exit status' $^
+	@grep -H '^cancelled_4sigma_mv\|^beyond_range\|^smallest_range_mv\|^residual_worst\|^failed_samples\|^exit status' $^
 	@! grep -L '^exit status 0$$' $^ | grep .
 
 $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt): $(OFFSET_RUNS)/chain_%.txt:

@@ -661,8 +661,19 @@ def chain_sample(corner, seed, header, cells, folder, vctrl):
     figures["range_mv"] = min(abs(codes[31][0]), abs(codes[-31][0]))
     figures["largest_step_mv"] = max(steps)
     figures["smallest_step_mv"] = min(steps)
-    figures["vga_dc_gain"] = (codes[31][1] - codes[-31][1]) / (codes[31][0] - codes[-31][0])
-    figures["input_referred_mv"] = figures["slicer_input_offset_mv"] / figures["vga_dc_gain"]
+    figures["vga_gain_31"] = (codes[31][1] - codes[-31][1]) / (codes[31][0] - codes[-31][0])
+    figures["vga_gain_1"] = (codes[1][1] - codes[-1][1]) / (codes[1][0] - codes[-1][0])
+
+    # The offset that the DAC must cancel, at the CTLE output: the added differential
+    # at which the slicer input crosses zero, between the measured codes. The VGA
+    # compresses at full scale, so no single gain carries the slicer's offset back.
+    points = sorted([(0.0, figures["slicer_input_offset_mv"])] +
+                    [(added, figures["slicer_input_offset_mv"] + slicer) for added, slicer in codes.values()])
+    figures["cancelled_mv"] = None
+    for (added_low, total_low), (added_high, total_high) in zip(points, points[1:]):
+        if total_low <= 0 <= total_high and total_high > total_low:
+            figures["cancelled_mv"] = -(added_low - total_low * (added_high - added_low) / (total_high - total_low))
+            break
     figures["cpu_s"] = spent
     return figures
 
@@ -676,7 +687,7 @@ def chain_mode(args):
     folder = Path(args.out) / corner
     headers = sample_headers(corner, folder / "headers", args.seeds)
     print(f"chain offset, {corner}, vctrl held at {args.vctrl:.4f} V, seeds 1 to {args.seeds}")
-    print("seed chain_offset_mv slicer_input_offset_mv vga_dc_gain input_referred_mv range_mv largest_step_mv cpu_s")
+    print("seed chain_offset_mv slicer_input_offset_mv vga_gain_1 vga_gain_31 cancelled_mv range_mv largest_step_mv cpu_s")
     results, failed = [], 0
     for seed in range(1, args.seeds + 1):
         header, cells = headers[seed]
@@ -687,24 +698,29 @@ def chain_mode(args):
             failed += 1
             continue
         results.append(figures)
+        cancelled = figures["cancelled_mv"]
         print(f"{seed} {figures['chain_offset_mv']:.3f} {figures['slicer_input_offset_mv']:.3f} "
-              f"{figures['vga_dc_gain']:.3f} {figures['input_referred_mv']:.3f} {figures['range_mv']:.2f} "
+              f"{figures['vga_gain_1']:.3f} {figures['vga_gain_31']:.3f} "
+              f"{'beyond' if cancelled is None else f'{cancelled:.3f}'} {figures['range_mv']:.2f} "
               f"{figures['largest_step_mv']:.3f} {figures['cpu_s']:.1f}", flush=True)
     if not results:
         return 1
     ctle = [figures["chain_offset_mv"] for figures in results]
-    referred = [figures["input_referred_mv"] for figures in results]
+    cancelled = [figures["cancelled_mv"] for figures in results if figures["cancelled_mv"] is not None]
     smallest_range = min(figures["range_mv"] for figures in results)
     print(f"chain_offset_rms_mv = {rms(ctle):.3f}")
     print(f"chain_offset_worst_mv = {max(ctle, key=abs):.3f}")
+    print(f"chain_offset_4sigma_mv = {4 * rms(ctle):.3f}")
     print(f"slicer_input_rms_mv = {rms([figures['slicer_input_offset_mv'] for figures in results]):.3f}")
-    print(f"input_referred_rms_mv = {rms(referred):.3f}")
-    print(f"input_referred_worst_mv = {max(referred, key=abs):.3f}")
-    print(f"input_referred_4sigma_mv = {4 * rms(referred):.3f}")
+    print(f"beyond_range = {len(results) - len(cancelled)}")
+    if cancelled:
+        print(f"cancelled_rms_mv = {rms(cancelled):.3f}")
+        print(f"cancelled_worst_mv = {max(cancelled, key=abs):.3f}")
+        print(f"cancelled_4sigma_mv = {4 * rms(cancelled):.3f}")
+        print(f"range_margin_mv = {smallest_range - 4 * rms(cancelled):.3f}")
     print(f"smallest_range_mv = {smallest_range:.3f}")
     print(f"largest_step_mv = {max(figures['largest_step_mv'] for figures in results):.3f}")
     print(f"smallest_step_mv = {min(figures['smallest_step_mv'] for figures in results):.3f}")
-    print(f"range_margin_mv = {smallest_range - 4 * rms(referred):.3f}")
     print(f"samples = {len(results)}")
     print(f"failed_samples = {failed}")
     print(f"cpu_s = {sum(figures['cpu_s'] for figures in results):.1f}")
