@@ -558,7 +558,7 @@ class Sample:
                         f"meas tran decision find latch at={decision_time(name, 2, True):.5e}",
                         "if decision > 0", "set high = $middle", "else", "set low = $middle", "end",
                         "destroy all", "end",
-                        f'echo "direct {name} $low $high"']
+                        f'echo "direct_{name} $low $high"']
         for level in (0.0, 0.01):
             control += [f"alter vinput dc = {level}", "op", "let slc = v(slc_p) - v(slc_n)",
                         f'echo "direct_pad {level} $&slc"']
@@ -566,8 +566,8 @@ class Sample:
         pads = blocks.echoed(log, "direct_pad")
         gain = (pads[1][1] - pads[0][1]) / 0.01
         self.direct = {}
-        for row, name in zip(blocks.echoed(log, "direct"), SLICERS):
-            low, high = row
+        for name in SLICERS:
+            low, high = blocks.echoed(log, f"direct_{name}")[0]
             # the offset left is what the pads must cancel, carried to the slicer input
             self.direct[name] = -gain * (low + high) / 2
         inform(f"seed {self.seed}: direct residual " + ", ".join(
