@@ -245,12 +245,12 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 # transistors, the logic's calibration on the model, then the calibrated codes held
 # while the temperature moves to the other end (benches/offset_run.py). The chain's
 # offset alone runs first at four points, with vctrl near each one's settled value.
-# OFFSET_DIRECT names the seeds whose residual is also read on the chain itself.
+# The residual of seed 1 at ss_hot is also read on the chain itself, the dearest
+# part of a seed (about 390 CPU s), to check the slicer decks against it.
 # Every ngspice run has one thread and the records run one after another.
 OFFSET_BUILD   := build/offset_run
 OFFSET_RUNS    := runs/offset_run
 OFFSET_SEEDS   ?= 12
-OFFSET_DIRECT  ?= 1
 OFFSET_CHAIN   := tt ss_hot ff_cold ff_1v71_150
 OFFSET_CORNERS := ss_hot ff_cold ff_1v71_150
 
@@ -258,6 +258,7 @@ offset_vctrl_tt          := 0.7444
 offset_vctrl_ss_hot      := 0.6891
 offset_vctrl_ff_cold     := 0.8738
 offset_vctrl_ff_1v71_150 := 0.9617
+offset_direct_ss_hot     := --direct 1
 
 .PHONY: offset-run
 offset-run: $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt) $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt)
@@ -271,6 +272,6 @@ $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt): $(OFFSET_RUNS)/chain_%.txt:
 	mv $@.part $@
 
 $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: $(OFFSET_RUNS)/chain_%.txt | measure model
-	command='$(PYTHON) benches/offset_run.py run --corner $* --seeds $(OFFSET_SEEDS) --direct $(OFFSET_DIRECT) --out $(OFFSET_BUILD)'; \
+	command='$(PYTHON) benches/offset_run.py run --corner $* --seeds $(OFFSET_SEEDS) $(offset_direct_$*) --out $(OFFSET_BUILD)'; \
 	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
