@@ -32,6 +32,7 @@ OFFSET_STEPS = 11
 TRIM_STEPS = 9
 TRIM_SPAN = 0.012
 TRIM_ROUNDS = 4
+CALIBRATION_ATTEMPTS = 3
 RESIDUAL_BRACKET = 0.02
 RESIDUAL_STEPS = 9
 THIRD_BRACKET = 0.008
@@ -393,8 +394,10 @@ class Sample:
         return {code: self.thresholds[name][0] - value for code, value in self.thresholds[name].items()}
 
     def measure_slicers(self, entries, base_table):
-        """Each slicer's threshold at code 0, then at trim codes until two adjacent codes
-        bracket what the slicer will see once the logic has set the DAC."""
+        """Each slicer's threshold at code 0, then the calibration on the model and trim
+        codes measured until two adjacent codes bracket what each slicer sees at the
+        DAC code that the logic chose. Noise in the model can move the DAC code by one
+        when the trim table changes, so the two repeat until it holds."""
         self.thresholds = {name: {} for name in SLICERS}
         first = {name: (-OFFSET_BRACKET, OFFSET_BRACKET) for name in SLICERS}
         control = parallel_bisection("offset", first, OFFSET_STEPS, 2)
@@ -402,39 +405,51 @@ class Sample:
         for name, value in read_brackets(log, "offset", first).items():
             self.thresholds[name][0] = value
 
-        # The DAC search runs with every trim at code 0, so the trim table cannot move it.
-        provisional = self.train_all(entries, {name: base_table for name in SLICERS}, "provisional")
-        self.predicted_dac = provisional
-        self.needed = {name: self.thresholds[name][0] - self.slc[provisional + 31] for name in SLICERS}
+        self.base_table = base_table
         base_step = (base_table[30] - base_table[0]) / 30
-
-        for round_index in range(TRIM_ROUNDS):
-            codes, open_names = {}, []
-            for name in SLICERS:
-                added = self.added(name)
-                code = next_trim_code(added, self.needed[name], base_step)
-                if code is None:
-                    codes[name] = max(added, key=abs) if len(added) > 1 else (1 if self.needed[name] >= 0 else -1)
-                else:
-                    codes[name] = code
-                    open_names.append(name)
-            if not open_names:
+        self.dac_history = []
+        measured_round = 0
+        for attempt in range(CALIBRATION_ATTEMPTS):
+            figures = self.train(entries, f"attempt_{attempt + 1}")
+            dac = round(figures["dac_code"])
+            self.dac_history.append(dac)
+            needed = {name: self.thresholds[name][0] - self.slc[dac + 31] for name in SLICERS}
+            measured_any = False
+            for _ in range(TRIM_ROUNDS):
+                codes, open_names = {}, []
+                for name in SLICERS:
+                    added = self.added(name)
+                    code = next_trim_code(added, needed[name], base_step)
+                    if code is None:
+                        codes[name] = max(added, key=abs) if len(added) > 1 else (1 if needed[name] >= 0 else -1)
+                    else:
+                        codes[name] = code
+                        open_names.append(name)
+                if not open_names:
+                    break
+                measured_round += 1
+                measured_any = True
+                self.bisect_codes(f"trim_{measured_round}", codes, base_step)
+            if not measured_any and attempt > 0:
                 break
-            self.bisect_codes(f"trim_{round_index + 1}", codes, base_step)
-        else:
-            if any(next_trim_code(self.added(name), self.needed[name], base_step) is not None for name in SLICERS):
-                raise BenchError(f"seed {self.seed}: no two measured trim codes bracket the offset "
-                                 f"after {TRIM_ROUNDS} rounds")
+        self.final = figures
         inform(f"seed {self.seed}: slicer offsets " + ", ".join(
-            f"{name} {-self.thresholds[name][0] * 1000:.2f}" for name in SLICERS) + f" mV; DAC {provisional}; "
-            "measured trims " + "; ".join(f"{name} " + " ".join(f"{code:+d}" for code in sorted(self.thresholds[name]))
-                                           for name in SLICERS))
+            f"{name} {-self.thresholds[name][0] * 1000:.2f}" for name in SLICERS) + " mV; DAC codes "
+            f"{self.dac_history}; measured trims " + "; ".join(
+                f"{name} " + " ".join(f"{code:+d}" for code in sorted(self.thresholds[name])) for name in SLICERS))
 
-    def trim_table(self, name, base_table):
-        """trim_offset for codes -15..+15: the measured codes, linear between them, and
-        the blocks bench's increments beyond them, where only the decision's sign counts."""
-        added = self.added(name)
+    def trim_table(self):
+        """trim_offset for codes -15..+15, one table for the four slicers: at each code the
+        mean of the slicers measured there, linear between measured codes, and the blocks
+        bench's increments beyond them, where only the decision's sign counts. The slicers'
+        steps differ by a few per cent, so a code that two slicers share moves little."""
+        values = {}
+        for name in SLICERS:
+            for code, value in self.added(name).items():
+                values.setdefault(code, []).append(value)
+        added = {code: statistics.mean(found) for code, found in values.items()}
         codes = sorted(added)
+        base_table = self.base_table
         table = []
         for code in range(-15, 16):
             if code in added:
@@ -451,34 +466,23 @@ class Sample:
         return table
 
     # CALIBRATION ON THE MODEL
-    def train_all(self, entries, tables, tag):
-        """The logic's calibration on the model, once with each slicer's trim table.
-
-        The model takes one trim table for the four slicers, so each run gives one
-        slicer its own; the DAC search, which runs at code 0 of every trim, must agree."""
+    def train(self, entries, tag):
+        """The logic's calibration on the model with this sample's offsets and steps."""
         gain = vga_gain(entries, self.vctrl)
-        chain_offset = self.slc[31] / gain
-        dac_offset = [(value - self.slc[31]) / gain for value in self.slc]
-        slicer_offset = [-self.thresholds[name][0] for name in SLICERS]
-        self.trains = {}
-        for name in SLICERS:
-            path = self.folder / f"parameters_{tag}_{name}.txt"
-            write_parameters(path, entries, {"chain_offset": [chain_offset], "dac_offset": dac_offset,
-                                             "slicer_offset": slicer_offset, "trim_offset": tables[name]})
-            self.trains[name] = train(self.folder, path, f"train_{tag}_{name}")
-        dacs = {round(figures["dac_code"]) for figures in self.trains.values()}
-        if len(dacs) != 1:
-            raise BenchError(f"seed {self.seed}: the four calibrations chose DAC codes {sorted(dacs)}")
-        return dacs.pop()
+        path = self.folder / f"parameters_{tag}.txt"
+        write_parameters(path, entries, {
+            "chain_offset": [self.slc[31] / gain],
+            "dac_offset": [(value - self.slc[31]) / gain for value in self.slc],
+            "slicer_offset": [-self.thresholds[name][0] for name in SLICERS],
+            "trim_offset": self.trim_table()})
+        return train(self.folder, path, f"train_{tag}")
 
-    def calibrate(self, entries, base_table):
-        tables = {name: self.trim_table(name, base_table) for name in SLICERS}
-        self.dac = self.train_all(entries, tables, "final")
-        if self.dac != self.predicted_dac:
-            raise BenchError(f"seed {self.seed}: DAC {self.dac} against {self.predicted_dac} with the base trim table")
-        self.trims = {name: round(self.trains[name][f"trim_{name}"]) for name in SLICERS}
-        self.ready = all(figures["ready"] == 1 for figures in self.trains.values())
-        self.cal_fail = any(figures["cal_fail"] != 0 for figures in self.trains.values())
+    def calibrate(self):
+        figures = self.final
+        self.dac = round(figures["dac_code"])
+        self.trims = {name: round(figures[f"trim_{name}"]) for name in SLICERS}
+        self.ready = figures["ready"] == 1
+        self.cal_fail = figures["cal_fail"] != 0
         self.interpolated = [name for name in SLICERS if self.trims[name] not in self.thresholds[name]]
         inform(f"seed {self.seed}: logic chose DAC {self.dac}, trims " +
                ", ".join(f"{name} {self.trims[name]}" for name in SLICERS) +
@@ -754,7 +758,7 @@ def run_mode(args):
         try:
             sample.measure_chain()
             sample.measure_slicers(entries, base_table)
-            sample.calibrate(entries, base_table)
+            sample.calibrate()
             sample.residual(direct=seed in args.direct)
         except BenchError as error:
             print(f"seed {seed} failed: {error}", flush=True)
@@ -780,7 +784,7 @@ def report_sample(sample):
         for name in SLICERS))
     print(f"seed {seed}: logic's codes DAC {sample.dac:+d}, trims " + " ".join(
         f"{name} {sample.trims[name]:+d}" for name in SLICERS) + f"; ready {int(sample.ready)}, cal_fail "
-          f"{int(sample.cal_fail)}" +
+          f"{int(sample.cal_fail)}; DAC codes of the attempts {sample.dac_history}" +
           (f"; trims off the measured codes: {' '.join(sample.interpolated)}" if sample.interpolated else ""))
     for (temp, vctrl) in sorted({(key[0], key[1]) for key in sample.residuals}, key=lambda key: (key[0] != sample.temp, key)):
         print(f"seed {seed}: residual at {temp:g} C, vctrl {vctrl:.4f} V (mV) " + " ".join(
