@@ -33,6 +33,7 @@ TRIM_STEPS = 9
 TRIM_SPAN = 0.012
 TRIM_ROUNDS = 4
 CALIBRATION_ATTEMPTS = 3
+NOISE_SEEDS = 8
 RESIDUAL_BRACKET = 0.02
 RESIDUAL_STEPS = 9
 THIRD_BRACKET = 0.008
@@ -148,12 +149,12 @@ def vga_gain(entries, vctrl):
     raise BenchError("vga_vctrl does not rise")
 
 
-def train(folder, parameters, name):
+def train(folder, parameters, name, seed=1):
     tool = blocks.MODEL_TOOL
     if not tool.is_file():
         raise BenchError(f"{tool} is missing (make model)")
-    returncode, stdout, stderr, _ = benchlib.run_process([str(tool), "train", "--parameters", str(parameters)],
-                                                         cwd=folder)
+    returncode, stdout, stderr, _ = benchlib.run_process(
+        [str(tool), "train", "--parameters", str(parameters), "--seed", str(seed)], cwd=folder)
     (Path(folder) / f"{name}.log").write_text(stdout + stderr)
     if returncode != 0:
         raise BenchError(f"hibex-model train on {parameters} failed: {stderr.strip()[-300:]}")
@@ -409,9 +410,9 @@ class Sample:
         base_step = (base_table[30] - base_table[0]) / 30
         self.dac_history = []
         measured_round = 0
+        self.entries = entries
         for attempt in range(CALIBRATION_ATTEMPTS):
-            figures = self.train(entries, f"attempt_{attempt + 1}")
-            dac = round(figures["dac_code"])
+            dac, runs = self.train(entries, f"attempt_{attempt + 1}")
             self.dac_history.append(dac)
             needed = {name: self.thresholds[name][0] - self.slc[dac + 31] for name in SLICERS}
             measured_any = False
@@ -432,22 +433,16 @@ class Sample:
                 self.bisect_codes(f"trim_{measured_round}", codes, base_step)
             if not measured_any and attempt > 0:
                 break
-        self.final = figures
+        self.final = runs
         inform(f"seed {self.seed}: slicer offsets " + ", ".join(
             f"{name} {-self.thresholds[name][0] * 1000:.2f}" for name in SLICERS) + " mV; DAC codes "
             f"{self.dac_history}; measured trims " + "; ".join(
                 f"{name} " + " ".join(f"{code:+d}" for code in sorted(self.thresholds[name])) for name in SLICERS))
 
-    def trim_table(self):
-        """trim_offset for codes -15..+15, one table for the four slicers: at each code the
-        mean of the slicers measured there, linear between measured codes, and the blocks
-        bench's increments beyond them, where only the decision's sign counts. The slicers'
-        steps differ by a few per cent, so a code that two slicers share moves little."""
-        values = {}
-        for name in SLICERS:
-            for code, value in self.added(name).items():
-                values.setdefault(code, []).append(value)
-        added = {code: statistics.mean(found) for code, found in values.items()}
+    def trim_table(self, name):
+        """trim_offset for codes -15..+15 of one slicer: its measured codes, linear between
+        them, and the blocks bench's increments beyond them, where only the sign counts."""
+        added = self.added(name)
         codes = sorted(added)
         base_table = self.base_table
         table = []
@@ -467,22 +462,41 @@ class Sample:
 
     # CALIBRATION ON THE MODEL
     def train(self, entries, tag):
-        """The logic's calibration on the model with this sample's offsets and steps."""
+        """The logic's calibration on the model, once with each slicer's own trim table.
+
+        The model takes one trim table for the four slicers, and the slicers' steps differ
+        by up to a third at one code, so each run gives one slicer its own. The DAC search
+        runs with every trim at code 0, but the trim searches before it shift the model's
+        noise, so a run whose DAC code differs from the first run's is repeated with
+        other noise seeds until it agrees."""
         gain = vga_gain(entries, self.vctrl)
-        path = self.folder / f"parameters_{tag}.txt"
-        write_parameters(path, entries, {
-            "chain_offset": [self.slc[31] / gain],
-            "dac_offset": [(value - self.slc[31]) / gain for value in self.slc],
-            "slicer_offset": [-self.thresholds[name][0] for name in SLICERS],
-            "trim_offset": self.trim_table()})
-        return train(self.folder, path, f"train_{tag}")
+        common = {"chain_offset": [self.slc[31] / gain],
+                  "dac_offset": [(value - self.slc[31]) / gain for value in self.slc],
+                  "slicer_offset": [-self.thresholds[name][0] for name in SLICERS]}
+        runs, dac = {}, None
+        for name in SLICERS:
+            path = self.folder / f"parameters_{tag}_{name}.txt"
+            write_parameters(path, self.entries, dict(common, trim_offset=self.trim_table(name)))
+            for noise_seed in range(1, NOISE_SEEDS + 1):
+                figures = train(self.folder, path, f"train_{tag}_{name}", noise_seed)
+                figures["noise_seed"] = noise_seed
+                if dac is None:
+                    dac = round(figures["dac_code"])
+                if round(figures["dac_code"]) == dac:
+                    break
+            else:
+                raise BenchError(f"seed {self.seed}: slicer {name}'s calibration never chose DAC {dac} "
+                                 f"in {NOISE_SEEDS} noise seeds")
+            runs[name] = figures
+        return dac, runs
 
     def calibrate(self):
-        figures = self.final
-        self.dac = round(figures["dac_code"])
-        self.trims = {name: round(figures[f"trim_{name}"]) for name in SLICERS}
-        self.ready = figures["ready"] == 1
-        self.cal_fail = figures["cal_fail"] != 0
+        runs = self.final
+        self.dac = round(runs["d0"]["dac_code"])
+        self.trims = {name: round(runs[name][f"trim_{name}"]) for name in SLICERS}
+        self.noise_seeds = {name: runs[name]["noise_seed"] for name in SLICERS}
+        self.ready = all(figures["ready"] == 1 for figures in runs.values())
+        self.cal_fail = any(figures["cal_fail"] != 0 for figures in runs.values())
         self.interpolated = [name for name in SLICERS if self.trims[name] not in self.thresholds[name]]
         inform(f"seed {self.seed}: logic chose DAC {self.dac}, trims " +
                ", ".join(f"{name} {self.trims[name]}" for name in SLICERS) +
@@ -784,7 +798,8 @@ def report_sample(sample):
         for name in SLICERS))
     print(f"seed {seed}: logic's codes DAC {sample.dac:+d}, trims " + " ".join(
         f"{name} {sample.trims[name]:+d}" for name in SLICERS) + f"; ready {int(sample.ready)}, cal_fail "
-          f"{int(sample.cal_fail)}; DAC codes of the attempts {sample.dac_history}" +
+          f"{int(sample.cal_fail)}; DAC codes of the attempts {sample.dac_history}; model noise seeds " +
+          " ".join(f"{name} {sample.noise_seeds[name]}" for name in SLICERS) +
           (f"; trims off the measured codes: {' '.join(sample.interpolated)}" if sample.interpolated else ""))
     for (temp, vctrl) in sorted({(key[0], key[1]) for key in sample.residuals}, key=lambda key: (key[0] != sample.temp, key)):
         print(f"seed {seed}: residual at {temp:g} C, vctrl {vctrl:.4f} V (mV) " + " ".join(
