@@ -46,29 +46,46 @@ A code change settles within half a step in 0.87 ns and within a tenth of a step
 
 ## Offset with mismatch
 
-The kit draws mismatch when its combined library is read with MC_MM_SWITCH=1, and ngspice seeds the draw from `.option seed`. That is the header that signoff writes for each sample of a row with `samples`. We ran `benches/chain_offset.sp` with seeds 1 to 12 at each point below. The chain's offset is v(ctle_p) - v(ctle_n) with cal_en set and the DAC at code 0, so it includes the DAC's own devices, and the same seeds draw the same devices at every corner. The DAC figures are the added differential at codes -31, -16, -15, -8, -7, -1, 1, 7, 8, 15, 16 and 31 of each seed.
+The kit draws mismatch when its combined library is read with MC_MM_SWITCH=1, and ngspice seeds the draw from `.option seed`. `benches/offset_run.py` takes these headers from the sample decks that `signoff sim --samples` writes for the pad bench, so seeds 1 to 12 are signoff's own. The kit scales a FET's spread by the `mult` parameter, and the VGA's multiplied devices now carry it beside `m`. With nominal devices the change moves nothing: scratch runs of `benches/vga_ac.sp` and `benches/chain_offset.sp` at tt with the cells before and after it gave logs that differ only in their memory figures (11.549 dB at vctrl 0.9 V and 2.818 GHz at 1.6 V; 8.460 dB from the pads to the CTLE output at 800 MHz).
 
-| Figure, 12 seeds | tt | ss_hot | ff_cold | ff, 1.71 V, 150 C | ss, 1.71 V, -40 C | ff, 1.89 V, 150 C |
+### Chain offset at the slicer input
+
+`make offset-run` first runs `benches/chain_offset.sp` for 12 seeds at four points (`offset_run.py chain`, records in `runs/offset_run/chain_*.txt`). The chain runs from the pads, isolated with cal_en high, through the CTLE and the DAC at code 0 to the VGA's outputs, which carry the wire and input load of the four slicers. vctrl is held at the gain-loop bench's settled value of each point (744.4, 689.1, 873.8 and 961.7 mV). The offset that the DAC must cancel is the added differential at the CTLE output for which the slicer input crosses zero, interpolated between the measured codes. This refers the VGA's own offset to the DAC's point. A single gain would not, since the VGA compresses by 2 to 6 % at full scale (the gain over codes +-31 against +-1). Figures are schematic.
+
+| Figure, 12 seeds | tt | ss_hot | ff_cold | ff, 1.71 V, 150 C |
+|---|---|---|---|---|
+| CTLE output, rms / worst (mV) | 9.97 / 18.1 | 9.46 / 17.2 | 9.39 / 17.1 | 7.38 / 13.7 |
+| slicer input, rms (mV) | 32.3 | 25.9 | 40.0 | 29.4 |
+| VGA small-signal gain, mean (V/V) | 2.51 | 2.03 | 3.53 | 3.36 |
+| offset cancelled by the DAC, rms / worst (mV) | 12.69 / 23.3 | 12.59 / 24.8 | 11.27 / 18.7 | 8.74 / 14.6 |
+| 4 sigma of it (mV) | 50.8 | 50.4 | 45.1 | 35.0 |
+| smallest DAC range of the 12 seeds (mV) | 46.96 | 50.73 | 43.37 | 38.34 |
+| range less 4 sigma (mV) | -3.8 | +0.4 | -1.7 | +3.4 |
+| largest step of the 12 seeds (mV) | 1.70 | 1.83 | 1.58 | 1.35 |
+
+The DAC holds 4 sigma of the CTLE's own offset at every point (39.9, 37.8, 37.5 and 29.5 mV), but not of the chain's once the VGA's own offset is counted. At tt it falls 3.8 mV short and at ff_cold 1.7 mV, and at ss_hot the margin is 0.4 mV. Every seed lies inside the range, and the rms over 12 seeds is itself uncertain by about 20 %. The earlier figures of this section (8.44 mV rms at tt at the CTLE output) could not be traced to a recorded run, and these replace them.
+
+The VGA's share comes from its own devices. Scratch runs at tt with the same 12 seeds and `mult` raised to 10^6 on groups of VGA devices, which removes their spread and nothing else, gave these rms offsets at the DAC's point:
+
+| VGA devices without spread | none | all | steering pair, dump pair, tail and replica | gain pair | loads | PMOS mirrors |
 |---|---|---|---|---|---|---|
-| chain offset, rms / mean (mV) | 8.44 / 2.89 | 7.94 / 2.60 | 7.97 / 2.75 | 6.29 / 1.92 | 9.84 / 3.56 | 6.65 / 2.04 |
-| chain offset, worst seed (mV) | 18.3 | 17.4 | 17.4 | 14.3 | 20.6 | 15.0 |
-| 4 sigma, from the rms (mV) | 33.8 | 31.8 | 31.9 | 25.2 | 39.4 | 26.6 |
-| smallest range of the 12 seeds (mV) | 47.7 | 51.1 | 44.3 | 38.9 | 54.0 | 42.0 |
-| largest step of the 12 seeds (mV) | 1.67 | 1.78 | 1.55 | 1.34 | 1.93 | 1.44 |
-| largest DNL at the measured carries (LSB) | 0.08 | 0.07 | 0.10 | 0.08 | 0.09 | 0.07 |
+| offset cancelled by the DAC, rms (mV) | 12.69 | 9.98 | 10.25 | 11.91 | 13.37 | 12.57 |
 
-The smallest range of the 12 seeds holds 4 sigma of the chain's offset at every point, with at least 12 mV to spare. It also holds 4 x 10.2 mV, the CTLE's rms offset in the CTLE notes, everywhere except at ff, 1.71 V and 150 C (38.9 mV), where the chain's offset is smallest. Every step measured at the carries is positive for every seed at every point, and half the largest step is at most 0.97 mV at the CTLE output, or 3.9 mV behind the VGA at +12 dB. The rms over 12 seeds is itself uncertain by about 20 %. The deck's copy without the DAC draws another CTLE in each seed (`reference_offset_mv`), and over all 24 chains the rms is 8.87 mV at tt, 8.37 at ss_hot, 8.26 at ff_cold, 6.37 at ff, 1.71 V and 150 C, 10.35 at ss and -40 C and 6.85 at ff, 1.89 V and 150 C. Against 4 times these the smallest ranges keep at least 11 mV to spare.
+Four times the dump pair's units (m = mult = 16) left every seed's figure within 0.4 mV, so the steering pair or the tail is the likely source. It was not traced further.
 
-A code set at one temperature and kept at the other leaves the residual below (seeds 1 to 12, the code taken as the one nearest to cancelling the offset, with the DAC interpolated between the measured codes):
+### Each slicer against its trim
 
-| Move at a fixed code | residual at calibration, rms (mV) | residual after the move, rms / worst (mV) | chain offset change alone, rms (mV) |
-|---|---|---|---|
-| ff, 1.89 V, -40 to 150 C | 0.42 | 1.28 / 2.07 | 1.72 |
-| ff, 1.89 V, 150 to -40 C | 0.38 | 1.53 / 3.23 | 1.72 |
-| ss, 1.71 V, -40 to 150 C | 0.41 | 2.06 / 3.91 | 2.36 |
-| ss, 1.71 V, 150 to -40 C | 0.47 | 2.17 / 3.69 | 2.36 |
+The slicers' own offsets come from the slicer bench's 12 samples (doc/notes/slicer.md for tt, ss_hot and ff_cold, `runs/crossed_slicer/ff_1v71_150.txt` for ff at 1.71 V and 150 C). The trim range is the smaller side of the narrowest sample, read at a running clock.
 
-The chain's offset moves by itself over temperature, so no fixed code cancels it at both ends. Behind the VGA at about +10 dB (ff and 150 C) the 1.28 mV rms left after the move from -40 C is about 4 mV rms at the slicers.
+| Figure, 12 samples | tt | ss_hot | ff_cold | ff, 1.71 V, 150 C |
+|---|---|---|---|---|
+| offset, standard deviation (mV) | 8.9 | 8.2 | 9.1 | 8.71 |
+| 4 sigma (mV) | 35.6 | 32.8 | 36.4 | 34.8 |
+| smallest trim range (mV) | 75.6 | 46.5 | 100.8 | 96.7 |
+
+4 sigma of each slicer's offset lies inside its trim at all four points, by at least 13.7 mV (ss_hot).
+
+OFFSET_RUN_PLACEHOLDER
 
 ## Decks
 
