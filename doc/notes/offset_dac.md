@@ -67,11 +67,11 @@ The DAC holds 4 sigma of the CTLE's own offset at every point (39.9, 37.8, 37.5 
 
 The VGA's share comes from its own devices. Scratch runs at tt with the same 12 seeds and `mult` raised to 10^6 on groups of VGA devices, which removes their spread and nothing else, gave these rms offsets at the DAC's point:
 
-| VGA devices without spread | none | all | steering pair, dump pair, tail and replica | gain pair | loads | PMOS mirrors |
-|---|---|---|---|---|---|---|
-| offset cancelled by the DAC, rms (mV) | 12.69 | 9.98 | 10.25 | 11.91 | 13.37 | 12.57 |
+| VGA devices without spread | none | all | dump pair | steering pair | tail and replica | gain pair | loads | PMOS mirrors |
+|---|---|---|---|---|---|---|---|---|
+| offset cancelled by the DAC, rms (mV) | 12.69 | 9.98 | 10.24 | 12.74 | 12.68 | 11.91 | 13.37 | 12.57 |
 
-Four times the dump pair's units (m = mult = 16) left every seed's figure within 0.4 mV, so the steering pair or the tail is the likely source. It was not traced further.
+The dump pair (xn_dump_p and xn_dump_n) carries most of it. The pair returns the dumped current to both loads, and a threshold difference splits that current unevenly, so the outputs differ by the load resistance times the difference. Four times its units (m = mult = 16) left every seed's figure within 0.4 mV, probably because the wider pair runs deeper in weak inversion, where the split follows the threshold more steeply. Longer dump devices at the same current density should cut it, at some cost in output capacitance; this was not tried.
 
 ### Each slicer against its trim
 
@@ -85,13 +85,47 @@ The slicers' own offsets come from the slicer bench's 12 samples (doc/notes/slic
 
 4 sigma of each slicer's offset lies inside its trim at all four points, by at least 13.7 mV (ss_hot).
 
-OFFSET_RUN_PLACEHOLDER
+## Offset run
+
+`make offset-run`, outside CI, runs `benches/offset_run.py run` at ss_hot, ff_cold and ff at 1.71 V and 150 C after the chain records, and writes what each corner prints, with its command, commit and exit status, to `runs/offset_run/CORNER.txt`. Its base parameters come from the blocks bench's own run at the corner (`signoff sim ... blocks`, 864 CPU s at ss_hot and at ff_cold), and its sample headers from signoff's pad decks. Its decks place the slicers first, so a seed draws other devices there than in the chain records. Each seed goes through these steps, every ngspice run with one thread:
+
+1. The chain deck holds the four slicers first, then the bias cell, the pads driven from a floating DC source behind 2 x 50 ohm and 200 fF a side, and rx_front with hold set and vctrl held at the model's settled value (686.7 mV at ss_hot, 864.1 mV at ff_cold, 947.8 mV at ff, 1.71 V and 150 C). The slicers sit on the VGA and run on four 800 MHz clocks in quadrature through 50 ohm with 60 ps edges. One DC sweep with cal_en set gives v(ctle) and v(slc) at every DAC code.
+2. The slicer deck holds the same four slicers first, each from its own source behind 300 ohm about the chain's slicer-input common mode, on in-phase clocks. The kit draws mismatch in netlist order, so the slicers keep their devices in both decks (at tt, a slicer deck with and without the chain appended after the slicers gave the same four brackets after eight bisection steps, 0.6 mV wide). Each step is a fresh transient, and the decision is read at the latch nodes 500 ps after the second rising edge. The deck finds each slicer's threshold at code 0 over +-80 mV in 11 steps, and then at trim codes, 9 steps each, until two adjacent codes bracket what the slicer sees at the DAC code that the logic chose.
+3. The model's parameter file is the blocks bench's with this seed's `chain_offset`, `dac_offset`, `slicer_offset` and `trim_offset`. The chain entries are the slicer-input differential of each code over the model's VGA gain at the held vctrl, so the model's slicers see the transistor values. The trim table holds one slicer's measured codes, linear between them, with the blocks bench's increments beyond them, where only the decision's sign counts. The file takes one trim table for the four slicers, and the slicers' steps differ by up to a third at one code (seed 1 at ss_hot: -7.87 mV at code -2 on d0, -10.70 mV on e0), so `hibex-model train` runs once for each slicer with its own table. The DAC search runs with every trim at code 0, but the trim searches before it shift the model's noise, so a run whose DAC code differs from d0's is repeated with the next noise seed (`--seed`) until it agrees. If the DAC code moves, the trims are measured again and the model rerun.
+4. At the calibrated codes the chain deck takes an operating point at both temperatures, and the slicer deck bisects each slicer's threshold at its trim for the second decision (+-60 mV about the chain's v(slc), 11 steps) and the third (+-8 mV about the second, 7 steps). The residual is v(slc) less the threshold, the worse of the two decisions. After the move it is also taken at the gain loop's settled vctrl at the other temperature where the agc bench has one (728.0 mV at ss_hot and -40 C, 1049.8 mV at ff_cold and 150 C, doc/notes/gain_loop.md). ff at 1.71 V and -40 C has no agc run, so vctrl stays where calibration held it.
+5. Seed 1 at ss_hot also reads its residual on the chain itself at 150 C: cal_en low, the pads bisected for each slicer's second decision with the slicers on the VGA. It agrees with the slicer deck's second decision within 0.5 mV (d0 -1.80 against -1.84, d1 -1.14 against -0.73, e0 +2.11 against +1.67, e1 -0.70 against -0.38 mV). An earlier run of the same seed with a bracket a third as wide read e1 at +0.20 mV on the chain, so the chained reading itself moves by about 1 mV with its search path.
+
+The results below come from `runs/offset_run/` (schematic, all 12 seeds at each corner). Every calibration reached READY without cal_fail. The residual is the worse of the second and third decisions.
+
+| Figure, 12 seeds, 48 slicers | ss_hot | ff_cold | ff, 1.71 V, 150 C |
+|---|---|---|---|
+| calibration and move (C) | 150 to -40 | -40 to 150 | 150 to -40 |
+| DAC codes chosen | -9 to +13 | -6 to +12 | -6 to +10 |
+| trim codes chosen | -6 to +6 | -3 to +3 | -3 to +3 |
+| slicers' own offsets, mean / standard deviation (mV) | -3.9 / 11.7 | -4.1 / 11.9 | -4.0 / 11.4 |
+| residual at calibration, worst / rms (mV) | 6.02 / 3.56 | 5.31 / 2.78 | 5.01 / 2.78 |
+| the same at the second decision alone (mV) | 4.07 / 1.69 | 5.24 / 2.73 | 4.95 / 2.74 |
+| after the move, vctrl held: worst / rms (mV), slicers over 12 mV | 27.6 / 10.9, 12 | 13.3 / 5.9, 1 | 18.8 / 8.2, 8 |
+| after the move, vctrl at the gain loop's value there: worst / rms (mV), slicers over 12 mV | 15.8 / 8.5, 5 | 18.7 / 8.5, 8 | no agc run |
+| change of the chain's v(slc) over the move, rms (mV), vctrl held / settled | 8.1 / 4.4 | 3.0 / 6.5 | 6.6 / none |
+| change of each slicer's threshold at its trim over the move, rms (mV) | 6.3 | 3.3 | 3.2 |
+| ngspice and model CPU a seed (s) | 116 to 170, 435 with the chained reading | 167 to 270 | 119 to 185 |
+| the corner's run, CPU / wall (s) | 2127 / 2136 | 2429 / 2478 | 1889 / 1922 |
+
+At the calibration temperature the residual stays within 6.1 mV, inside the 12 mV of DR-7, but its rms of 2.8 to 3.6 mV is above the 2 mV that the timing mask assumes. Half a trim step and the slicers' decision memory make it up. At ss_hot the second decision alone gives 1.7 mV rms, and the third, which alternates with it, moves the threshold by up to 4.4 mV. At the ff corners the third decision moves it by under 0.2 mV, and half of the 6.5 to 6.8 mV step sets the residual. The logic chose the farther of the two codes around the cancelling point for 5 of 48 slicers at ss_hot, 2 at ff_cold and 1 at ff, 1.71 V and 150 C, judged at the second decision, since the model's noise (2.1 mV rms at ss_hot) is close to a trim step.
+
+After the move at fixed codes the residual reaches 13 to 28 mV and its rms 6 to 11 mV, so neither DR-7's 12 mV nor the timing mask holds. Both halves of the correction move. The chain's slicer-input differential at the calibrated DAC code changes by 3 to 8 mV rms, because the VGA's own offset, which the DAC cancels at one gain and temperature, changes with both. Each trimmed slicer's threshold moves by 3 to 6 mV rms, most at ss, where the trim step falls from about 4 mV a code at 150 C to under 2 mV at -40 C (the crossed slicer run gives 1.8 mV a code at ss, 1.71 V and -40 C with typical passives). The earlier estimate of this note, 1.3 to 2.2 mV rms at the CTLE output after the move, counted neither.
+
+The slicers' own offsets in these decks spread wider than in the slicer bench (11.4 to 11.9 mV against 8.2 to 9.1 mV standard deviation) and sit about 4 mV negative on average. 4 sigma of 11.7 mV is 46.8 mV, just over the narrowest ss_hot trim range of the slicer bench (46.5 mV). The common mode does not explain it (the chain's is 1.137 V at ss_hot, within 3 mV of the slicer bench's 2/3 of vdd), and the decks differ from the slicer bench mainly in holding four slicers. The difference has not been traced.
+
+A seed costs 116 to 270 s of ngspice and model CPU, the chained reading 285 s more, and each blocks run about 864 s. All 36 seeds ran. The corner records come from each recipe's command run directly, on the model already built, two corners at once on separate processors.
+
 
 ## Decks
 
 Both decks are plain block decks: the caller supplies the models, the corner's temperature and `vdd`, and the cells, as for the other block decks. `benches/offset_dac_dc.sp` prints `chain_offset` in volts (code 0, nominal devices unless the header draws mismatch), one line `dac_offset` with 63 values in volts for signed codes -31 to +31 (the added v(ctle_p) - v(ctle_n) against code 0), and a summary of step, DNL, range and common mode. These are the model's `chain_offset` and `dac_offset` entries. It takes 18 s of CPU at tt, of which about 13 s are the 64 operating points. Every operating point of this chain ends in dynamic gmin stepping under the start-up file's `ngbehavior=hsa`, even a step of 1 mV away from a solved point (a sweep of the CTLE alone needs it at 21 of 21 points under hs and at 1 of 21 under a), so each costs about 280 iterations. The deck sets `noopiter` to skip the Newton start that always fails, which saves about a quarter.
 
-`benches/chain_offset.sp` takes 9 s of CPU a sample and prints the chain's offset, the added differential and common mode at the twelve codes, and the gains with and without the DAC.
+`benches/chain_offset.sp` takes 6 to 12 s of CPU a sample and prints the chain's offset at the CTLE output and at the slicer input, the added differential at both and the common mode at the twelve codes, and the gains with and without the DAC. vctrl is held at 0.9 V unless the caller rewrites the `vvctrl` line, as `offset_run.py chain` does.
 
 ## Design failures
 
@@ -99,3 +133,7 @@ Both decks are plain block decks: the caller supplies the models, the corner's t
 - **m alone gave the big bits a single unit's mismatch.** The kit divides a FET's mismatch by the square root of `mult`, which defaults to 1, and m does not reach it. With 0.5/0.5 units (about 13 mV of threshold spread from the kit's size factors) bit 4 drew the spread of one unit, and 9 of 12 seeds at tt went non-monotonic, with DNL up to 4.8 LSB. Each bit now sets mult to its unit count, and with the units grown to 3.8/6 the largest DNL at the carries is under 0.1 LSB.
 - **A short unit's step rose with temperature.** At 1.35/1.5 the step rose 14 % from -40 to 150 C while the chain's offset fell, so a code set cold left 2.8 mV rms hot at ff and 4.0 mV rms at ss. The 6 um units turn the step's change into a fall of about 5 %.
 - **The deck's sign bit never set.** `$code < 0` in the control block is read as a redirection, so every code came out positive. The deck uses `lt`. The `compose ... values` form also read a list of negative numbers as a subtraction, so the deck fills its vectors element by element.
+- **The VGA's own offset overruns the range.** Once the VGA's devices draw their spread at their unit counts, the VGA adds about 7.8 mV rms at the DAC's point at tt (12.69 mV rms for the chain against 9.98 mV with the VGA's spread removed), so 4 sigma of the chain's offset exceeds the narrowest range by 3.8 mV at tt and 1.7 mV at ff_cold. The VGA's offset also changes with its gain and with temperature, which the offset run shows after the move. It comes mostly from the dump pair (see the what-ifs above). Not fixed yet. A wider DAC (about +-55 mV at tt, a unit of 1.75 mV) would cover 4 sigma at the calibration point but not the change after the move, so the fix is more likely in the VGA's dump pair.
+- **One merged trim table misled the logic.** A first version of the offset run gave the model the mean of the slicers' measured codes as its one trim table. At seed 1 of ss_hot, d0 and e0 had both been measured at code -2, 2.8 mV apart, and the logic chose d0's code from the mean. Each slicer now has its own calibration run on the model.
+- **The four calibration runs disagreed on the DAC code.** With the trim tables differing, the first pass's trim searches take different numbers of words, so the model's noise falls differently on the second pass's DAC search. At seed 2 of ss_hot the runs chose -8 and -7. A run that disagrees with d0's is now repeated with the next noise seed.
+- **A 20 mV residual bracket was too narrow after the move.** At seed 2 of ss_hot the residual after the move to -40 C passed 20 mV, and the bisection ended at the edge of its bracket. The bracket is now +-60 mV.
