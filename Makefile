@@ -246,7 +246,7 @@ $(PAD_RC_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt: $
 # while the temperature moves to the other end (benches/offset_run.py). The chain's
 # offset alone runs first at four points, with vctrl near each one's settled value.
 # The residual of seed 1 at ss_hot is also read on the chain itself, the dearest
-# part of a seed (about 390 CPU s), to check the slicer decks against it.
+# part of a seed (about 300 CPU s), to check the slicer decks against it.
 # Every ngspice run has one thread and the records run one after another.
 OFFSET_BUILD   := build/offset_run
 OFFSET_RUNS    := runs/offset_run

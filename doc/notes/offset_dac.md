@@ -114,7 +114,7 @@ The results below come from `runs/offset_run/` (schematic, all 12 seeds at each 
 
 At the calibration temperature the residual stays within 6.1 mV, inside the 12 mV of DR-7, but its rms of 2.8 to 3.6 mV is above the 2 mV that the timing mask assumes. Half a trim step and the slicers' decision memory make it up. At ss_hot the second decision alone gives 1.7 mV rms, and the third, which alternates with it, moves the threshold by up to 4.4 mV. At the ff corners the third decision moves it by under 0.2 mV, and half of the 6.5 to 6.8 mV step sets the residual. The logic chose the farther of the two codes around the cancelling point for 5 of 48 slicers at ss_hot, 2 at ff_cold and 1 at ff, 1.71 V and 150 C, judged at the second decision, since the model's noise (2.1 mV rms at ss_hot) is close to a trim step.
 
-After the move at fixed codes the residual reaches 13 to 28 mV and its rms 6 to 11 mV, so neither DR-7's 12 mV nor the timing mask holds. Both halves of the correction move. The chain's slicer-input differential at the calibrated DAC code changes by 3 to 8 mV rms, because the VGA's own offset, which the DAC cancels at one gain and temperature, changes with both. Each trimmed slicer's threshold moves by 3 to 6 mV rms, most at ss, where the trim step falls from about 4 mV a code at 150 C to under 2 mV at -40 C (the crossed slicer run gives 1.8 mV a code at ss, 1.71 V and -40 C with typical passives). The earlier estimate of this note, 1.3 to 2.2 mV rms at the CTLE output after the move, counted neither.
+After the move at fixed codes the residual reaches 13 to 28 mV and its rms 6 to 11 mV, so neither DR-7's 12 mV nor the timing mask holds. Both halves of the correction move. The chain's slicer-input differential at the calibrated DAC code changes by 3 to 8 mV rms, because the VGA's own offset, which the DAC cancels at one gain and temperature, changes with both. Each trimmed slicer's threshold moves by 3 to 6 mV rms, most at ss, where the trim step falls from 3 to 5 mV a code at 150 C to under 2 mV at -40 C (the crossed slicer run gives 1.8 mV a code at ss, 1.71 V and -40 C with typical passives). The earlier estimate of this note, 1.3 to 2.2 mV rms at the CTLE output after the move, counted neither.
 
 The slicers' own offsets in these decks spread wider than in the slicer bench (11.4 to 11.9 mV against 8.2 to 9.1 mV standard deviation) and sit about 4 mV negative on average. 4 sigma of 11.7 mV is 46.8 mV, just over the narrowest ss_hot trim range of the slicer bench (46.5 mV). The common mode does not explain it (the chain's is 1.137 V at ss_hot, within 3 mV of the slicer bench's 2/3 of vdd), and the decks differ from the slicer bench mainly in holding four slicers. The difference has not been traced.
 
