@@ -40,7 +40,6 @@ THIRD_BRACKET = 0.008
 THIRD_STEPS = 7
 DIRECT_STEPS = 11
 RESIDUAL_LIMIT = 0.012  # DR-7
-TIMING_MASK_RMS = 0.002
 
 # CORNERS
 # other_vctrl is the gain-loop bench's settled vctrl at the other temperature
@@ -169,11 +168,6 @@ def train(folder, parameters, name, seed=1):
 
 def trim_levels(code):
     return blocks.trim_bits(code)
-
-
-def dac_levels(code):
-    magnitude = min(abs(code), 31)
-    return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
 def control_lines(node, level=0):
