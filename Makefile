@@ -414,3 +414,39 @@ $(DIV_RST_CROSSINGS:%=$(DIV_RST_RUNS)/crossed_%.txt): $(DIV_RST_RUNS)/crossed_%.
 	      $(DIV_RST_BUILD)/crossed_$*/spec/div_rst/*/run.log; \
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
+
+# OFFSET RUN
+# Pads to slicers with 12 mismatch samples: the chain's and each slicer's offsets on
+# transistors, the logic's calibration on the model, then the calibrated codes held
+# while the temperature moves to the other end (benches/offset_run.py). The chain's
+# offset alone runs first at four points, with vctrl near each one's settled value.
+# The residual of seed 1 at ss_hot is also read on the chain itself, the dearest
+# part of a seed (about 300 CPU s), to check the slicer decks against it.
+# Every ngspice run has one thread and the records run one after another.
+OFFSET_BUILD   := build/offset_run
+OFFSET_RUNS    := runs/offset_run
+OFFSET_SEEDS   ?= 12
+OFFSET_CHAIN   := tt ss_hot ff_cold ff_1v71_150
+OFFSET_CORNERS := ss_hot ff_cold ff_1v71_150
+
+offset_vctrl_tt          := 0.7444
+offset_vctrl_ss_hot      := 0.6891
+offset_vctrl_ff_cold     := 0.8738
+offset_vctrl_ff_1v71_150 := 0.9617
+offset_direct_ss_hot     := --direct 1
+
+.PHONY: offset-run
+offset-run: $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt) $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt)
+	@grep -H '^cancelled_4sigma_mv\|^beyond_range\|^smallest_range_mv\|^residual_worst\|^failed_samples\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt): $(OFFSET_RUNS)/chain_%.txt:
+	mkdir -p $(@D)
+	command='$(PYTHON) benches/offset_run.py chain --corner $* --seeds $(OFFSET_SEEDS) --vctrl $(offset_vctrl_$*) --out $(OFFSET_BUILD)'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@
+
+$(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: $(OFFSET_RUNS)/chain_%.txt | measure model
+	command='$(PYTHON) benches/offset_run.py run --corner $* --seeds $(OFFSET_SEEDS) $(offset_direct_$*) --out $(OFFSET_BUILD)'; \
+	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	mv $@.part $@
