@@ -11,7 +11,7 @@ xn_sign sign_b dac5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * the spread of a single unit. The units are 6 um long, which takes the step's
 * rise from -40 to 150 C at a fixed code (+14 % at l = 1.5 um) to -5 %, close to
 * the fall of the chain's own offset, so a code found cold still fits hot.
-xn_unit0 sink0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=6 m=1 mult=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; 1.57 mV at the CTLE output at tt
+xn_unit0 sink0 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=6 m=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; 1.96 mV at the CTLE output at tt, so 31 codes hold 4 sigma of the chain with the VGA
 xp_bit0 bit0_b dac0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_bit0 bit0_b dac0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_nor0n_a nor0n_mid bit0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -27,7 +27,7 @@ xn_steer0_p ctle_p select0_p sink0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xn_dump0 vdd bit0_b sink0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIT 1
-xn_unit1 sink1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=6 m=2 mult=2 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xn_unit1 sink1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=6 m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xp_bit1 bit1_b dac1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_bit1 bit1_b dac1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_nor1n_a nor1n_mid bit1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -43,7 +43,7 @@ xn_steer1_p ctle_p select1_p sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xn_dump1 vdd bit1_b sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIT 2
-xn_unit2 sink2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=6 m=4 mult=4 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xn_unit2 sink2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=6 m=4 mult=4 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xp_bit2 bit2_b dac2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_bit2 bit2_b dac2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_nor2n_a nor2n_mid bit2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -59,7 +59,7 @@ xn_steer2_p ctle_p select2_p sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xn_dump2 vdd bit2_b sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIT 3
-xn_unit3 sink3 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=6 m=8 mult=8 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xn_unit3 sink3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=6 m=8 mult=8 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xp_bit3 bit3_b dac3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_bit3 bit3_b dac3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_nor3n_a nor3n_mid bit3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -75,7 +75,7 @@ xn_steer3_p ctle_p select3_p sink3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xn_dump3 vdd bit3_b sink3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BIT 4
-xn_unit4 sink4 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=6 m=16 mult=16 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xn_unit4 sink4 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=6 m=16 mult=16 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xp_bit4 bit4_b dac4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_bit4 bit4_b dac4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_nor4n_a nor4n_mid bit4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
