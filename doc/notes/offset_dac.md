@@ -16,7 +16,7 @@ The sinks mirror the CTLE's bias diode, whose current is the 20 uA leg plus abou
 
 | Device | Size | Reason |
 |---|---|---|
-| unit sink, bit k | nfet_01v8 3.8/6, m = mult = 2^k | 1.57 mV a step at tt, long for matching and for a step that falls slightly with temperature |
+| unit sink, bit k | nfet_01v8 4.8/6, m = mult = 2^k | about 1.96 mV a step at tt, so 31 codes hold 4 sigma of the chain's offset with the VGA's own; long for matching and for a step that falls slightly with temperature |
 | steering and dump switches | nfet_01v8 0.42/0.15 (bits 0 to 2), 0.84 (bit 3), 1.68 (bit 4) | carry the bit current with little drop |
 | decode | two NOR gates and an inverter a bit, one sign inverter, minimum size | static |
 
@@ -52,18 +52,19 @@ The kit draws mismatch when its combined library is read with MC_MM_SWITCH=1, an
 
 `make offset-run` first runs `benches/chain_offset.sp` for 12 seeds at four points (`offset_run.py chain`, records in `runs/offset_run/chain_*.txt`). The chain runs from the pads, isolated with cal_en high, through the CTLE and the DAC at code 0 to the VGA's outputs, which carry the wire and input load of the four slicers. vctrl is held at the gain-loop bench's settled value of each point (744.4, 689.1, 873.8 and 961.7 mV). The offset that the DAC must cancel is the added differential at the CTLE output for which the slicer input crosses zero, interpolated between the measured codes. This refers the VGA's own offset to the DAC's point. A single gain would not, since the VGA compresses by 2 to 6 % at full scale (the gain over codes +-31 against +-1). Figures are schematic.
 
+The table gives the records now in `runs/offset_run/chain_*.txt`, made on commit 06cad39 with the drawn CTLE's extraction and the widened DAC units (4.8/6). The first records, on the CTLE's schematic with 3.8/6 units (commit 9eb08a3 and after), follow in brackets.
+
 | Figure, 12 seeds | tt | ss_hot | ff_cold | ff, 1.71 V, 150 C |
 |---|---|---|---|---|
-| CTLE output, rms / worst (mV) | 9.97 / 18.1 | 9.46 / 17.2 | 9.39 / 17.1 | 7.38 / 13.7 |
-| slicer input, rms (mV) | 32.3 | 25.9 | 40.0 | 29.4 |
-| VGA small-signal gain, mean (V/V) | 2.51 | 2.03 | 3.53 | 3.36 |
-| offset cancelled by the DAC, rms / worst (mV) | 12.69 / 23.3 | 12.59 / 24.8 | 11.27 / 18.7 | 8.74 / 14.6 |
-| 4 sigma of it (mV) | 50.8 | 50.4 | 45.1 | 35.0 |
-| smallest DAC range of the 12 seeds (mV) | 46.96 | 50.73 | 43.37 | 38.34 |
-| range less 4 sigma (mV) | -3.8 | +0.4 | -1.7 | +3.4 |
-| largest step of the 12 seeds (mV) | 1.70 | 1.83 | 1.58 | 1.35 |
+| CTLE output, rms / worst (mV) | 8.58 / 15.8 (9.97 / 18.1) | 8.05 / 15.5 (9.46 / 17.2) | 7.89 / 14.7 (9.39 / 17.1) | 6.07 / 11.9 (7.38 / 13.7) |
+| slicer input, rms (mV) | 27.8 (32.3) | 22.3 (25.9) | 33.2 (40.0) | 24.2 (29.4) |
+| offset cancelled by the DAC, rms / worst (mV) | 10.66 / 19.8 (12.69 / 23.3) | 10.61 / 19.3 (12.59 / 24.8) | 9.18 / 16.7 (11.27 / 18.7) | 7.09 / 13.5 (8.74 / 14.6) |
+| 4 sigma of it (mV) | 42.6 (50.8) | 42.4 (50.4) | 36.7 (45.1) | 28.4 (35.0) |
+| smallest DAC range of the 12 seeds (mV) | 62.0 (46.96) | 66.9 (50.73) | 57.1 (43.37) | 50.1 (38.34) |
+| range less 4 sigma (mV) | +19.4 (-3.8) | +24.5 (+0.4) | +20.4 (-1.7) | +21.7 (+3.4) |
+| largest step of the 12 seeds (mV) | 2.14 (1.70) | 2.31 (1.83) | 1.98 (1.58) | 1.69 (1.35) |
 
-The DAC holds 4 sigma of the CTLE's own offset at every point (39.9, 37.8, 37.5 and 29.5 mV), but not of the chain's once the VGA's own offset is counted. At tt it falls 3.8 mV short and at ff_cold 1.7 mV, and at ss_hot the margin is 0.4 mV. Every seed lies inside the range, and the rms over 12 seeds is itself uncertain by about 20 %. The earlier figures of this section (8.44 mV rms at tt at the CTLE output) could not be traced to a recorded run, and these replace them.
+With the 3.8/6 units the DAC held 4 sigma of the CTLE's own offset at every point (39.9, 37.8, 37.5 and 29.5 mV), but not of the chain's once the VGA's own offset was counted: at tt it fell 3.8 mV short and at ff_cold 1.7 mV. The units are now 4.8/6, which widens every step by about 26 %, and the smallest range of the 12 seeds exceeds 4 sigma by 19 to 24 mV at all four points. The same widening on the CTLE's schematic, before the extraction came in (scratch runs of `offset_run.py chain` at the four points, same seeds), gave ranges of 60.8, 65.8, 56.0 and 49.3 mV against 4 sigma of 50.8, 50.4, 45.1 and 35.0 mV, at least 10 mV to spare. The offsets on the extraction are lower because the kit draws mismatch per device in netlist order, so the drawn units of the CTLE's pairs take other draws than the schematic's single devices; the rms over 12 seeds is itself uncertain by about 20 %. Every seed lies inside the range. The earlier figures of this section (8.44 mV rms at tt at the CTLE output) could not be traced to a recorded run, and these replace them.
 
 The VGA's share comes from its own devices. Scratch runs at tt with the same 12 seeds and `mult` raised to 10^6 on groups of VGA devices, which removes their spread and nothing else, gave these rms offsets at the DAC's point:
 
@@ -86,6 +87,8 @@ The slicers' own offsets come from the slicer bench's 12 samples (doc/notes/slic
 4 sigma of each slicer's offset lies inside its trim at all four points, by at least 13.7 mV (ss_hot).
 
 ## Offset run
+
+The records of this section (`runs/offset_run/ss_hot.txt`, `ff_cold.txt`, `ff_1v71_150.txt`) were made before the DAC's units were widened and before the drawn CTLE's extraction came into the slice, and they have not been run again. The wider step changes which codes the calibration finds and how much the DAC's current moves with temperature at a code, so their figures after the move are those of the earlier DAC.
 
 `make offset-run`, outside CI, runs `benches/offset_run.py run` at ss_hot, ff_cold and ff at 1.71 V and 150 C after the chain records, and writes what each corner prints, with its command, commit and exit status, to `runs/offset_run/CORNER.txt`. Its base parameters come from the blocks bench's own run at the corner (`signoff sim ... blocks`, 864 CPU s at ss_hot and at ff_cold), and its sample headers from signoff's pad decks. Its decks place the slicers first, so a seed draws other devices there than in the chain records. Each seed goes through these steps, every ngspice run with one thread:
 
@@ -133,7 +136,7 @@ Both decks are plain block decks: the caller supplies the models, the corner's t
 - **m alone gave the big bits a single unit's mismatch.** The kit divides a FET's mismatch by the square root of `mult`, which defaults to 1, and m does not reach it. With 0.5/0.5 units (about 13 mV of threshold spread from the kit's size factors) bit 4 drew the spread of one unit, and 9 of 12 seeds at tt went non-monotonic, with DNL up to 4.8 LSB. Each bit now sets mult to its unit count, and with the units grown to 3.8/6 the largest DNL at the carries is under 0.1 LSB.
 - **A short unit's step rose with temperature.** At 1.35/1.5 the step rose 14 % from -40 to 150 C while the chain's offset fell, so a code set cold left 2.8 mV rms hot at ff and 4.0 mV rms at ss. The 6 um units turn the step's change into a fall of about 5 %.
 - **The deck's sign bit never set.** `$code < 0` in the control block is read as a redirection, so every code came out positive. The deck uses `lt`. The `compose ... values` form also read a list of negative numbers as a subtraction, so the deck fills its vectors element by element.
-- **The VGA's own offset overruns the range.** Once the VGA's devices draw their spread at their unit counts, the VGA adds about 7.8 mV rms at the DAC's point at tt (12.69 mV rms for the chain against 9.98 mV with the VGA's spread removed), so 4 sigma of the chain's offset exceeds the narrowest range by 3.8 mV at tt and 1.7 mV at ff_cold. The VGA's offset also changes with its gain and with temperature, which the offset run shows after the move. It comes mostly from the dump pair (see the what-ifs above). Not fixed yet. A wider DAC (about +-55 mV at tt, a unit of 1.75 mV) would cover 4 sigma at the calibration point but not the change after the move, so the fix is more likely in the VGA's dump pair.
+- **The VGA's own offset overruns the range.** Once the VGA's devices draw their spread at their unit counts, the VGA adds about 7.8 mV rms at the DAC's point at tt (12.69 mV rms for the chain against 9.98 mV with the VGA's spread removed), so 4 sigma of the chain's offset exceeds the narrowest range by 3.8 mV at tt and 1.7 mV at ff_cold. The VGA's offset also changes with its gain and with temperature, which the offset run shows after the move. It comes mostly from the dump pair (see the what-ifs above). The DAC's units were widened from 3.8/6 to 4.8/6, which covers 4 sigma at the calibration point with at least 19 mV to spare, but not the change after the move, for which the VGA's dump pair is the more likely fix. That has not been tried.
 - **One merged trim table misled the logic.** A first version of the offset run gave the model the mean of the slicers' measured codes as its one trim table. At seed 1 of ss_hot, d0 and e0 had both been measured at code -2, 2.8 mV apart, and the logic chose d0's code from the mean. Each slicer now has its own calibration run on the model.
 - **The four calibration runs disagreed on the DAC code.** With the trim tables differing, the first pass's trim searches take different numbers of words, so the model's noise falls differently on the second pass's DAC search. At seed 2 of ss_hot the runs chose -8 and -7. A run that disagrees with d0's is now repeated with the next noise seed.
 - **A 20 mV residual bracket was too narrow after the move.** At seed 2 of ss_hot the residual after the move to -40 C passed 20 mV, and the bisection ended at the edge of its bracket. The bracket is now +-60 mV.
