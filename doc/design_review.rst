@@ -81,8 +81,12 @@ First review
      - AGC, hold, then CAL with the CTLE's first-stage gates isolated from
        the pads and tied to vcm; the trim spans +-60 mV.
      - ``cal_isolation_db`` of ``benches/ctle_ac.sp`` (block deck); the
-       logic-bench calibration cases (in place); the recorded pad-to-slicer
-       offset run with 12 seeds (to come, pending ``offset-run``)
+       logic-bench calibration cases (in place); ``make offset-run`` with 12
+       seeds at ss_hot, ff_cold and ff at 1.71 V and 150 C (outside CI,
+       ``runs/offset_run/``): the residual stays within 6.1 mV at the
+       calibration temperature, and a move to the other end of the
+       temperature range at fixed codes leaves up to 27.6 mV (pending
+       ``budget-offset-temperature``)
    * - DR-8
      - Interpolator linearity rested on an edge rate nobody set; the mean-step
        row could not fail.
@@ -254,10 +258,11 @@ Review of the first lane
      - The chain's offset exceeds the trim at 4 sigma.
      - yield
      - Offset DAC ahead of the VGA (DR-26).
-     - mismatch runs of ``benches/chain_offset.sp`` (block deck, 12 seeds at
-       six points); the logic-bench calibration cases (in place); the
-       recorded offset run through calibration (to come, pending
-       ``offset-run``)
+     - chain records of ``make offset-run`` (12 seeds at tt, ss_hot,
+       ff_cold and ff at 1.71 V and 150 C): the DAC's smallest range exceeds
+       4 sigma of the chain's offset by 19 to 24 mV; the logic-bench
+       calibration cases (in place); the offset run through calibration
+       (outside CI, pending ``budget-offset-temperature``)
    * - DR-22
      - The agc and lane benches returned the iref source resistance to
        different rails.
@@ -291,10 +296,11 @@ Review of the first lane
      - yield, timing mask
      - A sign-magnitude offset DAC at the CTLE's outputs, searched first on
        the four slicers together; the trims then take their own slicers.
-     - mismatch runs of ``benches/chain_offset.sp`` (block deck, 12 seeds at
-       six points); the logic-bench calibration cases (in place); the
-       recorded offset run through calibration (to come, pending
-       ``offset-run``)
+     - chain records of ``make offset-run`` (12 seeds at tt, ss_hot,
+       ff_cold and ff at 1.71 V and 150 C): the DAC's smallest range exceeds
+       4 sigma of the chain's offset by 19 to 24 mV; the logic-bench
+       calibration cases (in place); the offset run through calibration
+       (outside CI, pending ``budget-offset-temperature``)
    * - DR-27
      - The restoring current was judged at whichever points the search left.
      - agc_restoring
