@@ -355,6 +355,7 @@ $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt): $(DIV_RST_RUNS)/%.txt: $(DIV_RST_BUI
 	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
 	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
 	      $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log; \
+	  grep -q '^words_out_of_order = 0$$' $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log || status=1; \
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 
@@ -412,6 +413,7 @@ $(DIV_RST_CROSSINGS:%=$(DIV_RST_RUNS)/crossed_%.txt): $(DIV_RST_RUNS)/crossed_%.
 	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
 	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
 	      $(DIV_RST_BUILD)/crossed_$*/spec/div_rst/*/run.log; \
+	  grep -q '^words_out_of_order = 0$$' $(DIV_RST_BUILD)/crossed_$*/spec/div_rst/*/run.log || status=1; \
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 

@@ -112,9 +112,12 @@ xp_rst270 rst270 rst270_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 xn_rst270 rst270 rst270_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DIVIDE BY TWO
-xp_half_1 half_stack1 half vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; double width, full-rate clock
-xp_half_2 half_stack4 ck0 half_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xp_half_r1 half_x divider_reset half_stack4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; reset cuts the x pull-up
+* The reset device sits at vdd and the ck0 device at x. divider_reset always
+* falls while ck0 is high, and the ck0 device then keeps the stack's charge off x,
+* which would otherwise toggle the flop at ff and 150 C.
+xp_half_r1 half_stack1 divider_reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; double width, full-rate clock, reset cuts the x pull-up
+xp_half_1 half_stack4 half half_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xp_half_2 half_x ck0 half_stack4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_half_r1 half_x divider_reset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_half_1 half_x half vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_half_3 half_y ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -18,7 +18,7 @@ div_rst comes from power-on reset and can fall at any instant. The divider synch
 - run0 releases the divide flops and, through a two-inverter driver, rst0 to the ck0 deserialiser.
 - A flop on ck90 takes run0 a quarter period later and drives rst90, a flop on ck180 takes that and drives rst180, and a flop on ck270 drives rst270. Each hand-off is taken ahead of its route driver, to keep the route off the quarter-period path.
 
-Every release therefore falls a fixed delay after its own clock's rising edge, while that clock is high, and its counter starts on the falling edge half a period later. The divide flops are released at the same ck0 edge as rst0, so clk_div4 keeps one relation to the four counters whatever instant div_rst falls. Every flop of the chain is cleared by div_rst itself, and assertion does not wait for a clock.
+Every release therefore falls a fixed delay after its own clock's rising edge, while that clock is high, and its counter starts on the falling edge half a period later. The divide flops are released at the same ck0 edge as rst0, so clk_div4 keeps one relation to the four counters whatever instant div_rst falls (at ff, 1.89 V and 150 C only since the divide-by-two flop's pull-up stack was reordered, below). Every flop of the chain is cleared by div_rst itself, and assertion does not wait for a clock.
 
 A single release shared by the four deserialisers would have to fall while ck0 is high and ck270 is low, 312 to 625 ps after a ck0 rising edge. rst0 falls about 230 ps after ck0 at tt. Shared by all four, that release would start the ck270 counter first, which is why each counter has its own.
 
@@ -36,7 +36,7 @@ A single release shared by the four deserialisers would have to fall while ck0 i
 
 ## Word-order run
 
-`benches/div_rst.sp` runs the divider and the four deserialisers on four bench clocks (800 MHz, 60 ps edges, through 50 ohm, with 15 fF of route and 8 fF for the slicer's clock pin on each phase). Each deserialiser's input is a bench source behind 200 ohm, for the slicer's latch, that changes 307 ps after its own clock edge. The deck carries the routes of rx_clock and 2 fF for each logic input.
+`benches/div_rst.sp` runs the divider and the four deserialisers on four bench clocks (800 MHz, 60 ps edges, through 50 ohm, with 15 fF of route and 8 fF for the slicer's clock pin on each phase). Each deserialiser's input is a bench source behind 200 ohm, for the slicer's latch, that starts to change 307 ps after its own clock edge and crosses mid-rail at 337 ps. The deck carries the routes of rx_clock and 2 fF for each logic input.
 
 Each phase repeats the pattern 0 0 0 1 1 1 0 1, one bit a period, whose eight 4-bit windows all differ. ck90, ck180 and ck270 carry it 2, 4 and 6 periods ahead of ck0. In a word in time order, the window of each slicer's four bits is then the d0 window advanced by 2, 4 and 6. div_rst falls at eight instants, 31 to 1125 ps after a ck0 rising edge in steps of 156 ps, with 15 ns between a release and the next assertion. The words at the second and third clk_div4 rising edges after each release are read at vdd/2. A word counts as out of order if a bit lies between 20 and 80% of vdd, if a slicer's window is not one of the eight, if the windows are not advanced by 2, 4 and 6, or if the second word does not follow the first by four periods. The first edge is not read, because it can still present a word from before the release.
 
@@ -70,6 +70,7 @@ The figures below come from a scratch deck with four deserialisers on ck0, ck90,
 
 ## Design failures
 
+- **Release taken as a clock edge at ff and 150 C.** At the crossing of ff, 1.89 V and 150 C (`make crossed-div-rst`) every word of the first check was marked out of order. The divide-by-two flop's pull-up stack ran vdd, the output's device, ck0's device and then the reset device at x. divider_reset always falls just after a ck0 rising edge, while ck0 is high. The node between ck0's device and the reset device had charged to about 2.05 V while ck0 was low, and when the reset device turned on it shared that charge with x, which was floating low. Both settled near 0.63 V, enough to turn on the lvt device of stage two at ff and 150 C, so the output rose 0.46 ns later with ck0 still high. The divide-by-four flop took that as an edge and gave a 0.54 ns runt on clk_div4, and the divider then ran one ck0 period late, so the words at the checked edges were read before some deserialisers had loaded (first release, 2.83 ns, scratch waveforms of the deck). At 1.71 V the same charge lifted x to 0.59 V for a whole ck0-low phase without a flip. The stack now runs vdd, the reset device, the output's device and ck0's device at x, so with ck0 high at the release ck0's device keeps the stack's charge off x. With the reordered stack the deck gave 0 of 16 words out of order at ff, 1.89 V and 150 C and at ff, 1.71 V and 150 C (scratch runs), and at tt, ss_hot, ff_cold and ss at -40 C (`signoff sim` in a scratch copy), with release and hand-off times within 0.3 ps of the records. The first synchroniser flop has the same stack, and at the first release its output also rises during the ck0-high phase of the release, which the second synchroniser flop absorbs. It has not been changed.
 - **clk_div4 stuck low.** The first generated divider named an internal node of its /4 flop quarter_b, the same name as the clk_div4 buffer's input, so the flop's pull-down stack shorted into the buffer and clk_div4 never toggled. Flop internal nodes now carry their own names (x, y, stack1..stack4).
 - **Slow edge on the /2 output.** With minimum devices the /2 flop's output, which also clocks the /4 flop, took about 500 ps to rise, because its stage-two pull-down was a stack of three 0.42 um devices. Both divider flops are now twice as wide.
 - **Reset release taken as a clock edge.** The first reset forced only the precharged node y high and cut its pull-down. Released while the flop's clock was high, the pull-down came back with x already high, y fell, and the output rose at the release. In the four-phase run this started the ck180 and ck270 counters one clock early, and the words grouped as ck180, ck270, ck0, ck90 (tt). Reset now also pulls x low through a series PMOS cut, so the flop waits for the next rising edge. The same run then gave the words in phase order at every corner.
