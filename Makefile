@@ -62,11 +62,16 @@ test: setup measure model
 	$(PYTHON) -m pytest -q tests
 
 # FULL SIGN-OFF
+# The CTLE's own run is short and writes only under build/signoff/ctle, so it runs
+# beside the slice's, and its report follows.
 check: test generated layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG) -j $(JOBS)
-	signoff run signoff/ctle.toml -j $(JOBS)
+	signoff run signoff/ctle.toml -j 2 > build/signoff_ctle.log 2>&1 & ctle=$$!; \
+	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+	wait $$ctle; ctle_status=$$?; \
+	echo "== signoff run signoff/ctle.toml"; cat build/signoff_ctle.log; \
+	[ $$status -eq 0 ] || exit $$status; exit $$ctle_status
 
 plots: layout
 	$(KLAYOUT_PYTHON) doc/plots/ctle_layout.py

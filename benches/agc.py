@@ -654,16 +654,21 @@ def restoring_current(settled, run):
 # MODE
 
 def run(env):
+    # The reference search starts beside the point's own, so a point that waits for
+    # another point's making of it waits while its own runs go on.
+    typical = env.is_typical_reference() or _typical_header(env)
+    pending_reference = None if typical else benchlib.in_thread("reference", typical_reference, env)
+
     settled = settle_vctrl(env, bracket=True)
     bandwidth = loop_bandwidth_hz(env, settled)
     restoring = restoring_runs(env, settled)
 
-    if env.is_typical_reference() or _typical_header(env):
+    if typical:
         reference = settled
         reference_vdd = benchlib.header_vdd(env)
         inform("the corner is the typical reference, so its own search is reused")
     else:
-        reference, made_elsewhere = typical_reference(env)
+        reference, made_elsewhere = pending_reference.result()
         reference_vdd = reference["vdd"]
         inform(f"reference: vctrl {reference['vctrl'] * 1000:.1f} mV, swing {reference['swing_mvppd']:.1f} mVppd"
                + (", from another point's search" if made_elsewhere else ""))

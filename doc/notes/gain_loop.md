@@ -122,7 +122,7 @@ The seed's offset is not the same at every corner. At ss_hot and 150 C the first
 
 ### Shared searches
 
-Eight of the nine agc points ran the same typical reference search. It is now made once and kept under build/shared, keyed by a digest of the reference header and the netlist (comment lines left out), every file in benches/, the measurement tool and the ngspice version, so any change to what made it starts it afresh. A run that needs the search while another run is making it waits on the search's lock and then reads its result, and if the other run fails, the next one makes it itself (`benchlib.shared_result`). The lane and blocks runs of a corner share their search and block measurements the same way (blocks bench notes, CPU). The agc run at tt and 150 C read its reference from an earlier run's search, and its figures are those of the CI run on commit 1a65f48 (restoring current 57.8 nA, reference 744.4 mV and 449.4 mVppd). In that CI run the reference search took about 137 CPU seconds a point (survey 12.7 s, the pair 61.1 and 62.6 s, at tt and 150 C).
+Eight of the nine agc points ran the same typical reference search. It is now made once and kept under build/shared, keyed by a digest of the reference header and the netlist (comment lines left out), every file in benches/, the measurement tool and the ngspice version, so any change to what made it starts it afresh. A run that needs the search while another run is making it waits on the search's lock and then reads its result, and if the other run fails, the next one makes it itself (`benchlib.shared_result`). Each point starts its reference search in a thread of its own beside its own search, so a point that waits for another's making of it does so while its own runs go on, and holds no slot of the sign-off run idle at its end. The lane and blocks runs of a corner share their search and block measurements the same way (blocks bench notes, CPU). The agc run at tt and 150 C read its reference from an earlier run's search, and its figures are those of the CI run on commit 1a65f48 (restoring current 57.8 nA, reference 744.4 mV and 449.4 mVppd). In that CI run the reference search took about 137 CPU seconds a point (survey 12.7 s, the pair 61.1 and 62.6 s, at tt and 150 C).
 
 ## Kit multiplier ignored
 
