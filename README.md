@@ -16,31 +16,36 @@ Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason 
 
 ## Results
 
-Every figure below comes from the sign-off run of `make check` on a clean clone (`.ci/run`, 8 cores) named beside it, on the schematic netlists of the leaf cells (no layout is extracted yet). The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
+Every figure below comes from the sign-off run of `make check` on a clean clone (`.ci/run`, 8 cores) on commit 92caf0f. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the pi and slicer benches hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | lane, schematic |
-| edge bits against the data | 0 | 0 | 0 | 0 | lane, schematic |
-| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 391, 386, 389 | 327, 336, 314 | 437, 430, 439 | lane, schematic |
-| trained PI code, DAC code, trims | | 19, 0, 0 0 0 0 | 44, 0, 0 0 0 0 | 56, 0, 0 0 0 0 | lane, model |
-| model eye height against the lane, worst of three (%) | at most 20 | 2.7 | 1.5 | 2.4 | lane, model and schematic |
-| model sampling margin against the lane (%) | at most 20 | 2.8 | 2.7 | 0.8 | lane, model and schematic |
-| sampling margin, lane and model (ps) | | 262, 270 | 228, 234 | 259, 261 | lane |
-| vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.39 | +0.09, -0.04 | +0.24, -2.75 | lane, schematic |
-| energy per bit (pJ) | at most 35 at tt | 20.3 | 17.2 | 23.9 | lane, schematic |
-| mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, schematic |
-| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -854 | -578 | -795 | blocks, model |
-| gain-loop settling from power-up (us, stretch) | at most 2 | 0.43 | 0.82 | 0.34 | blocks, model |
-| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.46 / 0 / -0.23 | -0.03 / -0.47 / -0.62 | +1.19 / +0.48 / -0.08 | agc, schematic |
-| loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 139 / 127 / 58 | 241 / 204 / 99 | 60 / 57 / 30 | agc, schematic |
-| VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.9 / 6.7 | 14.7 / 9.0 | 6.8 / 3.1 | agc, schematic |
-| loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.58 | 1.66 / 1.11 / 0.52 | agc, schematic |
-| differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 23.7 | 19.8 | 19.1 | pad, schematic |
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | lane, CTLE extracted |
+| edge bits against the data | 0 | 0 | 0 | 0 | lane, CTLE extracted |
+| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 383, 375, 389 | 314, 308, 318 | 440, 433, 441 | lane, CTLE extracted |
+| trained PI code, DAC code, trims | | 20, 0, 0 0 0 0 | 45, 0, 0 0 0 0 | 57, 0, 0 0 0 0 | lane, model |
+| model eye height against the lane, worst of three (%) | at most 20 | 1.3 | 4.6 | 2.3 | lane, model and CTLE extracted |
+| model sampling margin against the lane (%) | at most 20 | 3.4 | 2.7 | 1.2 | lane, model and CTLE extracted |
+| sampling margin, lane and model (ps) | | 259, 267 | 242, 249 | 263, 266 | lane |
+| vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.30 | +0.09, +0.09 | +0.23, -2.74 | lane, CTLE extracted |
+| energy per bit (pJ) | at most 35 at tt | 20.4 | 17.2 | 24.1 | lane, CTLE extracted |
+| mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, CTLE extracted |
+| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -857 | -535 | -814 | blocks, model |
+| gain-loop settling from power-up (us, stretch) | at most 2 | 0.45 | 0.80 | 0.40 | blocks, model |
+| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.48 / 0 / -0.27 | -0.03 / -0.50 / -0.71 | +1.23 / +0.48 / -0.12 | agc, CTLE extracted |
+| loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 140 / 125 / 58 | 237 / 201 / 97 | 59 / 57 / 30 | agc, CTLE extracted |
+| VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.8 / 6.7 | 14.6 / 8.9 | 6.7 / 3.2 | agc, CTLE extracted |
+| loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.57 | 1.67 / 1.12 / 0.52 | agc, CTLE extracted |
+| differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 22.9 | 19.6 | 18.9 | pad, CTLE extracted |
 | slicer offset after trim, worst of 12 mismatch samples (mV) | at most 12 | 3.5 | 5.7 | 3.8 | slicer, schematic |
+| interpolator INL, worst of the four pins (UI) | at most 0.083 at ss_hot | 0.0276 | 0.0389 | 0.0352 | pi, schematic |
+| interpolator step, fitted slope over codes 0 to 63 (UI) | 0.030 to 0.0325 at ss_hot | 0.03142 | 0.03148 | 0.03146 | pi, schematic |
+| largest single step, crossings and wrap included (UI) | at most 0.0625 | 0.0461 | 0.0512 | 0.0513 | pi, schematic |
+| divider cycles lost while the code steps | 0 | 0 | 0 | 0 | pi, schematic |
+| CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.23 | 11.68 | 10.41 | ctle_ac, CTLE extracted (`signoff/ctle.toml`) |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
 
-Runs: every figure comes from `.ci/run` on commit 1a65f48 (its spec check ended OPEN, 20 of 32 items met and every miss on `signoff/pending`; both planted faults caught; wall 2192 s, CPU 15680 s on 8 cores). A lane run cost 1491, 1299 and 1721 CPU s there (tt, ss_hot, ff_cold), so ff_cold is over the 25-minute limit of a bench run, a blocks run 735, 659 and 891 s and an agc run 253 to 626 s, over the plan's 12 and 4 minutes (`signoff/pending`, cpu rows); a slicer run took 21 to 35 s and a pad run about 6 s. At ff, 1.71 V and 150 °C, a crossing outside CI, the VGA leaves 2.88 dB of gain above the settled point against the planned 3 dB (`runs/crossed_agc/`). The interpolator bench, the logic's OpenROAD flow and the CTLE layout are not built yet, so their rows are open too.
+Runs: every figure comes from `.ci/run` on commit 92caf0f. The slice's run ended SIGNOFF OPEN, 24 of 32 spec items met in 2349 s and every miss on `signoff/pending`, with all three planted faults caught (1134 s), and the CTLE's own run ended SIGNOFF PASS (DRC, LVS, extraction, the boost row at every corner and the dropped-contact fault). CI printed wall 3551 s and CPU 21160 s, so it ran 59 minutes against the 45 allowed. A lane run cost 1801, 1672 and 2137 CPU s (tt, ss_hot, ff_cold), over the 25-minute limit of a bench run at every corner, since the lanes make the search and block measurements that the blocks runs then read (4 to 5 CPU s each); a pi run cost 1205, 1104 and 1355 s, an agc run 358 to 720 s, a slicer sample about 30 to 63 s of ngspice time and a pad run 4 to 8 s. The planted faults' runs cost 1055, 1164 and 1368 s (blocks with the CTLE fault) and 1075 s (pi at ss_hot with the weight-bit fault). The logic's OpenROAD flow is not built yet, so its eight rows are open (`signoff/pending`).
 
 ## Use
 
