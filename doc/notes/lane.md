@@ -75,6 +75,8 @@ No bench run may take more than 25 CPU minutes (1500 s), and the lane is over it
 
 In the .ci/run on commit e4d34ca, with the three attempts in, a lane run cost 1461 CPU s at tt (search 149, block measurements 565, transistor run 743), 1360 s at ss_hot (150, 521, 685) and 1711 s at ff_cold (272, 636, 797), so tt and ss_hot now come under the limit and ff_cold does not. In the .ci/run on commit 1a65f48, where the other benches ran at a lower priority, the lanes cost 1491, 1299 and 1721 CPU s (ff_cold: search 237, block measurements 589, transistor run 894) and all three ended 18 to 23 minutes into the run. The third attempt shortens the wall time, which the CI's 45 minutes need, but barely the CPU. What is left is the lane as the plan defines it: its own gain-loop search (145 to 300 s), every block measurement that the model takes (650 to 730 s) and a transistor run of 118 ns (880 to 1050 s), of which 36 ns are the clock's start, the hold of twice the rectifier's recovery and the word latency, and 82 ns the 128 compared bits. At ff_cold, where the search runs a second pair, that comes to 1700 to 2000 CPU s on this machine. Coming under 1500 s would take the lane training on the blocks bench's parameter file in place of its own measurements, a change to the plan that needs its review, or a transistor run shorter than its hold and compared bits. The row stays on `signoff/pending` (`cpu-lane`) with these figures.
 
+In the .ci/run on commit 92caf0f the lanes simulate the drawn CTLE's extraction and make the search and block measurements for the blocks runs as well, informative parts included (blocks bench notes, CPU). They cost 1801, 1672 and 2137 CPU s at tt, ss_hot and ff_cold: 856, 809 and 1095 s for the search and measurements and 945, 862 and 1042 s for the transistor run. Against 1a65f48 that is 310, 373 and 416 s more, while the blocks runs fell from 735, 659 and 891 s to under 5 s. The machine ran at a load of 12 to 16 for the first half hour, which inflates every CPU figure. The lane stays over the limit at every corner.
+
 ## Time step
 
 With a 5 ps step limit the transistor slice took about 9 CPU seconds per simulated nanosecond. We use a 20 ps limit with gear integration and the KLU solver. Against 5 ps at tt, the eye height of the PRBS7 period at the slicer input moved by 2.5 mV, the eye centre by 1 ps and the ck0 phase by at most 3 ps over four codes.
