@@ -105,7 +105,7 @@ Every crossing meets the four interpolator rows, the largest step with at least 
 
 ## Divider and deserialisers
 
-`make crossed-div-rst` runs the word-order deck at ss with 1.71 V and -40 C, at ff with 1.71 V and 150 C and at ff with 1.89 V and 150 C (`runs/div_rst/crossed_*.txt`). The divider and deserialisers hold no resistor or capacitor of the kit, so these cover the passives crossings too. The first runs (commit 00e16cf) put 0 of 16 words out of order at the first two and all 16 at ff, 1.89 V and 150 C, where the divide-by-two flop took its own reset release as a clock edge and put a runt on clk_div4 (deserialiser notes, design failures). Its pull-up stack was reordered, and scratch runs of the deck with the new divider gave 0 of 16 at all three crossings and at the locked corners.
+`make crossed-div-rst` runs the word-order deck at ss with 1.71 V and -40 C, at ff with 1.71 V and 150 C and at ff with 1.89 V and 150 C (`runs/div_rst/crossed_*.txt`). The divider and deserialisers hold no resistor or capacitor of the kit, so these cover the passives crossings too. The first runs (commit 00e16cf) put 0 of 16 words out of order at the first two and all 16 at ff, 1.89 V and 150 C, where the divide-by-two flop took its own reset release as a clock edge and put a runt on clk_div4 (deserialiser notes, design failures). Its pull-up stack was reordered, and the records now in `runs/div_rst/`, remade with the new divider on commit 92caf0f, give 0 of 16 at all three crossings and at the three locked corners.
 
 ## What failed
 

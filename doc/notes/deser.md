@@ -47,9 +47,9 @@ At 6 to 8 CPU minutes a corner the run is a make target (`make div-rst-run`), no
 | words out of order (words read) | 0 (16) | 0 (16) | 0 (16) |
 | latest release after its own clock's rising edge (ps) | 234 | 327 | 180 |
 | least time from a hand-off to the next phase's edge (ps) | 185 | 130 | 215 |
-| ngspice analysis time (CPU s) | 371 | 496 | 345 |
+| ngspice analysis time (CPU s) | 493 | 472 | 505 |
 
-These come from `make div-rst-run` on the schematic netlists (records in `runs/div_rst/`, ss_hot at commit 8a0a520, tt and ff_cold at 59c2f8b, which differ only in comments of the divider). The latest release leaves at least 298 ps before its counter's falling edge, and every hand-off at least 130 ps of its quarter period. At the first instant, 31 ps after a ck0 edge, the first synchroniser flop took that same edge at tt and the next one at ss_hot and ff_cold, and the words were in order either way.
+These come from `make div-rst-run` on the schematic netlists, with the divider's reordered pull-up stack (records in `runs/div_rst/`, commit 92caf0f, made while nothing else ran but the other records). The first records, on the divider before the reorder (ss_hot at commit 8a0a520, tt and ff_cold at 59c2f8b), gave the same release and hand-off times within 0.3 ps and analysis times of 371, 496 and 345 s. `make crossed-div-rst` gave 0 of 16 out of order at ss, 1.71 V and -40 C (latest release 302 ps, least hand-off time 145 ps), ff, 1.71 V and 150 C (223 ps, 191 ps) and ff, 1.89 V and 150 C (201 ps, 204 ps), the last of which gave 16 of 16 before the reorder. The latest release leaves at least 298 ps before its counter's falling edge, and every hand-off at least 130 ps of its quarter period. At the first instant, 31 ps after a ck0 edge, the first synchroniser flop took that same edge at tt and the next one at ss_hot and ff_cold, and the words were in order either way.
 
 To see that the check catches the fault, we ran a scratch copy of the deck (not committed) on the previous divider, with div_rst driving the divider and all four deserialisers directly, at tt. It gave 12 of 16 words out of order. Only the releases 511 and 667 ps after a ck0 edge gave words in order, and at the other six one or two slicers' windows were a period off.
 
