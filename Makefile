@@ -133,6 +133,9 @@ model:
 model-test:
 	$(MAKE) -C model -j $(JOBS) test
 
+# A recorded run starts with the command that made it and the commit it ran at.
+RECORD_HEAD = echo "\$$ $$command"; git log -1 --format='at commit %H'
+
 # CROSSED CORNERS
 # The agc bench at six crossings outside the locked corners, recorded with the
 # command that made each run. ff at 1.71 V and 150 C comes from the sign-off
@@ -157,7 +160,7 @@ crossed-agc: $(CROSSED_RUNS)/ff_1v71_150.txt $(CROSSINGS:%=$(CROSSED_RUNS)/%.txt
 $(CROSSED_RUNS)/ff_1v71_150.txt: | measure
 	mkdir -p $(@D)
 	command='signoff sim $(CONFIG) agc --corner ff_cold --at temp=150 --at vdd=1.71 --out $(CROSSED_BUILD)/ff_1v71_150'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; \
+	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; \
 	  grep -h 'CPU time' $(CROSSED_SOURCE)/command.log; } > $@.part; \
 	mv $@.part $@
 
@@ -166,7 +169,7 @@ $(CROSSED_RUNS)/%.txt: $(CROSSED_RUNS)/ff_1v71_150.txt
 	set -- $(crossing_$*); \
 	$(PYTHON) benches/agc.py header $(CROSSED_SOURCE)/header.spice $(CROSSED_BUILD)/$*/header.spice $$1 $$2 $$3 $$4 $$5; \
 	command="SIGNOFF_HEADER=$(CROSSED_BUILD)/$*/header.spice SIGNOFF_NETLIST=$(CROSSED_SOURCE)/cells.spice SIGNOFF_DIR=$(CROSSED_BUILD)/$* SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$1 SIGNOFF_RES=$$2 SIGNOFF_CAP=$$3 SIGNOFF_VDD=$$4 SIGNOFF_TEMP=$$5 $(PYTHON) benches/hibex_bench.py agc"; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	{ $(RECORD_HEAD); env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
 
 # CROSSED CORNERS OF THE PAD BENCH
@@ -202,7 +205,7 @@ crossed-pad: $(PAD_CROSSINGS:%=$(CROSSED_PAD_RUNS)/%.txt)
 $(PAD_SIM_POINTS:%=$(CROSSED_PAD_RUNS)/%.txt): $(CROSSED_PAD_RUNS)/%.txt: | measure
 	mkdir -p $(@D)
 	command='signoff sim $(CONFIG) pad $(pad_sim_$*) --out $(CROSSED_PAD)/$*'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
 
 $(PAD_RC_POINTS:%=$(CROSSED_PAD_RUNS)/%.txt): $(CROSSED_PAD_RUNS)/%.txt: $(CROSSED_PAD_RUNS)/ss_locked.txt $(CROSSED_PAD_RUNS)/ff_locked.txt
@@ -235,7 +238,7 @@ crossed-slicer: $(SLICER_CROSSINGS:%=$(CROSSED_SLICER_RUNS)/%.txt)
 $(SLICER_SIM_POINTS:%=$(CROSSED_SLICER_RUNS)/%.txt): $(CROSSED_SLICER_RUNS)/%.txt:
 	mkdir -p $(@D)
 	command='signoff sim $(CONFIG) slicer $(pad_sim_$*) --samples 12 -j $(JOBS) --out $(CROSSED_SLICER)/$*'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
 	  cat $(CROSSED_SLICER)/$*/spec/slicer/*/run.log | $(WORST_RESIDUAL); \
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
@@ -272,7 +275,7 @@ crossed-ctle: $(PAD_CROSSINGS:%=$(CROSSED_CTLE_RUNS)/%.txt)
 $(PAD_SIM_POINTS:%=$(CROSSED_CTLE_RUNS)/%.txt): $(CROSSED_CTLE_RUNS)/%.txt: | layout
 	mkdir -p $(@D)
 	command='signoff sim signoff/ctle.toml ctle_ac $(pad_sim_$*) --out $(CROSSED_CTLE)/$*'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
 	  grep -h '$(CTLE_FIGURES)' $(CROSSED_CTLE)/$*/spec/ctle_ac/*/run.log; echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 
@@ -357,7 +360,7 @@ $(DIV_RST_BUILD)/div_rst.toml:
 $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt): $(DIV_RST_RUNS)/%.txt: $(DIV_RST_BUILD)/div_rst.toml
 	mkdir -p $(@D)
 	command='signoff sim $(DIV_RST_BUILD)/div_rst.toml div_rst --corner $* --out $(DIV_RST_BUILD)/$*'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
 	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
 	      $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log; \
 	  grep -q '^words_out_of_order = 0$$' $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log || status=1; \
@@ -386,7 +389,7 @@ crossed-pi: $(PAD_CROSSINGS:%=$(CROSSED_PI_RUNS)/%.txt)
 $(PI_SIM_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: | measure
 	mkdir -p $(@D)
 	command='signoff sim $(CONFIG) pi $(pad_sim_$*) --out $(CROSSED_PI)/$*'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
 	  cat $(CROSSED_PI)/$*/spec/pi/*/command.log; echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 
@@ -395,7 +398,7 @@ $(PAD_RC_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: $(PI_SIM_
 	source=$$(echo $(CROSSED_PI)/$$1/spec/pi/*); folder=$(CROSSED_PI)/$*; mkdir -p $$folder; \
 	$(PYTHON) benches/agc.py header $$source/header.spice $$folder/header.spice $$2 $$3 $$4 $$5 $$6; \
 	command="SIGNOFF_HEADER=$$folder/header.spice SIGNOFF_NETLIST=$$source/cells.spice SIGNOFF_DIR=$$folder SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$2 SIGNOFF_RES=$$3 SIGNOFF_CAP=$$4 SIGNOFF_VDD=$$5 SIGNOFF_TEMP=$$6 $(PYTHON) benches/hibex_bench.py pi"; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	{ $(RECORD_HEAD); env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
 
 # CROSSED CORNERS OF THE WORD-ORDER DECK
@@ -415,7 +418,7 @@ crossed-div-rst: $(DIV_RST_CROSSINGS:%=$(DIV_RST_RUNS)/crossed_%.txt)
 $(DIV_RST_CROSSINGS:%=$(DIV_RST_RUNS)/crossed_%.txt): $(DIV_RST_RUNS)/crossed_%.txt: $(DIV_RST_BUILD)/div_rst.toml
 	mkdir -p $(@D)
 	command='signoff sim $(DIV_RST_BUILD)/div_rst.toml div_rst $(div_rst_$*) --out $(DIV_RST_BUILD)/crossed_$*'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; status=$$?; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
 	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
 	      $(DIV_RST_BUILD)/crossed_$*/spec/div_rst/*/run.log; \
 	  grep -q '^words_out_of_order = 0$$' $(DIV_RST_BUILD)/crossed_$*/spec/div_rst/*/run.log || status=1; \
@@ -450,10 +453,10 @@ offset-run: $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt) $(OFFSET_CORNERS:%=$(OF
 $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt): $(OFFSET_RUNS)/chain_%.txt:
 	mkdir -p $(@D)
 	command='$(PYTHON) benches/offset_run.py chain --corner $* --seeds $(OFFSET_SEEDS) --vctrl $(offset_vctrl_$*) --out $(OFFSET_BUILD)'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
 
 $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: $(OFFSET_RUNS)/chain_%.txt | measure model
 	command='$(PYTHON) benches/offset_run.py run --corner $* --seeds $(OFFSET_SEEDS) $(offset_direct_$*) --out $(OFFSET_BUILD)'; \
-	{ echo "\$$ $$command"; git log -1 --format='at commit %H'; $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
