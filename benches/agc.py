@@ -664,21 +664,20 @@ def run(env):
     restoring = restoring_runs(env, settled)
 
     if typical:
-        reference = settled
+        reference_swing = settled.swing_mvppd
         reference_vdd = benchlib.header_vdd(env)
         inform("the corner is the typical reference, so its own search is reused")
     else:
         reference, made_elsewhere = pending_reference.result()
-        reference_vdd = reference["vdd"]
-        inform(f"reference: vctrl {reference['vctrl'] * 1000:.1f} mV, swing {reference['swing_mvppd']:.1f} mVppd"
+        reference_swing, reference_vdd = reference["swing_mvppd"], reference["vdd"]
+        inform(f"reference: vctrl {reference['vctrl'] * 1000:.1f} mV, swing {reference_swing:.1f} mVppd"
                + (", from another point's search" if made_elsewhere else ""))
-        reference = Settled(vctrl=reference["vctrl"], swing_mvppd=reference["swing_mvppd"], rect_start=None)
 
     print_figure("vctrl_settled_mv", settled.vctrl * 1000)
     print_figure("swing_mvppd", settled.swing_mvppd)
     print_figure("replica_input_mv", settled.nearest_run().replica_input_mv)
     print_figure("loop_bandwidth_mhz", bandwidth / 1e6)
-    print_figure("swing_deviation_db", 20 * math.log10(settled.swing_mvppd / reference.swing_mvppd))
+    print_figure("swing_deviation_db", 20 * math.log10(settled.swing_mvppd / reference_swing))
     print_figure("reference_vdd_v", reference_vdd)
     for run in restoring:
         print_figure("restoring_current_na", restoring_current(settled, run) * 1e9)
