@@ -63,12 +63,21 @@ test: setup measure model
 
 # FULL SIGN-OFF
 # The CTLE's own run is short and writes only under build/signoff/ctle, so it runs
-# beside the slice's, and its report follows.
+# beside the slice's, and its report follows. The slice's faults share its slots
+# equally, so the slot count is rounded up to a multiple of their number, and the
+# CTLE fault's three corners run at once. The benches keep ngspice to one run a
+# core whatever the slot count (benches/benchlib.py, simulation slots).
+FAULTS       := $(shell grep -c "^\[\[fault\]\]" $(CONFIG))
+SIGNOFF_JOBS ?= $(shell echo $$(( ($(JOBS) + $(FAULTS) - 1) / $(FAULTS) * $(FAULTS) )))
+
+# Shared sweeps and searches are kept under build/shared for the run's benches and
+# its faults' copies; a sign-off run starts without them.
 check: test generated layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	rm -rf build/shared
 	signoff run signoff/ctle.toml -j 2 > build/signoff_ctle.log 2>&1 & ctle=$$!; \
-	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); status=$$?; \
 	wait $$ctle; ctle_status=$$?; \
 	echo "== signoff run signoff/ctle.toml"; cat build/signoff_ctle.log; \
 	[ $$status -eq 0 ] || exit $$status; exit $$ctle_status

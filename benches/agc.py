@@ -1,7 +1,8 @@
 import math
 import os
 import re
-from dataclasses import dataclass, field
+import shutil
+from dataclasses import asdict, dataclass, field
 
 import benchlib
 from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
@@ -29,6 +30,7 @@ CLOCK_PERIOD = 2 * UI
 CLOCK_EDGE = 60e-12
 
 REPLICA_NODES = ("xfront.xrect.rep_p", "xfront.xrect.rep_n")
+FRONT_CELLS = ("rx_pad", "termination", "bias", "ctle", "offset_dac", "vga", "rectifier", "loop_amp", "slicer")
 
 
 # The slicers are only a load on the VGA here. With their clocks held a held run
@@ -59,7 +61,6 @@ class Settled:
     runs: list = field(default_factory=list)
     ref_start: float = None  # V, ref at the settled vctrl
     rect_settled: float = None  # V, mean rect at the settled vctrl
-    ends: list = field(default_factory=list)  # held runs at the ends of loop_amp's range
     slicer_common_mode: float = None  # V, slicer inputs' common mode at the settled vctrl
 
     def nearest_run(self):
@@ -136,6 +137,15 @@ def _includes():
             benchlib.BENCHES / "channel.sp", benchlib.BENCHES / "bench_sources.sp"]
 
 
+def front_netlist(env):
+    """The front end's subcircuits, cut from the run's netlist, so that the decks of the
+    search and their shared key hold nothing else (the lane's netlist also carries the
+    clock path)."""
+    path = env.folder / "front_cells.spice"
+    path.write_text(benchlib.subckt_blocks(env.netlist.read_text(), FRONT_CELLS))
+    return path
+
+
 def held_deck(env, name, levels, rect_start, waves):
     """One held run for each vctrl in levels, in one ngspice session, each written to its own wave."""
     analysis = []
@@ -168,7 +178,7 @@ Vss vss 0 0
 * the CPU time and moves the mean loop current by about 1 % and the swing by 0.04 dB.
 .options trtol=20
 """ + benchlib.control_block(analysis)
-    return benchlib.write_deck(env, name, body, includes=_includes())
+    return benchlib.write_deck(env, name, body, includes=_includes(), netlist=front_netlist(env))
 
 
 def survey_deck(env, name, levels):
@@ -200,7 +210,7 @@ xchannel tx_p tx_n pad_p pad_n vss channel flight=1n
 {_front_end_lines(VCTRL_START)}
 {_static_slicer_lines()}
 """ + benchlib.control_block(analysis)
-    return benchlib.write_deck(env, name, body, includes=_includes()), waves
+    return benchlib.write_deck(env, name, body, includes=_includes(), netlist=front_netlist(env)), waves
 
 
 # MEASUREMENTS
@@ -294,14 +304,14 @@ def survey(env, name):
 
 
 def held_runs(env, levels, names, rect_start):
-    """Held runs at each vctrl in levels, one ngspice run each, two side by side.
+    """Held runs at each vctrl in levels, one ngspice run each, all side by side.
 
-    Each run parses the deck again (about 11 s), against one session for all, but a pair
-    of runs then takes the wall time of one, and the search's pairs lie on the path that
+    Each run parses the deck again (about 11 s), against one session for all, but the
+    runs then take the wall time of one, and the search's pairs lie on the path that
     every gain-loop, blocks and lane run waits on."""
     waves = [env.folder / f"{name}.dat" for name in names]
     decks = [held_deck(env, name, [vctrl], rect_start, [wave]) for vctrl, name, wave in zip(levels, names, waves)]
-    benchlib.run_ngspice_all([(deck, [wave]) for deck, wave in zip(decks, waves)], side_by_side=2)
+    benchlib.run_ngspice_all([(deck, [wave]) for deck, wave in zip(decks, waves)], side_by_side=len(decks))
     return [_held_result(env, vctrl, name, wave) for vctrl, name, wave in zip(levels, names, waves)]
 
 
@@ -360,7 +370,7 @@ Xload_rect nb_rect nb_rect vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9
         "op",
         "print v(vctrl)",
     ])
-    deck = benchlib.write_deck(env, "agc_reach", body)
+    deck = benchlib.write_deck(env, "agc_reach", body, netlist=front_netlist(env))
     log = benchlib.run_ngspice(deck)
     values = [float(value) for value in re.findall(r"^v\(vctrl\)\s*=\s*(\S+)", log.read_text(), re.MULTILINE)]
     if len(values) != 2:
@@ -415,13 +425,11 @@ def _interpolated(first, second, fraction, quantity):
     return low + fraction * (high - low)
 
 
-def settle_vctrl(env, prefix="agc_held", bracket=False):
+def settle_vctrl(env, prefix="agc_held"):
     """vctrl where the loop amplifier's mean current over one PRBS7 period is zero.
 
-    Held runs go in pairs, RESTORING_OFFSET either side of a centre. With bracket set,
-    the first pair also runs both ends of loop_amp's range, and a pair whose centre
-    misses the root is run once more around it, so that it can serve as the restoring
-    points.
+    Held runs go in pairs, RESTORING_OFFSET either side of a centre, until a pair
+    within ROOT_WIDTH lies either side of the root.
     """
     found = survey(env, f"{prefix}_survey")
 
@@ -433,29 +441,22 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
     centre = found.seed(inner)
     inform(f"{env.corner}: seed {centre * 1000:.1f} mV from the survey")
 
-    runs, ends, recentred = [], [], False
+    runs = []
     for attempt in range(PAIR_LIMIT):
         levels = [centre - RESTORING_OFFSET, centre + RESTORING_OFFSET]
         names = [f"{prefix}_{len(runs) + 1}", f"{prefix}_{len(runs) + 2}"]
-        if bracket and not ends:
-            levels += list(limits)
-            names += ["agc_low_end", "agc_high_end"]
         results = held_runs(env, levels, names, rect_start)
-        runs += results[:2]
-        ends = ends or results[2:]
+        runs += results
 
         pair = _sign_change_pair(runs)
         if pair is None:
-            centre = _gain_secant(found, *results[:2], inner)
+            centre = _gain_secant(found, *results, inner)
             continue
         vctrl, fraction = _root(found, *pair)
-        if not _narrow(pair):
-            secant = _side_secant(runs, pair)
-            centre = _clamp(vctrl if secant is None else secant, inner)
-            continue
-        if not bracket or recentred or _restoring_pair(vctrl, runs):
+        if _narrow(pair):
             break
-        centre, recentred = _clamp(vctrl, inner), True
+        secant = _side_secant(runs, pair)
+        centre = _clamp(vctrl if secant is None else secant, inner)
 
     pair = _sign_change_pair(runs)
     if pair is None or not _narrow(pair):
@@ -463,16 +464,42 @@ def settle_vctrl(env, prefix="agc_held", bracket=False):
                          f"of runs within {ROOT_WIDTH * 1000:.0f} mV around it")
     settled = _settled_from(found, pair, rect_start, limits)
     settled.runs = list(runs)
-    settled.ends = ends
     return settled
+
+
+def search_key(env):
+    """Everything that the search simulates: header, the front end's cells, the slice's
+    own netlist, and whether the slicers are clocked."""
+    return (benchlib.header_key(env.header_text()) + benchlib.code_lines(front_netlist(env).read_text())
+            + benchlib.code_lines((benchlib.ROOT / "analog" / "rx_slice.sp").read_text())
+            + f"clocked slicers {CLOCKED_SLICERS}\n")
+
+
+def shared_search(env, prefix):
+    """settle_vctrl(env, prefix) and the waves of its held runs, made once for every bench
+    run with the same header and front end: the lane, blocks and gain-loop runs of a
+    corner and the typical reference. Returns (settled, True when another run made it)."""
+    def search(files):
+        settled = settle_vctrl(env, prefix=prefix)
+        for index in range(1, len(settled.runs) + 1):
+            shutil.copyfile(env.folder / f"{prefix}_{index}.dat", files / f"held_{index}.dat")
+        return asdict(settled)
+
+    value, files, made_elsewhere = benchlib.shared_result("gain_loop_search", search_key(env), search)
+    settled = settled_from_dict(value)
+    if made_elsewhere:
+        for index in range(1, len(settled.runs) + 1):
+            shutil.copyfile(files / f"held_{index}.dat", env.folder / f"{prefix}_{index}.dat")
+        inform(f"{env.corner}: gain-loop search read from another bench run (settled vctrl "
+               f"{settled.vctrl * 1000:.1f} mV)")
+    return settled, made_elsewhere
 
 
 def settled_from_dict(value):
     """A Settled from its asdict() form, as benchlib.shared_result keeps it."""
     value = dict(value)
     runs = [HeldRun(**run) for run in value.pop("runs")]
-    ends = [HeldRun(**run) for run in value.pop("ends")]
-    return Settled(**value, runs=runs, ends=ends)
+    return Settled(**value, runs=runs)
 
 
 def _side_secant(runs, pair):
@@ -584,7 +611,7 @@ Vdrive drive 0 dc 0 ac 1
         "let loop_gain = -v(vctrl_loop) / v(vctrl_vga)",
         f"wrdata {wave.name} loop_gain",
     ])
-    return benchlib.write_deck(env, "agc_loop", body), wave
+    return benchlib.write_deck(env, "agc_loop", body, netlist=front_netlist(env)), wave
 
 
 def _static_slicer_lines():
@@ -607,7 +634,7 @@ def restoring_runs(env, settled):
     """Held runs at the ends of loop_amp's range and 20 mV either side of the settled
     vctrl, taken from the search where it has run them."""
     low, high = vctrl_range(env, settled.rect_start)
-    found = dict(zip(("agc_low_end", "agc_high_end"), settled.ends))
+    found = {}
     pair = _restoring_pair(settled.vctrl, settled.runs)
     if pair:
         found.update(agc_below=pair[0], agc_above=pair[1])
@@ -624,26 +651,18 @@ def restoring_runs(env, settled):
 def _typical_header(env):
     """True where the header already is the typical one but for how it writes its
     numbers, as with `--at temp=27`, which writes `.temp 27.0`."""
-    def numbers(text):
-        return re.sub(r"(?<![\w.])[-+]?\d+(\.\d*)?([eE][-+]?\d+)?(?![\w.])", lambda match: repr(float(match.group(0))), text)
-
     text = env.header_text()
     return (abs(env.temp - 27.0) < 1e-9 and abs(env.vdd - 1.8) < 1e-9
-            and numbers(benchlib.typical_header(text)) == numbers(text))
+            and benchlib.header_key(benchlib.typical_header(text)) == benchlib.header_key(text))
 
 
 def typical_reference(env):
-    """The typical 27 C search that every point is compared with. Eight of the nine
-    points ask for the same search, so it is made once and shared between them."""
+    """The typical 27 C search that every point is compared with. It is the search of the
+    lane, blocks and gain-loop runs at tt as well, so it is made once for all of them."""
     reference_env = benchlib.reference_environment(env)
-    key = benchlib.corner_key(reference_env) + f"clocked slicers {CLOCKED_SLICERS}\n"
-
-    def search(files):
-        reference = settle_vctrl(reference_env, prefix="reference_held")
-        return dict(vctrl=reference.vctrl, swing_mvppd=reference.swing_mvppd, vdd=benchlib.header_vdd(reference_env))
-
-    reference, _, made_elsewhere = benchlib.shared_result("agc_reference", key, search)
-    return reference, made_elsewhere
+    reference, made_elsewhere = shared_search(reference_env, "reference_held")
+    return dict(vctrl=reference.vctrl, swing_mvppd=reference.swing_mvppd,
+                vdd=benchlib.header_vdd(reference_env)), made_elsewhere
 
 
 def restoring_current(settled, run):
@@ -659,7 +678,7 @@ def run(env):
     typical = env.is_typical_reference() or _typical_header(env)
     pending_reference = None if typical else benchlib.in_thread("reference", typical_reference, env)
 
-    settled = settle_vctrl(env, bracket=True)
+    settled, _ = shared_search(env, "agc_held")
     bandwidth = loop_bandwidth_hz(env, settled)
     restoring = restoring_runs(env, settled)
 

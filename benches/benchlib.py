@@ -1,3 +1,4 @@
+import contextlib
 import fcntl
 import hashlib
 import json
@@ -169,12 +170,32 @@ def source_digest():
     return digest.hexdigest()
 
 
-def corner_key(env):
-    """Header and netlist of a run without their comment lines, which name the bench."""
-    def code(text):
-        return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+def code_lines(text):
+    """A netlist's text without its comment lines, which name the bench."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")) + "\n"
 
-    return code(env.header_text()) + "\n" + code(env.netlist.read_text()) + "\n"
+
+def header_key(text):
+    """A header's code lines with every number written one way, since `--at temp=27`
+    writes `.temp 27.0` where the corner's own header has `.temp 27`."""
+    number = r"(?<![\w.])[-+]?\d+(\.\d*)?([eE][-+]?\d+)?(?![\w.])"
+    return re.sub(number, lambda match: repr(float(match.group(0))), code_lines(text))
+
+
+def corner_key(env):
+    """Header and netlist of a run without their comment lines."""
+    return code_lines(env.header_text()) + code_lines(env.netlist.read_text())
+
+
+def subckt_blocks(text, names):
+    """The .subckt ... .ends blocks of text that define names, in the order given."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        found.setdefault(match.group(1).lower(), match.group(0))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise BenchError("no subcircuit " + ", ".join(missing) + " in the netlist")
+    return "".join(found[name.lower()] for name in names)
 
 
 def shared_result(kind, key_text, compute):
@@ -216,9 +237,10 @@ def control_block(lines):
     return ".control\n" + "\n".join(body) + "\nquit\n.endc\n"
 
 
-def write_deck(env, name, body, header=None, includes=()):
+def write_deck(env, name, body, header=None, includes=(), netlist=None):
     header_path = Path(header) if header else env.header
-    lines = [f"* hibex {name} {env.corner}", f".include {header_path}", f".include {env.netlist}"]
+    netlist_path = Path(netlist) if netlist else env.netlist
+    lines = [f"* hibex {name} {env.corner}", f".include {header_path}", f".include {netlist_path}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     deck = env.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n\n" + body.rstrip() + "\n.end\n")
@@ -287,13 +309,46 @@ def run_ngspice_all(runs, side_by_side=2):
     return [log for log, _ in results]
 
 
+# SIMULATION SLOTS
+# The sign-off run starts a bench in each of its slots, and a bench runs up to four
+# simulations side by side, so the benches together would start two or three ngspice
+# runs a core. Every bench on the machine takes one of these slots, a lock file each,
+# for each ngspice run, so that no more simulations run than the machine has cores.
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"hibex-simulation-slots-{os.getuid()}"
+SLOT_POLL = 0.25  # s between looks at the slots
+
+
+def slot_count():
+    return int(os.environ.get("HIBEX_SIMULATION_SLOTS") or len(os.sched_getaffinity(0)))
+
+
+@contextlib.contextmanager
+def simulation_slot():
+    SLOT_FOLDER.mkdir(exist_ok=True)
+    while True:
+        for index in range(slot_count()):
+            handle = open(SLOT_FOLDER / f"{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def run_ngspice(deck, outputs=()):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     for output in outputs:
         Path(output).unlink(missing_ok=True)
     start_wall = time.monotonic()
-    returncode, stdout, stderr, spent = run_process(["ngspice", "-b", "-o", str(log), deck.name], cwd=deck.parent)
+    with simulation_slot():
+        returncode, stdout, stderr, spent = run_process(["ngspice", "-b", "-o", str(log), deck.name], cwd=deck.parent)
     inform(f"{deck.name}: {spent:.1f} s CPU, {time.monotonic() - start_wall:.1f} s wall")
 
     text = (log.read_text(errors="replace") if log.exists() else "") + stdout + stderr

@@ -47,11 +47,6 @@ SENSITIVITY_LEVELS = (1e-6, 100e-6, 1e-3, 10e-3)
 SENSITIVITY_DEADLINE = CLOCK_PERIOD / 2
 
 # CLOCK PATH
-# The bench clock starts at its mean (bench_clock), so the clock driver's coupled inputs
-# start near their running bias: ck0 then moves 11 ps in all and under 2 ps after 12 ns at
-# tt (doc/notes/blocks_bench.md), and codes 0 and 1 are read again at the end anyway.
-CLOCK_START = 12e-9
-CODE_DWELL = 2 * CLOCK_PERIOD
 CLOCK_TRTOL = 20
 CLOCK_NAMES = {"d0": "ck0", "e0": "ck90", "d1": "ck180", "e1": "ck270"}
 
@@ -823,124 +818,37 @@ xclock ck_i_p ck_i_n ck_q_p ck_q_n nb_clkrx nb_pi slc_p slc_n div_rst
 """
 
 
-def clock_sweep(env, codes, skipped=()):
-    """Rising mid-rail crossings of ck0, ck90, ck180 and ck270 at their slicer pins after the
-    bench clock I's rising zero crossing, modulo the clock period, for each code.
-
-    Each code is held CODE_DWELL, and its edge is the one expected between 1.1 and 2.1
-    periods after the change. Edges in the first period can still carry the last code
-    through the clock driver (up to 0.95 period after the change at ss_hot), while the
-    next code reaches no pin within 0.2 period of its own change at any corner."""
-    stop = CLOCK_START + len(codes) * CODE_DWELL + 0.2 * CLOCK_PERIOD
-    wave = env.folder / "blocks_clock.dat"
-    pins = " ".join(f"v(xclock.{clock})" for clock in CLOCK_NAMES.values())
-    body = f"""
-{supply_lines()}
-{clock_lines()}
-{control_pwl("div_rst", [(0.0, 1), (1e-9, 0)])}
-{gray_step_lines(codes, CLOCK_START, CODE_DWELL)}
-{clock_path_lines()}
-
-* The looser truncation tolerance of the lane's transistor run.
-.options method=gear klu trtol={CLOCK_TRTOL}
-""" + benchlib.control_block([
-        transient(stop),
-        "let clock_i = v(ck_i_p) - v(ck_i_n)",
-        f"wrdata {wave.name} clock_i {pins}",
-        "rusage all",
-    ])
-    deck = benchlib.write_deck(env, "blocks_clock", body,
-                               includes=[benchlib.ROOT / "analog" / "rx_slice.sp", benchlib.BENCHES / "bench_sources.sp"])
-    benchlib.run_ngspice(deck, outputs=[wave])
-    return read_clock_sweep(env, wave, codes, skipped, stop)
-
-
-def read_clock_sweep(env, wave, codes, skipped, stop):
-    reference = measure("phase", wave=wave, signal="clock_i", threshold=0.0, edge="rise", period=CLOCK_PERIOD,
-                        start=CLOCK_START / 2, stop=stop - CLOCK_PERIOD / 2)["phase_ps"] * 1e-12
-    phases = {slicer: [] for slicer in CLOCK_NAMES}
-    readings = {slicer: {} for slicer in CLOCK_NAMES}
-    for index, code in enumerate(codes):
-        if index in skipped:
-            continue
-        change = CLOCK_START + index * CODE_DWELL
-        for slicer, clock in CLOCK_NAMES.items():
-            signal = dict(wave=wave, signal=f"v(xclock.{clock})", threshold=env.vdd / 2, edge="rise",
-                          period=CLOCK_PERIOD)
-            known = readings[slicer]
-            if known:
-                nearest = min(known, key=lambda other: (abs(other - code), -other))
-                expected = known[nearest] + (code - nearest) * CLOCK_PERIOD / PI_CODES
-            else:
-                # The first code has been set since the start, so both edges of its dwell are its own.
-                expected = measure("phase", start=change, stop=change + CODE_DWELL,
-                                   **signal)["phase_ps"] * 1e-12 - reference
-
-            # A one-code step moves an edge by 10 to 30 ps, which at ss_hot carried an edge across
-            # the end of a fixed window. The window is therefore one period centred on the edge
-            # that the nearest code read so far predicts, so the edge lies half a period from
-            # either end, and the codes before and after keep their edges outside it.
-            edge = reference + expected
-            edge += math.ceil((change + 1.1 * CLOCK_PERIOD - edge) / CLOCK_PERIOD) * CLOCK_PERIOD
-            start = edge - CLOCK_PERIOD / 2
-            figures = measure("phase", start=start, stop=min(start + CLOCK_PERIOD, stop - 1e-12), **signal)
-            phase = (figures["phase_ps"] * 1e-12 - reference) % CLOCK_PERIOD
-            if abs(wrapped(phase - expected, CLOCK_PERIOD)) > CLOCK_PERIOD / 4:
-                raise BenchError(f"{clock} at code {code} lies {(phase - expected) * 1e12:.0f} ps from its "
-                                 f"expected phase")
-            known[code] = phase
-            phases[slicer].append(phase)
-    return reference, phases
-
-
 def wrapped(time, period):
     return (time + period / 2) % period - period / 2
 
 
 QUARTER_ORDER = ("d0", "e0", "d1", "e1")
 QUARTER_CODES = PI_CODES // 4
-SYMMETRY_CODES = 2
 
 
-def clock_phases_all(env, symmetry_codes=SYMMETRY_CODES):
-    """Phases of the four slicer clocks for codes 0 to 63.
+def clock_phases_all(env):
+    """Phases of the four slicer clocks for codes 0 to 63 after the bench clock I crossing,
+    read from the pi bench's sweep of every code (pi.phase_table), which the lane, blocks
+    and pi runs of a corner share. Returns (reference, phases, figures): the quarter turn
+    (ck90 at code c against ck0 at code c + 16, and so on round the clocks) and the spread
+    of the codes that two segments read, both in ps, are only printed."""
+    import pi
 
-    Codes 0 to 15 are swept with symmetry_codes more, then codes 0 and 1 again, which
-    replace their first reading, since the clock driver's bias is still settling from
-    start-up then. Sixteen codes move every output by a quarter period, so ck90 at code c
-    stands for ck0 at code c + 16 and so on round the four clocks. Codes 16 and 17 check
-    that map, and only the printed symmetry uses them."""
-    repeated = list(range(2))
-    swept_codes = QUARTER_CODES + symmetry_codes
-    # The jump back to code 0 can delay the next edge by most of a period, so code 0
-    # is held twice as long there and read only in its second dwell.
-    codes = list(range(swept_codes)) + [0] + repeated
-    reference, swept = clock_sweep(env, codes, skipped={swept_codes})
-    settled = {slicer: swept[slicer][-len(repeated):] + swept[slicer][len(repeated):swept_codes]
-               for slicer in CLOCK_NAMES}
-
-    symmetry = math.nan
-    if symmetry_codes:
-        symmetry = 0.0
-        for position, slicer in enumerate(QUARTER_ORDER):
-            following = QUARTER_ORDER[(position + 1) % 4]
-            for code in range(symmetry_codes):
-                difference = wrapped(settled[slicer][QUARTER_CODES + code] - settled[following][code], CLOCK_PERIOD)
-                symmetry = max(symmetry, abs(difference))
-    drift = max(abs(wrapped(swept[slicer][code] - swept[slicer][code - len(repeated)], CLOCK_PERIOD))
-                for slicer in CLOCK_NAMES for code in repeated)
-
-    phases = {}
+    value, _ = pi.phase_table(env)
+    phases = {slicer: value["phases"][CLOCK_NAMES[slicer]] for slicer in CLOCK_NAMES}
+    symmetry = 0.0
     for position, slicer in enumerate(QUARTER_ORDER):
-        phases[slicer] = [settled[QUARTER_ORDER[(position + code // QUARTER_CODES) % 4]][code % QUARTER_CODES]
-                          for code in range(PI_CODES)]
+        following = QUARTER_ORDER[(position + 1) % 4]
+        for code in range(PI_CODES - QUARTER_CODES):
+            symmetry = max(symmetry, abs(wrapped(phases[slicer][code + QUARTER_CODES] - phases[following][code],
+                                                 CLOCK_PERIOD)))
     for slicer in QUARTER_ORDER:
         inform(f"{CLOCK_NAMES[slicer]} phase after clock I (ps): "
                + " ".join(f"{phase * 1e12:.0f}" for phase in phases[slicer]))
-    if symmetry_codes:
-        inform(f"quarter-turn symmetry within {symmetry * 1e12:.1f} ps over {symmetry_codes} codes a clock")
-    inform(f"codes 0 and 1 moved {drift * 1e12:.1f} ps between their first and second reading")
-    return reference, phases, symmetry, drift
+    figures = dict(pi_symmetry_ps=symmetry * 1e12,
+                   pi_repeat_spread_ps=value["figures"]["repeat_spread_ui"] * UI * 1e12)
+    inform(f"a quarter turn of codes lies within {symmetry * 1e12:.1f} ps of the next clock")
+    return value["reference"], phases, figures
 
 
 # PARAMETER FILE
@@ -961,7 +869,7 @@ def format_values(values):
 
 
 def write_parameters(env, entries):
-    lines = [f"# block measurements at {env.corner}, schematic netlists"]
+    lines = [f"# block measurements at {env.corner}, on the netlists that the sign-off command wrote"]
     for name, values in entries:
         if isinstance(values, str):
             lines.append(f"{name} {values}")
@@ -991,14 +899,14 @@ def held_rect_points(env, settled, prefix, rect_tau):
     return points
 
 
-def start_clock_phases(env, informative=True):
-    """The clock sweep, which needs no other measurement, started in a thread of its own.
+def start_clock_phases(env):
+    """The code sweep, which needs no other measurement, started in a thread of its own.
 
     It is the longest block measurement, so it runs beside the gain-loop search and the
     front-end runs; each ngspice run still has one thread. Returns the future of
-    clock_phases_all and the CPU of its run."""
+    clock_phases_all and the CPU of its runs."""
     def sweep():
-        result = clock_phases_all(env, SYMMETRY_CODES if informative else 0)
+        result = clock_phases_all(env)
         return result, benchlib.thread_cpu_seconds()
 
     return benchlib.in_thread("clock", sweep)
@@ -1009,12 +917,11 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True, clock=N
 
     With the gain-loop search's result and the prefix of its runs, the rectifier's
     curve is taken from those held runs; otherwise a held sweep of its own gives it.
-    Without informative, the parts that feed only the blocks bench's prints (the first
-    stage's transfer and the quarter-turn check of the clock sweep) are left out.
-    clock is the clock sweep already started by start_clock_phases; without it the
-    sweep starts here, beside the other measurements."""
+    Without informative, the first stage's transfer, which feeds only the blocks bench's
+    prints, is left out. clock is the code sweep already started by start_clock_phases;
+    without it the sweep starts here, beside the other measurements."""
     if clock is None:
-        clock = start_clock_phases(env, informative)
+        clock = start_clock_phases(env)
     costs = {}
 
     def timed(name, function, *args):
@@ -1053,7 +960,7 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True, clock=N
         inform(f"slicer input common mode {settled.slicer_common_mode * 1000:.2f} mV from the search's held runs, "
                f"{front.common_mode * 1000:.2f} mV in the front run")
     (vga_vctrl, vga_gain, noise), (chain_offset, dac_offset, compression) = side.result()
-    (reference, phases, symmetry, drift), costs["clock"] = clock.result()
+    (reference, phases, clock_figures), costs["clock"] = clock.result()
 
     entries = [
         ("corner", env.corner),
@@ -1083,9 +990,7 @@ def measure_all(env, vctrl, settled=None, prefix=None, informative=True, clock=N
                    slicer_aperture_ps=slicer.aperture * 1e12, trim_step_mv=slicer.trim_offset[16] * 1000,
                    loop_cap_pf=loop.loop_cap * 1e12, rect_tau_ns=loop.rect_tau * 1e9,
                    front_eye_height_mv=front.eye_height * 1000, front_eye_amplitude_mv=front.eye_amplitude * 1000,
-                   pi_start_drift_ps=drift * 1e12)
-    if informative:
-        figures["pi_symmetry_ps"] = symmetry * 1e12
+                   **clock_figures)
     return Blocks(parameters=path, front=front, reference=reference, phases=phases,
                   compression_mvppd=compression, figures=figures, costs=costs)
 
@@ -1101,7 +1006,7 @@ def corner_measurements(env, prefix):
 
     def make(files):
         clock = start_clock_phases(env)
-        settled = agc.settle_vctrl(env, prefix=prefix)
+        settled, _ = agc.shared_search(env, prefix)
         inform(f"settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
         found = measure_all(env, settled.vctrl, settled, prefix, clock=clock)
         shutil.copyfile(found.parameters, files / found.parameters.name)
@@ -1176,8 +1081,3 @@ def run(env):
     for name, value in blocks.figures.items():
         print_figure(name, value)
 
-
-def clock_phases(env):
-    """ck0's phase at its slicer pin for codes 0 to 63, as (bench clock I phase, phases)."""
-    reference, phases, _, _ = clock_phases_all(env)
-    return reference, phases["d0"]

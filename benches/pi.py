@@ -1,3 +1,5 @@
+import shutil
+
 import benchlib
 import blocks
 from benchlib import BenchError, UI, inform, measure, print_figure
@@ -8,11 +10,18 @@ from blocks import CLOCK_PERIOD, PI_CODES
 # is stepped inside a segment, never at a join. Together the segments make every one of
 # the 64 changes once.
 SEGMENT_STARTS = (8, 30, 51)
+
+# The bench clock starts at its mean (bench_clock), so the clock driver's coupled inputs
+# start near their running bias: ck0 then moves 11 ps in all and under 2 ps after 12 ns at
+# tt (doc/notes/blocks_bench.md).
 SETTLE = 12e-9
 DWELL = 2 * CLOCK_PERIOD
 LATENCY = 0.2 * CLOCK_PERIOD  # a code change reaches no clock pin sooner at any corner
 PINS = ("ck0", "ck90", "ck180", "ck270")
 DIVIDERS = (("v(xclock.clk_div2)", 2), ("v(clk_div4)", 4))
+CLOCK_CELLS = ("bias", "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser")
+RESULTS = ("inl_ui", "step_ui", "max_step_ui", "lost_divider_cycles", "max_settled_step_ui", "max_first_step_ui",
+           "repeat_spread_ui", "early_move_ui", "counted_cycles")
 
 
 def segment_codes(index):
@@ -32,7 +41,18 @@ def windows(codes):
     return result
 
 
-def segment_deck(env, index):
+def clock_path_files(env):
+    """The clock path's own subcircuits, cut from the run's netlist and rx_slice.sp, so that
+    the sweep's decks and its shared key hold nothing else (the lane's netlist also carries
+    the front end, the CTLE as extracted)."""
+    cells = env.folder / "clock_cells.spice"
+    cells.write_text(benchlib.subckt_blocks(env.netlist.read_text(), CLOCK_CELLS))
+    path = env.folder / "clock_path.sp"
+    path.write_text(benchlib.subckt_blocks((benchlib.ROOT / "analog" / "rx_slice.sp").read_text(), ["rx_clock"]))
+    return cells, path
+
+
+def segment_deck(env, index, cells, path):
     codes = segment_codes(index)
     name = f"pi_segment{index}"
     stop = SETTLE + (len(codes) - 1) * DWELL + LATENCY + 0.05 * CLOCK_PERIOD
@@ -56,24 +76,63 @@ def segment_deck(env, index):
         f"wrdata {wave.name} clock_i {pins} " + " ".join(divider for divider, _ in DIVIDERS),
         "rusage all",
     ])
-    deck = benchlib.write_deck(env, name, body,
-                               includes=[benchlib.ROOT / "analog" / "rx_slice.sp",
-                                         benchlib.BENCHES / "bench_sources.sp"])
+    deck = benchlib.write_deck(env, name, body, netlist=cells,
+                               includes=[path, benchlib.BENCHES / "bench_sources.sp"])
     return deck, wave, schedule
 
 
-def run(env):
-    segments = [segment_deck(env, index) for index in range(len(SEGMENT_STARTS))]
-    benchlib.run_ngspice_all([(deck, [wave]) for deck, wave, _ in segments], side_by_side=len(segments))
+def read_table(path):
+    """{pin: [settled phase (s) after the bench clock I crossing, modulo the clock period, by code]}."""
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    columns = {pin: names.index(f"v(xclock.{pin})_settled_ps") for pin in PINS}
+    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    if [int(row[0]) for row in rows] != list(range(PI_CODES)):
+        raise BenchError(f"{path.name} does not hold codes 0 to {PI_CODES - 1} in order")
+    return {pin: [row[column] * 1e-12 % CLOCK_PERIOD for row in rows] for pin, column in columns.items()}
 
+
+def phase_table(env):
+    """The sweep's figures and settled phases at the corner of env, as (value, True when
+    another bench run made it). The lane, blocks and pi runs of a corner share one sweep
+    (benchlib.shared_result), keyed by the header, the clock path's subcircuits and the
+    bench sources."""
+    cells, path = clock_path_files(env)
+    key = (benchlib.header_key(env.header_text()) + benchlib.code_lines(cells.read_text())
+           + benchlib.code_lines(path.read_text()) + f"clock period {CLOCK_PERIOD!r}\n")
+
+    def sweep(files):
+        before = benchlib.thread_cpu_seconds()
+        segments = [segment_deck(env, index, cells, path) for index in range(len(SEGMENT_STARTS))]
+        benchlib.run_ngspice_all([(deck, [wave]) for deck, wave, _ in segments], side_by_side=len(segments))
+        table = files / "pi_phases.txt"
+        figures = measure("interpolator",
+                          wave=[str(wave) for _, wave, _ in segments],
+                          schedule=[str(schedule) for _, _, schedule in segments],
+                          reference="clock_i", pins=[f"v(xclock.{pin})" for pin in PINS],
+                          threshold=env.vdd / 2, period=CLOCK_PERIOD, ui=UI, codes=PI_CODES, latency=LATENCY,
+                          counted="v(xclock.ck0)", dividers=[divider for divider, _ in DIVIDERS],
+                          ratios=[ratio for _, ratio in DIVIDERS], out=table)
+        missing = [name for name in RESULTS if name not in figures]
+        if missing:
+            raise BenchError("hibex-measure interpolator printed no " + ", ".join(missing))
+        _, wave, _ = segments[0]
+        reference = measure("phase", wave=wave, signal="clock_i", threshold=0.0, edge="rise", period=CLOCK_PERIOD,
+                            start=SETTLE / 2, stop=SETTLE)["phase_ps"] * 1e-12
+        return dict(figures=figures, phases=read_table(table), reference=reference,
+                    cpu=benchlib.thread_cpu_seconds() - before)
+
+    value, files, made_elsewhere = benchlib.shared_result("pi_sweep", key, sweep)
+    shutil.copyfile(files / "pi_phases.txt", env.folder / "pi_phases.txt")
+    if made_elsewhere:
+        inform(f"{env.corner}: code sweep read from another bench run ({value['cpu']:.0f} CPU s there)")
+    return value, made_elsewhere
+
+
+def run(env):
+    value, _ = phase_table(env)
+    figures = value["figures"]
     table = env.folder / "pi_phases.txt"
-    figures = measure("interpolator",
-                      wave=[str(wave) for _, wave, _ in segments],
-                      schedule=[str(schedule) for _, _, schedule in segments],
-                      reference="clock_i", pins=[f"v(xclock.{pin})" for pin in PINS],
-                      threshold=env.vdd / 2, period=CLOCK_PERIOD, ui=UI, codes=PI_CODES, latency=LATENCY,
-                      counted="v(xclock.ck0)", dividers=[divider for divider, _ in DIVIDERS],
-                      ratios=[ratio for _, ratio in DIVIDERS], out=table)
     for index, pin in enumerate(PINS):
         inform(f"{pin}: INL {figures[f'inl_ui_{index}']:.4f} UI, slope {figures[f'step_ui_{index}']:.5f} UI a code")
     inform(f"largest step settled to settled {figures['max_settled_step_ui']:.4f} UI, settled to first edge "
