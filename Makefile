@@ -73,9 +73,15 @@ check: test generated layout
 	echo "== signoff run signoff/ctle.toml"; cat build/signoff_ctle.log; \
 	[ $$status -eq 0 ] || exit $$status; exit $$ctle_status
 
-plots: layout
+plots: LANE_RUN ?= build/signoff/hibex/spec/lane/ss_hot
+plots: layout measure model
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(KLAYOUT_PYTHON) doc/plots/ctle_layout.py
 	$(PYTHON) doc/plots/channel_loss.py
+	$(PYTHON) doc/plots/lane_eye.py $(LANE_RUN)
+	$(PYTHON) doc/plots/bathtub.py $(LANE_RUN)
+	$(PYTHON) doc/plots/training_trace.py $(LANE_RUN)
 
 clean:
 	rm -rf build
