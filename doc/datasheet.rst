@@ -1,0 +1,800 @@
+Hibex receiver slice datasheet
+==============================
+
+Hibex is a 1.6 Gb/s NRZ receiver slice on SKY130 for a camera or sensor hub
+that takes its data over 15 m of shielded twisted pair in a vehicle harness.
+It turns the differential signal at its pads into 16-bit data and edge words
+on a 100 MHz word clock. Two CTLE stages equalise the cable, and an analog
+gain loop holds the swing at the slicer input whatever the temperature, so
+the four half-rate StrongARM slicers see the same eye from -40 to 150 C.
+A 6-bit phase interpolator, steered by a bang-bang CDR in the logic, places
+the data and edge samples. The SystemVerilog logic also brings the slice up
+from reset, cancels its offsets and checks PRBS7.
+
+Every analog cell is a hand-written SPICE subcircuit in ``analog/``. The CTLE
+is drawn (``layout/ctle.py``) and its extraction is simulated in every bench
+that holds it. The other cells are simulated from their schematics with
+junction areas and estimated wire loads. The figures below name the run that
+made them. Unless stated otherwise that run is the sign-off run of
+``.ci/run`` on commit 92caf0f (the "CI run" below).
+
+Block diagram
+-------------
+
+::
+
+   pad_p/n --> rx_pad --> termination --> ctle (2 stages) --+--> vga --+--> slicer d0 (ck0)   --> deser --+
+                         (100 ohm, vcm)   cal_en isolates   |   ^      +--> slicer d1 (ck180) --> deser --+
+                                                            |   |      +--> slicer e0 (ck90)  --> deser --+--> dword[7:0]
+                                              offset_dac ---+   |      +--> slicer e1 (ck270) --> deser --+    eword[7:0]
+                                                                |      |                                       clk_div4
+                                                              vctrl <--+-- rectifier --> loop_amp (hold)
+                                                                                                          |
+   ck_i, ck_q --> clock_rx --> phase_interp (6-bit Gray) --> clock_driver --> ck0, ck90, ck180, ck270     |
+                                                                   divider (div_rst) --> clk_div4         |
+   iref ------> bias --> every analog block                                                               v
+                                                           logic: deser_8to16, sequencer, offset_cal, cdr,
+                                                           prbs_check, registers (100 MHz word_clk)
+                                                             --> pi_gray, offset_dac, trims, hold, cal_en
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Parameter
+     - Value
+   * - data rate
+     - 1.6 Gb/s NRZ, PRBS7 during training (the lock detector needs it)
+   * - supply
+     - 1.8 V +-5 % (1.71 to 1.89 V), one vdd for the whole slice
+   * - junction temperature
+     - -40 to 150 C
+   * - clocks
+     - quadrature 800 MHz (ck_i, ck_q), each 1.28 V open circuit behind
+       2 x 50 ohm with 60 ps edges, half-rate sampling
+   * - reference current
+     - 50 uA into iref (bench source behind 1 Mohm)
+   * - channel
+     - 15 m of shielded twisted pair, modelled as a coupled RLGC ladder with
+       16.0 dB of loss at 800 MHz and 0.30 dB at DC (the project's own model,
+       no standard is claimed)
+   * - latency of the cable
+     - 71 ns, the flight time of the 15 m pair. The model carries all of it,
+       while the benches run a 1 ns flight because the other 70 ns are
+       exactly 56 clock periods and leave every code unchanged
+   * - latency in the slice
+     - a sample reaches dword and eword 5.6 to 10.3 ns after it is taken,
+       the last bit of a word soonest (``rtl/README.md``). The pad-to-word
+       latency as a whole has not been simulated
+
+The benches judge the slice at three locked corners. The gain-loop bench
+also runs each corner's process and supply at -40, 27 and 150 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Resistors and capacitors
+     - vdd (V)
+     - Temperature (C)
+   * - tt
+     - typical
+     - typical
+     - 1.80
+     - 27
+   * - ss_hot
+     - slow
+     - high
+     - 1.71
+     - 150
+   * - ff_cold
+     - fast
+     - low
+     - 1.89
+     - -40
+
+The kit's digital Liberty stops at ss 100 C 1.60 V and ff -40 C 1.95 V, and
+no Liberty exists at 150 C, so the logic is timed at those two corners. The
+logic's OpenROAD flow is being built, and no routed slack is reported here
+yet. A pre-placement estimate (``make logic-timing``) gives 0.86 ns of setup
+slack at sky130hd's ss 100 C 1.60 V corner.
+
+Ports
+-----
+
+The ports of ``rx_slice`` (``analog/rx_slice.sp``). Every control is a CMOS
+level from the logic, and every digital output swings from vss to vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Port
+     - Direction
+     - Function
+   * - pad_p, pad_n
+     - in
+     - line input, 100 ohm differential to an on-die centre tap (vcm, 0.65
+       of vdd), with the kit's ESD diodes
+   * - ck_i_p, ck_i_n, ck_q_p, ck_q_n
+     - in
+     - 800 MHz quadrature clocks, each pair terminated in 100 ohm
+   * - iref
+     - in
+     - 50 uA reference current
+   * - div_rst
+     - in
+     - power-on reset of the divider and deserialisers, high clears, whose
+       release the divider synchronises on ck0
+   * - hold
+     - in
+     - 1 freezes vctrl
+   * - cal_en
+     - in
+     - 1 isolates the CTLE input from the pads and ties it to vcm
+   * - dac5..dac0
+     - in
+     - offset DAC code, sign-magnitude (dac5 is the sign)
+   * - gray5..gray0
+     - in
+     - interpolator code, Gray
+   * - d0trim4..0, d1trim4..0, e0trim4..0, e1trim4..0
+     - in
+     - slicer trims, sign-magnitude (bit 4 is the sign)
+   * - dword7..dword0
+     - out
+     - data bits at 200 MHz, dword0 earliest (d0, d1 alternately)
+   * - eword7..eword0
+     - out
+     - edge bits, eword k between dword k and dword k+1
+   * - clk_div4
+     - out
+     - 200 MHz word clock of the deserialisers (ck0 / 4)
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+The logic's ports, states and timing are in ``rtl/README.md``.
+
+Register map
+------------
+
+The register bus runs on word_clk. Writes take effect on the rising edge
+where reg_write is 1, and reg_read_data gives the addressed register one
+edge later. Unlisted addresses read 0. Times are counted in words (16 UI,
+10 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 50 10 16
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Access
+   * - 0x00
+     - CONTROL
+     - [0] enable, [1] restart, [2] scan_start
+     - 0x0001
+     - rw, restart and scan_start act on a 1 and read 0
+   * - 0x01
+     - STATUS
+     - [2:0] state, [3] ready, [4] cal_fail, [5] lock, [6] prbs_sync,
+       [7] scan_busy, [8] scan_done, [9] pass, [15:12] error_code
+     - 0x0000
+     - ro
+   * - 0x02
+     - PI_CODE
+     - [5:0] applied binary code, [13:8] pi_gray
+     - 0x0000
+     - ro
+   * - 0x03
+     - DAC_CODE
+     - [5:0] offset_dac
+     - 0x0000
+     - ro
+   * - 0x04
+     - TRIM_D
+     - [4:0] trim_d0, [12:8] trim_d1
+     - 0x0000
+     - ro
+   * - 0x05
+     - TRIM_E
+     - [4:0] trim_e0, [12:8] trim_e1
+     - 0x0000
+     - ro
+   * - 0x06
+     - CDR_FREQUENCY
+     - [15:0] frequency register, signed, 2^-12 code an update
+     - 0x0000
+     - ro
+   * - 0x07
+     - PRBS_ERRORS
+     - [15:0] checker flags counted in READY
+     - 0x0000
+     - ro, a write clears it and PRBS_WORDS
+   * - 0x08
+     - PRBS_WORDS
+     - [15:0] words counted in READY
+     - 0x0000
+     - ro
+   * - 0x09
+     - SCAN_ERRORS
+     - [15:0] flags of the last margin-scan point
+     - 0x0000
+     - ro
+   * - 0x0A
+     - AGC_WAIT
+     - [15:0] words in AGC
+     - 400
+     - rw
+   * - 0x0B
+     - CAL_SETTLE
+     - [15:0] words between a calibration code and its count
+     - 8
+     - rw
+   * - 0x0C
+     - CAL_TIMEOUT
+     - [15:0] words allowed in CAL
+     - 2000
+     - rw
+   * - 0x0D
+     - CDR_TIMEOUT
+     - [15:0] words allowed in CDR
+     - 4000
+     - rw
+   * - 0x0E
+     - LOCK_WINDOW
+     - [15:0] words in a lock window, at least 8 for a lock
+     - 256
+     - rw
+   * - 0x0F
+     - SCAN_OFFSET
+     - [5:0] signed code offset of a scan point
+     - 0x0000
+     - rw
+   * - 0x10
+     - SCAN_RELOCK
+     - [15:0] words of tracking before a scan point
+     - 1024
+     - rw
+   * - 0x11
+     - SCAN_DWELL
+     - [15:0] words counted at a scan point
+     - 256
+     - rw
+   * - 0x12
+     - CDR_KP
+     - [6:0] proportional step in 1/256 code, a write above 64 stores 64
+     - 64
+     - rw
+   * - 0x13
+     - CDR_KI
+     - [7:0] frequency step, 2^-12 code an update
+     - 16
+     - rw
+
+Bring-up
+--------
+
+div_rst is released first, from power-on reset, so the divider runs before
+the logic leaves reset. The logic's rst_n is asserted asynchronously and
+released through two flops on clk_div4 and two on word_clk. With
+CONTROL.enable set (its reset value) the sequencer then runs two passes. The
+first runs the gain loop free, calibrates and locks, which proves that data
+is present. The second repeats the wait and the calibration at the gain that
+the data set, and its lock gives READY. A write of 0x0003 to CONTROL restarts
+it from any state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 8 8 66
+
+   * - state
+     - Name
+     - hold
+     - cal_en
+     - What happens, and the bound on it
+   * - 0
+     - RESET
+     - 0
+     - 0
+     - CDR cleared, leaves on the next word while enable = 1
+   * - 1
+     - AGC
+     - 0
+     - 0
+     - gain loop free for AGC_WAIT words (4 us at reset, against the loop's
+       0.8 us settling at ss_hot)
+   * - 2
+     - CAL
+     - 1
+     - 1
+     - offset DAC searched on all four slicers, then each slicer's trim, by
+       binary search on 64 decisions a code (about 670 words), FAIL after
+       CAL_TIMEOUT words
+   * - 3
+     - CDR
+     - 0
+     - 0
+     - the CDR tracks until a lock window is balanced and clean PRBS7, FAIL
+       after CDR_TIMEOUT words
+   * - 4
+     - READY
+     - 0
+     - 0
+     - ready = 1, the CDR tracks and PRBS_ERRORS counts
+   * - 5
+     - FAIL
+     - 0
+     - 0
+     - error_code holds the cause until restart
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 68
+
+   * - error_code
+     - Name
+     - Set when
+   * - 0
+     - NONE
+     -
+   * - 1
+     - CAL_TIMEOUT
+     - calibration is not done within CAL_TIMEOUT words
+   * - 2
+     - DAC_RANGE
+     - the offset DAC's decisions do not change sign between -31 and +31
+   * - 3 to 6
+     - TRIM_D0_RANGE, TRIM_D1_RANGE, TRIM_E0_RANGE, TRIM_E1_RANGE
+     - that slicer's decisions do not change sign between trims -15 and +15
+   * - 7
+     - NO_DATA
+     - no lock within CDR_TIMEOUT words in the first pass
+   * - 8
+     - LOCK_LOST
+     - no lock within CDR_TIMEOUT words in the second pass
+
+cal_fail is set with error codes 2 to 6. The logic bench
+(``tests/cases/logic/``, 15 cases on the link model with made-up analog
+figures) includes an offset beyond the trim range, a DAC out of range, data that
+arrives late, never arrives or stops, and a reset in operation, and every
+case passed in the CI run.
+
+The figure shows the bring-up at ss_hot on the link model, from
+``hibex-model train --trace`` on the ss_hot parameter file of the CI run
+(seed 1, 1.5 ps rms of random jitter, 1.99 mV rms of noise). READY comes at
+25.5 us with PI code 45, DAC code 0 and every trim 0, the codes that the
+lane then ran on transistors. The model's slicers carry only the nominal
+cell's offset (-0.02 mV), so the searches end at zero. Between the two
+passes the code keeps turning by about 2.5 codes a microsecond, although the
+transmitter runs at 0 ppm here. The CDR coasts through AGC and CAL on its
+stored frequency, so the value left at the first lock is not zero. The
+second pass locks one UI later (code 45 against 13).
+
+.. image:: training_trace.png
+   :alt: sequencer state, PI code, vctrl and the calibration codes from reset to READY at ss_hot
+
+Results
+-------
+
+The lane runs the whole slice on transistors, pads, channel and the CTLE's
+extraction included, at the codes that the logic found on the link model at
+the same corner. ngspice's devices are silent in a transient run, and a
+short run proves no low error rate: the lane compares 128 bits at each
+corner, one PRBS7 period and a bit. Error rates come only from the model,
+and each is an estimate from the Gaussian tails of the noise and jitter that
+it states, over 2^20 bits per corner. In the Source column, "extracted CTLE"
+means the bench's netlist holds the CTLE's extraction and the other cells'
+schematics, and "schematic" that the bench holds no CTLE.
+
+.. list-table:: Bits simulated per corner
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Run
+     - Bits
+     - Kind
+   * - lane, bits compared with those sent
+     - 128 at each corner (at least 127)
+     - transistors, counted
+   * - jitter case (``hibex-model jtol``)
+     - 2^20 at each corner
+     - model, estimate
+   * - check after READY (``hibex-model train``)
+     - 16384 at each corner
+     - model, counted
+   * - bathtub (``hibex-model bathtub``)
+     - 2^20 a point, 33 points, ss_hot only
+     - model, estimate
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 27
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source (CI run)
+   * - PRBS7 errors at 1.6 Gb/s (bits compared)
+     - 0 (at least 127)
+     - 0 (128)
+     - 0 (128)
+     - 0 (128)
+     - lane, transistors, extracted CTLE
+   * - edge bits against the data
+     - 0
+     - 0
+     - 0
+     - 0
+     - lane, transistors, extracted CTLE
+   * - eye height at the slicer input, trained code and one step either
+       side (mV)
+     - at least 80 at ss_hot
+     - 383, 375, 389
+     - 314, 308, 318
+     - 440, 433, 441
+     - lane, transistors, extracted CTLE
+   * - sampling margin, lane and model (ps)
+     -
+     - 259, 267
+     - 242, 249
+     - 263, 266
+     - lane (transistors, extracted CTLE) and model
+   * - model against the lane, eye height worst of three and sampling
+       margin (%)
+     - at most 20 each
+     - 1.3, 3.4
+     - 4.6, 2.7
+     - 2.3, 1.2
+     - lane and model
+   * - trained PI code, DAC code, trims
+     -
+     - 20, 0, 0 0 0 0
+     - 45, 0, 0 0 0 0
+     - 57, 0, 0 0 0 0
+     - model (``hibex-model train``)
+   * - energy per bit, clock buffers included (pJ)
+     - at most 35 at tt
+     - 20.4
+     - 17.2
+     - 24.1
+     - lane, transistors, extracted CTLE
+   * - vctrl step at release, drift over the compared bits (mV)
+     - within +-1, +-10
+     - +0.17, -1.30
+     - +0.09, +0.09
+     - +0.23, -2.74
+     - lane, transistors, extracted CTLE
+   * - mean differential pad voltage, first PRBS7 period (mV)
+     - within +-2
+     - 1.29
+     - 1.41
+     - 1.18
+     - lane, transistors, extracted CTLE
+   * - estimated log10 error rate with 0.25 UIpp at 20 MHz, 300 ppm,
+       1.5 ps rms random jitter and the noise at the right (2^20 bits)
+     - at most -12
+     - -857 (2.07 mV rms)
+     - -535 (1.99 mV rms)
+     - -814 (2.28 mV rms)
+     - blocks, model
+   * - gain-loop settling from power-up (us, stretch)
+     - at most 2
+     - 0.45
+     - 0.80
+     - 0.40
+     - blocks, model
+   * - slicer-input swing against tt at 27 C, at -40 / 27 / 150 C (dB)
+     - within +-1.5
+     - +0.48 / 0 / -0.27
+     - -0.03 / -0.50 / -0.71
+     - +1.23 / +0.48 / -0.12
+     - agc, transistors, extracted CTLE
+   * - loop amplifier's current toward the settled vctrl, least of four
+       points, at -40 / 27 / 150 C (nA)
+     - at least 1
+     - 140 / 125 / 58
+     - 237 / 201 / 97
+     - 59 / 57 / 30
+     - agc, transistors, extracted CTLE
+   * - differential return loss at the pads, worst up to 800 MHz (dB)
+     - at least 12
+     - 22.9
+     - 19.6
+     - 18.9
+     - pad, transistors, extracted CTLE
+   * - slicer offset after trim, worst of 12 mismatch samples (mV)
+     - at most 12
+     - 3.5
+     - 5.7
+     - 3.8
+     - slicer, transistors, schematic
+   * - interpolator INL, worst of the four pins (UI)
+     - at most 0.083 at ss_hot
+     - 0.0276
+     - 0.0389
+     - 0.0352
+     - pi, transistors, schematic
+   * - interpolator step, fitted slope over codes 0 to 63 (UI)
+     - 0.030 to 0.0325 at ss_hot
+     - 0.03142
+     - 0.03148
+     - 0.03146
+     - pi, transistors, schematic
+   * - largest single step, crossings and wrap included (UI)
+     - at most 0.0625
+     - 0.0461
+     - 0.0512
+     - 0.0513
+     - pi, transistors, schematic
+   * - divider cycles lost while the code steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - pi, transistors, schematic
+   * - CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB)
+     - at least 10
+     - 11.23
+     - 11.68
+     - 10.41
+     - ctle_ac, extracted CTLE (``signoff/ctle.toml``)
+   * - PRBS7 errors at 2 Gb/s (stretch)
+     - 0
+     - being recorded
+     -
+     -
+     - ``make lane-2g``, ``runs/lane_2g/``
+   * - logic bench failed checks / cases / unknown outputs after reset
+     - 0 / at least 8 / 0
+     - 0 / 15 / 0
+     -
+     -
+     - logic, model and Icarus
+
+Every figure in the table was checked against the CI run's own logs
+(``command.log`` of each bench and corner, and the sign-off's table of
+values). The slice's run ended SIGNOFF OPEN with 24 of 32 rows met, the
+eight open rows being those of the logic's flow, and the CTLE's own run
+ended SIGNOFF PASS with DRC, LVS and extraction.
+
+The eye below is the ss_hot lane's slicer input (``lane.dat`` of the CI run)
+beside the model's (``model_eye.dat`` of the same run, noise and jitter off),
+each folded on its own recovered clock as the lane reads it: the sampling
+instant is ck0's mean rising crossing over the compared window plus the
+slicer's aperture delay (96.6 ps at ss_hot), and ``hibex-measure`` reads the
+height and margin at it. It is drawn by ``doc/plots/lane_eye.py`` from that
+run's folder.
+
+.. image:: lane_eye.png
+   :alt: slicer-input eye at ss_hot, lane on transistors beside the link model
+
+Area
+----
+
+Area is reported and not binding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Block
+     - Area
+     - Source
+   * - CTLE with its adders, drawn
+     - 19,529 um2 (105.3 x 185.4 um)
+     - ``layout/ctle.py``, lvs of the CI run's CTLE configuration
+   * - logic, routed
+     - see the logic flow note
+     - the logic's OpenROAD flow
+   * - other analog cells
+     - not drawn
+     -
+
+What was not run
+----------------
+
+- The lane at the crossed corners, and the lane with mismatch. Crossings
+  were run for the agc, pad, slicer and pi benches, the CTLE deck and the
+  word-order deck (``runs/``), and mismatch for the slicers, the chain's
+  offset and the offset run through the logic's calibration.
+- The 2 Gb/s lane: being recorded.
+- The logic's routed timing at the kit's slow and fast Liberty.
+- The pad-to-word latency as one figure, and any error rate on
+  transistors beyond the 128 compared bits.
+- Noise in a transient run. The model adds it from the ``.noise`` figure.
+- Wire resistance in the CTLE's extraction, which holds capacitance only.
+
+Link budget at ss_hot
+---------------------
+
+The budget runs from the transmitter through the channel, the CTLE and the
+gain loop to the eye at the slicer input, then takes off the noise, the
+offset left after calibration and every jitter term, and ends on the
+sampling margin at an error rate of 1e-12. We set it at ss_hot, where the
+eye is smallest, and compare it with the model's bathtub at the same corner.
+Each term names its run. "Plan" marks a budgeted term that no run measures.
+At 1e-12 a Gaussian term counts 7.03 sigma a side.
+
+.. list-table:: Swing and vertical terms
+   :header-rows: 1
+   :widths: 30 26 44
+
+   * - Term
+     - ss_hot
+     - Source
+   * - transmitter
+     - 800 mVppd open circuit, 400 mVppd into the pair, 80 ps edges
+     - bench transmitter, as the specification sets it
+   * - channel loss
+     - 16.0 dB at 800 MHz and 0.30 dB at DC, so the eye at the pads is closed
+     - ``benches/channel.sp`` AC run (channel notes), the same at every
+       corner
+   * - CTLE
+     - 11.68 dB of boost (-2.97 dB at DC, +8.71 dB at 800 MHz)
+     - ctle_ac, extracted CTLE, CI run
+   * - offset DAC ahead of the VGA
+     - +-67.9 mV of range. The chain's offset is 8.0 mV rms, so 4 sigma lies
+       inside the range with 24.5 mV to spare
+     - CI lane's block measurements, and ``runs/offset_run/chain_ss_hot.txt``
+       (12 seeds, extracted CTLE)
+   * - gain loop
+     - vctrl settles at 690.0 mV, the VGA takes about 248 mVppd from the
+       CTLE and holds 414.5 mVppd at the slicer input, -0.71 dB from tt at
+       27 C, with 14.6 dB of gain left below and 8.9 dB above
+     - CI lane's gain-loop search, and the agc bench at 150 C (extracted CTLE)
+   * - eye height at the slicer input, noiseless
+     - 314.4 mV at the trained code, 308.0 mV worst of the code and one step
+       either side (model 323.6 mV, and 290.9 mV as the model's
+       peak-distortion bound from its pulse)
+     - CI lane, transistors, extracted CTLE
+   * - noise
+     - 1.99 mV rms at the slicer input, 14.0 mV a side at 1e-12 (plan: 10 mV
+       a side)
+     - ``.noise`` run of the CI run's block measurements
+   * - offset left after calibration
+     - 6.0 mV worst (3.6 mV rms) after the logic's calibration at 150 C
+       and 5.7 mV worst in the slicer bench. Cooled to -40 C at fixed codes
+       with the loop resettled, 15.8 mV worst (plan: 2 mV)
+     - ``runs/offset_run/ss_hot.txt`` (12 seeds, schematic, made before the
+       DAC was widened) and the slicer bench of the CI run
+   * - slicer sensitivity
+     - 0.001 mV, since the latch resolves 1 uV in time (plan: 10 mV)
+     - CI lane's block measurements, schematic
+   * - level of the timing mask
+     - +-20.0 mV measured (noise and calibrated offset), +-22 mV planned
+       and +-29.8 mV after the move to -40 C
+     - sum of the rows above
+   * - vertical margin at 1e-12
+     - 134 mV a side (154.0 - 14.0 - 6.0), 124 mV after the move to -40 C
+     - from the rows above
+
+The timing terms are peak to peak. The noiseless eye width at the mask level
+comes from the CI lane's waveform at ss_hot, read here by ``hibex-measure
+margin`` at thresholds of +-20.0, +-22 and +-29.8 mV about the lane's own
+sampling instant (the narrower side of the two signs is kept on each side).
+The crossings move by 1.03 to 1.05 ps a mV there.
+
+.. list-table:: Timing terms at 1e-12 (1 UI = 625 ps)
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Term
+     - Plan (UI)
+     - ss_hot (UI)
+     - Source
+   * - eye width at +-22 mV, noiseless
+     - at least 0.47
+     - 0.725 (453 ps)
+     - CI lane, transistors, extracted CTLE: 233.4 ps left and 219.8 ps
+       right of the instant (0.732 UI at +-20.0 mV, 0.698 UI at +-29.8 mV,
+       0.798 UI at 0 V)
+   * - random jitter, 1.5 ps rms
+     - 0.034
+     - 0.034 (21.1 ps)
+     - assumed by the specification, not measured
+   * - sinusoidal jitter, 0.25 UIpp at 20 MHz
+     - 0.25
+     - 0.25
+     - applied. The CDR slews at most 7.8e5 UI/s against the sinusoid's
+       1.6e7 UI/s, so it follows almost none of it
+   * - 300 ppm offset and CDR hunting
+     - 0.06
+     - 0.063 (2 codes of 0.0315 UI)
+     - the frequency register takes up 300 ppm and the code hunts over at
+       most two steps (logic bench hunting case, model, made-up figures).
+       The step is the pi bench's fitted slope
+   * - interpolator INL
+     -
+     - 0.039
+     - pi bench, schematic. It enters through the quadrature and step rows
+       and is not added again
+   * - quadrature error, edge to data, both sides
+     - 0.08
+     - 0.033 (2 x 10.2 ps)
+     - pi bench's phases at ss_hot (``pi_phases.txt``), worst of 64 codes of
+       ck90 against ck0 less a quarter period
+   * - clock duty-cycle error
+     - 0.02
+     - 0.025 (15.8 ps)
+     - the same phases, worst of ck180's rising edge against ck0's plus
+       1 UI. ck0's own duty cycle reaches 0.047 UI in the clock-path sweeps
+       (``signoff/pending``), but the slicers sample on rising edges
+   * - slicer aperture window
+     - 0.03
+     - 0.03 (plan)
+     - not measured. The aperture delay (96.6 ps) is measured and placed in
+       the sampling instant of the lane and the model
+   * - quarter-turn map error
+     -
+     - up to 0.022 (14.0 ps)
+     - CI blocks run at ss_hot: the model's phases of codes 16 to 63 come
+       from the other pins. It moves only the model's instant, which lay
+       1.1 ps from the lane's at the trained code, so it is not added
+   * - jitter terms, sum
+     - 0.474
+     - 0.435 (272 ps)
+     -
+   * - **sampling margin at 1e-12, budget**
+     - at least 0
+     - **0.290 (181 ps), 0.145 UI a side**
+     - eye width less the sum, 0.297 UI at +-20.0 mV and 0.263 UI after
+       the move to -40 C
+
+The model's bathtub at ss_hot comes from ``hibex-model bathtub`` on the
+ss_hot parameter file of the CI run (``model_parameters.txt`` of the lane
+and blocks runs, which are the same file), with 2^20 bits a point, seed 1
+and the bathtub's own settings: it trains the logic, holds the trained codes
+(PI code 45, DAC 0, trims 0) and vctrl (686.4 mV), and moves every data
+sampling instant from -0.5 to +0.5 UI in steps of 1/32 UI, with 1.99 mV rms
+of noise and 1.5 ps rms of random jitter and no sinusoid or frequency
+offset. Its phase table holds the measured quadrature and duty-cycle errors
+at the trained code, and its slicers the nominal cell's offset. The run took
+25 CPU s, and ``doc/plots/bathtub.py`` draws it.
+
+.. list-table:: Against the model's bathtub
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - ss_hot
+     - Source
+   * - estimated log10 error rate at the trained instant
+     - -1367
+     - bathtub, model
+   * - eye width at an estimated 1e-12
+     - 0.750 UI (469 ps), from -0.406 to +0.344 UI
+     - bathtub, model, read to its 1/32 UI step
+   * - less the terms that the bathtub leaves out: sinusoid 0.25, hunting
+       0.063, aperture 0.03, calibrated offset 0.020 (2 x 6.0 mV at
+       1.04 ps a mV)
+     - 0.363 UI
+     - the budget rows above
+   * - **sampling margin at 1e-12 from the bathtub**
+     - **0.387 UI (242 ps)**
+     - against 0.290 UI in the budget
+   * - estimated log10 error rate of the jitter case, CDR running
+     - -535
+     - blocks, model: 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 1.99 mV rms,
+       2^20 bits
+
+The bathtub leaves 0.097 UI more than the budget, because it combines the
+noise and the random jitter as Gaussian terms at each bit's own margin where
+the budget adds them at full size, and because it sees the quadrature and
+duty-cycle errors of the trained code only, where the budget takes the worst
+of 64 codes. Both leave margin at 1e-12, and the jitter case, which runs the
+CDR with the sinusoid and the frequency offset, estimates far below it.
+These are estimates from the model and the budget. The transistor lane
+compared 128 bits with no error.
+
+.. image:: bathtub.png
+   :alt: estimated log10 error rate against the data sampling instant at ss_hot
