@@ -6,7 +6,8 @@ that takes its data over 15 m of shielded twisted pair in a vehicle harness.
 It turns the differential signal at its pads into 16-bit data and edge words
 on a 100 MHz word clock. Two CTLE stages equalise the cable, and an analog
 gain loop holds the swing at the slicer input whatever the temperature, so
-the four half-rate StrongARM slicers see the same eye from -40 to 150 C.
+the four half-rate StrongARM slicers see nearly the same swing from -40 to
+150 C.
 A 6-bit phase interpolator, steered by a bang-bang CDR in the logic, places
 the data and edge samples. The SystemVerilog logic also brings the slice up
 from reset, cancels its offsets and checks PRBS7.
@@ -23,19 +24,23 @@ Block diagram
 
 ::
 
-   pad_p/n --> rx_pad --> termination --> ctle (2 stages) --+--> vga --+--> slicer d0 (ck0)   --> deser --+
-                         (100 ohm, vcm)   cal_en isolates   |   ^      +--> slicer d1 (ck180) --> deser --+
-                                                            |   |      +--> slicer e0 (ck90)  --> deser --+--> dword[7:0]
-                                              offset_dac ---+   |      +--> slicer e1 (ck270) --> deser --+    eword[7:0]
-                                                                |      |                                       clk_div4
-                                                              vctrl <--+-- rectifier --> loop_amp (hold)
-                                                                                                          |
-   ck_i, ck_q --> clock_rx --> phase_interp (6-bit Gray) --> clock_driver --> ck0, ck90, ck180, ck270     |
-                                                                   divider (div_rst) --> clk_div4         |
-   iref ------> bias --> every analog block                                                               v
-                                                           logic: deser_8to16, sequencer, offset_cal, cdr,
-                                                           prbs_check, registers (100 MHz word_clk)
-                                                             --> pi_gray, offset_dac, trims, hold, cal_en
+                                             offset_dac
+                                                 |
+   pad_p/n --> rx_pad --> termination --> ctle --+--> vga --+--> slicer d0 (ck0)   --> deser --+
+                          100 ohm, vcm    2 stages     ^    +--> slicer d1 (ck180) --> deser --+--> dword[7:0]
+                                          cal_en       |    +--> slicer e0 (ck90)  --> deser --+    eword[7:0]
+                                                       |    +--> slicer e1 (ck270) --> deser --+    clk_div4
+                                                       |    |
+                                                       |    +--> rectifier --> loop_amp (hold) --+
+                                                       |                                         |
+                                                       +------------------ vctrl ----------------+
+
+   ck_i, ck_q --> clock_rx --> phase_interp --> clock_driver --> ck0, ck90, ck180, ck270 --> slicers, deser
+                               6-bit Gray                        divider (div_rst) --> clk_div4
+   iref --> bias --> every analog block
+
+   dword, eword, clk_div4 --> logic: deser_8to16, sequencer, offset_cal, cdr, prbs_check, registers
+                              --> pi_gray, offset_dac, trims, hold, cal_en (100 MHz word_clk)
 
 Operating conditions
 --------------------
@@ -164,9 +169,9 @@ Register map
 ------------
 
 The register bus runs on word_clk. Writes take effect on the rising edge
-where reg_write is 1, and reg_read_data gives the addressed register one
-edge later. Unlisted addresses read 0. Times are counted in words (16 UI,
-10 ns).
+where reg_write is 1, and at every rising edge reg_read_data takes the value
+that the addressed register held before it. Unlisted addresses read 0.
+Times are counted in words (16 UI, 10 ns).
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +315,7 @@ it from any state.
      - 0
      - 0
      - gain loop free for AGC_WAIT words (4 us at reset, against the loop's
-       0.8 us settling at ss_hot)
+       0.8 us settling at ss_hot on the model)
    * - 2
      - CAL
      - 1
@@ -363,9 +368,9 @@ it from any state.
 
 cal_fail is set with error codes 2 to 6. The logic bench
 (``tests/cases/logic/``, 15 cases on the link model with made-up analog
-figures) includes an offset beyond the trim range, a DAC out of range, data that
-arrives late, never arrives or stops, and a reset in operation, and every
-case passed in the CI run.
+figures) includes an offset beyond the trim range, a DAC out of range, data
+that arrives late, never arrives or stops, and a reset in operation, and
+every case passed in the CI run.
 
 The figure shows the bring-up at ss_hot on the link model, from
 ``hibex-model train --trace`` on the ss_hot parameter file of the CI run
@@ -613,6 +618,8 @@ What was not run
   transistors beyond the 128 compared bits.
 - Noise in a transient run. The model adds it from the ``.noise`` figure.
 - Wire resistance in the CTLE's extraction, which holds capacitance only.
+- The model's bathtub at tt and ff_cold, and a bathtub with the slicers'
+  mismatch offsets.
 
 Link budget at ss_hot
 ---------------------
@@ -622,8 +629,9 @@ gain loop to the eye at the slicer input, then takes off the noise, the
 offset left after calibration and every jitter term, and ends on the
 sampling margin at an error rate of 1e-12. We set it at ss_hot, where the
 eye is smallest, and compare it with the model's bathtub at the same corner.
-Each term names its run. "Plan" marks a budgeted term that no run measures.
-At 1e-12 a Gaussian term counts 7.03 sigma a side.
+Each term names its run. The plan's budget is given beside the figure, and
+"(plan)" in place of a figure marks a term that no run measures. At 1e-12 a
+Gaussian term counts 7.03 sigma a side.
 
 .. list-table:: Swing and vertical terms
    :header-rows: 1
@@ -707,12 +715,23 @@ The crossings move by 1.03 to 1.05 ps a mV there.
      - 0.25
      - applied. The CDR slews at most 7.8e5 UI/s against the sinusoid's
        1.6e7 UI/s, so it follows almost none of it
-   * - 300 ppm offset and CDR hunting
+   * - 300 ppm frequency offset
+     - 0
+     - 0
+     - taken up by the CDR's frequency register, which reaches 5.9e5 UI/s
+       against the 4.8e5 UI/s of 300 ppm (``rtl/README.md``). The logic
+       bench locks at +-300 ppm with no bit error (model, made-up figures),
+       and what is left shows as hunting
+   * - interpolator step
+     -
+     - 0.0315
+     - pi bench, schematic: the fitted slope, with 0.0512 UI as the largest
+       single step. It sets the hunting below
+   * - CDR hunting
      - 0.06
-     - 0.063 (2 codes of 0.0315 UI)
-     - the frequency register takes up 300 ppm and the code hunts over at
-       most two steps (logic bench hunting case, model, made-up figures).
-       The step is the pi bench's fitted slope
+     - 0.063 (2 steps)
+     - the code moves at most one step an update and hunts over at most two
+       (logic bench hunting case, model, made-up figures)
    * - interpolator INL
      -
      - 0.039
@@ -722,7 +741,7 @@ The crossings move by 1.03 to 1.05 ps a mV there.
      - 0.08
      - 0.033 (2 x 10.2 ps)
      - pi bench's phases at ss_hot (``pi_phases.txt``), worst of 64 codes of
-       ck90 against ck0 less a quarter period
+       ck90 against ck0 and of ck270 against ck180, less a quarter period
    * - clock duty-cycle error
      - 0.02
      - 0.025 (15.8 ps)
@@ -757,8 +776,11 @@ and the bathtub's own settings: it trains the logic, holds the trained codes
 (PI code 45, DAC 0, trims 0) and vctrl (686.4 mV), and moves every data
 sampling instant from -0.5 to +0.5 UI in steps of 1/32 UI, with 1.99 mV rms
 of noise and 1.5 ps rms of random jitter and no sinusoid or frequency
-offset. Its phase table holds the measured quadrature and duty-cycle errors
-at the trained code, and its slicers the nominal cell's offset. The run took
+offset. Its phase table holds the quadrature and duty-cycle errors that the
+blocks bench's clock sweep measured, mapped to code 45 by the quarter turn
+(-2.3 and -0.5 ps there, against -6.9 and -9.0 ps in the pi bench's own
+readings, both computed here from the CI run's phase tables), and its slicers
+hold the nominal cell's offset. The run took
 25 CPU s, and ``doc/plots/bathtub.py`` draws it.
 
 .. list-table:: Against the model's bathtub
@@ -770,7 +792,7 @@ at the trained code, and its slicers the nominal cell's offset. The run took
      - Source
    * - estimated log10 error rate at the trained instant
      - -1367
-     - bathtub, model
+     - bathtub, model, 1.99 mV rms of noise and 1.5 ps rms of random jitter
    * - eye width at an estimated 1e-12
      - 0.750 UI (469 ps), from -0.406 to +0.344 UI
      - bathtub, model, read to its 1/32 UI step
