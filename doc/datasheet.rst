@@ -644,9 +644,10 @@ Gaussian term counts 7.03 sigma a side.
      - 800 mVppd open circuit, 400 mVppd into the pair, 80 ps edges
      - bench transmitter, as the specification sets it
    * - channel loss
-     - 16.0 dB at 800 MHz and 0.30 dB at DC, so the eye at the pads is closed
+     - 16.0 dB at 800 MHz and 0.30 dB at DC, so the eye at the pads is
+       closed (-12 mV)
      - ``benches/channel.sp`` AC run (channel notes), the same at every
-       corner
+       corner, and the PRBS7 eye at the pads (CTLE notes, schematic)
    * - CTLE
      - 11.68 dB of boost (-2.97 dB at DC, +8.71 dB at 800 MHz)
      - ctle_ac, extracted CTLE, CI run
