@@ -781,8 +781,8 @@ offset. Its phase table holds the quadrature and duty-cycle errors that the
 blocks bench's clock sweep measured, mapped to code 45 by the quarter turn
 (-2.3 and -0.5 ps there, against -6.9 and -9.0 ps in the pi bench's own
 readings, both computed here from the CI run's phase tables), and its slicers
-hold the nominal cell's offset. The run took
-25 CPU s, and ``doc/plots/bathtub.py`` draws it.
+hold the nominal cell's offset. The run took 25 CPU s, and
+``doc/plots/bathtub.py`` draws it.
 
 .. list-table:: Against the model's bathtub
    :header-rows: 1
