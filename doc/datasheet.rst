@@ -511,6 +511,19 @@ schematics, and "schematic" that the bench holds no CTLE.
      - 237 / 201 / 97
      - 59 / 57 / 30
      - agc, transistors, extracted CTLE
+   * - VGA gain left beyond the settled point, below / above, worst of the
+       three temperatures (dB)
+     - at least 3 (plan)
+     - 11.8 / 6.7
+     - 14.6 / 8.9
+     - 6.7 / 3.2
+     - agc, transistors, extracted CTLE
+   * - gain-loop crossover at -40 / 27 / 150 C (MHz)
+     - 0.5 to 2 (plan)
+     - 3.56 / 2.54 / 1.16
+     - 4.27 / 3.12 / 1.57
+     - 1.67 / 1.12 / 0.52
+     - agc, transistors, extracted CTLE
    * - differential return loss at the pads, worst up to 800 MHz (dB)
      - at least 12
      - 22.9
@@ -570,7 +583,10 @@ Every figure in the table was checked against the CI run's own logs
 (``command.log`` of each bench and corner, and the sign-off's table of
 values). The slice's run ended SIGNOFF OPEN with 24 of 32 rows met, the
 eight open rows being those of the logic's flow, and the CTLE's own run
-ended SIGNOFF PASS with DRC, LVS and extraction.
+ended SIGNOFF PASS with DRC, LVS and extraction. Two planned figures are
+missed and stand on ``signoff/pending``: the gain loop crosses over above
+2 MHz at four of the nine points, and ck0's duty-cycle error exceeds its
+0.02 UI budget at ss_hot and ff_cold.
 
 The eye below is the ss_hot lane's slicer input (``lane.dat`` of the CI run)
 beside the model's (``model_eye.dat`` of the same run, noise and jitter off),
