@@ -583,10 +583,12 @@ Every figure in the table was checked against the CI run's own logs
 (``command.log`` of each bench and corner, and the sign-off's table of
 values). The slice's run ended SIGNOFF OPEN with 24 of 32 rows met, the
 eight open rows being those of the logic's flow, and the CTLE's own run
-ended SIGNOFF PASS with DRC, LVS and extraction. Two planned figures are
-missed and stand on ``signoff/pending``: the gain loop crosses over above
-2 MHz at four of the nine points, and ck0's duty-cycle error exceeds its
-0.02 UI budget at ss_hot and ff_cold.
+ended SIGNOFF PASS with DRC, LVS and extraction. The planned figures that
+are missed stand on ``signoff/pending`` with their runs. Among them are the
+gain loop's crossover above 2 MHz at four of the nine points, ck0's
+duty-cycle error at ss_hot and ff_cold, the CTLE's peaking a stage and its
+isolation with cal_en high, the slicer's trim range at ss_hot, and the
+offset left after a temperature move at fixed codes.
 
 The eye below is the ss_hot lane's slicer input (``lane.dat`` of the CI run)
 beside the model's (``model_eye.dat`` of the same run, noise and jitter off),
