@@ -92,14 +92,20 @@ def read_table(path):
     return {pin: [row[column] * 1e-12 % CLOCK_PERIOD for row in rows] for pin, column in columns.items()}
 
 
+def sweep_key(env, cells, path):
+    """Everything that the sweep simulates but the bench sources: header, the clock path's
+    cells and rx_clock."""
+    return (benchlib.header_key(env.header_text()) + benchlib.code_lines(cells.read_text())
+            + benchlib.code_lines(path.read_text()) + f"clock period {CLOCK_PERIOD!r}\n")
+
+
 def phase_table(env):
     """The sweep's figures and settled phases at the corner of env, as (value, True when
     another bench run made it). The lane, blocks and pi runs of a corner share one sweep
     (benchlib.shared_result), keyed by the header, the clock path's subcircuits and the
     bench sources."""
     cells, path = clock_path_files(env)
-    key = (benchlib.header_key(env.header_text()) + benchlib.code_lines(cells.read_text())
-           + benchlib.code_lines(path.read_text()) + f"clock period {CLOCK_PERIOD!r}\n")
+    key = sweep_key(env, cells, path)
 
     def sweep(files):
         before = benchlib.thread_cpu_seconds()

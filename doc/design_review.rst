@@ -307,3 +307,93 @@ Review of the first lane
      - Fixed points 20 mV either side of the settled vctrl and both ends of
        the range.
      - own row ``agc_restoring`` at all nine points (in place)
+
+Review of the shared bench runs
+-------------------------------
+
+The change that lets the lane, blocks, agc and pi benches share one
+interpolator sweep and one gain-loop search a corner (sign-off time notes) was
+reviewed by a reviewer who had only the specification, the plan and a
+description of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - A key that names subcircuits could miss an edit elsewhere, and a fault
+       copy would read the clean result.
+     - hides a fault
+     - The keys hold the text of the header and of every subcircuit that the
+       decks instantiate, and the decks include only that text; the bench
+       sources, the measurement tool and the ngspice version are hashed in.
+     - ``tests/test_shared_keys.py``: each cell moves exactly the keys whose
+       decks simulate it (in place); each bench prints whether it made or read
+       a shared result
+   * - RC-2
+     - A cache that outlives a run would reuse another landing's simulations.
+     - model from another run
+     - ``make check`` empties ``build/shared`` before the sign-off run; a
+       fault's copy takes the run's own.
+     - Makefile ``check`` (in place)
+   * - RC-3
+     - The first run to ask makes the result and carries its CPU; a maker
+       that is killed could leave waiters hanging or a partial result.
+     - CPU limit, schedule
+     - flock, released when a process ends, and an atomic rename of the
+       result; a failed maker leaves the next run to make it.
+     - ``benchlib.shared_result``; the lane's CPU stays on the pending list
+       (``cpu-lane``)
+   * - RC-4
+     - Search runs reused as restoring points near the root would let
+       agc_restoring flip.
+     - agc_restoring
+     - Only held PRBS7 runs within 1 mV of the settled vctrl +-20 mV or at a
+       range end stand for a restoring point (about 7 nA of 58 to 140 nA).
+     - agc bench prints the points it reuses (in place)
+   * - RC-5
+     - A root taken at a pair's midpoint could be 20 mV off.
+     - model agreement
+     - The root is interpolated in surveyed dB between the pair's runs, and
+       the search fails after five pairs.
+     - ``agc.settle_vctrl`` (in place)
+   * - RC-6
+     - The phase table is read two periods after each change, while the lane
+       holds one code for 100 ns, so a slow tail would move the model's
+       sampling instant.
+     - model agreement
+     - The same two-period reading as the blocks bench's own sweep before;
+       codes that two segments read (after 12 ns and after two periods)
+       agree within ``pi_repeat_spread_ps``.
+     - rows ``model_sampling_margin`` and ``model_eye_height``
+       (in place); a 20-period hold at a boundary has not been run
+   * - RC-7
+     - A search shared between clocked and unclocked slicer decks would mix
+       two circuits.
+     - model agreement
+     - Every search runs the one deck, slicers unclocked (gain loop notes).
+     - ``agc.search_key`` holds the slicer clocking
+   * - RC-8
+     - Lock files that mark a slot by existing, or a waiter that holds one,
+       could deadlock.
+     - CI
+     - flock slots held only while ngspice runs; the flow, the builds and
+       the plain deck benches take none.
+     - ``benchlib.simulation_slot`` (in place)
+   * - RC-9
+     - No CPU budget shows that the change reaches 45 minutes.
+     - CI time
+     - CPU of each bench from the CI run, with the critical path.
+     - sign-off time notes; ``ci-time`` on the pending list until met
+   * - RC-10
+     - The slot count must suit the faults and be the command's own option.
+     - faults
+     - ``signoff run -j``, the core count rounded up to a multiple of the
+       slice's three faults; the layout fault stays in the CTLE's
+       configuration.
+     - Makefile ``check`` (in place)

@@ -22,7 +22,7 @@ at t_s, its clock pin's rising crossing plus `aperture`. With cal_en set, v(t) i
 
 The clock pins of d0, e0, d1 and e1 cross mid-rail `phase_*[code]` after the bench clock I's rising zero crossing (30 ps, half of the source's 60 ps edge). A code change moves ck0 by the phase difference wrapped into half a period, so code 63 to 0 is one step later, and it moves the divider's edges with it: clk_div4 comes from the interpolated clock, so a turning code takes up a frequency offset without dropping or repeating bits.
 
-Each clk_div4 cycle covers four ck0 periods. Data bit 2k comes from d0 and 2k+1 from d1, edge bit 2k from e0 and 2k+1 from e1, bit 0 earliest, so edge bit k lies between data bits k and k+1. A word reaches dword and eword one clk_div4 cycle after its last sample (the deserialiser's 6.5 to 10.3 ns), and the logic's outputs after a rising edge of clk_div4 act on the next cycle's samples.
+Each clk_div4 cycle covers four ck0 periods. Data bit 2k comes from d0 and 2k+1 from d1, edge bit 2k from e0 and 2k+1 from e1, bit 0 earliest, so edge bit k lies between data bits k and k+1. A word reaches dword and eword one clk_div4 cycle after its last sample (the deserialiser presents a sample 5.6 to 10.3 ns after it is taken), and the logic's outputs after a rising edge of clk_div4 act on the next cycle's samples.
 
 ## Gain loop
 

@@ -83,7 +83,7 @@ A code written at word_clk edge n (pi_gray, offset_dac or a trim) first reaches 
 | 4 | READY | 0 | 0 | tracks | only on restart |
 | 5 | FAIL | 0 | 0 | coasts | only on restart |
 
-The first pass runs AGC, CAL and CDR. The first lock proves that data is present, so the sequencer then runs AGC, CAL and CDR once more (STATUS.pass = 1), with the gain loop settled on data, and only the second lock gives READY. ready = 1 exactly in state READY. A write of CONTROL.restart, from any state, clears the error and the CDR and returns to RESET. Every write to CONTROL also sets enable from bit 0, so a restart that should run straight on writes 0x0003, and one that should wait while registers are changed writes 0x0002 and later 0x0001. Coasting, the CDR neither takes votes nor updates its frequency, but keeps adding its stored frequency to the phase, so after the first pass the code still follows the data through the second AGC and CAL.
+The first pass runs AGC, CAL and CDR. The first lock proves that data is present, so the sequencer then runs AGC, CAL and CDR once more (STATUS.pass = 1), with the gain loop settled on data, and only the second lock gives READY. ready = 1 exactly in state READY. A write of CONTROL.restart, from any state, clears the error and the CDR and returns to RESET. Every write to CONTROL also sets enable from bit 0, so a restart that should run straight on writes 0x0003, and one that should wait while registers are changed writes 0x0002 and later 0x0001. Coasting, the CDR neither takes votes nor updates its frequency, but keeps adding its stored frequency to the phase. That frequency is not zero after the first lock even at 0 ppm: in the model's training at ss_hot (parameters of the CI run on commit 92caf0f) the code drifts by about 2.5 codes a microsecond through the second AGC and CAL, and the second pass locks one UI later (code 13, then 45). Training still ends in READY.
 
 | error_code | Name | Set when |
 |---|---|---|

@@ -4,7 +4,7 @@ The blocks bench measures, at one corner, every block figure that the link model
 
 ## Measurements
 
-The runs go on three paths side by side, each ngspice run with one thread: the clock sweep, which needs nothing else, starts before the gain-loop search; once the search has settled vctrl, the small-signal and DC runs go on one path, the slicers on another and the loop and front-end runs on the main one. The CPU of each part is read from its own runs (`benchlib.run_process`), so the parts that the bench prints do not mix the paths.
+The runs go on three paths side by side, each ngspice run with one thread: the code sweep of the pi bench, which needs nothing else, starts before the gain-loop search (or is read where another run of the corner has made it); once the search has settled vctrl, the small-signal and DC runs go on one path, the slicers on another and the loop and front-end runs on the main one. The CPU of each part is read from its own runs (`benchlib.run_process`), so the parts that the bench prints do not mix the paths.
 
 | Entries | Deck | How |
 |---|---|---|
@@ -22,11 +22,11 @@ The runs go on three paths side by side, each ngspice run with one thread: the c
 | `slicer_offset`, `trim_offset` | `blocks_slicer_N` | bisection of each trim value's threshold, one slicer a value, inside one ngspice run per group of four slicers (below) |
 | `aperture` | `blocks_slicer_7` | the same bisection on a slicer whose input ramps through zero at 0.25 mV/ps near the clock edge, so the threshold reads the effective sampling instant off the ramp |
 | `sensitivity` | `blocks_sensitivity_N` | clock to q for 1 uV, 100 uV, 1 mV and 10 mV either side of the threshold, q set the other way in the cycle before; the smallest input that reaches q within half a clock period |
-| `phase_d0`, `phase_e0`, `phase_d1`, `phase_e1` | `blocks_clock` | rising mid-rail crossing of ck0, ck90, ck180 and ck270 at their slicer pins after the bench clock I's rising zero crossing, through rx_clock with every load (slicers, divider, deserialisers, logic inputs), codes 0 to 17 and then 0 and 1 again, two clock periods each from 12 ns, trtol 20, in a thread of its own beside the other measurements |
+| `phase_d0`, `phase_e0`, `phase_d1`, `phase_e1` | `pi_segment0` to `2` | settled rising mid-rail crossing of ck0, ck90, ck180 and ck270 at their slicer pins after the bench clock I's rising zero crossing, for every code, from the pi bench's sweep (pi bench notes), which the lane, blocks and pi runs of a corner share |
 
 The slicer decks drive each slicer through 300 ohm and 5 fF a side from the slicer-input common mode at the settled vctrl, interpolated between the search's two held runs around the root (without a search, the front run's; at ff_cold the two lay 0.1 mV apart), and clock it through 50 ohm and 15 fF with 60 ps edges. The nominal slicers are one cell with equal loads, so the four entries of `slicer_offset` are one figure.
 
-Sixteen codes move every interpolator output by a quarter period, so ck90 at code c stands for ck0 at code c + 16, ck180 for ck0 at code c + 32, and so on round the four clocks. The sweep therefore holds codes 0 to 15 and two more, and the bench prints how far ck0 at codes 16 and 17 lies from ck90 at codes 0 and 1 (and likewise for the other clocks) as `pi_symmetry_ps`. Each code's phase is one edge expected between 1.1 and 2.1 periods after the change, since the edges of the first period can still carry the last code through the clock driver. The window that reads it is one period long and centred on the edge that the nearest code read so far predicts (its phase plus 1/64 of a period a code), so the edge lies about half a period from either end and the edges of the codes before and after stay outside. A fixed window from 1.1 to 2.1 periods failed at ss_hot, where a one-code step carried an edge across its boundary (below). The first code, set since the start, is predicted from both edges of its dwell. A reading more than a quarter period from its prediction stops the bench. Codes 0 and 1 are read again at the end of the sweep, because the clock driver's bias is still settling at the start, and the bench prints how far they moved as `pi_start_drift_ps`. The sweep does not show whether a code has settled within two periods (DR-20), which is the pi bench's to judge.
+Until commit b23508b the bench swept codes 0 to 17 itself (`blocks_clock`, two clock periods a code from 12 ns, codes 0 and 1 read again at the end) and built codes 16 to 63 from the other three clocks, since sixteen codes move every interpolator output by a quarter period. That map lay 7 to 12 ps from the pi bench's own readings of those codes. The bench now takes every code's phase from the pi bench's sweep and prints how far a quarter turn of codes lies from the next clock (`pi_symmetry_ps`, the largest over every code) and how far the codes that two segments both read agree (`pi_repeat_spread_ps`). The figures and the CPU tables below come from the runs before that change, with their own sweep.
 
 ## Figures
 

@@ -99,7 +99,7 @@ With the search's root narrowing added after this comparison, a whole agc run co
 
 The search now starts from a survey of the front end, one ngspice session of about 15 CPU seconds. An operating point with the pattern source at rest gives ref, as before. Two DC sweeps of the forced vctrl from 0.3 V to vdd, with the pattern source held at its high and at its low level (+-0.4 V behind 2 x 50 ohm, through the channel), give the large-signal gain from the pattern source to the slicer input and the loop amplifier's current with a DC input. The current crosses zero at a lower vctrl with a DC input than with data (680 against 744 mV at tt, 27 C), and the first pair of held runs is centred 3.5 dB of surveyed gain above that crossing, an offset taken at tt, 27 C. Over 230 mV around the root at tt the held runs' eye amplitude follows the surveyed gain within 0.55 dB.
 
-Held runs then go in pairs, 20 mV either side of a centre. Each held run is an ngspice run of its own, two side by side, so a pair takes the wall time of one run; one session for the pair (a control-block loop with `alter`) saved about 11 CPU seconds of parsing a run but doubled the wall time of the search, which every gain-loop, blocks and lane run waits on. In the agc run's own search the first pair comes with both ends of the loop amplifier's range, which are known from its two operating points beforehand. The zero of the loop current between the two runs of a bracketing pair is interpolated against the surveyed gain in dB, and the swing, rect and ref at the root with the same fraction. A straight secant in vctrl across the 40 mV pair put the root at 745.7 mV at tt, where the old search's narrow pair gave 744.2 mV. When the root lies within 1 mV of the pair's centre, the pair serves as the restoring points of agc_restoring, and otherwise one more pair is run around the root. A pair on one side of the root places the next one from the secant of rect - ref against the surveyed gain, since the loop current saturates away from the root. Where the runs bracket the root but lie more than 40 mV apart, the next pair is centred where the line through the two runs nearest the root on one side crosses zero, on the side whose nearest run carries the smaller current; the straight line across the whole bracket, used before, lands near the bracket's unsaturated end, and with the CTLE fault at ff_cold (a bracket from 1332 to 1702 mV) the pairs crept towards the root by 30 mV a pair and the bench stopped after three. Without a pair of runs at most 40 mV apart around the root after five pairs, the bench fails. With the fault the blocks run at ff_cold now settles after four pairs (vctrl 1459 mV; `signoff sim` at ff_cold on a patched copy, schematic) and gives jtol_log10_ber -0.89. The typical reference search and the lane's and blocks bench's calls run pairs only until one brackets the root. At tt and 27 C the agc run takes its own search as the reference, because its header differs from the typical one only in how it writes its numbers (`.temp 27.0`).
+Held runs then go in pairs, 20 mV either side of a centre. Each held run is an ngspice run of its own, two side by side, so a pair takes the wall time of one run; one session for the pair (a control-block loop with `alter`) saved about 11 CPU seconds of parsing a run but doubled the wall time of the search, which every gain-loop, blocks and lane run waits on. The zero of the loop current between the two runs of a bracketing pair is interpolated against the surveyed gain in dB, and the swing, rect and ref at the root with the same fraction. A straight secant in vctrl across the 40 mV pair put the root at 745.7 mV at tt, where the old search's narrow pair gave 744.2 mV. The agc run then runs the points of agc_restoring that the search lacks, both ends of the loop amplifier's range and 20 mV either side of the root, all four side by side. A search run within 1 mV of such a point stands for it. A pair on one side of the root places the next one from the secant of rect - ref against the surveyed gain, since the loop current saturates away from the root. Where the runs bracket the root but lie more than 40 mV apart, the next pair is centred where the line through the two runs nearest the root on one side crosses zero, on the side whose nearest run carries the smaller current; the straight line across the whole bracket, used before, lands near the bracket's unsaturated end, and with the CTLE fault at ff_cold (a bracket from 1332 to 1702 mV) the pairs crept towards the root by 30 mV a pair and the bench stopped after three. Without a pair of runs at most 40 mV apart around the root after five pairs, the bench fails. With the fault the blocks run at ff_cold now settles after four pairs (vctrl 1459 mV; `signoff sim` at ff_cold on a patched copy, schematic) and gives jtol_log10_ber -0.89. At tt and 27 C the agc run takes its own search as the reference, because its header differs from the typical one only in how it writes its numbers (`.temp 27.0`).
 
 The table compares the search of commit 442c101 (before) with this one (after), each a `signoff sim` run of the agc bench from this branch's netlist. The ff_cold before column is the table row of commit 442c101, which was not run again on this branch. Its netlist differs only in the offset DAC's unit devices, which are off at code 0, and at tt and ss_hot the before runs repeat that table's figures.
 
@@ -122,7 +122,7 @@ The seed's offset is not the same at every corner. At ss_hot and 150 C the first
 
 ### Shared searches
 
-Eight of the nine agc points ran the same typical reference search. It is now made once and kept under build/shared, keyed by a digest of the reference header and the netlist (comment lines left out), every file in benches/, the measurement tool and the ngspice version, so any change to what made it starts it afresh. A run that needs the search while another run is making it waits on the search's lock and then reads its result, and if the other run fails, the next one makes it itself (`benchlib.shared_result`). Each point starts its reference search in a thread of its own beside its own search, so a point that waits for another's making of it does so while its own runs go on, and holds no slot of the sign-off run idle at its end. The lane and blocks runs of a corner share their search and block measurements the same way (blocks bench notes, CPU). The agc run at tt and 150 C read its reference from an earlier run's search, and its figures are those of the CI run on commit 1a65f48 (restoring current 57.8 nA, reference 744.4 mV and 449.4 mVppd). In that CI run the reference search took about 137 CPU seconds a point (survey 12.7 s, the pair 61.1 and 62.6 s, at tt and 150 C).
+Eight of the nine agc points ran the same typical reference search. It is now made once and kept under build/shared, keyed by a digest of the reference header and the netlist (comment lines left out), every file in benches/, the measurement tool and the ngspice version, so any change to what made it starts it afresh. A run that needs the search while another run is making it waits on the search's lock and then reads its result, and if the other run fails, the next one makes it itself (`benchlib.shared_result`). Each point starts its reference search in a thread of its own beside its own search, so a point that waits for another's making of it does so while its own runs go on, and holds no slot of the sign-off run idle at its end. The lane and blocks runs of a corner share their search and block measurements the same way (blocks bench notes, CPU). The search itself is now shared as well (`agc.shared_search`), keyed by the header and the front end's own subcircuits, so the lane and blocks runs of a corner, the agc point at the corner's own temperature and the typical reference make one search between them (sign-off time notes). Until then the agc run's own search also ran the range ends with its first pair and re-centred a pair on the root, and took its settled vctrl from that pair. The table above is of that search. The agc run at tt and 150 C read its reference from an earlier run's search, and its figures are those of the CI run on commit 1a65f48 (restoring current 57.8 nA, reference 744.4 mV and 449.4 mVppd). In that CI run the reference search took about 137 CPU seconds a point (survey 12.7 s, the pair 61.1 and 62.6 s, at tt and 150 C).
 
 ## Kit multiplier ignored
 

@@ -98,6 +98,8 @@ In the first runs above a segment's ngspice run took 400 to 415 CPU s at tt, 351
 
 Fewer segments would save the expansion and the 12 ns settle of each one dropped (about 200 CPU s a segment) and lengthen the wall time; four would do the opposite.
 
+The sweep is now made once a corner and shared (`pi.phase_table`, sign-off time notes). Its decks include only the clock path's cells, cut from the run's netlist, and rx_clock, cut from `analog/rx_slice.sp`, and its key holds those with the header and the bench sources. The lane and blocks runs take the model's phase table from it, so whichever of the lane, blocks and pi runs of a corner asks first makes it. A pi run that reads it costs no CPU and prints the same figures: at tt 0.02756 UI, 0.031419 UI a code, 0.04605 UI and 0 lost cycles, made in 1225 CPU s and read in 2 s of wall time (`signoff sim` at tt on commit b23508b).
+
 ## Planted fault
 
 `tests/faults/pi_weights.patch` swaps the Gray inputs of the interpolator's code buffers for bits 1 and 2, in the generator and in the netlist that it writes, so the `[[fault]]` remakes `build/generated/phase_interp.sp` (`make generated`) and the copy's rebuilt check still holds. Codes 0 to 7 then set the weights of codes 0 1 6 7 4 5 2 3, and every group of eight alike. The faulted bench at ss_hot (a scratch copy of the tree on commit eaf8c23 with the patch applied, `signoff sim signoff/hibex.toml pi --corner ss_hot`, 828 CPU s on a quieter machine) gave `inl_ui` 0.179 against 0.083, so the INL row fails as it must. `max_step_ui` read 0.358, while the step (0.03097) and the divider (0 cycles) rows held.
