@@ -77,6 +77,8 @@ In the .ci/run on commit e4d34ca, with the three attempts in, a lane run cost 14
 
 In the .ci/run on commit 92caf0f the lanes simulate the drawn CTLE's extraction and make the search and block measurements for the blocks runs as well, informative parts included (blocks bench notes, CPU). They cost 1801, 1672 and 2137 CPU s at tt, ss_hot and ff_cold: 856, 809 and 1095 s for the search and measurements and 945, 862 and 1042 s for the transistor run. Against 1a65f48 that is 310, 373 and 416 s more, while the blocks runs fell from 735, 659 and 891 s to under 5 s. The machine ran at a load of 12 to 16 for the first half hour, which inflates every CPU figure. The lane stays over the limit at every corner.
 
+The lane now also makes the corner's interpolator sweep of all 64 codes, which the blocks and pi runs read, in place of its own 18-code sweep (sign-off time notes), and the corner's gain-loop search, which the agc point at the corner's temperature reads. `signoff sim` at tt on commit b23508b, with two other simulations on the machine: 2670 CPU s, 1656 s for the search, the sweep (1187 s) and the block measurements and 1010 s for the transistor run, and 27 minutes of wall time. The figures are those of the CI run on 92caf0f but for the model's agreement: PI code 20, 0 errors in 128 bits and 0 edge errors, eye heights 383.4, 374.6 and 389.2 mV, model errors 2.2 % on eye height and 5.5 % on sampling margin (1.3 and 3.4 % in that CI run, with the quarter-turn phase table), release step +0.17 mV, drift -1.30 mV.
+
 ## Time step
 
 With a 5 ps step limit the transistor slice took about 9 CPU seconds per simulated nanosecond. We use a 20 ps limit with gear integration and the KLU solver. Against 5 ps at tt, the eye height of the PRBS7 period at the slicer input moved by 2.5 mV, the eye centre by 1 ps and the ck0 phase by at most 3 ps over four codes.
