@@ -73,8 +73,9 @@ check: test generated layout
 	echo "== signoff run signoff/ctle.toml"; cat build/signoff_ctle.log; \
 	[ $$status -eq 0 ] || exit $$status; exit $$ctle_status
 
-plots: layout
+plots: layout logic-flow
 	$(KLAYOUT_PYTHON) doc/plots/ctle_layout.py
+	$(KLAYOUT_PYTHON) doc/plots/logic_layout.py
 	$(PYTHON) doc/plots/channel_loss.py
 
 clean:
@@ -83,7 +84,7 @@ clean:
 # LOGIC
 LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
 
-.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing
+.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing logic-flow
 
 logic-reset:
 	mkdir -p build/logic
@@ -123,6 +124,10 @@ logic-timing:
 	yosys -q -l build/logic/map_ss.log tests/logic/map_ss.ys
 	openroad -no_splash -exit tests/logic/timing_estimate.tcl | tee build/logic/timing_estimate.log
 	grep -q '^worst slack max' build/logic/timing_estimate.log
+
+# The kit's stock OpenROAD flow on sky130hd, routed and reported at both corners
+logic-flow:
+	flow/run.sh build/flow
 
 # MODEL
 .PHONY: model model-test

@@ -41,4 +41,4 @@ if __name__ == "__main__":
     if sys.argv[1:] and sys.argv[1] in YIELDING:
         os.nice(10)
     sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane, "logic": run_logic,
-                              "pi": run_pi}))
+                              "pi": run_pi, "logic_flow": lambda env: __import__("logic_flow").run(env)}))

@@ -1,0 +1,33 @@
+export DESIGN_NAME     = hibex_logic
+export DESIGN_NICKNAME = hibex_logic
+export PLATFORM        = sky130hd
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+# SYNTHESIS
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, \
+    deser_8to16.sv sequencer.sv offset_cal.sv cdr.sv prbs_check.sv registers.sv hibex_logic.sv)
+export SDC_FILE = $(FLOW_DIR)/hibex_logic.sdc
+
+# The kit's full-adder cells make a ripple carry that misses 10 ns at the slow
+# corner in the clock recovery's phase adders, so ABC maps the adders.
+export ADDER_MAP_FILE :=
+
+# CORNERS
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/word_clock_root.tcl
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+
+# FINAL REPORT
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
+
+export NUM_CORES ?= 2

@@ -1,0 +1,9 @@
+#!/bin/sh
+# Usage: flow/run.sh [WORK_FOLDER]
+set -eu
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
+
+# The flow's lvs target fails as installed, so the run ends with the final report.
+cd "$work"
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish
