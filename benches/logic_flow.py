@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import time
 
@@ -98,6 +99,9 @@ def route_violations(work):
 
 
 def run(env):
+    # The lanes set a sign-off run's wall time, so the flow's two threads yield to them.
+    os.nice(10)
+
     work = env.folder / "flow"
     start = time.monotonic()
     returncode, stdout, stderr, spent = run_process(["sh", str(FLOW_SCRIPT), str(work)], cwd=benchlib.ROOT)

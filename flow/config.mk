@@ -23,9 +23,11 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
-export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/word_clock_root.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
+
+# CLOCK TREE
+export PRE_CTS_TCL = $(FLOW_DIR)/word_clock_root.tcl
 
 # FINAL REPORT
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl

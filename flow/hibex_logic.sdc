@@ -6,8 +6,8 @@ create_clock -name clk_div4 -period 5.0 [get_ports clk_div4]
 set capture_period [get_property [get_clocks clk_div4] period]
 
 # The word clock starts at the toggle register, by the name that the flow's
-# synthesis gives it. At floorplan it moves to the clock buffer that
-# flow/word_clock_root.tcl puts after that register.
+# synthesis gives it. Ahead of the clock tree it moves to the clock buffer
+# that flow/word_clock_root.tcl puts after that register.
 create_generated_clock -name word_clk -source [get_ports clk_div4] -divide_by 2 \
     [get_pins {deser.word_clk$_DFF_PN0_/Q}]
 
