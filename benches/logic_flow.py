@@ -9,8 +9,8 @@ from benchlib import BenchError, inform, print_figure, run_process
 FLOW_SCRIPT = benchlib.ROOT / "flow" / "run.sh"
 DESIGN = ("sky130hd", "hibex_logic", "base")
 
-CORNER_LINE = re.compile(r"^hibex_logic corner (\w+)$")
-SLACK_LINE = re.compile(r"^worst slack (max|min) ([-+0-9.eE]+)$")
+TABLE_LINE = re.compile(r"^hibex_logic (\w+) (setup|hold)$")
+GROUP_LINE = re.compile(r"^(\S.*?)\s+([-+]?[0-9]+\.[0-9]+)$")
 CLOCK_LINE = re.compile(r"^(\w+)\s+([0-9.]+)\s+[0-9.]+\s+[0-9.]+(?:\s+\(generated\))?\s*$")
 DERATE_LINE = re.compile(r"^set_timing_derate\s+(.*?)\s+([0-9.]+)\s*$")
 
@@ -22,23 +22,33 @@ def _read(path, what):
 
 
 def corner_slacks(text, corners):
-    """Worst setup and hold slack that the final report's STA printed for each corner."""
-    slacks = {}
-    corner = None
+    """Worst setup and hold slack of each corner, the least of the path groups' worst
+    slacks that the final report's STA printed for that corner."""
+    groups = {}
+    table = None
     for line in text.splitlines():
         line = line.strip()
-        match = CORNER_LINE.match(line)
+        match = TABLE_LINE.match(line)
         if match:
-            corner = match.group(1)
+            table = (match.group(1), match.group(2))
+            groups[table] = []
             continue
-        match = SLACK_LINE.match(line)
-        if match and corner is not None:
-            kind = "setup" if match.group(1) == "max" else "hold"
-            slacks[(corner, kind)] = float(match.group(2))
+        if table is None or line.startswith("Group") or line.startswith("---"):
+            continue
+        if not line:
+            if groups[table]:
+                table = None
+            continue
+        match = GROUP_LINE.match(line)
+        if not match:
+            raise BenchError(f"unparsed line in the {table[0]} {table[1]} slacks: {line}")
+        groups[table].append(float(match.group(2)))
+    slacks = {}
     for corner in corners:
         for kind in ("setup", "hold"):
-            if (corner, kind) not in slacks:
+            if not groups.get((corner, kind)):
                 raise BenchError(f"the final report gives no {kind} slack at the {corner} corner")
+            slacks[(corner, kind)] = min(groups[(corner, kind)])
     return slacks
 
 
@@ -85,7 +95,7 @@ def derate_percent(text):
                 raise BenchError(f"the final SDC sets no {side[1:]} {kind[1:]} derate")
             value = found[(side, kind)]
             percents.append(100 * (1 - value) if side == "-early" else 100 * (value - 1))
-    return min(percents)
+    return round(min(percents), 4)
 
 
 def route_violations(work):

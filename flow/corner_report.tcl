@@ -1,10 +1,11 @@
 # CORNER SLACKS
-# report_worst_slack takes the worst of every corner loaded, so each corner's
-# worst path of every group is printed on its own.
+# report_worst_slack takes the worst of every corner loaded, so the worst path
+# of each group is printed for each corner on its own.
 foreach corner $::env(CORNERS) {
-    puts "hibex_logic corner $corner"
-    report_checks -path_delay max -scenes $corner -format slack_only
-    report_checks -path_delay min -scenes $corner -format slack_only
+    puts "hibex_logic $corner setup"
+    report_checks -path_delay max -scenes $corner -format slack_only -digits 3
+    puts "hibex_logic $corner hold"
+    report_checks -path_delay min -scenes $corner -format slack_only -digits 3
 }
 
 # CLOCKS

@@ -1,0 +1,56 @@
+# Logic flow notes
+
+## Design
+
+The logic goes through the stock OpenROAD flow on sky130hd, from `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and works under `build/flow` (`make logic-flow`) or under a folder given as its argument (the logic_flow bench uses its own run folder). The run ends with the flow's `finish` target: final report, merged GDS and final netlist. The flow's `make lvs` fails as installed, so the script does not call it.
+
+The flow's own synthesis reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang), so no converted netlist is kept. ABC maps the adders itself (ADDER_MAP_FILE empty), as the flow's own gcd design does, because the kit's full-adder cells made a ripple carry in the CDR's phase adders that missed the word clock at the slow corner (see Design failures). The clock period that the flow's synthesis reads from the SDC (5.0, as ABC's delay target) is written there as a number for that reason.
+
+Timing is done at two corners in every step, CORNERS = slow fast, with the kit's ss 100 °C 1.60 V and ff -40 °C 1.95 V Liberty from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`. The kit has no digital Liberty at 150 °C, and ss 100 °C 1.60 V is slower than ss 150 °C at 1.71 V, so the slow corner covers the slice's hot corner. The flow repairs hold to a 0.1 ns margin (HOLD_SLACK_MARGIN) at both corners.
+
+| Setting | Value |
+|---|---|
+| Core utilisation | 40% |
+| Placement density | 0.55 |
+| Threads (NUM_CORES) | 2 |
+| Hold repair margin | 0.1 ns |
+| Pre-CTS hook | `flow/word_clock_root.tcl` |
+| Final report hook | `flow/corner_report.tcl` |
+
+### Constraints
+
+`flow/hibex_logic.sdc` holds the logic's constraints.
+
+| Item | Constraint |
+|---|---|
+| clk_div4 | 5 ns (200 MHz) at its port |
+| word_clk | generated, clk_div4 divided by 2 (100 MHz) |
+| Uncertainty | 0.10 ns setup, 0.05 ns hold |
+| Derate | 0.95 early and 1.05 late, on cells and nets |
+| dword, eword | input delay 2.85 ns max, 2.72 ns min, on clk_div4 |
+| reg_write, reg_address, reg_write_data | input delay 3.0 ns max, 0.5 ns min, on word_clk |
+| reg_read_data | output delay 3.0 ns max, 0 min, on word_clk |
+| pi_gray, offset_dac, trims, hold, cal_en, status | output delay 2.0 ns max, 0 min, on word_clk |
+| rst_n | no removal check; recovery within one clk_div4 period of route |
+| Inputs | 0.2 ns transition |
+| Outputs | 10 fF load |
+
+The deserialiser retimes its words on the falling edge of clk_div4. In the scratch deserialiser figures of the deserialiser notes (schematic), a word changes 2.15 ns ahead of the next clk_div4 rising edge at ss_hot and 2.28 ns ahead at ff_cold, so it changes 2.85 ns and 2.72 ns after the edge that the logic takes as its reference. These are the input delays on dword and eword. They predate the divider's reset synchroniser, which does not touch the retiming register.
+
+The holding registers (next_data, next_edges) load only on the clk_div4 edge where word_clk falls, and word_clk takes them one clk_div4 period later. Their hold check against word_clk is therefore moved back one clk_div4 period by a multicycle of 1 for hold. Setup keeps its default, 5 ns from the loading edge, which is the half period the CDR's vote count has by design.
+
+The register bus and the analog controls run on word_clk. Their delays are a judgement: 30% of the period each way for the bus, whose master is outside the slice, and 20% for the controls, whose loads are the analog blocks' inputs with a short route. The word_clk output port has no output delay.
+
+### Word clock root
+
+word_clk is the output of the toggle register in deser_8to16, which also drives the select of the capture registers (clock used as data). Before the clock tree is built, `flow/word_clock_root.tcl` puts two plain buffers beside that register: one drives every register clock pin, the other the rest of the net. The generated clock moves to the first buffer's output, so the selects are timed as clk_div4 data from the toggle register and the tree builder sees only register sinks.
+
+## Results
+
+## Design failures
+
+- **Ripple carry in the phase adders.** With the flow's default adder mapping, the CDR's 12-bit phase add became a chain of sky130_fd_sc_hd__fa cells, 0.76 ns a bit at the slow corner. After the clock tree the data path from phase_zero[0] to phase_zero[17] took 10.85 ns against the 10 ns word clock, and the worst setup slack was -1.31 ns (first run, slow corner). ABC now maps the adders (ADDER_MAP_FILE empty), and the path closes.
+- **Word clock selects balanced as clock sinks.** With word_clk defined on the toggle register's output, the tree builder took the 65 gate inputs on that net that are not register clocks for a separate clock tree and delayed it by eight buffers (2.0 ns) to match the register tree. The select path into the capture registers then missed setup by 0.23 ns at the slow corner. A set_sense stop on those gate inputs did not survive the flow, because the placement step removes and adds buffers and later steps read the floorplan's SDC with the old pin names (OpenROAD crashed in set_sense on the missing pin). The buffers of the word clock root (above) replaced it.
+- **Clock buffer taken as a built tree.** The first root buffer was a sky130_fd_sc_hd__clkbuf_4, which the tree builder took as a tree already built (CTS-0105), so the 740 word_clk registers hung on it and the worst hold slack was -7.5 ns. The root is now a plain buf_4.
+- **Toggle register overloaded.** With one root buffer, the toggle register still drove the selects, the output port's buffer and the root, 3.65 ns from clock to output, and word_clk's latency reached 5.9 ns. The second buffer now takes the other loads.
+- **Dont-touch root blocked placement.** A root buffer put in at floorplan and marked dont_touch stopped the timing-driven placement, which could not buffer the net in front of it (RSZ-3006). The buffers are now put in just before the clock tree and are not marked.
