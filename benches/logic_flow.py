@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import shutil
 import time
 
 import benchlib
@@ -112,7 +113,9 @@ def run(env):
     # The lanes set a sign-off run's wall time, so the flow's two threads yield to them.
     os.nice(10)
 
+    # The flow's make skips every step whose results exist, so each run starts empty.
     work = env.folder / "flow"
+    shutil.rmtree(work, ignore_errors=True)
     start = time.monotonic()
     returncode, stdout, stderr, spent = run_process(["sh", str(FLOW_SCRIPT), str(work)], cwd=benchlib.ROOT)
     (env.folder / "flow.log").write_text(stdout + stderr)

@@ -36,4 +36,5 @@ export PRE_CTS_TCL = $(FLOW_DIR)/word_clock_root.tcl
 # FINAL REPORT
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
 
-export NUM_CORES ?= 2
+# THREADS
+export NUM_CORES = 2

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Usage: flow/run.sh [WORK_FOLDER]
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)

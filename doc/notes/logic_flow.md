@@ -47,6 +47,14 @@ word_clk is the output of the toggle register in deser_8to16, which also drives 
 
 ## Results
 
+The figures below come from one run of the logic_flow bench, `signoff sim signoff/hibex.toml logic_flow --out build/sim/logic_flow`, on the routed layout with the flow's own extraction (OpenRCX, `6_final.spef`). The slacks are the worst of every path group that the final report's STA printed for each corner (`flow/corner_report.tcl`, in `6_report.log`), with the derate applied.
+
+RESULTS_TABLE
+
+The routed block is 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54441 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, besides 1600 tap cells and 11231 fill cells (final report and `6_report.json`). The layout is drawn in `doc/logic_layout.png` (`doc/plots/logic_layout.py`, routing metal only).
+
+COST_PARAGRAPH
+
 ## Design failures
 
 - **Ripple carry in the phase adders.** With the flow's default adder mapping, the CDR's 12-bit phase add became a chain of sky130_fd_sc_hd__fa cells, 0.76 ns a bit at the slow corner. After the clock tree the data path from phase_zero[0] to phase_zero[17] took 10.85 ns against the 10 ns word clock, and the worst setup slack was -1.31 ns (first run, slow corner). ABC now maps the adders (ADDER_MAP_FILE empty), and the path closes.
