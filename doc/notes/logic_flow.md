@@ -47,13 +47,31 @@ word_clk is the output of the toggle register in deser_8to16, which also drives 
 
 ## Results
 
-The figures below come from one run of the logic_flow bench, `signoff sim signoff/hibex.toml logic_flow --out build/sim/logic_flow`, on the routed layout with the flow's own extraction (OpenRCX, `6_final.spef`). The slacks are the worst of every path group that the final report's STA printed for each corner (`flow/corner_report.tcl`, in `6_report.log`), with the derate applied.
+The figures below come from one run of the logic_flow bench, `signoff sim signoff/hibex.toml logic_flow --out build/sim/logic_flow` on commit 76a6e37, on the routed layout with the flow's own extraction (OpenRCX, `6_final.spef`). The slacks are the worst of every path group that the final report's STA printed for each corner (`flow/corner_report.tcl`, in `6_report.log`), with the derate applied.
 
-RESULTS_TABLE
+| Figure | Limit | Result |
+|---|---|---|
+| worst setup slack, slow corner (ns) | at least 0 | 0.481 |
+| worst hold slack, slow corner (ns) | at least 0 | 0.327 |
+| worst setup slack, fast corner (ns) | at least 0 | 1.87 |
+| worst hold slack, fast corner (ns) | at least 0 | 0.118 |
+| derate, early and late, cells and nets (%) | at least 5 | 5 |
+| word clock (MHz) | at least 100 | 100 |
+| capture clock (MHz) | at least 200 | 200 |
+| detailed-route violations | 0 | 0 |
 
-The routed block is 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54441 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, besides 1600 tap cells and 11231 fill cells (final report and `6_report.json`). The layout is drawn in `doc/logic_layout.png` (`doc/plots/logic_layout.py`, routing metal only).
+The worst setup path at the slow corner is in word_clk, and the worst hold path at the fast corner ends on a capture register's reset (removal against clk_div4). The derate and the clocks are read from the flow's final SDC and its clock table, and the violations from the detailed router's metrics after the last antenna repair (one diode), which left no antenna violation. An earlier run of the same flow without the setup repair margin, `flow/run.sh` into `build/flow`, gave 0.410, 0.315, 1.869 and 0.118 ns and no violation.
 
-COST_PARAGRAPH
+The routed block is 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54444 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, with 1600 tap cells and 11232 fill cells besides (final report and `6_report.json` of the same run). The layout is drawn in `doc/logic_layout.png` (`doc/plots/logic_layout.py`, routing metal only).
+
+The run cost 3736 CPU s and 2227 s of wall time on two threads, while other simulations shared the machine. The detailed route took 2875 CPU s (1556 s of wall time) and the global route with its repair 535 CPU s (374 s), and every step before them about 4 minutes of wall time together. The flow's pin access runs three times, for the global route, for the detailed route and again after the antenna diode, at 440 to 480 CPU s each. That is more than twice the 25 CPU minutes that one bench run may take, so the cost stands on the pending list. The bench is given 60 minutes.
+
+## Notes on the flow
+
+- The SDC is read once by the flow, at synthesis, and every step after that reads the SDC that the step before it wrote, with pins by their names at that time. A constraint on a gate that placement removes is lost or, as with set_sense, crashes the next step.
+- report_worst_slack takes the worst of both corners in one session, so the final report hook prints each corner's path groups with report_checks -scenes. OpenSTA's set_scene fails in this build (invalid command set_scene_cmd).
+- With both corners in one session, the generated clock's latency mixes them. In the first run, after the clock tree, a session with one corner loaded at a time moved the worst slacks by 70 ps at most, so the bench reads the flow's own two-corner figures.
+- Everything before routing is quick: synthesis takes about 30 s, placement under 2 minutes and the clock tree under a minute.
 
 ## Design failures
 
