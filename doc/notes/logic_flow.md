@@ -2,11 +2,11 @@
 
 ## Design
 
-The logic goes through the stock OpenROAD flow on sky130hd, from `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and works under `build/flow` (`make logic-flow`) or under a folder given as its argument (the logic_flow bench uses its own run folder). The run ends with the flow's `finish` target: final report, merged GDS and final netlist. The flow's `make lvs` fails as installed, so the script does not call it.
+The logic goes through the stock OpenROAD flow on sky130hd, from `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and works under `build/flow` (`make logic-flow`) or under a folder given as its argument (the logic_flow bench uses its own run folder). The run ends with the flow's `finish` target: final report, merged GDS and final netlist. The flow's `make lvs` fails as installed, so the script does not call it. The flow is the ORFS installation that `$FLOW_HOME` names, with OpenROAD and Yosys from the machine; `make setup` does not install it.
 
 The flow's own synthesis reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang), so no converted netlist is kept. ABC maps the adders itself (ADDER_MAP_FILE empty), as the flow's own gcd design does, because the kit's full-adder cells made a ripple carry in the CDR's phase adders that missed the word clock at the slow corner (see Design failures). The clock period that the flow's synthesis reads from the SDC (5.0, as ABC's delay target) is written there as a number for that reason.
 
-Timing is done at two corners in every step, CORNERS = slow fast, with the kit's ss 100 °C 1.60 V and ff -40 °C 1.95 V Liberty from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`. The kit has no digital Liberty at 150 °C, and ss 100 °C 1.60 V is slower than ss 150 °C at 1.71 V, so the slow corner covers the slice's hot corner. The flow repairs hold to a 0.1 ns margin (HOLD_SLACK_MARGIN) at both corners.
+Timing is done at two corners in every step, CORNERS = slow fast, with the kit's ss 100 °C 1.60 V and ff -40 °C 1.95 V Liberty from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`. The kit has no digital Liberty at 150 °C, and ss 100 °C 1.60 V is slower than ss 150 °C at 1.71 V, so the slow corner covers the slice's hot corner. The flow repairs hold to a 0.1 ns margin (HOLD_SLACK_MARGIN) at both corners, and setup to 0.05 ns, because its last repair works on global routes and the final report on the extracted detailed routes.
 
 | Setting | Value |
 |---|---|
@@ -14,6 +14,7 @@ Timing is done at two corners in every step, CORNERS = slow fast, with the kit's
 | Placement density | 0.55 |
 | Threads (NUM_CORES) | 2 |
 | Hold repair margin | 0.1 ns |
+| Setup repair margin | 0.05 ns |
 | Pre-CTS hook | `flow/word_clock_root.tcl` |
 | Final report hook | `flow/corner_report.tcl` |
 
@@ -62,7 +63,7 @@ The figures below come from one run of the logic_flow bench, `signoff sim signof
 
 The worst setup path at the slow corner is in word_clk, and the worst hold path at the fast corner ends on a capture register's reset (removal against clk_div4). The derate and the clocks are read from the flow's final SDC and its clock table, and the violations from the detailed router's metrics after the last antenna repair (one diode), which left no antenna violation. An earlier run of the same flow without the setup repair margin, `flow/run.sh` into `build/flow`, gave 0.410, 0.315, 1.869 and 0.118 ns and no violation.
 
-The routed block is 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54444 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, with 1600 tap cells and 11232 fill cells besides (final report and `6_report.json` of the same run). The layout is drawn in `doc/logic_layout.png` (`doc/plots/logic_layout.py`, routing metal only).
+The routed block is 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54444 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, with 1600 tap cells and 11232 fill cells besides (final report and `6_report.json` of the same run). `doc/logic_layout.png` shows the routing metal of the earlier run's layout in `build/flow` (`doc/plots/logic_layout.py`, from `6_final.gds`).
 
 The run cost 3736 CPU s and 2227 s of wall time on two threads, while other simulations shared the machine. The detailed route took 2875 CPU s (1556 s of wall time) and the global route with its repair 535 CPU s (374 s), and every step before them about 4 minutes of wall time together. The flow's pin access runs three times, for the global route, for the detailed route and again after the antenna diode, at 440 to 480 CPU s each. That is more than twice the 25 CPU minutes that one bench run may take, so the cost stands on the pending list. The bench is given 60 minutes.
 
@@ -77,6 +78,6 @@ The run cost 3736 CPU s and 2227 s of wall time on two threads, while other simu
 
 - **Ripple carry in the phase adders.** With the flow's default adder mapping, the CDR's 12-bit phase add became a chain of sky130_fd_sc_hd__fa cells, 0.76 ns a bit at the slow corner. After the clock tree the data path from phase_zero[0] to phase_zero[17] took 10.85 ns against the 10 ns word clock, and the worst setup slack was -1.31 ns (first run, slow corner). ABC now maps the adders (ADDER_MAP_FILE empty), and the path closes.
 - **Word clock selects balanced as clock sinks.** With word_clk defined on the toggle register's output, the tree builder took the 65 gate inputs on that net that are not register clocks for a separate clock tree and delayed it by eight buffers (2.0 ns) to match the register tree. The select path into the capture registers then missed setup by 0.23 ns at the slow corner. A set_sense stop on those gate inputs did not survive the flow, because the placement step removes and adds buffers and later steps read the floorplan's SDC with the old pin names (OpenROAD crashed in set_sense on the missing pin). The buffers of the word clock root (above) replaced it.
-- **Clock buffer taken as a built tree.** The first root buffer was a sky130_fd_sc_hd__clkbuf_4, which the tree builder took as a tree already built (CTS-0105), so the 740 word_clk registers hung on it and the worst hold slack was -7.5 ns. The root is now a plain buf_4.
-- **Toggle register overloaded.** With one root buffer, the toggle register still drove the selects, the output port's buffer and the root, 3.65 ns from clock to output, and word_clk's latency reached 5.9 ns. The second buffer now takes the other loads.
+- **Clock buffer taken as a built tree.** The first root buffer was a sky130_fd_sc_hd__clkbuf_4, which the tree builder took as a tree already built (CTS-0105), so the 740 word_clk registers hung on it and the worst hold slack after the clock tree was -7.5 ns. The root is now a plain buf_4.
+- **Toggle register overloaded.** With one root buffer, the toggle register still drove the selects, the output port's buffer and the root, 3.65 ns from clock to output, and word_clk's latency reached 5.9 ns, so the word register missed hold by 0.45 ns at the fast corner (scratch clock-tree run on the placed design, not kept). The second buffer now takes the other loads.
 - **Dont-touch root blocked placement.** A root buffer put in at floorplan and marked dont_touch stopped the timing-driven placement, which could not buffer the net in front of it (RSZ-3006). The buffers are now put in just before the clock tree and are not marked.
