@@ -83,10 +83,11 @@ check: test generated layout
 	[ $$status -eq 0 ] || exit $$status; exit $$ctle_status
 
 plots: LANE_RUN ?= build/signoff/hibex/spec/lane/ss_hot
-plots: layout measure model
+plots: layout measure model logic-flow
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(KLAYOUT_PYTHON) doc/plots/ctle_layout.py
+	$(KLAYOUT_PYTHON) doc/plots/logic_layout.py
 	$(PYTHON) doc/plots/channel_loss.py
 	$(PYTHON) doc/plots/lane_eye.py $(LANE_RUN)
 	$(PYTHON) doc/plots/bathtub.py $(LANE_RUN)
@@ -98,7 +99,7 @@ clean:
 # LOGIC
 LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
 
-.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing
+.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing logic-flow
 
 logic-reset:
 	mkdir -p build/logic
@@ -138,6 +139,10 @@ logic-timing:
 	yosys -q -l build/logic/map_ss.log tests/logic/map_ss.ys
 	openroad -no_splash -exit tests/logic/timing_estimate.tcl | tee build/logic/timing_estimate.log
 	grep -q '^worst slack max' build/logic/timing_estimate.log
+
+# The kit's stock OpenROAD flow on sky130hd, routed and reported at both corners
+logic-flow:
+	flow/run.sh build/flow
 
 # MODEL
 .PHONY: model model-test

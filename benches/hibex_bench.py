@@ -33,6 +33,11 @@ def run_logic(env):
     logic.run(env)
 
 
+def run_logic_flow(env):
+    import logic_flow
+    logic_flow.run(env)
+
+
 # The lane's runs are the longest of a sign-off run and set its wall time, so on a
 # shared machine the other benches' simulations leave the processor to them first.
 YIELDING = {"agc", "blocks", "logic", "pi"}
@@ -41,4 +46,4 @@ if __name__ == "__main__":
     if sys.argv[1:] and sys.argv[1] in YIELDING:
         os.nice(10)
     sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane, "logic": run_logic,
-                              "pi": run_pi}))
+                              "logic_flow": run_logic_flow, "pi": run_pi}))
