@@ -460,3 +460,24 @@ $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: $(OFFSET_RUNS)/c
 	command='$(PYTHON) benches/offset_run.py run --corner $* --seeds $(OFFSET_SEEDS) $(offset_direct_$*) --out $(OFFSET_BUILD)'; \
 	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
+
+# 2 GB/S LANE
+# The lane bench at 2 Gb/s at the three corners, recorded with the command that
+# made each run: its own gain-loop search, block measurements and training at
+# that rate, then the transistor run. A lane run puts up to four ngspice runs on
+# the machine, so run this target without -j.
+LANE_2G_BUILD   := build/lane_2g
+LANE_2G_RUNS    := runs/lane_2g
+LANE_2G_CORNERS := tt ss_hot ff_cold
+
+.PHONY: lane-2g
+lane-2g: $(LANE_2G_CORNERS:%=$(LANE_2G_RUNS)/%.txt)
+	@grep -H '^bit_errors\|^bits_compared\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(LANE_2G_CORNERS:%=$(LANE_2G_RUNS)/%.txt): $(LANE_2G_RUNS)/%.txt: | measure model layout
+	mkdir -p $(@D)
+	command='env HIBEX_BIT_RATE=2e9 signoff sim $(CONFIG) lane --corner $* --out $(LANE_2G_BUILD)/$*'; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
+	  cat $(LANE_2G_BUILD)/$*/spec/lane/*/command.log; echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@

@@ -26,7 +26,9 @@ Cpad_n out_n 0 {cpad}
 * the operating point sees the clock at its mean: from a full low the
 * interpolator and the clock driver's preamps start switched to one side, and
 * the clock driver's coupled inputs then settle for about 20 ns.
-.subckt bench_clock out_p out_n params: freq=800e6 delay=0 vppd=1.28 edge=60p rsource=50
+* freq follows the bench's bit rate and has no default: without it the period
+* reads inf and ngspice stops on the source.
+.subckt bench_clock out_p out_n params: freq=0 delay=0 vppd=1.28 edge=60p rsource=50
 Vclock clock_p clock_mid pulse({-vppd/2} {vppd/2} {delay} {edge} {edge} {0.5/freq-edge} {1/freq})
 Vstart clock_mid clock_n pulse({vppd/2} 0 {delay} {edge/2} {edge/2} 1 2)
 Rsource_p clock_p out_p {rsource}

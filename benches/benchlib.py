@@ -18,7 +18,12 @@ BENCHES = ROOT / "benches"
 MEASURE_TOOL = ROOT / "build" / "bin" / "hibex-measure"
 SHARED = ROOT / "build" / "shared"
 
-UI = 625e-12
+# Every bench time that follows the data runs from UI, so another rate only needs
+# HIBEX_BIT_RATE (bits a second) in the environment.
+BIT_RATE = float(os.environ.get("HIBEX_BIT_RATE") or 1.6e9)
+if not 1e8 <= BIT_RATE <= 1e10:
+    raise SystemExit(f"HIBEX_BIT_RATE {BIT_RATE:g} is no bit rate in bits a second")
+UI = 1 / BIT_RATE
 PRBS7_BITS = 127
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfaINFA]+)\s*$")
@@ -182,10 +187,11 @@ def shared_result(kind, key_text, compute):
     asks for the same kind and key on this machine; files is a folder that keeps the
     waveforms that go with it.
 
-    The key must hold every input of the computation: header, netlist and sources. A
-    run that finds another computing the same key waits on its lock and then reads its
+    The key must hold every input of the computation: header, netlist and sources; the
+    bit rate is added here. A run that finds another computing the same key waits on its lock and then reads its
     result, so it repeats no simulation. If the other run fails, the next one computes
     it itself. Returns (result, files, True when another run made it)."""
+    key_text = f"bit rate {BIT_RATE!r}\n" + key_text
     digest = hashlib.sha256((key_text + source_digest()).encode()).hexdigest()[:32]
     folder = SHARED / kind
     folder.mkdir(parents=True, exist_ok=True)
@@ -379,7 +385,7 @@ def main(modes):
         return 2
     try:
         env = environment()
-        inform(f"{sys.argv[1]} at {env.corner}: vdd {env.vdd} V, {env.temp} C")
+        inform(f"{sys.argv[1]} at {env.corner}: vdd {env.vdd} V, {env.temp} C, {BIT_RATE / 1e9:g} Gb/s")
         modes[sys.argv[1]](env)
     except BenchError as error:
         inform(f"error: {error}")

@@ -23,6 +23,11 @@ def run_lane(env):
     lane.run(env)
 
 
+def run_lane_2g(env):
+    import lane_2g
+    lane_2g.run(env)
+
+
 def run_pi(env):
     import pi
     pi.run(env)
@@ -40,5 +45,5 @@ YIELDING = {"agc", "blocks", "logic", "pi"}
 if __name__ == "__main__":
     if sys.argv[1:] and sys.argv[1] in YIELDING:
         os.nice(10)
-    sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane, "logic": run_logic,
-                              "pi": run_pi}))
+    sys.exit(benchlib.main({"agc": run_agc, "blocks": run_blocks, "lane": run_lane, "lane_2g": run_lane_2g,
+                              "logic": run_logic, "pi": run_pi}))

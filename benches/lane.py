@@ -19,8 +19,8 @@ TX_START = blocks.TX_START
 FLIGHT = blocks.FLIGHT
 
 # The model's channel carries the cable's whole 71 ns. The 70 ns beyond the
-# bench's flight are exactly 56 clock periods, so the model's waveform is the
-# lane's shifted by that much.
+# bench's flight are a whole number of clock periods (56 at 1.6 Gb/s, 70 at
+# 2 Gb/s), so the model's waveform is the lane's shifted by that much.
 MODEL_FLIGHT = 71e-9
 MODEL_SHIFT = MODEL_FLIGHT - FLIGHT
 
@@ -330,6 +330,10 @@ def part_cpu(costs, name, since):
 
 
 def run(env):
+    shift_periods = MODEL_SHIFT / CLOCK_PERIOD
+    if abs(shift_periods - round(shift_periods)) > 1e-6:
+        raise BenchError(f"the model's extra flight is {shift_periods:.3f} clock periods at "
+                         f"{benchlib.BIT_RATE:g} b/s, not a whole number, so its codes are not the lane's")
     costs = {}
     before = benchlib.total_cpu_seconds()
     settled, found, read = blocks.corner_measurements(env, AGC_PREFIX)

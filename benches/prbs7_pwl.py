@@ -102,6 +102,8 @@ def write_prbs7_pwl(path, ui, start, nbits, vppd, rise_20_80):
 if __name__ == "__main__":
     import sys
 
+    from benchlib import UI
+
     if len(sys.argv) != 2:
         sys.exit("usage: prbs7_pwl.py OUTPUT")
-    write_prbs7_pwl(sys.argv[1], 625e-12, 1e-9, 2 * PRBS7_PERIOD, 0.8, 80e-12)
+    write_prbs7_pwl(sys.argv[1], UI, 1e-9, 2 * PRBS7_PERIOD, 0.8, 80e-12)
