@@ -464,8 +464,10 @@ $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: $(OFFSET_RUNS)/c
 # 2 GB/S LANE
 # The lane bench at 2 Gb/s at the three corners, recorded with the command that
 # made each run: its own gain-loop search, block measurements and training at
-# that rate, then the transistor run. A lane run puts up to four ngspice runs on
-# the machine, so run this target without -j.
+# that rate, then the transistor run. The record ends with the digest of the
+# run's netlist without its comment lines, which the lane_2g bench compares with
+# its own. A lane run puts up to four ngspice runs on the machine, so run this
+# target without -j.
 LANE_2G_BUILD   := build/lane_2g
 LANE_2G_RUNS    := runs/lane_2g
 LANE_2G_CORNERS := tt ss_hot ff_cold
@@ -479,5 +481,7 @@ $(LANE_2G_CORNERS:%=$(LANE_2G_RUNS)/%.txt): $(LANE_2G_RUNS)/%.txt: | measure mod
 	mkdir -p $(@D)
 	command='env HIBEX_BIT_RATE=2e9 signoff sim $(CONFIG) lane --corner $* --out $(LANE_2G_BUILD)/$*'; \
 	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
-	  cat $(LANE_2G_BUILD)/$*/spec/lane/*/command.log; echo "exit status $$status"; } > $@.part; \
+	  cat $(LANE_2G_BUILD)/$*/spec/lane/*/command.log; \
+	  echo "netlist sha256 $$(grep -v '^\s*\*' $(LANE_2G_BUILD)/$*/spec/lane/*/cells.spice | sha256sum | cut -d' ' -f1)"; \
+	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@

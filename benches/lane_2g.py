@@ -1,3 +1,4 @@
+import hashlib
 import re
 
 import benchlib
@@ -13,10 +14,17 @@ SHOWN = ("pi_code", "dac_code", "bit_errors", "bits_compared", "edge_errors", "e
 COMMAND_LINE = re.compile(r"^\$ (.*)$")
 COMMIT_LINE = re.compile(r"^at commit ([0-9a-f]{40})$")
 STATUS_LINE = re.compile(r"^exit status (-?\d+)$")
+DIGEST_LINE = re.compile(r"^netlist sha256 ([0-9a-f]{64})$")
 CPU_LINE = re.compile(r"^CPU of the ngspice and model runs ([0-9.]+) s$")
 
 
-def read_record(path, corner):
+def netlist_digest(path):
+    """sha256 of the netlist without its comment lines, which name the bench."""
+    lines = [line for line in path.read_text().splitlines() if not line.lstrip().startswith("*")]
+    return hashlib.sha256("".join(line + "\n" for line in lines).encode()).hexdigest()
+
+
+def read_record(path, corner, netlist):
     if not path.is_file():
         raise BenchError(f"{path.relative_to(benchlib.ROOT)} does not exist (make lane-2g)")
     lines = path.read_text(errors="replace").splitlines()
@@ -41,9 +49,16 @@ def read_record(path, corner):
     if statuses[0] != 0:
         raise BenchError(f"the lane run of {path.name} exited with status {statuses[0]}")
 
+    # A record holds only for the circuit that it ran.
+    digest = DIGEST_LINE.match(lines[-2])
+    if not digest:
+        raise BenchError(f"{path.name} holds no netlist digest before its exit status")
+    if digest.group(1) != netlist_digest(netlist):
+        raise BenchError(f"{path.name} was run on another netlist than this corner's (make -B lane-2g)")
+
     # FIGURES
     figures = {}
-    for line in lines[2:-1]:
+    for line in lines[2:-2]:
         match = benchlib.FIGURE_LINE.match(line)
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
@@ -61,7 +76,7 @@ def read_record(path, corner):
 
 def run(env):
     path = RECORDS / f"{env.corner}.txt"
-    commit, figures, cpu = read_record(path, env.corner)
+    commit, figures, cpu = read_record(path, env.corner, env.netlist)
     inform(f"{path.relative_to(benchlib.ROOT)}: lane at {BIT_RATE} b/s, commit {commit[:7]}"
            + (f", {cpu[-1]:.0f} CPU s" if cpu else ""))
     for name in SHOWN:
