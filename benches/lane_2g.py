@@ -40,13 +40,17 @@ def read_record(path, corner, netlist):
     if f"HIBEX_BIT_RATE={BIT_RATE}" not in words or "lane" not in words \
             or "--corner" not in words or words[words.index("--corner") + 1:][:1] != [corner]:
         raise BenchError(f"{path.name} is not a record of the lane at {corner} and {BIT_RATE} b/s: {command.group(1)}")
-    if f"lane at {corner}: " not in "\n".join(lines) or not any(
-            line.startswith(f"lane at {corner}: ") and line.endswith(" 2 Gb/s") for line in lines):
+    if not any(line.startswith(f"lane at {corner}: ") and line.endswith(" 2 Gb/s") for line in lines):
         raise BenchError(f"{path.name} holds no lane run at {corner} that reports 2 Gb/s")
     statuses = [int(match.group(1)) for match in map(STATUS_LINE.match, lines) if match]
     if len(statuses) != 1 or not STATUS_LINE.match(lines[-1]):
         raise BenchError(f"{path.name} does not end with a single exit status line")
-    if statuses[0] != 0:
+
+    # signoff sim also exits with 1 when the lane's own rows miss at this rate. The
+    # record stands then only if the lane itself ran to its end.
+    finished = (lines[2].startswith(f"lane {corner}: pi_code=") and "CPU whole lane" in "\n".join(lines)
+                and not any(line.startswith("error: ") for line in lines))
+    if statuses[0] != 0 and not (statuses[0] == 1 and finished):
         raise BenchError(f"the lane run of {path.name} exited with status {statuses[0]}")
 
     # A record holds only for the circuit that it ran.
@@ -71,14 +75,15 @@ def read_record(path, corner, netlist):
     if len(errors) != 1 or errors[0] < 0 or errors[0] != round(errors[0]):
         raise BenchError(f"{path.name} holds bit_errors {errors}, not one count")
     cpu = [float(match.group(1)) for match in map(CPU_LINE.match, lines) if match]
-    return commit.group(1), figures, cpu
+    return commit.group(1), figures, cpu, statuses[0]
 
 
 def run(env):
     path = RECORDS / f"{env.corner}.txt"
-    commit, figures, cpu = read_record(path, env.corner, env.netlist)
+    commit, figures, cpu, status = read_record(path, env.corner, env.netlist)
     inform(f"{path.relative_to(benchlib.ROOT)}: lane at {BIT_RATE} b/s, commit {commit[:7]}"
-           + (f", {cpu[-1]:.0f} CPU s" if cpu else ""))
+           + (f", {cpu[-1]:.0f} CPU s" if cpu else "")
+           + (", rows of the lane bench missed (exit status 1)" if status else ""))
     for name in SHOWN:
         for value in figures[name]:
             print_figure(name, value)
