@@ -26,16 +26,18 @@ Lane runs at 2 Gb/s (`make lane-2g`, schematic netlists with the CTLE extracted)
 
 | CPU (s) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gain-loop search and block measurements | 1022 | 770 | 1182 |
-| transistor run (102 ns) | 897 | 798 | 929 |
-| whole lane | 1919 | 1569 | 2112 |
-| wall time of the record | 26 min | 21 min | 25 min |
+| gain-loop search and block measurements | 954 | 770 | 1182 |
+| transistor run (102 ns) | 806 | 798 | 929 |
+| whole lane | 1761 | 1569 | 2112 |
+| wall time of the record | 21 min | 21 min | 25 min |
+
+The three records ran one after another in 67 minutes of wall time and 5487 CPU s, with other simulations sharing the machine. A first tt run at commit 383be73, before the records carried the netlist digest, gave the same figures at 1919 CPU s. The `lane_2g` bench costs 4 to 5 CPU s a corner.
 
 The tt and ff_cold lanes are error-free over 128 bits. At ss_hot every slicer decision is right, and the errors come from a deserialiser that starts a period late (below). At tt the eye is 316 mV against 385 mV at 1.6 Gb/s, and the sampling margin 201 ps of a 500 ps UI. A 128-bit run proves no error rate.
 
 ## Deserialiser out of step at ss_hot
 
-At ss_hot the lane reads 31 bit errors and 34 edge errors in 128 bits with a 195 mV eye and 161 ps of sampling margin, so the slicers decide correctly and the words are wrong. In the lane's waveform every error lies in the bits of the d1 slicer (word positions 1, 3, 5 and 7, 6 to 9 errors each of 16), and the d0 bits are all right. Taking each d1 bit from the word position two bits earlier leaves 0 errors in 127 bits: the ck180 deserialiser delivers the decision that the sender placed one of its own periods later, so its Johnson counter started one clock period late against ck0's. The words are stable at the clk_div4 edge (they change 320 to 420 ps after it), so the logic's capture is not the cause. The edge words were not traced bit by bit. In the scaled word-order deck below the ck90 and ck270 deserialisers are out of step as well.
+At ss_hot the lane reads 31 bit errors and 34 edge errors in 128 bits with a 195 mV eye and 161 ps of sampling margin, so the slicers decide correctly and the words are wrong. In the lane's waveform every error lies in the bits of the d1 slicer (word positions 1, 3, 5 and 7, 6 to 9 errors each of 16), and the d0 bits are all right. Taking each d1 bit from the word position two bits earlier leaves 0 errors in 127 bits. The ck180 deserialiser therefore delivers the decision that the sender placed one of its own periods later, so its Johnson counter started one clock period late against ck0's. The words are stable at the clk_div4 edge (they change 320 to 420 ps after it), so the logic's capture is not the cause. The edge words were not traced bit by bit. In the scaled word-order deck below the ck90 and ck270 deserialisers are out of step as well.
 
 The deserialisers each start on the falling edge of their own clock after their release, and the divider hands the release from ck0 through ck90 and ck180 to ck270 a quarter period at a time. At 1.6 Gb/s and ss_hot the div_rst deck gives 130 ps of slack in that hand-off out of 312 ps (runs/div_rst/ss_hot.txt). A copy of that deck with every time scaled to 1 GHz clocks (edges kept at 60 ps, decisions 270 ps after their clock edge, made under build/ and not committed) gives at ss_hot a hand-off slack of -8.4 ps, a release up to 403 ps after its own clock edge and 16 of 16 words out of order, at every one of the eight release instants (`signoff sim` on that copy, schematic, 357 s of analysis). The hand-off from one phase to the next is too slow for a 250 ps quarter period at ss_hot, so a later deserialiser is released a whole period late. This is the cause of the lane's errors at ss_hot. The divider has not been changed, because any change to its hand-off moves the 1.6 Gb/s word-order figures and needs the div_rst records made again.
 
