@@ -18,8 +18,8 @@ BENCHES = ROOT / "benches"
 MEASURE_TOOL = ROOT / "build" / "bin" / "hibex-measure"
 SHARED = ROOT / "build" / "shared"
 
-# Every bench time that follows the data runs from UI, so another rate only needs
-# HIBEX_BIT_RATE (bits a second) in the environment.
+# The script benches time everything that follows the data from UI. The plain
+# decks in benches/ keep 1.6 Gb/s whatever HIBEX_BIT_RATE (bits a second) says.
 BIT_RATE = float(os.environ.get("HIBEX_BIT_RATE") or 1.6e9)
 if not 1e8 <= BIT_RATE <= 1e10:
     raise SystemExit(f"HIBEX_BIT_RATE {BIT_RATE:g} is no bit rate in bits a second")
@@ -187,10 +187,11 @@ def shared_result(kind, key_text, compute):
     asks for the same kind and key on this machine; files is a folder that keeps the
     waveforms that go with it.
 
-    The key must hold every input of the computation: header, netlist and sources; the
-    bit rate is added here. A run that finds another computing the same key waits on its lock and then reads its
+    The key must hold every input of the computation: header, netlist and sources. A
+    run that finds another computing the same key waits on its lock and then reads its
     result, so it repeats no simulation. If the other run fails, the next one computes
     it itself. Returns (result, files, True when another run made it)."""
+    # the rate sets every bench time, so no result crosses rates
     key_text = f"bit rate {BIT_RATE!r}\n" + key_text
     digest = hashlib.sha256((key_text + source_digest()).encode()).hexdigest()[:32]
     folder = SHARED / kind
