@@ -19,7 +19,12 @@ BENCHES = ROOT / "benches"
 MEASURE_TOOL = ROOT / "build" / "bin" / "hibex-measure"
 SHARED = ROOT / "build" / "shared"
 
-UI = 625e-12
+# The script benches time everything that follows the data from UI. The plain
+# decks in benches/ keep 1.6 Gb/s whatever HIBEX_BIT_RATE (bits a second) says.
+BIT_RATE = float(os.environ.get("HIBEX_BIT_RATE") or 1.6e9)
+if not 1e8 <= BIT_RATE <= 1e10:
+    raise SystemExit(f"HIBEX_BIT_RATE {BIT_RATE:g} is no bit rate in bits a second")
+UI = 1 / BIT_RATE
 PRBS7_BITS = 127
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfaINFA]+)\s*$")
@@ -207,6 +212,8 @@ def shared_result(kind, key_text, compute):
     run that finds another computing the same key waits on its lock and then reads its
     result, so it repeats no simulation. If the other run fails, the next one computes
     it itself. Returns (result, files, True when another run made it)."""
+    # the rate sets every bench time, so no result crosses rates
+    key_text = f"bit rate {BIT_RATE!r}\n" + key_text
     digest = hashlib.sha256((key_text + source_digest()).encode()).hexdigest()[:32]
     folder = SHARED / kind
     folder.mkdir(parents=True, exist_ok=True)
@@ -434,7 +441,7 @@ def main(modes):
         return 2
     try:
         env = environment()
-        inform(f"{sys.argv[1]} at {env.corner}: vdd {env.vdd} V, {env.temp} C")
+        inform(f"{sys.argv[1]} at {env.corner}: vdd {env.vdd} V, {env.temp} C, {BIT_RATE / 1e9:g} Gb/s")
         modes[sys.argv[1]](env)
     except BenchError as error:
         inform(f"error: {error}")
