@@ -30,6 +30,12 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
 
+# Without padding the detailed router began with 3315 violations, most of them at
+# abutting cells' pins, took six iterations and a second pass for an antenna diode,
+# and spent 2875 of the flow's 3736 CPU seconds.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # CLOCK TREE
 export PRE_CTS_TCL = $(FLOW_DIR)/word_clock_root.tcl
 
@@ -37,4 +43,4 @@ export PRE_CTS_TCL = $(FLOW_DIR)/word_clock_root.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
 
 # THREADS
-export NUM_CORES = 2
+export NUM_CORES ?= 2

@@ -2,7 +2,7 @@
 
 ## Design
 
-The logic goes through the stock OpenROAD flow on sky130hd, from `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and works under `build/flow` (`make logic-flow`) or under a folder given as its argument (the logic_flow bench uses its own run folder). The run ends with the flow's `finish` target: final report, merged GDS and final netlist. The flow's `make lvs` fails as installed, so the script does not call it. The flow is the ORFS installation that `$FLOW_HOME` names, with OpenROAD and Yosys from the machine; `make setup` does not install it.
+The logic goes through the stock OpenROAD flow on sky130hd, from `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and works under `build/flow` (`make logic-flow`) or under a folder given as its argument. `make check` starts it into `build/flow` ahead of its tests, at the benches' lower priority (nice 10) with four threads, so that it takes the cores that the builds and simulations leave. The logic_flow bench runs the same script into the same folder. The script holds a lock beside the folder, so the bench's run waits for the one that `make check` started and then finds every step done, and it empties the folder first where the flow's sources (`flow/`, `rtl/`) differ from the ones that filled it. The run ends with the flow's `finish` target: final report, merged GDS and final netlist. The flow's `make lvs` fails as installed, so the script does not call it. The flow is the ORFS installation that `$FLOW_HOME` names, with OpenROAD and Yosys from the machine; `make setup` does not install it.
 
 The flow's own synthesis reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang), so no converted netlist is kept. ABC maps the adders itself (ADDER_MAP_FILE empty), as the flow's own gcd design does, because the kit's full-adder cells made a ripple carry in the CDR's phase adders that missed the word clock at the slow corner (see Design failures). The clock period that the flow's synthesis reads from the SDC (5.0, as ABC's delay target) is written there as a number for that reason.
 
@@ -12,7 +12,8 @@ Timing is done at two corners in every step, CORNERS = slow fast, with the kit's
 |---|---|
 | Core utilisation | 40% |
 | Placement density | 0.55 |
-| Threads (NUM_CORES) | 2 |
+| Cell padding, global / detail placement (sites) | 2 / 1 |
+| Threads (NUM_CORES) | 2, or 4 under `make check` |
 | Hold repair margin | 0.1 ns |
 | Setup repair margin | 0.05 ns |
 | Pre-CTS hook | `flow/word_clock_root.tcl` |
@@ -61,11 +62,15 @@ The figures below come from one run of the logic_flow bench, `signoff sim signof
 | capture clock (MHz) | at least 200 | 200 |
 | detailed-route violations | 0 | 0 |
 
-The worst setup path at the slow corner is in word_clk, and the worst hold path at the fast corner ends on a capture register's reset (removal against clk_div4). The derate and the clocks are read from the flow's final SDC and its clock table, and the violations from the detailed router's metrics after the last antenna repair (one diode), which left no antenna violation. An earlier run of the same flow without the setup repair margin, `flow/run.sh` into `build/flow`, gave 0.410, 0.315, 1.869 and 0.118 ns and no violation.
+The worst setup path at the slow corner is in word_clk, and the worst hold path at the fast corner ends on a capture register's reset (removal against clk_div4). The derate and the clocks are read from the flow's final SDC and its clock table, and the violations from the detailed router's metrics after the last antenna repair (one diode): its DRC count and, since this run, the nets that still break an antenna rule. An earlier run of the same flow without the setup repair margin, `flow/run.sh` into `build/flow`, gave 0.410, 0.315, 1.869 and 0.118 ns and no violation.
 
 The routed block is 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54444 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, with 1600 tap cells and 11232 fill cells besides (final report and `6_report.json` of the same run). `doc/logic_layout.png` shows the routing metal of the earlier run's layout in `build/flow` (`doc/plots/logic_layout.py`, from `6_final.gds`).
 
 The run cost 3736 CPU s and 2227 s of wall time on two threads, while other simulations shared the machine. The detailed route took 2875 CPU s (1556 s of wall time) and the global route with its repair 535 CPU s (374 s), and every step before them about 4 minutes of wall time together. The flow's pin access runs three times, for the global route, for the detailed route and again after the antenna diode, at 440 to 480 CPU s each. That is more than twice the 25 CPU minutes that one bench run may take, so the cost stands on the pending list. The bench is given 60 minutes.
+
+### Cell padding
+
+Without cell padding the detailed router began with 3315 violations, most of them between the pins of abutting cells, needed six iterations and, after the antenna diode, a second pass with its own pin access. Two sites of padding in global placement and one in detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT) left 2298 violations after the first iteration and none after the fifth, and no antenna diode was needed. A scratch run of `flow/run.sh` with that padding and six threads on a nearly idle machine (commit a9b63c1 of the flow's branch) took 1728 CPU s and 10.6 minutes of wall time: 1233 CPU s in the detailed route and 216 s in the global route. It gave setup and hold slacks of 0.390 and 0.155 ns at the slow corner and 1.871 and 0.076 ns at the fast one, no route violation and no antenna violation. The die and core areas are those above. The same flow started by `make flow-start` with eight threads at nice 10, with the logic_flow bench waiting for it (`signoff sim` on the commit of this change), took 2180 CPU s by the flow's logs and 13.2 minutes, and the bench printed the same eight figures. `make check` therefore gives it four threads. 1728 CPU s is still over the 25 CPU minutes of a bench run, which stands on the pending list.
 
 ## Notes on the flow
 
