@@ -4,7 +4,7 @@ The lane runs at 2 Gb/s with the benches unchanged but for their bit rate. `benc
 
 `make lane-2g` runs `signoff sim signoff/hibex.toml lane --corner C` with `HIBEX_BIT_RATE=2e9` at tt, ss_hot and ff_cold, one corner after another. Each record in runs/lane_2g/ holds the command, the commit, signoff's summary, the lane's own log, the digest of the run's netlist and the exit status. The `lane_2g` bench reads the record of its corner, checks the command, the rate, the exit status and the netlist digest against its own netlist, and prints the figures for the stretch row `prbs_2g`. It fails on a missing, failed, stale or unreadable record.
 
-With the rate unset, the decks that the agc, blocks and lane benches write at tt (twelve decks and four transmitter patterns, written with ngspice stubbed out) are byte for byte those of the benches before the rate was added.
+With the rate unset, the decks that the agc, blocks and lane benches write at tt (twelve decks and four transmitter patterns, written with ngspice stubbed out) are byte for byte those of the benches before the rate was added. A blocks run at tt with the rate unset (`signoff sim`, schematic with the CTLE extracted) printed the same 20 figures on commit 2f07b0d as on the commit before the rate, among them jtol_log10_ber -856.596 and agc_settling_us 0.4506.
 
 ## Results
 
