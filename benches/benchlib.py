@@ -219,12 +219,29 @@ def shared_result(kind, key_text, compute):
     folder.mkdir(parents=True, exist_ok=True)
     result = folder / f"{digest}.json"
     files = folder / digest
-    with open(folder / f"{digest}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    lock_path = folder / f"{digest}.lock"
+    with open(lock_path, "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            # A leading run lends its rank to the run that is making the result.
+            marker = folder / f"{lock_path.name}.wanted.{os.getpid()}"
+            if _current_rank(0) == LEAD_RANK:
+                marker.touch()
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+            finally:
+                marker.unlink(missing_ok=True)
         if result.is_file():
             return json.loads(result.read_text()), files, True
         files.mkdir(exist_ok=True)
-        value = compute(files)
+        with _making_lock:
+            _making.add(lock_path)
+        try:
+            value = compute(files)
+        finally:
+            with _making_lock:
+                _making.discard(lock_path)
         partial = folder / f"{digest}.json.{os.getpid()}"
         partial.write_text(json.dumps(value, indent=1) + "\n")
         partial.replace(result)
@@ -301,13 +318,13 @@ def in_thread(name, function, *args):
     return future
 
 
-def run_ngspice_all(runs, side_by_side=2):
+def run_ngspice_all(runs, side_by_side=2, rank_offset=0):
     """run_ngspice for each (deck, outputs), side_by_side at a time, in the order given.
     The calling thread's CPU counts every run."""
     def one(run):
         deck, outputs = run
         before = thread_cpu_seconds()
-        log = run_ngspice(deck, outputs)
+        log = run_ngspice(deck, outputs, rank_offset)
         return log, thread_cpu_seconds() - before
 
     with ThreadPoolExecutor(max_workers=side_by_side) as pool:
@@ -321,40 +338,109 @@ def run_ngspice_all(runs, side_by_side=2):
 # simulations side by side, so the benches together would start two or three ngspice
 # runs a core. Every bench on the machine takes one of these slots, a lock file each,
 # for each ngspice run, so that no more simulations run than the machine has cores.
+#
+# The lanes' runs set the sign-off run's wall time, so waiting runs take slots in the
+# order of their rank, and by arrival within a rank: the lane's own runs first, then
+# the lane's code sweep, then every other bench's. A run that makes a shared result
+# for which a lane is waiting takes the lane's rank.
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"hibex-simulation-slots-{os.getuid()}"
 SLOT_POLL = 0.25  # s between looks at the slots
+LEAD_RANK, OTHER_RANK = 0, 2
+SWEEP_RANK_OFFSET = 1
+
+_rank = {"base": OTHER_RANK}
+_making = set()  # lock files of the shared results that this process is making
+_making_lock = threading.Lock()
+
+
+def lead_the_slots():
+    """Called by the lane bench: its runs and the shared results it waits for come first."""
+    _rank["base"] = LEAD_RANK
 
 
 def slot_count():
     return int(os.environ.get("HIBEX_SIMULATION_SLOTS") or len(os.sched_getaffinity(0)))
 
 
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _wanted(lock_path):
+    """True while a leading run waits for the shared result behind lock_path."""
+    for marker in lock_path.parent.glob(lock_path.name + ".wanted.*"):
+        if _alive(int(marker.name.rsplit(".", 1)[1])):
+            return True
+        marker.unlink(missing_ok=True)
+    return False
+
+
+def _current_rank(offset):
+    with _making_lock:
+        making = list(_making)
+    if _rank["base"] == LEAD_RANK or any(_wanted(path) for path in making):
+        return LEAD_RANK + offset
+    return OTHER_RANK + offset
+
+
+def _queue_head(queue):
+    entries = []
+    for entry in queue.iterdir():
+        fields = entry.name.split("-")
+        if len(fields) != 4 or not _alive(int(fields[2])):
+            entry.unlink(missing_ok=True)
+            continue
+        entries.append((int(fields[0]), int(fields[1]), entry.name))
+    return min(entries)[2] if entries else None
+
+
 @contextlib.contextmanager
-def simulation_slot():
-    SLOT_FOLDER.mkdir(exist_ok=True)
-    while True:
-        for index in range(slot_count()):
-            handle = open(SLOT_FOLDER / f"{index}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                handle.close()
-            return
-        time.sleep(SLOT_POLL)
+def simulation_slot(rank_offset=0):
+    queue = SLOT_FOLDER / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    arrival = time.time_ns()
+    tag = f"{arrival:020d}-{os.getpid()}-{threading.get_ident()}"
+    entry = queue / f"{_current_rank(rank_offset)}-{tag}"
+    entry.touch()
+    try:
+        while True:
+            rank = _current_rank(rank_offset)
+            if not entry.name.startswith(f"{rank}-"):
+                moved = queue / f"{rank}-{tag}"
+                entry.rename(moved)
+                entry = moved
+            if _queue_head(queue) == entry.name:
+                for index in range(slot_count()):
+                    handle = open(SLOT_FOLDER / f"{index}.lock", "w")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    entry.unlink(missing_ok=True)
+                    try:
+                        yield index
+                    finally:
+                        handle.close()
+                    return
+            time.sleep(SLOT_POLL)
+    finally:
+        entry.unlink(missing_ok=True)
 
 
-def run_ngspice(deck, outputs=()):
+def run_ngspice(deck, outputs=(), rank_offset=0):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     for output in outputs:
         Path(output).unlink(missing_ok=True)
     start_wall = time.monotonic()
-    with simulation_slot():
+    with simulation_slot(rank_offset):
         returncode, stdout, stderr, spent = run_process(["ngspice", "-b", "-o", str(log), deck.name], cwd=deck.parent)
     inform(f"{deck.name}: {spent:.1f} s CPU, {time.monotonic() - start_wall:.1f} s wall")
 

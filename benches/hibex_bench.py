@@ -20,6 +20,7 @@ def run_blocks(env):
 
 def run_lane(env):
     import lane
+    benchlib.lead_the_slots()
     lane.run(env)
 
 

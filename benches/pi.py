@@ -110,7 +110,8 @@ def phase_table(env):
     def sweep(files):
         before = benchlib.thread_cpu_seconds()
         segments = [segment_deck(env, index, cells, path) for index in range(len(SEGMENT_STARTS))]
-        benchlib.run_ngspice_all([(deck, [wave]) for deck, wave, _ in segments], side_by_side=len(segments))
+        benchlib.run_ngspice_all([(deck, [wave]) for deck, wave, _ in segments], side_by_side=len(segments),
+                                 rank_offset=benchlib.SWEEP_RANK_OFFSET)
         table = files / "pi_phases.txt"
         figures = measure("interpolator",
                           wave=[str(wave) for _, wave, _ in segments],
