@@ -342,11 +342,14 @@ def run_ngspice_all(runs, side_by_side=2, rank_offset=0):
 # The lanes' runs set the sign-off run's wall time, so waiting runs take slots in the
 # order of their rank, and by arrival within a rank: the lane's own runs first, then
 # the lane's code sweep, then every other bench's. A run that makes a shared result
-# for which a lane is waiting takes the lane's rank.
+# for which a lane is waiting takes the lane's rank. A sweep segment holds its slot
+# for minutes, so while a lane runs, runs of the later ranks leave LEAD_RESERVE slots
+# to the lane's own.
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"hibex-simulation-slots-{os.getuid()}"
 SLOT_POLL = 0.25  # s between looks at the slots
 LEAD_RANK, OTHER_RANK = 0, 2
 SWEEP_RANK_OFFSET = 1
+LEAD_RESERVE = 2
 
 _rank = {"base": OTHER_RANK}
 _making = set()  # lock files of the shared results that this process is making
@@ -356,6 +359,27 @@ _making_lock = threading.Lock()
 def lead_the_slots():
     """Called by the lane bench: its runs and the shared results it waits for come first."""
     _rank["base"] = LEAD_RANK
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    (SLOT_FOLDER / f"lead.{os.getpid()}").touch()
+
+
+def _live(pattern, pid_of):
+    count = 0
+    for marker in SLOT_FOLDER.glob(pattern):
+        if _alive(pid_of(marker)):
+            count += 1
+        else:
+            marker.unlink(missing_ok=True)
+    return count
+
+
+def _reserve(rank):
+    """Slots that a run of this rank must leave free: what the lead reserve lacks while a
+    lane runs."""
+    if rank == LEAD_RANK or not _live("lead.*", lambda marker: int(marker.name.split(".", 1)[1])):
+        return 0
+    held = _live("*.held_by_lead", lambda marker: int(marker.read_text() or 0))
+    return max(0, LEAD_RESERVE - held)
 
 
 def slot_count():
@@ -386,7 +410,7 @@ def _current_rank(offset):
         making = list(_making)
     if _rank["base"] == LEAD_RANK or any(_wanted(path) for path in making):
         return LEAD_RANK + offset
-    return OTHER_RANK + offset
+    return OTHER_RANK
 
 
 def _queue_head(queue):
@@ -416,6 +440,8 @@ def simulation_slot(rank_offset=0):
                 entry.rename(moved)
                 entry = moved
             if _queue_head(queue) == entry.name:
+                reserve = _reserve(rank)
+                free = []
                 for index in range(slot_count()):
                     handle = open(SLOT_FOLDER / f"{index}.lock", "w")
                     try:
@@ -423,12 +449,26 @@ def simulation_slot(rank_offset=0):
                     except BlockingIOError:
                         handle.close()
                         continue
+                    free.append((index, handle))
+                    if len(free) > reserve:
+                        break
+                if len(free) > reserve:
+                    index, handle = free.pop()
+                    for _, other in free:
+                        other.close()
                     entry.unlink(missing_ok=True)
+                    held = SLOT_FOLDER / f"{index}.held_by_lead"
+                    if rank == LEAD_RANK:
+                        held.write_text(str(os.getpid()))
                     try:
                         yield index
                     finally:
+                        if rank == LEAD_RANK:
+                            held.unlink(missing_ok=True)
                         handle.close()
                     return
+                for _, other in free:
+                    other.close()
             time.sleep(SLOT_POLL)
     finally:
         entry.unlink(missing_ok=True)

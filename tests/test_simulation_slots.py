@@ -51,3 +51,39 @@ def test_a_wanted_result_lends_its_maker_the_lead(tmp_path, monkeypatch):
     assert benchlib._current_rank(0) == benchlib.OTHER_RANK
     (tmp_path / "result.lock.wanted.1").touch()
     assert benchlib._current_rank(0) == benchlib.LEAD_RANK
+
+
+def test_while_a_lane_runs_the_later_ranks_leave_slots_to_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("HIBEX_SIMULATION_SLOTS", str(benchlib.LEAD_RESERVE + 1))
+    monkeypatch.setattr(benchlib, "SLOT_FOLDER", tmp_path)
+    monkeypatch.setitem(benchlib._rank, "base", benchlib.OTHER_RANK)
+    (tmp_path / f"lead.{__import__('os').getpid()}").touch()
+    held, started = threading.Event(), []
+
+    def take(name):
+        with benchlib.simulation_slot():
+            started.append(name)
+            held.wait(2.0)
+
+    threads = [threading.Thread(target=take, args=(name,)) for name in ("first", "second")]
+    for thread in threads:
+        thread.start()
+    time.sleep(1.0)
+    assert started == ["first"]
+    held.set()
+    for thread in threads:
+        thread.join()
+    assert started == ["first", "second"]
+
+
+def test_a_lane_that_holds_its_reserve_leaves_the_rest_to_the_others(tmp_path, monkeypatch):
+    monkeypatch.setenv("HIBEX_SIMULATION_SLOTS", str(benchlib.LEAD_RESERVE + 1))
+    monkeypatch.setattr(benchlib, "SLOT_FOLDER", tmp_path)
+    pid = __import__("os").getpid()
+    (tmp_path / f"lead.{pid}").touch()
+    for index in range(benchlib.LEAD_RESERVE):
+        (tmp_path / f"{index}.held_by_lead").write_text(str(pid))
+    assert benchlib._reserve(benchlib.OTHER_RANK) == 0
+    (tmp_path / "0.held_by_lead").unlink()
+    assert benchlib._reserve(benchlib.OTHER_RANK) == 1
+    assert benchlib._reserve(benchlib.LEAD_RANK) == 0
