@@ -18,7 +18,7 @@ The sign-off command gave each of the three faults two of its eight slots, so th
 - **One gain-loop search a header.** The lane and blocks runs of a corner, the agc point at the corner's own temperature and the typical 27 C reference of all nine points share one held-run search (`agc.shared_search`). Each agc point then runs only the restoring points that the search lacks, the ends of the loop amplifier's range and 20 mV either side of the settled vctrl, all four side by side. Before, an agc point's own search also ran the ends with its first pair and re-centred a pair on the root, so its settled vctrl came from that pair. Now it comes from the first pair within 40 mV of the root, interpolated in dB, as the lane's always did.
 - **Shared keys.** Each key holds the header (comments dropped, numbers written one way, since `--at temp=27` writes `.temp 27.0`), the text of every subcircuit that the decks instantiate, cut from the run's netlist, and the slice's own `rx_slice.sp` (the front end) or its `rx_clock` (the sweep). The decks of the search and the sweep include only the cut netlist, so the key holds every circuit that they simulate. `benchlib.source_digest` adds the bench sources, the measurement tool and the ngspice version. `tests/test_shared_keys.py` shows that each cell moves exactly the keys whose decks simulate it. `make check` empties `build/shared` before the sign-off run. The faults' copies of the project take the clean run's `build/shared`, so the CTLE fault reads the clean clock path's sweep, while the interpolator fault changes the sweep's key and simulates it afresh.
 - **Simulation slots.** A bench ran up to four ngspice runs side by side in each of the sign-off command's slots. A held run of the agc bench at tt took 84.7 CPU s in that CI run and 74.4 s alone on the same machine. Every ngspice run of a bench now first takes one of as many lock files as the machine has cores (`benchlib.simulation_slot`, flock, so a killed run frees its slot), and a run that waits for a shared result holds no slot. The plain deck benches (slicer, pad) and the CTLE's own run take none.
-- **Slot order.** A first `.ci/run` with the slots (commit 23323b3) was stopped after 23 minutes, because the lanes had not yet finished their block measurements. The slots went to whichever waiting run looked first: the nine segments of the three code sweeps took eight slots at the start, the surveys that begin every search waited 550 to 760 s behind them, and the lanes' measurements then shared the machine with the agc points' restoring runs. Waiting runs now queue (a file each beside the slots) and take slots in the order of their rank and, within a rank, of their arrival: the lane's own runs first, then its code sweep, then every other bench's runs. A run that makes a shared result for which a lane waits takes the lane's rank while it does (a marker beside the result's lock). A second `.ci/run` (commit 43539ca) was stopped after 8 minutes: the sweeps had asked first and held all eight slots for seven minutes, and the lanes' searches waited behind them, since a run that has started is never stopped. While a lane runs, the later ranks therefore leave two slots to the lane's own runs, less those that the lane already holds, and the sweep's rank applies to the lanes' sweeps alone, so that in the faults' runs the pi bench's sweep queues by arrival with the rest. `tests/test_simulation_slots.py` shows the order and the reserve.
+- **Slot order.** A first `.ci/run` with the slots (commit 23323b3) was stopped after 23 minutes, because the lanes had not yet finished their block measurements. The slots went to whichever waiting run looked first: the nine segments of the three code sweeps took eight slots at the start, the surveys that begin every search waited 550 to 760 s behind them, and the lanes' measurements then shared the machine with the agc points' restoring runs. Waiting runs now queue (a file each beside the slots) and take slots in the order of their rank and, within a rank, of their arrival: the lane's own runs first, then its code sweep, then every other bench's runs. A run that makes a shared result for which a lane waits takes the lane's rank while it does (a marker beside the result's lock). A second `.ci/run` (commit 43539ca) was stopped after 8 minutes: the sweeps had asked first and held all eight slots for seven minutes, and the lanes' searches waited behind them, since a run that has started is never stopped. While a lane runs, the later ranks therefore leave two slots to the lane's own runs, less those that the lane already holds, and the sweep's rank applies to the lanes' sweeps alone, so that in the faults' runs the pi bench's sweep queues by arrival with the rest. `tests/test_simulation_slots.py` shows the order and the reserve. A third `.ci/run` (commit 325a5f0) ended its spec check in 2113 s with the lanes done, but the agc run at tt and 150 C, whose runs queue behind the lanes', had not finished within its bench's 30 minutes, so three rows gave no value there; it was stopped in its faults. The blocks, agc and pi benches, whose runs wait for the lanes' or for results that the lanes make, now have 60 minutes.
 - **Slot count.** The sign-off command gives each fault an equal share of its slots, so `make check` gives it the core count rounded up to a multiple of the fault count (9 for 3 faults on 8 cores).
 
 No load, corner, row, code, bit or simulator setting was changed.
