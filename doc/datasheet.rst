@@ -104,9 +104,12 @@ also runs each corner's process and supply at -40, 27 and 150 C.
 
 The kit's digital Liberty stops at ss 100 C 1.60 V and ff -40 C 1.95 V, and
 no Liberty exists at 150 C, so the logic is timed at those two corners. The
-logic's OpenROAD flow is being built, and no routed slack is reported here
-yet. A pre-placement estimate (``make logic-timing``) gives 0.86 ns of setup
-slack at sky130hd's ss 100 C 1.60 V corner.
+kit's stock OpenROAD flow routes the logic on sky130hd with both corners in
+every step and a 5 % derate early and late (``flow/``, logic_flow bench):
+0.39 ns of setup and 0.155 ns of hold slack at the slow corner, 1.87 ns and
+0.076 ns at the fast one, no route violation and no antenna violation, with
+the 100 MHz word clock and the 200 MHz clk_div4 capture clock constrained
+(``.ci/run`` on commit e1361b7).
 
 Ports
 -----
@@ -566,12 +569,15 @@ schematics, and "schematic" that the bench holds no CTLE.
      - 11.68
      - 10.41
      - ctle_ac, extracted CTLE (``signoff/ctle.toml``)
-   * - PRBS7 errors at 2 Gb/s (stretch)
+   * - PRBS7 errors at 2 Gb/s in 128 bits (stretch)
      - 0
-     - being recorded
-     -
-     -
-     - ``make lane-2g``, ``runs/lane_2g/``
+     - 0
+     - 31
+     - 0
+     - ``make lane-2g`` at commit 383be73 and after (``runs/lane_2g/``),
+       transistors, extracted CTLE; at ss_hot the divider's reset hand-off
+       misses a 250 ps quarter period, so three deserialisers start a period
+       late (2 Gb/s lane notes)
    * - logic bench failed checks / cases / unknown outputs after reset
      - 0 / at least 8 / 0
      - 0 / 15 / 0
@@ -582,8 +588,10 @@ schematics, and "schematic" that the bench holds no CTLE.
 Every figure in the table was checked against the CI run's own logs
 (``command.log`` of each bench and corner, and the sign-off's table of
 values). The slice's run ended SIGNOFF OPEN with 24 of 32 rows met, the
-eight open rows being those of the logic's flow, and the CTLE's own run
-ended SIGNOFF PASS with DRC, LVS and extraction. The planned figures that
+eight open rows being those of the logic's flow, which was not built then,
+and the CTLE's own run ended SIGNOFF PASS with DRC, LVS and extraction. The
+logic's rows come from the later run on commit e1361b7 (operating
+conditions, above). The planned figures that
 are missed stand on ``signoff/pending`` with their runs. Among them are the
 gain loop's crossover above 2 MHz at four of the nine points, ck0's
 duty-cycle error at ss_hot and ff_cold, the CTLE's peaking a stage and its
@@ -617,8 +625,10 @@ Area is reported and not binding.
      - 19,529 um2 (105.3 x 185.4 um)
      - ``layout/ctle.py``, lvs of the CI run's CTLE configuration
    * - logic, routed
-     - see the logic flow note
-     - the logic's OpenROAD flow
+     - 121,421 um2 die (348.5 um square), 7264 cells of 54,894 um2, 46 % of
+       the core
+     - stock OpenROAD flow on sky130hd, final report of ``.ci/run`` on
+       commit e1361b7
    * - other analog cells
      - not drawn
      -
@@ -630,8 +640,8 @@ What was not run
   were run for the agc, pad, slicer and pi benches, the CTLE deck and the
   word-order deck (``runs/``), and mismatch for the slicers, the chain's
   offset and the offset run through the logic's calibration.
-- The 2 Gb/s lane: being recorded.
-- The logic's routed timing at the kit's slow and fast Liberty.
+- The 2 Gb/s lane with the divider mended for a 1 GHz clock.
+- The logic's timing at 150 C, for which the kit has no Liberty.
 - The pad-to-word latency as one figure, and any error rate on
   transistors beyond the 128 compared bits.
 - Noise in a transient run. The model adds it from the ``.noise`` figure.

@@ -389,7 +389,8 @@ description of the change.
      - No CPU budget shows that the change reaches 45 minutes.
      - CI time
      - CPU of each bench from the CI run, with the critical path.
-     - sign-off time notes; ``ci-time`` on the pending list until met
+     - sign-off time notes, CPU of each bench in the CI run on commit
+       e1361b7 (43 minutes)
    * - RC-10
      - The slot count must suit the faults and be the command's own option.
      - faults

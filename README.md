@@ -16,7 +16,7 @@ Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason 
 
 ## Results
 
-Every figure below comes from the sign-off run of `make check` on a clean clone (`.ci/run`, 8 cores) on commit 92caf0f. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the pi and slicer benches hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
+Every figure below comes from the sign-off run of `make check` on a clean clone (`.ci/run`, 8 cores) on commit e1361b7, but for the 2 Gb/s row, which comes from the records of `make lane-2g`. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the pi and slicer benches hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -24,15 +24,15 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | edge bits against the data | 0 | 0 | 0 | 0 | lane, CTLE extracted |
 | eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 383, 375, 389 | 314, 308, 318 | 440, 433, 441 | lane, CTLE extracted |
 | trained PI code, DAC code, trims | | 20, 0, 0 0 0 0 | 45, 0, 0 0 0 0 | 57, 0, 0 0 0 0 | lane, model |
-| model eye height against the lane, worst of three (%) | at most 20 | 1.3 | 4.6 | 2.3 | lane, model and CTLE extracted |
-| model sampling margin against the lane (%) | at most 20 | 3.4 | 2.7 | 1.2 | lane, model and CTLE extracted |
-| sampling margin, lane and model (ps) | | 259, 267 | 242, 249 | 263, 266 | lane |
+| model eye height against the lane, worst of three (%) | at most 20 | 2.2 | 5.2 | 2.4 | lane, model and CTLE extracted |
+| model sampling margin against the lane (%) | at most 20 | 5.5 | 0.6 | 0.0 | lane, model and CTLE extracted |
+| sampling margin, lane and model (ps) | | 259, 273 | 242, 244 | 263, 263 | lane |
 | vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.30 | +0.09, +0.09 | +0.23, -2.74 | lane, CTLE extracted |
 | energy per bit (pJ) | at most 35 at tt | 20.4 | 17.2 | 24.1 | lane, CTLE extracted |
 | mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, CTLE extracted |
-| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -857 | -535 | -814 | blocks, model |
+| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -892 | -509 | -795 | blocks, model |
 | gain-loop settling from power-up (us, stretch) | at most 2 | 0.45 | 0.80 | 0.40 | blocks, model |
-| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.48 / 0 / -0.27 | -0.03 / -0.50 / -0.71 | +1.23 / +0.48 / -0.12 | agc, CTLE extracted |
+| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.49 / 0 / -0.27 | +0.02 / -0.48 / -0.71 | +1.23 / +0.48 / -0.12 | agc, CTLE extracted |
 | loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 140 / 125 / 58 | 237 / 201 / 97 | 59 / 57 / 30 | agc, CTLE extracted |
 | VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.8 / 6.7 | 14.6 / 8.9 | 6.7 / 3.2 | agc, CTLE extracted |
 | loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.57 | 1.67 / 1.12 / 0.52 | agc, CTLE extracted |
@@ -44,8 +44,12 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | divider cycles lost while the code steps | 0 | 0 | 0 | 0 | pi, schematic |
 | CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.23 | 11.68 | 10.41 | ctle_ac, CTLE extracted (`signoff/ctle.toml`) |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
+| logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.390 / 0.155 | | | logic_flow, sky130hd ss 100 °C 1.60 V, 5 % derate |
+| logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.871 / 0.076 | | | logic_flow, sky130hd ff -40 °C 1.95 V, 5 % derate |
+| logic: derate (%), word and capture clocks (MHz), route violations | at least 5, 100 and 200, 0 | 5, 100 and 200, 0 | | | logic_flow, routed |
+| PRBS7 errors at 2 Gb/s in 128 bits (stretch) | 0 | 0 | 31 | 0 | `make lane-2g` (`runs/lane_2g/`), CTLE extracted |
 
-Runs: every figure comes from `.ci/run` on commit 92caf0f. The slice's run ended SIGNOFF OPEN, 24 of 32 spec items met in 2349 s and every miss on `signoff/pending`, with all three planted faults caught (1134 s), and the CTLE's own run ended SIGNOFF PASS (DRC, LVS, extraction, the boost row at every corner and the dropped-contact fault). CI printed wall 3551 s and CPU 21160 s, so it ran 59 minutes against the 45 allowed. A lane run cost 1801, 1672 and 2137 CPU s (tt, ss_hot, ff_cold), over the 25-minute limit of a bench run at every corner, since the lanes make the search and block measurements that the blocks runs then read (4 to 5 CPU s each); a pi run cost 1205, 1104 and 1355 s, an agc run 358 to 720 s, a slicer sample about 30 to 63 s of ngspice time and a pad run 4 to 8 s. The planted faults' runs cost 1055, 1164 and 1368 s (blocks with the CTLE fault) and 1075 s (pi at ss_hot with the weight-bit fault). The logic's OpenROAD flow is not built yet, so its eight rows are open (`signoff/pending`).
+Runs: every figure but the 2 Gb/s row comes from `.ci/run` on commit e1361b7. The slice's run ended SIGNOFF PASS, all 32 spec items met in 2033 s and all three planted faults caught in 484 s, and the CTLE's own run ended SIGNOFF PASS (DRC, LVS, extraction, the boost row at every corner and the dropped-contact fault). CI printed wall 2601 s and CPU 16472 s, 43 minutes against the 45 allowed and the 30 aimed at. A lane run cost 2306, 2138 and 2860 CPU s (tt, ss_hot, ff_cold), over the 25 minutes of a bench run, because it makes its corner's interpolator sweep, gain-loop search and block measurements, which the pi, blocks and one agc run then read (0 to 5 CPU s each); an agc run cost 148 to 626 s, a slicer sample about 30 to 60 s of ngspice time, a pad run 4 to 8 s, and the logic's flow 2069 s by its own logs. Under the planted faults the blocks runs cost 579, 723 and 891 s and the pi run at ss_hot 1046 s. The 2 Gb/s row is a stretch row: at ss_hot the divider's reset hand-off misses the 250 ps quarter period of a 1 GHz clock (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
 
 ## Use
 
@@ -57,9 +61,9 @@ Tests, the whole sign-off and the pending list:
 
     make check
 
-Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest). `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, draws the CTLE (`make layout`, `layout/ctle.py` in klayout.db, into `build/gds/`), prints `signoff/pending` and runs `signoff run` whole on `signoff/hibex.toml` and, beside it, on `signoff/ctle.toml`, whose report follows. `.ci/run` calls it and prints its wall and CPU time last.
+Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest); the logic's flow uses the OpenROAD flow scripts that `$FLOW_HOME` names, which the machine must have. `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, draws the CTLE (`make layout`, `layout/ctle.py` in klayout.db, into `build/gds/`), prints `signoff/pending` and runs `signoff run` whole on `signoff/hibex.toml` and, beside it, on `signoff/ctle.toml`, whose report follows. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad, slicer and pi benches, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement.
+Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad, slicer and pi benches, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow`, which `make check` also starts ahead of its tests for the logic_flow bench; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
 
 ## Sign-off
 
@@ -67,7 +71,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## Benches
 
-One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, pi and logic benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are exactly 56 clock periods, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, pi, logic, logic_flow and lane_2g benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are a whole number of clock periods, 56 at 1.6 Gb/s and 70 at 2 Gb/s, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -77,9 +81,11 @@ One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, pi and logic b
 | `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 | `slicer` | a plain deck (`benches/slicer.sp`), one mismatch sample a run, 12 a corner: one slicer from 300 ohm a side at 2/3 of vdd, clocked at 800 MHz through 50 ohm with 60 ps edges; bisections of the threshold at code 0, of the trim code and of the thresholds at the chosen code and at +-15, all in one ngspice run | `residual_offset_mv`, the trim range each sign, the mean step |
 | `pi` | bias and the clock path with every load (clock_rx, phase_interp, clock_driver, the four slicers, the divider and the deserialisers), the Gray code stepped through all 64 codes, every quadrant boundary and the wrap, two clock periods a code, in three segments side by side; `hibex-measure interpolator` reads the settled phase and the first edge after each change at the four slicer clock pins and counts the divider's cycles | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` |
+| `logic_flow` | `flow/run.sh`: the kit's stock OpenROAD flow on sky130hd (synthesis through read_slang, floorplan, placement, clock tree, global and detailed route, final report), both Liberty corners in every step (ss 100 °C 1.60 V and ff -40 °C 1.95 V), the logic's own SDC with a 5 % derate early and late; every figure read from the flow's own reports | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `derate_pct`, `word_clock_mhz`, `capture_clock_mhz`, `route_violations` |
+| `lane_2g` | reads the record of `make lane-2g` at its corner (the lane at 2 Gb/s on transistors, `runs/lane_2g/`) and checks its command, exit status and netlist digest against its own netlist | `bit_errors` and the lane's other figures at 2 Gb/s, for the stretch row |
 | `pad` | a plain deck (`benches/pad.sp`): AC from a 100 ohm differential port at the pads into rx_pad, the termination and the whole front end with cal_en low, the slicers as the VGA's load; `hibex-measure return-loss` reads the impedance | `return_loss_db`, the worst up to 800 MHz |
 
-The lane and blocks runs of a corner share one gain-loop search and one set of block measurements, and the agc points one typical reference search: whichever run asks first makes them and the others read them (`benchlib.shared_result`, under `build/shared/`, keyed by header, netlist and sources). The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
+The lane, blocks and pi runs of a corner share one sweep of the 64 interpolator codes, from which the model takes every code's phase; the lane and blocks runs share one set of block measurements; and the lane and blocks runs, the agc point at the corner's own temperature and the typical 27 °C reference of every agc point share one gain-loop search a header. Whichever run asks first makes each of them and the others read it (`benchlib.shared_result`, under `build/shared/`, keyed by the header, the text of every subcircuit that the decks simulate, the bench sources, the measurement tool and the ngspice version; `make check` empties it first). Every ngspice run of a bench takes one of as many machine-wide slots as there are cores, the lanes' runs first (sign-off time notes). The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
 
 ## Repository
 
@@ -93,6 +99,6 @@ The lane and blocks runs of a corner share one gain-loop search and one set of b
 | tests/ | channel test, logic tests, own inputs in `cases/`, outside files in `fixtures/`, planted faults in `faults/` |
 | runs/ | recorded runs outside CI, each with the command that made it |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet (`doc/datasheet.rst`), design review, design notes and plots with their generators (`doc/plots/`) |
 | layout/ | the CTLE's layout script (klayout.db) |
-| flow/ | the logic's flow, not built yet |
+| flow/ | the logic's stock OpenROAD flow: script, config, SDC and two hooks |

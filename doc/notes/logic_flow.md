@@ -49,7 +49,7 @@ word_clk is the output of the toggle register in deser_8to16, which also drives 
 
 ## Results
 
-The figures below come from one run of the logic_flow bench, `signoff sim signoff/hibex.toml logic_flow --out build/sim/logic_flow` on commit 76a6e37, on the routed layout with the flow's own extraction (OpenRCX, `6_final.spef`). The slacks are the worst of every path group that the final report's STA printed for each corner (`flow/corner_report.tcl`, in `6_report.log`), with the derate applied.
+The figures below come from one run of the logic_flow bench, `signoff sim signoff/hibex.toml logic_flow --out build/sim/logic_flow` on commit 76a6e37 (before the cell padding), on the routed layout with the flow's own extraction (OpenRCX, `6_final.spef`). The slacks are the worst of every path group that the final report's STA printed for each corner (`flow/corner_report.tcl`, in `6_report.log`), with the derate applied.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -64,7 +64,9 @@ The figures below come from one run of the logic_flow bench, `signoff sim signof
 
 The worst setup path at the slow corner is in word_clk, and the worst hold path at the fast corner ends on a capture register's reset (removal against clk_div4). The derate and the clocks are read from the flow's final SDC and its clock table, and the violations from the detailed router's metrics after the last antenna repair (one diode): its DRC count and, since this run, the nets that still break an antenna rule. An earlier run of the same flow without the setup repair margin, `flow/run.sh` into `build/flow`, gave 0.410, 0.315, 1.869 and 0.118 ns and no violation.
 
-The routed block is 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54444 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, with 1600 tap cells and 11232 fill cells besides (final report and `6_report.json` of the same run). `doc/logic_layout.png` shows the routing metal of the earlier run's layout in `build/flow` (`doc/plots/logic_layout.py`, from `6_final.gds`).
+With the cell padding (below) the sign-off run of `.ci/run` on commit e1361b7 gives 0.390 and 0.155 ns of setup and hold slack at the slow corner and 1.871 and 0.076 ns at the fast one, 5 % derate, 100 and 200 MHz, and no route or antenna violation. Its block has the same die and core, and 7264 cells of 54894 um2, 46 % of the core (`6_report.json`).
+
+Before the padding, the routed block was 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54444 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, with 1600 tap cells and 11232 fill cells besides (final report and `6_report.json` of the same run). `doc/logic_layout.png` shows the routing metal of the earlier run's layout in `build/flow` (`doc/plots/logic_layout.py`, from `6_final.gds`).
 
 The run cost 3736 CPU s and 2227 s of wall time on two threads, while other simulations shared the machine. The detailed route took 2875 CPU s (1556 s of wall time) and the global route with its repair 535 CPU s (374 s), and every step before them about 4 minutes of wall time together. The flow's pin access runs three times, for the global route, for the detailed route and again after the antenna diode, at 440 to 480 CPU s each. That is more than twice the 25 CPU minutes that one bench run may take, so the cost stands on the pending list. The bench is given 60 minutes.
 

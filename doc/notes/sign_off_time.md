@@ -34,3 +34,18 @@ No load, corner, row, code, bit or simulator setting was changed.
 | blocks, making the sweep and the search | jtol_log10_ber -892 (-857 in the CI run), model PI code 20, quarter turn within 10.3 ps of the next clock, codes read in two segments within 5.3 ps | 1623 (sweep 1170) | 532 |
 | agc at 27 C, making the search | every figure as in the CI run, restoring currents 1740, 140, 125 and 1476 nA | 318 | 198 |
 | agc at 150 C, reading the reference | swing deviation -0.274 dB (-0.27 in the CI run) | 432 | 170 |
+
+## CI run
+
+`.ci/run` on a clean clone of commit e1361b7 printed wall 2601 s and CPU 16472 s (43 minutes). The slice's run ended SIGNOFF PASS: spec 2033 s, faults 484 s. CPU a run:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane, whole (before training / transistor run) | 2306 (1420 / 883) | 2138 (1314 / 821) | 2860 (1876 / 980) |
+| blocks, reading | 5.3 | 4.4 | 4.8 |
+| pi, reading | 0 | 0 | 0 |
+| agc at -40 / 27 / 150 C | 452 / 148 / 470 | 460 / 626 / 476 | 306 / 615 / 588 |
+| blocks under the CTLE fault | 579 | 723 | 891 |
+| pi under the interpolator fault | | 1046 | |
+
+The logic's flow cost 2069 CPU s by its own logs, and the logic_flow bench 9 s. The lanes' chains of sweep, search, measurements and transistor run set the spec check's length, and the CTLE fault's blocks runs at three corners at once (478 s) its faults.
