@@ -137,13 +137,19 @@ def _includes():
             benchlib.BENCHES / "channel.sp", benchlib.BENCHES / "bench_sources.sp"]
 
 
+_front_netlists = {}
+
+
 def front_netlist(env):
-    """The front end's subcircuits, cut from the run's netlist, so that the decks of the
-    search and their shared key hold nothing else (the lane's netlist also carries the
-    clock path)."""
-    path = env.folder / "front_cells.spice"
-    path.write_text(benchlib.subckt_blocks(env.netlist.read_text(), FRONT_CELLS))
-    return path
+    """The front end's subcircuits, cut from the run's netlist once a run folder, so that
+    the decks of the search and their shared key hold nothing else (the lane's netlist
+    also carries the clock path)."""
+    key = (env.folder, env.netlist)
+    if key not in _front_netlists:
+        path = env.folder / "front_cells.spice"
+        path.write_text(benchlib.subckt_blocks(env.netlist.read_text(), FRONT_CELLS))
+        _front_netlists[key] = path
+    return _front_netlists[key]
 
 
 def held_deck(env, name, levels, rect_start, waves):

@@ -363,9 +363,10 @@ def lead_the_slots():
     (SLOT_FOLDER / f"lead.{os.getpid()}").touch()
 
 
-def _live(pattern, pid_of):
+def _live(folder, pattern, pid_of):
+    """Markers under folder whose process still runs; those of ended processes are removed."""
     count = 0
-    for marker in SLOT_FOLDER.glob(pattern):
+    for marker in folder.glob(pattern):
         if _alive(pid_of(marker)):
             count += 1
         else:
@@ -376,9 +377,9 @@ def _live(pattern, pid_of):
 def _reserve(rank):
     """Slots that a run of this rank must leave free: what the lead reserve lacks while a
     lane runs."""
-    if rank == LEAD_RANK or not _live("lead.*", lambda marker: int(marker.name.split(".", 1)[1])):
+    if rank == LEAD_RANK or not _live(SLOT_FOLDER, "lead.*", lambda marker: int(marker.name.split(".", 1)[1])):
         return 0
-    held = _live("*.held_by_lead", lambda marker: int(marker.read_text() or 0))
+    held = _live(SLOT_FOLDER, "*.held_by_lead", lambda marker: int(marker.read_text() or 0))
     return max(0, LEAD_RESERVE - held)
 
 
@@ -398,11 +399,7 @@ def _alive(pid):
 
 def _wanted(lock_path):
     """True while a leading run waits for the shared result behind lock_path."""
-    for marker in lock_path.parent.glob(lock_path.name + ".wanted.*"):
-        if _alive(int(marker.name.rsplit(".", 1)[1])):
-            return True
-        marker.unlink(missing_ok=True)
-    return False
+    return _live(lock_path.parent, lock_path.name + ".wanted.*", lambda marker: int(marker.name.rsplit(".", 1)[1])) > 0
 
 
 def _current_rank(offset):
