@@ -51,8 +51,7 @@ std::vector<CodeWindow> read_schedule(const std::string& path) {
     std::vector<CodeWindow> windows;
     std::string line;
     size_t number = 0;
-    while (std::getline(in, line)) {
-        ++number;
+    while (read_line(in, line, path, number)) {
         if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
         std::istringstream words(line);
         CodeWindow window;

@@ -27,6 +27,9 @@ bool parse_row(const std::string& line, std::vector<double>& row) {
         char* end = nullptr;
         const double value = std::strtod(cursor, &end);
         if (end == cursor || !std::isfinite(value)) return false;
+        // strtod also reads hexadecimal, which no simulator writes
+        const char* digits = cursor + (*cursor == '-' || *cursor == '+');
+        if (digits[0] == '0' && (digits[1] == 'x' || digits[1] == 'X')) return false;
         if (*end != '\0' && !std::isspace(static_cast<unsigned char>(*end))) return false;
         row.push_back(value);
         cursor = end;
@@ -34,6 +37,15 @@ bool parse_row(const std::string& line, std::vector<double>& row) {
 }
 
 }  // namespace
+
+bool read_line(std::istream& in, std::string& line, const std::string& source, size_t& number) {
+    if (!std::getline(in, line)) return false;
+    ++number;
+    if (in.eof())
+        throw Failure(source + ":" + std::to_string(number) + ": last line has no end of line, so the file was cut short");
+    if (line.find('\0') != std::string::npos) throw Failure(source + ":" + std::to_string(number) + ": line holds a NUL byte");
+    return true;
+}
 
 Waveform Waveform::load(const std::string& path) {
     std::ifstream file(path);
@@ -46,16 +58,15 @@ Waveform Waveform::parse(std::istream& in, const std::string& source) {
     wave.source_ = source;
 
     std::string line;
-    while (wave.names_.empty() && std::getline(in, line)) wave.names_ = split(line);
+    size_t number = 0;
+    while (wave.names_.empty() && read_line(in, line, source, number)) wave.names_ = split(line);
     if (wave.names_.size() < 2) throw Failure(source + ": no header line with a scale and a vector");
     wave.columns_.resize(wave.names_.size());
 
     // ROWS
-    size_t line_number = 1;
     std::vector<double> row;
-    while (std::getline(in, line)) {
-        ++line_number;
-        const std::string where = source + ":" + std::to_string(line_number);
+    while (read_line(in, line, source, number)) {
+        const std::string where = source + ":" + std::to_string(number);
         if (!parse_row(line, row)) throw Failure(where + ": not a row of numbers: " + line);
         if (row.empty()) continue;
         if (row.size() != wave.names_.size())
@@ -63,6 +74,7 @@ Waveform Waveform::parse(std::istream& in, const std::string& source) {
                           std::to_string(wave.names_.size()));
         for (size_t i = 0; i < row.size(); ++i) wave.columns_[i].push_back(row[i]);
     }
+    if (in.bad()) throw Failure(source + ": read error");
 
     const auto& scale = wave.scale();
     if (scale.size() < 2) throw Failure(source + ": fewer than two rows");

@@ -12,6 +12,10 @@ struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// Next line of a text input, false at the end. A last line without its end of line was cut
+// short by a run that stopped writing, so it is refused, as is a NUL byte.
+bool read_line(std::istream& in, std::string& line, const std::string& source, size_t& number);
+
 // Columns of one ngspice wrdata file (wr_singlescale, wr_vecnames)
 class Waveform {
 public:

@@ -79,6 +79,31 @@ MEASURE_TEST(missing_or_garbled_files_fail) {
                    "frequency scale for a time measurement");
 }
 
+MEASURE_TEST(cut_last_line_fails) {
+    // ngspice stopped while writing 2.000000e-01: the cut cell still reads as the number 2
+    const std::string rows = " time v(a)\n 0 2.000000e-01\n 1e-9 2.000000e-01\n 2e-9 2.00000";
+    const auto whole = run_binary({"mean", "--wave", write_text("whole.dat", rows + "0e-01\n"), "--pos", "v(a)",
+                                   "--start", "0", "--stop", "2e-9"});
+    check.expect(whole.status == 0, "the whole file runs: " + whole.err);
+    check.near(whole.figure("mean_mv"), 200, 1e-9, "mean_mv of the whole file");
+    const auto cut = run_binary({"mean", "--wave", write_text("cut.dat", rows), "--pos", "v(a)", "--start", "0",
+                                 "--stop", "2e-9"});
+    expect_failure(check, cut, "a last line cut before its exponent");
+    check.expect(cut.err.find("cut.dat:4: last line has no end of line") != std::string::npos, "the cut is named: " + cut.err);
+    expect_failure(check, run_tool(mean_args(write_text("cut_blank.dat", " time v(a)\n 0 0.1\n 1e-9 0.3\n 2e-9 0.2\n "))),
+                   "blanks after the last end of line");
+}
+
+MEASURE_TEST(garbled_lines_fail) {
+    expect_failure(check, run_tool(mean_args(write_text("nul.dat", std::string(" time v(a)\n 0 0.1\n 1e-9 0.3") +
+                                                                  std::string(3, '\0') + "\n 2e-9 0.2\n"))),
+                   "a row holding NUL bytes");
+    expect_failure(check, run_tool(mean_args(write_text("hex.dat", " time v(a)\n 0 0.1\n 1e-9 0x1p-2\n 2e-9 0.2\n"))),
+                   "a hexadecimal cell");
+    expect_failure(check, run_tool(mean_args(write_text("header_again.dat", " time v(a)\n 0 0.1\n time v(a)\n 2e-9 0.2\n"))),
+                   "a second header");
+}
+
 MEASURE_TEST(missing_column_fails) {
     expect_failure(check, run_tool(mean_args(good_wave(), "v(b)")), "missing column");
     expect_failure(check, run_tool({"mean", "--wave", good_wave(), "--pos", "v(a)", "--neg", "v(b)", "--start", "0",
@@ -134,13 +159,19 @@ MEASURE_TEST(every_command_refuses_missing_and_garbled_files) {
         {"phase", "--signal", "v(a)", "--threshold", "0.2", "--edge", "rise", "--period", "1e-9", "--start", "0",
          "--stop", "2e-9"},
         {"mean", "--pos", "v(a)", "--start", "0", "--stop", "2e-9"},
+        {"pulse-fit", "--pos", "v(a)", "--bits", "1", "--ui", "1e-9", "--first", "0", "--step", "1e-9", "--span", "1",
+         "--start", "0", "--stop", "2e-9", "--out", "/dev/null"},
+        {"compression", "--input", "v(a)", "--output", "v(a)"},
     };
     const std::string missing = write_text("absent_folder_name/none.dat", "");
     const std::string garbled = write_text("garbled.dat", " time v(a)\n 0 0.1\n 1e-9 0,3\n 2e-9 0.2\n");
+    const std::string cut = write_text("cut_every.dat", " time v(a)\n 0 0.1\n 1e-9 0.3\n 2e-9 0.2");
     for (auto args : commands) {
         args.insert(args.begin() + 1, {"--wave", missing});
         expect_failure(check, run_tool(args), args.front() + " with a missing file");
         args[2] = garbled;
         expect_failure(check, run_tool(args), args.front() + " with a garbled cell");
+        args[2] = cut;
+        expect_failure(check, run_tool(args), args.front() + " with a cut last line");
     }
 }

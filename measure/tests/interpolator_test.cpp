@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <functional>
 #include <sstream>
 #include <string>
@@ -204,4 +205,18 @@ MEASURE_TEST(interpolator_refuses_gaps) {
 
     const auto late = write_text("pi_late_schedule.txt", "0 5e-9 4\n5e-9 1e-6 5\n");
     expect_failure(check, run_tool(interpolator_args({{run.wave, late}}, 9)), "a window past the waveform");
+}
+
+MEASURE_TEST(interpolator_refuses_a_cut_schedule) {
+    const auto run = interpolator_run("pi_cut", sweep(4, codes, codes), linear);
+    const auto whole = run_tool(interpolator_args({run}, codes));
+    check.expect(whole.status == 0, "the whole schedule runs: " + whole.err);
+
+    // the last line stays a valid window, so only its missing end of line shows the cut
+    std::ifstream in(run.schedule);
+    std::stringstream text;
+    text << in.rdbuf();
+    const std::string schedule = text.str();
+    const auto cut = write_text("pi_cut_schedule.txt", schedule.substr(0, schedule.size() - 1));
+    expect_failure(check, run_tool(interpolator_args({{run.wave, cut}}, codes)), "a schedule cut before its last end of line");
 }

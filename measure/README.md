@@ -2,17 +2,17 @@
 
 `hibex-measure` turns the waveforms that the benches write into the figures that the limits judge. It is built to `build/bin/hibex-measure` by `make -C measure`, and `make -C measure test` builds and runs its tests. The library (`wave`, `trace`, `prbs`, `measurements`, `options`, `tool`) holds everything but `main`, so the tests call the same code as the command line.
 
-Every command prints `name = number` lines on stdout and exits 0. A missing file, an unknown or repeated option, a missing column, a cell that is not a finite number, a row of the wrong length, a time scale that runs backwards, fewer than two rows, or a window outside the waveform prints one message on stderr and exits non-zero, with nothing on stdout.
+Every command prints `name = number` lines on stdout and exits 0. A missing file, an unknown or repeated option, a missing column, a cell that is not a finite decimal number, a line without its end of line or with a NUL byte, a row of the wrong length, a time scale that runs backwards, fewer than two rows, or a window outside the waveform prints one message on stderr and exits non-zero, with nothing on stdout.
 
 ## Input
 
 The input is a file written by ngspice 45's `wrdata` after `set wr_singlescale` and `set wr_vecnames`. We checked the layout on ngspice 45 itself:
 
 - The first line holds the names separated by blanks, the scale first (`time` for a transient, `frequency` for an AC run). Names are written in full, however long, as in `v(xlane.xslicer0.q)`, `i(vdd)` or a `let` name.
-- Every row holds one number a column in `%e` form, with a trailing blank.
+- Every row holds one number a column in `%e` form, with a trailing blank, and every line ends with an end of line.
 - In an AC run a complex vector takes two adjacent columns under the same name, real part first and imaginary part second. The scale is written once, as its real part.
 
-A column is named on the command line exactly as in the header. A name that appears twice is read as complex, and only `return-loss` and `crossover` accept it. Time commands refuse a file whose scale is not `time`, and `return-loss` and `crossover` one whose scale is not `frequency`. Values between rows are linearly interpolated.
+A file that ngspice did not finish writing can end inside a cell, and a cell cut before its exponent (`2.00000` of `2.000000e-01`) still reads as a number, so a last line without its end of line is refused, by every command and in a schedule as well. So is a NUL byte, which a file cut short by the system can hold, and a hexadecimal cell, which `strtod` would read. A blank line is skipped. A column is named on the command line exactly as in the header. A name that appears twice is read as complex, and only `return-loss` and `crossover` accept it. Time commands refuse a file whose scale is not `time`, and `return-loss` and `crossover` one whose scale is not `frequency`. Values between rows are linearly interpolated.
 
 ## Commands
 
@@ -51,4 +51,4 @@ PRBS7 is the Fibonacci register of x^7 + x^6 + 1, so b[n] = b[n-6] xor b[n-7]. P
 
 ## Tests
 
-The tests build their own waveforms in the layout above, with known answers: a skewed pulse under PRBS7 on an uneven time grid, at full and half scale and with the pair swapped, and tanh stages that invert or not, PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, a load within 0.01 ohm of 100 ohm, plain resistors against 100 and 50 ohm, 100 ohm with 1 pF across it read up to two band edges, and a set of missing and garbled inputs. The interpolator's tests build clocks whose phase follows a code schedule with a set latency: a linear sweep with the wrap, the same sweep in two files, one code bowed by 30 ps, a phase that falls with the code, a runt pulse on ck0 that the dividers do not follow, late edges read with the latency, and gaps and bad schedules that must fail. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
+The tests build their own waveforms in the layout above, with known answers: a skewed pulse under PRBS7 on an uneven time grid, at full and half scale and with the pair swapped, and tanh stages that invert or not, PRBS7 streams at several phases with flipped bits, inverted bits, swapped columns and disagreeing edge bits, eyes with one low one or high zero at the start and at the end of the window, crossings moved early and late at both ends, impedances worst at the low and at the high end, a load within 0.01 ohm of 100 ohm, plain resistors against 100 and 50 ohm, 100 ohm with 1 pF across it read up to two band edges, and a set of missing and garbled inputs, among them a file cut before the exponent of its last cell, which every command must refuse, a row holding NUL bytes and a hexadecimal cell. The interpolator's tests build clocks whose phase follows a code schedule with a set latency: a linear sweep with the wrap, the same sweep in two files, one code bowed by 30 ps, a phase that falls with the code, a runt pulse on ck0 that the dividers do not follow, late edges read with the latency, and gaps, bad schedules and a schedule cut before its last end of line that must fail. Scratch files go to `build/measure/scratch`. The last line reads `measure: N passed, M failed`.
