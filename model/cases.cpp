@@ -15,14 +15,58 @@ namespace model {
 
 namespace {
 
-const std::set<std::string> KEYS = {
-    "parameters", "set", "register", "kind", "ppm", "sj_uipp", "sj_hz", "rj", "seed", "data_delay_us",
-    "data_stop_us", "limit_us", "check_words", "expect_ready", "expect_error_code", "expect_cal_fail",
-    "expect_states", "ready_never", "max_code_spread", "max_bit_errors", "max_prbs_errors", "expect_dac",
-    "expect_trims", "max_residual_mv", "expect_code_mod32", "scan_ppm", "scan_range", "expect_scan_width",
-    "expect_scan_centre", "scan_centre_tolerance", "scan_width_tolerance", "reset_stopped_cycles",
-    "reset_running_cycles", "stop_data_on_second_pass",
+// KEYS
+// Each value of a key has a form, the last one repeating when the key takes a list.
+enum Form { TEXT, REAL, AT_LEAST_ZERO, POSITIVE, WHOLE, SIGNED_WHOLE, COUNT, FLAG, ONE };
+
+struct Key {
+    std::vector<Form> forms;
+    bool list;
+    std::string kinds;  // t(rain), s(can), r(eset)
 };
+
+const std::map<std::string, Key> KEYS = {
+    {"parameters", {{TEXT}, false, "tsr"}},
+    {"set", {{TEXT, TEXT}, true, "tsr"}},
+    {"register", {{TEXT, WHOLE}, false, "tsr"}},
+    {"kind", {{TEXT}, false, "tsr"}},
+    {"sj_uipp", {{REAL}, false, "tsr"}},
+    {"sj_hz", {{REAL}, false, "tsr"}},
+    {"rj", {{REAL}, false, "tsr"}},
+    {"seed", {{WHOLE}, false, "tsr"}},
+    {"data_delay_us", {{REAL}, false, "tsr"}},
+    {"data_stop_us", {{REAL}, false, "tsr"}},
+    {"limit_us", {{POSITIVE}, false, "tsr"}},
+    {"ppm", {{REAL}, false, "tr"}},
+    {"stop_data_on_second_pass", {{FLAG}, false, "tr"}},
+    {"expect_ready", {{FLAG}, false, "tr"}},
+    {"expect_error_code", {{WHOLE}, false, "tr"}},
+    {"expect_cal_fail", {{FLAG}, false, "tr"}},
+    {"expect_states", {{WHOLE}, true, "tr"}},
+    {"ready_never", {{ONE}, false, "tr"}},
+    {"expect_dac", {{SIGNED_WHOLE, AT_LEAST_ZERO}, false, "tr"}},
+    {"expect_trims", {{SIGNED_WHOLE, SIGNED_WHOLE, SIGNED_WHOLE, SIGNED_WHOLE, AT_LEAST_ZERO}, false, "tr"}},
+    {"max_residual_mv", {{AT_LEAST_ZERO}, false, "tr"}},
+    {"check_words", {{COUNT}, false, "tr"}},
+    {"max_code_spread", {{WHOLE}, false, "tr"}},
+    {"max_bit_errors", {{WHOLE}, false, "tr"}},
+    {"max_prbs_errors", {{WHOLE}, false, "tr"}},
+    {"expect_code_mod32", {{WHOLE, AT_LEAST_ZERO}, false, "tr"}},
+    {"reset_stopped_cycles", {{WHOLE}, false, "r"}},
+    {"reset_running_cycles", {{WHOLE}, false, "r"}},
+    {"scan_ppm", {{REAL}, true, "s"}},
+    {"scan_range", {{COUNT}, false, "s"}},
+    {"expect_scan_width", {{WHOLE, AT_LEAST_ZERO}, false, "s"}},
+    {"expect_scan_centre", {{REAL, AT_LEAST_ZERO}, false, "s"}},
+    {"scan_centre_tolerance", {{AT_LEAST_ZERO}, false, "s"}},
+    {"scan_width_tolerance", {{AT_LEAST_ZERO}, false, "s"}},
+};
+
+const std::map<std::string, char> KINDS = {{"train", 't'}, {"scan", 's'}, {"reset", 'r'}};
+const std::vector<std::string> TRACKING_CHECKS = {"max_code_spread", "max_bit_errors", "max_prbs_errors",
+                                                  "expect_code_mod32"};
+const std::vector<std::string> STATUS_CHECKS = {"expect_ready", "expect_error_code", "expect_cal_fail", "ready_never",
+                                                "expect_states", "expect_dac", "expect_trims", "max_residual_mv"};
 
 const std::map<std::string, int> REGISTERS = {
     {"AGC_WAIT", AGC_WAIT},       {"CAL_SETTLE", CAL_SETTLE},   {"CAL_TIMEOUT", CAL_TIMEOUT},
@@ -85,11 +129,8 @@ void start(Session& session, const Case& c) {
     session.cycles(WAKE_CYCLES);
     session.write_register(CONTROL, 0);
     session.write_register(CONTROL, CONTROL_RESTART);
-    for (const auto& setting : settings) {
-        if (setting.size() != 2 || !REGISTERS.count(setting[0]))
-            throw ModelError(c.name + ": register takes a writable timing register and a value");
+    for (const auto& setting : settings)
         session.write_register(REGISTERS.at(setting[0]), static_cast<int>(parse_number(setting[0], setting[1])));
-    }
     session.write_register(CONTROL, CONTROL_ENABLE);
 }
 
@@ -141,32 +182,104 @@ std::string list(const std::vector<int>& values) {
 
 // CASE FILE
 
+namespace {
+
+void check_form(Form form, const std::string& word, const std::string& where) {
+    if (form == TEXT) return;
+    double value = parse_number(where, word);
+    bool whole = value == std::floor(value) && std::fabs(value) < 1e9;
+    bool ok = form == REAL || (form == AT_LEAST_ZERO && value >= 0) || (form == POSITIVE && value > 0) ||
+              (form == WHOLE && whole && value >= 0) || (form == SIGNED_WHOLE && whole) ||
+              (form == COUNT && whole && value >= 1) || (form == FLAG && (value == 0 || value == 1)) ||
+              (form == ONE && value == 1);
+    const std::map<Form, std::string> wanted = {
+        {AT_LEAST_ZERO, "must not be negative"}, {POSITIVE, "must be positive"},
+        {WHOLE, "must be a whole number from 0 to 1e9"}, {SIGNED_WHOLE, "must be a whole number within +-1e9"},
+        {COUNT, "must be a whole number from 1 to 1e9"}, {FLAG, "must be 0 or 1"}, {ONE, "takes only 1"}};
+    if (!ok) throw ModelError(where + ": '" + word + "' " + wanted.at(form));
+}
+
+bool has_any(const Case& c, const std::vector<std::string>& keys) {
+    return std::any_of(keys.begin(), keys.end(), [&](const std::string& key) { return c.has(key); });
+}
+
+// what the lines cannot show alone: the kind's keys, its checks and its link settings
+void check_case(const Case& c, const std::string& path) {
+    auto refuse = [&](const std::string& text) { throw ModelError(path + ": " + text); };
+    if (!c.has("parameters")) refuse("no parameters line");
+    std::string kind = c.has("kind") ? c.values("kind")[0] : "train";
+    if (!KINDS.count(kind)) refuse("unknown kind '" + kind + "' (train, scan or reset)");
+    for (const auto& line : c.lines)
+        if (KEYS.at(line.first).kinds.find(KINDS.at(kind)) == std::string::npos)
+            refuse("'" + line.first + "' does not belong to a " + kind + " case");
+
+    for (const auto& setting : c.all("register")) {
+        if (!REGISTERS.count(setting[0])) refuse("'" + setting[0] + "' is not a writable timing register");
+        if (parse_number(setting[0], setting[1]) > 0xFFFF) refuse("'" + setting[0] + "' takes 16 bits");
+    }
+    if (c.has("expect_code_mod32") && c.number("expect_code_mod32") >= 32) refuse("expect_code_mod32 takes a code below 32");
+    if (c.number_or("limit_us", 0) > 1e6) refuse("limit_us takes at most 1e6 (1 s)");
+
+    std::vector<double> ppms = {c.number_or("ppm", 0)};
+    if (kind == "scan") {
+        ppms.clear();
+        for (const std::string& value : c.values("scan_ppm")) ppms.push_back(parse_number("scan_ppm", value));
+        bool compared = ppms.size() > 1;
+        if (!compared && has_any(c, {"scan_centre_tolerance", "scan_width_tolerance"}))
+            refuse("scan tolerances need two or more scan_ppm values");
+        if (!compared && !has_any(c, {"expect_scan_width", "expect_scan_centre"})) refuse("the case checks nothing");
+    } else {
+        bool tracking = has_any(c, TRACKING_CHECKS);
+        if (c.has("check_words") != tracking) refuse("check_words and the tracking checks need each other");
+        if (kind == "train" && !tracking && !has_any(c, STATUS_CHECKS)) refuse("the case checks nothing");
+    }
+
+    try {
+        Parameters p = c.parameters();
+        for (double ppm : ppms) check_link_options(p, link_options(c, ppm));
+    } catch (const ModelError& error) {
+        refuse(error.what());
+    }
+}
+
+}  // namespace
+
 Case Case::read(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw ModelError("cannot read case " + path);
+    std::string text = read_text(path, "case");
     Case c;
     size_t slash = path.find_last_of('/');
     c.folder = slash == std::string::npos ? "." : path.substr(0, slash);
     std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
-    c.name = base.substr(0, base.find('.'));
+    const std::string suffix = ".case";
+    if (base.size() <= suffix.size() || base.compare(base.size() - suffix.size(), suffix.size(), suffix) != 0)
+        throw ModelError(path + ": a case file's name must end in " + suffix);
+    c.name = base.substr(0, base.size() - suffix.size());
 
+    std::istringstream lines(text);
     std::string line;
     int number = 0;
-    while (std::getline(file, line)) {
+    while (std::getline(lines, line)) {
         ++number;
+        std::string where = path + ":" + std::to_string(number);
         line = line.substr(0, line.find('#'));
         std::istringstream fields(line);
         std::string key, value;
         if (!(fields >> key)) continue;
-        if (!KEYS.count(key)) throw ModelError(path + ":" + std::to_string(number) + ": unknown key '" + key + "'");
+        auto found = KEYS.find(key);
+        if (found == KEYS.end()) throw ModelError(where + ": unknown key '" + key + "'");
+        const Key& spec = found->second;
         std::vector<std::string> values;
         while (fields >> value) values.push_back(value);
-        if (values.empty()) throw ModelError(path + ":" + std::to_string(number) + ": '" + key + "' has no value");
-        if (key != "set" && key != "register" && c.has(key))
-            throw ModelError(path + ":" + std::to_string(number) + ": '" + key + "' is repeated");
+        size_t wanted = spec.forms.size();
+        if (values.size() < wanted || (!spec.list && values.size() > wanted))
+            throw ModelError(where + ": '" + key + "' takes " + (spec.list ? "at least " : "") + std::to_string(wanted) +
+                             (wanted == 1 ? " value" : " values") + ", found " + std::to_string(values.size()));
+        for (size_t i = 0; i < values.size(); ++i)
+            check_form(spec.forms[std::min(i, wanted - 1)], values[i], where + ": " + key);
+        if (key != "set" && key != "register" && c.has(key)) throw ModelError(where + ": '" + key + "' is repeated");
         c.lines.emplace_back(key, values);
     }
-    if (!c.has("parameters")) throw ModelError(path + ": no parameters line");
+    check_case(c, path);
     return c;
 }
 
@@ -197,8 +310,7 @@ double Case::number_or(const std::string& key, double fallback) const { return h
 
 Parameters Case::parameters() const {
     std::string path = folder + "/" + values("parameters")[0];
-    std::ifstream file(path);
-    if (!file) throw ModelError(name + ": cannot read " + path);
+    std::string text = read_text(path, "parameter file");
 
     // entries that the case sets replace the file's own lines
     std::set<std::string> replaced;
@@ -209,14 +321,15 @@ Parameters Case::parameters() const {
         for (size_t i = 1; i < entry.size(); ++i) extra += " " + entry[i];
         extra += "\n";
     }
-    std::string text, line;
-    while (std::getline(file, line)) {
+    std::istringstream lines(text);
+    std::string kept, line;
+    while (std::getline(lines, line)) {
         std::istringstream fields(line.substr(0, line.find('#')));
         std::string word;
         if (fields >> word && replaced.count(word)) continue;
-        text += line + "\n";
+        kept += line + "\n";
     }
-    return parse_parameters(text + extra, path);
+    return parse_parameters(kept + extra, path);
 }
 
 // RUN
@@ -328,6 +441,7 @@ std::vector<std::string> run_case(const Case& c) {
     }
 
     // TRACKING AFTER READY
+    if (!s.ready && c.has("check_words")) misses.push_back("no READY, so tracking was never checked");
     if (s.ready && c.has("check_words")) {
         long words = static_cast<long>(c.number("check_words"));
         session.write_register(PRBS_ERRORS, 0);
@@ -362,24 +476,38 @@ std::vector<std::string> run_case(const Case& c) {
 
 int command_logic(const Arguments& words) {
     if (words.empty()) throw ModelError("logic needs one or more case files");
-    int failures = 0, cases = 0;
+
+    // Every file is read before any case runs, so that a bad file stops the run at once.
+    std::vector<Case> cases;
+    std::set<std::string> names;
+    int unreadable = 0;
     for (const std::string& path : words) {
-        ++cases;
-        std::vector<std::string> misses;
-        std::string name = path;
         try {
-            Case c = Case::read(path);
-            name = c.name;
+            cases.push_back(Case::read(path));
+            if (!names.insert(cases.back().name).second)
+                throw ModelError(path + ": a second case named '" + cases.back().name + "'");
+        } catch (const ModelError& error) {
+            inform(error.what());
+            ++unreadable;
+        }
+    }
+    if (unreadable) throw ModelError(std::to_string(unreadable) + " of " + std::to_string(words.size()) +
+                                     " case files cannot be run, so no case was run");
+
+    int failures = 0;
+    for (const Case& c : cases) {
+        std::vector<std::string> misses;
+        try {
             misses = run_case(c);
         } catch (const ModelError& error) {
             misses.push_back(error.what());
         }
-        for (const std::string& miss : misses) inform("miss: " + name + ": " + miss);
+        for (const std::string& miss : misses) inform("miss: " + c.name + ": " + miss);
         if (!misses.empty()) ++failures;
-        inform(name + (misses.empty() ? ": pass" : ": FAIL"));
+        inform(c.name + (misses.empty() ? ": pass" : ": FAIL"));
     }
     print_figure("failures", failures);
-    print_figure("cases", cases);
+    print_figure("cases", cases.size());
     return 0;
 }
 

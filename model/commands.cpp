@@ -57,9 +57,9 @@ int command_train(const Arguments& words) {
     Options options(words, {"parameters", "trace", "bits", "seed"});
     Parameters p = read_parameters(options.text("parameters"));
     LinkOptions link;
-    link.seed = options.integer_or("seed", 1);
+    link.seed = options.count_or("seed", 1, 0);
     link.jitter.rj = RANDOM_JITTER;
-    long bits = options.integer_or("bits", CHECKED_BITS);
+    long bits = options.count_or("bits", CHECKED_BITS, 1);
 
     Session session(p, link, make_verilated_logic());
     std::ofstream trace;
@@ -130,9 +130,12 @@ int command_jtol(const Arguments& words) {
     link.jitter.sj_from = std::numeric_limits<double>::infinity();
     link.jitter.ppm = options.number_or("ppm", 300);
     link.jitter.rj = options.number_or("rj", RANDOM_JITTER);
-    link.seed = options.integer_or("seed", 1);
-    long bits = options.integer_or("bits", JTOL_BITS);
-    if (bits < JTOL_BITS) throw ModelError("an estimate needs at least 2^20 bits");
+    if (std::fabs(link.jitter.ppm) > CDR_FREQUENCY_RANGE_PPM)
+        throw ModelError("--ppm " + options.text("ppm") + " lies beyond the +-" +
+                         std::to_string(static_cast<int>(CDR_FREQUENCY_RANGE_PPM)) +
+                         " ppm that the CDR's frequency register can hold");
+    link.seed = options.count_or("seed", 1, 0);
+    long bits = options.count_or("bits", JTOL_BITS, JTOL_BITS);
 
     Session session(p, link, make_verilated_logic());
     std::ofstream trace;
@@ -170,12 +173,11 @@ int command_jtol(const Arguments& words) {
 int command_bathtub(const Arguments& words) {
     Options options(words, {"parameters", "out", "bits", "seed"});
     Parameters p = read_parameters(options.text("parameters"));
-    long bits = options.integer_or("bits", JTOL_BITS);
-    if (bits < JTOL_BITS) throw ModelError("an estimate needs at least 2^20 bits");
+    long bits = options.count_or("bits", JTOL_BITS, JTOL_BITS);
     std::ofstream out = open_output(options.text("out"));
 
     LinkOptions link;
-    link.seed = options.integer_or("seed", 1);
+    link.seed = options.count_or("seed", 1, 0);
     link.jitter.rj = RANDOM_JITTER;
     Session session(p, link, make_verilated_logic());
     Training t = train(session);

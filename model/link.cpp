@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
+#include <string>
 
 namespace model {
 
@@ -32,10 +34,39 @@ double log_q(double x) {
     return -x2 / 2 - std::log(x * std::sqrt(2 * PI)) + std::log1p(-1 / x2 + 3 / (x2 * x2));
 }
 
+// SETTINGS
+
+void check_link_options(const Parameters& p, const LinkOptions& options) {
+    const Jitter& j = options.jitter;
+    auto refuse = [](const std::string& text) { throw ModelError(text); };
+    auto number = [](double value) {
+        std::ostringstream text;
+        text << value;
+        return text.str();
+    };
+    for (double value : {j.ppm, j.sj_uipp, j.sj_hz, j.rj, options.data_delay, options.data_stop, options.sampling_offset})
+        if (!std::isfinite(value)) refuse("a link setting is not a finite number");
+
+    if (!(1 + j.ppm * 1e-6 > 0)) refuse("a frequency offset of " + number(j.ppm) + " ppm leaves no positive bit period");
+    double ui_tx = p.ui / (1 + j.ppm * 1e-6);
+    if (j.sj_uipp < 0) refuse("the sinusoid's amplitude (" + number(j.sj_uipp) + " UIpp) is negative");
+    if (j.sj_hz < 0) refuse("the sinusoid's frequency (" + number(j.sj_hz) + " Hz) is negative");
+    if (j.sj_uipp > 0 && j.sj_hz == 0) refuse("a sinusoid of " + number(j.sj_uipp) + " UIpp needs a frequency");
+    // The sinusoid is sampled once a bit, at each bit's start, so a faster one would alias.
+    if (j.sj_hz >= 0.5 / ui_tx) refuse("the sinusoid's frequency (" + number(j.sj_hz) + " Hz) is not below half the bit rate");
+    if (PI * j.sj_uipp * j.sj_hz * p.ui >= 1)
+        refuse("a sinusoid of " + number(j.sj_uipp) + " UIpp at " + number(j.sj_hz) + " Hz moves bits past their neighbours");
+    if (j.rj < 0) refuse("the random jitter (" + number(j.rj) + " s rms) is negative");
+    if (j.rj >= p.ui) refuse("the random jitter (" + number(j.rj) + " s rms) is not below one unit interval");
+    if (options.data_delay < 0) refuse("the data delay is negative");
+    if (options.data_stop < 0) refuse("the data stop is negative");
+}
+
 // LINK
 
 Link::Link(const Parameters& p, const LinkOptions& options)
     : p_(p), options_(options), front_(p), loop_(p), clocks_(p), random_(options.seed) {
+    check_link_options(p, options);
     first_bit_ = p.tx_start + options.data_delay + LANE_FLIGHT - p.bench_flight;
     ui_tx_ = p.ui / (1 + options.jitter.ppm * 1e-6);
     reference_ = find_reference();

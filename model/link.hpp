@@ -32,6 +32,9 @@ struct LinkOptions {
     bool estimate_only = false;    // data estimate alone: no decisions, no gain loop
 };
 
+// refuses settings that describe no transmitter, before anything runs
+void check_link_options(const Parameters& p, const LinkOptions& options);
+
 struct Controls {
     int code = 0;                   // binary interpolator code
     int dac = 0;                    // signed

@@ -16,6 +16,11 @@ enum Register {
     SCAN_RELOCK = 0x10, SCAN_DWELL = 0x11, CDR_KP = 0x12, CDR_KI = 0x13,
 };
 
+// CDR frequency register: +-3072 LSB of 2^-12 code an update, an update every 4 words (64 UI), 32 codes a UI
+constexpr int CDR_FREQUENCY_LIMIT = 3072;
+constexpr double CDR_FREQUENCY_LSB_PPM = 1e6 / (4096.0 * 64 * 32);
+constexpr double CDR_FREQUENCY_RANGE_PPM = CDR_FREQUENCY_LIMIT * CDR_FREQUENCY_LSB_PPM;  // 366 ppm
+
 struct Status {
     bool ready = false, cal_fail = false;
     int error_code = 0, state = 0;

@@ -32,10 +32,11 @@ double Options::number_or(const std::string& name, double fallback) const {
     return has(name) ? number(name) : fallback;
 }
 
-long Options::integer_or(const std::string& name, long fallback) const {
+long Options::count_or(const std::string& name, long fallback, long least) const {
     if (!has(name)) return fallback;
     double value = number(name);
-    if (value != std::floor(value) || value < 0) throw ModelError("--" + name + " must be a whole number");
+    if (value != std::floor(value) || value < least || value > 1e15)
+        throw ModelError("--" + name + " must be a whole number from " + std::to_string(least) + " to 1e15");
     return static_cast<long>(value);
 }
 

@@ -16,7 +16,7 @@ public:
     const std::string& text(const std::string& name) const;
     double number(const std::string& name) const;
     double number_or(const std::string& name, double fallback) const;
-    long integer_or(const std::string& name, long fallback) const;
+    long count_or(const std::string& name, long fallback, long least) const;  // a whole number, at least least
     std::vector<double> numbers(const std::string& name) const;
 
 private:

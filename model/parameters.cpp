@@ -162,12 +162,17 @@ Parameters parse_parameters(const std::string& text, const std::string& source) 
     return p;
 }
 
-Parameters read_parameters(const std::string& path) {
+std::string read_text(const std::string& path, const std::string& what) {
     std::ifstream file(path);
-    if (!file) throw ModelError("cannot read parameter file " + path);
+    if (!file) throw ModelError("cannot read " + what + " " + path);
     std::stringstream text;
     text << file.rdbuf();
-    return parse_parameters(text.str(), path);
+    std::string all = text.str();
+    if (!all.empty() && all.back() != '\n') throw ModelError(path + ": the last line has no end of line, so it may be cut short");
+    if (all.find('\0') != std::string::npos) throw ModelError(path + ": the file holds a NUL byte");
+    return all;
 }
+
+Parameters read_parameters(const std::string& path) { return parse_parameters(read_text(path, "parameter file"), path); }
 
 }  // namespace model

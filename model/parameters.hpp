@@ -38,6 +38,7 @@ struct Parameters {
 };
 
 Parameters read_parameters(const std::string& path);
+std::string read_text(const std::string& path, const std::string& what);  // refuses a last line cut short
 Parameters parse_parameters(const std::string& text, const std::string& source);
 
 }  // namespace model

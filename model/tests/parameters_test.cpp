@@ -73,3 +73,14 @@ MODEL_TEST(garbled_entry_fails) {
     expect_rejected(check, replace_entry(text, "phase_d0", "phase_d0"),
                     "phase_d0 without values");
 }
+
+MODEL_TEST(cut_last_line_fails) {
+    // noise_rms 0.001 cut to 0.00 still reads as a number, so only the missing end of line shows the cut
+    std::string text = replace_entry(parameter_text(), "noise_rms", "");
+    std::string whole = write_scratch("whole.txt", text + "noise_rms 0.00\n");
+    std::string cut = write_scratch("cut.txt", text + "noise_rms 0.00");
+    check.near(read_parameters(whole).noise_rms, 0, 0, "noise_rms of a whole last line");
+    check.throws([&] { read_parameters(cut); }, "a last line without its end of line");
+    check.throws([&] { read_parameters(write_scratch("nul.txt", text + "noise_rms 0.001\n" + std::string(8, '\0'))); },
+                 "a file padded with NUL bytes");
+}

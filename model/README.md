@@ -40,7 +40,7 @@ at the sampling instant without random noise and jitter, and the decision's erro
 
 ## Commands
 
-Figures go to stdout as `name = number` lines, messages to stderr. A missing or garbled file or option exits non-zero. A link that does not reach READY is a result, not a failure of the tool: `train` prints `ready = 0` with the state and error code the logic reached (the lane refuses such codes), and `jtol` stresses and counts the link at the codes the logic left, so its estimate fails the row.
+Figures go to stdout as `name = number` lines, messages to stderr. A missing or garbled file or option, or a setting that describes no link (see below), exits non-zero with a message and prints no figure. A link that does not reach READY is a result, not a failure of the tool: `train` prints `ready = 0` with the state and error code the logic reached (the lane refuses such codes), and `jtol` stresses and counts the link at the codes the logic left, so its estimate fails the row.
 
 | Command | Figures |
 |---|---|
@@ -55,9 +55,26 @@ Figures go to stdout as `name = number` lines, messages to stderr. A missing or 
 - `jtol` trains with the frequency offset and random jitter on, starts the sinusoid once READY is reached, lets the CDR run for 10 us, and then estimates the error rate over `--bits` data decisions with the CDR running.
 - `bathtub` trains, then holds the trained codes and vctrl and moves every data sampling instant from -0.5 to +0.5 UI in steps of 1/32 UI (one code), with no frequency offset or sinusoid. Each row of the CSV (`offset_ui,log10_ber_estimate,bits`) is an estimate over `--bits` decisions.
 
+### Accepted settings
+
+Numbers are finite and in SI units, and a count is a whole number of at most 1e15.
+
+| Option | Commands | Accepted |
+|---|---|---|
+| `--bits` | `train` | at least 1 |
+| `--bits` | `jtol`, `bathtub` | at least 2^20 (1048576) |
+| `--seed` | `train`, `jtol`, `bathtub` | 0 or more |
+| `--ppm` | `jtol` | within +-366 ppm |
+| `--sj-uipp`, `--sj-hz` | `jtol` | not negative, and a frequency below half the bit rate whenever the amplitude is not zero, with pi x UIpp x f x UI below 1 |
+| `--rj` | `jtol` | not negative and below one unit interval |
+| `--pi-code`, `--dac`, `--trims`, `--vctrl` | `eye` | codes 0..63, -31..31 and -15..15, vctrl within `vctrl_range` |
+| `--start`, `--stop`, `--step` | `eye` | a window that rises from time zero on, a step of at most UI/64 |
+
+The offset must leave a positive bit period, ui / (1 + ppm * 1e-6), and `jtol` also keeps it within what the CDR's frequency register can hold: 3072 LSB of 2^-12 code an update, with an update every four words (64 UI) and 32 codes a UI, which is 0.119 ppm an LSB and 366 ppm in all. Beyond that the CDR cannot follow the offset at all, and the estimate would say nothing about jitter tolerance. The sinusoid moves each bit's start and is sampled once a bit, so a frequency at or above half the bit rate would alias. Its slope peaks at pi x UIpp x f x UI, and at 1 a bit would start before the one ahead of it. The sinusoid and random-jitter rules hold for every link that the model builds, the cases of the logic bench included, while the register's range is left to the logic bench, whose cases may drive the CDR past it on purpose.
+
 ## Parameter file
 
-One entry a line, `name value ...`, with `#` starting a comment and SI units. Every entry is required, and a missing, repeated, unknown, non-finite or wrong-length entry fails the read, as does a vctrl, swing or OTA axis that does not rise, or a clock period that is not two unit intervals.
+One entry a line, `name value ...`, with `#` starting a comment and SI units. Every entry is required, and a missing, repeated, unknown, non-finite or wrong-length entry fails the read, as do a last line without its end of line (a file cut short), a NUL byte, a vctrl, swing or OTA axis that does not rise, or a clock period that is not two unit intervals.
 
 | Name | Values | Meaning |
 |---|---|---|
@@ -86,23 +103,33 @@ One entry a line, `name value ...`, with `#` starting a comment and SI units. Ev
 
 ## Logic bench cases
 
-`logic` runs case files, one a case, and counts a case as failed when any of its checks misses, when its file is garbled or when its run throws. Each miss is printed on stderr with the case's name. A case names its parameter file (relative to the case) and may replace entries of it with `set NAME values`. The cases in `tests/cases/logic/` use `analog.txt`, made-up round numbers from `tests/cases/model/make_parameters.py` chosen so that the answers can be worked by hand, and the bench `benches/logic.py` runs all of them with the Icarus reset test (`make logic-reset`).
+`logic` runs case files, one a case. A case names its parameter file (relative to the case) and may replace entries of it with `set NAME values`. Its name is the file's name less `.case`. The cases in `tests/cases/logic/` use `analog.txt`, made-up round numbers from `tests/cases/model/make_parameters.py` chosen so that the answers can be worked by hand, and the bench `benches/logic.py` runs all of them with the Icarus reset test (`make logic-reset`).
 
-| Key | Meaning |
-|---|---|
-| `parameters`, `set` | parameter file and replaced entries |
-| `kind` | `train` (the default), `scan` or `reset` |
-| `ppm`, `sj_uipp`, `sj_hz`, `rj`, `seed` | transmitter frequency offset and sinusoid, random jitter (1.5 ps by default), seed |
-| `data_delay_us`, `data_stop_us`, `stop_data_on_second_pass` | data from tx_start plus this delay, and none after this time or once the sequencer enters AGC a second time |
-| `register NAME VALUE` | timing registers written through a restart with enable low before the run |
-| `limit_us` | time allowed to reach READY or FAIL |
-| `expect_ready`, `expect_error_code`, `expect_cal_fail`, `ready_never` | final status, and READY never seen |
-| `expect_states` | sequencer states in order after RESET |
-| `expect_dac V TOL`, `expect_trims D0 D1 E0 E1 TOL`, `max_residual_mv` | calibration codes and the offset left at each slicer |
-| `check_words N` and `max_code_spread`, `max_bit_errors`, `max_prbs_errors`, `expect_code_mod32 C TOL` | tracking after READY: code peak to peak, data decisions against the sent bits, the logic's PRBS_ERRORS, lock code |
-| `scan_ppm`, `scan_range`, `expect_scan_width`, `expect_scan_centre`, `scan_centre_tolerance`, `scan_width_tolerance` | margin scans at each offset, the first against the known eye, the rest against the first |
-| `reset_stopped_cycles`, `reset_running_cycles` | rst_n asserted in READY with the clock stopped, then the clock restarted under reset |
+Every file is read and checked before any case runs, and a file that fails the check stops the whole run with a non-zero exit, no figures and a message naming the file. A file fails when it is missing, its name does not end in `.case` or repeats another case's name, its last line has no end of line, or it holds an unknown key, an unknown kind, a repeated key other than `set` or `register`, a key that does not belong to its kind, a value of the wrong count or form (table below, with whole numbers below 1e9 in magnitude and `limit_us` at most 1e6), a register that is not a writable timing register or a value past 16 bits. It also fails when its parameter file cannot be read or its link settings are refused (see Accepted settings, the register's range excepted), and when it checks nothing: a train case needs a status or tracking check, and a scan case needs `expect_scan_width`, `expect_scan_centre` or two or more offsets to compare. `check_words` and the tracking checks need each other, and the scan tolerances need two or more offsets.
+
+A case that runs fails when any of its checks misses or its run throws, and tracking checks miss when READY is not reached. Each miss is printed on stderr with the case's name. Misses are results, so the run then exits 0 and prints `failures` and `cases`.
+
+| Key | Kinds | Values | Meaning |
+|---|---|---|---|
+| `parameters`, `set` | all | a file, a name and its values | parameter file and replaced entries |
+| `kind` | all | `train` (the default), `scan` or `reset` | what the case runs |
+| `sj_uipp`, `sj_hz`, `rj`, `seed` | all | numbers, the seed whole and not negative | transmitter sinusoid, random jitter (1.5 ps by default), seed |
+| `ppm` | train, reset | number | transmitter frequency offset |
+| `data_delay_us`, `data_stop_us` | all | not negative | data from tx_start plus this delay, and none after this time |
+| `stop_data_on_second_pass` | train, reset | 0 or 1 | no data once the sequencer enters AGC a second time |
+| `register NAME VALUE` | all | register, 0..65535 | timing registers written through a restart with enable low before the run |
+| `limit_us` | all | positive | time allowed to reach READY or FAIL |
+| `expect_ready`, `expect_cal_fail` | train, reset | 0 or 1 | final status |
+| `expect_error_code` | train, reset | whole, 0 or more | final error code |
+| `ready_never` | train, reset | 1 | READY never seen |
+| `expect_states` | train, reset | whole numbers | sequencer states in order after RESET |
+| `expect_dac V TOL`, `expect_trims D0 D1 E0 E1 TOL`, `max_residual_mv` | train, reset | whole codes, tolerances not negative | calibration codes and the offset left at each slicer |
+| `check_words N` | train, reset | at least 1 | words tracked after READY for the tracking checks |
+| `max_code_spread`, `max_bit_errors`, `max_prbs_errors`, `expect_code_mod32 C TOL` | train, reset | whole, C below 32, TOL not negative | tracking checks: code peak to peak, data decisions against the sent bits, the logic's PRBS_ERRORS, lock code |
+| `scan_ppm`, `scan_range` | scan | offsets; range at least 1 | margin scans at each offset |
+| `expect_scan_width W TOL`, `expect_scan_centre C TOL`, `scan_centre_tolerance`, `scan_width_tolerance` | scan | tolerances not negative | the first scan against the known eye, the rest against the first |
+| `reset_stopped_cycles`, `reset_running_cycles` | reset | whole, 0 or more | rst_n asserted in READY with the clock stopped, then the clock restarted under reset |
 
 ## Tests
 
-The tests (`model/tests`) use the made-up parameter file `tests/cases/model/parameters.txt`: a 0.2 V pulse with 0.5 UI linear edges, which makes PRBS7 into NRZ at +-0.2 V that crosses zero 0.5 UI either side of the eye centre. They check the parameter reader against missing, repeated, non-finite, wrong-length and unknown entries, the control words, the pulse and gain with their scale, the offsets with their signs and slicer order, the clock steps across the wrap, the gain loop's current and limits, the PRBS7 against the bench's, the signal at known instants with frequency offset and sinusoid, the time order of data and edge bits on both sides of the crossing, the estimate against worked Gaussian tails from noise and from jitter on both sides of the eye, the eye file's clock crossing, training to the known eye, the command line's failures and the counting of case misses. The last line reads `model: N passed, M failed`.
+The tests (`model/tests`) use the made-up parameter file `tests/cases/model/parameters.txt`: a 0.2 V pulse with 0.5 UI linear edges, which makes PRBS7 into NRZ at +-0.2 V that crosses zero 0.5 UI either side of the eye centre. They check the parameter reader against missing, repeated, non-finite, wrong-length and unknown entries and a last line cut short, the control words, the pulse and gain with their scale, the offsets with their signs and slicer order, the clock steps across the wrap, the gain loop's current and limits, the PRBS7 against the bench's, the signal at known instants with frequency offset and sinusoid, the time order of data and edge bits on both sides of the crossing, the estimate against worked Gaussian tails from noise and from jitter on both sides of the eye, the eye file's clock crossing, training to the known eye, the command line's failures, the settings refused by each command and the link's rules on both sides of their bounds, the frequency register's scale against the logic's own register (about -2512 LSB at +300 ppm, +2528 at -300 ppm and the limit of -3072 at +450 ppm, 10 us after training), the counting of case misses, the case files that must stop the logic bench, and tracking checks that miss without READY. The last line reads `model: N passed, M failed`.

@@ -25,3 +25,11 @@ The margin-scan case of the logic bench first failed at +-300 ppm, with 128 word
 ## Margin scan walls
 
 With the first made-up parameters (1 mV of noise, crossings 1.28 V/ns steep) a scan point within a code of a crossing already counted no errors, so the 0 ppm scan read 36 error-free codes with its centre at 2.5 once the logic began to lock on clean PRBS7. The checker is self-synchronising, so a point beyond 16 codes samples the neighbouring bit and reads as clean PRBS7, and only points near a crossing can count errors. The case now scans within +-16 codes and sets 10 mV of noise, which makes errors within about 1.6 codes of each crossing, and expects 29 codes. It finds 29 codes centred on -1 at 0 ppm, 28 centred on +0.5 at +300 ppm and 29 centred on 0 at -300 ppm (seed 1), so the +300 ppm centre lies 1.5 codes from the 0 ppm one against the one code allowed. Over seeds 1 to 5 the 0 ppm centre lies between -1 and 0 and the +300 ppm centre between 0 and +0.5. The CDR itself is centred: over 20000 clk_div4 cycles in READY the applied code lies 0.09 codes (0 ppm), 0.12 (+300 ppm) and -0.12 (-300 ppm) from the eye centre on average, within about +-1.1 codes at most (10 mV of noise, seed 1). A scan point, though, added its offset to the phase register as it stood when the point froze the proportional path, and the applied code that follows that register moves over about a code either way while tracking, so each wall could move by up to a code from point to point. The CDR now starts each scan point from its phase averaged over about 128 words (rtl/README.md), and the case passes: every centre lies within half a code of 0 and every width is 28 or 29 codes over seeds 1 to 8 (model logic cases, seed set by a copy of the case file).
+
+## Settings that describe no link
+
+`jtol --ppm -1e6` never ended, since the bit period ui / (1 + ppm * 1e-6) has no finite value there. A sinusoid with an amplitude but no frequency added nothing, so `--sj-hz 0 --sj-uipp 5` printed the estimate of a link without a sinusoid, and negative amplitudes and jitter were taken as given. `train --bits 0` printed 0 errors in 0 bits and exited 0. The link now refuses, before anything runs, an offset that leaves no positive bit period, a negative amplitude, frequency or random jitter, an amplitude without a frequency, a frequency at or above half the bit rate (the sinusoid is sampled once a bit), a slope (pi x UIpp x f x UI) that reaches 1, and random jitter of a unit interval or more. `jtol` also refuses an offset beyond the +-366 ppm that the CDR's frequency register can hold, and every count of bits must be at least 1 (2^20 for an estimate). The register's scale is tested against the Verilated logic: 10 us after training, the register reads -2512 LSB at +300 ppm and +2528 at -300 ppm (0.119 ppm an LSB), and it sits at its limit of -3072 at +450 ppm (model tests, made-up parameters).
+
+## Logic cases that checked nothing
+
+The logic bench ran an unknown kind (`kind scna`) as a train case and passed it, as it passed a case with no checks or with `limit_us -5`. It skipped the tracking checks without a word when READY was never reached, cut a case's name at its first dot, and counted a missing case file as a failed case but still exited 0. Every case file is now read and checked before any case runs: the kind, each key's kind, count and form, at least one check, and the link settings above. A file that fails stops the run with a non-zero exit. A case whose tracking checks cannot run for want of READY fails, and its name is the file's name less `.case`. The fifteen cases in `tests/cases/logic/` pass under these rules with the same results as before (`build/bin/hibex-model logic tests/cases/logic/*.case`, 2.7 s of CPU).
