@@ -132,4 +132,4 @@ A case that runs fails when any of its checks misses or its run throws, and trac
 
 ## Tests
 
-The tests (`model/tests`) use the made-up parameter file `tests/cases/model/parameters.txt`: a 0.2 V pulse with 0.5 UI linear edges, which makes PRBS7 into NRZ at +-0.2 V that crosses zero 0.5 UI either side of the eye centre. They check the parameter reader against missing, repeated, non-finite, wrong-length and unknown entries and a last line cut short, the control words, the pulse and gain with their scale, the offsets with their signs and slicer order, the clock steps across the wrap, the gain loop's current and limits, the PRBS7 against the bench's, the signal at known instants with frequency offset and sinusoid, the time order of data and edge bits on both sides of the crossing, the estimate against worked Gaussian tails from noise and from jitter on both sides of the eye, the eye file's clock crossing, training to the known eye, the command line's failures, the settings refused by each command and the link's rules on both sides of their bounds, the frequency register's scale against the logic's own register (about -2512 LSB at +300 ppm, +2528 at -300 ppm and the limit of -3072 at +450 ppm, 10 us after training), the counting of case misses, the case files that must stop the logic bench, and tracking checks that miss without READY. The last line reads `model: N passed, M failed`.
+The tests (`model/tests`) use the made-up parameter file `tests/cases/model/parameters.txt`: a 0.2 V pulse with 0.5 UI linear edges, which makes PRBS7 into NRZ at +-0.2 V that crosses zero 0.5 UI either side of the eye centre. They check the parameter reader against missing, repeated, non-finite, wrong-length and unknown entries and a last line cut short, the control words, the pulse and gain with their scale, the offsets with their signs and slicer order, the clock steps across the wrap, the gain loop's current and limits, the PRBS7 against the bench's, the signal at known instants with frequency offset and sinusoid, the time order of data and edge bits on both sides of the crossing, the estimate against worked Gaussian tails from noise and from jitter on both sides of the eye, the eye file's clock crossing, training to the known eye, the command line's failures, the settings refused by each command and the link's rules on both sides of their bounds, the frequency register's scale against the logic's own register at +-300 ppm and its limit at +450 ppm, the counting of case misses, the case files that must stop the logic bench, and tracking checks that miss without READY. The last line reads `model: N passed, M failed`.

@@ -28,8 +28,8 @@ With the first made-up parameters (1 mV of noise, crossings 1.28 V/ns steep) a s
 
 ## Settings that describe no link
 
-`jtol --ppm -1e6` never ended, since the bit period ui / (1 + ppm * 1e-6) has no finite value there. A sinusoid with an amplitude but no frequency added nothing, so `--sj-hz 0 --sj-uipp 5` printed the estimate of a link without a sinusoid, and negative amplitudes and jitter were taken as given. `train --bits 0` printed 0 errors in 0 bits and exited 0. The link now refuses, before anything runs, an offset that leaves no positive bit period, a negative amplitude, frequency or random jitter, an amplitude without a frequency, a frequency at or above half the bit rate (the sinusoid is sampled once a bit), a slope (pi x UIpp x f x UI) that reaches 1, and random jitter of a unit interval or more. `jtol` also refuses an offset beyond the +-366 ppm that the CDR's frequency register can hold, and every count of bits must be at least 1 (2^20 for an estimate). The register's scale is tested against the Verilated logic: 10 us after training, the register reads -2512 LSB at +300 ppm and +2528 at -300 ppm (0.119 ppm an LSB), and it sits at its limit of -3072 at +450 ppm (model tests, made-up parameters).
+`jtol --ppm -1e6` never ended, since the bit period ui / (1 + ppm * 1e-6) has no finite value there. A sinusoid with an amplitude but no frequency added nothing, so `--sj-hz 0 --sj-uipp 5` printed the estimate of a link without a sinusoid, and negative amplitudes and jitter were taken as given. `train --bits 0` printed 0 errors in 0 bits and exited 0. The link now refuses, before anything runs, an offset that leaves no positive bit period, a negative amplitude, frequency or random jitter, an amplitude without a frequency, a frequency at or above half the bit rate (the sinusoid is sampled once a bit), a slope (pi x UIpp x f x UI) that reaches 1, and random jitter of a unit interval or more. `jtol` also refuses an offset beyond the +-366 ppm that the CDR's frequency register can hold, and every count of bits must be at least 1 (2^20 for an estimate). The register's scale is tested against the Verilated logic: 10 us after training, the register reads -2512 LSB at +300 ppm and +2528 at -300 ppm (0.119 ppm an LSB), and it sits at its limit of -3072 at +450 ppm (model on the made-up parameters `tests/cases/model/parameters.txt`, the reads of the test `frequency_register_scale_of_the_logic` printed once at commit 9390a11, whose logic is that of f00f389).
 
 ## Logic cases that checked nothing
 
-The logic bench ran an unknown kind (`kind scna`) as a train case and passed it, as it passed a case with no checks or with `limit_us -5`. It skipped the tracking checks without a word when READY was never reached, cut a case's name at its first dot, and counted a missing case file as a failed case but still exited 0. Every case file is now read and checked before any case runs: the kind, each key's kind, count and form, at least one check, and the link settings above. A file that fails stops the run with a non-zero exit. A case whose tracking checks cannot run for want of READY fails, and its name is the file's name less `.case`. The fifteen cases in `tests/cases/logic/` pass under these rules with the same results as before (`build/bin/hibex-model logic tests/cases/logic/*.case`, 2.7 s of CPU).
+The logic bench ran an unknown kind (`kind scna`) as a train case and passed it, as it passed a case with no checks or with `limit_us -5`. It skipped the tracking checks without a word when READY was never reached, cut a case's name at its first dot, and counted a missing case file as a failed case but still exited 0. Every case file is now read and checked before any case runs: the kind, each key's kind, count and form, at least one check, and the link settings above. A file that fails stops the run with a non-zero exit. A case whose tracking checks cannot run for want of READY fails, and its name is the file's name less `.case`. The fifteen cases in `tests/cases/logic/` pass under these rules with the same results as before (`build/bin/hibex-model logic tests/cases/logic/*.case` at commits f00f389 and 9390a11, 3.0 s of CPU).
