@@ -1,4 +1,27 @@
-* Bench transmitter and clock sources
+* Bench transmitter, clock and bias sources
+
+* BIAS
+* The reference current of every bench: 50 uA behind 1 Mohm to ground, as the
+* slice's own bias input would see it.
+.subckt bench_reference iref
+Iref 0 iref 50u
+Rref iref 0 1meg
+.ends bench_reference
+
+* The bias cell and its wires as rx_slice has them, for decks that hold parts of
+* the slice. A leg whose cell the deck leaves out takes a bias_leg in its place.
+.subckt bench_bias nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss
+xreference iref bench_reference
+xbias iref nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bias
+Cw_iref iref vss 10f
+Cw_nb_clkrx nb_clkrx vss 20f
+Cw_nb_pi nb_pi vss 20f
+.ends bench_bias
+
+* A diode-connected load that keeps a bias leg at its operating point in the slice.
+.subckt bias_leg leg vss params: w=2 l=1
+Xload leg leg vss vss sky130_fd_pr__nfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+.ends bias_leg
 
 * TRANSMITTER
 * ngspice 45 has no PWL file= form, so the pattern is a SPICE line: the bench

@@ -1,22 +1,17 @@
 * hibex pad differential return loss
 
 .include ../analog/rx_slice.sp
+.include bench_sources.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * BIAS
-Iref 0 iref 50u
-Rref iref 0 1meg
-xbias iref nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bias
-Cw_iref iref vss 10f
-Cw_nb_clkrx nb_clkrx vss 20f
-Cw_nb_pi nb_pi vss 20f
-* The clock legs feed clock_rx and phase_interp in the slice, so each gets a
-* diode-connected load that keeps the bias cell at its slice operating point.
-Xload_clkrx nb_clkrx nb_clkrx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_pi nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The bench's bias fixture; the clock cells' legs take a diode-connected load each.
+xbias nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bench_bias
+xload_nb_clkrx nb_clkrx vss bias_leg w=2 l=1
+xload_nb_pi nb_pi vss bias_leg w=2 l=1
 
 * PORT
 * A floating source behind 50 ohm a side is the 100 ohm differential reference.
