@@ -63,22 +63,16 @@ test: setup measure model
 
 # FULL SIGN-OFF
 # The CTLE's own run is short and writes only under build/signoff/ctle, so it runs
-# beside the slice's, and its report follows. The slice's faults share its slots
-# equally, so the slot count is rounded up to a multiple of their number, and the
-# CTLE fault's three corners run at once. The benches keep ngspice to one run a
-# core whatever the slot count (benches/benchlib.py, simulation slots).
-FAULTS       := $(shell grep -c "^\[\[fault\]\]" $(CONFIG))
-SIGNOFF_JOBS ?= $(shell echo $$(( ($(JOBS) + $(FAULTS) - 1) / $(FAULTS) * $(FAULTS) )))
+# beside the slice's, and its report follows. Each bench runs up to four ngspice
+# runs of its own at once.
+SIGNOFF_JOBS ?= $(JOBS)
 
-# Shared sweeps and searches are kept under build/shared for the run's benches and
-# its faults' copies; a sign-off run starts without them. The logic's flow starts
-# ahead of the tests, below the benches' priority, so that it takes the cores that
-# the builds and simulations leave; the logic_flow bench runs the same script into
-# the same folder, which waits for this run and finds its steps done.
+# The logic's flow starts ahead of the tests, below the benches' priority, so that it
+# takes the cores that the builds and simulations leave; the logic_flow bench runs the
+# same script into the same folder, which waits for this run and finds its steps done.
 check: flow-start test generated layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	rm -rf build/shared
 	signoff run signoff/ctle.toml -j 2 > build/signoff_ctle.log 2>&1 & ctle=$$!; \
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); status=$$?; \
 	wait $$ctle; ctle_status=$$?; \
@@ -397,9 +391,11 @@ $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt): $(DIV_RST_RUNS)/%.txt: $(DIV_RST_BUI
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 
-# CROSSED CORNERS OF THE PI BENCH
-# The pi bench at the same six crossings, built as the agc bench's: the supply and
-# temperature crossings come from the sign-off command, and each passives crossing
+# CROSSED CORNERS OF THE CODE SWEEP
+# The clock path's code sweep alone (the bench script's sweep mode, which the blocks
+# and lane benches run inside them) at the same six crossings, built as the agc
+# bench's: the supply and temperature crossings come from the sign-off command with a
+# configuration of that mode written under build/, and each passives crossing
 # rewrites the header of the supply crossing of its process. Every run puts three
 # ngspice runs on the machine, so run this target without -j.
 CROSSED_PI      := build/crossed_pi
@@ -416,18 +412,27 @@ crossed-pi: $(PAD_CROSSINGS:%=$(CROSSED_PI_RUNS)/%.txt)
 	@grep -H '^inl_ui\|^step_ui\|^max_step_ui\|^lost_divider_cycles\|^exit status' $^
 	@! grep -L '^exit status 0$$' $^ | grep .
 
-$(PI_SIM_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: | measure
+$(CROSSED_PI)/sweep.toml:
 	mkdir -p $(@D)
-	command='signoff sim $(CONFIG) pi $(pad_sim_$*) --out $(CROSSED_PI)/$*'; \
+	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
+	    'cells = ["bias", "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser"]' \
+	    'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "sweep"' \
+	    'command = "python3 benches/hibex_bench.py sweep"' \
+	    'cell = ["bias", "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser"]' \
+	    'minutes = 60' > $@
+
+$(PI_SIM_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: | measure $(CROSSED_PI)/sweep.toml
+	mkdir -p $(@D)
+	command='signoff sim $(CROSSED_PI)/sweep.toml sweep $(pad_sim_$*) --out $(CROSSED_PI)/$*'; \
 	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
-	  cat $(CROSSED_PI)/$*/spec/pi/*/command.log; echo "exit status $$status"; } > $@.part; \
+	  cat $(CROSSED_PI)/$*/spec/sweep/*/command.log; echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 
 $(PAD_RC_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: $(PI_SIM_POINTS:%=$(CROSSED_PI_RUNS)/%.txt)
 	set -- $(pi_rc_$*); \
-	source=$$(echo $(CROSSED_PI)/$$1/spec/pi/*); folder=$(CROSSED_PI)/$*; mkdir -p $$folder; \
+	source=$$(echo $(CROSSED_PI)/$$1/spec/sweep/*); folder=$(CROSSED_PI)/$*; mkdir -p $$folder; \
 	$(PYTHON) benches/agc.py header $$source/header.spice $$folder/header.spice $$2 $$3 $$4 $$5 $$6; \
-	command="SIGNOFF_HEADER=$$folder/header.spice SIGNOFF_NETLIST=$$source/cells.spice SIGNOFF_DIR=$$folder SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$2 SIGNOFF_RES=$$3 SIGNOFF_CAP=$$4 SIGNOFF_VDD=$$5 SIGNOFF_TEMP=$$6 $(PYTHON) benches/hibex_bench.py pi"; \
+	command="SIGNOFF_HEADER=$$folder/header.spice SIGNOFF_NETLIST=$$source/cells.spice SIGNOFF_DIR=$$folder SIGNOFF_CORNER=$* SIGNOFF_PROCESS=$$2 SIGNOFF_RES=$$3 SIGNOFF_CAP=$$4 SIGNOFF_VDD=$$5 SIGNOFF_TEMP=$$6 $(PYTHON) benches/hibex_bench.py sweep"; \
 	{ $(RECORD_HEAD); env $$command 2>&1; echo "exit status $$?"; } > $@.part; \
 	mv $@.part $@
 

@@ -1,12 +1,14 @@
 import math
 import os
 import re
-import shutil
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
+from pathlib import Path
 
 import benchlib
 from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
-from prbs7_pwl import write_prbs7_pwl
+from decks import (CLOCK_EDGE, CLOCK_PERIOD, FRONT_LOADS, PATTERN, TX_RISE, TX_START, TX_VPPD, Deck,
+                   bias_lines, control_source, front_lines, slicer_load_lines, supply_lines, transmitter_lines)
+from prbs7_pwl import bits_pwl_points, prbs7
 
 PREROLL = 10e-9
 PERIOD = PRBS7_BITS * UI
@@ -23,14 +25,10 @@ ROOT_WIDTH = 0.04  # widest pair of runs either side of the root that the search
 CENTRE_TOLERANCE = 0.001  # widest miss of a fixed restoring point that a search run may take
 PAIR_LIMIT = 5
 
-TX_VPPD = 0.8
-TX_RISE = 80e-12
-TX_START = 1e-9
-CLOCK_PERIOD = 2 * UI
-CLOCK_EDGE = 60e-12
-
 REPLICA_NODES = ("xfront.xrect.rep_p", "xfront.xrect.rep_n")
-FRONT_CELLS = ("rx_pad", "termination", "bias", "ctle", "offset_dac", "vga", "rectifier", "loop_amp", "slicer")
+
+# A bias leg whose cell a deck leaves out carries that cell's input device.
+LEG_LOADS = {"nb_ctle": (6, 0.5), "nb_vga": (8, 1), "nb_rect": (32, 4)}
 
 
 # The slicers are only a load on the VGA here. With their clocks held a held run
@@ -51,6 +49,7 @@ class HeldRun:
     rect: float  # V, mean
     ref: float  # V, mean
     slicer_common_mode: float = None  # V, mean of the slicer inputs' common mode
+    wave: Path = None
 
 
 @dataclass
@@ -62,6 +61,7 @@ class Settled:
     ref_start: float = None  # V, ref at the settled vctrl
     rect_settled: float = None  # V, mean rect at the settled vctrl
     slicer_common_mode: float = None  # V, slicer inputs' common mode at the settled vctrl
+    limits: tuple = None  # V, the lowest and highest vctrl that loop_amp reaches
 
     def nearest_run(self):
         return min(self.runs, key=lambda run: abs(run.vctrl - self.vctrl))
@@ -69,113 +69,38 @@ class Settled:
 
 # HELD RUN DECK
 
-def _bias_lines():
-    return f"""
-* BIAS
-{benchlib.bias_source_lines()}
-xbias iref nb_ctle nb_vga nb_rect nb_loop nb_clkrx nb_pi vdd vss bias
-Cw_iref iref vss 10f
-Cw_nb_clkrx nb_clkrx vss 20f
-Cw_nb_pi nb_pi vss 20f
-
-* The clock legs feed clock_rx and phase_interp in the lane, so each gets the
-* same diode-connected load here to keep the bias cell at its lane operating point.
-Xload_clkrx nb_clkrx nb_clkrx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_pi nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
-
-
-def _slicer_lines():
-    if not CLOCKED_SLICERS:
-        return _static_slicer_lines()
+def clocked_slicer_lines():
     lines = ["* SLICERS", "Vtrim trim_source 0 0", "Rtrim trim_source trim 1k", "Cw_trim trim vss 20f"]
     # every phase also runs to the divider in the lane
-    phases = (("d0", "ck0", 0.0, 30), ("e0", "ck90", 0.25, 25), ("d1", "ck180", 0.5, 25), ("e1", "ck270", 0.75, 25))
-    for name, clock, fraction, wire_ff in phases:
-        delay = PREROLL / 2 + fraction * CLOCK_PERIOD
+    wires = {"d0": 30, "e0": 25, "d1": 25, "e1": 25}
+    for position, name in enumerate(("d0", "e0", "d1", "e1")):
+        clock = f"ck{90 * position}"
+        delay = PREROLL / 2 + position / 4 * CLOCK_PERIOD
         high = CLOCK_PERIOD / 2 - CLOCK_EDGE
         lines += [
             f"V{clock} {clock}_source 0 pulse(0 {{vdd}} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.6e} {CLOCK_PERIOD:.6e})",
             f"R{clock} {clock}_source {clock} 50",
-            f"Cw_{clock} {clock} vss {wire_ff}f",
+            f"Cw_{clock} {clock} vss {wires[name]}f",
             f"x{name} slc_p slc_n {clock} trim trim trim trim trim {name} vdd vss slicer",
             f"Cw_{name} {name} vss 3f",
         ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines)
 
 
-def _write_pattern(folder):
+def pattern_points():
     bits = math.ceil((STOP - TX_START) / UI) + 8
-    write_prbs7_pwl(str(folder / "bench_tx.pwl"), UI, TX_START, bits, TX_VPPD, TX_RISE)
+    return bits_pwl_points(prbs7(bits), UI, TX_START, TX_VPPD, TX_RISE)
 
 
-def _transmitter_lines(folder):
-    _write_pattern(folder)
-    return """
-* TRANSMITTER AND CHANNEL
-xtx tx_p tx_n bench_tx
-xchannel tx_p tx_n pad_p pad_n vss channel flight=1n
-"""
-
-
-def _front_end_lines(vctrl):
-    return f"""
-* FRONT END
-Vhold hold_source 0 0
-Rhold hold_source hold 1k
-Vcal cal_source 0 0
-Rcal cal_source cal_en 1k
-Vdac dac_source 0 0
-Rdac dac_source dac 1k
-Vforce vctrl 0 {vctrl:.6f}
-xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en dac dac dac dac dac dac vctrl slc_p slc_n vdd vss rx_front
-"""
-
-
-def _includes():
-    return [benchlib.ROOT / "analog" / "rx_slice.sp",
-            benchlib.BENCHES / "channel.sp", benchlib.BENCHES / "bench_sources.sp"]
-
-
-_front_netlists = {}
-
-
-def front_netlist(env):
-    """The front end's subcircuits, cut from the run's netlist once a run folder, so that
-    the decks of the search and their shared key hold nothing else (the lane's netlist
-    also carries the clock path)."""
-    key = (env.folder, env.netlist)
-    if key not in _front_netlists:
-        path = env.folder / "front_cells.spice"
-        path.write_text(benchlib.subckt_blocks(env.netlist.read_text(), FRONT_CELLS))
-        _front_netlists[key] = path
-    return _front_netlists[key]
-
-
-def held_deck(env, name, levels, rect_start, waves):
-    """One held run for each vctrl in levels, in one ngspice session, each written to its own wave."""
-    analysis = []
-    for index, (vctrl, wave) in enumerate(zip(levels, waves)):
-        if index:
-            analysis += ["destroy all", f"alter vforce dc = {vctrl:.6f}"]
-        analysis += [
-            f"tran 10p {STOP:.6e} 0 {STEP_LIMIT:.1e}",
-            "let loop_current = i(vforce)",
-            "let vga_input = v(xfront.ctle_p) - v(xfront.ctle_n)",
-            "let vga_input_cm = (v(xfront.ctle_p) + v(xfront.ctle_n)) / 2",
-            "let rectifier_error = v(xfront.rect) - v(xfront.ref)",
-            f"let replica_input = v({REPLICA_NODES[0]}) - v({REPLICA_NODES[1]})",
-            f"wrdata {wave.name} v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input"
-            " v(xfront.rect) v(xfront.ref)",
-            "rusage all",
-        ]
+def held_deck(env, name, vctrl, rect_start):
+    """One held run at vctrl, written to held.dat."""
+    deck = Deck(env, name)
     body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{_bias_lines()}
-{_transmitter_lines(env.folder)}
-{_front_end_lines(levels[0])}
-{_slicer_lines()}
+{supply_lines()}
+{bias_lines(FRONT_LOADS)}
+{transmitter_lines(deck, pattern_points())}
+{front_lines(vctrl, hold=0)}
+{clocked_slicer_lines() if CLOCKED_SLICERS else slicer_load_lines()}
 .save v(slc_p) v(slc_n) i(vforce) v(xfront.rect) v(xfront.ref) v(xfront.ctle_p) v(xfront.ctle_n)
 .save v({REPLICA_NODES[0]}) v({REPLICA_NODES[1]})
 .ic v(xfront.rect)={rect_start:.6f}
@@ -183,62 +108,44 @@ Vss vss 0 0
 * The slicers' regeneration sets the time step. A looser truncation tolerance halves
 * the CPU time and moves the mean loop current by about 1 % and the swing by 0.04 dB.
 .options trtol=20
-""" + benchlib.control_block(analysis)
-    return benchlib.write_deck(env, name, body, includes=_includes(), netlist=front_netlist(env))
+"""
+    return deck.write(body, [
+        f"tran 10p {STOP:.6e} 0 {STEP_LIMIT:.1e}",
+        "let loop_current = i(vforce)",
+        "let vga_input = v(xfront.ctle_p) - v(xfront.ctle_n)",
+        "let vga_input_cm = (v(xfront.ctle_p) + v(xfront.ctle_n)) / 2",
+        "let rectifier_error = v(xfront.rect) - v(xfront.ref)",
+        f"let replica_input = v({REPLICA_NODES[0]}) - v({REPLICA_NODES[1]})",
+        "wrdata held.dat v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input"
+        " v(xfront.rect) v(xfront.ref)",
+    ])
 
 
 def survey_deck(env, name, levels):
     """Operating point with the pattern at rest, then vctrl swept over levels with the
     pattern held at its high and at its low level."""
-    _write_pattern(env.folder)  # bench_sources.sp reads it
-    waves = [env.folder / f"{name}_{side}.dat" for side in ("high", "low")]
-    analysis = ["op", "print v(xfront.ref)"]
-    for sign, wave in zip((1, -1), waves):
-        analysis += [
-            f"alter vpattern dc = {sign * TX_VPPD / 2:.6f}",
+    deck = Deck(env, name)
+    control = ["op", "print v(xfront.ref)"]
+    for sign, side in ((1, "high"), (-1, "low")):
+        control += [
+            f"alter {PATTERN} dc = {sign * TX_VPPD / 2:.6f}",
             f"dc vforce {levels[0]:.6f} {levels[1]:.6f} {levels[2]:.6f}",
             "let level = v(slc_p) - v(slc_n)",
             "let loop_current = i(vforce)",
-            f"wrdata {wave.name} level loop_current",
+            f"wrdata {side}.dat level loop_current",
             "destroy all",
         ]
     body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{_bias_lines()}
-* TRANSMITTER AND CHANNEL
-Vpattern pattern_p pattern_n dc 0
-Rsource_p pattern_p tx_p 50
-Rsource_n pattern_n tx_n 50
-Cpad_p tx_p 0 200f
-Cpad_n tx_n 0 200f
-xchannel tx_p tx_n pad_p pad_n vss channel flight=1n
-{_front_end_lines(VCTRL_START)}
-{_static_slicer_lines()}
-""" + benchlib.control_block(analysis)
-    return benchlib.write_deck(env, name, body, includes=_includes(), netlist=front_netlist(env)), waves
+{supply_lines()}
+{bias_lines(FRONT_LOADS)}
+{transmitter_lines(deck)}
+{front_lines(VCTRL_START, hold=0)}
+{slicer_load_lines()}
+"""
+    return deck.write(body, control)
 
 
 # MEASUREMENTS
-
-def eye_amplitude_mv(wave, pos, neg=None):
-    """Tries four instants a quarter UI apart, since the PRBS alignment needs an open eye."""
-    best = None
-    failures = []
-    for quarter in range(4):
-        instant = PREROLL + (quarter + 0.5) * UI / 4
-        try:
-            figures = measure("eye", wave=wave, pos=pos, neg=neg, ui=UI, instant=instant,
-                              start=PREROLL, stop=STOP)
-        except BenchError as error:
-            failures.append(str(error))
-            continue
-        if best is None or figures["eye_height_mv"] > best["eye_height_mv"]:
-            best = figures
-    if best is None:
-        raise BenchError(f"no eye found in {wave.name}: {failures[0]}")
-    return best["eye_amplitude_mv"]
-
 
 def window_mean(wave, column):
     return measure("mean", wave=wave, pos=column, start=PREROLL, stop=STOP)["mean_mv"] / 1000.0
@@ -296,8 +203,9 @@ def survey(env, name):
 
     count = math.ceil((env.vdd - SURVEY_LOW) / SURVEY_STEP)
     step = (env.vdd - SURVEY_LOW) / count
-    deck, waves = survey_deck(env, name, (SURVEY_LOW, env.vdd + step / 2, step))
-    log = benchlib.run_ngspice(deck, outputs=waves).read_text()
+    deck = survey_deck(env, name, (SURVEY_LOW, env.vdd + step / 2, step))
+    log = deck.run(["high.dat", "low.dat"]).read_text()
+    waves = [deck.file("high.dat"), deck.file("low.dat")]
     ref = re.search(r"^v\(xfront\.ref\)\s*=\s*(\S+)", log, re.MULTILINE)
     if not ref:
         raise BenchError(f"{deck.name} printed no operating point for ref")
@@ -310,15 +218,10 @@ def survey(env, name):
 
 
 def held_runs(env, levels, names, rect_start):
-    """Held runs at each vctrl in levels, one ngspice run each, all side by side.
-
-    Each run parses the deck again (about 11 s), against one session for all, but the
-    runs then take the wall time of one, and the search's pairs lie on the path that
-    every gain-loop, blocks and lane run waits on."""
-    waves = [env.folder / f"{name}.dat" for name in names]
-    decks = [held_deck(env, name, [vctrl], rect_start, [wave]) for vctrl, name, wave in zip(levels, names, waves)]
-    benchlib.run_ngspice_all([(deck, [wave]) for deck, wave in zip(decks, waves)], side_by_side=len(decks))
-    return [_held_result(env, vctrl, name, wave) for vctrl, name, wave in zip(levels, names, waves)]
+    """Held runs at each vctrl in levels, one ngspice run each, side by side."""
+    decks = [held_deck(env, name, vctrl, rect_start) for vctrl, name in zip(levels, names)]
+    benchlib.run_all([(deck, ["held.dat"]) for deck in decks])
+    return [_held_result(env, vctrl, deck.name, deck.file("held.dat")) for vctrl, deck in zip(levels, decks)]
 
 
 def _held_result(env, vctrl, name, wave):
@@ -326,13 +229,14 @@ def _held_result(env, vctrl, name, wave):
         vctrl=vctrl,
         loop_current=window_mean(wave, "loop_current"),
         rectifier_error=window_mean(wave, "rectifier_error"),
-        swing_mvppd=eye_amplitude_mv(wave, "v(slc_p)", "v(slc_n)"),
-        vga_input_mvppd=eye_amplitude_mv(wave, "vga_input"),
+        swing_mvppd=benchlib.eye_amplitude(wave, PREROLL, STOP) * 1000.0,
+        vga_input_mvppd=benchlib.eye_amplitude(wave, PREROLL, STOP, "vga_input", None) * 1000.0,
         vga_input_common_mode=window_mean(wave, "vga_input_cm"),
         replica_input_mv=window_mean(wave, "replica_input") * 1000.0,
         rect=window_mean(wave, "v(xfront.rect)"),
         ref=window_mean(wave, "v(xfront.ref)"),
         slicer_common_mode=(window_mean(wave, "v(slc_p)") + window_mean(wave, "v(slc_n)")) / 2,
+        wave=wave,
     )
     inform(f"{env.corner} {name}: vctrl {vctrl * 1000:.1f} mV, loop current {run.loop_current * 1e9:.2f} nA, "
            f"rect - ref {run.rectifier_error * 1000:.2f} mV, swing {run.swing_mvppd:.1f} mVppd, "
@@ -342,48 +246,31 @@ def _held_result(env, vctrl, name, wave):
 
 # REACH
 
-_reach = {}
-
-
 def vctrl_range(env, ref):
     """The lowest and highest vctrl that loop_amp drives on its own, with rect held
     REACH_DRIVE above and below ref, from two operating points of the cell alone."""
-    key = (env.folder, round(ref, 4))
-    if key in _reach:
-        return _reach[key]
     body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{_bias_lines()}
+{supply_lines()}
+{bias_lines(FRONT_LOADS + tuple(LEG_LOADS), LEG_LOADS)}
 Vref ref_source 0 {ref:.6f}
 Rref_source ref_source ref 1k
 Vrect rect_source 0 {ref + REACH_DRIVE:.6f}
 Rrect_source rect_source rect 1k
-Vhold hold_source 0 0
-Rhold hold_source hold 1k
+{control_source("hold", 0)}
 xloop rect ref vctrl hold nb_loop vdd vss loop_amp
 Cw_vctrl vctrl vss 5f
 Cw_nb_ctle nb_ctle vss 20f
 Cw_nb_vga nb_vga vss 20f
 Cw_nb_rect nb_rect vss 20f
-Xload_ctle nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xload_vga nb_vga nb_vga vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_rect nb_rect nb_rect vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-""" + benchlib.control_block([
-        "op",
-        "print v(vctrl)",
-        f"alter vrect dc = {ref - REACH_DRIVE:.6f}",
-        "op",
-        "print v(vctrl)",
-    ])
-    deck = benchlib.write_deck(env, "agc_reach", body, netlist=front_netlist(env))
-    log = benchlib.run_ngspice(deck)
+"""
+    deck = Deck(env, "agc_reach").write(body, ["op", "print v(vctrl)", f"alter vrect dc = {ref - REACH_DRIVE:.6f}",
+                                               "op", "print v(vctrl)"])
+    log = deck.run()
     values = [float(value) for value in re.findall(r"^v\(vctrl\)\s*=\s*(\S+)", log.read_text(), re.MULTILINE)]
     if len(values) != 2:
         raise BenchError(f"{deck.name} printed {len(values)} values of vctrl, not 2")
     low, high = sorted(values)
     inform(f"{env.corner}: loop_amp reaches {low * 1000:.1f} to {high * 1000:.1f} mV")
-    _reach[key] = (low, high)
     return low, high
 
 
@@ -470,42 +357,8 @@ def settle_vctrl(env, prefix="agc_held"):
                          f"of runs within {ROOT_WIDTH * 1000:.0f} mV around it")
     settled = _settled_from(found, pair, rect_start, limits)
     settled.runs = list(runs)
+    inform(f"{env.corner}: settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
     return settled
-
-
-def search_key(env):
-    """Everything that the search simulates: header, the front end's cells, the slice's
-    own netlist, and whether the slicers are clocked."""
-    return (benchlib.header_key(env.header_text()) + benchlib.code_lines(front_netlist(env).read_text())
-            + benchlib.code_lines((benchlib.ROOT / "analog" / "rx_slice.sp").read_text())
-            + f"clocked slicers {CLOCKED_SLICERS}\n")
-
-
-def shared_search(env, prefix):
-    """settle_vctrl(env, prefix) and the waves of its held runs, made once for every bench
-    run with the same header and front end: the lane, blocks and gain-loop runs of a
-    corner and the typical reference. Returns (settled, True when another run made it)."""
-    def search(files):
-        settled = settle_vctrl(env, prefix=prefix)
-        for index in range(1, len(settled.runs) + 1):
-            shutil.copyfile(env.folder / f"{prefix}_{index}.dat", files / f"held_{index}.dat")
-        return asdict(settled)
-
-    value, files, made_elsewhere = benchlib.shared_result("gain_loop_search", search_key(env), search)
-    settled = settled_from_dict(value)
-    if made_elsewhere:
-        for index in range(1, len(settled.runs) + 1):
-            shutil.copyfile(files / f"held_{index}.dat", env.folder / f"{prefix}_{index}.dat")
-        inform(f"{env.corner}: gain-loop search read from another bench run (settled vctrl "
-               f"{settled.vctrl * 1000:.1f} mV)")
-    return settled, made_elsewhere
-
-
-def settled_from_dict(value):
-    """A Settled from its asdict() form, as benchlib.shared_result keeps it."""
-    value = dict(value)
-    runs = [HeldRun(**run) for run in value.pop("runs")]
-    return Settled(**value, runs=runs)
 
 
 def _side_secant(runs, pair):
@@ -564,24 +417,22 @@ def _settled_from(found, pair, rect_start, limits):
     if not limits[0] <= vctrl <= limits[1]:
         raise BenchError(f"the loop current has no zero inside loop_amp's range (root at {vctrl:.3f} V)")
     return Settled(vctrl=vctrl, swing_mvppd=_interpolated_swing(first, second, fraction), rect_start=rect_start,
-                   ref_start=_interpolated(first, second, fraction, "ref"),
+                   limits=limits, ref_start=_interpolated(first, second, fraction, "ref"),
                    rect_settled=_interpolated(first, second, fraction, "rect"),
                    slicer_common_mode=_interpolated(first, second, fraction, "slicer_common_mode"))
 
 
 # LOOP BANDWIDTH
 
-def loop_deck(env, settled):
+def bandwidth_deck(env, settled):
     run = settled.nearest_run()
     half_swing = run.vga_input_mvppd / 2000.0
     common_mode = run.vga_input_common_mode
-    wave = env.folder / "agc_loop.dat"
     # A full-wave rectifier sees NRZ as a DC level, so the VGA input is held at a
     # DC differential of half the settled eye amplitude at its input.
     body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{_bias_lines()}
+{supply_lines()}
+{bias_lines(FRONT_LOADS + ("nb_ctle",), {"nb_ctle": LEG_LOADS["nb_ctle"]})}
 * VGA INPUT
 Vin_p in_p_source 0 {common_mode + half_swing / 2:.6f}
 Vin_n in_n_source 0 {common_mode - half_swing / 2:.6f}
@@ -591,8 +442,7 @@ Cw_ctle_p ctle_p vss 5f
 Cw_ctle_n ctle_n vss 5f
 
 * LOOP
-Vhold hold_source 0 0
-Rhold hold_source hold 1k
+{control_source("hold", 0)}
 xvga ctle_p ctle_n slc_p slc_n vctrl_vga nb_vga vdd vss vga
 xrect slc_p slc_n rect ref nb_rect vdd vss rectifier
 xloop rect ref vctrl_loop hold nb_loop vdd vss loop_amp
@@ -602,7 +452,6 @@ Cw_rect rect vss 5f
 Cw_ref ref vss 5f
 Cw_vctrl_loop vctrl_loop vss 5f
 Cw_nb_ctle nb_ctle vss 20f
-Xload_ctle nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * The loop closes through the inductor at DC, so it finds its own operating
 * point, and opens above a few hundred hertz, where the capacitor injects.
@@ -610,28 +459,17 @@ Lbreak vctrl_loop vctrl_vga 1e6
 Cbreak vctrl_vga drive 1
 Vdrive drive 0 dc 0 ac 1
 
-{_static_slicer_lines()}
+{slicer_load_lines()}
 .save v(vctrl_loop) v(vctrl_vga)
-""" + benchlib.control_block([
-        "ac dec 40 1e4 1e9",
-        "let loop_gain = -v(vctrl_loop) / v(vctrl_vga)",
-        f"wrdata {wave.name} loop_gain",
-    ])
-    return benchlib.write_deck(env, "agc_loop", body, netlist=front_netlist(env)), wave
-
-
-def _static_slicer_lines():
-    lines = ["* SLICER LOAD", "Vtrim trim_source 0 0", "Rtrim trim_source trim 1k",
-             "Vclock clock_source 0 0", "Rclock clock_source clock 50"]
-    lines += [f"x{name} slc_p slc_n clock trim trim trim trim trim {name} vdd vss slicer"
-              for name in ("d0", "d1", "e0", "e1")]
-    return "\n".join(lines) + "\n"
+"""
+    return Deck(env, "agc_loop").write(body, ["ac dec 40 1e4 1e9", "let loop_gain = -v(vctrl_loop) / v(vctrl_vga)",
+                                              "wrdata loop.dat loop_gain"])
 
 
 def loop_bandwidth_hz(env, settled):
-    deck, wave = loop_deck(env, settled)
-    benchlib.run_ngspice(deck, outputs=[wave])
-    return measure("crossover", wave=wave, signal="loop_gain", level=1.0)["crossover_hz"]
+    deck = bandwidth_deck(env, settled)
+    deck.run(["loop.dat"])
+    return measure("crossover", wave=deck.file("loop.dat"), signal="loop_gain", level=1.0)["crossover_hz"]
 
 
 # RESTORING CHECK
@@ -639,7 +477,7 @@ def loop_bandwidth_hz(env, settled):
 def restoring_runs(env, settled):
     """Held runs at the ends of loop_amp's range and 20 mV either side of the settled
     vctrl, taken from the search where it has run them."""
-    low, high = vctrl_range(env, settled.rect_start)
+    low, high = settled.limits
     found = {}
     pair = _restoring_pair(settled.vctrl, settled.runs)
     if pair:
@@ -654,21 +492,11 @@ def restoring_runs(env, settled):
     return [found[name] for name, vctrl in points]
 
 
-def _typical_header(env):
-    """True where the header already is the typical one but for how it writes its
-    numbers, as with `--at temp=27`, which writes `.temp 27.0`."""
-    text = env.header_text()
-    return (abs(env.temp - 27.0) < 1e-9 and abs(env.vdd - 1.8) < 1e-9
-            and benchlib.header_key(benchlib.typical_header(text)) == benchlib.header_key(text))
-
-
 def typical_reference(env):
-    """The typical 27 C search that every point is compared with. It is the search of the
-    lane, blocks and gain-loop runs at tt as well, so it is made once for all of them."""
+    """The typical 27 C search that every point is compared with, in a folder of its own."""
     reference_env = benchlib.reference_environment(env)
-    reference, made_elsewhere = shared_search(reference_env, "reference_held")
-    return dict(vctrl=reference.vctrl, swing_mvppd=reference.swing_mvppd,
-                vdd=benchlib.header_vdd(reference_env)), made_elsewhere
+    reference = settle_vctrl(reference_env, "reference_held")
+    return dict(vctrl=reference.vctrl, swing_mvppd=reference.swing_mvppd, vdd=benchlib.header_vdd(reference_env))
 
 
 def restoring_current(settled, run):
@@ -679,12 +507,11 @@ def restoring_current(settled, run):
 # MODE
 
 def run(env):
-    # The reference search starts beside the point's own, so a point that waits for
-    # another point's making of it waits while its own runs go on.
-    typical = env.is_typical_reference() or _typical_header(env)
+    # Away from the typical point the reference search runs beside the point's own.
+    typical = env.is_typical_reference()
     pending_reference = None if typical else benchlib.in_thread("reference", typical_reference, env)
 
-    settled, _ = shared_search(env, "agc_held")
+    settled = settle_vctrl(env, "agc_held")
     bandwidth = loop_bandwidth_hz(env, settled)
     restoring = restoring_runs(env, settled)
 
@@ -693,10 +520,9 @@ def run(env):
         reference_vdd = benchlib.header_vdd(env)
         inform("the corner is the typical reference, so its own search is reused")
     else:
-        reference, made_elsewhere = pending_reference.result()
+        reference = pending_reference.result()
         reference_swing, reference_vdd = reference["swing_mvppd"], reference["vdd"]
-        inform(f"reference: vctrl {reference['vctrl'] * 1000:.1f} mV, swing {reference_swing:.1f} mVppd"
-               + (", from another point's search" if made_elsewhere else ""))
+        inform(f"reference: vctrl {reference['vctrl'] * 1000:.1f} mV, swing {reference_swing:.1f} mVppd")
 
     print_figure("vctrl_settled_mv", settled.vctrl * 1000)
     print_figure("swing_mvppd", settled.swing_mvppd)

@@ -1,7 +1,3 @@
-import contextlib
-import fcntl
-import hashlib
-import json
 import os
 import re
 import resource
@@ -17,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MEASURE_TOOL = ROOT / "build" / "bin" / "hibex-measure"
-SHARED = ROOT / "build" / "shared"
+MODEL_TOOL = ROOT / "build" / "bin" / "hibex-model"
 
 # The script benches time everything that follows the data from UI. The plain
 # decks in benches/ keep 1.6 Gb/s whatever HIBEX_BIT_RATE (bits a second) says.
@@ -59,19 +55,21 @@ class Environment:
     cap: str
 
     def is_typical_reference(self):
-        typical = ("", "typ", "nom", "typical")
-        return (self.process in ("tt", "") and self.res in typical and self.cap in typical
-                and abs(self.temp - 27.0) < 1e-9 and abs(self.vdd - 1.8) < 1e-9
-                and _model_lines(typical_header(self.header_text())) == _model_lines(self.header_text()))
+        """True where the header is the typical one but for how it writes its numbers, as
+        with `--at temp=27`, which writes `.temp 27.0`."""
+        text = self.header_text()
+        return (abs(self.temp - 27.0) < 1e-9 and abs(self.vdd - 1.8) < 1e-9
+                and _numbers_alike(typical_header(text)) == _numbers_alike(text))
 
     def header_text(self):
         return self.header.read_text()
 
 
-def _model_lines(text):
-    """The header without its temperature and supply lines, which are compared as numbers."""
-    return [line for line in text.splitlines()
-            if not re.match(r"\s*\.(temp\s|param\s+vdd\s*=)", line, re.IGNORECASE)]
+def _numbers_alike(text):
+    """A header's lines but its comments, with every number written one way."""
+    number = r"(?<![\w.])[-+]?\d+(\.\d*)?([eE][-+]?\d+)?(?![\w.])"
+    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+    return [re.sub(number, lambda match: repr(float(match.group(0))), line) for line in lines]
 
 
 def _required(name):
@@ -160,117 +158,6 @@ def reference_environment(env):
                        vdd=1.8, temp=27.0, process="tt", res="nom", cap="nom")
 
 
-# SHARED RESULTS
-
-def source_digest():
-    """Digest of the bench sources and the measurement tool, so that a shared result
-    never outlives a change to the code that made it."""
-    digest = hashlib.sha256()
-    paths = sorted(path for path in BENCHES.iterdir() if path.is_file() and path.suffix in (".py", ".sp", ".pwl"))
-    for path in paths + [MEASURE_TOOL]:
-        digest.update(path.name.encode())
-        digest.update(path.read_bytes() if path.is_file() else b"missing")
-    version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    digest.update(version.stdout.encode())
-    return digest.hexdigest()
-
-
-def code_lines(text):
-    """A netlist's text without its comment lines, which name the bench."""
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")) + "\n"
-
-
-def header_key(text):
-    """A header's code lines with every number written one way, since `--at temp=27`
-    writes `.temp 27.0` where the corner's own header has `.temp 27`."""
-    number = r"(?<![\w.])[-+]?\d+(\.\d*)?([eE][-+]?\d+)?(?![\w.])"
-    return re.sub(number, lambda match: repr(float(match.group(0))), code_lines(text))
-
-
-def corner_key(env):
-    """Header and netlist of a run without their comment lines."""
-    return code_lines(env.header_text()) + code_lines(env.netlist.read_text())
-
-
-def subckt_blocks(text, names):
-    """The .subckt ... .ends blocks of text that define names, in the order given."""
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
-        found.setdefault(match.group(1).lower(), match.group(0))
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise BenchError("no subcircuit " + ", ".join(missing) + " in the netlist")
-    return "".join(found[name.lower()] for name in names)
-
-
-def shared_result(kind, key_text, compute):
-    """compute(files)'s result (a dict of numbers), made once for every bench run that
-    asks for the same kind and key on this machine; files is a folder that keeps the
-    waveforms that go with it.
-
-    The key must hold every input of the computation: header, netlist and sources. A
-    run that finds another computing the same key waits on its lock and then reads its
-    result, so it repeats no simulation. If the other run fails, the next one computes
-    it itself. Returns (result, files, True when another run made it)."""
-    # the rate sets every bench time, so no result crosses rates
-    key_text = f"bit rate {BIT_RATE!r}\n" + key_text
-    digest = hashlib.sha256((key_text + source_digest()).encode()).hexdigest()[:32]
-    folder = SHARED / kind
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / f"{digest}.json"
-    files = folder / digest
-    lock_path = folder / f"{digest}.lock"
-    with open(lock_path, "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            # A leading run lends its rank to the run that is making the result.
-            marker = folder / f"{lock_path.name}.wanted.{os.getpid()}"
-            if _current_rank(0) == LEAD_RANK:
-                marker.touch()
-            try:
-                fcntl.flock(lock, fcntl.LOCK_EX)
-            finally:
-                marker.unlink(missing_ok=True)
-        if result.is_file():
-            return json.loads(result.read_text()), files, True
-        files.mkdir(exist_ok=True)
-        with _making_lock:
-            _making.add(lock_path)
-        try:
-            value = compute(files)
-        finally:
-            with _making_lock:
-                _making.discard(lock_path)
-        partial = folder / f"{digest}.json.{os.getpid()}"
-        partial.write_text(json.dumps(value, indent=1) + "\n")
-        partial.replace(result)
-        return value, files, False
-
-
-# DECKS
-
-def bias_source_lines():
-    """The bench's reference current, 50 uA behind 1 Mohm to ground, in every bench."""
-    return "Iref 0 iref 50u\nRref iref 0 1meg"
-
-
-def control_block(lines):
-    body = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    body += list(lines)
-    return ".control\n" + "\n".join(body) + "\nquit\n.endc\n"
-
-
-def write_deck(env, name, body, header=None, includes=(), netlist=None):
-    header_path = Path(header) if header else env.header
-    netlist_path = Path(netlist) if netlist else env.netlist
-    lines = [f"* hibex {name} {env.corner}", f".include {header_path}", f".include {netlist_path}"]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    deck = env.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n\n" + body.rstrip() + "\n.end\n")
-    return deck
-
-
 # NGSPICE
 
 _cpu_total = 0.0
@@ -318,166 +205,36 @@ def in_thread(name, function, *args):
     return future
 
 
-def run_ngspice_all(runs, side_by_side=2, rank_offset=0):
-    """run_ngspice for each (deck, outputs), side_by_side at a time, in the order given.
+def run_all(runs):
+    """Deck.run(outputs) for each (deck, outputs), side by side within the bench's limit.
     The calling thread's CPU counts every run."""
     def one(run):
         deck, outputs = run
         before = thread_cpu_seconds()
-        log = run_ngspice(deck, outputs, rank_offset)
+        log = deck.run(outputs)
         return log, thread_cpu_seconds() - before
 
-    with ThreadPoolExecutor(max_workers=side_by_side) as pool:
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         results = list(pool.map(one, runs))
     _thread.cpu = thread_cpu_seconds() + sum(spent for _, spent in results)
     return [log for log, _ in results]
 
 
-# SIMULATION SLOTS
-# The sign-off run starts a bench in each of its slots, and a bench runs up to four
-# simulations side by side, so the benches together would start two or three ngspice
-# runs a core. Every bench on the machine takes one of these slots, a lock file each,
-# for each ngspice run, so that no more simulations run than the machine has cores.
-#
-# The lanes' runs set the sign-off run's wall time, so waiting runs take slots in the
-# order of their rank, and by arrival within a rank: the lane's own runs first, then
-# the lane's code sweep, then every other bench's. A run that makes a shared result
-# for which a lane is waiting takes the lane's rank. A sweep segment holds its slot
-# for minutes, so while a lane runs, runs of the later ranks leave LEAD_RESERVE slots
-# to the lane's own.
-SLOT_FOLDER = Path(tempfile.gettempdir()) / f"hibex-simulation-slots-{os.getuid()}"
-SLOT_POLL = 0.25  # s between looks at the slots
-LEAD_RANK, OTHER_RANK = 0, 2
-SWEEP_RANK_OFFSET = 1
-LEAD_RESERVE = 2
-
-_rank = {"base": OTHER_RANK}
-_making = set()  # lock files of the shared results that this process is making
-_making_lock = threading.Lock()
+# A bench runs at most this many ngspice runs at once, each with one thread.
+# HIBEX_SIMULATIONS lowers it where a machine is shared.
+SIMULATIONS = int(os.environ.get("HIBEX_SIMULATIONS") or 4)
+if not 1 <= SIMULATIONS <= 4:
+    raise SystemExit(f"HIBEX_SIMULATIONS {SIMULATIONS} is not 1 to 4")
+_simulations = threading.BoundedSemaphore(SIMULATIONS)
 
 
-def lead_the_slots():
-    """Called by the lane bench: its runs and the shared results it waits for come first."""
-    _rank["base"] = LEAD_RANK
-    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    (SLOT_FOLDER / f"lead.{os.getpid()}").touch()
-
-
-def _live(folder, pattern, pid_of):
-    """Markers under folder whose process still runs; those of ended processes are removed."""
-    count = 0
-    for marker in folder.glob(pattern):
-        if _alive(pid_of(marker)):
-            count += 1
-        else:
-            marker.unlink(missing_ok=True)
-    return count
-
-
-def _reserve(rank):
-    """Slots that a run of this rank must leave free: what the lead reserve lacks while a
-    lane runs."""
-    if rank == LEAD_RANK or not _live(SLOT_FOLDER, "lead.*", lambda marker: int(marker.name.split(".", 1)[1])):
-        return 0
-    held = _live(SLOT_FOLDER, "*.held_by_lead", lambda marker: int(marker.read_text() or 0))
-    return max(0, LEAD_RESERVE - held)
-
-
-def slot_count():
-    return int(os.environ.get("HIBEX_SIMULATION_SLOTS") or len(os.sched_getaffinity(0)))
-
-
-def _alive(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
-
-
-def _wanted(lock_path):
-    """True while a leading run waits for the shared result behind lock_path."""
-    return _live(lock_path.parent, lock_path.name + ".wanted.*", lambda marker: int(marker.name.rsplit(".", 1)[1])) > 0
-
-
-def _current_rank(offset):
-    with _making_lock:
-        making = list(_making)
-    if _rank["base"] == LEAD_RANK or any(_wanted(path) for path in making):
-        return LEAD_RANK + offset
-    return OTHER_RANK
-
-
-def _queue_head(queue):
-    entries = []
-    for entry in queue.iterdir():
-        fields = entry.name.split("-")
-        if len(fields) != 4 or not _alive(int(fields[2])):
-            entry.unlink(missing_ok=True)
-            continue
-        entries.append((int(fields[0]), int(fields[1]), entry.name))
-    return min(entries)[2] if entries else None
-
-
-@contextlib.contextmanager
-def simulation_slot(rank_offset=0):
-    queue = SLOT_FOLDER / "queue"
-    queue.mkdir(parents=True, exist_ok=True)
-    arrival = time.time_ns()
-    tag = f"{arrival:020d}-{os.getpid()}-{threading.get_ident()}"
-    entry = queue / f"{_current_rank(rank_offset)}-{tag}"
-    entry.touch()
-    try:
-        while True:
-            rank = _current_rank(rank_offset)
-            if not entry.name.startswith(f"{rank}-"):
-                moved = queue / f"{rank}-{tag}"
-                entry.rename(moved)
-                entry = moved
-            if _queue_head(queue) == entry.name:
-                reserve = _reserve(rank)
-                free = []
-                for index in range(slot_count()):
-                    handle = open(SLOT_FOLDER / f"{index}.lock", "w")
-                    try:
-                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    except BlockingIOError:
-                        handle.close()
-                        continue
-                    free.append((index, handle))
-                    if len(free) > reserve:
-                        break
-                if len(free) > reserve:
-                    index, handle = free.pop()
-                    for _, other in free:
-                        other.close()
-                    entry.unlink(missing_ok=True)
-                    held = SLOT_FOLDER / f"{index}.held_by_lead"
-                    if rank == LEAD_RANK:
-                        held.write_text(str(os.getpid()))
-                    try:
-                        yield index
-                    finally:
-                        if rank == LEAD_RANK:
-                            held.unlink(missing_ok=True)
-                        handle.close()
-                    return
-                for _, other in free:
-                    other.close()
-            time.sleep(SLOT_POLL)
-    finally:
-        entry.unlink(missing_ok=True)
-
-
-def run_ngspice(deck, outputs=(), rank_offset=0):
+def run_ngspice(deck, outputs=()):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     for output in outputs:
         Path(output).unlink(missing_ok=True)
-    start_wall = time.monotonic()
-    with simulation_slot(rank_offset):
+    with _simulations:
+        start_wall = time.monotonic()
         returncode, stdout, stderr, spent = run_process(["ngspice", "-b", "-o", str(log), deck.name], cwd=deck.parent)
     inform(f"{deck.name}: {spent:.1f} s CPU, {time.monotonic() - start_wall:.1f} s wall")
 
@@ -533,6 +290,38 @@ def parse_figures(text):
     return figures
 
 
+def echoed(log, key):
+    """Rows of numbers from the echo lines 'key a b ...' of an ngspice log, in order."""
+    rows = []
+    for match in re.finditer(rf"^{re.escape(key)}\s+(.*)$", Path(log).read_text(errors="replace"), re.MULTILINE):
+        try:
+            rows.append([float(word) for word in match.group(1).split()])
+        except ValueError:
+            raise BenchError(f"{Path(log).name}: unreadable line '{match.group(0)}'")
+    if not rows:
+        raise BenchError(f"{Path(log).name} holds no '{key}' line")
+    return rows
+
+
+def eye_amplitude(wave, start, stop, pos="v(slc_p)", neg="v(slc_n)"):
+    """Eye amplitude (V) over a window. The PRBS alignment needs an open eye, so four
+    instants a quarter UI apart are tried and the one with the highest eye counts."""
+    best = None
+    failures = []
+    for quarter in range(4):
+        instant = start + (quarter + 0.5) * UI / 4
+        try:
+            figures = measure("eye", wave=wave, pos=pos, neg=neg, ui=UI, instant=instant, start=start, stop=stop)
+        except BenchError as error:
+            failures.append(str(error))
+            continue
+        if best is None or figures["eye_height_mv"] > best["eye_height_mv"]:
+            best = figures
+    if best is None:
+        raise BenchError(f"no eye found in {Path(wave).name}: {failures[0]}")
+    return best["eye_amplitude_mv"] / 1000
+
+
 def read_wave(path):
     import numpy
 
@@ -543,6 +332,29 @@ def read_wave(path):
     if data.shape[0] == 0 or data.shape[1] != len(names):
         raise BenchError(f"{path.name}: {data.shape[1]} columns against {len(names)} names")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# LINK MODEL
+
+def run_model(env, command, parameters, *options):
+    if not MODEL_TOOL.is_file():
+        raise BenchError(f"{MODEL_TOOL} is missing (make model)")
+    argv = [str(MODEL_TOOL), command, "--parameters", str(parameters), *[str(option) for option in options]]
+    returncode, stdout, stderr, spent = run_process(argv, cwd=env.folder)
+    inform(f"hibex-model {command}: {spent:.1f} s CPU")
+    (env.folder / f"model_{command}.log").write_text(stdout + stderr)
+    if returncode != 0:
+        raise BenchError(f"hibex-model {command} failed: {stderr.strip()[-400:]}")
+    figures = parse_figures(stdout)
+    if not figures:
+        raise BenchError(f"hibex-model {command} printed no figures")
+    return figures
+
+
+def required(figures, name, command):
+    if name not in figures:
+        raise BenchError(f"hibex-model {command} printed no {name}")
+    return figures[name]
 
 
 # OUTPUT

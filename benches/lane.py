@@ -3,20 +3,11 @@ from dataclasses import dataclass
 
 import benchlib
 import blocks
-from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure
-from blocks import clock_lines, control_source, gray
-from prbs7_pwl import write_prbs7_pwl
-
-CLOCK_PERIOD = 2 * UI
-PI_STEP = UI / 32
-PI_CODES = 64
-
-# The transmitter and the 1 ns flight are those of the block decks, so the pulse,
-# the delays and the clock phases that the blocks bench measures hold here.
-TX_VPPD = blocks.TX_VPPD
-TX_RISE = blocks.TX_RISE
-TX_START = blocks.TX_START
-FLIGHT = blocks.FLIGHT
+from benchlib import BenchError, PRBS7_BITS, UI, inform, measure, print_figure, required, run_model
+from decks import (CLOCK_PERIOD, FLIGHT, PI_CODES, PI_STEP, SLICERS, TX_RISE, TX_START, TX_VPPD, WORDS, Deck,
+                   clock_lines, control_pwl, control_source, dac_lines, gray_lines, logic_load_lines, supply_lines,
+                   transient, transmitter_lines, trim_lines, trim_names)
+from prbs7_pwl import bits_pwl_points, prbs7
 
 # The model's channel carries the cable's whole 71 ns. The 70 ns beyond the
 # bench's flight are a whole number of clock periods (56 at 1.6 Gb/s, 70 at
@@ -41,9 +32,6 @@ RELEASE_WINDOW = 4 * UI
 # 10 ns after the fall, well before the compared bits start.
 RESET_RELEASE = 12e-9
 
-STEP_LIMIT = 20e-12
-
-SLICERS = ("d0", "d1", "e0", "e1")
 AGC_PREFIX = "lane_agc_held"
 
 # Time order of the deserialiser outputs on the slice's ports, earliest bit first.
@@ -51,84 +39,12 @@ DATA_COLUMNS = [f"v(dword{index})" for index in range(8)]
 EDGE_COLUMNS = [f"v(eword{index})" for index in range(8)]
 
 
-def sign_magnitude_bits(code):
-    magnitude = min(abs(code), 15)
-    sign = 1 if code < 0 else 0
-    return [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
-
-
-# DECK PIECES
-
-def supply_lines():
-    return f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{benchlib.bias_source_lines()}
-"""
-
-
-def control_pwl(node, points):
-    """A CMOS control that steps through (time, level) points with 100 ps edges."""
-    terms = []
-    for index, (time, level) in enumerate(points):
-        value = "{vdd}" if level else "0"
-        if index > 0:
-            terms.append(f"{time:.6e} {{vdd*{points[index - 1][1]}}}")
-            time += 100e-12
-        terms.append(f"{time:.6e} {value}")
-    return f"V{node} {node}_source 0 pwl({' '.join(terms)})\nR{node} {node}_source {node} 1k"
-
-
-def gray_lines(code):
-    bits = gray(code)
-    return "\n".join(control_source(f"gray{bit}", (bits >> bit) & 1) for bit in range(5, -1, -1))
-
-
-def dac_lines(code):
-    magnitude = min(abs(code), 31)
-    bits = [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-    return "\n".join(control_source(f"dac{bit}", level) for bit, level in zip((5, 4, 3, 2, 1, 0), bits))
-
-
-def trim_lines(trims):
-    lines = []
-    for slicer, code in trims.items():
-        for bit, level in zip((4, 3, 2, 1, 0), sign_magnitude_bits(code)):
-            lines.append(control_source(f"{slicer}trim{bit}", level))
-    return "\n".join(lines)
-
-
 def slice_instance():
-    trims = " ".join(f"{slicer}trim{bit}" for slicer in SLICERS for bit in (4, 3, 2, 1, 0))
-    dwords = " ".join(f"dword{index}" for index in range(7, -1, -1))
-    ewords = " ".join(f"eword{index}" for index in range(7, -1, -1))
-    return (f"xslice pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref div_rst hold cal_en\n"
+    return (f"xreference iref bench_reference\n"
+            f"xslice pad_p pad_n ck_i_p ck_i_n ck_q_p ck_q_n iref div_rst hold cal_en\n"
             f"+ dac5 dac4 dac3 dac2 dac1 dac0\n"
-            f"+ gray5 gray4 gray3 gray2 gray1 gray0\n+ {trims}\n+ {dwords}\n+ {ewords}\n"
+            f"+ gray5 gray4 gray3 gray2 gray1 gray0\n+ {trim_names()}\n+ {' '.join(WORDS[0])}\n+ {' '.join(WORDS[1])}\n"
             f"+ clk_div4 vdd vss rx_slice")
-
-
-def logic_load_lines():
-    """Outputs end in the logic's inputs, about 2 fF each beside the route in rx_slice."""
-    nodes = [f"dword{index}" for index in range(8)] + [f"eword{index}" for index in range(8)] + ["clk_div4"]
-    return "\n".join(f"Cin_{node} {node} 0 2f" for node in nodes)
-
-
-def transmitter_lines(flight):
-    return f"""
-xtx tx_p tx_n bench_tx
-xchannel tx_p tx_n pad_p pad_n 0 channel flight={flight:.6e}
-"""
-
-
-def includes():
-    return [benchlib.ROOT / "analog" / "rx_slice.sp",
-            benchlib.BENCHES / "channel.sp", benchlib.BENCHES / "bench_sources.sp"]
-
-
-def transient(stop):
-    return f"tran {STEP_LIMIT:.1e} {stop:.6e} 0 {STEP_LIMIT:.1e}"
-
 
 
 # LANE RUN
@@ -149,12 +65,12 @@ class Codes:
 
 
 def lane_deck(env, start, codes, timing):
+    deck = Deck(env, "lane")
     tx_bits = int((timing["stop"] - TX_START - FLIGHT) / UI) + 16
-    write_prbs7_pwl(str(env.folder / "bench_tx.pwl"), UI, TX_START, tx_bits, TX_VPPD, TX_RISE)
-    wave = env.folder / "lane.dat"
+    points = bits_pwl_points(prbs7(tx_bits), UI, TX_START, TX_VPPD, TX_RISE)
     body = f"""
 {supply_lines()}
-{transmitter_lines(FLIGHT)}
+{transmitter_lines(deck, points)}
 {clock_lines()}
 {control_pwl("div_rst", [(0.0, 1), (timing["reset_release"], 0)])}
 {control_pwl("hold", [(0.0, 1), (timing["hold_release"], 0)])}
@@ -169,15 +85,14 @@ def lane_deck(env, start, codes, timing):
 * A looser truncation tolerance takes a quarter off the run and moved the slicer
 * input by under 1 mV and ck0's edges by under 2 ps over 40 ns at tt.
 .options method=gear klu trtol=20
-""" + benchlib.control_block([
+"""
+    return deck.write(body, [
         transient(timing["stop"]),
         "let supply = i(vdd)",
-        f"wrdata {wave.name} v(clk_div4) " + " ".join(DATA_COLUMNS + EDGE_COLUMNS)
+        "wrdata lane.dat v(clk_div4) " + " ".join(DATA_COLUMNS + EDGE_COLUMNS)
         + " v(pad_p) v(pad_n) v(xslice.slc_p) v(xslice.slc_n) v(xslice.vctrl)"
         + " v(xslice.xfront.rect) v(xslice.xfront.ref) v(xslice.xclock.ck0) supply",
-        "rusage all",
     ])
-    return benchlib.write_deck(env, "lane", body, includes=includes()), wave
 
 
 def lane_timing(front, reference, phase):
@@ -225,13 +140,13 @@ def values(entries, name):
 
 
 def train(env, parameters):
-    figures = blocks.run_model(env, "train", parameters)
-    if blocks.required(figures, "ready", "train") != 1 or blocks.required(figures, "cal_fail", "train") != 0:
+    figures = run_model(env, "train", parameters)
+    if required(figures, "ready", "train") != 1 or required(figures, "cal_fail", "train") != 0:
         raise BenchError(f"the model did not train: ready {figures.get('ready')}, cal_fail {figures.get('cal_fail')}, "
                          f"error code {figures.get('error_code')}")
     integers = {}
     for name in ("pi_code", "dac_code") + tuple(f"trim_{slicer}" for slicer in SLICERS):
-        value = blocks.required(figures, name, "train")
+        value = required(figures, name, "train")
         if value != round(value):
             raise BenchError(f"hibex-model train printed {name} = {value}, not a whole code")
         integers[name] = int(round(value))
@@ -240,7 +155,7 @@ def train(env, parameters):
         raise BenchError(f"hibex-model train gave codes out of range: {integers}")
     codes = Codes(pi=integers["pi_code"], dac=integers["dac_code"],
                   trims={slicer: integers[f"trim_{slicer}"] for slicer in SLICERS},
-                  vctrl=blocks.required(figures, "vctrl_v", "train"))
+                  vctrl=required(figures, "vctrl_v", "train"))
     inform(f"trained: PI code {codes.pi}, DAC {codes.dac}, trims "
            + " ".join(f"{slicer} {trim}" for slicer, trim in codes.trims.items())
            + f", vctrl {codes.vctrl * 1000:.1f} mV, training {figures.get('training_us', float('nan')):.1f} us")
@@ -254,7 +169,7 @@ def model_eye(env, parameters, codes, start, stop):
     can fall outside it by the rounding of the printed times."""
     wave = env.folder / "model_eye.dat"
     trims = ",".join(str(codes.trims[slicer]) for slicer in SLICERS)
-    blocks.run_model(env, "eye", parameters, "--pi-code", codes.pi, "--dac", codes.dac, "--trims", trims,
+    run_model(env, "eye", parameters, "--pi-code", codes.pi, "--dac", codes.dac, "--trims", trims,
                      "--vctrl", f"{codes.vctrl:.6f}", "--start", f"{start - UI + MODEL_SHIFT:.6e}",
                      "--stop", f"{stop + UI + MODEL_SHIFT:.6e}", "--wave", wave.name)
     if not wave.is_file():
@@ -335,26 +250,26 @@ def run(env):
         raise BenchError(f"the model's extra flight is {shift_periods:.3f} clock periods at "
                          f"{benchlib.BIT_RATE:g} b/s, not a whole number, so its codes are not the lane's")
     costs = {}
-    before = benchlib.total_cpu_seconds()
-    settled, found, read = blocks.corner_measurements(env, AGC_PREFIX)
+    settled, found = blocks.corner_measurements(env, AGC_PREFIX, informative=False)
     start = loop_start(settled)
     entries = read_parameters(found.parameters)
     aperture = scalar(entries, "aperture")
     # The clock sweep, the small-signal and DC runs and the slicers ran in threads of
     # their own, so this part's CPU is the sum over every thread.
     mark = benchlib.thread_cpu_seconds()
-    costs["search and block measurements"] = benchlib.total_cpu_seconds() - before
-    inform(f"CPU search and block measurements: {costs['search and block measurements']:.1f} s"
-           + (" (read from another bench run)" if read else ""))
+    costs["search and block measurements"] = benchlib.total_cpu_seconds()
+    inform(f"CPU search and block measurements: {costs['search and block measurements']:.1f} s "
+           f"(sweep {found.costs['clock']:.0f})")
 
     codes = train(env, found.parameters)
     mark = part_cpu(costs, "training", mark)
 
-    phase = found.phases["d0"][codes.pi]
-    timing = lane_timing(found.front, found.reference, phase)
+    phase = found.sweep.phases["d0"][codes.pi]
+    timing = lane_timing(found.front, found.sweep.reference, phase)
     inform("lane timing (ns): " + ", ".join(f"{key} {value * 1e9:.2f}" for key, value in timing.items()))
-    deck, wave = lane_deck(env, start, codes, timing)
-    benchlib.run_ngspice(deck, outputs=[wave])
+    deck = lane_deck(env, start, codes, timing)
+    deck.run(["lane.dat"])
+    wave = deck.file("lane.dat")
     mark = part_cpu(costs, "lane run", mark)
 
     release = timing["hold_release"]

@@ -3,7 +3,6 @@ import subprocess
 import benchlib
 from benchlib import BenchError, inform, parse_figures, print_figure
 
-MODEL_TOOL = benchlib.ROOT / "build" / "bin" / "hibex-model"
 CASES = benchlib.ROOT / "tests" / "cases" / "logic"
 
 
@@ -28,13 +27,13 @@ def run(env):
     # The model is rebuilt here when the logic changed since the last build, so the
     # cases always run the logic that is in the tree.
     _run(["make", "-s", "-C", "model", "VERILATOR_JOBS=1"], "building the model")
-    if not MODEL_TOOL.is_file():
-        raise BenchError(f"{MODEL_TOOL} is missing")
+    if not benchlib.MODEL_TOOL.is_file():
+        raise BenchError(f"{benchlib.MODEL_TOOL} is missing")
 
     cases = sorted(CASES.glob("*.case"))
     if not cases:
         raise BenchError(f"no cases in {CASES}")
-    model = parse_figures(_run([str(MODEL_TOOL), "logic"] + [str(path) for path in cases], "hibex-model logic"))
+    model = parse_figures(_run([str(benchlib.MODEL_TOOL), "logic"] + [str(path) for path in cases], "hibex-model logic"))
     failures = _figure(model, "failures", "hibex-model logic")
     count = _figure(model, "cases", "hibex-model logic")
     if count != len(cases):

@@ -12,14 +12,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import benchlib
-import blocks
+import decks
 from benchlib import BenchError, inform
 
 CONFIG = "signoff/hibex.toml"
 SLICERS = ("d0", "d1", "e0", "e1")
 CLOCK_PHASE = {"d0": 0.0, "e0": 0.25, "d1": 0.5, "e1": 0.75}  # of a clock period, as ck0, ck90, ck180, ck270
-CLOCK_PERIOD = 1.25e-9
-CLOCK_EDGE = 60e-12
+CLOCK_PERIOD = decks.CLOCK_PERIOD
+CLOCK_EDGE = decks.CLOCK_EDGE
 FIRST_RISE = 300e-12
 DECISION_TIME = 500e-12
 SLICER_SOURCE = 300
@@ -149,7 +149,7 @@ def vga_gain(entries, vctrl):
 
 
 def train(folder, parameters, name, seed=1):
-    tool = blocks.MODEL_TOOL
+    tool = benchlib.MODEL_TOOL
     if not tool.is_file():
         raise BenchError(f"{tool} is missing (make model)")
     returncode, stdout, stderr, _ = benchlib.run_process(
@@ -167,7 +167,7 @@ def train(folder, parameters, name, seed=1):
 # DECK PIECES
 
 def trim_levels(code):
-    return blocks.trim_bits(code)
+    return decks.trim_bits(code)
 
 
 def control_lines(node, level=0):
@@ -209,6 +209,7 @@ def set_trim_lines(name, code, vdd):
 
 def deck_text(header, cells, title, body, control):
     return (f"* offset run {title}\n{header}.include {cells}\n.include {benchlib.ROOT / 'analog' / 'rx_slice.sp'}\n"
+            f".include {benchlib.BENCHES / 'bench_sources.sp'}\n"
             f"{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
             + "\n".join(control) + "\nrusage all\nquit\n.endc\n.end\n")
 
@@ -216,13 +217,12 @@ def deck_text(header, cells, title, body, control):
 def chain_body(vctrl, phased=True):
     """Pads to slicers: the pads from a floating DC source behind 2 x 50 ohm, cal_en
     and the DAC from their own sources, vctrl held, the four slicers on the VGA."""
-    dac = blocks.dac_bit_lines(("dac5", "dac4", "dac3", "dac2", "dac1", "dac0"))
+    dac = decks.dac_sweep_lines()
     return f"""
 {slicer_instances({name: ("slc_p", "slc_n") for name in SLICERS})}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-{benchlib.bias_source_lines()}
-{blocks.bias_lines()}
+{decks.bias_lines(decks.FRONT_LOADS)}
 Vinput input_p input_n dc 0
 Rinput_p input_p pad_p 50
 Rinput_n input_n pad_n 50
@@ -294,7 +294,7 @@ def parallel_bisection(tag, brackets, steps, decision):
 
 def read_brackets(log, tag, brackets):
     """Thresholds of one parallel bisection; a threshold at the edge of its bracket fails."""
-    rows = blocks.echoed(log, tag)
+    rows = benchlib.echoed(log, tag)
     if len(rows) != 1 or len(rows[0]) != 8:
         raise BenchError(f"{log.name}: {len(rows)} '{tag}' lines")
     thresholds = {}
@@ -511,7 +511,7 @@ class Sample:
                 control += [f"alter vforce dc = {vctrl:.6f}", "op", "let slc = v(slc_p) - v(slc_n)",
                             f'echo "fixed {temp} {vctrl} $&slc"']
         log = self.deck("chain_fixed", chain_body(self.vctrl), control)
-        self.fixed = {(row[0], round(row[1], 6)): row[2] for row in blocks.echoed(log, "fixed")}
+        self.fixed = {(row[0], round(row[1], 6)): row[2] for row in benchlib.echoed(log, "fixed")}
 
         control = []
         for name in SLICERS:
@@ -537,7 +537,7 @@ class Sample:
         self.residuals = {}
         for index, temp in enumerate(temps):
             second = read_brackets(log, f"second{index}", brackets_by_temp[temp])
-            row = blocks.echoed(log, f"third_bracket{index}")[0]
+            row = benchlib.echoed(log, f"third_bracket{index}")[0]
             third_brackets = {name: (row[2 * k], row[2 * k + 1]) for k, name in enumerate(SLICERS)}
             third = read_brackets(log, f"third{index}", third_brackets)
             vctrls = [self.vctrl] + ([self.other_vctrl] if temp != self.temp and self.other_vctrl is not None else [])
@@ -575,11 +575,11 @@ class Sample:
             control += [f"alter vinput dc = {level}", "op", "let slc = v(slc_p) - v(slc_n)",
                         f'echo "direct_pad {level} $&slc"']
         log = self.deck("chain_direct", chain_body(self.vctrl), control)
-        pads = blocks.echoed(log, "direct_pad")
+        pads = benchlib.echoed(log, "direct_pad")
         gain = (pads[1][1] - pads[0][1]) / 0.01
         self.direct = {}
         for name in SLICERS:
-            low, high = blocks.echoed(log, f"direct_{name}")[0]
+            low, high = benchlib.echoed(log, f"direct_{name}")[0]
             # the offset left is what the pads must cancel, carried to the slicer input
             self.direct[name] = -gain * (low + high) / 2
         inform(f"seed {self.seed}: direct residual " + ", ".join(

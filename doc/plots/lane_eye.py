@@ -97,7 +97,7 @@ def main():
     if len(sys.argv) != 2:
         sys.exit("usage: lane_eye.py LANE_RUN_FOLDER")
     folder = Path(sys.argv[1])
-    for name in ("lane.dat", "model_eye.dat", "command.log", "model_parameters.txt"):
+    for name in ("lane/lane.dat", "model_eye.dat", "command.log", "model_parameters.txt"):
         if not (folder / name).is_file():
             sys.exit(f"{folder / name} is missing")
     if not MEASURE.is_file():
@@ -107,7 +107,7 @@ def main():
     start, stop = timing["hold_release"], timing["stop"] - UI
 
     figure, (lane, model) = plt.subplots(1, 2, figsize=(9, 4), dpi=100, sharey=True)
-    eye_panel(lane, folder / "lane.dat", "v(xslice.slc_p)", "v(xslice.slc_n)", "v(xslice.xclock.ck0)", vdd,
+    eye_panel(lane, folder / "lane" / "lane.dat", "v(xslice.slc_p)", "v(xslice.slc_n)", "v(xslice.xclock.ck0)", vdd,
               aperture, start, stop, "tab:blue", f"Lane on transistors, {corner}")
     eye_panel(model, folder / "model_eye.dat", "v(slc)", None, "v(ck0)", vdd, aperture,
               start + MODEL_SHIFT, stop + MODEL_SHIFT, "tab:green", f"Link model, {corner}, noise and jitter off")
