@@ -63,7 +63,7 @@ Tests, the whole sign-off and the pending list:
 
 Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest); the logic's flow uses the OpenROAD flow scripts that `$FLOW_HOME` names, which the machine must have. `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, draws the CTLE (`make layout`, `layout/ctle.py` in klayout.db, into `build/gds/`), prints `signoff/pending` and runs `signoff run` whole on `signoff/hibex.toml` and, beside it, on `signoff/ctle.toml`, whose report follows. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad, slicer and pi benches, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow`, which `make check` also starts ahead of its tests for the logic_flow bench; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
+Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad and slicer benches, the code sweep, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow`, which `make check` also starts ahead of its tests for the logic_flow bench; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
 
 ## Sign-off
 
@@ -71,21 +71,37 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## Benches
 
-One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, pi, logic, logic_flow and lane_2g benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR`, runs ngspice on one thread and prints its figures. Every bench uses the same bias fixture and a 1 ns channel flight (the other 70 ns of the cable are a whole number of clock periods, 56 at 1.6 Gb/s and 70 at 2 Gb/s, so codes are unchanged, and the model carries the whole 71 ns). Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, logic, logic_flow and lane_2g benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR` and prints its figures. Every bench makes all that it reads in its own run folder: no bench reads another's results, nothing is kept between runs, and no bench waits for another. A bench runs up to four ngspice runs at once, each with one thread and in a folder of its own under the run folder (`HIBEX_SIMULATIONS` lowers the number on a shared machine). The sign-off command's own `-j` runs the benches side by side. Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+
+Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixture (`bench_bias`, 50 uA behind 1 Mohm to ground into the bias cell with the slice's wires, and a diode-connected `bias_leg` on each leg whose cell the deck leaves out), the transmitter (`bench_tx`, a floating PWL source behind 2 x 50 ohm and 200 fF a side) behind the 1 ns channel flight, and the bench clock. The other 70 ns of the cable are a whole number of clock periods (56 at 1.6 Gb/s, 70 at 2 Gb/s), so codes are unchanged, and the model carries the whole 71 ns. The transmitter's first bit leaves at 1 ns in every bench. Decks of the front end alone load the VGA with the four slicers, their clocks held low through 50 ohm.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `agc` | pad to slicer inputs on PRBS7, slicers on the VGA with their clocks held; a DC survey of the front end seeds held runs in pairs 20 mV either side of a centre, with vctrl forced, for the point where the loop amplifier's mean current is zero; held runs at both ends of the loop amplifier's reach and 20 mV either side of the settled point; an AC run with the loop broken; the same search at tt, 27 °C and 1.8 V with typical sections as the reference | `vctrl_settled_mv`, `swing_mvppd`, `swing_deviation_db`, `loop_bandwidth_mhz`, `restoring_current_na` (four points), `gain_margin_low_db`, `gain_margin_high_db`, `reference_vdd_v` |
-| `blocks` | the gain-loop search, then every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
-| `lane` | the gain-loop search and the block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
+| `agc` | pad to slicer inputs on PRBS7, slicers on the VGA with their clocks held; a DC survey of the front end seeds held runs in pairs 20 mV either side of a centre, with vctrl forced, for the point where the loop amplifier's mean current is zero; held runs at both ends of the loop amplifier's reach and 20 mV either side of the settled point; an AC run with the loop broken; at every point but the typical one (tt sections, 27 °C, 1.8 V), the same search at the typical point, beside its own, as the reference | `vctrl_settled_mv`, `swing_mvppd`, `swing_deviation_db`, `loop_bandwidth_mhz`, `restoring_current_na` (four points), `gain_margin_low_db`, `gain_margin_high_db`, `reference_vdd_v` |
+| `blocks` | the code sweep of the clock path, then the gain-loop search and every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` from the sweep; `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
+| `lane` | its own code sweep, gain-loop search and block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
 | `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 | `slicer` | a plain deck (`benches/slicer.sp`), one mismatch sample a run, 12 a corner: one slicer from 300 ohm a side at 2/3 of vdd, clocked at 800 MHz through 50 ohm with 60 ps edges; bisections of the threshold at code 0, of the trim code and of the thresholds at the chosen code and at +-15, all in one ngspice run | `residual_offset_mv`, the trim range each sign, the mean step |
-| `pi` | bias and the clock path with every load (clock_rx, phase_interp, clock_driver, the four slicers, the divider and the deserialisers), the Gray code stepped through all 64 codes, every quadrant boundary and the wrap, two clock periods a code, in three segments side by side; `hibex-measure interpolator` reads the settled phase and the first edge after each change at the four slicer clock pins and counts the divider's cycles | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` |
 | `logic_flow` | `flow/run.sh`: the kit's stock OpenROAD flow on sky130hd (synthesis through read_slang, floorplan, placement, clock tree, global and detailed route, final report), both Liberty corners in every step (ss 100 °C 1.60 V and ff -40 °C 1.95 V), the logic's own SDC with a 5 % derate early and late; every figure read from the flow's own reports | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `derate_pct`, `word_clock_mhz`, `capture_clock_mhz`, `route_violations` |
 | `lane_2g` | reads the record of `make lane-2g` at its corner (the lane at 2 Gb/s on transistors, `runs/lane_2g/`) and checks its command, exit status and netlist digest against its own netlist | `bit_errors` and the lane's other figures at 2 Gb/s, for the stretch row |
 | `pad` | a plain deck (`benches/pad.sp`): AC from a 100 ohm differential port at the pads into rx_pad, the termination and the whole front end with cal_en low, the slicers as the VGA's load; `hibex-measure return-loss` reads the impedance | `return_loss_db`, the worst up to 800 MHz |
 
-The lane, blocks and pi runs of a corner share one sweep of the 64 interpolator codes, from which the model takes every code's phase; the lane and blocks runs share one set of block measurements; and the lane and blocks runs, the agc point at the corner's own temperature and the typical 27 °C reference of every agc point share one gain-loop search a header. Whichever run asks first makes each of them and the others read it (`benchlib.shared_result`, under `build/shared/`, keyed by the header, the text of every subcircuit that the decks simulate, the bench sources, the measurement tool and the ngspice version; `make check` empties it first). Every ngspice run of a bench takes one of as many machine-wide slots as there are cores, the lanes' runs first (sign-off time notes). The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase. Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
+The code sweep runs the bias cell and rx_clock with every load, steps the Gray code through all 64 codes, every quadrant boundary and the wrap, two clock periods a code, in three segments side by side, and `hibex-measure interpolator` reads the settled phase and the first edge after each change at the four slicer clock pins and counts the divider's cycles (interpolator notes). The script's `sweep` mode runs it alone, outside sign-off, for `make crossed-pi`. The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase.
+
+The bench code is split so that each part stands in a module of its own:
+
+| Module | Contents |
+|---|---|
+| `benchlib.py` | the run's environment, ngspice and its limit of four runs, the measurement and model tools, figure output |
+| `decks.py` | timing constants, a deck in its own folder, and every deck-writing helper (supplies, bias, controls, codes, sources, front end, slicer load) |
+| `clock_sweep.py` | the clock path's code sweep and the `sweep` mode |
+| `front_end.py` | the front end's block measurements: pulse and PRBS7 run, loop amplifier and rectifier filter, VGA gain and noise, offsets and compression |
+| `slicers.py` | the slicer measurements: thresholds of every trim code, aperture, sensitivity |
+| `agc.py` | the gain-loop search and the agc bench |
+| `lane.py` | the lane |
+| `blocks.py` | the blocks bench: the sweep, search and measurements tied into the model's parameter file, and the model's runs |
+
+Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
 
 ## Repository
 

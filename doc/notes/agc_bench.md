@@ -1,6 +1,26 @@
 # Gain-loop bench notes
 
-The agc bench finds the settled vctrl from held runs, each a 10 ns pre-roll and one PRBS7 period with vctrl forced by a source and hold low. The settled value is where the loop amplifier's mean output current over the period is zero. The cases below are the ones where the search or the bench did not work at first.
+The agc bench runs at every corner and at -40, 27 and 150 °C, and each point makes all that it reads in its own run folder. A DC survey of the front end seeds the search, which runs held runs in pairs 20 mV either side of a centre, each a 10 ns pre-roll and one PRBS7 period with vctrl forced by a source and hold low, until a pair within 40 mV lies either side of the root. The settled value is where the loop amplifier's mean output current over the period is zero, interpolated against the surveyed gain. The bench then runs held runs at both ends of the loop amplifier's reach and 20 mV either side of the settled point (taking those that the search already ran), and an AC run with the loop broken for its crossover. The swing is judged against the search at the typical point (tt sections, 27 °C, 1.8 V): at every other point the bench runs that search too, in the subfolder `reference`, beside its own, and at the typical point it reuses its own. The slicers load the VGA with their clocks held low through 50 ohm, the fixture that the blocks bench's front-end decks use as well. The transmitter's first bit leaves at 1 ns, as in every bench.
+
+The gain-loop search (`agc.settle_vctrl`) also serves the blocks and lane benches, each of which runs it in its own folder at its own corner. The cases below are the ones where the search or the bench did not work at first.
+
+## Figures
+
+Two points run on commit dbfd797 with `signoff sim signoff/hibex.toml agc --corner tt --at temp=27` and `--corner ss_hot --at temp=150` (CTLE extracted, every other cell from its schematic, `HIBEX_SIMULATIONS=1` on a machine that other simulations shared). Every figure that the sign-off run on commit e1361b7 printed for these points (README's results table) came out the same: the transmitter already started at 1 ns here, and the decks differ from that run's only in how the fixtures are written.
+
+| Figure | tt, 27 °C | ss_hot, 150 °C |
+|---|---|---|
+| settled vctrl (mV) | 744.4 | 690.0 |
+| slicer-input swing (mVppd) | 450.0 | 414.5 |
+| swing against the typical point (dB) | 0 | -0.71 |
+| loop amplifier's current toward the settled vctrl: low end, -20 mV, +20 mV, high end (nA) | 1740, 140, 125, 1476 | 1159, 107, 97, 1353 |
+| vctrl reach of the loop amplifier (mV) | 500 to 1624 | 370 to 1496 |
+| VGA gain left below / above the settled point (dB) | 17.4 / 9.3 | 14.6 / 8.9 |
+| loop crossover (MHz) | 2.54 | 1.57 |
+| held runs (search, restoring points, reference search) | 2, 2, none | 2, 4, 2 |
+| CPU of the ngspice runs (s) | 235 | 539 |
+
+At tt the search's two held runs lie 20 mV either side of the settled point within 0.3 mV, so they serve as its restoring points. At ss_hot the point runs the typical reference's survey and two held runs beside its own, and its search's runs miss the restoring points by more than 1 mV, so it runs all four. A held run costs 55 to 68 CPU s.
 
 ## Secant on a saturated OTA current
 

@@ -84,9 +84,9 @@ No deck failed to run, and nothing here misses a row. The hold's release step st
 - The VGA's gain law departs from a straight line by up to 15.1 dB (ff, res and cap high, -40 C) against 9.0 dB at the locked corners, nearly all of it below 0.9 V, where the gain falls steeply. It is part of the open budget item on the loop bandwidth.
 - The VGA's output common mode falls to 0.92 V at ss with res and cap low and -40 C, where the VGA draws 3.55 mA against 2.1 to 2.8 mA elsewhere. The deck feeds the VGA a fixed 20 uA of bias, while in the slice its bias follows 1/R of the poly, so the deck overstates the move. The agc run at the same crossing, with the slice's bias and slicers, settles normally (table above), but no clocked run of the slicers at that common mode has been made.
 
-## Interpolator bench
+## Interpolator sweep
 
-`make crossed-pi` runs the pi bench at the six crossings, the supply and temperature crossings through `signoff sim` and the passives crossings from the locked corner's decks, as for the pad bench, with records in `runs/crossed_pi/`. The runs are on the schematic at commit d1f9d8b, before the divider's synchronised release was merged.
+`make crossed-pi` runs the code sweep (the bench script's `sweep` mode) at the six crossings, the supply and temperature crossings through `signoff sim` and the passives crossings through the bench script with the header rewritten, with records in `runs/crossed_pi/`. The records were made by the pi bench, which ran the same sweep alone, on the schematic at commit d1f9d8b, before the divider's synchronised release was merged.
 
 | Crossing | inl_ui | step_ui | max_step_ui | lost_divider_cycles |
 |---|---|---|---|---|

@@ -1,15 +1,15 @@
 # Lane bench notes
 
-The lane runs the whole slice on transistors behind the channel at the codes that the logic finds on the link model. At its corner it first runs the gain-loop search of the agc bench, then the blocks bench's measurements at the settled vctrl, which write the model's parameter file. `hibex-model train` takes the logic from reset to READY and gives the PI code (the rounded mean of the last 16 words), the signed DAC code and the four signed trims. The transistor deck then runs at those codes, set by control sources, and `hibex-model eye` writes the model's slicer input over the same bits and window with noise and jitter off. The eye and the sampling margin of both waveforms are read by the same hibex-measure commands, at the mean rising crossing of ck0 at the d0 slicer pin plus the slicer's aperture (55 ps at tt, 97 ps at ss_hot, from the blocks bench).
+The lane runs the whole slice on transistors behind the channel at the codes that the logic finds on the link model. At its corner it first makes its own code sweep, gain-loop search and block measurements at the settled vctrl (`blocks.corner_measurements`, as the blocks bench does, without the first stage's transfer), which write the model's parameter file in its own run folder. `hibex-model train` takes the logic from reset to READY and gives the PI code (the rounded mean of the last 16 words), the signed DAC code and the four signed trims. The transistor deck then runs at those codes, set by control sources, and `hibex-model eye` writes the model's slicer input over the same bits and window with noise and jitter off. The eye and the sampling margin of both waveforms are read by the same hibex-measure commands, at the mean rising crossing of ck0 at the d0 slicer pin plus the slicer's aperture (55 ps at tt, 97 ps at ss_hot, from the blocks bench).
 
 | Instant | Time |
 |---|---|
-| transmitter's first bit | 2 ns |
-| data at the slicer input | pulse peak less half a UI, about 3.9 ns at tt |
+| transmitter's first bit | 1 ns |
+| data at the slicer input | pulse peak less half a UI, about 2.9 ns at tt |
 | div_rst falls | at 12 ns, whatever phase the trained code gives ck0; the divider synchronises it |
 | hold released | 24 ns after the data reach the slicer input |
 | bits compared from | release plus 8 ns of word latency |
-| end | 16.5 words later, so at least 128 bits are compared |
+| end | 16.5 words later, so 128 or 136 bits are compared |
 
 The channel carries a 1 ns flight. The other 70 ns of the cable are exactly 56 clock periods, so the codes are those of the whole cable, and the model, which carries all 71 ns, is read 70 ns later than the lane.
 
@@ -43,7 +43,9 @@ The CPU of each part of the same runs, in seconds:
 
 The lane is over its budget of 22 CPU minutes and its limit of 25 minutes at every corner (35 minutes at ff_cold). The ff_cold run shared the machine with other simulations, and its transistor run cost 1033 s for 118 ns (956 s of analysis, 118 s of expansion, 41 s of parsing) against 1018 s for 126 ns before, so the 8 ns that the shorter hold removes do not show in its CPU.
 
-The lane calls the block measurements with `informative=False`, which leaves out the first stage's transfer and codes 16 and 17 of the clock sweep, since they feed only the blocks bench's prints. At ff_cold the clock sweep came down from 560 to 451 s with that and trtol 20, while the transfer was only about 6 s of the 86 s that the DAC codes cost as operating points. The DC sweep of the DAC codes that followed (blocks bench notes) takes that part to 13 to 27 s, so the block measurements should come to about 730 s at ff_cold. The rest lies in the transistor run, which is as short as the hold, the word latency and 128 compared bits allow, and in the clock sweep.
+On commit dbfd797, where every bench stands alone and the transmitter's first bit leaves at 1 ns in place of 2 ns, the lane at tt (`signoff sim signoff/hibex.toml lane --corner tt`, CTLE extracted, one ngspice run at a time on a shared machine) trained to PI code 2 and compared 136 bits with 0 bit and 0 edge errors. The data reach the slicers 1.6 UI earlier against the bench clock, so the half-rate CDR locks 0.6 UI (19.2 codes) lower than the 20 of the sign-off run on commit e1361b7, and the window holds one more word. The eye heights were 386.9, 380.5 and 381.7 mV at the code and one step either side (383, 375 and 389 mV on e1361b7), the model's 385.1, 377.3 and 388.4 mV, with errors of 2.1 % in eye height and 2.3 % in sampling margin (2.2 and 5.5 %). Release step +0.11 mV, drift -2.06 mV, 20.35 pJ/bit and 1.29 mV at the pads. It cost 2328 CPU s: 1045 in its code sweep, 146 in its search, 247 in the other block measurements and 887 in the transistor run (117 ns, 769 s of analysis, 101 s of expansion and 37 s of parsing).
+
+The lane calls the block measurements with `informative=False`, which leaves out the first stage's transfer (and, before the blocks bench took every code from one sweep, codes 16 and 17 of its clock sweep), since they feed only the blocks bench's prints. At ff_cold the clock sweep came down from 560 to 451 s with that and trtol 20, while the transfer was only about 6 s of the 86 s that the DAC codes cost as operating points. The DC sweep of the DAC codes that followed (blocks bench notes) takes that part to 13 to 27 s, so the block measurements should come to about 730 s at ff_cold. The rest lies in the transistor run, which is as short as the hold, the word latency and 128 compared bits allow, and in the clock sweep.
 
 ## Loop released out of equilibrium
 

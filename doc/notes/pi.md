@@ -1,10 +1,10 @@
-# Interpolator bench notes
+# Interpolator sweep notes
 
 ## Design
 
-The pi bench steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. It runs the bias cell and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The deck is the blocks bench's clock sweep (`blocks.clock_path_lines`), so both benches load the clock path alike. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, starting at their mean. Each Gray bit comes from its own source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns.
+The code sweep (`benches/clock_sweep.py`) steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. The blocks bench runs it and prints the interpolator's four figures from it, which the locked rows judge as blocks figures, and hands its phase table to the model; the lane runs its own for its model. The bench script's `sweep` mode runs it alone, outside sign-off (`make crossed-pi`). The sweep runs the bias fixture and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The front end's bias legs each take a diode-connected load. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, starting at their mean. Each Gray bit comes from its own source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns.
 
-Every code is held for two clock periods. The CDR moves the code at most every sixteen periods, and the phase must have settled within two. The sweep runs in three segments, each its own ngspice run with one thread, side by side:
+Every code is held for two clock periods. The CDR moves the code at most every sixteen periods, and the phase must have settled within two. The sweep runs in three segments, each its own ngspice run with one thread in a folder of its own (`clock_segment0` to `2`), side by side:
 
 | Segment | Codes | Boundaries stepped |
 |---|---|---|
@@ -28,7 +28,7 @@ The figures are these:
 | `max_step_ui` | largest single step at any pin: settled phase to the next code's settled phase, settled phase to the next first edge, and every edge-to-edge interval against one period, quadrant boundaries and the wrap included |
 | `lost_divider_cycles` | between the first and last clk_div4 rising edges while the code steps, the ck0 rising edges that clk_div2 and clk_div4 did not follow (ck0 count against two and four times their counts), summed over the segments |
 
-The bench also prints, to its log, each pin's INL and slope, the largest settled-to-settled and settled-to-first-edge steps, how far the two readings of a segment's first code lie apart, the largest move of an edge within 0.2 period of a change, and the phase of every code in `pi_phases.txt`. A pin without an edge in a window, a window past the waveform, a code never read or fewer ck0 cycles than the segments hold stops the bench.
+The sweep also prints, to the bench's log, each pin's INL and slope, the largest settled-to-settled and settled-to-first-edge steps, how far the two readings of a segment's first code lie apart, the largest move of an edge within 0.2 period of a change, and the phase of every code in `pi_phases.txt`. A pin without an edge in a window, a window past the waveform, a code never read or fewer ck0 cycles than the segments hold stops the bench that runs it.
 
 ## Settling after a code change (DR-20)
 
@@ -57,7 +57,7 @@ A segment starts with the clock at its mean, but the first half-period of a cloc
 
 ## Results
 
-The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out build/sim/pi_C` on commit eaf8c23, on the schematic netlists of the leaf cells, with other simulations sharing the machine. CPU is that of the three ngspice runs and wall that of the whole command. A second run of each corner on commit d1f9d8b (the same bench), while the machine was quieter, gave the same figures to the last digit, so only its CPU and wall time are listed. The INL and step rows are judged at ss_hot only, the other two at every corner.
+The figures below come from the pi bench, which ran this same sweep alone before the blocks bench took it over (`signoff sim signoff/hibex.toml pi --corner C --out build/sim/pi_C` on commit eaf8c23, on the schematic netlists of the leaf cells, with other simulations sharing the machine). CPU is that of the three ngspice runs and wall that of the whole command. A second run of each corner on commit d1f9d8b, while the machine was quieter, gave the same figures to the last digit, so only its CPU and wall time are listed. The INL and step rows are judged at ss_hot only, the other two at every corner. The blocks bench's own sweep at tt gave the same figures as the sign-off run on commit e1361b7 (blocks bench notes).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ Every row is met at every corner, the largest step with 0.011 UI to spare. The l
 
 ## Crossed corners
 
-`make crossed-pi` runs the bench at the six crossings outside CI and records each run in `runs/crossed_pi/` with the command that made it: ss at 1.71 V and -40 °C and ff at 1.71 V and 150 °C through `signoff sim`, and ss with the resistors and capacitors low, ff with them high, at the locked corners' supplies and at -40 and 150 °C, through the bench script with the header rewritten. The runs below were made on commits b939902 and 3e33060, which differ in notes only.
+`make crossed-pi` runs the sweep at the six crossings outside CI and records each run in `runs/crossed_pi/` with the command that made it: ss at 1.71 V and -40 °C and ff at 1.71 V and 150 °C through `signoff sim` with a configuration of that mode written under `build/crossed_pi/`, and ss with the resistors and capacitors low, ff with them high, at the locked corners' supplies and at -40 and 150 °C, through the bench script with the header rewritten. The runs below were made on commits b939902 and 3e33060, which differ in notes only, by the pi bench, before the sweep became the script's `sweep` mode.
 
 | Crossing | inl_ui | step_ui | max_step_ui | lost_divider_cycles | first-code readings (UI) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -98,11 +98,9 @@ In the first runs above a segment's ngspice run took 400 to 415 CPU s at tt, 351
 
 Fewer segments would save the expansion and the 12 ns settle of each one dropped (about 200 CPU s a segment) and lengthen the wall time; four would do the opposite.
 
-The sweep is now made once a corner and shared (`pi.phase_table`, sign-off time notes). Its decks include only the clock path's cells, cut from the run's netlist, and rx_clock, cut from `analog/rx_slice.sp`, and its key holds those with the header and the bench sources. The lane and blocks runs take the model's phase table from it, so whichever of the lane, blocks and pi runs of a corner asks first makes it. A pi run that reads it costs no CPU and prints the same figures: at tt 0.02756 UI, 0.031419 UI a code, 0.04605 UI and 0 lost cycles, made in 1225 CPU s and read in 2 s of wall time (`signoff sim` at tt on commit b23508b).
-
 ## Planted fault
 
-`tests/faults/pi_weights.patch` swaps the Gray inputs of the interpolator's code buffers for bits 1 and 2, in the generator and in the netlist that it writes, so the `[[fault]]` remakes `build/generated/phase_interp.sp` (`make generated`) and the copy's rebuilt check still holds. Codes 0 to 7 then set the weights of codes 0 1 6 7 4 5 2 3, and every group of eight alike. The faulted bench at ss_hot (a scratch copy of the tree on commit eaf8c23 with the patch applied, `signoff sim signoff/hibex.toml pi --corner ss_hot`, 828 CPU s on a quieter machine) gave `inl_ui` 0.179 against 0.083, so the INL row fails as it must. `max_step_ui` read 0.358, while the step (0.03097) and the divider (0 cycles) rows held.
+`tests/faults/pi_weights.patch` swaps the Gray inputs of the interpolator's code buffers for bits 1 and 2, in the generator and in the netlist that it writes, so the `[[fault]]` remakes `build/generated/phase_interp.sp` (`make generated`) and the copy's rebuilt check still holds. Codes 0 to 7 then set the weights of codes 0 1 6 7 4 5 2 3, and every group of eight alike. The INL row is a blocks figure at ss_hot, so the fault is caught through the blocks bench there. In a copy of the tree on commit dbfd797 with the patch applied and `make generated` run, `signoff sim signoff/hibex.toml blocks --corner ss_hot` (one ngspice run at a time on a shared machine, 1315 CPU s, 932 of them the sweep) gave `inl_ui` 0.178 against 0.083, so the INL row fails as it must, and `max_step_ui` 0.357 against 0.0625, while the step (0.03097 UI) and the divider (0 cycles) rows held. The bench ran to its end: the model trained to READY at code 56 on the faulted phase table and estimated -76.8 for the jitter row. The pi bench, which ran the same sweep alone, gave 0.179 and 0.358 UI under the fault on commit eaf8c23.
 
 ## Mismatch multipliers
 
