@@ -90,7 +90,7 @@ Every row is met at every corner, the largest step with 0.011 UI to spare. The l
 | ff, res and cap high, 1.89 V, -40 °C | 0.0229 | 0.03141 | 0.0439 | 0 | 0.0082 | 1061 |
 | ff, res and cap high, 1.89 V, 150 °C | 0.0230 | 0.03146 | 0.0435 | 0 | 0.0160 | 868 |
 
-Every crossing meets all four rows, and no edge within 0.2 period of a change moved in any of them. The highest INL, 0.0439 UI at ss with low passives and -40 °C, still leaves half the limit.
+Every crossing meets all four rows, and no edge within 0.2 period of a change moved in any of them. The sweep mode through the configuration that `make crossed-pi` writes (`signoff sim build/crossed_pi/sweep.toml sweep --corner tt` on commit dbfd797) gave 0.027556 UI, 0.031419 UI a code, 0.046053 UI and 0 lost cycles in 1089 CPU s, the blocks bench's figures at tt; the crossings were not run again. The highest INL, 0.0439 UI at ss with low passives and -40 °C, still leaves half the limit.
 
 ## Cost
 
