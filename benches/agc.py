@@ -20,7 +20,10 @@ RESTORING_OFFSET = 0.02
 REACH_DRIVE = 0.1  # rect - ref that drives loop_amp to either end
 SURVEY_LOW = 0.3
 SURVEY_STEP = 0.02
-SEED_OFFSET_DB = 3.5  # gain from the DC root to the held-data root, at tt
+SHAPE_LEVELS = (0.6, 1.2)  # vctrl of the survey's AC runs
+SHAPE_HARMONICS = 127  # of the PRBS7 repetition rate, up to the bit rate
+SHAPE_SAMPLES = 16  # a bit, for the pattern's response
+SEED_RESIDUAL_DB = -0.35  # held-data root against the rectified response's estimate
 ROOT_WIDTH = 0.04  # widest pair of runs either side of the root that the search accepts
 CENTRE_TOLERANCE = 0.001  # widest miss of a fixed restoring point that a search run may take
 PAIR_LIMIT = 5
@@ -32,9 +35,14 @@ LEG_LOADS = {"nb_ctle": (6, 0.5), "nb_vga": (8, 1), "nb_rect": (32, 4)}
 
 
 # The slicers are only a load on the VGA here. With their clocks held a held run
-# takes about 65 CPU seconds against 90 to 130 with the clocks running, and no
-# figure moves by a tenth of its margin (comparison in the gain loop notes).
+# takes about half the CPU time, and no figure moves by a tenth of its margin
+# (comparison in the gain loop notes).
 CLOCKED_SLICERS = os.environ.get("HIBEX_AGC_CLOCKED_SLICERS", "") == "1"
+
+# Clocked slicers' regeneration sets the time step, and a looser truncation tolerance
+# halves the CPU time while moving the mean loop current by about 1 % and the swing by
+# 0.04 dB. With held clocks the step limit sets every time point and it changes nothing.
+CLOCKED_OPTIONS = "trtol=20"
 
 
 @dataclass
@@ -58,6 +66,7 @@ class Settled:
     swing_mvppd: float
     rect_start: float
     runs: list = field(default_factory=list)
+    riders: dict = field(default_factory=dict)  # held runs by name that rode in the search's sessions
     ref_start: float = None  # V, ref at the settled vctrl
     rect_settled: float = None  # V, mean rect at the settled vctrl
     slicer_common_mode: float = None  # V, slicer inputs' common mode at the settled vctrl
@@ -92,38 +101,44 @@ def pattern_points():
     return bits_pwl_points(prbs7(bits), UI, TX_START, TX_VPPD, TX_RISE)
 
 
-def held_deck(env, name, vctrl, rect_start):
-    """One held run at vctrl, written to held.dat."""
-    deck = Deck(env, name)
+def held_deck(env, runs, rect_start):
+    """Held runs at each (name, vctrl) of runs in turn, in one ngspice run, each written
+    to its name.dat. A run after the first skips the netlist's expansion, about 11 CPU
+    seconds, but waits for the one before it."""
+    first_name, first_vctrl = runs[0]
+    deck = Deck(env, first_name)
     body = f"""
 {supply_lines()}
 {bias_lines(FRONT_LOADS)}
-{transmitter_lines(deck, pattern_points())}
-{front_lines(vctrl, hold=0)}
+{transmitter_lines(deck, pattern_points(), breakpoints=False)}
+{front_lines(first_vctrl, hold=0)}
 {clocked_slicer_lines() if CLOCKED_SLICERS else slicer_load_lines()}
 .save v(slc_p) v(slc_n) i(vforce) v(xfront.rect) v(xfront.ref) v(xfront.ctle_p) v(xfront.ctle_n)
 .save v({REPLICA_NODES[0]}) v({REPLICA_NODES[1]})
 .ic v(xfront.rect)={rect_start:.6f}
-
-* The slicers' regeneration sets the time step. A looser truncation tolerance halves
-* the CPU time and moves the mean loop current by about 1 % and the swing by 0.04 dB.
-.options trtol=20
+.options klu {CLOCKED_OPTIONS if CLOCKED_SLICERS else ""}
 """
-    return deck.write(body, [
-        f"tran 10p {STOP:.6e} 0 {STEP_LIMIT:.1e}",
-        "let loop_current = i(vforce)",
-        "let vga_input = v(xfront.ctle_p) - v(xfront.ctle_n)",
-        "let vga_input_cm = (v(xfront.ctle_p) + v(xfront.ctle_n)) / 2",
-        "let rectifier_error = v(xfront.rect) - v(xfront.ref)",
-        f"let replica_input = v({REPLICA_NODES[0]}) - v({REPLICA_NODES[1]})",
-        "wrdata held.dat v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input"
-        " v(xfront.rect) v(xfront.ref)",
-    ])
+    control = []
+    for index, (name, vctrl) in enumerate(runs):
+        if index:
+            control += ["destroy all", f"alter vforce dc = {vctrl:.6f}"]
+        control += [
+            f"tran 10p {STOP:.6e} 0 {STEP_LIMIT:.1e}",
+            "let loop_current = i(vforce)",
+            "let vga_input = v(xfront.ctle_p) - v(xfront.ctle_n)",
+            "let vga_input_cm = (v(xfront.ctle_p) + v(xfront.ctle_n)) / 2",
+            "let rectifier_error = v(xfront.rect) - v(xfront.ref)",
+            f"let replica_input = v({REPLICA_NODES[0]}) - v({REPLICA_NODES[1]})",
+            f"wrdata {name}.dat v(slc_p) v(slc_n) loop_current rectifier_error vga_input vga_input_cm replica_input"
+            " v(xfront.rect) v(xfront.ref)",
+        ]
+    return deck.write(body, control)
 
 
 def survey_deck(env, name, levels):
     """Operating point with the pattern at rest, then vctrl swept over levels with the
-    pattern held at its high and at its low level."""
+    pattern held at its high and at its low level, then the small-signal response from
+    the pattern source to the slicer input at each of SHAPE_LEVELS."""
     deck = Deck(env, name)
     control = ["op", "print v(xfront.ref)"]
     for sign, side in ((1, "high"), (-1, "low")):
@@ -135,14 +150,27 @@ def survey_deck(env, name, levels):
             f"wrdata {side}.dat level loop_current",
             "destroy all",
         ]
+    control.append(f"alter {PATTERN} dc = 0")
+    for index, vctrl in enumerate(SHAPE_LEVELS):
+        control += [
+            f"alter vforce dc = {vctrl:.6f}",
+            f"ac lin {SHAPE_HARMONICS + 1} 0 {SHAPE_HARMONICS / PERIOD:.6e}",
+            "let response = v(slc_p) - v(slc_n)",
+            f"wrdata shape_{index}.dat response",
+            "destroy all",
+        ]
     body = f"""
 {supply_lines()}
 {bias_lines(FRONT_LOADS)}
-{transmitter_lines(deck)}
+{transmitter_lines(deck, [(0.0, 0.0)], ac=1)}
 {front_lines(VCTRL_START, hold=0)}
 {slicer_load_lines()}
 """
     return deck.write(body, control)
+
+
+def shape_files():
+    return [f"shape_{index}.dat" for index in range(len(SHAPE_LEVELS))]
 
 
 # MEASUREMENTS
@@ -157,9 +185,14 @@ class Survey:
     levels: list  # vctrl, V
     gains_db: list  # slicer input over pattern source, at the pattern's DC levels
     currents: list  # A, loop current with the pattern at a DC level
+    losses_db: list  # rectified_loss_db at each of SHAPE_LEVELS
 
     def gain_db(self, vctrl):
         return _piecewise(self.levels, self.gains_db, vctrl)
+
+    def loss_db(self, vctrl):
+        vctrl = min(max(vctrl, SHAPE_LEVELS[0]), SHAPE_LEVELS[-1])
+        return _piecewise(list(SHAPE_LEVELS), self.losses_db, vctrl)
 
     def vctrl_at(self, gain_db, span):
         """The lowest vctrl inside span where the gain crosses gain_db, or the end of
@@ -173,14 +206,41 @@ class Survey:
         return span[0] if abs(gains[0] - gain_db) < abs(gains[-1] - gain_db) else span[1]
 
     def seed(self, span):
-        """The held-data root, placed SEED_OFFSET_DB of gain above the vctrl where the
-        loop current crosses zero with the pattern held at a DC level."""
+        """The held-data root: the vctrl where the loop current crosses zero with the
+        pattern held at a DC level, raised by the pattern's rectified loss there and
+        SEED_RESIDUAL_DB of surveyed gain. The loss depends a little on vctrl, so it is
+        taken again at the first estimate."""
         for index in range(1, len(self.levels)):
             low, high = self.currents[index - 1], self.currents[index]
             if low > 0 >= high:
                 root = _piecewise([low, high], self.levels[index - 1:index + 1], 0.0) if low != high else self.levels[index]
-                return self.vctrl_at(self.gain_db(root) + SEED_OFFSET_DB, span)
+                vctrl = root
+                for _ in range(2):
+                    vctrl = self.vctrl_at(self.gain_db(root) + self.loss_db(vctrl) + SEED_RESIDUAL_DB, span)
+                return vctrl
         raise BenchError("the loop current with the pattern at a DC level has no zero")
+
+
+def rectified_loss_db(response):
+    """How far the mean of the rectified PRBS7 waveform at the slicer input lies below the
+    level of the pattern held high, in dB, from the small-signal response at the
+    harmonics of the PRBS7 period (response[0] at DC).
+
+    The held-data root lies 3 to 5 dB of gain above the DC root, as much as the front
+    end's response takes off the rectified PRBS7, and that changes with the corner.
+    The rectifier's own compression and speed do not enter, and SEED_RESIDUAL_DB
+    stands for them."""
+    import numpy
+
+    samples = PRBS7_BITS * SHAPE_SAMPLES
+    points = bits_pwl_points(prbs7(3 * PRBS7_BITS), UI, TX_START, TX_VPPD, TX_RISE)
+    times = TX_START + PERIOD + numpy.arange(samples) * (PERIOD / samples)
+    pattern = numpy.interp(times, [point[0] for point in points], [point[1] for point in points])
+    spectrum = numpy.fft.rfft(pattern)
+    spectrum[len(response):] = 0
+    spectrum[:len(response)] *= response
+    waveform = numpy.fft.irfft(spectrum, samples)
+    return 20 * math.log10(abs(response[0]) * TX_VPPD / 2 / numpy.mean(numpy.abs(waveform)))
 
 
 def _piecewise(xs, ys, x):
@@ -204,7 +264,7 @@ def survey(env, name):
     count = math.ceil((env.vdd - SURVEY_LOW) / SURVEY_STEP)
     step = (env.vdd - SURVEY_LOW) / count
     deck = survey_deck(env, name, (SURVEY_LOW, env.vdd + step / 2, step))
-    log = deck.run(["high.dat", "low.dat"]).read_text()
+    log = deck.run(["high.dat", "low.dat"] + shape_files()).read_text()
     waves = [deck.file("high.dat"), deck.file("low.dat")]
     ref = re.search(r"^v\(xfront\.ref\)\s*=\s*(\S+)", log, re.MULTILINE)
     if not ref:
@@ -213,15 +273,26 @@ def survey(env, name):
     if high.shape != low.shape or high.shape[0] < 2 or high.shape[1] != 3:
         raise BenchError(f"{deck.name} wrote sweeps of {high.shape} and {low.shape}")
     gains = 20 * numpy.log10(numpy.abs(high[:, 1] - low[:, 1]) / TX_VPPD)
+
+    losses = []
+    for wave in shape_files():
+        shape = numpy.loadtxt(deck.file(wave), skiprows=1, ndmin=2)
+        if shape.shape != (SHAPE_HARMONICS + 1, 3) or shape[0, 0] != 0:
+            raise BenchError(f"{deck.name} wrote a response of {shape.shape} from {shape[0, 0]:g} Hz in {wave}")
+        losses.append(rectified_loss_db(shape[:, 1] + 1j * shape[:, 2]))
+    inform(f"{env.corner}: rectified PRBS7 loss {', '.join(f'{loss:.2f}' for loss in losses)} dB at vctrl "
+           f"{', '.join(f'{level * 1000:.0f}' for level in SHAPE_LEVELS)} mV")
     return Survey(ref=float(ref.group(1)), levels=list(high[:, 0]), gains_db=list(gains),
-                  currents=list((high[:, 2] + low[:, 2]) / 2))
+                  currents=list((high[:, 2] + low[:, 2]) / 2), losses_db=losses)
 
 
-def held_runs(env, levels, names, rect_start):
-    """Held runs at each vctrl in levels, one ngspice run each, side by side."""
-    decks = [held_deck(env, name, vctrl, rect_start) for vctrl, name in zip(levels, names)]
-    benchlib.run_all([(deck, ["held.dat"]) for deck in decks])
-    return [_held_result(env, vctrl, deck.name, deck.file("held.dat")) for vctrl, deck in zip(levels, decks)]
+def held_runs(env, sessions, rect_start):
+    """Held runs by name, from sessions of (name, vctrl) runs: each session one ngspice
+    run, its runs in turn, the sessions side by side."""
+    decks = [held_deck(env, runs, rect_start) for runs in sessions]
+    benchlib.run_all([(deck, [f"{name}.dat" for name, _ in runs]) for deck, runs in zip(decks, sessions)])
+    return {name: _held_result(env, vctrl, name, deck.file(f"{name}.dat"))
+            for deck, runs in zip(decks, sessions) for name, vctrl in runs}
 
 
 def _held_result(env, vctrl, name, wave):
@@ -318,12 +389,16 @@ def _interpolated(first, second, fraction, quantity):
     return low + fraction * (high - low)
 
 
-def settle_vctrl(env, prefix="agc_held"):
-    """vctrl where the loop amplifier's mean current over one PRBS7 period is zero.
+@dataclass
+class Start:
+    found: Survey
+    rect_start: float  # V, rect at balance, where every held run starts it
+    limits: tuple  # V, the lowest and highest vctrl that loop_amp reaches
+    inner: tuple  # V, the centres that keep a pair inside limits
+    seed: float  # V, the first pair's centre
 
-    Held runs go in pairs, RESTORING_OFFSET either side of a centre, until a pair
-    within ROOT_WIDTH lies either side of the root.
-    """
+
+def search_start(env, prefix):
     found = survey(env, f"{prefix}_survey")
 
     # The rectifier's output filter is far slower than the pre-roll, so every held
@@ -331,33 +406,67 @@ def settle_vctrl(env, prefix="agc_held"):
     rect_start = found.ref
     limits = vctrl_range(env, rect_start)
     inner = (limits[0] + RESTORING_OFFSET, limits[1] - RESTORING_OFFSET)
-    centre = found.seed(inner)
-    inform(f"{env.corner}: seed {centre * 1000:.1f} mV from the survey")
+    seed = found.seed(inner)
+    inform(f"{env.corner}: seed {seed * 1000:.1f} mV from the survey")
+    return Start(found=found, rect_start=rect_start, limits=limits, inner=inner, seed=seed)
 
-    runs = []
+
+def settle_vctrl(env, prefix="agc_held", start=None, recentre=False, riders=(), split=True):
+    """vctrl where the loop amplifier's mean current over one PRBS7 period is zero.
+
+    Held runs go in pairs, RESTORING_OFFSET either side of a centre, until a pair
+    within ROOT_WIDTH lies either side of the root. With recentre, a pair whose root
+    lies further than CENTRE_TOLERANCE from every pair's centre is followed by one
+    pair centred on that root, which narrows the bracket and, where the root then
+    stays within CENTRE_TOLERANCE of its centre, gives the restoring points 20 mV
+    either side. riders, (name, vctrl) runs, ride in the first pair's ngspice runs.
+    split puts a pair's runs side by side, but for a pair centred on the root, which
+    always ends the search, so its runs go in one ngspice run to save an expansion.
+    """
+    start = start or search_start(env, prefix)
+    found, inner = start.found, start.inner
+    centre = start.seed
+
+    runs, riding = [], {}
+    recentred = False
     for attempt in range(PAIR_LIMIT):
-        levels = [centre - RESTORING_OFFSET, centre + RESTORING_OFFSET]
-        names = [f"{prefix}_{len(runs) + 1}", f"{prefix}_{len(runs) + 2}"]
-        results = held_runs(env, levels, names, rect_start)
-        runs += results
+        pair_runs = [(f"{prefix}_{len(runs) + 1}", centre - RESTORING_OFFSET),
+                     (f"{prefix}_{len(runs) + 2}", centre + RESTORING_OFFSET)]
+        sessions = [[run] for run in pair_runs] if split and not recentred else [pair_runs]
+        if attempt == 0:
+            for index, rider in enumerate(riders):
+                sessions[index % len(sessions)].append(rider)
+        results = held_runs(env, sessions, start.rect_start)
+        latest = [results[name] for name, _ in pair_runs]
+        riding.update((name, results[name]) for name, _ in riders if name in results)
+        runs += latest
 
         pair = _sign_change_pair(runs)
         if pair is None:
-            centre = _gain_secant(found, *results, inner)
+            centre = _gain_secant(found, *latest, inner)
+            recentred = False
             continue
         vctrl, fraction = _root(found, *pair)
-        if _narrow(pair):
+        if _narrow(pair) and (not recentre or recentred or _restoring_pair(vctrl, runs)):
             break
+        if _narrow(pair):
+            inform(f"{env.corner}: root {vctrl * 1000:.1f} mV, {abs(vctrl - centre) * 1000:.1f} mV from the pair's "
+                   "centre, so a pair centred on it follows")
+            centre, recentred = _clamp(vctrl, inner), True
+            continue
         secant = _side_secant(runs, pair)
         centre = _clamp(vctrl if secant is None else secant, inner)
+        recentred = False
 
     pair = _sign_change_pair(runs)
     if pair is None or not _narrow(pair):
         raise BenchError(f"{len(runs) // 2} pairs of held runs left the root without a pair "
                          f"of runs within {ROOT_WIDTH * 1000:.0f} mV around it")
-    settled = _settled_from(found, pair, rect_start, limits)
+    settled = _settled_from(found, pair, start.rect_start, start.limits)
     settled.runs = list(runs)
-    inform(f"{env.corner}: settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd")
+    settled.riders = riding
+    inform(f"{env.corner}: settled vctrl {settled.vctrl * 1000:.1f} mV, swing {settled.swing_mvppd:.1f} mVppd "
+           f"from {len(runs)} held runs")
     return settled
 
 
@@ -476,9 +585,10 @@ def loop_bandwidth_hz(env, settled):
 
 def restoring_runs(env, settled):
     """Held runs at the ends of loop_amp's range and 20 mV either side of the settled
-    vctrl, taken from the search where it has run them."""
+    vctrl, taken from the search's runs and riders where it has run them, the others in
+    one ngspice run."""
     low, high = settled.limits
-    found = {}
+    found = dict(settled.riders)
     pair = _restoring_pair(settled.vctrl, settled.runs)
     if pair:
         found.update(agc_below=pair[0], agc_above=pair[1])
@@ -487,15 +597,16 @@ def restoring_runs(env, settled):
               ("agc_above", settled.vctrl + RESTORING_OFFSET), ("agc_high_end", high))
     missing = [(name, vctrl) for name, vctrl in points if name not in found]
     if missing:
-        names, levels = zip(*missing)
-        found.update(zip(names, held_runs(env, list(levels), list(names), settled.rect_start)))
+        found.update(held_runs(env, [missing], settled.rect_start))
     return [found[name] for name, vctrl in points]
 
 
 def typical_reference(env):
-    """The typical 27 C search that every point is compared with, in a folder of its own."""
+    """The typical 27 C search that every point is compared with, in a folder of its own.
+    It needs no restoring points, so it stops at the first pair within ROOT_WIDTH of the
+    root, and a pair is one ngspice run, since it runs beside the point's own search."""
     reference_env = benchlib.reference_environment(env)
-    reference = settle_vctrl(reference_env, "reference_held")
+    reference = settle_vctrl(reference_env, "reference_held", split=False)
     return dict(vctrl=reference.vctrl, swing_mvppd=reference.swing_mvppd, vdd=benchlib.header_vdd(reference_env))
 
 
@@ -511,7 +622,10 @@ def run(env):
     typical = env.is_typical_reference()
     pending_reference = None if typical else benchlib.in_thread("reference", typical_reference, env)
 
-    settled = settle_vctrl(env, "agc_held")
+    # The range ends ride in the first pair's runs, which saves each its netlist's expansion.
+    start = search_start(env, "agc_held")
+    ends = (("agc_low_end", start.limits[0]), ("agc_high_end", start.limits[1]))
+    settled = settle_vctrl(env, "agc_held", start, recentre=True, riders=ends)
     bandwidth = loop_bandwidth_hz(env, settled)
     restoring = restoring_runs(env, settled)
 

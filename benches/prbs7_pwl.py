@@ -74,12 +74,24 @@ def pulse_pwl_points(ui, start, amplitude, rise_20_80):
     return points
 
 
-def write_pwl(path, points, plus="pattern_p", minus="pattern_n", ac=None):
-    """Writes a single PWL voltage source line, the form that bench_tx includes."""
-    small_signal = "" if ac is None else f" dc 0 ac {ac}"
-    lines = [f"Vpattern {plus} {minus}{small_signal} pwl("]
-    lines += [f"+ {time:.7e} {value:.6f}" for time, value in points]
-    lines.append("+ )")
+def write_pwl(path, points, plus="pattern_p", minus="pattern_n", ac=None, breakpoints=True):
+    """Writes a single PWL voltage source line, the form that bench_tx includes.
+
+    Without breakpoints the same waveform comes from a behavioural source, whose corners
+    do not force time points: ngspice cuts its step to a tenth of the corners' 24 ps
+    spacing after each corner, so the corners of a long pattern set most of the time
+    points. The step limit then sets them, so a run must give one."""
+    if breakpoints:
+        small_signal = "" if ac is None else f" dc 0 ac {ac}"
+        lines = [f"Vpattern {plus} {minus}{small_signal} pwl("]
+        lines += [f"+ {time:.7e} {value:.6f}" for time, value in points]
+        lines.append("+ )")
+    else:
+        if ac is not None:
+            raise ValueError("a behavioural pattern has no small-signal input")
+        lines = [f"Bpattern {plus} {minus} v = pwl(time,"]
+        lines += [f"+ {time:.7e}, {value:.6f}," for time, value in points]
+        lines[-1] = lines[-1].rstrip(",") + ")"
     # Written aside and renamed, so that a deck that another thread's ngspice is reading
     # at the time sees either the old file or the new one, never a part.
     partial = f"{path}.partial"

@@ -6,9 +6,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import agc  # noqa: E402
 import benchlib  # noqa: E402
 import clock_sweep  # noqa: E402
 import decks  # noqa: E402
+import prbs7_pwl  # noqa: E402
+import pytest  # noqa: E402
 
 HEADER = """* run at tt, 1.8 V, 27 C
 .param MC_MM_SWITCH=0
@@ -80,3 +83,76 @@ def test_a_bench_runs_no_more_simulations_at_once_than_its_limit(tmp_path, monke
     runs = [(decks.Deck(env, f"deck{index}").write("R1 a 0 1k", []), []) for index in range(3 * benchlib.SIMULATIONS)]
     benchlib.run_all(runs)
     assert most[0] == benchlib.SIMULATIONS
+
+
+def test_a_behavioural_pattern_has_the_same_corners(tmp_path):
+    points = [(0.0, 0.0), (1e-9, 0.4), (2e-9, -0.4)]
+    prbs7_pwl.write_pwl(tmp_path / "source.pwl", points)
+    prbs7_pwl.write_pwl(tmp_path / "behavioural.pwl", points, breakpoints=False)
+    source = (tmp_path / "source.pwl").read_text().splitlines()
+    behavioural = (tmp_path / "behavioural.pwl").read_text().splitlines()
+    assert source[0].startswith("Vpattern pattern_p pattern_n")
+    assert behavioural[0] == "Bpattern pattern_p pattern_n v = pwl(time,"
+    assert [line.replace(",", "").replace(")", "") for line in behavioural[1:]] == source[1:-1]
+    assert behavioural[-1].endswith(")")
+
+
+def test_the_rectified_loss_grows_as_the_response_loses_its_high_frequencies():
+    harmonics = agc.SHAPE_HARMONICS + 1
+    frequencies = [index / agc.PERIOD for index in range(harmonics)]
+    # A response cut flat at the bit rate rings at every edge, which costs about 1 dB.
+    flat = agc.rectified_loss_db([1.0] * harmonics)
+    pole = agc.rectified_loss_db([1 / (1 + 1j * frequency / 400e6) for frequency in frequencies])
+    assert 0.5 < flat < 1.5
+    assert pole > flat + 2
+
+
+class HeldLoop:
+    """Held runs of a loop whose current falls through zero at root, 5 nA a mV."""
+
+    def __init__(self, root):
+        self.root = root
+        self.sessions = []
+
+    def __call__(self, env, sessions, rect_start):
+        self.sessions.append(sessions)
+        return {name: agc.HeldRun(vctrl=vctrl, loop_current=5e-6 * (self.root - vctrl),
+                                  rectifier_error=0.5 * (vctrl - self.root), swing_mvppd=400 * 10 ** ((vctrl - 0.7) * 1.5),
+                                  vga_input_mvppd=220, vga_input_common_mode=1.2, replica_input_mv=168,
+                                  rect=1.0, ref=1.0, slicer_common_mode=1.1)
+                for runs in sessions for name, vctrl in runs}
+
+
+def search_start(seed):
+    levels = [0.3 + 0.02 * index for index in range(76)]
+    found = agc.Survey(ref=1.0, levels=levels, gains_db=[30 * (level - 0.7) for level in levels],
+                       currents=[0.0] * len(levels), losses_db=[4.0, 4.0])
+    return agc.Start(found=found, rect_start=1.0, limits=(0.5, 1.6), inner=(0.52, 1.58), seed=seed)
+
+
+def test_a_pair_centred_on_the_root_gives_the_restoring_points(tmp_path, monkeypatch):
+    loop = HeldLoop(0.7443)
+    monkeypatch.setattr(agc, "held_runs", loop)
+    env = environment(tmp_path, HEADER)
+    ends = (("agc_low_end", 0.5), ("agc_high_end", 1.6))
+    settled = agc.settle_vctrl(env, "held", search_start(0.75), recentre=True, riders=ends)
+    assert settled.vctrl == pytest.approx(0.7443, abs=1e-6)
+    assert [len(sessions) for sessions in loop.sessions] == [2, 1]
+    assert sorted(settled.riders) == ["agc_high_end", "agc_low_end"]
+    below, above = agc._restoring_pair(settled.vctrl, settled.runs)
+    assert (below.vctrl, above.vctrl) == (settled.runs[2].vctrl, settled.runs[3].vctrl)
+
+
+def test_a_seed_on_the_root_needs_one_pair(tmp_path, monkeypatch):
+    loop = HeldLoop(0.7443)
+    monkeypatch.setattr(agc, "held_runs", loop)
+    settled = agc.settle_vctrl(environment(tmp_path, HEADER), "held", search_start(0.7448), recentre=True)
+    assert len(settled.runs) == 2 and agc._restoring_pair(settled.vctrl, settled.runs)
+
+
+def test_the_search_fails_when_no_pair_brackets_the_root(tmp_path, monkeypatch):
+    loop = HeldLoop(5.0)
+    monkeypatch.setattr(agc, "held_runs", loop)
+    with pytest.raises(benchlib.BenchError, match="without a pair"):
+        agc.settle_vctrl(environment(tmp_path, HEADER), "held", search_start(0.75), recentre=True)
+    assert len(loop.sessions) == agc.PAIR_LIMIT
