@@ -23,7 +23,7 @@ SURVEY_STEP = 0.02
 SHAPE_LEVELS = (0.6, 1.2)  # vctrl of the survey's AC runs
 SHAPE_HARMONICS = 127  # of the PRBS7 repetition rate, up to the bit rate
 SHAPE_SAMPLES = 16  # a bit, for the pattern's response
-SEED_RESIDUAL_DB = -0.35  # held-data root against the rectified response's estimate
+SEED_RESIDUAL_DB = -0.69  # held-data root against the rectified response's estimate
 ROOT_WIDTH = 0.04  # widest pair of runs either side of the root that the search accepts
 CENTRE_TOLERANCE = 0.001  # widest miss of a fixed restoring point that a search run may take
 PAIR_LIMIT = 5
@@ -420,8 +420,8 @@ def settle_vctrl(env, prefix="agc_held", start=None, recentre=False, riders=(), 
     pair centred on that root, which narrows the bracket and, where the root then
     stays within CENTRE_TOLERANCE of its centre, gives the restoring points 20 mV
     either side. riders, (name, vctrl) runs, ride in the first pair's ngspice runs.
-    split puts a pair's runs side by side, but for a pair centred on the root, which
-    always ends the search, so its runs go in one ngspice run to save an expansion.
+    split puts a pair's runs side by side, except a pair centred on the root: that pair
+    always ends the search, so its runs share one ngspice run and one expansion.
     """
     start = start or search_start(env, prefix)
     found, inner = start.found, start.inner
@@ -622,10 +622,12 @@ def run(env):
     typical = env.is_typical_reference()
     pending_reference = None if typical else benchlib.in_thread("reference", typical_reference, env)
 
-    # The range ends ride in the first pair's runs, which saves each its netlist's expansion.
+    # The first pair and the range ends go in one ngspice run, which expands the netlist
+    # once for four held runs, for about two held runs more of wall time than four side
+    # by side.
     start = search_start(env, "agc_held")
     ends = (("agc_low_end", start.limits[0]), ("agc_high_end", start.limits[1]))
-    settled = settle_vctrl(env, "agc_held", start, recentre=True, riders=ends)
+    settled = settle_vctrl(env, "agc_held", start, recentre=True, riders=ends, split=False)
     bandwidth = loop_bandwidth_hz(env, settled)
     restoring = restoring_runs(env, settled)
 

@@ -137,10 +137,19 @@ def test_a_pair_centred_on_the_root_gives_the_restoring_points(tmp_path, monkeyp
     ends = (("agc_low_end", 0.5), ("agc_high_end", 1.6))
     settled = agc.settle_vctrl(env, "held", search_start(0.75), recentre=True, riders=ends)
     assert settled.vctrl == pytest.approx(0.7443, abs=1e-6)
-    assert [len(sessions) for sessions in loop.sessions] == [2, 1]
+    assert [[len(runs) for runs in sessions] for sessions in loop.sessions] == [[2, 2], [2]]
     assert sorted(settled.riders) == ["agc_high_end", "agc_low_end"]
     below, above = agc._restoring_pair(settled.vctrl, settled.runs)
     assert (below.vctrl, above.vctrl) == (settled.runs[2].vctrl, settled.runs[3].vctrl)
+
+
+def test_one_ngspice_run_holds_the_first_pair_and_its_riders(tmp_path, monkeypatch):
+    loop = HeldLoop(0.7443)
+    monkeypatch.setattr(agc, "held_runs", loop)
+    ends = (("agc_low_end", 0.5), ("agc_high_end", 1.6))
+    agc.settle_vctrl(environment(tmp_path, HEADER), "held", search_start(0.75), recentre=True, riders=ends,
+                     split=False)
+    assert [[len(runs) for runs in sessions] for sessions in loop.sessions] == [[4], [2]]
 
 
 def test_a_seed_on_the_root_needs_one_pair(tmp_path, monkeypatch):
