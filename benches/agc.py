@@ -432,7 +432,7 @@ def settle_vctrl(env, prefix="agc_held", start=None, recentre=False, riders=(), 
     for attempt in range(PAIR_LIMIT):
         pair_runs = [(f"{prefix}_{len(runs) + 1}", centre - RESTORING_OFFSET),
                      (f"{prefix}_{len(runs) + 2}", centre + RESTORING_OFFSET)]
-        sessions = [[run] for run in pair_runs] if split and not recentred else [pair_runs]
+        sessions = [[run] for run in pair_runs] if split and not recentred else [list(pair_runs)]
         if attempt == 0:
             for index, rider in enumerate(riders):
                 sessions[index % len(sessions)].append(rider)

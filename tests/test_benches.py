@@ -147,9 +147,12 @@ def test_one_ngspice_run_holds_the_first_pair_and_its_riders(tmp_path, monkeypat
     loop = HeldLoop(0.7443)
     monkeypatch.setattr(agc, "held_runs", loop)
     ends = (("agc_low_end", 0.5), ("agc_high_end", 1.6))
-    agc.settle_vctrl(environment(tmp_path, HEADER), "held", search_start(0.75), recentre=True, riders=ends,
-                     split=False)
-    assert [[len(runs) for runs in sessions] for sessions in loop.sessions] == [[4], [2]]
+    settled = agc.settle_vctrl(environment(tmp_path, HEADER), "held", search_start(0.75), recentre=True,
+                               riders=ends, split=False)
+    assert [[name for name, _ in runs] for sessions in loop.sessions for runs in sessions] == [
+        ["held_1", "held_2", "agc_low_end", "agc_high_end"], ["held_3", "held_4"]]
+    assert [run.vctrl for run in settled.runs] == [run.vctrl for run in settled.runs if 0.5 < run.vctrl < 1.6]
+    assert len(settled.runs) == 4 and sorted(settled.riders) == ["agc_high_end", "agc_low_end"]
 
 
 def test_a_seed_on_the_root_needs_one_pair(tmp_path, monkeypatch):
