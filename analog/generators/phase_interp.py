@@ -84,6 +84,12 @@ class Netlist:
         self.mos(f'n_{out}', out, source, 'vss', N, wn, 0.15, note=note)
         self.mos(f'p_{out}', out, source, 'vdd', P, wp, 0.15)
 
+    def nand(self, out, first, second, note=''):
+        self.mos(f'n_{out}_{first}', out, first, f'{out}_stack', N, 0.84, 0.15, note=note)
+        self.mos(f'n_{out}_{second}', f'{out}_stack', second, 'vss', N, 0.84, 0.15)
+        self.mos(f'p_{out}_{first}', out, first, 'vdd', P, 0.84, 0.15)
+        self.mos(f'p_{out}_{second}', out, second, 'vdd', P, 0.84, 0.15)
+
     def multiplexer(self, out, bit, high, low, note=''):
         """out is the complement of high while code bit is set and of low while it is clear.
         Each input drives two gates of its own clocked inverter, so a select edge never
@@ -108,8 +114,7 @@ def ring_nets(index):
     return FIXED.get(index, (f'to_i{index}', f'to_q{index}'))
 
 
-SIGNS = {('i', 'a'): ('flip_i_a', 'keep_i_a'), ('q', 'a'): ('flip_q_a', 'keep_q_a'),
-         ('i', 'b'): ('code4', 'code4_b'), ('q', 'b'): ('code5', 'code5_b')}
+SIGNS = {(side, group): (f'flip_{side}_{group}', f'keep_{side}_{group}') for side in 'iq' for group in 'ab'}
 
 
 def decode():
@@ -143,10 +148,18 @@ def decode():
     lines.append('* SIGNS')
     lines.append('* Group a flips its first-input sign at codes 24 and 56, where all of its units sit on the')
     lines.append('* second input, and its second-input sign at 40 and 8. Group b follows gray4 and gray5.')
-    net.multiplexer('keep_i_a', 3, 'code5', 'code4')
-    net.inverter('flip_i_a', 'keep_i_a')
-    net.multiplexer('keep_q_a', 3, 'code5', 'code4_b')
-    net.inverter('flip_q_a', 'keep_q_a')
+    net.multiplexer('hold_i_a', 3, 'code5', 'code4')
+    net.inverter('turn_i_a', 'hold_i_a')
+    net.multiplexer('hold_q_a', 3, 'code5', 'code4_b')
+    net.inverter('turn_q_a', 'hold_q_a')
+    lines.append('* Each pair of sign gates comes from two cross-coupled NAND gates, so one pass')
+    lines.append('* pair opens only after the other has closed. An overlap would short the clock')
+    lines.append('* pair for its duration, and the phase of every active unit would jump.')
+    for side, group, turn, hold in (('i', 'a', 'turn_i_a', 'hold_i_a'), ('q', 'a', 'turn_q_a', 'hold_q_a'),
+                                    ('i', 'b', 'code4', 'code4_b'), ('q', 'b', 'code5', 'code5_b')):
+        flip, keep = SIGNS[side, group]
+        net.nand(keep, turn, flip, note='four 2 um pass gates' if (side, group) == ('i', 'a') else '')
+        net.nand(flip, hold, keep)
     lines.append('')
     return net
 
