@@ -381,11 +381,16 @@ div-rst-run: $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt)
 	@grep -H '^words_out_of_order\|^exit status' $^
 	@! grep -L '^exit status 0$$' $^ | grep .
 
+DIV_RST_CELLS   := "divider", "deser"
+
+# $(call deck_config,CELLS,BENCH,MINUTES) writes to $@ a configuration of the deck
+# benches/BENCH.sp on the leaf cells that the variable CELLS lists.
+deck_config = mkdir -p $(@D); printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
+    'cells = [$($(1))]' 'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "$(2)"' \
+    'deck = "benches/$(2).sp"' 'minutes = $(3)' > $@
+
 $(DIV_RST_BUILD)/div_rst.toml:
-	mkdir -p $(@D)
-	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' 'cells = ["divider", "deser"]' \
-	    'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "div_rst"' 'deck = "benches/div_rst.sp"' \
-	    'minutes = 30' > $@
+	$(call deck_config,DIV_RST_CELLS,div_rst,30)
 
 $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt): $(DIV_RST_RUNS)/%.txt: $(DIV_RST_BUILD)/div_rst.toml
 	mkdir -p $(@D)
@@ -394,6 +399,33 @@ $(DIV_RST_CORNERS:%=$(DIV_RST_RUNS)/%.txt): $(DIV_RST_RUNS)/%.txt: $(DIV_RST_BUI
 	  grep -h '^release [0-9]\|^  clk_div4 edge\|^[a-z_]* = [-0-9]\|^Total analysis time\|^Matrix load time' \
 	      $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log; \
 	  grep -q '^words_out_of_order = 0$$' $(DIV_RST_BUILD)/$*/spec/div_rst/$*/run.log || status=1; \
+	  echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@
+
+# CLOCK PATH SETTLING
+# The clock path with every load from the operating point at code 15, then 20 periods
+# at 16 and 20 at 17 (benches/pi_settle.sp), recorded with the command that made each
+# run. It sets the code sweep's start-up and periods a code (interpolator notes).
+PI_SETTLE_BUILD   := build/pi_settle
+PI_SETTLE_RUNS    := runs/pi_settle
+PI_SETTLE_CORNERS := tt ss_hot ff_cold
+
+.PHONY: pi-settle-run
+pi-settle-run: $(PI_SETTLE_CORNERS:%=$(PI_SETTLE_RUNS)/%.txt)
+	@grep -H '^start_ns\|^change_periods\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+PI_SETTLE_CELLS   := "bias", "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser"
+
+$(PI_SETTLE_BUILD)/pi_settle.toml:
+	$(call deck_config,PI_SETTLE_CELLS,pi_settle,60)
+
+$(PI_SETTLE_CORNERS:%=$(PI_SETTLE_RUNS)/%.txt): $(PI_SETTLE_RUNS)/%.txt: $(PI_SETTLE_BUILD)/pi_settle.toml
+	mkdir -p $(@D)
+	command='signoff sim $(PI_SETTLE_BUILD)/pi_settle.toml pi_settle --corner $* --out $(PI_SETTLE_BUILD)/$*'; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
+	  grep -h '^ck[0-9]* code\|^[a-z_0-9]* = [-0-9]\|^Total analysis time\|^Matrix load time\|^Transient timepoints' \
+	      $(PI_SETTLE_BUILD)/$*/spec/pi_settle/$*/run.log; \
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 

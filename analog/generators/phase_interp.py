@@ -129,8 +129,9 @@ def decode():
 
     lines.append('* QUADRANT PARITY')
     lines.append('* The units repeat every two quadrants, so they follow gray5 xor gray4.')
-    net.multiplexer('even_quadrant', 5, 'code4_b', 'code4', note='minimum, the decode is static')
-    net.inverter('odd_quadrant', 'even_quadrant')
+    net.multiplexer('quadrant_parity', 5, 'code4', 'code4_b', note='minimum, the decode is static')
+    net.inverter('even_quadrant', 'quadrant_parity', 0.84, 1.68, note='unit 0 and three multiplexer inputs')
+    net.inverter('odd_quadrant', 'even_quadrant', 0.84, 1.68)
     lines.append('')
 
     lines.append('* UNIT CONTROLS')
