@@ -112,13 +112,15 @@ foreach pin ck0 ck90 ck180 ck270
   end
 
 * SETTLING
-* For each hold, the last edge gives the final phase; the hold settles at the first
-* edge after which every edge lies within the bound of it.
+* The divider and the deserialisers load each pin in a pattern that repeats every four
+* periods (ck0 alternates by about 0.5 ps with clk_div2), so every edge is compared with
+* the edge of its own place in that pattern among the last four of the hold. The hold
+* settles at the first edge after which every edge lies within the bound.
   let hold = 0
   while hold lt 3
     let first = changes[hold] + 0.2 * period
     let last = changes[hold + 1] + 0.2 * period
-    let final_index = -1
+    let final_index = 0
     let index = 0
     while index lt count
       if times[index] lt last
@@ -126,7 +128,6 @@ foreach pin ck0 ck90 ck180 ck270
       end
       let index = index + 1
     end
-    let final = phases[final_index]
     let code = codes[hold]
     let bound = 0
     while bound lt 2
@@ -134,15 +135,15 @@ foreach pin ck0 ck90 ck180 ck270
       let limit_s = limit * 1p
       let settled = times[final_index]
       let index = final_index
-      let inside = 1
       while index ge 0
         if times[index] lt first
           break
         end
-        let offset = phases[index] - final
+        let back = final_index - index
+        let own = final_index - (back - 4 * floor(back / 4))
+        let offset = phases[index] - phases[own]
         let offset = offset - period * floor(offset / period + 0.5)
         if abs(offset) gt limit_s
-          let inside = 0
           break
         end
         let settled = times[index]
@@ -163,22 +164,26 @@ foreach pin ck0 ck90 ck180 ck270
       end
       let bound = bound + 1
     end
-    let spread = 0
-    let index = final_index - 5
-    if index lt 0
-      let index = 0
-    end
+    let final_ps = phases[final_index] * 1e12
+    let drift = 0
+    let ripple = 0
+    let index = final_index - 3
     while index le final_index
-      let offset = phases[index] - final
+      let offset = phases[index] - phases[index - 4]
       let offset = abs(offset - period * floor(offset / period + 0.5))
-      if offset gt spread
-        let spread = offset
+      if offset gt drift
+        let drift = offset
+      end
+      let offset = phases[index] - phases[final_index]
+      let offset = abs(offset - period * floor(offset / period + 0.5))
+      if offset gt ripple
+        let ripple = offset
       end
       let index = index + 1
     end
-    let final_ps = final * 1e12
-    let spread_ps = spread * 1e12
-    echo "$pin code $&code final phase $&final_ps ps, last six edges within $&spread_ps ps of it"
+    let drift_ps = drift * 1e12
+    let ripple_ps = ripple * 1e12
+    echo "$pin code $&code final phase $&final_ps ps, last four edges within $&ripple_ps ps of it and within $&drift_ps ps of the four before"
     let hold = hold + 1
   end
 end
