@@ -105,7 +105,9 @@ First review
        weight.
      - the pi bench steps every boundary and the wrap with the divider,
        slicers and deserialisers as loads, with ``interpolator_max_step``
-       and ``interpolator_divider`` at every corner (in place)
+       and ``interpolator_divider`` at every corner (in place); the
+       interpolator's generator checks every code and step of its decode at
+       switch level, glitches included (``tests/test_phase_interp_decode.py``)
    * - DR-10
      - A margin scan with the whole CDR frozen drifts one code every 104 bits
        at 300 ppm.
@@ -252,8 +254,10 @@ Review of the first lane
        settled phase and the first edge after each change.
      - pi bench at every corner (in place); the alternation came from the
        1.5-period sweep reading edges before the step, and the circuit
-       settles within 0.6 ps two periods after a change (interpolator bench
-       notes)
+       settled within 0.6 ps two periods after a change (interpolator bench
+       notes); with the redrawn decode it settles within 1.5 ps 2.3 periods
+       after a change at ss_hot and within 0.5 ps after 4.8
+       (``make pi-settle-run``)
    * - DR-21
      - The chain's offset exceeds the trim at 4 sigma.
      - yield
@@ -371,7 +375,10 @@ description of the change.
        codes that two segments read (after 12 ns and after two periods)
        agree within ``pi_repeat_spread_ps``.
      - rows ``model_sampling_margin`` and ``model_eye_height``
-       (in place); a 20-period hold at a boundary has not been run
+       (in place); 20 periods on each side of codes 15 to 16 and 16 to 17 at
+       tt, ss_hot and ff_cold (``make pi-settle-run``): within 1.5 ps 2.3
+       periods after a change and 23 ns after start-up at ss_hot, within
+       0.5 ps after 4.8 periods and 31 ns (interpolator bench notes)
    * - RC-7
      - A search shared between clocked and unclocked slicer decks would mix
        two circuits.

@@ -2,6 +2,36 @@
 
 The clock path is three cells. clock_rx terminates the bench's I and Q clocks and slows their edges in a resistor-loaded pair with a MIM load. phase_interp sums sixteen unit currents per output between I and Q (d) or between Q and -I (e), from one Gray code. clock_driver amplifies d and e in a CML preamp and converts them to CMOS in AC-coupled inverter chains.
 
+## Interpolator decode
+
+Unit j of each interpolator sits on the first input while (code + j) mod 32 < 16. The sixteen controls therefore run through a ring of 32 states that repeats every two quadrants, and each one-code step moves exactly one of them. The ring needs only the five lower bits of the binary code, and in Gray terms those are gray3..gray0 and the quadrant parity gray5 xor gray4.
+
+The decode builds the ring from three of its positions. Unit 0 follows the quadrant parity and unit 8 follows gray3, and position 16 is the complement of position 0. Every other unit follows one of its two ring neighbours at a distance of 4, 2 or 1, chosen by gray2, gray1 or gray0:
+
+| Units | Neighbours | Select |
+|---|---|---|
+| 4, 12 | 0 and 8, 8 and 16 | gray2 |
+| 2, 6, 10, 14 | two positions either side | gray1 |
+| odd units | one position either side | gray0 |
+
+The generator derives each select polarity from the ring. The neighbour that a unit does not follow never moves in the same step, so a unit moves only when its own select bit changes.
+
+Each choice is a multiplexer of two clocked inverters (8 transistors), followed by an inverter for the complementary control. Its inputs drive gates only, so a select edge never joins two control nets, and with equal inputs its output holds through any skew between a select bit and its complement. A transmission-gate multiplexer would have been half the size, but while the select pair overlaps it joins the two neighbours' control nets, one high and one low, in the step where that unit moves.
+
+Each group of eight units flips the sign of an input only while all eight sit on the other input. Group b (units 8 to 15) follows gray4 for the first input and gray5 for the second. Group a flips where gray3 chooses between gray5 and gray4 (first input, codes 24 and 56) or between gray5 and the complement of gray4 (second input, codes 40 and 8). Each sign's two pass-gate controls come from two cross-coupled NAND gates, so the pass pair that opens waits for the other to close.
+
+| Part | Transistors before | Transistors now |
+|---|---|---|
+| code buffers | 24 | 24 |
+| position in the quadrant (thermometer) and quadrant parity | 144 | 12 |
+| unit controls | 116 | 140 |
+| signs | 48 | 52 |
+| decode | 332 | 228 |
+| analog core and mirror | 257 | 257 |
+| phase_interp | 589 | 485 |
+
+The generator checks its own decode before it writes the netlist, at switch level on the transistors that it writes. For each of the 64 codes it finds every control from the Gray inputs and checks that the units on the first input are the ring's and that the signed unit counts are the code's weights. For every step, 63 to 0 included, it checks that exactly one unit moves, that a sign changes only where its group has no unit on that input before or after, and, with the changing Gray bit held unknown through the step, that no other control can take an intermediate value. `python3 analog/generators/phase_interp.py --table` prints the controls and weights of every code, and `tests/test_phase_interp_decode.py` runs the check and shows that it refuses a swapped pair of code inputs and an AOI multiplexer, which can glitch.
+
 The failures we met on the way are below, in the order we met them.
 
 ## Device multiplier ignored
@@ -39,3 +69,9 @@ The first sweeps took the last rising edge of each two-period dwell. For codes w
 ## Clock termination four times too high
 
 The clock receivers' terminations were written as one `res_high_po_5p73` instance with `m=4` a side. ngspice ignores `m` on that kit wrapper (a lone instance with `m=4` draws the same current as one without), so each clock pair was terminated in about 400 ohm, not 100 ohm, and the receivers were sized for the 640 mVppd that a 400 ohm load takes from the bench source. We now write the four units out one a line, which gives 100 ohm, and the bench clock launches 640 mVppd into it (1.28 V open circuit behind 2 x 50 ohm). clock_rx then gives 0.60 Vppd with 195 ps edges (20-80 %) at tt, as before the fix (scratch transient of clock_rx alone with 30 fF a side).
+
+## Sign pass pairs opened before the other closed
+
+The first version of the present decode drove group b's sign pass gates straight from the code buffers (gray4, gray5 and their complements) and group a's from a multiplexer and an inverter. In one direction of every flip the pass pair that opens then turned on before the other had turned off, and for as long as the two nets overlapped the two pairs shorted the clock pair through the group's gate nodes. The slow edge of a small first-stage code buffer made that overlap longest for group b. The pi bench at ss_hot (commit de342e1) read the first ck90 edge after code 31 to 32 15 ps against the step, and the first edges after the group a flips at codes 24 and 40 5 to 7 ps past the settled step, so `max_step_ui` rose from 0.0512 to 0.0573. Each sign's two nets now come from cross-coupled NAND gates, so a pass pair opens only after the other has closed. The same bench (commit e7601d0) then read 7.8 ps at 31 to 32 and a `max_step_ui` of 0.0491.
+
+Unit 0's controls then still came from the parity multiplexer's output, a stacked driver carrying two switch gates and three multiplexer inputs, with an edge of about 500 ps at ss_hot. Two inverters after the multiplexer (commit b5c13b5) took the first-edge move against the step at 63 to 0 from 7.8 to 3.4 ps and at 31 to 32 from 8.1 to 6.7 ps, in scratch runs of the pi bench's segment deck over codes 61 to 2 and 29 to 34 at ss_hot. Slower make edges on the sign pass gates (NAND pull-downs of 0.42/1 um) changed neither in the same scratch runs and were not kept.

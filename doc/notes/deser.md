@@ -29,10 +29,25 @@ A single release shared by the four deserialisers would have to fall while ck0 i
 | clk_div2, clk_div4 | out | ck0 / 2 and / 4 |
 | rst0, rst90, rst180, rst270 | out | reset of the deserialiser on that phase, high clears |
 
-| Cell | Transistors |
-|---|---|
-| deser | 154 |
-| divider | 127 |
+Both cells are at their minimum for this function and timing, so they were left as they are when the interpolator's decode was redrawn. Every part below is one that the function or a timing fix needs, each flop is a 9-transistor TSPC stage (13 with the reset that clears both dynamic nodes), and every inverter either restores a polarity or drives a route.
+
+| Part | Transistors | Why it is there |
+|---|---|---|
+| deser: local clocks | 6 | clk and clk_div4 inverted for the falling-edge stages, div_rst inverted for the reset pull-ups |
+| deser: shift register | 36 | four samples on the slicer's own edge |
+| deser: load counter | 28 | a divide by four needs two flops, and a Johnson loop of two inverting stages needs one inverter |
+| deser: parallel register | 36 | load on its own phase (DR-13) |
+| deser: retiming register | 36 | the second step onto clk_div4 (DR-13) |
+| deser: output drivers | 12 | 200 um routes; q0 and q2 take two stages to undo the TSPC inversion |
+| deser, each of four | 154 | |
+| divider: reset synchroniser | 26 | two flops on ck0 (the first without its input pair) and the inverters between them |
+| divider: hand-off stages | 39 | one flop on each of ck90, ck180 and ck270 (DR-24) |
+| divider: release drivers | 26 | the hand-off taken ahead of each route driver (DR-34), and the divide flops' reset |
+| divider: divide by two and four | 26 | |
+| divider: output buffers | 8 | clk_div2 and clk_div4 with 300 um of route |
+| divider | 127 | |
+
+Two cuts were weighed and not made. A latch in place of each retiming flop would save 5 transistors a bit, but the four deserialisers load from about three quarters of a period before a clk_div4 rising edge to just after it, so a latch transparent on either phase of clk_div4 would pass one of those loads to the logic within its 1.5 ns of setup or hold around that edge. Driving rst270 straight from its flop, without the hand-off stage that no later phase takes, would save 4 transistors but move that release earlier than the other three, and the divider's hand-off timing was set by the 2 Gb/s fix (DR-34). A cut of under 1 % of the clock path's devices did not justify new word-order records.
 
 ## Word-order run
 

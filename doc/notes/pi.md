@@ -47,6 +47,23 @@ So the phase settles within two periods of a change at every corner we ran, and 
 
 Settled steps are not uniform. The largest we saw came at codes 8 and 56, where a unit group changes the sign of one input with all its units idle. With six periods a code at ss_hot every pin stepped 28 to 30 ps from code 7 to 8, and ck0 33 ps from 55 to 56, against 18 to 25 ps elsewhere in the middle of a quadrant and 9 to 13 ps next to a quadrant boundary.
 
+## Settling from the operating point and across a quadrant boundary
+
+`benches/pi_settle.sp` runs the clock path as the pi bench loads it (bias, clock_rx, phase_interp, clock_driver, the four slicers, the divider and the four deserialisers, with rx_clock's wire loads and the logic's inputs) from the operating point at code 15, then holds code 16 for 20 periods from 60.75 ns and code 17 for 20 periods from 85.75 ns, each change 0.6 period after an I edge as in the sweep. ngspice reads every rising mid-rail edge at the four slicer clock pins as a phase after I's rising zero crossing, with a 5 ps step limit. The divider and the deserialisers load each pin in a pattern that repeats every four periods, and ck0 alternates by 0.4 to 0.5 ps with clk_div2, so the deck compares every edge with the edge of its own place in that pattern among the last four of the hold. A hold has settled from the first edge after which every edge lies within the bound. The last four edges of every hold lay within 0.12 ps of the four before them.
+
+| Figure, worst of the four pins | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| after a change, within 1.5 ps from (periods) | 1.90 | 2.29 | 1.54 |
+| after a change, within 0.5 ps from (periods) | 2.40 | 4.79 | 3.06 |
+| from the operating point, within 1.5 ps from (ns) | 15.9 | 23.0 | 12.0 |
+| from the operating point, within 0.5 ps from (ns) | 21.5 | 31.1 | 17.0 |
+| steps 15 to 16 and 16 to 17 at ck0 (ps) | 13.5, 19.2 | 9.9, 18.5 | 12.8, 18.2 |
+| ngspice analysis time (CPU s) | 1178 | 1220 | 1220 |
+
+These come from `make pi-settle-run` (records in `runs/pi_settle/`, commit 191975a, schematic netlists), that is `signoff sim build/pi_settle/pi_settle.toml pi_settle --corner C --out build/pi_settle/C` at each corner, with two other corners and other simulations sharing the machine.
+
+At ss_hot a change reaches 1.5 ps after 2.3 periods and 0.5 ps only after 4.8, since about a picosecond settles over several periods after the fast part of the step. The sweep reads a code's settled edge 1.2 to 2.2 periods after its change, so at two periods a code its readings at ss_hot can lie more than 1.5 ps short of the final phase. Three periods a code read every code within 1.5 ps at every corner, and five within 0.5 ps. From the operating point the phase needs 23 ns to come within 1.5 ps at ss_hot and 31 ns to come within 0.5 ps, against the 12 ns that each segment now settles, which is why the two readings of a segment's first code differ by up to 0.020 UI (12.6 ps) at ss_hot.
+
 ## Settled edge read too early
 
 The first version of the bench took each code's settled edge as the last one inside its own two periods. For a pin whose edges fall just after the change times that edge comes only 1.0 to 1.2 periods after the change, and at ss_hot it read codes before their step was complete. ck0 read code 8 16 ps short at the end of one segment, 23 ps from its reading at the start of the next, and ck180 stepped 0.5 ps and then 35 ps over codes 32 and 33, so `max_step_ui` read 0.0563. The settled edge is now the last one before the next change can reach the pin, 0.2 period after that change, which moves it to 2.0 to 2.2 periods after its own change for such pins. With the same circuit, `max_step_ui` at ss_hot fell to 0.0512 and the two readings of a segment's first code came within 0.022 UI.
@@ -57,25 +74,25 @@ A segment starts with the clock at its mean, but the first half-period of a cloc
 
 ## Results
 
-The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out build/sim/pi_C` on commit eaf8c23, on the schematic netlists of the leaf cells, with other simulations sharing the machine. CPU is that of the three ngspice runs and wall that of the whole command. A second run of each corner on commit d1f9d8b (the same bench), while the machine was quieter, gave the same figures to the last digit, so only its CPU and wall time are listed. The INL and step rows are judged at ss_hot only, the other two at every corner.
+The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out /tmp/h2/pi_C_final` on commit d0fb4e1, with the interpolator's decode as redrawn (clock path notes), on the schematic netlists of the leaf cells, while other simulations shared the machine. CPU is that of the three ngspice runs and wall that of the slowest. The figures before the change are those of the CI run on commit e1361b7 (README), and our own run of the same command at ss_hot on commit f00f389 gave them again to the fourth digit (0.0389, 0.03148, 0.0512, 0 lost cycles, 903 CPU s). The INL and step rows are judged at ss_hot only, the other two at every corner.
 
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| `inl_ui` | at most 0.083 at ss_hot | 0.0277 | 0.0388 | 0.0358 |
-| `step_ui` | 0.030 to 0.0325 at ss_hot | 0.03143 | 0.03149 | 0.03147 |
-| `max_step_ui` | at most 0.0625 | 0.0459 | 0.0512 | 0.0514 |
-| `lost_divider_cycles` | 0 | 0 | 0 | 0 |
-| largest settled-to-settled step (UI) | | 0.0451 | 0.0505 | 0.0514 |
-| largest step to a first edge (UI) | | 0.0434 | 0.0266 | 0.0480 |
-| two readings of a segment's first code (UI) | | 0.0091 | 0.0219 | 0.0062 |
-| move of an edge within 0.2 period of a change (UI) | | 0 | 0 | 0 |
-| ck0 cycles counted | | 112 | 116 | 116 |
-| CPU, first runs (s) | | 1215 | 1077 | 1323 |
-| wall, first runs (s) | | 531 | 528 | 564 |
-| CPU, second runs (s) | | 971 | 849 | 1040 |
-| wall, second runs (s) | | 349 | 300 | 358 |
+| Figure | Limit | tt | ss_hot | ff_cold | before: tt, ss_hot, ff_cold |
+|---|---|---|---|---|---|
+| `inl_ui` | at most 0.083 at ss_hot | 0.0275 | 0.0385 | 0.0356 | 0.0276, 0.0389, 0.0352 |
+| `step_ui` | 0.030 to 0.0325 at ss_hot | 0.03145 | 0.03151 | 0.03147 | 0.03142, 0.03148, 0.03146 |
+| `max_step_ui` | at most 0.0625 | 0.0450 | 0.0491 | 0.0513 | 0.0461, 0.0512, 0.0513 |
+| `lost_divider_cycles` | 0 | 0 | 0 | 0 | 0, 0, 0 |
+| largest settled-to-settled step (UI) | | 0.0422 | 0.0491 | 0.0513 | |
+| largest step to a first edge (UI) | | 0.0426 | 0.0487 | 0.0478 | |
+| two readings of a segment's first code (UI) | | 0.0080 | 0.0201 | 0.0060 | |
+| move of an edge within 0.2 period of a change (UI) | | 0 | 0 | 0 | |
+| ck0 cycles counted | | 116 | 116 | 120 | |
+| CPU (s) | | 1000 | 875 | 1157 | |
+| wall (s) | | 344 | 338 | 442 | |
 
-Every row is met at every corner, the largest step with 0.011 UI to spare. The largest settled steps (28 to 32 ps) lie in the middle of a quadrant, most of them next to the sign changes at codes 8, 20, 36 and 56, and the smallest at the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 (7 to 12 ps), so the INL is mostly this bow within each quadrant. No edge within 0.2 period of a change moved at any corner, which bears out the latency that the settled reading rests on. CPU time rose with the machine's load by up to a quarter. At ss_hot the two readings of a segment's first code differ by up to 14 ps, from the start-up drift and from readings taken before a step was complete (above).
+Every row is met at every corner, the largest step with 0.011 UI to spare, and no figure moved by more than 0.0021 UI. The largest settled steps (29 to 32 ps) lie in the middle of a quadrant and the smallest at the quadrant boundaries (9 to 12 ps), so the INL is mostly this bow within each quadrant. No edge within 0.2 period of a change moved at any corner, which bears out the latency that the settled reading rests on.
+
+The new decode is two to three gates shorter, so the first edge after a change now carries more of the step (at ss_hot up to 0.0487 UI against 0.0266 UI before), and at ss_hot it overshoots the settled step by up to 2.2 ps. Where a unit moves next to a quadrant boundary (codes 14 to 15, 31 to 32, 46 to 47 and 63 to 0), the first edge at one pin moves up to 6.6 ps against the step before it settles, where the previous decode gave up to 4.2 ps. The steps 8 to 9 and 30 to 31, which start a segment, also carry the segment's start-up drift (below).
 
 ## Crossed corners
 
@@ -94,7 +111,19 @@ Every crossing meets all four rows, and no edge within 0.2 period of a change mo
 
 ## Cost
 
-In the first runs above a segment's ngspice run took 400 to 415 CPU s at tt, 351 to 365 s at ss_hot and 434 to 452 s at ff_cold, for 65 to 67 ns simulated. By ngspice's own timers (`rusage all`, elapsed on a busy machine) about a quarter of the run went into subcircuit and parameter expansion and parsing (the deck has about 1590 kit transistors, the interpolator 589 of them) and the rest into the transient, three quarters of that into device evaluation and matrix load. We tried the kit's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) on one segment at ss_hot, against a run of the same deck without them: expansion and parsing fell from 146 to 10 s, but the transient took 40 % longer, and the run's CPU was the same (344 s against 347 s). The bench keeps ngspice's default behaviour.
+With the previous decode a segment's ngspice run took 400 to 415 CPU s at tt, 351 to 365 s at ss_hot and 434 to 452 s at ff_cold on commit eaf8c23, for 65 to 67 ns simulated. By ngspice's own timers (`rusage all`, elapsed on a busy machine) about a quarter of the run went into subcircuit and parameter expansion and parsing (the deck had about 1590 kit transistors, the interpolator 589 of them) and the rest into the transient, three quarters of that into device evaluation and matrix load.
+
+The redrawn decode takes the deck to about 1490 transistors (the interpolator 485). Since a run's CPU time moves with the machine's load by more than that change, we ran segment 0 at ss_hot before and after the change side by side, each from its own run folder (commits f00f389 and d0fb4e1, `ngspice -b pi_segment0.sp`):
+
+| `rusage all` (s) | before | after |
+|---|---|---|
+| subcircuit and parameter expansion | 107.1 | 96.5 |
+| parsing | 34.4 | 34.0 |
+| transient analysis | 323.1 | 305.7 |
+| of which matrix load | 240.5 | 227.8 |
+| Newton iterations, time points | 20565, 4873 | 20519, 4880 |
+
+The segment costs about 6 % less, as the transistor count does, and a whole sweep about 50 CPU s less. The decode's transistors are static, but every one is evaluated at every iteration, and the other 1260 transistors of the deck (slicers, deserialisers, divider, clock_rx and clock_driver) carry the rest. We tried the kit's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) on one segment at ss_hot, against a run of the same deck without them: expansion and parsing fell from 146 to 10 s, but the transient took 40 % longer, and the run's CPU was the same (344 s against 347 s). The bench keeps ngspice's default behaviour.
 
 Fewer segments would save the expansion and the 12 ns settle of each one dropped (about 200 CPU s a segment) and lengthen the wall time; four would do the opposite.
 

@@ -6,7 +6,7 @@ The benches run ngspice 45 in batch mode, one thread a run, with the start-up fi
 
 `rusage all` of the lane's transistor run at tt (118 ns, 10771 equations): 100 s of subcircuit and parameter expansion, 36 s of parsing, 814 s of analysis, of which 595 s is device evaluation and matrix load, 93 s factoring and 28 s solving; 11410 accepted time points and 48844 Newton iterations (4.3 a point). The clock sweep's deck spends 77 s in expansion and 27 s in parsing before its analysis starts.
 
-The expansion grows with the square of the number of kit device instances: a flat chain of inverters from `sky130_fd_pr__nfet_01v8` and `pfet_01v8` took 13, 33, 117 and 405 s to expand for 250, 500, 1000 and 2000 pairs (the same with or without area and perimeter parameters). Each kit transistor is a subcircuit that carries its own binned model cards, so every instance brings its own copy of them. The slice's whole deck has about 1750 transistors, the interpolator 589 of them, so a deck with fewer instances (the slicer decks, groups of four slicers) expands in about 3 s.
+The expansion grows with the square of the number of kit device instances: a flat chain of inverters from `sky130_fd_pr__nfet_01v8` and `pfet_01v8` took 13, 33, 117 and 405 s to expand for 250, 500, 1000 and 2000 pairs (the same with or without area and perimeter parameters). Each kit transistor is a subcircuit that carries its own binned model cards, so every instance brings its own copy of them. The slice's whole deck has about 1650 transistors, the interpolator 485 of them, so a deck with fewer instances (the slicer decks, groups of four slicers) expands in about 3 s.
 
 ## Tried and not taken
 
