@@ -62,7 +62,7 @@ Settled steps are not uniform. The largest we saw came at codes 8 and 56, where 
 
 These come from `make pi-settle-run` (records in `runs/pi_settle/`, commit 191975a, schematic netlists), that is `signoff sim build/pi_settle/pi_settle.toml pi_settle --corner C --out build/pi_settle/C` at each corner, with two other corners and other simulations sharing the machine.
 
-At ss_hot a change reaches 1.5 ps after 2.3 periods and 0.5 ps only after 4.8, since about a picosecond settles over several periods after the fast part of the step. The sweep reads a code's settled edge 1.2 to 2.2 periods after its change, so at two periods a code its readings at ss_hot can lie more than 1.5 ps short of the final phase. Three periods a code read every code within 1.5 ps at every corner, and five within 0.5 ps. From the operating point the phase needs 23 ns to come within 1.5 ps at ss_hot and 31 ns to come within 0.5 ps, against the 12 ns that each segment now settles, which is why the two readings of a segment's first code differ by up to 0.020 UI (12.6 ps) at ss_hot.
+At ss_hot a change reaches 1.5 ps after 2.3 periods and 0.5 ps only after 4.8, since about a picosecond settles over several periods after the fast part of the step. The previous decode has the same tail: the deck at ss_hot on a scratch copy of the tree with phase_interp from commit f00f389 gave 2.5 and 6.0 periods after a change, the same start-up times (23.0 and 31.1 ns) and final phases within 0.1 ps of the present ones. The sweep reads a code's settled edge 1.2 to 2.2 periods after its change, so at two periods a code its readings at ss_hot can lie more than 1.5 ps short of the final phase. Three periods a code read every code within 1.5 ps at every corner, and five within 0.5 ps. From the operating point the phase needs 23 ns to come within 1.5 ps at ss_hot and 31 ns to come within 0.5 ps, against the 12 ns that each segment now settles, which is why the two readings of a segment's first code differ by up to 0.020 UI (12.6 ps) at ss_hot.
 
 ## Settled edge read too early
 
@@ -94,9 +94,11 @@ Every row is met at every corner, the largest step with 0.011 UI to spare, and n
 
 The new decode is two to three gates shorter, so the first edge after a change now carries more of the step (at ss_hot up to 0.0487 UI against 0.0266 UI before), and at ss_hot it overshoots the settled step by up to 2.2 ps. Where a unit moves next to a quadrant boundary (codes 14 to 15, 31 to 32, 46 to 47 and 63 to 0), the first edge at one pin moves up to 6.6 ps against the step before it settles, where the previous decode gave up to 4.2 ps. The steps 8 to 9 and 30 to 31, which start a segment, also carry the segment's start-up drift (below).
 
+The lane at ss_hot on the redrawn decode (`signoff sim signoff/hibex.toml lane --corner ss_hot --out /tmp/h2/lane_ss_hot`, commit d0fb4e1, CTLE extracted, every other cell from its schematic) trained to the same PI code 45 and gave 0 bit errors and 0 edge errors in 128 bits, eye heights of 314.4, 308.0 and 317.7 mV at the code and one step either side, and the model within 5.2 % on eye height and 0.6 % on sampling margin (242.4 ps on transistors, 243.8 ps in the model), the figures of the CI run on commit e1361b7. The run cost 2149 CPU s (its own code sweep 918 s, the other block measurements and the search 398 s, the transistor run 830 s) on a machine that other simulations kept busy, against 2138 s in that CI run, so the 6 % fewer transistors do not show against the machine's load.
+
 ## Crossed corners
 
-`make crossed-pi` runs the bench at the six crossings outside CI and records each run in `runs/crossed_pi/` with the command that made it: ss at 1.71 V and -40 °C and ff at 1.71 V and 150 °C through `signoff sim`, and ss with the resistors and capacitors low, ff with them high, at the locked corners' supplies and at -40 and 150 °C, through the bench script with the header rewritten. The runs below were made on commits b939902 and 3e33060, which differ in notes only.
+`make crossed-pi` runs the bench at the six crossings outside CI and records each run in `runs/crossed_pi/` with the command that made it: ss at 1.71 V and -40 °C and ff at 1.71 V and 150 °C through `signoff sim`, and ss with the resistors and capacitors low, ff with them high, at the locked corners' supplies and at -40 and 150 °C, through the bench script with the header rewritten. The runs below were made on commits b939902 and 3e33060, which differ in notes only, with the previous decode, and have not been made again since it was redrawn.
 
 | Crossing | inl_ui | step_ui | max_step_ui | lost_divider_cycles | first-code readings (UI) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -131,7 +133,7 @@ The sweep is now made once a corner and shared (`pi.phase_table`, sign-off time 
 
 ## Planted fault
 
-`tests/faults/pi_weights.patch` swaps the Gray inputs of the interpolator's code buffers for bits 1 and 2, in the generator and in the netlist that it writes, so the `[[fault]]` remakes `build/generated/phase_interp.sp` (`make generated`) and the copy's rebuilt check still holds. Codes 0 to 7 then set the weights of codes 0 1 6 7 4 5 2 3, and every group of eight alike. The faulted bench at ss_hot (a scratch copy of the tree on commit eaf8c23 with the patch applied, `signoff sim signoff/hibex.toml pi --corner ss_hot`, 828 CPU s on a quieter machine) gave `inl_ui` 0.179 against 0.083, so the INL row fails as it must. `max_step_ui` read 0.358, while the step (0.03097) and the divider (0 cycles) rows held.
+`tests/faults/pi_weights.patch` names Gray bits 1 and 2 in each other's place in the interpolator's port list, in the generator and in the netlist that it writes, so the `[[fault]]` remakes `build/generated/phase_interp.sp` (`make generated`) and the copy's rebuilt check still holds. The decode behind the ports is unchanged, so the generator's own check passes in the copy. Codes 0 to 7 then set the weights of codes 0 1 6 7 4 5 2 3, codes 8 to 15 those of 12 13 10 11 8 9 14 15, and every group of eight codes is reordered within itself. The faulted bench at ss_hot (a copy of the tree on commit d0fb4e1 with the patch applied by `patch -p1` and `make generated` run, then `signoff sim signoff/hibex.toml pi --corner ss_hot`, 918 CPU s) gave `inl_ui` 0.178 against 0.083, so the INL row fails as it must. `max_step_ui` read 0.353, while the step (0.03101) and the divider (0 cycles) rows held. The previous form of the fault, which swapped the inputs of the code buffers for bits 1 and 2, gave 0.179 on the previous decode.
 
 ## Mismatch multipliers
 
