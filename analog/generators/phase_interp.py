@@ -80,9 +80,9 @@ class Netlist:
         self.lines.append(line)
         self.devices.append(('p' if model == P else 'n', drain, gate, source))
 
-    def inverter(self, out, source, wn=0.42, wp=0.84, note=''):
-        self.mos(f'n_{out}', out, source, 'vss', N, wn, 0.15, note=note)
-        self.mos(f'p_{out}', out, source, 'vdd', P, wp, 0.15)
+    def inverter(self, out, source, width_n=0.42, width_p=0.84, note=''):
+        self.mos(f'n_{out}', out, source, 'vss', N, width_n, 0.15, note=note)
+        self.mos(f'p_{out}', out, source, 'vdd', P, width_p, 0.15)
 
     def nand(self, out, first, second, note=''):
         self.mos(f'n_{out}_{first}', out, first, f'{out}_stack', N, 0.84, 0.15, note=note)
@@ -172,15 +172,15 @@ def core(tag, inputs_i, inputs_q, out_p, out_n):
         out.append('* A group flips the polarity of its inputs only while all eight of its')
         out.append('* units sit on the other input, so the flip carries no current.')
     net = Netlist()
-    for side, (inp, inn) in (('i', inputs_i), ('q', inputs_q)):
+    for side, (input_p, input_n) in (('i', inputs_i), ('q', inputs_q)):
         for group in 'ab':
             flip, keep = SIGNS[side, group]
-            gp, gn = f'{tag}_{side}_{group}_p', f'{tag}_{side}_{group}_n'
+            gate_p, gate_n = f'{tag}_{side}_{group}_p', f'{tag}_{side}_{group}_n'
             note = 'PMOS passes the 1.5 V clock level' if (tag, side, group) == ('d', 'i', 'a') else ''
-            net.mos(f'{tag}_keep_{side}_{group}_p', gp, flip, inp, P, 2, 0.15, note=note)
-            net.mos(f'{tag}_keep_{side}_{group}_n', gn, flip, inn, P, 2, 0.15)
-            net.mos(f'{tag}_flip_{side}_{group}_p', gp, keep, inn, P, 2, 0.15)
-            net.mos(f'{tag}_flip_{side}_{group}_n', gn, keep, inp, P, 2, 0.15)
+            net.mos(f'{tag}_keep_{side}_{group}_p', gate_p, flip, input_p, P, 2, 0.15, note=note)
+            net.mos(f'{tag}_keep_{side}_{group}_n', gate_n, flip, input_n, P, 2, 0.15)
+            net.mos(f'{tag}_flip_{side}_{group}_p', gate_p, keep, input_n, P, 2, 0.15)
+            net.mos(f'{tag}_flip_{side}_{group}_n', gate_n, keep, input_p, P, 2, 0.15)
     out += net.lines
     out.append('')
     out.append(f'* {tag.upper()} UNITS')
@@ -191,18 +191,18 @@ def core(tag, inputs_i, inputs_q, out_p, out_n):
     for j in range(UNITS):
         group = 'a' if j < 8 else 'b'
         tail = f'{tag}_tail{j}'
-        si, sq = f'{tag}_source_i{j}', f'{tag}_source_q{j}'
+        source_i, source_q = f'{tag}_source_i{j}', f'{tag}_source_q{j}'
         to_i, to_q = ring_nets(j)
         labelled = j == 0 and tag == 'd'
         net.mos(f'{tag}_unit{j}', tail, 'nbias', 'vss', LVT, 2, 0.5, m=8,
                 note='160 uA, 5 mA for both interpolators' if labelled else '')
-        net.mos(f'{tag}_to_i{j}', si, to_i, tail, LVT, 2, 0.15)
-        net.mos(f'{tag}_to_q{j}', sq, to_q, tail, LVT, 2, 0.15)
-        net.mos(f'{tag}_pair_i{j}_p', out_n, f'{tag}_i_{group}_p', si, LVT, PAIR_W, 0.15,
+        net.mos(f'{tag}_to_i{j}', source_i, to_i, tail, LVT, 2, 0.15)
+        net.mos(f'{tag}_to_q{j}', source_q, to_q, tail, LVT, 2, 0.15)
+        net.mos(f'{tag}_pair_i{j}_p', out_n, f'{tag}_i_{group}_p', source_i, LVT, PAIR_W, 0.15,
                 note='near linear over the 0.6 V input swing' if labelled else '')
-        net.mos(f'{tag}_pair_i{j}_n', out_p, f'{tag}_i_{group}_n', si, LVT, PAIR_W, 0.15)
-        net.mos(f'{tag}_pair_q{j}_p', out_n, f'{tag}_q_{group}_p', sq, LVT, PAIR_W, 0.15)
-        net.mos(f'{tag}_pair_q{j}_n', out_p, f'{tag}_q_{group}_n', sq, LVT, PAIR_W, 0.15)
+        net.mos(f'{tag}_pair_i{j}_n', out_p, f'{tag}_i_{group}_n', source_i, LVT, PAIR_W, 0.15)
+        net.mos(f'{tag}_pair_q{j}_p', out_n, f'{tag}_q_{group}_p', source_q, LVT, PAIR_W, 0.15)
+        net.mos(f'{tag}_pair_q{j}_n', out_p, f'{tag}_q_{group}_n', source_q, LVT, PAIR_W, 0.15)
     out += net.lines
     out.append('')
     out.append(f'* {tag.upper()} LOADS')
