@@ -9,6 +9,14 @@ import slicers
 from benchlib import BenchError, UI, inform, print_figure, required, run_model
 from decks import CLOCK_PERIOD, FLIGHT, TX_START, TX_VPPD
 
+# The first front run holds vctrl FRONT_OFFSET either side of the survey's estimate, one
+# PRBS7 period each, for two points of the rectifier's curve about its root. The model
+# scales the pulse of the level nearer its own root by the VGA's gain; further than
+# SECOND_RUN_DB of gain, the front end runs again at that root.
+FRONT_OFFSET = 0.01
+SECOND_RUN_DB = 0.5
+ROOT_STEP = 0.5e-3  # V, the grid on which the model's loop is solved
+
 
 @dataclass
 class Blocks:
@@ -48,40 +56,114 @@ def held_rect_points(settled, rect_tau):
     return points
 
 
-def measure_all(env, settled, clock, informative=True):
-    """Every block figure that the link model takes, at the settled vctrl of the gain-loop
-    search, written to model_parameters.txt.
+# THE MODEL'S LOOP
 
-    clock is the code sweep, already started in a thread of its own. Without informative,
-    the first stage's transfer, which feeds only the blocks bench's prints, is left out."""
-    vctrl = settled.vctrl
+def piecewise(xs, ys, x, extrapolate):
+    """Linear interpolation in rising xs, held at the ends or carried on beyond them,
+    as the model's tables do."""
+    if not extrapolate:
+        x = min(max(x, xs[0]), xs[-1])
+    index = 1
+    while index < len(xs) - 1 and xs[index] < x:
+        index += 1
+    fraction = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+    return ys[index - 1] + fraction * (ys[index] - ys[index - 1])
+
+
+def loop_root(vga_vctrl, vga_gain_db, rect_points, loop, amplitude, pulse_vctrl, vctrl_range):
+    """vctrl where the model's loop settles on the measured curves: the loop amplifier's
+    current at the rectifier's error for the swing that the pulse, scaled by the VGA's
+    gain, gives with PRBS7. The current falls as vctrl rises through the root."""
+    swings, errors = [point[0] for point in rect_points], [point[1] for point in rect_points]
+
+    def current(vctrl):
+        gain_db = piecewise(vga_vctrl, vga_gain_db, vctrl, False) - piecewise(vga_vctrl, vga_gain_db, pulse_vctrl, False)
+        error = piecewise(swings, errors, amplitude * 10 ** (gain_db / 20), True)
+        return piecewise(loop.ota_input, loop.ota_current, error, False)
+
+    low, high = vctrl_range
+    count = max(1, math.ceil((high - low) / ROOT_STEP))
+    levels = [low + (high - low) * index / count for index in range(count + 1)]
+    currents = [current(level) for level in levels]
+    for index in range(1, len(levels)):
+        if currents[index - 1] > 0 >= currents[index]:
+            fraction = currents[index - 1] / (currents[index - 1] - currents[index])
+            return levels[index - 1] + fraction * (levels[index] - levels[index - 1])
+    # Without a root the model's loop rails, as with a front end that gives too little
+    # swing, and the figures are taken at that end of the range.
+    end = high if currents[-1] > 0 else low
+    inform(f"the model's loop has no settled vctrl inside the range on the measured curves, so it rails at "
+           f"{end * 1000:.1f} mV")
+    return end
+
+
+def gain_between(vga_vctrl, vga_gain_db, first, second):
+    return abs(piecewise(vga_vctrl, vga_gain_db, first, False) - piecewise(vga_vctrl, vga_gain_db, second, False))
+
+
+# MEASUREMENTS
+
+def measure_all(env, clock, vctrl, settled=None, informative=True):
+    """Every block figure that the link model takes, written to model_parameters.txt.
+
+    clock is the code sweep, already started in a thread of its own. With settled, the
+    gain-loop search's result, the figures are taken at its vctrl, the slicers at its
+    common mode and the rectifier's curve includes its held runs (the lane). Without it
+    the front end runs FRONT_OFFSET either side of vctrl, and once more where the model's
+    own loop settles on the measured curves if that lies more than SECOND_RUN_DB of gain
+    from both (the blocks bench). Without informative, the first stage's transfer, which
+    feeds only the blocks bench's prints, is left out."""
     costs = {}
 
     def timed(name, function, *args):
         before = benchlib.thread_cpu_seconds()
         result = function(*args)
-        costs[name] = benchlib.thread_cpu_seconds() - before
+        costs[name] = costs.get(name, 0.0) + benchlib.thread_cpu_seconds() - before
         return result
 
-    # The small-signal and DC runs need vctrl alone and the slicers only the common mode
-    # of their inputs, which the search's held runs give at the settled vctrl, so both
-    # run beside the chain of loop and front end, whose runs each take a figure of the one before.
-    def small_and_dc():
-        small = timed("small", front_end.small_signal, env, vctrl)
-        dc = timed("dc", front_end.offsets_and_compression, env, vctrl, informative)
-        return small, dc
+    # The small-signal and DC runs need a vctrl alone, so they run beside the loop and
+    # front end, whose runs each take a figure of the one before.
+    def slicer_run(common_mode):
+        return benchlib.in_thread("slicer", timed, "slicer", slicers.slicer_measurements, env, common_mode)
 
-    side = benchlib.in_thread("small_dc", small_and_dc)
-    slicer_path = benchlib.in_thread("slicer", timed, "slicer", slicers.slicer_measurements, env,
-                                     settled.slicer_common_mode)
-
+    levels = [vctrl] if settled else [vctrl - FRONT_OFFSET, vctrl + FRONT_OFFSET]
+    side = benchlib.in_thread("small", timed, "small", front_end.small_signal, env, levels, informative)
+    slicer_path = slicer_run(settled.slicer_common_mode) if settled else None
     loop = timed("loop", front_end.loop_measurements, env, vctrl)
-    front = timed("front", front_end.front_end, env, vctrl, loop.rect_tau)
-    rect_points = sorted(front.rect_points + held_rect_points(settled, loop.rect_tau))
+    fronts = timed("front", front_end.front_end, env, levels, loop.rect_tau)
+    if slicer_path is None:
+        slicer_path = slicer_run(fronts[0].common_mode)
+    rect_points = [fronts[0].quiet_point] + [front.rect_point for front in fronts]
+    if settled:
+        rect_points += held_rect_points(settled, loop.rect_tau)
+    (vga_vctrl, vga_gain, noises), (chain_offset, dac_offset, compression) = side.result()
+
+    def nearest(root):
+        return min(fronts, key=lambda front: gain_between(vga_vctrl, vga_gain, front.vctrl, root))
+
+    def root_from(front):
+        return loop_root(vga_vctrl, vga_gain, sorted(rect_points), loop, front.eye_amplitude, front.vctrl,
+                         loop.range_at(front.vctrl))
+
+    front = fronts[0]
+    figures = {}
+    if not settled:
+        root = root_from(fronts[0])
+        front = nearest(root)
+        root = root_from(front)
+        apart = gain_between(vga_vctrl, vga_gain, front.vctrl, root)
+        inform(f"the model's loop settles at {root * 1000:.1f} mV on the curves of the front run at "
+               + " and ".join(f"{level * 1000:.1f}" for level in levels)
+               + f" mV, {apart:.2f} dB of VGA gain from the nearer level")
+        figures.update(first_loop_root_mv=root * 1000, first_root_db=apart)
+        if apart > SECOND_RUN_DB:
+            front = timed("front", front_end.front_end, env, [root], loop.rect_tau, "blocks_front_settled")[0]
+            rect_points.append(front.rect_point)
+            noises[root] = timed("small", front_end.noise_at, env, root)
+        figures["loop_root_mv"] = root_from(front) * 1000
+    rect_points.sort()
+    noise = noises[front.vctrl]
     slicer = slicer_path.result()
-    inform(f"slicer input common mode {settled.slicer_common_mode * 1000:.2f} mV from the search's held runs, "
-           f"{front.common_mode * 1000:.2f} mV in the front run")
-    (vga_vctrl, vga_gain, noise), (chain_offset, dac_offset, compression) = side.result()
     sweep, costs["clock"] = clock.result()
 
     entries = [
@@ -89,14 +171,14 @@ def measure_all(env, settled, clock, informative=True):
         ("vdd", env.vdd), ("temp", env.temp),
         ("ui", UI), ("clock_period", CLOCK_PERIOD),
         ("tx_start", TX_START), ("tx_vppd", TX_VPPD), ("bench_flight", FLIGHT),
-        ("pulse_vctrl", vctrl), ("pulse_step", front_end.PULSE_STEP), ("pulse_start", 0.0),
+        ("pulse_vctrl", front.vctrl), ("pulse_step", front_end.PULSE_STEP), ("pulse_start", 0.0),
         ("pulse", front.pulse),
         ("vga_vctrl", vga_vctrl), ("vga_gain_db", vga_gain),
         ("rect_swing", [point[0] for point in rect_points]),
         ("rect_error", [point[1] for point in rect_points]),
         ("rect_tau", loop.rect_tau),
         ("ota_input", loop.ota_input), ("ota_current", loop.ota_current),
-        ("loop_cap", loop.loop_cap), ("vctrl_range", loop.vctrl_range),
+        ("loop_cap", loop.loop_cap), ("vctrl_range", loop.range_at(front.vctrl)),
         ("chain_offset", chain_offset), ("dac_offset", dac_offset),
         # The four slicers are one cell with equal loads, so nominal devices give one offset.
         ("slicer_offset", [slicer.offset] * 4),
@@ -106,10 +188,12 @@ def measure_all(env, settled, clock, informative=True):
     ]
     entries += [(f"phase_{name}", sweep.phases[name]) for name in ("d0", "e0", "d1", "e1")]
     path = write_parameters(env, entries)
-    costs["all"] = sum(costs.values())
     inform("block measurement CPU (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in costs.items()))
-    figures = dict(noise_rms_mv=noise * 1000, slicer_sensitivity_mv=slicer.sensitivity * 1000,
-                   slicer_aperture_ps=slicer.aperture * 1e12, trim_step_mv=slicer.trim_offset[16] * 1000,
+    figures.update(pulse_vctrl_mv=front.vctrl * 1000, noise_rms_mv=noise * 1000,
+                   slicer_sensitivity_uv=slicer.sensitivity * 1e6, slicer_aperture_ps=slicer.aperture * 1e12,
+                   slicer_offset_mv=slicer.offset * 1000, trim_step_mv=slicer.trim_offset[16] * 1000,
+                   trim_top_mv=slicer.trim_offset[-1] * 1000, trim_bottom_mv=slicer.trim_offset[0] * 1000,
+                   slicer_memory_shift_mv=slicer.figures["memory_shift_mv"],
                    loop_cap_pf=loop.loop_cap * 1e12, rect_tau_ns=loop.rect_tau * 1e9,
                    front_eye_height_mv=front.eye_height * 1000, front_eye_amplitude_mv=front.eye_amplitude * 1000,
                    **sweep.checks)
@@ -117,22 +201,42 @@ def measure_all(env, settled, clock, informative=True):
                   costs=costs)
 
 
-def corner_measurements(env, prefix, informative=True):
-    """The gain-loop search and every block measurement at the run's own corner, as
-    (settled, Blocks). The code sweep needs neither and is the longest part, so it
-    starts first, beside them."""
+def start_sweep(env):
+    """The code sweep, which needs nothing else and is the longest part, in a thread of its own."""
     def sweep():
         return clock_sweep.sweep(env), benchlib.thread_cpu_seconds()
 
-    clock = benchlib.in_thread("clock", sweep)
+    return benchlib.in_thread("clock", sweep)
+
+
+def corner_measurements(env, prefix, informative=True):
+    """The gain-loop search and every block measurement at its settled vctrl, as
+    (settled, Blocks), for the lane."""
+    clock = start_sweep(env)
     settled = agc.settle_vctrl(env, prefix)
-    return settled, measure_all(env, settled, clock, informative)
+    return settled, measure_all(env, clock, settled.vctrl, settled, informative)
+
+
+def first_vctrl(env):
+    """Where the front end first runs: the gain-loop survey's estimate of the held-data
+    root, from DC sweeps of the front end and two operating points of the loop amplifier."""
+    before = benchlib.thread_cpu_seconds()
+    found = agc.survey(env, "blocks_survey")
+    limits = agc.vctrl_range(env, found.ref)
+    vctrl = found.seed((limits[0] + FRONT_OFFSET, limits[1] - FRONT_OFFSET))
+    spent = benchlib.thread_cpu_seconds() - before
+    inform(f"{env.corner}: the front end first runs at vctrl {vctrl * 1000:.1f} mV, the survey's estimate "
+           f"({spent:.0f} s CPU)")
+    return vctrl, spent
 
 
 # MODE
 
 def run(env):
-    settled, found = corner_measurements(env, "blocks_agc_held")
+    clock = start_sweep(env)
+    vctrl, survey_cpu = first_vctrl(env)
+    found = measure_all(env, clock, vctrl)
+    found.costs["survey"] = survey_cpu
     clock_sweep.print_figures(found.sweep)
 
     # A logic that never reaches READY is a result, not a crash: jtol then stresses the
@@ -149,11 +253,11 @@ def run(env):
     print_figure("agc_settling_us", required(train, "agc_settling_us", "train"))
     print_figure("model_ready", ready)
     print_figure("ctle1_compression_mvppd", found.compression_mvppd)
-    print_figure("vctrl_settled_mv", settled.vctrl * 1000)
     print_figure("model_vctrl_mv", required(train, "vctrl_v", "train") * 1000)
     for name in ("pi_code", "dac_code", "training_us"):
         if name in train:
             print_figure(f"model_{name}", train[name])
     for name, value in found.figures.items():
         print_figure(name, value)
+    inform("CPU by part (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in found.costs.items()))
     inform(f"CPU whole bench: {benchlib.total_cpu_seconds():.0f} s")

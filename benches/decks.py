@@ -202,13 +202,17 @@ PATTERN = "v.xtx.vpattern"  # the transmitter's source, for alter, dc and noise
 # FRONT END
 
 def front_lines(vctrl, hold, cal_en=0, dac="dac"):
-    """rx_front with vctrl forced by Vforce and its controls from their own sources,
-    the DAC's six bits on one node unless dac names six."""
+    """rx_front with vctrl forced by Vforce, at a level or through (time, volts) points,
+    and its controls from their own sources, the DAC's six bits on one node unless dac
+    names six."""
     lines = [control_source("hold", hold), control_source("cal_en", cal_en)]
     bits = [dac] * 6 if isinstance(dac, str) else list(dac)
     if isinstance(dac, str):
         lines.append(control_source(dac, 0))
-    lines.append(f"Vforce vctrl 0 {vctrl:.6f}")
+    if isinstance(vctrl, (list, tuple)):
+        lines.append(f"Vforce vctrl 0 pwl({' '.join(f'{time:.6e} {level:.6f}' for time, level in vctrl)})")
+    else:
+        lines.append(f"Vforce vctrl 0 {vctrl:.6f}")
     lines += [f"xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en",
               f"+ {' '.join(bits)} vctrl slc_p slc_n vdd vss rx_front"]
     return "\n".join(lines)

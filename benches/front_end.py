@@ -6,15 +6,22 @@ from benchlib import BenchError, PRBS7_BITS, UI, inform, measure
 from decks import (DAC_BITS, FRONT_LOADS, PATTERN, TX_RISE, TX_START, TX_VPPD, Deck, bias_lines,
                    control_source, dac_sweep_lines, front_lines, slicer_load_lines, supply_lines, transient,
                    transmitter_lines)
-from prbs7_pwl import bits_pwl_points, prbs7, pulse_pwl_points
+from prbs7_pwl import bits_pwl_points, prbs7
 
-# PULSE AND PRBS7 RUN
+# PRBS7 RUN
 PULSE_STEP = UI / 64
 PULSE_SPAN_UI = 32
-PULSE_GAP_UI = 16
-PRBS_START = TX_START + PULSE_GAP_UI * UI
-PRBS_SETTLE_UI = 24
-PRBS_RUN_BITS = PRBS7_BITS + PRBS_SETTLE_UI
+PRBS_SETTLE_UI = 24  # ahead of the first window
+STEP_UI = 8  # between windows, where vctrl steps to the next level
+TAIL_UI = 6  # beyond the last window, for the flight to the slicer input
+DELAY_UI = 4  # a ceiling on the transmitter to slicer-input delay, which places the steps
+STEP_EDGE = 1e-9
+
+# As in the gain-loop search's held runs, the clocks of the slicers are held and a 40 ps
+# step limit with trtol=20 takes a quarter off the run. Against 20 ps and the default
+# tolerance at tt the fitted pulse's peak moved by 0.2 %, rect - ref by 0.2 mV and the
+# eye height in the waveform by 1.4 % (blocks bench notes).
+FRONT_STEP_LIMIT = 40e-12
 
 # VGA, LOOP AMPLIFIER AND RANGE
 VGA_FREQUENCY = 400e6
@@ -24,82 +31,106 @@ OTA_STEP = 0.005
 RANGE_DRIVE = 0.2
 RANGE_FRACTION = 0.1
 
+# FIRST-STAGE TRANSFER
+# +-1.7 V open circuit behind 2 x 50 ohm and the channel's 0.3 dB at DC puts about +-0.8 V
+# on the pads, past the 1 dB point at every corner.
+TRANSFER_SPAN = 1.7
+TRANSFER_STEP = 0.02
+
 
 # FRONT END: PULSE AND PRBS7
 
 @dataclass
 class FrontEnd:
     vctrl: float
-    pad_delay: float  # s, transmitter bit start to the pad's pulse peak
-    slicer_delay: float  # s, transmitter bit start to the slicer input's pulse peak
+    pad_delay: float  # s, transmitter bit start to the peak of the pad's fitted pulse
+    slicer_delay: float  # s, transmitter bit start to the peak of the slicer input's fitted pulse
     centre_delay: float  # s, transmitter bit start to the PRBS7 eye centre at the slicer input
     pulse: list  # V at PULSE_STEP from the transmitter bit start
     eye_height: float
     eye_amplitude: float
     common_mode: float
-    rect_points: list = field(default_factory=list)  # (swing Vppd, rect - ref V)
+    rect_point: tuple  # (swing Vppd, rect - ref V)
+    quiet_point: tuple  # (0, rect - ref V) before the first bit
     figures: dict = field(default_factory=dict)
 
 
-def front_symbols():
-    return "1" + "." * (PULSE_GAP_UI - 1) + "".join(str(bit) for bit in prbs7(PRBS_RUN_BITS))
+def run_bits(levels):
+    return PRBS_SETTLE_UI + len(levels) * PRBS7_BITS + (len(levels) - 1) * STEP_UI
 
 
-def front_end(env, vctrl, rect_tau):
-    """A single transmitter bit, then PRBS7, pad to slicer input at a forced vctrl."""
-    points = pulse_pwl_points(UI, TX_START, TX_VPPD / 2, TX_RISE)
-    points += bits_pwl_points(prbs7(PRBS_RUN_BITS), UI, PRBS_START, TX_VPPD, TX_RISE)[1:]
-    stop = PRBS_START + (PRBS_RUN_BITS + 8) * UI
-    deck = Deck(env, "blocks_front")
+def window_bit(index):
+    """First bit of a level's window, counted from the transmitter's first bit."""
+    return PRBS_SETTLE_UI + index * (PRBS7_BITS + STEP_UI)
+
+
+def front_end(env, levels, rect_tau, name="blocks_front"):
+    """PRBS7 from the transmitter, pad to slicer input, with vctrl forced at each of levels
+    in turn for one PRBS7 period, as a FrontEnd a level.
+
+    vctrl steps between windows, and a step reaches the slicer input at once, since the
+    VGA is the last stage: every bit passes it at the gain of the moment. A window's
+    pulse is fitted by least squares (hibex-measure pulse-fit) from its step on, against
+    every bit from the first on, since the transmitter is at rest before it."""
+    bits = prbs7(run_bits(levels) + TAIL_UI)
+    points = bits_pwl_points(bits, UI, TX_START, TX_VPPD, TX_RISE)
+    steps = [TX_START + (window_bit(index) + DELAY_UI - STEP_UI / 2) * UI for index in range(1, len(levels))]
+    force = [(0.0, levels[0])]
+    for time, before, after in zip(steps, levels, levels[1:]):
+        force += [(time, before), (time + STEP_EDGE, after)]
+    stop = TX_START + (run_bits(levels) + TAIL_UI) * UI
+    deck = Deck(env, name)
     body = f"""
 {supply_lines()}
 {bias_lines(FRONT_LOADS)}
 {transmitter_lines(deck, points)}
-{front_lines(vctrl, hold=1)}
+{front_lines(force if len(levels) > 1 else levels[0], hold=1)}
 {slicer_load_lines()}
-.options method=gear klu
+.options method=gear klu trtol=20
 """
-    deck.write(body, [transient(stop),
+    deck.write(body, [transient(stop, FRONT_STEP_LIMIT),
                       "let slc_cm = (v(slc_p) + v(slc_n)) / 2",
                       "let rect_error = v(xfront.rect) - v(xfront.ref)",
                       "wrdata front.dat v(pad_p) v(pad_n) v(slc_p) v(slc_n) slc_cm rect_error"])
     deck.run(["front.dat"])
     wave = deck.file("front.dat")
 
-    window = dict(wave=wave, start=TX_START, stop=PRBS_START - UI)
-    pad = measure("pulse", pos="v(pad_p)", neg="v(pad_n)", **window)
-    slicer = measure("pulse", pos="v(slc_p)", neg="v(slc_n)", **window)
-    pad_delay = pad["peak_time_ps"] * 1e-12 - TX_START
-    slicer_delay = slicer["peak_time_ps"] * 1e-12 - TX_START
-
-    instant = PRBS_START + slicer_delay
-    eye_window = dict(start=instant + 8 * UI, stop=instant + (PRBS_RUN_BITS - 1) * UI)
-    eye = measure("eye", wave=wave, pos="v(slc_p)", neg="v(slc_n)", ui=UI, instant=instant, **eye_window)
-    centre_delay = slicer_delay - eye["eye_centre_ps"] * 1e-12
-    common_mode = measure("mean", wave=wave, pos="slc_cm", **eye_window)["mean_mv"] / 1000
-
-    pulse_file = env.folder / "blocks_pulse.txt"
-    fit = measure("pulse-fit", wave=wave, pos="v(slc_p)", neg="v(slc_n)", bits=front_symbols(), ui=UI,
-                  first=TX_START, step=PULSE_STEP, span=PULSE_SPAN_UI, start=PRBS_START,
-                  stop=PRBS_START + (PRBS_RUN_BITS - 1) * UI, out=pulse_file)
-    pulse = [float(line) for line in pulse_file.read_text().split()]
-    inform(f"pulse: pad peak {pad['peak_mv']:.1f} mV at {pad_delay * 1e12:.1f} ps, slicer input peak "
-           f"{slicer['peak_mv']:.1f} mV at {slicer_delay * 1e12:.1f} ps, eye centre at {centre_delay * 1e12:.1f} ps, "
-           f"eye height {eye['eye_height_mv']:.1f} mV, amplitude {eye['eye_amplitude_mv']:.1f} mV; "
-           f"fitted peak {fit['peak_mv']:.1f} mV at {fit['peak_time_ps']:.1f} ps, "
-           f"fit residual {fit['residual_mv']:.2f} mV rms, offset {fit['offset_mv']:.2f} mV")
-
-    result = FrontEnd(vctrl=vctrl, pad_delay=pad_delay, slicer_delay=slicer_delay, centre_delay=centre_delay,
-                      pulse=pulse, eye_height=eye["eye_height_mv"] / 1000,
-                      eye_amplitude=eye["eye_amplitude_mv"] / 1000, common_mode=common_mode, figures=fit)
-
     # No signal reaches the rectifier before the first bit, so that stretch gives its zero-swing error.
-    quiet = measure("mean", wave=wave, pos="rect_error", start=0.2e-9, stop=TX_START)["mean_mv"] / 1000
-    result.rect_points.append((0.0, quiet))
-    prbs_window = (PRBS_START + slicer_delay + PRBS_SETTLE_UI * UI,
-                   PRBS_START + slicer_delay + PRBS_RUN_BITS * UI)
-    result.rect_points.append((result.eye_amplitude, rectifier_target(wave, prbs_window, rect_tau)))
-    return result
+    quiet = (0.0, measure("mean", wave=wave, pos="rect_error", start=0.2e-9, stop=TX_START)["mean_mv"] / 1000)
+    symbols = "".join(str(bit) for bit in bits)
+    results = []
+    for index, vctrl in enumerate(levels):
+        first = window_bit(index)
+        fit_start = TX_START if index == 0 else steps[index - 1] + STEP_EDGE + UI
+        fitted = dict(wave=wave, bits=symbols, ui=UI, first=TX_START, step=PULSE_STEP, span=PULSE_SPAN_UI,
+                      start=fit_start, stop=TX_START + (first + PRBS7_BITS) * UI)
+        pulse_file = deck.file(f"pulse_{index}.txt")
+        pad = measure("pulse-fit", pos="v(pad_p)", neg="v(pad_n)", out=deck.file(f"pad_pulse_{index}.txt"), **fitted)
+        fit = measure("pulse-fit", pos="v(slc_p)", neg="v(slc_n)", out=pulse_file, **fitted)
+        pulse = [float(line) for line in pulse_file.read_text().split()]
+        pad_delay = pad["peak_time_ps"] * 1e-12
+        slicer_delay = fit["peak_time_ps"] * 1e-12
+        if slicer_delay > DELAY_UI * UI:
+            raise BenchError(f"{deck.name}: the slicer input's pulse peaks {slicer_delay * 1e12:.0f} ps after its bit, "
+                             f"past the {DELAY_UI} UI that place the steps")
+
+        window = (TX_START + first * UI + slicer_delay, TX_START + (first + PRBS7_BITS) * UI + slicer_delay)
+        eye = measure("eye", wave=wave, pos="v(slc_p)", neg="v(slc_n)", ui=UI, instant=window[0],
+                      start=window[0], stop=window[1])
+        centre_delay = slicer_delay - eye["eye_centre_ps"] * 1e-12
+        common_mode = measure("mean", wave=wave, pos="slc_cm", start=window[0], stop=window[1])["mean_mv"] / 1000
+        eye_amplitude = eye["eye_amplitude_mv"] / 1000
+        error = rectifier_target(wave, window, rect_tau)
+        inform(f"{name} at vctrl {vctrl * 1000:.1f} mV: fitted pulse peaks {pad['peak_mv']:.1f} mV at the pads at "
+               f"{pad_delay * 1e12:.1f} ps and {fit['peak_mv']:.1f} mV at the slicer input at "
+               f"{slicer_delay * 1e12:.1f} ps, fit residual {pad['residual_mv']:.2f} and {fit['residual_mv']:.2f} mV rms; "
+               f"eye centre at {centre_delay * 1e12:.1f} ps, eye height {eye['eye_height_mv']:.1f} mV, amplitude "
+               f"{eye['eye_amplitude_mv']:.1f} mV, rect - ref {error * 1000:.2f} mV")
+        results.append(FrontEnd(vctrl=vctrl, pad_delay=pad_delay, slicer_delay=slicer_delay,
+                                centre_delay=centre_delay, pulse=pulse, eye_height=eye["eye_height_mv"] / 1000,
+                                eye_amplitude=eye_amplitude, common_mode=common_mode,
+                                rect_point=(eye_amplitude, error), quiet_point=quiet, figures=fit))
+    return results
 
 
 def rectifier_target(wave, window, tau, column="rect_error"):
@@ -123,8 +154,12 @@ class Loop:
     ota_input: list
     ota_current: list
     loop_cap: float
-    vctrl_range: tuple
+    vctrl_range: tuple  # at the deck's vctrl
     rect_tau: float
+    range_sweeps: tuple  # the DC sweeps of vctrl driven down and up
+
+    def range_at(self, vctrl):
+        return drive_limit(self.range_sweeps[0], -1, vctrl), drive_limit(self.range_sweeps[1], +1, vctrl)
 
 
 def loop_deck(env, vctrl):
@@ -205,13 +240,13 @@ def loop_measurements(env, vctrl):
     corner = measure("crossover", wave=deck.file("rect_filter.dat"), signal="filter",
                      level=1 / math.sqrt(2))["crossover_hz"]
     rect_tau = 1 / (2 * math.pi * corner)
-    low = drive_limit(benchlib.read_wave(deck.file("range_down.dat")), -1, vctrl)
-    high = drive_limit(benchlib.read_wave(deck.file("range_up.dat")), +1, vctrl)
+    sweeps = benchlib.read_wave(deck.file("range_down.dat")), benchlib.read_wave(deck.file("range_up.dat"))
+    low, high = drive_limit(sweeps[0], -1, vctrl), drive_limit(sweeps[1], +1, vctrl)
     inform(f"loop: capacitance at vctrl {loop_cap * 1e12:.3f} pF, rectifier filter {rect_tau * 1e9:.1f} ns, "
            f"vctrl range {low * 1000:.0f} to {high * 1000:.0f} mV, "
            f"OTA current {min(ota_current) * 1e6:.2f} to {max(ota_current) * 1e6:.2f} uA")
     return Loop(ota_input=ota_input, ota_current=ota_current, loop_cap=loop_cap, vctrl_range=(low, high),
-                rect_tau=rect_tau)
+                rect_tau=rect_tau, range_sweeps=sweeps)
 
 
 def drive_limit(sweep, direction, vctrl):
@@ -238,83 +273,91 @@ def drive_limit(sweep, direction, vctrl):
     return levels[limit]
 
 
-# VGA GAIN AND NOISE
+# VGA GAIN, NOISE, OFFSETS AND COMPRESSION
 
-def small_signal(env, vctrl):
-    """VGA gain (slicer input over CTLE output) against vctrl, and the noise at the slicer input.
+def small_signal_deck(env, name, vctrl, control):
+    """The front end behind the channel and the transmitter's 2 x 50 ohm, with hold set,
+    vctrl forced and the DAC's controls from a code source (decks.dac_sweep_lines). KLU
+    breaks .noise, so this deck keeps the default solver."""
+    deck = Deck(env, name)
+    body = f"""
+{supply_lines()}
+{bias_lines(FRONT_LOADS)}
+{transmitter_lines(deck, [(0.0, 0.0)], ac=1)}
+{dac_sweep_lines()}
+{front_lines(vctrl, hold=1, dac=DAC_BITS)}
+{slicer_load_lines()}
+"""
+    return deck.write(body, control)
 
-    The front end runs behind the channel and the transmitter's 2 x 50 ohm, with hold
-    set and vctrl forced. KLU breaks .noise, so this deck keeps the default solver."""
+
+def noise_lines(vctrl):
+    return [f"alter vforce dc = {vctrl:.6f}",
+            f"noise v(slc_p, slc_n) {PATTERN} dec 20 1e5 2e10",
+            'echo "noise_total $&onoise_total"']
+
+
+def small_signal(env, levels, compression=True):
+    """VGA gain (slicer input over CTLE output) against vctrl and the noise at the slicer
+    input at each of levels, as {vctrl: V rms}; the CTLE output offset for every DAC code
+    with cal_en set; and the first stage's DC transfer unless compression is false. One
+    deck, since each netlist expansion of the front end costs about 10 CPU seconds.
+
+    The transfer is read against the pads, so the channel's DC resistance between the
+    swept pattern source and the pads does not enter it."""
     control = []
     for level in VGA_POINTS:
         control += [f"alter vforce dc = {level:.4f}",
                     f"ac lin 1 {VGA_FREQUENCY:.4e} {VGA_FREQUENCY:.4e}",
                     "let gain = db(mag((v(slc_p) - v(slc_n)) / (v(xfront.ctle_p) - v(xfront.ctle_n))))",
                     f'echo "vga_point {level:.4f} $&gain"']
-    control += [f"alter vforce dc = {vctrl:.6f}",
-                f"noise v(slc_p, slc_n) {PATTERN} dec 20 1e5 2e10",
-                'echo "noise_total $&onoise_total"']
-    deck = Deck(env, "blocks_small")
-    body = f"""
-{supply_lines()}
-{bias_lines(FRONT_LOADS)}
-{transmitter_lines(deck, [(0.0, 0.0)], ac=1)}
-{front_lines(vctrl, hold=1)}
-{slicer_load_lines()}
-"""
-    log = deck.write(body, control).run()
-    points = benchlib.echoed(log, "vga_point")
-    if len(points) != len(VGA_POINTS):
-        raise BenchError(f"{deck.name} gave {len(points)} VGA points of {len(VGA_POINTS)}")
-    noise = benchlib.echoed(log, "noise_total")[0][0]
-    gains = [point[1] for point in points]
-    inform(f"VGA gain at {VGA_FREQUENCY / 1e6:.0f} MHz: {gains[0]:.2f} dB at {VGA_POINTS[0]} V to "
-           f"{gains[-1]:.2f} dB at {VGA_POINTS[-1]} V; noise at the slicer input {noise * 1e3:.3f} mV rms")
-    return [point[0] for point in points], gains, noise
-
-
-# OFFSETS AND COMPRESSION
-
-def offsets_and_compression(env, vctrl, compression=True):
-    """CTLE output offset for every DAC code with cal_en set, then the first stage's DC transfer
-    unless compression is false.
-
-    A floating DC source behind the transmitter's 2 x 50 ohm drives the pads. The
-    channel's DC resistance is left out, since the transfer is read from the pad."""
-    control = [f"alter vcal_en dc = {env.vdd:.4f}",
-               "dc vcode -31 31 1",
-               "let offset = v(xfront.ctle_p) - v(xfront.ctle_n)",
-               "wrdata dac.dat offset"]
+    for level in levels:
+        control += noise_lines(level)
+    control += [f"alter vforce dc = {levels[0]:.6f}",
+                f"alter vcal_en dc = {env.vdd:.4f}",
+                "dc vcode -31 31 1",
+                "let offset = v(xfront.ctle_p) - v(xfront.ctle_n)",
+                "wrdata dac.dat offset"]
     if compression:
         control += ["alter vcode dc = 0",
                     "alter vcal_en dc = 0",
-                    "dc vinput -1.6 1.6 0.02",
+                    f"dc {PATTERN} {-TRANSFER_SPAN} {TRANSFER_SPAN} {TRANSFER_STEP}",
                     "let pad = v(pad_p) - v(pad_n)",
                     "let stage1 = v(xfront.xctle.mid_p) - v(xfront.xctle.mid_n)",
                     "wrdata transfer.dat pad stage1"]
-    body = f"""
-{supply_lines()}
-{bias_lines(FRONT_LOADS)}
-Vinput input_p input_n dc 0
-Rinput_p input_p pad_p 50
-Rinput_n input_n pad_n 50
-{dac_sweep_lines()}
-{front_lines(vctrl, hold=1, dac=DAC_BITS)}
-{slicer_load_lines()}
-"""
-    deck = Deck(env, "blocks_dc").write(body, control)
-    deck.run(["dac.dat", "transfer.dat"] if compression else ["dac.dat"])
+    deck = small_signal_deck(env, "blocks_small", levels[0], control)
+    log = deck.run(["dac.dat", "transfer.dat"] if compression else ["dac.dat"])
+
+    points = benchlib.echoed(log, "vga_point")
+    if len(points) != len(VGA_POINTS):
+        raise BenchError(f"{deck.name} gave {len(points)} VGA points of {len(VGA_POINTS)}")
+    noise = dict(zip(levels, [row[0] for row in benchlib.echoed(log, "noise_total")]))
+    if len(noise) != len(levels):
+        raise BenchError(f"{deck.name} gave {len(noise)} noise figures for {len(levels)} levels")
+    gains = [point[1] for point in points]
+    inform(f"VGA gain at {VGA_FREQUENCY / 1e6:.0f} MHz: {gains[0]:.2f} dB at {VGA_POINTS[0]} V to "
+           f"{gains[-1]:.2f} dB at {VGA_POINTS[-1]} V; noise at the slicer input "
+           + ", ".join(f"{value * 1e3:.3f} mV rms at vctrl {level * 1000:.1f} mV" for level, value in noise.items()))
 
     sweep = benchlib.read_wave(deck.file("dac.dat"))
     if [round(float(code)) for code in sweep["v-sweep"]] != list(range(-31, 32)):
         raise BenchError(f"{deck.name} did not give every DAC code")
-    points = [float(value) for value in sweep["offset"]]
-    chain_offset = points[31]
-    dac_offset = [point - chain_offset for point in points]
+    offsets = [float(value) for value in sweep["offset"]]
+    chain_offset = offsets[31]
+    dac_offset = [offset - chain_offset for offset in offsets]
     inform(f"chain offset {chain_offset * 1000:.3f} mV, DAC {dac_offset[0] * 1000:.2f} to "
            f"{dac_offset[-1] * 1000:.2f} mV")
-    if not compression:
-        return chain_offset, dac_offset, None
-    transfer = measure("compression", wave=deck.file("transfer.dat"), input="pad", output="stage1", db=1.0)
-    inform(f"first stage 1 dB compression at {transfer['compression_input_mvppd']:.0f} mVppd")
-    return chain_offset, dac_offset, transfer["compression_input_mvppd"]
+    transfer = None
+    if compression:
+        transfer = measure("compression", wave=deck.file("transfer.dat"), input="pad", output="stage1",
+                           db=1.0)["compression_input_mvppd"]
+        inform(f"first stage 1 dB compression at {transfer:.0f} mVppd")
+    return ([point[0] for point in points], gains, noise), (chain_offset, dac_offset, transfer)
+
+
+def noise_at(env, vctrl):
+    """The noise at the slicer input alone, at another vctrl."""
+    log = small_signal_deck(env, "blocks_noise", vctrl, noise_lines(vctrl)).run()
+    noise = benchlib.echoed(log, "noise_total")[0][0]
+    inform(f"noise at the slicer input {noise * 1e3:.3f} mV rms at vctrl {vctrl * 1000:.1f} mV")
+    return noise
