@@ -146,6 +146,7 @@ def measure_all(env, clock, vctrl, settled=None, informative=True):
                          loop.range_at(front.vctrl))
 
     front = fronts[0]
+    noise = noises[front.vctrl]
     figures = {}
     if not settled:
         root = root_from(fronts[0])
@@ -159,10 +160,13 @@ def measure_all(env, clock, vctrl, settled=None, informative=True):
         if apart > SECOND_RUN_DB:
             front = timed("front", front_end.front_end, env, [root], loop.rect_tau, "blocks_front_settled")[0]
             rect_points.append(front.rect_point)
-            noises[root] = timed("small", front_end.noise_at, env, root)
+            noise = timed("small", front_end.noise_at, env, root)
+        else:
+            # The model takes one noise figure, at the vctrl where its loop settles, which
+            # lies within SECOND_RUN_DB of the levels, so it is taken on their line in dB.
+            noise = 10 ** (piecewise(levels, [20 * math.log10(noises[level]) for level in levels], root, True) / 20)
         figures["loop_root_mv"] = root_from(front) * 1000
     rect_points.sort()
-    noise = noises[front.vctrl]
     slicer = slicer_path.result()
     sweep, costs["clock"] = clock.result()
 

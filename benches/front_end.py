@@ -17,11 +17,6 @@ TAIL_UI = 6  # beyond the last window, for the flight to the slicer input
 DELAY_UI = 4  # a ceiling on the transmitter to slicer-input delay, which places the steps
 STEP_EDGE = 1e-9
 
-# As in the gain-loop search's held runs, the clocks of the slicers are held and a 40 ps
-# step limit with trtol=20 takes a quarter off the run. Against 20 ps and the default
-# tolerance at tt the fitted pulse's peak moved by 0.2 %, rect - ref by 0.2 mV and the
-# eye height in the waveform by 1.4 % (blocks bench notes).
-FRONT_STEP_LIMIT = 40e-12
 
 # VGA, LOOP AMPLIFIER AND RANGE
 VGA_FREQUENCY = 400e6
@@ -86,9 +81,9 @@ def front_end(env, levels, rect_tau, name="blocks_front"):
 {transmitter_lines(deck, points)}
 {front_lines(force if len(levels) > 1 else levels[0], hold=1)}
 {slicer_load_lines()}
-.options method=gear klu trtol=20
+.options method=gear klu
 """
-    deck.write(body, [transient(stop, FRONT_STEP_LIMIT),
+    deck.write(body, [transient(stop),
                       "let slc_cm = (v(slc_p) + v(slc_n)) / 2",
                       "let rect_error = v(xfront.rect) - v(xfront.ref)",
                       "wrdata front.dat v(pad_p) v(pad_n) v(slc_p) v(slc_n) slc_cm rect_error"])
