@@ -705,8 +705,10 @@ Gaussian term counts 7.03 sigma a side.
      - ``runs/offset_run/ss_hot.txt`` (12 seeds, schematic, made before the
        DAC was widened) and the slicer bench of the CI run
    * - slicer sensitivity
-     - 0.001 mV, since the latch resolves 1 uV in time (plan: 10 mV)
-     - CI lane's block measurements, schematic
+     - 0.0056 mV, the smallest input whose decision the slicer's SR latch
+       holds before its clock falls and resets it, so that q is ready for the
+       deserialiser's capture on the next rising edge (plan: 10 mV)
+     - blocks bench at ss_hot, commit 87331b8, schematic (slicer notes)
    * - level of the timing mask
      - +-20.0 mV measured (noise and calibrated offset), +-22 mV planned
        and +-29.8 mV after the move to -40 C

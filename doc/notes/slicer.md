@@ -2,7 +2,7 @@
 
 ## Design
 
-The slicer is a StrongARM latch on nfet_01v8_lvt. The input pair is 3/0.18 um, chosen for offset against input load, with a 2/0.15 clocked tail. Both latch nodes and both drain nodes of the pair are reset to vdd while clk is low, so no decision is remembered into the next one. Each latch node drives one minimum inverter, and a NOR SR latch behind the inverters holds q from one evaluation to the next. q = 1 when v(in_p) - v(in_n) plus the trim is positive at the rising edge of clk.
+The slicer is a StrongARM latch on nfet_01v8_lvt. The input pair is 3/0.18 um, chosen for offset against input load, with a 2/0.15 clocked tail. Both latch nodes and both drain nodes of the pair are reset to vdd while clk is low. The reset is not complete within the 625 ps of a running clock, so the threshold shifts with the decision before (Thresholds in steady state). Each latch node drives one minimum inverter, and a NOR SR latch behind the inverters holds q from one evaluation to the next. q = 1 when v(in_p) - v(in_n) plus the trim is positive at the rising edge of clk.
 
 The trim works on the drain nodes of the input pair. A PMOS switch connects a binary-weighted load (0.52, 1.04, 2.08 and 4.16 um wide) to one drain node, and the loaded node falls more slowly, so that side loses. trim4 = 0 loads drain_n and adds the magnitude to the input, trim4 = 1 loads drain_p and subtracts it. A NAND of each magnitude bit with the sign drives the switches. Each drain node also carries 12 fF of MIM, because the bare node moves the threshold by about 20 mV per fF.
 
@@ -20,11 +20,43 @@ The trim step follows the PMOS switches and the MIM, so it moves with the corner
 | supply current at 800 MHz (uA) | 97 | 100 | 89 |
 | input capacitance, reset / evaluate (fF) | 2.2 / 5.1 | 2.3 / 4.9 | 2.2 / 5.2 |
 
-The offset is what the slicer adds to the input, so q = 1 when v(in_p) - v(in_n) plus the offset is positive. Trim figures are taken against code 0 (codes 1 and 15) or code 16 (codes 17 and 31). They come from a slow differential ramp of 0.5 mV a clock at 800 MHz, one slicer a code in one ngspice run, each input behind 300 ohm, common mode 1.2 V (schematic). A scan of all 32 codes at tt on the previous sizing (0.42 um unit, 13.5 fF of MIM) was monotonic, with a mean step of 4.4 mV, steps from 1.9 mV (code 7 to 8) to 6.9 mV (code 0 to 1) and a range of +66 and -66.5 mV. The present unit is 1.24 times wider on 0.9 times the MIM, so the same binary structure gives about 5.2 mV a step at tt. Clock-to-q is taken from a toggling input behind 300 ohm and 5 fF a side at common mode 1.2 V (tt) and 1.0 V (ss_hot, ff_cold). At 1.35 V common mode ss_hot gives 408 / 476 ps at 10 mVppd and ff_cold 203 / 245 ps. Without noise the latch resolves 2 mVppd within 630 ps at every corner, so the 10 mV sensitivity is set by noise and offset, not by regeneration time. The input capacitance is the AC admittance at 800 MHz with clk held low or high (common mode 1.2, 1.0 and 1.35 V). The kickback peaks at 23 to 37 mV on each input behind 300 ohm and 5 fF, mostly in common mode.
+The offset is what the slicer adds to the input, so q = 1 when v(in_p) - v(in_n) plus the offset is positive. Trim figures are taken against code 0 (codes 1 and 15) or code 16 (codes 17 and 31). They come from a slow differential ramp of 0.5 mV a clock at 800 MHz, one slicer a code in one ngspice run, each input behind 300 ohm, common mode 1.2 V (schematic), so each is the threshold after a decision the other way, to the ramp's step. A scan of all 32 codes at tt on the previous sizing (0.42 um unit, 13.5 fF of MIM) was monotonic, with a mean step of 4.4 mV, steps from 1.9 mV (code 7 to 8) to 6.9 mV (code 0 to 1) and a range of +66 and -66.5 mV. The present unit is 1.24 times wider on 0.9 times the MIM, so the same binary structure gives about 5.2 mV a step at tt. Clock-to-q is taken from a toggling input behind 300 ohm and 5 fF a side at common mode 1.2 V (tt) and 1.0 V (ss_hot, ff_cold). At 1.35 V common mode ss_hot gives 408 / 476 ps at 10 mVppd and ff_cold 203 / 245 ps. Without noise the latch resolves 2 mVppd within 630 ps at every corner, so the 10 mV sensitivity is set by noise and offset, not by regeneration time. The input capacitance is the AC admittance at 800 MHz with clk held low or high (common mode 1.2, 1.0 and 1.35 V). The kickback peaks at 23 to 37 mV on each input behind 300 ohm and 5 fF, mostly in common mode.
 
 The block decks `benches/slicer_offset.sp` (codes 0, 1, 15, 16 and 31, 3.1 CPU minutes at tt) and `benches/slicer_speed.sp` (about 7 CPU seconds) repeat these figures. At tt they print offset -0.25 mV, step 8 mV, +78 / -81.5 mV, clock-to-q 350 and 302 ps, 97 uA and 33.5 mV of kickback.
 
 The cell holds 69 transistors and two MIM capacitors. The 34 transistors of the trim decode are static.
+
+## Thresholds in steady state
+
+Calibration counts 64 decisions of one slicer with its input held and the clock running, and looks for the code whose count of ones lies nearest half (`rtl/offset_cal.sv`). The slicer's threshold shifts with its last decision: it is higher after a one than after a zero at every corner, and the decision two back moves it by at most 6 uV (tt, codes 0 and +-15). With the input between the two thresholds the decisions alternate, and with noise the chain of decisions gives exactly half ones where the input lies midway between the threshold after a zero and the threshold after a one, whatever the noise's size. The benches therefore read a slicer's threshold as that mean, each half in the decision that follows a preset decision 60 mV beyond the level under test, with the clock's reset phase between them. The first decision after the operating point, which the benches read before, starts from a reset that has had all the time it needs, and shows far more trim.
+
+The figures below are the nominal cell's, from the blocks bench (`signoff sim signoff/hibex.toml blocks --corner C`, schematic) on commit 87331b8 against the first decision after reset on commit 998ad24. Thresholds are the input at which q turns one, and the trim a code adds is the threshold at code 0 less its own.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| threshold at code 0 after a zero / after a one (mV) | -0.164 / +0.273 | -1.117 / +1.195 | +0.055 / +0.102 |
+| trim at code +15, steady state (mV) | 79.14 | 53.20 | 102.79 |
+| trim at code +15, first decision after reset (mV) | 93.3 | 78.5 | 110.4 |
+| trim at code +1, steady state (mV) | 7.59 | 5.73 | 9.55 |
+| largest shift with the last decision over the 31 codes (mV) | 2.85 | 6.57 | 1.55 |
+| aperture, steady state / first decision (ps) | 50.2 / 55.3 | 86.5 / 96.6 | 30.8 / 33.6 |
+| sensitivity (uV) | 1 (the solver's floor) | 5.63 | 1 (the solver's floor) |
+
+In steady state the trim's steps no longer add up: at tt code +15 gives 16 mV less than its four bits one at a time, and code 7 lies 3.1 mV off the line between codes 4 and 8. The bench therefore reads codes 0, +-1, +-2, +-4, +-8 and +-15 within wide brackets and every other code within 5 mV of the line between the two read either side, inside the span between them, which the trim's monotonic steps guarantee.
+
+### Sensitivity
+
+The deserialiser captures q on the next rising edge of the slicer's own clock, and the SR latch holds q through the reset phase between. The StrongARM regenerates only while the clock is high: from the clock's falling edge the reset devices pull the latch nodes back to vdd and end the set or clear pulse. A decision is counted complete once the SR latch has flipped, both its outputs past mid-rail, before the clock's falling mid-rail crossing at the slicer pin, and q must then cross mid-rail before the capture edge. `sensitivity` is the smallest input beyond the threshold, on the worse sign, that meets both: two slicers at code 0 read their threshold after a zero and after a one again (to 10 nV), and then take levels of 10 mV, 1 mV, 100 uV, 10 uV and 1 uV beyond it, each after a preset decision the other way, and the level is interpolated in its logarithm between the two levels whose flips straddle the falling edge.
+
+| Level beyond the threshold | 10 mV | 1 mV | 100 uV | 10 uV | 1 uV |
+|---|---|---|---|---|---|
+| SR latch flip / q at ss_hot, worse sign (ps after the clock) | 456 / 508 | 505 / 557 | 559 / 611 | 612 / 664 | 664 / 716 |
+| SR latch flip / q at tt (ps) | 302 / 336 | 335 / 369 | 374 / 407 | 413 / 446 | 452 / 485 |
+| SR latch flip / q at ff_cold (ps) | 218 / 240 | 242 / 264 | 270 / 292 | 298 / 320 | 326 / 349 |
+
+The clock falls 625 ps after it rises and rises again at 1250 ps, so at ss_hot the latch holds 5.63 uV in time, with q about 570 ps ahead of the capture edge. At tt and ff_cold the latch holds even 1 uV long before the clock falls, and at 39 and 28 ps a decade the level at the falling edge would lie below 0.1 nV, far below what the solver resolves, so the bench gives 1 uV. In a noiseless run the latch resolves any level given time, so this figure belongs to the timing of the clock and not to the latch's noise, which no transient here carries.
+
+The levels lie within microvolts of a threshold that the solver itself moves. The sensitivity run therefore takes a 5 ps step limit and the default tolerances and reads its thresholds again on the same slicers, since the thresholds of the trim table, at 20 ps and trtol=1, lie up to 15 uV from those the 5 ps runs give. In scratch runs at ss_hot (schematic, the same deck with the clock's first edge at 0.3 ns), tightening the tolerances to reltol 1e-5, vntol 1e-9 and abstol 1e-15 moved the threshold after a zero by 0.26 uV and after a one by 0.01 uV, reltol 1e-6 with vntol 1e-10 and abstol 1e-16 moved them by a further 0.01 and 0.03 uV, and reltol 1e-7 stopped at the first clock edge with a time step too small. The flips at 10 uV moved by 0.1 ps and at 1 uV by 2.4 ps, and the level from 6.1 to 6.0 uV. The solver therefore resolves the input to about 0.3 uV at the default tolerances, which is why the smallest level is 1 uV, and to about 0.03 uV at the tightest that runs. By the capture edge alone, with no deadline at the reset phase, the latch still gave the right q at 10 nV at ss_hot (the latch nodes split 653 ps after the clock, after it had fallen) and kept the old q at 1 nV, so that criterion lies below what the solver resolves at every corner.
 
 ## Design failures
 
@@ -37,36 +69,49 @@ The cell holds 69 transistors and two MIM capacitors. The 34 transistors of the 
 
 ## Mismatch bench
 
-`benches/slicer.sp` is the `slicer` bench of `signoff/hibex.toml`. One ngspice run holds one mismatch sample, so the trim search and the residual see the same devices. The slicer is driven through 300 ohm and 5 fF a side, as from the VGA, about a common mode of 2/3 of vdd (1.20, 1.14 and 1.26 V at tt, ss_hot and ff_cold, the slicer-input common mode of the blocks bench's held runs at ss_hot and ff_cold). The clock runs at 800 MHz through 50 ohm and 15 fF with 60 ps edges, and each trim bit comes from its own source through 1 kohm and 5 fF. Every step of a search is a fresh transient from the operating point with the input held, and the decision is read at the latch nodes 500 ps after a rising clock. The deck runs these searches, each with a fixed number of steps:
+`benches/slicer.sp` is the `slicer` bench of `signoff/hibex.toml`. One ngspice run holds one mismatch sample, so the code search and the residual see the same devices. The slicer is driven through 300 ohm and 5 fF a side, as from the VGA, about a common mode of 2/3 of vdd (1.20, 1.14 and 1.26 V at tt, ss_hot and ff_cold, the slicer-input common mode of the blocks bench's front runs). The clock runs at 800 MHz through 50 ohm and 15 fF with 60 ps edges, and each trim bit comes from its own source through 1 kohm and 5 fF.
 
-| Search | Steps | Bracket |
+Every threshold is read as in the blocks bench: the mean of the threshold after a zero and the threshold after a one, each by bisection in the decision that follows a preset decision 60 mV beyond the level, in a fresh transient from the operating point with the clock running and the decision read at the latch nodes 437 ps after its clock edge. The run is a state machine of at most 200 such transients:
+
+| Step | Bisection steps, each history | Bracket |
 |---|---|---|
 | threshold at code 0 | 11 | +-150 mV |
-| trim code, from the decision at zero input over signed codes -15 to +15 | 5 | -16 to +16 |
-| thresholds at the two codes either side of the cancelling point | 11 each | 40 mV on the expected side, 2 mV on the other; +-200 mV at an end code |
 | thresholds at codes +15 and -15 | 11 each | 20 to 200 mV from the threshold at code 0 |
-| threshold at the chosen code, third decision | 11 | +-10 mV about the second decision's |
+| calibration's binary search from -15 and +15: each trial code classed by its decisions at zero input after a zero and after a one | one transient each | both one: the threshold lies below zero; both zero: above |
+| a trial code whose two decisions differ | 10 | +-20 mV |
+| thresholds at the final pair of adjacent codes | 10 each | +-20 mV |
 
-A threshold within a thousandth of the span from either end of its bracket is reported as an error, and the run then prints no figure. The chosen code is the one of the two whose threshold lies nearer zero. `residual_offset_mv` is the larger magnitude of that code's threshold at the second and at the third decision. The trim ranges are the threshold at code 0 less those at +15 and -15, and `trim_step_mv` is their difference over 30 codes.
+The chosen code is the one of the final pair whose threshold lies nearer zero, as calibration chooses the count nearer half, and `residual_offset_mv` is the magnitude of that threshold. A threshold within a thousandth of the span from either end of its bracket, an offset beyond the trim range or searches unfinished after 200 transients are errors, and the run then prints no figure. The run also prints the residual's halves after a zero and after a one, the pattern-dependent part that calibration cannot trim, and the trim ranges at +-15 with their mean step.
 
-The first decision after reset shows much more trim than the later ones, and the later ones alternate between two thresholds from one clock to the next. In sample 1 at tt (second / third / first decision) the range at code +15 is 78.2 / 81.6 / 93.2 mV and the residual 0.98 / 1.68 / 2.07 mV. The fourth and fifth decisions repeat the second and third. The searches therefore read the second decision, and the residual is read at the third as well. With the deserialiser on q the thresholds of that sample agreed with the wire-only load to six digits, but the run cost over twenty times as much, so the bench loads q with its 4 fF of wire alone.
+Before this, the bench held the input at its level from the operating point and read the second decision (and the third for the residual), so it saw the threshold after whatever the first decision had been. Near code 0, where the first decision's threshold lies between the two steady ones, the second decision is not monotonic in the input, and the code search read the sign of the second decision at zero input. The residual was the larger of the thresholds at the second and third decisions, not the point that calibration's count finds.
 
-The figures below come from `signoff sim signoff/hibex.toml slicer --corner C --samples 12 -j 2` (schematic, seeds 1 to 12, runs in `build/sim/slicer_C`). Every sample meets the 12 mV row.
+The figures below come from `signoff sim signoff/hibex.toml slicer --corner C --samples 12 -j 2` (schematic, seeds 1 to 12), the new deck on commit b5b1282 against the deck of commit 998ad24, both run on this machine beside other simulations. Every sample meets the 12 mV row.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| residual after trim, worst (mV) | 3.53 | 5.71 | 3.83 |
-| residual, second decision alone, worst (mV) | 3.40 | 2.34 | 3.83 |
-| offset at code 0, lowest to highest (mV) | -12.8 to +13.5 | -10.9 to +12.7 | -13.3 to +13.5 |
-| offset at code 0, standard deviation over the samples (mV) | 8.9 | 8.2 | 9.1 |
-| chosen trim codes | -2 to +2 | -3 to +3 | -2 to +1 |
-| trim range at +15 (mV) | +75.6 to +78.4 | +47.9 to +52.1 | +100.8 to +103.0 |
-| trim range at -15 (mV) | -75.9 to -78.6 | -46.5 to -52.6 | -101.1 to -102.8 |
-| mean step (mV) | 5.07 to 5.23 | 3.20 to 3.41 | 6.73 to 6.85 |
-| CPU a run, ngspice analysis (s) | 22 to 35 | 20 to 37 | 19 to 27 |
+| residual after trim, worst (mV) | 3.38 | 2.52 | 3.89 |
+| residual after trim, worst, before (mV) | 3.53 | 5.71 | 3.83 |
+| its halves: after a zero / after a one, worst (mV) | 3.18 / 3.57 | 3.77 / 2.64 | 3.85 / 4.04 |
+| offset at code 0, lowest to highest (mV) | -13.0 to +13.2 | -12.2 to +12.8 | -13.3 to +13.7 |
+| offset at code 0, standard deviation over the samples (mV) | 8.9 | 8.7 | 9.1 |
+| chosen trim codes | -2 to +2 | -2 to +2 | -2 to +1 |
+| trim range at +15 (mV) | +77.6 to +80.1 | +52.1 to +54.5 | +101.7 to +104.3 |
+| trim range at -15 (mV) | -78.0 to -79.9 | -51.9 to -54.9 | -101.5 to -104.2 |
+| mean step (mV) | 5.19 to 5.33 | 3.48 to 3.64 | 6.80 to 6.95 |
+| CPU a sample, user time of the whole run over 12 (s) | 19.1 | 17.1 | 17.3 |
+| CPU a sample, before (s) | 30.5 | 29.6 | 31.2 |
 
-The CPU figures were taken with two runs at once on a machine shared with other simulations. At tt one run alone took 26 s.
+At ss_hot the trim covers +-51.9 to +-54.9 mV once the clock runs, short of the planned +-60 mV, as the first decision's +-79 mV had hidden. The offsets of these samples stay within 13 mV, a quarter of the range, so the residual is still met.
 
-### Trim short of the plan at a running clock
+The chosen codes are those of the old bench in every sample at tt and ff_cold. At ss_hot three samples take a code one step nearer zero (sample 1 from +3 to +2, 4 from -3 to -2, 6 from -1 to 0), where the old bench's residual of up to 5.71 mV came from the decision after a one: at ss_hot the threshold shifts by up to 3.3 mV with the last decision near the chosen codes, so either half alone reads up to 3.8 mV while the mean that calibration finds lies within 2.5 mV.
 
-At ss_hot the trim covers only +-46.5 to +-52.6 mV once the clock runs, against the planned +-60 mV. Sample 1 at ss_hot gives +79.3 / -79.5 mV at the first decision after reset and +49.7 / -49.5 mV at the second. The blocks bench reads the first decision after reset (78.5 mV at +15 at ss_hot, nominal devices), so the model's `trim_offset` overstates the trim in operation. The ramp figures above come from a running clock and agree with this bench within the difference in common mode. The offsets of these samples stay within 13.6 mV, under a third of the range, so the residual is still met. At ss_hot the second and third decisions also differ by up to 3.4 mV at the chosen code (samples 1 and 4), against at most 0.7 mV at tt and 0.07 mV at ff_cold, which suggests that the reset does not settle within a clock period there. Neither effect was traced further, and the cell is unchanged.
+The CPU went down from the step limit: each transient runs 1.84 ns at a 20 ps limit with trtol=1 where the old ones ran 2.05 to 3.3 ns at 5 ps. On four slicers at tt a 14-step search of codes +-15 in both histories took 13.2 s with these settings, 16.6 s at 10 ps and the default tolerance and 35.8 s at 5 ps, and gave thresholds within 0.01 to 0.07 mV, 0.13 to 0.14 mV and 0.04 mV of a 2.5 ps limit (55 s); at ss_hot the 20 ps thresholds lay within 0.2 mV of it (scratch runs, schematic).
+
+## Bench failures
+
+- **The second decision is not monotonic.** With the input held from the operating point, the second decision's threshold is the one after whatever the first decision was, and at code 0 the first decision's threshold lies between the two steady ones (ss_hot: +0.02 mV against -1.12 and +1.20 mV). Over that stretch the second decision reads zero, one, zero and one as the input rises, so a bisection can settle on any of three crossings. The benches now set the last decision with a preset cycle.
+- **Six digits in an echoed number.** ngspice's `$&vector` prints six significant digits, so a bisection that carried its brackets in shell variables stalled at 10 nV. The brackets now stay in vectors of the const plot, which `alter` reads at full precision.
+- **`destroy all` took the decision with it.** The first state machine computed the decision in the transient's plot and tested it after `destroy all`, which had removed it, so every bisection walked to the top of its bracket. Every value that outlives a transient is now a const-plot vector.
+- **No min() in ngspice.** The bracket check first used `min(a, b)`, which ngspice 45 does not have; it is four comparisons now.
+- **The single bits do not add.** The first trim search in the blocks bench placed each code's bracket +-3 mV about the sum of its bits' steps, and code -15 hit the edge: in steady state it lies 16 mV short of the sum at tt. The brackets now lie about the line between the codes read either side.
+- **Thresholds of the coarse settings for the sensitivity's levels.** The first sensitivity run took its levels from the trim table's thresholds at code 0 (20 ps, trtol=1) and ran the levels at 5 ps in another session. At 1 uV both signs decided the wrong way at tt, since the thresholds differ by up to 15 uV between the settings and move with the time grid that the other slicers of a run set. The thresholds are now read again in the sensitivity run, on the same two slicers and at its settings.
