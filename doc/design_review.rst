@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan followed. The
 first transistor lane was then reviewed from its netlists, waveforms, pending
 list and bench costs, and the revised plan once more by a reviewer with the
-specification, the plan and the first lane's notes. Each
+specification, the plan and the first lane's notes. The signed-off slice
+was reviewed from its netlists, the waveforms and logs of a clean-clone CI
+run, the pending list and logic and model cases that the benches never ran,
+and the revised plan and the revised CDR each went to one more reviewer. Each
 finding below keeps its ID. "In place" means the test or run exists and runs
 in CI; "block deck" means a plain ngspice deck in ``benches/`` that was run
 while designing but is not a sign-off bench; "to come" means the part that
@@ -94,18 +97,19 @@ First review
      - clock_rx holds edges near 200 ps; the step row is the fitted slope;
        a locked row bounds the largest single step.
      - ``interpolator_inl``, ``interpolator_step`` and
-       ``interpolator_max_step`` from the pi bench at every corner (in
-       place); the planted weight-bit fault fails ``interpolator_inl`` (in
-       place)
+       ``interpolator_max_step`` from the blocks bench's clock sweep at
+       every corner (in place); the planted weight-bit fault fails
+       ``interpolator_inl`` (in place)
    * - DR-9
      - A binary code glitches at 15-16 and 63-0 and can send a runt pulse
        into the divider.
      - margin
      - Gray code, one unit cell switched a step, a sign changing only at zero
        weight.
-     - the pi bench steps every boundary and the wrap with the divider,
-       slicers and deserialisers as loads, with ``interpolator_max_step``
-       and ``interpolator_divider`` at every corner (in place); the
+     - the blocks bench's clock sweep steps every boundary and the wrap
+       with the divider, slicers and deserialisers as loads, with
+       ``interpolator_max_step`` and ``interpolator_divider`` at every
+       corner (in place); the
        interpolator's generator checks every code and step of its decode at
        switch level, glitches included (``tests/test_phase_interp_decode.py``)
    * - DR-10
@@ -252,8 +256,9 @@ Review of the first lane
      - interpolator_max_step
      - The phase must settle within two clock periods; the pi bench reads the
        settled phase and the first edge after each change.
-     - pi bench at every corner (in place); the alternation came from the
-       1.5-period sweep reading edges before the step, and the circuit
+     - blocks bench's clock sweep at every corner (in place); the
+       alternation came from the 1.5-period sweep reading edges before the
+       step, and the circuit
        settled within 0.6 ps two periods after a change (interpolator bench
        notes); with the redrawn decode it settles within 1.5 ps 2.3 periods
        after a change at ss_hot and within 0.5 ps after 4.8
@@ -271,7 +276,8 @@ Review of the first lane
      - The agc and lane benches returned the iref source resistance to
        different rails.
      - lane start, model agreement
-     - One bias fixture for every bench (``benchlib.bias_source_lines``).
+     - One bias fixture for every bench (``bench_bias`` in
+       ``benches/bench_sources.sp``).
      - every bench's deck (in place)
    * - DR-23
      - The revised CPU targets summed to more than CI can give.
@@ -315,10 +321,19 @@ Review of the first lane
 Review of the shared bench runs
 -------------------------------
 
-The change that lets the lane, blocks, agc and pi benches share one
+The change that let the lane, blocks, agc and pi benches share one
 interpolator sweep and one gain-loop search a corner (sign-off time notes) was
 reviewed by a reviewer who had only the specification, the plan and a
 description of the change.
+
+This review is superseded. The sharing was removed after the review of the
+signed-off slice (DR-28): every bench now makes all that it reads in its own
+run folder, nothing is cached, no ngspice run takes a slot, and the pi bench's
+sweep is made inside the blocks bench. RC-1, RC-2, RC-3, RC-7, RC-8 and RC-10
+therefore no longer apply, because no result is shared and no slot exists.
+RC-4 and RC-5 concern the agc bench's own search and still hold, and RC-6
+still holds for the sweep that each blocks and lane run makes. RC-9's CPU
+figures were taken with the sharing, and DR-43 replaces it.
 
 .. list-table::
    :header-rows: 1
@@ -336,36 +351,35 @@ description of the change.
      - The keys hold the text of the header and of every subcircuit that the
        decks instantiate, and the decks include only that text; the bench
        sources, the measurement tool and the ngspice version are hashed in.
-     - ``tests/test_shared_keys.py``: each cell moves exactly the keys whose
-       decks simulate it (in place); each bench prints whether it made or read
-       a shared result
+     - no longer applies, since no result is shared (DR-28)
    * - RC-2
      - A cache that outlives a run would reuse another landing's simulations.
      - model from another run
      - ``make check`` empties ``build/shared`` before the sign-off run; a
        fault's copy takes the run's own.
-     - Makefile ``check`` (in place)
+     - no longer applies, since nothing is cached (DR-28)
    * - RC-3
      - The first run to ask makes the result and carries its CPU; a maker
        that is killed could leave waiters hanging or a partial result.
      - CPU limit, schedule
      - flock, released when a process ends, and an atomic rename of the
        result; a failed maker leaves the next run to make it.
-     - ``benchlib.shared_result``; the lane's CPU stays on the pending list
-       (``cpu-lane``)
+     - no longer applies, since each run makes its own results (DR-28); the
+       lane's CPU stays on the pending list (``cpu-lane``)
    * - RC-4
      - Search runs reused as restoring points near the root would let
        agc_restoring flip.
      - agc_restoring
      - Only held PRBS7 runs within 1 mV of the settled vctrl +-20 mV or at a
        range end stand for a restoring point (about 7 nA of 58 to 140 nA).
-     - agc bench prints the points it reuses (in place)
+     - still holds: the agc bench prints the points it takes from its own
+       search (in place)
    * - RC-5
      - A root taken at a pair's midpoint could be 20 mV off.
      - model agreement
      - The root is interpolated in surveyed dB between the pair's runs, and
        the search fails after five pairs.
-     - ``agc.settle_vctrl`` (in place)
+     - still holds: ``agc.settle_vctrl`` (in place)
    * - RC-6
      - The phase table is read two periods after each change, while the lane
        holds one code for 100 ns, so a slow tail would move the model's
@@ -374,8 +388,9 @@ description of the change.
      - The same two-period reading as the blocks bench's own sweep before;
        codes that two segments read (after 12 ns and after two periods)
        agree within ``pi_repeat_spread_ps``.
-     - rows ``model_sampling_margin`` and ``model_eye_height``
-       (in place); 20 periods on each side of codes 15 to 16 and 16 to 17 at
+     - still holds for each run's own sweep: rows
+       ``model_sampling_margin`` and ``model_eye_height`` (in place); 20
+       periods on each side of codes 15 to 16 and 16 to 17 at
        tt, ss_hot and ff_cold (``make pi-settle-run``): within 1.5 ps 2.3
        periods after a change and 23 ns after start-up at ss_hot, within
        0.5 ps after 4.8 periods and 31 ns (interpolator bench notes)
@@ -384,24 +399,251 @@ description of the change.
        two circuits.
      - model agreement
      - Every search runs the one deck, slicers unclocked (gain loop notes).
-     - ``agc.search_key`` holds the slicer clocking
+     - no longer applies, since no search is shared (DR-28)
    * - RC-8
      - Lock files that mark a slot by existing, or a waiter that holds one,
        could deadlock.
      - CI
      - flock slots held only while ngspice runs; the flow, the builds and
        the plain deck benches take none.
-     - ``benchlib.simulation_slot`` (in place)
+     - no longer applies, since no slot exists (DR-28)
    * - RC-9
      - No CPU budget shows that the change reaches 45 minutes.
      - CI time
      - CPU of each bench from the CI run, with the critical path.
-     - sign-off time notes, CPU of each bench in the CI run on commit
-       e1361b7 (43 minutes)
+     - superseded by DR-43: the CI run on commit e1361b7 (43 minutes, sign-off
+       time notes) had results shared; pending ``ci-time``
    * - RC-10
      - The slot count must suit the faults and be the command's own option.
      - faults
      - ``signoff run -j``, the core count rounded up to a multiple of the
        slice's three faults; the layout fault stays in the CTLE's
        configuration.
-     - Makefile ``check`` (in place)
+     - no longer applies: ``make check`` gives ``signoff run`` the core
+       count, since no slot exists
+
+Review of the signed-off slice
+------------------------------
+
+The slice as signed off, with every specification row met and results shared
+between benches, was reviewed from its netlists, the waveforms and logs of a
+clean-clone CI run, the pending list and logic and model cases that its
+benches never ran (DR-28 to DR-40). The revised plan then went to a reviewer
+who worked cases by hand (DR-41 to DR-45), a jitter sweep on the ss_hot lane's
+model parameters gave DR-46, and the revised CDR went to one more reviewer
+(DR-47 to DR-51).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-28
+     - Benches read the sweep, search and block measurements that another
+       bench had left in ``build/shared``, so a planted fault's copy could be
+       judged on the clean circuit.
+     - blocks sign-off
+     - Every bench makes all that it reads, nothing is cached, and no bench
+       waits for another.
+     - every bench's own run folder (in place, with ``benchlib.shared_result``
+       and the slots and their tests removed); CPU of each bench printed by
+       ``.ci/run``, with what is still over its aim in pending ``cpu-lane``,
+       ``cpu-blocks``, ``cpu-agc`` and ``ci-time``. ``make check`` still
+       starts the logic's flow and the logic_flow bench waits for it
+       (pending ``cpu-logic-flow``)
+   * - DR-29
+     - The blocks bench read each slicer threshold at the first decision
+       after reset, which overstates the trim against calibration with a
+       running clock, and since every lane trains with no mismatch the error
+       never showed.
+     - model agreement
+     - The trim table is read in steady state, and a recorded lane with a
+       mismatch seed trains to non-zero codes on transistors.
+     - the blocks bench's trim table in steady state (``benches/slicers.py``,
+       slicer notes) (in place); recorded lane with one mismatch seed at
+       ss_hot and ff_cold, ``make lane-mismatch`` (to come, outside CI)
+   * - DR-30
+     - The slicer's threshold depends on its last decision, which is
+       pattern-dependent offset that neither the model nor the timing mask
+       carries.
+     - vertical margin
+     - Every internal node, the trim loads included, resets within the reset
+       phase, and a row on the drawn slicer holds the shift to 2 mV.
+     - own row ``slicer_memory`` in ``signoff/slicer.limits.toml``, with
+       ``benches/slicer_memory.sp`` and the drawn slicer (to come, pending
+       ``slicer-configuration`` and ``slicer-decision-memory``); the blocks
+       bench prints the largest shift over the trim codes (in place)
+   * - DR-31
+     - The slicer's sensitivity was the bench's smallest step, because a
+       noiseless latch resolves any input given time.
+     - eye budget
+     - Sensitivity is the smallest input that still resolves in time for the
+       deserialiser's capture at ss_hot.
+     - the blocks bench's sensitivity, the smallest input whose decision the
+       SR latch holds before the reset phase (``benches/slicers.py``, slicer
+       notes) (in place); the datasheet's figure from the blocks bench at
+       ss_hot on commit 87331b8 (schematic). At tt and ff_cold it reads the
+       solver's floor
+   * - DR-32
+     - READY has no way out, so it stays high beyond 300 ppm and after the
+       data stop while errors mount.
+     - blocks fault handling
+     - READY falls with a lock-lost code when the data stop, when the
+       frequency register sits at its limit or when the running checker
+       loses synchronisation, and the sequencer starts again.
+     - logic-bench cases at 500 ppm and with data lost after READY (to come
+       with the logic's harness and tracking work, pending ``hibex:spec:*``)
+   * - DR-33
+     - Heavy jitter from power-up upsets the data detector's count of
+       transitions, so bring-up ends in NO_DATA with data present.
+     - diagnosis
+     - Data are detected from transitions on the data and edge slicers
+       together, whatever the phase.
+     - a logic-bench case with heavy jitter from power-up (to come, as DR-32)
+   * - DR-34
+     - At 2 Gb/s and ss_hot the divider's reset hand-off misses a quarter
+       period, so the later deserialisers start a period late.
+     - blocks prbs_2g
+     - The hand-off meets a 250 ps quarter period at ss_hot with margin.
+     - ``make lane-2g`` at tt, ss_hot and ff_cold and the word-order deck at
+       1 GHz (to come, pending ``stretch-prbs-2g``)
+   * - DR-35
+     - With cal_en high the drawn CTLE passes data through the coupling
+       inside its pass devices, so a transmitter that keeps sending disturbs
+       calibration.
+     - calibration
+     - The drawing keeps the isolation above 50 dB.
+     - ``cal_isolation_db`` of ``ctle_ac`` on the extraction, printed in the
+       CTLE's run but held by no row; the redrawn CTLE (to come, pending
+       ``budget-cal-isolation``)
+   * - DR-36
+     - A move in temperature at fixed codes after calibration leaves the
+       slicers' offsets far beyond the offset budget.
+     - offset in the field
+     - None in this round. A later mode recalibrates or tracks the offset
+       while READY.
+     - pending ``budget-offset-temperature`` (``make offset-run``, outside
+       CI)
+   * - DR-37
+     - ck0's duty error exceeds its budget at ss_hot and ff_cold and closes
+       alternate eyes.
+     - timing mask
+     - With the 2 Gb/s work.
+     - pending ``budget-clock-duty`` (to come)
+   * - DR-38
+     - hibex-model accepted settings that describe no link, hanging on one
+       and printing error-free figures for others.
+     - every model figure
+     - Each is refused with a message and a non-zero exit.
+     - model tests ``commands_refuse_settings_that_mean_nothing`` and
+       ``link_settings_at_their_bounds`` (in place)
+   * - DR-39
+     - The logic bench passed cases that checked nothing, and a missing case
+       file exited 0.
+     - blocks the logic bench
+     - Each is a failure.
+     - model tests ``logic_refuses_cases_that_mean_nothing`` and
+       ``tracking_without_ready_is_a_miss`` (in place)
+   * - DR-40
+     - hibex-measure read a last line cut before its exponent as a number.
+     - every waveform figure
+     - A last line without its end of line is refused.
+     - measurement tests ``cut_last_line_fails``, ``garbled_lines_fail`` and
+       ``interpolator_refuses_a_cut_schedule`` (in place)
+   * - DR-41
+     - Over-equalisation closes the eye from above and below, so a choice by
+       eye width keeps the long harness setting at 4 m.
+     - blocks harness_setting
+     - The choice follows the vertical opening, scanned by stepping the
+       slicers' thresholds together, and the width breaks ties.
+     - ``harness_setting`` and a logic-bench case where each setting wins
+       (to come, pending ``hibex:spec:harness_setting``)
+   * - DR-42
+     - The rectifier sees the equalised waveform, so the harness setting
+       moves the settled gain by several dB and a search in the other
+       setting starts the lane far off.
+     - blocks swing_hold and drift at short harnesses
+     - At least 3 dB of VGA range beyond the settled point in both settings
+       at 4, 10 and 15 m, and the short lane's search runs after training in
+       the chosen setting.
+     - agc figures in both settings and the short lane's drift (to come,
+       pending ``hibex:spec:prbs_short_harness`` and the other short-harness
+       rows)
+   * - DR-43
+     - The first CPU table could not hold the benches once nothing was
+       shared.
+     - blocks landing on 2 cores
+     - A table from measured floors, the interpolator's figures from the
+       blocks bench's own sweep, and the short-harness lane as a recorded
+       make target.
+     - CPU printed by ``.ci/run`` and the blocks bench's own sweep (in
+       place); pending ``cpu-lane``, ``cpu-blocks``, ``cpu-agc``,
+       ``cpu-logic-flow`` and ``ci-time``; the short-harness lane (to come)
+   * - DR-44
+     - A lane run could not hold its bits, search and sweep in 1,000 CPU s.
+     - blocks cpu-lane
+     - 1,300 CPU s a lane run.
+     - the lane's CPU printed by ``.ci/run`` (in place); pending
+       ``cpu-lane``
+   * - DR-45
+     - A memory row at the chosen code of an unmismatched slicer reads near
+       code 0, where the memory is smallest.
+     - slicer_memory's reach
+     - The row takes the worst of codes -15, 0 and +15, and ss at 1.71 V and
+       -40 C is a fourth corner.
+     - ``slicer_memory`` and the ``ss_cold`` corner in
+       ``signoff/slicer.limits.toml``; the bench and the drawn slicer (to
+       come, pending ``slicer-configuration``)
+   * - DR-46
+     - 300 ppm takes most of the CDR's slew, so it tracks little sinusoidal
+       jitter at any frequency.
+     - jitter tolerance
+     - A loop that slews about one step every two words with its hunting
+       inside 0.06 UI, a row at 1 UIpp and 300 kHz, and a tolerance curve in
+       the datasheet.
+     - ``jitter_tolerance_tracking`` and the datasheet's curve (to come,
+       pending ``hibex:spec:jitter_tolerance_tracking``)
+   * - DR-47
+     - At one step every two words the staircase and the stale update hunt
+       past the timing mask's 0.06 UI.
+     - blocks the tracking row
+     - At most one step a word, with the proportional gain set against the
+       latency.
+     - the tracking-error row (to come, as DR-46)
+   * - DR-48
+     - With the interpolator's INL at its limit the slowest codes fall behind
+       the sinusoid's steepest slope.
+     - tracking at a legal interpolator
+     - The slew is budgeted on the slowest 8-code span, and a logic-bench
+       case carries INL at its limit.
+     - that logic-bench case (to come, as DR-46)
+   * - DR-49
+     - The frequency register cannot hold 300 ppm and the tracked sinusoid,
+       so a lock-lost rule on time at the limit fires on a legal input.
+     - blocks the lock watch (DR-32)
+     - One step a word, which needs about half the register, and the rule
+       counts time at the limit over several consecutive lock windows.
+     - logic-bench cases at 300 kHz on 300 ppm and beyond the register's
+       range (to come, as DR-46)
+   * - DR-50
+     - A faster integral path moves each margin-scan point by several codes,
+       and a point beyond the eye's wall loses PRBS synchronisation, which
+       the lock watch would take for lost lock.
+     - blocks the margin scan and the harness choice
+     - During a point the frequency is held at its 32-update average with
+       the dwell sized from it, and the lock watch ignores the checker while
+       a scan runs.
+     - logic-bench case ``margin_scan`` against a known eye (in place for
+       the present loop, to come with the faster one)
+   * - DR-51
+     - The eye alone tolerates so much jitter that a tracking row on error
+       rate passes a loop that hunts.
+     - the tracking row's reach
+     - The model prints the peak-to-peak of sampling phase less data phase
+       over the same bits, at 300 kHz and at 300 ppm alone, and an own row
+       holds it to 0.06 UI.
+     - that own row (to come, as DR-46)
