@@ -42,12 +42,12 @@ Both cells are at their minimum for this function and timing, so they were left 
 | deser, each of four | 154 | |
 | divider: reset synchroniser | 26 | two flops on ck0 (the first without its input pair) and the inverters between them |
 | divider: hand-off stages | 39 | one flop on each of ck90, ck180 and ck270 (DR-24) |
-| divider: release drivers | 26 | the hand-off taken ahead of each route driver (DR-34), and the divide flops' reset |
+| divider: release drivers | 26 | the hand-off taken ahead of each route driver, and the divide flops' reset |
 | divider: divide by two and four | 26 | |
 | divider: output buffers | 8 | clk_div2 and clk_div4 with 300 um of route |
 | divider | 127 | |
 
-Two cuts were weighed and not made. A latch in place of each retiming flop would save 5 transistors a bit, but the four deserialisers load from about three quarters of a period before a clk_div4 rising edge to just after it, so a latch transparent on either phase of clk_div4 would pass one of those loads to the logic within its 1.5 ns of setup or hold around that edge. Driving rst270 straight from its flop, without the hand-off stage that no later phase takes, would save 4 transistors but move that release earlier than the other three, and the divider's hand-off timing was set by the 2 Gb/s fix (DR-34). A cut of under 1 % of the clock path's devices did not justify new word-order records.
+Two cuts were weighed and not made. A latch in place of each retiming flop would save 5 transistors a bit, but the four deserialisers load from about three quarters of a period before a clk_div4 rising edge to just after it, so a latch transparent on either phase of clk_div4 would pass one of those loads to the logic within its 1.5 ns of setup or hold around that edge. Driving rst270 straight from its flop, without the hand-off stage that no later phase takes, would save 4 transistors but move that release earlier than the other three, and the word-order records were made with the hand-off as drawn. A cut of under 1 % of the clock path's devices did not justify new word-order records.
 
 ## Word-order run
 

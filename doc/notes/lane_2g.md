@@ -1,6 +1,6 @@
 # 2 Gb/s lane notes
 
-The lane runs at 2 Gb/s with the benches unchanged but for their bit rate. `benchlib` reads `HIBEX_BIT_RATE` (bits a second, 1.6e9 when unset) and sets UI from it. The bench clocks (I and Q at half the bit rate), the transmitter's PRBS7, the pulse fit at UI/64, the clock sweep's dwell of two periods and the 128 compared bits all follow UI. The rate is part of every key of `benchlib.shared_result`, so a 2 Gb/s run never reads the search or block measurements of a 1.6 Gb/s run. The link model takes `ui` and `clock_period` from the parameter file that the lane's own block measurements write, and the logic counts word clock cycles, so training needs no change. The 70 ns of the cable beyond the bench's 1 ns flight are 70 clock periods at 2 Gb/s, a whole number as at 1.6 Gb/s, and the lane stops if a rate leaves a fraction there.
+The lane runs at 2 Gb/s with the benches unchanged but for their bit rate. `benchlib` reads `HIBEX_BIT_RATE` (bits a second, 1.6e9 when unset) and sets UI from it. The bench clocks (I and Q at half the bit rate), the transmitter's PRBS7, the pulse fit at UI/64, the clock sweep's dwell of two periods and the 128 compared bits all follow UI. Each run makes its own search and block measurements at its own rate. The link model takes `ui` and `clock_period` from the parameter file that the lane's own block measurements write, and the logic counts word clock cycles, so training needs no change. The 70 ns of the cable beyond the bench's 1 ns flight are 70 clock periods at 2 Gb/s, a whole number as at 1.6 Gb/s, and the lane stops if a rate leaves a fraction there.
 
 `make lane-2g` runs `signoff sim signoff/hibex.toml lane --corner C` with `HIBEX_BIT_RATE=2e9` at tt, ss_hot and ff_cold, one corner after another. Each record in runs/lane_2g/ holds the command, the commit, signoff's summary, the lane's own log, the digest of the run's netlist and the exit status. The `lane_2g` bench reads the record of its corner, checks the command, the rate, the exit status and the netlist digest against its own netlist, and prints the figures for the stretch row `prbs_2g`. It fails on a missing, failed, stale or unreadable record.
 
