@@ -71,11 +71,8 @@ FAULTS       := $(shell grep -c "^\[\[fault\]\]" $(CONFIG))
 SIGNOFF_JOBS ?= $(shell echo $$(( ($(JOBS) + $(FAULTS) - 1) / $(FAULTS) * $(FAULTS) )))
 
 # Shared sweeps and searches are kept under build/shared for the run's benches and
-# its faults' copies; a sign-off run starts without them. The logic's flow starts
-# ahead of the tests, below the benches' priority, so that it takes the cores that
-# the builds and simulations leave; the logic_flow bench runs the same script into
-# the same folder, which waits for this run and finds its steps done.
-check: flow-start test generated layout
+# its faults' copies; a sign-off run starts without them.
+check: test generated layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	rm -rf build/shared
@@ -102,7 +99,7 @@ clean:
 # LOGIC
 LOGIC_RTL := rtl/deser_8to16.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/cdr.sv rtl/prbs_check.sv rtl/registers.sv rtl/hibex_logic.sv
 
-.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing logic-flow flow-start
+.PHONY: logic-reset logic-prbs logic-link logic-synth logic-lint logic-timing logic-flow
 
 logic-reset:
 	mkdir -p build/logic
@@ -146,13 +143,6 @@ logic-timing:
 # The kit's stock OpenROAD flow on sky130hd, routed and reported at both corners
 logic-flow:
 	flow/run.sh build/flow
-
-# Eight threads took 2180 CPU s and 13 minutes, six 1728 s and 11 minutes (flow notes).
-FLOW_THREADS ?= 4
-
-flow-start: setup
-	mkdir -p build
-	nice -n 10 env NUM_CORES=$(FLOW_THREADS) sh flow/run.sh build/flow > build/flow_check.log 2>&1 &
 
 # MODEL
 .PHONY: model model-test

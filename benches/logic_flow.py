@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import time
 
@@ -7,7 +6,6 @@ import benchlib
 from benchlib import BenchError, inform, print_figure, run_process
 
 FLOW_SCRIPT = benchlib.ROOT / "flow" / "run.sh"
-FLOW_WORK = benchlib.ROOT / "build" / "flow"
 DESIGN = ("sky130hd", "hibex_logic", "base")
 
 TABLE_LINE = re.compile(r"^hibex_logic (\w+) (setup|hold)$")
@@ -124,12 +122,7 @@ def flow_cpu_seconds(work):
 
 
 def run(env):
-    # The lanes set a sign-off run's wall time, so the flow's threads yield to them.
-    os.nice(10)
-
-    # make check starts the same script into the same folder ahead of its tests; this
-    # run then waits for that one and finds its steps done (flow/run.sh).
-    work = FLOW_WORK
+    work = env.folder / "flow"
     start = time.monotonic()
     returncode, stdout, stderr, spent = run_process(["sh", str(FLOW_SCRIPT), str(work)], cwd=benchlib.ROOT)
     (env.folder / "flow.log").write_text(stdout + stderr)

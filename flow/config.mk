@@ -43,4 +43,4 @@ export PRE_CTS_TCL = $(FLOW_DIR)/word_clock_root.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
 
 # THREADS
-export NUM_CORES ?= 2
+export NUM_CORES = 2

@@ -63,7 +63,7 @@ Tests, the whole sign-off and the pending list:
 
 Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest); the logic's flow uses the OpenROAD flow scripts that `$FLOW_HOME` names, which the machine must have. `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, draws the CTLE (`make layout`, `layout/ctle.py` in klayout.db, into `build/gds/`), prints `signoff/pending` and runs `signoff run` whole on `signoff/hibex.toml` and, beside it, on `signoff/ctle.toml`, whose report follows. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad, slicer and pi benches, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow`, which `make check` also starts ahead of its tests for the logic_flow bench; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
+Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad, slicer and pi benches, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow` for the layout plot; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
 
 ## Sign-off
 

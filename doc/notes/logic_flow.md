@@ -2,7 +2,7 @@
 
 ## Design
 
-The logic goes through the stock OpenROAD flow on sky130hd, from `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` and works under `build/flow` (`make logic-flow`) or under a folder given as its argument. `make check` starts it into `build/flow` ahead of its tests, at the benches' lower priority (nice 10) with four threads, so that it takes the cores that the builds and simulations leave. The logic_flow bench runs the same script into the same folder. The script holds a lock beside the folder, so the bench's run waits for the one that `make check` started and then finds every step done, and it empties the folder first where the flow's sources (`flow/`, `rtl/`) differ from the ones that filled it. The run ends with the flow's `finish` target: final report, merged GDS and final netlist. The flow's `make lvs` fails as installed, so the script does not call it. The flow is the ORFS installation that `$FLOW_HOME` names, with OpenROAD and Yosys from the machine; `make setup` does not install it.
+The logic goes through the stock OpenROAD flow on sky130hd, from `flow/run.sh`, which calls the flow's own Makefile with `flow/config.mk` in the folder given as its argument, `build/flow` by default (`make logic-flow`, which the layout plot reads). The flow's make skips every step whose results exist, so the script first removes the flow's own folders there (objects, results, logs, reports) and every run goes from synthesis to the final report on the sources as they stand. The logic_flow bench runs the script into `flow/` inside its own run folder and reads every figure from that run's reports. Nothing else starts the flow for it, and it shares no folder, lock or result with another bench. The thread count is fixed in `flow/config.mk`. The run ends with the flow's `finish` target: final report, merged GDS and final netlist. The flow's `make lvs` fails as installed, so the script does not call it. The flow is the ORFS installation that `$FLOW_HOME` names, with OpenROAD and Yosys from the machine; `make setup` does not install it.
 
 The flow's own synthesis reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang), so no converted netlist is kept. ABC maps the adders itself (ADDER_MAP_FILE empty), as the flow's own gcd design does, because the kit's full-adder cells made a ripple carry in the CDR's phase adders that missed the word clock at the slow corner (see Design failures). The clock period that the flow's synthesis reads from the SDC (5.0, as ABC's delay target) is written there as a number for that reason.
 
@@ -13,7 +13,7 @@ Timing is done at two corners in every step, CORNERS = slow fast, with the kit's
 | Core utilisation | 40% |
 | Placement density | 0.55 |
 | Cell padding, global / detail placement (sites) | 2 / 1 |
-| Threads (NUM_CORES) | 2, or 4 under `make check` |
+| Threads (NUM_CORES) | 2 |
 | Hold repair margin | 0.1 ns |
 | Setup repair margin | 0.05 ns |
 | Pre-CTS hook | `flow/word_clock_root.tcl` |
