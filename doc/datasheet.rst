@@ -106,10 +106,10 @@ The kit's digital Liberty stops at ss 100 C 1.60 V and ff -40 C 1.95 V, and
 no Liberty exists at 150 C, so the logic is timed at those two corners. The
 kit's stock OpenROAD flow routes the logic on sky130hd with both corners in
 every step and a 5 % derate early and late (``flow/``, logic_flow bench):
-0.39 ns of setup and 0.155 ns of hold slack at the slow corner, 1.87 ns and
-0.076 ns at the fast one, no route violation and no antenna violation, with
-the 100 MHz word clock and the 200 MHz clk_div4 capture clock constrained
-(``.ci/run`` on commit e1361b7).
+0.130 ns of setup and 0.297 ns of hold slack at the slow corner, 1.846 ns
+and 0.106 ns at the fast one, no route violation and no antenna violation,
+with the 100 MHz word clock and the 200 MHz clk_div4 capture clock
+constrained (``signoff sim`` of the logic_flow bench on commit b9579a2).
 
 Ports
 -----
@@ -625,10 +625,10 @@ Area is reported and not binding.
      - 19,529 um2 (105.3 x 185.4 um)
      - ``layout/ctle.py``, lvs of the CI run's CTLE configuration
    * - logic, routed
-     - 121,421 um2 die (348.5 um square), 7264 cells of 54,894 um2, 46 % of
-       the core
-     - stock OpenROAD flow on sky130hd, final report of ``.ci/run`` on
-       commit e1361b7
+     - 139,457 um2 die (373.4 um square), 5923 cells of 53,602 um2, 39 % of
+       the core, besides tap and fill cells
+     - stock OpenROAD flow on sky130hd, final report of the logic_flow
+       bench (``signoff sim``) on commit b9579a2
    * - other analog cells
      - not drawn
      -

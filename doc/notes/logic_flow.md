@@ -10,14 +10,28 @@ Timing is done at two corners in every step, CORNERS = slow fast, with the kit's
 
 | Setting | Value |
 |---|---|
-| Core utilisation | 40% |
+| Core utilisation | 35% |
 | Placement density | 0.55 |
-| Cell padding, global / detail placement (sites) | 2 / 1 |
+| Cell padding, global / detail placement (sites) | 3 / 2 |
 | Threads (NUM_CORES) | 2 |
 | Hold repair margin | 0.1 ns |
 | Setup repair margin | 0.05 ns |
+| Cells not used | drive strengths above 1 of logic gates and flip-flops, set and set-reset flip-flops, a222oi_1 |
 | Pre-CTS hook | `flow/word_clock_root.tcl` |
+| Global route layers | `flow/fastroute.tcl` |
+| Post-global-route hook | `flow/antenna_diodes.tcl` |
+| Detailed route | `-no_pin_access -single_step_dr`, steps in `flow/detailed_route.tcl` |
 | Final report hook | `flow/corner_report.tcl` |
+
+### Placement and routing
+
+The router spends most of the flow's time, so the placement is set up for it. Three sites of padding in global placement and two in detailed placement keep the pins of neighbouring cells apart, which 35% utilisation leaves room for. The die is then 373.4 um square. The logic is mapped without the larger drive strengths of logic gates and flip-flops (buffers, inverters and clock cells keep theirs), because the router works out pin access for every distinct cell, however few of it are placed. A set flip-flop is a reset one between inverters for the same reason. The global router keeps 65% of met1 and half of met2 free for pins and short wires, so the longer wires climb to met3 and met4.
+
+The detailed route takes the pin access that the global route stored (`-no_pin_access`) and runs its iterations from the hook in `flow/detailed_route.tcl`. The hook runs the router's own schedule in single steps, without the third of the three passes that reroute every net, and stops at the first step with no violation (64 steps at most). On this block the third full pass cost 106 to 127 CPU s and took the violations from 133 to 90, where one pass on the violations alone takes them to 3.
+
+Antenna diodes go in after the global route, in place of the flow's own repair there and after the detailed route. Every net within half of its antenna ratio gets one (`repair_antennas -diode_only -ratio_margin 50`), since the detailed routes can run longer on an upper layer than the global routes. The detailed route's hook then checks the antennas, and only if a net still breaks the rule does it repair it and route again with the router's own pin access, five times at most. The bench counts any net left as a route violation.
+
+The flow's metric reports at each step (SKIP_REPORT_METRICS) and its IR-drop analysis of the power grid (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty) are skipped. The bench reads neither, and the grid is the platform's own.
 
 ### Constraints
 
@@ -49,36 +63,51 @@ word_clk is the output of the toggle register in deser_8to16, which also drives 
 
 ## Results
 
-The figures below come from one run of the logic_flow bench, `signoff sim signoff/hibex.toml logic_flow --out build/sim/logic_flow` on commit 76a6e37 (before the cell padding), on the routed layout with the flow's own extraction (OpenRCX, `6_final.spef`). The slacks are the worst of every path group that the final report's STA printed for each corner (`flow/corner_report.tcl`, in `6_report.log`), with the derate applied.
+The figures below come from one run of the logic_flow bench, `signoff sim signoff/hibex.toml logic_flow --out /tmp/hxflow/runD` on commit b9579a2, on the routed layout with the flow's own extraction (OpenRCX, `6_final.spef`). The slacks are the worst of every path group that the final report's STA printed for each corner (`flow/corner_report.tcl`, in `6_report.log`), with the derate applied.
 
 | Figure | Limit | Result |
 |---|---|---|
-| worst setup slack, slow corner (ns) | at least 0 | 0.481 |
-| worst hold slack, slow corner (ns) | at least 0 | 0.327 |
-| worst setup slack, fast corner (ns) | at least 0 | 1.87 |
-| worst hold slack, fast corner (ns) | at least 0 | 0.118 |
+| worst setup slack, slow corner (ns) | at least 0 | 0.130 |
+| worst hold slack, slow corner (ns) | at least 0 | 0.297 |
+| worst setup slack, fast corner (ns) | at least 0 | 1.846 |
+| worst hold slack, fast corner (ns) | at least 0 | 0.106 |
 | derate, early and late, cells and nets (%) | at least 5 | 5 |
 | word clock (MHz) | at least 100 | 100 |
 | capture clock (MHz) | at least 200 | 200 |
 | detailed-route violations | 0 | 0 |
 
-The worst setup path at the slow corner is in word_clk, and the worst hold path at the fast corner ends on a capture register's reset (removal against clk_div4). The derate and the clocks are read from the flow's final SDC and its clock table, and the violations from the detailed router's metrics after the last antenna repair (one diode): its DRC count and, since this run, the nets that still break an antenna rule. An earlier run of the same flow without the setup repair margin, `flow/run.sh` into `build/flow`, gave 0.410, 0.315, 1.869 and 0.118 ns and no violation.
+The worst setup path at the slow corner is in word_clk, and the worst hold path at the fast corner ends on a capture register's reset (removal against clk_div4). The derate and the clocks are read from the flow's final SDC and its clock table, and the violations from the detailed router's metrics: its DRC count and the nets that still break an antenna rule. The router ended with no violation after four steps (1179, 133, 3 and 0 violations), and no net needed a repair after it.
 
-With the cell padding (below) the sign-off run of `.ci/run` on commit e1361b7 gives 0.390 and 0.155 ns of setup and hold slack at the slow corner and 1.871 and 0.076 ns at the fast one, 5 % derate, 100 and 200 MHz, and no route or antenna violation. Its block has the same die and core, and 7264 cells of 54894 um2, 46 % of the core (`6_report.json`).
+The routed block is 373.4 um square (139457 um2 of die, 136143 um2 of core). Its 5923 cells take 53602 um2, 39% of the core: 791 registers (19798 um2), 130 clock buffers and 53 clock inverters, 522 buffers from timing repair and 114 antenna diodes, with 1781 tap cells and 14915 fill cells besides (`6_report.json` of the same run). The wires are 184.1 mm long with 43363 vias. `doc/logic_layout.png` shows the routing metal of that run's `6_final.gds` (`doc/plots/logic_layout.py`, with the GDS copied to `build/flow`).
 
-Before the padding, the routed block was 348.5 um square (121421 um2 of die, 118554 um2 of core). Its 7235 cells take 54444 um2, 46% of the core: 791 registers (19830 um2), 134 clock buffers and 43 clock inverters, 417 buffers from timing repair and one antenna diode, with 1600 tap cells and 11232 fill cells besides (final report and `6_report.json` of the same run). `doc/logic_layout.png` shows the routing metal of the earlier run's layout in `build/flow` (`doc/plots/logic_layout.py`, from `6_final.gds`).
+The run cost 735 CPU s by the flow's logs and 768 CPU s for the bench as a whole, in 517 s of wall time on two threads, with a load average of 7 to 8 on the machine's 8 cores.
 
-The run cost 3736 CPU s and 2227 s of wall time on two threads, while other simulations shared the machine. The detailed route took 2875 CPU s (1556 s of wall time) and the global route with its repair 535 CPU s (374 s), and every step before them about 4 minutes of wall time together. The flow's pin access runs three times, for the global route, for the detailed route and again after the antenna diode, at 440 to 480 CPU s each. That is more than twice the 25 CPU minutes that one bench run may take, so the cost stands on the pending list. The bench is given 60 minutes.
+## Flow cost
 
-### Cell padding
+The stages below are the flow's own, and each figure is the sum of user and system CPU that the flow's logs give for the steps of that stage (CPU s). Synthesis is 1_*, the floorplan 2_*, placement 3_*, the clock tree 4_1, the global route 5_1 with its repair and antenna diodes, the detailed route 5_2 with its antenna check, and the last column is fill, GDS merge and the final report (5_3 and 6_*).
 
-Without cell padding the detailed router began with 3315 violations, most of them between the pins of abutting cells, needed six iterations and, after the antenna diode, a second pass with its own pin access. Two sites of padding in global placement and one in detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT) left 2298 violations after the first iteration and none after the fifth, and no antenna diode was needed. A scratch run of `flow/run.sh` with that padding and six threads on a nearly idle machine (commit a9b63c1 of the flow's branch) took 1728 CPU s and 10.6 minutes of wall time: 1233 CPU s in the detailed route and 216 s in the global route. It gave setup and hold slacks of 0.390 and 0.155 ns at the slow corner and 1.871 and 0.076 ns at the fast one, no route violation and no antenna violation. The die and core areas are those above. The same flow started by `make flow-start` with eight threads at nice 10, with the logic_flow bench waiting for it (`signoff sim` on the commit of this change), took 2180 CPU s by the flow's logs and 13.2 minutes, and the bench printed the same eight figures. `make check` therefore gives it four threads. 1728 CPU s is still over the 25 CPU minutes of a bench run, which stands on the pending list.
+| Run | Synthesis | Floorplan | Placement | Clock tree | Global route | Detailed route | Final | Total |
+|---|---|---|---|---|---|---|---|---|
+| settings of commit 24de1a2, scratch | 35 | 24 | 98 | 32 | 214 | 1275 | 48 | 1726 |
+| placement, cells and antennas, scratch | 31 | 14 | 82 | 41 | 144 | 448 | 27 | 787 |
+| the same, bench run | 26 | 11 | 57 | 39 | 181 | 565 | 30 | 909 |
+| without the second and third full passes | | | | | | 689 | 23 | |
+| without the third full pass | | | | | | 460 | 29 | |
+| commit b9579a2, bench run | 33 | 13 | 67 | 42 | 169 | 381 | 29 | 735 |
+
+- **Before.** With the settings of commit 24de1a2 (40% utilisation, padding of 2 and 1 sites, the flow's own antenna repair) the detailed route took 1275 CPU s, three quarters of the flow. Its pin access ran twice and its iterations began with 2298 violations (992, 925, 198 and 0 after them).
+- **Placement, cells and antennas.** 35% utilisation with padding of 3 and 2 sites, no large drive strengths, the global-route layer adjustment, diodes after the global route, the stored pin access in the detailed route and no metric reports or IR analysis. The router began with 1179 violations (133, 90 and 0 after them). A scratch run gave 787 CPU s, with its synthesis logs taken from an earlier scratch run of the same settings. The bench run of the same settings on commit 24de1a2 (`--out /tmp/hxflow/runA`) gave exactly the same violations and slacks (0.124, 0.297, 1.846 and 0.106 ns) but 909 CPU s by the logs and 940 s for the bench, because the machine was busier (load average 8 to 10). It missed 900 s.
+- **Without the second and third full passes.** From that run's global route, the steps were the first full pass and then the passes on violations alone. Those took the router to no violation for 403 CPU s, but one net then broke its antenna rule, and its diode and second route took the detailed route to 689 CPU s. It missed.
+- **Without the third full pass.** The first two full passes, then the passes on violations alone (1179, 133, 3 and 0 violations), for 460 CPU s in the detailed route against 565 s in the same conditions, with no antenna repair and slacks within 6 ps of the full schedule's. This is the setting of commit b9579a2, whose bench run gave 735 CPU s by the logs and met every row.
+
+The same settings run to the same layout wherever they run, so only the CPU changes with the load. Padding of 4 sites in global placement left the global route too congested to finish (GRT-0232, scratch run). The detailed route is still half of the flow. Its first two passes reroute every net, at 137 and 149 CPU s in the scratch run, and the global route spends 89 to 102 CPU s in pin access.
 
 ## Notes on the flow
 
 - The SDC is read once by the flow, at synthesis, and every step after that reads the SDC that the step before it wrote, with pins by their names at that time. A constraint on a gate that placement removes is lost or, as with set_sense, crashes the next step.
 - report_worst_slack takes the worst of both corners in one session, so the final report hook prints each corner's path groups with report_checks -scenes. OpenSTA's set_scene fails in this build (invalid command set_scene_cmd).
 - With both corners in one session, the generated clock's latency mixes them. In the first run, after the clock tree, a session with one corner loaded at a time moved the worst slacks by 70 ps at most, so the bench reads the flow's own two-corner figures.
+- `-single_step_dr` is the router's option for trying out schedules and is left out of its help text. With it, `detailed_route` only sets the router up, `drt::step_dr` runs one iteration and `drt::step_end` writes the routes and the router's metrics, which the bench reads as before.
 - Everything before routing is quick: synthesis takes about 30 s, placement under 2 minutes and the clock tree under a minute.
 
 ## Design failures
