@@ -1,21 +1,21 @@
 from dataclasses import dataclass, field
 
-import benchlib
 from benchlib import BenchError, UI, inform, measure, print_figure
 from decks import (CLOCK_LOADS, CLOCK_NAMES, CLOCK_PERIOD, PI_CODES, WORDS, Deck, bias_lines, clock_lines,
                    control_pwl, gray_step_lines, logic_load_lines, supply_lines, transient, trim_lines, trim_names)
 
-# SEGMENTS
-# Every segment starts mid-quadrant, so each quadrant boundary and the wrap from 63 to 0
-# is stepped inside a segment, never at a join. Together the segments make every one of
-# the 64 changes once.
-SEGMENT_STARTS = (8, 30, 51)
+# CODES
+# One run holds the first code from the operating point, then makes every one of the 64
+# one-code changes once, the quadrant boundaries and the wrap from 63 to 0 included, and
+# reads the first code again after the last change.
+FIRST_CODE = 8
 
-# The bench clock starts at its mean (bench_clock), so the clock driver's coupled inputs
-# start near their running bias: ck0 then moves 11 ps in all and under 2 ps after 12 ns at
-# tt (doc/notes/blocks_bench.md).
-SETTLE = 12e-9
-DWELL = 2 * CLOCK_PERIOD
+# From the operating point every pin comes within 1.5 ps of its phase by 4.2 ns at
+# ss_hot. After a change the phase needs up to 1.54 periods to come within 1.5 ps,
+# and each code is read at the pin's last edge before the next change can reach it,
+# at least DWELL + LATENCY - 1 period after its own change (doc/notes/pi.md).
+SETTLE = 6e-9
+DWELL = 2.4 * CLOCK_PERIOD
 LATENCY = 0.2 * CLOCK_PERIOD  # a code change reaches no clock pin sooner at any corner
 CLOCK_TRTOL = 20  # the lane's transistor run's
 
@@ -28,11 +28,8 @@ QUARTER_ORDER = ("d0", "e0", "d1", "e1")
 QUARTER_CODES = PI_CODES // 4
 
 
-def segment_codes(index):
-    first = SEGMENT_STARTS[index]
-    last = SEGMENT_STARTS[(index + 1) % len(SEGMENT_STARTS)]
-    changes = (last - first) % PI_CODES
-    return [(first + step) % PI_CODES for step in range(changes + 1)]
+def sweep_codes():
+    return [(FIRST_CODE + step) % PI_CODES for step in range(PI_CODES + 1)]
 
 
 def windows(codes):
@@ -69,9 +66,9 @@ xclock ck_i_p ck_i_n ck_q_p ck_q_n nb_clkrx nb_pi slc_p slc_n div_rst
 """
 
 
-def segment_deck(env, index):
-    codes = segment_codes(index)
-    deck = Deck(env, f"clock_segment{index}")
+def sweep_deck(env):
+    codes = sweep_codes()
+    deck = Deck(env, "clock_sweep")
     stop = SETTLE + (len(codes) - 1) * DWELL + LATENCY + 0.05 * CLOCK_PERIOD
     deck.file("windows.txt").write_text("".join(f"{start:.6e} {end:.6e} {code}\n"
                                                 for start, end, code in windows(codes)))
@@ -115,13 +112,11 @@ class Sweep:
 
 def sweep(env):
     """Phase against code at the four slicer clock pins over every code, every quadrant
-    boundary and the wrap, in three segments side by side."""
-    decks = [segment_deck(env, index) for index in range(len(SEGMENT_STARTS))]
-    benchlib.run_all([(deck, ["sweep.dat"]) for deck in decks])
+    boundary and the wrap."""
+    deck = sweep_deck(env)
+    deck.run(["sweep.dat"])
     table = env.folder / "pi_phases.txt"
-    figures = measure("interpolator",
-                      wave=[str(deck.file("sweep.dat")) for deck in decks],
-                      schedule=[str(deck.file("windows.txt")) for deck in decks],
+    figures = measure("interpolator", wave=str(deck.file("sweep.dat")), schedule=str(deck.file("windows.txt")),
                       reference="clock_i", pins=[f"v(xclock.{pin})" for pin in PINS],
                       threshold=env.vdd / 2, period=CLOCK_PERIOD, ui=UI, codes=PI_CODES, latency=LATENCY,
                       counted="v(xclock.ck0)", dividers=[divider for divider, _ in DIVIDERS],
@@ -131,14 +126,14 @@ def sweep(env):
         raise BenchError("hibex-measure interpolator printed no " + ", ".join(missing))
     if figures["counted_cycles"] < PI_CODES * DWELL / CLOCK_PERIOD / 2:
         raise BenchError(f"only {figures['counted_cycles']:.0f} ck0 cycles were counted")
-    reference = measure("phase", wave=decks[0].file("sweep.dat"), signal="clock_i", threshold=0.0, edge="rise",
+    reference = measure("phase", wave=deck.file("sweep.dat"), signal="clock_i", threshold=0.0, edge="rise",
                         period=CLOCK_PERIOD, start=SETTLE / 2, stop=SETTLE)["phase_ps"] * 1e-12
 
     for index, pin in enumerate(PINS):
         inform(f"{pin}: INL {figures[f'inl_ui_{index}']:.4f} UI, slope {figures[f'step_ui_{index}']:.5f} UI a code")
     inform(f"largest step settled to settled {figures['max_settled_step_ui']:.4f} UI, settled to first edge "
-           f"{figures['max_first_step_ui']:.4f} UI; codes read in two segments agree within "
-           f"{figures['repeat_spread_ui']:.4f} UI; edges within {LATENCY * 1e12:.0f} ps of a change moved "
+           f"{figures['max_first_step_ui']:.4f} UI; code {FIRST_CODE} after start-up and after the last change "
+           f"agrees within {figures['repeat_spread_ui']:.4f} UI; edges within {LATENCY * 1e12:.0f} ps of a change moved "
            f"{figures['early_move_ui']:.4f} UI at most; {figures['counted_cycles']:.0f} ck0 cycles counted; "
            f"phases in {table.name}")
 

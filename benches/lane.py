@@ -18,9 +18,8 @@ MODEL_SHIFT = MODEL_FLIGHT - FLIGHT
 # rect starts at its settled value, dips while the slicer input is still silent and
 # is back within 2 mV of balance about 12 ns after the data arrive, at tt and at
 # ss_hot, far sooner than the small-signal RC that the blocks bench measures
-# (rect_tau, 22.6 ns at tt). Hold is released 24 ns after arrival at every corner,
-# twice that recovery.
-HOLD_AFTER_ARRIVAL = 24e-9
+# (rect_tau, 22.6 ns at tt). Hold is released then, at every corner.
+HOLD_AFTER_ARRIVAL = 12e-9
 WORD_LATENCY = 8e-9
 COMPARED_WORDS = 16
 WORD_PERIOD = 8 * UI
@@ -28,9 +27,10 @@ RELEASE_WINDOW = 4 * UI
 
 # div_rst falls at a fixed time, as a power-on reset would, whatever phase the trained
 # code gives ck0, and the divider synchronises it. ck0 runs by then at every corner (at
-# ss_hot it leaves its operating point near 8 ns), and the words are in order about
-# 10 ns after the fall, well before the compared bits start.
-RESET_RELEASE = 12e-9
+# ss_hot its first falling edge comes at 1.8 ns). The words are in order from the second
+# clk_div4 edge after the synchroniser's two ck0 edges, so at most 12.5 ns after the fall.
+RESET_RELEASE = 6e-9
+WORDS_IN_ORDER = 2 * CLOCK_PERIOD + 2 * WORD_PERIOD
 
 AGC_PREFIX = "lane_agc_held"
 
@@ -99,7 +99,7 @@ def lane_timing(front, reference, phase):
     pad_arrival = TX_START + front.pad_delay - UI / 2
     slicer_arrival = TX_START + front.slicer_delay - UI / 2
     hold_release = slicer_arrival + HOLD_AFTER_ARRIVAL
-    compare_start = hold_release + WORD_LATENCY
+    compare_start = max(hold_release + WORD_LATENCY, RESET_RELEASE + WORDS_IN_ORDER)
     stop = compare_start + (COMPARED_WORDS + 0.5) * WORD_PERIOD
 
     reset_phase = (RESET_RELEASE - reference - phase) % CLOCK_PERIOD

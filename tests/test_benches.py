@@ -28,14 +28,11 @@ def environment(tmp_path, header, temp=27.0, vdd=1.8):
                                 process="tt", res="nom", cap="nom")
 
 
-def test_the_sweep_steps_every_code_change_once_inside_a_segment():
-    changes = []
-    for index in range(len(clock_sweep.SEGMENT_STARTS)):
-        codes = clock_sweep.segment_codes(index)
-        changes += list(zip(codes, codes[1:]))
+def test_the_sweep_makes_every_code_change_once_and_reads_its_first_code_again():
+    codes = clock_sweep.sweep_codes()
+    changes = list(zip(codes, codes[1:]))
     assert sorted(changes) == sorted((code, (code + 1) % decks.PI_CODES) for code in range(decks.PI_CODES))
-    for start in clock_sweep.SEGMENT_STARTS:
-        assert start % (decks.PI_CODES // 4) not in (0, decks.PI_CODES // 4 - 1)
+    assert codes[0] == codes[-1]
 
 
 def test_a_temperature_written_as_a_float_is_still_the_typical_reference(tmp_path):
