@@ -428,8 +428,8 @@ $(PI_SETTLE_CORNERS:%=$(PI_SETTLE_RUNS)/%.txt): $(PI_SETTLE_RUNS)/%.txt: $(PI_SE
 # and lane benches run inside them) at the same six crossings, built as the agc
 # bench's: the supply and temperature crossings come from the sign-off command with a
 # configuration of that mode written under build/, and each passives crossing
-# rewrites the header of the supply crossing of its process. Every run puts three
-# ngspice runs on the machine, so run this target without -j.
+# rewrites the header of the supply crossing of its process. Each run is one ngspice
+# run with one thread.
 CROSSED_PI      := build/crossed_pi
 CROSSED_PI_RUNS := runs/crossed_pi
 PI_SIM_POINTS   := ss_1v71_m40 ff_1v71_150

@@ -45,18 +45,21 @@ Cpad_n out_n 0 {cpad}
 * differential edge starts at delay and crosses zero half an edge later. The
 * source floats, so the receiving termination sets its common mode. The
 * 1.28 V open-circuit swing launches 640 mVppd into clock_rx's 100 ohm.
-* Vstart and Vquarter hold the differential at zero until a quarter period after
-* the first edge, so the operating point sees the clock at its mean and the
-* first high phase lasts a quarter period. The clock's running integral then
-* swings about zero from the start, and the clock driver's coupled inputs take
-* no net charge: after a first high phase of half a period they took about
-* 20 ns at ss_hot to come within 1.5 ps, from a full low longer still.
-* freq follows the bench's bit rate and has no default: without it the period
+* The differential stays at zero until a quarter period after the first edge,
+* so the operating point sees the clock at its mean and the first high phase
+* lasts a quarter period. The clock's running integral then swings about zero
+* from the start, and the clock driver's coupled inputs take no net charge:
+* after a first high phase of half a period they took about 20 ns at ss_hot to
+* come within 1.5 ps, from a full low longer still.
+* The trapezoid is a clipped triangle in a behavioural source, since a pulse
+* source puts four breakpoints in every period and ngspice cuts its step after
+* each one: the clock path's runs take about a quarter fewer time points, and
+* the slicer clock edges move by about 1 ps, alike at all four pins.
+* freq follows the bench's bit rate and has no default: without it the slope
 * reads inf and ngspice stops on the source.
 .subckt bench_clock out_p out_n params: freq=0 delay=0 vppd=1.28 edge=60p rsource=50
-Vclock clock_p clock_mid pulse({-vppd/2} {vppd/2} {delay} {edge} {edge} {0.5/freq-edge} {1/freq})
-Vstart clock_mid start_mid pulse({vppd/2} {-vppd/2} {delay} {edge} {edge} 1 2)
-Vquarter start_mid clock_n pulse(0 {vppd/2} {delay+0.25/freq} {edge/2} {edge/2} 1 2)
+Bclock clock_p clock_n v = ({vppd/2}) * max(-1, min(1, ({1/(freq*edge*3.141592653589793)})
++ * asin(sin(({2*3.141592653589793*freq}) * (time - ({delay+edge/2})))))) * max(0, min(1, (time - ({delay+0.25/freq})) * ({2/edge})))
 Rsource_p clock_p out_p {rsource}
 Rsource_n clock_n out_n {rsource}
 .ends bench_clock
