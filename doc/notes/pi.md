@@ -2,22 +2,14 @@
 
 ## Design
 
-The code sweep (`benches/clock_sweep.py`) steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. The blocks bench runs it and prints the interpolator's four figures from it, which the locked rows judge as blocks figures, and hands its phase table to the model; the lane runs its own for its model. The bench script's `sweep` mode runs it alone, outside sign-off (`make crossed-pi`). The sweep runs the bias fixture and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The front end's bias legs each take a diode-connected load. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, starting at their mean. Each Gray bit comes from its own source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns.
+The code sweep (`benches/clock_sweep.py`) steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. The blocks bench runs it and prints the interpolator's four figures from it, which the locked rows judge as blocks figures, and hands its phase table to the model; the lane runs its own for its model. The bench script's `sweep` mode runs it alone, outside sign-off (`make crossed-pi`). The sweep runs the bias fixture and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The front end's bias legs each take a diode-connected load. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, each held at zero differential until a quarter period after its first edge. Each Gray bit comes from its own source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns.
 
-Every code is held for two clock periods. The CDR moves the code at most every sixteen periods, and the phase must have settled within two. The sweep runs in three segments, each its own ngspice run with one thread in a folder of its own (`clock_segment0` to `2`), side by side:
+The sweep is one ngspice run with one thread, in a folder of its own (`clock_sweep`). Code 8 is set from the start and held from the operating point for 6 ns, and every code after it is held for 2.4 clock periods (3 ns): 9 to 63, the wrap to 0, and 0 to 8 again. The run therefore makes each of the 64 one-code changes once, the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 and the wrap from 63 to 0 included, and simulates 198 ns. Code 8 is read twice, in the last 2.4 periods before the first change and after the last change, and only the second reading enters the figures.
 
-| Segment | Codes | Boundaries stepped |
-|---|---|---|
-| 0 | 8 to 30 | 15 to 16 |
-| 1 | 30 to 51 | 31 to 32, 47 to 48 |
-| 2 | 51 to 63, 0 to 8 | 63 to 0 |
-
-Each segment starts mid-quadrant, so every quadrant boundary and the wrap are stepped inside a run, and the three make each of the 64 one-code changes once. A segment's first code is set from the start and held for 12 ns while the clock driver's coupled inputs settle (below). It is read in the last two periods before the first change, and only to compare with the reading of the same code in the segment before it.
-
-`hibex-measure interpolator` reads the three waveforms. For every code change and every pin it takes two rising mid-rail crossings, each as a phase after the bench clock I's rising zero crossing:
+`hibex-measure interpolator` reads the waveform. For every code change and every pin it takes two rising mid-rail crossings, each as a phase after the bench clock I's rising zero crossing:
 
 - the first edge after the change, which can still carry the code before it;
-- the settled edge, the last one before the next change can reach the pin. A change reaches no pin within 0.2 period at any corner, so this edge lies 1.2 to 2.2 periods after its own change.
+- the settled edge, the last one before the next change can reach the pin. A change reaches no pin within 0.2 period at any corner, so this edge lies 1.6 to 2.6 periods after its own change.
 
 The figures are these:
 
@@ -26,26 +18,24 @@ The figures are these:
 | `inl_ui` | largest distance of a settled phase from the straight line fitted over codes 0 to 63, worst of the four pins (UI) |
 | `step_ui` | slope of that line, the pin furthest from 2/64 UI |
 | `max_step_ui` | largest single step at any pin: settled phase to the next code's settled phase, settled phase to the next first edge, and every edge-to-edge interval against one period, quadrant boundaries and the wrap included |
-| `lost_divider_cycles` | between the first and last clk_div4 rising edges while the code steps, the ck0 rising edges that clk_div2 and clk_div4 did not follow (ck0 count against two and four times their counts), summed over the segments |
+| `lost_divider_cycles` | between the first and last clk_div4 rising edges while the code steps, the ck0 rising edges that clk_div2 and clk_div4 did not follow (ck0 count against two and four times their counts) |
 
-The sweep also prints, to the bench's log, each pin's INL and slope, the largest settled-to-settled and settled-to-first-edge steps, how far the two readings of a segment's first code lie apart, the largest move of an edge within 0.2 period of a change, and the phase of every code in `pi_phases.txt`. A pin without an edge in a window, a window past the waveform, a code never read or fewer ck0 cycles than the segments hold stops the bench that runs it.
+The sweep also prints, to the bench's log, each pin's INL and slope, the largest settled-to-settled and settled-to-first-edge steps, how far the two readings of code 8 lie apart, the largest move of an edge within 0.2 period of a change, and the phase of every code in `pi_phases.txt`. A pin without an edge in a window, a window past the waveform, a code never read or fewer ck0 cycles than the run holds stops the bench that runs it.
 
-## Settling after a code change (DR-20)
+## How settled a reading must be
 
-The first lane's sweep held each code for 1.5 periods and read the last edge of each dwell, and at ss_hot its steps alternated between 9 and 57 ps. We found that this came from the sweep and not from the circuit.
+A reading must lie within 1.5 ps (0.0024 UI) of the phase that the code settles to. That is about what the sweep's own time step resolves (trtol 20 against the default moved readings by up to 1.2 ps, blocks bench notes), and it is small against everything that the readings feed:
 
-With 1.5 periods a code the read edge falls alternately about 0.5 to 0.9 and 1.0 to 1.5 periods after its change. At ss_hot the interpolator takes most of a period to move the pin at all, so an edge read early still shows the previous code and the next reading carries two steps at once. A scratch run of the same sweep over codes 12 to 28 at ss_hot (schematic, with all loads) gave steps at ck0 of -4, 32, -7, 23, 3, 37, 5, 37 ps and so on, and the same pattern at the other three pins.
+| Use of the readings | Margin at ss_hot | 1.5 ps of it |
+|---|---|---|
+| `max_step_ui`, at most 0.0625 UI (a short reading adds to the step after it) | 0.0134 UI (8.4 ps) on commit b71cec7 | a fifth |
+| `inl_ui`, at most 0.083 UI | 0.044 UI (28 ps) | a nineteenth |
+| `step_ui`, 0.030 to 0.0325 UI, a fit over 64 codes | 0.001 UI a code | under 0.0001 UI a code |
+| model against lane, sampling margin within 20 % | 20 % of 228 ps | 0.7 % |
 
-We then held codes for six or eight periods (scratch runs at ss_hot and tt, schematic) and read every edge:
+Within 0.5 ps would cost about five periods a code (below) for readings finer than the simulator resolves at this step.
 
-- An edge that comes within about 0.5 period of a change at ss_hot, and 0.1 period at tt, carries the old code to within 0.5 ps.
-- At ss_hot the pin moves over roughly 0.7 to 1.7 periods after the change. An edge 1.0 to 1.3 periods after it lay up to 7 ps from the final phase (ck90 at code 9), overshooting by up to 4.7 ps at ck180, and one 1.17 periods after the change from 7 to 8 lay 16 ps short at ck0. From 1.75 periods on every edge lay within 1.5 ps, and from 2 periods on within 0.6 ps.
-- At tt the edge 1.1 periods after a change lay within 1.2 ps of the final phase.
-- After a one-code step the phase moved by less than 0.5 ps over the next eight periods at either corner. The clock driver's input coupling (24 kohm and 200 fF, about 8 ns at ss_hot by the recovery of its bias after start-up) therefore holds no code-dependent charge. It matters only at start-up, where ck0 moved 13 ps over the first 20 ns at ss_hot and 11 ps at tt, and after a jump of many codes (33 to 55 moved ck0 by 3.5 ps over six periods), which the CDR never makes.
-
-So the phase settles within two periods of a change at every corner we ran, and the circuit was left as it is. The bench reads each code at the last edge before the next change reaches the pin, which is what a slicer sees there. At ss_hot that edge can come as early as 1.2 periods after the change, before the step is complete, so a settled reading can fall short by up to about 16 ps and its following step is larger by as much. `max_step_ui` is then larger than the steps between fully settled phases, never smaller.
-
-Settled steps are not uniform. The largest we saw came at codes 8 and 56, where a unit group changes the sign of one input with all its units idle. With six periods a code at ss_hot every pin stepped 28 to 30 ps from code 7 to 8, and ck0 33 ps from 55 to 56, against 18 to 25 ps elsewhere in the middle of a quadrant and 9 to 13 ps next to a quadrant boundary.
+Readings come at least DWELL + LATENCY - 1 period after their change, so the dwell is set by the slowest change at the slowest corner. At ss_hot the edges that came 1.13 to 1.39 periods after a change still lay up to 2.2 ps past the final phase, and every edge from 1.41 periods on lay within 0.6 ps (scratch runs below); the settling deck puts the bound at 1.54 periods for a change across a quadrant boundary. The dwell is therefore 2.4 periods, so that the earliest reading comes 1.6 periods after its change. Two periods would read edges from 1.2 periods on, up to 2.2 ps off at ss_hot.
 
 ## Settling from the operating point and across a quadrant boundary
 
@@ -62,17 +52,64 @@ Settled steps are not uniform. The largest we saw came at codes 8 and 56, where 
 
 These come from `make pi-settle-run` (records in `runs/pi_settle/`, commit 191975a, schematic netlists), that is `signoff sim build/pi_settle/pi_settle.toml pi_settle --corner C --out build/pi_settle/C` at each corner, with two other corners and other simulations sharing the machine.
 
-At ss_hot a change reaches 1.5 ps after 2.3 periods and 0.5 ps only after 4.8, since about a picosecond settles over several periods after the fast part of the step. The sweep reads a code's settled edge 1.2 to 2.2 periods after its change, so at two periods a code its readings at ss_hot can lie more than 1.5 ps short of the final phase. Three periods a code read every code within 1.5 ps at every corner, and five within 0.5 ps. From the operating point the phase needs 23 ns to come within 1.5 ps at ss_hot and 31 ns to come within 0.5 ps, against the 12 ns that each segment now settles, which is why the two readings of a segment's first code differ by up to 0.020 UI (12.6 ps) at ss_hot.
+The deck counts whole edges, so each figure is a bound: 2.29 periods at ss_hot says that ck0's edge 1.29 periods after the change still lay more than 1.5 ps off and the one a period later within it. To see the edges in between, we held codes 14 to 18 for eight periods each from 30 ns in scratch copies of the sweep's own deck (its loads, 20 ps step limit and trtol 20, commit b71cec7, schematic) and compared every rising edge with the mean of the last four of its hold:
 
-## Settled edge read too early
+| Edges after a change, ss_hot | Distance from the settled phase |
+|---|---|
+| 0.37 to 0.89 periods | at the previous code's phase or up to 2.7 ps behind it, part way moved at ck270 from 0.64 periods |
+| 0.91 to 0.93 periods | moved, within 0.8 ps |
+| 1.13 to 1.39 periods | up to 2.2 ps past it (ck90 at 1.16, ck180 at 1.39) |
+| 1.41 to 1.67 periods | within 0.5 ps |
+| 1.88 periods on | within 0.6 ps, the four-period load pattern included |
+
+At ff_cold the same deck showed an edge 0.42 period after a change part way moved and every edge from 0.66 period on within 1.3 ps. The 1.5 ps bound therefore falls between 1.39 and 1.54 periods after a change at ss_hot, and a dwell of 2.4 periods reads every code from 1.6 periods on (above). Three periods a code would read from 2.2 periods, as the deck's whole-edge figure asks, and cost 38 ns more a sweep.
+
+From the operating point the deck's clock path needs 23 ns to come within 1.5 ps at ss_hot. That start-up came from the bench clock, which then began with a high phase of half a period, and the bench clock now begins with a quarter period (failures, below). In the scratch deck at ss_hot every pin then came within 1.5 ps of its settled phase by 4.2 ns and within 0.5 ps by 13.6 ns, against 21.1 and 26.1 ns before, while the edges after a change did not move. The sweep therefore holds its first code for 6 ns, and its first reading that enters the figures comes 8 ns after the start. The settling deck's own records were made with the earlier clock and were not run again.
+
+## Results
+
+@@RESULTS@@
+
+## Cost
+
+@@COST@@
+
+## Failures met
+
+### Start-up charge on the coupled inputs
+
+The three segments that the sweep ran until commit b71cec7 each started from the operating point with the bench clock at its mean and held their first code for 12 ns. A clock that starts at its mean with a whole high phase still has a running integral that swings between zero and its peak, not about zero, so the first half-period puts a net charge through the clock driver's coupling capacitors, which then leaks away with the 24 kohm and 200 fF (about 8 ns at ss_hot). At ss_hot the pins took 21 ns to come within 1.5 ps, so each segment read its first few codes while their phase still drifted, and the two readings of a segment's first code lay up to 0.020 UI (12.6 ps) apart (`signoff sim build/crossed_pi/sweep.toml sweep --corner ss_hot` on commit b71cec7). The bench clock now holds its differential at zero until a quarter period after its first edge, so that its running integral swings about zero from the first edge on. In one run from the operating point the two readings of code 8 then came within 0.0031 UI of each other at ss_hot (runs below).
+
+### Clock driver's coupling resistor
+
+A faster coupling would shorten the start-up in the circuit. We ran the scratch deck above at ss_hot with the four 24 kohm bias resistors of the clock driver at a third and a sixth of their length (about 8 and 4 kohm). The pins came within 1.5 ps of the operating point's settled phase by 13.6 and 8.9 ns against 21.1 ns, but the edges after a change settled worse: 1.9 to 2.9 periods after a change they lay up to 1.4 ps off at 8 kohm and 2.1 ps at 4 kohm, against 0.6 ps at 24 kohm, because the inputs now re-centre within a few periods on the mean that each code gives the preamp's output. The sweep pays for the start-up once and for every dwell 64 times, and the bench clock's quarter period removes the start-up without a change to the circuit, so the driver keeps its 24 kohm and its duty cycle (pending as budget-clock-duty).
+
+### Breakpoints of the pulse source
+
+A pulse source puts a breakpoint at each corner of its waveform, and ngspice cuts its step to a tenth after every breakpoint and restarts at first order. The two bench clocks put eight in every period, so a clock path run stepped about 90 times a period. The bench clock is now a clipped triangle in a behavioural source with the same edges, whose corners the truncation error handles like any other. On the sweep's deck held at code 8 for 25 ns at ss_hot (schematic) that took 1264 time points and 5808 Newton iterations against 1778 and 7606, and 69 s of analysis against 88 s. The four slicer clocks moved by 0.8 to 1.0 ps on average, alike at every pin (largest 1.4 ps, the four-period load pattern included), and the bench clock's own zero crossing by 0.14 ps.
+
+### Steps alternated at 1.5 periods a code (DR-20)
+
+The first lane's sweep held each code for 1.5 periods and read the last edge of each dwell, and at ss_hot its steps alternated between 9 and 57 ps. We found that this came from the sweep and not from the circuit.
+
+With 1.5 periods a code the read edge falls alternately about 0.5 to 0.9 and 1.0 to 1.5 periods after its change. At ss_hot the interpolator takes most of a period to move the pin at all, so an edge read early still shows the previous code and the next reading carries two steps at once. A scratch run of the same sweep over codes 12 to 28 at ss_hot (schematic, with all loads) gave steps at ck0 of -4, 32, -7, 23, 3, 37, 5, 37 ps and so on, and the same pattern at the other three pins.
+
+We then held codes for six or eight periods (scratch runs at ss_hot and tt, schematic) and read every edge:
+
+- An edge that comes within about 0.5 period of a change at ss_hot, and 0.1 period at tt, carries the old code to within 0.5 ps.
+- At ss_hot the pin moves over roughly 0.7 to 1.7 periods after the change. An edge 1.0 to 1.3 periods after it lay up to 7 ps from the final phase (ck90 at code 9), overshooting by up to 4.7 ps at ck180, and one 1.17 periods after the change from 7 to 8 lay 16 ps short at ck0. From 1.75 periods on every edge lay within 1.5 ps, and from 2 periods on within 0.6 ps.
+- At tt the edge 1.1 periods after a change lay within 1.2 ps of the final phase.
+- After a one-code step the phase moved by less than 0.5 ps over the next eight periods at either corner. The clock driver's input coupling (24 kohm and 200 fF, about 8 ns at ss_hot by the recovery of its bias after start-up) therefore holds no code-dependent charge. It matters only at start-up, where ck0 moved 13 ps over the first 20 ns at ss_hot and 11 ps at tt, and after a jump of many codes (33 to 55 moved ck0 by 3.5 ps over six periods), which the CDR never makes.
+
+So the phase settles within two periods of a change at every corner we ran, and the circuit was left as it is. The bench reads each code at the last edge before the next change reaches the pin, which is what a slicer sees there. At ss_hot that edge can come as early as 1.2 periods after the change, before the step is complete, so a settled reading can fall short by up to about 16 ps and its following step is larger by as much. `max_step_ui` is then larger than the steps between fully settled phases, never smaller.
+
+Settled steps are not uniform. The largest we saw came at codes 8 and 56, where a unit group changes the sign of one input with all its units idle. With six periods a code at ss_hot every pin stepped 28 to 30 ps from code 7 to 8, and ck0 33 ps from 55 to 56, against 18 to 25 ps elsewhere in the middle of a quadrant and 9 to 13 ps next to a quadrant boundary.
+
+### Settled edge read too early
 
 The first version of the bench took each code's settled edge as the last one inside its own two periods. For a pin whose edges fall just after the change times that edge comes only 1.0 to 1.2 periods after the change, and at ss_hot it read codes before their step was complete. ck0 read code 8 16 ps short at the end of one segment, 23 ps from its reading at the start of the next, and ck180 stepped 0.5 ps and then 35 ps over codes 32 and 33, so `max_step_ui` read 0.0563. The settled edge is now the last one before the next change can reach the pin, 0.2 period after that change, which moves it to 2.0 to 2.2 periods after its own change for such pins. With the same circuit, `max_step_ui` at ss_hot fell to 0.0512 and the two readings of a segment's first code came within 0.022 UI.
 
-## Start of a segment
-
-A segment starts with the clock at its mean, but the first half-period of a clock switched on from there carries a net charge through the clock driver's coupling capacitors. The coupled inputs then settle with the 8 ns time constant, so each segment's first few codes are read while their phase still drifts by up to about a picosecond a period. The two readings of a segment's first code, one 12 ns after the start and one after a change in the segment before, show the size of it (`repeat_spread_ui` in the log). A longer settle would cost about 5 CPU s a simulated ns in each of the three segments.
-
-## Results
+## Three segments with the redrawn decode
 
 The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out /tmp/h2/pi_C_final` on commit d0fb4e1, with the interpolator's decode as redrawn (clock path notes), on the schematic netlists of the leaf cells, while other simulations shared the machine. CPU is that of the three ngspice runs and wall that of the slowest. The figures before the change are those of the CI run on commit e1361b7 (README), and our own run of the same command at ss_hot on commit f00f389 gave them again to the fourth digit (0.0389, 0.03148, 0.0512, 0 lost cycles, 903 CPU s). The INL and step rows are judged at ss_hot only, the other two at every corner.
 
@@ -94,22 +131,7 @@ Every row is met at every corner, the largest step with 0.011 UI to spare, and n
 
 The new decode is two to three gates shorter, so the first edge after a change now carries more of the step (at ss_hot up to 0.0487 UI against 0.0266 UI before), and at ss_hot it overshoots the settled step by up to 2.2 ps. Where a unit moves next to a quadrant boundary (codes 14 to 15, 31 to 32, 46 to 47 and 63 to 0), the first edge at one pin moves up to 6.6 ps against the step before it settles, where the previous decode gave up to 4.2 ps. The steps 8 to 9 and 30 to 31, which start a segment, also carry the segment's start-up drift (below).
 
-## Crossed corners
-
-`make crossed-pi` runs the sweep at the six crossings outside CI and records each run in `runs/crossed_pi/` with the command that made it: ss at 1.71 V and -40 °C and ff at 1.71 V and 150 °C through `signoff sim` with a configuration of that mode written under `build/crossed_pi/`, and ss with the resistors and capacitors low, ff with them high, at the locked corners' supplies and at -40 and 150 °C, through the bench script with the header rewritten. The runs below were made on commits b939902 and 3e33060, which differ in notes only, by the pi bench, before the sweep became the script's `sweep` mode.
-
-| Crossing | inl_ui | step_ui | max_step_ui | lost_divider_cycles | first-code readings (UI) | CPU (s) |
-|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 °C | 0.0358 | 0.03148 | 0.0470 | 0 | 0.0173 | 879 |
-| ff, 1.71 V, 150 °C | 0.0357 | 0.03145 | 0.0488 | 0 | 0.0079 | 841 |
-| ss, res and cap low, 1.71 V, -40 °C | 0.0439 | 0.03152 | 0.0480 | 0 | 0.0099 | 868 |
-| ss, res and cap low, 1.71 V, 150 °C | 0.0380 | 0.03151 | 0.0450 | 0 | 0.0090 | 946 |
-| ff, res and cap high, 1.89 V, -40 °C | 0.0229 | 0.03141 | 0.0439 | 0 | 0.0082 | 1061 |
-| ff, res and cap high, 1.89 V, 150 °C | 0.0230 | 0.03146 | 0.0435 | 0 | 0.0160 | 868 |
-
-Every crossing meets all four rows, and no edge within 0.2 period of a change moved in any of them. The sweep mode through the configuration that `make crossed-pi` writes (`signoff sim build/crossed_pi/sweep.toml sweep --corner tt` on commit dbfd797) gave 0.027556 UI, 0.031419 UI a code, 0.046053 UI and 0 lost cycles in 1089 CPU s, the blocks bench's figures at tt; the crossings were not run again. The highest INL, 0.0439 UI at ss with low passives and -40 °C, still leaves half the limit.
-
-## Cost
+### Cost of the three segments
 
 With the previous decode a segment's ngspice run took 400 to 415 CPU s at tt, 351 to 365 s at ss_hot and 434 to 452 s at ff_cold on commit eaf8c23, for 65 to 67 ns simulated. By ngspice's own timers (`rusage all`, elapsed on a busy machine) about a quarter of the run went into subcircuit and parameter expansion and parsing (the deck had about 1590 kit transistors, the interpolator 589 of them) and the rest into the transient, three quarters of that into device evaluation and matrix load.
 
@@ -126,6 +148,21 @@ The redrawn decode takes the deck to about 1490 transistors (the interpolator 48
 The segment costs about 6 % less, as the transistor count does, and a whole sweep about 50 CPU s less. The decode's transistors are static, but every one is evaluated at every iteration, and the other 1260 transistors of the deck (slicers, deserialisers, divider, clock_rx and clock_driver) carry the rest. We tried the kit's start-up settings (`ngbehavior=hsa`, `ng_nomodcheck`) on one segment at ss_hot, against a run of the same deck without them: expansion and parsing fell from 146 to 10 s, but the transient took 40 % longer, and the run's CPU was the same (344 s against 347 s). The bench keeps ngspice's default behaviour.
 
 Fewer segments would save the expansion and the 12 ns settle of each one dropped (about 200 CPU s a segment) and lengthen the wall time; four would do the opposite.
+
+## Crossed corners
+
+`make crossed-pi` runs the sweep at the six crossings outside CI and records each run in `runs/crossed_pi/` with the command that made it: ss at 1.71 V and -40 °C and ff at 1.71 V and 150 °C through `signoff sim` with a configuration of that mode written under `build/crossed_pi/`, and ss with the resistors and capacitors low, ff with them high, at the locked corners' supplies and at -40 and 150 °C, through the bench script with the header rewritten. The runs below were made on commits b939902 and 3e33060, which differ in notes only, by the pi bench, before the sweep became the script's `sweep` mode.
+
+| Crossing | inl_ui | step_ui | max_step_ui | lost_divider_cycles | first-code readings (UI) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 °C | 0.0358 | 0.03148 | 0.0470 | 0 | 0.0173 | 879 |
+| ff, 1.71 V, 150 °C | 0.0357 | 0.03145 | 0.0488 | 0 | 0.0079 | 841 |
+| ss, res and cap low, 1.71 V, -40 °C | 0.0439 | 0.03152 | 0.0480 | 0 | 0.0099 | 868 |
+| ss, res and cap low, 1.71 V, 150 °C | 0.0380 | 0.03151 | 0.0450 | 0 | 0.0090 | 946 |
+| ff, res and cap high, 1.89 V, -40 °C | 0.0229 | 0.03141 | 0.0439 | 0 | 0.0082 | 1061 |
+| ff, res and cap high, 1.89 V, 150 °C | 0.0230 | 0.03146 | 0.0435 | 0 | 0.0160 | 868 |
+
+Every crossing meets all four rows, and no edge within 0.2 period of a change moved in any of them. The sweep mode through the configuration that `make crossed-pi` writes (`signoff sim build/crossed_pi/sweep.toml sweep --corner tt` on commit dbfd797) gave 0.027556 UI, 0.031419 UI a code, 0.046053 UI and 0 lost cycles in 1089 CPU s, the blocks bench's figures at tt; the crossings were not run again. The highest INL, 0.0439 UI at ss with low passives and -40 °C, still leaves half the limit.
 
 ## Planted fault
 
