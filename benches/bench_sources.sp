@@ -26,7 +26,8 @@ Xload leg leg vss vss sky130_fd_pr__nfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w
 * TRANSMITTER
 * ngspice 45 has no PWL file= form, so the pattern is a SPICE line: the bench
 * script writes bench_tx.pwl into the run folder with write_prbs7_pwl (a single
-* "Vpattern pattern_p pattern_n pwl(...)" line) and ngspice runs there. This
+* "Vpattern pattern_p pattern_n pwl(...)" line, or a Bpattern behavioural source
+* with the same points for the lane) and ngspice runs there. This
 * relative .include looks in the working folder first and then beside this file,
 * where an idle bench_tx.pwl keeps clock-only decks from failing. The source
 * floats, so its common mode is the receiver's centre tap through the channel,

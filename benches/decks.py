@@ -185,14 +185,15 @@ def clock_lines():
             f"xsource_q ck_q_p ck_q_n bench_clock freq={1 / CLOCK_PERIOD:.6e} delay={CLOCK_PERIOD / 4:.6e}")
 
 
-def transmitter_lines(deck, points=None, ac=None, flight=FLIGHT):
+def transmitter_lines(deck, points=None, ac=None, flight=FLIGHT, behavioural=False):
     """bench_tx behind the channel to the pads, its pattern in the deck's own bench_tx.pwl:
-    (time, volts) points, or a DC source at zero without them."""
+    (time, volts) points, or a DC source at zero without them. behavioural writes the
+    points as a behavioural source, which puts no breakpoints in the transient."""
     pattern = deck.file("bench_tx.pwl")
     if points is None:
         pattern.write_text("Vpattern pattern_p pattern_n dc 0\n")
     else:
-        write_pwl(pattern, points, ac=ac)
+        write_pwl(pattern, points, ac=ac, behavioural=behavioural)
     return f"xtx tx_p tx_n bench_tx\nxchannel tx_p tx_n pad_p pad_n 0 channel flight={flight:.6e}"
 
 

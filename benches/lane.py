@@ -68,9 +68,11 @@ def lane_deck(env, start, codes, timing):
     deck = Deck(env, "lane")
     tx_bits = int((timing["stop"] - TX_START - FLIGHT) / UI) + 16
     points = bits_pwl_points(prbs7(tx_bits), UI, TX_START, TX_VPPD, TX_RISE)
+    # The pattern's nine breakpoints a transition cost a PWL source about a quarter of
+    # the run's time points; the behavioural form moved the slicer input by 2 mV at most.
     body = f"""
 {supply_lines()}
-{transmitter_lines(deck, points)}
+{transmitter_lines(deck, points, behavioural=True)}
 {clock_lines()}
 {control_pwl("div_rst", [(0.0, 1), (timing["reset_release"], 0)])}
 {control_pwl("hold", [(0.0, 1), (timing["hold_release"], 0)])}

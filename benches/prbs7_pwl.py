@@ -74,12 +74,23 @@ def pulse_pwl_points(ui, start, amplitude, rise_20_80):
     return points
 
 
-def write_pwl(path, points, plus="pattern_p", minus="pattern_n", ac=None):
-    """Writes a single PWL voltage source line, the form that bench_tx includes."""
-    small_signal = "" if ac is None else f" dc 0 ac {ac}"
-    lines = [f"Vpattern {plus} {minus}{small_signal} pwl("]
-    lines += [f"+ {time:.7e} {value:.6f}" for time, value in points]
-    lines.append("+ )")
+def write_pwl(path, points, plus="pattern_p", minus="pattern_n", ac=None, behavioural=False):
+    """Writes a single PWL voltage source line, the form that bench_tx includes.
+
+    A PWL source puts a breakpoint at every point, nine a transition, and ngspice cuts
+    its step after each one; behavioural writes the same points as a behavioural source's
+    pwl function, which the truncation error steps through instead."""
+    if behavioural:
+        if ac is not None:
+            raise ValueError("a behavioural pattern has no small-signal source")
+        lines = [f"Bpattern {plus} {minus} v = pwl(time,"]
+        lines += [f"+ {time:.7e}, {value:.6f}," for time, value in points]
+        lines[-1] = lines[-1][:-1] + ")"
+    else:
+        small_signal = "" if ac is None else f" dc 0 ac {ac}"
+        lines = [f"Vpattern {plus} {minus}{small_signal} pwl("]
+        lines += [f"+ {time:.7e} {value:.6f}" for time, value in points]
+        lines.append("+ )")
     # Written aside and renamed, so that a deck that another thread's ngspice is reading
     # at the time sees either the old file or the new one, never a part.
     partial = f"{path}.partial"

@@ -56,7 +56,7 @@ With one pole (the clock_rx load) the unit waveform had an exponential edge, and
 
 ## Clock driver settling and duty cycle
 
-The first driver biased each first inverter by a feedback resistor from its own output. That holds the mean output at the mean input, not the trip point, so the duty cycle followed the code (49.5 to 57 %), and the bias drifted for 15 ns after start-up. We bias the four inputs from a shorted replica of the first inverter through 24 kohm instead. The bench clocks start from zero differential so that the operating point sits mid-swing.
+The first driver biased each first inverter by a feedback resistor from its own output. That holds the mean output at the mean input, not the trip point, so the duty cycle followed the code (49.5 to 57 %), and the bias drifted for 15 ns after start-up. We bias the four inputs from a shorted replica of the first inverter through 24 kohm instead. The bench clocks start from zero differential so that the operating point sits mid-swing, and with a first high phase of a quarter period so that the coupled inputs take no net charge when the clock starts (interpolator notes). A smaller resistor would settle the start faster in the circuit, but at 8 and 4 kohm the edges 2 to 3 periods after a code change lay up to 1.4 and 2.1 ps from their settled phase at ss_hot, against 0.6 ps at 24 kohm, so the resistor stays.
 
 The driver's delay also followed the interpolator's code-dependent amplitude and slope by 20 ps at tt. A CML preamp with 900 ohm loads ahead of the inverters reduced that to about 10 ps at tt and 23 ps at ss_hot.
 

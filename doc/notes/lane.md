@@ -6,14 +6,53 @@ The lane runs the whole slice on transistors behind the channel at the codes tha
 |---|---|
 | transmitter's first bit | 1 ns |
 | data at the slicer input | pulse peak less half a UI, about 2.9 ns at tt |
-| div_rst falls | at 12 ns, whatever phase the trained code gives ck0; the divider synchronises it |
-| hold released | 24 ns after the data reach the slicer input |
-| bits compared from | release plus 8 ns of word latency |
-| end | 16.5 words later, so 128 or 136 bits are compared |
+| div_rst falls | at 6 ns, whatever phase the trained code gives ck0; the divider synchronises it |
+| hold released | 12 ns after the data reach the slicer input, about 14.9 ns |
+| bits compared from | release plus 8 ns of word latency, and no sooner than the second clk_div4 edge after the synchroniser's two ck0 edges (12.5 ns after div_rst falls); about 22.9 ns |
+| end | 16.5 words later, so 128 or 136 bits are compared; about 105.4 ns |
+
+The loop starts in equilibrium from the search, so hold only has to last until the rectifier has recovered from the silence before the first bit, and the release-step and drift rows show whether it had. The compared bits start once the bits sampled after release reach the words, which at every corner comes after the words are in order. Of the 105 ns, 23 ns are the arrival, the hold and the word latency, and 82.5 ns are the compared words.
 
 The channel carries a 1 ns flight. The other 70 ns of the cable are exactly 56 clock periods, so the codes are those of the whole cable, and the model, which carries all 71 ns, is read 70 ns later than the lane.
 
 ## Results
+
+Lane runs at the three corners on commit e028886 (`HIBEX_SIMULATIONS=1 signoff sim signoff/hibex.toml lane --corner C --out /tmp/lane/final/lane_C`, CTLE extracted, every other cell from its schematic, one ngspice run at a time in each, three lanes side by side on a machine that other simulations shared). The model's figures come from `hibex-model eye` on the parameter file that the same run measured, with noise and jitter off. Every row is met at every corner.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| PI code, DAC code, trims | | 2, 0, 0 0 0 0 | 58, 0, 0 0 0 0 | 6, 0, 0 0 0 0 |
+| div_rst after a ck0 rising edge (ps) | | 333 | 283 | 363 |
+| bit errors (bits compared), edge errors | 0 (at least 127), 0 | 0 (136), 0 | 0 (136), 0 | 0 (136), 0 |
+| eye height at the code and one step either side (mV) | at least 80 at ss_hot | 386.3, 380.2, 380.6 | 316.0, 311.2, 310.7 | 436.3, 428.1, 441.1 |
+| model eye height, same instants (mV) | | 386.0, 388.2, 378.2 | 319.5, 325.6, 307.9 | 433.6, 426.3, 433.3 |
+| eye height error, worst of three (%) | at most 20 | 2.1 | 4.6 | 1.8 |
+| sampling margin, lane and model (ps) | | 266.9, 275.2 | 231.3, 239.4 | 268.3, 271.1 |
+| sampling margin error (%) | at most 20 | 3.1 | 3.5 | 1.1 |
+| rect - ref just before release (mV) | | -0.68 | -0.20 | -3.01 |
+| vctrl release step, drift over the compared bits (mV) | within 1, within 10 | +0.17, -1.33 | +0.10, -0.20 | +0.24, -2.25 |
+| energy (pJ/bit) | at most 35 at tt | 20.35 | 17.19 | 24.08 |
+| mean pad voltage, first PRBS7 period (mV) | within 2 | 1.29 | 1.41 | 1.18 |
+
+At ss_hot the logic trained to code 58, 13 codes from the 44 and 45 of the runs with the transmitter's first bit at 2 ns (below): the data reach the slicers 1.6 UI earlier, and the half-rate CDR locks at the same data phase modulo one UI, as at tt. The eye heights and the model's agreement are those of the earlier runs within a few millivolts and a few per cent. At ff_cold rect - ref was still -3.0 mV at release, 12 ns after arrival, and vctrl then drifted by -2.25 mV over the compared bits, against -2.75 mV with a hold of 24 ns (commit 04183e1).
+
+## Cost
+
+CPU seconds of each part of the same runs, read by the bench from each part's own ngspice runs, against the lane at tt on commit dbfd797:
+
+| Part | tt, dbfd797 | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| code sweep | 1045 (three segments) | 658 | 571 | 740 |
+| gain-loop search | 147 | 143 | 122 | 270 |
+| other block measurements | 247 | 248 | 243 | 307 |
+| transistor run | 887 (117 ns) | 647 (105 ns) | 566 (105 ns) | 756 (105 ns) |
+| whole lane | 2328 | 1699 | 1505 | 2077 |
+
+`rusage all` of the transistor run at tt: 112 s of subcircuit and parameter expansion, 41 s of parsing and 749 s of analysis (elapsed on a shared machine; 647 s of CPU in all), 7802 time points and 35811 Newton iterations, against 11410 and 48844 for 118 ns before (simulator notes). Three things took the run from 887 to 647 s: the hold released at the rectifier's recovery and div_rst at 6 ns (105 ns in place of 117 ns), and the bench clock without a pulse source's breakpoints, which took 24 % of the time points off (10202 for the same 105 ns on commit 0e4a913, 739 s). The sweep is one run from the operating point (interpolator notes).
+
+The lane is still over its 1300 s at every corner, by 205 s at ss_hot and 777 s at ff_cold. What remains is one sweep of 198 ns (570 to 740 s), the search (120 to 270 s, cheaper on the agc branch, which this lane does not have), the other block measurements (about 250 s) and 82.5 ns of compared words with 23 ns ahead of them on transistors (570 to 760 s). The transmitter's pattern is still a PWL source with nine breakpoints a transition.
+
+## Earlier runs
 
 Lane runs on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner CORNER`), at the trained codes. The model's figures come from `hibex-model eye` on the parameter file that the same run measured, with noise and jitter off. The ss_hot run used the blocks bench as it was before its clock phases were read later after each code change and before its compression sweep was widened. A first ff_cold run stopped in that compression sweep, and the lane failed with it. The ff_cold column is the run at commit 04183e1, with the hold of 24 ns, the centred phase windows and trtol 20 in the clock sweep, and the block measurements without their informative parts (below). It still took the DAC codes as 63 operating points. The tt and ss_hot runs held 32 ns.
 
@@ -47,27 +86,29 @@ On commit dbfd797, where every bench stands alone and the transmitter's first bi
 
 The lane calls the block measurements with `informative=False`, which leaves out the first stage's transfer (and, before the blocks bench took every code from one sweep, codes 16 and 17 of its clock sweep), since they feed only the blocks bench's prints. At ff_cold the clock sweep came down from 560 to 451 s with that and trtol 20, while the transfer was only about 6 s of the 86 s that the DAC codes cost as operating points. The DC sweep of the DAC codes that followed (blocks bench notes) takes that part to 13 to 27 s, so the block measurements should come to about 730 s at ff_cold. The rest lies in the transistor run, which is as short as the hold, the word latency and 128 compared bits allow, and in the clock sweep.
 
-## Loop released out of equilibrium
+## Failures met
 
-The first lane started vctrl alone from the search and let the rectifier start at its no-signal balance with hold released 20 ns after the data arrived. At tt vctrl stepped from 838 to 845 mV at release and then drifted by 27 to 43 mV over the compared bits, about 0.9 dB of gain. The deck now sets the initial conditions of vctrl, rect and ref to the search's settled values, and the loop amplifier's follower keeps its held output at vctrl. The data reach the slicer input while the loop is held. With the 1 ns flight the rectifier sees only about 4 ns of silence before the first bit, so rect dips by about 20 mV and is back within 2 mV of balance about 12 ns after the data arrive, at tt and at ss_hot. That is far sooner than the small-signal RC that the blocks bench measures (`rect_tau`, 22.6 ns at tt). Before the follower was merged, release stepped vctrl by +1.2 mV at tt (lane run at PI code 20, hold 24 ns after arrival). With the follower and a hold of 32 ns the step was +0.11 mV at tt and +0.06 mV at ss_hot. The hold is now 24 ns, twice the rectifier's recovery, which takes 8 ns off the transistor run. With it the ff_cold run gives a release step of +0.24 mV and a drift of -2.75 mV over the compared bits (rect - ref 1.17 mV just before release), within the rows' 1 mV and 10 mV. The 24 ns hold has not been run at tt or ss_hot.
+### Loop released out of equilibrium
 
-## Pulse peak is not the eye centre
+The first lane started vctrl alone from the search and let the rectifier start at its no-signal balance with hold released 20 ns after the data arrived. At tt vctrl stepped from 838 to 845 mV at release and then drifted by 27 to 43 mV over the compared bits, about 0.9 dB of gain. The deck now sets the initial conditions of vctrl, rect and ref to the search's settled values, and the loop amplifier's follower keeps its held output at vctrl. The data reach the slicer input while the loop is held. With the 1 ns flight the rectifier sees only about 4 ns of silence before the first bit, so rect dips by about 20 mV and is back within 2 mV of balance about 12 ns after the data arrive, at tt and at ss_hot. That is far sooner than the small-signal RC that the blocks bench measures (`rect_tau`, 22.6 ns at tt). Before the follower was merged, release stepped vctrl by +1.2 mV at tt (lane run at PI code 20, hold 24 ns after arrival). With the follower and a hold of 32 ns the step was +0.11 mV at tt and +0.06 mV at ss_hot. A hold of 24 ns, twice the rectifier's recovery, gave a release step of +0.24 mV and a drift of -2.75 mV at ff_cold (rect - ref 1.17 mV just before release). The hold is now the recovery itself, 12 ns, and at tt rect - ref was -0.68 mV just before release, the step +0.17 mV and the drift -1.32 mV (lane at tt on commit 0e4a913, schematic with the CTLE extracted); the results above give every corner.
+
+### Pulse peak is not the eye centre
 
 On the transistor CTLE and VGA (tt, 1 ns flight) the single-bit peak at the slicer input lies 39 ps after the centre of the PRBS7 eye, because residual post-cursor ISI moves the widest opening ahead of the peak. The timing of the lane (arrival, hold release, pad window) still comes from the pulse peak, while the sampling instant is the model's and the logic's to choose.
 
-## Clocks late at ss_hot
+### Clocks late at ss_hot
 
-At ss_hot ck0 stays at vdd from the operating point until 7.9 ns, although the interpolator's outputs swing from the start, because the clock driver is slow to leave its operating point. div_rst is released at 12 ns, once ck0 runs at every corner.
+At ss_hot ck0 once stayed at vdd from the operating point until 7.9 ns, although the interpolator's outputs swing from the start, because the bench clock started from a full low and the clock driver was slow to leave its operating point, so div_rst was released at 12 ns. With the bench clock at its mean from the start, ck0 falls first at 1.75 ns at ss_hot (clock path alone, schematic), and div_rst is released at 6 ns.
 
-## Deserialiser word order
+### Deserialiser word order
 
-The transistor deserialisers count on the falling edge of their own clock. The lane once released div_rst 3/8 of a period after a ck0 rising edge, because they started in phase order only when it fell while ck0 was high and ck270 low. The divider now synchronises the release on ck0 and hands it through ck90, ck180 and ck270 (deserialiser notes), and the lane releases it at a fixed 12 ns. At ss_hot and PI code 44 that fell 307 ps after a ck0 edge, outside the old window, and the lane gave 0 bit errors and 0 edge errors (`signoff sim`, schematic).
+The transistor deserialisers count on the falling edge of their own clock. The lane once released div_rst 3/8 of a period after a ck0 rising edge, because they started in phase order only when it fell while ck0 was high and ck270 low. The divider now synchronises the release on ck0 and hands it through ck90, ck180 and ck270 (deserialiser notes), and the lane releases it at a fixed time, 12 ns until commit b71cec7 and 6 ns since. At ss_hot and PI code 44 that fell 307 ps after a ck0 edge, outside the old window, and the lane gave 0 bit errors and 0 edge errors (`signoff sim`, schematic).
 
-## Cost of the transistor run
+### Cost of the transistor run
 
 The lane at tt with a code sweep of its own (before training) took 1814 CPU seconds: 372 in the gain-loop search, 83 in a pulse run, 488 in a 32-code clock sweep and 871 in the 118 ns transistor run. `rusage all` in the transistor run gave 121 s of subcircuit and parameter expansion and 39 s of parsing before the first time point, since every kit FET instance carries its own binned models, then 837 s of analysis, 609 s of it in matrix load, over 12911 time points at 4.3 Newton iterations each. Loosening the truncation tolerance (trtol 20 against 7) on a 40 ns copy of the deck cut the analysis from 335 to 257 s and the time points from 4648 to 3755, and moved the slicer input by at most 1.0 mV (0.26 mV rms) and the ck0 edges by at most 1.6 ps. A 40 ps step limit on top of it gave 281 s, no better, so the 20 ps limit stays. The 126 ns run at tt now takes 109 s of expansion, 41 s of parsing and 695 s of analysis.
 
-## CPU limit of a lane run
+### CPU limit of a lane run
 
 No bench run may take more than 25 CPU minutes (1500 s), and the lane is over it at every corner. Three attempts are recorded:
 
@@ -81,6 +122,8 @@ In the .ci/run on commit 92caf0f the lanes simulate the drawn CTLE's extraction 
 
 The lane now also makes the corner's interpolator sweep of all 64 codes, which the blocks and pi runs read, in place of its own 18-code sweep (sign-off time notes), and the corner's gain-loop search, which the agc point at the corner's temperature reads. `signoff sim` at tt on commit b23508b, with two other simulations on the machine: 2670 CPU s, 1656 s for the search, the sweep (1187 s) and the block measurements and 1010 s for the transistor run, and 27 minutes of wall time. The figures are those of the CI run on 92caf0f but for the model's agreement: PI code 20, 0 errors in 128 bits and 0 edge errors, eye heights 383.4, 374.6 and 389.2 mV, model errors 2.2 % on eye height and 5.5 % on sampling margin (1.3 and 3.4 % in that CI run, with the quarter-turn phase table), release step +0.17 mV, drift -1.30 mV.
 
-## Time step
+A fourth attempt cut the lane where its cost arises (Cost, above): the sweep in one run from the operating point with the bench clock starting without net charge on the clock driver's coupled inputs, the bench clock without breakpoints, and the transistor run as short as the rectifier's recovery and the words' order allow. It took the lane at tt from 2328 to 1699 CPU s; the row stays on `signoff/pending` (`cpu-lane`).
+
+### Time step
 
 With a 5 ps step limit the transistor slice took about 9 CPU seconds per simulated nanosecond. We use a 20 ps limit with gear integration and the KLU solver. Against 5 ps at tt, the eye height of the PRBS7 period at the slicer input moved by 2.5 mV, the eye centre by 1 ps and the ck0 phase by at most 3 ps over four codes.

@@ -33,7 +33,7 @@ A reading must lie within 1.5 ps (0.0024 UI) of the phase that the code settles 
 | `step_ui`, 0.030 to 0.0325 UI, a fit over 64 codes | 0.001 UI a code | under 0.0001 UI a code |
 | model against lane, sampling margin within 20 % | 20 % of 228 ps | 0.7 % |
 
-Within 0.5 ps would cost about five periods a code (below) for readings finer than the simulator resolves at this step.
+Within 0.5 ps would take about five and a half periods a code, since at ss_hot the last half picosecond settles only 4.8 periods after a change (settling deck, below), for readings finer than the simulator resolves at this step.
 
 Readings come at least DWELL + LATENCY - 1 period after their change, so the dwell is set by the slowest change at the slowest corner. At ss_hot the edges that came 1.13 to 1.39 periods after a change still lay up to 2.2 ps past the final phase, and every edge from 1.41 periods on lay within 0.6 ps (scratch runs below); the settling deck puts the bound at 1.54 periods for a change across a quadrant boundary. The dwell is therefore 2.4 periods, so that the earliest reading comes 1.6 periods after its change. Two periods would read edges from 1.2 periods on, up to 2.2 ps off at ss_hot.
 
@@ -64,7 +64,7 @@ The deck counts whole edges, so each figure is a bound: 2.29 periods at ss_hot s
 | 1.41 to 1.67 periods | within 0.5 ps |
 | 1.88 periods on | within 0.6 ps, the four-period load pattern included |
 
-At ff_cold the same deck showed an edge 0.42 period after a change part way moved and every edge from 0.66 period on within 1.3 ps. The 1.5 ps bound therefore falls between 1.39 and 1.54 periods after a change at ss_hot, and a dwell of 2.4 periods reads every code from 1.6 periods on (above). Three periods a code would read from 2.2 periods, as the deck's whole-edge figure asks, and cost 38 ns more a sweep.
+At ff_cold the same deck showed an edge 0.42 period after a change part way moved and every edge from 0.66 period on within 1.3 ps. The 1.5 ps bound therefore falls between 1.39 and 1.54 periods after a change at ss_hot, and a dwell of 2.4 periods reads every code from 1.6 periods on (above). Three periods a code would read from 2.2 periods, as the deck's whole-edge figure asks, and cost 48 ns more a sweep.
 
 From the operating point the deck's clock path needs 23 ns to come within 1.5 ps at ss_hot. That start-up came from the bench clock, which then began with a high phase of half a period, and the bench clock now begins with a quarter period (failures, below). In the scratch deck at ss_hot every pin then came within 1.5 ps of its settled phase by 4.2 ns and within 0.5 ps by 13.6 ns, against 21.1 and 26.1 ns before, while the edges after a change did not move. The sweep therefore holds its first code for 6 ns, and its first reading that enters the figures comes 8 ns after the start. The settling deck's own records were made with the earlier clock and were not run again.
 
@@ -74,7 +74,19 @@ From the operating point the deck's clock path needs 23 ns to come within 1.5 ps
 
 ## Cost
 
-@@COST@@
+The sweep at ss_hot before and after, each run alone through the sweep mode (`signoff sim build/crossed_pi/sweep.toml sweep --corner ss_hot`, schematic netlists, with other simulations sharing the machine). CPU is ngspice's, read by the bench; the other times are ngspice's own timers (`rusage all`), which count elapsed time and so carry the machine's load.
+
+| | three segments, 12 ns start-up each, two periods a code (b71cec7) | one run, 2.4 periods a code, pulse clock (0e4a913) | one run, behavioural clock (eefd606) |
+|---|---|---|---|
+| simulated (ns) | 197 | 198 | 198 |
+| subcircuit expansion and parsing (s) | 316 | 188 | 94 |
+| transient analysis (s) | 967 | 748 | 552 |
+| time points, Newton iterations | 14267, 59485 | 14335, 60037 | 10314, 47966 |
+| CPU (s) | 906 | 801 | 619 |
+| `inl_ui`, `step_ui`, `max_step_ui`, lost cycles | 0.0385, 0.03151, 0.0491, 0 | 0.0328, 0.03146, 0.0496, 0 | 0.0317, 0.03145, 0.0501, 0 |
+| readings of the repeated code (UI) | 0.0201 | 0.0031 | 0.0031 |
+
+One run in place of three saves two expansions of the deck (about 105 s each) and two start-ups, which pays for the longer dwell, and the behavioural clock takes 28 % of the time points and 20 % of the iterations off the transient. The INL fell by 0.0068 UI because no code is read during a start-up any more, and the largest step rose by 0.001 UI, within the 1.5 ps that a reading may be off. At tt, the lane's own sweep on commit 0e4a913 took 887 CPU s, against 1045 s in three segments on commit dbfd797 (lane notes).
 
 ## Failures met
 
