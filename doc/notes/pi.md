@@ -70,7 +70,27 @@ From the operating point the deck's clock path needs 23 ns to come within 1.5 ps
 
 ## Results
 
-@@RESULTS@@
+The blocks bench at the three corners on commit e028886 (`HIBEX_SIMULATIONS=1 signoff sim signoff/hibex.toml blocks --corner C --out /tmp/lane/final/blocks_C`, CTLE extracted, every other cell from its schematic, with other simulations sharing the machine). The sweep's code and the bench clock are those of the final commit, whose later changes touch only the lane's transmitter and notes. The INL and step rows are judged at ss_hot only, the other two at every corner, and the jitter row is the model's estimate on the same run's parameter file.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `inl_ui` | at most 0.083 at ss_hot | 0.0247 | 0.0317 | 0.0368 |
+| `step_ui` | 0.030 to 0.0325 at ss_hot | 0.03138 | 0.03145 | 0.03141 |
+| `max_step_ui` | at most 0.0625 | 0.0429 | 0.0501 | 0.0487 |
+| `lost_divider_cycles` | 0 | 0 | 0 | 0 |
+| `jtol_log10_ber` (model) | at most -12 | -938.9 | -496.3 | -854.3 |
+| largest settled-to-settled step (UI) | | 0.0419 | 0.0471 | 0.0487 |
+| largest step to a first edge (UI) | | 0.0411 | 0.0476 | 0.0452 |
+| two readings of code 8 (UI) | | 0.0038 | 0.0031 | 0.0062 |
+| move of an edge within 0.2 period of a change (UI) | | 0 | 0 | 0 |
+| quarter turn of codes against the next clock (ps) | | 7.3 | 6.5 | 7.1 |
+| ck0 cycles counted | | 148 | 148 | 148 |
+| sweep CPU (s) | | 672 | 629 | 744 |
+| whole blocks bench CPU (s) | | 1055 | 984 | 1211 |
+
+Every row is met at every corner, the largest step with 0.0124 UI to spare at ss_hot. Against the three-segment sweep on the same decode (commit d0fb4e1, below) the INL is lower at tt and ss_hot by 0.003 and 0.007 UI, because no code is read during a start-up, and the largest step within 0.0026 UI of it. The same sweep gave the same four figures to the digit in the sweep mode at ss_hot (Cost).
+
+At ff_cold the two readings of code 8 lay 0.0062 UI apart, as in the three-segment runs (0.0060 UI), almost all of it at ck180 (28.6 ps at start-up, 32.7 ps after the last change) and ck270 (1.8 ps). The start-up edges at those pins held within 0.2 ps of one another from 2.5 to 5 ns, so this is not a drift inside the hold; we did not trace it.
 
 ## Cost
 
