@@ -185,15 +185,15 @@ def clock_lines():
             f"xsource_q ck_q_p ck_q_n bench_clock freq={1 / CLOCK_PERIOD:.6e} delay={CLOCK_PERIOD / 4:.6e}")
 
 
-def transmitter_lines(deck, points=None, ac=None, flight=FLIGHT, behavioural=False):
+def transmitter_lines(deck, points=None, ac=None, flight=FLIGHT, breakpoints=True):
     """bench_tx behind the channel to the pads, its pattern in the deck's own bench_tx.pwl:
-    (time, volts) points, or a DC source at zero without them. behavioural writes the
-    points as a behavioural source, which puts no breakpoints in the transient."""
+    (time, volts) points, or a DC source at zero without them. Without breakpoints the
+    pattern is a behavioural source (prbs7_pwl.write_pwl)."""
     pattern = deck.file("bench_tx.pwl")
     if points is None:
         pattern.write_text("Vpattern pattern_p pattern_n dc 0\n")
     else:
-        write_pwl(pattern, points, ac=ac, behavioural=behavioural)
+        write_pwl(pattern, points, ac=ac, breakpoints=breakpoints)
     return f"xtx tx_p tx_n bench_tx\nxchannel tx_p tx_n pad_p pad_n 0 channel flight={flight:.6e}"
 
 
@@ -203,13 +203,17 @@ PATTERN = "v.xtx.vpattern"  # the transmitter's source, for alter, dc and noise
 # FRONT END
 
 def front_lines(vctrl, hold, cal_en=0, dac="dac"):
-    """rx_front with vctrl forced by Vforce and its controls from their own sources,
-    the DAC's six bits on one node unless dac names six."""
+    """rx_front with vctrl forced by Vforce, at a level or through (time, volts) points,
+    and its controls from their own sources, the DAC's six bits on one node unless dac
+    names six."""
     lines = [control_source("hold", hold), control_source("cal_en", cal_en)]
     bits = [dac] * 6 if isinstance(dac, str) else list(dac)
     if isinstance(dac, str):
         lines.append(control_source(dac, 0))
-    lines.append(f"Vforce vctrl 0 {vctrl:.6f}")
+    if isinstance(vctrl, (list, tuple)):
+        lines.append(f"Vforce vctrl 0 pwl({' '.join(f'{time:.6e} {level:.6f}' for time, level in vctrl)})")
+    else:
+        lines.append(f"Vforce vctrl 0 {vctrl:.6f}")
     lines += [f"xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en",
               f"+ {' '.join(bits)} vctrl slc_p slc_n vdd vss rx_front"]
     return "\n".join(lines)

@@ -72,7 +72,7 @@ def lane_deck(env, start, codes, timing):
     # the run's time points; the behavioural form moved the slicer input by 2 mV at most.
     body = f"""
 {supply_lines()}
-{transmitter_lines(deck, points, behavioural=True)}
+{transmitter_lines(deck, points, breakpoints=False)}
 {clock_lines()}
 {control_pwl("div_rst", [(0.0, 1), (timing["reset_release"], 0)])}
 {control_pwl("hold", [(0.0, 1), (timing["hold_release"], 0)])}

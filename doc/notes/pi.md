@@ -145,7 +145,7 @@ The first version of the bench took each code's settled edge as the last one ins
 
 ## Three segments with the redrawn decode
 
-The figures below come from `signoff sim signoff/hibex.toml pi --corner C --out /tmp/h2/pi_C_final` on commit d0fb4e1, with the interpolator's decode as redrawn (clock path notes), on the schematic netlists of the leaf cells, while other simulations shared the machine. CPU is that of the three ngspice runs and wall that of the slowest. The figures before the change are those of the CI run on commit e1361b7 (README), and our own run of the same command at ss_hot on commit f00f389 gave them again to the fourth digit (0.0389, 0.03148, 0.0512, 0 lost cycles, 903 CPU s). The INL and step rows are judged at ss_hot only, the other two at every corner.
+The figures below come from the pi bench, which ran the sweep in three segments before the blocks bench took it over: `signoff sim signoff/hibex.toml pi --corner C --out /tmp/h2/pi_C_final` on commit d0fb4e1, with the interpolator's decode as redrawn (clock path notes), on the schematic netlists of the leaf cells, while other simulations shared the machine. CPU is that of the three ngspice runs and wall that of the slowest. The figures before the change are those of the CI run on commit e1361b7 (README), and our own run of the same command at ss_hot on commit f00f389 gave them again to the fourth digit (0.0389, 0.03148, 0.0512, 0 lost cycles, 903 CPU s). The INL and step rows are judged at ss_hot only, the other two at every corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | before: tt, ss_hot, ff_cold |
 |---|---|---|---|---|---|
@@ -202,7 +202,7 @@ Every crossing meets all four rows, and no edge within 0.2 period of a change mo
 
 ## Planted fault
 
-`tests/faults/pi_weights.patch` names Gray bits 1 and 2 in each other's place in the interpolator's port list, in the generator and in the netlist that it writes, so the `[[fault]]` remakes `build/generated/phase_interp.sp` (`make generated`) and the copy's rebuilt check still holds. The decode behind the ports is unchanged, so the generator's own check passes in the copy. Codes 0 to 7 then set the weights of codes 0 1 6 7 4 5 2 3, codes 8 to 15 those of 12 13 10 11 8 9 14 15, and every group of eight codes is reordered within itself. The faulted bench at ss_hot (a copy of the tree on commit d0fb4e1 with the patch applied by `patch -p1` and `make generated` run, then `signoff sim signoff/hibex.toml pi --corner ss_hot`, 918 CPU s) gave `inl_ui` 0.178 against 0.083, so the INL row fails as it must. `max_step_ui` read 0.353, while the step (0.03101) and the divider (0 cycles) rows held. The previous form of the fault, which swapped the inputs of the code buffers for bits 1 and 2, gave 0.179 on the previous decode. The INL row is a blocks figure at ss_hot, so the fault is caught through the blocks bench there.
+`tests/faults/pi_weights.patch` names Gray bits 1 and 2 in each other's place in the interpolator's port list, in the generator and in the netlist that it writes, so the `[[fault]]` remakes `build/generated/phase_interp.sp` (`make generated`) and the copy's rebuilt check still holds. The decode behind the ports is unchanged, so the generator's own check passes in the copy. Codes 0 to 7 then set the weights of codes 0 1 6 7 4 5 2 3, codes 8 to 15 those of 12 13 10 11 8 9 14 15, and every group of eight codes is reordered within itself. The faulted bench at ss_hot (a copy of the tree on commit d0fb4e1 with the patch applied by `patch -p1` and `make generated` run, then `signoff sim signoff/hibex.toml pi --corner ss_hot`, 918 CPU s) gave `inl_ui` 0.178 against 0.083, so the INL row fails as it must. `max_step_ui` read 0.353, while the step (0.03101) and the divider (0 cycles) rows held. The previous form of the fault, which swapped the inputs of the code buffers for bits 1 and 2, gave 0.179 on the previous decode. The INL row is now a blocks figure at ss_hot, so the fault is caught through the blocks bench there: in a copy of the tree on commit dbfd797 (the previous decode and the previous form of the fault) with the patch applied and `make generated` run, `signoff sim signoff/hibex.toml blocks --corner ss_hot` (1315 CPU s, 932 of them the sweep) gave `inl_ui` 0.178, and the bench ran to its end.
 
 ## Mismatch multipliers
 
