@@ -95,13 +95,19 @@ def control_source(node, level):
 
 def control_pwl(node, points):
     """A CMOS control that steps through (time, level) points with 100 ps edges."""
-    terms = []
+    corners = []
     for index, (time, level) in enumerate(points):
         if index > 0:
-            terms.append(f"{time:.6e} {{vdd*{points[index - 1][1]}}}")
+            corners.append((time, points[index - 1][1]))
             time += CONTROL_EDGE
-        terms.append(f"{time:.6e} {{vdd*{level}}}")
-    return f"V{node} {node}_source 0 pwl({' '.join(terms)})\nR{node} {node}_source {node} 1k"
+        corners.append((time, level))
+
+    # A behavioural source's pwl function, in place of a PWL source, so that no edge puts
+    # a breakpoint in the transient. The function extends its last segment, so the
+    # final level is held by one more corner.
+    corners.append((corners[-1][0] + 1.0, corners[-1][1]))
+    terms = "".join(f"\n+ {time:.6e}, {level}," for time, level in corners)[:-1]
+    return f"B{node} {node}_source 0 v = {{vdd}} * pwl(time,{terms})\nR{node} {node}_source {node} 1k"
 
 
 def gray(code):

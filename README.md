@@ -86,7 +86,7 @@ Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixt
 | `lane_2g` | reads the record of `make lane-2g` at its corner (the lane at 2 Gb/s on transistors, `runs/lane_2g/`) and checks its command, exit status and netlist digest against its own netlist | `bit_errors` and the lane's other figures at 2 Gb/s, for the stretch row |
 | `pad` | a plain deck (`benches/pad.sp`): AC from a 100 ohm differential port at the pads into rx_pad, the termination and the whole front end with cal_en low, the slicers as the VGA's load; `hibex-measure return-loss` reads the impedance | `return_loss_db`, the worst up to 800 MHz |
 
-The code sweep runs the bias cell and rx_clock with every load, holds a first code from the operating point and steps the Gray code through all 64 codes, every quadrant boundary and the wrap, 2.4 clock periods a code, in one run, and `hibex-measure interpolator` reads the settled phase and the first edge after each change at the four slicer clock pins and counts the divider's cycles (interpolator notes). The script's `sweep` mode runs it alone, outside sign-off, for `make crossed-pi`. The lane releases div_rst at a fixed 6 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase.
+The code sweep runs the bias cell and rx_clock with every load, holds a first code from the operating point and steps the Gray code through all 64 codes, every quadrant boundary and the wrap, 2.3 clock periods a code, in one run, and `hibex-measure interpolator` reads the settled phase and the first edge after each change at the four slicer clock pins and counts the divider's cycles (interpolator notes). The script's `sweep` mode runs it alone, outside sign-off, for `make crossed-pi`. The lane releases div_rst at a fixed 6 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase.
 
 The bench code is split so that each part stands in a module of its own:
 
