@@ -38,19 +38,38 @@ At ss_hot the logic trained to code 58, 13 codes from the 44 and 45 of the runs 
 
 ## Cost
 
-CPU seconds of each part of the same runs, read by the bench from each part's own ngspice runs, against the lane at tt on commit dbfd797:
+CPU seconds of each part of the same runs, read by the bench from each part's own ngspice runs, against the lane at tt on commits dbfd797 and 122f08e (below):
 
-| Part | tt, dbfd797 | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| code sweep | 1045 (three segments) | 658 | 571 | 740 |
-| gain-loop search | 147 | 143 | 122 | 270 |
-| other block measurements | 247 | 248 | 243 | 307 |
-| transistor run | 887 (117 ns) | 647 (105 ns) | 566 (105 ns) | 756 (105 ns) |
-| whole lane | 2328 | 1699 | 1505 | 2077 |
+| Part | tt, dbfd797 | tt | ss_hot | ff_cold | tt, 122f08e |
+|---|---|---|---|---|---|
+| code sweep | 1045 (three segments) | 658 | 571 | 740 | 645 |
+| gain-loop search | 147 | 143 | 122 | 270 | 101 |
+| other block measurements | 247 | 248 | 243 | 307 | 263 |
+| transistor run | 887 (117 ns) | 647 (105 ns) | 566 (105 ns) | 756 (105 ns) | 458 (105 ns) |
+| whole lane | 2328 | 1699 | 1505 | 2077 | 1469 |
 
 `rusage all` of the transistor run at tt: 112 s of subcircuit and parameter expansion, 41 s of parsing and 749 s of analysis (elapsed on a shared machine; 647 s of CPU in all), 7802 time points and 35811 Newton iterations, against 11410 and 48844 for 118 ns before (simulator notes). Three things took the run from 887 to 647 s: the hold released at the rectifier's recovery and div_rst at 6 ns (105 ns in place of 117 ns), and the bench clock without a pulse source's breakpoints, which took 24 % of the time points off (10202 for the same 105 ns on commit 0e4a913, 739 s). The sweep is one run from the operating point (interpolator notes).
 
-The lane is still over its 1300 s at every corner, by 205 s at ss_hot and 777 s at ff_cold. What remains is one sweep of 198 ns (570 to 740 s), the search (120 to 270 s, cheaper on the agc branch, which this lane does not have), the other block measurements (about 250 s) and 82.5 ns of compared words with 23 ns ahead of them on transistors (570 to 760 s). The transmitter's pattern is still a PWL source with nine breakpoints a transition.
+The lane at tt on commit 122f08e (`HIBEX_SIMULATIONS=2 signoff sim signoff/hibex.toml lane --corner tt --out /tmp/hxlane/lane_tt`, CTLE extracted, every other cell from its schematic, two ngspice runs at once with other simulations on the machine) has the transmitter's pattern as a behavioural source, div_rst and hold from behavioural sources, the sweep at 2.3 periods a code (interpolator notes) and the block measurements as the blocks bench now makes them, the slicer's in steady state among them (117 s). Its transistor run took 5424 time points and 28799 Newton iterations, against 7802 and 35811 on commit e028886, and 93 s of expansion, 36 s of parsing and 363 s of analysis. Every row was met:
+
+| Figure | tt, 122f08e |
+|---|---|
+| PI code, DAC code, trims | 3, 0, 0 0 0 0 |
+| div_rst after a ck0 rising edge (ps) | 311 |
+| bit errors (bits compared), edge errors | 0 (136), 0 |
+| eye height at the code and one step either side (mV) | 379.3, 385.9, 369.4 |
+| model eye height, same instants (mV) | 379.7, 387.2, 370.0 |
+| eye height error, worst of three (%) | 0.34 |
+| sampling margin, lane and model (ps) | 250.3, 258.0 |
+| sampling margin error (%) | 3.09 |
+| sampling offset, lane and model (ps) | 19.5, 29.3 |
+| model's worst-case eye from its pulse (mV) | 342.9 |
+| rect - ref just before release (mV) | -0.63 |
+| vctrl release step, drift over the compared bits (mV) | +0.17, -1.37 |
+| energy (pJ/bit) | 20.36 |
+| mean pad voltage, first PRBS7 period (mV) | 1.29 |
+
+The lane at tt is now 169 s over its 1300 s, and the runs at ss_hot and ff_cold on commit e028886 were 205 and 777 s over it; those corners were not run again. What remains at tt is one sweep of 190 ns (645 s), the search (101 s), the other block measurements (263 s) and 82.5 ns of compared words with 23 ns ahead of them on transistors (458 s).
 
 ## Earlier runs
 
@@ -123,6 +142,8 @@ In the .ci/run on commit 92caf0f the lanes simulate the drawn CTLE's extraction 
 The lane now also makes the corner's interpolator sweep of all 64 codes, which the blocks and pi runs read, in place of its own 18-code sweep (sign-off time notes), and the corner's gain-loop search, which the agc point at the corner's temperature reads. `signoff sim` at tt on commit b23508b, with two other simulations on the machine: 2670 CPU s, 1656 s for the search, the sweep (1187 s) and the block measurements and 1010 s for the transistor run, and 27 minutes of wall time. The figures are those of the CI run on 92caf0f but for the model's agreement: PI code 20, 0 errors in 128 bits and 0 edge errors, eye heights 383.4, 374.6 and 389.2 mV, model errors 2.2 % on eye height and 5.5 % on sampling margin (1.3 and 3.4 % in that CI run, with the quarter-turn phase table), release step +0.17 mV, drift -1.30 mV.
 
 A fourth attempt cut the lane where its cost arises (Cost, above): the sweep in one run from the operating point with the bench clock starting without net charge on the clock driver's coupled inputs, the bench clock without breakpoints, and the transistor run as short as the rectifier's recovery and the words' order allow. It took the lane at tt from 2328 to 1699 CPU s; the row stays on `signoff/pending` (`cpu-lane`).
+
+A fifth attempt took the transmitter's pattern and the control sources off breakpoints and held each code of the sweep 2.3 periods in place of 2.4 (interpolator notes, Cost). With the slicer's measurements now in steady state it took the lane at tt to 1469 CPU s on commit 122f08e, under the 1500 s limit and over the 1300 s aimed at. The sweep's CPU follows its simulated time, which its 20 ps step limit sets, and a shorter dwell would read codes still moving at ss_hot. The row stays on `signoff/pending` (`cpu-lane`).
 
 ### Time step
 

@@ -2,9 +2,9 @@
 
 ## Design
 
-The code sweep (`benches/clock_sweep.py`) steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. The blocks bench runs it and prints the interpolator's four figures from it, which the locked rows judge as blocks figures, and hands its phase table to the model; the lane runs its own for its model. The bench script's `sweep` mode runs it alone, outside sign-off (`make crossed-pi`). The sweep runs the bias fixture and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The front end's bias legs each take a diode-connected load. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, each held at zero differential until a quarter period after its first edge. Each Gray bit comes from its own source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns.
+The code sweep (`benches/clock_sweep.py`) steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. The blocks bench runs it and prints the interpolator's four figures from it, which the locked rows judge as blocks figures, and hands its phase table to the model; the lane runs its own for its model. The bench script's `sweep` mode runs it alone, outside sign-off (`make crossed-pi`). The sweep runs the bias fixture and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The front end's bias legs each take a diode-connected load. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, each held at zero differential until a quarter period after its first edge. Each Gray bit comes from its own behavioural source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns the same way.
 
-The sweep is one ngspice run with one thread, in a folder of its own (`clock_sweep`). Code 8 is set from the start and held from the operating point for 6 ns, and every code after it is held for 2.4 clock periods (3 ns): 9 to 63, the wrap to 0, and 0 to 8 again. The run therefore makes each of the 64 one-code changes once, the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 and the wrap from 63 to 0 included, and simulates 198 ns. Code 8 is read twice, in the last 2.4 periods before the first change and after the last change, and only the second reading enters the figures.
+The sweep is one ngspice run with one thread, in a folder of its own (`clock_sweep`). Code 8 is set from the start and held from the operating point for 5.25 ns, and every code after it is held for 2.3 clock periods (2.875 ns): 9 to 63, the wrap to 0, and 0 to 8 again. The run therefore makes each of the 64 one-code changes once, the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 and the wrap from 63 to 0 included, and simulates 190 ns. Code 8 is read twice, in the last 2.3 periods before the first change and after the last change, and only the second reading enters the figures.
 
 `hibex-measure interpolator` reads the waveform. For every code change and every pin it takes two rising mid-rail crossings, each as a phase after the bench clock I's rising zero crossing:
 
@@ -35,7 +35,7 @@ A reading must lie within 1.5 ps (0.0024 UI) of the phase that the code settles 
 
 Within 0.5 ps would take about five and a half periods a code, since at ss_hot the last half picosecond settles only 4.8 periods after a change (settling deck, below), for readings finer than the simulator resolves at this step.
 
-Readings come at least DWELL + LATENCY - 1 period after their change, so the dwell is set by the slowest change at the slowest corner. At ss_hot the edges that came 1.13 to 1.39 periods after a change still lay up to 2.2 ps past the final phase, and every edge from 1.41 periods on lay within 0.6 ps (scratch runs below); the settling deck puts the bound at 1.54 periods for a change across a quadrant boundary. The dwell is therefore 2.4 periods, so that the earliest reading comes 1.6 periods after its change. Two periods would read edges from 1.2 periods on, up to 2.2 ps off at ss_hot.
+Readings come at least DWELL + LATENCY - 1 period after their change, so the dwell is set by the slowest change at the slowest corner. At ss_hot the edges that came 1.13 to 1.39 periods after a change still lay up to 2.2 ps past the final phase, and every edge from 1.41 periods on lay within 0.6 ps (scratch runs below); the settling deck, which reads whole edges, found ck0's edge 1.29 periods after the change across the quadrant boundary still more than 1.5 ps off. The dwell is therefore 2.3 periods, so that the earliest reading comes 1.5 periods after its change. It was 2.4 periods until commit 122f08e, and the readings of the two dwells agree within 3.0 ps (Cost). Two periods would read edges from 1.2 periods on, up to 2.2 ps off at ss_hot.
 
 ## Settling from the operating point and across a quadrant boundary
 
@@ -64,13 +64,13 @@ The deck counts whole edges, so each figure is a bound: 2.29 periods at ss_hot s
 | 1.41 to 1.67 periods | within 0.5 ps |
 | 1.88 periods on | within 0.6 ps, the four-period load pattern included |
 
-At ff_cold the same deck showed an edge 0.42 period after a change part way moved and every edge from 0.66 period on within 1.3 ps. The 1.5 ps bound therefore falls between 1.39 and 1.54 periods after a change at ss_hot, and a dwell of 2.4 periods reads every code from 1.6 periods on (above). Three periods a code would read from 2.2 periods, as the deck's whole-edge figure asks, and cost 48 ns more a sweep.
+At ff_cold the same deck showed an edge 0.42 period after a change part way moved and every edge from 0.66 period on within 1.3 ps. The 1.5 ps bound therefore falls between 1.39 and 1.54 periods after a change at ss_hot, and a dwell of 2.3 periods reads every code from 1.5 periods on (above). Three periods a code would read from 2.2 periods, as the deck's whole-edge figure asks, and cost 56 ns more a sweep.
 
-From the operating point the deck's clock path needs 23 ns to come within 1.5 ps at ss_hot. That start-up came from the bench clock, which then began with a high phase of half a period, and the bench clock now begins with a quarter period (failures, below). In the scratch deck at ss_hot every pin then came within 1.5 ps of its settled phase by 4.2 ns and within 0.5 ps by 13.6 ns, against 21.1 and 26.1 ns before, while the edges after a change did not move. The sweep therefore holds its first code for 6 ns, and its first reading that enters the figures comes 8 ns after the start. The settling deck's own records were made with the earlier clock and were not run again.
+From the operating point the deck's clock path needs 23 ns to come within 1.5 ps at ss_hot. That start-up came from the bench clock, which then began with a high phase of half a period, and the bench clock now begins with a quarter period (failures, below). In the scratch deck at ss_hot every pin then came within 1.5 ps of its settled phase by 4.2 ns and within 0.5 ps by 13.6 ns, against 21.1 and 26.1 ns before, while the edges after a change did not move. The sweep therefore holds its first code for 5.25 ns and reads it from 4.25 ns, and its first reading that enters the figures comes 7.1 ns after the start. The settling deck's own records were made with the earlier clock and were not run again.
 
 ## Results
 
-The blocks bench at the three corners on commit e028886 (`HIBEX_SIMULATIONS=1 signoff sim signoff/hibex.toml blocks --corner C --out /tmp/lane/final/blocks_C`, CTLE extracted, every other cell from its schematic, with other simulations sharing the machine). The sweep's code and the bench clock are those of the final commit, whose later changes touch only the lane's transmitter and notes. The INL and step rows are judged at ss_hot only, the other two at every corner, and the jitter row is the model's estimate on the same run's parameter file.
+The blocks bench at the three corners on commit e028886 (`HIBEX_SIMULATIONS=1 signoff sim signoff/hibex.toml blocks --corner C --out /tmp/lane/final/blocks_C`, CTLE extracted, every other cell from its schematic, with other simulations sharing the machine). The sweep then held each code for 2.4 periods and its first code for 6 ns. With 2.3 periods and 5.25 ns (commit 122f08e) the four figures at ss_hot moved by 0.0033 UI at most (Cost); the blocks bench was not run again at the three corners. The INL and step rows are judged at ss_hot only, the other two at every corner, and the jitter row is the model's estimate on the same run's parameter file.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -107,6 +107,26 @@ The sweep at ss_hot before and after, each run alone through the sweep mode (`si
 | readings of the repeated code (UI) | 0.0201 | 0.0031 | 0.0031 |
 
 One run in place of three saves two expansions of the deck (about 105 s each) and two start-ups, which pays for the longer dwell, and the behavioural clock takes 28 % of the time points and 20 % of the iterations off the transient. The INL fell by 0.0068 UI because no code is read during a start-up any more, and the largest step rose by 0.001 UI, within the 1.5 ps that a reading may be off. At tt, the lane's own sweep on commit 0e4a913 took 887 CPU s, against 1045 s in three segments on commit dbfd797 (lane notes).
+
+### Shorter dwell and controls without breakpoints
+
+The sweep's time points are set by its 20 ps step limit: 198.3 ns at 20 ps make 9916 points, and the run took 10314. Its CPU therefore follows the simulated time, and the step limit stays (a 40 ps limit moved the clock edges by up to 7.9 ps, simulator notes). We aimed at about 350 CPU s a sweep at tt and made two attempts, each run at ss_hot through the sweep mode side by side with the sweep before it (two ngspice runs at once, other simulations sharing the machine, copies of the tree in their own folders, schematic netlists):
+
+| | before (09a9ddd) | controls without breakpoints, first hold 5.25 ns | before (09a9ddd), second pair | and 2.3 periods a code (122f08e) |
+|---|---|---|---|---|
+| simulated (ns) | 198.3 | 197.6 | 198.3 | 189.6 |
+| time points, Newton iterations | 10314, 47966 | 9886, 46638 | 10314, 47966 | 9486, 44734 |
+| subcircuit expansion and parsing (s) | 122 | 121 | 101 | 103 |
+| transient analysis (s) | 630 | 617 | 560 | 521 |
+| CPU (s) | 609.1 | 609.2 | 569.8 | 531.4 |
+| `inl_ui`, `step_ui`, `max_step_ui`, lost cycles | 0.0317, 0.03145, 0.0501, 0 | 0.0323, 0.03145, 0.0471, 0 | 0.0317, 0.03145, 0.0501, 0 | 0.0331, 0.03146, 0.0468, 0 |
+| readings of the repeated code (UI) | 0.0031 | 0.0023 | 0.0031 | 0.0027 |
+| largest move of a settled phase against before (ps) | | 3.8 | | 3.0 |
+
+1. A PWL source puts a breakpoint at both ends of every Gray bit's edge, and ngspice cuts its step to a tenth after each one. The Gray bits and div_rst now come from behavioural sources with the same 100 ps edges, and the first hold is 5.25 ns in place of 6 ns, since the pins come within 1.5 ps from the operating point by 4.2 ns. That took 428 time points (4 %) and 1328 iterations (3 %) off, but no CPU against the run beside it. The shorter hold moves every change 0.6 period against the clocks, so every code is read at another edge. The settled phases moved by up to 3.8 ps (each pin's mean by under 0.3 ps), against 3 ps for two readings that may each lie 1.5 ps from the final phase and 0.5 ps for the four-period load pattern, the INL by +0.0006 UI and the largest step by -0.0030 UI.
+2. With 2.3 periods a code in place of 2.4 every code is still read from 1.5 periods after its change, where every edge at ss_hot lay within 0.6 ps (above). The run is 8 ns shorter, with 8 % fewer time points and 7 % fewer iterations, and took 38 s (7 %) less CPU than the run beside it. The settled phases moved by up to 3.0 ps (means under 0.3 ps), the INL by +0.0014 UI, the step by +0.00001 UI a code and the largest step by -0.0033 UI, each within what its readings may be off. The run counts 140 ck0 cycles in place of 148.
+
+The lane at tt on commit 122f08e (lane notes) ran the same sweep in 644.6 CPU s, with 9713 time points and 51426 iterations against 10562 and 55084 on commit e028886 (658 s in a lane run on a machine loaded otherwise), and gave each pin's INL within 0.0245 UI, slopes of 0.03137 to 0.03138 UI a code and largest steps of 0.0409 UI settled to settled and 0.0413 UI to a first edge, against 0.0247, 0.03138, 0.0419 and 0.0411 UI in the blocks bench on e028886. The sweep stays near 640 CPU s at tt, against about 350 s aimed at, and 531 s at ss_hot is the best figure. Half the CPU would take half the simulated time, that is about 1.1 periods a code, at which ss_hot would read codes while their step is still under way, or fewer time points a nanosecond than the step limit gives. We made no third attempt.
 
 ## Failures met
 

@@ -8,7 +8,7 @@ The benches run ngspice 45 in batch mode, one thread a run, with the start-up fi
 
 The expansion grows with the square of the number of kit device instances: a flat chain of inverters from `sky130_fd_pr__nfet_01v8` and `pfet_01v8` took 13, 33, 117 and 405 s to expand for 250, 500, 1000 and 2000 pairs (the same with or without area and perimeter parameters). Each kit transistor is a subcircuit that carries its own binned model cards, so every instance brings its own copy of them. The slice's whole deck has about 1650 transistors, the interpolator 485 of them, so a deck with fewer instances (the slicer decks, groups of four slicers) expands in about 3 s.
 
-Between the edges a run's step is set by the 20 ps limit, and at the edges by the truncation error and by breakpoints. A pulse or PWL source puts a breakpoint at every corner of its waveform, and after each one ngspice cuts its step to a tenth and restarts at first order. The two bench clocks put eight in every period, so the clock path stepped about 90 times a period. The bench clock is therefore a clipped triangle in a behavioural source, whose corners the truncation error handles, which took 28 % of the time points off the clock sweep (interpolator notes). The transmitter's pattern is still a PWL source with eight segments an edge, nine breakpoints a transition, in the lane and in every front-end run.
+Between the edges a run's step is set by the 20 ps limit, and at the edges by the truncation error and by breakpoints. A pulse or PWL source puts a breakpoint at every corner of its waveform, and after each one ngspice cuts its step to a tenth and restarts at first order. The two bench clocks put eight in every period, so the clock path stepped about 90 times a period. The bench clock is therefore a clipped triangle in a behavioural source, whose corners the truncation error handles, which took 28 % of the time points off the clock sweep (interpolator notes). The transmitter's pattern is a behavioural source in the lane and in the agc bench's held runs. The front-end runs keep the PWL source, with eight segments an edge and nine breakpoints a transition, because the pattern without breakpoints moved the blocks bench's jtol_log10_ber at ss_hot by 16 % (commit 87331b8). The clock sweep's Gray bits and the lane's div_rst and hold come from behavioural sources as well.
 
 ## Tried and not taken
 
@@ -18,7 +18,7 @@ Between the edges a run's step is set by the 20 ps limit, and at the edges by th
 
 ## What was taken
 
-- The bench clock starts at its mean and with a first high phase of a quarter period (`bench_clock` in `benches/bench_sources.sp`), so the clock path starts without a net charge on the clock driver's coupled inputs and the clock sweep settles its first code in 6 ns (interpolator notes).
+- The bench clock starts at its mean and with a first high phase of a quarter period (`bench_clock` in `benches/bench_sources.sp`), so the clock path starts without a net charge on the clock driver's coupled inputs and the clock sweep holds its first code for only 5.25 ns (interpolator notes).
 - The bench clock is a behavioural source without breakpoints (above).
 - The blocks and lane benches run the clock sweep in a thread of their own beside the gain-loop search and the front-end runs. Each ngspice run still has one thread; the bench's CPU is the same and its wall time shorter. `benchlib.run_process` reads each child's own CPU, so the parts' CPU that the benches print does not mix the two threads.
 - The agc, blocks and logic benches run at a lower priority (`nice 10`), so that on a machine shared by a whole sign-off run the lanes, the longest runs, get the processors first. In the .ci/run on commit e4d34ca, before this, the benches' side paths put more ngspice runs than processors on the machine for most of the spec check, and the lanes' transistor runs took 1060 to 1070 s of wall time for 685 to 797 CPU s, so the spec check lasted 2111 s and the whole run 2565 s. In the .ci/run on commit 1a65f48, with the lower priority and with the pad and slicer benches added, the lanes ended 18 to 23 minutes into the run, the spec check lasted 1664 s and the whole run 2192 s.
