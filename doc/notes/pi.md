@@ -92,6 +92,25 @@ Every row is met at every corner, the largest step with 0.0124 UI to spare at ss
 
 At ff_cold the two readings of code 8 lay 0.0062 UI apart, as in the three-segment runs (0.0060 UI), almost all of it at ck180 (28.6 ps at start-up, 32.7 ps after the last change) and ck270 (1.8 ps). The start-up edges at those pins held within 0.2 ps of one another from 2.5 to 5 ns, so this is not a drift inside the hold; we did not trace it.
 
+The sweep as it now stands, 2.3 periods a code after a first hold of 5.25 ns, through the sweep mode on commit 122f08e (`signoff sim build/crossed_pi/sweep.toml sweep --corner C --out /tmp/hxlane/runs/sweep_C`, schematic netlists, two ngspice runs at once with other simulations on the machine; the ss_hot column is the second attempt under Cost, with the same code):
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `inl_ui` | at most 0.083 at ss_hot | 0.0245 | 0.0331 | 0.0352 |
+| `step_ui` | 0.030 to 0.0325 at ss_hot | 0.03138 | 0.03146 | 0.03140 |
+| `max_step_ui` | at most 0.0625 | 0.0413 | 0.0468 | 0.0472 |
+| `lost_divider_cycles` | 0 | 0 | 0 | 0 |
+| largest settled-to-settled step (UI) | | 0.0409 | 0.0464 | 0.0472 |
+| largest step to a first edge (UI) | | 0.0413 | 0.0464 | 0.0459 |
+| two readings of code 8 (UI) | | 0.0035 | 0.0027 | 0.0020 |
+| move of an edge within 0.2 period of a change (UI) | | 0 | 0 | 0 |
+| quarter turn of codes against the next clock (ps) | | 5.2 | 6.4 | 6.1 |
+| ck0 cycles counted | | 140 | 140 | 140 |
+| time points, Newton iterations | | 9713, 51426 | 9486, 44734 | 10316, 61754 |
+| CPU (s) | | 668 | 531 | 807 |
+
+Every row is met at every corner, the largest step with 0.0153 UI to spare at ff_cold. Against the blocks bench on commit e028886 no figure moved by more than 0.0033 UI (the largest step at ss_hot, which fell), and the two readings of code 8 at ff_cold now lie 0.0020 UI apart. The lane's own sweep at tt on the same commit took the same time points and iterations and gave the same phases, in 645 CPU s.
+
 ## Cost
 
 The sweep at ss_hot before and after, each run alone through the sweep mode (`signoff sim build/crossed_pi/sweep.toml sweep --corner ss_hot`, schematic netlists, with other simulations sharing the machine). CPU is ngspice's, read by the bench; the other times are ngspice's own timers (`rusage all`), which count elapsed time and so carry the machine's load.
@@ -126,7 +145,7 @@ The sweep's time points are set by its 20 ps step limit: 198.3 ns at 20 ps make 
 1. A PWL source puts a breakpoint at both ends of every Gray bit's edge, and ngspice cuts its step to a tenth after each one. The Gray bits and div_rst now come from behavioural sources with the same 100 ps edges, and the first hold is 5.25 ns in place of 6 ns, since the pins come within 1.5 ps from the operating point by 4.2 ns. That took 428 time points (4 %) and 1328 iterations (3 %) off, but no CPU against the run beside it. The shorter hold moves every change 0.6 period against the clocks, so every code is read at another edge. The settled phases moved by up to 3.8 ps (each pin's mean by under 0.3 ps), against 3 ps for two readings that may each lie 1.5 ps from the final phase and 0.5 ps for the four-period load pattern, the INL by +0.0006 UI and the largest step by -0.0030 UI.
 2. With 2.3 periods a code in place of 2.4 every code is still read from 1.5 periods after its change, where every edge at ss_hot lay within 0.6 ps (above). The run is 8 ns shorter, with 8 % fewer time points and 7 % fewer iterations, and took 38 s (7 %) less CPU than the run beside it. The settled phases moved by up to 3.0 ps (means under 0.3 ps), the INL by +0.0014 UI, the step by +0.00001 UI a code and the largest step by -0.0033 UI, each within what its readings may be off. The run counts 140 ck0 cycles in place of 148.
 
-The lane at tt on commit 122f08e (lane notes) ran the same sweep in 644.6 CPU s, with 9713 time points and 51426 iterations against 10562 and 55084 on commit e028886 (658 s in a lane run on a machine loaded otherwise), and gave each pin's INL within 0.0245 UI, slopes of 0.03137 to 0.03138 UI a code and largest steps of 0.0409 UI settled to settled and 0.0413 UI to a first edge, against 0.0247, 0.03138, 0.0419 and 0.0411 UI in the blocks bench on e028886. The sweep stays near 640 CPU s at tt, against about 350 s aimed at, and 531 s at ss_hot is the best figure. Half the CPU would take half the simulated time, that is about 1.1 periods a code, at which ss_hot would read codes while their step is still under way, or fewer time points a nanosecond than the step limit gives. We made no third attempt.
+The lane at tt on commit 122f08e (lane notes) ran the same sweep in 644.6 CPU s, with 9713 time points and 51426 iterations against 10562 and 55084 on commit e028886 (658 s in a lane run on a machine loaded otherwise), and gave each pin's INL within 0.0245 UI, slopes of 0.03137 to 0.03138 UI a code and largest steps of 0.0409 UI settled to settled and 0.0413 UI to a first edge, against 0.0247, 0.03138, 0.0419 and 0.0411 UI in the blocks bench on e028886. The sweep stays near 640 CPU s at tt, against about 350 s aimed at, and 531 s at ss_hot is the best figure. Half the CPU would take half the simulated time, that is about 1.1 periods a code, at which the sweep would read codes at ss_hot while their step is still under way, or fewer time points a nanosecond than the step limit gives. We made no third attempt.
 
 ## Failures met
 
