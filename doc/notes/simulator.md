@@ -21,4 +21,4 @@ Between the edges a run's step is set by the 20 ps limit, and at the edges by th
 - The bench clock starts at its mean and with a first high phase of a quarter period (`bench_clock` in `benches/bench_sources.sp`), so the clock path starts without a net charge on the clock driver's coupled inputs and the clock sweep holds its first code for only 5.25 ns (interpolator notes).
 - The bench clock is a behavioural source without breakpoints (above).
 - The blocks and lane benches run the clock sweep in a thread of their own beside the gain-loop search and the front-end runs. Each ngspice run still has one thread; the bench's CPU is the same and its wall time shorter. `benchlib.run_process` reads each child's own CPU, so the parts' CPU that the benches print does not mix the two threads.
-- The agc, blocks and logic benches run at a lower priority (`nice 10`), so that on a machine shared by a whole sign-off run the lanes, the longest runs, get the processors first. In the .ci/run on commit e4d34ca, before this, the benches' side paths put more ngspice runs than processors on the machine for most of the spec check, and the lanes' transistor runs took 1060 to 1070 s of wall time for 685 to 797 CPU s, so the spec check lasted 2111 s and the whole run 2565 s. In the .ci/run on commit 1a65f48, with the lower priority and with the pad and slicer benches added, the lanes ended 18 to 23 minutes into the run, the spec check lasted 1664 s and the whole run 2192 s.
+- For a while the agc, blocks and logic benches ran at a lower priority (`nice 10`), so that the lanes, then the longest runs, got the processors first. In the .ci/run on commit e4d34ca, before this, the lanes' transistor runs took 1060 to 1070 s of wall time for 685 to 797 CPU s, and in the .ci/run on commit 1a65f48, with it, the spec check lasted 1664 s against 2111 s. The lower priority went with the shared results (design review DR-28), since no bench may schedule around another; the sign-off command's own `-j` orders the benches.
