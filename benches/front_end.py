@@ -14,7 +14,7 @@ PULSE_SPAN_UI = 32
 PRBS_SETTLE_UI = 24  # ahead of the first window
 STEP_UI = 8  # between windows, where vctrl steps to the next level
 TAIL_UI = 6  # beyond the last window, for the flight to the slicer input
-DELAY_UI = 4  # a ceiling on the transmitter to slicer-input delay, which places the steps
+DELAY_UI = 4  # places the steps, about the transmitter to slicer-input delay
 STEP_EDGE = 1e-9
 
 
@@ -105,9 +105,14 @@ def front_end(env, levels, rect_tau, name="blocks_front"):
         pulse = [float(line) for line in pulse_file.read_text().split()]
         pad_delay = pad["peak_time_ps"] * 1e-12
         slicer_delay = fit["peak_time_ps"] * 1e-12
-        if slicer_delay > DELAY_UI * UI:
+        # A slow front end is a figure, so the delay is refused only where a window would
+        # take in a step of vctrl or run past the end of the run.
+        earliest = (DELAY_UI - STEP_UI / 2) * UI + STEP_EDGE
+        latest = min(DELAY_UI + STEP_UI / 2, TAIL_UI) * UI
+        if not earliest < slicer_delay < latest:
             raise BenchError(f"{deck.name}: the slicer input's pulse peaks {slicer_delay * 1e12:.0f} ps after its bit, "
-                             f"past the {DELAY_UI} UI that place the steps")
+                             f"outside the {earliest * 1e12:.0f} to {latest * 1e12:.0f} ps that keep each window "
+                             f"clear of vctrl's steps and inside the run")
 
         window = (TX_START + first * UI + slicer_delay, TX_START + (first + PRBS7_BITS) * UI + slicer_delay)
         eye = measure("eye", wave=wave, pos="v(slc_p)", neg="v(slc_n)", ui=UI, instant=window[0],
