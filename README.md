@@ -99,7 +99,7 @@ The bench code is split so that each part stands in a module of its own:
 | `slicers.py` | the slicer measurements: thresholds of every trim code, aperture, sensitivity |
 | `agc.py` | the gain-loop search and the agc bench |
 | `lane.py` | the lane |
-| `blocks.py` | the blocks bench: the sweep, search and measurements tied into the model's parameter file, and the model's runs |
+| `blocks.py` | the blocks bench: the sweep, the survey's estimate, the measurements and the model's own loop on them tied into the model's parameter file, and the model's runs |
 
 Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`, `pi_settle.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
 
