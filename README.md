@@ -78,7 +78,7 @@ Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixt
 | Bench | What it runs | Figures |
 |---|---|---|
 | `agc` | pad to slicer inputs on PRBS7, slicers on the VGA with their clocks held; a DC survey of the front end seeds held runs in pairs 20 mV either side of a centre, with vctrl forced, for the point where the loop amplifier's mean current is zero; held runs at both ends of the loop amplifier's reach and 20 mV either side of the settled point; an AC run with the loop broken; at every point but the typical one (tt sections, 27 °C, 1.8 V), the same search at the typical point, beside its own, as the reference | `vctrl_settled_mv`, `swing_mvppd`, `swing_deviation_db`, `loop_bandwidth_mhz`, `restoring_current_na` (four points), `gain_margin_low_db`, `gain_margin_high_db`, `reference_vdd_v` |
-| `blocks` | the code sweep of the clock path, then the gain-loop search and every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` from the sweep; `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
+| `blocks` | the code sweep of the clock path and every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), taken near the vctrl where the model's own gain loop settles on the measured curves and written to the model's parameter file, with no transistor search; the model then trains the logic and runs the jitter case | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` from the sweep; `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
 | `lane` | its own code sweep, gain-loop search and block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
 | `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 | `slicer` | a plain deck (`benches/slicer.sp`), one mismatch sample a run, 12 a corner: one slicer from 300 ohm a side at 2/3 of vdd, clocked at 800 MHz through 50 ohm with 60 ps edges; bisections of the threshold at code 0, of the trim code and of the thresholds at the chosen code and at +-15, all in one ngspice run | `residual_offset_mv`, the trim range each sign, the mean step |

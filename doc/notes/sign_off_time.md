@@ -1,51 +1,52 @@
 # Sign-off time notes
 
-`.ci/run` on commit 92caf0f took 3551 s of wall time and 21160 s of CPU on the 8-core machine, against 45 minutes at most. The slice's spec check took 2349 s and its faults 1134 s. The spec phase ran CPU-bound at a load of 12 to 16, and most of its CPU went to transistor runs that several benches made again at the same corner:
+The sign-off runs every bench of `signoff/hibex.toml` at its corners, then plants each fault in a copy of the project and runs the benches that its row needs there. `signoff/ctle.toml` runs beside it. Every bench makes all that it reads in its own run folder, so CI's CPU is the sum of the bench runs below, and each cost has to be cut where it arises: in the circuits that a deck holds and in the length of the bench.
 
-| Part (CPU s, tt / ss_hot / ff_cold) | Runs |
-|---|---|
-| lane: search and block measurements | 856 / 809 / 1095, of which 350 to 550 s in an 18-code clock sweep |
-| lane: transistor run | 945 / 862 / 1042 |
-| agc, nine points | 358 to 720 each, four to eight held runs of about 85 s, plus the typical reference search |
-| pi | 1205 / 1104 / 1355, a sweep of all 64 codes in three segments |
-| faults | blocks under the CTLE fault 1055 / 1164 / 1368, pi under the interpolator fault 1075 |
+## Runs in CI
 
-The sign-off command gave each of the three faults two of its eight slots, so the CTLE fault's ff_cold blocks run started only after tt and ss_hot had ended.
+| Bench | Runs in CI | What a run simulates | CPU a run (s) | Run |
+|---|---|---|---|---|
+| lane | 3 | code sweep, gain-loop search, block measurements, 105 ns of the slice on transistors | 1469 at tt | `signoff sim ... lane --corner tt` on 122f08e |
+| blocks | 3, 3 under the CTLE fault, 1 under the interpolator fault | code sweep, survey and front runs, slicers, small-signal and loop runs, the model | 838 at tt | `signoff sim ... blocks --corner tt` on 4b31dfe |
+| agc | 9 | survey, two pairs of held runs, range ends, the typical reference's pair, loop AC | 248 to 356 | nine points on b8b367b (gain-loop bench notes) |
+| slicer | 36 samples | one slicer, threshold searches in steady state | 17 to 19 a sample | b5b1282 (slicer notes) |
+| pad | 3 | AC of the pads and front end | 4 to 8 | .ci/run on e1361b7 |
+| logic | 1 | the logic's cases on the model, the Icarus reset test | about 10 | .ci/run on e1361b7 |
+| logic_flow | 1 | the stock OpenROAD flow from an empty folder, two threads | 768 (735 by the flow's logs) | b9579a2 (logic flow notes) |
+| lane_2g | 3 | reads its records | under 1 | |
+| CTLE configuration | DRC, LVS, extraction, `ctle_ac` at three corners, the dropped-contact fault | | 575 s of wall time for its spec on two cores | .ci/run on e7edb4e |
 
-## Changes
+The lane and blocks figures come from runs with two ngspice runs at a time (`HIBEX_SIMULATIONS=2`) on a machine that other simulations shared, and CPU seconds on this machine rise by 10 to 20 % with its load at the same number of time points and iterations. Summed from these runs, the benches cost about 4,600 s for the lanes, 6,000 s for the blocks runs with the faults, 2,700 s for the agc points, 650 s for the slicer samples and 770 s for the flow, so with the CTLE's configuration and the builds and tests CI comes to roughly 15,500 CPU s, over the 14,000 allowed (pending `ci-time`).
 
-- **One interpolator sweep a corner.** The blocks bench swept codes 0 to 17 and built codes 16 to 63 from the other three clocks by a quarter turn, which lay 7 to 12 ps from the pi bench's direct readings. The lane and blocks runs now take the phase of every code at the four slicer pins from the pi bench's sweep (`pi.phase_table`). Whichever run asks first at a corner makes the sweep, and the others read it (`benchlib.shared_result`).
-- **One gain-loop search a header.** The lane and blocks runs of a corner, the agc point at the corner's own temperature and the typical 27 C reference of all nine points share one held-run search (`agc.shared_search`). Each agc point then runs only the restoring points that the search lacks, the ends of the loop amplifier's range and 20 mV either side of the settled vctrl, all four side by side. Before, an agc point's own search also ran the ends with its first pair and re-centred a pair on the root, so its settled vctrl came from that pair. Now it comes from the first pair within 40 mV of the root, interpolated in dB, as the lane's always did.
-- **Shared keys.** Each key holds the header (comments dropped, numbers written one way, since `--at temp=27` writes `.temp 27.0`), the text of every subcircuit that the decks instantiate, cut from the run's netlist, and the slice's own `rx_slice.sp` (the front end) or its `rx_clock` (the sweep). The decks of the search and the sweep include only the cut netlist, so the key holds every circuit that they simulate. `benchlib.source_digest` adds the bench sources, the measurement tool and the ngspice version. `tests/test_shared_keys.py` shows that each cell moves exactly the keys whose decks simulate it. `make check` empties `build/shared` before the sign-off run. The faults' copies of the project take the clean run's `build/shared`, so the CTLE fault reads the clean clock path's sweep, while the interpolator fault changes the sweep's key and simulates it afresh.
-- **Simulation slots.** A bench ran up to four ngspice runs side by side in each of the sign-off command's slots. A held run of the agc bench at tt took 84.7 CPU s in that CI run and 74.4 s alone on the same machine. Every ngspice run of a bench now first takes one of as many lock files as the machine has cores (`benchlib.simulation_slot`, flock, so a killed run frees its slot), and a run that waits for a shared result holds no slot. The plain deck benches (slicer, pad) and the CTLE's own run take none.
-- **Slot order.** A first `.ci/run` with the slots (commit 23323b3) was stopped after 23 minutes, because the lanes had not yet finished their block measurements. The slots went to whichever waiting run looked first: the nine segments of the three code sweeps took eight slots at the start, the surveys that begin every search waited 550 to 760 s behind them, and the lanes' measurements then shared the machine with the agc points' restoring runs. Waiting runs now queue (a file each beside the slots) and take slots in the order of their rank and, within a rank, of their arrival: the lane's own runs first, then its code sweep, then every other bench's runs. A run that makes a shared result for which a lane waits takes the lane's rank while it does (a marker beside the result's lock). A second `.ci/run` (commit 43539ca) was stopped after 8 minutes: the sweeps had asked first and held all eight slots for seven minutes, and the lanes' searches waited behind them, since a run that has started is never stopped. While a lane runs, the later ranks therefore leave two slots to the lane's own runs, less those that the lane already holds, and the sweep's rank applies to the lanes' sweeps alone, so that in the faults' runs the pi bench's sweep queues by arrival with the rest. `tests/test_simulation_slots.py` shows the order and the reserve. A third `.ci/run` (commit 325a5f0) ended its spec check in 2113 s with the lanes done, but the agc run at tt and 150 C, whose runs queue behind the lanes', had not finished within its bench's 30 minutes, so three rows gave no value there; it was stopped in its faults. The blocks, agc and pi benches, whose runs wait for the lanes' or for results that the lanes make, now have 60 minutes.
-- **Slot count.** The sign-off command gives each fault an equal share of its slots, so `make check` gives it the core count rounded up to a multiple of the fault count (9 for 3 faults on 8 cores).
+## Where a run's time goes
 
-No load, corner, row, code, bit or simulator setting was changed.
+A run's CPU follows its time points and the devices evaluated at each. Expansion and parsing of a deck cost about 100 s for the clock path (about 1490 kit transistors) and 10 to 15 s for the front end alone, since every kit FET instance carries its own binned models (simulator notes).
 
-## Runs of the changed benches
+- **Code sweep.** 64 codes and every quadrant boundary and the wrap, 2.3 clock periods a code after a first hold of 5.25 ns, in one ngspice run from the operating point: 190 ns, 9486 time points and 44734 Newton iterations at ss_hot, 96 % of the points set by the 20 ps step limit. It ran 548 CPU s in the blocks run at tt above and 531 s at ss_hot, and it is 60 to 70 % of a blocks run and 40 % of a lane. Of the deck's transistors the deserialisers hold 616, the interpolator 485, the slicers 268 and the divider 127; the deserialisers and slicers are the clock's loads and stay.
+- **Lane transistor run.** 105 ns, 5424 time points and 28799 iterations at tt: 458 s.
+- **Blocks measurements.** 330 to 350 s without the sweep: front run 118 to 143 s, slicers 106 to 119 s, small-signal, noise, DAC and compression 30 to 43 s, loop 16 to 18 s, survey 15 to 17 s.
+- **agc point.** Three ngspice runs of held runs (the first pair and both range ends, the second pair, the reference's pair), each held run 2245 time points set by the 40 ps step limit.
 
-`signoff sim` at tt on the commit of the change, with two other simulations on the machine:
+## Cuts
 
-| Bench | Figures | CPU s | Wall s |
+Each cut below kept every load, corner, row, code, bit and sample, and no simulator tolerance was loosened to buy time. The notes named give the side-by-side runs.
+
+| Cut | Before | After | Notes |
 |---|---|---|---|
-| pi, making the sweep | inl_ui 0.02756, step_ui 0.031419, max_step_ui 0.04605, 0 lost cycles (as in the CI run) | 1225 | 586 |
-| pi, reading it | the same | 0 | 2 |
-| blocks, making the sweep and the search | jtol_log10_ber -892 (-857 in the CI run), model PI code 20, quarter turn within 10.3 ps of the next clock, codes read in two segments within 5.3 ps | 1623 (sweep 1170) | 532 |
-| agc at 27 C, making the search | every figure as in the CI run, restoring currents 1740, 140, 125 and 1476 nA | 318 | 198 |
-| agc at 150 C, reading the reference | swing deviation -0.274 dB (-0.27 in the CI run) | 432 | 170 |
+| sweep in one run from the operating point, 2.4 periods a code, bench clock starting with a quarter period | 1045 s at tt, three segments with their own start-up (dbfd797) | 887 s at tt (0e4a913) | interpolator |
+| bench clock as a behavioural source without breakpoints | | 28 % fewer time points in the sweep | interpolator, simulator |
+| 2.3 periods a code, first hold 5.25 ns, control sources without breakpoints | 569.8 s at ss_hot (09a9ddd) | 531.4 s side by side (122f08e) | interpolator |
+| interpolator decode redrawn, 589 to 485 transistors | a segment at ss_hot | 6 % less | interpolator |
+| blocks bench without the transistor gain-loop search (the model closes its own loop on the measured curves) | 1472 s at tt (dbfd797) | 838 s at tt with the sweep above | blocks bench |
+| lane: hold released at the rectifier's recovery, div_rst at 6 ns, behavioural transmitter and clock | 887 s transistor run, 117 ns (dbfd797) | 458 s, 105 ns (122f08e) | lane |
+| agc: held runs sharing ngspice runs, behavioural pattern, KLU, seed from the rectified response, second pair as restoring points | 625.6 s at ss_hot and 150 C (dbfd797) | 343.5 s side by side (b8b367b) | gain-loop bench |
+| slicer searches in steady state at a 20 ps limit | 29.6 to 31.2 s a sample | 17.1 to 19.1 s | slicer |
+| flow at 35 % utilisation, small drive strengths, diodes after global route, detailed route without the router's third full pass, no metric or IR reports | 1726 s by the flow's logs (24de1a2) | 735 s (b9579a2) | logic flow |
 
-## CI run
+Tried and not taken: the kit's start-up behaviour (`ngbehavior=hsa`) cut a clock deck's expansion tenfold but lengthened device evaluation by 7 to 40 %, and stalled the agc survey's operating points; `bypass=1` moved the gain loop's figures; trapezoidal integration and a 40 ps step limit moved the clock edges by 2.9 and 7.9 ps (simulator notes). A sweep at fewer than about 2.3 periods a code reads codes at ss_hot before they have settled within 1.5 ps (`make pi-settle-run`).
 
-`.ci/run` on a clean clone of commit e1361b7 printed wall 2601 s and CPU 16472 s (43 minutes). The slice's run ended SIGNOFF PASS: spec 2033 s, faults 484 s. CPU a run:
+## CI runs
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lane, whole (before training / transistor run) | 2306 (1420 / 883) | 2138 (1314 / 821) | 2860 (1876 / 980) |
-| blocks, reading | 5.3 | 4.4 | 4.8 |
-| pi, reading | 0 | 0 | 0 |
-| agc at -40 / 27 / 150 C | 452 / 148 / 470 | 460 / 626 / 476 | 306 / 615 / 588 |
-| blocks under the CTLE fault | 579 | 723 | 891 |
-| pi under the interpolator fault | | 1046 | |
+`.ci/run` on a clean clone of commit e7edb4e, the last before the blocks bench lost its search, printed wall 3073 s and CPU 19432 s and ended with the slice's faults failed: under the planted CTLE fault the blocks run at ss_hot stopped in its gain-loop search, which no longer exists. The blocks bench now finishes under the fault at every corner and misses jitter_tolerance by its figure (-0.87, -0.90 and -0.91 at ss_hot, ff_cold and tt, blocks bench notes).
 
-The logic's flow cost 2069 CPU s by its own logs, and the logic_flow bench 9 s. The lanes' chains of sweep, search, measurements and transistor run set the spec check's length, and the CTLE fault's blocks runs at three corners at once (478 s) its faults.
+Before the benches stood alone, `.ci/run` on commit e1361b7 took 2601 s and 16,472 CPU s with the sweep, search and block measurements made once a corner by the lane and read by the other benches (0 to 5 CPU s a blocks or pi run).
