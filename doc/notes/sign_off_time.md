@@ -6,8 +6,8 @@ The sign-off runs every bench of `signoff/hibex.toml` at its corners, then plant
 
 | Bench | Runs in CI | What a run simulates | CPU a run (s) | Run |
 |---|---|---|---|---|
-| lane | 3 | code sweep, gain-loop search, block measurements, 105 ns of the slice on transistors | 1469 at tt | `signoff sim ... lane --corner tt` on 122f08e |
-| blocks | 3, 3 under the CTLE fault, 1 under the interpolator fault | code sweep, survey and front runs, slicers, small-signal and loop runs, the model | 838 at tt | `signoff sim ... blocks --corner tt` on 4b31dfe |
+| lane | 3 | code sweep, gain-loop search, block measurements, 105 ns of the slice on transistors | 1469, 1303, 1599 | tt on 122f08e, ss_hot and ff_cold on c4d8ebd (`signoff sim signoff/hibex.toml lane --corner C`) |
+| blocks | 3, 3 under the CTLE fault, 1 under the interpolator fault | code sweep, survey and front runs, slicers, small-signal and loop runs, the model | 838, 906, 1127 | tt on 4b31dfe, ss_hot and ff_cold on c4d8ebd (`signoff sim signoff/hibex.toml blocks --corner C`) |
 | agc | 9 | survey, two pairs of held runs, range ends, the typical reference's pair, loop AC | 248 to 356 | nine points on b8b367b (gain-loop bench notes) |
 | slicer | 36 samples | one slicer, threshold searches in steady state | 17 to 19 a sample | b5b1282 (slicer notes) |
 | pad | 3 | AC of the pads and front end | 4 to 8 | .ci/run on e1361b7 |
@@ -16,15 +16,15 @@ The sign-off runs every bench of `signoff/hibex.toml` at its corners, then plant
 | lane_2g | 3 | reads its records | under 1 | |
 | CTLE configuration | DRC, LVS, extraction, `ctle_ac` at three corners, the dropped-contact fault | | 575 s of wall time for its spec on two cores | .ci/run on e7edb4e |
 
-The lane and blocks figures come from runs with two ngspice runs at a time (`HIBEX_SIMULATIONS=2`) on a machine that other simulations shared, and CPU seconds on this machine rise by 10 to 20 % with its load at the same number of time points and iterations. Summed from these runs, the benches cost about 4,600 s for the lanes, 6,000 s for the blocks runs with the faults, 2,700 s for the agc points, 650 s for the slicer samples and 770 s for the flow, so with the CTLE's configuration and the builds and tests CI comes to roughly 15,500 CPU s, over the 14,000 allowed (pending `ci-time`).
+The lane and blocks figures come from runs with two ngspice runs at a time (`HIBEX_SIMULATIONS=2`) on a machine that other simulations shared, and CPU seconds on this machine rise by 10 to 20 % with its load at the same number of time points and iterations. Summed from these runs, the benches cost about 4,400 s for the lanes, 6,900 s for the blocks runs with the faults (the faults' runs taken as the clean ones plus 10 %), 2,700 s for the agc points, 650 s for the slicer samples and 770 s for the flow, so with the CTLE's configuration and the builds and tests CI comes to roughly 16,000 CPU s, over the 14,000 allowed (pending `ci-time`).
 
 ## Where a run's time goes
 
 A run's CPU follows its time points and the devices evaluated at each. Expansion and parsing of a deck cost about 100 s for the clock path (about 1490 kit transistors) and 10 to 15 s for the front end alone, since every kit FET instance carries its own binned models (simulator notes).
 
-- **Code sweep.** 64 codes and every quadrant boundary and the wrap, 2.3 clock periods a code after a first hold of 5.25 ns, in one ngspice run from the operating point: 190 ns, 9486 time points and 44734 Newton iterations at ss_hot, 96 % of the points set by the 20 ps step limit. It ran 548 CPU s in the blocks run at tt above and 531 s at ss_hot, and it is 60 to 70 % of a blocks run and 40 % of a lane. Of the deck's transistors the deserialisers hold 616, the interpolator 485, the slicers 268 and the divider 127; the deserialisers and slicers are the clock's loads and stay.
-- **Lane transistor run.** 105 ns, 5424 time points and 28799 iterations at tt: 458 s.
-- **Blocks measurements.** 330 to 350 s without the sweep: front run 118 to 143 s, slicers 106 to 119 s, small-signal, noise, DAC and compression 30 to 43 s, loop 16 to 18 s, survey 15 to 17 s.
+- **Code sweep.** 64 codes and every quadrant boundary and the wrap, 2.3 clock periods a code after a first hold of 5.25 ns, in one ngspice run from the operating point: 190 ns, 9486 time points and 44734 Newton iterations at ss_hot, 96 % of the points set by the 20 ps step limit. It ran 548, 554 and 709 CPU s in the blocks runs above (tt, ss_hot, ff_cold), about 63 % of each, and 559 and 715 s in the lanes at ss_hot and ff_cold. Of the deck's transistors the deserialisers hold 616, the interpolator 485, the slicers 268 and the divider 127; the deserialisers and slicers are the clock's loads and stay.
+- **Lane transistor run.** 105 ns: 458, 381 and 457 s at tt, ss_hot and ff_cold (5424 time points and 28799 iterations at tt).
+- **Blocks measurements.** 290 to 420 s without the sweep: front run 118 to 163 s, slicers 106 to 135 s, small-signal, noise, DAC and compression 30 to 80 s, loop 16 to 20 s, survey 15 to 21 s. At ff_cold the small-signal runs cost most.
 - **agc point.** Three ngspice runs of held runs (the first pair and both range ends, the second pair, the reference's pair), each held run 2245 time points set by the 40 ps step limit.
 
 ## Cuts
