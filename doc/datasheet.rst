@@ -15,9 +15,9 @@ from reset, cancels its offsets and checks PRBS7.
 Every analog cell is a hand-written SPICE subcircuit in ``analog/``. The CTLE
 is drawn (``layout/ctle.py``) and its extraction is simulated in every bench
 that holds it. The other cells are simulated from their schematics with
-junction areas and estimated wire loads. The figures below name the run that
-made them. Unless stated otherwise that run is the sign-off run of
-``.ci/run`` on commit 92caf0f (the "CI run" below).
+junction areas and estimated wire loads. Each figure below names the run
+that made it, and the runs, with their commands and commits, are listed at
+the head of the results.
 
 Block diagram
 -------------
@@ -318,7 +318,8 @@ it from any state.
      - 0
      - 0
      - gain loop free for AGC_WAIT words (4 us at reset, against the loop's
-       0.8 us settling at ss_hot on the model)
+       0.71 us settling at ss_hot on the model, blocks run on commit
+       c4d8ebd)
    * - 2
      - CAL
      - 1
@@ -373,18 +374,22 @@ cal_fail is set with error codes 2 to 6. The logic bench
 (``tests/cases/logic/``, 15 cases on the link model with made-up analog
 figures) includes an offset beyond the trim range, a DAC out of range, data
 that arrives late, never arrives or stops, and a reset in operation, and
-every case passed in the CI run.
+every case passed in the CI run on commit 92caf0f.
 
 The figure shows the bring-up at ss_hot on the link model, from
-``hibex-model train --trace`` on the ss_hot parameter file of the CI run
-(seed 1, 1.5 ps rms of random jitter, 1.99 mV rms of noise). READY comes at
-25.5 us with PI code 45, DAC code 0 and every trim 0, the codes that the
-lane then ran on transistors. The model's slicers carry only the nominal
-cell's offset (-0.02 mV), so the searches end at zero. Between the two
-passes the code keeps turning by about 2.5 codes a microsecond, although the
-transmitter runs at 0 ppm here. The CDR coasts through AGC and CAL on its
-stored frequency, so the value left at the first lock is not zero. The
-second pass locks one UI later (code 45 against 13).
+``hibex-model train --trace`` on the ss_hot parameter file of the CI run on
+commit 92caf0f (seed 1, 1.5 ps rms of random jitter, 1.99 mV rms of noise).
+READY comes at 25.5 us with PI code 45, DAC code 0 and every trim 0, the
+codes that the lane of that run then ran on transistors. The model's slicers
+carry only the nominal cell's offset (-0.02 mV), so the searches end at
+zero. Between the two passes the code keeps turning by about 2.5 codes a
+microsecond, although the transmitter runs at 0 ppm here. The CDR coasts
+through AGC and CAL on its stored frequency, so the value left at the first
+lock is not zero. The second pass locks one UI later (code 45 against 13).
+The trace was not run again after the interpolator's decode was redrawn. On
+the present cells the model trains the ss_hot lane to READY in 25.4 us, with
+PI code 59, DAC code 0 and every trim 0 (lane run at ss_hot on commit
+c4d8ebd).
 
 .. image:: training_trace.png
    :alt: sequencer state, PI code, vctrl and the calibration codes from reset to READY at ss_hot
@@ -395,12 +400,57 @@ Results
 The lane runs the whole slice on transistors, pads, channel and the CTLE's
 extraction included, at the codes that the logic found on the link model at
 the same corner. ngspice's devices are silent in a transient run, and a
-short run proves no low error rate: the lane compares 128 bits at each
-corner, one PRBS7 period and a bit. Error rates come only from the model,
-and each is an estimate from the Gaussian tails of the noise and jitter that
-it states, over 2^20 bits per corner. In the Source column, "extracted CTLE"
-means the bench's netlist holds the CTLE's extraction and the other cells'
-schematics, and "schematic" that the bench holds no CTLE.
+short run proves no low error rate: the lane compares at least 127 bits at
+each corner, one PRBS7 period (136 in the runs below). Error rates come only
+from the model, and each is an estimate from the Gaussian tails of the noise
+and jitter that it states, over 2^20 bits per corner.
+
+Every bench makes all that it reads in its own run folder, so each run below
+stands alone. A ``signoff sim`` run holds one bench at one corner and judges
+that corner's rows, but it is not a sign-off. The runs below took at most
+two ngspice runs at a time each, on a machine that other simulations shared.
+"Extracted CTLE" means the bench's netlist holds the CTLE's extraction and
+every other cell's schematic, and "schematic" that the bench holds no CTLE.
+
+.. list-table:: Runs behind the figures
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Run
+     - Command and commit
+     - Netlist
+   * - lane
+     - ``signoff sim signoff/hibex.toml lane --corner C``, tt on commit
+       122f08e, ss_hot and ff_cold on commit c4d8ebd (the same cells and
+       bench)
+     - extracted CTLE
+   * - blocks
+     - ``signoff sim signoff/hibex.toml blocks --corner C``, tt on commit
+       4b31dfe, ss_hot and ff_cold on commit c4d8ebd (the same cells and
+       bench); its code sweep holds the clock path alone
+     - extracted CTLE, the code sweep schematic
+   * - agc
+     - ``signoff sim signoff/hibex.toml agc --corner C --at temp=T`` at the
+       nine points on commit b8b367b (gain-loop notes)
+     - extracted CTLE
+   * - slicer
+     - ``signoff sim signoff/hibex.toml slicer --corner C --samples 12 -j 2``
+       on commit b5b1282, seeds 1 to 12 (slicer notes)
+     - schematic
+   * - logic_flow
+     - ``signoff sim signoff/hibex.toml logic_flow --corner tt`` on commit
+       b9579a2
+     - the logic, routed
+   * - CI run
+     - ``.ci/run`` on commit 92caf0f, for the pad, ctle_ac and logic
+       benches, which were not run again. Their cells have not changed
+       since. The pad deck has taken the benches' bias fixture (return loss
+       at tt unchanged by commit 21b28a4's record), and the logic bench now
+       checks each case before it runs it (commit 9390a11)
+     - extracted CTLE (pad, ctle_ac)
+   * - lane-2g
+     - ``make lane-2g``, records on commit e7edb4e (``runs/lane_2g/``)
+     - extracted CTLE
 
 .. list-table:: Bits simulated per corner
    :header-rows: 1
@@ -410,7 +460,7 @@ schematics, and "schematic" that the bench holds no CTLE.
      - Bits
      - Kind
    * - lane, bits compared with those sent
-     - 128 at each corner (at least 127)
+     - 136 at each corner (at least 127)
      - transistors, counted
    * - jitter case (``hibex-model jtol``)
      - 2^20 at each corner
@@ -431,12 +481,12 @@ schematics, and "schematic" that the bench holds no CTLE.
      - tt
      - ss_hot
      - ff_cold
-     - Source (CI run)
+     - Source
    * - PRBS7 errors at 1.6 Gb/s (bits compared)
      - 0 (at least 127)
-     - 0 (128)
-     - 0 (128)
-     - 0 (128)
+     - 0 (136)
+     - 0 (136)
+     - 0 (136)
      - lane, transistors, extracted CTLE
    * - edge bits against the data
      - 0
@@ -447,29 +497,29 @@ schematics, and "schematic" that the bench holds no CTLE.
    * - eye height at the slicer input, trained code and one step either
        side (mV)
      - at least 80 at ss_hot
-     - 383, 375, 389
-     - 314, 308, 318
-     - 440, 433, 441
+     - 379, 386, 369
+     - 315, 313, 302
+     - 434, 426, 440
      - lane, transistors, extracted CTLE
    * - sampling margin, lane and model (ps)
      -
-     - 259, 267
-     - 242, 249
-     - 263, 266
+     - 250, 258
+     - 221, 228
+     - 271, 273
      - lane (transistors, extracted CTLE) and model
    * - model against the lane, eye height worst of three and sampling
        margin (%)
      - at most 20 each
-     - 1.3, 3.4
-     - 4.6, 2.7
-     - 2.3, 1.2
+     - 0.3, 3.1
+     - 2.2, 3.2
+     - 6.6, 0.6
      - lane and model
    * - trained PI code, DAC code, trims
      -
-     - 20, 0, 0 0 0 0
-     - 45, 0, 0 0 0 0
-     - 57, 0, 0 0 0 0
-     - model (``hibex-model train``)
+     - 3, 0, 0 0 0 0
+     - 59, 0, 0 0 0 0
+     - 6, 0, 0 0 0 0
+     - lane, model (``hibex-model train``)
    * - energy per bit, clock buffers included (pJ)
      - at most 35 at tt
      - 20.4
@@ -478,53 +528,53 @@ schematics, and "schematic" that the bench holds no CTLE.
      - lane, transistors, extracted CTLE
    * - vctrl step at release, drift over the compared bits (mV)
      - within +-1, +-10
-     - +0.17, -1.30
-     - +0.09, +0.09
-     - +0.23, -2.74
+     - +0.17, -1.37
+     - +0.10, -0.21
+     - +0.24, -2.15
      - lane, transistors, extracted CTLE
    * - mean differential pad voltage, first PRBS7 period (mV)
      - within +-2
      - 1.29
      - 1.41
-     - 1.18
+     - 1.19
      - lane, transistors, extracted CTLE
    * - estimated log10 error rate with 0.25 UIpp at 20 MHz, 300 ppm,
        1.5 ps rms random jitter and the noise at the right (2^20 bits)
      - at most -12
-     - -857 (2.07 mV rms)
-     - -535 (1.99 mV rms)
-     - -814 (2.28 mV rms)
+     - -865 (2.04 mV rms)
+     - -499 (1.99 mV rms)
+     - -879 (2.22 mV rms)
      - blocks, model
    * - gain-loop settling from power-up (us, stretch)
      - at most 2
-     - 0.45
-     - 0.80
-     - 0.40
+     - 0.38
+     - 0.71
+     - 0.27
      - blocks, model
    * - slicer-input swing against tt at 27 C, at -40 / 27 / 150 C (dB)
      - within +-1.5
-     - +0.48 / 0 / -0.27
-     - -0.03 / -0.50 / -0.71
-     - +1.23 / +0.48 / -0.12
+     - +0.48 / 0 / -0.28
+     - -0.01 / -0.49 / -0.71
+     - +1.22 / +0.47 / -0.12
      - agc, transistors, extracted CTLE
    * - loop amplifier's current toward the settled vctrl, least of four
        points, at -40 / 27 / 150 C (nA)
      - at least 1
-     - 140 / 125 / 58
-     - 237 / 201 / 97
-     - 59 / 57 / 30
+     - 140 / 123 / 58
+     - 236 / 198 / 97
+     - 58 / 57 / 30
      - agc, transistors, extracted CTLE
    * - VGA gain left beyond the settled point, below / above, worst of the
        three temperatures (dB)
      - at least 3 (plan)
-     - 11.8 / 6.7
+     - 11.9 / 6.7
      - 14.6 / 8.9
      - 6.7 / 3.2
      - agc, transistors, extracted CTLE
    * - gain-loop crossover at -40 / 27 / 150 C (MHz)
      - 0.5 to 2 (plan)
-     - 3.56 / 2.54 / 1.16
-     - 4.27 / 3.12 / 1.57
+     - 3.56 / 2.53 / 1.16
+     - 4.27 / 3.11 / 1.57
      - 1.67 / 1.12 / 0.52
      - agc, transistors, extracted CTLE
    * - differential return loss at the pads, worst up to 800 MHz (dB)
@@ -532,79 +582,83 @@ schematics, and "schematic" that the bench holds no CTLE.
      - 22.9
      - 19.6
      - 18.9
-     - pad, transistors, extracted CTLE
+     - pad, CI run, transistors, extracted CTLE
    * - slicer offset after trim, worst of 12 mismatch samples (mV)
      - at most 12
-     - 3.5
-     - 5.7
-     - 3.8
+     - 3.4
+     - 2.5
+     - 3.9
      - slicer, transistors, schematic
    * - interpolator INL, worst of the four pins (UI)
      - at most 0.083 at ss_hot
-     - 0.0276
-     - 0.0389
+     - 0.0245
+     - 0.0331
      - 0.0352
-     - pi, transistors, schematic
+     - blocks, code sweep, transistors, schematic
    * - interpolator step, fitted slope over codes 0 to 63 (UI)
      - 0.030 to 0.0325 at ss_hot
-     - 0.03142
-     - 0.03148
+     - 0.03138
      - 0.03146
-     - pi, transistors, schematic
+     - 0.03140
+     - blocks, code sweep, transistors, schematic
    * - largest single step, crossings and wrap included (UI)
      - at most 0.0625
-     - 0.0461
-     - 0.0512
-     - 0.0513
-     - pi, transistors, schematic
+     - 0.0413
+     - 0.0468
+     - 0.0472
+     - blocks, code sweep, transistors, schematic
    * - divider cycles lost while the code steps
      - 0
      - 0
      - 0
      - 0
-     - pi, transistors, schematic
+     - blocks, code sweep, transistors, schematic
    * - CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB)
      - at least 10
      - 11.23
      - 11.68
      - 10.41
-     - ctle_ac, extracted CTLE (``signoff/ctle.toml``)
+     - ctle_ac, CI run, extracted CTLE (``signoff/ctle.toml``)
    * - PRBS7 errors at 2 Gb/s in 128 bits (stretch)
      - 0
      - 0
      - 31
      - 0
-     - ``make lane-2g`` at commit 383be73 and after (``runs/lane_2g/``),
-       transistors, extracted CTLE; at ss_hot the divider's reset hand-off
-       misses a 250 ps quarter period, so three deserialisers start a period
-       late (2 Gb/s lane notes)
+     - ``make lane-2g`` (``runs/lane_2g/``), transistors, extracted CTLE; at
+       ss_hot the divider's reset hand-off misses a 250 ps quarter period,
+       so three deserialisers start a period late (2 Gb/s lane notes)
    * - logic bench failed checks / cases / unknown outputs after reset
      - 0 / at least 8 / 0
      - 0 / 15 / 0
      -
      -
-     - logic, model and Icarus
+     - logic, CI run, model and Icarus
 
-Every figure in the table was checked against the CI run's own logs
-(``command.log`` of each bench and corner, and the sign-off's table of
-values). The slice's run ended SIGNOFF OPEN with 24 of 32 rows met, the
-eight open rows being those of the logic's flow, which was not built then,
-and the CTLE's own run ended SIGNOFF PASS with DRC, LVS and extraction. The
-logic's rows come from the later run on commit e1361b7 (operating
-conditions, above). The planned figures that
-are missed stand on ``signoff/pending`` with their runs. Among them are the
-gain loop's crossover above 2 MHz at four of the nine points, ck0's
-duty-cycle error at ss_hot and ff_cold, the CTLE's peaking a stage and its
-isolation with cal_en high, the slicer's trim range at ss_hot, and the
+Every figure in the table was read from its run's own logs (``command.log``
+of each bench and corner, and the printout of ``signoff sim`` beside it, or
+the CI run's table of values), but for the agc and slicer figures, which
+come from the tables of the gain-loop and slicer notes that record those
+runs. Every row that the lane, blocks, agc, slicer and logic_flow runs
+judged was met wherever they printed a figure. The CI run's slice run ended
+SIGNOFF OPEN with 24 of 32 rows met, the eight open rows being those of the
+logic's flow, which was not built then, and the CTLE's own run ended SIGNOFF
+PASS with DRC, LVS and extraction. The logic's flow rows come from the
+logic_flow run (operating conditions, above). The blocks runs print no
+figure for the specification's rows of the harness-length mode and of the
+CDR that tracks 1 UIpp at 300 kHz, which are not built yet. The planned
+figures that are missed stand on ``signoff/pending`` with their runs. Among
+them are the gain loop's crossover above 2 MHz at four of the nine points,
+ck0's duty-cycle error at ss_hot and ff_cold, the CTLE's peaking a stage and
+its isolation with cal_en high, the slicer's trim range at ss_hot, and the
 offset left after a temperature move at fixed codes.
 
-The eye below is the ss_hot lane's slicer input (``lane.dat`` of the CI run)
-beside the model's (``model_eye.dat`` of the same run, noise and jitter off),
-each folded on its own recovered clock as the lane reads it: the sampling
-instant is ck0's mean rising crossing over the compared window plus the
-slicer's aperture delay (96.6 ps at ss_hot), and ``hibex-measure`` reads the
-height and margin at it. It is drawn by ``doc/plots/lane_eye.py`` from that
-run's folder.
+The eye below is the slicer input of the lane run at ss_hot (``lane.dat``,
+commit c4d8ebd) beside the model's (``model_eye.dat`` of the same run, noise
+and jitter off), each folded on its own recovered clock as the lane reads
+it: the sampling instant is ck0's mean rising crossing over the compared
+window plus the slicer's aperture delay (86.5 ps at ss_hot, in steady
+state), and ``hibex-measure`` reads the height and margin at it. It is drawn
+by ``doc/plots/lane_eye.py`` from that run's folder.
 
 .. image:: lane_eye.png
    :alt: slicer-input eye at ss_hot, lane on transistors beside the link model
@@ -623,7 +677,8 @@ Area is reported and not binding.
      - Source
    * - CTLE with its adders, drawn
      - 19,529 um2 (105.3 x 185.4 um)
-     - ``layout/ctle.py``, lvs of the CI run's CTLE configuration
+     - ``layout/ctle.py``, lvs of the CTLE configuration in the CI run on
+       commit 92caf0f
    * - logic, routed
      - 139,457 um2 die (373.4 um square), 5923 cells of 53,602 um2, 39 % of
        the core, besides tap and fill cells
@@ -637,17 +692,21 @@ What was not run
 ----------------
 
 - The lane at the crossed corners, and the lane with mismatch. Crossings
-  were run for the agc, pad, slicer and pi benches, the CTLE deck and the
-  word-order deck (``runs/``), and mismatch for the slicers, the chain's
-  offset and the offset run through the logic's calibration.
+  were run for the agc, pad and slicer benches, the code sweep, the CTLE
+  deck and the word-order deck (``runs/``), and mismatch for the slicers,
+  the chain's offset and the offset run through the logic's calibration.
 - The 2 Gb/s lane with the divider mended for a 1 GHz clock.
 - The logic's timing at 150 C, for which the kit has no Liberty.
 - The pad-to-word latency as one figure, and any error rate on
-  transistors beyond the 128 compared bits.
+  transistors beyond the 136 compared bits.
 - Noise in a transient run. The model adds it from the ``.noise`` figure.
 - Wire resistance in the CTLE's extraction, which holds capacitance only.
 - The model's bathtub at tt and ff_cold, and a bathtub with the slicers'
   mismatch offsets.
+- The bathtub at ss_hot and the bring-up trace on the present cells. Both
+  come from the CI run on commit 92caf0f, before the interpolator's decode
+  was redrawn and the slicers' thresholds were read in steady state, and
+  neither was run again.
 
 Link budget at ss_hot
 ---------------------
@@ -678,50 +737,54 @@ Gaussian term counts 7.03 sigma a side.
        corner, and the PRBS7 eye at the pads (CTLE notes, schematic)
    * - CTLE
      - 11.68 dB of boost (-2.97 dB at DC, +8.71 dB at 800 MHz)
-     - ctle_ac, extracted CTLE, CI run
+     - ctle_ac, extracted CTLE, CI run on commit 92caf0f
    * - offset DAC ahead of the VGA
      - +-67.9 mV of range. The chain's offset is 8.0 mV rms, so 4 sigma lies
        inside the range with 24.5 mV to spare
-     - CI lane's block measurements, and ``runs/offset_run/chain_ss_hot.txt``
-       (12 seeds, extracted CTLE)
+     - block measurements of the lane run at ss_hot (commit c4d8ebd), and
+       ``runs/offset_run/chain_ss_hot.txt`` (12 seeds, extracted CTLE)
    * - gain loop
-     - vctrl settles at 690.0 mV, the VGA takes about 248 mVppd from the
-       CTLE and holds 414.5 mVppd at the slicer input, -0.71 dB from tt at
+     - vctrl settles at 690.2 mV, the VGA takes about 248 mVppd from the
+       CTLE and holds 414.1 mVppd at the slicer input, -0.71 dB from tt at
        27 C, with 14.6 dB of gain left below and 8.9 dB above
-     - CI lane's gain-loop search, and the agc bench at 150 C (extracted CTLE)
+     - agc run at ss_hot and 150 C, extracted CTLE (``signoff sim
+       signoff/hibex.toml agc --corner ss_hot --at temp=150`` on commit
+       4b31dfe, the same figures as on b8b367b)
    * - eye height at the slicer input, noiseless
-     - 314.4 mV at the trained code, 308.0 mV worst of the code and one step
-       either side (model 323.6 mV, and 290.9 mV as the model's
+     - 315.3 mV at the trained code, 301.8 mV worst of the code and one step
+       either side (model 308.3 mV, and 282.3 mV as the model's
        peak-distortion bound from its pulse)
-     - CI lane, transistors, extracted CTLE
+     - lane run at ss_hot (commit c4d8ebd), transistors, extracted CTLE
    * - noise
      - 1.99 mV rms at the slicer input, 14.0 mV a side at 1e-12 (plan: 10 mV
        a side)
-     - ``.noise`` run of the CI run's block measurements
+     - ``.noise`` runs of the blocks run at ss_hot (commit c4d8ebd),
+       interpolated to the vctrl where the model's loop settles
    * - offset left after calibration
      - 6.0 mV worst (3.6 mV rms) after the logic's calibration at 150 C
-       and 5.7 mV worst in the slicer bench. Cooled to -40 C at fixed codes
+       and 2.5 mV worst in the slicer bench. Cooled to -40 C at fixed codes
        with the loop resettled, 15.8 mV worst (plan: 2 mV)
      - ``runs/offset_run/ss_hot.txt`` (12 seeds, schematic, made before the
-       DAC was widened) and the slicer bench of the CI run
+       DAC was widened and not run again) and the slicer run on commit
+       b5b1282
    * - slicer sensitivity
-     - 0.0056 mV, the smallest input whose decision the slicer's SR latch
+     - 0.0055 mV, the smallest input whose decision the slicer's SR latch
        holds before its clock falls and resets it, so that q is ready for the
        deserialiser's capture on the next rising edge (plan: 10 mV)
-     - blocks bench at ss_hot, commit 87331b8, schematic (slicer notes)
+     - blocks run at ss_hot (commit c4d8ebd), schematic (slicer notes)
    * - level of the timing mask
      - +-20.0 mV measured (noise and calibrated offset), +-22 mV planned
        and +-29.8 mV after the move to -40 C
      - sum of the rows above
    * - vertical margin at 1e-12
-     - 134 mV a side (154.0 - 14.0 - 6.0), 124 mV after the move to -40 C
+     - 131 mV a side (150.9 - 14.0 - 6.0), 121 mV after the move to -40 C
      - from the rows above
 
 The timing terms are peak to peak. The noiseless eye width at the mask level
-comes from the CI lane's waveform at ss_hot, read here by ``hibex-measure
-margin`` at thresholds of +-20.0, +-22 and +-29.8 mV about the lane's own
-sampling instant (the narrower side of the two signs is kept on each side).
-The crossings move by 1.03 to 1.05 ps a mV there.
+comes from the waveform of the lane run at ss_hot (commit c4d8ebd), read
+here by ``hibex-measure margin`` at thresholds of +-20.0, +-22 and +-29.8 mV
+about the lane's own sampling instant (the narrower side of the two signs
+is kept on each side). The crossings move by 1.03 to 1.05 ps a mV there.
 
 .. list-table:: Timing terms at 1e-12 (1 UI = 625 ps)
    :header-rows: 1
@@ -733,10 +796,10 @@ The crossings move by 1.03 to 1.05 ps a mV there.
      - Source
    * - eye width at +-22 mV, noiseless
      - at least 0.47
-     - 0.725 (453 ps)
-     - CI lane, transistors, extracted CTLE: 233.4 ps left and 219.8 ps
-       right of the instant (0.732 UI at +-20.0 mV, 0.698 UI at +-29.8 mV,
-       0.798 UI at 0 V)
+     - 0.720 (450 ps)
+     - lane run at ss_hot, transistors, extracted CTLE: 252.0 ps left and
+       198.0 ps right of the instant (0.727 UI at +-20.0 mV, 0.693 UI at
+       +-29.8 mV, 0.793 UI at 0 V)
    * - random jitter, 1.5 ps rms
      - 0.034
      - 0.034 (21.1 ps)
@@ -756,8 +819,9 @@ The crossings move by 1.03 to 1.05 ps a mV there.
    * - interpolator step
      -
      - 0.0315
-     - pi bench, schematic: the fitted slope, with 0.0512 UI as the largest
-       single step. It sets the hunting below
+     - code sweep of the blocks run at ss_hot (commit c4d8ebd), schematic:
+       the fitted slope, with 0.0468 UI as the largest single step. It
+       sets the hunting below
    * - CDR hunting
      - 0.06
      - 0.063 (2 steps)
@@ -765,56 +829,58 @@ The crossings move by 1.03 to 1.05 ps a mV there.
        (logic bench hunting case, model, made-up figures)
    * - interpolator INL
      -
-     - 0.039
-     - pi bench, schematic. It enters through the quadrature and step rows
-       and is not added again
+     - 0.033
+     - code sweep of the blocks run at ss_hot, schematic. It enters through
+       the quadrature and step rows and is not added again
    * - quadrature error, edge to data, both sides
      - 0.08
-     - 0.033 (2 x 10.2 ps)
-     - pi bench's phases at ss_hot (``pi_phases.txt``), worst of 64 codes of
+     - 0.020 (2 x 6.4 ps)
+     - phases of the same sweep (``pi_phases.txt``), worst of 64 codes of
        ck90 against ck0 and of ck270 against ck180, less a quarter period
    * - clock duty-cycle error
      - 0.02
-     - 0.025 (15.8 ps)
+     - 0.012 (7.6 ps)
      - the same phases, worst of ck180's rising edge against ck0's plus
        1 UI. ck0's own duty cycle reaches 0.047 UI in the clock-path sweeps
        (``signoff/pending``), but the slicers sample on rising edges
    * - slicer aperture window
      - 0.03
      - 0.03 (plan)
-     - not measured. The aperture delay (96.6 ps) is measured and placed in
+     - not measured. The aperture delay (86.5 ps) is measured and placed in
        the sampling instant of the lane and the model
    * - quarter-turn map error
      -
-     - up to 0.022 (14.0 ps)
-     - CI blocks run at ss_hot: the model's phases of codes 16 to 63 come
-       from the other pins. It moves only the model's instant, which lay
-       1.1 ps from the lane's at the trained code, so it is not added
+     - none
+     - the model takes the phase of every code at the four pins from its
+       run's own code sweep, so no code is mapped by a quarter turn
    * - jitter terms, sum
      - 0.474
-     - 0.435 (272 ps)
+     - 0.409 (256 ps)
      -
    * - **sampling margin at 1e-12, budget**
      - at least 0
-     - **0.290 (181 ps), 0.145 UI a side**
-     - eye width less the sum, 0.297 UI at +-20.0 mV and 0.263 UI after
+     - **0.311 (194 ps), 0.156 UI a side**
+     - eye width less the sum, 0.318 UI at +-20.0 mV and 0.284 UI after
        the move to -40 C
 
-The model's bathtub at ss_hot comes from ``hibex-model bathtub`` on the
-ss_hot parameter file of the CI run (``model_parameters.txt`` of the lane
-and blocks runs, which are the same file), with 2^20 bits a point, seed 1
-and the bathtub's own settings: it trains the logic, holds the trained codes
-(PI code 45, DAC 0, trims 0) and vctrl (686.4 mV), and moves every data
-sampling instant from -0.5 to +0.5 UI in steps of 1/32 UI, with 1.99 mV rms
-of noise and 1.5 ps rms of random jitter and no sinusoid or frequency
-offset. Its phase table holds the quadrature and duty-cycle errors that the
-blocks bench's clock sweep measured, mapped to code 45 by the quarter turn
-(-2.3 and -0.5 ps there, against -6.9 and -9.0 ps in the pi bench's own
-readings, both computed here from the CI run's phase tables), and its slicers
-hold the nominal cell's offset. The run took 25 CPU s, and
+The model's bathtub at ss_hot comes from the CI run on commit 92caf0f and
+was not run again after the interpolator's decode was redrawn and the
+slicers' thresholds were read in steady state, so it sits beside that run's
+budget and not the one above. It ran ``hibex-model bathtub`` on the ss_hot
+parameter file of that run (``model_parameters.txt`` of its lane and blocks
+runs, which were the same file), with 2^20 bits a point, seed 1 and the
+bathtub's own settings: it trains the logic, holds the trained codes (PI
+code 45, DAC 0, trims 0) and vctrl (686.4 mV), and moves every data sampling
+instant from -0.5 to +0.5 UI in steps of 1/32 UI, with 1.99 mV rms of noise
+and 1.5 ps rms of random jitter and no sinusoid or frequency offset. Its
+phase table held the quadrature and duty-cycle errors that that run's
+blocks bench measured in its clock sweep, mapped to code 45 by the quarter
+turn (-2.3 and -0.5 ps there, against -6.9 and -9.0 ps in the readings of
+that run's pi bench, both computed from its phase tables), and its slicers
+held the nominal cell's offset. The run took 25 CPU s, and
 ``doc/plots/bathtub.py`` draws it.
 
-.. list-table:: Against the model's bathtub
+.. list-table:: Against the model's bathtub (CI run on commit 92caf0f)
    :header-rows: 1
    :widths: 46 18 36
 
@@ -831,23 +897,23 @@ hold the nominal cell's offset. The run took 25 CPU s, and
        0.063, aperture 0.03, calibrated offset 0.020 (2 x 6.0 mV at
        1.04 ps a mV)
      - 0.363 UI
-     - the budget rows above
+     - that run's budget
    * - **sampling margin at 1e-12 from the bathtub**
      - **0.387 UI (242 ps)**
-     - against 0.290 UI in the budget
+     - against 0.290 UI in that run's budget
    * - estimated log10 error rate of the jitter case, CDR running
      - -535
      - blocks, model: 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 1.99 mV rms,
        2^20 bits
 
-The bathtub leaves 0.097 UI more than the budget, because it combines the
-noise and the random jitter as Gaussian terms at each bit's own margin where
-the budget adds them at full size, and because it sees the quadrature and
-duty-cycle errors of the trained code only, where the budget takes the worst
-of 64 codes. Both leave margin at 1e-12, and the jitter case, which runs the
-CDR with the sinusoid and the frequency offset, estimates far below it.
-These are estimates from the model and the budget. The transistor lane
-compared 128 bits with no error.
+The bathtub left 0.097 UI more than that run's budget, because it combines
+the noise and the random jitter as Gaussian terms at each bit's own margin
+where the budget adds them at full size, and because it sees the quadrature
+and duty-cycle errors of the trained code only, where the budget takes the
+worst of 64 codes. Both left margin at 1e-12, and the jitter case, which
+runs the CDR with the sinusoid and the frequency offset, estimated far below
+it. These are estimates from the model and the budget. The transistor lane
+at ss_hot compared 136 bits with no error (lane run on commit c4d8ebd).
 
 .. image:: bathtub.png
    :alt: estimated log10 error rate against the data sampling instant at ss_hot

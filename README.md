@@ -16,40 +16,40 @@ Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason 
 
 ## Results
 
-Every figure below comes from the sign-off run of `make check` on a clean clone (`.ci/run`, 8 cores) on commit e1361b7, but for the 2 Gb/s row, which comes from the records of `make lane-2g`. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the pi and slicer benches hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
+Each figure below comes from the bench run named in the table's last column, not from one CI run. Most are `signoff sim signoff/hibex.toml BENCH --corner C` runs of one bench at one corner (with `--at temp=T` for the gain loop's nine points), and each makes all that it reads in its own folder. The return loss, the CTLE's boost and the logic bench come from `.ci/run` on commit e1361b7 and were not run again. Their cells have not changed since, the pad deck has taken the benches' bias fixture (with the same return loss at tt by the record of commit 21b28a4), and the logic bench now checks each case before it runs it (commit 9390a11). The 2 Gb/s row comes from the records of `make lane-2g`. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the slicer bench and the blocks bench's code sweep hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | lane, CTLE extracted |
-| edge bits against the data | 0 | 0 | 0 | 0 | lane, CTLE extracted |
-| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 383, 375, 389 | 314, 308, 318 | 440, 433, 441 | lane, CTLE extracted |
-| trained PI code, DAC code, trims | | 20, 0, 0 0 0 0 | 45, 0, 0 0 0 0 | 57, 0, 0 0 0 0 | lane, model |
-| model eye height against the lane, worst of three (%) | at most 20 | 2.2 | 5.2 | 2.4 | lane, model and CTLE extracted |
-| model sampling margin against the lane (%) | at most 20 | 5.5 | 0.6 | 0.0 | lane, model and CTLE extracted |
-| sampling margin, lane and model (ps) | | 259, 273 | 242, 244 | 263, 263 | lane |
-| vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.30 | +0.09, +0.09 | +0.23, -2.74 | lane, CTLE extracted |
-| energy per bit (pJ) | at most 35 at tt | 20.4 | 17.2 | 24.1 | lane, CTLE extracted |
-| mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.18 | lane, CTLE extracted |
-| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -892 | -509 | -795 | blocks, model |
-| gain-loop settling from power-up (us, stretch) | at most 2 | 0.45 | 0.80 | 0.40 | blocks, model |
-| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.49 / 0 / -0.27 | +0.02 / -0.48 / -0.71 | +1.23 / +0.48 / -0.12 | agc, CTLE extracted |
-| loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 140 / 125 / 58 | 237 / 201 / 97 | 59 / 57 / 30 | agc, CTLE extracted |
-| VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.8 / 6.7 | 14.6 / 8.9 | 6.7 / 3.2 | agc, CTLE extracted |
-| loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.54 / 1.16 | 4.27 / 3.12 / 1.57 | 1.67 / 1.12 / 0.52 | agc, CTLE extracted |
-| differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 22.9 | 19.6 | 18.9 | pad, CTLE extracted |
-| slicer offset after trim, worst of 12 mismatch samples (mV) | at most 12 | 3.5 | 5.7 | 3.8 | slicer, schematic |
-| interpolator INL, worst of the four pins (UI) | at most 0.083 at ss_hot | 0.0276 | 0.0389 | 0.0352 | pi, schematic |
-| interpolator step, fitted slope over codes 0 to 63 (UI) | 0.030 to 0.0325 at ss_hot | 0.03142 | 0.03148 | 0.03146 | pi, schematic |
-| largest single step, crossings and wrap included (UI) | at most 0.0625 | 0.0461 | 0.0512 | 0.0513 | pi, schematic |
-| divider cycles lost while the code steps | 0 | 0 | 0 | 0 | pi, schematic |
-| CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.23 | 11.68 | 10.41 | ctle_ac, CTLE extracted (`signoff/ctle.toml`) |
-| logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, model and Icarus |
-| logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.390 / 0.155 | | | logic_flow, sky130hd ss 100 °C 1.60 V, 5 % derate |
-| logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.871 / 0.076 | | | logic_flow, sky130hd ff -40 °C 1.95 V, 5 % derate |
-| logic: derate (%), word and capture clocks (MHz), route violations | at least 5, 100 and 200, 0 | 5, 100 and 200, 0 | | | logic_flow, routed |
-| PRBS7 errors at 2 Gb/s in 128 bits (stretch) | 0 | 0 | 31 | 0 | `make lane-2g` (`runs/lane_2g/`), CTLE extracted |
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
+| edge bits against the data | 0 | 0 | 0 | 0 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
+| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 379, 386, 369 | 315, 313, 302 | 434, 426, 440 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
+| trained PI code, DAC code, trims | | 3, 0, 0 0 0 0 | 59, 0, 0 0 0 0 | 6, 0, 0 0 0 0 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model |
+| model eye height against the lane, worst of three (%) | at most 20 | 0.3 | 2.2 | 6.6 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model and CTLE extracted |
+| model sampling margin against the lane (%) | at most 20 | 3.1 | 3.2 | 0.6 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model and CTLE extracted |
+| sampling margin, lane and model (ps) | | 250, 258 | 221, 228 | 271, 273 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model and CTLE extracted |
+| vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.37 | +0.10, -0.21 | +0.24, -2.15 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
+| energy per bit (pJ) | at most 35 at tt | 20.4 | 17.2 | 24.1 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
+| mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.19 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
+| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -865 | -499 | -879 | blocks, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, model |
+| gain-loop settling from power-up (us, stretch) | at most 2 | 0.38 | 0.71 | 0.27 | blocks, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, model |
+| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.48 / 0 / -0.28 | -0.01 / -0.49 / -0.71 | +1.22 / +0.47 / -0.12 | agc, `signoff sim` on b8b367b, CTLE extracted |
+| loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 140 / 123 / 58 | 236 / 198 / 97 | 58 / 57 / 30 | agc, `signoff sim` on b8b367b, CTLE extracted |
+| VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.9 / 6.7 | 14.6 / 8.9 | 6.7 / 3.2 | agc, `signoff sim` on b8b367b, CTLE extracted |
+| loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.53 / 1.16 | 4.27 / 3.11 / 1.57 | 1.67 / 1.12 / 0.52 | agc, `signoff sim` on b8b367b, CTLE extracted |
+| differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 22.9 | 19.6 | 18.9 | pad, `.ci/run` on e1361b7, CTLE extracted |
+| slicer offset after trim, worst of 12 mismatch samples (mV) | at most 12 | 3.4 | 2.5 | 3.9 | slicer, `signoff sim` on b5b1282, schematic |
+| interpolator INL, worst of the four pins (UI) | at most 0.083 at ss_hot | 0.0245 | 0.0331 | 0.0352 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
+| interpolator step, fitted slope over codes 0 to 63 (UI) | 0.030 to 0.0325 at ss_hot | 0.03138 | 0.03146 | 0.03140 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
+| largest single step, crossings and wrap included (UI) | at most 0.0625 | 0.0413 | 0.0468 | 0.0472 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
+| divider cycles lost while the code steps | 0 | 0 | 0 | 0 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
+| CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.23 | 11.68 | 10.41 | ctle_ac, `.ci/run` on e1361b7, CTLE extracted (`signoff/ctle.toml`) |
+| logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, `.ci/run` on e1361b7, model and Icarus |
+| logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.130 / 0.297 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ss 100 °C 1.60 V, 5 % derate |
+| logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.846 / 0.106 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ff -40 °C 1.95 V, 5 % derate |
+| logic: derate (%), word and capture clocks (MHz), route violations | at least 5, 100 and 200, 0 | 5, 100 and 200, 0 | | | logic_flow, `signoff sim` on b9579a2, routed |
+| PRBS7 errors at 2 Gb/s in 128 bits (stretch) | 0 | 0 | 31 | 0 | `make lane-2g` on e7edb4e (`runs/lane_2g/`), CTLE extracted |
 
-Runs: every figure but the 2 Gb/s row comes from `.ci/run` on commit e1361b7. The slice's run ended SIGNOFF PASS, all 32 spec items met in 2033 s and all three planted faults caught in 484 s, and the CTLE's own run ended SIGNOFF PASS (DRC, LVS, extraction, the boost row at every corner and the dropped-contact fault). CI printed wall 2601 s and CPU 16472 s, 43 minutes against the 45 allowed and the 30 aimed at. A lane run cost 2306, 2138 and 2860 CPU s (tt, ss_hot, ff_cold), over the 25 minutes of a bench run, because it makes its corner's interpolator sweep, gain-loop search and block measurements, which the pi, blocks and one agc run then read (0 to 5 CPU s each); an agc run cost 148 to 626 s, a slicer sample about 30 to 60 s of ngspice time, a pad run 4 to 8 s, and the logic's flow 2069 s by its own logs. Under the planted faults the blocks runs cost 579, 723 and 891 s and the pi run at ss_hot 1046 s. The 2 Gb/s row is a stretch row: at ss_hot the divider's reset hand-off misses the 250 ps quarter period of a 1 GHz clock (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
+Runs: the table's last column names the bench run behind each row and its commit. The lane and blocks runs at tt (122f08e, 4b31dfe) and at ss_hot and ff_cold (c4d8ebd) hold the same cells and benches, the interpolator's 485-transistor decode among them, and each ran two ngspice runs at a time beside other simulations. The agc figures come from the nine points on b8b367b (gain-loop notes), whose cells differ from these only in the interpolator, which the agc bench does not hold, and the agc run at ss_hot and 150 °C on 4b31dfe gave the same figures. The slicer figures come from 12 mismatch samples a corner on b5b1282 (slicer notes). Every row that these runs judged was met wherever they printed a figure; the blocks runs print none for the rows of the harness-length mode and the tracking CDR, which are not built yet (`signoff/pending`). By their own logs a lane run cost 1469 CPU s at tt, 1303 s at ss_hot and 1599 s at ff_cold, a blocks run 838, 906 and 1127 s, an agc point 248 to 356 s, a slicer sample 17 to 19 s and the logic's flow 735 s; the cost of CI as a whole is in the sign-off time notes. The 2 Gb/s row is a stretch row: at ss_hot the divider's reset hand-off misses the 250 ps quarter period of a 1 GHz clock (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
 
 ## Use
 
@@ -78,7 +78,7 @@ Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixt
 | Bench | What it runs | Figures |
 |---|---|---|
 | `agc` | pad to slicer inputs on PRBS7, slicers on the VGA with their clocks held; a DC survey of the front end seeds held runs in pairs 20 mV either side of a centre, with vctrl forced, for the point where the loop amplifier's mean current is zero; held runs at both ends of the loop amplifier's reach and 20 mV either side of the settled point; an AC run with the loop broken; at every point but the typical one (tt sections, 27 °C, 1.8 V), the same search at the typical point, beside its own, as the reference | `vctrl_settled_mv`, `swing_mvppd`, `swing_deviation_db`, `loop_bandwidth_mhz`, `restoring_current_na` (four points), `gain_margin_low_db`, `gain_margin_high_db`, `reference_vdd_v` |
-| `blocks` | the code sweep of the clock path, then the gain-loop search and every block figure that the link model takes at the corner (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` from the sweep; `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
+| `blocks` | the code sweep of the clock path, then, with no gain-loop search on transistors, every block figure that the link model takes at the corner, near the vctrl where the model's own loop settles on the bench's curves (fitted pulse, VGA gain against vctrl, rectifier and loop amplifier curves, DAC and chain offsets, slicer trim, aperture and sensitivity, input-referred noise, phase against code at the four slicer clock pins), written to the model's parameter file; the model then trains the logic and runs the jitter case | `inl_ui`, `step_ui`, `max_step_ui`, `lost_divider_cycles` from the sweep; `jtol_log10_ber` (an estimate over 2^20 bits with 0.25 UIpp at 20 MHz, 300 ppm and 1.5 ps rms), `agc_settling_us`, the first CTLE stage's 1 dB compression |
 | `lane` | its own code sweep, gain-loop search and block measurements, training on the model, then the whole slice on transistors at the trained PI, DAC and trim codes with vctrl, rect and ref started at the search's values and hold released after the rectifier has settled on data; the model's slicer input over the same bits and window, read by the same measurements | `bit_errors`, `bits_compared`, `edge_errors`, `eye_height_mv` (code and one step either side), `energy_pj_per_bit`, `pad_mean_mv`, `vctrl_release_step_mv`, `vctrl_drift_mv`, `eye_height_error_pct`, `sampling_margin_error_pct` |
 | `logic` | the logic's cases in `tests/cases/logic/` closed around the link model with typed-in analog figures, and the Icarus reset test | `failures`, `cases`, `unknown_outputs` |
 | `slicer` | a plain deck (`benches/slicer.sp`), one mismatch sample a run, 12 a corner: one slicer from 300 ohm a side at 2/3 of vdd, clocked at 800 MHz through 50 ohm with 60 ps edges; bisections of the threshold at code 0, of the trim code and of the thresholds at the chosen code and at +-15, all in one ngspice run | `residual_offset_mv`, the trim range each sign, the mean step |
