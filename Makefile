@@ -460,40 +460,65 @@ $(DIV_RST_CROSSINGS:%=$(DIV_RST_RUNS)/crossed_%.txt): $(DIV_RST_RUNS)/crossed_%.
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
 
-# OFFSET RUN
-# Pads to slicers with 12 mismatch samples: the chain's and each slicer's offsets on
-# transistors, the logic's calibration on the model, then the calibrated codes held
-# while the temperature moves to the other end (benches/offset_run.py). The chain's
-# offset alone runs first at four points, with vctrl near each one's settled value.
-# The residual of seed 1 at ss_hot is also read on the chain itself, the dearest
-# part of a seed (about 300 CPU s), to check the slicer decks against it.
-# Every ngspice run has one thread and the records run one after another.
+# OFFSET RUNS
+# The bench script's offset modes outside sign-off, through a configuration written
+# under build/ with every cell (the CTLE drawn and extracted, as in sign-off).
+# offset_chain runs the chain's offset alone for 12 mismatch samples at four points,
+# vctrl held near each one's settled value; offset_run takes the 12 samples from the
+# pads to the slicers through the logic's calibration on the model, then holds the
+# codes while the temperature moves to the other end of -40 to 150 C. Each record
+# ends with the digest of the run's netlist without its comment lines. A chain record
+# costs about 150 CPU s and an offset_run record about 4,000, with up to four ngspice
+# runs at once (HIBEX_SIMULATIONS lowers it), so run this target without -j.
+OFFSET_CONFIG  := build/offsets.toml
 OFFSET_BUILD   := build/offset_run
 OFFSET_RUNS    := runs/offset_run
-OFFSET_SEEDS   ?= 12
 OFFSET_CHAIN   := tt ss_hot ff_cold ff_1v71_150
 OFFSET_CORNERS := ss_hot ff_cold ff_1v71_150
+SLICE_CELLS    := "rx_pad", "termination", "bias", "ctle", "offset_dac", "vga", "rectifier", "loop_amp", \
+                  "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser"
 
+offset_at_tt          := --corner tt
+offset_at_ss_hot      := --corner ss_hot
+offset_at_ff_cold     := --corner ff_cold
+offset_at_ff_1v71_150 := --corner ff_cold --at temp=150 --at vdd=1.71
+
+# the gain loop's settled vctrl at each point (gain-loop notes)
 offset_vctrl_tt          := 0.7444
 offset_vctrl_ss_hot      := 0.6891
 offset_vctrl_ff_cold     := 0.8738
 offset_vctrl_ff_1v71_150 := 0.9617
-offset_direct_ss_hot     := --direct 1
+
+# A recorded mode's run: $(call mode_record,FOLDER,BENCH) after the command and its
+# status, the mode's own log, the netlist's digest and the status.
+mode_record = cat $(1)/spec/$(2)/*/command.log; \
+	echo "netlist sha256 $$(grep -v '^\s*\*' $(1)/spec/$(2)/*/cells.spice | sha256sum | cut -d' ' -f1)"; \
+	echo "exit status $$status"
 
 .PHONY: offset-run
 offset-run: $(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt) $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt)
-	@grep -H '^cancelled_4sigma_mv\|^beyond_range\|^smallest_range_mv\|^residual_worst\|^failed_samples\|^exit status' $^
+	@grep -H '^cancelled_4sigma_mv\|^beyond_range\|^smallest_range_mv\|_residual_worst_mv\|^exit status' $^
 	@! grep -L '^exit status 0$$' $^ | grep .
 
-$(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt): $(OFFSET_RUNS)/chain_%.txt:
+$(OFFSET_CONFIG):
 	mkdir -p $(@D)
-	command='$(PYTHON) benches/offset_run.py chain --corner $* --seeds $(OFFSET_SEEDS) --vctrl $(offset_vctrl_$*) --out $(OFFSET_BUILD)'; \
-	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+	{ printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' 'cells = [$(SLICE_CELLS)]' \
+	      'schematic = "analog/{cell}.sp"' '' '[[cell]]' 'name = "ctle"' 'layout = "build/gds/ctle.gds"'; \
+	  for bench in offset_chain offset_run; do \
+	    printf '%s\n' '' '[[bench]]' "name = \"$$bench\"" "command = \"python3 benches/hibex_bench.py $$bench\"" \
+	        'cell = [$(SLICE_CELLS)]' 'minutes = 240'; \
+	  done; } > $@
+
+$(OFFSET_CHAIN:%=$(OFFSET_RUNS)/chain_%.txt): $(OFFSET_RUNS)/chain_%.txt: | $(OFFSET_CONFIG) measure layout
+	mkdir -p $(@D)
+	command='env HIBEX_VCTRL=$(offset_vctrl_$*) signoff sim $(OFFSET_CONFIG) offset_chain $(offset_at_$*) --out $(OFFSET_BUILD)/chain_$*'; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; $(call mode_record,$(OFFSET_BUILD)/chain_$*,offset_chain); } > $@.part; \
 	mv $@.part $@
 
-$(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: $(OFFSET_RUNS)/chain_%.txt | measure model
-	command='$(PYTHON) benches/offset_run.py run --corner $* --seeds $(OFFSET_SEEDS) $(offset_direct_$*) --out $(OFFSET_BUILD)'; \
-	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; } > $@.part; \
+$(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: | $(OFFSET_CONFIG) measure model layout
+	mkdir -p $(@D)
+	command='signoff sim $(OFFSET_CONFIG) offset_run $(offset_at_$*) --out $(OFFSET_BUILD)/$*'; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; $(call mode_record,$(OFFSET_BUILD)/$*,offset_run); } > $@.part; \
 	mv $@.part $@
 
 # 2 GB/S LANE

@@ -7,14 +7,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import benchlib
 
-# bench name -> module whose run(env) makes it; sweep is the code sweep alone, outside sign-off
-MODULES = {"agc": "agc", "blocks": "blocks", "lane": "lane", "lane_2g": "lane_2g", "logic": "logic",
-           "logic_flow": "logic_flow", "sweep": "clock_sweep"}
+# bench name -> (module, function) that makes it; sweep, offset_chain and offset_run run
+# outside sign-off, from the Makefile
+MODES = {"agc": ("agc", "run"), "blocks": ("blocks", "run"), "lane": ("lane", "run"), "lane_2g": ("lane_2g", "run"),
+         "logic": ("logic", "run"), "logic_flow": ("logic_flow", "run"), "sweep": ("clock_sweep", "run"),
+         "offset_chain": ("offsets", "chain"), "offset_run": ("offsets", "offset_run")}
 
 
 def mode(name):
-    return lambda env: importlib.import_module(MODULES[name]).run(env)
+    module, function = MODES[name]
+    return lambda env: getattr(importlib.import_module(module), function)(env)
 
 
 if __name__ == "__main__":
-    sys.exit(benchlib.main({name: mode(name) for name in MODULES}))
+    sys.exit(benchlib.main({name: mode(name) for name in MODES}))

@@ -68,17 +68,19 @@ Vclock clock_source 0 pulse(0 {{vdd}} {SLICER_CLOCK_RISE - CLOCK_EDGE / 2:.4e} {
 """
 
 
-def bisection_lines(names, brackets, steps, stop):
+def bisection_lines(names, brackets, steps, stop, read=None):
     """A bisection of each slicer's DC input inside one ngspice run.
 
     Every step alters the half sources, runs a fresh transient from the operating
     point, where the slicers sit in reset, and reads the sign of v(latch_n) - v(latch_p)
-    just before the reset would come. Shell variables carry the brackets across
-    the plots that each transient makes."""
-    read = SLICER_CLOCK_RISE + SLICER_DECISION_TIME
+    at read, by default just before the first reset would come. Shell variables carry
+    the brackets across the plots that each transient makes; a bracket's end may be
+    one of them, as a string."""
+    read = SLICER_CLOCK_RISE + SLICER_DECISION_TIME if read is None else read
     lines = []
-    for name, (low, high) in zip(names, brackets):
-        lines += [f"set low_{name} = {low:.9g}", f"set high_{name} = {high:.9g}"]
+    for name, ends in zip(names, brackets):
+        low, high = (end if isinstance(end, str) else f"{end:.9g}" for end in ends)
+        lines += [f"set low_{name} = {low}", f"set high_{name} = {high}"]
     lines.append(f"repeat {steps}")
     for name in names:
         lines += [f"let middle = ($low_{name} + $high_{name}) / 2",
