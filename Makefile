@@ -504,7 +504,7 @@ $(OFFSET_CONFIG):
 	mkdir -p $(@D)
 	{ printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' 'cells = [$(SLICE_CELLS)]' \
 	      'schematic = "analog/{cell}.sp"' '' '[[cell]]' 'name = "ctle"' 'layout = "build/gds/ctle.gds"'; \
-	  for bench in offset_chain offset_run; do \
+	  for bench in offset_chain offset_run lane_mismatch; do \
 	    printf '%s\n' '' '[[bench]]' "name = \"$$bench\"" "command = \"python3 benches/hibex_bench.py $$bench\"" \
 	        'cell = [$(SLICE_CELLS)]' 'minutes = 240'; \
 	  done; } > $@
@@ -519,6 +519,32 @@ $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: | $(OFFSET_CONFI
 	mkdir -p $(@D)
 	command='signoff sim $(OFFSET_CONFIG) offset_run $(offset_at_$*) --out $(OFFSET_BUILD)/$*'; \
 	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; $(call mode_record,$(OFFSET_BUILD)/$*,offset_run); } > $@.part; \
+	mv $@.part $@
+
+# LANE WITH A MISMATCH SEED
+# The lane at ss_hot and ff_cold, each on one fixed mismatch seed, through the bench
+# script's lane_mismatch mode and the configuration of the offset runs: the model
+# trains on the seed's own offsets, read on the lane's netlist and seed with the
+# clock running, the lane runs on transistors at the trained codes, and each
+# slicer's residual at its trained code is read the same way. Each seed gives a
+# non-zero DAC code and non-zero trims. A run costs about 5,000 CPU s with up to
+# four ngspice runs at once, so run this target without -j.
+LANE_MISMATCH_BUILD   := build/lane_mismatch
+LANE_MISMATCH_RUNS    := runs/lane_mismatch
+LANE_MISMATCH_CORNERS := ss_hot ff_cold
+
+lane_mismatch_seed_ss_hot  := 1
+lane_mismatch_seed_ff_cold := 1
+
+.PHONY: lane-mismatch
+lane-mismatch: $(LANE_MISMATCH_CORNERS:%=$(LANE_MISMATCH_RUNS)/%.txt)
+	@grep -H '^bit_errors\|^bits_compared\|^worst_residual_mv\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(LANE_MISMATCH_CORNERS:%=$(LANE_MISMATCH_RUNS)/%.txt): $(LANE_MISMATCH_RUNS)/%.txt: | $(OFFSET_CONFIG) measure model layout
+	mkdir -p $(@D)
+	command='env HIBEX_SEED=$(lane_mismatch_seed_$*) signoff sim $(OFFSET_CONFIG) lane_mismatch --corner $* --out $(LANE_MISMATCH_BUILD)/$*'; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; $(call mode_record,$(LANE_MISMATCH_BUILD)/$*,lane_mismatch); } > $@.part; \
 	mv $@.part $@
 
 # 2 GB/S LANE

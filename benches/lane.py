@@ -64,7 +64,7 @@ class Codes:
     vctrl: float  # the model's settled vctrl
 
 
-def lane_deck(env, start, codes, timing):
+def lane_deck(env, start, codes, timing, header=None):
     deck = Deck(env, "lane")
     tx_bits = int((timing["stop"] - TX_START - FLIGHT) / UI) + 16
     points = bits_pwl_points(prbs7(tx_bits), UI, TX_START, TX_VPPD, TX_RISE)
@@ -92,7 +92,7 @@ def lane_deck(env, start, codes, timing):
         "wrdata lane.dat v(clk_div4) " + " ".join(DATA_COLUMNS + EDGE_COLUMNS)
         + " v(pad_p) v(pad_n) v(xslice.slc_p) v(xslice.slc_n) v(xslice.vctrl)"
         + " v(xslice.xfront.rect) v(xslice.xfront.ref) v(xslice.xclock.ck0) supply",
-    ])
+    ], header=header)
 
 
 def lane_timing(front, reference, phase):
@@ -244,7 +244,10 @@ def part_cpu(costs, name, since):
     return now
 
 
-def run(env):
+def run(env, sample=None):
+    """The lane at the corner. sample, a hook for a mismatch sample (lane_mismatch.py),
+    gives the model its parameters and the lane deck its header, sees the trained codes
+    and reads what it needs once the lane has run."""
     shift_periods = MODEL_SHIFT / CLOCK_PERIOD
     if abs(shift_periods - round(shift_periods)) > 1e-6:
         raise BenchError(f"the model's extra flight is {shift_periods:.3f} clock periods at "
@@ -261,13 +264,19 @@ def run(env):
     inform(f"CPU search and block measurements: {costs['search and block measurements']:.1f} s "
            f"(sweep {found.costs['clock']:.0f})")
 
-    codes = train(env, found.parameters)
+    parameters = found.parameters
+    if sample is not None:
+        parameters = sample.parameters(env, start, found)
+        mark = part_cpu(costs, "sample's offsets", mark)
+    codes = train(env, parameters)
+    if sample is not None:
+        sample.trained(codes)
     mark = part_cpu(costs, "training", mark)
 
     phase = found.sweep.phases["d0"][codes.pi]
     timing = lane_timing(found.front, found.sweep.reference, phase)
     inform("lane timing (ns): " + ", ".join(f"{key} {value * 1e9:.2f}" for key, value in timing.items()))
-    deck = lane_deck(env, start, codes, timing)
+    deck = lane_deck(env, start, codes, timing, None if sample is None else sample.header)
     deck.run(["lane.dat"])
     wave = deck.file("lane.dat")
     mark = part_cpu(costs, "lane run", mark)
@@ -279,7 +288,7 @@ def run(env):
     instant, eye, heights, margin = eye_and_margin(wave, "v(xslice.slc_p)", "v(xslice.slc_n)",
                                                    "v(xslice.xclock.ck0)", env.vdd / 2, aperture, window)
 
-    model_wave = model_eye(env, found.parameters, codes, window["start"], window["stop"])
+    model_wave = model_eye(env, parameters, codes, window["start"], window["stop"])
     model_window = dict(start=window["start"] + MODEL_SHIFT, stop=window["stop"] + MODEL_SHIFT)
     model_instant, model, model_heights, model_margin = eye_and_margin(model_wave, "v(slc)", None, "v(ck0)",
                                                                        env.vdd / 2, aperture, model_window)
@@ -333,4 +342,6 @@ def run(env):
     print_figure("eye_height_error_pct", max(error_pct(model_height, height)
                                              for model_height, height in zip(model_heights, heights)))
     print_figure("sampling_margin_error_pct", error_pct(model_margin, margin))
+    if sample is not None:
+        sample.after(env, codes, wave, bits)
     inform(f"CPU whole lane: {benchlib.cpu_seconds():.0f} s")

@@ -6,6 +6,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import benchlib  # noqa: E402
 import decks  # noqa: E402
+import lane_mismatch  # noqa: E402
 import offsets  # noqa: E402
 import pytest  # noqa: E402
 
@@ -54,3 +55,47 @@ def test_the_trim_search_stops_once_adjacent_codes_bracket_the_need():
     assert offsets.next_trim_code({0: 0.0, 1: 0.005}, 0.003, 0.005) is None
     assert offsets.next_trim_code({0: 0.0}, 0.012, 0.005) == 2
     assert offsets.next_trim_code({0: 0.0, 2: 0.011}, 0.014, 0.005) == 3
+
+
+def test_a_sweep_passes_each_window_up_and_down_from_the_end_nearer_zero():
+    assert lane_mismatch.sweep_legs([(0.01, 0.02), (-0.03, -0.01)], -0.05) == [
+        (-0.03, True), (-0.01, False), (-0.03, False), (0.01, True), (0.02, False), (0.01, False)]
+    assert lane_mismatch.sweep_legs([(-0.01, 0.01)], 0.05) == [(0.01, True), (-0.01, False), (0.01, False)]
+
+
+def test_a_sweep_moves_at_its_rate_without_a_step_and_dwells_at_each_end():
+    legs = [(-0.01, True), (0.01, False), (-0.01, False)]
+    points, end = lane_mismatch.sweep_points(legs, 0.002, 20e-9, 0.0, 0.5)
+    assert points[:2] == [(0.0, 0.0), (20e-9, 0.0)]
+    speeds = []
+    for (first_time, first), (second_time, second) in zip(points[1:], points[2:]):
+        periods = round((second_time - first_time) / decks.CLOCK_PERIOD)
+        speeds.append(abs(second - first) * 0.5 / periods)
+    limits = [0.002 * lane_mismatch.TRAVEL, 0, 0.002, 0, 0.002, 0]
+    assert all(speed <= limit + 1e-12 for speed, limit in zip(speeds, limits))
+    assert speeds[2] == speeds[4] == pytest.approx(0.002)
+    assert end == points[-1][0]
+
+
+def test_both_thresholds_come_from_decisions_and_their_history():
+    high, low = 1.8, 0.0
+    # after a zero the slicer turns at 2 mV, after a one at -1 mV
+    levels = [-0.004, -0.002, 0.0, 0.001, 0.003, 0.004, 0.002, 0.0, -0.002, -0.004]
+    decisions, last = [], low
+    for level in levels:
+        last = high if level > (0.002 if last == low else -0.001) else low
+        decisions.append((0.0, level, last))
+    (after_zero, after_one), widest = lane_mismatch.bracket(decisions, 1.8)
+    assert (after_zero, after_one) == (pytest.approx(0.002), pytest.approx(-0.001))
+    assert widest == pytest.approx(0.002)
+    assert lane_mismatch.steady((after_zero, after_one)) == pytest.approx((after_zero + after_one) / 2)
+
+
+def test_a_sweep_that_misses_a_threshold_is_refused():
+    decisions = [(0.0, level, 0.0) for level in (-0.004, -0.002, 0.0)]
+    with pytest.raises(benchlib.BenchError, match="never brackets"):
+        lane_mismatch.bracket(decisions, 1.8)
+
+
+def test_overlapping_windows_merge():
+    assert lane_mismatch.merged([(0.0, 0.01), (-0.02, -0.005), (0.005, 0.02)]) == [(-0.02, -0.005), (0.0, 0.02)]
