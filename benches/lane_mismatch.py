@@ -221,12 +221,6 @@ def merged(windows):
     return [tuple(window) for window in result]
 
 
-def steady(thresholds):
-    """The threshold that calibration sees: its count of ones is half where the input
-    lies midway between the threshold after a zero and after a one."""
-    return sum(thresholds) / 2
-
-
 # MISMATCH SAMPLE
 
 class MismatchSample:
@@ -259,7 +253,7 @@ class MismatchSample:
         static = self.untrimmed.static.cal
         replaced = {"chain_offset": [self.untrimmed.cal_running / self.gain],
                     "dac_offset": [(value - static[31]) / self.gain for value in static],
-                    "slicer_offset": [-steady(self.untrimmed.thresholds[name]) for name in SLICERS]}
+                    "slicer_offset": [-offsets.steady(self.untrimmed.thresholds[name]) for name in SLICERS]}
         self.trim_table = [float(value) for value in entries["trim_offset"]]
         return offsets.write_parameters(env.folder / "mismatch_parameters.txt", entries, replaced,
                                         f"block measurements at {env.corner} with the offsets of seed {self.seed}, "
@@ -276,7 +270,7 @@ class MismatchSample:
         """Each slicer's residual at its trained code, read on the lane's netlist and seed,
         and the read's operating point against the lane's own. The record needs every
         compared bit right and every residual within DR-7's limit."""
-        expected = [steady(self.untrimmed.thresholds[name]) - self.trim_table[codes.trims[name] + 15]
+        expected = [offsets.steady(self.untrimmed.thresholds[name]) - self.trim_table[codes.trims[name] + 15]
                     for name in SLICERS]
         windows = merged([(value - RESIDUAL_WINDOW, value + RESIDUAL_WINDOW) for value in expected])
         trimmed = slice_read(self.env, "residual", self.start.vctrl, codes, windows, RESIDUAL_RATE, self.delay)
@@ -291,11 +285,11 @@ class MismatchSample:
         print_figure("chain_offset_ctle_mv", untrimmed.cal_running / self.gain * 1000)
         for name in SLICERS:
             low, high = untrimmed.thresholds[name]
-            print_figure(f"{name}_offset_mv", -steady((low, high)) * 1000)
+            print_figure(f"{name}_offset_mv", -offsets.steady((low, high)) * 1000)
             print_figure(f"{name}_memory_mv", (high - low) * 1000)
         worst = 0.0
         for name in SLICERS:
-            threshold = steady(trimmed.thresholds[name])
+            threshold = offsets.steady(trimmed.thresholds[name])
             residual, data_residual = trimmed.cal_running - threshold, trimmed.zero_running - threshold
             worst = max(worst, abs(residual), abs(data_residual))
             print_figure(f"{name}_residual_mv", residual * 1000)

@@ -16,26 +16,19 @@ from decks import CLOCK_EDGE, CLOCK_PERIOD, SLICERS
 RESIDUAL_LIMIT = 0.012  # DR-7
 MOVE_TEMPS = (-40.0, 150.0)
 
-# SLICER DECKS
+# CHAIN DECK
 CLOCK_PHASE = {"d0": 0.0, "e0": 0.25, "d1": 0.5, "e1": 0.75}  # of a clock period, as ck0, ck90, ck180, ck270
 FIRST_RISE = 300e-12
-DECISION_TIME = 500e-12
-SLICER_SOURCE = 300
 
 # SEARCHES
 # Brackets are at the slicer input. The offset at code 0 takes a wide bracket, the
 # codes around the cancelling point and the residual a narrow one.
 OFFSET_BRACKET = 0.08
-OFFSET_STEPS = 11
-TRIM_STEPS = 9
 TRIM_SPAN = 0.012
 TRIM_ROUNDS = 4
 CALIBRATION_ATTEMPTS = 3
 NOISE_SEEDS = 8
 RESIDUAL_BRACKET = 0.06
-RESIDUAL_STEPS = 11
-THIRD_BRACKET = 0.008
-THIRD_STEPS = 7
 
 
 # MISMATCH SAMPLES
@@ -83,6 +76,12 @@ def environment_value(name):
         return float(value)
     except ValueError:
         raise BenchError(f"${name} {value} is not a number")
+
+
+def steady(halves):
+    """The threshold that calibration sees: its count of ones is half where the input
+    lies midway between the threshold after a zero and after a one (slicers.py)."""
+    return sum(halves) / 2
 
 
 def rms(values):
@@ -228,8 +227,9 @@ def clock_source(name, phase):
 
 
 def slicer_instances(inputs):
-    """The four slicers, first in every deck of a sample so that the kit draws their
-    mismatch first and the same in every deck; inputs maps a slicer to its input nets."""
+    """The four slicers, first in the chain deck so that the kit draws their mismatch
+    first, as it does for the four units of slicers.py's deck; inputs maps a slicer to
+    its input nets."""
     lines = []
     for name in SLICERS:
         positive, negative = inputs[name]
@@ -238,18 +238,13 @@ def slicer_instances(inputs):
     return "\n".join(lines)
 
 
-def slicer_support(phased):
+def slicer_support():
     lines = []
     for name in SLICERS:
-        lines.append(clock_source(name, CLOCK_PHASE[name] if phased else 0.0))
+        lines.append(clock_source(name, CLOCK_PHASE[name]))
         lines += [wired_control(f"trim_{name}{bit}") for bit in (4, 3, 2, 1, 0)]
         lines.append(f"Cw_q_{name} q_{name} vss 4f")
     return "\n".join(lines)
-
-
-def set_trim_lines(name, code, vdd):
-    return [f"alter vtrim_{name}{bit} dc = {level * vdd:.4f}"
-            for bit, level in zip((4, 3, 2, 1, 0), decks.trim_bits(code))]
 
 
 def chain_body(vctrl):
@@ -272,48 +267,8 @@ Cinput_n pad_n vss 200f
 xfront pad_p pad_n nb_ctle nb_vga nb_rect nb_loop hold cal_en
 + dac5 dac4 dac3 dac2 dac1 dac0 vctrl slc_p slc_n vdd vss rx_front
 Vforce vctrl 0 {vctrl:.6f}
-{slicer_support(phased=True)}
+{slicer_support()}
 """
-
-
-def slicer_body(common_mode):
-    """The same four slicers, each from its own source behind 300 ohm about the chain's
-    slicer-input common mode, on in-phase clocks. The chain is left out, and its
-    mismatch with it; the slicers keep theirs, since they come first."""
-    inputs = {name: (f"in_{name}_p", f"in_{name}_n") for name in SLICERS}
-    lines = [slicer_instances(inputs), "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vcm input_cm 0 {common_mode:.6f}"]
-    for name in SLICERS:
-        lines += [f"Vhalf_{name}_p source_{name}_p input_cm 0",
-                  f"Vhalf_{name}_n input_cm source_{name}_n 0",
-                  f"Rin_{name}_p source_{name}_p in_{name}_p {SLICER_SOURCE}",
-                  f"Rin_{name}_n source_{name}_n in_{name}_n {SLICER_SOURCE}",
-                  f"Cw_in_{name}_p in_{name}_p vss 5f",
-                  f"Cw_in_{name}_n in_{name}_n vss 5f"]
-    return "\n".join(lines) + "\n" + slicer_support(phased=False) + "\n"
-
-
-def bisection(brackets, steps, decision):
-    """One bisection for each slicer of the slicer deck, side by side, read at the
-    latch nodes DECISION_TIME after the given rising edge of the in-phase clocks."""
-    read = FIRST_RISE + (decision - 1) * CLOCK_PERIOD + DECISION_TIME
-    return slicers.bisection_lines(SLICERS, [brackets[name] for name in SLICERS], steps, read + 20e-12, read)
-
-
-def read_brackets(log, index, brackets):
-    """Thresholds of the index-th bisection of a deck; a threshold at the edge of its
-    bracket fails."""
-    rows = benchlib.echoed(log, "bracket")[index * len(SLICERS):(index + 1) * len(SLICERS)]
-    if len(rows) != len(SLICERS) or any(len(row) != 2 for row in rows):
-        raise BenchError(f"{log.name} holds no bisection {index + 1}")
-    thresholds = {}
-    for name, (low, high) in zip(SLICERS, rows):
-        bracket_low, bracket_high = brackets[name]
-        margin = 1e-3 * (bracket_high - bracket_low)
-        if low - bracket_low < margin or bracket_high - high < margin:
-            raise BenchError(f"{log.name}: slicer {name} of bisection {index + 1} ends at the edge of its bracket "
-                             f"({bracket_low * 1000:.2f} to {bracket_high * 1000:.2f} mV)")
-        thresholds[name] = (low + high) / 2
-    return thresholds
 
 
 def next_trim_code(added, needed, step):
@@ -378,20 +333,28 @@ class Sample:
         inform(f"seed {self.seed}: chain {self.ctle[31] * 1000:.2f} mV at the CTLE, {self.slc[31] * 1000:.2f} mV "
                f"at the slicers, DAC +31 adds {(self.slc[62] - self.slc[31]) * 1000:.1f} mV there")
 
-    # SLICERS AT THE CALIBRATION TEMPERATURE
+    # SLICERS
+    def thresholds_at(self, env, tag, codes, brackets):
+        """Each slicer's thresholds at its code in codes, after a zero and after a one, as
+        slicers.py reads them on its four units in one run. Unit k is slicer k of SLICERS
+        in every pass, so that it takes that slicer's draws."""
+        searches = [slicers.Search(f"{name}_h{history}", codes[name], history, brackets[name])
+                    for history in (0, 1) for name in SLICERS]
+        (found, _), spent = timed(slicers.run_session, env, tag, self.common_mode,
+                                  slicers.in_passes(searches, units=len(SLICERS), ordered=False))
+        self.cpu[tag] = self.cpu.get(tag, 0.0) + spent
+        return {name: (found[f"{name}_h0"], found[f"{name}_h1"]) for name in SLICERS}
+
     def bisect_codes(self, tag, codes, expected_step):
         """Each slicer's threshold at its own trim code, all four in one run."""
-        brackets, control = {}, []
+        brackets = {}
         for name in SLICERS:
             code = codes[name]
             expected = self.thresholds[name][0] - code * expected_step
             span = TRIM_SPAN + 0.5 * abs(code) * expected_step
             brackets[name] = (expected - span, expected + span)
-            control += set_trim_lines(name, code, self.vdd)
-        control += bisection(brackets, TRIM_STEPS, 2)
-        log = self.deck(f"slicer_{tag}", slicer_body(self.common_mode), control)
-        for name, value in read_brackets(log, 0, brackets).items():
-            self.thresholds[name][codes[name]] = value
+        for name, halves in self.thresholds_at(self.env, f"slicer_{tag}", codes, brackets).items():
+            self.thresholds[name][codes[name]] = steady(halves)
 
     def added(self, name):
         return {code: self.thresholds[name][0] - value for code, value in self.thresholds[name].items()}
@@ -403,9 +366,9 @@ class Sample:
         when the trim table changes, so the two repeat until it holds."""
         self.thresholds = {name: {} for name in SLICERS}
         first = {name: (-OFFSET_BRACKET, OFFSET_BRACKET) for name in SLICERS}
-        log = self.deck("slicer_offset", slicer_body(self.common_mode), bisection(first, OFFSET_STEPS, 2))
-        for name, value in read_brackets(log, 0, first).items():
-            self.thresholds[name][0] = value
+        for name, halves in self.thresholds_at(self.env, "slicer_offset", {name: 0 for name in SLICERS},
+                                               first).items():
+            self.thresholds[name][0] = steady(halves)
 
         base_step = (self.base_table[30] - self.base_table[0]) / 30
         self.dac_history = []
@@ -505,8 +468,10 @@ class Sample:
 
     def residual(self):
         """At the calibrated codes: the chain's slicer-input differential and each slicer's
-        threshold at the calibration temperature and after the move to the other end,
-        at the second decision and at the third."""
+        thresholds at the calibration temperature and after the move to the other end.
+        The residual is the differential less the threshold that calibration sees,
+        midway between the thresholds after a zero and after a one; the worse of the
+        two halves is kept beside it."""
         control = [f"alter vcode dc = {self.dac}"]
         for temp, vctrl in self.points():
             control += [f"option temp={temp}", f"alter vforce dc = {vctrl:.6f}", "op",
@@ -514,43 +479,21 @@ class Sample:
         log = self.deck("chain_fixed", chain_body(self.vctrl), control)
         self.fixed = {(row[0], round(row[1], 6)): row[2] for row in benchlib.echoed(log, "fixed")}
 
-        temps = [self.temp, self.move[0]]
-        control = []
-        for name in SLICERS:
-            control += set_trim_lines(name, self.trims[name], self.vdd)
-        second_brackets = {}
-        for index, temp in enumerate(temps):
+        self.residuals, self.halves = {}, {}
+        for temp in (self.temp, self.move[0]):
+            env = self.env if temp == self.temp else moved_environment(self.env, temp)
             centre = self.fixed[(temp, round(self.vctrl, 6))]
-            second_brackets[temp] = {name: (centre - RESIDUAL_BRACKET, centre + RESIDUAL_BRACKET) for name in SLICERS}
-            control.append(f"option temp={temp}")
-            control += bisection(second_brackets[temp], RESIDUAL_STEPS, 2)
-            for name in SLICERS:
-                control += [f"let centre = ($low_{name} + $high_{name}) / 2",
-                            f"let third_low = centre - {THIRD_BRACKET}",
-                            f"let third_high = centre + {THIRD_BRACKET}",
-                            f'set third_low_{name} = "$&third_low"',
-                            f'set third_high_{name} = "$&third_high"']
-            control.append(f'echo "third_bracket{index} ' + " ".join(
-                f"$third_low_{name} $third_high_{name}" for name in SLICERS) + '"')
-            control += bisection({name: (f"$third_low_{name}", f"$third_high_{name}") for name in SLICERS},
-                                 THIRD_STEPS, 3)
-        log = self.deck("slicer_fixed", slicer_body(self.common_mode), control)
-
-        self.residuals = {}
-        for index, temp in enumerate(temps):
-            second = read_brackets(log, 2 * index, second_brackets[temp])
-            row = benchlib.echoed(log, f"third_bracket{index}")[0]
-            third = read_brackets(log, 2 * index + 1,
-                                  {name: (row[2 * k], row[2 * k + 1]) for k, name in enumerate(SLICERS)})
+            brackets = {name: (centre - RESIDUAL_BRACKET, centre + RESIDUAL_BRACKET) for name in SLICERS}
+            found = self.thresholds_at(env, f"slicer_fixed_{temp:g}c".replace("-", "m"), self.trims, brackets)
             for point in self.points():
                 if point[0] != temp:
                     continue
                 chain_slc = self.fixed[(point[0], round(point[1], 6))]
                 for name in SLICERS:
-                    # q = 1 when v(slc) + offset + trim > 0, and the slicer deck's threshold is
-                    # minus its own offset and trim, so the offset left is v(slc) less the threshold.
-                    values = (chain_slc - second[name], chain_slc - third[name])
-                    self.residuals[(point, name)] = max(values, key=abs)
+                    # q = 1 when v(slc) + offset + trim > 0, and the threshold is minus the
+                    # slicer's own offset and trim, so the offset left is v(slc) less it.
+                    self.residuals[(point, name)] = chain_slc - steady(found[name])
+                    self.halves[(point, name)] = max((chain_slc - half for half in found[name]), key=abs)
 
     def report(self):
         seed = self.seed
@@ -568,7 +511,8 @@ class Sample:
             (f"; trims off the measured codes: {' '.join(interpolated)}" if interpolated else ""))
         for point in self.points():
             inform(f"seed {seed}: residual at {point[0]:g} C, vctrl {point[1]:.4f} V (mV) " + " ".join(
-                f"{name} {self.residuals[(point, name)] * 1000:+.2f}" for name in SLICERS))
+                f"{name} {self.residuals[(point, name)] * 1000:+.2f}" for name in SLICERS) + "; worse half " +
+                " ".join(f"{name} {self.halves[(point, name)] * 1000:+.2f}" for name in SLICERS))
         inform(f"seed {seed}: CPU (s) " + " ".join(f"{name} {spent:.0f}" for name, spent in self.cpu.items()) +
                f", total {sum(self.cpu.values()):.0f}")
 
@@ -595,7 +539,8 @@ def offset_run(env):
     parameters are the block measurements at the corner, on nominal devices."""
     other_temp = MOVE_TEMPS[0] if env.temp > 27 else MOVE_TEMPS[1]
     moved = benchlib.in_thread("moved", agc.settle_vctrl, moved_environment(env, other_temp), "moved_agc_held")
-    _, found = blocks.corner_measurements(env, "offset_agc_held", informative=False)
+    clock = blocks.start_sweep(env)
+    found = blocks.measure_all(env, clock, blocks.first_vctrl(env)[0], informative=False)
     entries = lane.read_parameters(found.parameters)
     nominal = required_codes(run_model(env, "train", found.parameters), "train")
     vctrl = nominal["vctrl_v"]
@@ -631,6 +576,8 @@ def offset_run(env):
         print_figure(f"{tag}_residual_worst_mv", max(abs(value) for value in values) * 1000)
         print_figure(f"{tag}_residual_rms_mv", rms(values) * 1000)
         print_figure(f"{tag}_residual_over_12mv", sum(abs(value) > RESIDUAL_LIMIT for value in values))
+        halves = [sample.halves[(sample.points()[index], name)] for sample in samples for name in SLICERS]
+        print_figure(f"{tag}_worse_half_worst_mv", max(abs(value) for value in halves) * 1000)
     print_figure("not_ready", sum(not sample.ready for sample in samples))
     print_figure("cal_fail", sum(sample.cal_fail for sample in samples))
     print_figure("samples", len(samples))

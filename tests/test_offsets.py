@@ -88,7 +88,7 @@ def test_both_thresholds_come_from_decisions_and_their_history():
     (after_zero, after_one), widest = lane_mismatch.bracket(decisions, 1.8)
     assert (after_zero, after_one) == (pytest.approx(0.002), pytest.approx(-0.001))
     assert widest == pytest.approx(0.002)
-    assert lane_mismatch.steady((after_zero, after_one)) == pytest.approx((after_zero + after_one) / 2)
+    assert offsets.steady((after_zero, after_one)) == pytest.approx((after_zero + after_one) / 2)
 
 
 def test_a_sweep_that_misses_a_threshold_is_refused():
