@@ -63,7 +63,7 @@ Tests, the whole sign-off and the pending list:
 
 Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest); the logic's flow uses the OpenROAD flow scripts that `$FLOW_HOME` names, which the machine must have. `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, draws the CTLE (`make layout`, `layout/ctle.py` in klayout.db, into `build/gds/`), prints `signoff/pending` and runs `signoff run` whole on `signoff/hibex.toml` and, beside it, on `signoff/ctle.toml`, whose report follows. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad and slicer benches, the code sweep, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make pi-settle-run` reads how fast the clock path settles from the operating point and after a code change across a quadrant boundary at each corner (`runs/pi_settle/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow`, which `make check` also starts ahead of its tests for the logic_flow bench; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
+Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad and slicer benches, the code sweep, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make pi-settle-run` reads how fast the clock path settles from the operating point and after a code change across a quadrant boundary at each corner (`runs/pi_settle/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-mismatch` runs the lane at ss_hot and ff_cold with one mismatch seed each, trained on that seed's own offsets, and reads each slicer's residual at its trained code (`runs/lane_mismatch/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow`, which `make check` also starts ahead of its tests for the logic_flow bench; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
 
 ## Sign-off
 
@@ -71,7 +71,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## Benches
 
-One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, logic, logic_flow and lane_2g benches as command benches of the sign-off. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR` and prints its figures. Every bench makes all that it reads in its own run folder: no bench reads another's results, nothing is kept between runs, and no bench waits for another. A bench runs up to four ngspice runs at once, each with one thread and in a folder of its own under the run folder (`HIBEX_SIMULATIONS` lowers the number on a shared machine). The sign-off command's own `-j` runs the benches side by side. Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, logic, logic_flow and lane_2g benches as command benches of the sign-off, and its `sweep`, `offset_chain`, `offset_run` and `lane_mismatch` modes the same way outside it, for the Makefile's recorded targets, through configurations that those targets write under `build/`. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR` and prints its figures. Every bench makes all that it reads in its own run folder: no bench reads another's results, nothing is kept between runs, and no bench waits for another. A bench runs up to four ngspice runs at once, each with one thread and in a folder of its own under the run folder (`HIBEX_SIMULATIONS` lowers the number on a shared machine). The sign-off command's own `-j` runs the benches side by side. Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
 
 Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixture (`bench_bias`, 50 uA behind 1 Mohm to ground into the bias cell with the slice's wires, and a diode-connected `bias_leg` on each leg whose cell the deck leaves out), the transmitter (`bench_tx`, a floating PWL source behind 2 x 50 ohm and 200 fF a side) behind the 1 ns channel flight, and the bench clock. The other 70 ns of the cable are a whole number of clock periods (56 at 1.6 Gb/s, 70 at 2 Gb/s), so codes are unchanged, and the model carries the whole 71 ns. The transmitter's first bit leaves at 1 ns in every bench. Decks of the front end alone load the VGA with the four slicers, their clocks held low through 50 ohm.
 
@@ -88,6 +88,8 @@ Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixt
 
 The code sweep runs the bias cell and rx_clock with every load, steps the Gray code through all 64 codes, every quadrant boundary and the wrap, two clock periods a code, in three segments side by side, and `hibex-measure interpolator` reads the settled phase and the first edge after each change at the four slicer clock pins and counts the divider's cycles (interpolator notes). The script's `sweep` mode runs it alone, outside sign-off, for `make crossed-pi`. The lane releases div_rst at a fixed 12 ns, and the divider synchronises it on ck0 and hands it to each deserialiser on its own phase.
 
+The offset modes draw mismatch themselves. A sample's header is the corner's with the kit's mismatch switched on and ngspice's seed set, as `signoff sim --samples` writes it, and the kit draws each device's spread in netlist order, so seed N on a given netlist draws what signoff's sample N draws there, and every offset of a sample is read on the netlist that uses it. `offset_chain` runs `benches/chain_offset.sp` for seeds 1 to 12 with vctrl held at `$HIBEX_VCTRL`. `offset_run` makes the blocks bench's measurements and the gain-loop search at the other end of -40 to 150 °C, then takes each seed through the chain deck, the four slicers' steady-state thresholds (the sessions of `slicers.py`), the logic's calibration on the model and the residual at fixed codes at both temperatures. `lane_mismatch` is the lane with one seed (`$HIBEX_SEED`): before training it reads the seed's chain offset and each slicer's thresholds on the lane's own netlist with the clock running, the slicer input swept slowly up and down across them, and after the lane it reads each slicer's residual at its trained code the same way. These sweeps read each decision and the mean input around it with ngspice's own `meas` inside the deck (offset DAC notes).
+
 The bench code is split so that each part stands in a module of its own:
 
 | Module | Contents |
@@ -100,6 +102,8 @@ The bench code is split so that each part stands in a module of its own:
 | `agc.py` | the gain-loop search and the agc bench |
 | `lane.py` | the lane |
 | `blocks.py` | the blocks bench: the sweep, search and measurements tied into the model's parameter file, and the model's runs |
+| `offsets.py` | mismatch samples' headers, the `offset_chain` and `offset_run` modes |
+| `lane_mismatch.py` | the `lane_mismatch` mode: reads of the chain and the slicers on the lane's netlist, and its hook into `lane.py` |
 
 Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`, `pi_settle.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
 
