@@ -558,15 +558,17 @@ $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: | $(OFFSET_CONFI
 # script's lane_mismatch mode and the configuration of the offset runs: the model
 # trains on the seed's own offsets, read on the lane's netlist and seed with the
 # clock running, the lane runs on transistors at the trained codes, and each
-# slicer's residual at its trained code is read the same way. Each seed gives a
-# non-zero DAC code and non-zero trims. A run costs about 5,000 CPU s with up to
-# four ngspice runs at once, so run this target without -j.
+# slicer's residual at its trained code is read the same way. Seed 4 was chosen
+# by reading seeds 1 to 4 at ss_hot on the lane's netlist and training the model
+# on them: the others gave a zero DAC code or a zero trim. A run costs about
+# 3,500 CPU s, most of it in single ngspice runs one after another, so the two
+# corners can run side by side (-j2) with HIBEX_SIMULATIONS=1.
 LANE_MISMATCH_BUILD   := build/lane_mismatch
 LANE_MISMATCH_RUNS    := runs/lane_mismatch
 LANE_MISMATCH_CORNERS := ss_hot ff_cold
 
-lane_mismatch_seed_ss_hot  := 1
-lane_mismatch_seed_ff_cold := 1
+lane_mismatch_seed_ss_hot  := 4
+lane_mismatch_seed_ff_cold := 4
 
 .PHONY: lane-mismatch
 lane-mismatch: $(LANE_MISMATCH_CORNERS:%=$(LANE_MISMATCH_RUNS)/%.txt)

@@ -46,13 +46,13 @@ A code change settles within half a step in 0.87 ns and within a tenth of a step
 
 ## Offset with mismatch
 
-The kit draws mismatch when its combined library is read with MC_MM_SWITCH=1, and ngspice seeds the draw from `.option seed`. `benches/offset_run.py` takes these headers from the sample decks that `signoff sim --samples` writes for the pad bench, so seeds 1 to 12 are signoff's own. The kit scales a FET's spread by the `mult` parameter, and the VGA's multiplied devices now carry it beside `m`. With nominal devices the change moves nothing: scratch runs of `benches/vga_ac.sp` and `benches/chain_offset.sp` at tt with the cells before and after it gave logs that differ only in their memory figures (11.549 dB at vctrl 0.9 V and 2.818 GHz at 1.6 V; 8.460 dB from the pads to the CTLE output at 800 MHz).
+The kit draws mismatch when its combined library is read with MC_MM_SWITCH=1, and ngspice seeds the draw from `.option seed`. The bench script's offset modes write these headers themselves from the corner's, as `signoff sim --samples` writes them, so seed N draws what signoff's sample N draws on the same netlist. The kit scales a FET's spread by the `mult` parameter, and the VGA's multiplied devices now carry it beside `m`. With nominal devices the change moves nothing: scratch runs of `benches/vga_ac.sp` and `benches/chain_offset.sp` at tt with the cells before and after it gave logs that differ only in their memory figures (11.549 dB at vctrl 0.9 V and 2.818 GHz at 1.6 V; 8.460 dB from the pads to the CTLE output at 800 MHz).
 
 ### Chain offset at the slicer input
 
-`make offset-run` first runs `benches/chain_offset.sp` for 12 seeds at four points (`offset_run.py chain`, records in `runs/offset_run/chain_*.txt`). The chain runs from the pads, isolated with cal_en high, through the CTLE and the DAC at code 0 to the VGA's outputs, which carry the wire and input load of the four slicers. vctrl is held at the gain-loop bench's settled value of each point (744.4, 689.1, 873.8 and 961.7 mV). The offset that the DAC must cancel is the added differential at the CTLE output for which the slicer input crosses zero, interpolated between the measured codes. This refers the VGA's own offset to the DAC's point. A single gain would not, since the VGA compresses by 2 to 6 % at full scale (the gain over codes +-31 against +-1). Figures are schematic.
+`make offset-run` first runs `benches/chain_offset.sp` for 12 seeds at four points (the `offset_chain` mode, records in `runs/offset_run/chain_*.txt`). The chain runs from the pads, isolated with cal_en high, through the CTLE and the DAC at code 0 to the VGA's outputs, which carry the wire and input load of the four slicers. vctrl is held at the gain-loop bench's settled value of each point (744.4, 689.1, 873.8 and 961.7 mV). The offset that the DAC must cancel is the added differential at the CTLE output for which the slicer input crosses zero, interpolated between the measured codes. This refers the VGA's own offset to the DAC's point. A single gain would not, since the VGA compresses by 2 to 6 % at full scale (the gain over codes +-31 against +-1). Figures are schematic.
 
-The table gives the records now in `runs/offset_run/chain_*.txt`, made on commit 06cad39 with the drawn CTLE's extraction and the widened DAC units (4.8/6). The first records, on the CTLE's schematic with 3.8/6 units (commit 9eb08a3 and after), follow in brackets.
+The table gives the records now in `runs/offset_run/chain_*.txt`, made through the `offset_chain` mode on commit 2359956 with the drawn CTLE's extraction and the widened DAC units (4.8/6). They agree with the figures that the earlier script gave on commit 06cad39 within its rounding. The first records, on the CTLE's schematic with 3.8/6 units (commit 9eb08a3 and after), follow in brackets.
 
 | Figure, 12 seeds | tt | ss_hot | ff_cold | ff, 1.71 V, 150 C |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The table gives the records now in `runs/offset_run/chain_*.txt`, made on commit
 | range less 4 sigma (mV) | +19.4 (-3.8) | +24.5 (+0.4) | +20.4 (-1.7) | +21.7 (+3.4) |
 | largest step of the 12 seeds (mV) | 2.14 (1.70) | 2.31 (1.83) | 1.98 (1.58) | 1.69 (1.35) |
 
-With the 3.8/6 units the DAC held 4 sigma of the CTLE's own offset at every point (39.9, 37.8, 37.5 and 29.5 mV), but not of the chain's once the VGA's own offset was counted: at tt it fell 3.8 mV short and at ff_cold 1.7 mV. The units are now 4.8/6, which widens every step by about 26 %, and the smallest range of the 12 seeds exceeds 4 sigma by 19 to 24 mV at all four points. The same widening on the CTLE's schematic, before the extraction came in (scratch runs of `offset_run.py chain` at the four points, same seeds), gave ranges of 60.8, 65.8, 56.0 and 49.3 mV against 4 sigma of 50.8, 50.4, 45.1 and 35.0 mV, at least 10 mV to spare. The offsets on the extraction are lower because the kit draws mismatch per device in netlist order, so the drawn units of the CTLE's pairs take other draws than the schematic's single devices; the rms over 12 seeds is itself uncertain by about 20 %. Every seed lies inside the range. The earlier figures of this section (8.44 mV rms at tt at the CTLE output) could not be traced to a recorded run, and these replace them.
+With the 3.8/6 units the DAC held 4 sigma of the CTLE's own offset at every point (39.9, 37.8, 37.5 and 29.5 mV), but not of the chain's once the VGA's own offset was counted: at tt it fell 3.8 mV short and at ff_cold 1.7 mV. The units are now 4.8/6, which widens every step by about 26 %, and the smallest range of the 12 seeds exceeds 4 sigma by 19 to 24 mV at all four points. The same widening on the CTLE's schematic, before the extraction came in (scratch runs of the chain deck at the four points, same seeds), gave ranges of 60.8, 65.8, 56.0 and 49.3 mV against 4 sigma of 50.8, 50.4, 45.1 and 35.0 mV, at least 10 mV to spare. The offsets on the extraction are lower because the kit draws mismatch per device in netlist order, so the drawn units of the CTLE's pairs take other draws than the schematic's single devices; the rms over 12 seeds is itself uncertain by about 20 %. Every seed lies inside the range. The earlier figures of this section (8.44 mV rms at tt at the CTLE output) could not be traced to a recorded run, and these replace them.
 
 The VGA's share comes from its own devices. Scratch runs at tt with the same 12 seeds and `mult` raised to 10^6 on groups of VGA devices, which removes their spread and nothing else, gave these rms offsets at the DAC's point:
 
@@ -88,9 +88,9 @@ The slicers' own offsets come from the slicer bench's 12 samples (doc/notes/slic
 
 ## Offset run
 
-The records of this section (`runs/offset_run/ss_hot.txt`, `ff_cold.txt`, `ff_1v71_150.txt`) were made before the DAC's units were widened and before the drawn CTLE's extraction came into the slice, and they have not been run again. The wider step changes which codes the calibration finds and how much the DAC's current moves with temperature at a code, so their figures after the move are those of the earlier DAC.
+The records of this section (`runs/offset_run/ss_hot.txt`, `ff_cold.txt`, `ff_1v71_150.txt`) were made before the DAC's units were widened and before the drawn CTLE's extraction came into the slice, and they have not been run again. The wider step changes which codes the calibration finds and how much the DAC's current moves with temperature at a code, so their figures after the move are those of the earlier DAC. They also come from the earlier script (`benches/offset_run.py`, with its own argument parser), which the `offset_run` mode has replaced. The steps below are the script's. The mode differs in three ways: it makes its sample headers and the moved gain-loop search in its own run folder, its base parameters are the blocks bench's measurements without the gain-loop search, and each slicer's threshold is the steady-state one of the slicer bench (the sessions of `benches/slicers.py`, midway between the thresholds after a zero and after a one), read at code 0, at the trim codes and for the residual.
 
-`make offset-run`, outside CI, runs `benches/offset_run.py run` at ss_hot, ff_cold and ff at 1.71 V and 150 C after the chain records, and writes what each corner prints, with its command, commit and exit status, to `runs/offset_run/CORNER.txt`. Its base parameters come from the blocks bench's own run at the corner (`signoff sim ... blocks`, 864 CPU s at ss_hot and at ff_cold), and its sample headers from signoff's pad decks. Its decks place the slicers first, so a seed draws other devices there than in the chain records. Each seed goes through these steps, every ngspice run with one thread:
+`make offset-run`, outside CI, runs the `offset_run` mode at ss_hot, ff_cold and ff at 1.71 V and 150 C after the chain records, and writes what each corner prints, with its command, commit and exit status, to `runs/offset_run/CORNER.txt`. Its base parameters come from the blocks bench's own run at the corner (`signoff sim ... blocks`, 864 CPU s at ss_hot and at ff_cold), and its sample headers from signoff's pad decks. Its decks place the slicers first, so a seed draws other devices there than in the chain records. Each seed goes through these steps, every ngspice run with one thread:
 
 1. The chain deck holds the four slicers first, then the bias cell, the pads driven from a floating DC source behind 2 x 50 ohm and 200 fF a side, and rx_front with hold set and vctrl held at the model's settled value (686.7 mV at ss_hot, 864.1 mV at ff_cold, 947.8 mV at ff, 1.71 V and 150 C). The slicers sit on the VGA and run on four 800 MHz clocks in quadrature through 50 ohm with 60 ps edges. One DC sweep with cal_en set gives v(ctle) and v(slc) at every DAC code.
 2. The slicer deck holds the same four slicers first, each from its own source behind 300 ohm about the chain's slicer-input common mode, on in-phase clocks. The kit draws mismatch in netlist order, so the slicers keep their devices in both decks (at tt, a slicer deck with and without the chain appended after the slicers gave the same four brackets after eight bisection steps, 0.6 mV wide). Each step is a fresh transient, and the decision is read at the latch nodes 500 ps after the second rising edge. The deck finds each slicer's threshold at code 0 over +-80 mV in 11 steps, and then at trim codes, 9 steps each, until two adjacent codes bracket what the slicer sees at the DAC code that the logic chose.
@@ -128,7 +128,7 @@ A seed costs 116 to 270 s of ngspice and model CPU, the chained reading 285 s mo
 
 Both decks are plain block decks: the caller supplies the models, the corner's temperature and `vdd`, and the cells, as for the other block decks. `benches/offset_dac_dc.sp` prints `chain_offset` in volts (code 0, nominal devices unless the header draws mismatch), one line `dac_offset` with 63 values in volts for signed codes -31 to +31 (the added v(ctle_p) - v(ctle_n) against code 0), and a summary of step, DNL, range and common mode. These are the model's `chain_offset` and `dac_offset` entries. It takes 18 s of CPU at tt, of which about 13 s are the 64 operating points. Every operating point of this chain ends in dynamic gmin stepping under the start-up file's `ngbehavior=hsa`, even a step of 1 mV away from a solved point (a sweep of the CTLE alone needs it at 21 of 21 points under hs and at 1 of 21 under a), so each costs about 280 iterations. The deck sets `noopiter` to skip the Newton start that always fails, which saves about a quarter.
 
-`benches/chain_offset.sp` takes 6 to 12 s of CPU a sample and prints the chain's offset at the CTLE output and at the slicer input, the added differential at both and the common mode at the twelve codes, and the gains with and without the DAC. vctrl is held at 0.9 V unless the caller rewrites the `vvctrl` line, as `offset_run.py chain` does.
+`benches/chain_offset.sp` takes 6 to 12 s of CPU a sample and prints the chain's offset at the CTLE output and at the slicer input, the added differential at both and the common mode at the twelve codes, and the gains with and without the DAC. vctrl is held at 0.9 V unless the caller rewrites the `vvctrl` line, as the `offset_chain` mode does.
 
 ## Design failures
 
