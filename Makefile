@@ -560,9 +560,10 @@ $(OFFSET_CORNERS:%=$(OFFSET_RUNS)/%.txt): $(OFFSET_RUNS)/%.txt: | $(OFFSET_CONFI
 # clock running, the lane runs on transistors at the trained codes, and each
 # slicer's residual at its trained code is read the same way. Seed 4 was chosen
 # by reading seeds 1 to 4 at ss_hot on the lane's netlist and training the model
-# on them: the others gave a zero DAC code or a zero trim. A run costs about
-# 3,500 CPU s, most of it in single ngspice runs one after another, so the two
-# corners can run side by side (-j2) with HIBEX_SIMULATIONS=1.
+# on them: the others gave a zero trim. A run costs about 3,700 CPU s at ss_hot
+# and more at ff_cold, where the offsets' operating points cost 1,230 s, most of
+# it in single ngspice runs one after another, so the two corners can run side
+# by side (-j2) with HIBEX_SIMULATIONS=1.
 LANE_MISMATCH_BUILD   := build/lane_mismatch
 LANE_MISMATCH_RUNS    := runs/lane_mismatch
 LANE_MISMATCH_CORNERS := ss_hot ff_cold

@@ -124,6 +124,39 @@ The slicers' own offsets in these decks spread wider than in the slicer bench (1
 A seed costs 116 to 270 s of ngspice and model CPU, the chained reading 285 s more, and each blocks run about 864 s. All 36 seeds ran. The corner records come from each recipe's command run directly, on the model already built, two corners at once on separate processors.
 
 
+## Lane with a mismatch seed
+
+`make lane-mismatch`, outside CI, runs the lane at ss_hot and ff_cold with one mismatch seed each (the `lane_mismatch` mode, records in `runs/lane_mismatch/`, schematic with the CTLE extracted). Before training, the mode reads the seed's offsets on the lane's own netlist and seed with the clock running: v(slc) with cal_en set at every DAC code, and each slicer's thresholds after a zero and after a one as the slicer input ramps at 2 mV a clock period across +-48 mV. The model trains on these, the lane runs at the trained codes, and each slicer's thresholds are read again at its trained code, ramping at 1 mV a period across 10 mV either side of where the model's trim table puts them. The record needs 0 errors in at least 127 bits and every residual within 12 mV.
+
+Seed 4 serves both corners. Scratch reads of seeds 1 to 4 at ss_hot on the lane's netlist (vctrl held at 689.1 mV, the model's test parameters with a linear trim of 50 mV at code +15) gave these codes on the model:
+
+| Seed | v(slc), cal_en set (mV) | Slicer offsets d0, d1, e0, e1 (mV) | DAC, trims d0, d1, e0, e1 |
+|---|---|---|---|
+| 1 | -24.25 | -0.79, 9.42, -4.04, -20.02 | 6; -1, -4, 0, 5 |
+| 2 | -1.33 | 11.92, 10.51, 2.42, 4.67 | -1; -2, -2, 1, 0 |
+| 3 | -43.14 | 4.79, -8.57, -2.38, 8.60 | 8; 0, 3, 2, -2 |
+| 4 | 6.69 | -9.94, 19.27, 22.80, -3.64 | -2; 4, -5, -6, 2 |
+
+A seed's draws are the same at every corner on one netlist, and the offset run's records show each slicer's offset within about 2 mV between ss_hot and ff_cold, so ff_cold was not read separately. Each scratch read cost about 1,000 to 1,200 CPU s.
+
+The records were made on commit c6e8f08 (`make -j2 lane-mismatch` with `HIBEX_SIMULATIONS=1`, the two corners side by side, one ngspice run each at a time):
+
+| Figure | ss_hot, seed 4 | ff_cold, seed 4 |
+|---|---|---|
+| v(slc) with cal_en set, code 0, running clock (mV) | 6.67 | 7.80 |
+| slicer offsets d0, d1, e0, e1 (mV) | -10.2, 19.4, 23.0, -2.7 | -9.3, 22.1, 23.1, -4.6 |
+| trained codes: PI, DAC, trims d0, d1, e0, e1 | 58, -2, 2, -3, -4, 1 | 6, -2, 2, -2, -2, 1 |
+| bit errors / bits compared | 0 / 136 | 0 / 136 |
+| eye height at the instant and one PI step either side (mV) | 298.2, 289.6, 303.8 | 422.7, 415.0, 427.9 |
+| model's eye heights (mV) | 319.7, 316.7, 310.7 | 412.1, 404.0, 412.7 |
+| residual read at the trained codes | refused (e0's decisions overlap by 0.75 mV) | d0, d1, e0, e1: +3.08, -0.09, +0.27, -0.75 mV (worst 3.08) |
+| CPU: search and block measurements, offsets read, lane run (s) | 1294, 1020, 648 | 1567, 2244, 667 |
+| CPU of the run (s) | 3652 | 5345 |
+
+The slicer offsets are minus the steady-state threshold, the mean of the thresholds after a zero and after a one. At ss_hot every code is non-zero and the lane makes no errors, but the residual read stopped the run: after a one, e0 decided zero at -2.53 mV and one at -3.28 mV, and e1's decisions overlap by 0.2 to 0.5 mV on both histories, so the read found no clean bracket. Taking each threshold from the same decisions in the run's folder by hand, midway between the last zero and the first one, gives residuals of -1.41, +1.69, +4.05 and +0.41 mV (d0, d1, e0, e1, with cal_en set) and -1.72, +1.38, +3.75 and +0.11 mV with the pads silent, inside 12 mV. These are not the bench's figures, and the row stays open until the read gives them.
+
+At ff_cold the run met every row: 0 errors in 136 bits, and residuals within 3.08 mV with cal_en set and 3.03 mV with the pads silent, read within 0.87 mV. The read's operating point agrees with the lane's to 0.2 nV, so both drew the same mismatch. The slicers' memory there is at most 1.1 mV against up to 5.4 mV at ss_hot, which is where the decisions overlapped.
+
 ## Decks
 
 Both decks are plain block decks: the caller supplies the models, the corner's temperature and `vdd`, and the cells, as for the other block decks. `benches/offset_dac_dc.sp` prints `chain_offset` in volts (code 0, nominal devices unless the header draws mismatch), one line `dac_offset` with 63 values in volts for signed codes -31 to +31 (the added v(ctle_p) - v(ctle_n) against code 0), and a summary of step, DNL, range and common mode. These are the model's `chain_offset` and `dac_offset` entries. It takes 18 s of CPU at tt, of which about 13 s are the 64 operating points. Every operating point of this chain ends in dynamic gmin stepping under the start-up file's `ngbehavior=hsa`, even a step of 1 mV away from a solved point (a sweep of the CTLE alone needs it at 21 of 21 points under hs and at 1 of 21 under a), so each costs about 280 iterations. The deck sets `noopiter` to skip the Newton start that always fails, which saves about a quarter.
@@ -140,3 +173,4 @@ Both decks are plain block decks: the caller supplies the models, the corner's t
 - **One merged trim table misled the logic.** A first version of the offset run gave the model the mean of the slicers' measured codes as its one trim table. At seed 1 of ss_hot, d0 and e0 had both been measured at code -2, 2.8 mV apart, and the logic chose d0's code from the mean. Each slicer now has its own calibration run on the model.
 - **The four calibration runs disagreed on the DAC code.** With the trim tables differing, the first pass's trim searches take different numbers of words, so the model's noise falls differently on the second pass's DAC search. At seed 2 of ss_hot the runs chose -8 and -7. A run that disagrees with d0's is now repeated with the next noise seed.
 - **A 20 mV residual bracket was too narrow after the move.** At seed 2 of ss_hot the residual after the move to -40 C passed 20 mV, and the bisection ended at the edge of its bracket. The bracket is now +-60 mV.
+- **The residual read refused a slicer whose decisions overlap.** The lane's residual read at ss_hot (seed 4) took a threshold only where every zero lies below every one, but at 1 mV a period e0 and e1 decided both ways over 0.2 to 0.75 mV, so the run stopped after a lane with 0 errors. The overlap is about the width of the slicer's memory of more than its last decision and of the ramp's lag behind the chain's settling. The read should take the level where the decisions change majority, the 50 % point that calibration sees, and print the overlap as its resolution with a limit. This has not been made or run.
