@@ -464,8 +464,11 @@ model parameters gave DR-46, and the revised CDR went to one more reviewer
      - The trim table is read in steady state, and a recorded lane with a
        mismatch seed trains to non-zero codes on transistors.
      - the blocks bench's trim table in steady state (``benches/slicers.py``,
-       slicer notes) (in place); recorded lane with one mismatch seed at
-       ss_hot and ff_cold, ``make lane-mismatch`` (to come, outside CI)
+       slicer notes) (in place); ``make lane-mismatch`` with seed 4
+       (``runs/lane_mismatch/``, outside CI): 0 errors in 136 bits at both
+       corners with DAC -2 and non-zero trims, residuals within 3.08 mV at
+       ff_cold; at ss_hot the residual read stops on overlapping decisions
+       (pending ``lane-mismatch-residual``)
    * - DR-30
      - The slicer's threshold depends on its last decision, which is
        pattern-dependent offset that neither the model nor the timing mask
