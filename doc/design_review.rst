@@ -452,9 +452,9 @@ model parameters gave DR-46, and the revised CDR went to one more reviewer
      - every bench's own run folder (in place, with ``benchlib.shared_result``
        and the slots and their tests removed); CPU of each bench printed by
        ``.ci/run``, with what is still over its aim in pending ``cpu-lane``,
-       ``cpu-blocks``, ``cpu-agc`` and ``ci-time``. ``make check`` still
-       starts the logic's flow and the logic_flow bench waits for it
-       (pending ``cpu-logic-flow``)
+       ``cpu-blocks``, ``cpu-agc`` and ``ci-time``; the logic_flow bench
+       runs the flow from an empty folder and ``make check`` no longer
+       starts it (in place, 768 CPU s on commit b9579a2)
    * - DR-29
      - The blocks bench read each slicer threshold at the first decision
        after reset, which overstates the trim against calibration with a
@@ -584,14 +584,14 @@ model parameters gave DR-46, and the revised CDR went to one more reviewer
        blocks bench's own sweep, and the short-harness lane as a recorded
        make target.
      - CPU printed by ``.ci/run`` and the blocks bench's own sweep (in
-       place); pending ``cpu-lane``, ``cpu-blocks``, ``cpu-agc``,
-       ``cpu-logic-flow`` and ``ci-time``; the short-harness lane (to come)
+       place); pending ``cpu-lane``, ``cpu-blocks``, ``cpu-agc`` and
+       ``ci-time``; the short-harness lane (to come)
    * - DR-44
      - A lane run could not hold its bits, search and sweep in 1,000 CPU s.
      - blocks cpu-lane
      - 1,300 CPU s a lane run.
-     - the lane's CPU printed by ``.ci/run`` (in place); pending
-       ``cpu-lane``
+     - the lane's CPU printed by ``.ci/run`` (in place): 1303 s at ss_hot,
+       1469 and 1599 s at tt and ff_cold (pending ``cpu-lane``)
    * - DR-45
      - A memory row at the chosen code of an unmismatched slicer reads near
        code 0, where the memory is smallest.
