@@ -4,27 +4,30 @@ The sign-off runs every bench of `signoff/hibex.toml` at its corners, then plant
 
 ## Runs in CI
 
-| Bench | Runs in CI | What a run simulates | CPU a run (s) | Run |
-|---|---|---|---|---|
-| lane | 3 | code sweep, gain-loop search, block measurements, 105 ns of the slice on transistors | 1469, 1303, 1599 | tt on 122f08e, ss_hot and ff_cold on c4d8ebd (`signoff sim signoff/hibex.toml lane --corner C`) |
-| blocks | 3, 3 under the CTLE fault, 1 under the interpolator fault | code sweep, survey and front runs, slicers, small-signal and loop runs, the model | 838, 906, 1127 | tt on 4b31dfe, ss_hot and ff_cold on c4d8ebd (`signoff sim signoff/hibex.toml blocks --corner C`) |
-| agc | 9 | survey, two pairs of held runs, range ends, the typical reference's pair, loop AC | 248 to 356 | nine points on b8b367b (gain-loop bench notes) |
-| slicer | 36 samples | one slicer, threshold searches in steady state | 17 to 19 a sample | b5b1282 (slicer notes) |
-| pad | 3 | AC of the pads and front end | 4 to 8 | .ci/run on e1361b7 |
-| logic | 1 | the logic's cases on the model, the Icarus reset test | about 10 | .ci/run on e1361b7 |
-| logic_flow | 1 | the stock OpenROAD flow from an empty folder, two threads | 768 (735 by the flow's logs) | b9579a2 (logic flow notes) |
-| lane_2g | 3 | reads its records | under 1 | |
-| CTLE configuration | DRC, LVS, extraction, `ctle_ac` at three corners, the dropped-contact fault | | 575 s of wall time for its spec on two cores | .ci/run on e7edb4e |
+`.ci/run` on a clean clone of commit 68711dc, on the 8-core machine with an empty home folder, printed wall 2494 s and CPU 13212 s and exited 0: the slice's run ended SIGNOFF OPEN with every open row on `signoff/pending` (the harness-length and tracking rows not built yet), all three planted faults caught in 1013 s, and the CTLE's own run SIGNOFF PASS. The spec check took 1426 s. CPU a run, from each bench's own print of its ngspice, model and flow runs in that run:
 
-The lane and blocks figures come from runs with two ngspice runs at a time (`HIBEX_SIMULATIONS=2`) on a machine that other simulations shared, and CPU seconds on this machine rise by 10 to 20 % with its load at the same number of time points and iterations. Summed from these runs, the benches cost about 4,400 s for the lanes, 6,900 s for the blocks runs with the faults (the faults' runs taken as the clean ones plus 10 %), 2,700 s for the agc points, 650 s for the slicer samples and 770 s for the flow, so with the CTLE's configuration and the builds and tests CI comes to roughly 16,000 CPU s, over the 14,000 allowed (pending `ci-time`).
+| Bench | Runs | What a run simulates | CPU a run (s) | Sum (s) |
+|---|---|---|---|---|
+| lane | tt, ss_hot, ff_cold | code sweep, gain-loop search, block measurements, 105 ns of the slice on transistors | 1282, 1179, 1468 | 3929 |
+| blocks | tt, ss_hot, ff_cold | code sweep, survey and front runs, slicers, small-signal and loop runs, the model | 877, 703, 868 | 2448 |
+| blocks under the CTLE fault | tt, ss_hot, ff_cold | the same on the faulted copy | 679, 637, 899 | 2215 |
+| blocks under the interpolator fault | ss_hot | the same on the faulted copy | 623 | 623 |
+| agc | nine points | survey, two pairs of held runs, range ends, the typical reference's pair, loop AC | 189 to 288 | 2416 |
+| slicer | 36 samples | one slicer, threshold searches in steady state | 13 to 27 (ngspice's elapsed time) | 660 |
+| logic_flow | one | the stock OpenROAD flow from an empty folder, two threads | 608 (580 by the flow's logs) | 608 |
+| pad, logic, lane_2g | 3, 1, 3 | AC of the pads and front end; the logic's cases on the model; records read | under 5 each | about 10 |
+
+The CTLE's configuration (DRC, LVS, extraction, `ctle_ac` at three corners and its fault) ran beside the slice's on two cores, its spec in 367 s, and the builds and unit tests took the rest. The ten code sweeps cost 5037 s, 443 to 616 s each, 38 % of the whole.
+
+The wall time follows from the order of the runs. The lanes and the blocks runs hold the spec check, whose longest chain is a lane's sweep and then its transistor run, and the faults' four blocks runs start only after the spec check has ended, each waiting on its own sweep, so the last 1000 s of the run keep one to four cores busy.
 
 ## Where a run's time goes
 
 A run's CPU follows its time points and the devices evaluated at each. Expansion and parsing of a deck cost about 100 s for the clock path (about 1490 kit transistors) and 10 to 15 s for the front end alone, since every kit FET instance carries its own binned models (simulator notes).
 
-- **Code sweep.** 64 codes and every quadrant boundary and the wrap, 2.3 clock periods a code after a first hold of 5.25 ns, in one ngspice run from the operating point: 190 ns, 9486 time points and 44734 Newton iterations at ss_hot, 96 % of the points set by the 20 ps step limit. It ran 548, 554 and 709 CPU s in the blocks runs above (tt, ss_hot, ff_cold), about 63 % of each, and 559 and 715 s in the lanes at ss_hot and ff_cold. Of the deck's transistors the deserialisers hold 616, the interpolator 485, the slicers 268 and the divider 127; the deserialisers and slicers are the clock's loads and stay.
-- **Lane transistor run.** 105 ns: 458, 381 and 457 s at tt, ss_hot and ff_cold (5424 time points and 28799 iterations at tt).
-- **Blocks measurements.** 290 to 420 s without the sweep: front run 118 to 163 s, slicers 106 to 135 s, small-signal, noise, DAC and compression 30 to 80 s, loop 16 to 20 s, survey 15 to 21 s. At ff_cold the small-signal runs cost most.
+- **Code sweep.** 64 codes and every quadrant boundary and the wrap, 2.3 clock periods a code after a first hold of 5.25 ns, in one ngspice run from the operating point: 190 ns, 9486 time points and 44734 Newton iterations at ss_hot, 96 % of the points set by the 20 ps step limit. In the CI run above it took 548, 443 and 567 CPU s in the blocks runs (tt, ss_hot, ff_cold), about 63 % of each, and 541, 483 and 616 s in the lanes. Of the deck's transistors the deserialisers hold 616, the interpolator 485, the slicers 268 and the divider 127; the deserialisers and slicers are the clock's loads and stay.
+- **Lane transistor run.** 105 ns: 401, 363 and 458 s at tt, ss_hot and ff_cold in the CI run (5424 time points and 28799 iterations at tt on commit 122f08e).
+- **Blocks measurements.** 256 to 325 s without the sweep in the CI run: front run 107 to 151 s, slicers 84 to 100 s, small-signal, noise, DAC and compression 29 to 56 s, loop 16 s, survey 17 to 20 s.
 - **agc point.** Three ngspice runs of held runs (the first pair and both range ends, the second pair, the reference's pair), each held run 2245 time points set by the 40 ps step limit.
 
 ## Cuts
@@ -37,7 +40,7 @@ Each cut below kept every load, corner, row, code, bit and sample, and no simula
 | bench clock as a behavioural source without breakpoints | | 28 % fewer time points in the sweep | interpolator, simulator |
 | 2.3 periods a code, first hold 5.25 ns, control sources without breakpoints | 569.8 s at ss_hot (09a9ddd) | 531.4 s side by side (122f08e) | interpolator |
 | interpolator decode redrawn, 589 to 485 transistors | a segment at ss_hot | 6 % less | interpolator |
-| blocks bench without the transistor gain-loop search (the model closes its own loop on the measured curves) | 1472 s at tt (dbfd797) | 838 s at tt with the sweep above | blocks bench |
+| blocks bench without the transistor gain-loop search (the model closes its own loop on the measured curves) | 1472 s at tt (dbfd797) | 838 s at tt with the sweep above (4b31dfe) | blocks bench |
 | lane: hold released at the rectifier's recovery, div_rst at 6 ns, behavioural transmitter and clock | 887 s transistor run, 117 ns (dbfd797) | 458 s, 105 ns (122f08e) | lane |
 | agc: held runs sharing ngspice runs, behavioural pattern, KLU, seed from the rectified response, second pair as restoring points | 625.6 s at ss_hot and 150 C (dbfd797) | 343.5 s side by side (b8b367b) | gain-loop bench |
 | slicer searches in steady state at a 20 ps limit | 29.6 to 31.2 s a sample | 17.1 to 19.1 s | slicer |
@@ -45,8 +48,8 @@ Each cut below kept every load, corner, row, code, bit and sample, and no simula
 
 Tried and not taken: the kit's start-up behaviour (`ngbehavior=hsa`) cut a clock deck's expansion tenfold but lengthened device evaluation by 7 to 40 %, and stalled the agc survey's operating points; `bypass=1` moved the gain loop's figures; trapezoidal integration and a 40 ps step limit moved the clock edges by 2.9 and 7.9 ps (simulator notes). A sweep at fewer than about 2.3 periods a code reads codes at ss_hot before they have settled within 1.5 ps (`make pi-settle-run`).
 
-## CI runs
+## Earlier CI runs
 
-`.ci/run` on a clean clone of commit e7edb4e, the last before the blocks bench lost its search, printed wall 3073 s and CPU 19432 s and ended with the slice's faults failed: under the planted CTLE fault the blocks run at ss_hot stopped in its gain-loop search, which no longer exists. The blocks bench now finishes under the fault at every corner and misses jitter_tolerance by its figure (-0.87, -0.90 and -0.91 at ss_hot, ff_cold and tt, blocks bench notes).
+`.ci/run` on a clean clone of commit e7edb4e, the last before the blocks bench lost its search, printed wall 3073 s and CPU 19432 s and failed in the slice's faults: under the planted CTLE fault the blocks run at ss_hot stopped in its gain-loop search, which the bench no longer has. Under the fault the blocks bench now finishes and misses jitter_tolerance by its figure at every corner.
 
 Before the benches stood alone, `.ci/run` on commit e1361b7 took 2601 s and 16,472 CPU s with the sweep, search and block measurements made once a corner by the lane and read by the other benches (0 to 5 CPU s a blocks or pi run).
