@@ -24,7 +24,6 @@ RESIDUAL_WINDOW = 0.01  # V either side of each slicer's expected threshold
 RESIDUAL_RATE = 0.001
 PAD_STEP = 0.02  # V of the pattern source, for the pads' DC gain
 SECOND_READ_LIMIT = 0.1e-3  # V between the read's and the lane's operating points
-RESIDUAL_LIMIT = 0.012  # DR-7
 
 # q (the slicer's SR latch) is read halfway to the next rising edge, long after its
 # clock-to-q, and the input is averaged over the period centred on the edge.
@@ -306,7 +305,7 @@ class MismatchSample:
                              "did not draw the same mismatch")
         if bits["bit_errors"] != 0 or bits["bits_compared"] < PRBS7_BITS:
             raise BenchError(f"the lane made {bits['bit_errors']:.0f} errors in {bits['bits_compared']:.0f} bits")
-        if worst > RESIDUAL_LIMIT:
+        if worst > offsets.RESIDUAL_LIMIT:
             raise BenchError(f"a slicer's residual reaches {worst * 1000:.2f} mV")
 
 
