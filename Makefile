@@ -596,3 +596,38 @@ $(LANE_2G_CORNERS:%=$(LANE_2G_RUNS)/%.txt): $(LANE_2G_RUNS)/%.txt: | measure mod
 	  echo "netlist sha256 $$(grep -v '^\s*\*' $(LANE_2G_BUILD)/$*/spec/lane/*/cells.spice | sha256sum | cut -d' ' -f1)"; \
 	  echo "exit status $$status"; } > $@.part; \
 	mv $@.part $@
+
+# CLOCK START
+# The clock path with every load from I and Q clocks held at a full differential low
+# or high until 1.25 ns, with div_rst released at eight instants from before the
+# clocks start to after the clock driver has re-centred, each in a run of its own
+# (benches/clock_start.py), recorded at the three corners with the command that made
+# each run. The record ends with the digest of the run's netlist without its comment
+# lines, which the clock_start bench of the sign-off compares with its own before it
+# reads the figures. A record costs about 2 to 3 CPU hours, too long for CI, and
+# puts up to four ngspice runs on the machine.
+CLOCK_START_BUILD   := build/clock_start
+CLOCK_START_RUNS    := runs/clock_start
+CLOCK_START_CORNERS := tt ss_hot ff_cold
+CLOCK_PATH_CELLS    := "bias", "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser"
+
+.PHONY: clock-start
+clock-start: $(CLOCK_START_CORNERS:%=$(CLOCK_START_RUNS)/%.txt)
+	@grep -H '^deserialisers_out_of_order\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(CLOCK_START_BUILD)/clock_start.toml:
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
+	    'cells = [$(CLOCK_PATH_CELLS)]' 'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "clock_start_run"' \
+	    'command = "python3 benches/hibex_bench.py clock_start_run"' 'cell = [$(CLOCK_PATH_CELLS)]' \
+	    'minutes = 120' > $@
+
+$(CLOCK_START_CORNERS:%=$(CLOCK_START_RUNS)/%.txt): $(CLOCK_START_RUNS)/%.txt: $(CLOCK_START_BUILD)/clock_start.toml | measure
+	mkdir -p $(@D)
+	command='signoff sim $(CLOCK_START_BUILD)/clock_start.toml clock_start_run --corner $* --out $(CLOCK_START_BUILD)/$*'; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
+	  cat $(CLOCK_START_BUILD)/$*/spec/clock_start_run/*/command.log; \
+	  echo "netlist sha256 $$(grep -v '^\s*\*' $(CLOCK_START_BUILD)/$*/spec/clock_start_run/*/cells.spice | sha256sum | cut -d' ' -f1)"; \
+	  echo "exit status $$status"; } > $@.part; \
+	mv $@.part $@

@@ -64,3 +64,16 @@ Bclock clock_p clock_n v = ({vppd/2}) * max(-1, min(1, ({1/(freq*edge*3.14159265
 Rsource_p clock_p out_p {rsource}
 Rsource_n clock_n out_n {rsource}
 .ends bench_clock
+
+* CLOCK HELD BEFORE IT STARTS
+* The same trapezoid, held at a full differential low (level -1) or high (+1)
+* until start, as a clock that is enabled after power-up or a source that
+* comes up late. The first edge leaves the held level at start, so the
+* waveform has no step. The clock driver's coupled inputs have then charged to
+* the held level and re-centre after the start.
+.subckt bench_clock_held out_p out_n params: freq=0 start=0 level=-1 vppd=1.28 edge=60p rsource=50
+Bclock clock_p clock_n v = ({vppd/2}) * ({level} + u(time - {start}) * (max(-1, min(1, ({1/(freq*edge*3.141592653589793)})
++ * asin(sin(({2*3.141592653589793*freq}) * (time - ({start + edge/2 - (level + 1) * 0.25 / freq})))))) - {level}))
+Rsource_p clock_p out_p {rsource}
+Rsource_n clock_n out_n {rsource}
+.ends bench_clock_held

@@ -7,12 +7,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import benchlib
 
-# bench name -> (module, function) that makes it; sweep, offset_chain, offset_run and
-# lane_mismatch run outside sign-off, from the Makefile
+# bench name -> (module, function) that makes it; sweep, offset_chain, offset_run,
+# lane_mismatch and clock_start_run run outside sign-off, from the Makefile
 MODES = {"agc": ("agc", "run"), "blocks": ("blocks", "run"), "lane": ("lane", "run"), "lane_2g": ("lane_2g", "run"),
          "logic": ("logic", "run"), "logic_flow": ("logic_flow", "run"), "sweep": ("clock_sweep", "run"),
          "offset_chain": ("offsets", "chain"), "offset_run": ("offsets", "offset_run"),
-         "lane_mismatch": ("lane_mismatch", "run")}
+         "lane_mismatch": ("lane_mismatch", "run"),
+         "clock_start": ("clock_start", "record"),
+         "clock_start_run": ("clock_start", "run")}
 
 
 def mode(name):

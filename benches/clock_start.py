@@ -1,0 +1,198 @@
+"""The clock path's start from a held clock: the order in which the four deserialisers
+load, against clk_div4, for div_rst released at instants from before the clocks start to
+after the clock path has settled.
+
+The clock_start_run mode simulates it for `make clock-start`, which records each corner in
+runs/clock_start/. The sign-off bench clock_start reads the record of its corner and
+checks its command, exit status and netlist digest against its own netlist."""
+
+import re
+
+import benchlib
+from benchlib import BenchError, inform, measure, print_figure, run_all
+from lane_2g import COMMAND_LINE, COMMIT_LINE, DIGEST_LINE, STATUS_LINE, netlist_digest
+from clock_sweep import clock_path_lines
+from decks import CLOCK_PERIOD, Deck, control_pwl, gray_lines, supply_lines, transient
+
+# The I and Q clocks sit at a full differential low or high and start at CLOCK_START,
+# Q a quarter period after I. div_rst falls at each instant of RELEASES, in a run of its
+# own: from before the clocks start, through the clock driver's re-centring (about 30 ns
+# at ss_hot from a held low), to well after it.
+CODE = 31  # edge samples on the data crossings
+CLOCK_START = 1.25e-9
+LEVELS = {"low": -1, "high": 1}
+RELEASES = (0.5e-9, 4e-9, 8e-9, 12e-9, 16e-9, 20e-9, 25e-9, 40e-9)
+
+# Each deserialiser's load counter is read over the last READ_WORDS clk_div4 periods of
+# its run. The run ends after the divider's SYNC_EDGES ck0 edges from the later of the
+# release and ck0's first edge (by 9.2 ns at ss_hot after a held low), the hand-off, a
+# counter's first load and the words read.
+WORD_PERIOD = 4 * CLOCK_PERIOD
+SYNC_EDGES = 4
+FIRST_CK0 = 10e-9
+READ_WORDS = 2
+
+
+def stop_time(release):
+    return max(release, FIRST_CK0) + (SYNC_EDGES + 3) * CLOCK_PERIOD + (READ_WORDS + 0.5) * WORD_PERIOD
+
+
+# Deserialisers in the order of their clocks, with each one's load counter
+ORDER = (("d0", "ck0", "xdesd0"), ("e0", "ck90", "xdese0"), ("d1", "ck180", "xdesd1"), ("e1", "ck270", "xdese1"))
+TRUNCATION = 20  # the lane's and the code sweep's trtol
+
+
+def clock_held_lines(level):
+    freq = 1 / CLOCK_PERIOD
+    return (f"xsource_i ck_i_p ck_i_n bench_clock_held freq={freq:.6e} start={CLOCK_START:.6e} level={level}\n"
+            f"xsource_q ck_q_p ck_q_n bench_clock_held freq={freq:.6e} "
+            f"start={CLOCK_START + CLOCK_PERIOD / 4:.6e} level={level}")
+
+
+def load_nodes():
+    return [f"v(xclock.{instance}.count1)" for _, _, instance in ORDER]
+
+
+def start_deck(env, name, level, release):
+    deck = Deck(env, name)
+    body = f"""
+{supply_lines()}
+{clock_held_lines(level)}
+{control_pwl("div_rst", [(0.0, 1), (release, 0)])}
+{gray_lines(CODE)}
+{clock_path_lines()}
+
+* The looser truncation tolerance of the lane's transistor run.
+.options method=gear klu trtol={TRUNCATION}
+"""
+    pins = " ".join(f"v(xclock.{clock})" for _, clock, _ in ORDER)
+    return deck.write(body, [transient(stop_time(release)),
+                             f"wrdata start.dat v(clk_div4) {' '.join(load_nodes())} {pins}"])
+
+
+def centred(time, period):
+    return (time + period / 2) % period - period / 2
+
+
+def load_phases(env, deck, stop):
+    """Each deserialiser's load edge after a clk_div4 rising edge (s), and the spread of
+    those edges over the words read."""
+    phases, spread = [], 0.0
+    for node in load_nodes():
+        figures = measure("phase", wave=deck.file("start.dat"), signal=node, threshold=env.vdd / 2, edge="rise",
+                          period=WORD_PERIOD, start=stop - READ_WORDS * WORD_PERIOD - CLOCK_PERIOD / 2,
+                          stop=stop - CLOCK_PERIOD / 8,
+                          reference="v(clk_div4)")
+        if figures.get("crossings", 0) < READ_WORDS:
+            raise BenchError(f"{deck.name}: {node} loads {figures.get('crossings', 0):.0f} times in the words read")
+        phases.append(figures["phase_ps"] * 1e-12)
+        spread = max(spread, figures["phase_spread_ps"] * 1e-12)
+    return phases, spread
+
+
+def out_of_order(phases):
+    """Deserialisers whose load does not follow the one before by 0 to half a period, or that
+    lie a period or more from the first: the loads of one word must come in the order of
+    their clocks within one period."""
+    count = 0
+    for index in range(1, len(phases)):
+        step = phases[index] - phases[index - 1]
+        span = (phases[index] - phases[0]) % WORD_PERIOD
+        if not (0 < step % WORD_PERIOD < CLOCK_PERIOD / 2) or span >= CLOCK_PERIOD:
+            count += 1
+    return count
+
+
+def run(env):
+    runs = []
+    for level_name, level in LEVELS.items():
+        for release in RELEASES:
+            name = f"held_{level_name}_{release * 1e9:g}ns".replace(".", "p")
+            runs.append((level_name, release, start_deck(env, name, level, release)))
+    run_all([(deck, ["start.dat"]) for _, _, deck in runs])
+
+    results = {}
+    for level_name, release, deck in runs:
+        phases, spread = load_phases(env, deck, stop_time(release))
+        results[(level_name, release)] = (phases, spread)
+
+    # Against the settled start: each load within half a clock period of the same
+    # deserialiser's load after the latest release from the same held level.
+    total = 0
+    worst_spread = 0.0
+    for level_name in LEVELS:
+        reference, _ = results[(level_name, RELEASES[-1])]
+        reference_order = out_of_order(reference)
+        if reference_order:
+            inform(f"held {level_name}: the latest release itself loads out of order")
+        for release in RELEASES:
+            phases, spread = results[(level_name, release)]
+            moved = sum(1 for phase, settled in zip(phases, reference)
+                        if abs(centred(phase - settled, WORD_PERIOD)) > CLOCK_PERIOD / 2)
+            bad = max(moved, out_of_order(phases))
+            total += bad
+            worst_spread = max(worst_spread, spread)
+            inform(f"held {level_name}, div_rst falls at {release * 1e9:g} ns: loads after clk_div4 rises "
+                   + " ".join(f"{name} {phase / CLOCK_PERIOD:.2f}" for (name, _, _), phase in zip(ORDER, phases))
+                   + f" clock periods, {bad} out of order")
+
+    print_figure("releases_checked", len(runs))
+    print_figure("deserialisers_out_of_order", total)
+    print_figure("load_spread_ps", worst_spread * 1e12)
+
+
+# RECORDS
+
+RECORDS = benchlib.ROOT / "runs" / "clock_start"
+FIGURES = ("releases_checked", "deserialisers_out_of_order", "load_spread_ps")
+
+
+def read_record(path, corner, netlist):
+    """(commit, {figure: value}) of a record of clock_start_run at corner on netlist."""
+    if not path.is_file():
+        raise BenchError(f"{path.relative_to(benchlib.ROOT)} does not exist (make clock-start)")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 4:
+        raise BenchError(f"{path.name} holds {len(lines)} lines, not a record")
+    command = COMMAND_LINE.match(lines[0])
+    commit = COMMIT_LINE.match(lines[1])
+    if not command or not commit:
+        raise BenchError(f"{path.name} does not start with the command and commit lines")
+    words = command.group(1).split()
+    at_corner = "--corner" in words and words[words.index("--corner") + 1:][:1] == [corner]
+    if "clock_start_run" not in words or not at_corner:
+        raise BenchError(f"{path.name} is not a record of clock_start_run at {corner}: {command.group(1)}")
+    if "--at" in words:
+        raise BenchError(f"{path.name} moves the corner: {command.group(1)}")
+    status = STATUS_LINE.match(lines[-1])
+    if not status or sum(1 for line in lines if STATUS_LINE.match(line)) != 1:
+        raise BenchError(f"{path.name} does not end with a single exit status line")
+    if int(status.group(1)) != 0:
+        raise BenchError(f"the run of {path.name} exited with status {status.group(1)}")
+    digest = DIGEST_LINE.match(lines[-2])
+    if not digest:
+        raise BenchError(f"{path.name} holds no netlist digest before its exit status")
+    if digest.group(1) != netlist_digest(netlist):
+        raise BenchError(f"{path.name} was run on another netlist than this corner's (make -B clock-start)")
+
+    figures = {}
+    for line in lines[2:-2]:
+        match = benchlib.FIGURE_LINE.match(line)
+        if match:
+            if match.group(1) in figures:
+                raise BenchError(f"{path.name} gives {match.group(1)} twice")
+            figures[match.group(1)] = float(match.group(2))
+        elif re.match(r"^\s*[A-Za-z_]\w*\s*=", line):
+            raise BenchError(f"{path.name}: unread figure line '{line.strip()}'")
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"{path.name} holds no {', '.join(missing)}")
+    return commit.group(1), figures
+
+
+def record(env):
+    path = RECORDS / f"{env.corner}.txt"
+    commit, figures = read_record(path, env.corner, env.netlist)
+    inform(f"{path.relative_to(benchlib.ROOT)}: clock start at {env.corner}, commit {commit[:7]}")
+    for name in FIGURES:
+        print_figure(name, figures[name])
