@@ -11,11 +11,14 @@ from decks import (CLOCK_LOADS, CLOCK_NAMES, CLOCK_PERIOD, PI_CODES, WORDS, Deck
 FIRST_CODE = 8
 
 # From the operating point every pin comes within 1.5 ps of its phase by 4.2 ns at
-# ss_hot, and the first code is read from 0.8 period before its hold ends. Each code is
-# read at the pin's last edge before the next change can reach it, so at least
-# DWELL + LATENCY - 1 period after its own change: 1.5 periods, where every edge at
-# ss_hot lay within 0.6 ps of its final phase (doc/notes/pi.md).
-SETTLE = 5.25e-9
+# ss_hot, and the first code is read from 0.8 period before its hold ends. The first
+# code is held two periods beyond that, for the divider's synchroniser, which releases
+# the divide flops on the fourth ck0 edge after div_rst falls, so the dividers run
+# before the first change. Each code is read at the pin's last edge before the next
+# change can reach it, so at least DWELL + LATENCY - 1 period after its own change:
+# 1.5 periods, where every edge at ss_hot lay within 0.6 ps of its final phase
+# (doc/notes/pi.md).
+SETTLE = 5.25e-9 + 2 * CLOCK_PERIOD
 DWELL = 2.3 * CLOCK_PERIOD
 LATENCY = 0.2 * CLOCK_PERIOD  # a code change reaches no clock pin sooner at any corner
 CLOCK_TRTOL = 20  # the lane's transistor run's

@@ -42,17 +42,17 @@ Cw_d1 d1 vss 4f                  $ 40 um
 Cw_e1 e1 vss 4f                  $ 40 um
 
 * RESET
-* div_rst falls (ramp midpoint) at 2.803 ns and then every 16.40625 ns, 13 and
+* div_rst falls (ramp midpoint) at 2.803 ns and then every 18.90625 ns, 15 and
 * 1/8 periods, so the eight releases step by 156 ps through one ck0 period. It
-* is asserted again 15 ns after each release, once the words have been read.
-Vdiv_rst div_rst_source 0 pwl(0 {vdd} 2.75300n {vdd} 2.85300n 0 17.75300n 0
-+ 17.85300n {vdd} 19.15925n {vdd} 19.25925n 0 34.15925n 0
-+ 34.25925n {vdd} 35.56550n {vdd} 35.66550n 0 50.56550n 0
-+ 50.66550n {vdd} 51.97175n {vdd} 52.07175n 0 66.97175n 0
-+ 67.07175n {vdd} 68.37800n {vdd} 68.47800n 0 83.37800n 0
-+ 83.47800n {vdd} 84.78425n {vdd} 84.88425n 0 99.78425n 0
-+ 99.88425n {vdd} 101.19050n {vdd} 101.29050n 0 116.19050n 0
-+ 116.29050n {vdd} 117.59675n {vdd} 117.69675n 0)
+* is asserted again 17.5 ns after each release, once the words have been read.
+Vdiv_rst div_rst_source 0 pwl(0 {vdd} 2.75300n {vdd} 2.85300n 0
++ 20.25300n 0 20.35300n {vdd} 21.65925n {vdd} 21.75925n 0
++ 39.15925n 0 39.25925n {vdd} 40.56550n {vdd} 40.66550n 0
++ 58.06550n 0 58.16550n {vdd} 59.47175n {vdd} 59.57175n 0
++ 76.97175n 0 77.07175n {vdd} 78.37800n {vdd} 78.47800n 0
++ 95.87800n 0 95.97800n {vdd} 97.28425n {vdd} 97.38425n 0
++ 114.78425n 0 114.88425n {vdd} 116.19050n {vdd} 116.29050n 0
++ 133.69050n 0 133.79050n {vdd} 135.09675n {vdd} 135.19675n 0)
 Rdiv_rst div_rst_source div_rst 1k
 Cw_div_rst div_rst vss 20f       $ 200 um
 
@@ -94,7 +94,7 @@ let half = supply / 2
 * The eight 4-bit windows of the pattern, numbered by their first bit
 compose windows values 1 3 7 14 13 10 4 8
 
-tran 10p 132.5n
+tran 10p 152.5n
 
 * WORDS
 * The words at the second and third clk_div4 rising edges after each release
@@ -124,15 +124,18 @@ repeat 8
     let phase = phase + 1
   end
 
-  let phase = 0
-  foreach name hand0 hand90 hand180
+  * hand0 feeds the ck90 stage a quarter period ahead and the ck180 stage half a
+  * period ahead, hand180 the ck270 stage a quarter period ahead.
+  let pair = 0
+  foreach name hand0 hand0 hand180
     meas tran fall when v(xdiv.$name)=$&half fall=1 td=$&release
-    let origin = 0.3e-9 + phase * 0.3125e-9
-    let slack = 0.3125e-9 - (fall - origin - 1.25e-9 * floor((fall - origin) / 1.25e-9))
+    let origin = 0.3e-9 + 0.3125e-9 * (pair gt 1) * 2
+    let window = 0.3125e-9 * (1 + (pair eq 1))
+    let slack = window - (fall - origin - 1.25e-9 * floor((fall - origin) / 1.25e-9))
     if slack lt least_slack
       let least_slack = slack
     end
-    let phase = phase + 1
+    let pair = pair + 1
   end
 
   let previous = -1

@@ -28,9 +28,10 @@ RELEASE_WINDOW = 4 * UI
 # div_rst falls at a fixed time, as a power-on reset would, whatever phase the trained
 # code gives ck0, and the divider synchronises it. ck0 runs by then at every corner (at
 # ss_hot its first falling edge comes at 1.8 ns). The words are in order from the second
-# clk_div4 edge after the synchroniser's two ck0 edges, so at most 12.5 ns after the fall.
+# clk_div4 edge after the synchroniser's four ck0 edges, so at most 15 ns after the fall.
 RESET_RELEASE = 6e-9
-WORDS_IN_ORDER = 2 * CLOCK_PERIOD + 2 * WORD_PERIOD
+SYNC_EDGES = 4
+WORDS_IN_ORDER = SYNC_EDGES * CLOCK_PERIOD + 2 * WORD_PERIOD
 
 AGC_PREFIX = "lane_agc_held"
 
