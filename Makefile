@@ -354,7 +354,7 @@ $(CROSSED_BLOCKS_RUNS)/%.txt: $(BLOCKS_BASE)/header.spice
 # DESERIALISER START-UP
 # The divider and the four deserialisers on bench clocks, with div_rst released
 # at eight instants over one clock period (benches/div_rst.sp), recorded with the
-# command that made each run. A run costs 6 to 8 CPU minutes, too long for a
+# command that made each run. A run costs 9 to 10 CPU minutes, too long for a
 # sign-off row, so its configuration is written under build/ and not in signoff/.
 DIV_RST_BUILD   := build/div_rst
 DIV_RST_RUNS    := runs/div_rst

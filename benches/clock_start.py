@@ -1,11 +1,3 @@
-"""The clock path's start from a held clock: the order in which the four deserialisers
-load, against clk_div4, for div_rst released at instants from before the clocks start to
-after the clock path has settled.
-
-The clock_start_run mode simulates it for `make clock-start`, which records each corner in
-runs/clock_start/. The sign-off bench clock_start reads the record of its corner and
-checks its command, exit status and netlist digest against its own netlist."""
-
 import re
 
 import benchlib
@@ -142,7 +134,8 @@ def run(env):
 
 
 # RECORDS
-
+# make clock-start records the clock_start_run mode at each corner, and the sign-off
+# bench clock_start reads the record of its own corner.
 RECORDS = benchlib.ROOT / "runs" / "clock_start"
 FIGURES = ("releases_checked", "deserialisers_out_of_order", "load_spread_ps")
 

@@ -136,8 +136,9 @@ level from the logic, and every digital output swings from vss to vdd.
      - 50 uA reference current
    * - div_rst
      - in
-     - power-on reset of the divider and deserialisers, high clears, whose
-       release the divider synchronises on ck0
+     - power-on reset of the divider and deserialisers, high clears. It may
+       fall at any instant, before or after the clocks start, and the divider
+       releases the deserialisers on the fourth ck0 edge after it
    * - hold
      - in
      - 1 freezes vctrl
@@ -291,7 +292,8 @@ Bring-up
 --------
 
 div_rst is released first, from power-on reset, so the divider runs before
-the logic leaves reset. The logic's rst_n is asserted asynchronously and
+the logic leaves reset. It may fall before the clocks start, and the
+divider then counts its four ck0 edges from the first. The logic's rst_n is asserted asynchronously and
 released through two flops on clk_div4 and two on word_clk. With
 CONTROL.enable set (its reset value) the sequencer then runs two passes. The
 first runs the gain loop free, calibrates and locks, which proves that data
@@ -613,20 +615,28 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - 0
      - 0
      - blocks, code sweep, transistors, schematic
+   * - deserialisers out of order after a clock held low or high, 16
+       div_rst releases from 0.5 to 40 ns
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``make clock-start`` on 3cc27ae (``runs/clock_start/``), clock path
+       on transistors, schematic
    * - CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB)
      - at least 10
      - 11.23
      - 11.68
      - 10.41
      - ctle_ac, CI run, extracted CTLE (``signoff/ctle.toml``)
-   * - PRBS7 errors at 2 Gb/s in 128 bits (stretch)
+   * - PRBS7 errors at 2 Gb/s (bits compared, stretch)
      - 0
-     - 0
-     - 31
-     - 0
-     - ``make lane-2g`` (``runs/lane_2g/``), transistors, extracted CTLE; at
-       ss_hot the divider's reset hand-off misses a 250 ps quarter period,
-       so three deserialisers start a period late (2 Gb/s lane notes)
+     - 0 (136)
+     - no figure
+     - 0 (128)
+     - ``make lane-2g`` on 3cc27ae (``runs/lane_2g/``), transistors, extracted
+       CTLE; at ss_hot the lane stops in its trim table, whose codes -7 and
+       -8 are not monotonic at a 1 GHz clock (2 Gb/s lane notes)
    * - logic bench failed checks / cases / unknown outputs after reset
      - 0 / at least 8 / 0
      - 0 / 15 / 0
@@ -695,7 +705,7 @@ What was not run
   were run for the agc, pad and slicer benches, the code sweep, the CTLE
   deck and the word-order deck (``runs/``), and mismatch for the slicers,
   the chain's offset and the offset run through the logic's calibration.
-- The 2 Gb/s lane with the divider mended for a 1 GHz clock.
+- The 2 Gb/s lane at ss_hot on transistors, which stops in the slicer's trim table, and any divider mended for a 1 GHz clock.
 - The logic's timing at 150 C, for which the kit has no Liberty.
 - The pad-to-word latency as one figure, and any error rate on
   transistors beyond the 136 compared bits.

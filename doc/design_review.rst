@@ -650,3 +650,22 @@ model parameters gave DR-46, and the revised CDR went to one more reviewer
        over the same bits, at 300 kHz and at 300 ppm alone, and an own row
        holds it to 0.06 UI.
      - that own row (to come, as DR-46)
+
+Review of the divider's start from a held clock
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CS-1
+     - A clock started from a held level brings ck180 within 140 ps of ck90,
+       so d1 and e1 start a period late.
+     - blocks words
+     - The ck180 stage takes run0, and run0 waits for the fourth ck0 edge.
+     - ``deser_start_order`` (``make clock-start``)

@@ -56,7 +56,7 @@ With one pole (the clock_rx load) the unit waveform had an exponential edge, and
 
 ## Clock driver settling and duty cycle
 
-The first driver biased each first inverter by a feedback resistor from its own output. That holds the mean output at the mean input, not the trip point, so the duty cycle followed the code (49.5 to 57 %), and the bias drifted for 15 ns after start-up. We bias the four inputs from a shorted replica of the first inverter through 24 kohm instead. The bench clocks start from zero differential so that the operating point sits mid-swing, and with a first high phase of a quarter period so that the coupled inputs take no net charge when the clock starts (interpolator notes). A smaller resistor would settle the start faster in the circuit, but at 8 and 4 kohm the edges 2 to 3 periods after a code change lay up to 1.4 and 2.1 ps from their settled phase at ss_hot, against 0.6 ps at 24 kohm, so the resistor stays.
+The first driver biased each first inverter by a feedback resistor from its own output. That holds the mean output at the mean input, not the trip point, so the duty cycle followed the code (49.5 to 57 %), and the bias drifted for 15 ns after start-up. We bias the four inputs from a shorted replica of the first inverter through 24 kohm instead. The bench clocks start from zero differential so that the operating point sits mid-swing, and with a first high phase of a quarter period so that the coupled inputs take no net charge when the clock starts (interpolator notes). A smaller resistor would settle the start faster in the circuit, but at 8 and 4 kohm the edges 2 to 3 periods after a code change lay up to 1.4 and 2.1 ps from their settled phase at ss_hot, against 0.6 ps at 24 kohm, so the resistor stays. A clock that starts from a held level finds the coupled inputs charged to it. After a held low at ss_hot ck0 first rises 7.9 ns after I starts, ck0 and ck90 run with high phases of 305 ps at first and 470 ps by the fourth cycle, ck180 and ck270 with 930 ps, and ck180 follows ck90 by -32 ps at first and comes within 5 ps of its settled 312 ps only by about 38 ns, while ck0 to ck90 and ck180 to ck270 stay within 6 ps of a quarter period (scratch run of the clock-start deck at ss_hot on the cells of commit 03a4d3c, div_rst released at 40 ns). After a held high the two pairs swap. The divider's release waits for it (deserialiser notes).
 
 The driver's delay also followed the interpolator's code-dependent amplitude and slope by 20 ps at tt. A CML preamp with 900 ohm loads ahead of the inverters reduced that to about 10 ps at tt and 23 ps at ss_hot.
 

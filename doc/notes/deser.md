@@ -12,13 +12,15 @@ The four counters must start in the order ck0, ck90, ck180, ck270, within one cl
 
 ## Reset release
 
-div_rst comes from power-on reset and can fall at any instant. The divider synchronises it and releases each deserialiser on its own phase:
+div_rst comes from power-on reset and can fall at any instant, before the clocks run as well as after. The divider synchronises it and releases each deserialiser on its own phase:
 
-- Two flops on ck0 are cleared by div_rst and pass a one through on the ck0 edges after it falls. The second drives run0. A release close to a ck0 edge therefore has a whole period to settle in the first flop.
+- Four flops on ck0 are cleared by div_rst and pass a one through on the ck0 edges after it falls. The last drives run0, on the fourth edge. A release close to a ck0 edge has a whole period to settle in the first flop.
 - run0 releases the divide flops and, through a two-inverter driver, rst0 to the ck0 deserialiser.
-- A flop on ck90 takes run0 a quarter period later and drives rst90, a flop on ck180 takes that and drives rst180, and a flop on ck270 drives rst270. Each hand-off is taken ahead of its route driver, to keep the route off the quarter-period path.
+- A flop on ck90 takes run0 a quarter period later and drives rst90. A flop on ck180 takes run0 half a period later and drives rst180, and a flop on ck270 takes that a quarter period later and drives rst270. Each hand-off is taken ahead of its route driver, to keep the route off the hand-off path.
 
 Every release therefore falls a fixed delay after its own clock's rising edge, while that clock is high, and its counter starts on the falling edge half a period later. The divide flops are released at the same ck0 edge as rst0, so clk_div4 keeps one relation to the four counters whatever instant div_rst falls (at ff, 1.89 V and 150 C only since the divide-by-two flop's pull-up stack was reordered, below). Every flop of the chain is cleared by div_rst itself, and assertion does not wait for a clock.
+
+The two extra synchroniser flops and the ck180 stage's source are for a clock that starts from a held level. The clock driver's coupled inputs then hold the held level and re-centre over about 30 ns at ss_hot (clock path notes). Meanwhile ck0 and ck90, from one preamp pair, run with short high phases and ck180 and ck270 with long ones, or the other way round after a held high. The gaps inside each pair stay near a quarter period, but ck180 follows ck90 by -32 ps at the first edge after a held low at ss_hot, 138 ps at the fourth and 312 ps settled. The ck180 stage therefore takes the release from run0, where the plan hands it on from the ck90 stage, with about 270 ps to spare at the fourth edge beyond the 180 ps that run0's hand-off takes at ss_hot, and the hold to the fourth edge lets the short high phases grow from about 300 ps to 470 ps at ss_hot before rst0 and rst90 land in them, up to 330 ps after their own edge.
 
 A single release shared by the four deserialisers would have to fall while ck0 is high and ck270 is low, 312 to 625 ps after a ck0 rising edge. rst0 falls about 230 ps after ck0 at tt. Shared by all four, that release would start the ck270 counter first, which is why each counter has its own.
 
@@ -40,37 +42,50 @@ Both cells are at their minimum for this function and timing, so they were left 
 | deser: retiming register | 36 | the second step onto clk_div4 (DR-13) |
 | deser: output drivers | 12 | 200 um routes; q0 and q2 take two stages to undo the TSPC inversion |
 | deser, each of four | 154 | |
-| divider: reset synchroniser | 26 | two flops on ck0 (the first without its input pair) and the inverters between them |
+| divider: reset synchroniser | 56 | four flops on ck0 (the first without its input pair) and the inverters between them, two for the synchronisation and two to hold the hand-off while the clock driver re-centres after a held clock |
 | divider: hand-off stages | 39 | one flop on each of ck90, ck180 and ck270 (DR-24) |
 | divider: release drivers | 26 | the hand-off taken ahead of each route driver, and the divide flops' reset |
 | divider: divide by two and four | 26 | |
 | divider: output buffers | 8 | clk_div2 and clk_div4 with 300 um of route |
-| divider | 127 | |
+| divider | 157 | |
 
-Two cuts were weighed and not made. A latch in place of each retiming flop would save 5 transistors a bit, but the four deserialisers load from about three quarters of a period before a clk_div4 rising edge to just after it, so a latch transparent on either phase of clk_div4 would pass one of those loads to the logic within its 1.5 ns of setup or hold around that edge. Driving rst270 straight from its flop, without the hand-off stage that no later phase takes, would save 4 transistors but move that release earlier than the other three, and the word-order records were made with the hand-off as drawn. A cut of under 1 % of the clock path's devices did not justify new word-order records.
+Two cuts were weighed and not made. A latch in place of each retiming flop would save 5 transistors a bit, but the four deserialisers load from about three quarters of a period before a clk_div4 rising edge to just after it, so a latch transparent on either phase of clk_div4 would pass one of those loads to the logic within its 1.5 ns of setup or hold around that edge. Driving rst90 and rst270 straight from their flops, without the hand-off inverters that no later stage takes, would save 4 transistors each but move those releases earlier than the other two, which would change every release margin in the word-order and clock-start records for under 1 % of the clock path's devices.
 
 ## Word-order run
 
 `benches/div_rst.sp` runs the divider and the four deserialisers on four bench clocks (800 MHz, 60 ps edges, through 50 ohm, with 15 fF of route and 8 fF for the slicer's clock pin on each phase). Each deserialiser's input is a bench source behind 200 ohm, for the slicer's latch, that starts to change 307 ps after its own clock edge and crosses mid-rail at 337 ps. The deck carries the routes of rx_clock and 2 fF for each logic input.
 
-Each phase repeats the pattern 0 0 0 1 1 1 0 1, one bit a period, whose eight 4-bit windows all differ. ck90, ck180 and ck270 carry it 2, 4 and 6 periods ahead of ck0. In a word in time order, the window of each slicer's four bits is then the d0 window advanced by 2, 4 and 6. div_rst falls at eight instants, 31 to 1125 ps after a ck0 rising edge in steps of 156 ps, with 15 ns between a release and the next assertion. The words at the second and third clk_div4 rising edges after each release are read at vdd/2. A word counts as out of order if a bit lies between 20 and 80% of vdd, if a slicer's window is not one of the eight, if the windows are not advanced by 2, 4 and 6, or if the second word does not follow the first by four periods. The first edge is not read, because it can still present a word from before the release.
+Each phase repeats the pattern 0 0 0 1 1 1 0 1, one bit a period, whose eight 4-bit windows all differ. ck90, ck180 and ck270 carry it 2, 4 and 6 periods ahead of ck0. In a word in time order, the window of each slicer's four bits is then the d0 window advanced by 2, 4 and 6. div_rst falls at eight instants, 31 to 1125 ps after a ck0 rising edge in steps of 156 ps, with 17.5 ns between a release and the next assertion. The words at the second and third clk_div4 rising edges after each release are read at vdd/2. A word counts as out of order if a bit lies between 20 and 80% of vdd, if a slicer's window is not one of the eight, if the windows are not advanced by 2, 4 and 6, or if the second word does not follow the first by four periods. The first edge is not read, because it can still present a word from before the release.
 
-At 6 to 8 CPU minutes a corner the run is a make target (`make div-rst-run`), not a sign-off row. Its records, with the command and commit of each, are in `runs/div_rst/`.
+At about 9 to 10 CPU minutes a corner the run is a make target (`make div-rst-run`), not a sign-off row. Its records, with the command and commit of each, are in `runs/div_rst/`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | words out of order (words read) | 0 (16) | 0 (16) | 0 (16) |
-| latest release after its own clock's rising edge (ps) | 234 | 327 | 180 |
-| least time from a hand-off to the next phase's edge (ps) | 185 | 130 | 215 |
-| ngspice analysis time (CPU s) | 493 | 472 | 505 |
+| latest release after its own clock's rising edge (ps) | 245 | 344 | 189 |
+| least time from a hand-off to the edge that takes it, within its quarter or half period (ps) | 177 | 119 | 209 |
+| ngspice analysis time (CPU s) | 580 | 530 | 586 |
 
-These come from `make div-rst-run` on the schematic netlists, with the divider's reordered pull-up stack (records in `runs/div_rst/`, commit 92caf0f, made while nothing else ran but the other records). The first records, on the divider before the reorder (ss_hot at commit 8a0a520, tt and ff_cold at 59c2f8b), gave the same release and hand-off times within 0.3 ps and analysis times of 371, 496 and 345 s. `make crossed-div-rst` gave 0 of 16 out of order at ss, 1.71 V and -40 C (latest release 302 ps, least hand-off time 145 ps), ff, 1.71 V and 150 C (223 ps, 191 ps) and ff, 1.89 V and 150 C (201 ps, 204 ps), the last of which gave 16 of 16 before the reorder. The latest release leaves at least 298 ps before its counter's falling edge, and every hand-off at least 130 ps of its quarter period. At the first instant, 31 ps after a ck0 edge, the first synchroniser flop took that same edge at tt and the next one at ss_hot and ff_cold, and the words were in order either way.
+These come from `make div-rst-run` on the schematic netlists of the present divider (records in `runs/div_rst/`, commit f1c1467, made beside the clock-start and 2 Gb/s records). The least hand-off time is the ck90 stage's, whose quarter period from run0 now also feeds the ck180 stage, and it is 8 to 11 ps less than on the divider with the chained hand-off (185, 130 and 215 ps, commit 92caf0f). `make crossed-div-rst` gave 0 of 16 out of order at ss, 1.71 V and -40 C (latest release 315 ps, least hand-off time 137 ps), ff, 1.71 V and 150 C (234 ps, 183 ps) and ff, 1.89 V and 150 C (211 ps, 196 ps). The latest release leaves at least 281 ps before its counter's falling edge, and every quarter-period hand-off at least 119 ps. The deck's bench clocks are in quadrature from their first edge, so it covers the release instant within a period and not the start of the clocks, which the clock-start run covers.
 
 To see that the check catches the fault, we ran a scratch copy of the deck (not committed) on the previous divider, with div_rst driving the divider and all four deserialisers directly, at tt. It gave 12 of 16 words out of order. Only the releases 511 and 667 ps after a ck0 edge gave words in order, and at the other six one or two slicers' windows were a period off.
 
+## Clock-start run
+
+The word-order deck drives the divider from ideal clocks in quadrature. The clock-start run (`benches/clock_start.py`, `make clock-start`) starts the slice's own clock path instead: the bias cell and rx_clock with every load (slicers, divider, deserialisers and the logic's inputs), PI code 31, and I and Q held at a full differential low or high until 1.25 ns, Q a quarter period after I. div_rst falls at 0.5, 4, 8, 12, 16, 20, 25 and 40 ns, from before the clocks start to after the clock driver has re-centred, in a run of its own for each instant and held level, 16 runs a corner. Each run ends at least two words after the counters can have started, and `hibex-measure phase` reads each deserialiser's load edge (count1 rising) after the clk_div4 rising edge over those two words. A deserialiser counts as out of order if its load lies more than half a clock period from the same deserialiser's load after the 40 ns release from the same held level, or if the four loads do not follow one another in clock order, each within half a period of the one before and all within one period.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| deserialisers out of order (releases) | 0 (16) | 0 (16) | 0 (16) |
+| d0, e0, d1, e1 loads after clk_div4 rises, 40 ns release from a held low (periods) | 3.44, 3.69, 3.94, 0.19 | 3.42, 3.66, 3.91, 0.16 | 3.46, 3.70, 3.95, 0.20 |
+| largest spread of a load over the two words read (ps) | 7.4 | 25.6 | 2.8 |
+| CPU of the 16 runs (s) | 3020 | 2746 | 3404 |
+
+These come from `make clock-start` on commit 3cc27ae (`runs/clock_start/`), two ngspice runs at a time for each corner beside the word-order and 2 Gb/s records. The `clock_start` bench of the sign-off reads the record of its corner and checks its command, exit status and netlist digest against its own netlist, for the rows `deser_start_order` (at most 0) and `deser_start_releases` (at least 16). At about 3000 CPU s a corner the runs are too long for CI. On the divider before its mend (commit 03a4d3c) the same run at ss_hot gave 13 deserialisers out of order (design failures, below). A scratch run of the 0.5, 4, 8 and 40 ns releases from both held levels at ss, 1.71 V and -40 C (resistors and capacitors high, as at ss_hot) gave 0 out of order, with the short high phases at 475 ps by the fourth ck0 edge against 469 ps at ss_hot.
+
 ## Lane release
 
-The lane now releases div_rst at 12 ns, a fixed time whatever phase the trained code gives ck0, as a power-on reset would. We ran it once at ss_hot on the schematic netlists (`signoff sim signoff/hibex.toml lane --corner ss_hot`, commit 8a0a520). At the trained PI code 44, div_rst fell 307 ps after a ck0 rising edge at the d0 slicer pin, just before the 312 ps at which the window of a shared release would open. The lane compared 128 bits with 0 bit errors and 0 edge errors, and the eye height was 324.8 mV at the code and 335.3 and 311.7 mV one step either side. The whole lane took 1317 CPU s, 642 s of it in the transistor run.
+The lane releases div_rst at 6 ns, a fixed time whatever phase the trained code gives ck0, as a power-on reset would. Its bench clock starts at its mean, so the hold to the fourth ck0 edge costs it nothing: the words are in order 15 ns after the release, and the lane compares them from 8 ns after its hold release or from then, whichever is later.
 
 ## Scratch figures before the synchroniser
 
@@ -85,10 +100,11 @@ The figures below come from a scratch deck with four deserialisers on ck0, ck90,
 
 ## Design failures
 
+- **Words out of order after a held clock start.** A whole-slice run at ss_hot (CTLE extracted, PI code 31, I and Q held at a static differential low until 1.25 ns, div_rst released at 4 ns) gave 33 errors in 136 deserialised bits and 28 edge bits against held data, with a 310 mV eye and no error at the slicers. The clock driver's coupled inputs had charged to the held level, so ck0 first rose at 9.1 ns and ck180 followed ck90 by -35 to 250 ps over the first ten cycles. The ck180 hand-off stage, which took the release from the ck90 stage, took it a period late, the ck270 stage followed, and the d1 and e1 counters stayed a period late for as long as div_rst stayed low. The benches had not shown it because the bench clock starts from zero differential with a first high phase of a quarter period, and the word-order deck from four ideal sources in quadrature. The clock-start bench (`make clock-start`, below) showed it on the old divider at ss_hot: 13 of 64 deserialisers out of order over the 16 releases, d1 and e1 at every release from a held low from 0.5 to 20 ns and e1 alone at 25 ns, none from a held high (record of commit 03a4d3c, in the history of `runs/clock_start/ss_hot.txt`). The ck180 stage now takes the release from run0 with half a period to spare, and the synchroniser holds run0 to the fourth ck0 edge so that the short high phases of ck0 and ck90 have grown past the release delay (reset release, above).
 - **Release taken as a clock edge at ff and 150 C.** At the crossing of ff, 1.89 V and 150 C (`make crossed-div-rst`) every word of the first check was marked out of order. The divide-by-two flop's pull-up stack ran vdd, the output's device, ck0's device and then the reset device at x. divider_reset always falls just after a ck0 rising edge, while ck0 is high. The node between ck0's device and the reset device had charged to about 2.05 V while ck0 was low, and when the reset device turned on it shared that charge with x, which was floating low. Both settled near 0.63 V, enough to turn on the lvt device of stage two at ff and 150 C, so the output rose 0.46 ns later with ck0 still high. The divide-by-four flop took that as an edge and gave a 0.54 ns runt on clk_div4, and the divider then ran one ck0 period late, so the words at the checked edges were read before some deserialisers had loaded (first release, 2.83 ns, scratch waveforms of the deck). At 1.71 V the same charge lifted x to 0.59 V for a whole ck0-low phase without a flip. The stack now runs vdd, the reset device, the output's device and ck0's device at x, so with ck0 high at the release ck0's device keeps the stack's charge off x. With the reordered stack the deck gave 0 of 16 words out of order at ff, 1.89 V and 150 C and at ff, 1.71 V and 150 C (scratch runs), and at tt, ss_hot, ff_cold and ss at -40 C (`signoff sim` in a scratch copy), with release and hand-off times within 0.3 ps of the records. The first synchroniser flop has the same stack, and at the first release its output also rises during the ck0-high phase of the release, which the second synchroniser flop absorbs. It has not been changed.
 - **clk_div4 stuck low.** The first generated divider named an internal node of its /4 flop quarter_b, the same name as the clk_div4 buffer's input, so the flop's pull-down stack shorted into the buffer and clk_div4 never toggled. Flop internal nodes now carry their own names (x, y, stack1..stack4).
 - **Slow edge on the /2 output.** With minimum devices the /2 flop's output, which also clocks the /4 flop, took about 500 ps to rise, because its stage-two pull-down was a stack of three 0.42 um devices. Both divider flops are now twice as wide.
 - **Reset release taken as a clock edge.** The first reset forced only the precharged node y high and cut its pull-down. Released while the flop's clock was high, the pull-down came back with x already high, y fell, and the output rose at the release. In the four-phase run this started the ck180 and ck270 counters one clock early, and the words grouped as ck180, ck270, ck0, ck90 (tt). Reset now also pulls x low through a series PMOS cut, so the flop waits for the next rising edge. The same run then gave the words in phase order at every corner.
 - **Word order set by the bench.** With one div_rst for the divider and all four deserialisers, the order held only for a release 312 to 625 ps after a ck0 rising edge, so the lane timed it from the trained code's ck0 phase. A power-on reset has no such relation to the clock. The divider now synchronises the release on ck0 and hands it through ck90, ck180 and ck270 (above).
-- **Word-order deck too dear for a sign-off row.** The first deck ran 240 ns with a 20 ps step limit and cost 895 CPU s at tt, 527 s of it in device evaluation and 204 s in factoring. With KLU, no step limit and 16.4 ns a release, the deck runs 132.5 ns, factors in about 40 s and costs 345 to 496 s over the three corners, most of it still in device evaluation of the 743 transistors. That is too long for a sign-off row, so the run is a make target.
+- **Word-order deck too dear for a sign-off row.** The first deck ran 240 ns with a 20 ps step limit and cost 895 CPU s at tt, 527 s of it in device evaluation and 204 s in factoring. With KLU, no step limit and 16.4 ns a release, the deck ran 132.5 ns, factored in about 40 s and cost 345 to 496 s over the three corners, most of it still in device evaluation of the 743 transistors. That is too long for a sign-off row, so the run is a make target. With the two extra synchroniser flops each release takes 18.9 ns, and the deck runs 152.5 ns for 530 to 586 s.
 - **Comparison read as a redirection.** In the deck's control block, `let code = 2 * code + (level > half)` failed with "RHS invalid" for every bit, because ngspice reads `>` in a `let` as output redirection. The comparisons use `gt` and `lt`.

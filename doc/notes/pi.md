@@ -4,7 +4,7 @@
 
 The code sweep (`benches/clock_sweep.py`) steps the interpolator's Gray code through all 64 codes and reads the phase of the four slicer clocks. The blocks bench runs it and prints the interpolator's four figures from it, which the locked rows judge as blocks figures, and hands its phase table to the model; the lane runs its own for its model. The bench script's `sweep` mode runs it alone, outside sign-off (`make crossed-pi`). The sweep runs the bias fixture and `rx_clock` as the slice has them: clock_rx, phase_interp and clock_driver, the four slicers with their inputs at a small DC differential behind 200 ohm a side, the divider and the four deserialisers, with the wire loads of `analog/rx_slice.sp` and 2 fF of logic input on every word bit and on clk_div4. The front end's bias legs each take a diode-connected load. The bench clocks are `bench_clock` from `benches/bench_sources.sp`: I and Q a quarter period apart, 1.28 V open circuit behind 50 ohm a side, 60 ps edges, each held at zero differential until a quarter period after its first edge. Each Gray bit comes from its own behavioural source through 1 kohm with a 100 ps edge, and div_rst is released at 1 ns the same way.
 
-The sweep is one ngspice run with one thread, in a folder of its own (`clock_sweep`). Code 8 is set from the start and held from the operating point for 5.25 ns, and every code after it is held for 2.3 clock periods (2.875 ns): 9 to 63, the wrap to 0, and 0 to 8 again. The run therefore makes each of the 64 one-code changes once, the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 and the wrap from 63 to 0 included, and simulates 190 ns. Code 8 is read twice, in the last 2.3 periods before the first change and after the last change, and only the second reading enters the figures.
+The sweep is one ngspice run with one thread, in a folder of its own (`clock_sweep`). Code 8 is set from the start and held from the operating point for 7.75 ns, and every code after it is held for 2.3 clock periods (2.875 ns): 9 to 63, the wrap to 0, and 0 to 8 again. The run therefore makes each of the 64 one-code changes once, the quadrant boundaries 15 to 16, 31 to 32 and 47 to 48 and the wrap from 63 to 0 included, and simulates 192.5 ns. The first hold was 5.25 ns until the divider's synchroniser took two more ck0 edges, and it is two periods longer so that the dividers start as far ahead of the first change as they did. Code 8 is read twice, in the last 2.3 periods before the first change and after the last change, and only the second reading enters the figures.
 
 `hibex-measure interpolator` reads the waveform. For every code change and every pin it takes two rising mid-rail crossings, each as a phase after the bench clock I's rising zero crossing:
 
@@ -66,7 +66,7 @@ The deck counts whole edges, so each figure is a bound: 2.29 periods at ss_hot s
 
 At ff_cold the same deck showed an edge 0.42 period after a change part way moved and every edge from 0.66 period on within 1.3 ps. The 1.5 ps bound therefore falls between 1.39 and 1.54 periods after a change at ss_hot, and a dwell of 2.3 periods reads every code from 1.5 periods on (above). Three periods a code would read from 2.2 periods, as the deck's whole-edge figure asks, and cost 56 ns more a sweep.
 
-From the operating point the deck's clock path needs 23 ns to come within 1.5 ps at ss_hot. That start-up came from the bench clock, which then began with a high phase of half a period, and the bench clock now begins with a quarter period (failures, below). In the scratch deck at ss_hot every pin then came within 1.5 ps of its settled phase by 4.2 ns and within 0.5 ps by 13.6 ns, against 21.1 and 26.1 ns before, while the edges after a change did not move. The sweep therefore holds its first code for 5.25 ns and reads it from 4.25 ns, and its first reading that enters the figures comes 7.1 ns after the start. The settling deck's own records were made with the earlier clock and were not run again.
+From the operating point the deck's clock path needs 23 ns to come within 1.5 ps at ss_hot. That start-up came from the bench clock, which then began with a high phase of half a period, and the bench clock now begins with a quarter period (failures, below). In the scratch deck at ss_hot every pin then came within 1.5 ps of its settled phase by 4.2 ns and within 0.5 ps by 13.6 ns, against 21.1 and 26.1 ns before, while the edges after a change did not move. The sweep therefore held its first code for 5.25 ns and read it from 4.25 ns. It now holds it for 7.75 ns, for the divider (above). The settling deck's own records were made with the earlier clock and were not run again.
 
 ## Results
 
