@@ -105,6 +105,6 @@ The figures below come from a scratch deck with four deserialisers on ck0, ck90,
 - **clk_div4 stuck low.** The first generated divider named an internal node of its /4 flop quarter_b, the same name as the clk_div4 buffer's input, so the flop's pull-down stack shorted into the buffer and clk_div4 never toggled. Flop internal nodes now carry their own names (x, y, stack1..stack4).
 - **Slow edge on the /2 output.** With minimum devices the /2 flop's output, which also clocks the /4 flop, took about 500 ps to rise, because its stage-two pull-down was a stack of three 0.42 um devices. Both divider flops are now twice as wide.
 - **Reset release taken as a clock edge.** The first reset forced only the precharged node y high and cut its pull-down. Released while the flop's clock was high, the pull-down came back with x already high, y fell, and the output rose at the release. In the four-phase run this started the ck180 and ck270 counters one clock early, and the words grouped as ck180, ck270, ck0, ck90 (tt). Reset now also pulls x low through a series PMOS cut, so the flop waits for the next rising edge. The same run then gave the words in phase order at every corner.
-- **Word order set by the bench.** With one div_rst for the divider and all four deserialisers, the order held only for a release 312 to 625 ps after a ck0 rising edge, so the lane timed it from the trained code's ck0 phase. A power-on reset has no such relation to the clock. The divider now synchronises the release on ck0 and hands it through ck90, ck180 and ck270 (above).
+- **Word order set by the bench.** With one div_rst for the divider and all four deserialisers, the order held only for a release 312 to 625 ps after a ck0 rising edge, so the lane timed it from the trained code's ck0 phase. A power-on reset has no such relation to the clock. The divider now synchronises the release on ck0 and hands it to each deserialiser on its own phase (above).
 - **Word-order deck too dear for a sign-off row.** The first deck ran 240 ns with a 20 ps step limit and cost 895 CPU s at tt, 527 s of it in device evaluation and 204 s in factoring. With KLU, no step limit and 16.4 ns a release, the deck ran 132.5 ns, factored in about 40 s and cost 345 to 496 s over the three corners, most of it still in device evaluation of the 743 transistors. That is too long for a sign-off row, so the run is a make target. With the two extra synchroniser flops each release takes 18.9 ns, and the deck runs 152.5 ns for 530 to 586 s.
 - **Comparison read as a redirection.** In the deck's control block, `let code = 2 * code + (level > half)` failed with "RHS invalid" for every bit, because ngspice reads `>` in a `let` as output redirection. The comparisons use `gt` and `lt`.

@@ -8,7 +8,7 @@ The lane runs the whole slice on transistors behind the channel at the codes tha
 | data at the slicer input | pulse peak less half a UI, about 2.9 ns at tt |
 | div_rst falls | at 6 ns, whatever phase the trained code gives ck0; the divider synchronises it |
 | hold released | 12 ns after the data reach the slicer input, about 14.9 ns |
-| bits compared from | release plus 8 ns of word latency, and no sooner than the second clk_div4 edge after the synchroniser's two ck0 edges (12.5 ns after div_rst falls); about 22.9 ns |
+| bits compared from | release plus 8 ns of word latency, and no sooner than the second clk_div4 edge after the synchroniser's four ck0 edges (15 ns after div_rst falls); about 22.9 ns |
 | end | 16.5 words later, so 128 or 136 bits are compared; about 105.4 ns |
 
 The loop starts in equilibrium from the search, so hold only has to last until the rectifier has recovered from the silence before the first bit, and the release-step and drift rows show whether it had. The compared bits start once the bits sampled after release reach the words, which at every corner comes after the words are in order. Of the 105 ns, 23 ns are the arrival, the hold and the word latency, and 82.5 ns are the compared words.
@@ -121,7 +121,7 @@ At ss_hot ck0 once stayed at vdd from the operating point until 7.9 ns, although
 
 ### Deserialiser word order
 
-The transistor deserialisers count on the falling edge of their own clock. The lane once released div_rst 3/8 of a period after a ck0 rising edge, because they started in phase order only when it fell while ck0 was high and ck270 low. The divider now synchronises the release on ck0 and hands it through ck90, ck180 and ck270 (deserialiser notes), and the lane releases it at a fixed time, 12 ns until commit b71cec7 and 6 ns since. At ss_hot and PI code 44 that fell 307 ps after a ck0 edge, outside the old window, and the lane gave 0 bit errors and 0 edge errors (`signoff sim`, schematic).
+The transistor deserialisers count on the falling edge of their own clock. The lane once released div_rst 3/8 of a period after a ck0 rising edge, because they started in phase order only when it fell while ck0 was high and ck270 low. The divider now synchronises the release on ck0 and hands it to each deserialiser on its own phase (deserialiser notes), and the lane releases it at a fixed time, 12 ns until commit b71cec7 and 6 ns since. At ss_hot and PI code 44 that fell 307 ps after a ck0 edge, outside the old window, and the lane gave 0 bit errors and 0 edge errors (`signoff sim`, schematic).
 
 ### Cost of the transistor run
 
