@@ -23,6 +23,22 @@ The `clock_start` bench came after that run. It reads the record of `make clock-
 
 The wall time follows from the order of the runs. The lanes and the blocks runs hold the spec check, whose longest chain is a lane's sweep and then its transistor run, and the faults' four blocks runs start only after the spec check has ended, each waiting on its own sweep, so the last 1000 s of the run keep one to four cores busy.
 
+## CI on the present divider
+
+`.ci/run` on a clean clone of commit 9ba3471 (the divider with four synchroniser flops, the sweep's first hold at 7.75 ns and the clock_start bench) printed wall 2934 s and CPU 16192 s and exited 0, with the slice's run SIGNOFF OPEN and the CTLE's SIGNOFF PASS. Its runs cost more than the table above across the board, also where nothing changed.
+
+| Bench | CPU a run on 9ba3471 (s) | on 68711dc (s) |
+|---|---|---|
+| lane, tt / ss_hot / ff_cold | 1512 / 1413 / 1742 (sweep 615 / 567 / 741, transistor run 478 / 449 / 521) | 1282 / 1179 / 1468 |
+| blocks, tt / ss_hot / ff_cold | 1017 / 920 / 1138 (sweep 662 / 572 / 733) | 877 / 703 / 868 |
+| blocks under the CTLE fault, tt / ss_hot / ff_cold | 993 / 916 / 942 | 679 / 637 / 899 |
+| blocks under the interpolator fault, ss_hot | 922 | 623 |
+| agc, nine points | 226 to 337, 2608 in all | 189 to 288, 2416 in all |
+| logic_flow | 797 | 608 |
+| slicer, 36 samples (ngspice's elapsed time) | 13 to 39, 897 in all | 13 to 27, 660 in all |
+
+The ten code sweeps cost 6221 s against 5037 s. The change itself costs a sweep 4.7 %: a tt sweep took 466.4 s on 9ba3471 and 445.5 s on 2d62b9b, run side by side on an otherwise quiet machine (`signoff sim build/crossed_pi/sweep.toml sweep --corner tt`, one ngspice run each). The logic flow, the agc points and the slicer samples hold no changed cell and still took 8 to 36 % more, so most of the rise came with the machine, and the run stands over the 14,000 CPU s allowed (`ci-time` on the pending list).
+
 ## Where a run's time goes
 
 A run's CPU follows its time points and the devices evaluated at each. Expansion and parsing of a deck cost about 100 s for the clock path (about 1490 kit transistors) and 10 to 15 s for the front end alone, since every kit FET instance carries its own binned models (simulator notes).
