@@ -626,8 +626,5 @@ $(CLOCK_START_BUILD)/clock_start.toml:
 $(CLOCK_START_CORNERS:%=$(CLOCK_START_RUNS)/%.txt): $(CLOCK_START_RUNS)/%.txt: $(CLOCK_START_BUILD)/clock_start.toml | measure
 	mkdir -p $(@D)
 	command='signoff sim $(CLOCK_START_BUILD)/clock_start.toml clock_start_run --corner $* --out $(CLOCK_START_BUILD)/$*'; \
-	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
-	  cat $(CLOCK_START_BUILD)/$*/spec/clock_start_run/*/command.log; \
-	  echo "netlist sha256 $$(grep -v '^\s*\*' $(CLOCK_START_BUILD)/$*/spec/clock_start_run/*/cells.spice | sha256sum | cut -d' ' -f1)"; \
-	  echo "exit status $$status"; } > $@.part; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; $(call mode_record,$(CLOCK_START_BUILD)/$*,clock_start_run); } > $@.part; \
 	mv $@.part $@

@@ -1,9 +1,7 @@
-import re
-
 import benchlib
 from benchlib import BenchError, inform, measure, print_figure, run_all
-from lane_2g import COMMAND_LINE, COMMIT_LINE, DIGEST_LINE, STATUS_LINE, netlist_digest
-from clock_sweep import clock_path_lines
+from clock_sweep import clock_path_lines, wrapped
+from records import check_digest, open_record, record_figures
 from decks import CLOCK_PERIOD, Deck, control_pwl, gray_lines, supply_lines, transient
 
 # The I and Q clocks sit at a full differential low or high and start at CLOCK_START,
@@ -62,10 +60,6 @@ def start_deck(env, name, level, release):
                              f"wrdata start.dat v(clk_div4) {' '.join(load_nodes())} {pins}"])
 
 
-def centred(time, period):
-    return (time + period / 2) % period - period / 2
-
-
 def load_phases(env, deck, stop):
     """Each deserialiser's load edge after a clk_div4 rising edge (s), and the spread of
     those edges over the words read."""
@@ -114,13 +108,10 @@ def run(env):
     worst_spread = 0.0
     for level_name in LEVELS:
         reference, _ = results[(level_name, RELEASES[-1])]
-        reference_order = out_of_order(reference)
-        if reference_order:
-            inform(f"held {level_name}: the latest release itself loads out of order")
         for release in RELEASES:
             phases, spread = results[(level_name, release)]
             moved = sum(1 for phase, settled in zip(phases, reference)
-                        if abs(centred(phase - settled, WORD_PERIOD)) > CLOCK_PERIOD / 2)
+                        if abs(wrapped(phase - settled, WORD_PERIOD)) > CLOCK_PERIOD / 2)
             bad = max(moved, out_of_order(phases))
             total += bad
             worst_spread = max(worst_spread, spread)
@@ -142,45 +133,25 @@ FIGURES = ("releases_checked", "deserialisers_out_of_order", "load_spread_ps")
 
 def read_record(path, corner, netlist):
     """(commit, {figure: value}) of a record of clock_start_run at corner on netlist."""
-    if not path.is_file():
-        raise BenchError(f"{path.relative_to(benchlib.ROOT)} does not exist (make clock-start)")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 4:
-        raise BenchError(f"{path.name} holds {len(lines)} lines, not a record")
-    command = COMMAND_LINE.match(lines[0])
-    commit = COMMIT_LINE.match(lines[1])
-    if not command or not commit:
-        raise BenchError(f"{path.name} does not start with the command and commit lines")
-    words = command.group(1).split()
+    lines, command, commit, status = open_record(path, "clock-start", "a record", 4)
+    words = command.split()
     at_corner = "--corner" in words and words[words.index("--corner") + 1:][:1] == [corner]
     if "clock_start_run" not in words or not at_corner:
-        raise BenchError(f"{path.name} is not a record of clock_start_run at {corner}: {command.group(1)}")
+        raise BenchError(f"{path.name} is not a record of clock_start_run at {corner}: {command}")
     if "--at" in words:
-        raise BenchError(f"{path.name} moves the corner: {command.group(1)}")
-    status = STATUS_LINE.match(lines[-1])
-    if not status or sum(1 for line in lines if STATUS_LINE.match(line)) != 1:
-        raise BenchError(f"{path.name} does not end with a single exit status line")
-    if int(status.group(1)) != 0:
-        raise BenchError(f"the run of {path.name} exited with status {status.group(1)}")
-    digest = DIGEST_LINE.match(lines[-2])
-    if not digest:
-        raise BenchError(f"{path.name} holds no netlist digest before its exit status")
-    if digest.group(1) != netlist_digest(netlist):
-        raise BenchError(f"{path.name} was run on another netlist than this corner's (make -B clock-start)")
+        raise BenchError(f"{path.name} moves the corner: {command}")
+    if status != 0:
+        raise BenchError(f"the run of {path.name} exited with status {status}")
+    check_digest(path, lines, netlist, "clock-start")
 
-    figures = {}
-    for line in lines[2:-2]:
-        match = benchlib.FIGURE_LINE.match(line)
-        if match:
-            if match.group(1) in figures:
-                raise BenchError(f"{path.name} gives {match.group(1)} twice")
-            figures[match.group(1)] = float(match.group(2))
-        elif re.match(r"^\s*[A-Za-z_]\w*\s*=", line):
-            raise BenchError(f"{path.name}: unread figure line '{line.strip()}'")
+    figures = record_figures(path, lines)
+    repeated = [name for name, values in figures.items() if len(values) > 1]
+    if repeated:
+        raise BenchError(f"{path.name} gives {', '.join(repeated)} twice")
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise BenchError(f"{path.name} holds no {', '.join(missing)}")
-    return commit.group(1), figures
+    return commit, {name: values[0] for name, values in figures.items()}
 
 
 def record(env):

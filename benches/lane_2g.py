@@ -1,8 +1,8 @@
-import hashlib
 import re
 
 import benchlib
 from benchlib import BenchError, inform, print_figure
+from records import check_digest, open_record, record_figures
 
 RECORDS = benchlib.ROOT / "runs" / "lane_2g"
 BIT_RATE = "2e9"
@@ -11,63 +11,30 @@ BIT_RATE = "2e9"
 SHOWN = ("pi_code", "dac_code", "bit_errors", "bits_compared", "edge_errors", "eye_height_mv",
          "sampling_margin_ps", "model_eye_height_mv", "eye_height_error_pct", "energy_pj_per_bit")
 
-COMMAND_LINE = re.compile(r"^\$ (.*)$")
-COMMIT_LINE = re.compile(r"^at commit ([0-9a-f]{40})$")
-STATUS_LINE = re.compile(r"^exit status (-?\d+)$")
-DIGEST_LINE = re.compile(r"^netlist sha256 ([0-9a-f]{64})$")
 CPU_LINE = re.compile(r"^CPU of the ngspice and model runs ([0-9.]+) s$")
 
 
-def netlist_digest(path):
-    """sha256 of the netlist without its comment lines, which name the bench."""
-    lines = [line for line in path.read_text().splitlines() if not line.lstrip().startswith("*")]
-    return hashlib.sha256("".join(line + "\n" for line in lines).encode()).hexdigest()
-
-
 def read_record(path, corner, netlist):
-    if not path.is_file():
-        raise BenchError(f"{path.relative_to(benchlib.ROOT)} does not exist (make lane-2g)")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise BenchError(f"{path.name} holds {len(lines)} lines, not a lane record")
+    lines, command, commit, status = open_record(path, "lane-2g", "a lane record", 3)
 
     # HEAD AND STATUS
-    command = COMMAND_LINE.match(lines[0])
-    commit = COMMIT_LINE.match(lines[1])
-    if not command or not commit:
-        raise BenchError(f"{path.name} does not start with the command and commit lines")
-    words = command.group(1).split()
+    words = command.split()
     if f"HIBEX_BIT_RATE={BIT_RATE}" not in words or "lane" not in words \
             or "--corner" not in words or words[words.index("--corner") + 1:][:1] != [corner]:
-        raise BenchError(f"{path.name} is not a record of the lane at {corner} and {BIT_RATE} b/s: {command.group(1)}")
+        raise BenchError(f"{path.name} is not a record of the lane at {corner} and {BIT_RATE} b/s: {command}")
     if not any(line.startswith(f"lane at {corner}: ") and line.endswith(" 2 Gb/s") for line in lines):
         raise BenchError(f"{path.name} holds no lane run at {corner} that reports 2 Gb/s")
-    statuses = [int(match.group(1)) for match in map(STATUS_LINE.match, lines) if match]
-    if len(statuses) != 1 or not STATUS_LINE.match(lines[-1]):
-        raise BenchError(f"{path.name} does not end with a single exit status line")
 
     # signoff sim also exits with 1 when the lane's own rows miss at this rate. The
     # record stands then only if the lane itself ran to its end.
     finished = (lines[2].startswith(f"lane {corner}: pi_code=") and "CPU whole lane" in "\n".join(lines)
                 and not any(line.startswith("error: ") for line in lines))
-    if statuses[0] != 0 and not (statuses[0] == 1 and finished):
-        raise BenchError(f"the lane run of {path.name} exited with status {statuses[0]}")
-
-    # A record holds only for the circuit that it ran.
-    digest = DIGEST_LINE.match(lines[-2])
-    if not digest:
-        raise BenchError(f"{path.name} holds no netlist digest before its exit status")
-    if digest.group(1) != netlist_digest(netlist):
-        raise BenchError(f"{path.name} was run on another netlist than this corner's (make -B lane-2g)")
+    if status != 0 and not (status == 1 and finished):
+        raise BenchError(f"the lane run of {path.name} exited with status {status}")
+    check_digest(path, lines, netlist, "lane-2g")
 
     # FIGURES
-    figures = {}
-    for line in lines[2:-2]:
-        match = benchlib.FIGURE_LINE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-        elif re.match(r"^\s*[A-Za-z_]\w*\s*=", line):
-            raise BenchError(f"{path.name}: unread figure line '{line.strip()}'")
+    figures = record_figures(path, lines)
     missing = [name for name in SHOWN if name not in figures]
     if missing:
         raise BenchError(f"{path.name} holds no {', '.join(missing)}")
@@ -75,7 +42,7 @@ def read_record(path, corner, netlist):
     if len(errors) != 1 or errors[0] < 0 or errors[0] != round(errors[0]):
         raise BenchError(f"{path.name} holds bit_errors {errors}, not one count")
     cpu = [float(match.group(1)) for match in map(CPU_LINE.match, lines) if match]
-    return commit.group(1), figures, cpu, statuses[0]
+    return commit, figures, cpu, status
 
 
 def run(env):

@@ -6,6 +6,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import benchlib  # noqa: E402
 import clock_start  # noqa: E402
+import records  # noqa: E402
 import pytest  # noqa: E402
 from decks import CLOCK_PERIOD  # noqa: E402
 
@@ -28,7 +29,7 @@ def test_two_counters_a_period_late_are_two_out_of_order():
 def record_text(netlist_path, corner="ss_hot", command=None, out_of_order=0, status=0, digest=None):
     command = command or (f"signoff sim build/clock_start/clock_start.toml clock_start_run --corner {corner} "
                           f"--out build/clock_start/{corner}")
-    digest = digest or clock_start.netlist_digest(netlist_path)
+    digest = digest or records.netlist_digest(netlist_path)
     return (f"$ {command}\nat commit {'a' * 40}\nclock_start_run {corner}: releases_checked=16\n"
             f"releases_checked = 16\ndeserialisers_out_of_order = {out_of_order}\nload_spread_ps = 1.2\n"
             f"netlist sha256 {digest}\nexit status {status}\n")

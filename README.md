@@ -106,6 +106,7 @@ The bench code is split so that each part stands in a module of its own:
 | `blocks.py` | the blocks bench: the sweep, the survey's estimate, the measurements and the model's own loop on them tied into the model's parameter file, and the model's runs |
 | `offsets.py` | mismatch samples' headers, the `offset_chain` and `offset_run` modes |
 | `clock_start.py` | the clock path's start from a held clock (`clock_start_run` mode) and the `clock_start` bench's read of its records |
+| `records.py` | the head, exit status, netlist digest and figures of a recorded make target's run, for the lane_2g and clock_start benches |
 | `lane_mismatch.py` | the `lane_mismatch` mode: reads of the chain and the slicers on the lane's netlist, and its hook into `lane.py` |
 
 Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`, `pi_settle.sp`) are plain ngspice decks used while designing; they are not sign-off benches.
