@@ -628,3 +628,45 @@ $(CLOCK_START_CORNERS:%=$(CLOCK_START_RUNS)/%.txt): $(CLOCK_START_RUNS)/%.txt: $
 	command='signoff sim $(CLOCK_START_BUILD)/clock_start.toml clock_start_run --corner $* --out $(CLOCK_START_BUILD)/$*'; \
 	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; $(call mode_record,$(CLOCK_START_BUILD)/$*,clock_start_run); } > $@.part; \
 	mv $@.part $@
+
+# CLOCKS STANDING AFTER THE RELEASE
+# The same clock path with div_rst released at 0.5 ns while I and Q stand at a full
+# differential low or high, and the clocks starting 0.2 and 3 us later, beside a run
+# from each level with the release after the clocks have settled (clock_hold_run in
+# benches/clock_start.py). Recorded at the three corners, read by the clock_hold
+# bench of the sign-off as the clock-start records are, and at the crossings of supply
+# and temperature (ff at 1.89 V and 150 C holds the kit's low resistors and capacitors,
+# as ff_cold does). A record costs about FIXME CPU s and puts up to six ngspice runs on
+# the machine (HIBEX_SIMULATIONS lowers it).
+CLOCK_HOLD_BUILD   := build/clock_hold
+CLOCK_HOLD_RUNS    := runs/clock_hold
+CLOCK_HOLD_POINTS  := tt ss_hot ff_cold crossed_ss_1v71_m40 crossed_ff_1v71_150 crossed_ff_1v89_150
+
+clock_hold_at_tt                  := --corner tt
+clock_hold_at_ss_hot              := --corner ss_hot
+clock_hold_at_ff_cold             := --corner ff_cold
+clock_hold_at_crossed_ss_1v71_m40 := --corner ss_hot --at temp=-40
+clock_hold_at_crossed_ff_1v71_150 := --corner ff_cold --at temp=150 --at vdd=1.71
+clock_hold_at_crossed_ff_1v89_150 := --corner ff_cold --at temp=150
+
+.PHONY: clock-hold
+clock-hold: $(CLOCK_HOLD_POINTS:%=$(CLOCK_HOLD_RUNS)/%.txt)
+	@grep -H '^deserialisers_out_of_order\|^exit status' $^
+	@! grep -L '^exit status 0$$' $^ | grep .
+
+$(CLOCK_HOLD_BUILD)/clock_hold.toml:
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
+	    'cells = [$(CLOCK_PATH_CELLS)]' 'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "clock_hold_run"' \
+	    'command = "python3 benches/hibex_bench.py clock_hold_run"' 'cell = [$(CLOCK_PATH_CELLS)]' \
+	    'minutes = 180' > $@
+
+# A crossing's record ends with exit status 1 where any deserialiser is out of order,
+# as no sign-off row reads it.
+$(CLOCK_HOLD_POINTS:%=$(CLOCK_HOLD_RUNS)/%.txt): $(CLOCK_HOLD_RUNS)/%.txt: $(CLOCK_HOLD_BUILD)/clock_hold.toml | measure
+	mkdir -p $(@D)
+	command='signoff sim $(CLOCK_HOLD_BUILD)/clock_hold.toml clock_hold_run $(clock_hold_at_$*) --out $(CLOCK_HOLD_BUILD)/$*'; \
+	{ $(RECORD_HEAD); $$command 2>&1; status=$$?; \
+	  case $* in crossed_*) grep -q '^deserialisers_out_of_order = 0$$' $(CLOCK_HOLD_BUILD)/$*/spec/clock_hold_run/*/command.log || status=1;; esac; \
+	  $(call mode_record,$(CLOCK_HOLD_BUILD)/$*,clock_hold_run); } > $@.part; \
+	mv $@.part $@

@@ -32,22 +32,22 @@ ORDER = (("d0", "ck0", "xdesd0"), ("e0", "ck90", "xdese0"), ("d1", "ck180", "xde
 TRUNCATION = 20  # the lane's and the code sweep's trtol
 
 
-def clock_held_lines(level):
+def clock_held_lines(level, start=CLOCK_START):
     freq = 1 / CLOCK_PERIOD
-    return (f"xsource_i ck_i_p ck_i_n bench_clock_held freq={freq:.6e} start={CLOCK_START:.6e} level={level}\n"
+    return (f"xsource_i ck_i_p ck_i_n bench_clock_held freq={freq:.6e} start={start:.6e} level={level}\n"
             f"xsource_q ck_q_p ck_q_n bench_clock_held freq={freq:.6e} "
-            f"start={CLOCK_START + CLOCK_PERIOD / 4:.6e} level={level}")
+            f"start={start + CLOCK_PERIOD / 4:.6e} level={level}")
 
 
 def load_nodes():
     return [f"v(xclock.{instance}.count1)" for _, _, instance in ORDER]
 
 
-def start_deck(env, name, level, release):
+def start_deck(env, name, level, release, start=CLOCK_START):
     deck = Deck(env, name)
     body = f"""
 {supply_lines()}
-{clock_held_lines(level)}
+{clock_held_lines(level, start)}
 {control_pwl("div_rst", [(0.0, 1), (release, 0)])}
 {gray_lines(CODE)}
 {clock_path_lines()}
@@ -56,7 +56,7 @@ def start_deck(env, name, level, release):
 .options method=gear klu trtol={TRUNCATION}
 """
     pins = " ".join(f"v(xclock.{clock})" for _, clock, _ in ORDER)
-    return deck.write(body, [transient(stop_time(release)),
+    return deck.write(body, [transient(stop_time(release) + start - CLOCK_START),
                              f"wrdata start.dat v(clk_div4) {' '.join(load_nodes())} {pins}"])
 
 
@@ -89,6 +89,18 @@ def out_of_order(phases):
     return count
 
 
+def misplaced(phases, reference):
+    """Loads out of clock order, or further than half a clock period from the same
+    deserialiser's load in the reference run."""
+    moved = sum(1 for phase, settled in zip(phases, reference)
+                if abs(wrapped(phase - settled, WORD_PERIOD)) > CLOCK_PERIOD / 2)
+    return max(moved, out_of_order(phases))
+
+
+def describe(phases):
+    return " ".join(f"{name} {phase / CLOCK_PERIOD:.2f}" for (name, _, _), phase in zip(ORDER, phases))
+
+
 def run(env):
     runs = []
     for level_name, level in LEVELS.items():
@@ -110,53 +122,100 @@ def run(env):
         reference, _ = results[(level_name, RELEASES[-1])]
         for release in RELEASES:
             phases, spread = results[(level_name, release)]
-            moved = sum(1 for phase, settled in zip(phases, reference)
-                        if abs(wrapped(phase - settled, WORD_PERIOD)) > CLOCK_PERIOD / 2)
-            bad = max(moved, out_of_order(phases))
+            bad = misplaced(phases, reference)
             total += bad
             worst_spread = max(worst_spread, spread)
             inform(f"held {level_name}, div_rst falls at {release * 1e9:g} ns: loads after clk_div4 rises "
-                   + " ".join(f"{name} {phase / CLOCK_PERIOD:.2f}" for (name, _, _), phase in zip(ORDER, phases))
-                   + f" clock periods, {bad} out of order")
+                   f"{describe(phases)} clock periods, {bad} out of order")
 
     print_figure("releases_checked", len(runs))
     print_figure("deserialisers_out_of_order", total)
     print_figure("load_spread_ps", worst_spread * 1e12)
 
 
+# CLOCKS STANDING AFTER THE RELEASE
+# div_rst falls at HOLD_RELEASE while I and Q stand at a full differential low or high,
+# and the clocks start HOLDS later, as when the clocks are enabled long after power-on
+# reset ends. While they stand, leakage moves every node that only charge holds, most
+# at 150 C. Each held level has a reference run, clock_start_run's latest release.
+HOLD_RELEASE = 0.5e-9
+HOLDS = (0.2e-6, 3e-6)
+
+
+def hold_run(env):
+    runs = []
+    for level_name, level in LEVELS.items():
+        runs.append((level_name, None, start_deck(env, f"held_{level_name}_reference", level, RELEASES[-1])))
+        for hold in HOLDS:
+            name = f"held_{level_name}_{hold * 1e6:g}us".replace(".", "p")
+            runs.append((level_name, hold, start_deck(env, name, level, HOLD_RELEASE, hold)))
+    run_all([(deck, ["start.dat"]) for _, _, deck in runs])
+
+    references, total, worst_spread = {}, 0, 0.0
+    for level_name, hold, deck in runs:
+        if hold is None:
+            references[level_name], _ = load_phases(env, deck, stop_time(RELEASES[-1]))
+            inform(f"held {level_name}, reference: loads after clk_div4 rises "
+                   f"{describe(references[level_name])} clock periods")
+            continue
+        phases, spread = load_phases(env, deck, stop_time(HOLD_RELEASE) + hold - CLOCK_START)
+        bad = misplaced(phases, references[level_name])
+        total += bad
+        worst_spread = max(worst_spread, spread)
+        inform(f"held {level_name}, div_rst falls at {HOLD_RELEASE * 1e9:g} ns, clocks start at {hold * 1e6:g} us: "
+               f"loads after clk_div4 rises {describe(phases)} clock periods, {bad} out of order")
+
+    print_figure("holds_checked", len(runs) - len(LEVELS))
+    print_figure("deserialisers_out_of_order", total)
+    print_figure("load_spread_ps", worst_spread * 1e12)
+
+
 # RECORDS
-# make clock-start records the clock_start_run mode at each corner, and the sign-off
-# bench clock_start reads the record of its own corner.
-RECORDS = benchlib.ROOT / "runs" / "clock_start"
-FIGURES = ("releases_checked", "deserialisers_out_of_order", "load_spread_ps")
+# make clock-start records the clock_start_run mode at each corner and make clock-hold
+# the clock_hold_run mode, and the sign-off benches clock_start and clock_hold read the
+# record of their own corner.
+RECORDS = {"clock_start_run": (benchlib.ROOT / "runs" / "clock_start", "clock-start",
+                               ("releases_checked", "deserialisers_out_of_order", "load_spread_ps")),
+           "clock_hold_run": (benchlib.ROOT / "runs" / "clock_hold", "clock-hold",
+                              ("holds_checked", "deserialisers_out_of_order", "load_spread_ps"))}
 
 
-def read_record(path, corner, netlist):
-    """(commit, {figure: value}) of a record of clock_start_run at corner on netlist."""
-    lines, command, commit, status = open_record(path, "clock-start", "a record", 4)
+def read_record(path, corner, netlist, mode="clock_start_run"):
+    """(commit, {figure: value}) of a record of mode at corner on netlist."""
+    _, target, names = RECORDS[mode]
+    lines, command, commit, status = open_record(path, target, "a record", 4)
     words = command.split()
     at_corner = "--corner" in words and words[words.index("--corner") + 1:][:1] == [corner]
-    if "clock_start_run" not in words or not at_corner:
-        raise BenchError(f"{path.name} is not a record of clock_start_run at {corner}: {command}")
+    if mode not in words or not at_corner:
+        raise BenchError(f"{path.name} is not a record of {mode} at {corner}: {command}")
     if "--at" in words:
         raise BenchError(f"{path.name} moves the corner: {command}")
     if status != 0:
         raise BenchError(f"the run of {path.name} exited with status {status}")
-    check_digest(path, lines, netlist, "clock-start")
+    check_digest(path, lines, netlist, target)
 
     figures = record_figures(path, lines)
     repeated = [name for name, values in figures.items() if len(values) > 1]
     if repeated:
         raise BenchError(f"{path.name} gives {', '.join(repeated)} twice")
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"{path.name} holds no {', '.join(missing)}")
     return commit, {name: values[0] for name, values in figures.items()}
 
 
-def record(env):
-    path = RECORDS / f"{env.corner}.txt"
-    commit, figures = read_record(path, env.corner, env.netlist)
-    inform(f"{path.relative_to(benchlib.ROOT)}: clock start at {env.corner}, commit {commit[:7]}")
-    for name in FIGURES:
+def read_mode(env, mode, what):
+    folder, _, names = RECORDS[mode]
+    path = folder / f"{env.corner}.txt"
+    commit, figures = read_record(path, env.corner, env.netlist, mode)
+    inform(f"{path.relative_to(benchlib.ROOT)}: {what} at {env.corner}, commit {commit[:7]}")
+    for name in names:
         print_figure(name, figures[name])
+
+
+def record(env):
+    read_mode(env, "clock_start_run", "clock start")
+
+
+def hold_record(env):
+    read_mode(env, "clock_hold_run", "clocks standing after the release")

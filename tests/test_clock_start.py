@@ -73,3 +73,38 @@ def test_a_failed_run_is_refused(tmp_path):
     path, netlist = write(tmp_path, lambda netlist: record_text(netlist, status=1))
     with pytest.raises(benchlib.BenchError, match="exited with status 1"):
         clock_start.read_record(path, "ss_hot", netlist)
+
+
+def hold_record_text(netlist_path, out_of_order=0):
+    command = ("signoff sim build/clock_hold/clock_hold.toml clock_hold_run --corner ss_hot "
+               "--out build/clock_hold/ss_hot")
+    return (f"$ {command}\nat commit {'a' * 40}\nclock_hold_run ss_hot: holds_checked=4\n"
+            f"holds_checked = 4\ndeserialisers_out_of_order = {out_of_order}\nload_spread_ps = 3.5\n"
+            f"netlist sha256 {records.netlist_digest(netlist_path)}\nexit status 0\n")
+
+
+def test_a_held_clock_record_gives_its_figures(tmp_path):
+    path, netlist = write(tmp_path, lambda netlist: hold_record_text(netlist, out_of_order=1))
+    _, figures = clock_start.read_record(path, "ss_hot", netlist, "clock_hold_run")
+    assert figures == {"holds_checked": 4, "deserialisers_out_of_order": 1, "load_spread_ps": 3.5}
+
+
+def test_a_clock_start_record_is_not_read_as_a_held_clock_record(tmp_path):
+    path, netlist = write(tmp_path, lambda netlist: record_text(netlist))
+    with pytest.raises(benchlib.BenchError, match="not a record of clock_hold_run"):
+        clock_start.read_record(path, "ss_hot", netlist, "clock_hold_run")
+
+
+def test_one_edge_counter_a_period_late_after_standing_clocks_is_one_misplaced():
+    # loads in clock periods after clk_div4 rises: e1 a period late, as when the clocks
+    # start 3 us after the release at 150 C on a divider whose stages leak
+    reference = [phase * CLOCK_PERIOD for phase in (1.42, 1.66, 1.91, 2.16)]
+    phases = [phase * CLOCK_PERIOD for phase in (1.44, 1.67, 1.95, 3.20)]
+    assert clock_start.misplaced(phases, reference) == 1
+
+
+def test_loads_in_order_but_a_period_from_the_settled_start_are_misplaced():
+    reference = [phase * CLOCK_PERIOD for phase in (1.42, 1.66, 1.91, 2.16)]
+    phases = [phase + CLOCK_PERIOD for phase in reference]
+    assert clock_start.out_of_order(phases) == 0
+    assert clock_start.misplaced(phases, reference) == 4
