@@ -138,17 +138,81 @@ def run(env):
 # and the clocks start HOLDS later, as when the clocks are enabled long after power-on
 # reset ends. While they stand, leakage moves every node that only charge holds, most
 # at 150 C. Each held level has a reference run, clock_start_run's latest release.
+#
+# A stand is run in two parts. Nothing switches while the clocks stand, so its run takes
+# steps of up to HOLD_STEP, and the node voltages at its end start a second run, in
+# which the clocks start at CLOCK_START with div_rst already low and which takes the
+# clock-start runs' steps. At 20 ps steps the 3 us would cost hours a run.
 HOLD_RELEASE = 0.5e-9
 HOLDS = (0.2e-6, 3e-6)
+HOLD_STEP = 0.5e-9
+
+
+def stand_deck(env, name, level, hold):
+    """The clocks standing at level from the release to hold, its last points to hold.raw."""
+    deck = Deck(env, name)
+    body = f"""
+{supply_lines()}
+{clock_held_lines(level, start=1.0)}
+{control_pwl("div_rst", [(0.0, 1), (HOLD_RELEASE, 0)])}
+{gray_lines(CODE)}
+{clock_path_lines()}
+
+* The looser truncation tolerance of the lane's transistor run.
+.options method=gear klu trtol={TRUNCATION}
+"""
+    return deck.write(body, ["set filetype=ascii",
+                             f"tran {HOLD_STEP:.1e} {hold:.6e} {hold - 4 * HOLD_STEP:.6e} {HOLD_STEP:.1e}",
+                             "write hold.raw"])
+
+
+def initial_conditions(raw, path):
+    """.ic of every circuit node at the last point of an ascii raw file; the models'
+    internal body nodes (named with #) and branch currents are left to the solver."""
+    lines = raw.read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    first = lines.index("Variables:") + 1
+    names = [lines[first + index].split()[1] for index in range(count)]
+    values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    if len(values) % (count + 1) or not values:
+        raise BenchError(f"{raw.name} holds {len(values)} numbers, not points of {count} vectors")
+    last = values[-count:]
+    path.write_text("".join(f".ic {name}={float(value):.9g}\n" for name, value in zip(names, last)
+                            if name.startswith("v(") and "#" not in name))
+
+
+def started_deck(env, name, level, initial):
+    """The clocks start at CLOCK_START from the node voltages in initial, div_rst low."""
+    deck = Deck(env, name)
+    initial_conditions(initial, deck.file("hold.ic"))
+    body = f"""
+{supply_lines()}
+{clock_held_lines(level)}
+{control_pwl("div_rst", [(0.0, 0)])}
+{gray_lines(CODE)}
+{clock_path_lines()}
+.include hold.ic
+
+* The looser truncation tolerance of the lane's transistor run.
+.options method=gear klu trtol={TRUNCATION}
+"""
+    pins = " ".join(f"v(xclock.{clock})" for _, clock, _ in ORDER)
+    return deck.write(body, [transient(stop_time(HOLD_RELEASE)),
+                             f"wrdata start.dat v(clk_div4) {' '.join(load_nodes())} {pins}"])
 
 
 def hold_run(env):
-    runs = []
+    stands = []
     for level_name, level in LEVELS.items():
-        runs.append((level_name, None, start_deck(env, f"held_{level_name}_reference", level, RELEASES[-1])))
         for hold in HOLDS:
             name = f"held_{level_name}_{hold * 1e6:g}us".replace(".", "p")
-            runs.append((level_name, hold, start_deck(env, name, level, HOLD_RELEASE, hold)))
+            stands.append((level_name, hold, name, stand_deck(env, f"{name}_stand", level, hold)))
+    run_all([(deck, ["hold.raw"]) for *_, deck in stands])
+
+    runs = [(level_name, None, start_deck(env, f"held_{level_name}_reference", level, RELEASES[-1]))
+            for level_name in LEVELS]
+    runs += [(level_name, hold, started_deck(env, name, LEVELS[level_name], stand.file("hold.raw")))
+             for level_name, hold, name, stand in stands]
     run_all([(deck, ["start.dat"]) for _, _, deck in runs])
 
     references, total, worst_spread = {}, 0, 0.0
@@ -158,14 +222,14 @@ def hold_run(env):
             inform(f"held {level_name}, reference: loads after clk_div4 rises "
                    f"{describe(references[level_name])} clock periods")
             continue
-        phases, spread = load_phases(env, deck, stop_time(HOLD_RELEASE) + hold - CLOCK_START)
+        phases, spread = load_phases(env, deck, stop_time(HOLD_RELEASE))
         bad = misplaced(phases, references[level_name])
         total += bad
         worst_spread = max(worst_spread, spread)
-        inform(f"held {level_name}, div_rst falls at {HOLD_RELEASE * 1e9:g} ns, clocks start at {hold * 1e6:g} us: "
+        inform(f"held {level_name}, div_rst falls at {HOLD_RELEASE * 1e9:g} ns, clocks start {hold * 1e6:g} us later: "
                f"loads after clk_div4 rises {describe(phases)} clock periods, {bad} out of order")
 
-    print_figure("holds_checked", len(runs) - len(LEVELS))
+    print_figure("holds_checked", len(stands))
     print_figure("deserialisers_out_of_order", total)
     print_figure("load_spread_ps", worst_spread * 1e12)
 
