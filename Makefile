@@ -636,8 +636,8 @@ $(CLOCK_START_CORNERS:%=$(CLOCK_START_RUNS)/%.txt): $(CLOCK_START_RUNS)/%.txt: $
 # benches/clock_start.py). Recorded at the three corners, read by the clock_hold
 # bench of the sign-off as the clock-start records are, and at the crossings of supply
 # and temperature (ff at 1.89 V and 150 C holds the kit's low resistors and capacitors,
-# as ff_cold does). A record costs about FIXME CPU s and puts up to six ngspice runs on
-# the machine (HIBEX_SIMULATIONS lowers it).
+# as ff_cold does). A record costs about 800 to 1100 CPU s and puts up to four ngspice runs
+# on the machine (HIBEX_SIMULATIONS lowers it).
 CLOCK_HOLD_BUILD   := build/clock_hold
 CLOCK_HOLD_RUNS    := runs/clock_hold
 CLOCK_HOLD_POINTS  := tt ss_hot ff_cold crossed_ss_1v71_m40 crossed_ff_1v71_150 crossed_ff_1v89_150

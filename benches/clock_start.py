@@ -139,10 +139,11 @@ def run(env):
 # reset ends. While they stand, leakage moves every node that only charge holds, most
 # at 150 C. Each held level has a reference run, clock_start_run's latest release.
 #
-# A stand is run in two parts. Nothing switches while the clocks stand, so its run takes
-# steps of up to HOLD_STEP, and the node voltages at its end start a second run, in
-# which the clocks start at CLOCK_START with div_rst already low and which takes the
-# clock-start runs' steps. At 20 ps steps the 3 us would cost hours a run.
+# Each case is two ngspice runs. Nothing switches while the clocks stand, so the first,
+# the stand, takes steps of up to HOLD_STEP. The node voltages at its end start the
+# second, in which the clocks start at CLOCK_START with div_rst already low, with the
+# clock-start runs' steps. At their 20 ps step limit a 3 us stand would take at least
+# 150,000 steps, 25 times the stand's own.
 HOLD_RELEASE = 0.5e-9
 HOLDS = (0.2e-6, 3e-6)
 HOLD_STEP = 0.5e-9

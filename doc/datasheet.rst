@@ -137,8 +137,9 @@ level from the logic, and every digital output swings from vss to vdd.
    * - div_rst
      - in
      - power-on reset of the divider and deserialisers, high clears. It may
-       fall at any instant, before or after the clocks start, and the divider
-       releases the deserialisers on the fourth ck0 edge after it
+       fall at any instant, before or after the clocks start and however
+       long before, and the divider releases the deserialisers on the fourth
+       ck0 edge after it
    * - hold
      - in
      - 1 freezes vctrl
@@ -292,8 +293,9 @@ Bring-up
 --------
 
 div_rst is released first, from power-on reset, so the divider runs before
-the logic leaves reset. It may fall before the clocks start, and the
-divider then counts its four ck0 edges from the first. The logic's rst_n is asserted asynchronously and
+the logic leaves reset. It may fall before the clocks start, however long
+before, and the divider then holds its reset state and counts its four ck0
+edges from the first. The logic's rst_n is asserted asynchronously and
 released through two flops on clk_div4 and two on word_clk. With
 CONTROL.enable set (its reset value) the sequencer then runs two passes. The
 first runs the gain loop free, calibrates and locks, which proves that data
@@ -621,8 +623,17 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - 0
      - 0
      - 0
-     - ``make clock-start`` on 3cc27ae (``runs/clock_start/``), clock path
+     - ``make clock-start`` on aeacb80 (``runs/clock_start/``), clock path
        on transistors, schematic
+   * - deserialisers out of order when the clocks start 0.2 or 3 us after
+       div_rst falls, held low or high, 4 runs
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``make clock-hold`` on aeacb80 (``runs/clock_hold/``), clock path on
+       transistors, schematic; also 0 at ss, 1.71 V, -40 C and at ff, 1.71
+       and 1.89 V, 150 C
    * - CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB)
      - at least 10
      - 11.23
@@ -634,7 +645,7 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - 0 (136)
      - no figure
      - 0 (128)
-     - ``make lane-2g`` on 3cc27ae (``runs/lane_2g/``), transistors, extracted
+     - ``make lane-2g`` on aeacb80 (``runs/lane_2g/``), transistors, extracted
        CTLE; at ss_hot the lane stops in its trim table, whose codes -7 and
        -8 are not monotonic at a 1 GHz clock (2 Gb/s lane notes)
    * - logic bench failed checks / cases / unknown outputs after reset

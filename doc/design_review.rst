@@ -669,3 +669,9 @@ Review of the divider's start from a held clock
      - blocks words
      - The ck180 stage takes run0, and run0 waits for the fourth ck0 edge.
      - ``deser_start_order`` (``make clock-start``)
+   * - CS-2
+     - Clocks that stand microseconds after div_rst falls let leakage at
+       150 C release the deserialisers out of order.
+     - blocks words
+     - Keepers on sync1 to sync3; sync2_b clears the later flops.
+     - ``deser_hold_order`` (``make clock-hold``)

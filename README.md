@@ -42,15 +42,16 @@ Each figure below comes from the bench run named in the table's last column, not
 | interpolator step, fitted slope over codes 0 to 63 (UI) | 0.030 to 0.0325 at ss_hot | 0.03138 | 0.03146 | 0.03140 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
 | largest single step, crossings and wrap included (UI) | at most 0.0625 | 0.0413 | 0.0468 | 0.0472 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
 | divider cycles lost while the code steps | 0 | 0 | 0 | 0 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
-| deserialisers out of order after a clock held low or high, 16 div_rst releases from 0.5 to 40 ns | 0 | 0 | 0 | 0 | `make clock-start` on 3cc27ae (`runs/clock_start/`), read by the clock_start bench, schematic |
+| deserialisers out of order after a clock held low or high, 16 div_rst releases from 0.5 to 40 ns | 0 | 0 | 0 | 0 | `make clock-start` on aeacb80 (`runs/clock_start/`), read by the clock_start bench, schematic |
+| deserialisers out of order when the clocks start 0.2 or 3 us after div_rst falls, held low or high, 4 runs | 0 | 0 | 0 | 0 | `make clock-hold` on aeacb80 (`runs/clock_hold/`), read by the clock_hold bench, schematic |
 | CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.23 | 11.68 | 10.41 | ctle_ac, `.ci/run` on e1361b7, CTLE extracted (`signoff/ctle.toml`) |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, `.ci/run` on e1361b7, model and Icarus |
 | logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.130 / 0.297 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ss 100 °C 1.60 V, 5 % derate |
 | logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.846 / 0.106 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ff -40 °C 1.95 V, 5 % derate |
 | logic: derate (%), word and capture clocks (MHz), route violations | at least 5, 100 and 200, 0 | 5, 100 and 200, 0 | | | logic_flow, `signoff sim` on b9579a2, routed |
-| PRBS7 errors at 2 Gb/s, bits compared (stretch) | 0 | 0 (136) | no figure: the lane stops in its trim table | 0 (128) | `make lane-2g` on 3cc27ae (`runs/lane_2g/`), CTLE extracted |
+| PRBS7 errors at 2 Gb/s, bits compared (stretch) | 0 | 0 (136) | no figure: the lane stops in its trim table | 0 (128) | `make lane-2g` on aeacb80 (`runs/lane_2g/`), CTLE extracted |
 
-Runs: the table's last column names the bench run behind each row and its commit. The divider has changed since the lane, blocks and word-order runs named there (its ck180 stage takes the release from run0, and run0 waits for the fourth ck0 edge, deserialiser notes); outside CI only the word-order, clock-start and 2 Gb/s records were made again on it. `.ci/run` on a clean clone of commit 9ba3471, which holds the present divider (every cell from its schematic, the CTLE from its extraction), met every row that it printed at every corner (0 errors in 128 bits and 0 edge errors in each lane, eye height 299.6 mV at worst at ss_hot, interpolator INL 0.0331 UI at ss_hot, 0 deserialisers out of order in the clock-start records) and printed wall 2934 s and CPU 16192 s, with the slice's run SIGNOFF OPEN and the CTLE's SIGNOFF PASS. The lane and blocks runs at tt (122f08e, 4b31dfe) and at ss_hot and ff_cold (c4d8ebd) hold the same cells and benches, the interpolator's 485-transistor decode among them, and each ran two ngspice runs at a time beside other simulations. The agc figures come from the nine points on b8b367b (gain-loop notes), whose cells differ from these only in the interpolator, which the agc bench does not hold, and the agc run at ss_hot and 150 °C on 4b31dfe gave the same figures. The slicer figures come from 12 mismatch samples a corner on b5b1282 (slicer notes). Every row that these runs judged was met wherever they printed a figure; the blocks runs print none for the rows of the harness-length mode and the tracking CDR, which are not built yet (`signoff/pending`). By their own logs a lane run cost 1469 CPU s at tt, 1303 s at ss_hot and 1599 s at ff_cold, a blocks run 838, 906 and 1127 s, an agc point 248 to 356 s, a slicer sample 17 to 19 s and the logic's flow 735 s; `.ci/run` on a clean clone of commit 68711dc printed wall 2494 s and CPU 13212 s, with the slice's run SIGNOFF OPEN (every open row on `signoff/pending`, all three planted faults caught) and the CTLE's SIGNOFF PASS, and the sign-off time notes give each bench's CPU in that run. The 2 Gb/s row is a stretch row: at ss_hot the slicer's trim is not monotonic between codes -7 and -8 at a 1 GHz clock, so the lane stops before training (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
+Runs: the table's last column names the bench run behind each row and its commit. The divider has changed since the lane and blocks runs named there (its ck180 stage takes the release from run0, run0 waits for the fourth ck0 edge, and the first three synchroniser flops carry keepers while sync2_b holds the rest of the chain cleared until the clocks run, deserialiser notes); outside CI the word-order, clock-start, clock-hold and 2 Gb/s records were made on it (commit aeacb80). `.ci/run` on a clean clone of commit 9ba3471, which holds the present divider (every cell from its schematic, the CTLE from its extraction), met every row that it printed at every corner (0 errors in 128 bits and 0 edge errors in each lane, eye height 299.6 mV at worst at ss_hot, interpolator INL 0.0331 UI at ss_hot, 0 deserialisers out of order in the clock-start records) and printed wall 2934 s and CPU 16192 s, with the slice's run SIGNOFF OPEN and the CTLE's SIGNOFF PASS. The lane and blocks runs at tt (122f08e, 4b31dfe) and at ss_hot and ff_cold (c4d8ebd) hold the same cells and benches, the interpolator's 485-transistor decode among them, and each ran two ngspice runs at a time beside other simulations. The agc figures come from the nine points on b8b367b (gain-loop notes), whose cells differ from these only in the interpolator, which the agc bench does not hold, and the agc run at ss_hot and 150 °C on 4b31dfe gave the same figures. The slicer figures come from 12 mismatch samples a corner on b5b1282 (slicer notes). Every row that these runs judged was met wherever they printed a figure; the blocks runs print none for the rows of the harness-length mode and the tracking CDR, which are not built yet (`signoff/pending`). By their own logs a lane run cost 1469 CPU s at tt, 1303 s at ss_hot and 1599 s at ff_cold, a blocks run 838, 906 and 1127 s, an agc point 248 to 356 s, a slicer sample 17 to 19 s and the logic's flow 735 s; `.ci/run` on a clean clone of commit 68711dc printed wall 2494 s and CPU 13212 s, with the slice's run SIGNOFF OPEN (every open row on `signoff/pending`, all three planted faults caught) and the CTLE's SIGNOFF PASS, and the sign-off time notes give each bench's CPU in that run. The 2 Gb/s row is a stretch row: at ss_hot the slicer's trim is not monotonic between codes -7 and -8 at a 1 GHz clock, so the lane stops before training (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
 
 ## Use
 
@@ -64,7 +65,7 @@ Tests, the whole sign-off and the pending list:
 
 Both install what they use where the machine lacks it (g++, Verilator, Icarus, Yosys, NumPy, pytest); the logic's flow uses the OpenROAD flow scripts that `$FLOW_HOME` names, which the machine must have. `make check` builds the C++ measurements, the link model with the Verilated logic and the generated interpolator from source, runs the unit tests of the measurements, the model and the PRBS checker and the channel test, draws the CTLE (`make layout`, `layout/ctle.py` in klayout.db, into `build/gds/`), prints `signoff/pending` and runs `signoff run` whole on `signoff/hibex.toml` and, beside it, on `signoff/ctle.toml`, whose report follows. `.ci/run` calls it and prints its wall and CPU time last.
 
-Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad and slicer benches, the code sweep, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make clock-start` starts the clock path with every load from I and Q clocks held at a full differential low or high, releases div_rst at eight instants from before the clocks start to after the clock driver has re-centred, and reads each deserialiser's load phase against clk_div4 at each corner (`runs/clock_start/`, read by the `clock_start` bench); `make pi-settle-run` reads how fast the clock path settles from the operating point and after a code change across a quadrant boundary at each corner (`runs/pi_settle/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-mismatch` runs the lane at ss_hot and ff_cold with one mismatch seed each, trained on that seed's own offsets, and reads each slicer's residual at its trained code (`runs/lane_mismatch/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow` for the layout plot; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
+Outside CI, `make crossed-agc`, `crossed-pad`, `crossed-slicer`, `crossed-pi`, `crossed-ctle` and `crossed-blocks` run the gain-loop, pad and slicer benches, the code sweep, the CTLE deck on its extraction and the VGA, rectifier, offset DAC and hold decks at six crossings of process, supply, temperature and passives and record them under `runs/`; `make div-rst-run` checks the deserialisers' word order for eight release instants of div_rst at each corner (`runs/div_rst/`); `make clock-start` starts the clock path with every load from I and Q clocks held at a full differential low or high, releases div_rst at eight instants from before the clocks start to after the clock driver has re-centred, and reads each deserialiser's load phase against clk_div4 at each corner (`runs/clock_start/`, read by the `clock_start` bench); `make clock-hold` releases div_rst while I and Q stand low or high and starts them 0.2 and 3 us later, at each corner and at three crossings of supply and temperature (`runs/clock_hold/`, the corners read by the `clock_hold` bench); `make pi-settle-run` reads how fast the clock path settles from the operating point and after a code change across a quadrant boundary at each corner (`runs/pi_settle/`); `make offset-run` runs the chain's offset with 12 mismatch seeds at four points and the pad-to-slicer offset run through the logic's calibration with a temperature move at fixed codes (`runs/offset_run/`); `make lane-mismatch` runs the lane at ss_hot and ff_cold with one mismatch seed each, trained on that seed's own offsets, and reads each slicer's residual at its trained code (`runs/lane_mismatch/`); `make lane-2g` runs the lane at 2 Gb/s on transistors at every corner with the codes that the logic finds on the model at that rate and records it (`runs/lane_2g/`); `make logic-flow` runs the logic's stock OpenROAD flow into `build/flow` for the layout plot; `make logic-lint`, `logic-synth` and `logic-timing` lint the logic, synthesise it with Yosys and estimate its slack at sky130hd's slow corner before placement; `make plots` draws the PNGs in `doc/` from their generators in `doc/plots/` (the eye, bathtub and training trace from a lane run's folder, `LANE_RUN`).
 
 ## Sign-off
 
@@ -72,7 +73,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## Benches
 
-One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, logic, logic_flow, lane_2g and clock_start benches as command benches of the sign-off, and its `sweep`, `offset_chain`, `offset_run`, `lane_mismatch` and `clock_start_run` modes the same way outside it, for the Makefile's recorded targets, through configurations that those targets write under `build/`. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR` and prints its figures. Every bench makes all that it reads in its own run folder: no bench reads another's results, nothing is kept between runs, and no bench waits for another. A bench runs up to four ngspice runs at once, each with one thread and in a folder of its own under the run folder (`HIBEX_SIMULATIONS` lowers the number on a shared machine). The sign-off command's own `-j` runs the benches side by side. Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
+One script, `benches/hibex_bench.py`, runs the agc, blocks, lane, logic, logic_flow, lane_2g, clock_start and clock_hold benches as command benches of the sign-off, and its `sweep`, `offset_chain`, `offset_run`, `lane_mismatch`, `clock_start_run` and `clock_hold_run` modes the same way outside it, for the Makefile's recorded targets, through configurations that those targets write under `build/`. It reads `$SIGNOFF_HEADER` (models, temperature and supply of the corner) and `$SIGNOFF_NETLIST` (the leaf cells), works in `$SIGNOFF_DIR` and prints its figures. Every bench makes all that it reads in its own run folder: no bench reads another's results, nothing is kept between runs, and no bench waits for another. A bench runs up to four ngspice runs at once, each with one thread and in a folder of its own under the run folder (`HIBEX_SIMULATIONS` lowers the number on a shared machine). The sign-off command's own `-j` runs the benches side by side. Every waveform measurement comes from `build/bin/hibex-measure`, C++ product code in `measure/` with its own tests.
 
 Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixture (`bench_bias`, 50 uA behind 1 Mohm to ground into the bias cell with the slice's wires, and a diode-connected `bias_leg` on each leg whose cell the deck leaves out), the transmitter (`bench_tx`, a floating PWL source behind 2 x 50 ohm and 200 fF a side) behind the 1 ns channel flight, and the bench clock. The other 70 ns of the cable are a whole number of clock periods (56 at 1.6 Gb/s, 70 at 2 Gb/s), so codes are unchanged, and the model carries the whole 71 ns. The transmitter's first bit leaves at 1 ns in every bench. Decks of the front end alone load the VGA with the four slicers, their clocks held low through 50 ohm.
 
@@ -85,6 +86,7 @@ Every deck uses the same fixtures from `benches/bench_sources.sp`: the bias fixt
 | `slicer` | a plain deck (`benches/slicer.sp`), one mismatch sample a run, 12 a corner: one slicer from 300 ohm a side at 2/3 of vdd, clocked at 800 MHz through 50 ohm with 60 ps edges; bisections of the threshold at code 0, of the trim code and of the thresholds at the chosen code and at +-15, all in one ngspice run | `residual_offset_mv`, the trim range each sign, the mean step |
 | `logic_flow` | `flow/run.sh`: the kit's stock OpenROAD flow on sky130hd (synthesis through read_slang, floorplan, placement, clock tree, global and detailed route, final report), both Liberty corners in every step (ss 100 °C 1.60 V and ff -40 °C 1.95 V), the logic's own SDC with a 5 % derate early and late; every figure read from the flow's own reports | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, `derate_pct`, `word_clock_mhz`, `capture_clock_mhz`, `route_violations` |
 | `clock_start` | reads the record of `make clock-start` at its corner (16 runs of the clock path with every load, I and Q held low or high before they start, div_rst released from 0.5 to 40 ns) and checks its command, exit status and netlist digest against its own netlist | `deserialisers_out_of_order` (against the latest release from the same held level, and in clock order within one period), `releases_checked`, `load_spread_ps` |
+| `clock_hold` | reads the record of `make clock-hold` at its corner (the same clock path with div_rst released at 0.5 ns while I and Q stand low or high, and the clocks starting 0.2 and 3 us later) and checks it as the clock_start bench does | `deserialisers_out_of_order` (against a settled release from the same held level, and in clock order within one period), `holds_checked`, `load_spread_ps` |
 | `lane_2g` | reads the record of `make lane-2g` at its corner (the lane at 2 Gb/s on transistors, `runs/lane_2g/`) and checks its command, exit status and netlist digest against its own netlist | `bit_errors` and the lane's other figures at 2 Gb/s, for the stretch row |
 | `pad` | a plain deck (`benches/pad.sp`): AC from a 100 ohm differential port at the pads into rx_pad, the termination and the whole front end with cal_en low, the slicers as the VGA's load; `hibex-measure return-loss` reads the impedance | `return_loss_db`, the worst up to 800 MHz |
 
@@ -105,8 +107,8 @@ The bench code is split so that each part stands in a module of its own:
 | `lane.py` | the lane |
 | `blocks.py` | the blocks bench: the sweep, the survey's estimate, the measurements and the model's own loop on them tied into the model's parameter file, and the model's runs |
 | `offsets.py` | mismatch samples' headers, the `offset_chain` and `offset_run` modes |
-| `clock_start.py` | the clock path's start from a held clock (`clock_start_run` mode) and the `clock_start` bench's read of its records |
-| `records.py` | the head, exit status, netlist digest and figures of a recorded make target's run, for the lane_2g and clock_start benches |
+| `clock_start.py` | the clock path's start from a held clock (`clock_start_run` mode), its start long after div_rst falls (`clock_hold_run` mode), and the `clock_start` and `clock_hold` benches' read of their records |
+| `records.py` | the head, exit status, netlist digest and figures of a recorded make target's run, for the lane_2g, clock_start and clock_hold benches |
 | `lane_mismatch.py` | the `lane_mismatch` mode: reads of the chain and the slicers on the lane's netlist, and its hook into `lane.py` |
 
 Block decks in `benches/` (`ctle_ac.sp`, `vga_ac.sp`, `rectifier_dc.sp`, `loop_hold.sp`, `offset_dac_dc.sp`, `chain_offset.sp`, `slicer_offset.sp`, `slicer_speed.sp`, `pi_sweep.sp`, `pi_settle.sp`) are plain ngspice decks used while designing; they are not sign-off benches.

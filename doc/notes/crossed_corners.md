@@ -107,6 +107,8 @@ Every crossing meets the four interpolator rows, the largest step with at least 
 
 `make crossed-div-rst` runs the word-order deck at ss with 1.71 V and -40 C, at ff with 1.71 V and 150 C and at ff with 1.89 V and 150 C (`runs/div_rst/crossed_*.txt`). The divider and deserialisers hold no resistor or capacitor of the kit, so these cover the passives crossings too. The first runs (commit 00e16cf) put 0 of 16 words out of order at the first two and all 16 at ff, 1.89 V and 150 C, where the divide-by-two flop took its own reset release as a clock edge and put a runt on clk_div4 (deserialiser notes, design failures). Its pull-up stack was reordered, and the records now in `runs/div_rst/`, remade with the new divider on commit 92caf0f, give 0 of 16 at all three crossings and at the three locked corners.
 
+`make clock-hold` runs the clock path with div_rst released while the clocks stand for 0.2 and 3 us (deserialiser notes) at ss with 1.71 V and -40 C (resistors and capacitors high) and at ff with 1.71 V and with 1.89 V at 150 C (resistors and capacitors low), as well as at the three locked corners (`runs/clock_hold/`). On the divider before its keepers it put 16 of 16 deserialisers out of order at ff, 1.89 V and 150 C and 8 at ss_hot; on commit aeacb80 it gives 0 at all six points. The passives crossings of ss with low and ff with high resistors and capacitors were not run for it.
+
 ## What failed
 
-At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, which has been mended. Across the crossings one row is missed: the drawn CTLE's boost at ss with low passives (9.61 and 9.88 dB against 10). Three planning budgets are missed as well: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3), the slicer's trim range at ss, 1.71 V and -40 C (+-21.5 mV against the 34 mV of 4 sigma of its own offset), and the loop crossover outside 0.5 to 2 MHz. All of them stand on `signoff/pending`.
+At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, and with the clocks standing after div_rst fell leakage released the deserialisers out of order there; both have been mended. Across the crossings one row is missed: the drawn CTLE's boost at ss with low passives (9.61 and 9.88 dB against 10). Three planning budgets are missed as well: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3), the slicer's trim range at ss, 1.71 V and -40 C (+-21.5 mV against the 34 mV of 4 sigma of its own offset), and the loop crossover outside 0.5 to 2 MHz. All of them stand on `signoff/pending`.

@@ -2,7 +2,7 @@
 
 ## Design
 
-Every flop is a true single-phase clock (TSPC) flop with nfet_01v8_lvt and pfet_01v8. Each stage inverts, which the output drivers undo. A flop with reset clears both of its dynamic nodes, so a release while its clock is high is not taken as an edge, and its output rises on the first clock edge after release.
+Every flop is a true single-phase clock (TSPC) flop with nfet_01v8_lvt and pfet_01v8. Each stage inverts, which the output drivers undo. A flop with reset clears both of its dynamic nodes, so a release while its clock is high is not taken as an edge, and its output rises on the first clock edge after release. The divider's first three synchroniser flops also carry keepers, so that they hold their reset state while the clocks stand (reset release, below).
 
 The divider toggles one flop on ck0 (clk_div2) and a second on clk_div2 (clk_div4).
 
@@ -14,11 +14,18 @@ The four counters must start in the order ck0, ck90, ck180, ck270, within one cl
 
 div_rst comes from power-on reset and can fall at any instant, before the clocks run as well as after. The divider synchronises it and releases each deserialiser on its own phase:
 
-- Four flops on ck0 are cleared by div_rst and pass a one through on the ck0 edges after it falls. The last drives run0, on the fourth edge. A release close to a ck0 edge has a whole period to settle in the first flop.
+- Four flops on ck0 pass a one through on the ck0 edges after div_rst falls. The last drives run0, on the fourth edge. A release close to a ck0 edge has a whole period to settle in the first flop. div_rst clears the first three (sync1 to sync3); sync2_b clears the fourth and the three hand-off stages.
 - run0 releases the divide flops and, through a two-inverter driver, rst0 to the ck0 deserialiser.
 - A flop on ck90 takes run0 a quarter period later and drives rst90. A flop on ck180 takes run0 half a period later and drives rst180, and a flop on ck270 takes that a quarter period later and drives rst270. Each hand-off is taken ahead of its route driver, to keep the route off the hand-off path.
 
-Every release therefore falls a fixed delay after its own clock's rising edge, while that clock is high, and its counter starts on the falling edge half a period later. The divide flops are released at the same ck0 edge as rst0, so clk_div4 keeps one relation to the four counters whatever instant div_rst falls (at ff, 1.89 V and 150 C only since the divide-by-two flop's pull-up stack was reordered, below). Every flop of the chain is cleared by div_rst itself, and assertion does not wait for a clock.
+Every release therefore falls a fixed delay after its own clock's rising edge, while that clock is high, and its counter starts on the falling edge half a period later. The divide flops are released at the same ck0 edge as rst0, so clk_div4 keeps one relation to the four counters whatever instant div_rst falls (at ff, 1.89 V and 150 C only since the divide-by-two flop's pull-up stack was reordered, below). div_rst clears sync1 to sync3 itself and the rest of the chain through sync2_b, two gate delays later, so assertion does not wait for a clock.
+
+The clocks may start long after div_rst falls, as when they are enabled after power-on reset ends. While a clock stands, a TSPC flop keeps its state only as charge: its output floats while the clock is low, and y while it is high, and at 150 C leakage moves either within a microsecond. So that nothing is released before the clocks run:
+
+- sync1 to sync3 carry keepers. A minimum nfet switched by the flop's complement holds q low, and a minimum pfet switched by q holds y high, each fed by a saturated mirror device 0.5 um long. Two bias legs (a 4 um pfet and an 8 um nfet into diode-connected mirror devices) set 2 to 3.6 uA for the nfet keepers and 3.2 to 6.4 uA for the pfet keepers, 30 times and more the leakage of one off device at ff and 150 C and a fortieth to a tenth of the stacks that a clock edge sets them against. sync1, whose input pair is left out, lets x float while ck0 stands high after the release, and a third keeper holds x low. Each keeper turns off once its flop takes a one.
+- sync4 and the three hand-off stages carry none. Their reset devices take sync2_b in place of div_rst, so they stay statically cleared until the second ck0 edge, with their inputs high until run0 rises. The divide flops and the deserialisers' counters, cleared by run0 to run270 through static drivers, wait with them.
+
+Keepers on the quarter-period flops would load the hand-off (design failures, below); at the second edge the clocks are running and every flop is refreshed each period. The keepers and the static clear keep the release and hand-off times of the divider without them: in scratch decks of the divider and deserialisers on ideal clocks (at tt, ss_hot, ff_cold, ss at -40 C and ff at 1.71 V and 150 C) every run and rst edge lay within 1 ps of the previous divider's, except run90 and rst90 at ss_hot and at ss and -40 C, 4 to 6 ps earlier.
 
 The two extra synchroniser flops and the ck180 stage's source are for a clock that starts from a held level. The clock driver's coupled inputs then hold the held level and re-centre over about 30 ns at ss_hot (clock path notes). Meanwhile ck0 and ck90, from one preamp pair, run with short high phases and ck180 and ck270 with long ones, or the other way round after a held high. The gaps inside each pair stay near a quarter period, but ck180 follows ck90 by -32 ps at the first edge after a held low at ss_hot, 138 ps at the fourth and 312 ps settled. The ck180 stage therefore takes the release from run0, where the plan hands it on from the ck90 stage, with about 270 ps to spare at the fourth edge beyond the 180 ps that run0's hand-off takes at ss_hot, and the hold to the fourth edge lets the short high phases grow from about 300 ps to 470 ps at ss_hot before rst0 and rst90 land in them, up to 330 ps after their own edge.
 
@@ -31,7 +38,7 @@ A single release shared by the four deserialisers would have to fall while ck0 i
 | clk_div2, clk_div4 | out | ck0 / 2 and / 4 |
 | rst0, rst90, rst180, rst270 | out | reset of the deserialiser on that phase, high clears |
 
-Both cells are at their minimum for this function and timing, so they were left as they are when the interpolator's decode was redrawn. Every part below is one that the function or a timing fix needs, each flop is a 9-transistor TSPC stage (13 with the reset that clears both dynamic nodes), and every inverter either restores a polarity or drives a route.
+Both cells are at their minimum for this function and timing, so they were left as they are when the interpolator's decode was redrawn. Every part below is one that the function or a timing fix needs, each flop is a 9-transistor TSPC stage (13 with the reset that clears both dynamic nodes, and 4 or 6 more with keepers), and every inverter either restores a polarity or drives a route.
 
 | Part | Transistors | Why it is there |
 |---|---|---|
@@ -43,11 +50,12 @@ Both cells are at their minimum for this function and timing, so they were left 
 | deser: output drivers | 12 | 200 um routes; q0 and q2 take two stages to undo the TSPC inversion |
 | deser, each of four | 154 | |
 | divider: reset synchroniser | 56 | four flops on ck0 (the first without its input pair) and the inverters between them, two for the synchronisation and two to hold the hand-off while the clock driver re-centres after a held clock |
+| divider: keepers | 18 | a switch and a mirror device on q and on y of sync1 to sync3 and on x of sync1, and the two bias legs of the mirrors, to hold the reset state while the clocks stand |
 | divider: hand-off stages | 39 | one flop on each of ck90, ck180 and ck270 (DR-24) |
 | divider: release drivers | 26 | the hand-off taken ahead of each route driver, and the divide flops' reset |
 | divider: divide by two and four | 26 | |
 | divider: output buffers | 8 | clk_div2 and clk_div4 with 300 um of route |
-| divider | 157 | |
+| divider | 175 | |
 
 Two cuts were weighed and not made. A latch in place of each retiming flop would save 5 transistors a bit, but the four deserialisers load from about three quarters of a period before a clk_div4 rising edge to just after it, so a latch transparent on either phase of clk_div4 would pass one of those loads to the logic within its 1.5 ns of setup or hold around that edge. Driving rst90 and rst270 straight from their flops, without the hand-off inverters that no later stage takes, would save 4 transistors each but move those releases earlier than the other two, which would change every release margin in the word-order and clock-start records for under 1 % of the clock path's devices.
 
@@ -64,9 +72,9 @@ At about 9 to 10 CPU minutes a corner the run is a make target (`make div-rst-ru
 | words out of order (words read) | 0 (16) | 0 (16) | 0 (16) |
 | latest release after its own clock's rising edge (ps) | 245 | 344 | 189 |
 | least time from a hand-off to the edge that takes it, within its quarter or half period (ps) | 177 | 119 | 209 |
-| ngspice analysis time (CPU s) | 580 | 530 | 586 |
+| ngspice analysis time (CPU s) | 252 | 266 | 272 |
 
-These come from `make div-rst-run` on the schematic netlists of the present divider (records in `runs/div_rst/`, commit f1c1467, made beside the clock-start and 2 Gb/s records). The least hand-off time is the ck90 stage's, whose quarter period from run0 now also feeds the ck180 stage, and it is 8 to 11 ps less than on the divider with the chained hand-off (185, 130 and 215 ps, commit 92caf0f). `make crossed-div-rst` gave 0 of 16 out of order at ss, 1.71 V and -40 C (latest release 315 ps, least hand-off time 137 ps), ff, 1.71 V and 150 C (234 ps, 183 ps) and ff, 1.89 V and 150 C (211 ps, 196 ps). The latest release leaves at least 281 ps before its counter's falling edge, and every quarter-period hand-off at least 119 ps. The deck's bench clocks are in quadrature from their first edge, so it covers the release instant within a period and not the start of the clocks, which the clock-start run covers.
+These come from `make div-rst-run` on the schematic netlists of the present divider (records in `runs/div_rst/`, commit aeacb80, made beside the clock-start, clock-hold and 2 Gb/s records), and are those of the divider before its keepers to within 0.1 ps (commit f1c1467). The least hand-off time is the ck90 stage's, whose quarter period from run0 also feeds the ck180 stage, 8 to 11 ps less than on the divider with the chained hand-off (185, 130 and 215 ps, commit 92caf0f). `make crossed-div-rst` gave 0 of 16 out of order at ss, 1.71 V and -40 C (latest release 315 ps, least hand-off time 137 ps), ff, 1.71 V and 150 C (234 ps, 183 ps) and ff, 1.89 V and 150 C (211 ps, 196 ps), 369 to 384 s of analysis each. The latest release leaves at least 281 ps before its counter's falling edge, and every quarter-period hand-off at least 119 ps. The deck's bench clocks are in quadrature from their first edge, so it covers the release instant within a period and not the start of the clocks, which the clock-start run covers.
 
 To see that the check catches the fault, we ran a scratch copy of the deck (not committed) on the previous divider, with div_rst driving the divider and all four deserialisers directly, at tt. It gave 12 of 16 words out of order. Only the releases 511 and 667 ps after a ck0 edge gave words in order, and at the other six one or two slicers' windows were a period off.
 
@@ -79,9 +87,26 @@ The word-order deck drives the divider from ideal clocks in quadrature. The cloc
 | deserialisers out of order (releases) | 0 (16) | 0 (16) | 0 (16) |
 | d0, e0, d1, e1 loads after clk_div4 rises, 40 ns release from a held low (periods) | 3.44, 3.69, 3.94, 0.19 | 3.42, 3.66, 3.91, 0.16 | 3.46, 3.70, 3.95, 0.20 |
 | largest spread of a load over the two words read (ps) | 7.4 | 25.6 | 2.8 |
-| CPU of the 16 runs (s) | 3020 | 2746 | 3404 |
+| CPU of the 16 runs (s) | 1759 | 1659 | 1891 |
 
-These come from `make clock-start` on commit 3cc27ae (`runs/clock_start/`), two ngspice runs at a time for each corner beside the word-order and 2 Gb/s records. The `clock_start` bench of the sign-off reads the record of its corner and checks its command, exit status and netlist digest against its own netlist, for the rows `deser_start_order` (at most 0) and `deser_start_releases` (at least 16). At about 3000 CPU s a corner the runs are too long for CI. On the divider before its mend (commit 03a4d3c) the same run at ss_hot gave 13 deserialisers out of order (design failures, below). A scratch run of the 0.5, 4, 8 and 40 ns releases from both held levels at ss, 1.71 V and -40 C (resistors and capacitors high, as at ss_hot) gave 0 out of order, with the short high phases at 475 ps by the fourth ck0 edge against 469 ps at ss_hot.
+These come from `make clock-start` on commit aeacb80 (`runs/clock_start/`), two ngspice runs at a time for each corner beside the word-order, clock-hold and 2 Gb/s records. On the divider before its keepers (commit 3cc27ae) the same run gave the same count, loads and spreads to 0.01 period and 0.1 ps. The `clock_start` bench of the sign-off reads the record of its corner and checks its command, exit status and netlist digest against its own netlist, for the rows `deser_start_order` (at most 0) and `deser_start_releases` (at least 16). At 1700 to 3400 CPU s a corner in the records so far, the runs are too long for CI. On the divider before its mend (commit 03a4d3c) the same run at ss_hot gave 13 deserialisers out of order (design failures, below). A scratch run of the 0.5, 4, 8 and 40 ns releases from both held levels at ss, 1.71 V and -40 C (resistors and capacitors high, as at ss_hot) gave 0 out of order, with the short high phases at 475 ps by the fourth ck0 edge against 469 ps at ss_hot.
+
+## Clocks standing after the release
+
+The clock-hold run (`benches/clock_start.py`, mode `clock_hold_run`, `make clock-hold`) takes the clock-start run's clock path, loads, PI code and held levels, releases div_rst at 0.5 ns while I and Q stand at a full differential low or high, and starts them 0.2 or 3 us later: four runs a point, each read as the clock-start runs are and judged against a reference run from the same held level with div_rst released 40 ns after the clocks start, 1.25 ns from the operating point. While I and Q stand, the clock driver's coupled inputs re-centre, and the slicer clocks stand at a rail: all four high at ss_hot from either level, and at ff, 1.89 V and 150 C all four high after a held low and ck0 and ck90 high with ck180 and ck270 low after a held high (read at the end of each stand on the divider before its mend).
+
+Nothing switches while the clocks stand, so each case is two ngspice runs. The first, the stand, runs from the operating point with steps of up to 0.5 ns and keeps its last points; the node voltages at its end (`.ic` of every circuit node, the models' internal body nodes left to the solver) start the second, in which the clocks start at 1.25 ns with div_rst low and which takes the clock-start runs' 20 ps step limit. The split was checked against one run: the case held low for 0.2 us at ss_hot, run in one piece with the clocks starting at 201.25 ns (11571 time points, 397 s elapsed), put the four loads within 0.1 ps of the two-part run's (scratch run on commit aeacb80).
+
+| Point | Deserialisers out of order (runs) | d0, e0, d1, e1 loads after clk_div4 rises, 3 us held low (periods) | Largest spread of a load over two words (ps) | CPU of the record (s) |
+|---|---|---|---|---|
+| tt | 0 (4) | 3.43, 3.68, 3.93, 0.19 | 4.3 | 1066 |
+| ss_hot | 0 (4) | 3.39, 3.63, 3.90, 0.16 | 14.7 | 1007 |
+| ff_cold | 0 (4) | 3.46, 3.70, 3.95, 0.20 | 2.5 | 1117 |
+| ss, 1.71 V, -40 C (res and cap high) | 0 (4) | 3.42, 3.66, 3.93, 0.19 | 22.1 | 1040 |
+| ff, 1.71 V, 150 C (res and cap low) | 0 (4) | 3.43, 3.68, 3.93, 0.18 | 3.1 | 769 |
+| ff, 1.89 V, 150 C (res and cap low) | 0 (4) | 3.44, 3.68, 3.94, 0.19 | 3.9 | 773 |
+
+These come from `make clock-hold` on commit aeacb80 (`runs/clock_hold/`), three ngspice runs at a time for each point beside the clock-start, word-order and 2 Gb/s records. The `clock_hold` bench of the sign-off reads the record of its corner as the `clock_start` bench does, for the rows `deser_hold_order` (at most 0) and `deser_hold_runs` (at least 4); the crossings' records end with exit status 1 if any deserialiser is out of order. On the divider before its mend (commit 5f9ff9b) the run put 8 deserialisers out of order at ss_hot and 16 at ff, 1.89 V and 150 C (design failures, below).
 
 ## Lane release
 
@@ -100,6 +125,7 @@ The figures below come from a scratch deck with four deserialisers on ck0, ck90,
 
 ## Design failures
 
+- **Release let through while the clocks stand at 150 C.** With div_rst released at 0.5 ns and I and Q held at a full differential low or high until 0.2 or 3 us, the clock-hold run (`make clock-hold`, below) put 8 deserialisers out of order over its four runs at ss_hot and 16 of 16 at ff, 1.89 V and 150 C, with resistors and capacitors low (records of commit 5f9ff9b, in the history of `runs/clock_hold/`). Every flop of the synchroniser and the hand-off was TSPC and held its reset state only as charge while its clock stood: the output floats while the clock is low and y while it is high, and at 150 C leakage took run0 to run270 high within about a microsecond at ss_hot and within tens of nanoseconds at ff, with no clock edge. The divide flops and the counters were then released and left in whatever state leakage gave them. No bench had held the clocks for more than 0.75 ns after a release. A first mend put a keeper on q and y of all seven flops, each a minimum switch in series with a 4 or 8 um long limiter (commit 30d0f98). Those limiters, in triode, hung their channel charge on the output and y through the switch, so run0 rose 91 ps later at ss_hot in a scratch deck of the divider on ideal clocks, and the word-order deck put 16 of 16 words out of order there, with the least hand-off time at 14.6 ps (record of commit 30d0f98, in the history of `runs/div_rst/ss_hot.txt`). The keepers are now on sync1 to sync3 alone, whose timing is a whole period, each fed by a saturated mirror device that puts no channel charge on the node, and sync2_b clears sync4 and the three hand-off stages statically until the second ck0 edge (reset release, above).
 - **Words out of order after a held clock start.** A whole-slice run at ss_hot (CTLE extracted, PI code 31, I and Q held at a static differential low until 1.25 ns, div_rst released at 4 ns) gave 33 errors in 136 deserialised bits and 28 edge bits against held data, with a 310 mV eye and no error at the slicers. The clock driver's coupled inputs had charged to the held level, so ck0 first rose at 9.1 ns and ck180 followed ck90 by -35 to 250 ps over the first ten cycles. The ck180 hand-off stage, which took the release from the ck90 stage, took it a period late, the ck270 stage followed, and the d1 and e1 counters stayed a period late for as long as div_rst stayed low. The benches had not shown it because the bench clock starts from zero differential with a first high phase of a quarter period, and the word-order deck from four ideal sources in quadrature. The clock-start bench (`make clock-start`, below) showed it on the old divider at ss_hot: 13 of 64 deserialisers out of order over the 16 releases, d1 and e1 at every release from a held low from 0.5 to 20 ns and e1 alone at 25 ns, none from a held high (record of commit 03a4d3c, in the history of `runs/clock_start/ss_hot.txt`). The ck180 stage now takes the release from run0 with half a period to spare, and the synchroniser holds run0 to the fourth ck0 edge so that the short high phases of ck0 and ck90 have grown past the release delay (reset release, above).
 - **Release taken as a clock edge at ff and 150 C.** At the crossing of ff, 1.89 V and 150 C (`make crossed-div-rst`) every word of the first check was marked out of order. The divide-by-two flop's pull-up stack ran vdd, the output's device, ck0's device and then the reset device at x. divider_reset always falls just after a ck0 rising edge, while ck0 is high. The node between ck0's device and the reset device had charged to about 2.05 V while ck0 was low, and when the reset device turned on it shared that charge with x, which was floating low. Both settled near 0.63 V, enough to turn on the lvt device of stage two at ff and 150 C, so the output rose 0.46 ns later with ck0 still high. The divide-by-four flop took that as an edge and gave a 0.54 ns runt on clk_div4, and the divider then ran one ck0 period late, so the words at the checked edges were read before some deserialisers had loaded (first release, 2.83 ns, scratch waveforms of the deck). At 1.71 V the same charge lifted x to 0.59 V for a whole ck0-low phase without a flip. The stack now runs vdd, the reset device, the output's device and ck0's device at x, so with ck0 high at the release ck0's device keeps the stack's charge off x. With the reordered stack the deck gave 0 of 16 words out of order at ff, 1.89 V and 150 C and at ff, 1.71 V and 150 C (scratch runs), and at tt, ss_hot, ff_cold and ss at -40 C (`signoff sim` in a scratch copy), with release and hand-off times within 0.3 ps of the records. The first synchroniser flop has the same stack, and at the first release its output also rises during the ck0-high phase of the release, which the second synchroniser flop absorbs. It has not been changed.
 - **clk_div4 stuck low.** The first generated divider named an internal node of its /4 flop quarter_b, the same name as the clk_div4 buffer's input, so the flop's pull-down stack shorted into the buffer and clk_div4 never toggled. Flop internal nodes now carry their own names (x, y, stack1..stack4).

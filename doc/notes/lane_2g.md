@@ -8,21 +8,21 @@ With the rate unset, the decks that the agc, blocks and lane benches write at tt
 
 ## Results
 
-Lane runs at 2 Gb/s (`make lane-2g` on commit 3cc27ae, schematic netlists with the CTLE extracted), at the codes that the logic found on the model from the lane's own block measurements at 2 Gb/s. The model's figures come from `hibex-model eye` on the same parameter file, with noise and jitter off.
+Lane runs at 2 Gb/s (`make lane-2g` on commit aeacb80, schematic netlists with the CTLE extracted), at the codes that the logic found on the model from the lane's own block measurements at 2 Gb/s. The model's figures come from `hibex-model eye` on the same parameter file, with noise and jitter off.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | PI code, DAC code, trims | 1, 0, 0 0 0 0 | not reached | 5, 0, 0 0 0 0 |
 | bit errors (bits compared), edge errors | 0 (136), 0 | not reached | 0 (128), 0 |
-| eye height at the code and one step either side (mV) | 314.4, 313.5, 312.3 | not reached | 399.6, 396.0, 399.8 |
-| model eye height, same instants (mV) | 318.2, 317.8, 315.4 | not reached | 372.9, 369.5, 372.0 |
-| eye height error, worst of three (%) | 1.4 | not reached | 7.0 |
-| sampling margin, lane and model (ps) | 189.9, 193.8 | not reached | 217.5, 216.8 |
+| eye height at the code and one step either side (mV) | 314.1, 313.1, 312.3 | not reached | 399.7, 396.0, 399.9 |
+| model eye height, same instants (mV) | 318.2, 317.8, 315.5 | not reached | 372.9, 369.6, 371.9 |
+| eye height error, worst of three (%) | 1.5 | not reached | 7.0 |
+| sampling margin, lane and model (ps) | 189.9, 194.2 | not reached | 217.5, 216.7 |
 | energy (pJ/bit) | 16.6 | not reached | 19.6 |
 | vctrl release step, drift (mV) | +0.10, -0.71 | not reached | +0.16, -1.71 |
-| CPU of the whole lane (s) | 1326 | 331, to the stop | 1674 |
+| CPU of the whole lane (s) | 654 | 404, to the stop | 768 |
 
-The three records ran side by side, two ngspice runs each (`HIBEX_SIMULATIONS=2`), beside the clock-start and word-order records. The `lane_2g` bench costs 4 to 5 CPU s a corner. The tt and ff_cold lanes are error-free. At tt the eye is 314 mV against 385 mV at 1.6 Gb/s, and the sampling margin 190 ps of a 500 ps UI. A run of 128 or 136 bits proves no error rate.
+The three records ran side by side, one ngspice run each (`HIBEX_SIMULATIONS=1`), beside the clock-start, clock-hold and word-order records. On the divider before its keepers (commit 3cc27ae) the figures were the same to 0.5 mV of eye and 0.5 ps of margin; the sampling offset at tt read 7.8 ps against 0 ps then, for the lane and the model alike. The `lane_2g` bench costs 4 to 5 CPU s a corner. The tt and ff_cold lanes are error-free. At tt the eye is 314 mV against 385 mV at 1.6 Gb/s, and the sampling margin 190 ps of a 500 ps UI. A run of 128 or 136 bits proves no error rate.
 
 ## Trim table at ss_hot
 

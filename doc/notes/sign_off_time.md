@@ -19,7 +19,7 @@ The sign-off runs every bench of `signoff/hibex.toml` at its corners, then plant
 
 The CTLE's configuration (DRC, LVS, extraction, `ctle_ac` at three corners and its fault) ran beside the slice's on two cores, its spec in 367 s, and the builds and unit tests took the rest. The ten code sweeps cost 5037 s, 443 to 616 s each, 38 % of the whole.
 
-The `clock_start` bench came after that run. It reads the record of `make clock-start` at its corner and costs a few CPU s. The record's 16 runs of the clock path, each 31 to 61 ns from a held clock, cost 3020, 2746 and 3404 CPU s at tt, ss_hot and ff_cold (commit 3cc27ae, two ngspice runs at a time beside other records), 9170 s in all, which CI cannot hold beside the other benches.
+The `clock_start` and `clock_hold` benches came after that run. Each reads the record of its make target at its corner and costs a few CPU s. The clock-start record's 16 runs of the clock path, each 31 to 61 ns from a held clock, cost 1759, 1659 and 1891 CPU s at tt, ss_hot and ff_cold (commit aeacb80, two ngspice runs at a time beside other records), and the clock-hold record's ten runs (four stands of 0.2 or 3 us at 0.5 ns steps, the four starts after them and two reference runs) 1066, 1007 and 1117 s (same commit, three at a time), which CI cannot hold beside the other benches.
 
 The wall time follows from the order of the runs. The lanes and the blocks runs hold the spec check, whose longest chain is a lane's sweep and then its transistor run, and the faults' four blocks runs start only after the spec check has ended, each waiting on its own sweep, so the last 1000 s of the run keep one to four cores busy.
 
@@ -43,7 +43,7 @@ The ten code sweeps cost 6221 s against 5037 s. The change itself costs a sweep 
 
 A run's CPU follows its time points and the devices evaluated at each. Expansion and parsing of a deck cost about 100 s for the clock path (about 1490 kit transistors) and 10 to 15 s for the front end alone, since every kit FET instance carries its own binned models (simulator notes).
 
-- **Code sweep.** 64 codes and every quadrant boundary and the wrap, 2.3 clock periods a code after a first hold of 5.25 ns (7.75 ns since the divider's synchroniser took two more ck0 edges, 2.5 ns more of each sweep, not yet in a CI run), in one ngspice run from the operating point: 190 ns, 9486 time points and 44734 Newton iterations at ss_hot, 96 % of the points set by the 20 ps step limit. In the CI run above it took 548, 443 and 567 CPU s in the blocks runs (tt, ss_hot, ff_cold), about 63 % of each, and 541, 483 and 616 s in the lanes. Of the deck's transistors the deserialisers hold 616, the interpolator 485, the slicers 268 and the divider 157 (127 in that CI run); the deserialisers and slicers are the clock's loads and stay.
+- **Code sweep.** 64 codes and every quadrant boundary and the wrap, 2.3 clock periods a code after a first hold of 5.25 ns (7.75 ns since the divider's synchroniser took two more ck0 edges, 2.5 ns more of each sweep, not yet in a CI run), in one ngspice run from the operating point: 190 ns, 9486 time points and 44734 Newton iterations at ss_hot, 96 % of the points set by the 20 ps step limit. In the CI run above it took 548, 443 and 567 CPU s in the blocks runs (tt, ss_hot, ff_cold), about 63 % of each, and 541, 483 and 616 s in the lanes. Of the deck's transistors the deserialisers hold 616, the interpolator 485, the slicers 268 and the divider 175 (127 in that CI run); the deserialisers and slicers are the clock's loads and stay.
 - **Lane transistor run.** 105 ns: 401, 363 and 458 s at tt, ss_hot and ff_cold in the CI run (5424 time points and 28799 iterations at tt on commit 122f08e).
 - **Blocks measurements.** 256 to 325 s without the sweep in the CI run: front run 107 to 151 s, slicers 84 to 100 s, small-signal, noise, DAC and compression 29 to 56 s, loop 16 s, survey 17 to 20 s.
 - **agc point.** Three ngspice runs of held runs (the first pair and both range ends, the second pair, the reference's pair), each held run 2245 time points set by the 40 ps step limit.
