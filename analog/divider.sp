@@ -23,9 +23,9 @@
 * timing is a quarter period, carry none. sync2_b clears them statically until the
 * second ck0 edge, and the divide flops and the deserialisers' counters, cleared by
 * run0 to run270, wait with them however long the clocks stand.
-xp_keep_source keep_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4 um long: 2 to 3.6 uA into the nfet keepers' mirror
+xp_keep_source keep_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4 um long: 2.0 to 4.0 uA into the nfet keepers' mirror
 xn_keep_mirror keep_n keep_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; diode of the nfet keepers' mirror, as long as they are
-xn_keep_source keep_p vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 8 um long: 3.2 to 6.4 uA out of the pfet keepers' mirror
+xn_keep_source keep_p vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 8 um long: 3.0 to 8.0 uA out of the pfet keepers' mirror
 xp_keep_mirror keep_p keep_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; diode of the pfet keepers' mirror
 xp_reset reset_b div_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 xn_reset reset_b div_rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,9 +41,9 @@ xn_sync1_4 sync1 ck0 sync1_stack3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 
 xn_sync1_5 sync1_stack3 sync1_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_sync1_r2 sync1 div_rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn_sync1_kq sync1 sync1_b sync1_kq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps q low while ck0 stands low, when q floats
-xn_sync1_kq_limit sync1_kq keep_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of 2 to 3.6 uA: 30 times the leakage at ff and 150 C, a fortieth of the pull-up, and saturated, so it puts no channel charge on q
+xn_sync1_kq_limit sync1_kq keep_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of 2.0 to 4.0 uA: 30 times the leakage at ff and 150 C, a twentieth of the pull-up or less, and saturated, so it puts no channel charge on q
 xp_sync1_ky sync1_y sync1 sync1_ky vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps y high while ck0 stands high, when y floats
-xp_sync1_ky_limit sync1_ky keep_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of 3.2 to 6.4 uA, a tenth of the evaluating stack
+xp_sync1_ky_limit sync1_ky keep_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of 3.0 to 8.0 uA, an eighth of the evaluating stack or less
 xn_sync1_kx sync1_x sync1_y sync1_kx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps x low while ck0 stands high after the release; only sync1, without its input pair, lets x float then
 xn_sync1_kx_limit sync1_kx keep_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_sync1 sync1_b sync1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum

@@ -22,7 +22,7 @@ Every release therefore falls a fixed delay after its own clock's rising edge, w
 
 The clocks may start long after div_rst falls, as when they are enabled after power-on reset ends. While a clock stands, a TSPC flop keeps its state only as charge: its output floats while the clock is low, and y while it is high, and at 150 C leakage moves either within a microsecond. So that nothing is released before the clocks run:
 
-- sync1 to sync3 carry keepers. A minimum nfet switched by the flop's complement holds q low, and a minimum pfet switched by q holds y high, each fed by a saturated mirror device 0.5 um long. Two bias legs (a 4 um pfet and an 8 um nfet into diode-connected mirror devices) set 2 to 3.6 uA for the nfet keepers and 3.2 to 6.4 uA for the pfet keepers, 30 times and more the leakage of one off device at ff and 150 C and a fortieth to a tenth of the stacks that a clock edge sets them against. sync1, whose input pair is left out, lets x float while ck0 stands high after the release, and a third keeper holds x low. Each keeper turns off once its flop takes a one.
+- sync1 to sync3 carry keepers. A minimum nfet switched by the flop's complement holds q low, and a minimum pfet switched by q holds y high, each fed by a saturated mirror device 0.5 um long. Two bias legs (a 4 um pfet and an 8 um nfet into diode-connected mirror devices) set 2.0 to 4.0 uA for the nfet keepers and 3.0 to 8.0 uA for the pfet keepers at the five points of the scratch decks (operating point of the divider), 30 times and more the leakage of one off device at ff and 150 C and an eighth or less of the stacks that a clock edge sets them against. sync1, whose input pair is left out, lets x float while ck0 stands high after the release, and a third keeper holds x low. Each keeper turns off once its flop takes a one.
 - sync4 and the three hand-off stages carry none. Their reset devices take sync2_b in place of div_rst, so they stay statically cleared until the second ck0 edge, with their inputs high until run0 rises. The divide flops and the deserialisers' counters, cleared by run0 to run270 through static drivers, wait with them.
 
 Keepers on the quarter-period flops would load the hand-off (design failures, below); at the second edge the clocks are running and every flop is refreshed each period. The keepers and the static clear keep the release and hand-off times of the divider without them: in scratch decks of the divider and deserialisers on ideal clocks (at tt, ss_hot, ff_cold, ss at -40 C and ff at 1.71 V and 150 C) every run and rst edge lay within 1 ps of the previous divider's, except run90 and rst90 at ss_hot and at ss and -40 C, 4 to 6 ps earlier.
