@@ -365,7 +365,7 @@ figures were taken with the sharing, and DR-43 replaces it.
      - flock, released when a process ends, and an atomic rename of the
        result; a failed maker leaves the next run to make it.
      - no longer applies, since each run makes its own results (DR-28); the
-       lane's CPU stays on the pending list (``cpu-lane``)
+       lane's CPU is printed by ``.ci/run`` (sign-off time notes)
    * - RC-4
      - Search runs reused as restoring points near the root would let
        agc_restoring flip.
@@ -412,7 +412,7 @@ figures were taken with the sharing, and DR-43 replaces it.
      - CI time
      - CPU of each bench from the CI run, with the critical path.
      - superseded by DR-43: the CI run on commit e1361b7 (43 minutes, sign-off
-       time notes) had results shared; pending ``ci-time``
+       time notes) had results shared; CI's CPU in the sign-off time notes
    * - RC-10
      - The slot count must suit the faults and be the command's own option.
      - faults
@@ -451,8 +451,8 @@ model parameters gave DR-46, and the revised CDR went to one more reviewer
        waits for another.
      - every bench's own run folder (in place, with ``benchlib.shared_result``
        and the slots and their tests removed); CPU of each bench printed by
-       ``.ci/run``, with what is still over its aim in pending ``cpu-lane``,
-       ``cpu-blocks``, ``cpu-agc`` and ``ci-time``; the logic_flow bench
+       ``.ci/run``, against its aim in the sign-off time notes; the
+       logic_flow bench
        runs the flow from an empty folder and ``make check`` no longer
        starts it (in place, 768 CPU s on commit b9579a2)
    * - DR-29
@@ -584,14 +584,15 @@ model parameters gave DR-46, and the revised CDR went to one more reviewer
        blocks bench's own sweep, and the short-harness lane as a recorded
        make target.
      - CPU printed by ``.ci/run`` and the blocks bench's own sweep (in
-       place); pending ``cpu-lane``, ``cpu-blocks``, ``cpu-agc`` and
-       ``ci-time``; the short-harness lane (to come)
+       place); each bench's CPU in the sign-off time notes; the
+       short-harness lane (to come)
    * - DR-44
      - A lane run could not hold its bits, search and sweep in 1,000 CPU s.
      - blocks cpu-lane
      - 1,300 CPU s a lane run.
      - the lane's CPU printed by ``.ci/run`` (in place): 1303 s at ss_hot,
-       1469 and 1599 s at tt and ff_cold (pending ``cpu-lane``)
+       1469 and 1599 s at tt and ff_cold; 604 to 794 s in the CI run on
+       commit 0d4c416
    * - DR-45
      - A memory row at the chosen code of an unmismatched slicer reads near
        code 0, where the memory is smallest.

@@ -135,15 +135,17 @@ No bench run may take more than 25 CPU minutes (1500 s), and the lane is over it
 2. Simulator settings (doc/notes/simulator.md): the kit's start-up settings, bypass, trapezoidal integration and a 40 ps step limit. None was taken: the first made every operating point of the search fall back to gmin stepping and evaluated devices more slowly, the others moved the gain loop's figures or the clock edges.
 3. The bench clock now starts at its mean, so the clock sweep starts at 12 ns in place of 24 ns, and the clock sweep, the small-signal and DC runs and the slicers run beside the search and the front-end runs, with the search's two held runs side by side (blocks bench notes). With `signoff sim` at ff_cold on the schematic, with four other benches sharing the machine: 1914 CPU s (search 299, block measurements 728, transistor run 881) and 1333 s of wall time, against 2051 CPU s and 1732 s of wall time before the side paths. At tt, before the slicers and the held runs ran side by side: 1731 CPU s (search 145, block measurements 651, transistor run 930) and 1475 s of wall time. The figures are those of the runs before, but for the trained PI code at tt (19 against 20, since the clock phases moved by a few ps): 0 errors in 128 bits at both corners, eye heights 391, 386 and 389 mV at tt and 437, 430 and 439 mV at ff_cold.
 
-In the .ci/run on commit e4d34ca, with the three attempts in, a lane run cost 1461 CPU s at tt (search 149, block measurements 565, transistor run 743), 1360 s at ss_hot (150, 521, 685) and 1711 s at ff_cold (272, 636, 797), so tt and ss_hot now come under the limit and ff_cold does not. In the .ci/run on commit 1a65f48, where the other benches ran at a lower priority, the lanes cost 1491, 1299 and 1721 CPU s (ff_cold: search 237, block measurements 589, transistor run 894) and all three ended 18 to 23 minutes into the run. The third attempt shortens the wall time, which the CI's 45 minutes need, but barely the CPU. What is left is the lane as the plan defines it: its own gain-loop search (145 to 300 s), every block measurement that the model takes (650 to 730 s) and a transistor run of 118 ns (880 to 1050 s), of which 36 ns are the clock's start, the hold of twice the rectifier's recovery and the word latency, and 82 ns the 128 compared bits. At ff_cold, where the search runs a second pair, that comes to 1700 to 2000 CPU s on this machine. Coming under 1500 s would take the lane training on the blocks bench's parameter file in place of its own measurements, a change to the plan that needs its review, or a transistor run shorter than its hold and compared bits. The row stays on `signoff/pending` (`cpu-lane`) with these figures.
+In the .ci/run on commit e4d34ca, with the three attempts in, a lane run cost 1461 CPU s at tt (search 149, block measurements 565, transistor run 743), 1360 s at ss_hot (150, 521, 685) and 1711 s at ff_cold (272, 636, 797), so tt and ss_hot now come under the limit and ff_cold does not. In the .ci/run on commit 1a65f48, where the other benches ran at a lower priority, the lanes cost 1491, 1299 and 1721 CPU s (ff_cold: search 237, block measurements 589, transistor run 894) and all three ended 18 to 23 minutes into the run. The third attempt shortens the wall time, which the CI's 45 minutes need, but barely the CPU. What is left is the lane as the plan defines it: its own gain-loop search (145 to 300 s), every block measurement that the model takes (650 to 730 s) and a transistor run of 118 ns (880 to 1050 s), of which 36 ns are the clock's start, the hold of twice the rectifier's recovery and the word latency, and 82 ns the 128 compared bits. At ff_cold, where the search runs a second pair, that comes to 1700 to 2000 CPU s on this machine. Coming under 1500 s would take the lane training on the blocks bench's parameter file in place of its own measurements, a change to the plan that needs its review, or a transistor run shorter than its hold and compared bits. The row stayed on `signoff/pending` (`cpu-lane`) with these figures.
 
 In the .ci/run on commit 92caf0f the lanes simulate the drawn CTLE's extraction and make the search and block measurements for the blocks runs as well, informative parts included (blocks bench notes, CPU). They cost 1801, 1672 and 2137 CPU s at tt, ss_hot and ff_cold: 856, 809 and 1095 s for the search and measurements and 945, 862 and 1042 s for the transistor run. Against 1a65f48 that is 310, 373 and 416 s more, while the blocks runs fell from 735, 659 and 891 s to under 5 s. The machine ran at a load of 12 to 16 for the first half hour, which inflates every CPU figure. The lane stays over the limit at every corner.
 
 The lane now also makes the corner's interpolator sweep of all 64 codes, which the blocks and pi runs read, in place of its own 18-code sweep (sign-off time notes), and the corner's gain-loop search, which the agc point at the corner's temperature reads. `signoff sim` at tt on commit b23508b, with two other simulations on the machine: 2670 CPU s, 1656 s for the search, the sweep (1187 s) and the block measurements and 1010 s for the transistor run, and 27 minutes of wall time. The figures are those of the CI run on 92caf0f but for the model's agreement: PI code 20, 0 errors in 128 bits and 0 edge errors, eye heights 383.4, 374.6 and 389.2 mV, model errors 2.2 % on eye height and 5.5 % on sampling margin (1.3 and 3.4 % in that CI run, with the quarter-turn phase table), release step +0.17 mV, drift -1.30 mV.
 
-A fourth attempt cut the lane where its cost arises (Cost, above): the sweep in one run from the operating point with the bench clock starting without net charge on the clock driver's coupled inputs, the bench clock without breakpoints, and the transistor run as short as the rectifier's recovery and the words' order allow. It took the lane at tt from 2328 to 1699 CPU s; the row stays on `signoff/pending` (`cpu-lane`).
+A fourth attempt cut the lane where its cost arises (Cost, above): the sweep in one run from the operating point with the bench clock starting without net charge on the clock driver's coupled inputs, the bench clock without breakpoints, and the transistor run as short as the rectifier's recovery and the words' order allow. It took the lane at tt from 2328 to 1699 CPU s; the row stayed on `signoff/pending` (`cpu-lane`).
 
-A fifth attempt took the transmitter's pattern and the control sources off breakpoints and held each code of the sweep 2.3 periods in place of 2.4 (interpolator notes, Cost). With the slicer's measurements now in steady state it took the lane at tt to 1469 CPU s on commit 122f08e, under the 1500 s limit and over the 1300 s aimed at. The sweep's CPU follows its simulated time, which its 20 ps step limit sets, and a shorter dwell would read codes still moving at ss_hot. The row stays on `signoff/pending` (`cpu-lane`).
+A fifth attempt took the transmitter's pattern and the control sources off breakpoints and held each code of the sweep 2.3 periods in place of 2.4 (interpolator notes, Cost). With the slicer's measurements now in steady state it took the lane at tt to 1469 CPU s on commit 122f08e, under the 1500 s limit and over the 1300 s aimed at. The sweep's CPU follows its simulated time, which its 20 ps step limit sets, and a shorter dwell would read codes still moving at ss_hot. The row stayed on `signoff/pending` (`cpu-lane`).
+
+In the .ci/run on commit 0d4c416, on a machine with no other simulation running, the lanes cost 658, 604 and 794 CPU s at tt, ss_hot and ff_cold, under the 1300 s aimed at, and the row left the pending list; every other bench took about half its CPU of the run before as well (sign-off time notes).
 
 ### Time step
 

@@ -37,7 +37,24 @@ The wall time follows from the order of the runs. The lanes and the blocks runs 
 | logic_flow | 797 | 608 |
 | slicer, 36 samples (ngspice's elapsed time) | 13 to 39, 897 in all | 13 to 27, 660 in all |
 
-The ten code sweeps cost 6221 s against 5037 s. The change itself costs a sweep 4.7 %: a tt sweep took 466.4 s on 9ba3471 and 445.5 s on 2d62b9b, run side by side on an otherwise quiet machine (`signoff sim build/crossed_pi/sweep.toml sweep --corner tt`, one ngspice run each). The logic flow, the agc points and the slicer samples hold no changed cell and still took 8 to 36 % more, so most of the rise came with the machine, and the run stands over the 14,000 CPU s allowed (`ci-time` on the pending list).
+The ten code sweeps cost 6221 s against 5037 s. The change itself costs a sweep 4.7 %: a tt sweep took 466.4 s on 9ba3471 and 445.5 s on 2d62b9b, run side by side on an otherwise quiet machine (`signoff sim build/crossed_pi/sweep.toml sweep --corner tt`, one ngspice run each). The logic flow, the agc points and the slicer samples hold no changed cell and still took 8 to 36 % more, so most of the rise came with the machine, and that run stood over the CPU allowed.
+
+## CI on the divider with keepers
+
+`.ci/run` on a clean clone of commit 0d4c416 (the divider with keepers on sync1 to sync3 and the static clear of the later flops, the clock_hold bench), on the 8-core machine with an empty home folder and no other simulation running, printed wall 1326 s and CPU 6579 s and exited 0, with the slice's run SIGNOFF OPEN (spec 36 of 43 items in 777 s, every open item a harness-length or tracking row on the pending list; faults 3 of 3 caught in 514 s) and the CTLE's SIGNOFF PASS (spec in 156 s). That is within the 10,000 CPU s allowed and the 30 minutes aimed at.
+
+| Bench | CPU a run on 0d4c416 (s) |
+|---|---|
+| lane, tt / ss_hot / ff_cold | 658 / 604 / 794 (sweep 284 / 257 / 331, transistor run 218 / 199 / 284) |
+| blocks, tt / ss_hot / ff_cold | 402 / 360 / 466 (sweep 267 / 231 / 307) |
+| blocks under the CTLE fault, tt / ss_hot / ff_cold | 376 / 332 / 461 |
+| blocks under the interpolator fault, ss_hot | 338 |
+| agc, nine points | 79 to 123, 929 in all |
+| logic_flow | 317 |
+| slicer, 36 samples (ngspice's elapsed time) | 8 to 17, 394 in all |
+| pad, logic, lane_2g, clock_start, clock_hold | a few seconds each |
+
+The ten code sweeps cost 2649 s against 6221 s on 9ba3471. Every bench took about half its CPU of that run, the agc points, the logic flow and the slicer samples as well, whose cells and decks the divider does not touch, so the fall comes with the machine and not with the change; the divider's 18 more transistors add about 1 % to a clock-path deck's devices. CPU measured on this machine moves by a factor of two between runs, so the budget is met in this run and not yet shown on a busier one.
 
 ## Where a run's time goes
 
