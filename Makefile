@@ -435,13 +435,7 @@ crossed-pi: $(PAD_CROSSINGS:%=$(CROSSED_PI_RUNS)/%.txt)
 	@! grep -L '^exit status 0$$' $^ | grep .
 
 $(CROSSED_PI)/sweep.toml:
-	mkdir -p $(@D)
-	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
-	    'cells = ["bias", "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser"]' \
-	    'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "sweep"' \
-	    'command = "python3 benches/hibex_bench.py sweep"' \
-	    'cell = ["bias", "clock_rx", "phase_interp", "clock_driver", "slicer", "divider", "deser"]' \
-	    'minutes = 60' > $@
+	$(call clock_path_config,sweep,60)
 
 $(PI_SIM_POINTS:%=$(CROSSED_PI_RUNS)/%.txt): $(CROSSED_PI_RUNS)/%.txt: | measure $(CROSSED_PI)/sweep.toml
 	mkdir -p $(@D)
@@ -616,12 +610,14 @@ clock-start: $(CLOCK_START_CORNERS:%=$(CLOCK_START_RUNS)/%.txt)
 	@grep -H '^deserialisers_out_of_order\|^exit status' $^
 	@! grep -L '^exit status 0$$' $^ | grep .
 
+# $(call clock_path_config,MODE,MINUTES) writes to $@ a configuration of the bench
+# script's MODE on the clock path's cells.
+clock_path_config = mkdir -p $(@D); printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
+    'cells = [$(CLOCK_PATH_CELLS)]' 'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "$(1)"' \
+    'command = "python3 benches/hibex_bench.py $(1)"' 'cell = [$(CLOCK_PATH_CELLS)]' 'minutes = $(2)' > $@
+
 $(CLOCK_START_BUILD)/clock_start.toml:
-	mkdir -p $(@D)
-	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
-	    'cells = [$(CLOCK_PATH_CELLS)]' 'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "clock_start_run"' \
-	    'command = "python3 benches/hibex_bench.py clock_start_run"' 'cell = [$(CLOCK_PATH_CELLS)]' \
-	    'minutes = 120' > $@
+	$(call clock_path_config,clock_start_run,120)
 
 $(CLOCK_START_CORNERS:%=$(CLOCK_START_RUNS)/%.txt): $(CLOCK_START_RUNS)/%.txt: $(CLOCK_START_BUILD)/clock_start.toml | measure
 	mkdir -p $(@D)
@@ -655,11 +651,7 @@ clock-hold: $(CLOCK_HOLD_POINTS:%=$(CLOCK_HOLD_RUNS)/%.txt)
 	@! grep -L '^exit status 0$$' $^ | grep .
 
 $(CLOCK_HOLD_BUILD)/clock_hold.toml:
-	mkdir -p $(@D)
-	printf '%s\n' 'include = "signoff/hibex.limits.toml"' '' '[library]' \
-	    'cells = [$(CLOCK_PATH_CELLS)]' 'schematic = "analog/{cell}.sp"' '' '[[bench]]' 'name = "clock_hold_run"' \
-	    'command = "python3 benches/hibex_bench.py clock_hold_run"' 'cell = [$(CLOCK_PATH_CELLS)]' \
-	    'minutes = 180' > $@
+	$(call clock_path_config,clock_hold_run,180)
 
 # A crossing's record ends with exit status 1 where any deserialiser is out of order,
 # as no sign-off row reads it.

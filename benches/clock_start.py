@@ -43,21 +43,32 @@ def load_nodes():
     return [f"v(xclock.{instance}.count1)" for _, _, instance in ORDER]
 
 
-def start_deck(env, name, level, release, start=CLOCK_START):
+def path_deck(env, name, level, start, div_rst, control, include=""):
+    """The clock path with every load, I and Q held at level until start, div_rst through
+    the (time, level) points div_rst, and the control lines given."""
     deck = Deck(env, name)
     body = f"""
 {supply_lines()}
 {clock_held_lines(level, start)}
-{control_pwl("div_rst", [(0.0, 1), (release, 0)])}
+{control_pwl("div_rst", div_rst)}
 {gray_lines(CODE)}
 {clock_path_lines()}
-
+{include}
 * The looser truncation tolerance of the lane's transistor run.
 .options method=gear klu trtol={TRUNCATION}
 """
+    return deck.write(body, control)
+
+
+def start_control(stop):
+    """A transient to stop with the clock-start runs' steps, and each load node and
+    slicer clock pin to start.dat."""
     pins = " ".join(f"v(xclock.{clock})" for _, clock, _ in ORDER)
-    return deck.write(body, [transient(stop_time(release) + start - CLOCK_START),
-                             f"wrdata start.dat v(clk_div4) {' '.join(load_nodes())} {pins}"])
+    return [transient(stop), f"wrdata start.dat v(clk_div4) {' '.join(load_nodes())} {pins}"]
+
+
+def start_deck(env, name, level, release):
+    return path_deck(env, name, level, CLOCK_START, [(0.0, 1), (release, 0)], start_control(stop_time(release)))
 
 
 def load_phases(env, deck, stop):
@@ -151,20 +162,10 @@ HOLD_STEP = 0.5e-9
 
 def stand_deck(env, name, level, hold):
     """The clocks standing at level from the release to hold, its last points to hold.raw."""
-    deck = Deck(env, name)
-    body = f"""
-{supply_lines()}
-{clock_held_lines(level, start=1.0)}
-{control_pwl("div_rst", [(0.0, 1), (HOLD_RELEASE, 0)])}
-{gray_lines(CODE)}
-{clock_path_lines()}
-
-* The looser truncation tolerance of the lane's transistor run.
-.options method=gear klu trtol={TRUNCATION}
-"""
-    return deck.write(body, ["set filetype=ascii",
-                             f"tran {HOLD_STEP:.1e} {hold:.6e} {hold - 4 * HOLD_STEP:.6e} {HOLD_STEP:.1e}",
-                             "write hold.raw"])
+    return path_deck(env, name, level, 1.0, [(0.0, 1), (HOLD_RELEASE, 0)],
+                     ["set filetype=ascii",
+                      f"tran {HOLD_STEP:.1e} {hold:.6e} {hold - 4 * HOLD_STEP:.6e} {HOLD_STEP:.1e}",
+                      "write hold.raw"])
 
 
 def initial_conditions(raw, path):
@@ -184,22 +185,10 @@ def initial_conditions(raw, path):
 
 def started_deck(env, name, level, initial):
     """The clocks start at CLOCK_START from the node voltages in initial, div_rst low."""
-    deck = Deck(env, name)
+    deck = path_deck(env, name, level, CLOCK_START, [(0.0, 0)], start_control(stop_time(HOLD_RELEASE)),
+                     include=".include hold.ic\n")
     initial_conditions(initial, deck.file("hold.ic"))
-    body = f"""
-{supply_lines()}
-{clock_held_lines(level)}
-{control_pwl("div_rst", [(0.0, 0)])}
-{gray_lines(CODE)}
-{clock_path_lines()}
-.include hold.ic
-
-* The looser truncation tolerance of the lane's transistor run.
-.options method=gear klu trtol={TRUNCATION}
-"""
-    pins = " ".join(f"v(xclock.{clock})" for _, clock, _ in ORDER)
-    return deck.write(body, [transient(stop_time(HOLD_RELEASE)),
-                             f"wrdata start.dat v(clk_div4) {' '.join(load_nodes())} {pins}"])
+    return deck
 
 
 def hold_run(env):
