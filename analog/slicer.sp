@@ -11,8 +11,11 @@ xp_latch_p latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 
 xp_latch_n latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
 xp_reset_p latch_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full reset within 625 ps at ss_hot
 xp_reset_n latch_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full reset within 625 ps at ss_hot
-xp_reset_drain_p drain_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears the last decision
-xp_reset_drain_n drain_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears the last decision
+* A drain node left short of vdd starts its next evaluation ahead, which takes back
+* part of its trim and remembers the last decision, so the drain resets are twice
+* the latch resets.
+xp_reset_drain_p drain_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drain node and trim load back to vdd at ss, 1.71 V, -40 C
+xp_reset_drain_n drain_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drain node and trim load back to vdd at ss, 1.71 V, -40 C
 
 * INTEGRATION LOAD
 * The drain nodes move the threshold by about 20 mV per fF on their own, so a fixed
@@ -23,14 +26,14 @@ xc_load_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 ; 12 fF, sets the
 * OFFSET TRIM
 * A selected load slows its drain node, so that side loses. trim4 = 0 loads drain_n,
 * which adds the magnitude to v(in_p) - v(in_n).
-xp_load3_n drain_n select3_n stub3_n vdd sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.2064 as=1.2064 pd=8.9 ps=8.9 ; binary weights, unit sized for the ss_hot range
-xp_load2_n drain_n select2_n stub2_n vdd sky130_fd_pr__pfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
-xp_load1_n drain_n select1_n stub1_n vdd sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
-xp_load0_n drain_n select0_n stub0_n vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
-xp_load3_p drain_p select3_p stub3_p vdd sky130_fd_pr__pfet_01v8 w=4.16 l=0.15 ad=1.2064 as=1.2064 pd=8.9 ps=8.9 ; binary weights, unit sized for the ss_hot range
-xp_load2_p drain_p select2_p stub2_p vdd sky130_fd_pr__pfet_01v8 w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
-xp_load1_p drain_p select1_p stub1_p vdd sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
-xp_load0_p drain_p select0_p stub0_p vdd sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xp_load3_n drain_n select3_n stub3_n vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.0208 as=1.0208 pd=7.62 ps=7.62 ; binary weights, unit keeps the tt step near 5.2 mV
+xp_load2_n drain_n select2_n stub2_n vdd sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+xp_load1_n drain_n select1_n stub1_n vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xp_load0_n drain_n select0_n stub0_n vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
+xp_load3_p drain_p select3_p stub3_p vdd sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=1.0208 as=1.0208 pd=7.62 ps=7.62 ; binary weights, unit keeps the tt step near 5.2 mV
+xp_load2_p drain_p select2_p stub2_p vdd sky130_fd_pr__pfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+xp_load1_p drain_p select1_p stub1_p vdd sky130_fd_pr__pfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xp_load0_p drain_p select0_p stub0_p vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 
 * TRIM DECODE
 * select low connects a load: NAND of the magnitude bit and the side's sign
