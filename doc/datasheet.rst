@@ -623,7 +623,7 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - 0
      - 0
      - 0
-     - ``make clock-start`` on aeacb80 (``runs/clock_start/``), clock path
+     - ``make clock-start`` on acf5bc8 (``runs/clock_start/``), clock path
        on transistors, schematic
    * - deserialisers out of order when the clocks start 0.2 or 3 us after
        div_rst falls, held low or high, 4 runs
@@ -631,7 +631,7 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - 0
      - 0
      - 0
-     - ``make clock-hold`` on aeacb80 (``runs/clock_hold/``), clock path on
+     - ``make clock-hold`` on acf5bc8 (``runs/clock_hold/``), clock path on
        transistors, schematic; also 0 at ss, 1.71 V, -40 C and at ff, 1.71
        and 1.89 V, 150 C
    * - CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB)
@@ -670,8 +670,9 @@ CDR that tracks 1 UIpp at 300 kHz, which are not built yet. The planned
 figures that are missed stand on ``signoff/pending`` with their runs. Among
 them are the gain loop's crossover above 2 MHz at four of the nine points,
 ck0's duty-cycle error at ss_hot and ff_cold, the CTLE's peaking a stage and
-its isolation with cal_en high, the slicer's trim range at ss_hot, and the
-offset left after a temperature move at fixed codes.
+its isolation with cal_en high, the slicer's trim step above 4 mV and its
+range under +-60 mV at ss, 1.71 V and -40 C, and the offset left after a
+temperature move at fixed codes.
 
 The eye below is the slicer input of the lane run at ss_hot (``lane.dat``,
 commit c4d8ebd) beside the model's (``model_eye.dat`` of the same run, noise

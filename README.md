@@ -42,8 +42,8 @@ Each figure below comes from the bench run named in the table's last column, not
 | interpolator step, fitted slope over codes 0 to 63 (UI) | 0.030 to 0.0325 at ss_hot | 0.03138 | 0.03146 | 0.03140 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
 | largest single step, crossings and wrap included (UI) | at most 0.0625 | 0.0413 | 0.0468 | 0.0472 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
 | divider cycles lost while the code steps | 0 | 0 | 0 | 0 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
-| deserialisers out of order after a clock held low or high, 16 div_rst releases from 0.5 to 40 ns | 0 | 0 | 0 | 0 | `make clock-start` on aeacb80 (`runs/clock_start/`), read by the clock_start bench, schematic |
-| deserialisers out of order when the clocks start 0.2 or 3 us after div_rst falls, held low or high, 4 runs | 0 | 0 | 0 | 0 | `make clock-hold` on aeacb80 (`runs/clock_hold/`), read by the clock_hold bench, schematic |
+| deserialisers out of order after a clock held low or high, 16 div_rst releases from 0.5 to 40 ns | 0 | 0 | 0 | 0 | `make clock-start` on acf5bc8 (`runs/clock_start/`), read by the clock_start bench, schematic |
+| deserialisers out of order when the clocks start 0.2 or 3 us after div_rst falls, held low or high, 4 runs | 0 | 0 | 0 | 0 | `make clock-hold` on acf5bc8 (`runs/clock_hold/`), read by the clock_hold bench, schematic |
 | CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.23 | 11.68 | 10.41 | ctle_ac, `.ci/run` on e1361b7, CTLE extracted (`signoff/ctle.toml`) |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, `.ci/run` on e1361b7, model and Icarus |
 | logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.130 / 0.297 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ss 100 °C 1.60 V, 5 % derate |

@@ -50,21 +50,20 @@ Every crossing meets the 12 dB of the return-loss row, with the worst at 800 MHz
 
 ## Slicer bench
 
-`make crossed-slicer` runs the slicer bench with its 12 mismatch samples at the same six crossings, built as the pad bench's (the passives crossings rewrite each sample's deck from the locked corner of the same process), and keeps the records in `runs/crossed_slicer/`. The runs are on the schematic at commit ac1fd7a, 23 to 36 s of ngspice time a sample.
+`make crossed-slicer` runs the slicer bench with its 12 mismatch samples at the same six crossings, built as the pad bench's (the passives crossings rewrite each sample's deck from the locked corner of the same process), and keeps the records in `runs/crossed_slicer/`. The runs are on the schematic at commit acf5bc8, with the slicer's 2 um drain resets, 19 to 25 s of ngspice time a sample. The passives crossings' records keep each sample's residual and mean step, and the ranges and offsets below for them were read from the same runs' logs.
 
 | Crossing | Worst residual after trim (mV) | Offset at code 0, lowest to highest (mV) | Offset standard deviation (mV) | Smallest trim range at +15 / -15 (mV) | Mean step (mV) |
 |---|---|---|---|---|---|
-| ss_1v71_m40 | 7.53 | -13.4 to +14.6 | 8.4 | +21.5 / -22.4 | 1.80 |
-| ff_1v71_150 | 3.92 | -12.7 to +13.1 | 8.3 | +97.0 / -96.7 | 6.54 |
-| ss_rc_low_m40 | 3.74 | -12.2 to +12.1 | 8.2 | +44.1 / -43.8 | 3.07 |
-| ss_rc_low_150 | 3.64 | -12.5 to +12.7 | 8.4 | +69.4 / -70.1 | 4.75 |
-| ff_rc_high_m40 | 3.65 | -12.8 to +13.4 | 8.6 | +81.0 / -80.7 | 5.47 |
-| ff_rc_high_150 | 4.32 | -12.5 to +13.4 | 8.4 | +97.3 / -96.4 | 6.54 |
+| ss_1v71_m40 | 1.74 | -13.5 to +13.1 | 9.1 | +46.6 / -46.9 | 3.12 to 3.24 |
+| ff_1v71_150 | 3.38 | -12.7 to +13.1 | 8.7 | +91.5 / -91.3 | 6.09 to 6.20 |
+| ss_rc_low_m40 | 2.29 | -13.5 to +13.1 | 9.1 | +54.6 / -55.0 | 3.66 to 3.78 |
+| ss_rc_low_150 | 3.30 | -13.1 to +13.0 | 8.9 | +77.2 / -77.2 | 5.15 to 5.26 |
+| ff_rc_high_m40 | 3.24 | -13.3 to +13.5 | 9.1 | +80.2 / -80.4 | 5.36 to 5.45 |
+| ff_rc_high_150 | 3.50 | -12.7 to +13.5 | 8.8 | +94.4 / -93.8 | 6.27 to 6.36 |
 
-Every crossing meets the 12 mV residual row with these samples. Two things fail the plan's budgets, and both stand on `signoff/pending`:
+Every crossing meets the 12 mV residual row, and at every crossing the trim covers four standard deviations of the slicer's own offset, with at least 10 mV to spare at ss, 1.71 V and -40 C (+-46.6 against 36.6 mV). There the range is still under the planned +-60 mV, and the mean step at ff_cold and at the fast crossings stays above the planned 4 mV (pending `budget-slicer-trim`).
 
-- At ss with 1.71 V and -40 C the trim reaches only +-21.5 mV, with a step of 1.8 mV a code, against the planned +-60 mV. Four sigma of the slicer's own offset there is 34 mV, so some slicers would be left outside the trim. The cause has not been traced, and the cell is unchanged.
-- At the same crossing the residual read at the second decision after reset is at most 1.25 mV, and at the third 7.53 mV, so the slicer's threshold moves by about 6 mV from one decision to the next there (slicer notes, decision memory).
+The first runs (schematic, commit ac1fd7a, the older bench that read the second and third decisions) gave +-21.5 mV at ss, 1.71 V and -40 C, with a step of 1.8 mV, and a residual of 7.53 mV at the third decision against 1.25 mV at the second. The cause was the drain reset. Through 1 um PMOS a drain node that carried its trim load stood 0.2 V short of vdd at the next rising edge there, so it started ahead and won back part of its trim, and the starting point depended on the decision before (slicer notes, design failures). The drain resets are now 2 um wide.
 
 ## Block decks
 
@@ -107,8 +106,8 @@ Every crossing meets the four interpolator rows, the largest step with at least 
 
 `make crossed-div-rst` runs the word-order deck at ss with 1.71 V and -40 C, at ff with 1.71 V and 150 C and at ff with 1.89 V and 150 C (`runs/div_rst/crossed_*.txt`). The divider and deserialisers hold no resistor or capacitor of the kit, so these cover the passives crossings too. The first runs (commit 00e16cf) put 0 of 16 words out of order at the first two and all 16 at ff, 1.89 V and 150 C, where the divide-by-two flop took its own reset release as a clock edge and put a runt on clk_div4 (deserialiser notes, design failures). Its pull-up stack was reordered, and the records now in `runs/div_rst/`, remade with the new divider on commit 92caf0f, give 0 of 16 at all three crossings and at the three locked corners.
 
-`make clock-hold` runs the clock path with div_rst released while the clocks stand for 0.2 and 3 us (deserialiser notes) at ss with 1.71 V and -40 C (resistors and capacitors high) and at ff with 1.71 V and with 1.89 V at 150 C (resistors and capacitors low), as well as at the three locked corners (`runs/clock_hold/`). On the divider before its keepers it put 16 of 16 deserialisers out of order at ff, 1.89 V and 150 C and 8 at ss_hot; on commit aeacb80 it gives 0 at all six points. The passives crossings of ss with low and ff with high resistors and capacitors were not run for it.
+`make clock-hold` runs the clock path with div_rst released while the clocks stand for 0.2 and 3 us (deserialiser notes) at ss with 1.71 V and -40 C (resistors and capacitors high) and at ff with 1.71 V and with 1.89 V at 150 C (resistors and capacitors low), as well as at the three locked corners (`runs/clock_hold/`). On the divider before its keepers it put 16 of 16 deserialisers out of order at ff, 1.89 V and 150 C and 8 at ss_hot; on commit aeacb80 it gives 0 at all six points, and again on commit acf5bc8 with the slicers' wider drain resets. The passives crossings of ss with low and ff with high resistors and capacitors were not run for it.
 
 ## What failed
 
-At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, and with the clocks standing after div_rst fell leakage released the deserialisers out of order there; both have been mended. Across the crossings one row is missed: the drawn CTLE's boost at ss with low passives (9.61 and 9.88 dB against 10). Three planning budgets are missed as well: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3), the slicer's trim range at ss, 1.71 V and -40 C (+-21.5 mV against the 34 mV of 4 sigma of its own offset), and the loop crossover outside 0.5 to 2 MHz. All of them stand on `signoff/pending`.
+At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, and with the clocks standing after div_rst fell leakage released the deserialisers out of order there; both have been mended. Across the crossings one row is missed: the drawn CTLE's boost at ss with low passives (9.61 and 9.88 dB against 10). Two planning budgets are missed as well: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3) and the loop crossover outside 0.5 to 2 MHz. The slicer's trim, which spanned only +-21.5 mV at ss, 1.71 V and -40 C, has been mended there (+-46.6 mV against the 36.6 mV of four standard deviations of its own offset), though it stays under the planned +-60 mV at that crossing. All of them stand on `signoff/pending`.

@@ -86,10 +86,10 @@ The word-order deck drives the divider from ideal clocks in quadrature. The cloc
 |---|---|---|---|
 | deserialisers out of order (releases) | 0 (16) | 0 (16) | 0 (16) |
 | d0, e0, d1, e1 loads after clk_div4 rises, 40 ns release from a held low (periods) | 3.44, 3.69, 3.94, 0.19 | 3.42, 3.66, 3.91, 0.16 | 3.46, 3.70, 3.95, 0.20 |
-| largest spread of a load over the two words read (ps) | 7.4 | 25.6 | 2.8 |
-| CPU of the 16 runs (s) | 1759 | 1659 | 1891 |
+| largest spread of a load over the two words read (ps) | 8.3 | 25.7 | 4.5 |
+| CPU of the 16 runs (s) | 3160 | 2851 | 3243 |
 
-These come from `make clock-start` on commit aeacb80 (`runs/clock_start/`), two ngspice runs at a time for each corner beside the word-order, clock-hold and 2 Gb/s records. On the divider before its keepers (commit 3cc27ae) the same run gave the same count, loads and spreads to 0.01 period and 0.1 ps. The `clock_start` bench of the sign-off reads the record of its corner and checks its command, exit status and netlist digest against its own netlist, for the rows `deser_start_order` (at most 0) and `deser_start_releases` (at least 16). At 1700 to 3400 CPU s a corner in the records so far, the runs are too long for CI. On the divider before its mend (commit 03a4d3c) the same run at ss_hot gave 13 deserialisers out of order (design failures, below). A scratch run of the 0.5, 4, 8 and 40 ns releases from both held levels at ss, 1.71 V and -40 C (resistors and capacitors high, as at ss_hot) gave 0 out of order, with the short high phases at 475 ps by the fourth ck0 edge against 469 ps at ss_hot.
+These come from `make clock-start` on commit acf5bc8 (`runs/clock_start/`), four ngspice runs at a time for one corner after another beside the clock-hold records and other work, up to ten ngspice runs on the machine, which is why the CPU is nearly twice that of the records before. On commit aeacb80, before the slicers' drain resets were widened, the same run gave the same count and loads to 0.01 period, with spreads of 7.4, 25.6 and 2.8 ps, and on the divider before its keepers (commit 3cc27ae) the same again. The `clock_start` bench of the sign-off reads the record of its corner and checks its command, exit status and netlist digest against its own netlist, for the rows `deser_start_order` (at most 0) and `deser_start_releases` (at least 16). At 1700 to 3400 CPU s a corner in the records so far, the runs are too long for CI. On the divider before its mend (commit 03a4d3c) the same run at ss_hot gave 13 deserialisers out of order (design failures, below). A scratch run of the 0.5, 4, 8 and 40 ns releases from both held levels at ss, 1.71 V and -40 C (resistors and capacitors high, as at ss_hot) gave 0 out of order, with the short high phases at 475 ps by the fourth ck0 edge against 469 ps at ss_hot.
 
 ## Clocks standing after the release
 
@@ -99,14 +99,14 @@ Nothing switches while the clocks stand, so each case is two ngspice runs. The f
 
 | Point | Deserialisers out of order (runs) | d0, e0, d1, e1 loads after clk_div4 rises, 3 us held low (periods) | Largest spread of a load over two words (ps) | CPU of the record (s) |
 |---|---|---|---|---|
-| tt | 0 (4) | 3.43, 3.68, 3.93, 0.19 | 4.3 | 1066 |
-| ss_hot | 0 (4) | 3.39, 3.63, 3.90, 0.16 | 14.7 | 1007 |
-| ff_cold | 0 (4) | 3.46, 3.70, 3.95, 0.20 | 2.5 | 1117 |
-| ss, 1.71 V, -40 C (res and cap high) | 0 (4) | 3.42, 3.66, 3.93, 0.19 | 22.1 | 1040 |
-| ff, 1.71 V, 150 C (res and cap low) | 0 (4) | 3.43, 3.68, 3.93, 0.18 | 3.1 | 769 |
-| ff, 1.89 V, 150 C (res and cap low) | 0 (4) | 3.44, 3.68, 3.94, 0.19 | 3.9 | 773 |
+| tt | 0 (4) | 3.43, 3.68, 3.93, 0.19 | 4.3 | 1653 |
+| ss_hot | 0 (4) | 3.39, 3.63, 3.90, 0.16 | 14.6 | 1577 |
+| ff_cold | 0 (4) | 3.46, 3.70, 3.95, 0.20 | 4.1 | 1940 |
+| ss, 1.71 V, -40 C (res and cap high) | 0 (4) | 3.42, 3.66, 3.93, 0.19 | 22.7 | 1766 |
+| ff, 1.71 V, 150 C (res and cap low) | 0 (4) | 3.43, 3.68, 3.93, 0.18 | 3.0 | 1659 |
+| ff, 1.89 V, 150 C (res and cap low) | 0 (4) | 3.44, 3.68, 3.94, 0.19 | 4.7 | 1765 |
 
-These come from `make clock-hold` on commit aeacb80 (`runs/clock_hold/`), three ngspice runs at a time for each point beside the clock-start, word-order and 2 Gb/s records. The `clock_hold` bench of the sign-off reads the record of its corner as the `clock_start` bench does, for the rows `deser_hold_order` (at most 0) and `deser_hold_runs` (at least 4); the crossings' records end with exit status 1 if any deserialiser is out of order. On the divider before its mend (commit 5f9ff9b) the run put 8 deserialisers out of order at ss_hot and 16 at ff, 1.89 V and 150 C (design failures, below).
+These come from `make clock-hold` on commit acf5bc8 (`runs/clock_hold/`), four ngspice runs at a time at the locked corners and two at the crossings, beside the clock-start records and other work. On commit aeacb80, before the slicers' drain resets were widened, they gave the same counts and loads, spreads of 4.3, 14.7, 2.5, 22.1, 3.1 and 3.9 ps and 769 to 1117 CPU s a point. The `clock_hold` bench of the sign-off reads the record of its corner as the `clock_start` bench does, for the rows `deser_hold_order` (at most 0) and `deser_hold_runs` (at least 4); the crossings' records end with exit status 1 if any deserialiser is out of order. On the divider before its mend (commit 5f9ff9b) the run put 8 deserialisers out of order at ss_hot and 16 at ff, 1.89 V and 150 C (design failures, below).
 
 ## Lane release
 

@@ -19,7 +19,7 @@ The sign-off runs every bench of `signoff/hibex.toml` at its corners, then plant
 
 The CTLE's configuration (DRC, LVS, extraction, `ctle_ac` at three corners and its fault) ran beside the slice's on two cores, its spec in 367 s, and the builds and unit tests took the rest. The ten code sweeps cost 5037 s, 443 to 616 s each, 38 % of the whole.
 
-The `clock_start` and `clock_hold` benches came after that run. Each reads the record of its make target at its corner and costs a few CPU s. The clock-start record's 16 runs of the clock path, each 31 to 61 ns from a held clock, cost 1759, 1659 and 1891 CPU s at tt, ss_hot and ff_cold (commit aeacb80, two ngspice runs at a time beside other records), and the clock-hold record's ten runs (four stands of 0.2 or 3 us at 0.5 ns steps, the four starts after them and two reference runs) 1066, 1007 and 1117 s (same commit, three at a time), which CI cannot hold beside the other benches.
+The `clock_start` and `clock_hold` benches came after that run. Each reads the record of its make target at its corner and costs a few CPU s. The clock-start record's 16 runs of the clock path, each 31 to 61 ns from a held clock, cost 3160, 2851 and 3243 CPU s at tt, ss_hot and ff_cold (commit acf5bc8, four ngspice runs at a time with up to ten on the machine; 1759, 1659 and 1891 s on commit aeacb80 with two at a time), and the clock-hold record's ten runs (four stands of 0.2 or 3 us at 0.5 ns steps, the four starts after them and two reference runs) 1653, 1577 and 1940 s (commit acf5bc8; 1066, 1007 and 1117 s on aeacb80), which CI cannot hold beside the other benches.
 
 The wall time follows from the order of the runs. The lanes and the blocks runs hold the spec check, whose longest chain is a lane's sweep and then its transistor run, and the faults' four blocks runs start only after the spec check has ended, each waiting on its own sweep, so the last 1000 s of the run keep one to four cores busy.
 

@@ -2,27 +2,24 @@
 
 ## Design
 
-The slicer is a StrongARM latch on nfet_01v8_lvt. The input pair is 3/0.18 um, chosen for offset against input load, with a 2/0.15 clocked tail. Both latch nodes and both drain nodes of the pair are reset to vdd while clk is low. The reset is not complete within the 625 ps of a running clock, so the threshold shifts with the decision before (Thresholds in steady state). Each latch node drives one minimum inverter, and a NOR SR latch behind the inverters holds q from one evaluation to the next. q = 1 when v(in_p) - v(in_n) plus the trim is positive at the rising edge of clk.
+The slicer is a StrongARM latch on nfet_01v8_lvt. The input pair is 3/0.18 um, chosen for offset against input load, with a 2/0.15 clocked tail. Both latch nodes and both drain nodes of the pair are reset to vdd while clk is low, the latch nodes through 1 um PMOS and the drain nodes through 2 um, so that a drain node carrying its whole trim load is back within 20 mV of vdd before the next rising edge at ss, 1.71 V and -40 C. A node left short starts its evaluation ahead, which takes back part of its own trim and makes the threshold depend on the decision before (Thresholds in steady state, design failures). Each latch node drives one minimum inverter, and a NOR SR latch behind the inverters holds q from one evaluation to the next. q = 1 when v(in_p) - v(in_n) plus the trim is positive at the rising edge of clk.
 
-The trim works on the drain nodes of the input pair. A PMOS switch connects a binary-weighted load (0.52, 1.04, 2.08 and 4.16 um wide) to one drain node, and the loaded node falls more slowly, so that side loses. trim4 = 0 loads drain_n and adds the magnitude to the input, trim4 = 1 loads drain_p and subtracts it. A NAND of each magnitude bit with the sign drives the switches. Each drain node also carries 12 fF of MIM, because the bare node moves the threshold by about 20 mV per fF.
+The trim works on the drain nodes of the input pair. A PMOS switch connects a binary-weighted load (0.44, 0.88, 1.76 and 3.52 um wide) to one drain node, and the loaded node falls more slowly, so that side loses. trim4 = 0 loads drain_n and adds the magnitude to the input, trim4 = 1 loads drain_p and subtracts it. A NAND of each magnitude bit with the sign drives the switches. Each drain node also carries 12 fF of MIM, because the bare node moves the threshold by about 20 mV per fF.
 
-The trim step follows the PMOS switches and the MIM, so it moves with the corner. The unit is sized for the slow corner, where the range is smallest, and the step at tt is therefore above 4 mV. At ss_hot the positive side still ends 5 mV short of +60 mV.
+The trim step moves with the corner, mostly because a given load moves the threshold in proportion to the input pair's overdrive. An ideal 1 fF on one drain node moves it by 5.6 mV at ss, 1.71 V and -40 C, 6.3 mV at ss_hot, 9.1 mV at tt and 11.9 mV at ff_cold (scratch runs of the mismatch bench's first seed, commit c924119). The switches' channel charge adds a smaller spread of its own. The unit keeps the step at tt near 5.2 mV, as before the drain resets were widened, and the range then covers four standard deviations of the slicer's own offset at every corner and crossing (Mismatch bench, crossed-corner notes).
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| offset at code 0 (mV) | -0.25 | -1.75 | -0.25 |
-| trim at code 1 (mV) | +8.0 | +6.0 | +9.0 |
-| trim at code 15 (mV) | +78.0 | +55.0 | +97.0 |
-| trim at code 17 (mV) | -8.0 | -7.0 | -9.0 |
-| trim at code 31 (mV) | -81.5 | -59.5 | -97.5 |
-| clk to q, 10 mVppd, rise / fall (ps) | 297 / 350 | 536 / 604 | 261 / 302 |
-| clk to q, 400 mVppd, rise / fall (ps) | 249 / 303 | 413 / 481 | 207 / 249 |
-| supply current at 800 MHz (uA) | 97 | 100 | 89 |
-| input capacitance, reset / evaluate (fF) | 2.2 / 5.1 | 2.3 / 4.9 | 2.2 / 5.2 |
+| Figure | tt | ss_hot | ff_cold | ss, 1.71 V, -40 C |
+|---|---|---|---|---|
+| trim range at +15 / -15, 12 seeds, steady state (mV) | +78.1 to +79.5 / -77.7 to -79.2 | +65.6 to +67.2 / -65.8 to -67.1 | +91.9 to +93.9 / -91.9 to -93.7 | +46.6 to +48.6 / -46.9 to -48.5 |
+| mean step (mV) | 5.19 to 5.29 | 4.38 to 4.48 | 6.13 to 6.25 | 3.12 to 3.24 |
+| four standard deviations of the offset at code 0 (mV) | 36.0 | 35.6 | 36.0 | 36.6 |
+| clock to q, 10 / 400 mVppd (ps) | 353 / 304 | 515 / 437 | 260 / 226 | 445 / 390 |
+| supply current at 800 MHz (uA) | 97.8 | 105.4 | 91.9 | 99.0 |
+| kickback on one input (mV) | 33.3 | 28.0 | 34.5 | 30.7 |
 
-The offset is what the slicer adds to the input, so q = 1 when v(in_p) - v(in_n) plus the offset is positive. Trim figures are taken against code 0 (codes 1 and 15) or code 16 (codes 17 and 31). They come from a slow differential ramp of 0.5 mV a clock at 800 MHz, one slicer a code in one ngspice run, each input behind 300 ohm, common mode 1.2 V (schematic), so each is the threshold after a decision the other way, to the ramp's step. A scan of all 32 codes at tt on the previous sizing (0.42 um unit, 13.5 fF of MIM) was monotonic, with a mean step of 4.4 mV, steps from 1.9 mV (code 7 to 8) to 6.9 mV (code 0 to 1) and a range of +66 and -66.5 mV. The present unit is 1.24 times wider on 0.9 times the MIM, so the same binary structure gives about 5.2 mV a step at tt. Clock-to-q is taken from a toggling input behind 300 ohm and 5 fF a side at common mode 1.2 V (tt) and 1.0 V (ss_hot, ff_cold). At 1.35 V common mode ss_hot gives 408 / 476 ps at 10 mVppd and ff_cold 203 / 245 ps. Without noise the latch resolves 2 mVppd within 630 ps at every corner, so the 10 mV sensitivity is set by noise and offset, not by regeneration time. The input capacitance is the AC admittance at 800 MHz with clk held low or high (common mode 1.2, 1.0 and 1.35 V). The kickback peaks at 23 to 37 mV on each input behind 300 ohm and 5 fF, mostly in common mode.
+The trim rows come from the slicer bench on commit acf5bc8 (`signoff sim signoff/hibex.toml slicer --samples 12`, schematic, the tt run in a scratch folder and the others from `make crossed-slicer`, `runs/crossed_slicer/`). The speed rows come from `benches/slicer_speed.sp` behind the same bench's corner headers with mismatch off (scratch runs, schematic, commit acf5bc8). The deck holds the input common mode at 1.2 V, and the clock-to-q figure is the later of rise and fall. Against the 1 um drain resets the same deck gives 3, 10, 1 and 10 ps more clock-to-q at tt, ss_hot, ff_cold and the crossing, and 0.7 to 2.3 uA more supply current, since the wider devices add junction to the drain nodes.
 
-The block decks `benches/slicer_offset.sp` (codes 0, 1, 15, 16 and 31, 3.1 CPU minutes at tt) and `benches/slicer_speed.sp` (about 7 CPU seconds) repeat these figures. At tt they print offset -0.25 mV, step 8 mV, +78 / -81.5 mV, clock-to-q 350 and 302 ps, 97 uA and 33.5 mV of kickback.
+On the 1 um drain resets and without noise the latch resolved 2 mVppd within 630 ps at every corner, so the 10 mV sensitivity is set by noise and offset, not by regeneration time. The input capacitance, 2.2 to 2.3 fF with clk low and 4.9 to 5.2 fF with clk high at 800 MHz, was read on the 1 um drain resets (AC admittance at common mode 1.2, 1.0 and 1.35 V) and not again. The kickback is mostly in common mode. The block deck `benches/slicer_offset.sp` reads the trim at the first decision after reset and was used only while sizing the first cell.
 
 The cell holds 69 transistors and two MIM capacitors. The 34 transistors of the trim decode are static.
 
@@ -30,7 +27,7 @@ The cell holds 69 transistors and two MIM capacitors. The 34 transistors of the 
 
 Calibration counts 64 decisions of one slicer with its input held and the clock running, and looks for the code whose count of ones lies nearest half (`rtl/offset_cal.sv`). The slicer's threshold shifts with its last decision: it is higher after a one than after a zero at every corner, and the decision two back moves it by at most 6 uV (tt, codes 0 and +-15). With the input between the two thresholds the decisions alternate, and with noise the chain of decisions gives exactly half ones where the input lies midway between the threshold after a zero and the threshold after a one, whatever the noise's size. The benches therefore read a slicer's threshold as that mean, each half in the decision that follows a preset decision 60 mV beyond the level under test, with the clock's reset phase between them. The first decision after the operating point, which the benches read before, starts from a reset that has had all the time it needs, and shows far more trim.
 
-The figures below are the nominal cell's, from the blocks bench (`signoff sim signoff/hibex.toml blocks --corner C`, schematic) on commit 87331b8 against the first decision after reset on commit 998ad24. Thresholds are the input at which q turns one, and the trim a code adds is the threshold at code 0 less its own.
+The figures below are the nominal cell's on the 1 um drain resets and the 0.52 um trim unit, from the blocks bench (`signoff sim signoff/hibex.toml blocks --corner C`, schematic) on commit 87331b8 against the first decision after reset on commit 998ad24. Thresholds are the input at which q turns one, and the trim a code adds is the threshold at code 0 less its own.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -65,7 +62,8 @@ The levels lie within microvolts of a threshold that the solver itself moves. Th
 - **Resistor trim ruled by its own capacitance.** A res_high_po leg from the drain node to the tail (73 kohm for the LSB) gave 18 mV for one unit and 28 mV for two. Fed from vdd instead, it gave 5.3, 2.8 and 4.3 mV for codes 1, 2 and 8. The drain node is so light that the resistor's distributed capacitance, not its current, set the shift. An NMOS switch at the vdd end barely acted at all, because it conducts only once the drain falls below vdd - Vt, after the decision is made.
 - **Switched loads.** PMOS switches act from the start of evaluation, since a PMOS conducts well near vdd, and with the fixed MIM load the trim became monotonic.
 - **Trim range short at ss_hot.** With the 0.42 um unit and 13.5 fF of MIM the range was +66 / -66.5 mV at tt and +81 / -82 mV at ff_cold but at most +46 / -49 mV at ss_hot, where the PMOS switches are weakest and the MIM is at its high corner. We widened the unit to 0.52 um and cut the MIM to 12 fF, which gives +55 / -59.5 mV at ss_hot.
-- **Incomplete reset.** With 0.5 and 0.6 um reset PMOS the drain nodes reached only 1.77 V by the next rising edge (tt), and the side that had won recovered faster through its latch device. All four reset devices are now 1 um wide.
+- **Incomplete reset.** With 0.5 and 0.6 um reset PMOS the drain nodes reached only 1.77 V by the next rising edge (tt), and the side that had won recovered faster through its latch device. All four reset devices were widened to 1 um.
+- **Trim range short at ss, 1.71 V and -40 C.** With 1 um drain resets the trim spanned only +-29 to 33 mV there (slicer bench, two seeds, commit c924119), under the 36.6 mV of four standard deviations of the slicer's own offset, and the threshold after a one lay 9 mV above that after a zero at code +15 (scratch ramp, mismatch off). We first took the cause for the switches' channel charge, which fades as |Vtp| rises, and put a MOS capacitor behind each switch. The range at ff_cold grew from +-102 to +-146 mV while that at the crossing stayed at +38 / -22 mV (scratch runs, first seed). The drain waveforms then showed the real cause. At code +15 the loaded drain node stood at 1.48 V at the next rising edge against 1.64 V on the other side, so it started its evaluation ahead and won back part of the trim. With 2 um drain resets it stands within 20 mV of vdd, the range at the crossing is +-46.6 mV and the shift at code +-15 is within the ramp's 1 mV step. The unit went from 0.52 to 0.44 um to keep the tt step near 5.2 mV.
 
 ## Mismatch bench
 
@@ -85,25 +83,25 @@ The chosen code is the one of the final pair whose threshold lies nearer zero, a
 
 Before this, the bench held the input at its level from the operating point and read the second decision (and the third for the residual), so it saw the threshold after whatever the first decision had been. Near code 0, where the first decision's threshold lies between the two steady ones, the second decision is not monotonic in the input, and the code search read the sign of the second decision at zero input. The residual was the larger of the thresholds at the second and third decisions, not the point that calibration's count finds.
 
-The figures below come from `signoff sim signoff/hibex.toml slicer --corner C --samples 12 -j 2` (schematic, seeds 1 to 12), the new deck on commit b5b1282 against the deck of commit 998ad24, both run on this machine beside other simulations. Every sample meets the 12 mV row.
+The figures below come from `signoff sim signoff/hibex.toml slicer --corner C --samples 12 -j 2` (schematic, seeds 1 to 12) on commit acf5bc8, with 2 um drain resets and the 0.44 um trim unit (the ss_hot and ff_cold runs are the locked points of `make crossed-slicer`). The rows marked before are the cell with 1 um drain resets and the 0.52 um unit, on the same deck at commit b5b1282. Every sample meets the 12 mV row.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| residual after trim, worst (mV) | 3.38 | 2.52 | 3.89 |
-| residual after trim, worst, before (mV) | 3.53 | 5.71 | 3.83 |
-| its halves: after a zero / after a one, worst (mV) | 3.18 / 3.57 | 3.77 / 2.64 | 3.85 / 4.04 |
-| offset at code 0, lowest to highest (mV) | -13.0 to +13.2 | -12.2 to +12.8 | -13.3 to +13.7 |
-| offset at code 0, standard deviation over the samples (mV) | 8.9 | 8.7 | 9.1 |
-| chosen trim codes | -2 to +2 | -2 to +2 | -2 to +1 |
-| trim range at +15 (mV) | +77.6 to +80.1 | +52.1 to +54.5 | +101.7 to +104.3 |
-| trim range at -15 (mV) | -78.0 to -79.9 | -51.9 to -54.9 | -101.5 to -104.2 |
-| mean step (mV) | 5.19 to 5.33 | 3.48 to 3.64 | 6.80 to 6.95 |
-| CPU a sample, user time of the whole run over 12 (s) | 19.1 | 17.1 | 17.3 |
-| CPU a sample, before (s) | 30.5 | 29.6 | 31.2 |
+| residual after trim, worst (mV) | 3.03 | 2.64 | 3.42 |
+| residual after trim, worst, before (mV) | 3.38 | 2.52 | 3.89 |
+| its halves: after a zero / after a one, worst (mV) | 3.03 / 3.03 | 2.64 / 2.64 | 3.42 / 3.42 |
+| its halves, before (mV) | 3.18 / 3.57 | 3.77 / 2.64 | 3.85 / 4.04 |
+| offset at code 0, lowest to highest (mV) | -13.3 to +13.3 | -13.1 to +13.1 | -13.3 to +13.4 |
+| offset at code 0, standard deviation over the samples (mV) | 9.0 | 8.9 | 9.0 |
+| chosen trim codes | -2 to +2 | -2 to +2 | -2 to +2 |
+| trim range at +15 (mV) | +78.1 to +79.5 | +65.6 to +67.2 | +91.9 to +93.9 |
+| trim range at -15 (mV) | -77.7 to -79.2 | -65.8 to -67.1 | -91.9 to -93.7 |
+| trim range at +15 / -15, before (mV) | +77.6 to +80.1 / -78.0 to -79.9 | +52.1 to +54.5 / -51.9 to -54.9 | +101.7 to +104.3 / -101.5 to -104.2 |
+| mean step (mV) | 5.19 to 5.29 | 4.38 to 4.48 | 6.13 to 6.25 |
+| mean step, before (mV) | 5.19 to 5.33 | 3.48 to 3.64 | 6.80 to 6.95 |
+| ngspice time a sample (s) | 21.2 | 20.0 | 19.0 |
 
-At ss_hot the trim covers +-51.9 to +-54.9 mV once the clock runs, short of the planned +-60 mV, as the first decision's +-79 mV had hidden. The offsets of these samples stay within 13 mV, a quarter of the range, so the residual is still met.
-
-The chosen codes are those of the old bench in every sample at tt and ff_cold. At ss_hot three samples take a code one step nearer zero (sample 1 from +3 to +2, 4 from -3 to -2, 6 from -1 to 0), where the old bench's residual of up to 5.71 mV came from the decision after a one: at ss_hot the threshold shifts by up to 3.3 mV with the last decision near the chosen codes, so either half alone reads up to 3.8 mV while the mean that calibration finds lies within 2.5 mV.
+At ss_hot the trim now covers +-65.6 mV, past the planned +-60 mV that the 1 um drain resets left 5 to 8 mV short. The steps are no coarser than before at any corner. The halves after a zero and after a one agree at every chosen code, where at ss_hot they differed by up to 3.3 mV before, so the threshold near the chosen codes no longer moves with the last decision within the bench's resolution. At the crossing of ss, 1.71 V and -40 C the trim spans +-46.6 to +-48.6 mV against +-21.5 mV on the older bench and cell (crossed-corner notes).
 
 The CPU went down from the step limit: each transient runs 1.84 ns at a 20 ps limit with trtol=1 where the old ones ran 2.05 to 3.3 ns at 5 ps. On four slicers at tt a 14-step search of codes +-15 in both histories took 13.2 s with these settings, 16.6 s at 10 ps and the default tolerance and 35.8 s at 5 ps, and gave thresholds within 0.01 to 0.07 mV, 0.13 to 0.14 mV and 0.04 mV of a 2.5 ps limit (55 s); at ss_hot the 20 ps thresholds lay within 0.2 mV of it (scratch runs, schematic).
 
