@@ -41,8 +41,8 @@ xtail1_n direct1_n nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=1
 
 xcouple1_p gate_p boost1_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, four times the boost gate
 xcouple1_n gate_n boost1_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xreturn1_p boost1_p vcm vss sky130_fd_pr__res_high_po_0p69 l=1.6 ; high-pass corner near 0.5 GHz
-xreturn1_n boost1_n vcm vss sky130_fd_pr__res_high_po_0p69 l=1.6
+xreturn1_p boost1_p vcm vss sky130_fd_pr__res_high_po_0p69 l=2.2 ; 1.56 kohm, corner near 0.5 GHz, so poly and MIM low keep 10 dB of boost
+xreturn1_n boost1_n vcm vss sky130_fd_pr__res_high_po_0p69 l=2.2
 xboost1_p mid_n boost1_p boost_source1_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xboost1_n mid_p boost1_n boost_source1_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xboost_degen1 boost_source1_p boost_source1_n vss sky130_fd_pr__res_high_po_5p73 l=1 ; sets the peaking against the direct pair
@@ -61,8 +61,8 @@ xtail2_n direct2_n nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=1
 
 xcouple2_p mid_p boost2_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcouple2_n mid_n boost2_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xreturn2_p boost2_p vcm vss sky130_fd_pr__res_high_po_0p69 l=1.6
-xreturn2_n boost2_n vcm vss sky130_fd_pr__res_high_po_0p69 l=1.6
+xreturn2_p boost2_p vcm vss sky130_fd_pr__res_high_po_0p69 l=2.2 ; same corner as stage 1
+xreturn2_n boost2_n vcm vss sky130_fd_pr__res_high_po_0p69 l=2.2
 xboost2_p out_n boost2_p boost_source2_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xboost2_n out_p boost2_n boost_source2_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xboost_degen2 boost_source2_p boost_source2_n vss sky130_fd_pr__res_high_po_5p73 l=1.9

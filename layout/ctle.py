@@ -294,8 +294,9 @@ def mim_row(name, units, bottom_names, top_names):
         if unit[0] == "resistor":
             _, net_top, net_bottom = unit
             unit_x = cursor + 0.8
-            upper, lower = resistor(unit_x, plate0 + side / 2, 0.69, 1.6)
-            box("psdm", unit_x - 1.0, plate0 + side / 2 - 4.3, unit_x + 1.0, plate0 + side / 2 + 4.3)
+            upper, lower = resistor(unit_x, plate0 + side / 2, 0.69, return_length)
+            reach = return_length / 2 + 3.5
+            box("psdm", unit_x - 1.0, plate0 + side / 2 - reach, unit_x + 1.0, plate0 + side / 2 + reach)
             box("met1", unit_x - STRIP / 2, upper[0], unit_x + STRIP / 2, top_tracks[net_top] + 0.17)
             box("met1", unit_x - STRIP / 2, bottom[net_bottom] - 0.17, unit_x + STRIP / 2, lower[1])
             land(row, net_top, unit_x, top_tracks[net_top])
@@ -324,6 +325,7 @@ rows = []
 
 # UNITS
 lvt_pair, std_tail = 0.15, 0.5
+return_length = 2.2  # high-pass corner, 10 dB of boost with poly and MIM low
 
 
 def pair_units(stage):
