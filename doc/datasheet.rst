@@ -636,10 +636,11 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
        and 1.89 V, 150 C
    * - CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB)
      - at least 10
-     - 11.23
-     - 11.68
-     - 10.41
-     - ctle_ac, CI run, extracted CTLE (``signoff/ctle.toml``)
+     - 11.93
+     - 12.28
+     - 11.25
+     - ctle_ac, ``signoff run signoff/ctle.toml`` on commit f09e894,
+       extracted CTLE
    * - PRBS7 errors at 2 Gb/s (bits compared, stretch)
      - 0
      - 0 (136)
@@ -758,8 +759,9 @@ Gaussian term counts 7.03 sigma a side.
      - ``benches/channel.sp`` AC run (channel notes), the same at every
        corner, and the PRBS7 eye at the pads (CTLE notes, schematic)
    * - CTLE
-     - 11.68 dB of boost (-2.97 dB at DC, +8.71 dB at 800 MHz)
-     - ctle_ac, extracted CTLE, CI run on commit 92caf0f
+     - 12.28 dB of boost (-2.97 dB at DC, +9.31 dB at 800 MHz)
+     - ctle_ac, extracted CTLE, ``signoff run signoff/ctle.toml`` on
+       commit f09e894
    * - offset DAC ahead of the VGA
      - +-67.9 mV of range. The chain's offset is 8.0 mV rms, so 4 sigma lies
        inside the range with 24.5 mV to spare

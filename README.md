@@ -16,7 +16,7 @@ Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason 
 
 ## Results
 
-Each figure below comes from the bench run named in the table's last column, not from one CI run. Most are `signoff sim signoff/hibex.toml BENCH --corner C` runs of one bench at one corner (with `--at temp=T` for the gain loop's nine points), and each makes all that it reads in its own folder. The return loss, the CTLE's boost and the logic bench come from `.ci/run` on commit e1361b7 and were not run again. Their cells have not changed since, the pad deck has taken the benches' bias fixture (with the same return loss at tt by the record of commit 21b28a4), and the logic bench now checks each case before it runs it (commit 9390a11). The 2 Gb/s row comes from the records of `make lane-2g`. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the slicer bench and the blocks bench's code sweep hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
+Each figure below comes from the bench run named in the table's last column, not from one CI run. Most are `signoff sim signoff/hibex.toml BENCH --corner C` runs of one bench at one corner (with `--at temp=T` for the gain loop's nine points), and each makes all that it reads in its own folder. The return loss and the logic bench come from `.ci/run` on commit e1361b7 and were not run again. Their cells have not changed since, the pad deck has taken the benches' bias fixture (with the same return loss at tt by the record of commit 21b28a4), and the logic bench now checks each case before it runs it (commit 9390a11). The 2 Gb/s row comes from the records of `make lane-2g`. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the slicer bench and the blocks bench's code sweep hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Each figure below comes from the bench run named in the table's last column, not
 | divider cycles lost while the code steps | 0 | 0 | 0 | 0 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
 | deserialisers out of order after a clock held low or high, 16 div_rst releases from 0.5 to 40 ns | 0 | 0 | 0 | 0 | `make clock-start` on acf5bc8 (`runs/clock_start/`), read by the clock_start bench, schematic |
 | deserialisers out of order when the clocks start 0.2 or 3 us after div_rst falls, held low or high, 4 runs | 0 | 0 | 0 | 0 | `make clock-hold` on acf5bc8 (`runs/clock_hold/`), read by the clock_hold bench, schematic |
-| CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.23 | 11.68 | 10.41 | ctle_ac, `.ci/run` on e1361b7, CTLE extracted (`signoff/ctle.toml`) |
+| CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.93 | 12.28 | 11.25 | ctle_ac, `signoff run signoff/ctle.toml` on f09e894, CTLE extracted |
 | logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, `.ci/run` on e1361b7, model and Icarus |
 | logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.130 / 0.297 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ss 100 °C 1.60 V, 5 % derate |
 | logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.846 / 0.106 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ff -40 °C 1.95 V, 5 % derate |

@@ -100,7 +100,7 @@ Every crossing meets the four interpolator rows, the largest step with at least 
 
 ## CTLE deck on its extraction
 
-`make crossed-ctle` runs `benches/ctle_ac.sp` on the drawn CTLE's extraction at the six crossings (`runs/crossed_ctle/`, CTLE notes). Four crossings give 10.57 to 12.51 dB of boost. At ss with res and cap low the CTLE boosts 9.61 dB at -40 C and 9.88 dB at 150 C against the 10 dB of ctle_boost. The schematic itself gives 9.77 and 10.17 dB there, so the circuit already misses at -40 C and the wiring takes 0.16 to 0.29 dB more. The CTLE has not been changed for it, and the case stands on `signoff/pending` (crossed-ctle-boost).
+`make crossed-ctle` runs `benches/ctle_ac.sp` on the drawn CTLE's extraction at the six crossings (`runs/crossed_ctle/`, CTLE notes). On commit f09e894, with the return resistors at 2.2 um, every crossing meets the 10 dB of ctle_boost. The least are ss with res and cap low, 10.49 dB at -40 C and 10.75 dB at 150 C (10.77 and 11.15 dB on the schematic), and the other four give 11.40 to 13.05 dB. The wiring takes 0.28 to 0.56 dB. With the 1.6 um resistors the two low-passive crossings gave 9.61 and 9.88 dB, under the row.
 
 ## Divider and deserialisers
 
@@ -110,4 +110,4 @@ Every crossing meets the four interpolator rows, the largest step with at least 
 
 ## What failed
 
-At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, and with the clocks standing after div_rst fell leakage released the deserialisers out of order there; both have been mended. Across the crossings one row is missed: the drawn CTLE's boost at ss with low passives (9.61 and 9.88 dB against 10). Two planning budgets are missed as well: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3) and the loop crossover outside 0.5 to 2 MHz. The slicer's trim, which spanned only +-21.5 mV at ss, 1.71 V and -40 C, has been mended there (+-46.6 mV against the 36.6 mV of four standard deviations of its own offset), though it stays under the planned +-60 mV at that crossing. All of them stand on `signoff/pending`.
+At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, and with the clocks standing after div_rst fell leakage released the deserialisers out of order there; both have been mended. Across the crossings the drawn CTLE's boost at ss with low passives, 9.61 and 9.88 dB on the 1.6 um return resistors, is now 10.49 and 10.75 dB with 2.2 um (commit f09e894), so no row is missed at a crossing. Two planning budgets are missed: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3) and the loop crossover outside 0.5 to 2 MHz. The slicer's trim, which spanned only +-21.5 mV at ss, 1.71 V and -40 C, has been mended there (+-46.6 mV against the 36.6 mV of four standard deviations of its own offset), though it stays under the planned +-60 mV at that crossing. All of them stand on `signoff/pending`.

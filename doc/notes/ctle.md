@@ -149,7 +149,7 @@ The CTLE now gives the VGA more amplitude, so the loop settles lower (agc bench 
 
 The VGA's range above the settled point at ff_cold and 150 C grows from 3.19 to 3.95 dB. The swing at -40 C stands 0.03 dB further from tt, 0.25 dB inside the 1.5 dB of the swing row. The agc run took 940 CPU s for the three points.
 
-The planted fault of the high-pass capacitor (`tests/faults/ctle_hp_cap.patch`) patches the schematic only. With the layout key the benches simulate the drawn 10 x 10 um capacitors. A `signoff sim` of the blocks bench on a patched copy extracted them unchanged, although `signoff extract` of the ctle configuration refuses the patched schematic. The fault therefore no longer reaches the jitter-tolerance row through the simulation, and its patch would have to shrink the drawn capacitors too, with `make layout` as its build.
+The planted fault of the high-pass capacitor (`tests/faults/ctle_hp_cap.patch`) first patched the schematic only. With the layout key the benches simulate the drawn capacitors, and a `signoff sim` of the blocks bench on a patched copy extracted them unchanged, so the fault did not reach the jitter-tolerance row. The patch now shrinks both the schematic's and the drawn capacitors to 0.4 x 0.4 um, with `make layout` as its build.
 
 ## Crossings
 
