@@ -175,7 +175,7 @@ $(CROSSED_RUNS)/ff_1v71_150.txt: | measure
 	mkdir -p $(@D)
 	command='signoff sim $(CONFIG) agc --corner ff_cold --at temp=150 --at vdd=1.71 --out $(CROSSED_BUILD)/ff_1v71_150'; \
 	{ $(RECORD_HEAD); $$command 2>&1; echo "exit status $$?"; \
-	  grep -h 'CPU time' $(CROSSED_SOURCE)/command.log; } > $@.part; \
+	  grep -h '^CPU of the' $(CROSSED_SOURCE)/command.log; } > $@.part; \
 	mv $@.part $@
 
 $(CROSSED_RUNS)/%.txt: $(CROSSED_RUNS)/ff_1v71_150.txt

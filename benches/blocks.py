@@ -56,6 +56,28 @@ def held_rect_points(settled, rect_tau):
     return points
 
 
+# RECTIFIER CURVE
+
+# The lane's front run at the settled vctrl and the held run beside it read nearly the
+# same swing, but rect - ref from windows that differ by a few mV. Left apart, the two
+# points give the curve a falling last segment, and the model's loop, which carries the
+# curve on past its end, then runs to the top rail. Points this close are averaged.
+RECT_MERGE = 0.01  # of the swing
+
+
+def rect_curve(points):
+    """(swing, rect - ref) points in rising swing, those within RECT_MERGE of a group's
+    first swing averaged into one."""
+    groups = []
+    for swing, error in sorted(points):
+        if groups and swing <= groups[-1][0][0] * (1 + RECT_MERGE):
+            groups[-1].append((swing, error))
+        else:
+            groups.append([(swing, error)])
+    return [(sum(point[0] for point in group) / len(group), sum(point[1] for point in group) / len(group))
+            for group in groups]
+
+
 # THE MODEL'S LOOP
 
 def piecewise(xs, ys, x, extrapolate):
@@ -142,7 +164,7 @@ def measure_all(env, clock, vctrl, settled=None, informative=True):
         return min(fronts, key=lambda front: gain_between(vga_vctrl, vga_gain, front.vctrl, root))
 
     def root_from(front):
-        return loop_root(vga_vctrl, vga_gain, sorted(rect_points), loop, front.eye_amplitude, front.vctrl,
+        return loop_root(vga_vctrl, vga_gain, rect_curve(rect_points), loop, front.eye_amplitude, front.vctrl,
                          loop.range_at(front.vctrl))
 
     front = fronts[0]
@@ -166,7 +188,7 @@ def measure_all(env, clock, vctrl, settled=None, informative=True):
             # lies within SECOND_RUN_DB of the levels, so it is taken on their line in dB.
             noise = 10 ** (piecewise(levels, [20 * math.log10(noises[level]) for level in levels], root, True) / 20)
         figures["loop_root_mv"] = root_from(front) * 1000
-    rect_points.sort()
+    rect_points = rect_curve(rect_points)
     slicer = slicer_path.result()
     sweep, costs["clock"] = clock.result()
 

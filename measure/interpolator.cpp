@@ -25,9 +25,11 @@ std::vector<double> between(const std::vector<double>& times, double start, doub
     return inside;
 }
 
-double reference_phase(const Trace& reference, const InterpolatorSettings& settings) {
-    const auto found = crossings(reference, settings.reference_threshold, Edge::rise);
-    if (found.empty()) throw Failure("the reference has no rising crossing");
+// Only the reference's crossings within the schedule count: before the source starts it sits
+// at the threshold, where the solver's rounding can cross it.
+double reference_phase(const Trace& reference, const InterpolatorSettings& settings, double begin, double end) {
+    const auto found = between(crossings(reference, settings.reference_threshold, Edge::rise), begin, end);
+    if (found.empty()) throw Failure("the reference has no rising crossing within the schedule");
     double cosine = 0, sine = 0;
     for (double time : found) {
         cosine += std::cos(2 * pi * time / settings.period);
@@ -82,8 +84,8 @@ InterpolatorResult measure_interpolator(const std::vector<InterpolatorRun>& runs
     for (const auto& run : runs) {
         if (run.pins.size() != pin_count) throw Failure("runs differ in their pins");
         if (run.windows.size() < 2) throw Failure("a run holds fewer than two windows");
-        const double reference = reference_phase(run.reference, settings);
         const double begin = run.windows.front().start, end = run.windows.back().stop + settings.latency;
+        const double reference = reference_phase(run.reference, settings, begin, end);
         for (const auto& pin : run.pins) require_window(pin, begin, end);
 
         for (size_t pin = 0; pin < pin_count; ++pin) {

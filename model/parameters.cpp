@@ -154,6 +154,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source) 
     if (!(p.vctrl_high > p.vctrl_low)) throw ModelError(source + ": vctrl_range must rise");
     require_rising(p.vga_vctrl, "vga_vctrl", source);
     require_rising(p.rect_swing, "rect_swing", source);
+    require_rising(p.rect_error, "rect_error", source);
     require_rising(p.ota_input, "ota_input", source);
     for (const auto* phases : {&p.phase_d0, &p.phase_e0, &p.phase_d1, &p.phase_e1})
         for (double phase : *phases)

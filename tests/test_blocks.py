@@ -41,6 +41,16 @@ def test_a_loop_without_a_root_rails_at_the_end_it_is_driven_to():
     assert blocks.loop_root(vga_vctrl, vga_gain, large, straight_loop(), 0.3, 0.7, (0.4, 1.6)) == 0.4
 
 
+def test_points_of_nearly_one_swing_become_one_point_of_the_rectifier_curve():
+    # The 2 Gb/s lane at tt: the front run at the settled vctrl and the held run 0.1 mV above it
+    points = [(0.4639, -0.00047), (0.0, -0.1668), (0.4623, 0.00387), (0.3807, -0.0224)]
+    curve = blocks.rect_curve(points)
+    assert [round(swing, 4) for swing, _ in curve] == [0.0, 0.3807, 0.4631]
+    assert math.isclose(curve[-1][1], 0.0017, abs_tol=1e-6)
+    assert all(later[1] > earlier[1] for earlier, later in zip(curve, curve[1:]))
+    assert blocks.rect_curve([(0.3, 0.01), (0.2, -0.01)]) == [(0.2, -0.01), (0.3, 0.01)]
+
+
 def test_tables_are_held_or_carried_on_past_their_ends():
     assert blocks.piecewise([0.0, 1.0], [0.0, 2.0], 2.0, False) == 2.0
     assert blocks.piecewise([0.0, 1.0], [0.0, 2.0], 2.0, True) == 4.0

@@ -31,8 +31,8 @@ struct Run {
 };
 
 Run interpolator_run(const std::string& name, const std::vector<int>& codes, std::function<double(int)> phase,
-                     double runt = -1, double latency = 0) {
-    std::vector<double> starts{0};
+                     double runt = -1, double latency = 0, double lead = 0, double glitch = -1) {
+    std::vector<double> starts{lead};
     for (size_t k = 1; k <= codes.size(); ++k) starts.push_back(4 * period + 2 * (k - 1) * period);
     const double end = starts.back() + latency;
     std::vector<double> unwrapped{phase(codes[0])};
@@ -66,6 +66,7 @@ Run interpolator_run(const std::string& name, const std::vector<int>& codes, std
         double reference = -1, clock0 = 0, clock90 = 0, half = 0, quarter = 0;
         for (int n = 0; n * period < end + period; ++n)
             reference += 2 * (ramp(time - n * period) - ramp(time - n * period - period / 2));
+        if (glitch > 0) reference += 1.5 * (ramp(time - glitch) - ramp(time - glitch - 100e-12));
         for (size_t i = 0; i < pulses_ck0.size(); ++i)
             clock0 += ramp(time - pulses_ck0[i]) - ramp(time - pulses_ck0[i] - widths_ck0[i]);
         for (size_t i = 0; i < ck0.size(); ++i) {
@@ -190,6 +191,16 @@ MEASURE_TEST(interpolator_late_edges) {
 
     args.back() = number(2 * latency);
     expect_failure(check, run_tool(args), "a latency past the waveform");
+}
+
+MEASURE_TEST(interpolator_reference_before_the_schedule) {
+    // A rise of the reference before the first window, as the solver's rounding gives a source that
+    // starts at the threshold, must not move the reference phase
+    const auto run = interpolator_run("pi_lead", sweep(4, codes, codes), linear, -1, 0, period, 0.7 * period);
+    const auto outcome = run_tool(interpolator_args({run}, codes));
+    check.expect(outcome.status == 0, "runs: " + outcome.err);
+    check.near(outcome.figure("inl_ui"), 0, 1e-4, "inl_ui");
+    check.near(outcome.figure("step_ui"), 0.125, 1e-5, "step_ui");
 }
 
 MEASURE_TEST(interpolator_refuses_gaps) {

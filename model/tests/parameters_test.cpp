@@ -69,6 +69,8 @@ MODEL_TEST(garbled_entry_fails) {
     std::string text = parameter_text();
     expect_rejected(check, text + "pulse_gain 2\n", "an unknown entry");
     expect_rejected(check, replace_entry(text, "vga_vctrl", "vga_vctrl 0.5 0.9 0.7 1.1 1.3"), "a vctrl axis that falls");
+    expect_rejected(check, replace_entry(text, "rect_error", "rect_error -0.1 -0.05 0 0.05 0.04"),
+                    "a rectifier error that falls with swing, which runs the loop to a rail");
     expect_rejected(check, replace_entry(text, "clock_period", "clock_period 625e-12"), "a full-rate clock period");
     expect_rejected(check, replace_entry(text, "phase_d0", "phase_d0"),
                     "phase_d0 without values");
