@@ -643,12 +643,13 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
        extracted CTLE
    * - PRBS7 errors at 2 Gb/s (bits compared, stretch)
      - 0
-     - 0 (136)
+     - 0 (128)
      - no figure
      - 0 (128)
-     - ``make lane-2g`` on aeacb80 (``runs/lane_2g/``), transistors, extracted
-       CTLE; at ss_hot the lane stops in its trim table, whose codes -7 and
-       -8 are not monotonic at a 1 GHz clock (2 Gb/s lane notes)
+     - ``make lane-2g`` on c58c27e (``runs/lane_2g/``), transistors, extracted
+       CTLE; at ss_hot the lane makes no data error in 136 bits, but 27 edge
+       samples disagree with the data and the model's eye lies 24.4 % above
+       the lane's (2 Gb/s lane notes)
    * - logic bench failed checks / cases / unknown outputs after reset
      - 0 / at least 8 / 0
      - 0 / 15 / 0
@@ -718,7 +719,8 @@ What was not run
   were run for the agc, pad and slicer benches, the code sweep, the CTLE
   deck and the word-order deck (``runs/``), and mismatch for the slicers,
   the chain's offset and the offset run through the logic's calibration.
-- The 2 Gb/s lane at ss_hot on transistors, which stops in the slicer's trim table, and any divider mended for a 1 GHz clock.
+- A 2 Gb/s lane at ss_hot without edge errors, and any divider mended for a
+  1 GHz clock.
 - The logic's timing at 150 C, for which the kit has no Liberty.
 - The pad-to-word latency as one figure, and any error rate on
   transistors beyond the 136 compared bits.

@@ -49,7 +49,7 @@ Each figure below comes from the bench run named in the table's last column, not
 | logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.130 / 0.297 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ss 100 °C 1.60 V, 5 % derate |
 | logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.846 / 0.106 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ff -40 °C 1.95 V, 5 % derate |
 | logic: derate (%), word and capture clocks (MHz), route violations | at least 5, 100 and 200, 0 | 5, 100 and 200, 0 | | | logic_flow, `signoff sim` on b9579a2, routed |
-| PRBS7 errors at 2 Gb/s, bits compared (stretch) | 0 | 0 (136) | no figure: the lane stops in its trim table | 0 (128) | `make lane-2g` on aeacb80 (`runs/lane_2g/`), CTLE extracted |
+| PRBS7 errors at 2 Gb/s, bits compared (stretch) | 0 | 0 (128) | no figure: 0 (136), but 27 edge errors and the model's eye 24.4 % off | 0 (128) | `make lane-2g` on c58c27e (`runs/lane_2g/`), CTLE extracted |
 
 Runs: the table's last column names the bench run behind each row and its commit. The divider has changed since the lane and blocks runs named there (its ck180 stage takes the release from run0, run0 waits for the fourth ck0 edge, and the first three synchroniser flops carry keepers while sync2_b holds the rest of the chain cleared until the clocks run, deserialiser notes); outside CI the word-order, clock-start, clock-hold and 2 Gb/s records were made on it (commit aeacb80). `.ci/run` on a clean clone of commit 0d4c416, which holds the present divider (every cell from its schematic, the CTLE from its extraction), met every row that it printed at every corner (0 errors in 128 bits and 0 edge errors in each lane, eye height 299.6 mV at worst at ss_hot, interpolator INL 0.0331 UI at ss_hot, 0 deserialisers out of order in the clock-start and clock-hold records) and printed wall 1326 s and CPU 6579 s on a machine with no other simulation running, with the slice's run SIGNOFF OPEN and the CTLE's SIGNOFF PASS; the run on 9ba3471 before it printed 16192 CPU s on a busier machine (sign-off time notes). The lane and blocks runs at tt (122f08e, 4b31dfe) and at ss_hot and ff_cold (c4d8ebd) hold the same cells and benches, the interpolator's 485-transistor decode among them, and each ran two ngspice runs at a time beside other simulations. The agc figures come from the nine points on b8b367b (gain-loop notes), whose cells differ from these only in the interpolator, which the agc bench does not hold, and the agc run at ss_hot and 150 °C on 4b31dfe gave the same figures. The slicer figures come from 12 mismatch samples a corner on b5b1282 (slicer notes). Every row that these runs judged was met wherever they printed a figure; the blocks runs print none for the rows of the harness-length mode and the tracking CDR, which are not built yet (`signoff/pending`). By their own logs a lane run cost 1469 CPU s at tt, 1303 s at ss_hot and 1599 s at ff_cold, a blocks run 838, 906 and 1127 s, an agc point 248 to 356 s, a slicer sample 17 to 19 s and the logic's flow 735 s; `.ci/run` on a clean clone of commit 68711dc printed wall 2494 s and CPU 13212 s, with the slice's run SIGNOFF OPEN (every open row on `signoff/pending`, all three planted faults caught) and the CTLE's SIGNOFF PASS, and the sign-off time notes give each bench's CPU in that run. The 2 Gb/s row is a stretch row: at ss_hot the slicer's trim is not monotonic between codes -7 and -8 at a 1 GHz clock, so the lane stops before training (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
 

@@ -237,3 +237,11 @@ The first front run held vctrl 20 mV either side of the survey's estimate, as th
 ### Regeneration never limits the slicer
 
 We first timed the slicer's internal set and clear nodes, from the operating point. Even 50 uV set the SR latch 277 ps after the clock at tt, so a deadline of half a clock period gave no figure. The bench then timed q itself, in the second clock cycle after a first cycle that set q the other way, against half a clock period, and gave the smallest level tried, 1 uV, at every corner. Those levels were taken from the threshold of the first decision after reset, up to 2 mV from the threshold of a decision that follows another, so clock to q stayed near 553 ps at ss_hot from 100 uV down to 1 uV. The slicer notes give the deadline that the circuit sets and the levels as now read.
+
+### The bench clock crossed zero before it started
+
+On commit 44c6bfc the blocks bench at tt stopped after its code sweep with "the reference does not run at the period" (`signoff sim`, schematic). The bench clock I sits at zero before its first edge, and in that run the solver's rounding (a few 1e-16 V) crossed zero upward six times in the first 0.31 ns, so six of the 159 rising crossings that `hibex-measure interpolator` took for its reference lay off the period and their mean phase fell under 0.99. The reference now takes only the crossings within the code schedule, as the pins already did. A unit case puts a rise of the reference before the first window; it failed on the old tool and passes on the new one.
+
+### A rectifier curve that fell at its end
+
+The lane gives the model a rectifier curve made of the quiet point, the front run at the settled vctrl and the gain-loop search's held runs. The settled vctrl lies between the last two held runs, and at 2 Gb/s and tt it lay 0.1 mV from one of them (756.9 and 757.0 mV, commit c9e4e6f). Their swings agreed within 0.4 %, but rect - ref read -0.47 mV in the front run and +3.87 mV in the held run, because each reads it in its own window. The curve then fell over its last segment, and the model, which carries the curve on past its end, ran its loop to the top rail (vctrl 1678.8 mV, model eye 189 % above the lane's, `runs/lane_2g/tt.txt` of commit c58c27e). Points within 1 % of one swing are now averaged into one (`blocks.rect_curve`), and the model refuses a rect_error that does not rise.

@@ -15,23 +15,21 @@ The locked corners pair slow transistors with the low supply and high resistance
 | ff_rc_high_m40 | ff | high | 1.89 | -40 |
 | ff_rc_high_150 | ff | high | 1.89 | 150 |
 
-The figures below come from those records (schematic, commit 442c101, whose cells differ from the present ones in comments only), with the same bench as the nine sign-off points: slicers with held clocks, restoring currents signed toward the settled vctrl, and margins from the eye amplitude at the ends of the loop amplifier's range.
+The figures below come from those records (schematic, commit 442c101, whose cells differ from the present ones in comments only, and for ff at 1.71 V and 150 C commit 44c6bfc, with the CTLE's 2.2 um return resistors and the slicers' 2 um drain resets), with the same bench as the nine sign-off points: slicers with held clocks, restoring currents signed toward the settled vctrl, and margins from the eye amplitude at the ends of the loop amplifier's range.
 
 | Crossing | Settled vctrl (mV) | Swing (mVppd) | Against tt (dB) | Loop crossover (MHz) | Restoring: low end / -20 mV / +20 mV / high end (nA) | loop_amp range (mV) | Margin below / above (dB) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | ss_1v71_m40 | 723.4 | 433.1 | -0.30 | 4.02 | 1964 / 290 / 190 / 1426 | 420 to 1583 | 20.2 / 11.4 | 986.5 |
-| ff_1v71_150 | 961.7 | 393.5 | -1.13 | 0.49 | 1116 / 30 / 30 / 1098 | 500 to 1446 | 11.3 / 2.9 | 674.1 |
+| ff_1v71_150 | 886.6 | 398.6 | -1.04 | 0.60 | 1102 / 34 / 33 / 1173 | 500 to 1446 | 10.5 / 3.7 | 335.1 |
 | ss_rc_low_m40 | 732.5 | 411.1 | -0.75 | 3.19 | 1613 / 188 / 143 / 1224 | 466 to 1569 | 16.5 / 9.2 | 841.5 |
 | ss_rc_low_150 | 816.5 | 400.1 | -0.98 | 0.77 | 951 / 37 / 36 / 1096 | 476 to 1461 | 10.6 / 4.9 | 956.9 |
 | ff_rc_high_m40 | 811.5 | 506.5 | +1.06 | 2.81 | 2687 / 137 / 103 / 1582 | 539 to 1747 | 27.6 / 10.5 | 896.9 |
 | ff_rc_high_150 | 806.2 | 459.7 | +0.22 | 1.18 | 1340 / 65 / 62 / 1400 | 519 to 1626 | 13.6 / 7.4 | 764.8 |
 
 
-Every crossing meets swing_hold and agc_restoring, and the loop amplifier's range holds more than 3 dB of gain beyond the settled point at both ends, with one exception. At ff with 1.71 V and 150 C the top of the range gives 2.9 dB. The loop settles at 0.96 V there, and the loop amplifier reaches only 1.45 V, since at 1.71 V and 150 C it stops 0.12 V under its 11/12 tap. The same crossing puts the crossover at 0.49 MHz, just under the planned 0.5 MHz, and holds the swing 1.13 dB under tt, of which 0.45 dB is the replica's ratio of the lower supply. The three cold crossings cross over between 2.8 and 4.0 MHz, like tt and ss_hot at -40 C. The six runs took 5121 s of ngspice CPU. The record of ff with 1.71 V and 150 C is from its second run, which gave the same figures as the first. The target was remade because its measure prerequisite was phony, and it is now order-only.
+Every crossing meets swing_hold and agc_restoring, and the loop amplifier's range holds more than 3 dB of gain beyond the settled point at both ends. At ff with 1.71 V and 150 C the loop amplifier reaches only 1.45 V, since at 1.71 V and 150 C it stops 0.12 V under its 11/12 tap. With the CTLE's 1.6 um return resistors the loop settled at 0.96 V there and the top of the range left 2.9 dB, and the crossover fell to 0.49 MHz. With 2.2 um the CTLE gives the VGA more swing, the loop settles at 0.89 V, 3.7 dB is left above it, and the crossover is 0.60 MHz. The swing stands 1.04 dB under tt, of which 0.45 dB is the replica's ratio of the lower supply. The other five crossings were not run again on the present CTLE. The three cold crossings cross over between 2.8 and 4.0 MHz, like tt and ss_hot at -40 C. The six runs on commit 442c101 took 5121 s of ngspice CPU, and the run of ff with 1.71 V and 150 C on commit 44c6bfc took 335 s (its CPU line is the bench's whole count, where the earlier records give ngspice's own).
 
-What still fails:
-- ff, 1.71 V, 150 C: 2.9 dB of gain range above the settled point, against 3 dB. A higher clamp tap or an output stage that reaches closer to vdd at 1.71 V would let the loop amplifier use more of the VGA's range. We have not run it.
-- The loop bandwidth (an open budget item, not a row) leaves 0.5 to 2 MHz at ff with 1.71 V and 150 C (0.49 MHz) and at the three cold crossings (4.02, 3.19 and 2.81 MHz), as it does at four of the nine locked points.
+What still fails: the loop bandwidth (an open budget item, not a row) leaves 0.5 to 2 MHz at the three cold crossings (4.02, 3.19 and 2.81 MHz on the 1.6 um CTLE resistors), as it does at some of the nine locked points.
 
 ## Pad bench
 
@@ -110,4 +108,4 @@ Every crossing meets the four interpolator rows, the largest step with at least 
 
 ## What failed
 
-At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, and with the clocks standing after div_rst fell leakage released the deserialisers out of order there; both have been mended. Across the crossings the drawn CTLE's boost at ss with low passives, 9.61 and 9.88 dB on the 1.6 um return resistors, is now 10.49 and 10.75 dB with 2.2 um (commit f09e894), so no row is missed at a crossing. Two planning budgets are missed: the VGA's gain range above the settled point at ff, 1.71 V and 150 C (2.9 dB against 3) and the loop crossover outside 0.5 to 2 MHz. The slicer's trim, which spanned only +-21.5 mV at ss, 1.71 V and -40 C, has been mended there (+-46.6 mV against the 36.6 mV of four standard deviations of its own offset), though it stays under the planned +-60 mV at that crossing. All of them stand on `signoff/pending`.
+At ff, 1.89 V and 150 C the divider started one ck0 period late with a runt on clk_div4, and with the clocks standing after div_rst fell leakage released the deserialisers out of order there; both have been mended. Across the crossings the drawn CTLE's boost at ss with low passives, 9.61 and 9.88 dB on the 1.6 um return resistors, is now 10.49 and 10.75 dB with 2.2 um (commit f09e894), so no row is missed at a crossing. One planning budget is missed there: the loop crossover outside 0.5 to 2 MHz at the cold crossings. The VGA's gain range above the settled point at ff, 1.71 V and 150 C, 2.9 dB against 3 on the 1.6 um CTLE resistors, is 3.7 dB with 2.2 um. The slicer's trim, which spanned only +-21.5 mV at ss, 1.71 V and -40 C, has been mended there (+-46.6 mV against the 36.6 mV of four standard deviations of its own offset), though it stays under the planned +-60 mV at that crossing. All of them stand on `signoff/pending`.

@@ -8,27 +8,29 @@ With the rate unset, the decks that the agc, blocks and lane benches write at tt
 
 ## Results
 
-Lane runs at 2 Gb/s (`make lane-2g` on commit aeacb80, schematic netlists with the CTLE extracted), at the codes that the logic found on the model from the lane's own block measurements at 2 Gb/s. The model's figures come from `hibex-model eye` on the same parameter file, with noise and jitter off.
+Lane runs at 2 Gb/s (`make lane-2g` on commit c58c27e, schematic netlists with the CTLE extracted), at the codes that the logic found on the model from the lane's own block measurements at 2 Gb/s. The model's figures come from `hibex-model eye` on the same parameter file, with noise and jitter off.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| PI code, DAC code, trims | 1, 0, 0 0 0 0 | not reached | 5, 0, 0 0 0 0 |
-| bit errors (bits compared), edge errors | 0 (136), 0 | not reached | 0 (128), 0 |
-| eye height at the code and one step either side (mV) | 314.1, 313.1, 312.3 | not reached | 399.7, 396.0, 399.9 |
-| model eye height, same instants (mV) | 318.2, 317.8, 315.5 | not reached | 372.9, 369.6, 371.9 |
-| eye height error, worst of three (%) | 1.5 | not reached | 7.0 |
-| sampling margin, lane and model (ps) | 189.9, 194.2 | not reached | 217.5, 216.7 |
-| energy (pJ/bit) | 16.6 | not reached | 19.6 |
-| vctrl release step, drift (mV) | +0.10, -0.71 | not reached | +0.16, -1.71 |
-| CPU of the whole lane (s) | 654 | 404, to the stop | 768 |
+| PI code, DAC code, trims | 1, 0, 0 0 0 0 | 55, 0, 0 0 0 0 | 5, 0, 0 0 0 0 |
+| bit errors (bits compared), edge errors | 0 (128), 0 | 0 (136), 27 of 67 | 0 (128), 0 |
+| eye height at the code and one step either side (mV) | 293.1, 290.2, 293.7 | 161.5, 159.4, 160.4 | 403.6, 398.5, 406.2 |
+| model eye height, same instants (mV) | 328.1, 327.4, 325.6 | 198.0, 198.3, 194.9 | 432.3, 427.8, 432.2 |
+| eye height error, worst of three (%) | 12.8 | 24.4 | 7.3 |
+| sampling margin, lane and model (ps) | 181.3, 190.6 | 154.4, 161.6 | 208.4, 208.9 |
+| energy (pJ/bit) | 16.7 | 14.1 | 19.7 |
+| vctrl release step, drift (mV) | +0.12, -0.61 | +0.07, +0.05 | +0.18, -1.97 |
+| CPU of the whole lane (s) | 1230 | 1163 | 1500 |
 
-The three records ran side by side, one ngspice run each (`HIBEX_SIMULATIONS=1`), beside the clock-start, clock-hold and word-order records. On the divider before its keepers (commit 3cc27ae) the figures were the same to 0.5 mV of eye and 0.5 ps of margin; the sampling offset at tt read 7.8 ps against 0 ps then, for the lane and the model alike. The `lane_2g` bench costs 4 to 5 CPU s a corner. The tt and ff_cold lanes are error-free. At tt the eye is 314 mV against 385 mV at 1.6 Gb/s, and the sampling margin 190 ps of a 500 ps UI. A run of 128 or 136 bits proves no error rate.
+The three records ran side by side, two ngspice runs each (`HIBEX_SIMULATIONS=2`). The `lane_2g` bench costs 4 to 5 CPU s a corner. The tt and ff_cold lanes are error-free and meet every row that the lane judges. At ss_hot the lane now trains and compares 136 bits with no data error, but 27 of the 67 edge samples that lie where the data do not change disagree with the data, and the model's eye is 24.4 % above the lane's, so the record ends with exit status 1 and the `lane_2g` bench gives no figure there. A run of 128 or 136 bits proves no error rate.
+
+On commit aeacb80, with the slicers' 1 um drain resets and the CTLE's 1.6 um return resistors, tt gave 0 errors in 136 bits with eyes of 312 to 314 mV, ff_cold 0 in 128 with 396 to 400 mV, and ss_hot stopped before training in the slicer's trim table (below). On commit c9e4e6f, before the rectifier curve's close points were averaged, the model's loop at tt ran to the top rail on a curve that fell at its end (blocks bench notes, failures met), and its eye read 189 % above the lane's.
 
 ## Trim table at ss_hot
 
-At ss_hot the lane stops in its block measurements, before training, because the slicer's trim is not monotonic at a 1 GHz clock. After a zero, code -8 reads 16.56 to 16.63 mV and code -7 lies beyond 17.09 mV, the end of its search bracket at code -8's threshold plus 0.5 mV, and after a one code -7 reads 27.78 to 27.84 mV against 27.31 to 27.38 mV at code -8 (`runs/lane_2g/ss_hot.txt`, brackets from the run's `blocks_slicer_anchors` and `blocks_slicer_codes` logs). The bench refuses a threshold outside the span of its neighbours, so the record ends with exit status 1 and the `lane_2g` bench gives no figure there. The slicer's trim has not been changed for it, and the stretch row stands on `signoff/pending`.
+With the slicers' 1 um drain resets the lane stopped at ss_hot in its block measurements, before training, because the slicer's trim was not monotonic at a 1 GHz clock. After a zero, code -8 read 16.56 to 16.63 mV and code -7 lay beyond 17.09 mV, and after a one code -7 read 27.78 to 27.84 mV against 27.31 to 27.38 mV at code -8 (`runs/lane_2g/ss_hot.txt` of commit 0d4c416). A drain node that carried its trim load did not reach vdd within the 500 ps reset phase, so the trim depended on the decision before (slicer notes, design failures). With 2 um drain resets the trim table reads at every code, and the lane trains there.
 
-The record that this one replaced (commit 28eaf53, on the divider that handed the release from ck90 to ck180 and on the slicer measurement before its steady-state reads) reached the transistor run at ss_hot and gave 31 errors in 128 bits, all in the d1 bits, with every slicer decision right. A copy of the word-order deck with every time scaled to 1 GHz clocks gave a hand-off slack of -8.4 ps there, so a later deserialiser was released a whole period late. The present divider gives the ck180 stage half a period from run0, but the ck90 and ck270 stages still take the release a quarter period after their source, and that has not been run at 1 GHz again.
+The record before those (commit 28eaf53, on the divider that handed the release from ck90 to ck180 and on the slicer measurement before its steady-state reads) reached the transistor run at ss_hot and gave 31 errors in 128 bits, all in the d1 bits, with every slicer decision right. A copy of the word-order deck with every time scaled to 1 GHz clocks gave a hand-off slack of -8.4 ps there, so a later deserialiser was released a whole period late. The present divider gives the ck180 stage half a period from run0, but the ck90 and ck270 stages still take the release a quarter period after their source, and that has not been run at 1 GHz again. The edge errors of the present ss_hot record have not been traced to the slicer, the deserialisers or the divider.
 
 ## Slicer at half a 1 GHz period
 
