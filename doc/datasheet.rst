@@ -423,37 +423,23 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
    * - Run
      - Command and commit
      - Netlist
-   * - lane
-     - ``signoff sim signoff/hibex.toml lane --corner C``, tt on commit
-       122f08e, ss_hot and ff_cold on commit c4d8ebd (the same cells and
-       bench)
-     - extracted CTLE
-   * - blocks
-     - ``signoff sim signoff/hibex.toml blocks --corner C``, tt on commit
-       4b31dfe, ss_hot and ff_cold on commit c4d8ebd (the same cells and
-       bench); its code sweep holds the clock path alone
-     - extracted CTLE, the code sweep schematic
-   * - agc
-     - ``signoff sim signoff/hibex.toml agc --corner C --at temp=T`` at the
-       nine points on commit b8b367b (gain-loop notes)
-     - extracted CTLE
-   * - slicer
-     - ``signoff sim signoff/hibex.toml slicer --corner C --samples 12 -j 2``
-       on commit b5b1282, seeds 1 to 12 (slicer notes)
-     - schematic
-   * - logic_flow
-     - ``signoff sim signoff/hibex.toml logic_flow --corner tt`` on commit
-       b9579a2
-     - the logic, routed
    * - CI run
-     - ``.ci/run`` on commit 92caf0f, for the pad, ctle_ac and logic
-       benches, which were not run again. Their cells have not changed
-       since. The pad deck has taken the benches' bias fixture (return loss
-       at tt unchanged by commit 21b28a4's record), and the logic bench now
-       checks each case before it runs it (commit 9390a11)
-     - extracted CTLE (pad, ctle_ac)
+     - ``.ci/run`` on a clean clone of commit 2a57b61: ``signoff run
+       signoff/hibex.toml`` makes the lane, blocks, agc (nine points),
+       slicer (12 seeds a corner), pad, logic and logic_flow benches, and
+       ``signoff run signoff/ctle.toml`` the ctle_ac deck; the slice's run
+       SIGNOFF OPEN with every open row on ``signoff/pending``, the CTLE's
+       SIGNOFF PASS
+     - extracted CTLE, every other cell schematic; the code sweep holds the
+       clock path alone, the slicer bench one slicer
+   * - clock-start, clock-hold
+     - ``make clock-start`` and ``make clock-hold``, records on commit
+       acf5bc8 (``runs/clock_start/``, ``runs/clock_hold/``), read by the
+       sign-off's clock_start and clock_hold benches
+     - schematic
    * - lane-2g
-     - ``make lane-2g``, records on commit e7edb4e (``runs/lane_2g/``)
+     - ``make lane-2g``, records on commit c58c27e (``runs/lane_2g/``), read
+       by the sign-off's lane_2g bench
      - extracted CTLE
 
 .. list-table:: Bits simulated per corner
@@ -464,7 +450,7 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - Bits
      - Kind
    * - lane, bits compared with those sent
-     - 136 at each corner (at least 127)
+     - 128 at each corner (at least 127)
      - transistors, counted
    * - jitter case (``hibex-model jtol``)
      - 2^20 at each corner
@@ -488,9 +474,9 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - Source
    * - PRBS7 errors at 1.6 Gb/s (bits compared)
      - 0 (at least 127)
-     - 0 (136)
-     - 0 (136)
-     - 0 (136)
+     - 0 (128)
+     - 0 (128)
+     - 0 (128)
      - lane, transistors, extracted CTLE
    * - edge bits against the data
      - 0
@@ -501,103 +487,103 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
    * - eye height at the slicer input, trained code and one step either
        side (mV)
      - at least 80 at ss_hot
-     - 379, 386, 369
-     - 315, 313, 302
-     - 434, 426, 440
+     - 365, 373, 356
+     - 294, 286, 292
+     - 444, 441, 438
      - lane, transistors, extracted CTLE
    * - sampling margin, lane and model (ps)
      -
      - 250, 258
-     - 221, 228
-     - 271, 273
-     - lane (transistors, extracted CTLE) and model
+     - 238, 250
+     - 225, 239
+     - 273, 276
    * - model against the lane, eye height worst of three and sampling
        margin (%)
      - at most 20 each
-     - 0.3, 3.1
-     - 2.2, 3.2
-     - 6.6, 0.6
+     - 0.3, 4.8
+     - 8.1, 6.1
+     - 1.0, 1.3
      - lane and model
    * - trained PI code, DAC code, trims
      -
      - 3, 0, 0 0 0 0
-     - 59, 0, 0 0 0 0
+     - 3, 0, 0 0 0 0
+     - 58, 0, 0 0 0 0
      - 6, 0, 0 0 0 0
-     - lane, model (``hibex-model train``)
    * - energy per bit, clock buffers included (pJ)
      - at most 35 at tt
      - 20.4
      - 17.2
-     - 24.1
+     - 24.2
      - lane, transistors, extracted CTLE
    * - vctrl step at release, drift over the compared bits (mV)
      - within +-1, +-10
-     - +0.17, -1.37
-     - +0.10, -0.21
-     - +0.24, -2.15
+     - +0.20, -1.50
+     - +0.12, -0.26
+     - +0.28, -2.37
      - lane, transistors, extracted CTLE
    * - mean differential pad voltage, first PRBS7 period (mV)
      - within +-2
-     - 1.29
+     - 1.30
      - 1.41
-     - 1.19
+     - 1.18
      - lane, transistors, extracted CTLE
    * - estimated log10 error rate with 0.25 UIpp at 20 MHz, 300 ppm,
        1.5 ps rms random jitter and the noise at the right (2^20 bits)
      - at most -12
-     - -865 (2.04 mV rms)
-     - -499 (1.99 mV rms)
-     - -879 (2.22 mV rms)
+     - -815 (2.01 mV rms)
+     - -449 (1.94 mV rms)
+     - -1058 (2.14 mV rms)
      - blocks, model
    * - gain-loop settling from power-up (us, stretch)
      - at most 2
-     - 0.38
-     - 0.71
-     - 0.27
+     - 0.34
+     - 0.70
+     - 0.41
      - blocks, model
    * - slicer-input swing against tt at 27 C, at -40 / 27 / 150 C (dB)
      - within +-1.5
-     - +0.48 / 0 / -0.28
-     - -0.01 / -0.49 / -0.71
-     - +1.22 / +0.47 / -0.12
+     - +0.41 / 0 / -0.22
+     - -0.10 / -0.53 / -0.73
+     - +1.25 / +0.56 / +0.02
      - agc, transistors, extracted CTLE
    * - loop amplifier's current toward the settled vctrl, least of four
        points, at -40 / 27 / 150 C (nA)
      - at least 1
-     - 140 / 123 / 58
-     - 236 / 198 / 97
-     - 58 / 57 / 30
+     - 147 / 134 / 67
+     - 235 / 202 / 106
+     - 65 / 67 / 35
      - agc, transistors, extracted CTLE
    * - VGA gain left beyond the settled point, below / above, worst of the
        three temperatures (dB)
      - at least 3 (plan)
-     - 11.9 / 6.7
-     - 14.6 / 8.9
-     - 6.7 / 3.2
+     - 11.3 / 7.4
+     - 14.1 / 9.6
+     - 6.0 / 4.0
      - agc, transistors, extracted CTLE
    * - gain-loop crossover at -40 / 27 / 150 C (MHz)
      - 0.5 to 2 (plan)
-     - 3.56 / 2.53 / 1.16
-     - 4.27 / 3.11 / 1.57
-     - 1.67 / 1.12 / 0.52
+     - 3.68 / 2.67 / 1.27
+     - 4.31 / 3.17 / 1.63
+     - 1.72 / 1.13 / 0.56
      - agc, transistors, extracted CTLE
    * - differential return loss at the pads, worst up to 800 MHz (dB)
      - at least 12
-     - 22.9
-     - 19.6
+     - 23.0
+     - 19.5
      - 18.9
-     - pad, CI run, transistors, extracted CTLE
+     - pad, transistors, extracted CTLE
    * - slicer offset after trim, worst of 12 mismatch samples (mV)
      - at most 12
+     - 3.0
+     - 2.6
      - 3.4
-     - 2.5
-     - 3.9
      - slicer, transistors, schematic
    * - interpolator INL, worst of the four pins (UI)
      - at most 0.083 at ss_hot
-     - 0.0245
+     - 0.0246
      - 0.0331
-     - 0.0352
+     - 0.0365
      - blocks, code sweep, transistors, schematic
    * - interpolator step, fitted slope over codes 0 to 63 (UI)
      - 0.030 to 0.0325 at ss_hot
@@ -607,9 +593,9 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - blocks, code sweep, transistors, schematic
    * - largest single step, crossings and wrap included (UI)
      - at most 0.0625
-     - 0.0413
-     - 0.0468
-     - 0.0472
+     - 0.0414
+     - 0.0470
+     - 0.0475
      - blocks, code sweep, transistors, schematic
    * - divider cycles lost while the code steps
      - 0
@@ -639,8 +625,7 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - 11.93
      - 12.28
      - 11.25
-     - ctle_ac, ``signoff run signoff/ctle.toml`` on commit f09e894,
-       extracted CTLE
+     - ctle_ac, extracted CTLE (``signoff/ctle.toml``)
    * - PRBS7 errors at 2 Gb/s (bits compared, stretch)
      - 0
      - 0 (128)
@@ -658,17 +643,12 @@ every other cell's schematic, and "schematic" that the bench holds no CTLE.
      - logic, CI run, model and Icarus
 
 Every figure in the table was read from its run's own logs (``command.log``
-of each bench and corner, and the printout of ``signoff sim`` beside it, or
-the CI run's table of values), but for the agc and slicer figures, which
-come from the tables of the gain-loop and slicer notes that record those
-runs. Every row that the lane, blocks, agc, slicer and logic_flow runs
-judged was met wherever they printed a figure. The CI run's slice run ended
-SIGNOFF OPEN with 24 of 32 rows met, the eight open rows being those of the
-logic's flow, which was not built then, and the CTLE's own run ended SIGNOFF
-PASS with DRC, LVS and extraction. The logic's flow rows come from the
-logic_flow run (operating conditions, above). The blocks runs print no
-figure for the specification's rows of the harness-length mode and of the
-CDR that tracks 1 UIpp at 300 kHz, which are not built yet. The planned
+of each bench and corner, and the CI run's table of values). The CI run met
+every row that it printed at every corner. Its slice run ended SIGNOFF OPEN
+with 36 of 43 items met, the seven open ones being the rows of the
+harness-length mode and of the CDR that tracks 1 UIpp at 300 kHz, which are
+not built yet, and all three planted faults caught. The CTLE's own run
+ended SIGNOFF PASS with DRC, LVS and extraction. The planned
 figures that are missed stand on ``signoff/pending`` with their runs. Among
 them are the gain loop's crossover above 2 MHz at four of the nine points,
 ck0's duty-cycle error at ss_hot and ff_cold, the CTLE's peaking a stage and
@@ -777,10 +757,11 @@ Gaussian term counts 7.03 sigma a side.
        signoff/hibex.toml agc --corner ss_hot --at temp=150`` on commit
        4b31dfe, the same figures as on b8b367b)
    * - eye height at the slicer input, noiseless
-     - 315.3 mV at the trained code, 301.8 mV worst of the code and one step
-       either side (model 308.3 mV, and 282.3 mV as the model's
+     - 294.4 mV at the trained code, 285.8 mV worst of the code and one step
+       either side (model 308.8 mV, and 283.8 mV as the model's
        peak-distortion bound from its pulse)
-     - lane run at ss_hot (commit c4d8ebd), transistors, extracted CTLE
+     - lane run at ss_hot in the CI run on commit 2a57b61, transistors,
+       extracted CTLE
    * - noise
      - 1.99 mV rms at the slicer input, 14.0 mV a side at 1e-12 (plan: 10 mV
        a side)

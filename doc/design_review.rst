@@ -479,7 +479,12 @@ model parameters gave DR-46, and the revised CDR went to one more reviewer
      - own row ``slicer_memory`` in ``signoff/slicer.limits.toml``, with
        ``benches/slicer_memory.sp`` and the drawn slicer (to come, pending
        ``slicer-configuration`` and ``slicer-decision-memory``); the blocks
-       bench prints the largest shift over the trim codes (in place)
+       bench prints the largest shift over the trim codes (in place). With
+       the drain resets at 2 um (commit acf5bc8) a drain node with its whole
+       trim load is back within 20 mV of vdd at ss, 1.71 V and -40 C, and
+       the blocks bench's largest shift reads 0.08, 0.10 and 0.08 mV at tt,
+       ss_hot and ff_cold (CI run on commit 2a57b61, schematic) against
+       2.85, 6.57 and 1.55 mV before (slicer notes)
    * - DR-31
      - The slicer's sensitivity was the bench's smallest step, because a
        noiseless latch resolves any input given time.

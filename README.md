@@ -16,42 +16,42 @@ Each leaf cell is a hand-written SPICE subcircuit in `analog/`, with the reason 
 
 ## Results
 
-Each figure below comes from the bench run named in the table's last column, not from one CI run. Most are `signoff sim signoff/hibex.toml BENCH --corner C` runs of one bench at one corner (with `--at temp=T` for the gain loop's nine points), and each makes all that it reads in its own folder. The return loss and the logic bench come from `.ci/run` on commit e1361b7 and were not run again. Their cells have not changed since, the pad deck has taken the benches' bias fixture (with the same return loss at tt by the record of commit 21b28a4), and the logic bench now checks each case before it runs it (commit 9390a11). The 2 Gb/s row comes from the records of `make lane-2g`. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the slicer bench and the blocks bench's code sweep hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
+Each figure below comes from the bench run named in the table's last column. All but the clock-start, clock-hold and 2 Gb/s rows come from one `.ci/run` on a clean clone of commit 2a57b61, whose `signoff run` makes every bench at every corner in its own folder (the gain loop's nine points with `--at temp=T`). The clock-start, clock-hold and 2 Gb/s rows come from the records of `make clock-start`, `make clock-hold` and `make lane-2g`, which the sign-off's benches read and check against their own netlists. The CTLE is simulated from the extraction of its drawn layout in every bench that holds it (lane, blocks, agc, pad), and every other leaf cell from its schematic netlist; the slicer bench and the blocks bench's code sweep hold no CTLE. The lane compares bits on transistors after the logic has trained on the link model at the same corner; a short run proves no low error rate, and ngspice's devices are silent in transient. Error rates from the model are estimates from Gaussian tails with the input-referred noise that the blocks bench measures and 1.5 ps rms of random jitter.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
-| edge bits against the data | 0 | 0 | 0 | 0 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
-| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 379, 386, 369 | 315, 313, 302 | 434, 426, 440 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
-| trained PI code, DAC code, trims | | 3, 0, 0 0 0 0 | 59, 0, 0 0 0 0 | 6, 0, 0 0 0 0 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model |
-| model eye height against the lane, worst of three (%) | at most 20 | 0.3 | 2.2 | 6.6 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model and CTLE extracted |
-| model sampling margin against the lane (%) | at most 20 | 3.1 | 3.2 | 0.6 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model and CTLE extracted |
-| sampling margin, lane and model (ps) | | 250, 258 | 221, 228 | 271, 273 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, model and CTLE extracted |
-| vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.17, -1.37 | +0.10, -0.21 | +0.24, -2.15 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
-| energy per bit (pJ) | at most 35 at tt | 20.4 | 17.2 | 24.1 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
-| mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.29 | 1.41 | 1.19 | lane, `signoff sim` on 122f08e at tt, c4d8ebd elsewhere, CTLE extracted |
-| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -865 | -499 | -879 | blocks, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, model |
-| gain-loop settling from power-up (us, stretch) | at most 2 | 0.38 | 0.71 | 0.27 | blocks, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, model |
-| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.48 / 0 / -0.28 | -0.01 / -0.49 / -0.71 | +1.22 / +0.47 / -0.12 | agc, `signoff sim` on b8b367b, CTLE extracted |
-| loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 140 / 123 / 58 | 236 / 198 / 97 | 58 / 57 / 30 | agc, `signoff sim` on b8b367b, CTLE extracted |
-| VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.9 / 6.7 | 14.6 / 8.9 | 6.7 / 3.2 | agc, `signoff sim` on b8b367b, CTLE extracted |
-| loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.56 / 2.53 / 1.16 | 4.27 / 3.11 / 1.57 | 1.67 / 1.12 / 0.52 | agc, `signoff sim` on b8b367b, CTLE extracted |
-| differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 22.9 | 19.6 | 18.9 | pad, `.ci/run` on e1361b7, CTLE extracted |
-| slicer offset after trim, worst of 12 mismatch samples (mV) | at most 12 | 3.4 | 2.5 | 3.9 | slicer, `signoff sim` on b5b1282, schematic |
-| interpolator INL, worst of the four pins (UI) | at most 0.083 at ss_hot | 0.0245 | 0.0331 | 0.0352 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
-| interpolator step, fitted slope over codes 0 to 63 (UI) | 0.030 to 0.0325 at ss_hot | 0.03138 | 0.03146 | 0.03140 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
-| largest single step, crossings and wrap included (UI) | at most 0.0625 | 0.0413 | 0.0468 | 0.0472 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
-| divider cycles lost while the code steps | 0 | 0 | 0 | 0 | blocks' code sweep, `signoff sim` on 4b31dfe at tt, c4d8ebd elsewhere, schematic |
+| PRBS7 errors at 1.6 Gb/s (bits compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | lane, `.ci/run` on 2a57b61, CTLE extracted |
+| edge bits against the data | 0 | 0 | 0 | 0 | lane, `.ci/run` on 2a57b61, CTLE extracted |
+| eye height at the slicer input, trained code and one step either side (mV) | at least 80 at ss_hot | 365, 373, 356 | 294, 286, 292 | 444, 441, 438 | lane, `.ci/run` on 2a57b61, CTLE extracted |
+| trained PI code, DAC code, trims | | 3, 0, 0 0 0 0 | 58, 0, 0 0 0 0 | 6, 0, 0 0 0 0 | lane, `.ci/run` on 2a57b61, model |
+| model eye height against the lane, worst of three (%) | at most 20 | 0.3 | 8.1 | 1.0 | lane, `.ci/run` on 2a57b61, model and CTLE extracted |
+| model sampling margin against the lane (%) | at most 20 | 4.8 | 6.1 | 1.3 | lane, `.ci/run` on 2a57b61, model and CTLE extracted |
+| sampling margin, lane and model (ps) | | 238, 250 | 225, 239 | 273, 276 | lane, `.ci/run` on 2a57b61, model and CTLE extracted |
+| vctrl step at release, drift over the compared bits (mV) | within +-1, within +-10 | +0.20, -1.50 | +0.12, -0.26 | +0.28, -2.37 | lane, `.ci/run` on 2a57b61, CTLE extracted |
+| energy per bit (pJ) | at most 35 at tt | 20.4 | 17.2 | 24.2 | lane, `.ci/run` on 2a57b61, CTLE extracted |
+| mean differential pad voltage over the first PRBS7 period (mV) | within +-2 | 1.30 | 1.41 | 1.18 | lane, `.ci/run` on 2a57b61, CTLE extracted |
+| estimated log10 error rate, 0.25 UIpp at 20 MHz, 300 ppm, 1.5 ps rms, 2^20 bits | at most -12 | -815 | -449 | -1058 | blocks, `.ci/run` on 2a57b61, model |
+| gain-loop settling from power-up (us, stretch) | at most 2 | 0.34 | 0.70 | 0.41 | blocks, `.ci/run` on 2a57b61, model |
+| slicer-input swing against tt and 27 °C, at -40 / 27 / 150 °C (dB) | within +-1.5 | +0.41 / 0 / -0.22 | -0.10 / -0.53 / -0.73 | +1.25 / +0.56 / +0.02 | agc, `.ci/run` on 2a57b61, CTLE extracted |
+| loop amplifier's current toward the settled vctrl, smallest of four points, at -40 / 27 / 150 °C (nA) | at least 1 | 147 / 134 / 67 | 235 / 202 / 106 | 65 / 67 / 35 | agc, `.ci/run` on 2a57b61, CTLE extracted |
+| VGA gain left beyond the settled point, below / above, worst of three temperatures (dB) | at least 3 (plan) | 11.3 / 7.4 | 14.1 / 9.6 | 6.0 / 4.0 | agc, `.ci/run` on 2a57b61, CTLE extracted |
+| loop crossover at -40 / 27 / 150 °C (MHz) | 0.5 to 2 (plan) | 3.68 / 2.67 / 1.27 | 4.31 / 3.17 / 1.63 | 1.72 / 1.13 / 0.56 | agc, `.ci/run` on 2a57b61, CTLE extracted |
+| differential return loss at the pads, worst up to 800 MHz (dB) | at least 12 | 23.0 | 19.5 | 18.9 | pad, `.ci/run` on 2a57b61, CTLE extracted |
+| slicer offset after trim, worst of 12 mismatch samples (mV) | at most 12 | 3.0 | 2.6 | 3.4 | slicer, `.ci/run` on 2a57b61, schematic |
+| interpolator INL, worst of the four pins (UI) | at most 0.083 at ss_hot | 0.0246 | 0.0331 | 0.0365 | blocks' code sweep, `.ci/run` on 2a57b61, schematic |
+| interpolator step, fitted slope over codes 0 to 63 (UI) | 0.030 to 0.0325 at ss_hot | 0.03138 | 0.03146 | 0.03140 | blocks' code sweep, `.ci/run` on 2a57b61, schematic |
+| largest single step, crossings and wrap included (UI) | at most 0.0625 | 0.0414 | 0.0470 | 0.0475 | blocks' code sweep, `.ci/run` on 2a57b61, schematic |
+| divider cycles lost while the code steps | 0 | 0 | 0 | 0 | blocks' code sweep, `.ci/run` on 2a57b61, schematic |
 | deserialisers out of order after a clock held low or high, 16 div_rst releases from 0.5 to 40 ns | 0 | 0 | 0 | 0 | `make clock-start` on acf5bc8 (`runs/clock_start/`), read by the clock_start bench, schematic |
 | deserialisers out of order when the clocks start 0.2 or 3 us after div_rst falls, held low or high, 4 runs | 0 | 0 | 0 | 0 | `make clock-hold` on acf5bc8 (`runs/clock_hold/`), read by the clock_hold bench, schematic |
-| CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.93 | 12.28 | 11.25 | ctle_ac, `signoff run signoff/ctle.toml` on f09e894, CTLE extracted |
-| logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, `.ci/run` on e1361b7, model and Icarus |
-| logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.130 / 0.297 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ss 100 °C 1.60 V, 5 % derate |
-| logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.846 / 0.106 | | | logic_flow, `signoff sim` on b9579a2, sky130hd ff -40 °C 1.95 V, 5 % derate |
-| logic: derate (%), word and capture clocks (MHz), route violations | at least 5, 100 and 200, 0 | 5, 100 and 200, 0 | | | logic_flow, `signoff sim` on b9579a2, routed |
-| PRBS7 errors at 2 Gb/s, bits compared (stretch) | 0 | 0 (128) | no figure: 0 (136), but 27 edge errors and the model's eye 24.4 % off | 0 (128) | `make lane-2g` on c58c27e (`runs/lane_2g/`), CTLE extracted |
+| CTLE boost, gain at 800 MHz over DC, pads to CTLE output (dB) | at least 10 | 11.93 | 12.28 | 11.25 | ctle_ac, `.ci/run` on 2a57b61, CTLE extracted (`signoff/ctle.toml`) |
+| logic bench: failed checks, cases; unknown outputs after reset | 0, at least 8; 0 | 0, 15; 0 | | | logic, `.ci/run` on 2a57b61, model and Icarus |
+| logic after the stock flow: setup / hold slack, slow corner (ns) | at least 0 | 0.130 / 0.297 | | | logic_flow, `.ci/run` on 2a57b61, sky130hd ss 100 °C 1.60 V, 5 % derate |
+| logic after the stock flow: setup / hold slack, fast corner (ns) | at least 0 | 1.846 / 0.106 | | | logic_flow, `.ci/run` on 2a57b61, sky130hd ff -40 °C 1.95 V, 5 % derate |
+| logic: derate (%), word and capture clocks (MHz), route violations | at least 5, 100 and 200, 0 | 5, 100 and 200, 0 | | | logic_flow, `.ci/run` on 2a57b61, routed |
+| PRBS7 errors at 2 Gb/s, bits compared (stretch) | 0 | 0 (128) | 0 (136), with 27 edge errors and the model's eye 24.4 % off | 0 (128) | `make lane-2g` on c58c27e (`runs/lane_2g/`), read by the lane_2g bench, CTLE extracted |
 
-Runs: the table's last column names the bench run behind each row and its commit. The divider has changed since the lane and blocks runs named there (its ck180 stage takes the release from run0, run0 waits for the fourth ck0 edge, and the first three synchroniser flops carry keepers while sync2_b holds the rest of the chain cleared until the clocks run, deserialiser notes); outside CI the word-order, clock-start, clock-hold and 2 Gb/s records were made on it (commit aeacb80). `.ci/run` on a clean clone of commit 0d4c416, which holds the present divider (every cell from its schematic, the CTLE from its extraction), met every row that it printed at every corner (0 errors in 128 bits and 0 edge errors in each lane, eye height 299.6 mV at worst at ss_hot, interpolator INL 0.0331 UI at ss_hot, 0 deserialisers out of order in the clock-start and clock-hold records) and printed wall 1326 s and CPU 6579 s on a machine with no other simulation running, with the slice's run SIGNOFF OPEN and the CTLE's SIGNOFF PASS; the run on 9ba3471 before it printed 16192 CPU s on a busier machine (sign-off time notes). The lane and blocks runs at tt (122f08e, 4b31dfe) and at ss_hot and ff_cold (c4d8ebd) hold the same cells and benches, the interpolator's 485-transistor decode among them, and each ran two ngspice runs at a time beside other simulations. The agc figures come from the nine points on b8b367b (gain-loop notes), whose cells differ from these only in the interpolator, which the agc bench does not hold, and the agc run at ss_hot and 150 °C on 4b31dfe gave the same figures. The slicer figures come from 12 mismatch samples a corner on b5b1282 (slicer notes). Every row that these runs judged was met wherever they printed a figure; the blocks runs print none for the rows of the harness-length mode and the tracking CDR, which are not built yet (`signoff/pending`). By their own logs a lane run cost 1469 CPU s at tt, 1303 s at ss_hot and 1599 s at ff_cold, a blocks run 838, 906 and 1127 s, an agc point 248 to 356 s, a slicer sample 17 to 19 s and the logic's flow 735 s; `.ci/run` on a clean clone of commit 68711dc printed wall 2494 s and CPU 13212 s, with the slice's run SIGNOFF OPEN (every open row on `signoff/pending`, all three planted faults caught) and the CTLE's SIGNOFF PASS, and the sign-off time notes give each bench's CPU in that run. The 2 Gb/s row is a stretch row: at ss_hot the slicer's trim is not monotonic between codes -7 and -8 at a 1 GHz clock, so the lane stops before training (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
+Runs: `.ci/run` on a clean clone of commit 2a57b61 (the slicers' 2 um drain resets, the CTLE's 2.2 um return resistors, every cell from its schematic but the CTLE from its extraction) met every row that it printed at every corner and printed wall 3352 s and CPU 17731 s with no other simulation on the machine, the slice's run SIGNOFF OPEN with every open row on `signoff/pending` and all three planted faults caught, and the CTLE's SIGNOFF PASS. That is over the 10,000 CPU s allowed: every bench, the untouched logic flow among them, took 2.5 to 3.5 times its CPU of the run on 0d4c416 (wall 1326 s, CPU 6579 s), so the machine ran about 2.7 times slower (sign-off time notes, pending `ci-time` and `cpu-lane`). By their own logs in that run a lane cost 1625 CPU s at tt, 1547 s at ss_hot and 1900 s at ff_cold, a blocks run 1051, 979 and 1198 s, an agc point 236 to 428 s, a slicer sample 16 to 34 s of ngspice's elapsed time and the logic's flow 846 s. The clock-start and clock-hold records were made on commit acf5bc8 and the 2 Gb/s records on c58c27e, whose cells are those of 2a57b61. The 2 Gb/s row is a stretch row: every corner is error-free, but at ss_hot 27 edge samples disagree with the data and the model's eye lies 24.4 % above the lane's (2 Gb/s lane notes). The open items, all the project's own, stand on `signoff/pending`.
 
 ## Use
 

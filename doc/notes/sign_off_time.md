@@ -56,6 +56,23 @@ The ten code sweeps cost 6221 s against 5037 s. The change itself costs a sweep 
 
 The ten code sweeps cost 2649 s against 6221 s on 9ba3471. Every bench took about half its CPU of that run, the agc points, the logic flow and the slicer samples as well, whose cells and decks the divider does not touch, so the fall comes with the machine and not with the change; the divider's 18 more transistors add about 1 % to a clock-path deck's devices. CPU measured on this machine moves by a factor of two between runs, so the budget is met in this run and not yet shown on a busier one.
 
+## CI on the slicer's wider drain resets
+
+`.ci/run` on a clean clone of commit 2a57b61 (the slicer's 2 um drain resets, the CTLE's 2.2 um return resistors, the interpolator reference read within the code schedule and the averaged rectifier curve), on the 8-core machine with an empty home folder and no other simulation running, printed wall 3352 s and CPU 17731 s and exited 0. The slice's run ended SIGNOFF OPEN (spec 36 of 43 items in 1908 s, every open item a harness-length or tracking row on the pending list; faults 3 of 3 caught in 1362 s) and the CTLE's SIGNOFF PASS (spec in 449 s). That is over the 10,000 CPU s allowed and the 30 minutes aimed at (pending `ci-time`).
+
+| Bench | CPU a run on 2a57b61 (s) |
+|---|---|
+| lane, tt / ss_hot / ff_cold | 1625 / 1547 / 1900 (sweep 673 / 610 / 784, transistor run 535 / 470 / 577) |
+| blocks, tt / ss_hot / ff_cold | 1051 / 979 / 1198 (sweep 662 / 613 / 766) |
+| blocks under the CTLE fault, tt / ss_hot / ff_cold | 1001 / 938 / 1210 |
+| blocks under the interpolator fault, ss_hot | 926 |
+| agc, nine points | 236 to 428, 3206 in all |
+| logic_flow | 846 |
+| slicer, 36 samples (ngspice's elapsed time) | 16 to 34, 849 in all |
+| pad, logic, lane_2g, clock_start, clock_hold | a few seconds each |
+
+Every bench took 2.5 to 3.5 times its CPU of the run on 0d4c416. The stock flow, which no change touched, took 846 against 317 s. A held agc deck of this run (`agc_held_3` at tt and 27 C) ran alone afterwards in 74.2 s of CPU with the present slicer and 73.5 s with the 1 um drain resets put back, and in this run it took 69.4 s. So the cells' changes add about 1 %, and the rest came with the machine, which ran about 2.7 times slower than in the run on 0d4c416 by the stock flow's ratio. The ten code sweeps cost 6683 s. No bench has been cut for this run. Scaled by the stock flow's ratio, it would have come to about 6600 s. The lane's runs exceed the 1500 CPU s that one bench run may take at all three corners (pending `cpu-lane`).
+
 ## Where a run's time goes
 
 A run's CPU follows its time points and the devices evaluated at each. Expansion and parsing of a deck cost about 100 s for the clock path (about 1490 kit transistors) and 10 to 15 s for the front end alone, since every kit FET instance carries its own binned models (simulator notes).

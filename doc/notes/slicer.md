@@ -39,6 +39,17 @@ The figures below are the nominal cell's on the 1 um drain resets and the 0.52 u
 | aperture, steady state / first decision (ps) | 50.2 / 55.3 | 86.5 / 96.6 | 30.8 / 33.6 |
 | sensitivity (uV) | 1 (the solver's floor) | 5.63 | 1 (the solver's floor) |
 
+With the 2 um drain resets and the 0.44 um unit the same bench in the CI run on commit 2a57b61 gives the figures below (schematic). The threshold no longer moves with the last decision by more than 0.1 mV at any code, and the steady trim at +15 at ss_hot is 66.0 mV, where the first decision after reset had shown 78.5 mV on the old cell.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| threshold at code 0, after a zero and after a one (mV) | -0.039 | -0.023 | -0.055 |
+| trim at code +15, steady state (mV) | 78.7 | 66.0 | 92.8 |
+| trim at code +1, steady state (mV) | 6.63 | 5.58 | 8.02 |
+| largest shift with the last decision over the 31 codes (mV) | 0.08 | 0.10 | 0.08 |
+| aperture, steady state (ps) | 52.7 | 92.9 | 32.4 |
+| sensitivity (uV) | 1 (the solver's floor) | 7.14 | 1 (the solver's floor) |
+
 In steady state the trim's steps no longer add up: at tt code +15 gives 16 mV less than its four bits one at a time, and code 7 lies 3.1 mV off the line between codes 4 and 8. The bench therefore reads codes 0, +-1, +-2, +-4, +-8 and +-15 within wide brackets and every other code within 5 mV of the line between the two read either side, inside the span between them, which the trim's monotonic steps guarantee.
 
 ### Sensitivity
