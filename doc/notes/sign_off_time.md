@@ -71,7 +71,7 @@ The ten code sweeps cost 2649 s against 6221 s on 9ba3471. Every bench took abou
 | slicer, 36 samples (ngspice's elapsed time) | 16 to 34, 849 in all |
 | pad, logic, lane_2g, clock_start, clock_hold | a few seconds each |
 
-Every bench took 2.5 to 3.5 times its CPU of the run on 0d4c416. The stock flow, which no change touched, took 846 against 317 s. A held agc deck of this run (`agc_held_3` at tt and 27 C) ran alone afterwards in 74.2 s of CPU with the present slicer and 73.5 s with the 1 um drain resets put back, and in this run it took 69.4 s. So the cells' changes add about 1 %, and the rest came with the machine, which ran about 2.7 times slower than in the run on 0d4c416 by the stock flow's ratio. The ten code sweeps cost 6683 s. No bench has been cut for this run. Scaled by the stock flow's ratio, it would have come to about 6600 s. The lane's runs exceed the 1500 CPU s that one bench run may take at all three corners (pending `cpu-lane`).
+Every bench took 2.5 to 3.5 times its CPU of the run on 0d4c416. The stock flow, which no change touched, took 846 against 317 s. A held agc deck of this run (`agc_held_3` at tt and 27 C) ran alone afterwards in 74.2 s of CPU with the present slicer and 73.5 s with the 1 um drain resets put back, and in this run it took 69.4 s. So the cells' changes add about 1 %, and the rest came with the machine, which ran about 2.7 times slower than in the run on 0d4c416 by the stock flow's ratio. The ten code sweeps cost 6683 s. No bench has been cut for this run. Scaled by the stock flow's ratio, it would have come to about 6600 s. A second `.ci/run` on a clean clone of commit 5c9ed6a, which changes only documents and the pending list, printed wall 3046 s and CPU 15912 s and exited 0 with the same verdicts: lanes 1388, 1373 and 1724 s, blocks 883, 878 and 1074 s, the nine agc points 2728 s and the stock flow 699 s. The lane's runs exceed the 1500 CPU s that one bench run may take at all three corners (pending `cpu-lane`).
 
 ## Where a run's time goes
 
